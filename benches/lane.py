@@ -20,7 +20,10 @@ PERIOD_4G = 4 * UI
 PERIOD_8G = 2 * UI
 BENCH_EDGE = 18e-12
 TIME_STEP = 1e-12
-STOP_TIME = 12e-9
+# A 2 ps ceiling on the step moved the tt eye by about 1% against 1 ps and saves
+# a third of the CPU time (doc/datasheet.rst).
+MAX_STEP = 2e-12
+STOP_TIME = 10.6e-9
 
 # Bench timing. Our 2 GHz edges and ck0 rise at TX_START + n * 500 ps at the
 # inverter inputs; the words of the logic stage change DATA_AFTER_CLOCK later.
@@ -31,13 +34,13 @@ RESET_RELEASE = 350e-12
 # The far end launches bit k at FAR_START + k * UI and its forwarded clock
 # rises FAR_CLOCK_SKEW after the start of every second bit.
 FAR_START = 100e-12
-FAR_CLOCK_SKEW = 0.0
+FAR_CLOCK_SKEW = -34e-12
 
 OUR_PRBS_START = 0
 FAR_PRBS_START = 64
 
 # Bits are compared only after the pipelines have filled.
-SETTLE_TIME = 2.0e-9
+SETTLE_TIME = 1.5e-9
 
 
 @dataclass
@@ -76,15 +79,16 @@ class Codes:
 
 # Codes found on transistors at tt by the sweeps recorded in doc/datasheet.rst,
 # standing in until the logic trains the lane.
-LANE_CODES = Codes()
+LANE_CODES = Codes(zq_up=31, zq_dn=31, bal=4)
 RESET_CODES = Codes()
 
 # SERIAL ORDER
 # Serial position of each tx_d pin within one 2 GHz word, as the serialiser
-# sends them; the first bit of the word leaves first.
-TX_ORDER = ["tx_d0", "tx_d4", "tx_d1", "tx_d5", "tx_d2", "tx_d6", "tx_d3", "tx_d7"]
-# Receive order within one rx_clk2g word, earliest bit first.
-RX_ORDER = ["rx_a0", "rx_b0", "rx_a1", "rx_b1", "rx_a2", "rx_b2", "rx_a3", "rx_b3"]
+# sends them; tx_d0 leaves first.
+TX_ORDER = ["tx_d0", "tx_d1", "tx_d2", "tx_d3", "tx_d4", "tx_d5", "tx_d6", "tx_d7"]
+# Receive order within one rx_clk2g word, earliest bit first. Demux B's word
+# starts one bit before demux A's.
+RX_ORDER = ["rx_b0", "rx_a0", "rx_b1", "rx_a1", "rx_b2", "rx_a2", "rx_b3", "rx_a3"]
 
 
 class BenchError(RuntimeError):
@@ -252,14 +256,19 @@ def lane_deck(env, mode, codes, stop_time=STOP_TIME):
         lines.append("rcopy_stub far_copy 0 1k")
     lines += [
         "",
-        f".tran {TIME_STEP:.3g} {stop_time:.4g} 0 {TIME_STEP:.3g}",
+        # Nodes behind off stacks float at the cold corner, so every node gets
+        # 10 GOhm to ground (67 pA at vdd).
+        ".options klu rshunt=1e10",
+        # The operating point of the latches and kit flops does not converge, so
+        # the run starts from zero with every reset asserted.
+        f".tran {TIME_STEP:.3g} {stop_time:.4g} 0 {MAX_STEP:.3g} uic",
         ".save " + " ".join(SAVED),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(env, name, deck):
+def run_ngspice(env, name, deck, stop_time):
     folder = env["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
@@ -279,7 +288,7 @@ def run_ngspice(env, name, deck):
         raise BenchError(f"ngspice exited with {result.returncode} on {deck_path}; see {log_path}")
     measure.check_log(log_path)
     waves = rawfile.read_raw(raw_path)
-    measure.check_complete(waves["time"], float(deck_path.read_text().split(".tran")[1].split()[1]))
+    measure.check_complete(waves["time"], stop_time)
     return waves, cpu
 
 
@@ -371,29 +380,32 @@ def supply_power(waves, vdd, start_time):
 
 # BENCHES
 
-def bench_lane(env):
-    deck = lane_deck(env, "send", LANE_CODES)
-    waves, cpu = run_ngspice(env, "lane", deck)
-    vdd = env["vdd"]
-
+def lane_figures(waves, vdd):
     near = received_words(waves, vdd, SETTLE_TIME)
     _, errors_near, bits_near = compare_with_prbs(near, FAR_PRBS_START)
     far = far_end_received(waves, vdd)
     _, errors_far, bits_far = compare_with_prbs(far, OUR_PRBS_START)
     height, width = slicer_eye(waves, vdd, SETTLE_TIME)
-    power = supply_power(waves, vdd, SETTLE_TIME)
-    simulated = int(round(STOP_TIME / UI))
+    return {
+        "errors_near": errors_near,
+        "errors_far": errors_far,
+        "bits_near": bits_near,
+        "bits_far": bits_far,
+        "eye_height_mv": round(height * 1e3, 2),
+        "eye_width_ui": round(width, 3),
+        "power_mw": round(supply_power(waves, vdd, SETTLE_TIME) * 1e3, 3),
+    }
 
-    print(f"errors_near = {errors_near}")
-    print(f"errors_far = {errors_far}")
-    print(f"bits_near = {bits_near}")
-    print(f"bits_far = {bits_far}")
-    print(f"eye_height_mv = {height * 1e3:.2f}")
-    print(f"eye_width_ui = {width:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"bits_simulated = {simulated}")
-    print(f"cpu_s_per_bit = {cpu / simulated:.3f}")
+
+def bench_lane(env):
+    deck = lane_deck(env, "send", LANE_CODES)
+    waves, cpu = run_ngspice(env, "lane", deck, STOP_TIME)
+    simulated = int(round(STOP_TIME / UI))
+    figures = lane_figures(waves, env["vdd"])
+    figures.update(cpu_s=round(cpu, 1), bits_simulated=simulated,
+                   cpu_s_per_bit=round(cpu / simulated, 3))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 def bench_signature(env):
@@ -402,7 +414,7 @@ def bench_signature(env):
     total_cpu = 0.0
     for mode, complement in (("open", False), ("short", True)):
         deck = lane_deck(env, mode, RESET_CODES)
-        waves, cpu = run_ngspice(env, f"signature_{mode}", deck)
+        waves, cpu = run_ngspice(env, f"signature_{mode}", deck, STOP_TIME)
         total_cpu += cpu
         received = received_words(waves, vdd, SETTLE_TIME)
         results[mode] = compare_with_prbs(received, OUR_PRBS_START, complement=complement)

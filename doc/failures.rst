@@ -14,3 +14,102 @@ Channel
 - With the inductance set for a lossless 50 Ohm line, the skin term's internal reactance (about
   23 Ohm at 8 GHz) raised the line to about 60 Ohm at 8 GHz. The external inductance is now cut so
   that the total at 8 GHz gives 50 Ohm.
+
+Serialiser
+----------
+
+- The first 4:1 select used three-high clocked stacks. Their idle stack nodes kept charge from the
+  bit four UI earlier and shared it with the select node when the window opened, so the UI width
+  error at tt was -6.2/+8.1 ps against the 3 ps budget. Putting the data device next to the output
+  gave -8.0/+7.3 ps from rise and fall skew. The window gates now see clocks only, and inverters
+  drive the data through transmission gates onto the select node (-0.59/+0.58 ps, ``ser_4to1``
+  bench at tt).
+- At ss_cold the operating point and the transient of the four-serialiser deck failed, because
+  nodes behind off stacks have almost no conductance at -20 C. The benches and the lane deck carry
+  ``.options rshunt`` (10 GOhm on every node, 67 pA at vdd).
+- In an ngspice ``while`` whose condition starts with a parenthesis the body never runs, so the
+  first sampling loop of the ``ser_4to1`` bench ran past the end of its vectors. The condition is
+  now computed into a flag first.
+
+Driver and replica
+------------------
+
+- A balance trim of fixed conductance could not cover the null at every corner, because the
+  resistor spread alone gives a 1.35:1 ratio of step sizes and the calibration quantisation makes
+  it about 1.41:1. The trim copies now run on the ``zq`` code and move strength between the
+  replica and its load, so the step tracks calibration and the time constant stays fixed.
+- The first replica had nine full copies, about 1400 FinFETs, and cost the lane about 2.3 CPU s a
+  bit on its own. The load became a static copy and the smallest trims use stacked enables
+  (about 800 FinFETs). See also the lane's CPU cost below.
+- The replica was 1.7 ps late at tt, because the same 0.15 fF wire weighs more on half-width nets
+  and the legs add capacitance on ``rep``. Its input inverter was resized and the metal capacitance
+  on ``rep`` cut by 15 fF, giving -0.58 ps against the driver with the trace (``hybrid`` bench).
+- The replica's operating point failed at ss_cold (gmin and source stepping both ended in NaN).
+  The benches carry ``.options rshunt``.
+- The replica with its split load draws 2.09 mW at tt against the 1.8 mW block budget. The static
+  current of a 100 Ohm split load and a 100 Ohm replica driving into mid-rail is 1.84 mW before any
+  switching. Raising the replica and load impedance would change the plan, so the miss stands
+  (one attempt recorded). The lane's total power is well inside the specification's 18 mW.
+- The ngspice control language reads ``<`` and ``>`` inside ``let`` as redirection. One confirm
+  run of the hybrid bench silently set ``bal`` to 31 and showed 19.7% echo, and the slicer bench
+  wrote a file named ``0`` and drove ``ofs6`` to 31 times vdd. Comparisons use ``lt`` and ``gt``.
+
+Preamp
+------
+
+- With the level shift of 1 kOhm and 1 kOhm to vdd, the line-side gate reached 0.7 V at the top
+  input state (line 0.7 V, rep 0.525 V), so the pair went into triode. The slope there was 0.31
+  against 0.94 at another state (90% spread). The divider now passes 0.35 of the input toward
+  about 0.48 V, keeping the conducting gate between 0.37 and 0.56 V.
+- With the output common mode wired straight to the tail gate, the tail current rose about 20%
+  from the first state to the fourth and the spread was 23%. A common-mode error amplifier against
+  a supply-ratio reference brought it to 6.7% at tt.
+- PMOS current-source loads gave no gain over resistors, because with 0.12 to 0.28 V across them
+  at 0.7 V they behave like about 3 kOhm. Resistors were kept.
+- The preamp misses its block budget of gain 1.5 within 5% after three recorded attempts. The
+  slopes at the four states are 0.75 to 0.80 at tt (6.7% spread), 0.75 to 0.78 at ss_cold (3.7%)
+  and 0.65 to 0.84 at ff_hot (24%), from the ``rx_preamp`` bench. At 0.7 V the pass ratio must stay
+  near 0.35 to keep both the tail and the pair saturated over the four states, and a load that
+  drops 0.2 V gives a small-signal gain of about 3 before compression. Reaching 1.5 overall looks
+  like it needs a second stage at a fixed common mode, which is a change of plan.
+
+Slicer
+------
+
+- The NAND SR latch was first driven directly from the StrongARM outputs, so the gate load
+  depended on the stored bit and the slicer decided one way whatever the input. Inverter buffers
+  and a NOR latch fixed it.
+- A varactor trim reached only 0.6 mV a step. The off-state varactors loaded both integrating
+  nodes and halved the sensitivity. The trim now switches capacitors onto ``outn`` or ``outp``
+  through PMOS switches, and the two smallest bits use a series capacitor whose far plate is tied
+  to vdd when on, because a switched capacitor can't be smaller than its own 0.15 fF plate wire.
+- With binary weights the 31 to 32 step was only +0.1 mV at ff_cold, because a large capacitor
+  moves the threshold less per fF. Bit 5 is about 4% heavy. The mean step is 2.34 mV at tt and
+  2.73 mV at ss against the 2 mV budget, kept so that the range still reaches 126 mV at ff
+  (127.8 mV at ff_cold).
+
+Divider and demultiplexers
+--------------------------
+
+- The first 1:4 demux used non-inverting latches, and the 7 ps skew between ``ck2g`` and its local
+  inverse let an edge run through two latches (0.6 ps of hold at tt). Each latch now hands its
+  inverting storage node to the next, so in the overlap a stage can only pull the way the next one
+  ignores.
+- A divider triggered on the rising edge of ``ckd`` put the demux sampling instant outside the
+  window where both slicers' bits are valid. It triggers on the falling edge now.
+- The first divider's ``ck4g`` was 138/112 ps high and low. Resizing the slave stack and output
+  inverter brought it to 125.0/125.0 ps at tt.
+- The operating point with eight kit flip-flops did not converge (gmin and source stepping both
+  failed). The demux benches and the lane start from zero with ``uic`` and every reset asserted.
+- The stage-1 hand-offs inside ``rx_demux`` show 0.7 to 5.2 ps of hold at tt and demux B's first
+  latch 2.9 ps at ss_cold, against the 10 ps budget. No bit error was seen across a 25 to 55 ps
+  sweep of the slicer's clock-to-q, but the margin is not met; one fix was tried.
+
+Measurement code
+----------------
+
+- The netlist check first rejected parameterised fin counts (``nfin={max(1,nint(w))}``) and
+  ``params:`` on subcircuit lines. It now accepts a brace expression for ``nfin`` and stops reading
+  ports at ``params:``.
+- An ngspice batch deck with a ``write`` after ``run`` failed with "no data saved". ASCII raw files
+  for the tests are written with ``.options filetype=ascii`` and ``-r``.
