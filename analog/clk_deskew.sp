@@ -1,6 +1,6 @@
 .subckt clk_deskew_stage a y t5 t4 t3 t2 t1 t0 f5 f4 f3 f2 f1 f0 vdd vss
 * DRIVER
-Nmp y a vdd vdd pmos_lvt l=20n nfin=32 $ 32 fins: 10 ps stage at full load at ss
+Nmp y a vdd vdd pmos_lvt l=20n nfin=32 $ 32 fins: about 12 ps a stage at full load at ss
 Nmn y a vss vss nmos_lvt l=20n nfin=32 $ 32 fins: matched to the pull-up
 cy y vss {0.15f*cap_scale} $ local wire
 

@@ -1,10 +1,10 @@
-.subckt tx_driver_leg x up dnb foot head out vdd vss params: w=1
+.subckt tx_driver_leg x up dnb pg_stack ng_stack out vdd vss params: w=1
 
 * LEG PRE-DRIVER
 Npgx pg x vdd vdd pmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: pull-up gate off within the edge
 Npgen pg up vdd vdd pmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: static enable, matches the data device
-Npgenn pg up foot vss nmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked on the half's shared data foot
-Nngenp ng dnb head vdd pmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked under the half's shared data head
+Npgxn pg x pg_stack vss nmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked pair, fanout 3 into the leg pull-up
+Nngxp ng x ng_stack vdd pmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked pair, fanout 3 into the leg pull-down
 Nngxn ng x vss vss nmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: pull-down gate off within the edge
 Nngenn ng dnb vss vss nmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: static enable, matches the data device
 
@@ -49,30 +49,38 @@ Nxbp2 xb db xb_stack vdd pmos_lvt l=20n nfin={max(1,nint(48*s))} $ 48s fins: sta
 Nxbn1 xb db vss vss nmos_lvt l=20n nfin={max(1,nint(24*s))} $ 24s fins: fanout 6 into the half's leg gates
 Nxbn2 xb hold vss vss nmos_lvt l=20n nfin={max(1,nint(24*s))} $ 24s fins: static steering input
 
-* SHARED DATA DEVICES
-* Every leg of a half switches its gate stacks on the same data signal, so the data device of
-* those stacks sits at the rail once for the half with the legs' fins summed.
-Nfoota foota xa vss vss nmos_lvt l=20n nfin={max(1,nint(64*s))+max(1,nint(32*s))+max(1,nint(16*s))+max(1,nint(8*s))+max(1,nint(4*s))+max(1,nint(2*s))} $ sum of the legs' 2w fins
-Nheada heada xa vdd vdd pmos_lvt l=20n nfin={max(1,nint(64*s))+max(1,nint(32*s))+max(1,nint(16*s))+max(1,nint(8*s))+max(1,nint(4*s))+max(1,nint(2*s))} $ sum of the legs' 2w fins
-Nfootb footb xb vss vss nmos_lvt l=20n nfin={max(1,nint(64*s))+max(1,nint(32*s))+max(1,nint(16*s))+max(1,nint(8*s))+max(1,nint(4*s))+max(1,nint(2*s))} $ sum of the legs' 2w fins
-Nheadb headb xb vdd vdd pmos_lvt l=20n nfin={max(1,nint(64*s))+max(1,nint(32*s))+max(1,nint(16*s))+max(1,nint(8*s))+max(1,nint(4*s))+max(1,nint(2*s))} $ sum of the legs' 2w fins
+* SHARED ENABLES
+* The two halves of a bit share the enable at the foot of their gate stacks. They switch together
+* except in idle, when the stacks are static.
+Npgen5 pg_stack5 up5 vss vss nmos_lvt l=20n nfin={2*max(1,nint(64*s))} $ 2 x 2w fins: one enable for both halves
+Nngen5 ng_stack5 dnb5 vdd vdd pmos_lvt l=20n nfin={2*max(1,nint(64*s))} $ 2 x 2w fins: one enable for both halves
+Npgen4 pg_stack4 up4 vss vss nmos_lvt l=20n nfin={2*max(1,nint(32*s))} $ 2 x 2w fins: one enable for both halves
+Nngen4 ng_stack4 dnb4 vdd vdd pmos_lvt l=20n nfin={2*max(1,nint(32*s))} $ 2 x 2w fins: one enable for both halves
+Npgen3 pg_stack3 up3 vss vss nmos_lvt l=20n nfin={2*max(1,nint(16*s))} $ 2 x 2w fins: one enable for both halves
+Nngen3 ng_stack3 dnb3 vdd vdd pmos_lvt l=20n nfin={2*max(1,nint(16*s))} $ 2 x 2w fins: one enable for both halves
+Npgen2 pg_stack2 up2 vss vss nmos_lvt l=20n nfin={2*max(1,nint(8*s))} $ 2 x 2w fins: one enable for both halves
+Nngen2 ng_stack2 dnb2 vdd vdd pmos_lvt l=20n nfin={2*max(1,nint(8*s))} $ 2 x 2w fins: one enable for both halves
+Npgen1 pg_stack1 up1 vss vss nmos_lvt l=20n nfin={2*max(1,nint(4*s))} $ 2 x 2w fins: one enable for both halves
+Nngen1 ng_stack1 dnb1 vdd vdd pmos_lvt l=20n nfin={2*max(1,nint(4*s))} $ 2 x 2w fins: one enable for both halves
+Npgen0 pg_stack0 up0 vss vss nmos_lvt l=20n nfin={2*max(1,nint(2*s))} $ 2 x 2w fins: one enable for both halves
+Nngen0 ng_stack0 dnb0 vdd vdd pmos_lvt l=20n nfin={2*max(1,nint(2*s))} $ 2 x 2w fins: one enable for both halves
 
 * HALF A, PULLS UP IN IDLE
-xa5 xa up5 dnb5 foota heada out vdd vss tx_driver_leg w={32*s}
-xa4 xa up4 dnb4 foota heada out vdd vss tx_driver_leg w={16*s}
-xa3 xa up3 dnb3 foota heada out vdd vss tx_driver_leg w={8*s}
-xa2 xa up2 dnb2 foota heada out vdd vss tx_driver_leg w={4*s}
-xa1 xa up1 dnb1 foota heada out vdd vss tx_driver_leg w={2*s}
-xa0 xa up0 dnb0 foota heada out vdd vss tx_driver_leg w={1*s}
+xa5 xa up5 dnb5 pg_stack5 ng_stack5 out vdd vss tx_driver_leg w={32*s}
+xa4 xa up4 dnb4 pg_stack4 ng_stack4 out vdd vss tx_driver_leg w={16*s}
+xa3 xa up3 dnb3 pg_stack3 ng_stack3 out vdd vss tx_driver_leg w={8*s}
+xa2 xa up2 dnb2 pg_stack2 ng_stack2 out vdd vss tx_driver_leg w={4*s}
+xa1 xa up1 dnb1 pg_stack1 ng_stack1 out vdd vss tx_driver_leg w={2*s}
+xa0 xa up0 dnb0 pg_stack0 ng_stack0 out vdd vss tx_driver_leg w={1*s}
 xafix xa out vdd vss tx_driver_fixed w={18*s}
 
 * HALF B, PULLS DOWN IN IDLE
-xb5 xb up5 dnb5 footb headb out vdd vss tx_driver_leg w={32*s}
-xb4 xb up4 dnb4 footb headb out vdd vss tx_driver_leg w={16*s}
-xb3 xb up3 dnb3 footb headb out vdd vss tx_driver_leg w={8*s}
-xb2 xb up2 dnb2 footb headb out vdd vss tx_driver_leg w={4*s}
-xb1 xb up1 dnb1 footb headb out vdd vss tx_driver_leg w={2*s}
-xb0 xb up0 dnb0 footb headb out vdd vss tx_driver_leg w={1*s}
+xb5 xb up5 dnb5 pg_stack5 ng_stack5 out vdd vss tx_driver_leg w={32*s}
+xb4 xb up4 dnb4 pg_stack4 ng_stack4 out vdd vss tx_driver_leg w={16*s}
+xb3 xb up3 dnb3 pg_stack3 ng_stack3 out vdd vss tx_driver_leg w={8*s}
+xb2 xb up2 dnb2 pg_stack2 ng_stack2 out vdd vss tx_driver_leg w={4*s}
+xb1 xb up1 dnb1 pg_stack1 ng_stack1 out vdd vss tx_driver_leg w={2*s}
+xb0 xb up0 dnb0 pg_stack0 ng_stack0 out vdd vss tx_driver_leg w={1*s}
 xbfix xb out vdd vss tx_driver_fixed w={18*s}
 
 * WIRE LOADS
@@ -80,10 +88,18 @@ cwxa xa vss {0.15f*cap_scale} $ local wire
 cwxb xb vss {0.15f*cap_scale} $ local wire
 cwxas xa_stack vss {0.15f*cap_scale} $ local wire
 cwxbs xb_stack vss {0.15f*cap_scale} $ local wire
-cwfoota foota vss {0.15f*cap_scale} $ local wire
-cwheada heada vss {0.15f*cap_scale} $ local wire
-cwfootb footb vss {0.15f*cap_scale} $ local wire
-cwheadb headb vss {0.15f*cap_scale} $ local wire
+cwpgs5 pg_stack5 vss {0.15f*cap_scale} $ local wire
+cwngs5 ng_stack5 vss {0.15f*cap_scale} $ local wire
+cwpgs4 pg_stack4 vss {0.15f*cap_scale} $ local wire
+cwngs4 ng_stack4 vss {0.15f*cap_scale} $ local wire
+cwpgs3 pg_stack3 vss {0.15f*cap_scale} $ local wire
+cwngs3 ng_stack3 vss {0.15f*cap_scale} $ local wire
+cwpgs2 pg_stack2 vss {0.15f*cap_scale} $ local wire
+cwngs2 ng_stack2 vss {0.15f*cap_scale} $ local wire
+cwpgs1 pg_stack1 vss {0.15f*cap_scale} $ local wire
+cwngs1 ng_stack1 vss {0.15f*cap_scale} $ local wire
+cwpgs0 pg_stack0 vss {0.15f*cap_scale} $ local wire
+cwngs0 ng_stack0 vss {0.15f*cap_scale} $ local wire
 .ends
 .subckt tx_driver d zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 zq_dn5 zq_dn4 zq_dn3 zq_dn2 zq_dn1 zq_dn0 tx_idle pad vdd vss
 

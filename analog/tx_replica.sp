@@ -1,14 +1,35 @@
-.subckt tx_replica_leg x up dnb out vdd vss params: w=1
+.subckt tx_replica_leg x up dnb pg_stack ng_stack out vdd vss params: w=1
 
 * LEG PRE-DRIVER
 Npgx pg x vdd vdd pmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: pull-up gate off within the edge
 Npgen pg up vdd vdd pmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: static enable, matches the data device
 Npgxn pg x pg_stack vss nmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked pair, fanout 3 into the leg pull-up
-Npgenn pg_stack up vss vss nmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked with the data device
-Nngenp ng_stack dnb vdd vdd pmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked pair, fanout 3 into the leg pull-down
-Nngxp ng x ng_stack vdd pmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked with the enable device
+Nngxp ng x ng_stack vdd pmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked pair, fanout 3 into the leg pull-down
 Nngxn ng x vss vss nmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: pull-down gate off within the edge
 Nngenn ng dnb vss vss nmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: static enable, matches the data device
+
+* LEG
+Nup leg pg vdd vdd pmos_lvt l=20n nfin={max(1,nint(8*w))} $ 8w fins: about 1 kOhm/w, a fifth of the leg
+Ndn leg ng vss vss nmos_lvt l=20n nfin={max(1,nint(6*w))} $ 6w fins: about 1 kOhm/w, a fifth of the leg
+rleg leg out {4k/w*res_scale} $ 4 kOhm/w: leg near 5 kOhm/w, FET share small for linearity
+
+* WIRE LOADS
+cwpg pg vss {0.15f*cap_scale} $ local wire
+cwng ng vss {0.15f*cap_scale} $ local wire
+cwleg leg vss {0.15f*cap_scale} $ local wire
+.ends
+
+.subckt tx_replica_fixed x out vdd vss params: w=1
+
+* LEG PRE-DRIVER
+* Same gate drivers as a coded leg with the enables always on. The enables that are always off
+* are left out.
+Npgx pg x vdd vdd pmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: pull-up gate off within the edge
+Npgxn pg x pg_stack vss nmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked pair, fanout 3 into the leg pull-up
+Npgenn pg_stack vdd vss vss nmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: enable always on, keeps the coded legs' timing
+Nngenp ng_stack vss vdd vdd pmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: enable always on, keeps the coded legs' timing
+Nngxp ng x ng_stack vdd pmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked pair, fanout 3 into the leg pull-down
+Nngxn ng x vss vss nmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: pull-down gate off within the edge
 
 * LEG
 Nup leg pg vdd vdd pmos_lvt l=20n nfin={max(1,nint(8*w))} $ 8w fins: about 1 kOhm/w, a fifth of the leg
@@ -23,7 +44,7 @@ cwngs ng_stack vss {0.15f*cap_scale} $ local wire
 cwleg leg vss {0.15f*cap_scale} $ local wire
 .ends
 
-.subckt tx_replica_stripe db hold holdb up5 up4 up3 up2 up1 up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 out vdd vss params: s=1
+.subckt tx_replica_stripe db hold holdb up5 up4 up3 up2 up1 up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 out vdd vss params: s=1
 
 * IDLE STEERING
 Nxap1 xa db vdd vdd pmos_lvt l=20n nfin={max(1,nint(24*s))} $ 24s fins: fanout 6 into the half's leg gates
@@ -36,22 +57,22 @@ Nxbn1 xb db vss vss nmos_lvt l=20n nfin={max(1,nint(24*s))} $ 24s fins: fanout 6
 Nxbn2 xb hold vss vss nmos_lvt l=20n nfin={max(1,nint(24*s))} $ 24s fins: static steering input
 
 * HALF A, PULLS UP IN IDLE
-xa5 xa up5 dnb5 out vdd vss tx_replica_leg w={32*s}
-xa4 xa up4 dnb4 out vdd vss tx_replica_leg w={16*s}
-xa3 xa up3 dnb3 out vdd vss tx_replica_leg w={8*s}
-xa2 xa up2 dnb2 out vdd vss tx_replica_leg w={4*s}
-xa1 xa up1 dnb1 out vdd vss tx_replica_leg w={2*s}
-xa0 xa up0 dnb0 out vdd vss tx_replica_leg w={1*s}
-xafix xa vdd vss out vdd vss tx_replica_leg w={18*s}
+xa5 xa up5 dnb5 pg_stack5 ng_stack5 out vdd vss tx_replica_leg w={32*s}
+xa4 xa up4 dnb4 pg_stack4 ng_stack4 out vdd vss tx_replica_leg w={16*s}
+xa3 xa up3 dnb3 pg_stack3 ng_stack3 out vdd vss tx_replica_leg w={8*s}
+xa2 xa up2 dnb2 pg_stack2 ng_stack2 out vdd vss tx_replica_leg w={4*s}
+xa1 xa up1 dnb1 pg_stack1 ng_stack1 out vdd vss tx_replica_leg w={2*s}
+xa0 xa up0 dnb0 pg_stack0 ng_stack0 out vdd vss tx_replica_leg w={1*s}
+xafix xa out vdd vss tx_replica_fixed w={18*s}
 
 * HALF B, PULLS DOWN IN IDLE
-xb5 xb up5 dnb5 out vdd vss tx_replica_leg w={32*s}
-xb4 xb up4 dnb4 out vdd vss tx_replica_leg w={16*s}
-xb3 xb up3 dnb3 out vdd vss tx_replica_leg w={8*s}
-xb2 xb up2 dnb2 out vdd vss tx_replica_leg w={4*s}
-xb1 xb up1 dnb1 out vdd vss tx_replica_leg w={2*s}
-xb0 xb up0 dnb0 out vdd vss tx_replica_leg w={1*s}
-xbfix xb vdd vss out vdd vss tx_replica_leg w={18*s}
+xb5 xb up5 dnb5 pg_stack5 ng_stack5 out vdd vss tx_replica_leg w={32*s}
+xb4 xb up4 dnb4 pg_stack4 ng_stack4 out vdd vss tx_replica_leg w={16*s}
+xb3 xb up3 dnb3 pg_stack3 ng_stack3 out vdd vss tx_replica_leg w={8*s}
+xb2 xb up2 dnb2 pg_stack2 ng_stack2 out vdd vss tx_replica_leg w={4*s}
+xb1 xb up1 dnb1 pg_stack1 ng_stack1 out vdd vss tx_replica_leg w={2*s}
+xb0 xb up0 dnb0 pg_stack0 ng_stack0 out vdd vss tx_replica_leg w={1*s}
+xbfix xb out vdd vss tx_replica_fixed w={18*s}
 
 * WIRE LOADS
 cwxa xa vss {0.15f*cap_scale} $ local wire
@@ -60,14 +81,10 @@ cwxas xa_stack vss {0.15f*cap_scale} $ local wire
 cwxbs xb_stack vss {0.15f*cap_scale} $ local wire
 .ends
 
-.subckt tx_replica_trim_leg g upb dn out vdd vss params: w=1
-Npen pstack upb vdd vdd pmos_lvt l=20n nfin={max(1,nint(16*w))} $ 16w fins: stacked pair keeps the slice's 1 kOhm/w
-Npdata leg g pstack vdd pmos_lvt l=20n nfin={max(1,nint(16*w))} $ 16w fins: stacked pair keeps the slice's 1 kOhm/w
-Nndata leg g nstack vss nmos_lvt l=20n nfin={max(1,nint(12*w))} $ 12w fins: stacked pair keeps the slice's 1 kOhm/w
-Nnen nstack dn vss vss nmos_lvt l=20n nfin={max(1,nint(12*w))} $ 12w fins: stacked pair keeps the slice's 1 kOhm/w
+.subckt tx_replica_trim_leg pdata ndata upb dn out vdd vss params: w=1
+Npen leg upb pdata vdd pmos_lvt l=20n nfin={max(1,nint(16*w))} $ 16w fins: stacked pair keeps the slice's 1 kOhm/w
+Nnen leg dn ndata vss nmos_lvt l=20n nfin={max(1,nint(12*w))} $ 12w fins: stacked pair keeps the slice's 1 kOhm/w
 rleg leg out {4k/w*res_scale} $ 4 kOhm/w: the slice's leg resistor
-cwps pstack vss {0.15f*cap_scale} $ local wire
-cwns nstack vss {0.15f*cap_scale} $ local wire
 cwleg leg vss {0.15f*cap_scale} $ local wire
 .ends
 
@@ -87,59 +104,98 @@ Ngbn2 gb_b hold vss vss nmos_lvt l=20n nfin={max(1,nint(38*s))} $ 38s fins: stat
 Ngbinp gb gb_b vdd vdd pmos_lvt l=20n nfin={max(1,nint(227*s))} $ 227s fins: fanout 5 into the stacked data devices
 Ngbinn gb gb_b vss vss nmos_lvt l=20n nfin={max(1,nint(227*s))} $ 227s fins: fanout 5 into the stacked data devices
 
+* SHARED DATA DEVICES
+* Each half has one data device at the rail with the fins of all its legs, and the static enables
+* sit next to the legs. These legs are mostly resistor, which keeps the strength error of the
+* shared device small at any zq code.
+Npdataa pdataa ga vdd vdd pmos_lvt l=20n nfin={max(1,nint(512*s))+max(1,nint(256*s))+max(1,nint(128*s))+max(1,nint(64*s))+max(1,nint(32*s))+max(1,nint(16*s))+max(1,nint(288*s))} $ sum of the legs' 16w fins
+Nndataa ndataa ga vss vss nmos_lvt l=20n nfin={max(1,nint(384*s))+max(1,nint(192*s))+max(1,nint(96*s))+max(1,nint(48*s))+max(1,nint(24*s))+max(1,nint(12*s))+max(1,nint(216*s))} $ sum of the legs' 12w fins
+Npdatab pdatab gb vdd vdd pmos_lvt l=20n nfin={max(1,nint(512*s))+max(1,nint(256*s))+max(1,nint(128*s))+max(1,nint(64*s))+max(1,nint(32*s))+max(1,nint(16*s))+max(1,nint(288*s))} $ sum of the legs' 16w fins
+Nndatab ndatab gb vss vss nmos_lvt l=20n nfin={max(1,nint(384*s))+max(1,nint(192*s))+max(1,nint(96*s))+max(1,nint(48*s))+max(1,nint(24*s))+max(1,nint(12*s))+max(1,nint(216*s))} $ sum of the legs' 12w fins
+
 * HALF A, PULLS UP IN IDLE
-xa5 ga upb5 dn5 out vdd vss tx_replica_trim_leg w={32*s}
-xa4 ga upb4 dn4 out vdd vss tx_replica_trim_leg w={16*s}
-xa3 ga upb3 dn3 out vdd vss tx_replica_trim_leg w={8*s}
-xa2 ga upb2 dn2 out vdd vss tx_replica_trim_leg w={4*s}
-xa1 ga upb1 dn1 out vdd vss tx_replica_trim_leg w={2*s}
-xa0 ga upb0 dn0 out vdd vss tx_replica_trim_leg w={1*s}
-xafix ga vss vdd out vdd vss tx_replica_trim_leg w={18*s}
+xa5 pdataa ndataa upb5 dn5 out vdd vss tx_replica_trim_leg w={32*s}
+xa4 pdataa ndataa upb4 dn4 out vdd vss tx_replica_trim_leg w={16*s}
+xa3 pdataa ndataa upb3 dn3 out vdd vss tx_replica_trim_leg w={8*s}
+xa2 pdataa ndataa upb2 dn2 out vdd vss tx_replica_trim_leg w={4*s}
+xa1 pdataa ndataa upb1 dn1 out vdd vss tx_replica_trim_leg w={2*s}
+xa0 pdataa ndataa upb0 dn0 out vdd vss tx_replica_trim_leg w={1*s}
+xafix pdataa ndataa vss vdd out vdd vss tx_replica_trim_leg w={18*s}
 
 * HALF B, PULLS DOWN IN IDLE
-xb5 gb upb5 dn5 out vdd vss tx_replica_trim_leg w={32*s}
-xb4 gb upb4 dn4 out vdd vss tx_replica_trim_leg w={16*s}
-xb3 gb upb3 dn3 out vdd vss tx_replica_trim_leg w={8*s}
-xb2 gb upb2 dn2 out vdd vss tx_replica_trim_leg w={4*s}
-xb1 gb upb1 dn1 out vdd vss tx_replica_trim_leg w={2*s}
-xb0 gb upb0 dn0 out vdd vss tx_replica_trim_leg w={1*s}
-xbfix gb vss vdd out vdd vss tx_replica_trim_leg w={18*s}
+xb5 pdatab ndatab upb5 dn5 out vdd vss tx_replica_trim_leg w={32*s}
+xb4 pdatab ndatab upb4 dn4 out vdd vss tx_replica_trim_leg w={16*s}
+xb3 pdatab ndatab upb3 dn3 out vdd vss tx_replica_trim_leg w={8*s}
+xb2 pdatab ndatab upb2 dn2 out vdd vss tx_replica_trim_leg w={4*s}
+xb1 pdatab ndatab upb1 dn1 out vdd vss tx_replica_trim_leg w={2*s}
+xb0 pdatab ndatab upb0 dn0 out vdd vss tx_replica_trim_leg w={1*s}
+xbfix pdatab ndatab vss vdd out vdd vss tx_replica_trim_leg w={18*s}
 
 * WIRE LOADS
 cwga ga vss {0.15f*cap_scale} $ local wire
 cwgb gb vss {0.15f*cap_scale} $ local wire
 cwgab ga_b vss {0.15f*cap_scale} $ local wire
 cwgbb gb_b vss {0.15f*cap_scale} $ local wire
+cwpdataa pdataa vss {0.15f*cap_scale} $ local wire
+cwndataa ndataa vss {0.15f*cap_scale} $ local wire
+cwpdatab pdatab vss {0.15f*cap_scale} $ local wire
+cwndatab ndatab vss {0.15f*cap_scale} $ local wire
 cwgas ga_stack vss {0.15f*cap_scale} $ local wire
 cwgbs gb_stack vss {0.15f*cap_scale} $ local wire
 .ends
 
-.subckt tx_replica_load_leg pg ng out vdd vss params: w=1
-Nup leg pg vdd vdd pmos_lvt l=20n nfin={max(1,nint(8*w))} $ 8w fins: the slice's pull-up
-Ndn leg ng vss vss nmos_lvt l=20n nfin={max(1,nint(6*w))} $ 6w fins: the slice's pull-down
-rleg leg out {4k/w*res_scale} $ 4 kOhm/w: the slice's leg resistor
-cwleg leg vss {0.15f*cap_scale} $ local wire
-.ends
-
 .subckt tx_replica_load upb5 upb4 upb3 upb2 upb1 upb0 dn5 dn4 dn3 dn2 dn1 dn0 out vdd vss params: s=0.3
 
+* Each load leg holds only the device that can conduct. The other device of a driver leg would
+* sit here with its gate tied off at a rail.
+
 * HALF A, UP
-xa5 upb5 vss out vdd vss tx_replica_load_leg w={32*s}
-xa4 upb4 vss out vdd vss tx_replica_load_leg w={16*s}
-xa3 upb3 vss out vdd vss tx_replica_load_leg w={8*s}
-xa2 upb2 vss out vdd vss tx_replica_load_leg w={4*s}
-xa1 upb1 vss out vdd vss tx_replica_load_leg w={2*s}
-xa0 upb0 vss out vdd vss tx_replica_load_leg w={1*s}
-xafix vss vss out vdd vss tx_replica_load_leg w={18*s}
+Nupa5 lega5 upb5 vdd vdd pmos_lvt l=20n nfin={max(1,nint(256*s))} $ 32*8s fins: the slice's pull-up
+Nupa4 lega4 upb4 vdd vdd pmos_lvt l=20n nfin={max(1,nint(128*s))} $ 16*8s fins: the slice's pull-up
+Nupa3 lega3 upb3 vdd vdd pmos_lvt l=20n nfin={max(1,nint(64*s))} $ 8*8s fins: the slice's pull-up
+Nupa2 lega2 upb2 vdd vdd pmos_lvt l=20n nfin={max(1,nint(32*s))} $ 4*8s fins: the slice's pull-up
+Nupa1 lega1 upb1 vdd vdd pmos_lvt l=20n nfin={max(1,nint(16*s))} $ 2*8s fins: the slice's pull-up
+Nupa0 lega0 upb0 vdd vdd pmos_lvt l=20n nfin={max(1,nint(8*s))} $ 1*8s fins: the slice's pull-up
+Nupafix legafix vss vdd vdd pmos_lvt l=20n nfin={max(1,nint(144*s))} $ 18*8s fins: the slice's pull-up
+rlega5 lega5 out {4k/(32*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlega4 lega4 out {4k/(16*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlega3 lega3 out {4k/(8*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlega2 lega2 out {4k/(4*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlega1 lega1 out {4k/(2*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlega0 lega0 out {4k/(1*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlegafix legafix out {4k/(18*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
 
 * HALF B, DOWN
-xb5 vdd dn5 out vdd vss tx_replica_load_leg w={32*s}
-xb4 vdd dn4 out vdd vss tx_replica_load_leg w={16*s}
-xb3 vdd dn3 out vdd vss tx_replica_load_leg w={8*s}
-xb2 vdd dn2 out vdd vss tx_replica_load_leg w={4*s}
-xb1 vdd dn1 out vdd vss tx_replica_load_leg w={2*s}
-xb0 vdd dn0 out vdd vss tx_replica_load_leg w={1*s}
-xbfix vdd vdd out vdd vss tx_replica_load_leg w={18*s}
+Ndnb5 legb5 dn5 vss vss nmos_lvt l=20n nfin={max(1,nint(192*s))} $ 32*6s fins: the slice's pull-down
+Ndnb4 legb4 dn4 vss vss nmos_lvt l=20n nfin={max(1,nint(96*s))} $ 16*6s fins: the slice's pull-down
+Ndnb3 legb3 dn3 vss vss nmos_lvt l=20n nfin={max(1,nint(48*s))} $ 8*6s fins: the slice's pull-down
+Ndnb2 legb2 dn2 vss vss nmos_lvt l=20n nfin={max(1,nint(24*s))} $ 4*6s fins: the slice's pull-down
+Ndnb1 legb1 dn1 vss vss nmos_lvt l=20n nfin={max(1,nint(12*s))} $ 2*6s fins: the slice's pull-down
+Ndnb0 legb0 dn0 vss vss nmos_lvt l=20n nfin={max(1,nint(6*s))} $ 1*6s fins: the slice's pull-down
+Ndnbfix legbfix vdd vss vss nmos_lvt l=20n nfin={max(1,nint(108*s))} $ 18*6s fins: the slice's pull-down
+rlegb5 legb5 out {4k/(32*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlegb4 legb4 out {4k/(16*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlegb3 legb3 out {4k/(8*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlegb2 legb2 out {4k/(4*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlegb1 legb1 out {4k/(2*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlegb0 legb0 out {4k/(1*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+rlegbfix legbfix out {4k/(18*s)*res_scale} $ 4 kOhm/w: the slice's leg resistor
+
+* WIRE LOADS
+cwlega5 lega5 vss {0.15f*cap_scale} $ local wire
+cwlega4 lega4 vss {0.15f*cap_scale} $ local wire
+cwlega3 lega3 vss {0.15f*cap_scale} $ local wire
+cwlega2 lega2 vss {0.15f*cap_scale} $ local wire
+cwlega1 lega1 vss {0.15f*cap_scale} $ local wire
+cwlega0 lega0 vss {0.15f*cap_scale} $ local wire
+cwlegafix legafix vss {0.15f*cap_scale} $ local wire
+cwlegb5 legb5 vss {0.15f*cap_scale} $ local wire
+cwlegb4 legb4 vss {0.15f*cap_scale} $ local wire
+cwlegb3 legb3 vss {0.15f*cap_scale} $ local wire
+cwlegb2 legb2 vss {0.15f*cap_scale} $ local wire
+cwlegb1 legb1 vss {0.15f*cap_scale} $ local wire
+cwlegb0 legb0 vss {0.15f*cap_scale} $ local wire
+cwlegbfix legbfix vss {0.15f*cap_scale} $ local wire
 .ends
 
 .subckt tx_replica d zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 zq_dn5 zq_dn4 zq_dn3 zq_dn2 zq_dn1 zq_dn0 tx_idle bal5 bal4 bal3 bal2 bal1 bal0 rep vdd vss
@@ -216,13 +272,29 @@ Nholdb5n2 holdb5 bal5 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static NOR
 Nhold5p hold5 holdb5 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static inverter
 Nhold5n hold5 holdb5 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static inverter
 
+* SHARED ENABLES
+* The three large stripes share one enable per bit at the foot of each gate stack. Only the gate
+* drivers' charge flows through it, never a leg current.
+Npgen5 pg_stack5 zq_up5 vss vss nmos_lvt l=20n nfin=76 $ sum of the stripes' 2w fins
+Nngen5 ng_stack5 dnb5 vdd vdd pmos_lvt l=20n nfin=76 $ sum of the stripes' 2w fins
+Npgen4 pg_stack4 zq_up4 vss vss nmos_lvt l=20n nfin=38 $ sum of the stripes' 2w fins
+Nngen4 ng_stack4 dnb4 vdd vdd pmos_lvt l=20n nfin=38 $ sum of the stripes' 2w fins
+Npgen3 pg_stack3 zq_up3 vss vss nmos_lvt l=20n nfin=20 $ sum of the stripes' 2w fins
+Nngen3 ng_stack3 dnb3 vdd vdd pmos_lvt l=20n nfin=20 $ sum of the stripes' 2w fins
+Npgen2 pg_stack2 zq_up2 vss vss nmos_lvt l=20n nfin=10 $ sum of the stripes' 2w fins
+Nngen2 ng_stack2 dnb2 vdd vdd pmos_lvt l=20n nfin=10 $ sum of the stripes' 2w fins
+Npgen1 pg_stack1 zq_up1 vss vss nmos_lvt l=20n nfin=6 $ sum of the stripes' 2w fins
+Nngen1 ng_stack1 dnb1 vdd vdd pmos_lvt l=20n nfin=6 $ sum of the stripes' 2w fins
+Npgen0 pg_stack0 zq_up0 vss vss nmos_lvt l=20n nfin=6 $ sum of the stripes' 2w fins
+Nngen0 ng_stack0 dnb0 vdd vdd pmos_lvt l=20n nfin=6 $ sum of the stripes' 2w fins
+
 * REPLICA DRIVER
-xmain db tx_idle idle_b zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 rep vdd vss tx_replica_stripe s=0.3
-xtrim5 db hold5 holdb5 zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 rep vdd vss tx_replica_stripe s=0.2
-xtrim4 db hold4 holdb4 zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 rep vdd vss tx_replica_stripe s=0.1
+xmain db tx_idle idle_b zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 rep vdd vss tx_replica_stripe s=0.3
+xtrim5 db hold5 holdb5 zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 rep vdd vss tx_replica_stripe s=0.2
+xtrim4 db hold4 holdb4 zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 rep vdd vss tx_replica_stripe s=0.1
 
 * The four smallest trim stripes use stacked enable devices instead of per-leg gates. They carry
-* a fifth of the replica's drive, and this saves 320 devices of simulation time.
+* a fifth of the replica's drive.
 xtrim3 db hold3 holdb3 upb5 upb4 upb3 upb2 upb1 upb0 zq_dn5 zq_dn4 zq_dn3 zq_dn2 zq_dn1 zq_dn0 rep vdd vss tx_replica_trim s=0.05
 xtrim2 db hold2 holdb2 upb5 upb4 upb3 upb2 upb1 upb0 zq_dn5 zq_dn4 zq_dn3 zq_dn2 zq_dn1 zq_dn0 rep vdd vss tx_replica_trim s=0.025
 xtrim1 db hold1 holdb1 upb5 upb4 upb3 upb2 upb1 upb0 zq_dn5 zq_dn4 zq_dn3 zq_dn2 zq_dn1 zq_dn0 rep vdd vss tx_replica_trim s=0.0125
@@ -274,4 +346,16 @@ cwhold2s hold2_stack vss {0.15f*cap_scale} $ local wire
 cwhold1s hold1_stack vss {0.15f*cap_scale} $ local wire
 cwhold0s hold0_stack vss {0.15f*cap_scale} $ local wire
 cwholdb5s holdb5_stack vss {0.15f*cap_scale} $ local wire
+cwpgs5 pg_stack5 vss {0.15f*cap_scale} $ local wire
+cwngs5 ng_stack5 vss {0.15f*cap_scale} $ local wire
+cwpgs4 pg_stack4 vss {0.15f*cap_scale} $ local wire
+cwngs4 ng_stack4 vss {0.15f*cap_scale} $ local wire
+cwpgs3 pg_stack3 vss {0.15f*cap_scale} $ local wire
+cwngs3 ng_stack3 vss {0.15f*cap_scale} $ local wire
+cwpgs2 pg_stack2 vss {0.15f*cap_scale} $ local wire
+cwngs2 ng_stack2 vss {0.15f*cap_scale} $ local wire
+cwpgs1 pg_stack1 vss {0.15f*cap_scale} $ local wire
+cwngs1 ng_stack1 vss {0.15f*cap_scale} $ local wire
+cwpgs0 pg_stack0 vss {0.15f*cap_scale} $ local wire
+cwngs0 ng_stack0 vss {0.15f*cap_scale} $ local wire
 .ends

@@ -32,9 +32,13 @@ DATA_AFTER_CLOCK = 30e-12
 RESET_RELEASE = 350e-12
 
 # The far end launches bit k at FAR_START + k * UI and its forwarded clock
-# rises FAR_CLOCK_SKEW after the start of every second bit.
+# rises FAR_CLOCK_SKEW after the start of every second bit. With it the deskew
+# code that centres the slicer clocks on the far end's eye at the preamp output
+# lies near mid-range (35 at tt). The reflection of our own data is centred about
+# 20 ps earlier, and the signature bench moves the clock there.
 FAR_START = 100e-12
-FAR_CLOCK_SKEW = -34e-12
+FAR_CLOCK_SKEW = -2e-12
+SIGNATURE_CLOCK_SKEW = -22e-12
 
 OUR_PRBS_START = 0
 FAR_PRBS_START = 64
@@ -79,8 +83,9 @@ class Codes:
 
 # Codes found on transistors at tt by the sweeps recorded in doc/datasheet.rst,
 # standing in until the logic trains the lane.
-LANE_CODES = Codes(zq_up=31, zq_dn=31, bal=4)
-RESET_CODES = Codes()
+LANE_CODES = Codes(zq_up=31, zq_dn=31, bal=2, dsk=35)
+# Register reset values: mid-range impedance and deskew, balance and trims at 0.
+RESET_CODES = Codes(zq_up=32, zq_dn=32, bal=0, dsk=32)
 
 # SERIAL ORDER
 # Serial position of each tx_d pin within one 2 GHz word, as the serialiser
@@ -177,12 +182,12 @@ def build_stimulus(vdd, stop_time):
     return stimulus
 
 
-def far_end_points(vdd, stop_time):
+def far_end_points(vdd, stop_time, clock_skew):
     count = int(np.ceil((stop_time - FAR_START) / UI)) + 2
     data = pwl.bits_pwl(far_serial_bits(count), UI, 0.0, vdd, BENCH_EDGE, t0=FAR_START)
     cycles = int(np.ceil(stop_time / PERIOD_8G)) + 2
     clock = pwl.clock_pwl(PERIOD_8G, cycles, 0.0, vdd, BENCH_EDGE,
-                          t0=FAR_START + FAR_CLOCK_SKEW)
+                          t0=FAR_START + clock_skew)
     return data, clock
 
 
@@ -210,10 +215,10 @@ SAVED = [
 ] + [f"v(qn_{name})" for name in RX_ORDER] + [f"v({name})" for name in RX_ORDER]
 
 
-def lane_deck(env, mode, codes, stop_time=STOP_TIME):
+def lane_deck(env, mode, codes, clock_skew=FAR_CLOCK_SKEW, stop_time=STOP_TIME):
     vdd = env["vdd"]
     stimulus = build_stimulus(vdd, stop_time)
-    data_points, clock_points = far_end_points(vdd, stop_time)
+    data_points, clock_points = far_end_points(vdd, stop_time, clock_skew)
     levels = codes.bits()
 
     ports = []
@@ -413,7 +418,7 @@ def bench_signature(env):
     results = {}
     total_cpu = 0.0
     for mode, complement in (("open", False), ("short", True)):
-        deck = lane_deck(env, mode, RESET_CODES)
+        deck = lane_deck(env, mode, RESET_CODES, clock_skew=SIGNATURE_CLOCK_SKEW)
         waves, cpu = run_ngspice(env, f"signature_{mode}", deck, STOP_TIME)
         total_cpu += cpu
         received = received_words(waves, vdd, SETTLE_TIME)

@@ -23,8 +23,9 @@ First reading
        the whole 250 ps, so some stream changes inside its window and runt UIs reach the far end.
      - high
      - Every stream is retimed inside ``ser_4to1`` before selection (see S6 for the final scheme).
-     - ``ser_4to1`` bench at tt, 2 GHz phase swept over 250 ps in 12.5 ps steps. The ss_cold and
-       ff_hot runs are not made yet (``review-r1-corners``).
+     - ``ser_4to1`` bench at tt: no bit error at any of 20 phases over 250 ps in 12.5 ps steps.
+       The full sweep at ss_cold and ff_hot is not run yet (``review-r1-corners``); five-phase
+       scratch copies of the deck at those corners showed no error.
    * - R2
      - At ff the replica's plain 200 Ohm split load falls with the resistor spread while the line
        stays 50 Ohm, and the trace's DC resistance raises our own pad swing, so the null lies
@@ -32,9 +33,9 @@ First reading
      - high
      - The replica load is built from half-width driver slices on the same ``zq`` code, half up
        and half down, and ``bal`` is 6 bits signed with +/-35% range in steps of 1.5% or less.
-     - ``hybrid`` bench at tt prints the driver-to-replica delay and the null code with its
-       distance to each end of the range. The train bench's balance sweep at every corner is not
-       built yet (``duplex:spec:calibration``).
+     - ``hybrid`` bench at tt: replica 0.12 ps early against the driver, null at ``bal`` +2 with
+       34 codes to the low end and 29 to the high end. The train bench's balance sweep at every
+       corner is not built yet (``duplex:spec:calibration``).
    * - R3
      - Before deskew the slicer can sample on our own edge, where the replica delay error has a
        fixed sign, so a sign-sign balance loop runs to the end of its range on a good lane.
@@ -75,7 +76,9 @@ First reading
      - medium
      - Gain held within 5% over the four input states, and far-end pulse responses taken at each
        of our own bit states.
-     - ``rx_preamp`` bench at tt, four input states. ``lane.model_error_pct`` is not built yet.
+     - ``rx_preamp`` bench, four input states: 6.7% spread at tt, 3.7% at ss_cold and 24% at
+       ff_hot, so the 5% budget is missed (``doc/failures.rst``). ``lane.model_error_pct`` is not
+       built yet.
    * - R9
      - The CPU budget left out the signature transients and the fault reruns.
      - low
@@ -132,11 +135,13 @@ Second reading
      - medium
      - The deskew range is made two UI (125 ps) or more at the fastest corner with the step still
        5 ps or less at the slowest, and training uses only windows with both edges inside.
-     - ``deskew`` bench (range and steps at every corner). The training rule is not built yet
-       (``review-s5-logic``).
+     - ``deskew`` bench at every corner: 138 ps at ff_cold and 164 ps at ff_hot, largest step
+       4.81 ps at ss_hot. The training rule is not built yet (``review-s5-logic``).
    * - S6
      - Streams 2 and 3 retimed on ck1 get 12.5 ps of setup after a 50 ps settle at ss.
      - high
      - All four streams are retimed on ck3, then streams 2 and 3 again on ck1, so every flop has
        about 60 ps or more; the four streams leave together.
-     - ``ser_4to1`` bench prints every flop's setup and hold at tt.
+     - ``ser_4to1`` bench at tt: 112 ps of setup and 72 ps of hold at the worst flop. The same
+       figures at ss_cold and ff_hot come from five-phase scratch decks only
+       (``review-s6-corners``).

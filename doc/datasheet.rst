@@ -1,0 +1,192 @@
+ardent-duplex lane datasheet
+============================
+
+The lane carries 16 Gb/s NRZ in both directions at once on one single-ended 3 mm interposer wire,
+with an 8 GHz forwarded clock on a second wire. Our own contribution to the pad voltage is
+reproduced by a half-strength replica driver and removed by a subtracting preamp ahead of two
+half-rate StrongARM slicers. Everything runs from one 0.7 V supply on the ASAP7 predictive FinFET
+models. This page covers the first transistor lane. Every figure is from a schematic simulation
+(ngspice, schematic netlists with estimated wire loads, no layout) and names its bench and corner.
+
+Lane ports
+----------
+
+The lane top is ``analog/lane.sp`` (subcircuit ``lane``). It is included by the benches and is not a
+block of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``tx_d7`` .. ``tx_d0``
+     - in
+     - 2 Gb/s words from the 16:8 logic stage, changing after the rising edge of ``tx_clk2g``;
+       ``tx_d0`` leaves first
+   * - ``tx_clk2g``, ``tx_ck3`` .. ``tx_ck0``
+     - in
+     - 2 GHz clock and 4 GHz quadrature phases; ``ck0`` .. ``ck3`` rise 62.5 ps apart, the 2 GHz
+       edges aligned to ``ck0``
+   * - ``zq_up5..0``, ``zq_dn5..0``
+     - in
+     - driver impedance codes, unsigned, higher is stronger
+   * - ``tx_idle``
+     - in
+     - half of every weight pulls up and half down, pad and replica rest at mid-rail
+   * - ``bal5..0``
+     - in
+     - replica balance, two's complement, 1.25% of replica strength a step
+   * - ``ofs_a6..0``, ``ofs_b6..0``
+     - in
+     - slicer offset trims, sign and magnitude, bit 6 moves the threshold positive
+   * - ``dsk5..0``
+     - in
+     - deskew code, unsigned, higher is later
+   * - ``rx_rst``
+     - in
+     - divider reset, active high
+   * - ``data_pad``, ``clk_pad``
+     - inout
+     - data bump and forwarded-clock bump
+   * - ``rx_a3..0``, ``rx_b3..0``, ``rx_clk2g``
+     - out
+     - received words at 2 Gb/s and their clock
+
+The serial order of one received word, earliest bit first, is ``rx_b0 rx_a0 rx_b1 rx_a1 rx_b2
+rx_a2 rx_b3 rx_a3``, because demux B's word starts one bit before demux A's.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - FinFETs
+     - Figures at tt (unit bench)
+     - Budget
+   * - ``ser_2to1``
+     - 44
+     - settles 28.4 ps after its clock edge, 40.4 ps at ss_hot (``ser_2to1``)
+     - met
+   * - ``ser_4to1``
+     - 146
+     - no bit error at any of 20 phases of the 2 GHz clock over 250 ps; setup 112 ps, hold 72 ps;
+       UI width error -0.59/+0.58 ps (``ser_4to1``)
+     - met
+   * - ``tx_driver``
+     - 140
+     - 50.4/50.2 Ohm at ``zq`` 31/31, largest step 1.09 Ohm, edges 6.7/7.1 ps, 12 fF added at
+       the pad, 1.32 mW with PRBS7 (``tx_driver``, ``hybrid``)
+     - met at tt; corner reach not rerun on the final sizing
+   * - ``tx_replica``
+     - 628
+     - null at ``bal`` +2 (34 codes from the low end, 29 from the high), peak residual echo 7.4%
+       of the pad swing with the far end quiet, delay 0.12 ps early against the driver, 2.14 mW
+       with its load (``hybrid``)
+     - delay met; power 2.14 mW against 1.8 mW
+   * - ``rx_preamp``
+     - 12
+     - slope 0.75 to 0.80 over the four input states (6.7% spread), 38 GHz bandwidth, output
+       common mode 0.54 V, 0.71 mW worst state (``rx_preamp``)
+     - gain and spread missed
+   * - ``rx_slicer``
+     - 85
+     - clock to q 20.8/16.9 ps for 5 mV (27.9 ps at ss_hot), trim +/-147.5 mV in 2.34 mV mean
+       steps (``rx_slicer``)
+     - resolution and range met, step 2.34 mV against 2 mV
+   * - ``rx_demux``
+     - 114
+     - no bit error over a 25 to 55 ps sweep of the slicer's clock to q; stage-1 hand-off hold
+       0.7 to 5.2 ps (``rx_demux``)
+     - hold missed
+   * - ``clk_div``
+     - 53
+     - known phase after reset for two release times (``clk_div``)
+     - met
+   * - ``clk_rx``
+     - 8
+     - duty cycle 50.5% from the forwarded clock through the trace, 283 mV pp at the pad,
+       22.6 ps from pad to ``ck`` (``clk_rx``)
+     - met
+   * - ``clk_deskew``
+     - 668
+     - 32 identical stages; bit k switches 2^k identical unit loads on every stage, so the delay
+       depends only on the count. Range 183 ps, steps 1.40 to 3.46 ps (``deskew``)
+     - met at every corner (table below)
+   * - ``clk_buf``
+     - 16
+     - ``clk`` against ``clkb`` -0.74/+0.31 ps, 15.5 ps delay (``clk_buf``)
+     - met
+   * - ``pad``
+     - 2
+     - 150 fF at tt including the clamps
+     - met
+
+Deskew line
+-----------
+
+Delay of ``ckd`` against ``ck`` over all 64 codes, ``deskew`` bench (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range (ps)
+     - Largest step (ps)
+     - Smallest step (ps)
+   * - tt
+     - 183.3
+     - 3.46
+     - 1.40
+   * - ss_hot
+     - 254.5
+     - 4.81
+     - 2.03
+   * - ss_cold
+     - 216.2
+     - 4.12
+     - 1.29
+   * - ff_cold
+     - 138.0
+     - 2.60
+     - 1.30
+   * - ff_hot
+     - 164.0
+     - 3.11
+     - 1.54
+
+The bench drives two clock periods from rest for each code. Against a continuous clock at ss_hot
+the delay at code 63 is about 7 ps longer, so the true largest step there may be near 4.9 ps. The
+line draws about 29 uW more for every code, so the clock path exceeds its 2.8 mW block budget
+above code 60.
+
+Lane results
+------------
+
+LANE_RESULTS
+
+Codes used by the lane
+----------------------
+
+Until the logic trains the lane on the model, the lane bench uses codes from sweeps on transistors
+at tt. ``zq_up`` and ``zq_dn`` are 31, the codes nearest 50 Ohm in the ``tx_driver`` bench. ``bal``
+is +4, the null of the ``hybrid`` bench. Both slicer trims are 0, because the lane has no mismatch
+yet. ``dsk`` is 35, the code that centres the slicer clocks on the eye at the preamp output in a
+lane run at tt with the bench clock skew below.
+
+The bench's forwarded clock rises 2 ps before the start of every second bit of the far end's
+data. The signature bench uses the reset codes (``zq`` 32, ``bal`` 0, trims 0, ``dsk`` 32) and
+moves the forwarded clock 20 ps earlier, to the centre of the reflected eye of our own data,
+found the same way.
+
+Known limits of this lane
+-------------------------
+
+- Only tt is brought up. The other corners run in sign-off and their rows stand in
+  ``signoff/pending``.
+- Our transmitter and the far end share one timing reference in the bench, with our transitions
+  placed at the far end's. A phase sweep between the two is not run yet.
+- The preamp gain, the slicer trim step, the demux hold margin and the replica power miss their
+  block budgets (see ``doc/failures.rst``).
