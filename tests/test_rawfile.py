@@ -83,7 +83,7 @@ def test_complex_ac(ngspice, tmp_path):
 # HAND-WRITTEN FILES
 
 def test_small_ascii(cases):
-    data = read_raw(cases / "raw_small_ascii.raw")
+    data = read_raw(cases / "raw_small_ascii.txt")
     assert np.array_equal(data["time"], [0.0, 1e-12, 2e-12])
     assert np.array_equal(data["out"], [0.0, 0.25, 0.5])
     assert np.array_equal(data["i(v1)"], [0.0, -1e-4, -2e-4])
@@ -99,12 +99,12 @@ def test_missing_and_empty(tmp_path):
 
 def test_garbled_header(cases):
     with pytest.raises(RawFileError, match="garbled"):
-        read_raw(cases / "raw_garbled_header.raw")
+        read_raw(cases / "raw_garbled_header.txt")
 
 
 def test_variable_count_mismatch(cases):
     with pytest.raises(RawFileError, match="declares 3 variables but lists 2"):
-        read_raw(cases / "raw_count_mismatch.raw")
+        read_raw(cases / "raw_count_mismatch.txt")
 
 
 def test_truncated_binary(transient, tmp_path):
