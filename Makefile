@@ -2,7 +2,7 @@ CONFIG := signoff/duplex.toml
 CORNER ?= tt
 UNIT_BENCHES := ser_2to1 ser_4to1 tx_driver hybrid rx_preamp rx_slicer rx_demux clk_div clk_rx deskew clk_buf
 
-.PHONY: all lane signature unit channel test signoff $(UNIT_BENCHES)
+.PHONY: all lane signature unit channel eye-plot test signoff $(UNIT_BENCHES)
 
 all: lane
 
@@ -19,6 +19,10 @@ $(UNIT_BENCHES):
 
 channel:
 	python3 -m model.channel
+
+# after make lane
+eye-plot:
+	python3 benches/eye_plot.py build/signoff/duplex.sim.lane/spec/lane/$(CORNER)/lane.raw doc/plots/eye_$(CORNER).png
 
 test:
 	python3 -m pytest -q tests

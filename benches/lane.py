@@ -20,8 +20,8 @@ PERIOD_4G = 4 * UI
 PERIOD_8G = 2 * UI
 BENCH_EDGE = 18e-12
 TIME_STEP = 1e-12
-# A 2 ps ceiling on the step moved the tt eye by about 1% against 1 ps and saves
-# a third of the CPU time (doc/datasheet.rst).
+# A 2 ps ceiling on the step read the tt eye 4% higher than a 1 ps ceiling (198
+# against 191 mV, with the same width, errors and power) for 37% less CPU time.
 MAX_STEP = 2e-12
 STOP_TIME = 10.6e-9
 
@@ -273,28 +273,45 @@ def lane_deck(env, mode, codes, clock_skew=FAR_CLOCK_SKEW, stop_time=STOP_TIME):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(env, name, deck, stop_time):
+@dataclass
+class Run:
+    process: subprocess.Popen
+    deck: Path
+    raw: Path
+    log: Path
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def start_ngspice(env, name, deck):
     folder = env["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
-    deck_path = folder / f"{name}.sp"
-    raw_path = folder / f"{name}.raw"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    raw_path.unlink(missing_ok=True)
+    run = Run(None, folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log")
+    run.deck.write_text(deck)
+    run.raw.unlink(missing_ok=True)
+    run.process = subprocess.Popen(["ngspice", "-b", "-r", run.raw.name, "-o", run.log.name,
+                                    run.deck.name], cwd=folder)
+    return run
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "-r", raw_path.name, "-o", log_path.name,
-                             deck_path.name], cwd=folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck_path}; see {log_path}")
-    measure.check_log(log_path)
-    waves = rawfile.read_raw(raw_path)
+def finish_ngspice(run, stop_time):
+    code = run.process.wait()
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code} on {run.deck}; see {run.log}")
+    measure.check_log(run.log)
+    waves = rawfile.read_raw(run.raw)
     measure.check_complete(waves["time"], stop_time)
-    return waves, cpu
+    return waves
+
+
+def run_ngspice(env, name, deck, stop_time):
+    before = cpu_seconds()
+    waves = finish_ngspice(start_ngspice(env, name, deck), stop_time)
+    return waves, cpu_seconds() - before
 
 
 # ANALYSIS
@@ -415,13 +432,26 @@ def bench_lane(env):
 
 def bench_signature(env):
     vdd = env["vdd"]
+    modes = (("open", False), ("short", True))
+
+    # the two far-end states run side by side, one thread each
+    before = cpu_seconds()
+    runs = {}
+    try:
+        for mode, _ in modes:
+            deck = lane_deck(env, mode, RESET_CODES, clock_skew=SIGNATURE_CLOCK_SKEW)
+            runs[mode] = start_ngspice(env, f"signature_{mode}", deck)
+        waves = {mode: finish_ngspice(runs[mode], STOP_TIME) for mode, _ in modes}
+    finally:
+        for run in runs.values():
+            if run.process.poll() is None:
+                run.process.kill()
+                run.process.wait()
+    cpu = cpu_seconds() - before
+
     results = {}
-    total_cpu = 0.0
-    for mode, complement in (("open", False), ("short", True)):
-        deck = lane_deck(env, mode, RESET_CODES, clock_skew=SIGNATURE_CLOCK_SKEW)
-        waves, cpu = run_ngspice(env, f"signature_{mode}", deck, STOP_TIME)
-        total_cpu += cpu
-        received = received_words(waves, vdd, SETTLE_TIME)
+    for mode, complement in modes:
+        received = received_words(waves[mode], vdd, SETTLE_TIME)
         results[mode] = compare_with_prbs(received, OUR_PRBS_START, complement=complement)
     simulated = 2 * int(round(STOP_TIME / UI))
 
@@ -430,7 +460,7 @@ def bench_signature(env):
     print(f"bits = {min(results['open'][2], results['short'][2])}")
     print(f"open_lag_bits = {results['open'][0]}")
     print(f"short_lag_bits = {results['short'][0]}")
-    print(f"cpu_s = {total_cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
     print(f"bits_simulated = {simulated}")
 
 

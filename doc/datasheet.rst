@@ -165,7 +165,53 @@ above code 60.
 Lane results
 ------------
 
-LANE_RESULTS
+The lane bench runs the whole transistor lane with both PRBS7 streams at once for 10.6 ns and
+compares the bits after the first 1.5 ns (136 or 144 each way). The table comes from one whole
+``signoff run`` made by ``.ci/run`` (schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors near, far
+     - Eye height (mV)
+     - Eye width (UI)
+     - Power (mW)
+   * - tt
+     - 0, 0
+     - 198.3
+     - 0.875
+     - 6.60
+   * - ss_hot
+     - 0, 0
+     - 59.4
+     - 0.620
+     - 5.37
+   * - ss_cold
+     - 0, 0
+     - 89.3
+     - 0.625
+     - 5.21
+   * - ff_cold
+     - 0, 0
+     - 113.6
+     - 0.645
+     - 8.32
+   * - ff_hot
+     - 0, 0
+     - 72.2
+     - 0.612
+     - 8.64
+
+The eye is measured on ``outp - outn`` of the preamp at the crossings of the slicer clocks, which
+stand for the sampling instants. The slicers' kickback is visible as a dip at each clock edge
+(``doc/plots/eye_tt.png``). With the wire loads on the preamp and slicer inputs doubled, the lane
+stays error-free at ss_hot and ss_cold with 68.8 and 74.3 mV of eye height.
+
+The signature bench reads our own data with the far end open and its complement with the far end
+shorted to mid-rail, with no bit wrong at tt, ss_hot and ff_hot. At ss_cold 2 (open) and 5 (short)
+bits are wrong, and at ff_cold 30 (short), because the reflected eye moves with the corner while
+the bench holds one clock phase and the reset codes.
 
 Codes used by the lane
 ----------------------

@@ -49,8 +49,9 @@ First reading
      - high
      - The shorted-line signature uses a short to a stiff mid-rail node (a quiet far end rests at
        mid-rail), and a slicer stuck at one value or an offset trim at its end marks a rail short.
-     - ``signature`` bench (open and mid-rail short). Logic cases shorted to VSS and VDD are not
-       built yet (``review-r4-logic``).
+     - ``signature`` bench at tt: with the far end open the slicers read our data, and with it
+       shorted to mid-rail its complement, with no bit wrong in 144 each. Logic cases shorted to VSS
+       and VDD are not built yet (``review-r4-logic``).
    * - R5
      - The signature runs before deskew and word alignment, so one fixed lag and phase gives a
        correlation near zero on an open lane.

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import lane, rawfile  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="eye at the slicer input from a lane run")
+    parser.add_argument("raw", type=Path, help="lane.raw of a lane bench run")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--title", default="Slicer input, lane bench at tt (transistors)")
+    args = parser.parse_args(argv)
+
+    waves = rawfile.read_raw(args.raw)
+    time = waves["time"]
+    differential = lane.wave(waves, "v(xlane.rx_p)") - lane.wave(waves, "v(xlane.rx_n)")
+    instants = lane.slicer_instants(waves, args.vdd, lane.SETTLE_TIME)
+    height, width = lane.slicer_eye(waves, args.vdd, lane.SETTLE_TIME)
+
+    # one trace per sampling instant, one UI either side
+    offsets = np.linspace(-lane.UI, lane.UI, 201)
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    for instant in instants[instants < time[-1] - lane.UI]:
+        axes.plot(offsets * 1e12, np.interp(instant + offsets, time, differential) * 1e3,
+                  color="tab:blue", alpha=0.25, linewidth=0.8)
+    axes.axvline(0.0, color="black", linewidth=0.8)
+    axes.set_xlabel("time from the slicer clock edge (ps)")
+    axes.set_ylabel("outp - outn (mV)")
+    axes.set_title(args.title)
+    axes.text(0.02, 0.95, f"{len(instants)} samples, height {height * 1e3:.0f} mV, "
+              f"width {width:.2f} UI at the clock edge", transform=axes.transAxes, va="top")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(args.output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

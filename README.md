@@ -27,7 +27,33 @@ ngspice and the model and benches are Python.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the transistor lane and its blocks as schematics (ngspice, estimated wire
+loads, no layout), in one whole `signoff run signoff/duplex.toml` made by `.ci/run` on a clean
+clone. Each lane run simulates 10.6 ns, 170 UI each way, of which the bits after the first 1.5 ns
+are compared. Such a short run shows no low error rate, and ngspice's devices are silent in
+transient.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Row |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at our receiver (bits compared) | 0 (144) | 0 (136) | 0 (136) | 0 (144) | 0 (144) | met |
+| PRBS7 errors at the far end (bits compared) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | met |
+| Eye height at the slicer input (mV) | 198.3 | 59.4 | 89.3 | 113.6 | 72.2 | met at ss (45) |
+| Eye width at the slicer input (UI) | 0.875 | 0.620 | 0.625 | 0.645 | 0.612 | met at ss (0.40) |
+| Same, wire loads doubled: errors, height, width | | 0, 68.8 mV, 0.643 | 0, 74.3 mV, 0.600 | | | met |
+| Power of the lane, both directions with the clock path (mW) | 6.60 | 5.37 | 5.21 | 8.32 | 8.64 | met at tt (18) |
+| Open far end: bits not equal to ours (of 136 or 144) | 0 | 0 | 2 | 0 | 0 | met at tt, open at ss_cold |
+| Far end shorted to mid-rail: bits not equal to our complement | 0 | 0 | 5 | 30 | 0 | met at tt, open at ss_cold and ff_cold |
+| Deskew range (ps) | 183.3 | 254.5 | 216.2 | 138.0 | 164.0 | met (70) |
+| Deskew largest and smallest step (ps) | 3.46, 1.40 | 4.81, 2.03 | 4.12, 1.29 | 2.60, 1.30 | 3.11, 1.54 | met (5, 0) |
+| Lane bench CPU seconds (per simulated bit) | 482 (2.83) | 460 (2.71) | 477 (2.81) | 519 (3.05) | 491 (2.89) | aim 2 a bit, missed |
+
+The lane and signature benches use codes from sweeps on transistors at tt, not codes found by the
+logic, which is not built yet (`doc/datasheet.rst`). Every row of the specification that is not met
+or not built yet is listed in `signoff/pending` with its reason; the calibration, offset, model,
+logic, training-code and flow rows are among them. The signature bench costs about 920 CPU s at
+each corner for its two transients, and the deskew sweep about 900 CPU s.
+
+![eye at tt](doc/plots/eye_tt.png)
 
 ## Using it
 
