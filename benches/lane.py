@@ -148,7 +148,6 @@ def inverted(points, vdd):
 @dataclass
 class Stimulus:
     lines: list = field(default_factory=list)
-    pins: dict = field(default_factory=dict)
 
 
 def bench_driver(stimulus, pin, points, vdd, size="INVx3_ASAP7_75t_R"):
@@ -156,7 +155,6 @@ def bench_driver(stimulus, pin, points, vdd, size="INVx3_ASAP7_75t_R"):
     source = f"in_{pin}"
     stimulus.lines.append(pwl.spice_pwl(f"v{source}", source, "0", inverted(points, vdd)))
     stimulus.lines.append(f"xdrive_{pin} 0 vdd_bench {source} {pin} {size}")
-    stimulus.pins[pin] = pin
 
 
 def build_stimulus(vdd, stop_time):
@@ -257,12 +255,13 @@ def lane_deck(env, mode, codes, clock_skew=FAR_CLOCK_SKEW, stop_time=STOP_TIME):
     ]
     for name in RX_ORDER:
         lines.append(f"xload_{name} 0 vdd_bench rx_clk2g {name} qn_{name} DFFHQNx1_ASAP7_75t_R")
+    # far_copy exists in send mode only, and every mode saves it
     if mode != "send":
         lines.append("rcopy_stub far_copy 0 1k")
     lines += [
         "",
         # Nodes behind off stacks float at the cold corner, so every node gets
-        # 10 GOhm to ground (67 pA at vdd).
+        # 10 GOhm to ground (70 pA at vdd).
         ".options klu rshunt=1e10",
         # The operating point of the latches and kit flops does not converge, so
         # the run starts from zero with every reset asserted.
@@ -360,7 +359,7 @@ def compare_with_prbs(received, start, complement=False):
     return lag, errors, compared
 
 
-def far_end_received(waves, vdd):
+def far_end_received(waves):
     time = waves["time"]
     signal = wave(waves, "v(far_data)") - wave(waves, "v(far_copy)")
     first = SETTLE_TIME
@@ -405,7 +404,7 @@ def supply_power(waves, vdd, start_time):
 def lane_figures(waves, vdd):
     near = received_words(waves, vdd, SETTLE_TIME)
     _, errors_near, bits_near = compare_with_prbs(near, FAR_PRBS_START)
-    far = far_end_received(waves, vdd)
+    far = far_end_received(waves)
     _, errors_far, bits_far = compare_with_prbs(far, OUR_PRBS_START)
     height, width = slicer_eye(waves, vdd, SETTLE_TIME)
     return {

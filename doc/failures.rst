@@ -113,3 +113,45 @@ Measurement code
   ports at ``params:``.
 - An ngspice batch deck with a ``write`` after ``run`` failed with "no data saved". ASCII raw files
   for the tests are written with ``.options filetype=ascii`` and ``-r``.
+
+Clock path
+----------
+
+- The deskew operating point gave NaN, because each switched load net floated behind an off
+  switch. Every load net now has a keeper to vss gated by the complement bit.
+- With one fixed keeper per bit, the 31 to 32 step was 1.0 ps against about 3.3 ps elsewhere,
+  because the keeper's junction capacitance came per enabled bit rather than per unit. Each bit is
+  now 2^k complete unit cells (switch, keeper, load and wire) scaled together.
+- With 16 to 20 heavily loaded 6-fin stages the clock died or its duty collapsed at ss_hot and
+  code 63, because the stage transitions approached the 62.5 ps half period. The line now has 32
+  lighter stages of 32-fin inverters.
+- With ideal load capacitors the ss_hot to ff_cold delay ratio was 2.25, so a 125 ps range at ff
+  would push the ss step past 5 ps. PMOS gate capacitors, which do not follow the passive spread,
+  brought the ratio to 1.87.
+- The deskew bench took 75 s for 0.2 ns of one code with the Sparse solver, because the code lines
+  are shared by every stage. ``.option klu`` brought it to 6 s.
+- The clock receiver's operating point failed, because the self-biased receiver and the clock chain
+  sit at their trip points. Its bench starts from zero and takes figures after 3 ns.
+
+Lane
+----
+
+- The first lane deck failed its operating point (gmin and source stepping). The lane now starts
+  from zero with every reset asserted (``uic``), as the demux benches do.
+- The first transistor lane cost 7.5 CPU s a simulated bit at tt (2700 FinFETs, a 1 ps step ceiling
+  and the Sparse solver). The time goes into evaluating the BSIM-CMG devices (about 7 us per device
+  per Newton iteration), so it follows the FinFET count. KLU, a 2 ps step ceiling, the replica and
+  driver merges and a shorter run brought it to 2.83 CPU s a bit at tt. The aim of 2 is still
+  missed (``lane-cpu`` in ``signoff/pending``). The replica (628 FinFETs) and the deskew line
+  (668) are the next to shrink.
+- The first lane run with every block as transistors had 5 errors at our receiver and a closed eye
+  at the clock edge. The slicer clocks sat 25 ps after the centre of the eye at the preamp output.
+  The bench's forwarded-clock skew and the deskew code were moved so that the clocks sit at the
+  centre (0 errors, 198 mV at tt).
+- The first signature run at tt had 9 (open) and 16 (short) bits wrong, because the slicer clocks
+  sampled the reflected eye near its crossing. The reflection of our own data is centred about
+  20 ps before the far end's eye, and the signature bench now moves the forwarded clock there. It
+  is error-free at tt, ss_hot and ff_hot, and still misses at ss_cold and ff_cold with one clock
+  phase for every corner.
+- The hand-written raw-file test cases were left out of the first commit by the ``*.raw`` rule of
+  ``.gitignore``, so the tests failed on a clean clone. They are kept as ``.txt`` files.
