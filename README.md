@@ -29,7 +29,7 @@ ngspice and the model and benches are Python.
 
 All figures come from the transistor lane and its blocks as schematics (ngspice, estimated wire
 loads, no layout), in one whole `signoff run signoff/duplex.toml` made by `.ci/run` on a clean
-clone. Each lane run simulates 10.6 ns, 170 UI each way, of which the bits after the first 1.5 ns
+clone on 2026-12-19. Each lane run simulates 10.6 ns, 170 UI each way, of which the bits after the first 1.5 ns
 are compared. Such a short run shows no low error rate, and ngspice's devices are silent in
 transient.
 
@@ -50,8 +50,15 @@ transient.
 The lane and signature benches use codes from sweeps on transistors at tt, not codes found by the
 logic, which is not built yet (`doc/datasheet.rst`). Every row of the specification that is not met
 or not built yet is listed in `signoff/pending` with its reason; the calibration, offset, model,
-logic, training-code and flow rows are among them. The signature bench costs about 920 CPU s at
-each corner for its two transients, and the deskew sweep about 900 CPU s.
+logic, training-code and flow rows are among them.
+
+The same run took 1635 s of wall time on 8 cores for the rows and 844 s for the fault (the
+ser_4to1 phase swap, caught by `spec:open_tt`). The signature bench costs 900 to 990 CPU s at each
+corner for its two transients, and the lane bench 460 to 520. The deskew sweep and the fault do
+not count their own CPU seconds yet.
+
+The eye below is the lane bench at tt of that run, drawn by `benches/eye_plot.py`
+(`make lane eye-plot`).
 
 ![eye at tt](doc/plots/eye_tt.png)
 
