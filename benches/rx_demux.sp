@@ -22,6 +22,8 @@ vick4 ck4g ck4g_a 0
 vick2 ck2g ck2g_a 0
 
 * SLICER OUTPUTS
+* The PWL sources vda and vdb and the compose lines of the expected words are printed by
+* benches/gen/rx_demux_streams.py.
 * Each bit changes 10 ps (clock buffer) plus the clk-to-q after the ckd rising
 * edge that starts it. The clk-to-q steps from 25 to 55 ps by 5 ps, two words
 * a step and eight at 35 ps. B lags A by 62.5 ps, and A and B carry the even

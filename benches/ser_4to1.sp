@@ -1,4 +1,5 @@
 ser_4to1 retiming and 2 GHz phase sweep
+* Written by benches/gen/ser_4to1_deck.py from benches/gen/ser_4to1.sp.in; edit those.
 .include $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp
 
 .option noinit

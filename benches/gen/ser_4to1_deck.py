@@ -1,0 +1,42 @@
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+WORDS = 12
+START = 48
+SAMPLES = 8 * (WORDS - 3)
+
+def prbs7(count):
+    state = [1] * 7
+    bits = []
+    for _ in range(count):
+        bit = state[-7] ^ state[-6]
+        bits.append(bit)
+        state.append(bit)
+    return bits
+
+bits = prbs7(START + 8 * WORDS + 48)[START:]
+
+def pwl(j):
+    vals = [1 - bits[8 * m + j] for m in range(WORDS)]
+    pts = [("0", vals[0])]
+    for m in range(1, WORDS):
+        if vals[m] != vals[m - 1]:
+            t0 = 100 + 500 * m + 30
+            pts.append((f"{t0}p", vals[m - 1]))
+            pts.append((f"{t0 + 17}p", vals[m]))
+    return " ".join(f"{t} {'{vdd}' if v else 0}" for t, v in pts)
+
+sources = "\n".join(f"vd{j} d{j}_src 0 pwl({pwl(j)}) td={{phase}}" for j in range(8))
+buffers = "\n".join(f"xd{j}_buf 0 vdd_bench d{j}_src tx_d{j} INVx2_ASAP7_75t_R" for j in range(8))
+wires = "\n".join(f"cw_tx_d{j} tx_d{j} 0 {{1f*cap_scale}} $ wire from the logic" for j in range(8))
+# compose values, 40 a line
+chunks = [bits[i:i + 40] for i in range(0, len(bits), 40)]
+compose = "compose expected values " + " ".join(str(b) for b in chunks[0])
+for chunk in chunks[1:]:
+    compose += "\n+ " + " ".join(str(b) for b in chunk)
+
+deck = (HERE / "ser_4to1.sp.in").read_text()
+deck = deck.replace("@SOURCES@", sources).replace("@BUFFERS@", buffers).replace("@WIRES@", wires)
+deck = deck.replace("@COMPOSE@", compose).replace("@SAMPLES@", str(SAMPLES)).replace("@WORDS@", str(WORDS))
+deck = deck.replace("@START@", str(START)).replace("@LAST@", str(SAMPLES - 1))
+(HERE.parent / "ser_4to1.sp").write_text(deck)
