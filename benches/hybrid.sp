@@ -31,6 +31,7 @@ vbal1 bal1 0 0
 vbal0 bal0 0 0
 
 * PRBS7 AT 16 GB/S, SEVEN LEAD BITS AND 48 PATTERN BITS
+* vdata is printed by benches/gen/hybrid_pattern.py.
 * vflip pulls the data input low for the pull-up calibration at DC and is zero in transient.
 vdata data_in 0 pwl(
 + 0p {vdd} 53.5p {vdd} 71.5p 0 116p 0 134p {vdd} 178.5p {vdd} 196.5p 0 303.5p 0 321.5p {vdd}
