@@ -53,9 +53,9 @@ or not built yet is listed in `signoff/pending` with its reason; the calibration
 logic, training-code and flow rows are among them.
 
 The same run took 1635 s of wall time on 8 cores for the rows and 844 s for the fault (the
-ser_4to1 phase swap, caught by `spec:open_tt`). The signature bench costs 900 to 990 CPU s at each
-corner for its two transients, and the lane bench 460 to 520. The deskew sweep and the fault do
-not count their own CPU seconds yet.
+ser_4to1 phase swap, caught by `spec:open_tt`). In it the signature bench cost 900 to 990 CPU s at
+each corner for its two transients, and the lane bench 460 to 520; the CPU seconds grow when the
+machine is loaded. The deskew sweep and the fault do not count their own CPU seconds yet.
 
 The eye below is the lane bench at tt of that run, drawn by `benches/eye_plot.py`
 (`make lane eye-plot`).
