@@ -1,20 +1,16 @@
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+
+from benches.prbs import prbs7  # noqa: E402
+
 WORDS = 12
 START = 48
 SAMPLES = 8 * (WORDS - 3)
 
-def prbs7(count):
-    state = [1] * 7
-    bits = []
-    for _ in range(count):
-        bit = state[-7] ^ state[-6]
-        bits.append(bit)
-        state.append(bit)
-    return bits
-
-bits = prbs7(START + 8 * WORDS + 48)[START:]
+bits = [int(bit) for bit in prbs7(START + 8 * WORDS + 48)[START:]]
 
 def pwl(j):
     vals = [1 - bits[8 * m + j] for m in range(WORDS)]
