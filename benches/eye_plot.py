@@ -31,19 +31,18 @@ def main(argv=None):
 
     # one trace per sampling instant, one UI either side
     offsets = np.linspace(-lane.UI, lane.UI, 201)
-    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    figure, axes = plt.subplots(figsize=(7, 4.4), dpi=80)
     for instant in instants[instants < time[-1] - lane.UI]:
         axes.plot(offsets * 1e12, np.interp(instant + offsets, time, differential) * 1e3,
-                  color="tab:blue", alpha=0.25, linewidth=0.8)
+                  color="tab:blue", linewidth=0.6, antialiased=False)
     axes.axvline(0.0, color="black", linewidth=0.8)
     axes.set_xlabel("time from the slicer clock edge (ps)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(args.title)
-    axes.text(0.02, 0.95, f"{len(instants)} samples, height {height * 1e3:.0f} mV, "
-              f"width {width:.2f} UI at the clock edge", transform=axes.transAxes, va="top")
+    axes.set_title(f"{args.title}\n{len(instants)} samples, height {height * 1e3:.0f} mV, "
+                   f"width {width:.2f} UI at the clock edge", fontsize=10)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(args.output)
+    figure.savefig(args.output, pil_kwargs={"optimize": True})
     return 0
 
 

@@ -1,15 +1,19 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches.prbs import prbs7  # noqa: E402
+
 PLAN = [25, 25, 30, 30] + [35]*8 + [40, 40, 45, 45, 50, 50, 55, 55]
 DS = [25, 30, 35, 40, 45, 50, 55]
 C0 = 16
 edge = 17.0   # ps, 20-80 ish source edge
 
-# PRBS7 x^7 + x^6 + 1
-state = 0x7f
-s = []
-for i in range(127):
-    new = ((state >> 6) ^ (state >> 5)) & 1
-    s.append(state & 1)
-    state = ((state << 1) | new) & 0x7f
+# this stream starts one bit before the end of the project's PRBS7 period
+s = [int(value) for value in prbs7(127, start=126)]
+
+
 def bit(n):
     return s[n % 127]
 
