@@ -56,6 +56,26 @@ def test_prbs7_start_wraps():
     assert np.array_equal(prbs7(10, start=125), np.concatenate([prbs7(127)[125:], prbs7(8)]))
 
 
+def test_prbs7_reciprocal_side():
+    bits = prbs7(127 + 7, start=127 - 7, side="b")
+    assert np.all(bits[:7] == 1)
+    assert bits[7:].sum() == 64
+    assert np.array_equal(bits[7:], bits[6:-1] ^ bits[:-7])
+    assert not np.array_equal(bits[7:], bits[1:-6] ^ bits[:-7])
+
+
+def test_prbs7_sides_never_match_at_any_shift():
+    ours = prbs7(127)
+    theirs = prbs7(127, side="b")
+    distances = [np.count_nonzero(np.roll(ours, shift) != theirs) for shift in range(127)]
+    assert min(distances) > 40
+
+
+def test_prbs7_rejects_unknown_side():
+    with pytest.raises(InputError):
+        prbs7(8, side="c")
+
+
 @pytest.mark.parametrize("count, start", [(0, 0), (-3, 0), (5, -1), (2.5, 0), (5, None)])
 def test_prbs7_rejects(count, start):
     with pytest.raises(InputError):
