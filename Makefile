@@ -1,8 +1,9 @@
 CONFIG := signoff/duplex.toml
 CORNER ?= tt
 UNIT_BENCHES := ser_2to1 ser_4to1 tx_driver hybrid rx_preamp rx_slicer rx_demux clk_div clk_rx deskew clk_buf
+RTL := $(shell cat rtl/files.f 2>/dev/null)
 
-.PHONY: all lane signature unit channel eye-plot test signoff $(UNIT_BENCHES)
+.PHONY: all lane signature train logic unit channel eye-plot lint test signoff $(UNIT_BENCHES)
 
 all: lane
 
@@ -11,6 +12,12 @@ lane:
 
 signature:
 	signoff sim $(CONFIG) signature --corner $(CORNER)
+
+train:
+	signoff sim $(CONFIG) train --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic
 
 unit: $(UNIT_BENCHES)
 
@@ -23,6 +30,11 @@ channel:
 # after make lane
 eye-plot:
 	python3 benches/eye_plot.py build/signoff/duplex.sim.lane/spec/lane/$(CORNER)/lane.raw doc/plots/eye_$(CORNER).png
+
+lint:
+	test -n "$(RTL)"
+	verilator --lint-only -Wall --top-module duplex_phy $(RTL)
+	yosys -q -p "read_slang $(RTL); hierarchy -check -top duplex_phy; synth -top duplex_phy -run begin:fine; check -assert"
 
 test:
 	python3 -m pytest -q tests
