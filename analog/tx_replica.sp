@@ -19,15 +19,13 @@ cwng ng vss {0.15f*cap_scale} $ local wire
 cwleg leg vss {0.15f*cap_scale} $ local wire
 .ends
 
-.subckt tx_replica_fixed x out vdd vss params: w=1
+.subckt tx_replica_fixed x pg_stack ng_stack out vdd vss params: w=1
 
 * LEG PRE-DRIVER
-* Same gate drivers as a coded leg with the enables always on. The enables that are always off
-* are left out.
+* Same gate drivers as a coded leg. The stacks end on an always-on enable shared by every fixed
+* leg, as the coded legs share theirs, which keeps the coded legs' timing.
 Npgx pg x vdd vdd pmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: pull-up gate off within the edge
 Npgxn pg x pg_stack vss nmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked pair, fanout 3 into the leg pull-up
-Npgenn pg_stack vdd vss vss nmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: enable always on, keeps the coded legs' timing
-Nngenp ng_stack vss vdd vdd pmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: enable always on, keeps the coded legs' timing
 Nngxp ng x ng_stack vdd pmos_lvt l=20n nfin={max(1,nint(2*w))} $ 2w fins: stacked pair, fanout 3 into the leg pull-down
 Nngxn ng x vss vss nmos_lvt l=20n nfin={max(1,nint(w))} $ w fins: pull-down gate off within the edge
 
@@ -39,12 +37,10 @@ rleg leg out {4k/w*res_scale} $ 4 kOhm/w: leg near 5 kOhm/w, FET share small for
 * WIRE LOADS
 cwpg pg vss {0.15f*cap_scale} $ local wire
 cwng ng vss {0.15f*cap_scale} $ local wire
-cwpgs pg_stack vss {0.15f*cap_scale} $ local wire
-cwngs ng_stack vss {0.15f*cap_scale} $ local wire
 cwleg leg vss {0.15f*cap_scale} $ local wire
 .ends
 
-.subckt tx_replica_stripe db hold holdb up5 up4 up3 up2 up1 up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 out vdd vss params: s=1
+.subckt tx_replica_stripe db hold holdb up5 up4 up3 up2 up1 up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 pgf_stack ngf_stack out vdd vss params: s=1
 
 * IDLE STEERING
 Nxap1 xa db vdd vdd pmos_lvt l=20n nfin={max(1,nint(24*s))} $ 24s fins: fanout 6 into the half's leg gates
@@ -63,7 +59,7 @@ xa3 xa up3 dnb3 pg_stack3 ng_stack3 out vdd vss tx_replica_leg w={8*s}
 xa2 xa up2 dnb2 pg_stack2 ng_stack2 out vdd vss tx_replica_leg w={4*s}
 xa1 xa up1 dnb1 pg_stack1 ng_stack1 out vdd vss tx_replica_leg w={2*s}
 xa0 xa up0 dnb0 pg_stack0 ng_stack0 out vdd vss tx_replica_leg w={1*s}
-xafix xa out vdd vss tx_replica_fixed w={18*s}
+xafix xa pgf_stack ngf_stack out vdd vss tx_replica_fixed w={18*s}
 
 * HALF B, PULLS DOWN IN IDLE
 xb5 xb up5 dnb5 pg_stack5 ng_stack5 out vdd vss tx_replica_leg w={32*s}
@@ -72,7 +68,7 @@ xb3 xb up3 dnb3 pg_stack3 ng_stack3 out vdd vss tx_replica_leg w={8*s}
 xb2 xb up2 dnb2 pg_stack2 ng_stack2 out vdd vss tx_replica_leg w={4*s}
 xb1 xb up1 dnb1 pg_stack1 ng_stack1 out vdd vss tx_replica_leg w={2*s}
 xb0 xb up0 dnb0 pg_stack0 ng_stack0 out vdd vss tx_replica_leg w={1*s}
-xbfix xb out vdd vss tx_replica_fixed w={18*s}
+xbfix xb pgf_stack ngf_stack out vdd vss tx_replica_fixed w={18*s}
 
 * WIRE LOADS
 cwxa xa vss {0.15f*cap_scale} $ local wire
@@ -287,11 +283,13 @@ Npgen1 pg_stack1 zq_up1 vss vss nmos_lvt l=20n nfin=6 $ sum of the stripes' 2w f
 Nngen1 ng_stack1 dnb1 vdd vdd pmos_lvt l=20n nfin=6 $ sum of the stripes' 2w fins
 Npgen0 pg_stack0 zq_up0 vss vss nmos_lvt l=20n nfin=6 $ sum of the stripes' 2w fins
 Nngen0 ng_stack0 dnb0 vdd vdd pmos_lvt l=20n nfin=6 $ sum of the stripes' 2w fins
+Npgenf pgf_stack vdd vss vss nmos_lvt l=20n nfin=44 $ sum of the fixed legs' 2w fins, always on
+Nngenf ngf_stack vss vdd vdd pmos_lvt l=20n nfin=44 $ sum of the fixed legs' 2w fins, always on
 
 * REPLICA DRIVER
-xmain db tx_idle idle_b zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 rep vdd vss tx_replica_stripe s=0.3
-xtrim5 db hold5 holdb5 zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 rep vdd vss tx_replica_stripe s=0.2
-xtrim4 db hold4 holdb4 zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 rep vdd vss tx_replica_stripe s=0.1
+xmain db tx_idle idle_b zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 pgf_stack ngf_stack rep vdd vss tx_replica_stripe s=0.3
+xtrim5 db hold5 holdb5 zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 pgf_stack ngf_stack rep vdd vss tx_replica_stripe s=0.2
+xtrim4 db hold4 holdb4 zq_up5 zq_up4 zq_up3 zq_up2 zq_up1 zq_up0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 pg_stack5 pg_stack4 pg_stack3 pg_stack2 pg_stack1 pg_stack0 ng_stack5 ng_stack4 ng_stack3 ng_stack2 ng_stack1 ng_stack0 pgf_stack ngf_stack rep vdd vss tx_replica_stripe s=0.1
 
 * The four smallest trim stripes use stacked enable devices instead of per-leg gates. They carry
 * a fifth of the replica's drive.
@@ -358,4 +356,6 @@ cwpgs1 pg_stack1 vss {0.15f*cap_scale} $ local wire
 cwngs1 ng_stack1 vss {0.15f*cap_scale} $ local wire
 cwpgs0 pg_stack0 vss {0.15f*cap_scale} $ local wire
 cwngs0 ng_stack0 vss {0.15f*cap_scale} $ local wire
+cwpgsf pgf_stack vss {0.15f*cap_scale} $ local wire
+cwngsf ngf_stack vss {0.15f*cap_scale} $ local wire
 .ends
