@@ -1,0 +1,292 @@
+import time
+
+import numpy as np
+import pytest
+
+from benches.prbs import prbs7
+from model import lane
+from model.lane import FAULTS, LaneModel, ModelError, nominal_params
+
+CODES = {"bal": 2, "ofs_a": 0, "ofs_b": 0, "dsk": 35}
+COUNT = 400
+SETTLED = slice(40, 380)
+
+
+@pytest.fixture(scope="module")
+def params():
+    return nominal_params()
+
+
+@pytest.fixture(scope="module")
+def streams():
+    return prbs7(COUNT, side="a"), prbs7(COUNT, side="b")
+
+
+def run_bits(bits):
+    """Indices of bits equal to both neighbours."""
+    middle = np.arange(1, bits.size - 1)
+    return middle[(bits[middle] == bits[middle - 1]) & (bits[middle] == bits[middle + 1])]
+
+
+# IMPEDANCE
+
+def test_impedance_near_fifty_at_code_31(params):
+    model = LaneModel(params)
+    assert model.impedance("up", 31) == pytest.approx(50.4, abs=0.05)
+    assert model.impedance("dn", 31) == pytest.approx(50.2, abs=0.05)
+    step = model.impedance("up", 30) - model.impedance("up", 31)
+    assert 0.9 < step < 1.3
+
+
+def test_impedance_falls_with_code(params):
+    ohms = [params.impedance("dn", code) for code in range(64)]
+    assert np.all(np.diff(ohms) < 0)
+
+
+def test_zq_compare_asks_for_a_higher_code_when_weak(params):
+    model = LaneModel(params)
+    assert model.zq_compare("up", 20) == 1
+    assert model.zq_compare("up", 40) == 0
+    flips = [code for code in range(63) if model.zq_compare("dn", code) != model.zq_compare("dn", code + 1)]
+    assert flips == [31]
+
+
+def test_impedance_rejects_unknown_half(params):
+    with pytest.raises(ModelError):
+        params.impedance("left", 31)
+
+
+# HEALTHY LANE
+
+def test_far_end_data_error_free_at_the_trained_codes(params, streams):
+    ours, far = streams
+    model = LaneModel(params, seed=3)
+    decided = model.slicer_bits(ours, far, CODES, 0.0)
+    offset = model.far_offset(CODES["dsk"], 0.0)
+    index = np.arange(COUNT)[SETTLED]
+    assert np.count_nonzero(decided[index] != far[index + offset]) == 0
+
+
+def test_far_offset_picks_the_decided_bit(params, streams):
+    ours, far = streams
+    model = LaneModel(params, seed=3)
+    decided = model.slicer_bits(ours, far, CODES, 0.0)
+    offset = model.far_offset(CODES["dsk"], 0.0)
+    index = np.arange(COUNT)[SETTLED]
+    for wrong in (offset - 1, offset + 1):
+        assert np.mean(decided[index] != far[index + wrong]) > 0.3
+
+
+def test_far_phase_moves_the_decided_bit(params):
+    before = lane.far_offset(params, 35, 0.0)
+    assert lane.far_offset(params, 35, params.ui_s) == before - 1
+
+
+def test_main_cursor_near_130_mv(params):
+    model = LaneModel(params, noise_v=0.0, jitter_s=0.0)
+    far = np.zeros(64, dtype=np.uint8)
+    far[30] = 1
+    volts = model.slicer_input(None, far, 2, 35, 0.0)
+    offset = model.far_offset(35, 0.0)
+    main = volts[30 - offset] - volts[20 - offset]
+    assert 0.2 < main < 0.3  # 0-to-1 pulse, twice the 130 mV cursor
+
+
+def test_idle_and_quiet_lane_sits_at_zero(params):
+    model = LaneModel(params, noise_v=0.0, jitter_s=0.0)
+    volts = model.slicer_input(None, None, 2, 35, 0.0, count=32)
+    assert np.all(np.abs(volts) < 1e-9)
+
+
+def test_noise_is_seeded(params, streams):
+    ours, far = streams
+    first = LaneModel(params, seed=5).slicer_input(ours, far, 2, 35, 0.0)
+    again = LaneModel(params, seed=5).slicer_input(ours, far, 2, 35, 0.0)
+    other = LaneModel(params, seed=6).slicer_input(ours, far, 2, 35, 0.0)
+    assert np.array_equal(first, again)
+    spread = np.std(first - other) / np.sqrt(2)
+    assert 0.7e-3 < spread < 2.5e-3
+
+
+def test_fast_path_matches_the_equation(params, streams):
+    ours, far = streams
+    for fault in FAULTS:
+        plan = lane._Plan(params, COUNT, 2, 35, 7e-12, 0.0, fault)
+        times = lane.sample_times(params, COUNT, 35)
+        jitter = np.random.default_rng(4).normal(0.0, 1.5e-12, COUNT)
+        fast = plan.volts(ours, far, jitter)
+        exact = lane.hybrid_output(params, times + jitter, ours, far, 2, 7e-12, fault)
+        assert np.max(np.abs(fast - exact)) < 1e-3, fault
+        assert np.sqrt(np.mean((fast - exact) ** 2)) < 0.1e-3, fault
+        assert np.allclose(plan.volts(ours, far, np.zeros(COUNT)),
+                           lane.hybrid_output(params, times, ours, far, 2, 7e-12, fault), atol=1e-12)
+
+
+def test_slicer_call_is_cheap(params):
+    model = LaneModel(params)
+    ours, far = prbs7(24, side="a"), prbs7(24, side="b")
+    model.slicer_bits(ours, far, CODES, 0.0)
+    start = time.perf_counter()
+    for _ in range(50):
+        model.slicer_bits(ours, far, CODES, 0.0)
+    assert (time.perf_counter() - start) / 50 < 2e-3
+
+
+def test_complete_samples_lie_inside_the_window(params):
+    model = LaneModel(params)
+    first, stop = model.complete_samples(64, 35, 0.0)
+    assert 0 < first < stop < 64
+
+
+# OFFSETS AND SLICERS
+
+def test_offset_trim_moves_each_slicer_alone(params):
+    model = LaneModel(params, offset_a_mv=30.0, noise_v=0.2e-3, jitter_s=0.0)
+    codes = dict(CODES)
+    decided = model.slicer_bits(None, None, codes, 0.0, count=64)
+    assert np.all(decided[0::2] == 0)
+    assert 0 < np.mean(decided[1::2]) < 1
+    codes["ofs_a"] = -13  # -30.4 mV
+    decided = model.slicer_bits(None, None, codes, 0.0, count=64)
+    assert np.all(decided[0::2] == 1)
+
+
+def test_offset_sign_raises_threshold(params):
+    model = LaneModel(params)
+    low, _ = model.thresholds({**CODES, "ofs_a": -10})
+    high, _ = model.thresholds({**CODES, "ofs_a": 10})
+    assert high == pytest.approx(23.4e-3, rel=0.01)
+    assert low == pytest.approx(-23.4e-3, rel=0.01)
+
+
+def test_register_fields(params):
+    assert lane.ofs_from_field(0x40 | 5) == 5
+    assert lane.ofs_from_field(5) == -5
+    assert lane.bal_from_field(0x3E) == -2
+    assert lane.bal_from_field(2) == 2
+    with pytest.raises(ModelError):
+        lane.ofs_from_field(128)
+
+
+# ECHO AND BALANCE
+
+def agreement_on_runs(params, ours, bal, dsk=35):
+    """Fraction of run bits where the slicer agrees with our own bit on the pad."""
+    model = LaneModel(params, seed=2)
+    decided = model.slicer_bits(ours, None, {**CODES, "bal": bal, "dsk": dsk}, 0.0)
+    times = lane.sample_times(params, ours.size, dsk)
+    pad = np.floor((times - params.pad_delay_s) / params.ui_s).astype(int)
+    runs = set(run_bits(ours).tolist())
+    index = [n for n in range(40, ours.size - 10) if pad[n] in runs]
+    return np.mean(decided[index] == ours[pad[index]])
+
+
+def test_weak_replica_leaks_our_data_with_positive_sign(params, streams):
+    ours, _ = streams
+    assert agreement_on_runs(params, ours, -20) > 0.95
+    assert agreement_on_runs(params, ours, 24) < 0.05
+
+
+def test_raising_bal_reduces_the_residual(params):
+    levels = []
+    for bal in (-10, 0, 2, 4, 14):
+        pulse = params.echo_pulse(bal)
+        levels.append(pulse.sum() * params.step_s / params.ui_s)
+    assert np.all(np.diff(levels) < 0)
+    assert abs(levels[2]) < 1e-3
+
+
+def test_swapped_echo_polarity_is_caught(params, streams):
+    ours, _ = streams
+    swapped = lane.LaneParams(**{**vars_of(params), "echo_base": -params.echo_base,
+                                 "echo_slope": -params.echo_slope})
+    assert agreement_on_runs(swapped, ours, -20) < 0.05
+
+
+def vars_of(params):
+    return {name: getattr(params, name) for name in params.__dataclass_fields__ if not name.startswith("_")}
+
+
+# FAULT SIGNATURES
+
+@pytest.mark.parametrize("fault, sign", [("open", 1), ("short_mid", -1)])
+def test_reflection_returns_our_data_with_its_sign(params, streams, fault, sign):
+    ours, far = streams
+    model = LaneModel(params, fault=fault, seed=7)
+    decided = model.slicer_bits(ours, far, CODES, 0.0)
+    offset = model.echo_offset(CODES["dsk"])
+    index = np.arange(COUNT)[SETTLED]
+    correlation = np.mean((2.0 * decided[index] - 1) * (2.0 * ours[index + offset] - 1))
+    assert correlation * sign > 0.95
+    wrong = np.mean((2.0 * decided[index] - 1) * (2.0 * ours[index + offset + 1] - 1))
+    assert abs(wrong) < 0.5
+
+
+def test_reflection_arrives_a_trace_later_than_the_far_data(params):
+    assert lane.echo_offset(params, 50) == lane.far_offset(params, 50, params.trace_delay_s)
+
+
+@pytest.mark.parametrize("fault, stuck", [("short_vss", 0), ("short_vdd", 1)])
+def test_rail_short_sticks_both_slicers_beyond_the_trim(params, streams, fault, stuck):
+    ours, far = streams
+    model = LaneModel(params, fault=fault)
+    for ofs in (-63, 0, 63):
+        codes = {**CODES, "ofs_a": ofs, "ofs_b": ofs}
+        assert np.all(model.slicer_bits(ours, far, codes, 0.0) == stuck)
+        assert np.all(model.slicer_bits(None, None, codes, 0.0, count=32) == stuck)
+
+
+def test_healthy_lane_is_not_a_reflection(params, streams):
+    ours, far = streams
+    model = LaneModel(params, seed=7)
+    decided = model.slicer_bits(ours, far, CODES, 0.0)
+    offset = model.echo_offset(CODES["dsk"])
+    index = np.arange(COUNT)[SETTLED]
+    correlation = np.mean((2.0 * decided[index] - 1) * (2.0 * ours[index + offset] - 1))
+    assert abs(correlation) < 0.3
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("our, far", [
+    (np.array([0, 1, 2]), None),
+    (np.array([0, 1, 1]), np.array([0, 1])),
+    (np.zeros((2, 3)), None),
+    (np.array([]), None),
+])
+def test_garbled_bits_fail(params, our, far):
+    with pytest.raises(ModelError):
+        LaneModel(params).slicer_input(our, far, 2, 35, 0.0)
+
+
+@pytest.mark.parametrize("codes", [
+    {"bal": 32, "ofs_a": 0, "ofs_b": 0, "dsk": 35},
+    {"bal": 0, "ofs_a": 64, "ofs_b": 0, "dsk": 35},
+    {"bal": 0, "ofs_a": 0, "ofs_b": 0, "dsk": 64},
+    {"bal": 0, "ofs_a": 0, "ofs_b": 0},
+    {"bal": 1.5, "ofs_a": 0, "ofs_b": 0, "dsk": 3},
+])
+def test_bad_codes_fail(params, codes):
+    with pytest.raises(ModelError):
+        LaneModel(params).slicer_bits(np.zeros(8, np.uint8), None, codes, 0.0)
+
+
+def test_missing_length_fails(params):
+    with pytest.raises(ModelError):
+        LaneModel(params).slicer_input(None, None, 2, 35, 0.0)
+
+
+def test_unknown_fault_fails(params):
+    with pytest.raises(ModelError):
+        LaneModel(params, fault="shorted")
+
+
+def test_garbled_params_fail(params):
+    with pytest.raises(ModelError):
+        lane.LaneParams(**{**vars_of(params), "dsk_delay_s": params.dsk_delay_s[:10]})
+    with pytest.raises(ModelError):
+        lane.LaneParams(**{**vars_of(params), "far_pulse": params.far_pulse[:1]})
+    bad = params.echo_base.copy()
+    bad[5] = np.nan
+    with pytest.raises(ModelError):
+        lane.LaneParams(**{**vars_of(params), "echo_base": bad})
