@@ -187,6 +187,106 @@ class LaneParams:
         if self.far_pulse.shape[0] != 2:
             raise ModelError("far_pulse needs one row for each of our own bit states")
 
+    @classmethod
+    def from_characterisation(cls, char, taps=16, step=STEP):
+        """Params from the block runs at one corner (SI units throughout).
+
+        echo: e(t; bal) = e0(t) + bal de(t), a least-squares line through the pulses fitted at
+        each characterised bal code, and likewise the mid-rail level. far: one pulse for each of
+        our own held bit states. Impedance, deskew delay and slicer threshold are interpolated.
+        """
+        from model.fit import pulse_from_prbs
+
+        if not isinstance(char, dict):
+            raise ModelError(f"characterisation must be a dict, got {type(char).__name__}")
+        missing = [key for key in ("corner", "zq", "echo", "far", "deskew", "slicer", "swing_v") if key not in char]
+        if missing:
+            raise ModelError(f"characterisation lacks {', '.join(missing)}")
+        section = {}
+        for key, fields in (("zq", ("codes", "up_ohm", "dn_ohm")), ("echo", ("time", "waves", "bits", "launch")),
+                            ("far", ("time", "waves", "bits", "launch")), ("deskew", ("codes", "delay_s")),
+                            ("slicer", ("codes", "threshold_v"))):
+            if not isinstance(char[key], dict):
+                raise ModelError(f"characterisation {key} must be a dict")
+            absent = [name for name in fields if name not in char[key]]
+            if absent:
+                raise ModelError(f"characterisation {key} lacks {', '.join(absent)}")
+            section[key] = char[key]
+        ui = UI
+
+        def fit(name, state):
+            part = section[name]
+            try:
+                return pulse_from_prbs(part["time"], part["waves"][state], part["bits"], ui, part["launch"],
+                                       taps, step)
+            except ModelError as exc:
+                raise ModelError(f"{name} wave {state}: {exc}") from None
+
+        # Echo against bal
+        echo = section["echo"]
+        if not isinstance(echo["waves"], dict) or len(echo["waves"]) < 2:
+            raise ModelError("echo needs waves at two or more bal codes")
+        bals = sorted(echo["waves"])
+        for bal in bals:
+            _code("bal", bal)
+        fits = [fit("echo", bal) for bal in bals]
+        pulses = np.vstack([item.pulse_v for item in fits])
+        (slope, base) = np.polyfit(np.array(bals, dtype=float), pulses, 1)
+        levels = [item.mid_level(ui) for item in fits]
+        level_slope, level_base = np.polyfit(np.array(bals, dtype=float), levels, 1)
+        per_ui = int(round(ui / step))
+        if slope.sum() / per_ui >= 0:
+            raise ModelError("residual echo rises with bal; more replica strength must reduce it, "
+                             "so the replica or preamp polarity is swapped")
+
+        # Far end at each of our own bit states
+        far = section["far"]
+        if not isinstance(far["waves"], dict) or sorted(far["waves"]) != [0, 1]:
+            raise ModelError("far needs waves for our own bit held at 0 and at 1")
+        far_pulse = np.vstack([fit("far", state).pulse_v for state in (0, 1)])
+        for state in (0, 1):
+            main = far_pulse[state][np.argmax(np.abs(far_pulse[state]))]
+            if main <= 0:
+                raise ModelError(f"far pulse with our bit at {state} has a negative main cursor; "
+                                 "the preamp inputs are swapped")
+
+        # Tables against code
+        def table(name, codes, values):
+            codes = _array(f"{name} codes", codes)
+            values = _array(f"{name} values", values)
+            if codes.size != values.size:
+                raise ModelError(f"{name} has {codes.size} codes and {values.size} values")
+            order = np.argsort(codes)
+            return codes[order], values[order]
+
+        zq_codes, up = table("zq up", section["zq"]["codes"], section["zq"]["up_ohm"])
+        _, down = table("zq dn", section["zq"]["codes"], section["zq"]["dn_ohm"])
+        dsk_codes, delay = table("deskew", section["deskew"]["codes"], section["deskew"]["delay_s"])
+        ofs_codes, threshold = table("slicer", section["slicer"]["codes"], section["slicer"]["threshold_v"])
+        if np.polyfit(ofs_codes, threshold, 1)[0] <= 0:
+            raise ModelError("slicer threshold falls with ofs code; its sign bit is swapped")
+
+        return cls(
+            corner=str(char["corner"]),
+            swing_v=char["swing_v"],
+            zq_codes=zq_codes,
+            zq_up_ohm=up,
+            zq_dn_ohm=down,
+            echo_base=base,
+            echo_slope=slope,
+            echo_level=(level_base, level_slope),
+            far_pulse=far_pulse,
+            dsk_codes=dsk_codes,
+            dsk_delay_s=delay,
+            ofs_codes=ofs_codes,
+            ofs_threshold_v=threshold,
+            pad_delay_s=char.get("pad_delay_s", 12e-12),
+            trace_delay_s=char.get("trace_delay_s", 20e-12),
+            step_s=step,
+            source="characterised",
+            notes=[f"echo fitted at bal {bals}", f"{taps} taps a pulse"],
+        )
+
     # Tables
     def tables(self):
         """Per-code lookups for the lane's hot path, built once. Treat the params as frozen after."""

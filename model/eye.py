@@ -1,0 +1,279 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.lane import (LaneParams, ModelError, _bits, _number, check_codes, far_offset, hybrid_output,
+                        lookup, sample_times)
+
+JITTER = 1.5e-12
+NOISE = 1e-3
+BER = 1e-12
+VOLT_STEP = 0.1e-3
+JITTER_SPAN = 8.0  # sigma each side
+JITTER_POINTS = 33
+SMALLEST_CURSOR = 1e-6
+MIN_NOISE = 0.02e-3
+
+
+# CURSORS
+
+@dataclass(frozen=True)
+class Cursors:
+    """Pulse values at one sampling instant, for bit symbols b - 1/2.
+
+    v = mid + sum_j (a_j - 1/2) echo_j + sum_j (f_j - 1/2) far[s]_j, s = a_state
+    where a_j is our bit n + j and f_j the far end's bit n + j for sample n.
+    """
+
+    mid: float
+    echo_index: np.ndarray
+    echo: np.ndarray
+    far_index: np.ndarray
+    far: np.ndarray  # (2, taps), for our pad state 0 and 1
+    main: int  # far bit index decided at this instant
+    state: int  # our bit index on the pad
+
+
+def instant_of(params, codes, far_phase_s, skew_s=0.0, sample_delay_s=None):
+    """Sampling instant after our bit's launch: delay(dsk) + skew unless given outright."""
+    if sample_delay_s is not None:
+        return _number("sample_delay_s", sample_delay_s)
+    return params.delay(codes["dsk"]) + _number("skew_s", skew_s)
+
+
+def cursors(params, bal, instant, far_phase_s):
+    ui = params.ui_s
+    step = params.step_s
+    echo_pulse = params.echo_pulse(bal)
+
+    def taps(start, length):
+        newest = int(np.floor((instant - start) / ui))
+        index = newest - np.arange(int(length * step / ui) + 2)
+        return index, instant - start - index * ui
+
+    echo_index, tau = taps(0.0, echo_pulse.size)
+    echo = lookup(echo_pulse, step, tau)
+    far_index, tau = taps(far_phase_s, params.far_pulse.shape[1])
+    far = np.vstack([lookup(row, step, tau) for row in params.far_pulse])
+    main = int(np.round((instant - far_phase_s - params.far_peak_s()) / ui))
+    state = int(np.floor((instant - params.pad_delay_s) / ui))
+    return Cursors(params.echo_mid(bal), echo_index, echo, far_index, far, main, state)
+
+
+# PEAK DISTORTION
+
+def peak_distortion_height(main, others):
+    """Worst-case eye of 0-to-1 pulse cursors: main minus the sum of every other |cursor|."""
+    return float(main - np.sum(np.abs(np.asarray(others, dtype=float))))
+
+
+def peak_distortion(params, codes, far_phase_s, skew_s=0.0, sample_delay_s=None):
+    """Worst-case noise-free eye at the sampling instant, with the bit patterns that reach it.
+
+    Returns (height V, worst one, worst zero), each pattern a dict {"our": {j: bit}, "far": {j: bit}}
+    of bit indices relative to the sample.
+    """
+    if not isinstance(params, LaneParams):
+        raise ModelError("params must be LaneParams")
+    codes = check_codes(codes)
+    instant = instant_of(params, codes, far_phase_s, skew_s, sample_delay_s)
+    cursor = cursors(params, codes["bal"], instant, far_phase_s)
+    worst = {}
+    for target in (1, 0):
+        sign = 1 if target == 1 else -1  # ones are pushed down, zeros up
+        best = None
+        for state in (0, 1):
+            far = cursor.far[state]
+            echo = cursor.echo
+            ours = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.echo_index, echo)}
+            if cursor.state in ours:
+                ours[cursor.state] = state
+            theirs = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.far_index, far)}
+            theirs[cursor.main] = target
+            level = cursor.mid
+            level += sum((ours[int(j)] - 0.5) * value for j, value in zip(cursor.echo_index, echo))
+            level += sum((theirs[int(j)] - 0.5) * value for j, value in zip(cursor.far_index, far))
+            if best is None or sign * level < sign * best[0]:
+                best = (level, {"our": ours, "far": theirs})
+        worst[target] = best
+    return worst[1][0] - worst[0][0], worst[1][1], worst[0][1]
+
+
+# STATISTICAL EYE
+
+def level_densities(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, skew_s=0.0, sample_delay_s=None,
+                    main=None):
+    """Voltage grid and the probability in each bin of the slicer input, given the decided far
+    bit (row 0 for a zero, row 1 for a one).
+
+    Every other bit is an independent, equiprobable symbol, so the ISI has the characteristic
+    function prod_j cos(pi f c_j) for cursors c_j. With Gaussian noise of sigma it becomes
+        P(f) = exp(-2 pi^2 sigma^2 f^2 - 2 pi i f L) prod_j cos(pi f c_j)
+    around the level L of the decided bit, and one inverse FFT gives the density. Jitter is
+    Gaussian, integrated on JITTER_POINTS instants over +/-8 sigma. main fixes the decided far
+    bit (relative to the sample), else the one nearest its pulse peak is taken.
+    """
+    if not isinstance(params, LaneParams):
+        raise ModelError("params must be LaneParams")
+    codes = check_codes(codes)
+    jitter_s = _number("jitter_s", jitter_s)
+    noise_v = _number("noise_v", noise_v)
+    far_phase_s = _number("far_phase_s", far_phase_s)
+    if jitter_s < 0:
+        raise ModelError("jitter must not be negative")
+    if noise_v < MIN_NOISE:
+        raise ModelError(f"the statistical eye needs {MIN_NOISE * 1e3:g} mV of noise or more; "
+                         "use peak_distortion for a noise-free worst case")
+    instant = instant_of(params, codes, far_phase_s, skew_s, sample_delay_s)
+    if main is None:
+        main = cursors(params, codes["bal"], instant, far_phase_s).main
+
+    if jitter_s > 0:
+        shifts = np.linspace(-JITTER_SPAN, JITTER_SPAN, JITTER_POINTS) * jitter_s
+        weights = np.exp(-0.5 * (shifts / jitter_s) ** 2)
+        weights /= weights.sum()
+    else:
+        shifts, weights = np.zeros(1), np.ones(1)
+
+    # Grid wide enough that no level's noise wraps round
+    sets = [cursors(params, codes["bal"], instant + shift, far_phase_s) for shift in shifts]
+    reach = max(abs(item.mid) + 0.5 * np.abs(item.echo).sum() + 0.5 * np.abs(item.far).sum(axis=1).max()
+                for item in sets)
+    step = min(VOLT_STEP, noise_v / 4)
+    bins = int(np.ceil((reach + 2 * JITTER_SPAN * noise_v) / step))
+    volts = (np.arange(2 * bins) - bins) * step
+    frequency = np.fft.rfftfreq(volts.size, step)
+    noise = np.exp(-2 * (np.pi * noise_v * frequency) ** 2)
+
+    spectra = np.zeros((2, frequency.size), dtype=complex)
+    for weight, item in zip(weights, sets):
+        for state in (0, 1):
+            fixed = item.echo_index == item.state
+            bias = item.mid + (state - 0.5) * item.echo[fixed].sum()
+            far = item.far[state]
+            centre = far[item.far_index == main].sum()
+            others = np.concatenate([item.echo[~fixed], far[item.far_index != main]])
+            others = others[np.abs(others) > SMALLEST_CURSOR]
+            isi = np.prod(np.cos(np.pi * frequency[None, :] * others[:, None]), axis=0) * noise
+            for target in (0, 1):
+                level = bias + (target - 0.5) * centre - volts[0]
+                spectra[target] += 0.5 * weight * isi * np.exp(-2j * np.pi * frequency * level)
+    densities = np.fft.irfft(spectra, volts.size, axis=1)
+    return volts, np.clip(densities, 0.0, None)
+
+
+def eye_from_densities(volts, densities, ber=BER):
+    """Height between the ber quantiles: P(v < top | one) = ber and P(v > bottom | zero) = ber."""
+    ber = _number("ber", ber)
+    if not 0 < ber < 0.5:
+        raise ModelError(f"ber must lie between 0 and 0.5, got {ber}")
+    ones = np.cumsum(densities[1])
+    zeros = np.cumsum(densities[0][::-1])
+    top = np.interp(ber, ones, volts)
+    bottom = np.interp(ber, zeros, volts[::-1])
+    return float(top - bottom)
+
+
+def statistical_eye(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, ber=BER, skew_s=0.0,
+                    sample_delay_s=None, main=None):
+    """Eye height in V at the sampling instant that the codes give, at the given BER."""
+    volts, densities = level_densities(params, codes, far_phase_s, jitter_s, noise_v, skew_s, sample_delay_s, main)
+    return eye_from_densities(volts, densities, ber)
+
+
+def assumptions(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, ber=BER, skew_s=0.0):
+    """What statistical_eye assumes, as text for a bench log."""
+    codes = check_codes(codes)
+    instant = instant_of(params, codes, far_phase_s, skew_s)
+    taps = int(round(params.far_pulse.shape[1] * params.step_s / params.ui_s))
+    return "\n".join([
+        f"model eye ({params.source} figures, corner {params.corner}): estimate, not a measurement",
+        f"  pulses at the slicer input, {taps} UI long on a {params.step_s * 1e12:g} ps grid, superposed linearly",
+        "  far-end pulse chosen by our own bit on the pad at the instant (gain against data state)",
+        f"  residual echo pulse linear in bal, evaluated at bal {codes['bal']}",
+        f"  sampling {instant * 1e12:.2f} ps after our launch (dsk {codes['dsk']}), far end "
+        f"{far_phase_s * 1e12:.2f} ps after ours",
+        "  every bit other than the decided one is independent and equiprobable",
+        f"  jitter Gaussian {jitter_s * 1e12:g} ps rms, unbounded to 8 sigma; noise Gaussian {noise_v * 1e3:g} mV rms",
+        f"  height between the {ber:g} quantiles of ones and of zeros; slicer offset not included",
+    ])
+
+
+# EYE AT GIVEN BITS
+
+def eye_at(params, codes, our_bits, far_bits, far_phase_s, skew_s=0.0, sample_delay_s=None, index=None):
+    """Noise-free eye height at the slicer instants: min over ones minus max over zeros.
+
+    Sample n is taken at n T + delay(dsk) + skew (or sample_delay_s) after our bit n leaves and
+    decides the far end's bit n + offset. index picks the samples judged; by default every sample
+    whose decided bit and later bits lie inside the arrays, after the first 16 UI.
+    """
+    if not isinstance(params, LaneParams):
+        raise ModelError("params must be LaneParams")
+    codes = check_codes(codes)
+    our_bits = _bits("our_bits", our_bits)
+    far_bits = _bits("far_bits", far_bits)
+    if our_bits is None or far_bits is None:
+        raise ModelError("eye_at needs both our bits and the far end's bits")
+    if our_bits.size != far_bits.size:
+        raise ModelError(f"{our_bits.size} of our bits against {far_bits.size} far bits")
+    far_phase_s = _number("far_phase_s", far_phase_s)
+    instant = instant_of(params, codes, far_phase_s, skew_s, sample_delay_s)
+    ui = params.ui_s
+    count = our_bits.size
+    times = np.arange(count) * ui + instant
+    offset = int(np.round((instant - far_phase_s - params.far_peak_s()) / ui))
+
+    if index is None:
+        newest = np.floor(np.maximum(times, times - far_phase_s) / ui) + 1
+        index = np.flatnonzero((newest < count) & (times > 16 * ui) & (np.arange(count) + offset >= 0))
+    index = np.asarray(index, dtype=np.int64)
+    if index.size == 0 or np.any(index < 0) or np.any(index >= count):
+        raise ModelError("no valid samples to judge")
+    truth_index = index + offset
+    if np.any(truth_index < 0) or np.any(truth_index >= count):
+        raise ModelError("a judged sample decides a far bit outside the array")
+    truth = far_bits[truth_index]
+    if np.count_nonzero(truth) < 2 or np.count_nonzero(truth == 0) < 2:
+        raise ModelError("eye needs at least two ones and two zeros")
+
+    volts = hybrid_output(params, times[index], our_bits, far_bits, codes["bal"], far_phase_s)
+    return float(volts[truth == 1].min() - volts[truth == 0].max())
+
+
+# PHASE SWEEPS
+
+def worst_phase(params, codes, trained_phase_s=0.0, phases=None, skew_s=0.0, jitter_s=JITTER, noise_v=NOISE,
+                ber=BER):
+    """Relative phase of our transmitter against the far end's that gives the smallest eye.
+
+    The forwarded clock ties the sampling instant to the far end's bits, so the instant moves
+    with the far end: at phase p it lies delay(dsk) + skew + (p - trained phase) after our launch.
+    Returns (worst phase s, phases s, heights V).
+    """
+    codes = check_codes(codes)
+    ui = params.ui_s
+    if phases is None:
+        phases = trained_phase_s + np.arange(0.0, ui, 2e-12)
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise ModelError("phases must be a non-empty list of finite times")
+    base = params.delay(codes["dsk"]) + _number("skew_s", skew_s) - _number("trained_phase_s", trained_phase_s)
+    heights = np.array([statistical_eye(params, codes, phase, jitter_s, noise_v, ber,
+                                        sample_delay_s=base + phase) for phase in phases])
+    worst = int(np.argmin(heights))
+    return float(phases[worst]), phases, heights
+
+
+def bathtub(params, codes, far_phase_s, offsets_s=None, skew_s=0.0, jitter_s=JITTER, noise_v=NOISE, ber=BER):
+    """Eye height against the sampling instant's offset from where the codes put it.
+    Returns (offsets s, heights V); a closed eye reads negative."""
+    codes = check_codes(codes)
+    if offsets_s is None:
+        offsets_s = np.arange(-0.5, 0.5 + 1e-9, 1 / 25) * params.ui_s
+    offsets_s = np.asarray(offsets_s, dtype=float)
+    instant = instant_of(params, codes, far_phase_s, skew_s)
+    main = cursors(params, codes["bal"], instant, far_phase_s).main
+    heights = np.array([statistical_eye(params, codes, far_phase_s, jitter_s, noise_v, ber,
+                                        sample_delay_s=instant + offset, main=main) for offset in offsets_s])
+    return offsets_s, heights
