@@ -188,12 +188,16 @@ class LaneParams:
             raise ModelError("far_pulse needs one row for each of our own bit states")
 
     @classmethod
-    def from_characterisation(cls, char, taps=16, step=STEP):
+    def from_characterisation(cls, char, taps=16, step=STEP, peak_limit_s=2 * UI):
         """Params from the block runs at one corner (SI units throughout).
 
         echo: e(t; bal) = e0(t) + bal de(t), a least-squares line through the pulses fitted at
         each characterised bal code, and likewise the mid-rail level. far: one pulse for each of
         our own held bit states. Impedance, deskew delay and slicer threshold are interpolated.
+
+        A bit list one or more UI late still fits, with the pulse moved later by as much, so the
+        peaks of the far pulse and of the balance step de must come within peak_limit_s of the
+        launch (the bit's start at the driver input).
         """
         from model.fit import pulse_from_prbs
 
@@ -238,6 +242,9 @@ class LaneParams:
         if slope.sum() / per_ui >= 0:
             raise ModelError("residual echo rises with bal; more replica strength must reduce it, "
                              "so the replica or preamp polarity is swapped")
+        if np.argmax(np.abs(slope)) * step > peak_limit_s:
+            raise ModelError(f"echo balance step peaks {np.argmax(np.abs(slope)) * step * 1e12:.1f} ps after "
+                             f"launch, later than {peak_limit_s * 1e12:.1f} ps; the bits or launch are late")
 
         # Far end at each of our own bit states
         far = section["far"]
@@ -249,6 +256,10 @@ class LaneParams:
             if main <= 0:
                 raise ModelError(f"far pulse with our bit at {state} has a negative main cursor; "
                                  "the preamp inputs are swapped")
+            peak = np.argmax(np.abs(far_pulse[state])) * step
+            if peak > peak_limit_s:
+                raise ModelError(f"far pulse peaks {peak * 1e12:.1f} ps after launch, later than "
+                                 f"{peak_limit_s * 1e12:.1f} ps; the bits or launch are late")
 
         # Tables against code
         def table(name, codes, values):

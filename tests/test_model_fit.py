@@ -1,0 +1,230 @@
+import numpy as np
+import pytest
+
+from benches.prbs import prbs7
+from model.fit import characterisation_from_params, pulse_from_prbs
+from model.lane import STEP, UI, LaneModel, LaneParams, ModelError, lookup, nominal_params
+
+TAPS = 16
+LAUNCH = 0.3e-9
+LEVEL = 0.012
+
+
+@pytest.fixture(scope="module")
+def params():
+    return nominal_params()
+
+
+@pytest.fixture(scope="module")
+def char(params):
+    return characterisation_from_params(params)
+
+
+def known_pulse():
+    """Raised-cosine pulse with a small undershoot, 0 outside 0..400 ps."""
+    time = np.arange(TAPS * int(round(UI / STEP))) * STEP
+    main = 0.2 * np.where(time < 150e-12, np.sin(np.pi * time / 150e-12) ** 2, 0.0)
+    under = -0.02 * np.where((time > 150e-12) & (time < 400e-12),
+                             np.sin(np.pi * (time - 150e-12) / 250e-12) ** 2, 0.0)
+    return main + under
+
+
+def synthetic_wave(pulse, bits, seed=1):
+    """Wave of a linear channel on an uneven time grid, like a simulator's."""
+    random = np.random.default_rng(seed)
+    time = np.cumsum(random.uniform(0.2e-12, 0.9e-12, int((bits.size * UI + LAUNCH) / 0.4e-12)))
+    time = time[time < bits.size * UI + LAUNCH]
+    index = np.arange(bits.size)
+    wave = LEVEL + np.array([np.sum(bits * lookup(pulse, STEP, instant - LAUNCH - index * UI)) for instant in time])
+    return time, wave
+
+
+@pytest.fixture(scope="module")
+def wave():
+    bits = prbs7(260, side="b")
+    time, value = synthetic_wave(known_pulse(), bits)
+    return time, value, bits
+
+
+# PULSE FROM PRBS
+
+def test_known_pulse_is_recovered(wave):
+    time, value, bits = wave
+    fit = pulse_from_prbs(time, value, bits, UI, LAUNCH, TAPS)
+    pulse = known_pulse()
+    assert np.max(np.abs(fit.pulse_v - pulse)) < 0.002 * pulse.max()
+    assert fit.level_v == pytest.approx(LEVEL, abs=1e-5)
+    assert fit.time_s[1] - fit.time_s[0] == pytest.approx(STEP)
+    assert fit.mid_level(UI) == pytest.approx(LEVEL + 0.5 * pulse.sum() * STEP / UI, abs=1e-5)
+
+
+def test_doubled_pulse_fails_the_old_answer(wave):
+    time, value, bits = wave
+    fit = pulse_from_prbs(time, 2 * (value - LEVEL) + LEVEL, bits, UI, LAUNCH, TAPS)
+    pulse = known_pulse()
+    assert np.max(np.abs(fit.pulse_v - pulse)) > 0.5 * pulse.max()
+    assert np.max(np.abs(fit.pulse_v - 2 * pulse)) < 0.004 * pulse.max()
+
+
+def test_inverted_wave_gives_an_inverted_pulse(wave):
+    time, value, bits = wave
+    fit = pulse_from_prbs(time, -value, bits, UI, LAUNCH, TAPS)
+    assert fit.pulse_v[np.argmax(np.abs(fit.pulse_v))] < 0
+
+
+@pytest.mark.parametrize("lag", [1, 2, 5])
+def test_bits_early_fail(wave, lag):
+    time, value, bits = wave
+    with pytest.raises(ModelError, match="explain"):
+        pulse_from_prbs(time, value, np.roll(bits, lag), UI, LAUNCH, TAPS)
+
+
+def test_bits_late_move_the_pulse_a_ui(wave):
+    time, value, bits = wave
+    fit = pulse_from_prbs(time, value, np.roll(bits, -1), UI, LAUNCH, TAPS)
+    peak = np.argmax(fit.pulse_v) * STEP
+    assert peak == pytest.approx(np.argmax(known_pulse()) * STEP + UI, abs=1e-12)
+
+
+def test_other_polynomial_fails(wave):
+    time, value, _ = wave
+    with pytest.raises(ModelError, match="explain"):
+        pulse_from_prbs(time, value, prbs7(260, side="a"), UI, LAUNCH, TAPS)
+
+
+def test_too_few_taps_fail(wave):
+    time, value, bits = wave
+    with pytest.raises(ModelError):
+        pulse_from_prbs(time, value, bits, UI, LAUNCH, 4)
+
+
+@pytest.mark.parametrize("change", ["nan", "backwards", "short_wave", "bits_two", "step", "taps", "few_bits",
+                                    "missing"])
+def test_garbled_input_fails(wave, change):
+    time, value, bits = wave
+    time, value, bits = time.copy(), value.copy(), bits.copy()
+    arguments = {"time": time, "wave": value, "bits": bits, "ui": UI, "launch": LAUNCH, "taps": TAPS}
+    if change == "nan":
+        value[100] = np.nan
+    elif change == "backwards":
+        time[50], time[51] = time[51], time[50]
+    elif change == "short_wave":
+        arguments["wave"] = value[:-3]
+    elif change == "bits_two":
+        bits[7] = 2
+    elif change == "step":
+        arguments["step"] = 0.3e-12
+    elif change == "taps":
+        arguments["taps"] = 0
+    elif change == "few_bits":
+        arguments["bits"] = bits[:30]
+    elif change == "missing":
+        arguments["wave"] = None
+    with pytest.raises(ModelError):
+        pulse_from_prbs(**arguments)
+
+
+# PARAMS FROM CHARACTERISATION
+
+def test_round_trip_recovers_the_model(params, char):
+    fitted = LaneParams.from_characterisation(char)
+    size = fitted.far_pulse.shape[1]
+    assert np.max(np.abs(fitted.far_pulse - params.far_pulse[:, :size])) < 0.3e-3
+    assert np.max(np.abs(fitted.echo_base - params.echo_base[:size])) < 1e-3
+    assert np.max(np.abs(fitted.echo_slope - params.echo_slope[:size])) < 0.02e-3
+    assert fitted.echo_mid(2) == pytest.approx(params.echo_mid(2), abs=0.2e-3)
+    assert fitted.impedance("up", 31) == pytest.approx(50.4, abs=0.1)
+    assert fitted.delay(35) == pytest.approx(params.delay(35), abs=0.2e-12)
+    assert fitted.threshold(-5) == pytest.approx(-5 * 2.34e-3, abs=0.05e-3)
+    assert fitted.source == "characterised"
+
+
+def test_round_trip_keeps_the_gain_against_our_state(params, char):
+    fitted = LaneParams.from_characterisation(char)
+    ratio = fitted.far_pulse[1].max() / fitted.far_pulse[0].max()
+    assert ratio == pytest.approx(0.985 / 1.015, abs=0.002)
+
+
+def test_fitted_balance_null_and_direction(char):
+    fitted = LaneParams.from_characterisation(char)
+    per_ui = UI / STEP
+    residual = [fitted.echo_pulse(bal).sum() / per_ui for bal in range(-32, 32)]
+    assert np.all(np.diff(residual) < 0)
+    crossing = np.interp(0.0, residual[::-1], np.arange(-32, 32)[::-1])
+    assert crossing == pytest.approx(2.0, abs=0.2)
+
+
+def test_fitted_model_runs_the_lane_error_free(char):
+    fitted = LaneParams.from_characterisation(char)
+    model = LaneModel(fitted, seed=4)
+    ours, far = prbs7(300, side="a"), prbs7(300, side="b")
+    decided = model.slicer_bits(ours, far, {"bal": 2, "ofs_a": 0, "ofs_b": 0, "dsk": 35}, 0.0)
+    offset = model.far_offset(35, 0.0)
+    index = np.arange(30, 280)
+    assert np.count_nonzero(decided[index] != far[index + offset]) == 0
+
+
+def swapped(char, section, key, change):
+    copy = {name: (dict(value) if isinstance(value, dict) else value) for name, value in char.items()}
+    copy[section] = dict(copy[section])
+    copy[section][key] = change(copy[section][key])
+    return copy
+
+
+def test_swapped_echo_polarity_fails(char):
+    bad = swapped(char, "echo", "waves", lambda waves: {bal: -wave for bal, wave in waves.items()})
+    with pytest.raises(ModelError, match="polarity"):
+        LaneParams.from_characterisation(bad)
+
+
+def test_swapped_bal_codes_fail(char):
+    bad = swapped(char, "echo", "waves", lambda waves: {-bal: wave for bal, wave in waves.items()})
+    with pytest.raises(ModelError, match="polarity"):
+        LaneParams.from_characterisation(bad)
+
+
+def test_swapped_preamp_inputs_fail(char):
+    bad = swapped(char, "far", "waves", lambda waves: {state: -wave for state, wave in waves.items()})
+    with pytest.raises(ModelError, match="main cursor"):
+        LaneParams.from_characterisation(bad)
+
+
+def test_swapped_offset_sign_fails(char):
+    bad = swapped(char, "slicer", "threshold_v", lambda values: [-value for value in values])
+    with pytest.raises(ModelError, match="sign"):
+        LaneParams.from_characterisation(bad)
+
+
+@pytest.mark.parametrize("section", ["far", "echo"])
+def test_late_bits_fail(char, section):
+    bad = swapped(char, section, "bits", lambda bits: np.roll(bits, -1))
+    with pytest.raises(ModelError, match="late"):
+        LaneParams.from_characterisation(bad)
+
+
+@pytest.mark.parametrize("section", ["far", "echo"])
+def test_early_bits_fail(char, section):
+    bad = swapped(char, section, "bits", lambda bits: np.roll(bits, 1))
+    with pytest.raises(ModelError, match="explain"):
+        LaneParams.from_characterisation(bad)
+
+
+def test_our_own_echo_as_far_data_fails(char):
+    bad = swapped(char, "far", "bits", lambda bits: prbs7(bits.size, side="a"))
+    with pytest.raises(ModelError):
+        LaneParams.from_characterisation(bad)
+
+
+@pytest.mark.parametrize("change", [
+    lambda char: {key: value for key, value in char.items() if key != "far"},
+    lambda char: swapped(char, "echo", "waves", lambda waves: {2: waves[2]}),
+    lambda char: swapped(char, "far", "waves", lambda waves: {0: waves[0]}),
+    lambda char: swapped(char, "zq", "up_ohm", lambda values: values[:-1]),
+    lambda char: swapped(char, "deskew", "delay_s", lambda values: [np.nan] + list(values[1:])),
+    lambda char: swapped(char, "echo", "waves", lambda waves: {**waves, 40: waves[2]}),
+    lambda char: swapped(char, "far", "time", lambda time: time[::-1]),
+    lambda char: "not a dict",
+])
+def test_garbled_characterisation_fails(char, change):
+    with pytest.raises(ModelError):
+        LaneParams.from_characterisation(change(char))
