@@ -1,0 +1,204 @@
+import json
+import os
+import traceback
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+
+from tb import cases
+from tb.apb import Apb, STATES, fields, pack
+from tb.link import parse_status
+
+LANE_REGISTERS = ("LANE_CODE", "LANE_SIG", "LANE_ERR", "LANE_ALIGN")
+DIE_REGISTERS = ("ID", "CTRL", "STATUS", "FAIL", "ZQ", "FAULT_LOCAL", "FAULT_REMOTE", "FAULT_UNION",
+                 "REPAIR", "RANGE", "CHECK_BITS")
+OUTPUTS = ("prdata", "pready", "pslverr", "tx_d", "zq_up", "zq_dn", "zq_sel", "bal", "ofs_a", "ofs_b",
+           "dsk", "tx_idle", "train_done", "train_fail", "link_up")
+
+
+def resolved(handle):
+    """Unsigned value of a vector; unknown bits read as 0 and are counted."""
+    value = handle.value
+    if value.is_resolvable:
+        return value.to_unsigned(), 0
+    text = str(value).lower()
+    unknown = sum(text.count(c) for c in "xzuwl-")
+    return int("".join("1" if c in "1h" else "0" for c in text), 2), unknown
+
+
+class PairRun:
+    def __init__(self, dut, spec):
+        self.dut = dut
+        self.spec = spec
+        self.case = cases.make(spec)
+        self.link = self.case.link
+        self.apb = (Apb(dut, "a"), Apb(dut, "b"))
+        self.status = (parse_status(0), parse_status(0))
+        self.running = True
+        self.unknown_cycles = 0
+        self.done_cycle = [None, None]
+        self.release_cycle = [None, None]
+        self.trace = {"cycle": [], "state": [], "zq_up": [], "zq_dn": [], "codes": []}
+        self.state_a = 0
+
+    async def loop(self):
+        dut, link = self.dut, self.link
+        edge = RisingEdge(dut.clk_ser_a)
+        handles = (dut.lanes_a, dut.lanes_b, dut.status_a, dut.status_b)
+        rx = (dut.rx_next_a, dut.rx_next_b)
+        compare = (dut.zq_cmp_a, dut.zq_cmp_b)
+        reset = (dut.rst_n_a, dut.rst_n_b)
+        while self.running:
+            await edge
+            values = [resolved(handle) for handle in handles]
+            if any(unknown for _value, unknown in values):
+                self.unknown_cycles += 1
+            status = (parse_status(values[2][0]), parse_status(values[3][0]))
+            self.status = status
+            cycle = link.cycle
+            for die in (0, 1):
+                if self.release_cycle[die] is None and reset[die].value == 1:
+                    self.release_cycle[die] = cycle
+                if self.done_cycle[die] is None and status[die]["train_done"]:
+                    self.done_cycle[die] = cycle
+            words = link.step(values[0][0], values[1][0])
+            for die in (0, 1):
+                rx[die].value = words[die]
+                compare[die].value = link.zq_cmp(die, status[die])
+            if cycle % 32 == 0:
+                self.trace["cycle"].append(cycle)
+                self.trace["state"].append(self.state_a)
+                self.trace["zq_up"].append(status[0]["zq_up"])
+                self.trace["zq_dn"].append(status[0]["zq_dn"])
+                self.trace["codes"].append([dict(codes) for codes in link.codes[0][:4]])
+
+    async def poll_state(self):
+        # Die A's sequencer state for the trace, read over APB
+        while self.running:
+            for _ in range(256):
+                await RisingEdge(self.dut.clk_word_a)
+            if self.dut.rst_n_a.value == 1 and not self.busy:
+                self.busy = True
+                try:
+                    value = await self.apb[0].read("STATUS")
+                    self.state_a = fields("STATUS", value, self.case.lanes)["state"]
+                finally:
+                    self.busy = False
+
+    async def cycles(self, count):
+        target = self.link.cycle + count
+        while self.link.cycle < target:
+            await RisingEdge(self.dut.clk_ser_a)
+
+    async def release(self, die, ns):
+        handle = (self.dut.rst_n_a, self.dut.rst_n_b)[die]
+        if ns is None:
+            return
+        await Timer(ns, "ns")
+        handle.value = 1
+        await self.cycles(8)
+        for name, value in self.case.registers.items():
+            await self.locked(self.apb[die].write(name, value))
+
+    async def locked(self, transfer):
+        while self.busy:
+            await RisingEdge(self.dut.clk_word_a)
+        self.busy = True
+        try:
+            return await transfer
+        finally:
+            self.busy = False
+
+    def settled(self):
+        dies = [die for die in (0, 1) if self.case.reset_ns[die] is not None]
+        return all(self.status[die]["train_done"] or self.status[die]["train_fail"] for die in dies)
+
+    async def snapshot(self):
+        lanes = self.case.lanes
+        registers = []
+        for die in (0, 1):
+            if self.case.reset_ns[die] is None:
+                registers.append(None)
+                continue
+            values = {}
+            for name in DIE_REGISTERS:
+                values[name] = fields(name, await self.locked(self.apb[die].read(name)), lanes)
+            for name in LANE_REGISTERS:
+                values[name] = [fields(name, await self.locked(self.apb[die].read(name, lane)), lanes)
+                                for lane in range(lanes)]
+            registers.append(values)
+        return registers
+
+    async def run(self):
+        dut, case = self.dut, self.case
+        self.busy = False
+        dut.rst_n_a.value = 0
+        dut.rst_n_b.value = 0
+        cocotb.start_soon(self.loop())
+        cocotb.start_soon(self.poll_state())
+        for die in (0, 1):
+            cocotb.start_soon(self.release(die, case.reset_ns[die]))
+
+        # Training, limited by cycle count
+        while not self.settled() and self.link.cycle < case.train_cycles:
+            await self.cycles(64)
+        self.trained_cycle = self.link.cycle
+
+        # PRBS7 check after alignment
+        self.check_cycle = None
+        if all(status["link_up"] for status in self.status):
+            for die in (0, 1):
+                control = await self.locked(self.apb[die].read("CTRL"))
+                await self.locked(self.apb[die].write("CTRL", control | pack("CTRL", case.lanes, clear_errors=1)))
+            self.check_cycle = self.link.cycle + 16
+            case.plan_flips(self.check_cycle)
+            await self.cycles(case.check_cycles)
+        registers = await self.snapshot()
+        self.end_cycle = self.link.cycle
+        self.running = False
+        return registers
+
+
+@cocotb.test()
+async def case(dut):
+    spec = json.loads(Path(os.environ["DUPLEX_CASE"]).read_text())
+    result = {"name": spec["name"], "checks": [], "figures": {}}
+    try:
+        run = PairRun(dut, spec)
+        registers = await run.run()
+        result["checks"], result["figures"] = run.case.evaluate(run, registers)
+        result["trace"] = run.trace
+        result["states"] = STATES
+    except Exception as exc:
+        result["error"] = "".join(traceback.format_exception(exc))[-4000:]
+    Path(os.environ["DUPLEX_RESULT"]).write_text(json.dumps(result))
+
+
+@cocotb.test()
+async def reset(dut):
+    """Power-up with reset asserted and every input known, then release; counts unknown output bits."""
+    result = {"name": "reset", "checks": [], "figures": {}}
+    try:
+        for die in ("a", "b"):
+            getattr(dut, f"rst_n_{die}").value = 0
+        unknown = checked = 0
+        for phase, wait, level in (("in reset", 40, 0), ("after release", 40, 1)):
+            for die in ("a", "b"):
+                getattr(dut, f"rst_n_{die}").value = level
+            await Timer(wait, "ns")
+            for die in ("a", "b"):
+                instance = getattr(dut, f"die_{die}")
+                for name in OUTPUTS:
+                    value = getattr(instance, name).value
+                    text = str(value).lower()
+                    bad = sum(1 for c in text if c not in "01")
+                    unknown += bad
+                    checked += len(text)
+                    if bad:
+                        result["checks"].append([f"{phase}: die {die} {name} known", False, text])
+        result["figures"] = {"reset_unknown_bits": unknown, "reset_output_bits": checked}
+        result["checks"].append(["every output bit known", unknown == 0, f"{unknown} of {checked}"])
+    except Exception as exc:
+        result["error"] = "".join(traceback.format_exception(exc))[-4000:]
+    Path(os.environ["DUPLEX_RESULT"]).write_text(json.dumps(result))

@@ -1,0 +1,485 @@
+import dataclasses
+import pickle
+
+import numpy as np
+
+from model.lane import UI, LaneModel, nominal_params
+from tb import expect
+from tb.checks import CheckError, stream_errors
+from tb.link import LaneEnd, Link, min_latency
+
+BAL_STEP = 0.0125  # replica strength a balance step
+TRIMS = ("zq_up", "zq_dn", "ofs_a", "ofs_b", "bal", "dsk")
+KINDS = {"open": 1, "short_mid": 2, "short_vss": 3, "short_vdd": 3}
+CAUSE_RANGE, CAUSE_TIMEOUT, CAUSE_TWO_FAULTY = 1, 2, 3
+
+# Bench timing, in 2 GHz cycles
+TRAIN_CYCLES = 60000
+CHECK_CYCLES = 1200
+BLOCK = 8
+REGISTERS = {}
+
+
+# PARAMETERS
+
+def lagged(params, lag_s):
+    """The same lane with the replica a further lag_s late: the echo gains lag_s times the slope
+    of our own pulse, which the balance slope carries (one step is 1.25% of it)."""
+    own = -params.echo_slope / BAL_STEP
+    base = params.echo_base + lag_s * np.gradient(own, params.step_s)
+    return dataclasses.replace(params, echo_base=base)
+
+
+def fast_corner(params):
+    """Deskew line of the fastest corner: 138 ps over the 63 codes."""
+    codes = params.dsk_codes
+    return dataclasses.replace(params, corner="ff_cold", dsk_delay_s=40e-12 + 138e-12 * codes / codes[-1])
+
+
+def load_params(spec):
+    source = spec.get("params", "nominal")
+    if source == "nominal":
+        return nominal_params()
+    if source == "ff":
+        return fast_corner(nominal_params())
+    if source == "lagged":
+        return lagged(nominal_params(), spec.get("replica_lag_s", 1.5e-12))
+    if source == "quiet":
+        return quiet_echo(nominal_params(), 1e-3)
+    with open(source, "rb") as handle:
+        params = pickle.load(handle)
+    return params
+
+
+# CASE
+
+class Case:
+    def __init__(self, spec):
+        self.spec = spec
+        self.name = spec["name"]
+        self.lanes = spec.get("lanes", 17)
+        self.reset_ns = spec.get("reset_ns", [20, 20])
+        self.train_cycles = spec.get("train_cycles", TRAIN_CYCLES)
+        self.check_cycles = spec.get("check_cycles", CHECK_CYCLES)
+        self.registers = spec.get("registers", REGISTERS)
+        block = spec.get("block", BLOCK)
+        self.params = load_params(spec)
+        random = np.random.default_rng(spec.get("seed", 1))
+
+        # Per-lane draws from the case's seed
+        lanes = self.lanes
+        offsets = random.normal(0.0, 15.0, (2, lanes, 2)).clip(-60, 60)
+        skews = random.uniform(-8e-12, 8e-12, (2, lanes))
+        phases = random.uniform(4e-12, UI - 4e-12, lanes)
+        extra = random.integers(0, 16, (2, lanes))
+        for key, table in (("offsets", offsets), ("skews", skews), ("extra", extra)):
+            for die, lane, value in spec.get(key, []):
+                table[die, lane] = value
+        for lane, value in spec.get("phases", []):
+            phases[lane] = value
+        faults = [["healthy"] * lanes, ["healthy"] * lanes]
+        for die, lane, fault in spec.get("faults", []):
+            faults[die][lane] = fault
+        self.faults = faults
+        self.extra = extra
+
+        self.models = [[LaneModel(self.params, seed=1000 * die + lane + 7919 * spec.get("seed", 1),
+                                  offset_a_mv=offsets[die, lane, 0], offset_b_mv=offsets[die, lane, 1],
+                                  skew_s=skews[die, lane], fault=faults[die][lane])
+                        for lane in range(lanes)] for die in (0, 1)]
+        base = min_latency(block)
+        ends = [[LaneEnd(self.models[die][lane], phases[lane], base + int(extra[die, lane]))
+                 for lane in range(lanes)] for die in (0, 1)]
+        self.link = Link(ends[0], ends[1], self.train_cycles + self.check_cycles + 4000,
+                         self.models[0][0], self.models[1][0], block=block)
+        self.flips = []
+        for hook in spec.get("hooks", []):
+            self.link.hooks.append(HOOKS[hook["kind"]](self, **hook.get("args", {})))
+
+    def plan_flips(self, first_cycle):
+        """Errors put into die A's received stream on lane 0 once the checkers run."""
+        count = self.spec.get("flips", 0)
+        if count:
+            bits = [8 * (first_cycle + 40 + 97 * index) + 3 for index in range(count)]
+            self.link.flips[(0, 0)] = set(bits)
+            self.flips = bits
+
+    def evaluate(self, run, registers):
+        check = Checks(self, run, registers)
+        CHECKS[self.spec["check"]](check)
+        return check.results, check.figures
+
+
+# HOOKS
+
+def offset_drift(case, die, lane, drift_mv):
+    """Adds drift_mv to both slicers once the lane's driver first leaves idle (step 3)."""
+    state = {"done": False}
+
+    def hook(link, cycle):
+        if not state["done"] and not link.idle[die, lane, cycle]:
+            model = case.models[die][lane]
+            model.offset_v = tuple(value + drift_mv * 1e-3 for value in model.offset_v)
+            state["done"] = True
+    return hook
+
+
+HOOKS = {"offset_drift": offset_drift}
+
+
+# CHECKS
+
+class Checks:
+    def __init__(self, case, run, registers):
+        self.case = case
+        self.run = run
+        self.registers = registers
+        self.results = []
+        self.figures = {}
+
+    def expect(self, label, ok, detail=""):
+        self.results.append([label, bool(ok), str(detail)])
+        return ok
+
+    def die_name(self, die):
+        return "ab"[die]
+
+    def mask(self, lanes):
+        value = 0
+        for lane in lanes:
+            value |= 1 << lane
+        return value
+
+    def train_us(self, die):
+        run = self.run
+        if run.done_cycle[die] is None or run.release_cycle[die] is None:
+            return None
+        return (run.done_cycle[die] - run.release_cycle[die]) * 0.5e-3
+
+    # Outcomes
+    def trained(self):
+        for die in (0, 1):
+            status = self.registers[die]["STATUS"]
+            fail = self.registers[die]["FAIL"]
+            self.expect(f"die {self.die_name(die)} trains and links up",
+                        status["train_done"] and status["link_up"] and not status["train_fail"],
+                        f"STATUS {status}, FAIL {fail}")
+            time = self.train_us(die)
+            if time is not None:
+                self.figures[f"train_us_{self.die_name(die)}"] = round(time, 3)
+
+    def failed(self, die, cause, lane=None, trim=None):
+        registers = self.registers[die]
+        status, fail = registers["STATUS"], registers["FAIL"]
+        name = self.die_name(die)
+        self.expect(f"die {name} fails calibration", status["train_fail"] and not status["link_up"],
+                    f"STATUS {status}")
+        self.expect(f"die {name} failure cause {cause}", fail["valid"] and fail["cause"] == cause, f"FAIL {fail}")
+        if lane is not None:
+            self.expect(f"die {name} failure names lane {lane}", fail["lane"] == lane, f"FAIL {fail}")
+        if trim is not None:
+            self.expect(f"die {name} failure names trim {trim}", TRIMS[fail["trim"]] == trim
+                        if fail["trim"] < len(TRIMS) else False, f"FAIL {fail}")
+
+    def repaired(self, lane):
+        union = self.mask([lane])
+        for die in (0, 1):
+            registers = self.registers[die]
+            name = self.die_name(die)
+            self.expect(f"die {name} applies the fault map {{{lane}}}", registers["FAULT_UNION"]["lanes"] == union,
+                        f"FAULT_UNION {registers['FAULT_UNION']['lanes']:#x}")
+            repair = registers["REPAIR"]
+            self.expect(f"die {name} moves lane {lane} to the spare", repair["active"] and repair["lane"] == lane,
+                        f"REPAIR {repair}")
+
+    def unrepaired(self):
+        for die in (0, 1):
+            registers = self.registers[die]
+            name = self.die_name(die)
+            self.expect(f"die {name} marks no lane faulty", registers["FAULT_UNION"]["lanes"] == 0,
+                        f"FAULT_UNION {registers['FAULT_UNION']['lanes']:#x}")
+            self.expect(f"die {name} leaves the spare unused", not registers["REPAIR"]["active"],
+                        f"REPAIR {registers['REPAIR']}")
+
+    def prbs_clean(self, faulty=()):
+        """The logic's checkers and the bench's own count on every lane that carries data."""
+        run, link = self.run, self.case.link
+        if run.check_cycle is None:
+            self.expect("PRBS7 check ran", False, "the link never came up")
+            return
+        lanes = self.case.lanes
+        used = [lane for lane in range(lanes) if lane not in faulty]
+        if not faulty:
+            used = used[:-1]
+        flipped = len(self.case.flips)
+        for die in (0, 1):
+            registers = self.registers[die]
+            name = self.die_name(die)
+            bits = registers["CHECK_BITS"]["count"]
+            self.expect(f"die {name} checkers compared {self.case.check_cycles * 4} bits or more",
+                        bits >= self.case.check_cycles * 4, f"CHECK_BITS {bits}")
+            errors = {lane: registers["LANE_ERR"][lane]["count"] for lane in range(lanes - 1)}
+            wanted = {lane: 0 for lane in errors}
+            if die == 0 and flipped:
+                wanted[0] = flipped
+            self.expect(f"die {name} logic counts {sum(wanted.values())} PRBS7 errors", errors == wanted,
+                        f"LANE_ERR {errors}")
+            self.figures[f"logic_errors_{name}"] = sum(errors.values()) - sum(wanted.values())
+
+            # Bench count: each die's decisions against the far end's sent bits
+            first = run.check_cycle
+            total = compared = 0
+            for lane in used:
+                model = self.case.models[die][lane]
+                codes = link.codes[die][lane]
+                end = link.ends[die][lane]
+                offset = model.far_offset(codes["dsk"], end.far_phase_s)
+                received = link.received(die, lane, first)
+                sent = link.sent(1 - die, lane, first)[die:]
+                # Sample n decides the far end's bit n + offset; die B's far bit n is die A's n + 1
+                pad = 16
+                lags = [pad - offset + step for step in (-1, 0, 1)]
+                try:
+                    found = stream_errors(received, sent[pad:], lags, minimum=self.case.check_cycles * 4)
+                except CheckError as exc:
+                    self.expect(f"die {name} lane {lane} stream measured", False, exc)
+                    continue
+                total += found["errors"]
+                compared += found["compared"]
+            self.expect(f"die {name} bench sees no bit error", total == 0 and compared > 0,
+                        f"{total} errors in {compared} bits")
+            self.figures[f"bench_errors_{name}"] = total
+            self.figures[f"bench_bits_{name}"] = compared
+
+    # Trained codes against the model
+    def codes_near_nulls(self, dies=(0, 1), lanes=None, dsk=True):
+        lanes = range(self.case.lanes - 1) if lanes is None else lanes
+        for die in dies:
+            name = self.die_name(die)
+            registers = self.registers[die]
+            model = self.case.models[die][0]
+            for half, field in (("up", "zq_up"), ("dn", "zq_dn")):
+                null, code = expect.zq_null(model, half), registers["ZQ"][field]
+                self.expect(f"die {name} {field} {code} within 1 of the model's {null}", abs(code - null) <= 1)
+            worst = {"ofs": 0, "bal": 0, "dsk": 0.0}
+            for lane in lanes:
+                model = self.case.models[die][lane]
+                codes = self.case.link.codes[die][lane]
+                for slicer in ("a", "b"):
+                    null = expect.ofs_null(model, slicer)
+                    miss = codes[f"ofs_{slicer}"] - null
+                    worst["ofs"] = max(worst["ofs"], abs(miss))
+                    self.expect(f"die {name} lane {lane} ofs_{slicer} within 2 of the model's null",
+                                abs(miss) <= 2, f"code {codes[f'ofs_{slicer}']}, null {null}")
+                null, _echo = expect.bal_null(model, codes["dsk"])
+                worst["bal"] = max(worst["bal"], abs(codes["bal"] - null))
+                self.expect(f"die {name} lane {lane} bal within 2 of the model's null", abs(codes["bal"] - null) <= 2,
+                            f"code {codes['bal']}, null {null}")
+                if dsk:
+                    end = self.case.link.ends[die][lane]
+                    try:
+                        centre, window, _passing = expect.eye_centre(model, codes, end.far_phase_s)
+                    except CheckError as exc:
+                        self.expect(f"die {name} lane {lane} has an inner eye", False, exc)
+                        continue
+                    worst["dsk"] = max(worst["dsk"], abs(codes["dsk"] - centre))
+                    self.expect(f"die {name} lane {lane} dsk within 3 of the eye centre",
+                                abs(codes["dsk"] - centre) <= 3,
+                                f"code {codes['dsk']}, centre {centre} of window {window}")
+            for key, value in worst.items():
+                self.figures[f"worst_{key}_miss_{name}"] = value
+
+
+# CASE CHECKS
+
+def check_healthy(check):
+    check.trained()
+    check.unrepaired()
+    check.prbs_clean()
+    check.codes_near_nulls()
+
+
+def check_repaired(check):
+    lane = check.case.spec["faulty_lane"]
+    check.trained()
+    check.repaired(lane)
+    kind = KINDS[check.case.faults[0][lane]]
+    for die in (0, 1):
+        found = check.registers[die]["LANE_SIG"][lane]["kind"]
+        check.expect(f"die {check.die_name(die)} lane {lane} signature kind {kind}", found == kind,
+                     f"LANE_SIG {check.registers[die]['LANE_SIG'][lane]}")
+    check.prbs_clean(faulty=[lane])
+
+
+def check_one_sided(check):
+    lane = check.case.spec["faulty_lane"]
+    check.trained()
+    check.repaired(lane)
+    local = [check.registers[die]["FAULT_LOCAL"]["lanes"] for die in (0, 1)]
+    check.expect("only die a finds the fault", local == [check.mask([lane]), 0], f"FAULT_LOCAL {local}")
+    remote = check.registers[1]["FAULT_REMOTE"]["lanes"]
+    check.expect("die b learns it from die a", remote == check.mask([lane]), f"FAULT_REMOTE {remote:#x}")
+    check.prbs_clean(faulty=[lane])
+
+
+def check_trim_range(check):
+    lane, trim = check.case.spec["range_lane"], check.case.spec["range_trim"]
+    check.failed(0, CAUSE_RANGE, lane=lane, trim=trim)
+    check.expect(f"die a RANGE names lane {lane}", check.registers[0]["RANGE"]["lanes"] == check.mask([lane]),
+                 f"RANGE {check.registers[0]['RANGE']['lanes']:#x}")
+    check.expect(f"die a does not take lane {lane} for faulty", check.registers[0]["FAULT_LOCAL"]["lanes"] == 0,
+                 f"FAULT_LOCAL {check.registers[0]['FAULT_LOCAL']['lanes']:#x}")
+
+
+def check_two_faulty(check):
+    lanes = check.case.spec["faulty_lanes"]
+    for die in (0, 1):
+        check.failed(die, CAUSE_TWO_FAULTY)
+        union = check.registers[die]["FAULT_UNION"]["lanes"]
+        check.expect(f"die {check.die_name(die)} fault map holds lanes {lanes}", union == check.mask(lanes),
+                     f"FAULT_UNION {union:#x}")
+
+
+def check_no_answer(check):
+    check.failed(0, CAUSE_TIMEOUT)
+    check.expect("die a never links up", not check.run.status[0]["link_up"])
+
+
+def check_latencies(check):
+    """Every open lane is found open, each at a lag that follows its own receive latency."""
+    for die in (0, 1):
+        name = check.die_name(die)
+        rows = check.registers[die]["LANE_SIG"]
+        spread = []
+        for lane in range(check.case.lanes - 1):
+            row = rows[lane]
+            check.expect(f"die {name} lane {lane} open at {check.case.extra[die, lane]} bits of latency",
+                         row["kind"] == KINDS["open"], f"LANE_SIG {row}")
+            model = check.case.models[die][lane]
+            spread.append(row["lag"] - check.case.extra[die, lane] + model.echo_offset(row["sig_dsk"]))
+        # Run-bit correlation peaks over three lags, so the reported lag may sit one bit either side
+        check.expect(f"die {name} signature lags follow the latencies", max(spread) - min(spread) <= 2,
+                     f"lag - latency + echo offset: {spread}")
+        check.failed(die, CAUSE_TWO_FAULTY)
+
+
+def check_start_phases(check):
+    check.trained()
+    check.unrepaired()
+    check.prbs_clean()
+    for die in (0, 1):
+        slips = [check.registers[die]["LANE_ALIGN"][lane]["slip"] for lane in range(check.case.lanes - 1)]
+        phases = sorted({int(check.case.extra[die, lane]) % 16 for lane in range(check.case.lanes - 1)})
+        check.expect(f"die {check.die_name(die)} meets all 16 word start phases", phases == list(range(16)),
+                     f"phases {phases}")
+        check.expect(f"die {check.die_name(die)} slips lanes 16 different ways", len(set(slips)) == 16,
+                     f"slips {slips}")
+
+
+def check_balance(check):
+    for die in (0, 1):
+        name = check.die_name(die)
+        for lane in range(check.case.lanes - 1):
+            model = check.case.models[die][lane]
+            codes = check.case.link.codes[die][lane]
+            null, _echo = expect.bal_null(model, codes["dsk"])
+            skew = model.skew_s * 1e12
+            check.expect(f"die {name} lane {lane} (skew {skew:.1f} ps) bal within 2 of {null}",
+                         abs(codes["bal"] - null) <= 2, f"bal {codes['bal']}")
+        check.expect(f"die {name} no balance out of range", check.registers[die]["RANGE"]["lanes"] == 0,
+                     f"RANGE {check.registers[die]['RANGE']['lanes']:#x}, FAIL {check.registers[die]['FAIL']}")
+
+
+def check_small_residual(check):
+    lane = check.case.spec["quiet_lane"]
+    check.trained()
+    check.unrepaired()
+    model = check.case.models[0][lane]
+    codes = check.case.link.codes[0][lane]
+    residual = expect.echo_on_runs(model, codes["bal"], codes["dsk"])
+    offsets = [1e3 * (value + model.params.threshold(codes[f"ofs_{slicer}"]))
+               for value, slicer in zip(model.offset_v, "ab")]
+    check.figures["quiet_lane_echo_mv"] = round(1e3 * residual, 2)
+    check.figures["quiet_lane_offset_mv"] = round(max(offsets, key=abs), 2)
+    check.expect(f"lane {lane} residual offset about 4 mV", all(2.5 <= abs(value) <= 6 for value in offsets),
+                 f"{offsets} mV")
+    check.prbs_clean()
+
+
+def check_deskew_ends(check):
+    check.trained()
+    check.prbs_clean()
+    check.codes_near_nulls(dsk=True)
+
+
+CHECKS = {
+    "healthy": check_healthy, "repaired": check_repaired, "one_sided": check_one_sided,
+    "trim_range": check_trim_range, "two_faulty": check_two_faulty, "no_answer": check_no_answer,
+    "latencies": check_latencies, "start_phases": check_start_phases, "balance": check_balance,
+    "small_residual": check_small_residual, "deskew_ends": check_deskew_ends,
+}
+
+
+def make(spec):
+    return Case(spec)
+
+
+# SUITE
+
+def eye_skews(params, phases, codes):
+    """Skews that put each lane's eye centre (the far pulse's peak) at the given deskew code."""
+    skews = []
+    for phase, code in zip(phases, codes):
+        skew = phase + params.far_peak_s() - params.delay(code)
+        skews.append((skew + UI / 2) % UI - UI / 2)
+    return skews
+
+
+def quiet_echo(params, residual_v, dsk=32):
+    """Moves the balance null by the fraction of a step that leaves residual_v on run bits."""
+    model = LaneModel(params, noise_v=0.0, jitter_s=0.0)
+    per_step = abs(expect.echo_on_runs(model, 3, dsk) - expect.echo_on_runs(model, 2, dsk))
+    shift = residual_v / per_step
+    return dataclasses.replace(params, echo_base=params.echo_base - shift * params.echo_slope)
+
+
+def suite(lanes=17):
+    data = range(lanes - 1)
+    both = (0, 1)
+    ff = fast_corner(nominal_params())
+    phases = np.random.default_rng(15).uniform(4e-12, UI - 4e-12, lanes)
+    ends = [1.7 if lane < (lanes - 1) // 2 else 61.3 for lane in range(lanes)]
+    skew_a = eye_skews(ff, phases, ends)
+    skew_b = eye_skews(ff, [UI - phase for phase in phases], ends)
+
+    def faults(fault, *where):
+        return [[die, lane, fault] for die in both for lane in where]
+
+    return [
+        {"name": "healthy", "check": "healthy", "seed": 1, "flips": 5},
+        {"name": "open_lane", "check": "repaired", "seed": 2, "faults": faults("open", 5), "faulty_lane": 5},
+        {"name": "short_mid", "check": "repaired", "seed": 3, "faults": faults("short_mid", 9), "faulty_lane": 9},
+        {"name": "short_vss", "check": "repaired", "seed": 4, "faults": faults("short_vss", 2), "faulty_lane": 2},
+        {"name": "short_vdd", "check": "repaired", "seed": 5, "faults": faults("short_vdd", 12),
+         "faulty_lane": 12},
+        {"name": "trim_range", "check": "trim_range", "seed": 6, "offsets": [[0, 7, [190.0, 5.0]]],
+         "range_lane": 7, "range_trim": "ofs_a"},
+        {"name": "two_faulty", "check": "two_faulty", "seed": 7, "faults": faults("open", 3, 11),
+         "faulty_lanes": [3, 11]},
+        {"name": "no_answer", "check": "no_answer", "seed": 8, "reset_ns": [20, None]},
+        {"name": "skewed_reset", "check": "healthy", "seed": 9, "reset_ns": [20, 1020]},
+        {"name": "one_sided", "check": "one_sided", "seed": 10, "faults": [[0, 4, "open"]], "faulty_lane": 4},
+        {"name": "start_phases", "check": "start_phases", "seed": 11,
+         "extra": [[die, lane, lane] for die in both for lane in data]},
+        {"name": "replica_lag", "check": "balance", "seed": 12, "params": "lagged", "replica_lag_s": 1.5e-12,
+         "skews": [[die, lane, (lane + 0.5) * UI / (lanes - 1) - UI / 2] for die in both for lane in data]},
+        {"name": "open_latencies", "check": "latencies", "seed": 13, "faults": faults("open", *data),
+         "extra": [[die, lane, lane] for die in both for lane in data]},
+        {"name": "quiet_lane", "check": "small_residual", "seed": 14, "params": "quiet", "quiet_lane": 6,
+         "offsets": [[0, 6, [2 * 2.34, -3 * 2.34]]],
+         "hooks": [{"kind": "offset_drift", "args": {"die": 0, "lane": 6, "drift_mv": 4.0}}]},
+        {"name": "deskew_ends", "check": "deskew_ends", "seed": 15, "params": "ff",
+         "phases": [[lane, phases[lane]] for lane in range(lanes)],
+         "skews": [[0, lane, skew_a[lane]] for lane in range(lanes)]
+         + [[1, lane, skew_b[lane]] for lane in range(lanes)]},
+    ]

@@ -1,0 +1,68 @@
+import numpy as np
+
+from benches.prbs import prbs7
+from model.lane import CODE_RANGES
+from tb.checks import CheckError, inner_centre, run_mask
+
+Z_TARGET = 50.0
+
+
+def zq_null(model, half):
+    """Code whose impedance lies nearest the 50 Ohm reference."""
+    codes = np.arange(64)
+    return int(codes[np.argmin([abs(model.impedance(half, code) - Z_TARGET) for code in codes])])
+
+
+def ofs_null(model, slicer):
+    """Signed trim whose threshold, with the slicer's own offset, lies nearest 0 V."""
+    low, high = CODE_RANGES["ofs_a"]
+    codes = np.arange(low, high + 1)
+    index = 0 if slicer == "a" else 1
+    thresholds = [model.thresholds({"bal": 0, "ofs_a": code, "ofs_b": code, "dsk": 0})[index]
+                  for code in codes]
+    return int(codes[np.argmin(np.abs(thresholds))])
+
+
+def echo_on_runs(model, bal, dsk, bits=508):
+    """Mean slicer input on run bits with our PRBS7 and the far end quiet: the half difference
+    between our ones and our zeros, so the sign says which way the replica is off."""
+    ours = prbs7(bits, 0, "a")
+    volts = model.slicer_input(ours, None, bal, dsk, 1e-12)
+    offset = model.echo_offset(dsk)
+    first, stop = 40, bits - 8
+    index = np.arange(first, stop)
+    source = index + offset
+    mask = run_mask(ours)[source]
+    ones = volts[index][mask & (ours[source] == 1)]
+    zeros = volts[index][mask & (ours[source] == 0)]
+    if ones.size < 8 or zeros.size < 8:
+        raise CheckError("too few run bits to judge the echo")
+    return (ones.mean() - zeros.mean()) / 2
+
+
+def bal_null(model, dsk):
+    """Balance code with the smallest echo on run bits (a sign change, found by scanning)."""
+    low, high = CODE_RANGES["bal"]
+    codes = np.arange(low, high + 1)
+    echo = np.array([echo_on_runs(model, int(code), dsk) for code in codes])
+    return int(codes[np.argmin(np.abs(echo))]), echo
+
+
+def eye_scan(model, codes, far_phase_s, bits=254):
+    """Passing deskew codes: no error over `bits` of both PRBS7 streams, at the given trims."""
+    ours = prbs7(bits, 0, "a")
+    far = prbs7(bits, 0, "b")
+    passing = np.zeros(64, dtype=bool)
+    for dsk in range(64):
+        trial = dict(codes, dsk=dsk)
+        decided = model.slicer_bits(ours, far, trial, far_phase_s)
+        offset = model.far_offset(dsk, far_phase_s)
+        index = np.arange(32, bits - 16)
+        passing[dsk] = np.array_equal(decided[index], far[index + offset])
+    return passing
+
+
+def eye_centre(model, codes, far_phase_s):
+    passing = eye_scan(model, codes, far_phase_s)
+    centre, window = inner_centre(passing)
+    return centre, window, passing

@@ -1,0 +1,94 @@
+import argparse
+import json
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def report(result):
+    """Prints a case's outcome and returns its failed checks (an error counts as one)."""
+    checks = result.get("checks", [])
+    failed = [label for label, ok, _detail in checks if not ok]
+    details = {label: detail for label, ok, detail in checks if not ok}
+    count = len(failed) + (1 if "error" in result else 0)
+    verdict = "pass" if count == 0 else "miss"
+    print(f"case {result['name']}: {verdict}, {len(checks) - len(failed)} of {len(checks)} checks passed"
+          + (f", {json.dumps(result['figures'])}" if result.get("figures") else ""))
+    for label in failed:
+        print(f"  failed: {label} ({details[label]})")
+    if "error" in result:
+        print("  error: " + result["error"].strip().replace("\n", "\n  "))
+    return count
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic bench of the duplex PHY pair around the lane model")
+    parser.add_argument("--only", nargs="*", help="run these cases only (and no reset test unless named)")
+    parser.add_argument("--work", default=str(ROOT / "build" / "logic"))
+    args = parser.parse_args()
+
+    from tb import sim
+    from tb.cases import suite
+
+    work = Path(args.work)
+    try:
+        runner = sim.build(17, work / "sim_build")
+    except sim.SimulationError as exc:
+        print(f"logic: {exc}", file=sys.stderr)
+        return 2
+
+    specs = suite()
+    wanted = set(args.only) if args.only else None
+    failures = cases = 0
+    broken = []
+    figures = {}
+
+    if wanted is None or "reset" in wanted:
+        try:
+            result = sim.run(runner, work / "sim_build", "reset", {"name": "reset"}, work / "reset")
+        except Exception as exc:
+            result = {"name": "reset", "checks": [], "error": str(exc)}
+        failures += report(result)
+        if "error" in result:
+            broken.append("reset")
+        figures.update(result.get("figures", {}))
+
+    for spec in specs:
+        if wanted is not None and spec["name"] not in wanted:
+            continue
+        try:
+            result = sim.run(runner, work / "sim_build", "case", spec, work / spec["name"])
+        except Exception as exc:
+            result = {"name": spec["name"], "checks": [], "error": str(exc)}
+        cases += 1
+        failures += report(result)
+        if "error" in result:
+            broken.append(spec["name"])
+        (work / spec["name"] / "summary.json").write_text(json.dumps(result))
+
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    for name in ("reset_unknown_bits", "reset_output_bits"):
+        if name in figures:
+            print(f"{name} = {figures[name]}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    if broken:
+        print(f"logic: no result from {', '.join(broken)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,147 @@
+import numpy as np
+import pytest
+
+from model.lane import UI
+from tb.checks import CheckError
+from tb.link import PROBE, LaneEnd, Link, min_latency, parse_lanes
+
+
+class Echo:
+    """Stand-in lane: slicer A and B read our own bit (or the far end's) `offset` bits on."""
+
+    def __init__(self, offset=0, source="our", invert_b=False):
+        self.offset = offset
+        self.source = source
+        self.invert_b = invert_b
+        self.calls = 0
+
+    def slicer_bits(self, our, far, codes, phase, count):
+        self.calls += 1
+        bits = our if self.source == "our" else far
+        if bits is None:
+            return np.zeros(count, dtype=np.uint8)
+        out = np.zeros(count, dtype=np.uint8)
+        index = np.arange(count) + self.offset
+        good = (index >= 0) & (index < count)
+        out[good] = bits[index[good]]
+        if self.invert_b:
+            out[1::2] ^= 1
+        return out
+
+    def zq_compare(self, half, code):
+        return int(code < 31)
+
+
+def probe(lanes, bytes_, idle):
+    value = 0
+    for lane, (byte, quiet) in enumerate(zip(bytes_, idle)):
+        word = byte | (0x40 << 14) | (0x40 << 21) | (32 << 28) | (quiet << 34)
+        value |= word << (PROBE * lane)
+    return value
+
+
+def run(link, streams, cycles):
+    """Feeds both dies' streams (arrays of bits by die, lane) and collects their rx bit streams."""
+    lanes = link.lanes
+    out = np.zeros((2, lanes, 8 * cycles), dtype=np.uint8)
+    for k in range(cycles):
+        values = []
+        for die in (0, 1):
+            bytes_ = [int(np.dot(streams[die][lane][8 * k:8 * k + 8], 1 << np.arange(8))) for lane in range(lanes)]
+            values.append(probe(lanes, bytes_, [0] * lanes))
+        words = link.step(*values)
+        for die in (0, 1):
+            for lane in range(lanes):
+                byte = (words[die] >> (8 * lane)) & 0xFF
+                out[die, lane, 8 * k:8 * k + 8] = (byte >> np.arange(8)) & 1
+    return out
+
+
+def pair(models_a, models_b, latencies, block=1, phase=20e-12):
+    ends_a = [LaneEnd(model, phase, latency) for model, latency in zip(models_a, latencies[0])]
+    ends_b = [LaneEnd(model, phase, latency) for model, latency in zip(models_b, latencies[1])]
+    return Link(ends_a, ends_b, 400, models_a[0], models_b[0], block=block)
+
+
+def streams(lanes, cycles, seed=3):
+    random = np.random.default_rng(seed)
+    return [[random.integers(0, 2, 8 * cycles).astype(np.uint8) for _ in range(lanes)] for _ in (0, 1)]
+
+
+@pytest.mark.parametrize("block", [1, 4])
+@pytest.mark.parametrize("latency", [0, 1, 7, 15])
+def test_echo_arrives_after_the_latency(block, latency):
+    base = min_latency(block)
+    link = pair([Echo()], [Echo()], [[base + latency], [base + latency]], block=block)
+    data = streams(1, 60)
+    out = run(link, data, 60)
+    total = base + latency
+    assert np.array_equal(out[0, 0, total:], data[0][0][:-total])
+    # A lag one off disagrees on about half the bits
+    assert np.count_nonzero(out[0, 0, total + 1:] != data[0][0][:-total - 1]) > 100
+
+
+def test_far_bits_reach_the_other_die():
+    link = pair([Echo(source="far")], [Echo(source="far")], [[20], [21]])
+    data = streams(1, 60)
+    out = run(link, data, 60)
+    # Die B's far bit n is die A's bit n + 1
+    assert np.array_equal(out[0, 0, 20:], data[1][0][:-20])
+    assert np.array_equal(out[1, 0, 21:], data[0][0][1:-20])
+
+
+@pytest.mark.parametrize("latency", [8, 9, 12, 13])
+def test_slicer_a_lands_on_odd_bits(latency):
+    # Slicer B inverts: every received error must sit on an even bit
+    link = pair([Echo(invert_b=True)], [Echo()], [[latency], [latency]])
+    data = streams(1, 60)
+    out = run(link, data, 60)
+    wrong = np.flatnonzero(out[0, 0, latency:] != data[0][0][:-latency]) + latency
+    assert wrong.size > 100
+    assert np.all(wrong % 2 == 0)
+
+
+def test_block_calls_the_model_less_often():
+    models = [Echo(), Echo()]
+    link = pair([models[0]], [models[1]], [[min_latency(8)], [min_latency(8)]], block=8)
+    run(link, streams(1, 64), 64)
+    assert models[0].calls == 8
+
+
+def test_latency_below_the_minimum_fails():
+    with pytest.raises(CheckError):
+        pair([Echo()], [Echo()], [[min_latency(4) - 1], [40]], block=4)
+
+
+def test_far_phase_outside_a_ui_fails():
+    with pytest.raises(CheckError):
+        LaneEnd(Echo(), UI, 20)
+    with pytest.raises(CheckError):
+        LaneEnd(Echo(), 0.0, 20)
+
+
+def test_flip_reaches_one_bit():
+    link = pair([Echo()], [Echo()], [[20], [20]])
+    link.flips[(0, 0)] = {203}
+    data = streams(1, 60)
+    out = run(link, data, 60)
+    wrong = np.flatnonzero(out[0, 0, 20:] != data[0][0][:-20]) + 20
+    assert list(wrong) == [203]
+
+
+def test_probe_fields():
+    value = (0xA5 | (0x3E << 8) | (0x45 << 14) | (0x05 << 21) | (17 << 28) | (1 << 34)) << PROBE
+    rows = parse_lanes(value, 2)
+    byte, idle, codes = rows[1]
+    assert byte == 0xA5 and idle == 1
+    assert codes == {"bal": -2, "ofs_a": 5, "ofs_b": -5, "dsk": 17}
+    assert rows[0][0] == 0 and rows[0][1] == 0
+
+
+def test_run_outgrowing_capacity_fails():
+    link = pair([Echo()], [Echo()], [[20], [20]])
+    link.capacity = 2
+    link.step(0, 0)
+    link.step(0, 0)
+    with pytest.raises(CheckError):
+        link.step(0, 0)
