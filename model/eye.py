@@ -167,10 +167,12 @@ def eye_from_densities(volts, densities, ber=BER):
     ber = _number("ber", ber)
     if not 0 < ber < 0.5:
         raise ModelError(f"ber must lie between 0 and 0.5, got {ber}")
+    # Each sum runs to the far edge of its bin, half a step beyond the bin's centre.
+    half = (volts[1] - volts[0]) / 2
     ones = np.cumsum(densities[1])
     zeros = np.cumsum(densities[0][::-1])
-    top = np.interp(ber, ones, volts)
-    bottom = np.interp(ber, zeros, volts[::-1])
+    top = np.interp(ber, ones, volts + half)
+    bottom = np.interp(ber, zeros, volts[::-1] - half)
     return float(top - bottom)
 
 

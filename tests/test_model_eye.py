@@ -1,0 +1,221 @@
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+from scipy.stats import norm
+
+from benches.prbs import prbs7
+from model import eye
+from model.lane import STEP, UI, LaneParams, ModelError, nominal_params
+
+CODES = {"bal": 2, "ofs_a": 0, "ofs_b": 0, "dsk": 35}
+FLAT = {"bal": 0, "ofs_a": 0, "ofs_b": 0, "dsk": 0}
+PER_UI = int(round(UI / STEP))
+
+
+@pytest.fixture(scope="module")
+def params():
+    return nominal_params()
+
+
+def flat_params(main=0.2, post=0.04, echo=0.0, gains=(1.0, 1.0), spike=None):
+    """Pulses flat over each UI, so a sample 25 ps into the UI reads exact cursors at any jitter
+    up to 12 ps. dsk 0 samples 25 ps after our launch."""
+    far = np.zeros(4 * PER_UI)
+    far[:PER_UI] = main
+    far[PER_UI:2 * PER_UI] = post
+    echo_base = np.zeros(4 * PER_UI)
+    echo_base[:PER_UI] = echo
+    if spike is not None:
+        start, height = spike
+        first = int(round(start / STEP))
+        echo_base[first:first + 40] = height
+    codes = np.arange(64.0)
+    ofs = np.arange(-63.0, 64.0)
+    return LaneParams(
+        corner="tt", swing_v=0.35, zq_codes=codes, zq_up_ohm=50 * 45.5 / (codes + 14.5),
+        zq_dn_ohm=50 * 45.5 / (codes + 14.5), echo_base=echo_base, echo_slope=np.zeros(4 * PER_UI),
+        echo_level=(0.0, 0.0), far_pulse=np.vstack([far * gains[0], far * gains[1]]),
+        dsk_codes=codes, dsk_delay_s=25e-12 + codes * 1e-12, ofs_codes=ofs, ofs_threshold_v=2.34e-3 * ofs)
+
+
+def two_level_height(low, high, sigma, ber):
+    """Eye of ones at {low, high} (equiprobable) and zeros mirrored, with Gaussian noise."""
+    def miss(top):
+        return 0.5 * norm.cdf((top - low) / sigma) + 0.5 * norm.cdf((top - high) / sigma) - ber
+    top = brentq(miss, low - 20 * sigma, high, xtol=1e-9)
+    return 2 * top
+
+
+# PEAK DISTORTION
+
+def test_peak_distortion_known_answer():
+    assert eye.peak_distortion_height(1.0, [0.1, -0.2]) == pytest.approx(0.7)
+    assert eye.peak_distortion_height(1.0, [-0.2, 0.1]) == pytest.approx(0.7)
+    assert eye.peak_distortion_height(2.0, [0.2, -0.4]) == pytest.approx(1.4)
+
+
+def test_peak_distortion_of_flat_cursors():
+    height, _, _ = eye.peak_distortion(flat_params(), FLAT, 0.0)
+    assert height == pytest.approx(0.16, abs=1e-9)
+    height, _, _ = eye.peak_distortion(flat_params(post=0.08), FLAT, 0.0)
+    assert height == pytest.approx(0.12, abs=1e-9)
+    height, _, _ = eye.peak_distortion(flat_params(echo=0.01), FLAT, 0.0)
+    assert height == pytest.approx(0.15, abs=1e-9)
+    height, _, _ = eye.peak_distortion(flat_params(echo=-0.01), FLAT, 0.0)
+    assert height == pytest.approx(0.15, abs=1e-9)
+
+
+@pytest.mark.parametrize("gains", [(1.0, 0.9), (0.9, 1.0)])
+def test_peak_distortion_takes_the_weaker_state(gains):
+    height, _, _ = eye.peak_distortion(flat_params(gains=gains), FLAT, 0.0)
+    assert height == pytest.approx(0.144, abs=1e-9)
+
+
+def test_worst_patterns_reproduce_the_peak_distortion(params):
+    height, worst_one, worst_zero = eye.peak_distortion(params, CODES, 0.0)
+    ours, far = prbs7(240, side="a"), prbs7(240, side="b")
+    for sample, pattern in ((80, worst_one), (170, worst_zero)):
+        for j, bit in pattern["our"].items():
+            ours[sample + j] = bit
+        for j, bit in pattern["far"].items():
+            far[sample + j] = bit
+    index = np.r_[75:86, 165:176]
+    assert eye.eye_at(params, CODES, ours, far, 0.0, index=index) == pytest.approx(height, abs=1e-9)
+
+
+def test_prbs_eye_is_no_worse_than_peak_distortion(params):
+    height, _, _ = eye.peak_distortion(params, CODES, 0.0)
+    measured = eye.eye_at(params, CODES, prbs7(600, side="a"), prbs7(600, side="b"), 0.0)
+    assert height - 1e-9 <= measured < height + 0.05
+
+
+# STATISTICAL EYE
+
+def test_statistical_eye_known_answer():
+    sigma, ber = 1e-3, 1e-12
+    expected = two_level_height(0.08, 0.12, sigma, ber)
+    assert eye.statistical_eye(flat_params(), FLAT, 0.0, jitter_s=0.0, noise_v=sigma, ber=ber) == \
+        pytest.approx(expected, abs=0.1e-3)
+    # Flat cursors make jitter harmless
+    assert eye.statistical_eye(flat_params(), FLAT, 0.0, jitter_s=1.5e-12, noise_v=sigma, ber=ber) == \
+        pytest.approx(expected, abs=0.1e-3)
+
+
+def test_statistical_eye_follows_noise_and_ber():
+    wide = eye.statistical_eye(flat_params(), FLAT, 0.0, jitter_s=0.0, noise_v=2e-3, ber=1e-12)
+    assert wide == pytest.approx(two_level_height(0.08, 0.12, 2e-3, 1e-12), abs=0.1e-3)
+    loose = eye.statistical_eye(flat_params(), FLAT, 0.0, jitter_s=0.0, noise_v=1e-3, ber=1e-6)
+    assert loose == pytest.approx(two_level_height(0.08, 0.12, 1e-3, 1e-6), abs=0.1e-3)
+
+
+def test_statistical_eye_catches_a_doubled_cursor():
+    single = eye.statistical_eye(flat_params(), FLAT, 0.0, jitter_s=0.0)
+    doubled = eye.statistical_eye(flat_params(post=0.08), FLAT, 0.0, jitter_s=0.0)
+    assert single - doubled == pytest.approx(0.04, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("gains", [(1.0, 0.9), (0.9, 1.0)])
+def test_statistical_eye_state_gains_in_both_orders(gains):
+    height = eye.statistical_eye(flat_params(gains=gains), FLAT, 0.0, jitter_s=0.0)
+    assert height == pytest.approx(eye.statistical_eye(flat_params(gains=gains[::-1]), FLAT, 0.0, jitter_s=0.0),
+                                   abs=1e-6)
+    # Ones at 0.9 x {0.08, 0.12} dominate the 1e-12 quantile
+    assert height == pytest.approx(0.9 * 0.16 - 2 * 1e-3 * norm.isf(4e-12), abs=0.5e-3)
+
+
+def test_nominal_statistical_eye_sits_below_the_worst_case(params):
+    worst, _, _ = eye.peak_distortion(params, CODES, 0.0)
+    height = eye.statistical_eye(params, CODES, 0.0)
+    assert 0.5 * worst < height < worst - 0.012
+    assert eye.statistical_eye(params, CODES, 0.0, jitter_s=3e-12) < height
+
+
+def test_assumptions_state_the_figures(params):
+    text = eye.assumptions(params, CODES, 0.0)
+    for item in ("1.5 ps rms", "1 mV rms", "1e-12", "estimate", "tt", "bal 2"):
+        assert item in text
+
+
+# EYE AT GIVEN BITS
+
+def test_eye_at_flat_cursors():
+    ours, far = prbs7(300, side="a"), prbs7(300, side="b")
+    assert eye.eye_at(flat_params(), FLAT, ours, far, 0.0) == pytest.approx(0.16, abs=1e-9)
+    assert eye.eye_at(flat_params(echo=0.01), FLAT, ours, far, 0.0) == pytest.approx(0.15, abs=1e-9)
+
+
+def test_eye_at_follows_the_sampling_instant(params):
+    ours, far = prbs7(300, side="a"), prbs7(300, side="b")
+    centre = eye.eye_at(params, CODES, ours, far, 0.0)
+    instant = params.delay(35)
+    assert centre > 0.15
+    assert eye.eye_at(params, CODES, ours, far, 0.0, sample_delay_s=instant + 20e-12) < 0
+    # One UI later the next far bit is decided, with much the same eye
+    assert eye.eye_at(params, CODES, ours, far, 0.0, sample_delay_s=instant + UI) == \
+        pytest.approx(centre, abs=0.03)
+
+
+def test_eye_on_our_own_echo_is_closed():
+    ours, far = prbs7(300, side="a"), prbs7(300, side="b")
+    echo_only = flat_params(main=0.0, post=0.0, echo=0.2)
+    assert eye.eye_at(echo_only, FLAT, ours, far, 0.0) < 0
+
+
+def test_sample_delay_overrides_the_code(params):
+    ours, far = prbs7(300, side="a"), prbs7(300, side="b")
+    direct = eye.eye_at(params, CODES, ours, far, 0.0, sample_delay_s=params.delay(35))
+    assert direct == pytest.approx(eye.eye_at(params, CODES, ours, far, 0.0), abs=1e-12)
+
+
+# PHASE SWEEPS
+
+def test_worst_phase_finds_the_echo_spike():
+    spiky = flat_params(spike=(100e-12, 0.03))
+    phases = np.arange(0.0, UI, 2.5e-12)
+    worst, swept, heights = eye.worst_phase(spiky, FLAT, phases=phases, jitter_s=0.5e-12)
+    assert 12.5e-12 <= worst < 22.5e-12
+    assert np.min(heights) < np.max(heights) - 0.025
+    again, _, _ = eye.worst_phase(spiky, FLAT, phases=phases[::-1], jitter_s=0.5e-12)
+    assert again == worst
+    later = flat_params(spike=(120e-12, 0.03))
+    moved, _, _ = eye.worst_phase(later, FLAT, phases=phases, jitter_s=0.5e-12)
+    assert moved - worst == pytest.approx(20e-12, abs=2.5e-12)
+
+
+def test_worst_phase_keeps_the_sampling_on_the_far_eye():
+    _, _, heights = eye.worst_phase(flat_params(), FLAT, phases=np.arange(0.0, UI, 12.5e-12), jitter_s=0.0)
+    assert np.ptp(heights) < 1e-6
+
+
+def test_bathtub_peaks_near_the_centre(params):
+    offsets, heights = eye.bathtub(params, CODES, 0.0, offsets_s=np.arange(-25e-12, 26e-12, 5e-12))
+    assert offsets.size == heights.size
+    best = offsets[np.argmax(heights)]
+    assert abs(best) <= 10e-12
+    assert heights[0] < heights.max() - 0.05 and heights[-1] < heights.max() - 0.05
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("arguments", [
+    {"ber": 0.0}, {"ber": 0.7}, {"noise_v": 0.0}, {"jitter_s": -1e-12}, {"ber": "small"},
+])
+def test_statistical_eye_rejects_bad_figures(params, arguments):
+    with pytest.raises(ModelError):
+        eye.statistical_eye(params, CODES, 0.0, **arguments)
+
+
+def test_eye_functions_reject_bad_input(params):
+    ours, far = prbs7(300, side="a"), prbs7(300, side="b")
+    with pytest.raises(ModelError):
+        eye.eye_at(params, CODES, ours, None, 0.0)
+    with pytest.raises(ModelError):
+        eye.eye_at(params, CODES, ours, far[:-1], 0.0)
+    with pytest.raises(ModelError):
+        eye.eye_at(params, CODES, ours, far, 0.0, index=[5, 400])
+    with pytest.raises(ModelError):
+        eye.eye_at(params, {**CODES, "dsk": 70}, ours, far, 0.0)
+    with pytest.raises(ModelError):
+        eye.statistical_eye({"far": 1}, CODES, 0.0)
+    with pytest.raises(ModelError):
+        eye.worst_phase(params, CODES, phases=[])
