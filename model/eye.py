@@ -2,8 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.lane import (LaneParams, ModelError, _bits, _number, check_codes, far_offset, hybrid_output,
-                        lookup, sample_times)
+from model.lane import LaneParams, ModelError, _bits, _number, check_codes, hybrid_output, lookup, sampling_instant
 
 JITTER = 1.5e-12
 NOISE = 1e-3
@@ -35,10 +34,10 @@ class Cursors:
 
 
 def instant_of(params, codes, far_phase_s, skew_s=0.0, sample_delay_s=None):
-    """Sampling instant after our bit's launch: delay(dsk) + skew unless given outright."""
+    """Sampling instant after our bit's launch, from the deskew code unless given outright."""
     if sample_delay_s is not None:
         return _number("sample_delay_s", sample_delay_s)
-    return params.delay(codes["dsk"]) + _number("skew_s", skew_s)
+    return sampling_instant(params, codes["dsk"], _number("far_phase_s", far_phase_s), _number("skew_s", skew_s))
 
 
 def cursors(params, bal, instant, far_phase_s):
@@ -250,17 +249,19 @@ def worst_phase(params, codes, trained_phase_s=0.0, phases=None, skew_s=0.0, jit
     """Relative phase of our transmitter against the far end's that gives the smallest eye.
 
     The forwarded clock ties the sampling instant to the far end's bits, so the instant moves
-    with the far end: at phase p it lies delay(dsk) + skew + (p - trained phase) after our launch.
-    Returns (worst phase s, phases s, heights V).
+    with the far end: at phase p it lies p - trained phase later than the codes put it at the
+    trained phase. Returns (worst phase s, phases s, heights V).
     """
+    if not isinstance(params, LaneParams):
+        raise ModelError("params must be LaneParams")
     codes = check_codes(codes)
-    ui = params.ui_s
+    trained_phase_s = _number("trained_phase_s", trained_phase_s)
     if phases is None:
-        phases = trained_phase_s + np.arange(0.0, ui, 2e-12)
+        phases = trained_phase_s + np.arange(0.0, params.ui_s, 2e-12)
     phases = np.asarray(phases, dtype=float)
     if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
         raise ModelError("phases must be a non-empty list of finite times")
-    base = params.delay(codes["dsk"]) + _number("skew_s", skew_s) - _number("trained_phase_s", trained_phase_s)
+    base = instant_of(params, codes, trained_phase_s, skew_s) - trained_phase_s
     heights = np.array([statistical_eye(params, codes, phase, jitter_s, noise_v, ber,
                                         sample_delay_s=base + phase) for phase in phases])
     worst = int(np.argmin(heights))
@@ -270,6 +271,8 @@ def worst_phase(params, codes, trained_phase_s=0.0, phases=None, skew_s=0.0, jit
 def bathtub(params, codes, far_phase_s, offsets_s=None, skew_s=0.0, jitter_s=JITTER, noise_v=NOISE, ber=BER):
     """Eye height against the sampling instant's offset from where the codes put it.
     Returns (offsets s, heights V); a closed eye reads negative."""
+    if not isinstance(params, LaneParams):
+        raise ModelError("params must be LaneParams")
     codes = check_codes(codes)
     if offsets_s is None:
         offsets_s = np.arange(-0.5, 0.5 + 1e-9, 1 / 25) * params.ui_s

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.lane import STEP, ModelError
+from model.lane import REFLECTIONS, STEP, UI, ModelError, _code
 
 MAX_RESIDUAL = 0.1  # of the wave's own standard deviation
 MAX_TAIL = 0.05  # of the pulse peak, over the last UI of the taps
@@ -96,11 +96,194 @@ def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=
     return PulseFit(np.arange(pulse.size) * step, pulse, float(np.mean(solution[0])), residual, int(rows.size))
 
 
+# PARAMS FROM CHARACTERISATION
+
+SECTIONS = {
+    "zq": ("codes", "up_ohm", "dn_ohm"),
+    "echo": ("time", "waves", "bits", "launch"),
+    "far": ("time", "waves", "bits", "launch"),
+    "deskew": ("codes", "delay_s"),
+    "slicer": ("codes", "threshold_v"),
+    "reflection": ("time", "waves", "bits", "launch"),
+}
+REQUIRED = ("corner", "swing_v", "zq", "echo", "far", "deskew", "slicer")
+
+
+def _table(name, codes, values):
+    codes = _vector(f"{name} codes", codes)
+    values = _vector(f"{name} values", values)
+    if codes.size != values.size:
+        raise ModelError(f"{name} has {codes.size} codes and {values.size} values")
+    order = np.argsort(codes)
+    return codes[order], values[order]
+
+
+def _fit(section, name, state, taps, step, ui):
+    try:
+        return pulse_from_prbs(section["time"], section["waves"][state], section["bits"], ui,
+                               section["launch"], taps, step)
+    except ModelError as exc:
+        raise ModelError(f"{name} wave {state}: {exc}") from None
+
+
+def _late(name, pulse, step, limit):
+    peak = np.argmax(np.abs(pulse)) * step
+    if peak > limit:
+        raise ModelError(f"{name} peaks {peak * 1e12:.1f} ps after launch, later than {limit * 1e12:.1f} ps; "
+                         "the bits or launch are late")
+
+
+def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=None):
+    """Params from the block runs at one corner (SI units throughout).
+
+    echo: e(t; bal) = e0(t) + bal de(t), a least-squares line through the pulses fitted at each
+    characterised bal code, and likewise the mid-rail level. far: one pulse for each of our own
+    held bit states. reflection (optional): the open and mid-rail-shorted returns of our own
+    bits less the echo at the bal they were taken at (key "bal", 0 if absent). Impedance,
+    deskew delay and slicer threshold are interpolated. The deskew delay runs from the far end's
+    forwarded clock edge, which leaves deskew["clock_offset_s"] (0 if absent) after its bit.
+
+    A bit list one or more UI late still fits, with the pulse moved later by as much, so the
+    peaks of the far pulse and of the balance step de must come within peak_limit_s of the
+    launch (the bit's start at the driver input), and the reflections within that plus the
+    round trip. Sections missing from char are taken from fallback when it is given.
+    """
+    if not isinstance(char, dict):
+        raise ModelError(f"characterisation must be a dict, got {type(char).__name__}")
+    if fallback is None:
+        missing = [key for key in REQUIRED if key not in char]
+        if missing:
+            raise ModelError(f"characterisation lacks {', '.join(missing)}")
+    elif not isinstance(fallback, cls):
+        raise ModelError("fallback must be LaneParams")
+    for key, fields in SECTIONS.items():
+        if key not in char:
+            continue
+        if not isinstance(char[key], dict):
+            raise ModelError(f"characterisation {key} must be a dict")
+        absent = [name for name in fields if name not in char[key]]
+        if absent:
+            raise ModelError(f"characterisation {key} lacks {', '.join(absent)}")
+    unknown = set(char) - set(SECTIONS) - set(REQUIRED) - {"pad_delay_s", "trace_delay_s"}
+    if unknown:
+        raise ModelError(f"characterisation has unknown keys {sorted(unknown)}")
+
+    ui = UI if fallback is None else fallback.ui_s
+    per_ui = int(round(ui / step))
+    fields = {} if fallback is None else {
+        name: getattr(fallback, name) for name in fallback.__dataclass_fields__ if not name.startswith("_")}
+    fields.update(ui_s=ui, step_s=step, source="characterised", notes=[])
+    taken = []
+
+    if "corner" in char:
+        fields["corner"] = str(char["corner"])
+    if "swing_v" in char:
+        fields["swing_v"] = char["swing_v"]
+    for key in ("pad_delay_s", "trace_delay_s"):
+        if key in char:
+            fields[key] = char[key]
+        elif fallback is None:
+            fields[key] = cls.__dataclass_fields__[key].default
+            fields["notes"].append(f"{key} typed in")
+
+    # Echo against bal
+    if "echo" in char:
+        echo = char["echo"]
+        if not isinstance(echo["waves"], dict) or len(echo["waves"]) < 2:
+            raise ModelError("echo needs waves at two or more bal codes")
+        bals = sorted(echo["waves"])
+        for bal in bals:
+            _code("bal", bal)
+        fits = [_fit(echo, "echo", bal, taps, step, ui) for bal in bals]
+        slope, base = np.polyfit(np.array(bals, dtype=float), np.vstack([item.pulse_v for item in fits]), 1)
+        level_slope, level_base = np.polyfit(np.array(bals, dtype=float), [item.mid_level(ui) for item in fits], 1)
+        if slope.sum() / per_ui >= 0:
+            raise ModelError("residual echo rises with bal; more replica strength must reduce it, "
+                             "so the replica or preamp polarity is swapped")
+        _late("echo balance step", slope, step, peak_limit_s)
+        fields.update(echo_base=base, echo_slope=slope, echo_level=(level_base, level_slope))
+        fields["notes"].append(f"echo fitted at bal {bals}, {taps} taps")
+    else:
+        taken.append("echo")
+
+    # Far end at each of our own bit states
+    if "far" in char:
+        far = char["far"]
+        if not isinstance(far["waves"], dict) or sorted(far["waves"]) != [0, 1]:
+            raise ModelError("far needs waves for our own bit held at 0 and at 1")
+        far_pulse = np.vstack([_fit(far, "far", state, taps, step, ui).pulse_v for state in (0, 1)])
+        for state in (0, 1):
+            if far_pulse[state][np.argmax(np.abs(far_pulse[state]))] <= 0:
+                raise ModelError(f"far pulse with our bit at {state} has a negative main cursor; "
+                                 "the preamp inputs are swapped")
+            _late("far pulse", far_pulse[state], step, peak_limit_s)
+        fields["far_pulse"] = far_pulse
+    else:
+        taken.append("far")
+
+    # Tables against code
+    if "zq" in char:
+        fields["zq_codes"], fields["zq_up_ohm"] = _table("zq up", char["zq"]["codes"], char["zq"]["up_ohm"])
+        _, fields["zq_dn_ohm"] = _table("zq dn", char["zq"]["codes"], char["zq"]["dn_ohm"])
+    else:
+        taken.append("zq")
+    if "deskew" in char:
+        fields["dsk_codes"], fields["dsk_delay_s"] = _table("deskew", char["deskew"]["codes"],
+                                                            char["deskew"]["delay_s"])
+        fields["clock_reference"] = "far"
+        offset = char["deskew"].get("clock_offset_s", 0.0)
+        if isinstance(offset, bool) or not np.isfinite(float(offset)):
+            raise ModelError("deskew clock_offset_s must be a finite number")
+        fields["clock_offset_s"] = float(offset)
+    else:
+        taken.append("deskew")
+    if "slicer" in char:
+        codes, threshold = _table("slicer", char["slicer"]["codes"], char["slicer"]["threshold_v"])
+        if codes.size < 2 or np.polyfit(codes, threshold, 1)[0] <= 0:
+            raise ModelError("slicer threshold falls with ofs code; its sign bit is swapped")
+        fields["ofs_codes"], fields["ofs_threshold_v"] = codes, threshold
+    else:
+        taken.append("slicer")
+
+    # Reflections, less the echo at the bal they were taken at
+    if "reflection" in char:
+        reflection = char["reflection"]
+        if not isinstance(reflection["waves"], dict) or sorted(reflection["waves"]) != sorted(REFLECTIONS):
+            raise ModelError("reflection needs waves for open and short_mid")
+        bal = _code("bal", reflection.get("bal", 0))
+        echo = fields["echo_base"] + bal * fields["echo_slope"]
+        echo_mid = fields["echo_level"][0] + bal * fields["echo_level"][1]
+        rows, levels = [], []
+        for fault, sign in zip(REFLECTIONS, (1, -1)):
+            fit = _fit(reflection, "reflection", fault, taps, step, ui)
+            size = max(fit.pulse_v.size, echo.size)
+            pulse = np.pad(fit.pulse_v, (0, size - fit.pulse_v.size)) - np.pad(echo, (0, size - echo.size))
+            if sign * pulse[np.argmax(np.abs(pulse))] <= 0:
+                raise ModelError(f"{fault} reflection has the wrong sign; an open line must return our "
+                                 "bits as they were sent and a short their complement")
+            _late(f"{fault} reflection", pulse, step, peak_limit_s + 2 * fields["trace_delay_s"])
+            rows.append(pulse)
+            levels.append(fit.mid_level(ui) - echo_mid)
+        size = max(row.size for row in rows)
+        fields["reflection_pulse"] = np.vstack([np.pad(row, (0, size - row.size)) for row in rows])
+        fields["reflection_level"] = tuple(levels)
+    elif fallback is None:
+        fields["reflection_pulse"] = None
+        fields["reflection_level"] = (0.0, 0.0)
+    else:
+        taken.append("reflection")
+
+    if taken:
+        fields["notes"].append(f"{', '.join(taken)} from {fallback.source} {fallback.corner} figures")
+    return cls(**fields)
+
+
 # CHARACTERISATION FROM A MODEL
 
 def characterisation_from_params(params, bals=(-8, 2, 12), count=300, far_launch=0.4e-9, seed=1):
     """The train bench's characterisation dict, made from a model's own equations on an uneven
-    time grid like a simulator's. It gives known answers for from_characterisation."""
+    time grid like a simulator's. It gives known answers for from_characterisation. The deskew
+    delays are the model's own, so with the far end at phase 0 both sample at the same instants."""
     from benches.prbs import prbs7
     from model.lane import hybrid_output
 
@@ -113,6 +296,7 @@ def characterisation_from_params(params, bals=(-8, 2, 12), count=300, far_launch
     held = {state: np.full(count + 40, state, dtype=np.uint8) for state in (0, 1)}
 
     echo = {bal: hybrid_output(params, time, ours, None, bal, far_launch) for bal in bals}
+    reflection = {fault: hybrid_output(params, time, ours, None, 0, far_launch, fault) for fault in REFLECTIONS}
     # Our bit held from well before the record, so the pad state never changes
     far = {state: hybrid_output(params, time + 20 * ui, held[state], theirs, 2, far_launch + 20 * ui)
            for state in (0, 1)}
@@ -125,7 +309,8 @@ def characterisation_from_params(params, bals=(-8, 2, 12), count=300, far_launch
                "dn_ohm": [params.impedance("dn", code) for code in zq]},
         "echo": {"time": time, "waves": echo, "bits": ours, "launch": 0.0},
         "far": {"time": time, "waves": far, "bits": theirs, "launch": far_launch},
-        "deskew": {"codes": dsk.tolist(), "delay_s": [params.delay(code) for code in dsk]},
+        "reflection": {"time": time, "waves": reflection, "bits": ours, "launch": 0.0, "bal": 0},
+        "deskew": {"codes": dsk.tolist(), "delay_s": [params.delay(code) for code in dsk], "clock_offset_s": 0.0},
         "slicer": {"codes": ofs.tolist(), "threshold_v": [params.threshold(code) for code in ofs]},
         "swing_v": params.swing_v,
         "pad_delay_s": params.pad_delay_s,

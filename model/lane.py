@@ -9,6 +9,8 @@ Z_REFERENCE = 50.0
 
 FAULTS = ("healthy", "open", "short_mid", "short_vss", "short_vdd")
 HALVES = ("up", "dn")
+REFLECTIONS = ("open", "short_mid")
+CLOCK_REFERENCES = ("ours", "far")
 CODE_RANGES = {"bal": (-32, 31), "ofs_a": (-63, 63), "ofs_b": (-63, 63), "dsk": (0, 63)}
 
 
@@ -143,6 +145,10 @@ class LaneParams:
     ofs_threshold_v: np.ndarray
     pad_delay_s: float = 12e-12  # our launch to our pad's mid-swing
     trace_delay_s: float = 20e-12  # one way
+    clock_reference: str = "ours"  # deskew delay counted from our launch, or from the far clock edge
+    clock_offset_s: float = 0.0  # far clock edge after the far end's bit launch
+    reflection_pulse: np.ndarray = None  # (2, samples): open, short_mid, beyond our own echo
+    reflection_level: tuple = (0.0, 0.0)  # open, short_mid, beyond the echo's mid-rail level
     ui_s: float = UI
     step_s: float = STEP
     source: str = "typed-in"
@@ -153,25 +159,27 @@ class LaneParams:
         self.swing_v = _number("swing_v", self.swing_v)
         if self.swing_v <= 0:
             raise ModelError("swing_v must be positive")
-        self.zq_codes = _array("zq_codes", self.zq_codes)
-        self.zq_up_ohm = _array("zq_up_ohm", self.zq_up_ohm)
-        self.zq_dn_ohm = _array("zq_dn_ohm", self.zq_dn_ohm)
-        self.echo_base = _array("echo_base", self.echo_base)
-        self.echo_slope = _array("echo_slope", self.echo_slope)
-        self.echo_level = tuple(_number("echo_level", value) for value in self.echo_level)
+        for name in ("zq_codes", "zq_up_ohm", "zq_dn_ohm", "echo_base", "echo_slope", "dsk_codes",
+                     "dsk_delay_s", "ofs_codes", "ofs_threshold_v"):
+            setattr(self, name, _array(name, getattr(self, name)))
         self.far_pulse = _array("far_pulse", self.far_pulse, ndim=2)
-        self.dsk_codes = _array("dsk_codes", self.dsk_codes)
-        self.dsk_delay_s = _array("dsk_delay_s", self.dsk_delay_s)
-        self.ofs_codes = _array("ofs_codes", self.ofs_codes)
-        self.ofs_threshold_v = _array("ofs_threshold_v", self.ofs_threshold_v)
-        for name in ("pad_delay_s", "trace_delay_s", "ui_s", "step_s"):
+        if self.reflection_pulse is not None:
+            self.reflection_pulse = _array("reflection_pulse", self.reflection_pulse, ndim=2)
+            if self.reflection_pulse.shape[0] != 2:
+                raise ModelError("reflection_pulse needs one row for open and one for short_mid")
+        for name in ("echo_level", "reflection_level"):
+            value = tuple(_number(name, item) for item in getattr(self, name))
+            if len(value) != 2:
+                raise ModelError(f"{name} holds two numbers")
+            setattr(self, name, value)
+        for name in ("pad_delay_s", "trace_delay_s", "clock_offset_s", "ui_s", "step_s"):
             setattr(self, name, _number(name, getattr(self, name)))
         if self.ui_s <= 0 or self.step_s <= 0 or self.step_s > self.ui_s / 8:
             raise ModelError("ui_s and step_s must be positive, with 8 or more steps a UI")
+        if self.clock_reference not in CLOCK_REFERENCES:
+            raise ModelError(f"clock_reference must be 'ours' or 'far', got {self.clock_reference!r}")
 
         # Shapes and orders
-        if len(self.echo_level) != 2:
-            raise ModelError("echo_level holds the level at bal 0 and its slope")
         for table in ("zq_codes", "dsk_codes", "ofs_codes"):
             codes = getattr(self, table)
             if codes.size < 2 or np.any(np.diff(codes) <= 0):
@@ -188,115 +196,11 @@ class LaneParams:
             raise ModelError("far_pulse needs one row for each of our own bit states")
 
     @classmethod
-    def from_characterisation(cls, char, taps=16, step=STEP, peak_limit_s=2 * UI):
-        """Params from the block runs at one corner (SI units throughout).
+    def from_characterisation(cls, char, taps=16, step=STEP, peak_limit_s=2 * UI, fallback=None):
+        """Params from the block runs at one corner; see model.fit.params_from_characterisation."""
+        from model.fit import params_from_characterisation
 
-        echo: e(t; bal) = e0(t) + bal de(t), a least-squares line through the pulses fitted at
-        each characterised bal code, and likewise the mid-rail level. far: one pulse for each of
-        our own held bit states. Impedance, deskew delay and slicer threshold are interpolated.
-
-        A bit list one or more UI late still fits, with the pulse moved later by as much, so the
-        peaks of the far pulse and of the balance step de must come within peak_limit_s of the
-        launch (the bit's start at the driver input).
-        """
-        from model.fit import pulse_from_prbs
-
-        if not isinstance(char, dict):
-            raise ModelError(f"characterisation must be a dict, got {type(char).__name__}")
-        missing = [key for key in ("corner", "zq", "echo", "far", "deskew", "slicer", "swing_v") if key not in char]
-        if missing:
-            raise ModelError(f"characterisation lacks {', '.join(missing)}")
-        section = {}
-        for key, fields in (("zq", ("codes", "up_ohm", "dn_ohm")), ("echo", ("time", "waves", "bits", "launch")),
-                            ("far", ("time", "waves", "bits", "launch")), ("deskew", ("codes", "delay_s")),
-                            ("slicer", ("codes", "threshold_v"))):
-            if not isinstance(char[key], dict):
-                raise ModelError(f"characterisation {key} must be a dict")
-            absent = [name for name in fields if name not in char[key]]
-            if absent:
-                raise ModelError(f"characterisation {key} lacks {', '.join(absent)}")
-            section[key] = char[key]
-        ui = UI
-
-        def fit(name, state):
-            part = section[name]
-            try:
-                return pulse_from_prbs(part["time"], part["waves"][state], part["bits"], ui, part["launch"],
-                                       taps, step)
-            except ModelError as exc:
-                raise ModelError(f"{name} wave {state}: {exc}") from None
-
-        # Echo against bal
-        echo = section["echo"]
-        if not isinstance(echo["waves"], dict) or len(echo["waves"]) < 2:
-            raise ModelError("echo needs waves at two or more bal codes")
-        bals = sorted(echo["waves"])
-        for bal in bals:
-            _code("bal", bal)
-        fits = [fit("echo", bal) for bal in bals]
-        pulses = np.vstack([item.pulse_v for item in fits])
-        (slope, base) = np.polyfit(np.array(bals, dtype=float), pulses, 1)
-        levels = [item.mid_level(ui) for item in fits]
-        level_slope, level_base = np.polyfit(np.array(bals, dtype=float), levels, 1)
-        per_ui = int(round(ui / step))
-        if slope.sum() / per_ui >= 0:
-            raise ModelError("residual echo rises with bal; more replica strength must reduce it, "
-                             "so the replica or preamp polarity is swapped")
-        if np.argmax(np.abs(slope)) * step > peak_limit_s:
-            raise ModelError(f"echo balance step peaks {np.argmax(np.abs(slope)) * step * 1e12:.1f} ps after "
-                             f"launch, later than {peak_limit_s * 1e12:.1f} ps; the bits or launch are late")
-
-        # Far end at each of our own bit states
-        far = section["far"]
-        if not isinstance(far["waves"], dict) or sorted(far["waves"]) != [0, 1]:
-            raise ModelError("far needs waves for our own bit held at 0 and at 1")
-        far_pulse = np.vstack([fit("far", state).pulse_v for state in (0, 1)])
-        for state in (0, 1):
-            main = far_pulse[state][np.argmax(np.abs(far_pulse[state]))]
-            if main <= 0:
-                raise ModelError(f"far pulse with our bit at {state} has a negative main cursor; "
-                                 "the preamp inputs are swapped")
-            peak = np.argmax(np.abs(far_pulse[state])) * step
-            if peak > peak_limit_s:
-                raise ModelError(f"far pulse peaks {peak * 1e12:.1f} ps after launch, later than "
-                                 f"{peak_limit_s * 1e12:.1f} ps; the bits or launch are late")
-
-        # Tables against code
-        def table(name, codes, values):
-            codes = _array(f"{name} codes", codes)
-            values = _array(f"{name} values", values)
-            if codes.size != values.size:
-                raise ModelError(f"{name} has {codes.size} codes and {values.size} values")
-            order = np.argsort(codes)
-            return codes[order], values[order]
-
-        zq_codes, up = table("zq up", section["zq"]["codes"], section["zq"]["up_ohm"])
-        _, down = table("zq dn", section["zq"]["codes"], section["zq"]["dn_ohm"])
-        dsk_codes, delay = table("deskew", section["deskew"]["codes"], section["deskew"]["delay_s"])
-        ofs_codes, threshold = table("slicer", section["slicer"]["codes"], section["slicer"]["threshold_v"])
-        if np.polyfit(ofs_codes, threshold, 1)[0] <= 0:
-            raise ModelError("slicer threshold falls with ofs code; its sign bit is swapped")
-
-        return cls(
-            corner=str(char["corner"]),
-            swing_v=char["swing_v"],
-            zq_codes=zq_codes,
-            zq_up_ohm=up,
-            zq_dn_ohm=down,
-            echo_base=base,
-            echo_slope=slope,
-            echo_level=(level_base, level_slope),
-            far_pulse=far_pulse,
-            dsk_codes=dsk_codes,
-            dsk_delay_s=delay,
-            ofs_codes=ofs_codes,
-            ofs_threshold_v=threshold,
-            pad_delay_s=char.get("pad_delay_s", 12e-12),
-            trace_delay_s=char.get("trace_delay_s", 20e-12),
-            step_s=step,
-            source="characterised",
-            notes=[f"echo fitted at bal {bals}", f"{taps} taps a pulse"],
-        )
+        return params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback)
 
     # Tables
     def tables(self):
@@ -313,6 +217,19 @@ class LaneParams:
 
     def far_mean(self):
         return self.far_pulse.mean(axis=0)
+
+    def reflection(self, fault):
+        """Our own bit's return from an open or shorted far end, from our launch, beyond the echo.
+        Unless characterised, it is the far pulse one trace delay later, inverted for the short."""
+        if fault not in REFLECTIONS:
+            raise ModelError(f"no reflection for fault {fault!r}")
+        row = REFLECTIONS.index(fault)
+        if self.reflection_pulse is not None:
+            return self.reflection_pulse[row]
+        shift = int(round(self.trace_delay_s / self.step_s))
+        mean = self.far_mean()
+        sign = 1.0 if fault == "open" else -1.0
+        return sign * np.concatenate([np.zeros(shift), mean])
 
     def delay(self, dsk):
         return float(_interp_extended(dsk, self.dsk_codes, self.dsk_delay_s))
@@ -339,12 +256,15 @@ class LaneParams:
     def far_peak_s(self):
         return float(np.argmax(self.far_mean()) * self.step_s)
 
+    def reflection_peak_s(self, fault="open"):
+        return float(np.argmax(np.abs(self.reflection(fault))) * self.step_s)
+
 
 class _Tables:
     def __init__(self, params):
         self.params = params
         self.far = np.hstack([params.far_pulse, np.zeros((2, 2))])
-        self.far_mean = _padded(params.far_mean())
+        self.reflection = {fault: _padded(params.reflection(fault)) for fault in REFLECTIONS}
         self.gain = params.hybrid_gain()
         self.delay = {code: params.delay(code) for code in range(64)}
         self.threshold = {code: params.threshold(code) for code in range(-63, 64)}
@@ -354,6 +274,10 @@ class _Tables:
         if bal not in self._echo:
             self._echo[bal] = _padded(self.params.echo_pulse(bal))
         return self._echo[bal]
+
+
+def _padded(table):
+    return np.concatenate([np.asarray(table, dtype=float), [0.0, 0.0]])
 
 
 # NOMINAL FIGURES
@@ -433,31 +357,32 @@ def nominal_params(corner="tt"):
     )
 
 
-# NOISE-FREE SLICER INPUT
+# SAMPLING
 
-def _padded(table):
-    return np.concatenate([np.asarray(table, dtype=float), [0.0, 0.0]])
-
-
-def _taps(params, times, bits, start, length):
-    """Table positions and symbols (b_k - 1/2) of every bit k whose pulse reaches each instant.
-    Bits outside the array count as mid-rail."""
-    ui = params.ui_s
-    reach = int(length * params.step_s / ui) + 2
-    newest = np.floor((times - start) / ui).astype(np.int64)
-    index = newest[:, None] - np.arange(reach)[None, :]
-    position = (times[:, None] - start - index * ui) / params.step_s
-    cell = np.minimum(position.astype(np.int64), length)
-    fraction = position - cell
-    valid = (index >= 0) & (index < bits.size)
-    symbols = np.where(valid, bits.take(index, mode="clip") - 0.5, 0.0)
-    return cell, fraction, symbols
+def sampling_instant(params, dsk, far_phase_s=0.0, skew_s=0.0):
+    """Sample n is taken this long after our bit n leaves: delay(dsk) + skew, plus, when the
+    deskew delay runs from the far end's forwarded clock, the far end's phase and clock offset."""
+    instant = params.tables().delay[dsk] if isinstance(dsk, (int, np.integer)) else params.delay(dsk)
+    instant += skew_s
+    if params.clock_reference == "far":
+        instant += far_phase_s + params.clock_offset_s
+    return instant
 
 
-def _convolve(padded, taps):
-    cell, fraction, symbols = taps
-    value = padded[..., cell] * (1 - fraction) + padded[..., cell + 1] * fraction
-    return np.sum(symbols * value, axis=-1)
+def sample_times(params, count, dsk, far_phase_s=0.0, skew_s=0.0):
+    return np.arange(count) * params.ui_s + sampling_instant(params, dsk, far_phase_s, skew_s)
+
+
+def far_offset(params, dsk, far_phase_s, skew_s=0.0):
+    """Sample n decides the far end's bit n + offset, the bit whose pulse peak lies nearest."""
+    instant = sampling_instant(params, dsk, far_phase_s, skew_s) - far_phase_s - params.far_peak_s()
+    return int(np.round(instant / params.ui_s))
+
+
+def echo_offset(params, dsk, far_phase_s=0.0, skew_s=0.0, fault="open"):
+    """With the far end open or shorted, sample n reads our own bit n + offset."""
+    instant = sampling_instant(params, dsk, far_phase_s, skew_s) - params.reflection_peak_s(fault)
+    return int(np.round(instant / params.ui_s))
 
 
 def pad_state(params, times, our_bits):
@@ -469,65 +394,9 @@ def pad_state(params, times, our_bits):
     return np.where(valid, our_bits.take(index, mode="clip").astype(float), 0.5)
 
 
-def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="healthy"):
-    """Slicer input at `times` (s after our bit 0 leaves), without noise or jitter.
-
-    v(t) = mid(bal) + sum_k (a_k - 1/2) e(t - kT; bal) + sum_k (f_k - 1/2) p_s(t - phase - kT)
-    with e = e0 + bal de, p_s the far pulse for our pad state s, and bits outside the arrays at
-    mid-rail. An open line returns our own pulse after one more trace delay, a mid-rail short
-    returns it inverted, and a rail short holds the hybrid near the rail.
-    """
-    tables = params.tables()
-    times = np.asarray(times, dtype=float)
-    volts = np.full(times.size, params.echo_mid(bal))
-    state = pad_state(params, times, our_bits)
-    if our_bits is not None:
-        echo = tables.echo(bal)
-        volts += _convolve(echo, _taps(params, times, our_bits, 0.0, echo.size - 2))
-
-    if fault == "healthy":
-        if far_bits is not None:
-            far = tables.far
-            low, high = _convolve(far, _taps(params, times, far_bits, far_phase_s, far.shape[1] - 2))
-            volts += (1 - state) * low + state * high
-    elif fault in ("open", "short_mid"):
-        if our_bits is not None:
-            sign = 1.0 if fault == "open" else -1.0
-            mean = tables.far_mean
-            taps = _taps(params, times, our_bits, params.trace_delay_s, mean.size - 2)
-            volts += sign * _convolve(mean, taps)
-    elif fault in ("short_vss", "short_vdd"):
-        # Pad pinned at the rail while the replica still swings: line minus replica, times the gain
-        pad = 0.0 if fault == "short_vss" else 2 * params.swing_v
-        replica = params.swing_v + params.swing_v * (state - 0.5)
-        volts = tables.gain * (pad - replica) + params.echo_mid(bal)
-    else:
-        raise ModelError(f"fault must be one of {', '.join(FAULTS)}, got {fault!r}")
-    return volts
-
-
-def sample_times(params, count, dsk, skew_s=0.0):
-    """Sample n at n T + delay(dsk) + skew after our bit n leaves."""
-    return np.arange(count) * params.ui_s + params.tables().delay[dsk] + skew_s
-
-
-def far_offset(params, dsk, far_phase_s, skew_s=0.0):
-    """Sample n decides the far end's bit n + offset, the bit whose pulse peak lies nearest."""
-    instant = params.delay(dsk) + skew_s - far_phase_s - params.far_peak_s()
-    return int(np.round(instant / params.ui_s))
-
-
-def echo_offset(params, dsk, skew_s=0.0):
-    """With the far end open or shorted, sample n reads our own bit n + offset."""
-    instant = params.delay(dsk) + skew_s - params.trace_delay_s - params.far_peak_s()
-    return int(np.round(instant / params.ui_s))
-
-
-# LANE
-
 def _matrix(params, times, count, start, tables):
-    """Bit indices and pulse values (with slopes) of every bit that reaches each nominal instant.
-    Indices outside 0..count-1 point at slot count, which holds a mid-rail symbol."""
+    """Bit indices and pulse values of every bit that reaches each instant, one value array for
+    each padded table. Indices outside 0..count-1 point at slot count, which holds mid-rail."""
     length = tables[0].size - 2
     ui = params.ui_s
     reach = int(length * params.step_s / ui) + 2
@@ -541,47 +410,105 @@ def _matrix(params, times, count, start, tables):
     return index, values
 
 
+def _superpose(params, times, bits, start, table):
+    """sum_k (b_k - 1/2) table(t - start - k T), bits outside the array at mid-rail."""
+    index, (values,) = _matrix(params, times, bits.size, start, (table,))
+    symbols = np.append(bits - 0.5, 0.0)
+    return np.sum(symbols[index] * values, axis=1)
+
+
+def _rail(params, fault, state, bal):
+    """Pad pinned at a rail while the replica still swings: line minus replica, times the gain."""
+    pad = 0.0 if fault == "short_vss" else 2 * params.swing_v
+    replica = params.swing_v + params.swing_v * (state - 0.5)
+    return params.tables().gain * (pad - replica) + params.echo_mid(bal)
+
+
+def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="healthy"):
+    """Slicer input at `times` (s after our bit 0 leaves), without noise or jitter.
+
+    v(t) = mid(bal) + sum_k (a_k - 1/2) e(t - kT; bal) + sum_k (f_k - 1/2) p_s(t - phase - kT)
+    with e = e0 + bal de, p_s the far pulse for our pad state s, and bits outside the arrays at
+    mid-rail. With the far end open or shorted to mid-rail the far term gives way to our own
+    bits' reflection r(t - kT); a rail short holds the hybrid near the rail.
+    """
+    if fault not in FAULTS:
+        raise ModelError(f"fault must be one of {', '.join(FAULTS)}, got {fault!r}")
+    tables = params.tables()
+    times = np.asarray(times, dtype=float)
+    state = pad_state(params, times, our_bits)
+    if fault in ("short_vss", "short_vdd"):
+        return _rail(params, fault, state, bal)
+
+    volts = np.full(times.size, params.echo_mid(bal))
+    if our_bits is not None:
+        volts += _superpose(params, times, our_bits, 0.0, tables.echo(bal))
+    if fault == "healthy" and far_bits is not None:
+        low = _superpose(params, times, far_bits, far_phase_s, tables.far[0])
+        high = _superpose(params, times, far_bits, far_phase_s, tables.far[1])
+        volts += (1 - state) * low + state * high
+    if fault in REFLECTIONS:
+        volts += params.reflection_level[REFLECTIONS.index(fault)]
+        if our_bits is not None:
+            volts += _superpose(params, times, our_bits, 0.0, tables.reflection[fault])
+    return volts
+
+
+# LANE
+
+def _taylor(padded, step):
+    """A padded pulse table with its first and second derivatives."""
+    slope = np.gradient(padded, step)
+    slope[-2:] = 0.0
+    curvature = np.gradient(slope, step)
+    curvature[-2:] = 0.0
+    return padded, slope, curvature
+
+
 class _Plan:
     """Pulse values at the nominal sample instants of one call shape. Jitter d enters through the
     Taylor terms v(t + d) = v(t) + d v'(t) + d^2 v''(t) / 2."""
 
-    def __init__(self, params, count, bal, dsk, far_phase_s, skew_s, fault):
+    def __init__(self, params, count, bal, dsk, far_phase_s, skew_s, fault, samples=None):
         tables = params.tables()
-        times = sample_times(params, count, dsk, skew_s)
-        self.mid = params.echo_mid(bal)
+        step = params.step_s
+        first, stop = (0, count) if samples is None else samples
+        times = sample_times(params, count, dsk, far_phase_s, skew_s)[first:stop]
+        self.params = params
+        self.bal = bal
         self.fault = fault
-        self.gain = tables.gain
-        self.swing = params.swing_v
+        self.mid = params.echo_mid(bal)
         state = np.floor((times - params.pad_delay_s) / params.ui_s).astype(np.int64)
         self.state_index = np.where((state >= 0) & (state < count), state, count)
 
-        step = params.step_s
-        self.echo = _matrix(params, times, count, 0.0, _taylor(tables.echo(bal), step))
-        far = tables.far
+        # Our own bits: the echo, plus the reflection when the far end is open or shorted
+        echo = tables.echo(bal)
+        if fault in REFLECTIONS:
+            self.mid += params.reflection_level[REFLECTIONS.index(fault)]
+            reflection = tables.reflection[fault]
+            size = max(echo.size, reflection.size)
+            echo = np.pad(echo, (0, size - echo.size)) + np.pad(reflection, (0, size - reflection.size))
+        self.echo = _matrix(params, times, count, 0.0, _taylor(echo, step))
+        far = tables.far if fault == "healthy" else np.zeros_like(tables.far)
         self.far = _matrix(params, times, count, far_phase_s, _taylor(far[0], step) + _taylor(far[1], step))
-        sign = -1.0 if fault == "short_mid" else 1.0
-        self.reflection = _matrix(params, times, count, params.trace_delay_s,
-                                  _taylor(sign * tables.far_mean, step))
+
+    def state(self, our_bits):
+        if our_bits is None:
+            return np.full(self.state_index.size, 0.5)
+        return np.append(our_bits, 0.5)[self.state_index]
 
     def volts(self, our_bits, far_bits, jitter):
         count = jitter.size
-        volts = np.full(count, self.mid)
-        if our_bits is None:
-            state = np.full(count, 0.5)
-        else:
-            state = np.append(our_bits, 0.5)[self.state_index]
+        state = self.state(our_bits)
         if self.fault in ("short_vss", "short_vdd"):
-            pad = 0.0 if self.fault == "short_vss" else 2 * self.swing
-            return volts + self.gain * (pad - self.swing - self.swing * (state - 0.5))
+            return _rail(self.params, self.fault, state, self.bal)
 
+        volts = np.full(count, self.mid)
         powers = np.stack([np.ones(count), jitter, jitter**2 / 2])
         if our_bits is not None:
             symbols = np.append(our_bits - 0.5, 0.0)
             index, values = self.echo
             volts += np.sum(powers * np.einsum("nj,knj->kn", symbols[index], values), axis=0)
-            if self.fault in ("open", "short_mid"):
-                index, values = self.reflection
-                volts += np.sum(powers * np.einsum("nj,knj->kn", symbols[index], values), axis=0)
         if far_bits is not None and self.fault == "healthy":
             symbols = np.append(far_bits - 0.5, 0.0)
             index, values = self.far
@@ -592,13 +519,16 @@ class _Plan:
         return volts
 
 
-def _taylor(padded, step):
-    """A padded pulse table with its first and second derivatives."""
-    slope = np.gradient(padded, step)
-    slope[-2:] = 0.0
-    curvature = np.gradient(slope, step)
-    curvature[-2:] = 0.0
-    return padded, slope, curvature
+def _samples(samples, count):
+    if samples is None:
+        return None
+    try:
+        first, stop = (int(value) for value in samples)
+    except (TypeError, ValueError):
+        raise ModelError(f"samples must be a (first, stop) pair, got {samples!r}") from None
+    if not 0 <= first < stop <= count:
+        raise ModelError(f"samples {first}..{stop} lie outside a window of {count}")
+    return first, stop
 
 
 class LaneModel:
@@ -617,13 +547,13 @@ class LaneModel:
         self.random = np.random.default_rng(seed)
         self._plans = {}
 
-    def _plan(self, count, bal, dsk, far_phase_s):
-        key = (count, bal, dsk, far_phase_s)
+    def plan(self, count, bal, dsk, far_phase_s, samples=None):
+        key = (count, bal, dsk, far_phase_s, samples)
         plan = self._plans.get(key)
         if plan is None:
             if len(self._plans) >= 256:
                 self._plans.clear()
-            plan = _Plan(self.params, count, bal, dsk, far_phase_s, self.skew_s, self.fault)
+            plan = _Plan(self.params, count, bal, dsk, far_phase_s, self.skew_s, self.fault, samples)
             self._plans[key] = plan
         return plan
 
@@ -637,14 +567,15 @@ class LaneModel:
     def far_offset(self, dsk, far_phase_s):
         return far_offset(self.params, dsk, far_phase_s, self.skew_s)
 
-    def echo_offset(self, dsk):
-        return echo_offset(self.params, dsk, self.skew_s)
+    def echo_offset(self, dsk, far_phase_s=0.0):
+        fault = self.fault if self.fault in REFLECTIONS else "open"
+        return echo_offset(self.params, dsk, far_phase_s, self.skew_s, fault)
 
     def complete_samples(self, count, dsk, far_phase_s):
         """Samples first..stop-1 of a count-bit window had every bit that reaches them, allowing
         6 sigma of jitter; samples before first lack history and after stop lack later bits."""
         params = self.params
-        times = sample_times(params, count, _code("dsk", dsk), self.skew_s)
+        times = sample_times(params, count, _code("dsk", dsk), far_phase_s, self.skew_s)
         margin = 6 * self.jitter_s
         span = max(params.far_pulse.shape[1], params.echo_base.size) * params.step_s
         earliest = np.minimum(times, times - far_phase_s) - margin - span
@@ -666,19 +597,21 @@ class LaneModel:
             raise ModelError(f"bit arrays and count disagree in length: {sorted(sizes)}")
         return sizes.pop()
 
-    def slicer_input(self, our_bits, far_bits, bal, dsk, far_phase_s, count=None):
+    def slicer_input(self, our_bits, far_bits, bal, dsk, far_phase_s, count=None, samples=None):
         """Volts at the slicer input, one a bit, with seeded noise and sampling jitter.
-        our_bits None means our driver idles at mid-rail; far_bits None means the far end is quiet."""
+        our_bits None means our driver idles at mid-rail; far_bits None means the far end is quiet.
+        samples (first, stop) limits the result to those samples of the window."""
         our_bits = _bits("our_bits", our_bits)
         far_bits = _bits("far_bits", far_bits)
         count = self._count(our_bits, far_bits, count)
         return self._volts(our_bits, far_bits, _code("bal", bal), _code("dsk", dsk),
-                           _number("far_phase_s", far_phase_s), count)
+                           _number("far_phase_s", far_phase_s), count, _samples(samples, count))
 
-    def _volts(self, our_bits, far_bits, bal, dsk, far_phase_s, count):
-        jitter = self.random.normal(0.0, self.jitter_s, count)
-        volts = self._plan(count, bal, dsk, far_phase_s).volts(our_bits, far_bits, jitter)
-        return volts + self.random.normal(0.0, self.noise_v, count)
+    def _volts(self, our_bits, far_bits, bal, dsk, far_phase_s, count, samples):
+        size = count if samples is None else samples[1] - samples[0]
+        jitter = self.random.normal(0.0, self.jitter_s, size)
+        volts = self.plan(count, bal, dsk, far_phase_s, samples).volts(our_bits, far_bits, jitter)
+        return volts + self.random.normal(0.0, self.noise_v, size)
 
     def thresholds(self, codes):
         """Slicer A and B thresholds in V: own offset plus trim."""
@@ -687,16 +620,178 @@ class LaneModel:
         return (self.offset_v[0] + threshold[codes["ofs_a"]],
                 self.offset_v[1] + threshold[codes["ofs_b"]])
 
-    def slicer_bits(self, our_bits, far_bits, codes, far_phase_s, count=None):
-        """Decisions, even samples by slicer A and odd by slicer B, each against its own trim."""
+    def slicer_bits(self, our_bits, far_bits, codes, far_phase_s, count=None, first_index=0, samples=None):
+        """Decisions, even samples by slicer A and odd by slicer B, each against its own trim.
+        first_index is the number of the window's first sample, which sets the parity; samples
+        (first, stop) limits the result to those samples of the window."""
         our_bits = _bits("our_bits", our_bits)
         far_bits = _bits("far_bits", far_bits)
         count = self._count(our_bits, far_bits, count)
+        samples = _samples(samples, count)
         codes = check_codes(codes)
         volts = self._volts(our_bits, far_bits, codes["bal"], codes["dsk"],
-                            _number("far_phase_s", far_phase_s), count)
+                            _number("far_phase_s", far_phase_s), count, samples)
         threshold_a, threshold_b = self.thresholds(codes)
-        decided = np.empty(count, dtype=np.uint8)
-        decided[0::2] = volts[0::2] > threshold_a
-        decided[1::2] = volts[1::2] > threshold_b
+        first = (int(first_index) + (0 if samples is None else samples[0])) % 2
+        decided = np.empty(volts.size, dtype=np.uint8)
+        decided[first::2] = volts[first::2] > threshold_a
+        decided[1 - first::2] = volts[1 - first::2] > threshold_b
         return decided
+
+
+class LaneBank:
+    """The lanes of one die, decided together in one call to keep the logic bench's loop cheap.
+    Each lane keeps its own offsets, skew and fault; noise and jitter come from one seeded
+    generator for the bank."""
+
+    def __init__(self, params, lanes, seed=1, offsets_a_mv=0.0, offsets_b_mv=0.0, skews_s=0.0, faults="healthy",
+                 noise_v=1e-3, jitter_s=1.5e-12):
+        if isinstance(lanes, bool) or not isinstance(lanes, (int, np.integer)) or lanes < 1:
+            raise ModelError(f"lanes must be a positive integer, got {lanes!r}")
+
+        def spread(name, value):
+            if isinstance(value, str) or np.ndim(value) == 0:
+                return [value] * lanes
+            if len(value) != lanes:
+                raise ModelError(f"{name} has {len(value)} entries for {lanes} lanes")
+            return list(value)
+
+        self.lanes = int(lanes)
+        self.models = [LaneModel(params, seed=None, offset_a_mv=a, offset_b_mv=b, skew_s=skew, fault=fault,
+                                 noise_v=noise_v, jitter_s=jitter_s)
+                       for a, b, skew, fault in zip(spread("offsets_a_mv", offsets_a_mv),
+                                                    spread("offsets_b_mv", offsets_b_mv),
+                                                    spread("skews_s", skews_s), spread("faults", faults))]
+        self.params = params
+        self.noise_v = _number("noise_v", noise_v)
+        self.jitter_s = _number("jitter_s", jitter_s)
+        self.random = np.random.default_rng(seed)
+        self._stacks = {}
+        self._known_codes = set()
+
+    def _codes(self, codes):
+        if not isinstance(codes, (list, tuple)) or len(codes) != self.lanes:
+            raise ModelError(f"codes must be a list of {self.lanes} dicts")
+        keys = []
+        for entry in codes:
+            try:
+                key = (entry["bal"], entry["ofs_a"], entry["ofs_b"], entry["dsk"])
+            except (TypeError, KeyError):
+                raise ModelError(f"codes entry {entry!r} lacks bal, ofs_a, ofs_b or dsk") from None
+            if key not in self._known_codes:
+                check_codes(entry)
+                self._known_codes.add(key)
+            keys.append(key)
+        return keys
+
+    def _bits(self, name, bits, count):
+        if bits is None:
+            return None
+        array = np.asarray(bits)
+        if array.ndim != 2 or array.shape[0] != self.lanes or array.shape[1] < 1:
+            raise ModelError(f"{name} must have shape ({self.lanes}, N), got {array.shape}")
+        if count is not None and array.shape[1] != count:
+            raise ModelError(f"{name} has {array.shape[1]} bits a lane, expected {count}")
+        if array.dtype != np.uint8 or array.max() > 1:
+            if not np.all((array == 0) | (array == 1)):
+                raise ModelError(f"{name} must hold only 0 and 1")
+            array = array.astype(np.uint8)
+        return array
+
+    def _mask(self, name, mask):
+        if mask is None:
+            return np.zeros(self.lanes, dtype=bool)
+        array = np.asarray(mask, dtype=bool)
+        if array.shape != (self.lanes,):
+            raise ModelError(f"{name} must hold one flag a lane")
+        return array
+
+    def _stack(self, plans, count):
+        key = tuple(id(plan) for plan in plans)
+        stack = self._stacks.get(key)
+        if stack is None:
+            if len(self._stacks) >= 16:
+                self._stacks.clear()
+            lanes = np.arange(self.lanes)[:, None, None] * (count + 1)
+            rail = np.array([plan.fault in ("short_vss", "short_vdd") for plan in plans])
+            pad = np.array([0.0 if plan.fault == "short_vss" else 2 * self.params.swing_v for plan in plans])
+            stack = {
+                "plans": plans,  # keeps the ids above alive
+                "mid": np.array([plan.mid for plan in plans])[:, None],
+                "state": np.stack([plan.state_index for plan in plans]) + lanes[:, :, 0],
+                "echo_index": np.stack([plan.echo[0] for plan in plans]) + lanes,
+                "echo": np.stack([plan.echo[1] for plan in plans], axis=1),
+                "far_index": np.stack([plan.far[0] for plan in plans]) + lanes,
+                "far": np.stack([plan.far[1] for plan in plans], axis=1),
+                "rail": rail[:, None],
+                "railed": rail.any(),
+                "pad": pad[:, None],
+            }
+            self._stacks[key] = stack
+        return stack
+
+    def slicer_bits(self, our_bits, far_bits, codes, far_phases_s, our_idle=None, far_quiet=None, first_index=0,
+                    count=None, samples=None):
+        """Decisions (lanes, N) for bits (lanes, N) of each end; codes is one dict a lane and
+        far_phases_s one phase or one a lane. our_idle and far_quiet flag lanes whose driver rests
+        at mid-rail or whose far end is quiet; None for a whole array means every lane. samples
+        (first, stop) limits the result to those samples of the window."""
+        our = self._bits("our_bits", our_bits, count)
+        far = self._bits("far_bits", far_bits, count)
+        sizes = {array.shape[1] for array in (our, far) if array is not None}
+        if count is not None:
+            sizes.add(int(count))
+        if len(sizes) != 1:
+            raise ModelError("give bits or count, of one length for both ends")
+        count = sizes.pop()
+        samples = _samples(samples, count)
+        first, stop = (0, count) if samples is None else samples
+        keys = self._codes(codes)
+        phases = np.broadcast_to(np.asarray(far_phases_s, dtype=float), (self.lanes,))
+        if not np.all(np.isfinite(phases)):
+            raise ModelError("far phases must be finite")
+        idle = self._mask("our_idle", our_idle) | (our is None)
+        quiet = self._mask("far_quiet", far_quiet) | (far is None)
+
+        plans = [model.plan(count, key[0], key[3], float(phase), samples)
+                 for model, key, phase in zip(self.models, keys, phases)]
+        stack = self._stack(plans, count)
+        lanes, size = self.lanes, stop - first
+        jitter = self.random.normal(0.0, self.jitter_s, (lanes, size))
+        powers = np.stack([np.ones_like(jitter), jitter, jitter**2 / 2])
+
+        # Our own bits: echo and reflection, and the pad state for the far gain
+        symbols = np.zeros((lanes, count + 1))
+        state = np.full((lanes, count + 1), 0.5)
+        if our is not None:
+            symbols[:, :count] = np.where(idle[:, None], 0.0, our - 0.5)
+            state[:, :count] = np.where(idle[:, None], 0.5, our)
+        state = state.ravel()[stack["state"]]
+        gathered = symbols.ravel()[stack["echo_index"]]
+        volts = stack["mid"] + np.sum(powers * np.einsum("lnj,klnj->kln", gathered, stack["echo"]), axis=0)
+
+        # Far-end bits
+        if far is not None and not np.all(quiet):
+            symbols = np.zeros((lanes, count + 1))
+            symbols[:, :count] = np.where(quiet[:, None], 0.0, far - 0.5)
+            gathered = symbols.ravel()[stack["far_index"]]
+            terms = np.einsum("lnj,klnj->kln", gathered, stack["far"])
+            low = np.sum(powers * terms[:3], axis=0)
+            high = np.sum(powers * terms[3:], axis=0)
+            volts += (1 - state) * low + state * high
+
+        # Rail shorts
+        if stack["railed"]:
+            swing = self.params.swing_v
+            railed = self.params.tables().gain * (stack["pad"] - swing - swing * (state - 0.5)) + stack["mid"]
+            volts = np.where(stack["rail"], railed, volts)
+        volts += self.random.normal(0.0, self.noise_v, (lanes, size))
+
+        # Decisions against each lane's own thresholds
+        table = self.params.tables().threshold
+        threshold = np.empty((lanes, 2))
+        for lane, (model, key) in enumerate(zip(self.models, keys)):
+            threshold[lane, 0] = model.offset_v[0] + table[key[1]]
+            threshold[lane, 1] = model.offset_v[1] + table[key[2]]
+        parity = (np.arange(first, stop) + int(first_index)) % 2
+        return (volts > threshold[:, parity]).astype(np.uint8)

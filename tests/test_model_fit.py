@@ -228,3 +228,60 @@ def test_our_own_echo_as_far_data_fails(char):
 def test_garbled_characterisation_fails(char, change):
     with pytest.raises(ModelError):
         LaneParams.from_characterisation(change(char))
+
+
+# REFLECTIONS, FORWARDED CLOCK AND PARTIAL CHARACTERISATION
+
+@pytest.mark.parametrize("fault", ["open", "short_mid"])
+def test_reflections_are_recovered(params, char, fault):
+    fitted = LaneParams.from_characterisation(char)
+    ours = fitted.reflection(fault)
+    theirs = params.reflection(fault)
+    size = min(ours.size, theirs.size)
+    assert np.max(np.abs(ours[:size] - theirs[:size])) < 1e-3
+    assert fitted.reflection_peak_s(fault) == pytest.approx(params.reflection_peak_s(fault), abs=1e-12)
+
+
+@pytest.mark.parametrize("fault, sign", [("open", 1), ("short_mid", -1)])
+def test_fitted_reflection_signature(char, fault, sign):
+    fitted = LaneParams.from_characterisation(char)
+    model = LaneModel(fitted, fault=fault, seed=2)
+    ours = prbs7(300, side="a")
+    decided = model.slicer_bits(ours, prbs7(300, side="b"), {"bal": 0, "ofs_a": 0, "ofs_b": 0, "dsk": 35}, 0.0)
+    offset = model.echo_offset(35)
+    index = np.arange(30, 280)
+    correlation = np.mean((2.0 * decided[index] - 1) * (2.0 * ours[index + offset] - 1))
+    assert sign * correlation > 0.9
+
+
+def test_swapped_reflections_fail(char):
+    bad = swapped(char, "reflection", "waves", lambda waves: {"open": waves["short_mid"], "short_mid": waves["open"]})
+    with pytest.raises(ModelError, match="wrong sign"):
+        LaneParams.from_characterisation(bad)
+
+
+def test_deskew_runs_from_the_far_clock(params, char):
+    fitted = LaneParams.from_characterisation(char)
+    assert fitted.clock_reference == "far"
+    from model.lane import sampling_instant
+    assert sampling_instant(fitted, 35, 0.0) == pytest.approx(sampling_instant(params, 35, 0.0), abs=0.2e-12)
+    moved = swapped(char, "deskew", "clock_offset_s", lambda offset: -2e-12)
+    assert sampling_instant(LaneParams.from_characterisation(moved), 35, 5e-12) == \
+        pytest.approx(sampling_instant(params, 35, 0.0) + 3e-12, abs=0.2e-12)
+
+
+def test_reflection_and_deskew_alone_with_a_fallback(params, char):
+    partial = {key: char[key] for key in ("corner", "reflection", "deskew")}
+    with pytest.raises(ModelError, match="lacks"):
+        LaneParams.from_characterisation(partial)
+    fitted = LaneParams.from_characterisation(partial, fallback=params)
+    assert np.array_equal(fitted.far_pulse, params.far_pulse)
+    assert fitted.clock_reference == "far"
+    assert any("typed-in" in note for note in fitted.notes)
+    size = min(fitted.reflection("open").size, params.reflection("open").size)
+    assert np.max(np.abs(fitted.reflection("open")[:size] - params.reflection("open")[:size])) < 1e-3
+
+
+def test_unknown_section_fails(char):
+    with pytest.raises(ModelError, match="unknown"):
+        LaneParams.from_characterisation({**char, "refelction": char["reflection"]})

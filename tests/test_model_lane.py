@@ -9,6 +9,7 @@ from model.lane import FAULTS, LaneModel, ModelError, nominal_params
 
 CODES = {"bal": 2, "ofs_a": 0, "ofs_b": 0, "dsk": 35}
 COUNT = 400
+UI_S = 62.5e-12
 SETTLED = slice(40, 380)
 
 
@@ -290,3 +291,100 @@ def test_garbled_params_fail(params):
     bad[5] = np.nan
     with pytest.raises(ModelError):
         lane.LaneParams(**{**vars_of(params), "echo_base": bad})
+
+
+# WINDOWS, PARITY AND THE BANK
+
+def test_samples_pick_a_slice_of_the_window(params, streams):
+    ours, far = streams
+    whole = LaneModel(params, noise_v=0.0, jitter_s=0.0).slicer_input(ours[:40], far[:40], 2, 35, 0.0)
+    part = LaneModel(params, noise_v=0.0, jitter_s=0.0).slicer_input(ours[:40], far[:40], 2, 35, 0.0,
+                                                                     samples=(24, 32))
+    assert np.allclose(part, whole[24:32], atol=1e-12)
+    with pytest.raises(ModelError):
+        LaneModel(params).slicer_input(ours[:40], far[:40], 2, 35, 0.0, samples=(30, 41))
+
+
+def test_first_index_sets_which_slicer_takes_a_sample(params):
+    model = LaneModel(params, offset_a_mv=40.0, offset_b_mv=-40.0, noise_v=0.0, jitter_s=0.0)
+    even = model.slicer_bits(None, None, CODES, 0.0, count=8)
+    odd = model.slicer_bits(None, None, CODES, 0.0, count=8, first_index=1)
+    assert even.tolist() == [0, 1] * 4
+    assert odd.tolist() == [1, 0] * 4
+    part = model.slicer_bits(None, None, CODES, 0.0, count=8, samples=(3, 7))
+    assert part.tolist() == [1, 0, 1, 0]
+
+
+def bank_case(params, noise_v=0.0, jitter_s=0.0):
+    random = np.random.default_rng(11)
+    lanes = 9
+    faults = ["healthy", "open", "short_mid", "short_vss", "short_vdd", "healthy", "healthy", "healthy", "healthy"]
+    setup = {
+        "offsets_a_mv": random.normal(0, 15, lanes), "offsets_b_mv": random.normal(0, 15, lanes),
+        "skews_s": random.uniform(-8e-12, 8e-12, lanes), "faults": faults,
+    }
+    codes = [{"bal": int(random.integers(-5, 9)), "ofs_a": int(random.integers(-9, 9)),
+              "ofs_b": int(random.integers(-9, 9)), "dsk": int(random.integers(0, 64))} for _ in range(lanes)]
+    phases = random.uniform(0, UI_S, lanes)
+    ours = random.integers(0, 2, (lanes, 40)).astype(np.uint8)
+    far = random.integers(0, 2, (lanes, 40)).astype(np.uint8)
+    idle = np.zeros(lanes, dtype=bool)
+    idle[6] = True
+    quiet = np.zeros(lanes, dtype=bool)
+    quiet[7] = True
+    bank = lane.LaneBank(params, lanes, seed=3, noise_v=noise_v, jitter_s=jitter_s, **setup)
+    return bank, setup, codes, phases, ours, far, idle, quiet
+
+
+
+@pytest.mark.parametrize("samples", [None, (24, 32)])
+def test_bank_matches_single_lanes(params, samples):
+    bank, setup, codes, phases, ours, far, idle, quiet = bank_case(params)
+    decided = bank.slicer_bits(ours, far, codes, phases, our_idle=idle, far_quiet=quiet, first_index=1,
+                               samples=samples)
+    for index in range(bank.lanes):
+        model = LaneModel(params, offset_a_mv=setup["offsets_a_mv"][index], offset_b_mv=setup["offsets_b_mv"][index],
+                          skew_s=setup["skews_s"][index], fault=setup["faults"][index], noise_v=0.0, jitter_s=0.0)
+        single = model.slicer_bits(None if idle[index] else ours[index], None if quiet[index] else far[index],
+                                   codes[index], phases[index], count=40, first_index=1, samples=samples)
+        assert np.array_equal(decided[index], single), index
+
+
+def test_bank_noise_is_seeded(params):
+    first = bank_case(params, 1e-3, 1.5e-12)
+    again = bank_case(params, 1e-3, 1.5e-12)
+    bank, _, codes, phases, ours, far, idle, quiet = first
+    one = bank.slicer_bits(ours, far, codes, phases)
+    two = again[0].slicer_bits(ours, far, codes, phases)
+    assert np.array_equal(one, two)
+
+
+def test_bank_rejects_bad_input(params):
+    bank, _, codes, phases, ours, far, idle, quiet = bank_case(params)
+    with pytest.raises(ModelError):
+        bank.slicer_bits(ours[:-1], far[:-1], codes, phases)
+    with pytest.raises(ModelError):
+        bank.slicer_bits(ours, far[:, :-1], codes, phases)
+    with pytest.raises(ModelError):
+        bank.slicer_bits(ours, far, codes[:-1], phases)
+    with pytest.raises(ModelError):
+        bank.slicer_bits(ours + 1, far, codes, phases)
+    with pytest.raises(ModelError):
+        bank.slicer_bits(ours, far, [{**codes[0], "bal": 40}] + codes[1:], phases)
+    with pytest.raises(ModelError):
+        bank.slicer_bits(ours, far, codes, phases, our_idle=idle[:-1])
+    with pytest.raises(ModelError):
+        lane.LaneBank(params, 3, faults=["healthy", "open"])
+
+
+# FORWARDED CLOCK
+
+def test_far_clock_reference_follows_the_far_end(params):
+    forwarded = lane.LaneParams(**{**vars_of(params), "clock_reference": "far", "clock_offset_s": -2e-12})
+    assert lane.sampling_instant(forwarded, 35, 10e-12) == pytest.approx(params.delay(35) + 8e-12)
+    assert lane.sampling_instant(params, 35, 10e-12) == pytest.approx(params.delay(35))
+    # The decided far bit no longer moves with the far end's phase
+    assert lane.far_offset(forwarded, 35, 0.0) == lane.far_offset(forwarded, 35, UI_S)
+    assert lane.far_offset(params, 35, 0.0) == lane.far_offset(params, 35, UI_S) + 1
+    with pytest.raises(ModelError):
+        lane.LaneParams(**{**vars_of(params), "clock_reference": "near"})
