@@ -85,8 +85,7 @@ def peak_distortion(params, codes, far_phase_s, skew_s=0.0, sample_delay_s=None)
             far = cursor.far[state]
             echo = cursor.echo
             ours = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.echo_index, echo)}
-            if cursor.state in ours:
-                ours[cursor.state] = state
+            ours[cursor.state] = state
             theirs = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.far_index, far)}
             theirs[cursor.main] = target
             level = cursor.mid
@@ -184,7 +183,10 @@ def statistical_eye(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, 
 
 def assumptions(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, ber=BER, skew_s=0.0):
     """What statistical_eye assumes, as text for a bench log."""
+    if not isinstance(params, LaneParams):
+        raise ModelError("params must be LaneParams")
     codes = check_codes(codes)
+    far_phase_s = _number("far_phase_s", far_phase_s)
     instant = instant_of(params, codes, far_phase_s, skew_s)
     taps = int(round(params.far_pulse.shape[1] * params.step_s / params.ui_s))
     return "\n".join([
@@ -197,7 +199,7 @@ def assumptions(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, ber=
         "  every bit other than the decided one is independent and equiprobable",
         f"  jitter Gaussian {jitter_s * 1e12:g} ps rms, unbounded to 8 sigma; noise Gaussian {noise_v * 1e3:g} mV rms",
         f"  height between the {ber:g} quantiles of ones and of zeros; slicer offset not included",
-    ])
+    ] + [f"  {note}" for note in params.notes])
 
 
 # EYE AT GIVEN BITS

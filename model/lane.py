@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 
 import numpy as np
+from scipy.signal import lfilter
 
 UI = 62.5e-12
 STEP = 0.25e-12  # pulse table grid
@@ -283,14 +284,10 @@ def _padded(table):
 # NOMINAL FIGURES
 
 def _poles(signal, step, taus):
+    """Real poles in cascade, each one a first-order lag of time constant tau."""
     for tau in taus:
         decay = np.exp(-step / tau)
-        output = np.empty_like(signal)
-        state = 0.0
-        for index, value in enumerate(signal):
-            state = decay * state + (1 - decay) * value
-            output[index] = state
-        signal = output
+        signal = lfilter([1 - decay], [1, -decay], signal)
     return signal
 
 
