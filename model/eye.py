@@ -284,3 +284,24 @@ def bathtub(params, codes, far_phase_s, offsets_s=None, skew_s=0.0, jitter_s=JIT
     heights = np.array([statistical_eye(params, codes, far_phase_s, jitter_s, noise_v, ber,
                                         sample_delay_s=instant + offset, main=main) for offset in offsets_s])
     return offsets_s, heights
+
+
+# RESIDUAL ECHO
+
+def residual_echo_pct(params, bal, bits=None, step=1e-12):
+    """Peak residual echo with the far end quiet, over the whole waveform, in % of our own pad
+    swing. The slicer-input residual is referred back to the hybrid through the far pulse's DC
+    gain, so it includes the hybrid's static offset."""
+    if not isinstance(params, LaneParams):
+        raise ModelError("params must be LaneParams")
+    if bits is None:
+        from benches.prbs import prbs7
+
+        bits = prbs7(3 * 127, side="a")
+    bits = _bits("bits", bits)
+    span = params.echo_base.size * params.step_s
+    settled = np.arange(span, bits.size * params.ui_s, _number("step", step))
+    if settled.size == 0:
+        raise ModelError("too few bits to pass the echo pulse's length")
+    volts = hybrid_output(params, settled, bits, None, bal, 0.0)
+    return float(100 * np.max(np.abs(volts)) / params.hybrid_gain() / params.swing_v)

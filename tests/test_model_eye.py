@@ -219,3 +219,32 @@ def test_eye_functions_reject_bad_input(params):
         eye.statistical_eye({"far": 1}, CODES, 0.0)
     with pytest.raises(ModelError):
         eye.worst_phase(params, CODES, phases=[])
+
+
+# DENSITIES, CLOCK FRAMES AND RESIDUAL ECHO
+
+def test_level_densities_hold_unit_probability(params):
+    volts, densities = eye.level_densities(params, CODES, 0.0)
+    assert densities.shape == (2, volts.size)
+    assert np.allclose(densities.sum(axis=1), 1.0, atol=1e-9)
+    assert np.sum(volts * densities[1]) > 0.05 > -0.05 > np.sum(volts * densities[0])
+
+
+def test_worst_phase_is_the_same_in_either_clock_frame(params):
+    fields = {name: getattr(params, name) for name in params.__dataclass_fields__ if not name.startswith("_")}
+    forwarded = LaneParams(**{**fields, "clock_reference": "far"})
+    phases = np.array([0.0, 14e-12, 40e-12])
+    _, _, heights = eye.worst_phase(params, CODES, phases=phases)
+    _, _, again = eye.worst_phase(forwarded, CODES, phases=phases)
+    assert np.allclose(heights, again, atol=1e-9)
+
+
+def test_residual_echo_grows_away_from_the_null(params):
+    at_null = eye.residual_echo_pct(params, 2)
+    assert 3 < at_null < 10
+    assert eye.residual_echo_pct(params, -14) > at_null + 3
+    assert eye.residual_echo_pct(params, 18) > at_null + 3
+    assert eye.residual_echo_pct(flat_params(echo=0.035), 0) == pytest.approx(
+        100 * 0.0175 / (0.24 / 0.35) / 0.35, rel=0.01)
+    with pytest.raises(ModelError):
+        eye.residual_echo_pct(params, 2, bits=prbs7(10, side="a"))
