@@ -305,3 +305,31 @@ def residual_echo_pct(params, bal, bits=None, step=1e-12):
         raise ModelError("too few bits to pass the echo pulse's length")
     volts = hybrid_output(params, settled, bits, None, bal, 0.0)
     return float(100 * np.max(np.abs(volts)) / params.hybrid_gain() / params.swing_v)
+
+
+# SUMMARY
+
+def summary(params, codes, far_phase_s=0.0):
+    """The model's eye figures at one set of codes, as text."""
+    height = statistical_eye(params, codes, far_phase_s)
+    worst, _, _ = peak_distortion(params, codes, far_phase_s)
+    phase, _, heights = worst_phase(params, codes, trained_phase_s=far_phase_s)
+    lines = [
+        f"statistical eye at 1e-12: {height * 1e3:.1f} mV (estimate)",
+        f"peak-distortion eye, no noise or jitter: {worst * 1e3:.1f} mV",
+        f"residual echo at bal {codes['bal']}: {residual_echo_pct(params, codes['bal']):.1f} % of our swing",
+        f"worst transmitter phase: {phase * 1e12:.1f} ps, eye {heights.min() * 1e3:.1f} mV "
+        f"(best {heights.max() * 1e3:.1f} mV)",
+        assumptions(params, codes, far_phase_s),
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    from model.lane import nominal_params
+
+    print(summary(nominal_params(), {"bal": 2, "ofs_a": 0, "ofs_b": 0, "dsk": 35}))
+
+
+if __name__ == "__main__":
+    main()

@@ -654,7 +654,7 @@ class LaneBank:
             return list(value)
 
         self.lanes = int(lanes)
-        self.models = [LaneModel(params, seed=None, offset_a_mv=a, offset_b_mv=b, skew_s=skew, fault=fault,
+        self.models = [LaneModel(params, seed=0, offset_a_mv=a, offset_b_mv=b, skew_s=skew, fault=fault,
                                  noise_v=noise_v, jitter_s=jitter_s)
                        for a, b, skew, fault in zip(spread("offsets_a_mv", offsets_a_mv),
                                                     spread("offsets_b_mv", offsets_b_mv),
