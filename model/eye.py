@@ -204,12 +204,15 @@ def assumptions(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, ber=
 
 # EYE AT GIVEN BITS
 
-def eye_at(params, codes, our_bits, far_bits, far_phase_s, skew_s=0.0, sample_delay_s=None, index=None):
+def eye_at(params, codes, our_bits, far_bits, far_phase_s, skew_s=0.0, sample_delay_s=None, index=None,
+           instants_s=None):
     """Noise-free eye height at the slicer instants: min over ones minus max over zeros.
 
-    Sample n is taken at n T + delay(dsk) + skew (or sample_delay_s) after our bit n leaves and
-    decides the far end's bit n + offset. index picks the samples judged; by default every sample
-    whose decided bit and later bits lie inside the arrays, after the first 16 UI.
+    Sample n is taken at n T + delay(dsk) + skew (or sample_delay_s) after our bit n leaves, or
+    at instants_s[n] (s after our bit 0 leaves) when those are given, as a transistor run's clock
+    edges would be. Each sample decides the far end's bit whose pulse peak lies nearest. index
+    picks the samples judged; by default every sample whose decided bit and later bits lie
+    inside the arrays, after the first 16 UI.
     """
     if not isinstance(params, LaneParams):
         raise ModelError("params must be LaneParams")
@@ -221,19 +224,23 @@ def eye_at(params, codes, our_bits, far_bits, far_phase_s, skew_s=0.0, sample_de
     if our_bits.size != far_bits.size:
         raise ModelError(f"{our_bits.size} of our bits against {far_bits.size} far bits")
     far_phase_s = _number("far_phase_s", far_phase_s)
-    instant = instant_of(params, codes, far_phase_s, skew_s, sample_delay_s)
     ui = params.ui_s
     count = our_bits.size
-    times = np.arange(count) * ui + instant
-    offset = int(np.round((instant - far_phase_s - params.far_peak_s()) / ui))
+    if instants_s is None:
+        times = np.arange(count) * ui + instant_of(params, codes, far_phase_s, skew_s, sample_delay_s)
+    else:
+        times = np.asarray(instants_s, dtype=float)
+        if times.ndim != 1 or times.size < 4 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise ModelError("instants_s must be four or more rising, finite times")
+    decided = np.round((times - far_phase_s - params.far_peak_s()) / ui).astype(np.int64)
 
     if index is None:
         newest = np.floor(np.maximum(times, times - far_phase_s) / ui) + 1
-        index = np.flatnonzero((newest < count) & (times > 16 * ui) & (np.arange(count) + offset >= 0))
+        index = np.flatnonzero((newest < count) & (times > 16 * ui) & (decided >= 0))
     index = np.asarray(index, dtype=np.int64)
-    if index.size == 0 or np.any(index < 0) or np.any(index >= count):
+    if index.size == 0 or np.any(index < 0) or np.any(index >= times.size):
         raise ModelError("no valid samples to judge")
-    truth_index = index + offset
+    truth_index = decided[index]
     if np.any(truth_index < 0) or np.any(truth_index >= count):
         raise ModelError("a judged sample decides a far bit outside the array")
     truth = far_bits[truth_index]

@@ -248,3 +248,18 @@ def test_residual_echo_grows_away_from_the_null(params):
         100 * 0.0175 / (0.24 / 0.35) / 0.35, rel=0.01)
     with pytest.raises(ModelError):
         eye.residual_echo_pct(params, 2, bits=prbs7(10, side="a"))
+
+
+def test_eye_at_given_instants(params):
+    ours, far = prbs7(300, side="a"), prbs7(300, side="b")
+    instants = np.arange(300) * UI + params.delay(35)
+    assert eye.eye_at(params, CODES, ours, far, 0.0, instants_s=instants) == \
+        pytest.approx(eye.eye_at(params, CODES, ours, far, 0.0), abs=1e-12)
+    shaken = instants + np.random.default_rng(1).normal(0.0, 3e-12, 300)
+    assert eye.eye_at(params, CODES, ours, far, 0.0, instants_s=shaken) < \
+        eye.eye_at(params, CODES, ours, far, 0.0) - 0.01
+    # instants late by a UI decide the next far bit, so the eye barely moves
+    assert eye.eye_at(params, CODES, ours, far, 0.0, instants_s=instants + UI) == \
+        pytest.approx(eye.eye_at(params, CODES, ours, far, 0.0), abs=0.03)
+    with pytest.raises(ModelError):
+        eye.eye_at(params, CODES, ours, far, 0.0, instants_s=instants[::-1])
