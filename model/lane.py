@@ -203,6 +203,12 @@ class LaneParams:
 
         return params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback)
 
+    def __getstate__(self):
+        # The lookup tables are rebuilt on first use, to keep pickles small.
+        state = dict(self.__dict__)
+        state["_tables"] = None
+        return state
+
     # Tables
     def tables(self):
         """Per-code lookups for the lane's hot path, built once. Treat the params as frozen after."""

@@ -388,3 +388,16 @@ def test_far_clock_reference_follows_the_far_end(params):
     assert lane.far_offset(params, 35, 0.0) == lane.far_offset(params, 35, UI_S) + 1
     with pytest.raises(ModelError):
         lane.LaneParams(**{**vars_of(params), "clock_reference": "near"})
+
+
+def test_params_survive_a_pickle(params, streams):
+    import pickle
+
+    ours, far = streams
+    LaneModel(params).slicer_bits(ours, far, CODES, 0.0)
+    text = pickle.dumps(params)
+    assert len(text) < 1_000_000
+    again = pickle.loads(text)
+    first = LaneModel(params, seed=9).slicer_bits(ours, far, CODES, 0.0)
+    second = LaneModel(again, seed=9).slicer_bits(ours, far, CODES, 0.0)
+    assert np.array_equal(first, second)
