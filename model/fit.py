@@ -14,6 +14,7 @@ class PulseFit:
     pulse_v: np.ndarray  # 0-to-1 bit response
     level_v: float  # wave with every bit at 0
     residual_v: float  # rms misfit over the samples used
+    spread_v: float  # rms of the samples about their mean
     samples: int
 
     def mid_level(self, ui):
@@ -93,7 +94,8 @@ def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=
     if tail > MAX_TAIL * peak:
         raise ModelError(f"pulse still at {tail / peak:.0%} of its peak in the last of {taps} taps; "
                          "more taps or an earlier launch time")
-    return PulseFit(np.arange(pulse.size) * step, pulse, float(np.mean(solution[0])), residual, int(rows.size))
+    return PulseFit(np.arange(pulse.size) * step, pulse, float(np.mean(solution[0])), residual, spread,
+                    int(rows.size))
 
 
 # PARAMS FROM CHARACTERISATION
@@ -118,12 +120,14 @@ def _table(name, codes, values):
     return codes[order], values[order]
 
 
-def _fit(section, name, state, taps, step, ui):
+def _fit(section, name, state, taps, step, ui, max_residual, misfits):
     try:
-        return pulse_from_prbs(section["time"], section["waves"][state], section["bits"], ui,
-                               section["launch"], taps, step)
+        fit = pulse_from_prbs(section["time"], section["waves"][state], section["bits"], ui,
+                              section["launch"], taps, step, max_residual)
     except ModelError as exc:
         raise ModelError(f"{name} wave {state}: {exc}") from None
+    misfits.append(f"{name} {state} {100 * fit.residual_v / fit.spread_v:.1f}%")
+    return fit
 
 
 def _late(name, pulse, step, limit):
@@ -133,7 +137,7 @@ def _late(name, pulse, step, limit):
                          "the bits or launch are late")
 
 
-def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=None):
+def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=None, max_residual=0.3):
     """Params from the block runs at one corner (SI units throughout).
 
     echo: e(t; bal) = e0(t) + bal de(t), a least-squares line through the pulses fitted at each
@@ -147,6 +151,10 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
     peaks of the far pulse and of the balance step de must come within peak_limit_s of the
     launch (the bit's start at the driver input), and the reflections within that plus the
     round trip. Sections missing from char are taken from fallback when it is given.
+
+    Every wave must be explained by its bits to max_residual of its own spread. A wave against
+    bits one UI early leaves about half of it, and the preamp's gain against data state (5% by
+    its budget) far less; the misfits are listed in the notes.
     """
     if not isinstance(char, dict):
         raise ModelError(f"characterisation must be a dict, got {type(char).__name__}")
@@ -174,6 +182,7 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
         name: getattr(fallback, name) for name in fallback.__dataclass_fields__ if not name.startswith("_")}
     fields.update(ui_s=ui, step_s=step, source="characterised", notes=[])
     taken = []
+    misfits = []
 
     if "corner" in char:
         fields["corner"] = str(char["corner"])
@@ -194,7 +203,7 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
         bals = sorted(echo["waves"])
         for bal in bals:
             _code("bal", bal)
-        fits = [_fit(echo, "echo", bal, taps, step, ui) for bal in bals]
+        fits = [_fit(echo, "echo", bal, taps, step, ui, max_residual, misfits) for bal in bals]
         slope, base = np.polyfit(np.array(bals, dtype=float), np.vstack([item.pulse_v for item in fits]), 1)
         level_slope, level_base = np.polyfit(np.array(bals, dtype=float), [item.mid_level(ui) for item in fits], 1)
         if slope.sum() / per_ui >= 0:
@@ -211,7 +220,8 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
         far = char["far"]
         if not isinstance(far["waves"], dict) or sorted(far["waves"]) != [0, 1]:
             raise ModelError("far needs waves for our own bit held at 0 and at 1")
-        far_pulse = np.vstack([_fit(far, "far", state, taps, step, ui).pulse_v for state in (0, 1)])
+        far_pulse = np.vstack([_fit(far, "far", state, taps, step, ui, max_residual, misfits).pulse_v
+                               for state in (0, 1)])
         for state in (0, 1):
             if far_pulse[state][np.argmax(np.abs(far_pulse[state]))] <= 0:
                 raise ModelError(f"far pulse with our bit at {state} has a negative main cursor; "
@@ -255,7 +265,7 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
         echo_mid = fields["echo_level"][0] + bal * fields["echo_level"][1]
         rows, levels = [], []
         for fault, sign in zip(REFLECTIONS, (1, -1)):
-            fit = _fit(reflection, "reflection", fault, taps, step, ui)
+            fit = _fit(reflection, "reflection", fault, taps, step, ui, max_residual, misfits)
             size = max(fit.pulse_v.size, echo.size)
             pulse = np.pad(fit.pulse_v, (0, size - fit.pulse_v.size)) - np.pad(echo, (0, size - echo.size))
             if sign * pulse[np.argmax(np.abs(pulse))] <= 0:
@@ -273,6 +283,8 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
     else:
         taken.append("reflection")
 
+    if misfits:
+        fields["notes"].append(f"fit residual in % of each wave's spread: {', '.join(misfits)}")
     if taken:
         fields["notes"].append(f"{', '.join(taken)} from {fallback.source} {fallback.corner} figures")
     return cls(**fields)

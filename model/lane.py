@@ -197,11 +197,11 @@ class LaneParams:
             raise ModelError("far_pulse needs one row for each of our own bit states")
 
     @classmethod
-    def from_characterisation(cls, char, taps=16, step=STEP, peak_limit_s=2 * UI, fallback=None):
+    def from_characterisation(cls, char, taps=16, step=STEP, peak_limit_s=2 * UI, fallback=None, max_residual=0.3):
         """Params from the block runs at one corner; see model.fit.params_from_characterisation."""
         from model.fit import params_from_characterisation
 
-        return params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback)
+        return params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback, max_residual)
 
     def __getstate__(self):
         # The lookup tables are rebuilt on first use, to keep pickles small.

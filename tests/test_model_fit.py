@@ -285,3 +285,13 @@ def test_reflection_and_deskew_alone_with_a_fallback(params, char):
 def test_unknown_section_fails(char):
     with pytest.raises(ModelError, match="unknown"):
         LaneParams.from_characterisation({**char, "refelction": char["reflection"]})
+
+
+def test_mild_compression_fits_and_is_reported(char):
+    compressed = swapped(char, "far", "waves",
+                         lambda waves: {state: wave - 2 * np.sign(wave) * wave**2 for state, wave in waves.items()})
+    fitted = LaneParams.from_characterisation(compressed)
+    assert any(note.startswith("fit residual") and "far 0" in note for note in fitted.notes)
+    late = swapped(compressed, "far", "bits", lambda bits: np.roll(bits, 1))
+    with pytest.raises(ModelError, match="explain"):
+        LaneParams.from_characterisation(late)
