@@ -23,6 +23,10 @@ def streams():
     return prbs7(COUNT, side="a"), prbs7(COUNT, side="b")
 
 
+def vars_of(params):
+    return {name: getattr(params, name) for name in params.__dataclass_fields__ if not name.startswith("_")}
+
+
 def run_bits(bits):
     """Indices of bits equal to both neighbours."""
     middle = np.arange(1, bits.size - 1)
@@ -160,7 +164,7 @@ def test_offset_sign_raises_threshold(params):
     assert low == pytest.approx(-23.4e-3, rel=0.01)
 
 
-def test_register_fields(params):
+def test_register_fields():
     assert lane.ofs_from_field(0x40 | 5) == 5
     assert lane.ofs_from_field(5) == -5
     assert lane.bal_from_field(0x3E) == -2
@@ -171,14 +175,14 @@ def test_register_fields(params):
 
 # ECHO AND BALANCE
 
-def agreement_on_runs(params, ours, bal, dsk=35):
-    """Fraction of run bits where the slicer agrees with our own bit on the pad."""
+def agreement_on_runs(params, ours, bal, dsk=35, runs_only=True):
+    """Fraction of run bits (or of all bits) where the slicer agrees with our own bit on the pad."""
     model = LaneModel(params, seed=2)
     decided = model.slicer_bits(ours, None, {**CODES, "bal": bal, "dsk": dsk}, 0.0)
     times = lane.sample_times(params, ours.size, dsk)
     pad = np.floor((times - params.pad_delay_s) / params.ui_s).astype(int)
-    runs = set(run_bits(ours).tolist())
-    index = [n for n in range(40, ours.size - 10) if pad[n] in runs]
+    chosen = set(run_bits(ours).tolist()) if runs_only else set(range(ours.size))
+    index = [n for n in range(40, ours.size - 10) if pad[n] in chosen]
     return np.mean(decided[index] == ours[pad[index]])
 
 
@@ -186,6 +190,18 @@ def test_weak_replica_leaks_our_data_with_positive_sign(params, streams):
     ours, _ = streams
     assert agreement_on_runs(params, ours, -20) > 0.95
     assert agreement_on_runs(params, ours, 24) < 0.05
+
+
+def test_run_bits_keep_the_balance_direction_on_our_own_edge(params):
+    # Three codes above the null the replica is too strong, so the slicer must disagree with our
+    # bits. Sampled on our own edge, the replica's lag makes every transition agree and all bits
+    # together give no direction (design review R3); run bits still do.
+    ours = prbs7(4 * 127, side="a")
+    edge = [agreement_on_runs(params, ours, 5, dsk, runs_only=False) for dsk in (32, 34)]
+    assert min(edge) > 0.4
+    for dsk in range(0, 64, 3):
+        assert agreement_on_runs(params, ours, 5, dsk) < 0.05
+        assert agreement_on_runs(params, ours, -1, dsk) > 0.95
 
 
 def test_raising_bal_reduces_the_residual(params):
@@ -202,10 +218,6 @@ def test_swapped_echo_polarity_is_caught(params, streams):
     swapped = lane.LaneParams(**{**vars_of(params), "echo_base": -params.echo_base,
                                  "echo_slope": -params.echo_slope})
     assert agreement_on_runs(swapped, ours, -20) < 0.05
-
-
-def vars_of(params):
-    return {name: getattr(params, name) for name in params.__dataclass_fields__ if not name.startswith("_")}
 
 
 # FAULT SIGNATURES
