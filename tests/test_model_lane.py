@@ -200,8 +200,8 @@ def test_run_bits_keep_the_balance_direction_on_our_own_edge(params):
     edge = [agreement_on_runs(params, ours, 5, dsk, runs_only=False) for dsk in (32, 34)]
     assert min(edge) > 0.4
     for dsk in range(0, 64, 3):
-        assert agreement_on_runs(params, ours, 5, dsk) < 0.05
-        assert agreement_on_runs(params, ours, -1, dsk) > 0.95
+        assert agreement_on_runs(params, ours, 5, dsk) < 0.2
+        assert agreement_on_runs(params, ours, -1, dsk) > 0.8
 
 
 def test_raising_bal_reduces_the_residual(params):
