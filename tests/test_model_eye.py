@@ -263,3 +263,22 @@ def test_eye_at_given_instants(params):
         pytest.approx(eye.eye_at(params, CODES, ours, far, 0.0), abs=0.03)
     with pytest.raises(ModelError):
         eye.eye_at(params, CODES, ours, far, 0.0, instants_s=instants[::-1])
+
+
+def test_statistical_eye_agrees_with_a_long_random_run(params):
+    from model.lane import far_offset, hybrid_output, sample_times
+
+    random = np.random.default_rng(5)
+    offset = far_offset(params, 35, 0.0)
+    ones, zeros = [], []
+    for _ in range(10):
+        ours = random.integers(0, 2, 10000).astype(np.uint8)
+        far = random.integers(0, 2, 10000).astype(np.uint8)
+        times = sample_times(params, 10000, 35) + random.normal(0.0, 1.5e-12, 10000)
+        volts = hybrid_output(params, times, ours, far, 2, 0.0) + random.normal(0.0, 1e-3, 10000)
+        index = np.arange(40, 9990)
+        truth = far[index + offset]
+        ones.append(volts[index][truth == 1])
+        zeros.append(volts[index][truth == 0])
+    measured = np.quantile(np.concatenate(ones), 0.01) - np.quantile(np.concatenate(zeros), 0.99)
+    assert eye.statistical_eye(params, CODES, 0.0, ber=0.01) == pytest.approx(measured, abs=1.5e-3)
