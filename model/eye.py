@@ -76,7 +76,18 @@ def peak_distortion(params, codes, far_phase_s, skew_s=0.0, sample_delay_s=None)
         raise ModelError("params must be LaneParams")
     codes = check_codes(codes)
     instant = instant_of(params, codes, far_phase_s, skew_s, sample_delay_s)
-    cursor = cursors(params, codes["bal"], instant, far_phase_s)
+    results = [_peak_distortion_at(params, codes["bal"], moment, far_phase_s)
+               for moment in _slicer_instants(params, instant)]
+    return min(results, key=lambda result: result[0])
+
+
+def _slicer_instants(params, instant):
+    """Slicer A samples at the instant, slicer B b_lag_s later."""
+    return (instant, instant + params.b_lag_s) if params.b_lag_s else (instant,)
+
+
+def _peak_distortion_at(params, bal, instant, far_phase_s):
+    cursor = cursors(params, bal, instant, far_phase_s)
     worst = {}
     for target in (1, 0):
         sign = 1 if target == 1 else -1  # ones are pushed down, zeros up
@@ -176,9 +187,20 @@ def eye_from_densities(volts, densities, ber=BER):
 
 def statistical_eye(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, ber=BER, skew_s=0.0,
                     sample_delay_s=None, main=None):
-    """Eye height in V at the sampling instant that the codes give, at the given BER."""
-    volts, densities = level_densities(params, codes, far_phase_s, jitter_s, noise_v, skew_s, sample_delay_s, main)
-    return eye_from_densities(volts, densities, ber)
+    """Eye height in V at the sampling instant that the codes give, at the given BER; the smaller
+    of the two slicers' when slicer B's edge lags."""
+    if not isinstance(params, LaneParams):
+        raise ModelError("params must be LaneParams")
+    codes = check_codes(codes)
+    instant = instant_of(params, codes, far_phase_s, skew_s, sample_delay_s)
+    if main is None:
+        main = cursors(params, codes["bal"], instant, far_phase_s).main
+    heights = []
+    for moment in _slicer_instants(params, instant):
+        volts, densities = level_densities(params, codes, far_phase_s, jitter_s, noise_v, sample_delay_s=moment,
+                                           main=main)
+        heights.append(eye_from_densities(volts, densities, ber))
+    return min(heights)
 
 
 def assumptions(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, ber=BER, skew_s=0.0):
@@ -208,7 +230,8 @@ def eye_at(params, codes, our_bits, far_bits, far_phase_s, skew_s=0.0, sample_de
            instants_s=None):
     """Noise-free eye height at the slicer instants: min over ones minus max over zeros.
 
-    Sample n is taken at n T + delay(dsk) + skew (or sample_delay_s) after our bit n leaves, or
+    Sample n is taken at n T + delay(dsk) + skew (or sample_delay_s) after our bit n leaves, odd
+    ones (slicer B) b_lag_s later, or
     at instants_s[n] (s after our bit 0 leaves) when those are given, as a transistor run's clock
     edges would be. Each sample decides the far end's bit whose pulse peak lies nearest. index
     picks the samples judged; by default every sample whose decided bit and later bits lie
@@ -228,6 +251,7 @@ def eye_at(params, codes, our_bits, far_bits, far_phase_s, skew_s=0.0, sample_de
     count = our_bits.size
     if instants_s is None:
         times = np.arange(count) * ui + instant_of(params, codes, far_phase_s, skew_s, sample_delay_s)
+        times[1::2] += params.b_lag_s
     else:
         times = np.asarray(instants_s, dtype=float)
         if times.ndim != 1 or times.size < 4 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):

@@ -145,7 +145,8 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
     held bit states. reflection (optional): the open and mid-rail-shorted returns of our own
     bits less the echo at the bal they were taken at (key "bal", 0 if absent). Impedance,
     deskew delay and slicer threshold are interpolated. The deskew delay runs from the far end's
-    forwarded clock edge, which leaves deskew["clock_offset_s"] (0 if absent) after its bit.
+    forwarded clock edge, which leaves deskew["clock_offset_s"] (0 if absent) after its bit, and
+    slicer B's edge comes deskew["b_lag_s"] (0 if absent) after its nominal instant.
 
     A bit list one or more UI late still fits, with the pulse moved later by as much, so the
     peaks of the far pulse and of the balance step de must come within peak_limit_s of the
@@ -245,6 +246,10 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
         if isinstance(offset, bool) or not np.isfinite(float(offset)):
             raise ModelError("deskew clock_offset_s must be a finite number")
         fields["clock_offset_s"] = float(offset)
+        lag = char["deskew"].get("b_lag_s", 0.0)
+        if isinstance(lag, bool) or not np.isfinite(float(lag)):
+            raise ModelError("deskew b_lag_s must be a finite number")
+        fields["b_lag_s"] = float(lag)
     else:
         taken.append("deskew")
     if "slicer" in char:

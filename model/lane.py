@@ -148,6 +148,7 @@ class LaneParams:
     trace_delay_s: float = 20e-12  # one way
     clock_reference: str = "ours"  # deskew delay counted from our launch, or from the far clock edge
     clock_offset_s: float = 0.0  # far clock edge after the far end's bit launch
+    b_lag_s: float = 0.0  # slicer B's edge after its nominal instant (the clock's duty-cycle error)
     reflection_pulse: np.ndarray = None  # (2, samples): open, short_mid, beyond our own echo
     reflection_level: tuple = (0.0, 0.0)  # open, short_mid, beyond the echo's mid-rail level
     ui_s: float = UI
@@ -173,7 +174,7 @@ class LaneParams:
             if len(value) != 2:
                 raise ModelError(f"{name} holds two numbers")
             setattr(self, name, value)
-        for name in ("pad_delay_s", "trace_delay_s", "clock_offset_s", "ui_s", "step_s"):
+        for name in ("pad_delay_s", "trace_delay_s", "clock_offset_s", "b_lag_s", "ui_s", "step_s"):
             setattr(self, name, _number(name, getattr(self, name)))
         if self.ui_s <= 0 or self.step_s <= 0 or self.step_s > self.ui_s / 8:
             raise ModelError("ui_s and step_s must be positive, with 8 or more steps a UI")
@@ -372,8 +373,12 @@ def sampling_instant(params, dsk, far_phase_s=0.0, skew_s=0.0):
     return instant
 
 
-def sample_times(params, count, dsk, far_phase_s=0.0, skew_s=0.0):
-    return np.arange(count) * params.ui_s + sampling_instant(params, dsk, far_phase_s, skew_s)
+def sample_times(params, count, dsk, far_phase_s=0.0, skew_s=0.0, first_index=0):
+    """Instants of a window's samples; those of slicer B (odd first_index + n) come b_lag_s later."""
+    times = np.arange(count) * params.ui_s + sampling_instant(params, dsk, far_phase_s, skew_s)
+    if params.b_lag_s:
+        times[(np.arange(count) + first_index) % 2 == 1] += params.b_lag_s
+    return times
 
 
 def far_offset(params, dsk, far_phase_s, skew_s=0.0):
@@ -472,11 +477,11 @@ class _Plan:
     """Pulse values at the nominal sample instants of one call shape. Jitter d enters through the
     Taylor terms v(t + d) = v(t) + d v'(t) + d^2 v''(t) / 2."""
 
-    def __init__(self, params, count, bal, dsk, far_phase_s, skew_s, fault, samples=None):
+    def __init__(self, params, count, bal, dsk, far_phase_s, skew_s, fault, samples=None, parity=0):
         tables = params.tables()
         step = params.step_s
         first, stop = (0, count) if samples is None else samples
-        times = sample_times(params, count, dsk, far_phase_s, skew_s)[first:stop]
+        times = sample_times(params, count, dsk, far_phase_s, skew_s, parity)[first:stop]
         self.params = params
         self.bal = bal
         self.fault = fault
@@ -550,13 +555,14 @@ class LaneModel:
         self.random = np.random.default_rng(seed)
         self._plans = {}
 
-    def plan(self, count, bal, dsk, far_phase_s, samples=None):
-        key = (count, bal, dsk, far_phase_s, samples)
+    def plan(self, count, bal, dsk, far_phase_s, samples=None, first_index=0):
+        parity = int(first_index) % 2 if self.params.b_lag_s else 0
+        key = (count, bal, dsk, far_phase_s, samples, parity)
         plan = self._plans.get(key)
         if plan is None:
             if len(self._plans) >= 256:
                 self._plans.clear()
-            plan = _Plan(self.params, count, bal, dsk, far_phase_s, self.skew_s, self.fault, samples)
+            plan = _Plan(self.params, count, bal, dsk, far_phase_s, self.skew_s, self.fault, samples, parity)
             self._plans[key] = plan
         return plan
 
@@ -600,7 +606,7 @@ class LaneModel:
             raise ModelError(f"bit arrays and count disagree in length: {sorted(sizes)}")
         return sizes.pop()
 
-    def slicer_input(self, our_bits, far_bits, bal, dsk, far_phase_s, count=None, samples=None):
+    def slicer_input(self, our_bits, far_bits, bal, dsk, far_phase_s, count=None, samples=None, first_index=0):
         """Volts at the slicer input, one a bit, with seeded noise and sampling jitter.
         our_bits None means our driver idles at mid-rail; far_bits None means the far end is quiet.
         samples (first, stop) limits the result to those samples of the window."""
@@ -608,12 +614,13 @@ class LaneModel:
         far_bits = _bits("far_bits", far_bits)
         count = self._count(our_bits, far_bits, count)
         return self._volts(our_bits, far_bits, _code("bal", bal), _code("dsk", dsk),
-                           _number("far_phase_s", far_phase_s), count, _samples(samples, count))
+                           _number("far_phase_s", far_phase_s), count, _samples(samples, count), first_index)
 
-    def _volts(self, our_bits, far_bits, bal, dsk, far_phase_s, count, samples):
+    def _volts(self, our_bits, far_bits, bal, dsk, far_phase_s, count, samples, first_index=0):
         size = count if samples is None else samples[1] - samples[0]
         jitter = self.random.normal(0.0, self.jitter_s, size)
-        volts = self.plan(count, bal, dsk, far_phase_s, samples).volts(our_bits, far_bits, jitter)
+        plan = self.plan(count, bal, dsk, far_phase_s, samples, first_index)
+        volts = plan.volts(our_bits, far_bits, jitter)
         return volts + self.random.normal(0.0, self.noise_v, size)
 
     def thresholds(self, codes):
@@ -633,7 +640,7 @@ class LaneModel:
         samples = _samples(samples, count)
         codes = check_codes(codes)
         volts = self._volts(our_bits, far_bits, codes["bal"], codes["dsk"],
-                            _number("far_phase_s", far_phase_s), count, samples)
+                            _number("far_phase_s", far_phase_s), count, samples, first_index)
         threshold_a, threshold_b = self.thresholds(codes)
         first = (int(first_index) + (0 if samples is None else samples[0])) % 2
         decided = np.empty(volts.size, dtype=np.uint8)
@@ -756,7 +763,7 @@ class LaneBank:
         idle = self._mask("our_idle", our_idle) | (our is None)
         quiet = self._mask("far_quiet", far_quiet) | (far is None)
 
-        plans = [model.plan(count, key[0], key[3], float(phase), samples)
+        plans = [model.plan(count, key[0], key[3], float(phase), samples, first_index)
                  for model, key, phase in zip(self.models, keys, phases)]
         stack = self._stack(plans, count)
         lanes, size = self.lanes, stop - first

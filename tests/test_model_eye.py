@@ -282,3 +282,29 @@ def test_statistical_eye_agrees_with_a_long_random_run(params):
         zeros.append(volts[index][truth == 0])
     measured = np.quantile(np.concatenate(ones), 0.01) - np.quantile(np.concatenate(zeros), 0.99)
     assert eye.statistical_eye(params, CODES, 0.0, ber=0.01) == pytest.approx(measured, abs=1.5e-3)
+
+
+# SLICER B LAG
+
+def lagging(params, lag):
+    fields = {name: getattr(params, name) for name in params.__dataclass_fields__ if not name.startswith("_")}
+    return LaneParams(**{**fields, "b_lag_s": lag})
+
+
+@pytest.mark.parametrize("lag", [-6e-12, 6e-12])
+def test_slicer_b_lag_takes_the_worse_slicer(params, lag):
+    late = lagging(params, lag)
+    instant = params.delay(35)
+    alone = [eye.statistical_eye(params, CODES, 0.0, sample_delay_s=moment) for moment in (instant, instant + lag)]
+    assert eye.statistical_eye(late, CODES, 0.0) == pytest.approx(min(alone), abs=1e-9)
+    worst = [eye.peak_distortion(params, CODES, 0.0, sample_delay_s=moment)[0] for moment in (instant, instant + lag)]
+    assert eye.peak_distortion(late, CODES, 0.0)[0] == pytest.approx(min(worst), abs=1e-9)
+
+
+def test_slicer_b_lag_moves_odd_samples_only(params):
+    late = lagging(params, 5e-12)
+    ours, far = prbs7(300, side="a"), prbs7(300, side="b")
+    times = np.arange(300) * UI + params.delay(35)
+    times[1::2] += 5e-12
+    assert eye.eye_at(late, CODES, ours, far, 0.0) == \
+        pytest.approx(eye.eye_at(params, CODES, ours, far, 0.0, instants_s=times), abs=1e-12)

@@ -167,7 +167,7 @@ def test_fitted_model_runs_the_lane_error_free(char):
 def swapped(char, section, key, change):
     copy = {name: (dict(value) if isinstance(value, dict) else value) for name, value in char.items()}
     copy[section] = dict(copy[section])
-    copy[section][key] = change(copy[section][key])
+    copy[section][key] = change(copy[section].get(key))
     return copy
 
 
@@ -295,3 +295,11 @@ def test_mild_compression_fits_and_is_reported(char):
     late = swapped(compressed, "far", "bits", lambda bits: np.roll(bits, 1))
     with pytest.raises(ModelError, match="explain"):
         LaneParams.from_characterisation(late)
+
+
+def test_slicer_b_lag_from_the_deskew_run(char):
+    lagged = swapped(char, "deskew", "b_lag_s", lambda lag: 2.5e-12)
+    assert LaneParams.from_characterisation(lagged).b_lag_s == pytest.approx(2.5e-12)
+    assert LaneParams.from_characterisation(char).b_lag_s == 0.0
+    with pytest.raises(ModelError):
+        LaneParams.from_characterisation(swapped(char, "deskew", "b_lag_s", lambda lag: np.nan))

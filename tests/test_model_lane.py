@@ -413,3 +413,18 @@ def test_params_survive_a_pickle(params, streams):
     first = LaneModel(params, seed=9).slicer_bits(ours, far, CODES, 0.0)
     second = LaneModel(again, seed=9).slicer_bits(ours, far, CODES, 0.0)
     assert np.array_equal(first, second)
+
+
+def test_slicer_b_lag_in_the_lane(params, streams):
+    ours, far = streams
+    late = lane.LaneParams(**{**vars_of(params), "b_lag_s": 5e-12})
+    times = lane.sample_times(late, 64, 35, first_index=1)
+    assert np.allclose(np.diff(times)[0::2], params.ui_s - 5e-12)
+    model = LaneModel(late, noise_v=0.0, jitter_s=0.0)
+    volts = model.slicer_input(ours[:64], far[:64], 2, 35, 0.0, first_index=1)
+    exact = lane.hybrid_output(late, times, ours[:64], far[:64], 2, 0.0)
+    assert np.allclose(volts, exact, atol=1e-12)
+    bank = lane.LaneBank(late, 2, noise_v=0.0, jitter_s=0.0)
+    decided = bank.slicer_bits(np.vstack([ours[:64]] * 2), np.vstack([far[:64]] * 2), [CODES] * 2, 0.0,
+                               first_index=1, samples=(20, 40))
+    assert np.array_equal(decided[0], (exact[20:40] > 0).astype(np.uint8))
