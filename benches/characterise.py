@@ -1,0 +1,985 @@
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure, prbs, pwl, rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+
+UI = 62.5e-12
+PERIOD_8G = 2 * UI
+BENCH_EDGE = 18e-12
+TIME_STEP = 1e-12
+MAX_STEP = 2e-12
+WAVE_STEP = 0.25e-12
+WORKERS = 2
+
+# Every pattern starts at PATTERN_START from the operating point of its first bit,
+# which is the state after that bit has been sent forever. The bit lists handed to
+# the model carry HISTORY_BITS copies of it in front.
+PATTERN_START = 100e-12
+HISTORY_BITS = 16
+WAVE_BITS = 24
+OUR_WAVE_START = 100
+FAR_WAVE_START = 0
+
+# The check pattern starts at bit 100 of our PRBS7, so that it holds the
+# alternating bits, the run of seven ones, the run of six zeros and the step
+# between them. The first SETTLE_BITS are start-up and are not judged.
+CHECK_START = 100
+CHECK_BITS = 56
+SETTLE_BITS = 8
+
+ZQ_FIRST_CODES = (0, 16, 32, 48, 63)
+ZQ_WINDOW = (-2, 3)
+BAL_CODES = (0, 16)
+RESET_ZQ = 32
+# One clock path steps through the deskew codes: (code, time it is set). Each code holds
+# long enough for an edge to cross the whole path at the slowest corner between two
+# changes, a code pin's ramp clear of each.
+DESKEW_STEPS = ((0, 0.0), (32, 0.5e-9), (63, 1.05e-9))
+DESKEW_STOP = 1.65e-9
+# Slicer pairs on one clock buffer: (slicer A's code, slicer B's code)
+OFS_PAIRS = ((0, 0), (63, -63))
+THRESHOLD_STEPS = 9
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# ENVIRONMENT
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise CharacteriseError("environment lacks " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise CharacteriseError(f"{name} names a missing file: {os.environ[name]}")
+    if not os.environ.get("PDK_ROOT"):
+        raise CharacteriseError("environment lacks PDK_ROOT")
+    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise CharacteriseError(f"missing BSIM-CMG model: {osdi}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise CharacteriseError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
+    if not 0.3 < vdd < 1.5:
+        raise CharacteriseError(f"SIGNOFF_VDD = {vdd} is not a supply of this kit")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": vdd,
+        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
+        "osdi": osdi,
+    }
+
+
+# CODE PINS
+
+def unsigned_pins(value, width=6):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise CharacteriseError(f"code {value!r} is not an integer")
+    if not 0 <= value < 2 ** width:
+        raise CharacteriseError(f"code {value} is outside 0..{2 ** width - 1}")
+    return ["vdd" if (value >> bit) & 1 else "0" for bit in range(width - 1, -1, -1)]
+
+
+def bal_pins(value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise CharacteriseError(f"bal {value!r} is not an integer")
+    if not -32 <= value <= 31:
+        raise CharacteriseError(f"bal = {value} is outside -32..31")
+    return unsigned_pins(int(value) & 0x3F)
+
+
+def ofs_pins(value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise CharacteriseError(f"ofs {value!r} is not an integer")
+    if not -63 <= value <= 63:
+        raise CharacteriseError(f"ofs = {value} is outside -63..63")
+    return ["vdd" if value > 0 else "0"] + unsigned_pins(abs(int(value)))
+
+
+def zq_pins(up, dn):
+    return unsigned_pins(up) + unsigned_pins(dn)
+
+
+# RUNNER
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    kind: str                 # "op", "tran" or "control"
+    stop_time: float = 0.0
+    markers: tuple = ()
+
+
+@dataclass
+class Result:
+    deck: Deck
+    waves: dict = field(default_factory=dict)
+    log: str = ""
+    cpu_s: float = 0.0
+
+
+def _start(env, deck):
+    folder = env["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
+    path = folder / f"{deck.name}.sp"
+    path.write_text(deck.text)
+    for suffix in (".raw", ".log"):
+        (folder / f"{deck.name}{suffix}").unlink(missing_ok=True)
+    command = ["ngspice", "-b", "-o", f"{deck.name}.log"]
+    if deck.kind != "control":
+        command += ["-r", f"{deck.name}.raw"]
+    try:
+        return subprocess.Popen(command + [path.name], cwd=folder,
+                                stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    except OSError as error:
+        raise CharacteriseError(f"ngspice did not start: {error}") from None
+
+
+def _reap(process):
+    # wait4 gives the CPU time of this one child, which getrusage can't split
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _finish(env, deck, code, cpu):
+    folder = env["dir"]
+    log_path = folder / f"{deck.name}.log"
+    if code != 0:
+        raise CharacteriseError(f"ngspice exited with {code} on {deck.name}; see {log_path}")
+    markers = deck.markers
+    if deck.kind in ("op", "tran"):
+        markers = ("No. of Data Rows", "Total analysis time") + tuple(markers)
+    try:
+        text = measure.check_log(log_path, markers)
+    except measure.MeasureError as error:
+        raise CharacteriseError(str(error)) from None
+    result = Result(deck, log=text, cpu_s=cpu)
+    if deck.kind in ("op", "tran"):
+        try:
+            result.waves = rawfile.read_raw(folder / f"{deck.name}.raw")
+            if deck.kind == "tran":
+                measure.check_complete(result.waves["time"], deck.stop_time)
+        except (measure.MeasureError, KeyError) as error:
+            raise CharacteriseError(f"{deck.name}: {error}") from None
+    return result
+
+
+def run_decks(env, decks):
+    """Run the decks, at most WORKERS at once, and return their results by name."""
+    names = [deck.name for deck in decks]
+    if len(set(names)) != len(names):
+        raise CharacteriseError("two decks share a name")
+    waiting = list(decks)
+    running = {}
+    results = {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < WORKERS:
+                deck = waiting.pop(0)
+                process = _start(env, deck)
+                running[process.pid] = (process, deck)
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in running:
+                continue
+            process, deck = running.pop(pid)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            cpu = usage.ru_utime + usage.ru_stime
+            results[deck.name] = _finish(env, deck, process.returncode, cpu)
+    finally:
+        for process, _ in running.values():
+            process.kill()
+            _reap(process)
+    return results
+
+
+def _kept(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise CharacteriseError(f"the raw file lacks {name}")
+    return np.asarray(waves[key], dtype=float)
+
+
+def log_figures(text, names):
+    """Values echoed as 'name = number' in a control deck's log, one for each name."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise CharacteriseError(f"unparsed value in log line {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise CharacteriseError(f"log line {line.strip()!r} is not finite")
+            if match.group(1) in found:
+                raise CharacteriseError(f"{match.group(1)} is printed twice in the log")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacteriseError("the log lacks " + ", ".join(missing))
+    return found
+
+
+# DECK PARTS
+
+def _deck_head(env, title, channel=False):
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
+    if channel:
+        lines.append(f".include {ROOT / 'benches' / 'channel.sp'}")
+    lines += ["", "* SUPPLIES", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}"]
+    return lines
+
+
+def _bench_input(name, node, points, vdd, size="INVx2_ASAP7_75t_R"):
+    """A PWL source into a kit inverter whose output is node; points are node's levels."""
+    turned = [(time, vdd - value) for time, value in points]
+    return [pwl.spice_pwl(f"v{name}", f"{name}_src", "0", turned),
+            f"x{name} 0 vdd_bench {name}_src {node} {size}"]
+
+
+def pattern_points(bits, vdd, t0):
+    return pwl.bits_pwl(bits, UI, 0.0, vdd, BENCH_EDGE, t0=t0)
+
+
+def our_pattern(count, start=0):
+    return prbs.prbs7(count, start=start, side="a")
+
+
+def far_pattern(count, start=FAR_WAVE_START):
+    return prbs.prbs7(count, start=start, side="b")
+
+
+def with_history(bits):
+    return np.concatenate([np.full(HISTORY_BITS, bits[0], dtype=np.uint8), bits])
+
+
+def on_grid(time, waves, stop):
+    """Waves on a uniform grid of WAVE_STEP from 0 to stop, so one time vector serves every run."""
+    grid = np.arange(int(round(stop / WAVE_STEP)) + 1) * WAVE_STEP
+    if time[-1] < grid[-1] * (1 - 1e-9):
+        raise CharacteriseError(f"a run ends at {time[-1]:.4e} s, before {stop:.4e} s")
+    return grid, [np.interp(grid, time, wave) for wave in waves]
+
+
+# DRIVER IMPEDANCE
+
+def impedance_deck(env, name, half, codes):
+    """One driver for each code, its pad held at mid-rail, d set so that `half` conducts."""
+    if half not in ("up", "dn"):
+        raise CharacteriseError(f"half must be 'up' or 'dn', got {half!r}")
+    level = env["vdd"] if half == "up" else 0.0
+    lines = _deck_head(env, f"driver {half} impedance against zq code", channel=False)
+    lines += ["", "* DATA HELD", *_bench_input("data", "d", [(0.0, level)], env["vdd"]),
+              "", "* DRIVERS, PADS HELD AT MID-RAIL"]
+    for code in codes:
+        pins = " ".join(zq_pins(code, code))
+        lines.append(f"xdriver{code} d {pins} 0 pad{code} vdd 0 tx_driver")
+        lines.append(f"vpad{code} pad{code} 0 {{vdd/2}}")
+    lines += [
+        "",
+        # Source stepping first, because gmin stepping crawls on the stacked gates
+        ".options gminsteps=0 itl1=15 rshunt=1e9",
+        ".op",
+        ".end",
+    ]
+    return Deck(name, "\n".join(lines) + "\n", "op")
+
+
+def impedance(half, vdd, pad_v, current):
+    """Driver half impedance from an operating point with its pad held by a source.
+
+    current is the source's branch current, positive into its + terminal (ngspice's
+    sign), so a pull-up pushes a positive current and a pull-down a negative one."""
+    for label, number in (("vdd", vdd), ("pad voltage", pad_v), ("current", current)):
+        if number is None or not math.isfinite(float(number)):
+            raise CharacteriseError(f"{label} is missing or not finite")
+    if half == "up":
+        drop, flowing = vdd - pad_v, current
+    elif half == "dn":
+        drop, flowing = pad_v, -current
+    else:
+        raise CharacteriseError(f"half must be 'up' or 'dn', got {half!r}")
+    if not 0 < pad_v < vdd:
+        raise CharacteriseError(f"pad at {pad_v} V is not between the rails")
+    if flowing <= 0:
+        raise CharacteriseError(
+            f"{half} half carries {current:.4g} A, the wrong way for a conducting {half} half")
+    return drop / flowing
+
+
+def impedances(env, result, half, codes):
+    waves = result.waves
+    table = {}
+    for code in codes:
+        pad = _kept(waves, f"v(pad{code})")[0]
+        current = _kept(waves, f"i(vpad{code})")[0]
+        table[code] = impedance(half, env["vdd"], float(pad), float(current))
+    return table
+
+
+def fifty_ohm_code(table):
+    """Fractional code where the conductance, linear between measured codes, reaches 1/50 S."""
+    codes = sorted(table)
+    if len(codes) < 2:
+        raise CharacteriseError("need two codes or more to place 50 Ohm")
+    conductance = np.array([1.0 / table[code] for code in codes])
+    if np.any(np.diff(conductance) <= 0):
+        raise CharacteriseError("driver conductance does not rise with code")
+    target = 1.0 / 50.0
+    if target <= conductance[0]:
+        return float(codes[0])
+    if target >= conductance[-1]:
+        return float(codes[-1])
+    return float(np.interp(target, conductance, codes))
+
+
+def nearest_code(table):
+    return min(sorted(table), key=lambda code: abs(table[code] - 50.0))
+
+
+def window_codes(centre):
+    low = int(math.floor(centre)) + ZQ_WINDOW[0]
+    high = int(math.floor(centre)) + ZQ_WINDOW[1]
+    return [code for code in range(low, high + 1) if 0 <= code <= 63]
+
+
+# HYBRID AND PREAMP
+
+FAR_MODES = ("quiet", "send", "open", "short")
+
+
+@dataclass
+class Hybrid:
+    name: str
+    zq_up: int
+    zq_dn: int
+    bal: int
+    our_bits: np.ndarray = None     # None: our driver holds our_level
+    our_level: int = 0
+    far: str = "quiet"              # mid-rail behind 50 Ohm, a PRBS, open or shorted to mid-rail
+    far_bits: np.ndarray = None
+
+
+def hybrid_stop(bit_count):
+    return PATTERN_START + (bit_count + 2) * UI
+
+
+def hybrid_deck(env, spec):
+    vdd = env["vdd"]
+    if spec.far not in FAR_MODES:
+        raise CharacteriseError(f"far end mode must be one of {', '.join(FAR_MODES)}")
+    counts = [len(bits) for bits in (spec.our_bits, spec.far_bits) if bits is not None]
+    if not counts:
+        raise CharacteriseError(f"{spec.name}: neither end sends a pattern")
+    if (spec.far == "send") != (spec.far_bits is not None):
+        raise CharacteriseError(f"{spec.name}: far bits go with far end mode 'send' alone")
+    stop = hybrid_stop(max(counts))
+    zq = " ".join(zq_pins(spec.zq_up, spec.zq_dn))
+    bal = " ".join(bal_pins(spec.bal))
+    if spec.our_bits is not None:
+        our = pattern_points(spec.our_bits, vdd, PATTERN_START)
+    elif spec.our_level in (0, 1):
+        our = [(0.0, vdd * spec.our_level)]
+    else:
+        raise CharacteriseError(f"our level must be 0 or 1, got {spec.our_level!r}")
+
+    lines = _deck_head(env, f"hybrid and preamp, {spec.name}", channel=True)
+    lines += [
+        "",
+        "* OUR DATA",
+        *_bench_input("data", "d", our, vdd),
+        "cw_d d 0 {1f*cap_scale}",
+        "",
+        "* DRIVER, REPLICA AND PAD",
+        f"xdriver d {zq} 0 pad vdd 0 tx_driver",
+        f"xreplica d {zq} 0 {bal} rep vdd 0 tx_replica",
+        "xpad pad vdd 0 pad",
+        "cw_pad pad 0 {1f*cap_scale}",
+        "cw_rep rep 0 {1f*cap_scale}",
+        "",
+        "* PREAMP INTO BOTH SLICERS",
+        "xpreamp pad rep rx_p rx_n vdd 0 rx_preamp",
+        "cw_rx_p rx_p 0 {1f*cap_scale*rx_wire_scale}",
+        "cw_rx_n rx_n 0 {1f*cap_scale*rx_wire_scale}",
+        # The slicer clocks are held low, so the slicers load the preamp as in
+        # precharge and the wave carries no kickback.
+        "xslicer_a rx_p rx_n 0 0 0 0 0 0 0 0 slice_a vdd 0 rx_slicer",
+        "xslicer_b rx_p rx_n 0 0 0 0 0 0 0 0 slice_b vdd 0 rx_slicer",
+        "cw_slice_a slice_a 0 {1f*cap_scale}",
+        "cw_slice_b slice_b 0 {1f*cap_scale}",
+        "",
+        "* CHANNEL",
+        "xtrace pad far trace3mm",
+        "",
+        "* FAR END",
+        "xfar_pad far vdd 0 pad",
+    ]
+    if spec.far == "quiet":
+        lines += ["vfar_mid far_src 0 {vdd/2}", "rfar far_src far 50"]
+    elif spec.far == "send":
+        points = pattern_points(spec.far_bits, vdd, PATTERN_START)
+        lines += [pwl.spice_pwl("vfar_data", "far_src", "0", points), "rfar far_src far 50"]
+    elif spec.far == "short":
+        lines += ["vfar_short far 0 {vdd/2}"]
+    lines += [
+        "",
+        # The replica's operating point needs a shunt on every node at the cold corner
+        ".options klu rshunt=1e9",
+        f".tran {TIME_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+        ".save v(d) v(pad) v(rep) v(rx_p) v(rx_n) v(far)",
+        ".end",
+    ]
+    return Deck(spec.name, "\n".join(lines) + "\n", "tran", stop_time=stop)
+
+
+def launch_time(time, d, vdd, bits):
+    """Instant at which bit 0 starts at the driver input: the pattern start plus the
+    mean delay from the scheduled bit boundaries to the mid-rail crossings of d."""
+    changes = [index for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
+    if not changes:
+        raise CharacteriseError("the pattern has no edge")
+    delays = []
+    for index in changes:
+        scheduled = PATTERN_START + index * UI
+        rising = bits[index] == 1
+        found = edge_after(time, d, vdd / 2, scheduled - UI / 2, rising)
+        if found is None or found > scheduled + UI / 2:
+            raise CharacteriseError(f"d has no {'rising' if rising else 'falling'} edge "
+                                    f"near {scheduled:.4e} s")
+        delays.append(found - scheduled)
+    return PATTERN_START + float(np.mean(delays))
+
+
+def crossing_delay(time, source, target, start):
+    """Mean delay from each mid-swing crossing of source to the next one of target in the
+    same sense, each wave at the middle of its own swing after start."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 10:
+        raise CharacteriseError("too little of the wave after start")
+    delays = []
+    for rising in (True, False):
+        levels = [(wave[keep].max() + wave[keep].min()) / 2 for wave in (source, target)]
+        sources = edges(time, source, levels[0], rising)
+        targets = edges(time, target, levels[1], rising)
+        for instant in sources[(sources >= start) & (sources < time[-1] - UI)]:
+            following = targets[(targets > instant) & (targets <= instant + UI)]
+            if following.size != 1:
+                raise CharacteriseError(f"{following.size} target crossings within a UI of "
+                                        f"the source crossing at {instant:.4e} s")
+            delays.append(following[0] - instant)
+    if len(delays) < 2:
+        raise CharacteriseError("fewer than two crossings to time")
+    return float(np.mean(delays))
+
+
+# DELAY FROM EDGES
+
+def edges(time, value, level, rising):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size != value.size or time.size < 2:
+        raise CharacteriseError("a wave needs matching time and value vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise CharacteriseError("a wave holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise CharacteriseError("time does not rise")
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edge_after(time, value, level, after, rising):
+    found = edges(time, value, level, rising)
+    found = found[found > after]
+    return float(found[0]) if found.size else None
+
+
+def ordered_pairs(time, source, target, level, rising):
+    """Source edges of one sense and the delay to the target edge of the same order.
+
+    Both waves must start at rest, where no target edge of this sense comes before the
+    first source edge, so that edges pair by order even when the delay is longer than
+    a period. Source edges whose target edge falls after the run are left out."""
+    sources = edges(time, source, level, rising)
+    targets = edges(time, target, level, rising)
+    sense = "rising" if rising else "falling"
+    if sources.size == 0 or targets.size == 0:
+        raise CharacteriseError(f"no {sense} edge in the source or the target")
+    if targets[0] <= sources[0]:
+        raise CharacteriseError(f"the target's first {sense} edge comes before the source's")
+    if targets.size > sources.size:
+        raise CharacteriseError(f"the target has more {sense} edges than the source")
+    return sources[:targets.size], targets - sources[:targets.size]
+
+
+def delay_in_window(starts, delays, after, before):
+    """Delay of the last pair launched at or after `after` whose target edge comes by
+    `before`."""
+    inside = (starts >= after) & (starts + delays <= before)
+    if not np.any(inside):
+        raise CharacteriseError(f"no edge pair between {after:.4e} and {before:.4e} s")
+    return float(delays[inside][-1])
+
+
+def delay_near(time, source, target, level, source_rising, target_rising, after, before,
+               reference, period):
+    """Delay from the last source edge at or after `after` to the target edge that lies
+    within a quarter period of reference after it, by `before`. The target edge of a clock
+    other than the source's, or of the other sense, is never that near."""
+    sources = edges(time, source, level, source_rising)
+    targets = edges(time, target, level, target_rising)
+    for start in sources[sources >= after][::-1]:
+        near = targets[np.abs(targets - start - reference) <= period / 4]
+        if near.size and near[0] <= before:
+            return float(near[0] - start)
+    raise CharacteriseError(f"no target edge within a quarter period of {reference:.4e} s "
+                            f"after a source edge between {after:.4e} and {before:.4e} s")
+
+
+# RESIDUAL ECHO
+
+def residual_peak(time, line, replica, start, stop=None):
+    """Peak of |line - replica| from start to stop, with the local swing of the line."""
+    time = np.asarray(time, dtype=float)
+    line = np.asarray(line, dtype=float)
+    replica = np.asarray(replica, dtype=float)
+    if time.ndim != 1 or line.shape != time.shape or replica.shape != time.shape:
+        raise CharacteriseError("time, line and replica must be vectors of one length")
+    if not (np.all(np.isfinite(line)) and np.all(np.isfinite(replica))):
+        raise CharacteriseError("line or replica holds NaN or infinite values")
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise CharacteriseError(f"window {start:.4e} to {stop:.4e} s is outside the run")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise CharacteriseError("too few points in the residual window")
+    residual = line[keep] - replica[keep]
+    swing = float(line[keep].max() - line[keep].min())
+    if swing <= 0:
+        raise CharacteriseError("the line does not move in the window, so there is no swing")
+    return float(np.abs(residual).max()), swing
+
+
+def residual_echo_pct(time, line, replica, start, stop=None):
+    peak, swing = residual_peak(time, line, replica, start, stop)
+    return 100.0 * peak / swing, peak, swing
+
+
+# FORWARDED CLOCK PATH
+
+CLOCK_START = 100e-12
+
+
+def clock_source(vdd, stop):
+    """The far clock: at mid-rail, then low half a period before its first rise at
+    CLOCK_START. Resting at mid-rail keeps the receiver's AC coupling at its running level."""
+    ramp = BENCH_EDGE / 0.6
+    cycles = int(math.ceil((stop - CLOCK_START) / PERIOD_8G)) + 1
+    first_fall = CLOCK_START - PERIOD_8G / 2
+    return [(0.0, vdd / 2), (first_fall - ramp / 2, vdd / 2)] + \
+        pwl.clock_pwl(PERIOD_8G, cycles, 0.0, vdd, BENCH_EDGE, t0=CLOCK_START)
+
+
+def deskew_deck(env, name, steps=DESKEW_STEPS, stop=DESKEW_STOP):
+    """The forwarded clock path from the far clock source through the trace, pad, clock
+    receiver, deskew line and clock buffer to both slicers' clocks, stepping through the
+    deskew codes while the clock runs."""
+    vdd = env["vdd"]
+    ramp = BENCH_EDGE / 0.6
+    lines = _deck_head(env, "forwarded clock path against deskew code", channel=True)
+    lines += ["", "* FAR CLOCK", pwl.spice_pwl("vclock", "clock_src", "0",
+                                               clock_source(vdd, stop)), "", "* DESKEW CODE"]
+    for bit in range(6):
+        points = [(0.0, vdd * ((steps[0][0] >> bit) & 1))]
+        for (before, _), (after, when) in zip(steps, steps[1:]):
+            old, new = vdd * ((before >> bit) & 1), vdd * ((after >> bit) & 1)
+            if old != new:
+                points += [(when - ramp / 2, old), (when + ramp / 2, new)]
+        lines.append(pwl.spice_pwl(f"vdsk{bit}", f"dsk{bit}", "0", points))
+    lines += [
+        "",
+        "* CLOCK PATH",
+        "rfar clock_src far 50",
+        "xfar_pad far vdd 0 pad",
+        "xtrace far pad trace3mm",
+        "xpad pad vdd 0 pad",
+        "cw_pad pad 0 {1f*cap_scale}",
+        "xrx pad ck vdd 0 clk_rx",
+        "xdeskew ck dsk5 dsk4 dsk3 dsk2 dsk1 dsk0 ckd vdd 0 clk_deskew",
+        "xbuf ckd clk clkb vdd 0 clk_buf",
+        # Held in reset, the divider still loads ckd with its clock inputs
+        "xdiv ckd vdd ck4g ck2g vdd 0 clk_div",
+        "xslicer_a rest_p rest_n clk 0 0 0 0 0 0 0 qa vdd 0 rx_slicer",
+        "xslicer_b rest_p rest_n clkb 0 0 0 0 0 0 0 qb vdd 0 rx_slicer",
+        "cw_qa qa 0 {1f*cap_scale}",
+        "cw_qb qb 0 {1f*cap_scale}",
+    ]
+    for node in ("ck", "ckd", "clk", "clkb", "ck4g", "ck2g"):
+        lines.append(f"cw_{node} {node} 0 {{3f*cap_scale}}")
+    lines += [
+        "",
+        "* SLICER INPUTS AT REST, 20 MV APART",
+        "vrest_p rest_p 0 {0.78*vdd + 0.01}",
+        "vrest_n rest_n 0 {0.78*vdd - 0.01}",
+        "",
+        ".options klu rshunt=1e10",
+        f".tran {TIME_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+        ".save v(clock_src) v(ck) v(ckd) v(clk) v(clkb)",
+        ".end",
+    ]
+    return Deck(name, "\n".join(lines) + "\n", "tran", stop_time=stop)
+
+
+def deskew_delays(env, result, steps=DESKEW_STEPS):
+    """Delay from the far clock source to slicer A's clock (rising edges) and to slicer B's
+    (falling source edges, rising clkb) at each code, on the running clock. Each is taken
+    on the last edge that leaves after the code pins have settled and ends before the next
+    code's pins start to move. delay_s is the mean of the two."""
+    waves = result.waves
+    time = _kept(waves, "time")
+    level = env["vdd"] / 2
+    source = _kept(waves, "v(clock_src)")
+    ck, ckd = _kept(waves, "v(ck)"), _kept(waves, "v(ckd)")
+    clk, clkb = _kept(waves, "v(clk)"), _kept(waves, "v(clkb)")
+    path_starts, path_delays = ordered_pairs(time, source, clk, level, True)
+    line_starts, line_delays = ordered_pairs(time, ck, ckd, level, True)
+    table = {"codes": [], "delay_s": [], "a_s": [], "b_s": [], "line_s": []}
+    guard = BENCH_EDGE / 0.6
+    ends = [when - guard for _, when in steps[1:]] + [time[-1]]
+    for (code, when), end in zip(steps, ends):
+        after = when + guard
+        to_a = delay_in_window(path_starts, path_delays, after, end)
+        to_b = delay_near(time, source, clkb, level, False, True, after, end, to_a, PERIOD_8G)
+        line_rise = delay_in_window(line_starts, line_delays, after, end)
+        line_fall = delay_near(time, ck, ckd, level, False, False, after, end, line_rise,
+                               PERIOD_8G)
+        table["codes"].append(code)
+        table["delay_s"].append((to_a + to_b) / 2)
+        table["a_s"].append(to_a)
+        table["b_s"].append(to_b)
+        table["line_s"].append((line_rise + line_fall) / 2)
+    if np.any(np.diff(table["delay_s"]) <= 0):
+        raise CharacteriseError("the clock path delay does not rise with deskew code")
+    return table
+
+
+# SLICER THRESHOLD
+
+SLICER_EDGE = 20e-12
+SLICER_READ = 165e-12
+
+
+def threshold_bracket(code):
+    """Search range of the slicer threshold at an offset code, wide enough for any corner."""
+    if code == 0:
+        return -0.05, 0.05
+    low, high = 0.5e-3 * abs(code), 7e-3 * abs(code)
+    return (low, high) if code > 0 else (-high, -low)
+
+
+def slicer_deck(env, name, pairs):
+    """Slicers in pairs on one clock buffer, as in the lane: A on clk and B on clkb.
+
+    Each short run starts with ckd low, so A precharges while B evaluates at the
+    operating point. The bench clock rises at SLICER_EDGE (A evaluates about 50 ps
+    later) and falls half a period after it (B evaluates after a whole precharge).
+    Both latches hold their decisions until SLICER_READ."""
+    vdd = env["vdd"]
+    ramp = BENCH_EDGE / 0.6
+    fall = SLICER_EDGE + PERIOD_8G / 2
+    clock = [(0.0, 0.0), (SLICER_EDGE - ramp / 2, 0.0), (SLICER_EDGE + ramp / 2, vdd),
+             (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
+    lines = _deck_head(env, "slicer threshold against offset code", channel=False)
+    lines += [
+        "",
+        "* PREAMP AT REST, FOR THE COMMON MODE",
+        "vline line 0 {vdd/2}",
+        "xpreamp line line cm_p cm_n vdd 0 rx_preamp",
+        "",
+        "* BENCH CLOCK",
+        *_bench_input("clock", "clock_in", clock, vdd),
+    ]
+    slicers = []
+    for pair, codes in enumerate(pairs):
+        lines += [
+            "",
+            f"* CLOCK BUFFER {pair}",
+            f"xckd{pair} 0 vdd_bench clock_in ckd_b{pair} INVx2_ASAP7_75t_R",
+            f"xckdb{pair} 0 vdd_bench ckd_b{pair} ckd{pair} INVx4_ASAP7_75t_R",
+            f"cw_ckd{pair} ckd{pair} 0 {{3f*cap_scale}}",
+            f"xbuf{pair} ckd{pair} clk{pair} clkb{pair} vdd 0 clk_buf",
+            f"cw_clk{pair} clk{pair} 0 {{3f*cap_scale}}",
+            f"cw_clkb{pair} clkb{pair} 0 {{3f*cap_scale}}",
+        ]
+        for side, code, clock_node in (("a", codes[0], f"clk{pair}"),
+                                       ("b", codes[1], f"clkb{pair}")):
+            index = len(slicers)
+            slicers.append((side, code))
+            pins = " ".join(ofs_pins(code))
+            lines += [
+                f"* SLICER {side.upper()}, OFS {code}",
+                f"vp{index} p_src{index} 0 dc 0.5",
+                f"vn{index} n_src{index} 0 dc 0.5",
+                # The preamp's load resistors are the source impedance
+                f"rp{index} p_src{index} inp{index} {{2.5k*res_scale}}",
+                f"rn{index} n_src{index} inn{index} {{2.5k*res_scale}}",
+                f"cwp{index} inp{index} 0 {{1f*cap_scale*rx_wire_scale}}",
+                f"cwn{index} inn{index} 0 {{1f*cap_scale*rx_wire_scale}}",
+                f"xslicer{index} inp{index} inn{index} {clock_node} {pins} q{index} vdd 0 "
+                "rx_slicer",
+                f"cq{index} q{index} 0 {{1f*cap_scale}}",
+            ]
+    count = len(slicers)
+    brackets = [threshold_bracket(code) for _, code in slicers]
+    lines += [
+        "",
+        ".options rshunt=1e10 gminsteps=0",
+        "",
+        ".control",
+        "set noaskquit",
+        "op",
+        "let common_mode = (v(cm_p) + v(cm_n))/2",
+        "let half = v(vdd)/2",
+        'set common = "$&common_mode"',
+        'set halfway = "$&half"',
+        'echo "common_mode = $&common_mode"',
+        # Loop variables live in the const plot, because every run makes a new plot.
+        # Comparisons use lt and gt, because the control language takes > in a let
+        # as redirection.
+        "setplot const",
+        f"let low = vector({count})",
+        f"let high = vector({count})",
+    ]
+    for index, (low, high) in enumerate(brackets):
+        lines += [f"let low[{index}] = {low:.6g}", f"let high[{index}] = {high:.6g}"]
+    lines += [
+        "let middle = (low + high)/2",
+        "let step = 0",
+        f"while step lt {THRESHOLD_STEPS}",
+    ]
+    for index in range(count):
+        lines += [
+            f"  let level = $common + middle[{index}]/2",
+            f"  alter vp{index} dc = $&level",
+            f"  let level = $common - middle[{index}]/2",
+            f"  alter vn{index} dc = $&level",
+        ]
+    lines += [f"  tran 1p {SLICER_READ + 5e-12:.4g} 0 2p"]
+    for index in range(count):
+        # A failed measure would keep the last value, so each decision starts unset
+        lines += [f"  set decision{index} = none",
+                  f"  meas tran at{index} find v(q{index}) at={SLICER_READ:.4g}",
+                  f'  set decision{index} = "$&at{index}"']
+    lines += ["  setplot const", "  destroy all"]
+    for index in range(count):
+        lines += [
+            f"  if $decision{index} gt $halfway",
+            f"    let high[{index}] = middle[{index}]",
+            "  else",
+            f"    let low[{index}] = middle[{index}]",
+            "  end",
+        ]
+    lines += ["  let middle = (low + high)/2", "  let step = step + 1", "end"]
+    for index in range(count):
+        lines += [f"let threshold{index} = middle[{index}]",
+                  f'echo "threshold{index} = $&threshold{index}"']
+    lines += ['echo "slicer search finished"', ".endc", ".end"]
+    deck = Deck(name, "\n".join(lines) + "\n", "control", markers=("slicer search finished",))
+    return deck, slicers
+
+
+def slicer_thresholds(result, slicers):
+    """Thresholds of each slicer by code, from the search's log.
+
+    The trim's two halves are mirror copies on outn and outp, so a code of the other
+    sign is taken as the mirror image about the slicer's threshold at code 0. The shared
+    curve is the mean of the two slicers. A search that ended at its range fails."""
+    names = [f"threshold{index}" for index in range(len(slicers))] + ["common_mode"]
+    figures = log_figures(result.log, names)
+    sides = {"a": {}, "b": {}}
+    for index, (side, code) in enumerate(slicers):
+        value = figures[f"threshold{index}"]
+        low, high = threshold_bracket(code)
+        resolution = (high - low) * 2.0 ** -THRESHOLD_STEPS
+        if value - low < 2 * resolution or high - value < 2 * resolution:
+            raise CharacteriseError(f"slicer {side.upper()} at ofs {code} ran to the end of "
+                                    f"its search ({value * 1e3:.2f} mV)")
+        if code in sides[side]:
+            raise CharacteriseError(f"slicer {side.upper()} has ofs {code} twice")
+        sides[side][code] = value
+    for side, table in sides.items():
+        if 0 not in table:
+            raise CharacteriseError(f"slicer {side.upper()} lacks ofs 0")
+        for code in [code for code in table if code != 0]:
+            table.setdefault(-code, 2 * table[0] - table[code])
+    if set(sides["a"]) != set(sides["b"]):
+        raise CharacteriseError("the two slicers were measured at different codes")
+    codes = sorted(sides["a"])
+    return {"codes": codes,
+            "threshold_v": [(sides["a"][code] + sides["b"][code]) / 2 for code in codes],
+            "a_v": [sides["a"][code] for code in codes],
+            "b_v": [sides["b"][code] for code in codes],
+            "common_mode_v": figures["common_mode"]}
+
+
+# SECTIONS
+
+def _zq_table(env, results, names, codes):
+    up = impedances(env, results[names[0]], "up", codes)
+    dn = impedances(env, results[names[1]], "dn", codes)
+    return up, dn
+
+
+def balance_null(time, waves, start):
+    """Integer bal where the echo's peak-to-peak at the slicer input is least, the wave
+    taken as linear in bal through the codes given."""
+    codes = sorted(waves)
+    if len(codes) < 2:
+        raise CharacteriseError("the null needs waves at two bal codes or more")
+    keep = time >= start
+    stack = np.vstack([waves[code][keep] for code in codes])
+    slope, base = np.polyfit(np.array(codes, dtype=float), stack, 1)
+    spans = [np.ptp(base + code * slope) for code in range(-32, 32)]
+    return int(np.argmin(spans)) - 32
+
+
+def characterise(env, clock_offset_s=0.0, cpu=None):
+    """The characterisation dict at this corner, in the model's frame.
+
+    echo and far waves are the slicer input (rx_p - rx_n) on a uniform grid from the
+    operating point of their first bit, with HISTORY_BITS copies of that bit in front of
+    the bit list. echo "launch" is bit 0's start at the driver input (where the serialiser
+    drives it in the lane), far "launch" the far source's bit 0 at mid-swing. deskew
+    delays run from the far clock source's edge to the slicer clocks, and clock_offset_s
+    is the far clock edge's time after the far bit it is aligned to."""
+    cpu = {} if cpu is None else cpu
+    vdd = env["vdd"]
+
+    def run(decks):
+        results = run_decks(env, decks)
+        cpu.update({name: result.cpu_s for name, result in results.items()})
+        return results
+
+    # Impedance at spread codes, to place 50 Ohm
+    first = run([impedance_deck(env, "zq_up_spread", "up", ZQ_FIRST_CODES),
+                 impedance_deck(env, "zq_dn_spread", "dn", ZQ_FIRST_CODES)])
+    up, dn = _zq_table(env, first, ("zq_up_spread", "zq_dn_spread"), ZQ_FIRST_CODES)
+    centre_up, centre_dn = fifty_ohm_code(up), fifty_ohm_code(dn)
+    zq_up, zq_dn = int(round(centre_up)), int(round(centre_dn))
+
+    # Echo against bal at the predicted impedance codes, and the window around 50 Ohm
+    our_bits = our_pattern(WAVE_BITS, start=OUR_WAVE_START)
+    window = set(window_codes(min(centre_up, centre_dn)))
+    window = sorted((window | set(window_codes(max(centre_up, centre_dn)))) - set(ZQ_FIRST_CODES))
+    decks = [hybrid_deck(env, Hybrid(f"echo_bal{code}", zq_up, zq_dn, code, our_bits=our_bits))
+             for code in BAL_CODES]
+    if window:
+        decks += [impedance_deck(env, "zq_up_window", "up", window),
+                  impedance_deck(env, "zq_dn_window", "dn", window)]
+    second = run(decks)
+    if window:
+        more_up, more_dn = _zq_table(env, second, ("zq_up_window", "zq_dn_window"), window)
+        up.update(more_up)
+        dn.update(more_dn)
+
+    stop = hybrid_stop(WAVE_BITS)
+    echo_runs = {code: second[f"echo_bal{code}"] for code in BAL_CODES}
+    reference = echo_runs[BAL_CODES[0]].waves
+    time = _kept(reference, "time")
+    launch = launch_time(time, _kept(reference, "v(d)"), vdd, our_bits)
+    settled = PATTERN_START + 4 * UI
+    pad = _kept(reference, "v(pad)")
+    swing = float(np.ptp(pad[time >= settled]))
+    pad_delay = crossing_delay(time, _kept(reference, "v(d)"), pad, settled)
+    grid = None
+    echo_waves = {}
+    for code, result in echo_runs.items():
+        waves = result.waves
+        grid, (wave,) = on_grid(_kept(waves, "time"),
+                                [_kept(waves, "v(rx_p)") - _kept(waves, "v(rx_n)")], stop)
+        echo_waves[code] = wave
+    null = balance_null(grid, echo_waves, settled)
+
+    # Far end at each of our held bit states, clock path and slicer
+    far_bits = far_pattern(WAVE_BITS)
+    slicer, slicers = slicer_deck(env, "slicer", OFS_PAIRS)
+    third = run([
+        hybrid_deck(env, Hybrid("far_hold0", zq_up, zq_dn, null, our_level=0, far="send",
+                                far_bits=far_bits)),
+        hybrid_deck(env, Hybrid("far_hold1", zq_up, zq_dn, null, our_level=1, far="send",
+                                far_bits=far_bits)),
+        deskew_deck(env, "deskew"),
+        slicer,
+    ])
+    far_waves = {}
+    for state in (0, 1):
+        waves = third[f"far_hold{state}"].waves
+        grid, (wave,) = on_grid(_kept(waves, "time"),
+                                [_kept(waves, "v(rx_p)") - _kept(waves, "v(rx_n)")], stop)
+        far_waves[state] = wave
+    held = third["far_hold0"].waves
+    trace_delay = crossing_delay(_kept(held, "time"), _kept(held, "v(far)"),
+                                 _kept(held, "v(pad)"), settled)
+    deskew = deskew_delays(env, third["deskew"])
+    deskew["clock_offset_s"] = float(clock_offset_s)
+
+    codes = sorted(up)
+    return {
+        "corner": env["corner"],
+        "zq": {"codes": codes, "up_ohm": [up[code] for code in codes],
+               "dn_ohm": [dn[code] for code in codes]},
+        "echo": {"time": grid, "waves": echo_waves, "bits": with_history(our_bits),
+                 "launch": launch - HISTORY_BITS * UI, "zq": (zq_up, zq_dn), "null_bal": null},
+        "far": {"time": grid, "waves": far_waves, "bits": with_history(far_bits),
+                "launch": PATTERN_START - HISTORY_BITS * UI, "bal": null, "zq": (zq_up, zq_dn)},
+        "deskew": deskew,
+        "slicer": slicer_thresholds(third["slicer"], slicers),
+        "swing_v": swing,
+        "pad_delay_s": pad_delay,
+        "trace_delay_s": trace_delay,
+    }
+
+
+def characterise_reflection(env, cpu=None):
+    """Slicer input with the far end open and shorted to a stiff mid-rail node, at the
+    register reset codes (zq 32, bal 0) and our PRBS7, in the frame of characterise()."""
+    cpu = {} if cpu is None else cpu
+    our_bits = our_pattern(WAVE_BITS, start=OUR_WAVE_START)
+    decks = [hybrid_deck(env, Hybrid(f"reflection_{mode}", RESET_ZQ, RESET_ZQ, 0,
+                                     our_bits=our_bits, far=mode))
+             for mode in ("open", "short")]
+    results = run_decks(env, decks)
+    cpu.update({name: result.cpu_s for name, result in results.items()})
+    stop = hybrid_stop(WAVE_BITS)
+    waves = {}
+    for key, mode in (("open", "open"), ("short_mid", "short")):
+        kept = results[f"reflection_{mode}"].waves
+        grid, (wave,) = on_grid(_kept(kept, "time"),
+                                [_kept(kept, "v(rx_p)") - _kept(kept, "v(rx_n)")], stop)
+        waves[key] = wave
+    first = results["reflection_open"].waves
+    launch = launch_time(_kept(first, "time"), _kept(first, "v(d)"), env["vdd"], our_bits)
+    return {"time": grid, "waves": waves, "bits": with_history(our_bits),
+            "launch": launch - HISTORY_BITS * UI, "bal": 0, "zq": (RESET_ZQ, RESET_ZQ)}

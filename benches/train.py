@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import characterise as ch  # noqa: E402
+
+SEED = 1
+# The characterised waves hold 24 bits after their history, which separates 8 taps
+# (0.5 ns) of pulse response; the pulses settle well inside that.
+TAPS = 8
+CODE_RANGES = {"zq_up": (0, 63), "zq_dn": (0, 63), "bal": (-32, 31), "ofs_a": (-63, 63),
+               "ofs_b": (-63, 63), "dsk": (0, 63)}
+
+
+class TrainError(RuntimeError):
+    pass
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def lane_clock_offset():
+    """The far clock edge's time after the far bit it is aligned to, as the lane bench sets it."""
+    from benches import lane
+    try:
+        return float(lane.FAR_CLOCK_SKEW)
+    except (AttributeError, TypeError, ValueError):
+        raise TrainError("benches/lane.py gives no FAR_CLOCK_SKEW for the model's clock frame")
+
+
+# CODES FROM THE LOGIC
+
+def trained_codes(result):
+    if not isinstance(result, dict):
+        raise TrainError(f"the logic returned {type(result).__name__}, not a dict")
+    codes = {}
+    for name, (low, high) in CODE_RANGES.items():
+        value = result.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise TrainError(f"the logic returned no integer {name} (got {value!r})")
+        if not low <= value <= high:
+            raise TrainError(f"the logic returned {name} = {value}, outside {low}..{high}")
+        codes[name] = int(value)
+    return codes
+
+
+def train_logic(params, seed, folder):
+    from tb.harness import train_on_model
+    return train_on_model(params, seed, work_dir=folder)
+
+
+# CHECKS ON TRANSISTORS
+
+def check_decks(env, codes):
+    bits = ch.our_pattern(ch.CHECK_BITS, start=ch.CHECK_START)
+    residual = ch.Hybrid("check_residual", codes["zq_up"], codes["zq_dn"], codes["bal"],
+                         our_bits=bits)
+    return [ch.hybrid_deck(env, residual),
+            ch.impedance_deck(env, "check_zq_up", "up", [codes["zq_up"]]),
+            ch.impedance_deck(env, "check_zq_dn", "dn", [codes["zq_dn"]])]
+
+
+def check_figures(env, codes, results):
+    up = ch.impedances(env, results["check_zq_up"], "up", [codes["zq_up"]])[codes["zq_up"]]
+    dn = ch.impedances(env, results["check_zq_dn"], "dn", [codes["zq_dn"]])[codes["zq_dn"]]
+    waves = results["check_residual"].waves
+    start = ch.PATTERN_START + ch.SETTLE_BITS * ch.UI
+    pct, peak, swing = ch.residual_echo_pct(ch._kept(waves, "time"), ch._kept(waves, "v(pad)"),
+                                            ch._kept(waves, "v(rep)"), start)
+    return {
+        "zq_up_ohm": round(up, 3),
+        "zq_down_ohm": round(dn, 3),
+        "residual_echo_pct": round(pct, 3),
+        "residual_echo_mv": round(peak * 1e3, 3),
+        "pad_swing_mv": round(swing * 1e3, 2),
+        "residual_bits": ch.CHECK_BITS - ch.SETTLE_BITS,
+    }
+
+
+# MODEL EYE
+
+def model_eye(params, codes):
+    from model.eye import assumptions, statistical_eye, worst_phase
+    model_codes = {name: codes[name] for name in ("bal", "ofs_a", "ofs_b", "dsk")}
+    phase, _, heights = worst_phase(params, model_codes)
+    height = statistical_eye(params, model_codes, phase)
+    if not np.isfinite(height) or abs(height - float(np.min(heights))) > 1e-6:
+        raise TrainError("the model eye at its worst phase does not repeat")
+    return height, phase, assumptions(params, model_codes, phase)
+
+
+# BENCH
+
+def train(env, seed=SEED, clock_offset_s=None):
+    """Characterise at this corner, build the model, train the logic on it and check the
+    trained codes on transistors. Returns codes, params, figures, char and CPU seconds."""
+    from model.lane import LaneParams
+
+    if clock_offset_s is None:
+        clock_offset_s = lane_clock_offset()
+    cpu = {}
+    started = child_cpu_seconds() + own_cpu_seconds()
+
+    char = ch.characterise(env, clock_offset_s, cpu)
+    characterised = child_cpu_seconds() + own_cpu_seconds()
+    params = LaneParams.from_characterisation(char, taps=TAPS)
+
+    wall = time.time()
+    result = train_logic(params, seed, env["dir"] / "logic")
+    trained = child_cpu_seconds() + own_cpu_seconds()
+    codes = trained_codes(result)
+
+    checks = ch.run_decks(env, check_decks(env, codes))
+    cpu.update({name: item.cpu_s for name, item in checks.items()})
+    checked = child_cpu_seconds() + own_cpu_seconds()
+    figures = check_figures(env, codes, checks)
+
+    height, phase, notes = model_eye(params, codes)
+    finished = child_cpu_seconds() + own_cpu_seconds()
+
+    figures.update({
+        "cal_failures": int(result.get("cal_failures")),
+        "link_up": int(bool(result.get("link_up"))),
+        **{f"{name}_code": value for name, value in codes.items()},
+        "model_eye_1e12_mv": round(height * 1e3, 2),
+        "model_eye_phase_ps": round(phase * 1e12, 2),
+        "cpu_s_characterise": round(characterised - started, 1),
+        "cpu_s_logic": round(trained - characterised, 1),
+        "logic_wall_s": round(time.time() - wall, 1),
+        "cpu_s_check": round(checked - trained, 1),
+        "cpu_s_model_eye": round(finished - checked, 1),
+        "cpu_s": round(finished - started, 1),
+    })
+    if result.get("train_us") is not None:
+        figures["model_train_us"] = round(float(result["train_us"]), 3)
+    return {"codes": codes, "params": params, "figures": figures, "char": char, "cpu": cpu,
+            "logic": result, "eye_assumptions": notes}
+
+
+def report(outcome):
+    figures = outcome["figures"]
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    for deck, seconds in outcome["cpu"].items():
+        print(f"cpu_s_{deck} = {seconds:.1f}")
+    for line in outcome["eye_assumptions"].splitlines():
+        print(line.replace("=", " is "))
+
+
+def main():
+    try:
+        env = ch.environment()
+        outcome = train(env)
+    except Exception as error:  # every failure is the bench's failure
+        print(f"train.py: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    report(outcome)
+    if not outcome["figures"]["link_up"] or "model_train_us" not in outcome["figures"]:
+        print("train.py: the logic never brought the link up on the model", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
