@@ -1,0 +1,63 @@
+// Slow in-band message: a sync pattern and Manchester-coded bits, each symbol held for words.
+module beacon_tx #(
+    parameter int LANES = 17,
+    parameter int SYMBOL = 4                  // words a symbol
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic             send,
+    input  logic [1:0]       kind,
+    input  logic [2:0]       count,
+    input  logic [LANES-1:0] map,
+    output logic             level,
+    output logic             frame_end         // last word of a frame
+);
+
+    localparam int BITS = 5 + LANES;
+    localparam int SYMBOLS = 8 + 2 * BITS;
+    localparam logic [7:0] SYNC = 8'b1110_0010;   // runs of three never occur in Manchester data
+
+    logic [$clog2(SYMBOL+1)-1:0]  word_index;
+    logic [$clog2(SYMBOLS+1)-1:0] symbol_index;
+    logic [SYMBOLS-1:0]           frame;
+
+    // Symbol 0 leaves first
+    function automatic logic [SYMBOLS-1:0] encode(input logic [BITS-1:0] data);
+        logic [SYMBOLS-1:0] symbols;
+        for (int i = 0; i < 8; i++) symbols[i] = SYNC[7-i];
+        for (int i = 0; i < BITS; i++) begin
+            symbols[8+2*i] = data[i];
+            symbols[9+2*i] = ~data[i];
+        end
+        return symbols;
+    endfunction
+
+    wire last_word = word_index == ($bits(word_index))'(SYMBOL - 1);
+    wire last_symbol = symbol_index == ($bits(symbol_index))'(SYMBOLS - 1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            word_index <= '0;
+            symbol_index <= '0;
+            frame <= '0;
+        end else if (!send) begin
+            word_index <= '0;
+            symbol_index <= '0;
+            frame <= encode({map, count, kind});
+        end else if (last_word) begin
+            word_index <= '0;
+            if (last_symbol) begin
+                symbol_index <= '0;
+                frame <= encode({map, count, kind});
+            end else begin
+                symbol_index <= symbol_index + 1'b1;
+            end
+        end else begin
+            word_index <= word_index + 1'b1;
+        end
+    end
+
+    assign level = frame[symbol_index];
+    assign frame_end = send && last_word && last_symbol;
+
+endmodule

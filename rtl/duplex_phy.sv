@@ -1,0 +1,342 @@
+// Logic of the bidirectional die-to-die PHY: serialisers, training, checkers and registers.
+module duplex_phy #(
+    parameter int          LANES = 17,
+    parameter logic        AUTO_START = 1'b1,
+    parameter logic [7:0]  SETTLE = 8'd12,
+    parameter logic [7:0]  DWELL_ZQ = 8'd8,
+    parameter logic [7:0]  DWELL_OFS = 8'd8,
+    parameter logic [7:0]  DWELL_BAL = 8'd16,
+    parameter logic [7:0]  DWELL_SIG = 8'd4,
+    parameter logic [7:0]  DWELL_DSK = 8'd4,
+    parameter logic [7:0]  MARKER_WORDS = 8'd64,
+    parameter logic [3:0]  LAG_BASE = 4'd4,
+    parameter logic [6:0]  LAG_COUNT = 7'd64,
+    parameter logic [23:0] TIMEOUT = 24'd16384,
+    parameter int          BEACON_SYMBOL = 4
+) (
+    input  logic                 clk_word,
+    input  logic                 clk_ser,
+    input  logic                 rst_n,
+    input  logic                 side_b,
+
+    input  logic                 psel,
+    input  logic                 penable,
+    input  logic                 pwrite,
+    input  logic [11:0]          paddr,
+    input  logic [31:0]          pwdata,
+    output logic [31:0]          prdata,
+    output logic                 pready,
+    output logic                 pslverr,
+
+    output logic [LANES*8-1:0]   tx_d,
+    input  logic                 rx_clk2g,
+    input  logic [LANES*8-1:0]   rx_d,
+
+    output logic [5:0]           zq_up,
+    output logic [5:0]           zq_dn,
+    output logic                 zq_sel,
+    input  logic                 zq_cmp,
+    output logic [LANES*6-1:0]   bal,
+    output logic [LANES*7-1:0]   ofs_a,
+    output logic [LANES*7-1:0]   ofs_b,
+    output logic [LANES*6-1:0]   dsk,
+    output logic [LANES-1:0]     tx_idle,
+
+    output logic                 train_done,
+    output logic                 train_fail,
+    output logic                 link_up
+);
+
+    import duplex_pkg::*;
+    import duplex_regs_pkg::*;
+
+    localparam int SPARE = LANES - 1;
+    localparam int HISTORY = 20;
+
+    // RESETS
+    logic rst_word_n, rst_ser_n, rst_rx_n;
+
+    reset_sync u_reset_word (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
+    reset_sync u_reset_ser (.clk(clk_ser), .rst_n(rst_n), .rst_sync_n(rst_ser_n));
+    reset_sync u_reset_rx (.clk(rx_clk2g), .rst_n(rst_n), .rst_sync_n(rst_rx_n));
+
+    // CONTROL WIRES
+    op_t                op;
+    lag_select_t        lag_select;
+    state_t             state, last_state;
+    logic [5:0]         op_step, op_code, sweep_lag;
+    logic               acc_clear, acc_enable;
+    logic               start, clear_errors;
+    logic [4:0]         skip;
+    logic [7:0]         settle_words, dwell_zq, dwell_ofs, dwell_bal, dwell_sig, dwell_dsk;
+    logic [7:0]         marker_words;
+    logic [3:0]         lag_base;
+    logic [6:0]         lag_count;
+    logic [23:0]        timeout;
+    logic               zq_up_write, zq_dn_write;
+    logic [5:0]         zq_next;
+    logic [1:0]         tx_mode, data_phase;
+    logic [LANES-1:0]   idle_next;
+    logic               busy;
+    logic [LANES-1:0]   fault_local, fault_remote, fault_union;
+    logic [4:0]         spare_lane;
+    logic               spare_active;
+    logic [31:0]        fail_word;
+    logic               align_enable, align_settle, check_load, check_run;
+
+    // TRAINING PRBS, THE SAME ON EVERY LANE
+    logic [6:0]  train_state;
+    logic [15:0] train_sent [HISTORY];
+    wire  [22:0] train_next = prbs7_step16(train_state, side_b);
+    wire  [15:0] train_word = train_next[15:0];
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
+            train_state <= 7'h7f;
+            for (int i = 0; i < HISTORY; i++) train_sent[i] <= '0;
+        end else begin
+            train_state <= train_next[22:16];
+            train_sent[0] <= train_word;
+            for (int i = 1; i < HISTORY; i++) train_sent[i] <= train_sent[i-1];
+        end
+    end
+
+    // Sent bits around the received word, oldest first; lag_base 0 is taken as 1
+    wire [4:0]        base = lag_base == '0 ? 5'd1 : {1'b0, lag_base};
+    wire [WINDOW-1:0] sent_window = {train_sent[base - 5'd1][0], train_sent[base],
+                                     train_sent[base + 5'd1], train_sent[base + 5'd2],
+                                     train_sent[base + 5'd3], train_sent[base + 5'd4]};
+
+    // DATA PRBS, ONE STREAM A LOGICAL LANE, RESTARTED AFTER THE START WORD
+    logic [6:0]  data_state [LANES];
+    logic [15:0] data_word [LANES];
+    logic [6:0]  seed_ours [LANES];
+    logic [6:0]  seed_far [LANES];
+
+    for (genvar k = 0; k < LANES; k++) begin : g_data
+        localparam logic [6:0] SEED_A = prbs7_seed(8 * k, 1'b0);
+        localparam logic [6:0] SEED_B = prbs7_seed(8 * k, 1'b1);
+        wire [22:0] next = prbs7_step16(data_state[k], side_b);
+
+        assign seed_ours[k] = side_b ? SEED_B : SEED_A;
+        assign seed_far[k] = side_b ? SEED_A : SEED_B;
+        assign data_word[k] = next[15:0];
+
+        always_ff @(posedge clk_word or negedge rst_word_n) begin
+            if (!rst_word_n)                                           data_state[k] <= 7'h7f;
+            else if (tx_mode == 2'd3 && data_phase == 2'd1)            data_state[k] <= seed_ours[k];
+            else                                                       data_state[k] <= next[22:16];
+        end
+    end
+
+    // TRANSMIT WORDS
+    logic                beacon_level, beacon_send, beacon_frame_end;
+    logic [1:0]          beacon_kind;
+    logic [2:0]          beacon_count;
+    logic [LANES-1:0]    beacon_map;
+    logic [LANES*16-1:0] tx_words;
+    logic                word_toggle;
+
+    for (genvar p = 0; p < LANES; p++) begin : g_tx
+        wire [4:0] logical = (spare_active && p == SPARE) ? spare_lane : 5'(p);
+        logic [15:0] word;
+
+        always_comb begin
+            case (tx_mode)
+                2'd1: word = {16{beacon_level}};
+                2'd2: word = train_word;
+                2'd3: case (data_phase)
+                    2'd0:    word = MARKER;
+                    2'd1:    word = START;
+                    default: word = data_word[logical];
+                endcase
+                default: word = '0;
+            endcase
+        end
+
+        always_ff @(posedge clk_word or negedge rst_word_n) begin
+            if (!rst_word_n) tx_words[p*16 +: 16] <= '0;
+            else             tx_words[p*16 +: 16] <= word;
+        end
+    end
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) word_toggle <= 1'b0;
+        else             word_toggle <= ~word_toggle;
+    end
+
+    tx_serialiser #(.LANES(LANES)) u_tx (
+        .clk_ser(clk_ser), .rst_n(rst_ser_n), .word_toggle(word_toggle), .words(tx_words),
+        .tx_d(tx_d)
+    );
+
+    // RECEIVE INTO THE WORD CLOCK
+    logic [LANES*16-1:0] rx_words, raw;
+    logic                rx_valid, raw_valid;
+
+    rx_deserialiser #(.LANES(LANES)) u_rx (
+        .rx_clk(rx_clk2g), .rst_n(rst_rx_n), .rx_d(rx_d), .words(rx_words), .valid(rx_valid)
+    );
+
+    async_fifo #(.WIDTH(LANES*16), .DEPTH(8), .PRIME(2)) u_fifo (
+        .write_clk(rx_clk2g), .write_rst_n(rst_rx_n), .write_en(rx_valid), .write_data(rx_words),
+        .read_clk(clk_word), .read_rst_n(rst_word_n), .read_data(raw), .read_valid(raw_valid)
+    );
+
+    // LANES
+    logic [LANES-1:0]    lane_fault, lane_range, lane_range_high;
+    logic [LANES*3-1:0]  lane_range_trim, lane_age;
+    logic [LANES-1:0]    ofs_a_write, ofs_b_write, bal_write, dsk_write;
+    logic [LANES*7-1:0]  ofs_a_next, ofs_b_next;
+    logic [LANES*6-1:0]  bal_next, dsk_next;
+    logic [LANES*32-1:0] lane_sig, lane_errors, lane_align_info;
+    logic [LANES-1:0]    lane_started, lane_start_now;
+
+    for (genvar p = 0; p < LANES; p++) begin : g_lane
+        logic [LAG_BITS-1:0] lag;
+        logic [13:0]         agree, runs, ones, breaks;
+        logic [12:0]         ones_a, ones_b;
+        logic [9:0]          words;
+        logic [1:0]          kind, stuck;
+        logic [5:0]          sig_lag, sig_dsk;
+        logic signed [9:0]   sig_corr;
+        logic [7:0]          sig_runs;
+        logic [6:0]          window;
+        logic                locked;
+        logic [3:0]          slip;
+        logic [1:0]          delay;
+        logic [15:0]         aligned;
+        wire  [4:0]          logical = (spare_active && p == SPARE) ? spare_lane : 5'(p);
+
+        lane_corr u_corr (
+            .clk(clk_word), .rst_n(rst_word_n), .side_b(side_b), .raw(raw[p*16 +: 16]),
+            .sent(sent_window), .lag(lag), .clear(acc_clear), .enable(acc_enable),
+            .agree(agree), .runs(runs), .ones_a(ones_a), .ones_b(ones_b), .ones(ones),
+            .words(words), .breaks(breaks)
+        );
+
+        lane_train u_train (
+            .clk(clk_word), .rst_n(rst_word_n),
+            .op(op), .op_step(op_step), .op_code(op_code), .lag_select(lag_select),
+            .sweep_lag(sweep_lag), .deskew_on(!fault_union[p]), .lag(lag),
+            .agree(agree), .runs(runs), .ones_a(ones_a), .ones_b(ones_b), .ones(ones),
+            .words(words), .breaks(breaks),
+            .ofs_a(ofs_a[p*7 +: 7]), .ofs_b(ofs_b[p*7 +: 7]), .bal(bal[p*6 +: 6]),
+            .ofs_a_write(ofs_a_write[p]), .ofs_b_write(ofs_b_write[p]), .bal_write(bal_write[p]),
+            .dsk_write(dsk_write[p]),
+            .ofs_a_next(ofs_a_next[p*7 +: 7]), .ofs_b_next(ofs_b_next[p*7 +: 7]),
+            .bal_next(bal_next[p*6 +: 6]), .dsk_next(dsk_next[p*6 +: 6]),
+            .fault(lane_fault[p]), .kind(kind), .sig_lag(sig_lag), .sig_dsk(sig_dsk),
+            .sig_corr(sig_corr), .sig_runs(sig_runs), .stuck(stuck), .window(window),
+            .out_of_range(lane_range[p]), .range_trim(lane_range_trim[p*3 +: 3]),
+            .range_high(lane_range_high[p])
+        );
+
+        lane_align u_align (
+            .clk(clk_word), .rst_n(rst_word_n), .enable(align_enable), .raw(raw[p*16 +: 16]),
+            .settle(align_settle), .locked(locked), .started(lane_started[p]),
+            .start_now(lane_start_now[p]), .age(lane_age[p*3 +: 3]), .slip(slip), .delay(delay),
+            .word(aligned)
+        );
+
+        prbs7_check u_check (
+            .clk(clk_word), .rst_n(rst_word_n), .far_b(!side_b), .load(check_load),
+            .seed(seed_far[logical]), .run(check_run && !fault_union[p]), .word(aligned),
+            .clear(clear_errors), .errors(lane_errors[p*32 +: 32])
+        );
+
+        assign lane_sig[p*32 +: 32] = {sig_runs, sig_corr, sig_dsk, sig_lag, kind};
+        assign lane_align_info[p*32 +: 32] = {6'b0, stuck, 1'b0, window, 6'b0, lane_started[p],
+                                              locked, 2'b0, delay, slip};
+    end
+
+    // IN-BAND MESSAGES
+    logic             heard, heard_edges;
+    logic [1:0]       heard_kind;
+    logic [2:0]       heard_count;
+    logic [LANES-1:0] heard_map;
+
+    beacon_tx #(.LANES(LANES), .SYMBOL(BEACON_SYMBOL)) u_beacon_tx (
+        .clk(clk_word), .rst_n(rst_word_n), .send(beacon_send), .kind(beacon_kind),
+        .count(beacon_count), .map(beacon_map), .level(beacon_level),
+        .frame_end(beacon_frame_end)
+    );
+
+    beacon_rx #(.LANES(LANES), .SYMBOL(BEACON_SYMBOL)) u_beacon_rx (
+        .clk(clk_word), .rst_n(rst_word_n), .raw(raw), .valid(heard), .kind(heard_kind),
+        .count(heard_count), .map(heard_map), .edges(heard_edges)
+    );
+
+    // SEQUENCER
+    train_seq #(.LANES(LANES), .SYMBOL(BEACON_SYMBOL)) u_seq (
+        .clk(clk_word), .rst_n(rst_word_n), .side_b(side_b), .start(start), .skip(skip),
+        .settle_words(settle_words), .dwell_zq(dwell_zq), .dwell_ofs(dwell_ofs),
+        .dwell_bal(dwell_bal), .dwell_sig(dwell_sig), .dwell_dsk(dwell_dsk),
+        .marker_words(marker_words), .lag_count(lag_count), .timeout(timeout),
+        .zq_cmp(zq_cmp), .zq_up(zq_up), .zq_dn(zq_dn), .zq_sel(zq_sel),
+        .zq_up_write(zq_up_write), .zq_dn_write(zq_dn_write), .zq_next(zq_next),
+        .op(op), .op_step(op_step), .op_code(op_code), .lag_select(lag_select),
+        .sweep_lag(sweep_lag), .acc_clear(acc_clear), .acc_enable(acc_enable),
+        .lane_fault(lane_fault), .lane_range(lane_range), .lane_range_trim(lane_range_trim),
+        .lane_range_high(lane_range_high),
+        .beacon_send(beacon_send), .beacon_kind(beacon_kind), .beacon_count(beacon_count),
+        .beacon_map(beacon_map), .beacon_frame_end(beacon_frame_end),
+        .heard(heard), .heard_kind(heard_kind), .heard_count(heard_count), .heard_map(heard_map),
+        .heard_edges(heard_edges),
+        .tx_mode(tx_mode), .data_phase(data_phase), .idle(idle_next),
+        .align_enable(align_enable), .align_settle(align_settle), .lane_started(lane_started),
+        .lane_start_now(lane_start_now), .lane_age(lane_age), .check_load(check_load),
+        .check_run(check_run),
+        .state(state), .busy(busy), .train_done(train_done), .train_fail(train_fail),
+        .link_up(link_up), .fault_local(fault_local), .fault_remote(fault_remote),
+        .fault_union(fault_union), .spare_lane(spare_lane), .spare_active(spare_active),
+        .fail_word(fail_word)
+    );
+
+    // CHECKED BITS, SHARED BY EVERY LANE
+    logic [31:0] check_bits;
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
+            check_bits <= '0;
+            last_state <= S_IDLE;
+        end else begin
+            last_state <= state;
+            if (clear_errors || check_load)          check_bits <= '0;
+            else if (check_run && check_bits < 32'hffff_fff0) check_bits <= check_bits + 32'd16;
+        end
+    end
+
+    // REGISTERS
+    duplex_regs #(
+        .LANES(LANES), .AUTO_START(AUTO_START), .SETTLE(SETTLE), .DWELL_ZQ(DWELL_ZQ),
+        .DWELL_OFS(DWELL_OFS), .DWELL_BAL(DWELL_BAL), .DWELL_SIG(DWELL_SIG),
+        .DWELL_DSK(DWELL_DSK), .MARKER_WORDS(MARKER_WORDS), .LAG_BASE(LAG_BASE),
+        .LAG_COUNT(LAG_COUNT), .TIMEOUT(TIMEOUT)
+    ) u_regs (
+        .clk(clk_word), .rst_n(rst_word_n),
+        .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+        .prdata(prdata), .pready(pready), .pslverr(pslverr),
+        .start(start), .skip(skip), .clear_errors(clear_errors), .settle_words(settle_words),
+        .dwell_zq(dwell_zq), .dwell_ofs(dwell_ofs), .dwell_bal(dwell_bal), .dwell_sig(dwell_sig),
+        .dwell_dsk(dwell_dsk), .marker_words(marker_words), .lag_base(lag_base),
+        .lag_count(lag_count), .timeout(timeout),
+        .zq_up(zq_up), .zq_dn(zq_dn), .zq_up_write(zq_up_write), .zq_dn_write(zq_dn_write),
+        .zq_next(zq_next),
+        .ofs_a(ofs_a), .ofs_b(ofs_b), .bal(bal), .dsk(dsk), .tx_idle(tx_idle),
+        .ofs_a_write(ofs_a_write), .ofs_b_write(ofs_b_write), .bal_write(bal_write),
+        .dsk_write(dsk_write), .ofs_a_next(ofs_a_next), .ofs_b_next(ofs_b_next),
+        .bal_next(bal_next), .dsk_next(dsk_next),
+        .idle_write(busy || state != last_state), .idle_next(idle_next),
+        .side_b(side_b), .state(6'(state)), .busy(busy), .train_done(train_done),
+        .train_fail(train_fail), .link_up(link_up), .fail_word(fail_word),
+        .fault_local(fault_local), .fault_remote(fault_remote), .fault_union(fault_union),
+        .spare_lane(spare_lane), .spare_active(spare_active), .lane_range(lane_range),
+        .check_bits(check_bits), .lane_sig(lane_sig), .lane_errors(lane_errors),
+        .lane_align(lane_align_info)
+    );
+
+    logic unused;
+    assign unused = raw_valid;
+
+endmodule

@@ -1,0 +1,338 @@
+// One lane's share of training: offset, balance, signature and deskew decisions.
+module lane_train (
+    input  logic                          clk,
+    input  logic                          rst_n,
+
+    // command from the sequencer, the same for every lane
+    input  duplex_pkg::op_t               op,
+    input  logic [5:0]                    op_step,     // search step, 0 for the end check
+    input  logic [5:0]                    op_code,     // lag or deskew code
+    input  duplex_pkg::lag_select_t       lag_select,
+    input  logic [5:0]                    sweep_lag,
+    input  logic                          deskew_on,     // lane takes part in deskew
+    output logic [duplex_pkg::LAG_BITS-1:0] lag,
+
+    // counts over the last dwell
+    input  logic [13:0]                   agree,
+    input  logic [13:0]                   runs,
+    input  logic [12:0]                   ones_a,
+    input  logic [12:0]                   ones_b,
+    input  logic [13:0]                   ones,
+    input  logic [9:0]                    words,
+    input  logic [13:0]                   breaks,
+
+    // codes in the register block, and writes to them
+    input  logic [6:0]                    ofs_a,
+    input  logic [6:0]                    ofs_b,
+    input  logic [5:0]                    bal,
+    output logic                          ofs_a_write,
+    output logic                          ofs_b_write,
+    output logic                          bal_write,
+    output logic                          dsk_write,
+    output logic [6:0]                    ofs_a_next,
+    output logic [6:0]                    ofs_b_next,
+    output logic [5:0]                    bal_next,
+    output logic [5:0]                    dsk_next,
+
+    // results
+    output logic                          fault,
+    output logic [1:0]                    kind,
+    output logic [5:0]                    sig_lag,
+    output logic [5:0]                    sig_dsk,
+    output logic signed [9:0]             sig_corr,
+    output logic [7:0]                    sig_runs,
+    output logic [1:0]                    stuck,
+    output logic [6:0]                    window,
+    output logic                          out_of_range,
+    output logic [2:0]                    range_trim,
+    output logic                          range_high
+);
+
+    import duplex_pkg::*;
+
+    localparam logic [1:0] KIND_NONE = 2'd0;
+    localparam logic [1:0] KIND_OPEN = 2'd1;
+    localparam logic [1:0] KIND_SHORT = 2'd2;
+    localparam logic [1:0] KIND_RAIL = 2'd3;
+    localparam logic signed [7:0] SIG_MOVE = 8'sd17;   // about 40 mV of offset
+
+    // DECISIONS FROM THE COUNTS
+    wire signed [15:0] corr = $signed({1'b0, agree, 1'b0}) - $signed({2'b00, runs});
+    wire        [15:0] corr_size = corr < 0 ? 16'(-corr) : 16'(corr);
+    wire               ofs_a_up = {ones_a, 1'b0} > {1'b0, words, 3'b0};
+    wire               ofs_b_up = {ones_b, 1'b0} > {1'b0, words, 3'b0};
+    wire               bal_up = {agree, 1'b0} > {1'b0, runs};
+    wire               all_zero = ones == '0;
+    wire               all_one = ones == {words, 4'b0};
+    wire               clean = breaks == '0 && words != '0;
+
+    function automatic logic decisive(input logic [15:0] size, input logic [13:0] count);
+        return {size, 2'b00} >= 18'(count) * 3 && count >= 14'd8;
+    endfunction
+
+    wire signed [7:0] ofs_a_value = ofs_value(ofs_a);
+    wire signed [7:0] ofs_b_value = ofs_value(ofs_b);
+    wire signed [7:0] step = $signed({2'b00, op_step});
+    wire signed [6:0] bal_value = $signed({bal[5], bal});
+
+    // SIGNATURE STATE
+    logic signed [15:0] best_corr, low_corr;
+    logic        [13:0] best_runs, low_runs;
+    logic         [5:0] echo_lag;
+    logic signed [15:0] echo_corr;
+    logic         [6:0] saved_a, saved_b;
+    logic               up_zero, up_one, down_zero, down_one;
+    wire          [15:0] best_size = best_corr < 0 ? 16'(-best_corr) : 16'(best_corr);
+    wire          [15:0] low_size = low_corr < 0 ? 16'(-low_corr) : 16'(low_corr);
+
+    // DESKEW WINDOW
+    logic       in_run, run_cut;
+    logic [5:0] run_start, best_start;
+    logic [6:0] best_length;
+    wire  [6:0] length = {1'b0, op_code} - {1'b0, run_start};
+
+    // RANGE FLAGS
+    logic range_ofs_a, range_ofs_b, range_bal, range_dsk;
+    logic high_ofs_a, high_ofs_b, high_bal;
+
+    always_comb begin
+        case (lag_select)
+            LAG_ECHO:      lag = echo_lag;
+            LAG_SIGNATURE: lag = sig_lag;
+            default:       lag = sweep_lag;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ofs_a_write <= 1'b0;
+            ofs_b_write <= 1'b0;
+            bal_write <= 1'b0;
+            dsk_write <= 1'b0;
+            ofs_a_next <= '0;
+            ofs_b_next <= '0;
+            bal_next <= '0;
+            dsk_next <= '0;
+            best_corr <= '0;
+            best_runs <= '0;
+            low_corr <= '0;
+            low_runs <= '0;
+            echo_lag <= '0;
+            echo_corr <= '0;
+            sig_lag <= '0;
+            sig_dsk <= '0;
+            saved_a <= '0;
+            saved_b <= '0;
+            up_zero <= 1'b0;
+            up_one <= 1'b0;
+            down_zero <= 1'b0;
+            down_one <= 1'b0;
+            kind <= KIND_NONE;
+            in_run <= 1'b0;
+            run_cut <= 1'b0;
+            run_start <= '0;
+            best_start <= '0;
+            best_length <= '0;
+            range_ofs_a <= 1'b0;
+            range_ofs_b <= 1'b0;
+            range_bal <= 1'b0;
+            range_dsk <= 1'b0;
+            high_ofs_a <= 1'b0;
+            high_ofs_b <= 1'b0;
+            high_bal <= 1'b0;
+        end else begin
+            ofs_a_write <= 1'b0;
+            ofs_b_write <= 1'b0;
+            bal_write <= 1'b0;
+            dsk_write <= 1'b0;
+
+            case (op)
+                OP_CLEAR: begin
+                    kind <= KIND_NONE;
+                    best_corr <= '0;
+                    best_runs <= '0;
+                    low_corr <= '0;
+                    low_runs <= '0;
+                    sig_lag <= '0;
+                    sig_dsk <= '0;
+                    echo_lag <= '0;
+                    up_zero <= 1'b0;
+                    up_one <= 1'b0;
+                    down_zero <= 1'b0;
+                    down_one <= 1'b0;
+                    best_length <= '0;
+                    range_ofs_a <= 1'b0;
+                    range_ofs_b <= 1'b0;
+                    range_bal <= 1'b0;
+                    range_dsk <= 1'b0;
+                end
+
+                // STEP 2, OFFSETS
+                OP_OFS_ZERO: begin
+                    ofs_a_next <= '0;
+                    ofs_b_next <= '0;
+                    ofs_a_write <= 1'b1;
+                    ofs_b_write <= 1'b1;
+                end
+                OP_OFS_DECIDE: begin
+                    if (op_step != '0) begin
+                        ofs_a_next <= ofs_code(ofs_a_up ? ofs_a_value + step : ofs_a_value - step);
+                        ofs_b_next <= ofs_code(ofs_b_up ? ofs_b_value + step : ofs_b_value - step);
+                        ofs_a_write <= 1'b1;
+                        ofs_b_write <= 1'b1;
+                    end else begin
+                        range_ofs_a <= ofs_a_up ? ofs_a_value == 63 : ofs_a_value == -63;
+                        range_ofs_b <= ofs_b_up ? ofs_b_value == 63 : ofs_b_value == -63;
+                        high_ofs_a <= ofs_a_up;
+                        high_ofs_b <= ofs_b_up;
+                    end
+                end
+
+                // STEP 3, BALANCE
+                OP_PROBE_START: begin
+                    bal_next <= 6'b100000;
+                    bal_write <= 1'b1;
+                    echo_corr <= 16'sh8000;
+                end
+                OP_PROBE_LAG: begin
+                    if (corr > echo_corr) begin
+                        echo_corr <= corr;
+                        echo_lag <= op_code;
+                    end
+                end
+                OP_BAL_ZERO: begin
+                    bal_next <= '0;
+                    bal_write <= 1'b1;
+                end
+                OP_BAL_DECIDE: begin
+                    if (op_step != '0) begin
+                        bal_next <= 6'(bal_up ? bal_value + 7'(step) : bal_value - 7'(step));
+                        bal_write <= 1'b1;
+                    end else begin
+                        range_bal <= bal_up ? bal_value == 31 : bal_value == -31;
+                        high_bal <= bal_up;
+                    end
+                end
+
+                // STEP 4, SIGNATURE
+                OP_SIG_UP: begin
+                    saved_a <= ofs_a;
+                    saved_b <= ofs_b;
+                    ofs_a_next <= ofs_code(ofs_a_value + SIG_MOVE);
+                    ofs_b_next <= ofs_code(ofs_b_value + SIG_MOVE);
+                    ofs_a_write <= 1'b1;
+                    ofs_b_write <= 1'b1;
+                    dsk_next <= 6'd32;
+                    dsk_write <= 1'b1;
+                    sig_dsk <= 6'd32;
+                    best_corr <= '0;
+                    best_runs <= '0;
+                    sig_lag <= '0;
+                    up_zero <= 1'b1;
+                    up_one <= 1'b1;
+                end
+                OP_SIG_LAG, OP_SIG_DSK_EVAL: begin
+                    if (corr_size > best_size) begin
+                        best_corr <= corr;
+                        best_runs <= runs;
+                        if (op == OP_SIG_LAG) sig_lag <= op_code;
+                        else                  sig_dsk <= op_code;
+                    end
+                    up_zero <= up_zero & all_zero;
+                    up_one <= up_one & all_one;
+                end
+                OP_SIG_DSK_SET: begin
+                    dsk_next <= op_code;
+                    dsk_write <= 1'b1;
+                end
+                OP_SIG_DOWN: begin
+                    ofs_a_next <= ofs_code(ofs_value(saved_a) - SIG_MOVE);
+                    ofs_b_next <= ofs_code(ofs_value(saved_b) - SIG_MOVE);
+                    ofs_a_write <= 1'b1;
+                    ofs_b_write <= 1'b1;
+                    dsk_next <= sig_dsk;
+                    dsk_write <= 1'b1;
+                end
+                OP_SIG_LOW_EVAL: begin
+                    low_corr <= corr;
+                    low_runs <= runs;
+                    down_zero <= all_zero;
+                    down_one <= all_one;
+                end
+                OP_SIG_DONE: begin
+                    ofs_a_next <= saved_a;
+                    ofs_b_next <= saved_b;
+                    ofs_a_write <= 1'b1;
+                    ofs_b_write <= 1'b1;
+                    dsk_next <= 6'd32;
+                    dsk_write <= 1'b1;
+                    if ((up_zero && down_zero) || (up_one && down_one) || range_ofs_a || range_ofs_b)
+                        kind <= KIND_RAIL;
+                    else if (decisive(best_size, best_runs) && decisive(low_size, low_runs)
+                             && best_corr[15] == low_corr[15])
+                        kind <= best_corr[15] ? KIND_SHORT : KIND_OPEN;
+                    else
+                        kind <= KIND_NONE;
+                end
+
+                // STEP 5, DESKEW
+                OP_DSK_START: begin
+                    in_run <= 1'b0;
+                    run_cut <= 1'b0;
+                    best_length <= '0;
+                    best_start <= '0;
+                    dsk_next <= '0;
+                    dsk_write <= deskew_on;
+                end
+                OP_DSK_EVAL: begin
+                    if (clean && !in_run) begin
+                        in_run <= op_code != 6'd63;
+                        run_cut <= op_code == 6'd0;
+                        run_start <= op_code;
+                    end else if (clean && op_code == 6'd63) begin
+                        in_run <= 1'b0;
+                    end else if (!clean && in_run) begin
+                        in_run <= 1'b0;
+                        if (!run_cut && length > best_length) begin
+                            best_length <= length;
+                            best_start <= run_start;
+                        end
+                    end
+                    dsk_next <= op_code + 1'b1;
+                    dsk_write <= deskew_on && op_code != 6'd63;
+                end
+                OP_DSK_DONE: begin
+                    dsk_next <= best_start + 6'(best_length >> 1);
+                    dsk_write <= deskew_on;
+                    range_dsk <= deskew_on && best_length == '0;
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // OUTPUTS
+    assign fault = kind != KIND_NONE;
+    assign sig_corr = best_corr > 511 ? 10'sd511 : (best_corr < -512 ? -10'sd512 : 10'(best_corr));
+    assign sig_runs = best_runs > 255 ? 8'd255 : 8'(best_runs);
+    assign stuck = {up_one & down_one, up_zero & down_zero};
+    assign window = best_length;
+    assign out_of_range = range_ofs_a | range_ofs_b | range_bal | range_dsk;
+
+    always_comb begin
+        range_trim = TRIM_DSK;
+        range_high = 1'b0;
+        if (range_ofs_a) begin
+            range_trim = TRIM_OFS_A;
+            range_high = high_ofs_a;
+        end else if (range_ofs_b) begin
+            range_trim = TRIM_OFS_B;
+            range_high = high_ofs_b;
+        end else if (range_bal) begin
+            range_trim = TRIM_BAL;
+            range_high = high_bal;
+        end
+    end
+
+endmodule

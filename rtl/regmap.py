@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Field: (name, lsb, width, reset, meaning). A reset given as a string is a duplex_phy parameter.
+# Register: (name, offset, access, stride, meaning, fields). A stride marks one register a lane.
+REGISTERS = [
+    ("ID", 0x000, "RO", 0, "Identification", [
+        ("lanes", 0, 8, "LANES", "lanes built, spare included"),
+        ("version", 8, 8, 1, "register map version"),
+        ("magic", 16, 16, 0x4450, "reads 0x4450"),
+    ]),
+    ("CTRL", 0x004, "RW", 0, "Training control", [
+        ("start", 0, 1, 0, "write 1 to start training from step 1 (reads 0)"),
+        ("auto_start", 1, 1, "AUTO_START", "start training when reset is released"),
+        ("skip_zq", 8, 1, 0, "keep ZQ as written, skip step 1"),
+        ("skip_ofs", 9, 1, 0, "keep every ofs_a and ofs_b as written, skip step 2"),
+        ("skip_bal", 10, 1, 0, "keep every bal as written, skip step 3"),
+        ("skip_sig", 11, 1, 0, "skip step 4, no lane is found faulty here"),
+        ("skip_dsk", 12, 1, 0, "keep every dsk as written, skip the deskew sweep of step 5"),
+        ("clear_errors", 16, 1, 0, "write 1 to clear every LANE_ERR and CHECK_BITS (reads 0)"),
+    ]),
+    ("STATUS", 0x008, "RO", 0, "Training status", [
+        ("train_done", 0, 1, 0, "training finished, link up"),
+        ("train_fail", 1, 1, 0, "training failed, see FAIL"),
+        ("link_up", 2, 1, 0, "every checker running on an aligned lane"),
+        ("busy", 3, 1, 0, "sequencer running"),
+        ("side_b", 4, 1, 0, "side strap"),
+        ("state", 8, 6, 0, "sequencer state (table below)"),
+    ]),
+    ("FAIL", 0x00C, "RO", 0, "First calibration failure", [
+        ("high_end", 0, 1, 0, "1 when the trim ran out at its top, 0 at its bottom"),
+        ("trim", 4, 3, 0, "0 zq_up, 1 zq_dn, 2 ofs_a, 3 ofs_b, 4 bal, 5 dsk"),
+        ("lane", 8, 5, 0, "lane of the trim"),
+        ("cause", 16, 4, 0, "1 trim out of range, 2 time-out, 3 two or more faulty lanes, "
+         "4 fault maps disagree, 5 lane skew over 3 words"),
+        ("state", 24, 6, 0, "sequencer state at the failure"),
+        ("valid", 31, 1, 0, "a failure is recorded"),
+    ]),
+    ("ZQ", 0x010, "RW", 0, "Die-wide impedance codes", [
+        ("zq_up", 0, 6, 32, "pull-up code, higher is stronger"),
+        ("zq_dn", 8, 6, 32, "pull-down code, higher is stronger"),
+    ]),
+    ("FAULT_LOCAL", 0x014, "RO", 0, "Lanes this die found faulty in steps 2 and 4", [
+        ("lanes", 0, "LANES", 0, "one bit a lane"),
+    ]),
+    ("FAULT_REMOTE", 0x018, "RO", 0, "Lanes the other die reported faulty", [
+        ("lanes", 0, "LANES", 0, "one bit a lane"),
+    ]),
+    ("FAULT_UNION", 0x01C, "RO", 0, "Fault map applied at both ends", [
+        ("lanes", 0, "LANES", 0, "one bit a lane"),
+    ]),
+    ("REPAIR", 0x020, "RO", 0, "Lane repair", [
+        ("lane", 0, 5, 0, "lane whose words travel on the spare"),
+        ("active", 8, 1, 0, "the spare carries that lane"),
+    ]),
+    ("RANGE", 0x024, "RO", 0, "Lanes with a trim out of range", [
+        ("lanes", 0, "LANES", 0, "one bit a lane"),
+    ]),
+    ("CHECK_BITS", 0x028, "RO", 0, "Bits compared by each lane's checker since it started", [
+        ("count", 0, 32, 0, "saturates at all ones"),
+    ]),
+    ("SETTLE", 0x030, "RW", 0, "Settling time after a code change", [
+        ("words", 0, 8, "SETTLE", "word clocks"),
+    ]),
+    ("DWELL", 0x034, "RW", 0, "Search dwell times", [
+        ("zq", 0, 8, "DWELL_ZQ", "word clocks a zq decision"),
+        ("ofs", 8, 8, "DWELL_OFS", "word clocks an offset decision"),
+        ("bal", 16, 8, "DWELL_BAL", "word clocks a balance decision, and a lag of its echo probe"),
+        ("sig", 24, 8, "DWELL_SIG", "word clocks a signature lag or deskew code"),
+    ]),
+    ("DWELL2", 0x038, "RW", 0, "Deskew, alignment and lag window", [
+        ("dsk", 0, 8, "DWELL_DSK", "word clocks a deskew code"),
+        ("marker", 8, 8, "MARKER_WORDS", "marker words sent before the start word"),
+        ("lag_base", 16, 4, "LAG_BASE", "words between a sent word and lag 0"),
+        ("lag_count", 24, 7, "LAG_COUNT", "lags searched, 1 to 64"),
+    ]),
+    ("TIMEOUT", 0x03C, "RW", 0, "Time-out of every sequencer state", [
+        ("words", 0, 24, "TIMEOUT", "word clocks"),
+    ]),
+    ("LANE_CODE", 0x100, "RW", 4, "Trim codes of lane i", [
+        ("ofs_a", 0, 7, 0, "slicer A offset, sign and magnitude"),
+        ("ofs_b", 8, 7, 0, "slicer B offset, sign and magnitude"),
+        ("bal", 16, 6, 0, "replica balance, two's complement"),
+        ("dsk", 24, 6, 32, "clock deskew"),
+        ("tx_idle", 31, 1, 1, "driver at rest"),
+    ]),
+    ("LANE_SIG", 0x180, "RO", 4, "Signature of lane i (step 4)", [
+        ("kind", 0, 2, 0, "0 none, 1 open, 2 shorted to mid-rail, 3 shorted to a rail"),
+        ("lag", 2, 6, 0, "lag of the largest correlation"),
+        ("sig_dsk", 8, 6, 0, "deskew code of the largest correlation"),
+        ("corr", 14, 10, 0, "largest correlation, two's complement, over run bits"),
+        ("runs", 24, 8, 0, "run bits behind corr, saturating"),
+    ]),
+    ("LANE_ERR", 0x200, "RO", 4, "PRBS7 bit errors of lane i since its checker started", [
+        ("count", 0, 32, 0, "saturates at all ones"),
+    ]),
+    ("LANE_ALIGN", 0x280, "RO", 4, "Deskew and word alignment of lane i", [
+        ("slip", 0, 4, 0, "bit slip"),
+        ("delay", 4, 2, 0, "word delay that aligns the lane to the latest start word"),
+        ("locked", 8, 1, 0, "marker found"),
+        ("started", 9, 1, 0, "start word seen, checker running"),
+        ("width", 16, 7, 0, "widest error-free deskew window in codes"),
+        ("stuck", 24, 2, 0, "slicer stuck in the signature: bit 0 at 0, bit 1 at 1"),
+    ]),
+]
+
+# Sequencer states, shared by the RTL and the documentation
+STATES = [
+    ("IDLE", "waiting for a start"),
+    ("ZQ_UP", "step 1, pull-up code"),
+    ("ZQ_DN", "step 1, pull-down code"),
+    ("TURN_WAIT", "side B: quiet, waiting for side A's turn message"),
+    ("TURN_ACK", "side B: acknowledging the turn"),
+    ("TURN_QUIET", "side B: waiting for side A to go quiet"),
+    ("OFS", "step 2, offset search with the driver idle"),
+    ("PROBE", "step 3, echo lag found with the replica weak"),
+    ("BAL", "step 3, balance search on run bits"),
+    ("SIG_LAG", "step 4, lag search with ofs moved up"),
+    ("SIG_DSK", "step 4, sampling phase search with ofs moved up"),
+    ("SIG_LOW", "step 4, repeat with ofs moved down"),
+    ("TURN_SEND", "turn message sent until the other die answers"),
+    ("TURN_LISTEN", "side A: quiet, waiting for side B's turn message"),
+    ("GO_SEND", "side A: countdown to step 5"),
+    ("GO_WAIT", "side B: countdown to step 5"),
+    ("DSK_WAIT", "step 5, both dies sending PRBS7"),
+    ("DSK", "step 5, deskew sweep"),
+    ("ALIGN", "step 5, marker and start word"),
+    ("LINK", "link up, checkers running"),
+    ("FAIL", "training failed"),
+]
+
+
+def width_text(width):
+    return str(width) if isinstance(width, int) else width
+
+
+def package():
+    lines = [
+        "// Generated by rtl/regmap.py; edit the register table there, not this file.",
+        "package duplex_regs_pkg;",
+        "",
+        "    // Every field is listed whether or not the RTL names it",
+        "    /* verilator lint_off UNUSEDPARAM */",
+    ]
+    for name, offset, _access, stride, _meaning, fields in REGISTERS:
+        lines.append(f"    localparam logic [11:0] ADDR_{name} = 12'h{offset:03x};")
+        if stride:
+            lines.append(f"    localparam int STRIDE_{name} = {stride};")
+        for field, lsb, width, _reset, _text in fields:
+            lines.append(f"    localparam int {name}_{field.upper()} = {lsb};")
+            if isinstance(width, int):
+                lines.append(f"    localparam int {name}_{field.upper()}_W = {width};")
+    lines += ["", "    typedef enum logic [5:0] {"]
+    for index, (state, _text) in enumerate(STATES):
+        comma = "," if index < len(STATES) - 1 else ""
+        lines.append(f"        S_{state} = 6'd{index}{comma}")
+    lines += ["    } state_t;", "    /* verilator lint_on UNUSEDPARAM */", "", "endpackage", ""]
+    return "\n".join(lines)
+
+
+def table(rows):
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    rule = "  ".join("=" * w for w in widths)
+    out = [rule, "  ".join(c.ljust(w) for c, w in zip(rows[0], widths)).rstrip(), rule]
+    out += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows[1:]]
+    out.append(rule)
+    return out
+
+
+def document():
+    lines = [
+        ".. Generated by rtl/regmap.py; edit the register table there, not this file.",
+        "",
+        "Registers",
+        "=========",
+        "",
+        "The PHY's registers sit on APB in the word clock domain. Every register is 32 bits wide "
+        "and word aligned, and an access to an address that holds no register returns pslverr. "
+        "Lane registers repeat every 4 bytes for lanes 0 to LANES - 1, and the last lane is the "
+        "spare. Reset values in capitals are parameters of duplex_phy.",
+        "",
+        "Firmware starts training by writing CTRL.start, or lets it start after reset with "
+        "CTRL.auto_start, and polls STATUS. Codes found by training are written into ZQ and "
+        "LANE_CODE, where firmware can read them and write its own. A skip bit keeps the "
+        "written codes and leaves that step out of the next training.",
+        "",
+        "Map",
+        "---",
+        "",
+    ]
+    rows = [("Offset", "Name", "Access", "Meaning")]
+    for name, offset, access, stride, meaning, _fields in REGISTERS:
+        where = f"0x{offset:03X}" + (f" + {stride} i" if stride else "")
+        rows.append((where, name, access, meaning))
+    lines += table(rows) + [""]
+    for name, offset, access, stride, meaning, fields in REGISTERS:
+        title = f"{name} (0x{offset:03X}{' + 4 i' if stride else ''})"
+        lines += [title, "-" * len(title), "", meaning + ".", ""]
+        rows = [("Bits", "Field", "Reset", "Meaning")]
+        for field, lsb, width, reset, text in fields:
+            if isinstance(width, int):
+                bits = f"{lsb + width - 1}:{lsb}" if width > 1 else f"{lsb}"
+            else:
+                bits = f"{width}-1:{lsb}"
+            shown = reset if isinstance(reset, str) else (hex(reset) if reset > 9 else str(reset))
+            rows.append((bits, field, shown, text))
+        lines += table(rows) + [""]
+    lines += ["Sequencer states", "----------------", "",
+              "STATUS.state and FAIL.state use these numbers.", ""]
+    rows = [("Number", "State", "Meaning")]
+    for index, (state, text) in enumerate(STATES):
+        rows.append((str(index), state, text))
+    lines += table(rows) + [""]
+    return "\n".join(lines)
+
+
+def main():
+    outputs = {
+        ROOT / "rtl" / "duplex_regs_pkg.sv": package(),
+        ROOT / "doc" / "registers.rst": document(),
+    }
+    check = "--check" in sys.argv[1:]
+    stale = []
+    for path, text in outputs.items():
+        if check:
+            if not path.exists() or path.read_text() != text:
+                stale.append(str(path))
+        else:
+            path.write_text(text)
+    if stale:
+        print("out of date: " + ", ".join(stale))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
