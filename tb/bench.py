@@ -41,6 +41,8 @@ class PairRun:
         self.release_cycle = [None, None]
         self.trace = {"cycle": [], "state": [], "zq_up": [], "zq_dn": [], "codes": []}
         self.state_a = 0
+        self.states = [0, 0]
+        self.busy = False
 
     async def loop(self):
         dut, link = self.dut, self.link
@@ -74,17 +76,15 @@ class PairRun:
                 self.trace["codes"].append([dict(codes) for codes in link.codes[0][:4]])
 
     async def poll_state(self):
-        # Die A's sequencer state for the trace, read over APB
+        # Sequencer states over APB, for the trace and the cases that stop early
         while self.running:
-            for _ in range(256):
+            for _ in range(64):
                 await RisingEdge(self.dut.clk_word_a)
-            if self.dut.rst_n_a.value == 1 and not self.busy:
-                self.busy = True
-                try:
-                    value = await self.apb[0].read("STATUS")
-                    self.state_a = fields("STATUS", value, self.case.lanes)["state"]
-                finally:
-                    self.busy = False
+            for die, reset in enumerate((self.dut.rst_n_a, self.dut.rst_n_b)):
+                if reset.value == 1:
+                    value = await self.locked(self.apb[die].read("STATUS"))
+                    self.states[die] = fields("STATUS", value, self.case.lanes)["state"]
+            self.state_a = self.states[0]
 
     async def cycles(self, count):
         target = self.link.cycle + count
@@ -112,7 +112,12 @@ class PairRun:
 
     def settled(self):
         dies = [die for die in (0, 1) if self.case.reset_ns[die] is not None]
-        return all(self.status[die]["train_done"] or self.status[die]["train_fail"] for die in dies)
+        if all(self.status[die]["train_done"] or self.status[die]["train_fail"] for die in dies):
+            return True
+        if self.case.stop == "step5":
+            # Both dies past the echo-null turns (steps 2 to 4)
+            return all(self.states[die] >= STATES.index("DSK_WAIT") for die in dies)
+        return False
 
     async def snapshot(self):
         lanes = self.case.lanes
@@ -132,7 +137,6 @@ class PairRun:
 
     async def run(self):
         dut, case = self.dut, self.case
-        self.busy = False
         dut.rst_n_a.value = 0
         dut.rst_n_b.value = 0
         cocotb.start_soon(self.loop())

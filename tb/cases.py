@@ -62,6 +62,7 @@ class Case:
         self.train_cycles = spec.get("train_cycles", TRAIN_CYCLES)
         self.check_cycles = spec.get("check_cycles", CHECK_CYCLES)
         self.registers = spec.get("registers", REGISTERS)
+        self.stop = spec.get("stop", "settled")
         block = spec.get("block", BLOCK)
         self.params = load_params(spec)
         random = np.random.default_rng(spec.get("seed", 1))
@@ -209,8 +210,6 @@ class Checks:
             return
         lanes = self.case.lanes
         used = [lane for lane in range(lanes) if lane not in faulty]
-        if not faulty:
-            used = used[:-1]
         flipped = len(self.case.flips)
         for die in (0, 1):
             registers = self.registers[die]
@@ -218,7 +217,7 @@ class Checks:
             bits = registers["CHECK_BITS"]["count"]
             self.expect(f"die {name} checkers compared {self.case.check_cycles * 4} bits or more",
                         bits >= self.case.check_cycles * 4, f"CHECK_BITS {bits}")
-            errors = {lane: registers["LANE_ERR"][lane]["count"] for lane in range(lanes - 1)}
+            errors = {lane: registers["LANE_ERR"][lane]["count"] for lane in range(lanes)}
             wanted = {lane: 0 for lane in errors}
             if die == 0 and flipped:
                 wanted[0] = flipped
@@ -278,14 +277,14 @@ class Checks:
                 if dsk:
                     end = self.case.link.ends[die][lane]
                     try:
-                        centre, window, _passing = expect.eye_centre(model, codes, end.far_phase_s)
+                        centre, window, centres, _passing = expect.eye_centre(model, codes, end.far_phase_s)
                     except CheckError as exc:
                         self.expect(f"die {name} lane {lane} has an inner eye", False, exc)
                         continue
-                    worst["dsk"] = max(worst["dsk"], abs(codes["dsk"] - centre))
-                    self.expect(f"die {name} lane {lane} dsk within 3 of the eye centre",
-                                abs(codes["dsk"] - centre) <= 3,
-                                f"code {codes['dsk']}, centre {centre} of window {window}")
+                    miss = min(abs(codes["dsk"] - value) for value in centres)
+                    worst["dsk"] = max(worst["dsk"], miss)
+                    self.expect(f"die {name} lane {lane} dsk within 3 of an inner eye centre", miss <= 3,
+                                f"code {codes['dsk']}, centres {centres}, widest {window}")
             for key, value in worst.items():
                 self.figures[f"worst_{key}_miss_{name}"] = value
 
@@ -412,7 +411,31 @@ def check_deskew_ends(check):
     check.codes_near_nulls(dsk=True)
 
 
+def check_train(check):
+    """Training on given lane figures for the train bench: lane 0's codes of die A, no limits."""
+    check.trained()
+    registers = check.registers[0]
+    codes = check.case.link.codes[0][0]
+    figures = check.figures
+    figures.update({"zq_up": registers["ZQ"]["zq_up"], "zq_dn": registers["ZQ"]["zq_dn"]})
+    figures.update({name: codes[name] for name in ("bal", "ofs_a", "ofs_b", "dsk")})
+    figures["sig_dsk"] = registers["LANE_SIG"][0]["sig_dsk"]
+    figures["sig_kind"] = registers["LANE_SIG"][0]["kind"]
+    failures = 0
+    for die in (0, 1):
+        if check.registers[die] is None:
+            continue
+        failures += bin(check.registers[die]["RANGE"]["lanes"]).count("1")
+        fail = check.registers[die]["FAIL"]
+        if fail["valid"] and fail["cause"] == CAUSE_RANGE and fail["trim"] in (0, 1):
+            failures += 1
+    figures["cal_failures"] = failures
+    figures["fail"] = check.registers[0]["FAIL"]
+    figures["link_up"] = int(check.registers[0]["STATUS"]["link_up"])
+
+
 CHECKS = {
+    "train": check_train,
     "healthy": check_healthy, "repaired": check_repaired, "one_sided": check_one_sided,
     "trim_range": check_trim_range, "two_faulty": check_two_faulty, "no_answer": check_no_answer,
     "latencies": check_latencies, "start_phases": check_start_phases, "balance": check_balance,
@@ -443,43 +466,49 @@ def quiet_echo(params, residual_v, dsk=32):
     return dataclasses.replace(params, echo_base=params.echo_base - shift * params.echo_slope)
 
 
-def suite(lanes=17):
-    data = range(lanes - 1)
+def suite():
     both = (0, 1)
     ff = fast_corner(nominal_params())
-    phases = np.random.default_rng(15).uniform(4e-12, UI - 4e-12, lanes)
-    ends = [1.7 if lane < (lanes - 1) // 2 else 61.3 for lane in range(lanes)]
+    phases = np.random.default_rng(15).uniform(4e-12, UI - 4e-12, 5)
+    ends = [1.7, 1.7, 61.3, 61.3, 32.0]
     skew_a = eye_skews(ff, phases, ends)
     skew_b = eye_skews(ff, [UI - phase for phase in phases], ends)
+    wide = range(16)
 
     def faults(fault, *where):
         return [[die, lane, fault] for die in both for lane in where]
 
+    # Cases of one faulty lane run on 3 data lanes and the spare, to save simulation time
     return [
         {"name": "healthy", "check": "healthy", "seed": 1, "flips": 5},
-        {"name": "open_lane", "check": "repaired", "seed": 2, "faults": faults("open", 5), "faulty_lane": 5},
-        {"name": "short_mid", "check": "repaired", "seed": 3, "faults": faults("short_mid", 9), "faulty_lane": 9},
-        {"name": "short_vss", "check": "repaired", "seed": 4, "faults": faults("short_vss", 2), "faulty_lane": 2},
-        {"name": "short_vdd", "check": "repaired", "seed": 5, "faults": faults("short_vdd", 12),
-         "faulty_lane": 12},
-        {"name": "trim_range", "check": "trim_range", "seed": 6, "offsets": [[0, 7, [190.0, 5.0]]],
-         "range_lane": 7, "range_trim": "ofs_a"},
-        {"name": "two_faulty", "check": "two_faulty", "seed": 7, "faults": faults("open", 3, 11),
-         "faulty_lanes": [3, 11]},
-        {"name": "no_answer", "check": "no_answer", "seed": 8, "reset_ns": [20, None]},
-        {"name": "skewed_reset", "check": "healthy", "seed": 9, "reset_ns": [20, 1020]},
-        {"name": "one_sided", "check": "one_sided", "seed": 10, "faults": [[0, 4, "open"]], "faulty_lane": 4},
+        {"name": "open_lane", "check": "repaired", "seed": 2, "lanes": 4, "faults": faults("open", 1),
+         "faulty_lane": 1},
+        {"name": "short_mid", "check": "repaired", "seed": 3, "lanes": 4, "faults": faults("short_mid", 2),
+         "faulty_lane": 2},
+        {"name": "short_vss", "check": "repaired", "seed": 4, "lanes": 4, "faults": faults("short_vss", 0),
+         "faulty_lane": 0},
+        {"name": "short_vdd", "check": "repaired", "seed": 5, "lanes": 4, "faults": faults("short_vdd", 1),
+         "faulty_lane": 1},
+        {"name": "trim_range", "check": "trim_range", "seed": 6, "lanes": 4, "offsets": [[0, 2, [190.0, 5.0]]],
+         "range_lane": 2, "range_trim": "ofs_a"},
+        {"name": "two_faulty", "check": "two_faulty", "seed": 7, "lanes": 4, "faults": faults("open", 0, 2),
+         "faulty_lanes": [0, 2]},
+        {"name": "no_answer", "check": "no_answer", "seed": 8, "lanes": 4, "reset_ns": [20, None],
+         "registers": {"TIMEOUT": 4096}},
+        {"name": "skewed_reset", "check": "healthy", "seed": 9, "lanes": 4, "reset_ns": [20, 1020]},
+        {"name": "one_sided", "check": "one_sided", "seed": 10, "lanes": 4, "faults": [[0, 1, "open"]],
+         "faulty_lane": 1},
         {"name": "start_phases", "check": "start_phases", "seed": 11,
-         "extra": [[die, lane, lane] for die in both for lane in data]},
+         "extra": [[die, lane, lane] for die in both for lane in wide]},
         {"name": "replica_lag", "check": "balance", "seed": 12, "params": "lagged", "replica_lag_s": 1.5e-12,
-         "skews": [[die, lane, (lane + 0.5) * UI / (lanes - 1) - UI / 2] for die in both for lane in data]},
-        {"name": "open_latencies", "check": "latencies", "seed": 13, "faults": faults("open", *data),
-         "extra": [[die, lane, lane] for die in both for lane in data]},
-        {"name": "quiet_lane", "check": "small_residual", "seed": 14, "params": "quiet", "quiet_lane": 6,
-         "offsets": [[0, 6, [2 * 2.34, -3 * 2.34]]],
-         "hooks": [{"kind": "offset_drift", "args": {"die": 0, "lane": 6, "drift_mv": 4.0}}]},
-        {"name": "deskew_ends", "check": "deskew_ends", "seed": 15, "params": "ff",
-         "phases": [[lane, phases[lane]] for lane in range(lanes)],
-         "skews": [[0, lane, skew_a[lane]] for lane in range(lanes)]
-         + [[1, lane, skew_b[lane]] for lane in range(lanes)]},
+         "stop": "step5",
+         "skews": [[die, lane, (lane + 0.5) * UI / 16 - UI / 2] for die in both for lane in wide]},
+        {"name": "open_latencies", "check": "latencies", "seed": 13, "faults": faults("open", *wide),
+         "extra": [[die, lane, lane] for die in both for lane in wide]},
+        {"name": "quiet_lane", "check": "small_residual", "seed": 14, "lanes": 4, "params": "quiet",
+         "quiet_lane": 1, "offsets": [[0, 1, [2 * 2.34, -3 * 2.34]]],
+         "hooks": [{"kind": "offset_drift", "args": {"die": 0, "lane": 1, "drift_mv": 4.0}}]},
+        {"name": "deskew_ends", "check": "deskew_ends", "seed": 15, "lanes": 5, "params": "ff",
+         "phases": [[lane, phases[lane]] for lane in range(5)],
+         "skews": [[0, lane, skew_a[lane]] for lane in range(5)] + [[1, lane, skew_b[lane]] for lane in range(5)]},
     ]

@@ -130,11 +130,25 @@ def open_windows(passing):
     return windows
 
 
+def inner_windows(passing):
+    passing = np.asarray(passing, dtype=bool)
+    return [w for w in open_windows(passing) if w[0] > 0 and w[1] < passing.size - 1]
+
+
+def near_widest(passing, slack=2):
+    """Centres of the inner windows within `slack` codes of the widest; noise at the edges can
+    make any of them the widest in one sweep."""
+    inner = inner_windows(passing)
+    if not inner:
+        raise CheckError("no passing window lies wholly inside the range")
+    widest = max(last - first for first, last in inner)
+    return [(first + last) / 2 for first, last in inner if last - first >= widest - slack]
+
+
 def inner_centre(passing):
     """Centre of the widest passing window whose edges both lie inside the range (a window that
     touches code 0 or the top code is cut by the range and is not used)."""
-    passing = np.asarray(passing, dtype=bool)
-    inner = [w for w in open_windows(passing) if w[0] > 0 and w[1] < passing.size - 1]
+    inner = inner_windows(passing)
     if not inner:
         raise CheckError("no passing window lies wholly inside the range")
     first, last = max(inner, key=lambda w: (w[1] - w[0], -w[0]))

@@ -2,7 +2,7 @@ import numpy as np
 
 from benches.prbs import prbs7
 from model.lane import CODE_RANGES
-from tb.checks import CheckError, inner_centre, run_mask
+from tb.checks import CheckError, inner_centre, near_widest, run_mask
 
 Z_TARGET = 50.0
 
@@ -63,6 +63,8 @@ def eye_scan(model, codes, far_phase_s, bits=254):
 
 
 def eye_centre(model, codes, far_phase_s):
+    """Centre and window of the widest inner eye, the centres of every inner eye nearly as
+    wide, and the passing codes."""
     passing = eye_scan(model, codes, far_phase_s)
     centre, window = inner_centre(passing)
-    return centre, window, passing
+    return centre, window, near_widest(passing), passing

@@ -43,21 +43,22 @@ def main():
     from tb.cases import suite
 
     work = Path(args.work)
+    specs = suite()
+    wanted = set(args.only) if args.only else None
+    builds = {}
     try:
-        runner = sim.build(17, work / "sim_build")
+        for lanes in sorted({spec.get("lanes", 17) for spec in specs} | {17}):
+            builds[lanes] = (sim.build(lanes, work / f"sim_build_{lanes}"), work / f"sim_build_{lanes}")
     except sim.SimulationError as exc:
         print(f"logic: {exc}", file=sys.stderr)
         return 2
-
-    specs = suite()
-    wanted = set(args.only) if args.only else None
     failures = cases = 0
     broken = []
     figures = {}
 
     if wanted is None or "reset" in wanted:
         try:
-            result = sim.run(runner, work / "sim_build", "reset", {"name": "reset"}, work / "reset")
+            result = sim.run(*builds[17], "reset", {"name": "reset"}, work / "reset")
         except Exception as exc:
             result = {"name": "reset", "checks": [], "error": str(exc)}
         failures += report(result)
@@ -69,7 +70,7 @@ def main():
         if wanted is not None and spec["name"] not in wanted:
             continue
         try:
-            result = sim.run(runner, work / "sim_build", "case", spec, work / spec["name"])
+            result = sim.run(*builds[spec.get("lanes", 17)], "case", spec, work / spec["name"])
         except Exception as exc:
             result = {"name": spec["name"], "checks": [], "error": str(exc)}
         cases += 1

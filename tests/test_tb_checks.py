@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.prbs import prbs7
-from tb.checks import (CheckError, best_correlation, correlation, errors_at, inner_centre, open_windows,
+from tb.checks import (CheckError, best_correlation, correlation, errors_at, inner_centre, near_widest, open_windows,
                        prbs_phase, run_mask, stream_errors)
 
 
@@ -120,3 +120,12 @@ def test_inner_centre_needs_an_inner_window():
         inner_centre(passing)
     with pytest.raises(CheckError):
         inner_centre([])
+
+
+def test_near_widest_keeps_eyes_within_the_slack():
+    passing = np.zeros(64, dtype=bool)
+    passing[3:20] = True    # 16 wide
+    passing[24:42] = True   # 17 wide
+    passing[46:58] = True   # 11 wide
+    assert near_widest(passing) == [11.0, 32.5]
+    assert near_widest(passing, slack=0) == [32.5]

@@ -1,0 +1,49 @@
+import pickle
+import tempfile
+from pathlib import Path
+
+from model.lane import FAULTS, LaneParams
+from tb import sim
+
+_BUILT = {}
+
+
+def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None):
+    """Trains both dies of the logic on one set of lane figures (Icarus, closed around the model).
+
+    Returns lane 0's codes of die A (zq_up, zq_dn, bal, ofs_a, ofs_b, dsk as signed codes),
+    sig_dsk and sig_kind (the step-4 sampling code and signature of lane 0), cal_failures (trims
+    that ran out of range on either die), train_us (die A's reset release to link up, None when
+    it never came up), link_up, fail (die A's FAIL fields) and trace (die A's codes against
+    2 GHz cycles). Raises sim.SimulationError when the simulation can't run.
+    """
+    if not isinstance(params, LaneParams):
+        raise TypeError("params must be LaneParams")
+    if fault0 not in FAULTS:
+        raise ValueError(f"fault0 must be one of {', '.join(FAULTS)}, got {fault0!r}")
+    if work_dir is None:
+        work_dir = tempfile.mkdtemp(prefix="train_on_model_")
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+
+    # One build a lane count for the whole process
+    build_dir = work_dir / f"sim_build_{lanes}"
+    if lanes not in _BUILT:
+        _BUILT[lanes] = (sim.build(lanes, build_dir), build_dir)
+    runner, build_dir = _BUILT[lanes]
+
+    path = work_dir / "params.pkl"
+    with open(path, "wb") as handle:
+        pickle.dump(params, handle)
+    spec = {"name": "train", "check": "train", "seed": int(seed), "lanes": lanes, "params": str(path),
+            "faults": [[die, 0, fault0] for die in (0, 1)] if fault0 != "healthy" else []}
+    result = sim.run(runner, build_dir, "case", spec, work_dir / "run")
+    if "error" in result:
+        raise sim.SimulationError(f"train_on_model: {result['error']}")
+    figures = result["figures"]
+    out = {name: figures.get(name) for name in ("zq_up", "zq_dn", "bal", "ofs_a", "ofs_b", "dsk", "sig_dsk",
+                                                   "sig_kind", "cal_failures", "link_up", "fail")}
+    out["train_us"] = figures.get("train_us_a")
+    out["checks"] = result["checks"]
+    out["trace"] = result.get("trace")
+    return out
