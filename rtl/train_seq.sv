@@ -451,16 +451,18 @@ module train_seq #(
                     end
 
                     // COUNTDOWN TO STEP 5, MAPS CHECKED
-                    S_GO_SEND: begin
-                        if (timer == 24'd1 && ones_lanes(fault_union) > 6'd1)
+                    // Side A checks the union only after its countdown, so side B has heard
+                    // it and fails on the same grounds.
+                    S_GO_SEND: if (beacon_frame_end) begin
+                        if (frames != '0)
+                            frames <= frames - 1'b1;
+                        else if (ones_lanes(fault_union) > 6'd1)
                             failure(CAUSE_FAULTS, first_lane(fault_union), 3'd0, 1'b0);
-                        else if (timer == 24'd1 && unforgiven != '0)
+                        else if (unforgiven != '0)
                             failure(CAUSE_RANGE, bad_lane, lane_range_trim[bad_lane*3 +: 3],
                                     lane_range_high[bad_lane]);
-                        else if (beacon_frame_end) begin
-                            if (frames == '0) enter(S_DSK_WAIT, '0);
-                            else              frames <= frames - 1'b1;
-                        end
+                        else
+                            enter(S_DSK_WAIT, '0);
                     end
                     S_GO_WAIT: begin
                         if (timer == 24'd1 && fault_union != union_next)
