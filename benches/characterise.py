@@ -24,7 +24,8 @@ WORKERS = 2
 # the model carry HISTORY_BITS copies of it in front.
 PATTERN_START = 100e-12
 HISTORY_BITS = 16
-WAVE_BITS = 24
+ECHO_BITS = 28
+FAR_BITS = 24
 OUR_WAVE_START = 100
 FAR_WAVE_START = 0
 
@@ -37,13 +38,16 @@ SETTLE_BITS = 8
 
 ZQ_FIRST_CODES = (0, 16, 32, 48, 63)
 ZQ_WINDOW = (-2, 3)
-BAL_CODES = (0, 16)
+# Echo waves are taken this far either side of the null that the hybrid shows at DC, so
+# that each has a clear main cursor and the null lies between them at every corner.
+BAL_SPREAD = 16
+DC_BAL_CODES = (0, 16)
 RESET_ZQ = 32
-# One clock path steps through the deskew codes: (code, time it is set). Each code holds
-# long enough for an edge to cross the whole path at the slowest corner between two
-# changes, a code pin's ramp clear of each.
-DESKEW_STEPS = ((0, 0.0), (32, 0.5e-9), (63, 1.05e-9))
-DESKEW_STOP = 1.65e-9
+# One clock path a deskew code, each run until the second rising edge of the far clock
+# has crossed it at the slowest corner. A code changed under a running clock takes many
+# periods to settle, because the switched load charges through its NMOS switch, so every
+# code starts from its own operating point instead.
+DESKEW_STOPS = {0: 0.5e-9, 32: 0.63e-9, 63: 0.78e-9}
 # Slicer pairs on one clock buffer: (slicer A's code, slicer B's code)
 OFS_PAIRS = ((0, 0), (63, -63))
 THRESHOLD_STEPS = 9
@@ -602,32 +606,25 @@ def clock_source(vdd, stop):
         pwl.clock_pwl(PERIOD_8G, cycles, 0.0, vdd, BENCH_EDGE, t0=CLOCK_START)
 
 
-def deskew_deck(env, name, steps=DESKEW_STEPS, stop=DESKEW_STOP):
-    """The forwarded clock path from the far clock source through the trace, pad, clock
-    receiver, deskew line and clock buffer to both slicers' clocks, stepping through the
-    deskew codes while the clock runs."""
+def deskew_deck(env, name, code, stop):
+    """The forwarded clock path at one deskew code, from the far clock source through the
+    trace, pad, clock receiver, deskew line and clock buffer to both slicers' clocks."""
     vdd = env["vdd"]
-    ramp = BENCH_EDGE / 0.6
-    lines = _deck_head(env, "forwarded clock path against deskew code", channel=True)
-    lines += ["", "* FAR CLOCK", pwl.spice_pwl("vclock", "clock_src", "0",
-                                               clock_source(vdd, stop)), "", "* DESKEW CODE"]
-    for bit in range(6):
-        points = [(0.0, vdd * ((steps[0][0] >> bit) & 1))]
-        for (before, _), (after, when) in zip(steps, steps[1:]):
-            old, new = vdd * ((before >> bit) & 1), vdd * ((after >> bit) & 1)
-            if old != new:
-                points += [(when - ramp / 2, old), (when + ramp / 2, new)]
-        lines.append(pwl.spice_pwl(f"vdsk{bit}", f"dsk{bit}", "0", points))
+    pins = " ".join(unsigned_pins(code))
+    lines = _deck_head(env, f"forwarded clock path at deskew code {code}", channel=True)
     lines += [
         "",
-        "* CLOCK PATH",
+        "* FAR CLOCK",
+        pwl.spice_pwl("vclock", "clock_src", "0", clock_source(vdd, stop)),
         "rfar clock_src far 50",
         "xfar_pad far vdd 0 pad",
+        "",
+        "* CLOCK PATH",
         "xtrace far pad trace3mm",
         "xpad pad vdd 0 pad",
         "cw_pad pad 0 {1f*cap_scale}",
         "xrx pad ck vdd 0 clk_rx",
-        "xdeskew ck dsk5 dsk4 dsk3 dsk2 dsk1 dsk0 ckd vdd 0 clk_deskew",
+        f"xdeskew ck {pins} ckd vdd 0 clk_deskew",
         "xbuf ckd clk clkb vdd 0 clk_buf",
         # Held in reset, the divider still loads ckd with its clock inputs
         "xdiv ckd vdd ck4g ck2g vdd 0 clk_div",
@@ -652,35 +649,37 @@ def deskew_deck(env, name, steps=DESKEW_STEPS, stop=DESKEW_STOP):
     return Deck(name, "\n".join(lines) + "\n", "tran", stop_time=stop)
 
 
-def deskew_delays(env, result, steps=DESKEW_STEPS):
+def path_delays(env, result):
     """Delay from the far clock source to slicer A's clock (rising edges) and to slicer B's
-    (falling source edges, rising clkb) at each code, on the running clock. Each is taken
-    on the last edge that leaves after the code pins have settled and ends before the next
-    code's pins start to move. delay_s is the mean of the two."""
+    (falling source edges, rising clkb) on a running clock: the last edge of each sense that
+    leaves after the clock's first rise and arrives within the run. The first rise follows
+    the start from mid-rail and is left out."""
     waves = result.waves
     time = _kept(waves, "time")
     level = env["vdd"] / 2
     source = _kept(waves, "v(clock_src)")
     ck, ckd = _kept(waves, "v(ck)"), _kept(waves, "v(ckd)")
-    clk, clkb = _kept(waves, "v(clk)"), _kept(waves, "v(clkb)")
-    path_starts, path_delays = ordered_pairs(time, source, clk, level, True)
-    line_starts, line_delays = ordered_pairs(time, ck, ckd, level, True)
+    after = CLOCK_START + PERIOD_8G / 4
+    starts, delays = ordered_pairs(time, source, _kept(waves, "v(clk)"), level, True)
+    to_a = delay_in_window(starts, delays, after, time[-1])
+    to_b = delay_near(time, source, _kept(waves, "v(clkb)"), level, False, True, after,
+                      time[-1], to_a, PERIOD_8G)
+    starts, delays = ordered_pairs(time, ck, ckd, level, True)
+    line_rise = delay_in_window(starts, delays, after, time[-1])
+    line_fall = delay_near(time, ck, ckd, level, False, False, after, time[-1], line_rise,
+                           PERIOD_8G)
+    return {"delay_s": (to_a + to_b) / 2, "a_s": to_a, "b_s": to_b,
+            "line_s": (line_rise + line_fall) / 2}
+
+
+def deskew_table(env, results):
+    """results: deskew code to its run. Fails unless the delay rises with code."""
     table = {"codes": [], "delay_s": [], "a_s": [], "b_s": [], "line_s": []}
-    guard = BENCH_EDGE / 0.6
-    ends = [when - guard for _, when in steps[1:]] + [time[-1]]
-    for (code, when), end in zip(steps, ends):
-        after = when + guard
-        to_a = delay_in_window(path_starts, path_delays, after, end)
-        to_b = delay_near(time, source, clkb, level, False, True, after, end, to_a, PERIOD_8G)
-        line_rise = delay_in_window(line_starts, line_delays, after, end)
-        line_fall = delay_near(time, ck, ckd, level, False, False, after, end, line_rise,
-                               PERIOD_8G)
+    for code in sorted(results):
         table["codes"].append(code)
-        table["delay_s"].append((to_a + to_b) / 2)
-        table["a_s"].append(to_a)
-        table["b_s"].append(to_b)
-        table["line_s"].append((line_rise + line_fall) / 2)
-    if np.any(np.diff(table["delay_s"]) <= 0):
+        for key, value in path_delays(env, results[code]).items():
+            table[key].append(value)
+    if len(table["codes"]) < 2 or np.any(np.diff(table["delay_s"]) <= 0):
         raise CharacteriseError("the clock path delay does not rise with deskew code")
     return table
 
@@ -844,25 +843,57 @@ def slicer_thresholds(result, slicers):
             "common_mode_v": figures["common_mode"]}
 
 
+# BALANCE AT DC
+
+def dc_balance_deck(env, name, zq_up, zq_dn, codes=DC_BAL_CODES):
+    """Driver, replica, pad, trace, quiet far end and preamp with our bit held at 1, one
+    copy for each bal code, at their operating points."""
+    zq = " ".join(zq_pins(zq_up, zq_dn))
+    lines = _deck_head(env, "hybrid at DC against bal code", channel=True)
+    lines += ["", "* QUIET FAR END", "vfar_mid far_mid 0 {vdd/2}"]
+    for code in codes:
+        bal = " ".join(bal_pins(code))
+        tag = f"{'m' if code < 0 else ''}{abs(code)}"
+        lines += [
+            "",
+            f"* BAL {code}",
+            f"xdriver{tag} vdd {zq} 0 pad{tag} vdd 0 tx_driver",
+            f"xreplica{tag} vdd {zq} 0 {bal} rep{tag} vdd 0 tx_replica",
+            f"xpad{tag} pad{tag} vdd 0 pad",
+            f"xpreamp{tag} pad{tag} rep{tag} rx_p{tag} rx_n{tag} vdd 0 rx_preamp",
+            f"xtrace{tag} pad{tag} far{tag} trace3mm",
+            f"xfar_pad{tag} far{tag} vdd 0 pad",
+            f"rfar{tag} far_mid far{tag} 50",
+        ]
+    lines += ["", ".options gminsteps=0 itl1=15 rshunt=1e9", ".op", ".end"]
+    return Deck(name, "\n".join(lines) + "\n", "op")
+
+
+def dc_null(result, codes=DC_BAL_CODES):
+    """bal where line minus replica vanishes at DC with our bit at 1, taken as linear in bal
+    through the two codes, rounded and kept BAL_SPREAD inside the range. Pad and replica
+    rest within about 1 mV of each other at mid-rail, which moves this by under a code."""
+    if len(codes) != 2 or codes[0] == codes[1]:
+        raise CharacteriseError("the DC null needs two different bal codes")
+    residual = []
+    for code in codes:
+        tag = f"{'m' if code < 0 else ''}{abs(code)}"
+        residual.append(float(_kept(result.waves, f"v(pad{tag})")[0]
+                              - _kept(result.waves, f"v(rep{tag})")[0]))
+    slope = (residual[1] - residual[0]) / (codes[1] - codes[0])
+    if slope >= 0:
+        raise CharacteriseError("more replica strength does not lower the replica's share at "
+                                "DC; the replica or the bal sign is swapped")
+    null = codes[0] - residual[0] / slope
+    return int(np.clip(round(null), -32 + BAL_SPREAD, 31 - BAL_SPREAD)), null
+
+
 # SECTIONS
 
 def _zq_table(env, results, names, codes):
     up = impedances(env, results[names[0]], "up", codes)
     dn = impedances(env, results[names[1]], "dn", codes)
     return up, dn
-
-
-def balance_null(time, waves, start):
-    """Integer bal where the echo's peak-to-peak at the slicer input is least, the wave
-    taken as linear in bal through the codes given."""
-    codes = sorted(waves)
-    if len(codes) < 2:
-        raise CharacteriseError("the null needs waves at two bal codes or more")
-    keep = time >= start
-    stack = np.vstack([waves[code][keep] for code in codes])
-    slope, base = np.polyfit(np.array(codes, dtype=float), stack, 1)
-    spans = [np.ptp(base + code * slope) for code in range(-32, 32)]
-    return int(np.argmin(spans)) - 32
 
 
 def characterise(env, clock_offset_s=0.0, cpu=None):
@@ -889,12 +920,10 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     centre_up, centre_dn = fifty_ohm_code(up), fifty_ohm_code(dn)
     zq_up, zq_dn = int(round(centre_up)), int(round(centre_dn))
 
-    # Echo against bal at the predicted impedance codes, and the window around 50 Ohm
-    our_bits = our_pattern(WAVE_BITS, start=OUR_WAVE_START)
+    # The window around 50 Ohm, and the null at DC at the predicted codes
     window = set(window_codes(min(centre_up, centre_dn)))
     window = sorted((window | set(window_codes(max(centre_up, centre_dn)))) - set(ZQ_FIRST_CODES))
-    decks = [hybrid_deck(env, Hybrid(f"echo_bal{code}", zq_up, zq_dn, code, our_bits=our_bits))
-             for code in BAL_CODES]
+    decks = [dc_balance_deck(env, "balance_dc", zq_up, zq_dn)]
     if window:
         decks += [impedance_deck(env, "zq_up_window", "up", window),
                   impedance_deck(env, "zq_dn_window", "dn", window)]
@@ -903,46 +932,50 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
         more_up, more_dn = _zq_table(env, second, ("zq_up_window", "zq_dn_window"), window)
         up.update(more_up)
         dn.update(more_dn)
+    null, _ = dc_null(second["balance_dc"])
+    bal_codes = (null - BAL_SPREAD, null + BAL_SPREAD)
 
-    stop = hybrid_stop(WAVE_BITS)
-    echo_runs = {code: second[f"echo_bal{code}"] for code in BAL_CODES}
-    reference = echo_runs[BAL_CODES[0]].waves
+    # Echo either side of the null, far end at each of our held bits, clock path, slicer
+    our_bits = our_pattern(ECHO_BITS, start=OUR_WAVE_START)
+    far_bits = far_pattern(FAR_BITS)
+    slicer, slicers = slicer_deck(env, "slicer", OFS_PAIRS)
+    echo_names = {code: f"echo_bal{'m' if code < 0 else ''}{abs(code)}" for code in bal_codes}
+    third = run([
+        *[hybrid_deck(env, Hybrid(echo_names[code], zq_up, zq_dn, code, our_bits=our_bits))
+          for code in bal_codes],
+        *[hybrid_deck(env, Hybrid(f"far_hold{level}", zq_up, zq_dn, null, our_level=level,
+                                  far="send", far_bits=far_bits)) for level in (0, 1)],
+        *[deskew_deck(env, f"deskew{code}", code, stop) for code, stop in DESKEW_STOPS.items()],
+        slicer,
+    ])
+
+    settled = PATTERN_START + 4 * UI
+    echo_runs = {code: third[echo_names[code]] for code in bal_codes}
+    reference = echo_runs[bal_codes[0]].waves
     time = _kept(reference, "time")
     launch = launch_time(time, _kept(reference, "v(d)"), vdd, our_bits)
-    settled = PATTERN_START + 4 * UI
     pad = _kept(reference, "v(pad)")
     swing = float(np.ptp(pad[time >= settled]))
     pad_delay = crossing_delay(time, _kept(reference, "v(d)"), pad, settled)
-    grid = None
     echo_waves = {}
     for code, result in echo_runs.items():
         waves = result.waves
-        grid, (wave,) = on_grid(_kept(waves, "time"),
-                                [_kept(waves, "v(rx_p)") - _kept(waves, "v(rx_n)")], stop)
+        echo_time, (wave,) = on_grid(_kept(waves, "time"),
+                                     [_kept(waves, "v(rx_p)") - _kept(waves, "v(rx_n)")],
+                                     hybrid_stop(ECHO_BITS))
         echo_waves[code] = wave
-    null = balance_null(grid, echo_waves, settled)
 
-    # Far end at each of our held bit states, clock path and slicer
-    far_bits = far_pattern(WAVE_BITS)
-    slicer, slicers = slicer_deck(env, "slicer", OFS_PAIRS)
-    third = run([
-        hybrid_deck(env, Hybrid("far_hold0", zq_up, zq_dn, null, our_level=0, far="send",
-                                far_bits=far_bits)),
-        hybrid_deck(env, Hybrid("far_hold1", zq_up, zq_dn, null, our_level=1, far="send",
-                                far_bits=far_bits)),
-        deskew_deck(env, "deskew"),
-        slicer,
-    ])
     far_waves = {}
-    for state in (0, 1):
-        waves = third[f"far_hold{state}"].waves
-        grid, (wave,) = on_grid(_kept(waves, "time"),
-                                [_kept(waves, "v(rx_p)") - _kept(waves, "v(rx_n)")], stop)
-        far_waves[state] = wave
+    for level in (0, 1):
+        waves = third[f"far_hold{level}"].waves
+        far_time, (wave,) = on_grid(_kept(waves, "time"),
+                                    [_kept(waves, "v(rx_p)") - _kept(waves, "v(rx_n)")],
+                                    hybrid_stop(FAR_BITS))
+        far_waves[level] = wave
     held = third["far_hold0"].waves
     trace_delay = crossing_delay(_kept(held, "time"), _kept(held, "v(far)"),
                                  _kept(held, "v(pad)"), settled)
-    deskew = deskew_delays(env, third["deskew"])
+    deskew = deskew_table(env, {code: third[f"deskew{code}"] for code in DESKEW_STOPS})
     deskew["clock_offset_s"] = float(clock_offset_s)
 
     codes = sorted(up)
@@ -950,9 +983,9 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
         "corner": env["corner"],
         "zq": {"codes": codes, "up_ohm": [up[code] for code in codes],
                "dn_ohm": [dn[code] for code in codes]},
-        "echo": {"time": grid, "waves": echo_waves, "bits": with_history(our_bits),
-                 "launch": launch - HISTORY_BITS * UI, "zq": (zq_up, zq_dn), "null_bal": null},
-        "far": {"time": grid, "waves": far_waves, "bits": with_history(far_bits),
+        "echo": {"time": echo_time, "waves": echo_waves, "bits": with_history(our_bits),
+                 "launch": launch - HISTORY_BITS * UI, "zq": (zq_up, zq_dn), "dc_null_bal": null},
+        "far": {"time": far_time, "waves": far_waves, "bits": with_history(far_bits),
                 "launch": PATTERN_START - HISTORY_BITS * UI, "bal": null, "zq": (zq_up, zq_dn)},
         "deskew": deskew,
         "slicer": slicer_thresholds(third["slicer"], slicers),
@@ -966,13 +999,13 @@ def characterise_reflection(env, cpu=None):
     """Slicer input with the far end open and shorted to a stiff mid-rail node, at the
     register reset codes (zq 32, bal 0) and our PRBS7, in the frame of characterise()."""
     cpu = {} if cpu is None else cpu
-    our_bits = our_pattern(WAVE_BITS, start=OUR_WAVE_START)
+    our_bits = our_pattern(ECHO_BITS, start=OUR_WAVE_START)
     decks = [hybrid_deck(env, Hybrid(f"reflection_{mode}", RESET_ZQ, RESET_ZQ, 0,
                                      our_bits=our_bits, far=mode))
              for mode in ("open", "short")]
     results = run_decks(env, decks)
     cpu.update({name: result.cpu_s for name, result in results.items()})
-    stop = hybrid_stop(WAVE_BITS)
+    stop = hybrid_stop(ECHO_BITS)
     waves = {}
     for key, mode in (("open", "open"), ("short_mid", "short")):
         kept = results[f"reflection_{mode}"].waves

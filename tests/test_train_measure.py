@@ -219,90 +219,63 @@ def test_delay_near_resolves_whole_periods_and_the_edge_sense():
         ch.delay_near(time, source, clkb, VDD / 2, True, True, 200e-12, 1.9e-9, 287e-12, period)
 
 
-def _stepped_path(time, period, steps, path, offset=0.0, invert=False):
-    """A clock whose every edge follows the source's by the path delay of the code that was
-    set when the source edge left, as a deskew line stepped through codes behaves."""
-    ramp = 10e-12
-    points = [(0.0, 0.0)]
-    count = int((time[-1] - ch.CLOCK_START) / period) + 1
-    for index in range(count):
-        for edge, level in ((0.0, VDD), (period / 2, 0.0)):
-            launch = ch.CLOCK_START + index * period + edge
-            code = [code for code, when in steps if when <= launch][-1]
-            at = launch + path[code] + offset
-            points += [(at, VDD - level), (at + ramp, level)]
-    wave = np.interp(time, [p for p, _ in points], [v for _, v in points])
-    return VDD - wave if invert else wave
-
-
-def test_deskew_delays_from_a_running_clock_at_each_code():
-    time = np.arange(0, 1.75e-9, 0.25e-12)
+def _path_waves(time, path, clkb_offset=0.0, line=None):
+    """Waves of one clock path: ck 40 ps after the source, ckd `line` after ck, clk `path`
+    after the source, clkb rising on the source's falls."""
     period = ch.PERIOD_8G
-    steps = ((0, 0.0), (32, 0.5e-9), (63, 1.1e-9))
-    path = {0: 170e-12, 32: 260e-12, 63: 350e-12}
-    line = {code: value - 55e-12 for code, value in path.items()}
-    waves = {"time": time, "v(clock_src)": _clock(time, period, ch.CLOCK_START)}
-    waves["v(ck)"] = _clock(time, period, ch.CLOCK_START + 40e-12)
-    waves["v(ckd)"] = _stepped_path(time, period, steps, line, 40e-12)
-    waves["v(clk)"] = _stepped_path(time, period, steps, path)
-    # B's clock 2 ps later than A's
-    waves["v(clkb)"] = _stepped_path(time, period, steps, path, 2e-12, invert=True)
-    table = ch.deskew_delays({"vdd": VDD}, FakeResult(waves), steps)
-    assert table["codes"] == [0, 32, 63]
-    assert table["a_s"] == pytest.approx([170e-12, 260e-12, 350e-12], abs=0.2e-12)
-    assert table["b_s"] == pytest.approx([172e-12, 262e-12, 352e-12], abs=0.2e-12)
-    assert table["delay_s"] == pytest.approx([171e-12, 261e-12, 351e-12], abs=0.2e-12)
-    assert table["line_s"] == pytest.approx([115e-12, 205e-12, 295e-12], abs=0.2e-12)
+    line = path - 55e-12 if line is None else line
+    return {"time": time, "v(clock_src)": _clock(time, period, ch.CLOCK_START),
+            "v(ck)": _clock(time, period, ch.CLOCK_START + 40e-12),
+            "v(ckd)": _clock(time, period, ch.CLOCK_START + 40e-12 + line),
+            "v(clk)": _clock(time, period, ch.CLOCK_START + path),
+            "v(clkb)": VDD - _clock(time, period, ch.CLOCK_START + path + clkb_offset,
+                                    rest_low=False)}
 
 
-def test_deskew_delays_falling_with_code_fails():
-    time = np.arange(0, 1.75e-9, 0.25e-12)
-    period = ch.PERIOD_8G
-    steps = ((0, 0.0), (32, 0.5e-9), (63, 1.1e-9))
-    path = {0: 350e-12, 32: 260e-12, 63: 170e-12}
-    waves = {"time": time, "v(clock_src)": _clock(time, period, ch.CLOCK_START)}
-    waves["v(ck)"] = _clock(time, period, ch.CLOCK_START + 40e-12)
-    waves["v(ckd)"] = _stepped_path(time, period, steps, path, -15e-12)
-    waves["v(clk)"] = _stepped_path(time, period, steps, path)
-    waves["v(clkb)"] = _stepped_path(time, period, steps, path, invert=True)
+def test_path_delays_known_answer_beyond_a_period():
+    time = np.arange(0, 0.8e-9, 0.25e-12)
+    figures = ch.path_delays({"vdd": VDD}, FakeResult(_path_waves(time, 350e-12, 2e-12)))
+    assert figures["a_s"] == pytest.approx(350e-12, abs=0.1e-12)
+    assert figures["b_s"] == pytest.approx(352e-12, abs=0.1e-12)
+    assert figures["delay_s"] == pytest.approx(351e-12, abs=0.1e-12)
+    assert figures["line_s"] == pytest.approx(295e-12, abs=0.1e-12)
+
+
+def test_path_delays_tell_apart_factor_two():
+    time = np.arange(0, 0.8e-9, 0.25e-12)
+    short = ch.path_delays({"vdd": VDD}, FakeResult(_path_waves(time, 170e-12)))
+    long = ch.path_delays({"vdd": VDD}, FakeResult(_path_waves(time, 340e-12)))
+    assert long["delay_s"] == pytest.approx(2 * short["delay_s"], abs=0.2e-12)
+
+
+def test_path_delays_fail_when_the_run_ends_before_the_edge():
+    time = np.arange(0, 0.4e-9, 0.25e-12)
     with pytest.raises(ch.CharacteriseError):
-        ch.deskew_delays({"vdd": VDD}, FakeResult(waves), steps)
+        ch.path_delays({"vdd": VDD}, FakeResult(_path_waves(time, 350e-12)))
 
 
-def test_crossing_delay_known_answer_and_factor_two():
-    time = np.arange(0, 3e-9, 0.25e-12)
-    bits = prbs.prbs7(40)
-    ramp = 15e-12
-
-    def wave(delay, low, high):
-        values = np.zeros_like(time)
-        for index, bit in enumerate(bits):
-            start = 100e-12 + index * UI + delay
-            values = np.where(time >= start - ramp / 2, low + (high - low) * bit, values)
-        return values
-
-    source = wave(0.0, 0.0, VDD)
-    assert ch.crossing_delay(time, source, wave(12e-12, 0.2, 0.5), 0.3e-9) == \
-        pytest.approx(12e-12, abs=0.3e-12)
-    assert ch.crossing_delay(time, source, wave(24e-12, 0.2, 0.5), 0.3e-9) == \
-        pytest.approx(24e-12, abs=0.3e-12)
+def test_path_delays_fail_on_clkb_of_the_wrong_sense():
+    time = np.arange(0, 0.8e-9, 0.25e-12)
+    waves = _path_waves(time, 300e-12)
+    waves["v(clkb)"] = waves["v(clk)"].copy()
+    with pytest.raises(ch.CharacteriseError, match="quarter period"):
+        ch.path_delays({"vdd": VDD}, FakeResult(waves))
 
 
-def test_launch_time_from_driver_input_edges():
-    time = np.arange(0, 2e-9, 0.25e-12)
-    bits = prbs.prbs7(24, start=100)
-    points = ch.pattern_points(bits, VDD, ch.PATTERN_START)
-    d = np.interp(time - 7e-12, [t for t, _ in points], [v for _, v in points])
-    assert ch.launch_time(time, d, VDD, bits) == pytest.approx(ch.PATTERN_START + 7e-12, abs=0.1e-12)
+def test_deskew_table_in_code_order_and_rising():
+    time = np.arange(0, 0.8e-9, 0.25e-12)
+    runs = {63: FakeResult(_path_waves(time, 350e-12)), 0: FakeResult(_path_waves(time, 166e-12)),
+            32: FakeResult(_path_waves(time, 248e-12))}
+    table = ch.deskew_table({"vdd": VDD}, runs)
+    assert table["codes"] == [0, 32, 63]
+    assert table["delay_s"] == pytest.approx([166e-12, 248e-12, 350e-12], abs=0.1e-12)
 
 
-def test_launch_time_fails_on_the_wrong_pattern():
-    time = np.arange(0, 2e-9, 0.25e-12)
-    bits = prbs.prbs7(24, start=100)
-    points = ch.pattern_points(1 - bits, VDD, ch.PATTERN_START)
-    d = np.interp(time, [t for t, _ in points], [v for _, v in points])
-    with pytest.raises(ch.CharacteriseError, match="no"):
-        ch.launch_time(time, d, VDD, bits)
+def test_deskew_table_falling_with_code_fails():
+    time = np.arange(0, 0.8e-9, 0.25e-12)
+    runs = {0: FakeResult(_path_waves(time, 350e-12)), 63: FakeResult(_path_waves(time, 166e-12))}
+    with pytest.raises(ch.CharacteriseError, match="does not rise"):
+        ch.deskew_table({"vdd": VDD}, runs)
 
 
 # SLICER THRESHOLDS FROM THE LOG
@@ -352,25 +325,6 @@ def test_slicer_thresholds_need_code_zero_on_both_slicers():
         ch.slicer_thresholds(result, slicers)
 
 
-# BALANCE NULL
-
-def test_balance_null_known_answer_in_both_orders():
-    time = np.arange(0, 2e-9, 0.5e-12)
-    echo = 0.02 * np.sin(2 * np.pi * time / 0.3e-9)
-    # the echo shrinks by a sixth of itself each 2 codes and vanishes at bal 12
-    waves = {0: echo, 16: echo * (1 - 16 / 12)}
-    assert ch.balance_null(time, waves, 0.2e-9) == 12
-    assert ch.balance_null(time, {16: waves[16], 0: waves[0]}, 0.2e-9) == 12
-    flipped = {0: echo, 16: echo * (1 + 16 / 12)}
-    assert ch.balance_null(time, flipped, 0.2e-9) == -12
-
-
-def test_balance_null_needs_two_codes():
-    time = np.arange(0, 1e-9, 0.5e-12)
-    with pytest.raises(ch.CharacteriseError, match="two bal"):
-        ch.balance_null(time, {0: np.zeros_like(time)}, 0.1e-9)
-
-
 # CODE PINS
 
 def test_code_pins():
@@ -388,3 +342,35 @@ def test_code_pins():
 def test_code_pins_out_of_range_fail(call, value):
     with pytest.raises(ch.CharacteriseError):
         call(value)
+
+
+# NULL AT DC
+
+def _dc_result(pad, rep_at_0, rep_at_16):
+    return FakeResult({"v(pad0)": np.array([pad]), "v(rep0)": np.array([rep_at_0]),
+                       "v(pad16)": np.array([pad]), "v(rep16)": np.array([rep_at_16])})
+
+
+def test_dc_null_known_answer():
+    # the replica's share rises 2.1 mV a code and meets the pad at bal 5
+    code, exact = ch.dc_null(_dc_result(0.534, 0.534 - 5 * 0.0021, 0.534 + 11 * 0.0021))
+    assert exact == pytest.approx(5.0)
+    assert code == 5
+
+
+def test_dc_null_is_kept_inside_the_range():
+    code, exact = ch.dc_null(_dc_result(0.534, 0.534 - 25 * 0.0021, 0.534 - 9 * 0.0021))
+    assert exact == pytest.approx(25.0)
+    assert code == 31 - ch.BAL_SPREAD
+
+
+def test_dc_null_with_the_replica_sign_swapped_fails():
+    with pytest.raises(ch.CharacteriseError, match="swapped"):
+        ch.dc_null(_dc_result(0.534, 0.534 + 5 * 0.0021, 0.534 - 11 * 0.0021))
+
+
+def test_dc_null_missing_copy_fails():
+    result = _dc_result(0.534, 0.52, 0.55)
+    del result.waves["v(rep16)"]
+    with pytest.raises(ch.CharacteriseError, match="lacks"):
+        ch.dc_null(result)
