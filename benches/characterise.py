@@ -155,13 +155,6 @@ def _start(env, deck):
         raise CharacteriseError(f"ngspice did not start: {error}") from None
 
 
-def _reap(process):
-    # wait4 gives the CPU time of this one child, which getrusage can't split
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return usage.ru_utime + usage.ru_stime
-
-
 def _finish(env, deck, code, cpu):
     folder = env["dir"]
     log_path = folder / f"{deck.name}.log"
@@ -199,6 +192,7 @@ def run_decks(env, decks):
                 deck = waiting.pop(0)
                 process = _start(env, deck)
                 running[process.pid] = (process, deck)
+            # wait4 gives the CPU time of each run, which getrusage can't split
             pid, status, usage = os.wait4(-1, 0)
             if pid not in running:
                 continue
@@ -208,8 +202,9 @@ def run_decks(env, decks):
             results[deck.name] = _finish(env, deck, process.returncode, cpu)
     finally:
         for process, _ in running.values():
-            process.kill()
-            _reap(process)
+            if process.poll() is None:
+                process.kill()
+            process.wait()
     return results
 
 
