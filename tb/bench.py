@@ -18,13 +18,15 @@ OUTPUTS = ("prdata", "pready", "pslverr", "tx_d", "zq_up", "zq_dn", "zq_sel", "b
 
 
 def resolved(handle):
-    """Unsigned value of a vector; unknown bits read as 0 and are counted."""
-    value = handle.value
-    if value.is_resolvable:
-        return value.to_unsigned(), 0
-    text = str(value).lower()
-    unknown = sum(text.count(c) for c in "xzuwl-")
-    return int("".join("1" if c in "1h" else "0" for c in text), 2), unknown
+    """Unsigned value of a vector; unknown bits read as 0 and are counted. The simulator's bit
+    string is read directly, because building a LogicArray every cycle costs more than Icarus."""
+    text = handle._handle.get_signal_val_binstr()
+    try:
+        return int(text, 2), 0
+    except ValueError:
+        text = text.lower()
+        unknown = sum(1 for c in text if c not in "01")
+        return int("".join("1" if c == "1" else "0" for c in text), 2), unknown
 
 
 class PairRun:

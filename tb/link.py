@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.lane import UI, bal_from_field, ofs_from_field
+from model.lane import UI
 from tb.checks import CheckError
 
 PROBE = 35  # bits a lane in the pair's probe vector
@@ -11,26 +11,6 @@ HISTORY = 24  # earlier bits given to the model with each sample
 def min_latency(block):
     """Fewest bits from sample to receive word when the model is asked every `block` cycles."""
     return 8 * block - 6 + FUTURE
-
-# Bit rows of 0..255, earliest bit (bit 0) first
-BYTE_BITS = np.unpackbits(np.arange(256, dtype=np.uint8)[:, None], axis=1, bitorder="little")
-PACK = 1 << np.arange(8, dtype=np.uint64)
-
-
-def parse_lanes(value, lanes):
-    """Fields of one die's probe vector: tx byte, idle flag and trims of each lane."""
-    mask = (1 << PROBE) - 1
-    rows = []
-    for lane in range(lanes):
-        word = (value >> (lane * PROBE)) & mask
-        rows.append((word & 0xFF, (word >> 34) & 1, {
-            "bal": bal_from_field((word >> 8) & 0x3F),
-            "ofs_a": ofs_from_field((word >> 14) & 0x7F),
-            "ofs_b": ofs_from_field((word >> 21) & 0x7F),
-            "dsk": (word >> 28) & 0x3F,
-        }))
-    return rows
-
 
 def parse_status(value):
     return {"zq_up": value & 0x3F, "zq_dn": (value >> 6) & 0x3F, "zq_sel": (value >> 12) & 1,
@@ -75,85 +55,108 @@ class Link:
             end_b.far_phase_s = UI - end_a.far_phase_s
         self.zq_models = (zq_model_a, zq_model_b)
         self.capacity = int(cycles)
-        bits = self.capacity * 8 + 16
+
+        # Bit n of a stream is stored at n + pad, so windows and latencies reaching before the
+        # first bit read zeros
+        self.pad = self.window + 8 * self.block + 96
+        bits = self.pad + self.capacity * 8 + 16
         self.tx = np.zeros((2, self.lanes, bits), dtype=np.uint8)
         self.decided = np.zeros((2, self.lanes, bits), dtype=np.uint8)
         self.idle = np.ones((2, self.lanes, self.capacity), dtype=bool)
-        self.codes = [[None] * self.lanes, [None] * self.lanes]
+        self.fields = np.zeros((2, 4, self.lanes), dtype=np.int64)
         self.cycle = 0
         self.hooks = []
         self.flips = {}
+        self._compare = {}
+        self._bytes = (self.lanes * PROBE + 7) // 8
+        self._latency = np.array([[end.latency for end in ends] for ends in self.ends])
+        self._gather = np.arange(8)[None, :]
+        self._rows = np.arange(self.lanes)[:, None]
+
+    @property
+    def codes(self):
+        """Trims of every lane as the model takes them, from the last cycle."""
+        return [[{"bal": int(self.fields[die, 0, lane]), "ofs_a": int(self.fields[die, 1, lane]),
+                  "ofs_b": int(self.fields[die, 2, lane]), "dsk": int(self.fields[die, 3, lane])}
+                 for lane in range(self.lanes)] for die in (0, 1)]
 
     def zq_cmp(self, die, status):
         half = "dn" if status["zq_sel"] else "up"
         code = status["zq_dn"] if status["zq_sel"] else status["zq_up"]
-        return self.zq_models[die].zq_compare(half, code)
+        key = (die, half, code)
+        if key not in self._compare:
+            self._compare[key] = self.zq_models[die].zq_compare(half, code)
+        return self._compare[key]
+
+    def _unpack(self, die, value, k):
+        raw = np.frombuffer(value.to_bytes(self._bytes, "little"), dtype=np.uint8)
+        bits = np.unpackbits(raw, bitorder="little")[:self.lanes * PROBE].reshape(self.lanes, PROBE)
+        start = self.pad + 8 * k
+        self.tx[die, :, start:start + 8] = bits[:, :8]
+        self.idle[die, :, k] = bits[:, 34].astype(bool)
+        weights = 1 << np.arange(7)
+        bal = bits[:, 8:14] @ weights[:6]
+        ofs_a = bits[:, 14:21] @ weights
+        ofs_b = bits[:, 21:28] @ weights
+        fields = self.fields[die]
+        fields[0] = np.where(bal >= 32, bal - 64, bal)
+        fields[1] = np.where(ofs_a >= 64, ofs_a & 63, -(ofs_a & 63))
+        fields[2] = np.where(ofs_b >= 64, ofs_b & 63, -(ofs_b & 63))
+        fields[3] = bits[:, 28:34] @ weights[:6]
 
     def step(self, lanes_a, lanes_b):
         """Takes both dies' probe vectors for one cycle and returns both dies' rx_d words."""
         if self.cycle >= self.capacity:
             raise CheckError(f"the run outgrew its {self.capacity} cycles")
         k = self.cycle
-        start = 8 * k
         for die, value in enumerate((lanes_a, lanes_b)):
-            for lane, (byte, idle, codes) in enumerate(parse_lanes(value, self.lanes)):
-                self.tx[die, lane, start:start + 8] = BYTE_BITS[byte]
-                self.idle[die, lane, k] = bool(idle)
-                self.codes[die][lane] = codes
+            self._unpack(die, value, k)
         for hook in self.hooks:
             hook(self, k)
 
-        known = start + 8
-        due = (k + 1) % self.block == 0
-        width = self.window
-        fresh = 8 * self.block
+        start = 8 * k
+        if (k + 1) % self.block == 0:
+            self._decide(k, start + 8)
         words = []
         for die in (0, 1):
-            far = 1 - die
-            word = 0
-            for lane, end in enumerate(self.ends[die]):
-                if due:
-                    stop = known - 1 - end.shift
-                    first = stop - width
-                    our = None if self.idle[die, lane, k] else self._window(die, lane, first, stop)
-                    if self.idle[far, lane, k]:
-                        theirs = None
-                    elif die == 0:
-                        theirs = self._window(far, lane, first, stop)
-                    else:
-                        theirs = self._window(far, lane, first + 1, stop + 1)
-                    decided = end.model.slicer_bits(our, theirs, self.codes[die][lane], end.far_phase_s,
-                                                    count=width)
-                    new = stop - FUTURE - fresh
-                    kept = decided[width - FUTURE - fresh:width - FUTURE]
-                    if new < 0:
-                        kept, new = kept[-new:], 0
-                    self.decided[die, lane, new:new + kept.size] = kept
-                source = start - end.latency
-                if source > -8:
-                    bits = self.decided[die, lane, max(source, 0):source + 8]
-                    byte = int(np.dot(bits.astype(np.uint64), PACK[8 - bits.size:]))
-                    for bit in self.flips.get((die, lane), ()):
+            index = self.pad + start - self._latency[die][:, None] + self._gather
+            bits = self.decided[die][self._rows, index]
+            packed = np.packbits(bits, axis=1, bitorder="little")[:, 0]
+            for (flip_die, lane), flips in self.flips.items():
+                if flip_die == die:
+                    for bit in flips:
                         if start <= bit < start + 8:
-                            byte ^= 1 << (bit - start)
-                    word |= byte << (8 * lane)
-            words.append(word)
+                            packed[lane] ^= 1 << (bit - start)
+            words.append(int.from_bytes(packed.tobytes(), "little"))
         self.cycle += 1
         return words
 
+    def _decide(self, k, known):
+        width = self.window
+        fresh = 8 * self.block
+        codes = self.codes
+        for die in (0, 1):
+            far = 1 - die
+            for lane, end in enumerate(self.ends[die]):
+                stop = known - 1 - end.shift
+                first = stop - width
+                our = None if self.idle[die, lane, k] else self._window(die, lane, first, stop)
+                if self.idle[far, lane, k]:
+                    theirs = None
+                else:
+                    theirs = self._window(far, lane, first + die, stop + die)
+                decided = end.model.slicer_bits(our, theirs, codes[die][lane], end.far_phase_s, count=width)
+                new = self.pad + stop - FUTURE - fresh
+                self.decided[die, lane, new:new + fresh] = decided[width - FUTURE - fresh:width - FUTURE]
+
     def _window(self, die, lane, first, stop):
-        if first >= 0:
-            return self.tx[die, lane, first:stop]
-        window = np.zeros(stop - first, dtype=np.uint8)
-        if stop > 0:
-            window[-stop:] = self.tx[die, lane, :stop]
-        return window
+        return self.tx[die, lane, self.pad + first:self.pad + stop]
 
     # Recorded streams
     def sent(self, die, lane, first_cycle=0):
-        return self.tx[die, lane, 8 * first_cycle:8 * self.cycle]
+        return self.tx[die, lane, self.pad + 8 * first_cycle:self.pad + 8 * self.cycle]
 
     def received(self, die, lane, first_cycle=0):
         """Slicer decisions of the die on the lane, by sample, before the receive latency."""
-        stop = max(8 * (self.cycle - self.block) - FUTURE - 1, 0)
-        return self.decided[die, lane, 8 * first_cycle:stop]
+        stop = max(8 * (self.cycle - self.block) - FUTURE - 1, 8 * first_cycle)
+        return self.decided[die, lane, self.pad + 8 * first_cycle:self.pad + stop]

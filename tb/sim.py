@@ -9,6 +9,11 @@ from tb.checks import CheckError
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "duplex_pair"
 
+# The bench's receive latency is 64 to 79 bits (the model is asked every 8 cycles), so the lag
+# window starts 8 words back and a code change needs 20 words to reach the counts. Every state
+# times out after 4096 words, which is twice the longest wait of a healthy training.
+PARAMETERS = {"SETTLE": 20, "LAG_BASE": 8, "TIMEOUT": 4096}
+
 
 class SimulationError(Exception):
     pass
@@ -45,7 +50,7 @@ def build(lanes, build_dir):
     build_dir = Path(build_dir)
     build_dir.mkdir(parents=True, exist_ok=True)
     try:
-        runner.build(sources=rtl_sources(), hdl_toplevel=TOP, parameters={"LANES": lanes},
+        runner.build(sources=rtl_sources(), hdl_toplevel=TOP, parameters={"LANES": lanes, **PARAMETERS},
                      build_args=["-g2012"], build_dir=build_dir, timescale=("1ps", "1ps"),
                      always=True, log_file=build_dir / "build.log")
     except Exception as exc:

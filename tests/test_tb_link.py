@@ -3,7 +3,7 @@ import pytest
 
 from model.lane import UI
 from tb.checks import CheckError
-from tb.link import PROBE, LaneEnd, Link, min_latency, parse_lanes
+from tb.link import PROBE, LaneEnd, Link, min_latency
 
 
 class Echo:
@@ -130,12 +130,13 @@ def test_flip_reaches_one_bit():
 
 
 def test_probe_fields():
+    link = pair([Echo(), Echo()], [Echo(), Echo()], [[20, 20], [20, 20]])
     value = (0xA5 | (0x3E << 8) | (0x45 << 14) | (0x05 << 21) | (17 << 28) | (1 << 34)) << PROBE
-    rows = parse_lanes(value, 2)
-    byte, idle, codes = rows[1]
-    assert byte == 0xA5 and idle == 1
-    assert codes == {"bal": -2, "ofs_a": 5, "ofs_b": -5, "dsk": 17}
-    assert rows[0][0] == 0 and rows[0][1] == 0
+    link.step(value, 0)
+    assert link.codes[0][1] == {"bal": -2, "ofs_a": 5, "ofs_b": -5, "dsk": 17}
+    assert link.codes[0][0] == {"bal": 0, "ofs_a": 0, "ofs_b": 0, "dsk": 0}
+    assert list(link.sent(0, 1)) == [1, 0, 1, 0, 0, 1, 0, 1]
+    assert link.idle[0, :, 0].tolist() == [False, True]
 
 
 def test_run_outgrowing_capacity_fails():
