@@ -20,13 +20,6 @@ module async_fifo #(
         return value ^ (value >> 1);
     endfunction
 
-    function automatic logic [ABITS:0] from_gray(input logic [ABITS:0] gray);
-        logic [ABITS:0] value;
-        value[ABITS] = gray[ABITS];
-        for (int i = ABITS - 1; i >= 0; i--) value[i] = value[i+1] ^ gray[i];
-        return value;
-    endfunction
-
     logic [WIDTH-1:0] memory [DEPTH];
 
     // WRITE SIDE
@@ -48,7 +41,13 @@ module async_fifo #(
     logic [ABITS:0] gray_meta, gray_sync, read_ptr;
     logic           primed;
 
-    wire [ABITS:0] level = from_gray(gray_sync) - read_ptr;
+    logic [ABITS:0] write_seen;
+
+    for (genvar i = 0; i <= ABITS; i++) begin : g_binary
+        assign write_seen[i] = ^gray_sync[ABITS:i];
+    end
+
+    wire [ABITS:0] level = write_seen - read_ptr;
     wire           take = primed ? (level != 0) : (level >= (ABITS+1)'(PRIME));
 
     always_ff @(posedge read_clk or negedge read_rst_n) begin

@@ -26,13 +26,6 @@ module beacon_rx #(
         assign levels[lane] = duplex_pkg::ones16(raw[lane*16 +: 16]) >= 5'd9;
     end
 
-    function automatic logic [5:0] ones_lanes(input logic [LANES-1:0] value);
-        logic [5:0] total;
-        total = '0;
-        for (int i = 0; i < LANES; i++) total = total + 6'(value[i]);
-        return total;
-    endfunction
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             last_levels <= '0;
@@ -40,8 +33,8 @@ module beacon_rx #(
             edges <= 1'b0;
         end else begin
             last_levels <= levels;
-            majority <= ones_lanes(levels) > 6'(LANES / 2);
-            edges <= ones_lanes(levels ^ last_levels) > 6'(LANES / 2);
+            majority <= $countones(levels) > LANES / 2;
+            edges <= $countones(levels ^ last_levels) > LANES / 2;
         end
     end
 
@@ -49,19 +42,25 @@ module beacon_rx #(
     logic [LENGTH-1:0]  history;                 // newest word in bit 0
     logic [SYMBOLS-1:0] symbols;
     logic [BITS-1:0]    data;
-    logic               sync_ok, code_ok;
+    logic [BITS-1:0]    halves;
+    logic [7:0]         sync;
     logic [$clog2(LENGTH+1)-1:0] hold;
 
-    always_comb begin
-        for (int i = 0; i < SYMBOLS; i++) symbols[i] = history[(SYMBOLS-1-i)*SYMBOL + SYMBOL/2];
-        sync_ok = 1'b1;
-        for (int i = 0; i < 8; i++) sync_ok = sync_ok & (symbols[i] == SYNC[7-i]);
-        code_ok = 1'b1;
-        for (int i = 0; i < BITS; i++) begin
-            data[i] = symbols[8+2*i];
-            code_ok = code_ok & (symbols[8+2*i] != symbols[9+2*i]);
-        end
+    for (genvar i = 0; i < SYMBOLS; i++) begin : g_symbol
+        assign symbols[i] = history[(SYMBOLS-1-i)*SYMBOL + SYMBOL/2];
     end
+
+    for (genvar i = 0; i < 8; i++) begin : g_sync
+        assign sync[7-i] = symbols[i];
+    end
+
+    for (genvar i = 0; i < BITS; i++) begin : g_data
+        assign data[i] = symbols[8+2*i];
+        assign halves[i] = symbols[8+2*i] ^ symbols[9+2*i];
+    end
+
+    wire sync_ok = sync == SYNC;
+    wire code_ok = &halves;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -22,15 +22,17 @@ module beacon_tx #(
     logic [SYMBOLS-1:0]           frame;
 
     // Symbol 0 leaves first
-    function automatic logic [SYMBOLS-1:0] encode(input logic [BITS-1:0] data);
-        logic [SYMBOLS-1:0] symbols;
-        for (int i = 0; i < 8; i++) symbols[i] = SYNC[7-i];
-        for (int i = 0; i < BITS; i++) begin
-            symbols[8+2*i] = data[i];
-            symbols[9+2*i] = ~data[i];
-        end
-        return symbols;
-    endfunction
+    wire [BITS-1:0]    data = {map, count, kind};
+    logic [SYMBOLS-1:0] encoded;
+
+    for (genvar i = 0; i < 8; i++) begin : g_sync
+        assign encoded[i] = SYNC[7-i];
+    end
+
+    for (genvar i = 0; i < BITS; i++) begin : g_data
+        assign encoded[8+2*i] = data[i];
+        assign encoded[9+2*i] = ~data[i];
+    end
 
     wire last_word = word_index == ($bits(word_index))'(SYMBOL - 1);
     wire last_symbol = symbol_index == ($bits(symbol_index))'(SYMBOLS - 1);
@@ -43,12 +45,12 @@ module beacon_tx #(
         end else if (!send) begin
             word_index <= '0;
             symbol_index <= '0;
-            frame <= encode({map, count, kind});
+            frame <= encoded;
         end else if (last_word) begin
             word_index <= '0;
             if (last_symbol) begin
                 symbol_index <= '0;
-                frame <= encode({map, count, kind});
+                frame <= encoded;
             end else begin
                 symbol_index <= symbol_index + 1'b1;
             end

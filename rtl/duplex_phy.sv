@@ -65,7 +65,7 @@ module duplex_phy #(
     lag_select_t        lag_select;
     state_t             state, last_state;
     logic [5:0]         op_step, op_code, sweep_lag;
-    logic               acc_clear, acc_enable;
+    logic               acc_clear, acc_enable, measure;
     logic               start, clear_errors;
     logic [4:0]         skip;
     logic [7:0]         settle_words, dwell_zq, dwell_ofs, dwell_bal, dwell_sig, dwell_dsk;
@@ -85,27 +85,34 @@ module duplex_phy #(
     logic               align_enable, align_settle, check_load, check_run;
 
     // TRAINING PRBS, THE SAME ON EVERY LANE
-    logic [6:0]  train_state;
-    logic [15:0] train_sent [HISTORY];
-    wire  [22:0] train_next = prbs7_step16(train_state, side_b);
-    wire  [15:0] train_word = train_next[15:0];
+    logic [6:0]           train_state, train_after;
+    logic [15:0]          train_word;
+    logic [HISTORY*16-1:0] train_sent;             // word i clocks ago at [16i +: 16]
+
+    prbs7_word u_train_prbs (
+        .state(train_state), .side_b(side_b), .word(train_word), .next(train_after)
+    );
 
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
             train_state <= 7'h7f;
-            for (int i = 0; i < HISTORY; i++) train_sent[i] <= '0;
+            train_sent <= '0;
         end else begin
-            train_state <= train_next[22:16];
-            train_sent[0] <= train_word;
-            for (int i = 1; i < HISTORY; i++) train_sent[i] <= train_sent[i-1];
+            // Held outside the steps that send it, which keeps simulation quiet
+            if (tx_mode == 2'd2) begin
+                train_state <= train_after;
+                train_sent <= {train_sent[(HISTORY-1)*16-1:0], train_word};
+            end
         end
     end
 
     // Sent bits around the received word, oldest first; lag_base 0 is taken as 1
     wire [4:0]        base = lag_base == '0 ? 5'd1 : {1'b0, lag_base};
-    wire [WINDOW-1:0] sent_window = {train_sent[base - 5'd1][0], train_sent[base],
-                                     train_sent[base + 5'd1], train_sent[base + 5'd2],
-                                     train_sent[base + 5'd3], train_sent[base + 5'd4]};
+    wire [WINDOW-1:0] sent_window = {train_sent[(base - 5'd1)*16], train_sent[base*16 +: 16],
+                                     train_sent[(base + 5'd1)*16 +: 16],
+                                     train_sent[(base + 5'd2)*16 +: 16],
+                                     train_sent[(base + 5'd3)*16 +: 16],
+                                     train_sent[(base + 5'd4)*16 +: 16]};
 
     // DATA PRBS, ONE STREAM A LOGICAL LANE, RESTARTED AFTER THE START WORD
     logic [6:0]  data_state [LANES];
@@ -116,16 +123,17 @@ module duplex_phy #(
     for (genvar k = 0; k < LANES; k++) begin : g_data
         localparam logic [6:0] SEED_A = prbs7_seed(8 * k, 1'b0);
         localparam logic [6:0] SEED_B = prbs7_seed(8 * k, 1'b1);
-        wire [22:0] next = prbs7_step16(data_state[k], side_b);
+        logic [6:0] after;
+
+        prbs7_word u_prbs (.state(data_state[k]), .side_b(side_b), .word(data_word[k]), .next(after));
 
         assign seed_ours[k] = side_b ? SEED_B : SEED_A;
         assign seed_far[k] = side_b ? SEED_A : SEED_B;
-        assign data_word[k] = next[15:0];
 
         always_ff @(posedge clk_word or negedge rst_word_n) begin
-            if (!rst_word_n)                                           data_state[k] <= 7'h7f;
-            else if (tx_mode == 2'd3 && data_phase == 2'd1)            data_state[k] <= seed_ours[k];
-            else                                                       data_state[k] <= next[22:16];
+            if (!rst_word_n)                                data_state[k] <= 7'h7f;
+            else if (tx_mode == 2'd3 && data_phase == 2'd1) data_state[k] <= seed_ours[k];
+            else if (tx_mode == 2'd3)                       data_state[k] <= after;
         end
     end
 
@@ -189,7 +197,7 @@ module duplex_phy #(
     logic [LANES-1:0]    ofs_a_write, ofs_b_write, bal_write, dsk_write;
     logic [LANES*7-1:0]  ofs_a_next, ofs_b_next;
     logic [LANES*6-1:0]  bal_next, dsk_next;
-    logic [LANES*32-1:0] lane_sig, lane_errors, lane_align_info;
+    logic [LANES*32-1:0] lane_sig, lane_errors, lane_align_info, logical_errors;
     logic [LANES-1:0]    lane_started, lane_start_now;
 
     for (genvar p = 0; p < LANES; p++) begin : g_lane
@@ -210,7 +218,8 @@ module duplex_phy #(
 
         lane_corr u_corr (
             .clk(clk_word), .rst_n(rst_word_n), .side_b(side_b), .raw(raw[p*16 +: 16]),
-            .sent(sent_window), .lag(lag), .clear(acc_clear), .enable(acc_enable),
+            .sent(sent_window), .lag(lag), .active(measure), .clear(acc_clear),
+            .enable(acc_enable),
             .agree(agree), .runs(runs), .ones_a(ones_a), .ones_b(ones_b), .ones(ones),
             .words(words), .breaks(breaks)
         );
@@ -245,6 +254,10 @@ module duplex_phy #(
             .clear(clear_errors), .errors(lane_errors[p*32 +: 32])
         );
 
+        // Errors by lane of the words, wherever they travel
+        assign logical_errors[p*32 +: 32] =
+            spare_active && p == 32'(spare_lane) ? lane_errors[SPARE*32 +: 32] : lane_errors[p*32 +: 32];
+
         assign lane_sig[p*32 +: 32] = {sig_runs, sig_corr, sig_dsk, sig_lag, kind};
         assign lane_align_info[p*32 +: 32] = {6'b0, stuck, 1'b0, window, 6'b0, lane_started[p],
                                               locked, 2'b0, delay, slip};
@@ -276,7 +289,8 @@ module duplex_phy #(
         .zq_cmp(zq_cmp), .zq_up(zq_up), .zq_dn(zq_dn), .zq_sel(zq_sel),
         .zq_up_write(zq_up_write), .zq_dn_write(zq_dn_write), .zq_next(zq_next),
         .op(op), .op_step(op_step), .op_code(op_code), .lag_select(lag_select),
-        .sweep_lag(sweep_lag), .acc_clear(acc_clear), .acc_enable(acc_enable),
+        .sweep_lag(sweep_lag), .measure(measure), .acc_clear(acc_clear),
+        .acc_enable(acc_enable),
         .lane_fault(lane_fault), .lane_range(lane_range), .lane_range_trim(lane_range_trim),
         .lane_range_high(lane_range_high),
         .beacon_send(beacon_send), .beacon_kind(beacon_kind), .beacon_count(beacon_count),
@@ -332,7 +346,7 @@ module duplex_phy #(
         .train_fail(train_fail), .link_up(link_up), .fail_word(fail_word),
         .fault_local(fault_local), .fault_remote(fault_remote), .fault_union(fault_union),
         .spare_lane(spare_lane), .spare_active(spare_active), .lane_range(lane_range),
-        .check_bits(check_bits), .lane_sig(lane_sig), .lane_errors(lane_errors),
+        .check_bits(check_bits), .lane_sig(lane_sig), .lane_errors(logical_errors),
         .lane_align(lane_align_info)
     );
 

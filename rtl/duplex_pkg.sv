@@ -60,22 +60,8 @@ package duplex_pkg;
         return v > 0 ? {1'b1, v[5:0]} : {1'b0, 6'(-v)};
     endfunction
 
-    // Sixteen steps of PRBS7, bit 0 first. The state holds the last seven bits, newest in
-    // bit 0. Side A runs x^7+x^6+1 and side B x^7+x+1.
-    function automatic logic [22:0] prbs7_step16(input logic [6:0] state, input logic side_b);
-        logic [6:0]  s;
-        logic [15:0] word;
-        logic        bit_next;
-        s = state;
-        for (int i = 0; i < 16; i++) begin
-            bit_next = side_b ? (s[6] ^ s[0]) : (s[6] ^ s[5]);
-            word[i] = bit_next;
-            s = {s[5:0], bit_next};
-        end
-        return {s, word};
-    endfunction
-
-    // State after count bits from all ones, so a lane's stream starts at that index
+    // State after count bits from all ones, so a lane's stream starts at that index. The
+    // state holds the last seven bits, newest in bit 0.
     function automatic logic [6:0] prbs7_seed(input int count, input logic side_b);
         logic [6:0] s;
         s = 7'h7f;
@@ -83,22 +69,16 @@ package duplex_pkg;
         return s;
     endfunction
 
-    // Bits of a received word that break the far end's recurrence, given the word before it
-    function automatic logic [15:0] prbs7_breaks(input logic [15:0] word, input logic [15:0] last,
+    // Bits of a received word that break the far end's recurrence, given the seven bits before it
+    function automatic logic [15:0] prbs7_breaks(input logic [15:0] word, input logic [6:0] tail,
                                                  input logic far_b);
-        logic [31:0] stream;
-        logic [15:0] breaks;
-        stream = {word, last};
-        for (int i = 0; i < 16; i++)
-            breaks[i] = stream[16+i] ^ stream[9+i] ^ (far_b ? stream[15+i] : stream[10+i]);
-        return breaks;
+        logic [22:0] stream;
+        stream = {word, tail};
+        return stream[22:7] ^ stream[15:0] ^ (far_b ? stream[21:6] : stream[16:1]);
     endfunction
 
     function automatic logic [4:0] ones16(input logic [15:0] value);
-        logic [4:0] count;
-        count = '0;
-        for (int i = 0; i < 16; i++) count = count + 5'(value[i]);
-        return count;
+        return 5'($countones(value));
     endfunction
 
 endpackage

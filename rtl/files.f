@@ -7,6 +7,7 @@ rtl/async_fifo.sv
 rtl/lane_corr.sv
 rtl/lane_train.sv
 rtl/lane_align.sv
+rtl/prbs7_word.sv
 rtl/prbs7_check.sv
 rtl/beacon_tx.sv
 rtl/beacon_rx.sv

@@ -6,6 +6,7 @@ module lane_corr (
     input  logic [15:0]                  raw,        // received word, any bit phase
     input  logic [duplex_pkg::WINDOW-1:0] sent,      // our bits around this word, oldest first
     input  logic [duplex_pkg::LAG_BITS-1:0] lag,
+    input  logic                         active,     // a search is running
     input  logic                         clear,
     input  logic                         enable,
     output logic [13:0]                  agree,      // run bits equal to the sent bit
@@ -19,14 +20,28 @@ module lane_corr (
 
     import duplex_pkg::*;
 
+    // INPUTS, HELD BETWEEN SEARCHES
+    logic [15:0]       word;
+    logic [WINDOW-1:0] window;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            word <= '0;
+            window <= '0;
+        end else if (active) begin
+            word <= raw;
+            window <= sent;
+        end
+    end
+
     // SENT BITS AT THIS LAG
     // Received bit j meets sent bit 64 + j - lag of the window; one neighbour on each side
-    wire [17:0]       near = 18'(sent >> (6'd63 - lag));
+    wire [17:0]       near = 18'(window >> (6'd63 - lag));
     wire [15:0]       reference = near[16:1];
     wire [15:0]       run_bit = ~(near[15:0] ^ near[16:1]) & ~(near[16:1] ^ near[17:2]);
 
     // WORD COUNTS
-    logic [15:0] last;
+    logic [6:0]  last;
     logic [4:0]  agree_word, runs_word, ones_word, breaks_word;
     logic [3:0]  ones_a_word, ones_b_word;
 
@@ -39,14 +54,14 @@ module lane_corr (
             ones_a_word <= '0;
             ones_b_word <= '0;
             breaks_word <= '0;
-        end else begin
-            last <= raw;
-            agree_word <= ones16(run_bit & ~(raw ^ reference));
+        end else if (active) begin
+            last <= word[15:9];
+            agree_word <= ones16(run_bit & ~(word ^ reference));
             runs_word <= ones16(run_bit);
-            ones_word <= ones16(raw);
-            ones_a_word <= 4'(ones16(raw & 16'haaaa));
-            ones_b_word <= 4'(ones16(raw & 16'h5555));
-            breaks_word <= ones16(prbs7_breaks(raw, last, ~side_b));
+            ones_word <= ones16(word);
+            ones_a_word <= 4'(ones16(word & 16'haaaa));
+            ones_b_word <= 4'(ones16(word & 16'h5555));
+            breaks_word <= ones16(prbs7_breaks(word, last, ~side_b));
         end
     end
 

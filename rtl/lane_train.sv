@@ -266,7 +266,9 @@ module lane_train (
                     ofs_b_write <= 1'b1;
                     dsk_next <= 6'd32;
                     dsk_write <= 1'b1;
-                    if ((up_zero && down_zero) || (up_one && down_one) || range_ofs_a || range_ofs_b)
+                    // A rail holds both slicers, so one slicer out of trim is a range failure
+                    if ((up_zero && down_zero) || (up_one && down_one)
+                        || (range_ofs_a && range_ofs_b && high_ofs_a == high_ofs_b))
                         kind <= KIND_RAIL;
                     else if (decisive(best_size, best_runs) && decisive(low_size, low_runs)
                              && best_corr[15] == low_corr[15])

@@ -13,9 +13,11 @@ module prbs7_check (
 
     import duplex_pkg::*;
 
-    logic [6:0] state;
-    wire [22:0] next = prbs7_step16(state, far_b);
-    wire [4:0]  wrong = ones16(word ^ next[15:0]);
+    logic [6:0]  state, after;
+    logic [15:0] expected;
+    wire  [4:0]  wrong = ones16(word ^ expected);
+
+    prbs7_word u_prbs (.state(state), .side_b(far_b), .word(expected), .next(after));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -23,7 +25,7 @@ module prbs7_check (
             errors <= '0;
         end else begin
             if (load)     state <= seed;
-            else if (run) state <= next[22:16];
+            else if (run) state <= after;
             if (clear || load)
                 errors <= '0;
             else if (run && errors < 32'hffff_ffe0)

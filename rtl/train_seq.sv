@@ -37,6 +37,7 @@ module train_seq #(
     output logic [5:0]             op_code,
     output duplex_pkg::lag_select_t lag_select,
     output logic [5:0]             sweep_lag,
+    output logic                   measure,
     output logic                   acc_clear,
     output logic                   acc_enable,
     input  logic [LANES-1:0]       lane_fault,
@@ -144,13 +145,6 @@ module train_seq #(
     wire [5:0] half_step = index < 7'd5 ? 6'd16 >> index : 6'd0;
 
     // MAP CHECKS
-    function automatic logic [5:0] ones_lanes(input logic [LANES-1:0] value);
-        logic [5:0] total;
-        total = '0;
-        for (int i = 0; i < LANES; i++) total = total + 6'(value[i]);
-        return total;
-    endfunction
-
     function automatic logic [4:0] first_lane(input logic [LANES-1:0] value);
         logic [4:0] lane;
         lane = '0;
@@ -163,18 +157,19 @@ module train_seq #(
     logic [4:0]       bad_lane;
     logic             all_started, skewed;
 
-    always_comb begin
-        union_next = fault_local | fault_remote;
-        union_count = 5'(ones_lanes(fault_union));
-        for (int i = 0; i < LANES; i++)
-            unforgiven[i] = lane_range[i] && !(fault_union[i] && union_count == 5'd1);
-        bad_lane = first_lane(unforgiven);
-        lanes_expected = ~fault_union;
-        all_started = &(lane_started | lane_start_now | fault_union);
-        skewed = 1'b0;
-        for (int i = 0; i < LANES; i++)
-            if (lanes_expected[i] && !lane_start_now[i] && lane_age[i*3 +: 3] == 3'd4) skewed = 1'b1;
+    logic [LANES-1:0] old_start;
+
+    for (genvar i = 0; i < LANES; i++) begin : g_lane
+        assign old_start[i] = lane_age[i*3 +: 3] == 3'd4;
     end
+
+    assign union_next = fault_local | fault_remote;
+    assign union_count = 5'($countones(fault_union));
+    assign unforgiven = lane_range & ~(fault_union & {LANES{union_count == 5'd1}});
+    assign bad_lane = first_lane(unforgiven);
+    assign lanes_expected = ~fault_union;
+    assign all_started = &(lane_started | lane_start_now | fault_union);
+    assign skewed = |(lanes_expected & ~lane_start_now & old_start);
 
     // STATE MACHINE
 
@@ -456,7 +451,7 @@ module train_seq #(
                     S_GO_SEND: if (beacon_frame_end) begin
                         if (frames != '0)
                             frames <= frames - 1'b1;
-                        else if (ones_lanes(fault_union) > 6'd1)
+                        else if ($countones(fault_union) > 1)
                             failure(CAUSE_FAULTS, first_lane(fault_union), 3'd0, 1'b0);
                         else if (unforgiven != '0)
                             failure(CAUSE_RANGE, bad_lane, lane_range_trim[bad_lane*3 +: 3],
@@ -467,7 +462,7 @@ module train_seq #(
                     S_GO_WAIT: begin
                         if (timer == 24'd1 && fault_union != union_next)
                             failure(CAUSE_MAPS, first_lane(fault_union ^ union_next), 3'd0, 1'b0);
-                        else if (timer == 24'd1 && ones_lanes(fault_union) > 6'd1)
+                        else if (timer == 24'd1 && $countones(fault_union) > 1)
                             failure(CAUSE_FAULTS, first_lane(fault_union), 3'd0, 1'b0);
                         else if (timer == 24'd1 && unforgiven != '0)
                             failure(CAUSE_RANGE, bad_lane, lane_range_trim[bad_lane*3 +: 3],
@@ -533,6 +528,10 @@ module train_seq #(
 
     // OUTPUTS
     always_comb begin
+        case (state)
+            S_OFS, S_PROBE, S_BAL, S_SIG_LAG, S_SIG_DSK, S_SIG_LOW, S_DSK: measure = 1'b1;
+            default: measure = 1'b0;
+        endcase
         acc_clear = phase == PH_SETTLE;
         acc_enable = phase == PH_DWELL;
         case (state)
@@ -594,8 +593,5 @@ module train_seq #(
     assign train_done = state == S_LINK;
     assign train_fail = state == S_FAIL;
     assign link_up = state == S_LINK;
-
-    logic unused;
-    assign unused = ^union_count;
 
 endmodule

@@ -20,12 +20,16 @@ module tx_serialiser #(
         else        toggle_seen <= word_toggle;
     end
 
+    logic [LANES*8-1:0] low, high;
+
     for (genvar lane = 0; lane < LANES; lane++) begin : g_lane
-        always_ff @(posedge clk_ser or negedge rst_n) begin
-            if (!rst_n)     tx_d[lane*8 +: 8] <= '0;
-            else if (fresh) tx_d[lane*8 +: 8] <= words[lane*16 +: 8];
-            else            tx_d[lane*8 +: 8] <= words[lane*16+8 +: 8];
-        end
+        assign low[lane*8 +: 8] = words[lane*16 +: 8];
+        assign high[lane*8 +: 8] = words[lane*16+8 +: 8];
+    end
+
+    always_ff @(posedge clk_ser or negedge rst_n) begin
+        if (!rst_n) tx_d <= '0;
+        else        tx_d <= fresh ? low : high;
     end
 
 endmodule
