@@ -25,7 +25,7 @@ WORKERS = 2
 PATTERN_START = 100e-12
 HISTORY_BITS = 16
 ECHO_BITS = 28
-FAR_BITS = 24
+FAR_BITS = 20
 OUR_WAVE_START = 100
 FAR_WAVE_START = 0
 
@@ -347,10 +347,6 @@ def fifty_ohm_code(table):
     if target >= conductance[-1]:
         return float(codes[-1])
     return float(np.interp(target, conductance, codes))
-
-
-def nearest_code(table):
-    return min(sorted(table), key=lambda code: abs(table[code] - 50.0))
 
 
 def window_codes(centre):

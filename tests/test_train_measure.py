@@ -63,8 +63,7 @@ def test_impedances_missing_code_fails():
 def test_fifty_ohm_code_interpolates_conductance():
     table = {0: 1 / 0.005, 32: 1 / 0.021, 63: 1 / 0.030}
     assert ch.fifty_ohm_code(table) == pytest.approx(30.0)
-    assert ch.nearest_code({30: 51.0, 31: 49.5, 32: 48.0}) == 31
-    assert ch.nearest_code({32: 48.0, 31: 49.5, 30: 51.0}) == 31
+    assert ch.fifty_ohm_code({63: 1 / 0.030, 0: 1 / 0.005, 32: 1 / 0.021}) == pytest.approx(30.0)
 
 
 def test_fifty_ohm_code_needs_a_rising_conductance():
