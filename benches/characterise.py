@@ -936,7 +936,7 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
           for code in bal_codes],
         *[hybrid_deck(env, Hybrid(f"far_hold{level}", zq_up, zq_dn, null, our_level=level,
                                   far="send", far_bits=far_bits)) for level in (0, 1)],
-        *[deskew_deck(env, f"deskew{code}", code, stop) for code, stop in DESKEW_STOPS.items()],
+        *deskew_decks(env),
         slicer,
     ])
 
@@ -966,8 +966,7 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     held = third["far_hold0"].waves
     trace_delay = crossing_delay(_kept(held, "time"), _kept(held, "v(far)"),
                                  _kept(held, "v(pad)"), settled)
-    deskew = deskew_table(env, {code: third[f"deskew{code}"] for code in DESKEW_STOPS})
-    deskew["clock_offset_s"] = float(clock_offset_s)
+    deskew = deskew_section(env, third, clock_offset_s)
 
     codes = sorted(up)
     return {
@@ -984,6 +983,24 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
         "pad_delay_s": pad_delay,
         "trace_delay_s": trace_delay,
     }
+
+
+def deskew_decks(env):
+    return [deskew_deck(env, f"deskew{code}", code, stop) for code, stop in DESKEW_STOPS.items()]
+
+
+def deskew_section(env, results, clock_offset_s):
+    table = deskew_table(env, {code: results[f"deskew{code}"] for code in DESKEW_STOPS})
+    table["clock_offset_s"] = float(clock_offset_s)
+    return table
+
+
+def characterise_deskew(env, clock_offset_s=0.0, cpu=None):
+    """char["deskew"] alone, for a bench that takes the rest of the model from elsewhere."""
+    cpu = {} if cpu is None else cpu
+    results = run_decks(env, deskew_decks(env))
+    cpu.update({name: result.cpu_s for name, result in results.items()})
+    return deskew_section(env, results, clock_offset_s)
 
 
 def characterise_reflection(env, cpu=None):

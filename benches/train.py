@@ -58,6 +58,23 @@ def trained_codes(result):
     return codes
 
 
+def logic_figures(result):
+    """cal_failures, link_up and train_us from the logic's result, each checked."""
+    failures = result.get("cal_failures")
+    if isinstance(failures, bool) or not isinstance(failures, (int, np.integer)) or failures < 0:
+        raise TrainError(f"the logic returned no count of calibration failures (got {failures!r})")
+    link = result.get("link_up")
+    if link not in (0, 1, True, False):
+        raise TrainError(f"the logic returned link_up = {link!r}")
+    figures = {"cal_failures": int(failures), "link_up": int(link)}
+    micro = result.get("train_us")
+    if micro is not None:
+        if isinstance(micro, bool) or not np.isfinite(float(micro)) or float(micro) <= 0:
+            raise TrainError(f"the logic returned train_us = {micro!r}")
+        figures["model_train_us"] = round(float(micro), 3)
+    return figures
+
+
 def train_logic(params, seed, folder):
     from tb.harness import train_on_model
     return train_on_model(params, seed, work_dir=folder)
@@ -105,9 +122,10 @@ def model_eye(params, codes):
 
 # BENCH
 
-def train(env, seed=SEED, clock_offset_s=None):
-    """Characterise at this corner, build the model, train the logic on it and check the
-    trained codes on transistors. Returns codes, params, figures, char and CPU seconds."""
+def train(env, seed=SEED, clock_offset_s=None, check=True):
+    """Characterise at this corner, build the model, train the logic on it and, with check,
+    measure the trained codes on transistors. Returns codes, params, figures, char, the
+    logic's result, the eye's assumptions and the CPU seconds of each deck."""
     from model.lane import LaneParams
 
     if clock_offset_s is None:
@@ -121,32 +139,33 @@ def train(env, seed=SEED, clock_offset_s=None):
 
     wall = time.time()
     result = train_logic(params, seed, env["dir"] / "logic")
+    wall = time.time() - wall
     trained = child_cpu_seconds() + own_cpu_seconds()
     codes = trained_codes(result)
+    logic = logic_figures(result)
 
-    checks = ch.run_decks(env, check_decks(env, codes))
-    cpu.update({name: item.cpu_s for name, item in checks.items()})
+    figures = {}
+    if check:
+        checks = ch.run_decks(env, check_decks(env, codes))
+        cpu.update({name: item.cpu_s for name, item in checks.items()})
+        figures.update(check_figures(env, codes, checks))
     checked = child_cpu_seconds() + own_cpu_seconds()
-    figures = check_figures(env, codes, checks)
 
     height, phase, notes = model_eye(params, codes)
     finished = child_cpu_seconds() + own_cpu_seconds()
 
     figures.update({
-        "cal_failures": int(result.get("cal_failures")),
-        "link_up": int(bool(result.get("link_up"))),
+        **logic,
         **{f"{name}_code": value for name, value in codes.items()},
         "model_eye_1e12_mv": round(height * 1e3, 2),
         "model_eye_phase_ps": round(phase * 1e12, 2),
         "cpu_s_characterise": round(characterised - started, 1),
         "cpu_s_logic": round(trained - characterised, 1),
-        "logic_wall_s": round(time.time() - wall, 1),
+        "logic_wall_s": round(wall, 1),
         "cpu_s_check": round(checked - trained, 1),
         "cpu_s_model_eye": round(finished - checked, 1),
         "cpu_s": round(finished - started, 1),
     })
-    if result.get("train_us") is not None:
-        figures["model_train_us"] = round(float(result["train_us"]), 3)
     return {"codes": codes, "params": params, "figures": figures, "char": char, "cpu": cpu,
             "logic": result, "eye_assumptions": notes}
 

@@ -1,0 +1,132 @@
+import numpy as np
+import pytest
+
+from benches import characterise as ch
+from benches import prbs
+from benches import train
+
+CODES = {"zq_up": 31, "zq_dn": 30, "bal": -3, "ofs_a": -1, "ofs_b": 5, "dsk": 35}
+ENV = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
+
+
+class FakeResult:
+    def __init__(self, waves):
+        self.waves = waves
+
+
+# CODES AND FIGURES FROM THE LOGIC
+
+def test_trained_codes_pass_through():
+    assert train.trained_codes(dict(CODES, link_up=1)) == CODES
+
+
+@pytest.mark.parametrize("name, value", [("bal", 32), ("bal", -33), ("ofs_a", 64), ("dsk", -1),
+                                         ("zq_up", 64), ("zq_dn", None), ("dsk", 3.0),
+                                         ("ofs_b", True)])
+def test_trained_codes_out_of_range_or_garbled_fail(name, value):
+    with pytest.raises(train.TrainError, match=name):
+        train.trained_codes(dict(CODES, **{name: value}))
+
+
+def test_trained_codes_missing_fail():
+    codes = dict(CODES)
+    del codes["ofs_b"]
+    with pytest.raises(train.TrainError, match="ofs_b"):
+        train.trained_codes(codes)
+
+
+def test_logic_figures():
+    figures = train.logic_figures({"cal_failures": 2, "link_up": 1, "train_us": 3.4567})
+    assert figures == {"cal_failures": 2, "link_up": 1, "model_train_us": 3.457}
+    assert "model_train_us" not in train.logic_figures({"cal_failures": 0, "link_up": 0,
+                                                        "train_us": None})
+
+
+@pytest.mark.parametrize("result", [{"link_up": 1}, {"cal_failures": None, "link_up": 1},
+                                    {"cal_failures": -1, "link_up": 1},
+                                    {"cal_failures": 0, "link_up": 2},
+                                    {"cal_failures": 0, "link_up": 1, "train_us": -1.0}])
+def test_logic_figures_garbled_fail(result):
+    with pytest.raises(train.TrainError):
+        train.logic_figures(result)
+
+
+# CHECKS ON TRANSISTORS
+
+def _check_runs(residual_v, line_only=False):
+    time = np.arange(0, ch.hybrid_stop(ch.CHECK_BITS), 0.5e-12)
+    bits = prbs.prbs7(ch.CHECK_BITS, start=ch.CHECK_START)
+    index = np.clip(((time - ch.PATTERN_START) / ch.UI).astype(int), 0, bits.size - 1)
+    pad = 0.175 + 0.35 * bits[index]
+    rep = pad.copy()
+    pad = pad + residual_v * np.sin(2 * np.pi * time / 0.31e-9)
+    if line_only:
+        rep = np.full_like(pad, 0.35)
+    return {
+        "check_residual": FakeResult({"time": time, "v(pad)": pad, "v(rep)": rep}),
+        "check_zq_up": FakeResult({"v(pad31)": np.array([0.35]), "i(vpad31)": np.array([7e-3])}),
+        "check_zq_dn": FakeResult({"v(pad30)": np.array([0.35]),
+                                   "i(vpad30)": np.array([-0.35 / 52.5])}),
+    }
+
+
+def test_check_figures_known_answers():
+    figures = train.check_figures(ENV, CODES, _check_runs(0.014))
+    assert figures["zq_up_ohm"] == pytest.approx(50.0)
+    assert figures["zq_down_ohm"] == pytest.approx(52.5)
+    assert figures["residual_echo_mv"] == pytest.approx(14.0, abs=0.05)
+    assert figures["residual_echo_pct"] == pytest.approx(100 * 0.014 / 0.378, rel=0.01)
+    assert figures["residual_bits"] == ch.CHECK_BITS - ch.SETTLE_BITS
+
+
+def test_check_figures_on_the_line_alone_fail_the_row():
+    figures = train.check_figures(ENV, CODES, _check_runs(0.014, line_only=True))
+    assert figures["residual_echo_pct"] > 15
+
+
+def test_check_figures_with_a_missing_run_fail():
+    runs = _check_runs(0.01)
+    del runs["check_zq_dn"]
+    with pytest.raises(KeyError):
+        train.check_figures(ENV, CODES, runs)
+
+
+def test_check_decks_use_the_trained_codes():
+    decks = {deck.name: deck for deck in train.check_decks(ENV, CODES)}
+    assert set(decks) == {"check_residual", "check_zq_up", "check_zq_dn"}
+    residual = decks["check_residual"].text
+    up, dn = " ".join(ch.zq_pins(31, 30)).split()[:6], " ".join(ch.zq_pins(31, 30)).split()[6:]
+    assert f"xdriver d {' '.join(up + dn)} 0 pad vdd 0 tx_driver" in residual
+    assert " ".join(ch.bal_pins(-3)) in residual
+    assert "vfar_mid far_src 0 {vdd/2}" in residual
+    assert "xpreamp pad rep rx_p rx_n vdd 0 rx_preamp" in residual
+    assert "xdriver31 d" in decks["check_zq_up"].text
+    assert "xdriver30 d" in decks["check_zq_dn"].text
+
+
+# HYBRID DECK
+
+def test_hybrid_deck_far_end_modes():
+    bits = prbs.prbs7(8)
+    texts = {mode: ch.hybrid_deck(ENV, ch.Hybrid(mode, 32, 32, 0, our_bits=bits, far=mode)).text
+             for mode in ("quiet", "open", "short")}
+    assert "rfar far_src far 50" in texts["quiet"]
+    assert "rfar" not in texts["open"] and "vfar_short" not in texts["open"]
+    assert "vfar_short far 0 {vdd/2}" in texts["short"]
+    send = ch.hybrid_deck(ENV, ch.Hybrid("send", 32, 32, 0, our_level=1, far="send",
+                                          far_bits=bits)).text
+    assert "vfar_data far_src 0 pwl(" in send
+    assert "xdata 0 vdd_bench data_src d INVx2_ASAP7_75t_R" in send
+
+
+@pytest.mark.parametrize("spec", [
+    ch.Hybrid("x", 32, 32, 0),
+    ch.Hybrid("x", 32, 32, 0, our_bits=prbs.prbs7(8), far="send"),
+    ch.Hybrid("x", 32, 32, 0, our_bits=prbs.prbs7(8), far_bits=prbs.prbs7(8)),
+    ch.Hybrid("x", 32, 32, 0, our_bits=prbs.prbs7(8), far="sideways"),
+    ch.Hybrid("x", 32, 32, 40, our_bits=prbs.prbs7(8)),
+    ch.Hybrid("x", 32, 32, 0, our_level=2, far="send", far_bits=prbs.prbs7(8)),
+])
+def test_hybrid_deck_inconsistent_spec_fails(spec):
+    with pytest.raises(ch.CharacteriseError):
+        ch.hybrid_deck(ENV, spec)
