@@ -219,7 +219,8 @@ def assumptions(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, ber=
         f"  sampling {instant * 1e12:.2f} ps after our launch (dsk {codes['dsk']}), far end "
         f"{far_phase_s * 1e12:.2f} ps after ours",
         "  every bit other than the decided one is independent and equiprobable",
-        f"  jitter Gaussian {jitter_s * 1e12:g} ps rms, unbounded to 8 sigma; noise Gaussian {noise_v * 1e3:g} mV rms",
+        f"  jitter Gaussian {jitter_s * 1e12:g} ps rms, unbounded to 8 sigma",
+        f"  noise Gaussian {noise_v * 1e3:g} mV rms",
         f"  height between the {ber:g} quantiles of ones and of zeros; slicer offset not included",
     ] + [f"  {note}" for note in params.notes])
 

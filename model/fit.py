@@ -37,12 +37,13 @@ def _vector(name, data):
     return array
 
 
-def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=MAX_RESIDUAL):
+def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=MAX_RESIDUAL, max_tail_v=None):
     """Least-squares pulse response of a linear channel driven by known bits.
 
     Bit k leaves at launch + k T. For every phase f on a grid of `step` inside the UI,
         wave(launch + m T + f) = c + sum_{j < taps} b_{m-j} p(j T + f)
     over every m whose bits are all known, and one solve gives c and p for all phases at once.
+    The pulse must have settled in its last tap, to MAX_TAIL of its peak or to max_tail_v.
     """
     time = _vector("time", time)
     wave = _vector("wave", wave)
@@ -91,9 +92,10 @@ def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=
     pulse = solution[1:].reshape(-1)  # row j holds phases of tap j, so this runs in time order
     peak = np.max(np.abs(pulse))
     tail = np.max(np.abs(pulse[-per_ui:]))
-    if tail > MAX_TAIL * peak:
-        raise ModelError(f"pulse still at {tail / peak:.0%} of its peak in the last of {taps} taps; "
-                         "more taps or an earlier launch time")
+    limit = MAX_TAIL * peak if max_tail_v is None else float(max_tail_v)
+    if tail > limit:
+        raise ModelError(f"pulse still at {tail * 1e3:.3g} mV ({tail / peak:.0%} of its peak) in the last of "
+                         f"{taps} taps, above {limit * 1e3:.3g} mV; more taps or an earlier launch time")
     return PulseFit(np.arange(pulse.size) * step, pulse, float(np.mean(solution[0])), residual, spread,
                     int(rows.size))
 
@@ -120,14 +122,26 @@ def _table(name, codes, values):
     return codes[order], values[order]
 
 
-def _fit(section, name, state, taps, step, ui, max_residual, misfits):
+def _fit(section, name, state, taps, step, ui, max_residual, misfits, max_tail_v=None):
     try:
         fit = pulse_from_prbs(section["time"], section["waves"][state], section["bits"], ui,
-                              section["launch"], taps, step, max_residual)
+                              section["launch"], taps, step, max_residual, max_tail_v)
     except ModelError as exc:
         raise ModelError(f"{name} wave {state}: {exc}") from None
     misfits.append(f"{name} {state} {100 * fit.residual_v / fit.spread_v:.1f}%")
     return fit
+
+
+def _finite(name, value):
+    if isinstance(value, bool):
+        raise ModelError(f"{name} must be a finite number")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} must be a finite number") from None
+    if not np.isfinite(value):
+        raise ModelError(f"{name} must be a finite number")
+    return value
 
 
 def _late(name, pulse, step, limit):
@@ -196,26 +210,6 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
             fields[key] = cls.__dataclass_fields__[key].default
             fields["notes"].append(f"{key} typed in")
 
-    # Echo against bal
-    if "echo" in char:
-        echo = char["echo"]
-        if not isinstance(echo["waves"], dict) or len(echo["waves"]) < 2:
-            raise ModelError("echo needs waves at two or more bal codes")
-        bals = sorted(echo["waves"])
-        for bal in bals:
-            _code("bal", bal)
-        fits = [_fit(echo, "echo", bal, taps, step, ui, max_residual, misfits) for bal in bals]
-        slope, base = np.polyfit(np.array(bals, dtype=float), np.vstack([item.pulse_v for item in fits]), 1)
-        level_slope, level_base = np.polyfit(np.array(bals, dtype=float), [item.mid_level(ui) for item in fits], 1)
-        if slope.sum() / per_ui >= 0:
-            raise ModelError("residual echo rises with bal; more replica strength must reduce it, "
-                             "so the replica or preamp polarity is swapped")
-        _late("echo balance step", slope, step, peak_limit_s)
-        fields.update(echo_base=base, echo_slope=slope, echo_level=(level_base, level_slope))
-        fields["notes"].append(f"echo fitted at bal {bals}, {taps} taps")
-    else:
-        taken.append("echo")
-
     # Far end at each of our own bit states
     if "far" in char:
         far = char["far"]
@@ -232,6 +226,30 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
     else:
         taken.append("far")
 
+    # The echo and reflections can be small beside their own tails, so their tails are judged
+    # against the far pulse.
+    tail_v = MAX_TAIL * np.max(np.abs(fields["far_pulse"]))
+
+    # Echo against bal
+    if "echo" in char:
+        echo = char["echo"]
+        if not isinstance(echo["waves"], dict) or len(echo["waves"]) < 2:
+            raise ModelError("echo needs waves at two or more bal codes")
+        bals = sorted(echo["waves"])
+        for bal in bals:
+            _code("bal", bal)
+        fits = [_fit(echo, "echo", bal, taps, step, ui, max_residual, misfits, tail_v) for bal in bals]
+        slope, base = np.polyfit(np.array(bals, dtype=float), np.vstack([item.pulse_v for item in fits]), 1)
+        level_slope, level_base = np.polyfit(np.array(bals, dtype=float), [item.mid_level(ui) for item in fits], 1)
+        if slope.sum() / per_ui >= 0:
+            raise ModelError("residual echo rises with bal; more replica strength must reduce it, "
+                             "so the replica or preamp polarity is swapped")
+        _late("echo balance step", slope, step, peak_limit_s)
+        fields.update(echo_base=base, echo_slope=slope, echo_level=(level_base, level_slope))
+        fields["notes"].append(f"echo fitted at bal {bals}, {taps} taps")
+    else:
+        taken.append("echo")
+
     # Tables against code
     if "zq" in char:
         fields["zq_codes"], fields["zq_up_ohm"] = _table("zq up", char["zq"]["codes"], char["zq"]["up_ohm"])
@@ -239,24 +257,37 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
     else:
         taken.append("zq")
     if "deskew" in char:
-        fields["dsk_codes"], fields["dsk_delay_s"] = _table("deskew", char["deskew"]["codes"],
-                                                            char["deskew"]["delay_s"])
+        deskew = char["deskew"]
+        fields["dsk_codes"], fields["dsk_delay_s"] = _table("deskew", deskew["codes"], deskew["delay_s"])
         fields["clock_reference"] = "far"
-        offset = char["deskew"].get("clock_offset_s", 0.0)
-        if isinstance(offset, bool) or not np.isfinite(float(offset)):
-            raise ModelError("deskew clock_offset_s must be a finite number")
-        fields["clock_offset_s"] = float(offset)
-        lag = char["deskew"].get("b_lag_s", 0.0)
-        if isinstance(lag, bool) or not np.isfinite(float(lag)):
-            raise ModelError("deskew b_lag_s must be a finite number")
-        fields["b_lag_s"] = float(lag)
+        fields["clock_offset_s"] = _finite("deskew clock_offset_s", deskew.get("clock_offset_s", 0.0))
+        fields["b_lag_s"] = _finite("deskew b_lag_s", deskew.get("b_lag_s", 0.0))
+
+        # Each slicer's own edge, when both were timed
+        if "a_s" in deskew or "b_s" in deskew:
+            if "b_lag_s" in deskew:
+                raise ModelError("deskew gives b_lag_s and a_s, b_s; give one or the other")
+            _, edge_a = _table("deskew a", deskew["codes"], deskew.get("a_s"))
+            _, edge_b = _table("deskew b", deskew["codes"], deskew.get("b_s"))
+            lag = edge_b - edge_a
+            fields["dsk_delay_s"] = edge_a
+            fields["b_lag_s"] = float(np.mean(lag))
+            fields["notes"].append(f"slicer B {np.mean(lag) * 1e12:.2f} ps after its nominal instant "
+                                   f"({np.ptp(lag) * 1e12:.2f} ps spread over codes)")
     else:
         taken.append("deskew")
     if "slicer" in char:
-        codes, threshold = _table("slicer", char["slicer"]["codes"], char["slicer"]["threshold_v"])
-        if codes.size < 2 or np.polyfit(codes, threshold, 1)[0] <= 0:
-            raise ModelError("slicer threshold falls with ofs code; its sign bit is swapped")
+        slicer = char["slicer"]
+        codes, threshold = _table("slicer", slicer["codes"], slicer["threshold_v"])
+        threshold_b = None
+        if "a_v" in slicer or "b_v" in slicer:
+            _, threshold = _table("slicer a", slicer["codes"], slicer.get("a_v"))
+            _, threshold_b = _table("slicer b", slicer["codes"], slicer.get("b_v"))
+        for table in (threshold, threshold_b):
+            if table is not None and (codes.size < 2 or np.polyfit(codes, table, 1)[0] <= 0):
+                raise ModelError("slicer threshold falls with ofs code; its sign bit is swapped")
         fields["ofs_codes"], fields["ofs_threshold_v"] = codes, threshold
+        fields["ofs_threshold_b_v"] = threshold_b
     else:
         taken.append("slicer")
 
@@ -270,7 +301,7 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
         echo_mid = fields["echo_level"][0] + bal * fields["echo_level"][1]
         rows, levels = [], []
         for fault, sign in zip(REFLECTIONS, (1, -1)):
-            fit = _fit(reflection, "reflection", fault, taps, step, ui, max_residual, misfits)
+            fit = _fit(reflection, "reflection", fault, taps, step, ui, max_residual, misfits, tail_v)
             size = max(fit.pulse_v.size, echo.size)
             pulse = np.pad(fit.pulse_v, (0, size - fit.pulse_v.size)) - np.pad(echo, (0, size - echo.size))
             if sign * pulse[np.argmax(np.abs(pulse))] <= 0:

@@ -143,12 +143,13 @@ class LaneParams:
     dsk_codes: np.ndarray
     dsk_delay_s: np.ndarray
     ofs_codes: np.ndarray
-    ofs_threshold_v: np.ndarray
+    ofs_threshold_v: np.ndarray  # slicer A, and B too unless ofs_threshold_b_v is given
     pad_delay_s: float = 12e-12  # our launch to our pad's mid-swing
     trace_delay_s: float = 20e-12  # one way
     clock_reference: str = "ours"  # deskew delay counted from our launch, or from the far clock edge
     clock_offset_s: float = 0.0  # far clock edge after the far end's bit launch
     b_lag_s: float = 0.0  # slicer B's edge after its nominal instant (the clock's duty-cycle error)
+    ofs_threshold_b_v: np.ndarray = None  # slicer B's own threshold against ofs code
     reflection_pulse: np.ndarray = None  # (2, samples): open, short_mid, beyond our own echo
     reflection_level: tuple = (0.0, 0.0)  # open, short_mid, beyond the echo's mid-rail level
     ui_s: float = UI
@@ -165,6 +166,10 @@ class LaneParams:
                      "dsk_delay_s", "ofs_codes", "ofs_threshold_v"):
             setattr(self, name, _array(name, getattr(self, name)))
         self.far_pulse = _array("far_pulse", self.far_pulse, ndim=2)
+        if self.ofs_threshold_b_v is not None:
+            self.ofs_threshold_b_v = _array("ofs_threshold_b_v", self.ofs_threshold_b_v)
+            if self.ofs_threshold_b_v.size != self.ofs_codes.size:
+                raise ModelError("ofs_threshold_b_v and ofs_codes differ in length")
         if self.reflection_pulse is not None:
             self.reflection_pulse = _array("reflection_pulse", self.reflection_pulse, ndim=2)
             if self.reflection_pulse.shape[0] != 2:
@@ -242,8 +247,13 @@ class LaneParams:
     def delay(self, dsk):
         return float(_interp_extended(dsk, self.dsk_codes, self.dsk_delay_s))
 
-    def threshold(self, ofs):
-        return float(_interp_extended(ofs, self.ofs_codes, self.ofs_threshold_v))
+    def threshold(self, ofs, slicer="a"):
+        if slicer not in ("a", "b"):
+            raise ModelError(f"slicer must be 'a' or 'b', got {slicer!r}")
+        table = self.ofs_threshold_v
+        if slicer == "b" and self.ofs_threshold_b_v is not None:
+            table = self.ofs_threshold_b_v
+        return float(_interp_extended(ofs, self.ofs_codes, table))
 
     def impedance(self, half, code):
         if half not in HALVES:
@@ -276,6 +286,7 @@ class _Tables:
         self.gain = params.hybrid_gain()
         self.delay = {code: params.delay(code) for code in range(64)}
         self.threshold = {code: params.threshold(code) for code in range(-63, 64)}
+        self.threshold_b = {code: params.threshold(code, "b") for code in range(-63, 64)}
         self._echo = {}
 
     def echo(self, bal):
@@ -626,9 +637,9 @@ class LaneModel:
     def thresholds(self, codes):
         """Slicer A and B thresholds in V: own offset plus trim."""
         codes = check_codes(codes)
-        threshold = self.params.tables().threshold
-        return (self.offset_v[0] + threshold[codes["ofs_a"]],
-                self.offset_v[1] + threshold[codes["ofs_b"]])
+        tables = self.params.tables()
+        return (self.offset_v[0] + tables.threshold[codes["ofs_a"]],
+                self.offset_v[1] + tables.threshold_b[codes["ofs_b"]])
 
     def slicer_bits(self, our_bits, far_bits, codes, far_phase_s, count=None, first_index=0, samples=None):
         """Decisions, even samples by slicer A and odd by slicer B, each against its own trim.
@@ -798,10 +809,10 @@ class LaneBank:
         volts += self.random.normal(0.0, self.noise_v, (lanes, size))
 
         # Decisions against each lane's own thresholds
-        table = self.params.tables().threshold
+        tables = self.params.tables()
         threshold = np.empty((lanes, 2))
         for lane, (model, key) in enumerate(zip(self.models, keys)):
-            threshold[lane, 0] = model.offset_v[0] + table[key[1]]
-            threshold[lane, 1] = model.offset_v[1] + table[key[2]]
+            threshold[lane, 0] = model.offset_v[0] + tables.threshold[key[1]]
+            threshold[lane, 1] = model.offset_v[1] + tables.threshold_b[key[2]]
         parity = (np.arange(first, stop) + int(first_index)) % 2
         return (volts > threshold[:, parity]).astype(np.uint8)

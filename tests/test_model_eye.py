@@ -297,7 +297,8 @@ def test_slicer_b_lag_takes_the_worse_slicer(params, lag):
     instant = params.delay(35)
     alone = [eye.statistical_eye(params, CODES, 0.0, sample_delay_s=moment) for moment in (instant, instant + lag)]
     assert eye.statistical_eye(late, CODES, 0.0) == pytest.approx(min(alone), abs=1e-9)
-    worst = [eye.peak_distortion(params, CODES, 0.0, sample_delay_s=moment)[0] for moment in (instant, instant + lag)]
+    worst = [eye.peak_distortion(params, CODES, 0.0, sample_delay_s=moment)[0]
+             for moment in (instant, instant + lag)]
     assert eye.peak_distortion(late, CODES, 0.0)[0] == pytest.approx(min(worst), abs=1e-9)
 
 

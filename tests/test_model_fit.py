@@ -35,7 +35,8 @@ def synthetic_wave(pulse, bits, seed=1):
     time = np.cumsum(random.uniform(0.2e-12, 0.9e-12, int((bits.size * UI + LAUNCH) / 0.4e-12)))
     time = time[time < bits.size * UI + LAUNCH]
     index = np.arange(bits.size)
-    wave = LEVEL + np.array([np.sum(bits * lookup(pulse, STEP, instant - LAUNCH - index * UI)) for instant in time])
+    wave = LEVEL + np.array([np.sum(bits * lookup(pulse, STEP, instant - LAUNCH - index * UI))
+                             for instant in time])
     return time, wave
 
 
@@ -255,7 +256,8 @@ def test_fitted_reflection_signature(char, fault, sign):
 
 
 def test_swapped_reflections_fail(char):
-    bad = swapped(char, "reflection", "waves", lambda waves: {"open": waves["short_mid"], "short_mid": waves["open"]})
+    bad = swapped(char, "reflection", "waves",
+                  lambda waves: {"open": waves["short_mid"], "short_mid": waves["open"]})
     with pytest.raises(ModelError, match="wrong sign"):
         LaneParams.from_characterisation(bad)
 
@@ -288,8 +290,8 @@ def test_unknown_section_fails(char):
 
 
 def test_mild_compression_fits_and_is_reported(char):
-    compressed = swapped(char, "far", "waves",
-                         lambda waves: {state: wave - 2 * np.sign(wave) * wave**2 for state, wave in waves.items()})
+    compressed = swapped(char, "far", "waves", lambda waves: {
+        state: wave - 2 * np.sign(wave) * wave**2 for state, wave in waves.items()})
     fitted = LaneParams.from_characterisation(compressed)
     assert any(note.startswith("fit residual") and "far 0" in note for note in fitted.notes)
     late = swapped(compressed, "far", "bits", lambda bits: np.roll(bits, 1))
@@ -303,3 +305,44 @@ def test_slicer_b_lag_from_the_deskew_run(char):
     assert LaneParams.from_characterisation(char).b_lag_s == 0.0
     with pytest.raises(ModelError):
         LaneParams.from_characterisation(swapped(char, "deskew", "b_lag_s", lambda lag: np.nan))
+
+
+# SLICER TABLES, BOTH CLOCK EDGES AND ECHO TAILS
+
+def test_each_slicer_keeps_its_own_trim(char):
+    codes = np.array(char["slicer"]["codes"], dtype=float)
+    per_slicer = swapped(char, "slicer", "a_v", lambda _: list(4.2e-3 * codes))
+    per_slicer["slicer"]["b_v"] = list(3.8e-3 * codes + 1e-3)
+    fitted = LaneParams.from_characterisation(per_slicer)
+    model = LaneModel(fitted)
+    low, high = model.thresholds({"bal": 0, "ofs_a": 10, "ofs_b": 10, "dsk": 0})
+    assert low == pytest.approx(42e-3, abs=1e-6)
+    assert high == pytest.approx(39e-3, abs=1e-6)
+    per_slicer["slicer"]["b_v"] = list(-3.8e-3 * codes)
+    with pytest.raises(ModelError, match="sign"):
+        LaneParams.from_characterisation(per_slicer)
+
+
+def test_both_clock_edges_set_slicer_b_lag(char):
+    delays = np.array(char["deskew"]["delay_s"])
+    timed = swapped(char, "deskew", "a_s", lambda _: list(delays - 1e-12))
+    timed["deskew"]["b_s"] = list(delays + 1.5e-12)
+    fitted = LaneParams.from_characterisation(timed)
+    assert fitted.b_lag_s == pytest.approx(2.5e-12)
+    assert fitted.delay(int(char["deskew"]["codes"][2])) == pytest.approx(delays[2] - 1e-12)
+    timed["deskew"]["b_lag_s"] = 1e-12
+    with pytest.raises(ModelError, match="one or the other"):
+        LaneParams.from_characterisation(timed)
+
+
+def test_small_echo_with_a_slow_tail_is_judged_against_the_far_pulse(params):
+    fields = {name: getattr(params, name) for name in params.__dataclass_fields__ if not name.startswith("_")}
+    time = np.arange(params.echo_base.size) * STEP
+    tail = np.where((time > 3 * UI) & (time < 9 * UI), 2e-3, 0.0)
+    tailed = LaneParams(**{**fields, "echo_base": params.echo_base + tail})
+    char = characterisation_from_params(tailed, bals=(0, 2, 4))
+    fitted = LaneParams.from_characterisation(char, taps=8)
+    assert fitted.echo_pulse(2)[int(6 * UI / STEP)] == pytest.approx(2e-3, abs=0.3e-3)
+    echo = char["echo"]
+    with pytest.raises(ModelError, match="last of 8 taps"):
+        pulse_from_prbs(echo["time"], echo["waves"][2], echo["bits"], UI, echo["launch"], 8, max_residual=0.3)

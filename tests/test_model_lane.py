@@ -355,8 +355,9 @@ def test_bank_matches_single_lanes(params, samples):
     decided = bank.slicer_bits(ours, far, codes, phases, our_idle=idle, far_quiet=quiet, first_index=1,
                                samples=samples)
     for index in range(bank.lanes):
-        model = LaneModel(params, offset_a_mv=setup["offsets_a_mv"][index], offset_b_mv=setup["offsets_b_mv"][index],
-                          skew_s=setup["skews_s"][index], fault=setup["faults"][index], noise_v=0.0, jitter_s=0.0)
+        model = LaneModel(params, offset_a_mv=setup["offsets_a_mv"][index],
+                          offset_b_mv=setup["offsets_b_mv"][index], skew_s=setup["skews_s"][index],
+                          fault=setup["faults"][index], noise_v=0.0, jitter_s=0.0)
         single = model.slicer_bits(None if idle[index] else ours[index], None if quiet[index] else far[index],
                                    codes[index], phases[index], count=40, first_index=1, samples=samples)
         assert np.array_equal(decided[index], single), index
