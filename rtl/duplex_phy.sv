@@ -2,7 +2,7 @@
 module duplex_phy #(
     parameter int          LANES = 17,
     parameter logic        AUTO_START = 1'b1,
-    parameter logic [7:0]  SETTLE = 8'd12,
+    parameter logic [7:0]  SETTLE = 8'd8,
     parameter logic [7:0]  DWELL_ZQ = 8'd8,
     parameter logic [7:0]  DWELL_OFS = 8'd8,
     parameter logic [7:0]  DWELL_BAL = 8'd16,
@@ -12,7 +12,7 @@ module duplex_phy #(
     parameter logic [3:0]  LAG_BASE = 4'd4,
     parameter logic [6:0]  LAG_COUNT = 7'd64,
     parameter logic [23:0] TIMEOUT = 24'd16384,
-    parameter int          BEACON_SYMBOL = 4
+    parameter int          BEACON_SYMBOL = 2
 ) (
     input  logic                 clk_word,
     input  logic                 clk_ser,

@@ -2,7 +2,7 @@
 module duplex_regs #(
     parameter int          LANES = 17,
     parameter logic        AUTO_START = 1'b1,
-    parameter logic [7:0]  SETTLE = 8'd12,
+    parameter logic [7:0]  SETTLE = 8'd8,
     parameter logic [7:0]  DWELL_ZQ = 8'd8,
     parameter logic [7:0]  DWELL_OFS = 8'd8,
     parameter logic [7:0]  DWELL_BAL = 8'd16,

@@ -1,4 +1,4 @@
-// Training sequencer: steps 1 to 6 with the turn handshake between the dies and a time-out in every state.
+// Training sequencer for steps 1 to 6, with the turn handshake between the dies and a time-out in every state.
 module train_seq #(
     parameter int LANES = 17,
     parameter int SYMBOL = 4,
@@ -356,7 +356,7 @@ module train_seq #(
                         if (index + 1'b1 < lag_count) begin
                             index <= index + 1'b1;
                             phase <= PH_SETTLE;
-                            count <= 8'd2;
+                            count <= '0;
                         end else begin
                             phase <= PH_FINISH;
                             count <= 8'd2;
@@ -388,7 +388,7 @@ module train_seq #(
                         if (index + 1'b1 < lag_count) begin
                             index <= index + 1'b1;
                             phase <= PH_SETTLE;
-                            count <= 8'd2;
+                            count <= '0;
                         end else begin
                             phase <= PH_FINISH;
                             count <= 8'd2;
