@@ -1,4 +1,4 @@
-// Slow in-band message: a sync pattern and Manchester-coded bits, each symbol held for words.
+// Sends a slow in-band message as a sync pattern and Manchester-coded bits.
 module beacon_tx #(
     parameter int LANES = 17,
     parameter int SYMBOL = 4                  // words a symbol

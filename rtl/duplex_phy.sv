@@ -108,11 +108,17 @@ module duplex_phy #(
 
     // Sent bits around the received word, oldest first; lag_base 0 is taken as 1
     wire [4:0]        base = lag_base == '0 ? 5'd1 : {1'b0, lag_base};
-    wire [WINDOW-1:0] sent_window = {train_sent[(base - 5'd1)*16], train_sent[base*16 +: 16],
-                                     train_sent[(base + 5'd1)*16 +: 16],
-                                     train_sent[(base + 5'd2)*16 +: 16],
-                                     train_sent[(base + 5'd3)*16 +: 16],
-                                     train_sent[(base + 5'd4)*16 +: 16]};
+    // Held with the received words inside the correlators, so both move only during searches
+    logic [WINDOW-1:0] sent_window;
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) sent_window <= '0;
+        else if (measure) sent_window <= {train_sent[(base - 5'd1)*16], train_sent[base*16 +: 16],
+                                          train_sent[(base + 5'd1)*16 +: 16],
+                                          train_sent[(base + 5'd2)*16 +: 16],
+                                          train_sent[(base + 5'd3)*16 +: 16],
+                                          train_sent[(base + 5'd4)*16 +: 16]};
+    end
 
     // DATA PRBS, ONE STREAM A LOGICAL LANE, RESTARTED AFTER THE START WORD
     logic [6:0]  data_state [LANES];

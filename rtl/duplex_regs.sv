@@ -1,4 +1,4 @@
-// APB register block: codes of every lane, training control, status and results.
+// APB registers holding every lane's codes, training control, status and results.
 module duplex_regs #(
     parameter int          LANES = 17,
     parameter logic        AUTO_START = 1'b1,

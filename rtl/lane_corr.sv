@@ -1,10 +1,10 @@
-// Per-lane counts over a dwell: run-bit correlation against our own bits, ones, PRBS breaks.
+// Counts one lane's received bits over a dwell for the training searches.
 module lane_corr (
     input  logic                         clk,
     input  logic                         rst_n,
     input  logic                         side_b,
     input  logic [15:0]                  raw,        // received word, any bit phase
-    input  logic [duplex_pkg::WINDOW-1:0] sent,      // our bits around this word, oldest first
+    input  logic [duplex_pkg::WINDOW-1:0] sent,      // our bits around the held word, oldest first
     input  logic [duplex_pkg::LAG_BITS-1:0] lag,
     input  logic                         active,     // a search is running
     input  logic                         clear,
@@ -20,23 +20,17 @@ module lane_corr (
 
     import duplex_pkg::*;
 
-    // INPUTS, HELD BETWEEN SEARCHES
-    logic [15:0]       word;
-    logic [WINDOW-1:0] window;
+    // INPUT, HELD BETWEEN SEARCHES
+    logic [15:0] word;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            word <= '0;
-            window <= '0;
-        end else if (active) begin
-            word <= raw;
-            window <= sent;
-        end
+        if (!rst_n)      word <= '0;
+        else if (active) word <= raw;
     end
 
     // SENT BITS AT THIS LAG
     // Received bit j meets sent bit 64 + j - lag of the window; one neighbour on each side
-    wire [17:0]       near = 18'(window >> (6'd63 - lag));
+    wire [17:0]       near = 18'(sent >> (6'd63 - lag));
     wire [15:0]       reference = near[16:1];
     wire [15:0]       run_bit = ~(near[15:0] ^ near[16:1]) & ~(near[16:1] ^ near[17:2]);
 

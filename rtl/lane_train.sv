@@ -1,4 +1,4 @@
-// One lane's share of training: offset, balance, signature and deskew decisions.
+// One lane's offset, balance, signature and deskew decisions during training.
 module lane_train (
     input  logic                          clk,
     input  logic                          rst_n,
@@ -270,8 +270,9 @@ module lane_train (
                     if ((up_zero && down_zero) || (up_one && down_one)
                         || (range_ofs_a && range_ofs_b && high_ofs_a == high_ofs_b))
                         kind <= KIND_RAIL;
-                    else if (decisive(best_size, best_runs) && decisive(low_size, low_runs)
-                             && best_corr[15] == low_corr[15])
+                    // Our own data in both settings is a fault whatever its sign, because the
+                    // slicer can read the reflection or an over-strong replica by phase
+                    else if (decisive(best_size, best_runs) && decisive(low_size, low_runs))
                         kind <= best_corr[15] ? KIND_SHORT : KIND_OPEN;
                     else
                         kind <= KIND_NONE;

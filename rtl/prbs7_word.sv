@@ -1,4 +1,4 @@
-// Sixteen PRBS7 bits from a state, bit 0 first: x^7+x^6+1 on side A, x^7+x+1 on side B.
+// Sixteen PRBS7 bits from a seven-bit state, on either side's polynomial.
 module prbs7_word (
     input  logic [6:0]  state,           // last seven bits, newest in bit 0
     input  logic        side_b,

@@ -69,8 +69,8 @@ REGISTERS = [
     ("DWELL", 0x034, "RW", 0, "Search dwell times", [
         ("zq", 0, 8, "DWELL_ZQ", "word clocks a zq decision"),
         ("ofs", 8, 8, "DWELL_OFS", "word clocks an offset decision"),
-        ("bal", 16, 8, "DWELL_BAL", "word clocks a balance decision and the signature's repeat"),
-        ("sig", 24, 8, "DWELL_SIG", "word clocks a lag of the echo probe or signature, or a signature deskew code"),
+        ("bal", 16, 8, "DWELL_BAL", "word clocks a balance decision, a signature deskew code or the signature repeat"),
+        ("sig", 24, 8, "DWELL_SIG", "word clocks a lag of the echo probe or the signature"),
     ]),
     ("DWELL2", 0x038, "RW", 0, "Deskew, alignment and lag window", [
         ("dsk", 0, 8, "DWELL_DSK", "word clocks a deskew code"),

@@ -1,4 +1,4 @@
-// Training sequencer for steps 1 to 6, with the turn handshake between the dies and a time-out in every state.
+// Training sequencer with the turn handshake between the dies and a time-out in every state.
 module train_seq #(
     parameter int LANES = 17,
     parameter int SYMBOL = 4,
@@ -245,7 +245,7 @@ module train_seq #(
                     case (state)
                         S_ZQ_UP, S_ZQ_DN: count <= dwell_zq;
                         S_OFS:            count <= dwell_ofs;
-                        S_BAL, S_SIG_LOW: count <= dwell_bal;
+                        S_BAL, S_SIG_DSK, S_SIG_LOW: count <= dwell_bal;
                         S_DSK:            count <= dwell_dsk;
                         default:          count <= dwell_sig;
                     endcase
