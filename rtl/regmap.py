@@ -44,7 +44,7 @@ REGISTERS = [
         ("zq_up", 0, 6, 32, "pull-up code, higher is stronger"),
         ("zq_dn", 8, 6, 32, "pull-down code, higher is stronger"),
     ]),
-    ("FAULT_LOCAL", 0x014, "RO", 0, "Lanes this die found faulty in steps 2 and 4", [
+    ("FAULT_LOCAL", 0x014, "RO", 0, "Lanes this die found faulty in step 4", [
         ("lanes", 0, "LANES", 0, "one bit a lane"),
     ]),
     ("FAULT_REMOTE", 0x018, "RO", 0, "Lanes the other die reported faulty", [
@@ -187,6 +187,31 @@ def document():
         "CTRL.auto_start, and polls STATUS. Codes found by training are written into ZQ and "
         "LANE_CODE, where firmware can read them and write its own. A skip bit keeps the "
         "written codes and leaves that step out of the next training.",
+        "",
+        "Training",
+        "--------",
+        "",
+        "Both dies run the same sequence. Side A (side_b = 0) calibrates first while side B "
+        "stays quiet (tx_idle with its clock running), then hands the turn over. The dies talk "
+        "in band before their echo null is done, with messages slow enough for an untrimmed "
+        "slicer: every lane sends the same level for BEACON_SYMBOL words a symbol, and the "
+        "receiver takes a majority over lanes. A message is an 8-symbol sync pattern "
+        "(1110 0010) followed by a 2-bit kind (0 TURN, 1 ACK, 2 GO), a 3-bit count and the "
+        "LANES-bit fault map, lowest "
+        "bit first, each bit sent as itself and then its complement.",
+        "",
+        "- Side A calibrates, then sends TURN with its fault map until side B answers with ACK.",
+        "- Side B, quiet until then, acknowledges, waits for side A to fall quiet and "
+        "calibrates.",
+        "- Side B sends TURN with its fault map. Side A answers with GO frames carrying the "
+        "union and a countdown, and both dies enter deskew when it runs out.",
+        "- Both dies send PRBS7 for deskew, then MARKER words (0x06B7), one START word (0xFA84) "
+        "and PRBS7 again. Lane i's stream after the start word begins at index 8 i of the "
+        "die's own sequence, from the all-ones state.",
+        "",
+        "Every state has the time-out in TIMEOUT, so a die whose far end never answers sets "
+        "train_fail. FAIL keeps the first failure. A trim out of range fails training unless "
+        "step 4 found that lane faulty and it is the only faulty lane of the union.",
         "",
         "Map",
         "---",
