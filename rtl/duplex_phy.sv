@@ -99,14 +99,14 @@ module duplex_phy #(
             train_sent <= '0;
         end else begin
             // Held outside the steps that send it, which keeps simulation quiet
-            if (tx_mode == 2'd2) begin
+            if (tx_mode == TX_TRAIN) begin
                 train_state <= train_after;
                 train_sent <= {train_sent[(HISTORY-1)*16-1:0], train_word};
             end
         end
     end
 
-    // Sent bits around the received word, oldest first; lag_base 0 is taken as 1
+    // Sent bits around the received word, oldest first. A lag_base of 0 is taken as 1.
     wire [4:0]        base = lag_base == '0 ? 5'd1 : {1'b0, lag_base};
     // Held with the received words inside the correlators, so both move only during searches
     logic [WINDOW-1:0] sent_window;
@@ -137,9 +137,9 @@ module duplex_phy #(
         assign seed_far[k] = side_b ? SEED_A : SEED_B;
 
         always_ff @(posedge clk_word or negedge rst_word_n) begin
-            if (!rst_word_n)                                data_state[k] <= 7'h7f;
-            else if (tx_mode == 2'd3 && data_phase == 2'd1) data_state[k] <= seed_ours[k];
-            else if (tx_mode == 2'd3)                       data_state[k] <= after;
+            if (!rst_word_n)                                       data_state[k] <= 7'h7f;
+            else if (tx_mode == TX_DATA && data_phase == DATA_START) data_state[k] <= seed_ours[k];
+            else if (tx_mode == TX_DATA)                            data_state[k] <= after;
         end
     end
 
@@ -157,12 +157,12 @@ module duplex_phy #(
 
         always_comb begin
             case (tx_mode)
-                2'd1: word = {16{beacon_level}};
-                2'd2: word = train_word;
-                2'd3: case (data_phase)
-                    2'd0:    word = MARKER;
-                    2'd1:    word = START;
-                    default: word = data_word[logical];
+                TX_BEACON: word = {16{beacon_level}};
+                TX_TRAIN:  word = train_word;
+                TX_DATA: case (data_phase)
+                    DATA_MARKER: word = MARKER;
+                    DATA_START:  word = START;
+                    default:     word = data_word[logical];
                 endcase
                 default: word = '0;
             endcase

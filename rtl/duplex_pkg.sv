@@ -34,6 +34,15 @@ package duplex_pkg;
         LAG_SIGNATURE
     } lag_select_t;
 
+    // What the lanes send
+    localparam logic [1:0] TX_QUIET = 2'd0;
+    localparam logic [1:0] TX_BEACON = 2'd1;
+    localparam logic [1:0] TX_TRAIN = 2'd2;
+    localparam logic [1:0] TX_DATA = 2'd3;
+    localparam logic [1:0] DATA_MARKER = 2'd0;
+    localparam logic [1:0] DATA_START = 2'd1;
+    localparam logic [1:0] DATA_PRBS = 2'd2;
+
     // Trim ids of the failure word
     localparam logic [2:0] TRIM_ZQ_UP = 3'd0;
     localparam logic [2:0] TRIM_ZQ_DN = 3'd1;

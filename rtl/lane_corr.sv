@@ -29,7 +29,7 @@ module lane_corr (
     end
 
     // SENT BITS AT THIS LAG
-    // Received bit j meets sent bit 64 + j - lag of the window; one neighbour on each side
+    // Received bit j meets sent bit 64 + j - lag of the window, with a neighbour on each side
     wire [17:0]       near = 18'(sent >> (6'd63 - lag));
     wire [15:0]       reference = near[16:1];
     wire [15:0]       run_bit = ~(near[15:0] ^ near[16:1]) & ~(near[16:1] ^ near[17:2]);

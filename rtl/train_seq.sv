@@ -94,13 +94,6 @@ module train_seq #(
     localparam logic [1:0] MSG_ACK = 2'd1;
     localparam logic [1:0] MSG_GO = 2'd2;
 
-    localparam logic [1:0] TX_QUIET = 2'd0;
-    localparam logic [1:0] TX_BEACON = 2'd1;
-    localparam logic [1:0] TX_TRAIN = 2'd2;
-    localparam logic [1:0] TX_DATA = 2'd3;
-    localparam logic [1:0] DATA_MARKER = 2'd0;
-    localparam logic [1:0] DATA_START = 2'd1;
-    localparam logic [1:0] DATA_PRBS = 2'd2;
 
     localparam logic [1:0] PH_SETTLE = 2'd0;
     localparam logic [1:0] PH_DWELL = 2'd1;

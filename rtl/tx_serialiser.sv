@@ -11,7 +11,7 @@ module tx_serialiser #(
 
     // The word clock's edges are serial edges, so both flops here see the word registers'
     // old values on a shared edge. The new word is first seen on the serial edge halfway
-    // through the word, which sends the low byte; the next edge sends the high byte.
+    // through the word, which sends the low byte, and the next edge sends the high byte.
     logic toggle_seen;
     wire  fresh = word_toggle ^ toggle_seen;
 
