@@ -1,5 +1,6 @@
 import json
 import os
+import time
 import traceback
 from pathlib import Path
 
@@ -45,6 +46,7 @@ class PairRun:
         self.state_a = 0
         self.states = [0, 0]
         self.busy = False
+        self.python_s = 0.0  # CPU spent in the loop's Python
 
     async def loop(self):
         dut, link = self.dut, self.link
@@ -55,6 +57,7 @@ class PairRun:
         reset = (dut.rst_n_a, dut.rst_n_b)
         while self.running:
             await edge
+            mark = time.process_time()
             values = [resolved(handle) for handle in handles]
             if any(unknown for _value, unknown in values):
                 self.unknown_cycles += 1
@@ -76,6 +79,7 @@ class PairRun:
                 self.trace["zq_up"].append(status[0]["zq_up"])
                 self.trace["zq_dn"].append(status[0]["zq_dn"])
                 self.trace["codes"].append([dict(codes) for codes in link.codes[0][:4]])
+            self.python_s += time.process_time() - mark
 
     async def poll_state(self):
         # Sequencer states over APB, for the trace and the cases that stop early
@@ -175,6 +179,8 @@ async def case(dut):
         registers = await run.run()
         result["checks"], result["figures"] = run.case.evaluate(run, registers)
         result["trace"] = run.trace
+        result["figures"]["loop_cpu_s"] = round(run.python_s, 1)
+        result["figures"]["sim_cpu_s"] = round(time.process_time(), 1)
         result["states"] = STATES
     except Exception as exc:
         result["error"] = "".join(traceback.format_exception(exc))[-4000:]

@@ -432,6 +432,8 @@ def check_train(check):
     figures["cal_failures"] = failures
     figures["fail"] = check.registers[0]["FAIL"]
     figures["link_up"] = int(check.registers[0]["STATUS"]["link_up"])
+    figures["far_phase_s"] = check.case.link.ends[0][0].far_phase_s
+    figures["skew_s"] = check.case.models[0][0].skew_s
 
 
 CHECKS = {
@@ -478,7 +480,8 @@ def suite():
     def faults(fault, *where):
         return [[die, lane, fault] for die in both for lane in where]
 
-    # Cases of one faulty lane run on 3 data lanes and the spare, to save simulation time
+    # Cases of one faulty lane run on 3 data lanes and the spare, to save simulation time. The
+    # in-band messages take a majority over the lanes, so two faulty lanes need 5 data lanes.
     return [
         {"name": "healthy", "check": "healthy", "seed": 1, "flips": 5},
         {"name": "open_lane", "check": "repaired", "seed": 2, "lanes": 4, "faults": faults("open", 1),
@@ -491,7 +494,7 @@ def suite():
          "faulty_lane": 1},
         {"name": "trim_range", "check": "trim_range", "seed": 6, "lanes": 4, "offsets": [[0, 2, [190.0, 5.0]]],
          "range_lane": 2, "range_trim": "ofs_a"},
-        {"name": "two_faulty", "check": "two_faulty", "seed": 7, "lanes": 4, "faults": faults("open", 0, 2),
+        {"name": "two_faulty", "check": "two_faulty", "seed": 7, "lanes": 6, "faults": faults("open", 0, 2),
          "faulty_lanes": [0, 2]},
         {"name": "no_answer", "check": "no_answer", "seed": 8, "lanes": 4, "reset_ns": [20, None]},
         {"name": "skewed_reset", "check": "healthy", "seed": 9, "lanes": 4, "reset_ns": [20, 1020]},

@@ -14,8 +14,8 @@ def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None):
     Returns lane 0's codes of die A (zq_up, zq_dn, bal, ofs_a, ofs_b, dsk as signed codes),
     sig_dsk and sig_kind (the step-4 sampling code and signature of lane 0), cal_failures (trims
     that ran out of range on either die), train_us (die A's reset release to link up, None when
-    it never came up), link_up, fail (die A's FAIL fields) and trace (die A's codes against
-    2 GHz cycles). Raises sim.SimulationError when the simulation can't run.
+    it never came up), link_up, fail (die A's FAIL fields), far_phase_s and skew_s (lane 0 of
+    die A as its model was given them) and trace (die A's codes against 2 GHz cycles). Raises sim.SimulationError when the simulation can't run.
     """
     if not isinstance(params, LaneParams):
         raise TypeError("params must be LaneParams")
@@ -42,7 +42,8 @@ def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None):
         raise sim.SimulationError(f"train_on_model: {result['error']}")
     figures = result["figures"]
     out = {name: figures.get(name) for name in ("zq_up", "zq_dn", "bal", "ofs_a", "ofs_b", "dsk", "sig_dsk",
-                                                   "sig_kind", "cal_failures", "link_up", "fail")}
+                                                   "sig_kind", "cal_failures", "link_up", "fail",
+                                                   "far_phase_s", "skew_s")}
     out["train_us"] = figures.get("train_us_a")
     out["checks"] = result["checks"]
     out["trace"] = result.get("trace")

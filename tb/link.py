@@ -9,8 +9,10 @@ HISTORY = 24  # earlier bits given to the model with each sample
 
 
 def min_latency(block):
-    """Fewest bits from sample to receive word when the model is asked every `block` cycles."""
-    return 8 * block - 6 + FUTURE
+    """Fewest bits from sample to receive word when the model is asked, and the receive words
+    are made, once every `block` cycles."""
+    return 8 * block + FUTURE + 2
+
 
 def parse_status(value):
     return {"zq_up": value & 0x3F, "zq_dn": (value >> 6) & 0x3F, "zq_sel": (value >> 12) & 1,
@@ -70,8 +72,10 @@ class Link:
         self._compare = {}
         self._bytes = (self.lanes * PROBE + 7) // 8
         self._latency = np.array([[end.latency for end in ends] for ends in self.ends])
-        self._gather = np.arange(8)[None, :]
         self._rows = np.arange(self.lanes)[:, None]
+        self._pending = []
+        self._ready = (0, [[0, 0]] * self.block)
+        self.unpacked = 0
 
     @property
     def codes(self):
@@ -88,48 +92,65 @@ class Link:
             self._compare[key] = self.zq_models[die].zq_compare(half, code)
         return self._compare[key]
 
-    def _unpack(self, die, value, k):
-        raw = np.frombuffer(value.to_bytes(self._bytes, "little"), dtype=np.uint8)
-        bits = np.unpackbits(raw, bitorder="little")[:self.lanes * PROBE].reshape(self.lanes, PROBE)
-        start = self.pad + 8 * k
-        self.tx[die, :, start:start + 8] = bits[:, :8]
-        self.idle[die, :, k] = bits[:, 34].astype(bool)
-        weights = 1 << np.arange(7)
-        bal = bits[:, 8:14] @ weights[:6]
-        ofs_a = bits[:, 14:21] @ weights
-        ofs_b = bits[:, 21:28] @ weights
-        fields = self.fields[die]
-        fields[0] = np.where(bal >= 32, bal - 64, bal)
-        fields[1] = np.where(ofs_a >= 64, ofs_a & 63, -(ofs_a & 63))
-        fields[2] = np.where(ofs_b >= 64, ofs_b & 63, -(ofs_b & 63))
-        fields[3] = bits[:, 28:34] @ weights[:6]
+    def _unpack(self, first, values):
+        """Bits, idle flags and trims of the cycles from `first` on, from their probe vectors."""
+        count = len(values)
+        for die in (0, 1):
+            raw = b"".join(value[die].to_bytes(self._bytes, "little") for value in values)
+            bits = np.unpackbits(np.frombuffer(raw, dtype=np.uint8).reshape(count, self._bytes), axis=1,
+                                 bitorder="little")[:, :self.lanes * PROBE].reshape(count, self.lanes, PROBE)
+            start = self.pad + 8 * first
+            self.tx[die, :, start:start + 8 * count] = bits[:, :, :8].transpose(1, 0, 2).reshape(self.lanes, -1)
+            self.idle[die, :, first:first + count] = bits[:, :, 34].T.astype(bool)
+            last = bits[-1]
+            weights = 1 << np.arange(7)
+            bal = last[:, 8:14] @ weights[:6]
+            ofs_a = last[:, 14:21] @ weights
+            ofs_b = last[:, 21:28] @ weights
+            fields = self.fields[die]
+            fields[0] = np.where(bal >= 32, bal - 64, bal)
+            fields[1] = np.where(ofs_a >= 64, ofs_a & 63, -(ofs_a & 63))
+            fields[2] = np.where(ofs_b >= 64, ofs_b & 63, -(ofs_b & 63))
+            fields[3] = last[:, 28:34] @ weights[:6]
+        self.unpacked = first + count
 
     def step(self, lanes_a, lanes_b):
         """Takes both dies' probe vectors for one cycle and returns both dies' rx_d words."""
         if self.cycle >= self.capacity:
             raise CheckError(f"the run outgrew its {self.capacity} cycles")
         k = self.cycle
-        for die, value in enumerate((lanes_a, lanes_b)):
-            self._unpack(die, value, k)
-        for hook in self.hooks:
-            hook(self, k)
-
-        start = 8 * k
+        ready, words = self._ready
+        current = words[k - ready] if ready <= k < ready + self.block else [0, 0]
+        self._pending.append((lanes_a, lanes_b))
         if (k + 1) % self.block == 0:
-            self._decide(k, start + 8)
-        words = []
+            first = k + 1 - self.block
+            self._unpack(first, self._pending)
+            self._pending = []
+            for cycle in range(first, k + 1):
+                for hook in self.hooks:
+                    hook(self, cycle)
+            self._decide(k, 8 * (k + 1))
+            self._ready = (k + 1, self._words(k + 1))
+        self.cycle += 1
+        return current
+
+    def _words(self, first):
+        """Receive words of both dies for the next `block` cycles, from decisions already made."""
+        out = [[0, 0] for _ in range(self.block)]
+        offsets = 8 * (first + np.arange(self.block))[:, None, None] + np.arange(8)[None, None, :]
         for die in (0, 1):
-            index = self.pad + start - self._latency[die][:, None] + self._gather
-            bits = self.decided[die][self._rows, index]
-            packed = np.packbits(bits, axis=1, bitorder="little")[:, 0]
+            index = self.pad + offsets - self._latency[die][None, :, None]
+            bits = self.decided[die][self._rows[None, :, :], index]
+            packed = np.packbits(bits, axis=2, bitorder="little")[:, :, 0]
             for (flip_die, lane), flips in self.flips.items():
                 if flip_die == die:
                     for bit in flips:
-                        if start <= bit < start + 8:
-                            packed[lane] ^= 1 << (bit - start)
-            words.append(int.from_bytes(packed.tobytes(), "little"))
-        self.cycle += 1
-        return words
+                        cycle, position = divmod(bit, 8)
+                        if first <= cycle < first + self.block:
+                            packed[cycle - first, lane] ^= 1 << position
+            for row in range(self.block):
+                out[row][die] = int.from_bytes(packed[row].tobytes(), "little")
+        return out
 
     def _decide(self, k, known):
         width = self.window
@@ -154,7 +175,7 @@ class Link:
 
     # Recorded streams
     def sent(self, die, lane, first_cycle=0):
-        return self.tx[die, lane, self.pad + 8 * first_cycle:self.pad + 8 * self.cycle]
+        return self.tx[die, lane, self.pad + 8 * first_cycle:self.pad + 8 * self.unpacked]
 
     def received(self, die, lane, first_cycle=0):
         """Slicer decisions of the die on the lane, by sample, before the receive latency."""

@@ -9,10 +9,11 @@ from tb.checks import CheckError
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "duplex_pair"
 
-# The bench's receive latency is 64 to 79 bits (the model is asked every 8 cycles), so the lag
-# window starts 8 words back and a code change needs 20 words to reach the counts. Every state
-# times out after 4096 words, which is twice the longest wait of a healthy training.
-PARAMETERS = {"SETTLE": 20, "LAG_BASE": 8, "TIMEOUT": 4096}
+# The bench's receive latency is 72 to 87 bits (the model is asked every 8 cycles), so the lag
+# window starts 8 words back and a code change needs 18 words to reach the counts. A state
+# times out after 6000 words, which covers side B's wait through a 1 us reset skew and side A's
+# steps 1 to 4. The signature dwells 8 words a lag, for about 30 run bits.
+PARAMETERS = {"SETTLE": 18, "LAG_BASE": 8, "TIMEOUT": 6000, "DWELL_SIG": 8}
 
 
 class SimulationError(Exception):

@@ -85,12 +85,12 @@ def test_far_bits_reach_the_other_die():
     link = pair([Echo(source="far")], [Echo(source="far")], [[20], [21]])
     data = streams(1, 60)
     out = run(link, data, 60)
-    # Die B's far bit n is die A's bit n + 1
+    # Die B's far bit n is die A's bit n + 1; the last cycle's far bit is not known yet
     assert np.array_equal(out[0, 0, 20:], data[1][0][:-20])
-    assert np.array_equal(out[1, 0, 21:], data[0][0][1:-20])
+    assert np.array_equal(out[1, 0, 21:-1], data[0][0][1:-21])
 
 
-@pytest.mark.parametrize("latency", [8, 9, 12, 13])
+@pytest.mark.parametrize("latency", [16, 17, 20, 21])
 def test_slicer_a_lands_on_odd_bits(latency):
     # Slicer B inverts: every received error must sit on an even bit
     link = pair([Echo(invert_b=True)], [Echo()], [[latency], [latency]])
