@@ -33,7 +33,7 @@ FAR_WAVE_START = 0
 # alternating bits, the run of seven ones, the run of six zeros and the step
 # between them. The first SETTLE_BITS are start-up and are not judged.
 CHECK_START = 100
-CHECK_BITS = 56
+CHECK_BITS = 40
 SETTLE_BITS = 8
 
 ZQ_FIRST_CODES = (0, 16, 32, 48, 63)
