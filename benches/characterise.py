@@ -208,7 +208,7 @@ def run_decks(env, decks):
     return results
 
 
-def _kept(waves, name):
+def vector(waves, name):
     key = name.lower()
     if key not in waves:
         raise CharacteriseError(f"the raw file lacks {name}")
@@ -327,8 +327,8 @@ def impedances(env, result, half, codes):
     waves = result.waves
     table = {}
     for code in codes:
-        pad = _kept(waves, f"v(pad{code})")[0]
-        current = _kept(waves, f"i(vpad{code})")[0]
+        pad = vector(waves, f"v(pad{code})")[0]
+        current = vector(waves, f"i(vpad{code})")[0]
         table[code] = impedance(half, env["vdd"], float(pad), float(current))
     return table
 
@@ -493,8 +493,8 @@ def edges(time, value, level, rising):
         raise CharacteriseError("a wave needs matching time and value vectors")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise CharacteriseError("a wave holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise CharacteriseError("time does not rise")
+    if np.any(np.diff(time) < 0):
+        raise CharacteriseError("time runs backwards")
     above = value > level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -628,7 +628,7 @@ def deskew_deck(env, name, code, stop):
         lines.append(f"cw_{node} {node} 0 {{3f*cap_scale}}")
     lines += [
         "",
-        "* SLICER INPUTS AT REST, 20 MV APART",
+        "* SLICER INPUTS NEAR THE PREAMP'S OUTPUT COMMON MODE, 20 MV APART",
         "vrest_p rest_p 0 {0.78*vdd + 0.01}",
         "vrest_n rest_n 0 {0.78*vdd - 0.01}",
         "",
@@ -646,14 +646,14 @@ def path_delays(env, result):
     leaves after the clock's first rise and arrives within the run. The first rise follows
     the start from mid-rail and is left out."""
     waves = result.waves
-    time = _kept(waves, "time")
+    time = vector(waves, "time")
     level = env["vdd"] / 2
-    source = _kept(waves, "v(clock_src)")
-    ck, ckd = _kept(waves, "v(ck)"), _kept(waves, "v(ckd)")
+    source = vector(waves, "v(clock_src)")
+    ck, ckd = vector(waves, "v(ck)"), vector(waves, "v(ckd)")
     after = CLOCK_START + PERIOD_8G / 4
-    starts, delays = ordered_pairs(time, source, _kept(waves, "v(clk)"), level, True)
+    starts, delays = ordered_pairs(time, source, vector(waves, "v(clk)"), level, True)
     to_a = delay_in_window(starts, delays, after, time[-1])
-    to_b = delay_near(time, source, _kept(waves, "v(clkb)"), level, False, True, after,
+    to_b = delay_near(time, source, vector(waves, "v(clkb)"), level, False, True, after,
                       time[-1], to_a, PERIOD_8G)
     starts, delays = ordered_pairs(time, ck, ckd, level, True)
     line_rise = delay_in_window(starts, delays, after, time[-1])
@@ -678,7 +678,9 @@ def deskew_table(env, results):
 # SLICER THRESHOLD
 
 SLICER_EDGE = 20e-12
-SLICER_READ = 165e-12
+# B's clock rises near 130 ps at the slow corners, and an input within a fraction of a
+# millivolt of the threshold takes tens of picoseconds to resolve.
+SLICER_READ = 195e-12
 
 
 def threshold_bracket(code):
@@ -869,8 +871,8 @@ def dc_null(result, codes=DC_BAL_CODES):
     residual = []
     for code in codes:
         tag = f"{'m' if code < 0 else ''}{abs(code)}"
-        residual.append(float(_kept(result.waves, f"v(pad{tag})")[0]
-                              - _kept(result.waves, f"v(rep{tag})")[0]))
+        residual.append(float(vector(result.waves, f"v(pad{tag})")[0]
+                              - vector(result.waves, f"v(rep{tag})")[0]))
     slope = (residual[1] - residual[0]) / (codes[1] - codes[0])
     if slope >= 0:
         raise CharacteriseError("more replica strength does not lower the replica's share at "
@@ -943,34 +945,34 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     settled = PATTERN_START + 4 * UI
     echo_runs = {code: third[echo_names[code]] for code in bal_codes}
     reference = echo_runs[bal_codes[0]].waves
-    time = _kept(reference, "time")
-    launch = launch_time(time, _kept(reference, "v(d)"), vdd, our_bits)
-    pad = _kept(reference, "v(pad)")
+    time = vector(reference, "time")
+    launch = launch_time(time, vector(reference, "v(d)"), vdd, our_bits)
+    pad = vector(reference, "v(pad)")
     swing = float(np.ptp(pad[time >= settled]))
-    pad_delay = crossing_delay(time, _kept(reference, "v(d)"), pad, settled)
+    pad_delay = crossing_delay(time, vector(reference, "v(d)"), pad, settled)
     echo_waves = {}
     for code, result in echo_runs.items():
         waves = result.waves
-        echo_time, (wave,) = on_grid(_kept(waves, "time"),
-                                     [_kept(waves, "v(rx_p)") - _kept(waves, "v(rx_n)")],
+        echo_time, (wave,) = on_grid(vector(waves, "time"),
+                                     [vector(waves, "v(rx_p)") - vector(waves, "v(rx_n)")],
                                      hybrid_stop(ECHO_BITS))
         echo_waves[code] = wave
 
     far_waves = {}
     for level in (0, 1):
         waves = third[f"far_hold{level}"].waves
-        far_time, (wave,) = on_grid(_kept(waves, "time"),
-                                    [_kept(waves, "v(rx_p)") - _kept(waves, "v(rx_n)")],
+        far_time, (wave,) = on_grid(vector(waves, "time"),
+                                    [vector(waves, "v(rx_p)") - vector(waves, "v(rx_n)")],
                                     hybrid_stop(FAR_BITS))
         far_waves[level] = wave
     held = third["far_hold0"].waves
-    trace_delay = crossing_delay(_kept(held, "time"), _kept(held, "v(far)"),
-                                 _kept(held, "v(pad)"), settled)
+    trace_delay = crossing_delay(vector(held, "time"), vector(held, "v(far)"),
+                                 vector(held, "v(pad)"), settled)
     deskew = deskew_section(env, third, clock_offset_s)
 
     codes = sorted(up)
     return {
-        "corner": env["corner"],
+        "corner": env.get("corner") or os.environ.get("SIGNOFF_CORNER", "unnamed"),
         "zq": {"codes": codes, "up_ohm": [up[code] for code in codes],
                "dn_ohm": [dn[code] for code in codes]},
         "echo": {"time": echo_time, "waves": echo_waves, "bits": with_history(our_bits),
@@ -1017,10 +1019,10 @@ def characterise_reflection(env, cpu=None):
     waves = {}
     for key, mode in (("open", "open"), ("short_mid", "short")):
         kept = results[f"reflection_{mode}"].waves
-        grid, (wave,) = on_grid(_kept(kept, "time"),
-                                [_kept(kept, "v(rx_p)") - _kept(kept, "v(rx_n)")], stop)
+        grid, (wave,) = on_grid(vector(kept, "time"),
+                                [vector(kept, "v(rx_p)") - vector(kept, "v(rx_n)")], stop)
         waves[key] = wave
     first = results["reflection_open"].waves
-    launch = launch_time(_kept(first, "time"), _kept(first, "v(d)"), env["vdd"], our_bits)
+    launch = launch_time(vector(first, "time"), vector(first, "v(d)"), env["vdd"], our_bits)
     return {"time": grid, "waves": waves, "bits": with_history(our_bits),
             "launch": launch - HISTORY_BITS * UI, "bal": 0, "zq": (RESET_ZQ, RESET_ZQ)}

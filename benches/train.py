@@ -96,8 +96,8 @@ def check_figures(env, codes, results):
     dn = ch.impedances(env, results["check_zq_dn"], "dn", [codes["zq_dn"]])[codes["zq_dn"]]
     waves = results["check_residual"].waves
     start = ch.PATTERN_START + ch.SETTLE_BITS * ch.UI
-    pct, peak, swing = ch.residual_echo_pct(ch._kept(waves, "time"), ch._kept(waves, "v(pad)"),
-                                            ch._kept(waves, "v(rep)"), start)
+    pct, peak, swing = ch.residual_echo_pct(ch.vector(waves, "time"), ch.vector(waves, "v(pad)"),
+                                            ch.vector(waves, "v(rep)"), start)
     return {
         "zq_up_ohm": round(up, 3),
         "zq_down_ohm": round(dn, 3),
