@@ -54,7 +54,7 @@ module duplex_phy #(
     localparam int HISTORY = 20;
 
     // RESETS
-    logic rst_word_n, rst_ser_n, rst_rx_n;
+    logic rst_word_n, rst_ser_n, rst_rx_n, rst_half_n;
 
     reset_sync u_reset_word (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
     reset_sync u_reset_ser (.clk(clk_ser), .rst_n(rst_n), .rst_sync_n(rst_ser_n));
@@ -185,15 +185,18 @@ module duplex_phy #(
     );
 
     // RECEIVE INTO THE WORD CLOCK
+    // Only the capture runs at 2 GHz. The FIFO is written on the received clock halved.
     logic [LANES*16-1:0] rx_words, raw;
-    logic                rx_valid, raw_valid;
+    logic                rx_half, raw_valid;
 
     rx_deserialiser #(.LANES(LANES)) u_rx (
-        .rx_clk(rx_clk2g), .rst_n(rst_rx_n), .rx_d(rx_d), .words(rx_words), .valid(rx_valid)
+        .rx_clk(rx_clk2g), .rst_n(rst_rx_n), .rx_d(rx_d), .words(rx_words), .rx_half(rx_half)
     );
 
+    reset_sync u_reset_half (.clk(rx_half), .rst_n(rst_n), .rst_sync_n(rst_half_n));
+
     async_fifo #(.WIDTH(LANES*16), .DEPTH(8), .PRIME(2)) u_fifo (
-        .write_clk(rx_clk2g), .write_rst_n(rst_rx_n), .write_en(rx_valid), .write_data(rx_words),
+        .write_clk(rx_half), .write_rst_n(rst_half_n), .write_en(1'b1), .write_data(rx_words),
         .read_clk(clk_word), .read_rst_n(rst_word_n), .read_data(raw), .read_valid(raw_valid)
     );
 
