@@ -48,12 +48,19 @@ RESET_ZQ = 32
 # periods to settle, because the switched load charges through its NMOS switch, so every
 # code starts from its own operating point instead.
 DESKEW_STOPS = {0: 0.5e-9, 32: 0.63e-9, 63: 0.78e-9}
+# A code whose path outlasts its run is run once more, this much longer. The slow corners
+# need it at the top codes (600 ps at code 63 at ss_hot), and the typical corner saves the time.
+DESKEW_LONGER = 1.6
 # Slicer pairs on one clock buffer: (slicer A's code, slicer B's code)
 OFS_PAIRS = ((0, 0), (63, -63))
 THRESHOLD_STEPS = 9
 
 
 class CharacteriseError(RuntimeError):
+    pass
+
+
+class ShortRun(CharacteriseError):
     pass
 
 
@@ -520,8 +527,10 @@ def ordered_pairs(time, source, target, level, rising):
     sources = edges(time, source, level, rising)
     targets = edges(time, target, level, rising)
     sense = "rising" if rising else "falling"
-    if sources.size == 0 or targets.size == 0:
-        raise CharacteriseError(f"no {sense} edge in the source or the target")
+    if sources.size == 0:
+        raise CharacteriseError(f"no {sense} edge in the source")
+    if targets.size == 0:
+        raise ShortRun(f"no {sense} edge in the target")
     if targets[0] <= sources[0]:
         raise CharacteriseError(f"the target's first {sense} edge comes before the source's")
     if targets.size > sources.size:
@@ -534,7 +543,7 @@ def delay_in_window(starts, delays, after, before):
     `before`."""
     inside = (starts >= after) & (starts + delays <= before)
     if not np.any(inside):
-        raise CharacteriseError(f"no edge pair between {after:.4e} and {before:.4e} s")
+        raise ShortRun(f"no edge pair between {after:.4e} and {before:.4e} s")
     return float(delays[inside][-1])
 
 
@@ -549,8 +558,8 @@ def delay_near(time, source, target, level, source_rising, target_rising, after,
         near = targets[np.abs(targets - start - reference) <= period / 4]
         if near.size and near[0] <= before:
             return float(near[0] - start)
-    raise CharacteriseError(f"no target edge within a quarter period of {reference:.4e} s "
-                            f"after a source edge between {after:.4e} and {before:.4e} s")
+    raise ShortRun(f"no target edge within a quarter period of {reference:.4e} s after a "
+                   f"source edge between {after:.4e} and {before:.4e} s")
 
 
 # RESIDUAL ECHO
@@ -678,9 +687,9 @@ def deskew_table(env, results):
 # SLICER THRESHOLD
 
 SLICER_EDGE = 20e-12
-# B's clock rises near 130 ps at the slow corners, and an input within a fraction of a
-# millivolt of the threshold takes tens of picoseconds to resolve.
-SLICER_READ = 195e-12
+# B's clock rises near 140 ps at ss_hot. Reading both latches a whole half period after
+# that gives B the time it has in the lane, and no more.
+SLICER_READ = 215e-12
 
 
 def threshold_bracket(code):
@@ -968,7 +977,7 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     held = third["far_hold0"].waves
     trace_delay = crossing_delay(vector(held, "time"), vector(held, "v(far)"),
                                  vector(held, "v(pad)"), settled)
-    deskew = deskew_section(env, third, clock_offset_s)
+    deskew = deskew_section(env, third, clock_offset_s, run)
 
     codes = sorted(up)
     return {
@@ -991,8 +1000,21 @@ def deskew_decks(env):
     return [deskew_deck(env, f"deskew{code}", code, stop) for code, stop in DESKEW_STOPS.items()]
 
 
-def deskew_section(env, results, clock_offset_s):
-    table = deskew_table(env, {code: results[f"deskew{code}"] for code in DESKEW_STOPS})
+def deskew_section(env, results, clock_offset_s, run):
+    """char["deskew"] from the runs of deskew_decks, with each code whose path outlasted its
+    run run again, longer, through run(decks)."""
+    runs = {code: results[f"deskew{code}"] for code in DESKEW_STOPS}
+    short = []
+    for code, result in runs.items():
+        try:
+            path_delays(env, result)
+        except ShortRun:
+            short.append(code)
+    if short:
+        longer = run([deskew_deck(env, f"deskew{code}_longer", code,
+                                  DESKEW_LONGER * DESKEW_STOPS[code]) for code in short])
+        runs.update({code: longer[f"deskew{code}_longer"] for code in short})
+    table = deskew_table(env, runs)
     table["clock_offset_s"] = float(clock_offset_s)
     return table
 
@@ -1000,9 +1022,13 @@ def deskew_section(env, results, clock_offset_s):
 def characterise_deskew(env, clock_offset_s=0.0, cpu=None):
     """char["deskew"] alone, for a bench that takes the rest of the model from elsewhere."""
     cpu = {} if cpu is None else cpu
-    results = run_decks(env, deskew_decks(env))
-    cpu.update({name: result.cpu_s for name, result in results.items()})
-    return deskew_section(env, results, clock_offset_s)
+
+    def run(decks):
+        results = run_decks(env, decks)
+        cpu.update({name: result.cpu_s for name, result in results.items()})
+        return results
+
+    return deskew_section(env, run(deskew_decks(env)), clock_offset_s, run)
 
 
 def characterise_reflection(env, cpu=None):

@@ -191,7 +191,7 @@ def test_ordered_pairs_inverted_target_fails():
 def test_ordered_pairs_without_target_edges_fail():
     time = np.arange(0, 0.5e-9, 0.25e-12)
     source = _clock(time, 125e-12, 100e-12)
-    with pytest.raises(ch.CharacteriseError, match="no rising edge"):
+    with pytest.raises(ch.ShortRun, match="no rising edge"):
         ch.ordered_pairs(time, source, np.zeros_like(time), VDD / 2, True)
 
 
@@ -373,3 +373,36 @@ def test_dc_null_missing_copy_fails():
     del result.waves["v(rep16)"]
     with pytest.raises(ch.CharacteriseError, match="lacks"):
         ch.dc_null(result)
+
+
+def test_deskew_section_runs_a_short_path_again_longer():
+    short = np.arange(0, 0.5e-9, 0.25e-12)
+    long = np.arange(0, 1.0e-9, 0.25e-12)
+    paths = {0: 166e-12, 32: 248e-12, 63: 600e-12}
+    results = {f"deskew{code}": FakeResult(_path_waves(short, path)) for code, path in paths.items()}
+    results["deskew0"] = FakeResult(_path_waves(long, paths[0]))
+    results["deskew32"] = FakeResult(_path_waves(long, paths[32]))
+    asked = []
+
+    def run(decks):
+        asked.extend(deck.name for deck in decks)
+        return {deck.name: FakeResult(_path_waves(long, paths[63])) for deck in decks}
+
+    table = ch.deskew_section({"vdd": VDD, "header": "h", "netlist": "n"}, results, -2e-12, run)
+    assert asked == ["deskew63_longer"]
+    assert table["delay_s"] == pytest.approx([166e-12, 248e-12, 600e-12], abs=0.1e-12)
+    assert table["clock_offset_s"] == -2e-12
+
+
+def test_deskew_section_fails_when_the_longer_run_is_short_too():
+    short = np.arange(0, 0.5e-9, 0.25e-12)
+    long = np.arange(0, 1.0e-9, 0.25e-12)
+    results = {"deskew0": FakeResult(_path_waves(long, 166e-12)),
+               "deskew32": FakeResult(_path_waves(long, 248e-12)),
+               "deskew63": FakeResult(_path_waves(short, 900e-12))}
+
+    def run(decks):
+        return {deck.name: FakeResult(_path_waves(long, 900e-12)) for deck in decks}
+
+    with pytest.raises(ch.CharacteriseError):
+        ch.deskew_section({"vdd": VDD, "header": "h", "netlist": "n"}, results, 0.0, run)
