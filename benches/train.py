@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 from benches import characterise as ch  # noqa: E402
 
 SEED = 1
-# The characterised waves hold 24 bits after their history, which separates 8 taps
-# (0.5 ns) of pulse response; the pulses settle well inside that.
+# The far waves hold 20 bits after their history, enough for 8 taps (0.5 ns) of pulse
+# response. Every pulse is within 5 % of its peak by then.
 TAPS = 8
 CODE_RANGES = {"zq_up": (0, 63), "zq_dn": (0, 63), "bal": (-32, 31), "ofs_a": (-63, 63),
                "ofs_b": (-63, 63), "dsk": (0, 63)}
