@@ -143,6 +143,11 @@ class PairRun:
 
     async def run(self):
         dut, case = self.dut, self.case
+
+        # Reset is asserted with an edge at 1 ns; the reset test covers a reset held from time 0
+        dut.rst_n_a.value = 1
+        dut.rst_n_b.value = 1
+        await Timer(1, "ns")
         dut.rst_n_a.value = 0
         dut.rst_n_b.value = 0
         cocotb.start_soon(self.loop())
@@ -189,13 +194,14 @@ async def case(dut):
 
 @cocotb.test()
 async def reset(dut):
-    """Power-up with reset asserted and every input known, then release; counts unknown output bits."""
+    """Power-up with reset low from time 0 (no edge) and every input known, then release;
+    counts unknown output bits in reset and 400 ns after release."""
     result = {"name": "reset", "checks": [], "figures": {}}
     try:
         for die in ("a", "b"):
             getattr(dut, f"rst_n_{die}").value = 0
         unknown = checked = 0
-        for phase, wait, level in (("in reset", 40, 0), ("after release", 40, 1)):
+        for phase, wait, level in (("in reset", 40, 0), ("after release", 400, 1)):
             for die in ("a", "b"):
                 getattr(dut, f"rst_n_{die}").value = level
             await Timer(wait, "ns")
