@@ -57,6 +57,7 @@ package duplex_pkg;
     localparam logic [3:0] CAUSE_FAULTS = 4'd3;
     localparam logic [3:0] CAUSE_MAPS = 4'd4;
     localparam logic [3:0] CAUSE_SKEW = 4'd5;
+    localparam logic [3:0] CAUSE_FAR_END = 4'd6;
 
     // Offset codes are sign and magnitude, bit 6 moving the threshold up
     function automatic logic signed [7:0] ofs_value(input logic [6:0] code);

@@ -36,7 +36,7 @@ REGISTERS = [
         ("trim", 4, 3, 0, "0 zq_up, 1 zq_dn, 2 ofs_a, 3 ofs_b, 4 bal, 5 dsk"),
         ("lane", 8, 5, 0, "lane of the trim"),
         ("cause", 16, 4, 0, "1 trim out of range, 2 time-out, 3 two or more faulty lanes, "
-         "4 fault maps disagree, 5 lane skew over 3 words"),
+         "4 fault maps disagree, 5 lane skew over 3 words, 6 the other die failed"),
         ("state", 24, 6, 0, "sequencer state at the failure"),
         ("valid", 31, 1, 0, "a failure is recorded"),
     ]),
@@ -196,7 +196,7 @@ def document():
         "in band before their echo null is done, with messages slow enough for an untrimmed "
         "slicer: every lane sends the same level for BEACON_SYMBOL words a symbol, and the "
         "receiver takes a majority over lanes. A message is an 8-symbol sync pattern "
-        "(1110 0010) followed by a 2-bit kind (0 TURN, 1 ACK, 2 GO), a 3-bit count and the "
+        "(1110 0010) followed by a 2-bit kind (0 TURN, 1 ACK, 2 GO, 3 ABORT), a 3-bit count and the "
         "LANES-bit fault map, lowest "
         "bit first, each bit sent as itself and then its complement.",
         "",
@@ -210,7 +210,8 @@ def document():
         "die's own sequence, from the all-ones state.",
         "",
         "Every state has the time-out in TIMEOUT, so a die whose far end never answers sets "
-        "train_fail. FAIL keeps the first failure. A trim out of range fails training unless "
+        "train_fail. A die that fails after the turn handshake sends ABORT until it is "
+        "restarted, and the other die then fails too. FAIL keeps the first failure. A trim out of range fails training unless "
         "step 4 found that lane faulty and it is the only faulty lane of the union.",
         "",
         "Map",

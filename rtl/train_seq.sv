@@ -93,6 +93,7 @@ module train_seq #(
     localparam logic [1:0] MSG_TURN = 2'd0;
     localparam logic [1:0] MSG_ACK = 2'd1;
     localparam logic [1:0] MSG_GO = 2'd2;
+    localparam logic [1:0] MSG_ABORT = 2'd3;
 
 
     localparam logic [1:0] PH_SETTLE = 2'd0;
@@ -109,6 +110,7 @@ module train_seq #(
     logic [15:0] wait_words;
     logic        skip_zq, skip_ofs, skip_bal, skip_sig, skip_dsk;
     logic        settled;
+    logic        both_trimmed;                  // a failure from here on is told to the far end
 
     assign {skip_dsk, skip_sig, skip_bal, skip_ofs, skip_zq} = skip;
 
@@ -225,7 +227,9 @@ module train_seq #(
             spare_active <= 1'b0;
             fail_word <= '0;
             settled <= 1'b0;
+            both_trimmed <= 1'b0;
         end else begin
+            if (state == S_GO_SEND || state == S_GO_WAIT) both_trimmed <= 1'b1;
             op <= OP_NONE;
             zq_up_write <= 1'b0;
             zq_dn_write <= 1'b0;
@@ -260,12 +264,15 @@ module train_seq #(
                 fault_union <= '0;
                 spare_active <= 1'b0;
                 settled <= 1'b0;
+                both_trimmed <= 1'b0;
                 op <= OP_CLEAR;
                 state <= S_IDLE;
                 phase <= PH_FINISH;
                 count <= 8'd2;
             end else if (timer >= timeout && state != S_IDLE && state != S_LINK && state != S_FAIL) begin
                 failure(CAUSE_TIMEOUT, 5'd0, 3'd0, 1'b0);
+            end else if (both_trimmed && busy && heard && heard_kind == MSG_ABORT) begin
+                failure(CAUSE_FAR_END, 5'd0, 3'd0, 1'b0);
             end else begin
                 case (state)
                     S_IDLE: if (phase == PH_FINISH) begin
@@ -554,6 +561,11 @@ module train_seq #(
                 beacon_send = timer != '0;
                 beacon_kind = MSG_TURN;
                 beacon_map = skip_sig ? '0 : lane_fault;
+                tx_mode = TX_BEACON;
+            end
+            S_FAIL: if (both_trimmed) begin
+                beacon_send = 1'b1;
+                beacon_kind = MSG_ABORT;
                 tx_mode = TX_BEACON;
             end
             S_GO_SEND: begin
