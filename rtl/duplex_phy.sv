@@ -12,7 +12,7 @@ module duplex_phy #(
     parameter logic [3:0]  LAG_BASE = 4'd4,
     parameter logic [6:0]  LAG_COUNT = 7'd64,
     parameter logic [23:0] TIMEOUT = 24'd16384,
-    parameter int          BEACON_SYMBOL = 2
+    parameter int          BEACON_SYMBOL = 4
 ) (
     input  logic                 clk_word,
     input  logic                 clk_ser,
@@ -54,7 +54,7 @@ module duplex_phy #(
     localparam int HISTORY = 20;
 
     // RESETS
-    logic rst_word_n, rst_ser_n, rst_rx_n, rst_half_n;
+    logic rst_word_n, rst_ser_n, rst_rx_n, rst_late_n, rst_half_n;
 
     reset_sync u_reset_word (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
     reset_sync u_reset_ser (.clk(clk_ser), .rst_n(rst_n), .rst_sync_n(rst_ser_n));
@@ -193,7 +193,10 @@ module duplex_phy #(
         .rx_clk(rx_clk2g), .rst_n(rst_rx_n), .rx_d(rx_d), .words(rx_words), .rx_half(rx_half)
     );
 
-    reset_sync u_reset_half (.clk(rx_half), .rst_n(rst_n), .rst_sync_n(rst_half_n));
+    // The halved clock stands still in reset, so its domain is held in reset for a few of its
+    // edges after it starts. A reset that begins at power-up without an edge is then applied too.
+    reset_sync #(.STAGES(6)) u_reset_late (.clk(rx_clk2g), .rst_n(rst_rx_n), .rst_sync_n(rst_late_n));
+    reset_sync u_reset_half (.clk(rx_half), .rst_n(rst_late_n), .rst_sync_n(rst_half_n));
 
     async_fifo #(.WIDTH(LANES*16), .DEPTH(8), .PRIME(2)) u_fifo (
         .write_clk(rx_half), .write_rst_n(rst_half_n), .write_en(1'b1), .write_data(rx_words),
