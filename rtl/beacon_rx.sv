@@ -19,63 +19,73 @@ module beacon_rx #(
     localparam logic [7:0] SYNC = 8'b1110_0010;
 
     // LANE LEVELS AND MAJORITY
-    logic [LANES-1:0] levels, last_levels;
-    logic             majority;
+    // A word counts as a level only when nearly all its bits agree. Sixteen bits of PRBS7 hold
+    // 3 to 11 ones, so the training streams, whose words repeat with a one-bit shift every
+    // eight words, can never imitate a message.
+    logic [LANES-1:0] high, low, last_high;
+    logic             all_high, all_low;
 
     for (genvar lane = 0; lane < LANES; lane++) begin : g_level
-        assign levels[lane] = duplex_pkg::ones16(raw[lane*16 +: 16]) >= 5'd9;
+        wire [4:0] ones = duplex_pkg::ones16(raw[lane*16 +: 16]);
+        assign high[lane] = ones >= 5'd13;
+        assign low[lane] = ones <= 5'd2;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            last_levels <= '0;
-            majority <= 1'b0;
+            last_high <= '0;
+            all_high <= 1'b0;
+            all_low <= 1'b0;
             edges <= 1'b0;
         end else begin
-            last_levels <= levels;
-            majority <= $countones(levels) > LANES / 2;
-            edges <= $countones(levels ^ last_levels) > LANES / 2;
+            last_high <= high;
+            all_high <= $countones(high) > LANES / 2;
+            all_low <= $countones(low) > LANES / 2;
+            edges <= $countones(high ^ last_high) > LANES / 2;
         end
     end
 
     // FRAME MATCH AT SYMBOL CENTRES
-    logic [LENGTH-1:0]  history;                 // newest word in bit 0
-    logic [SYMBOLS-1:0] symbols;
+    logic [LENGTH-1:0]  history_high, history_low;   // newest word in bit 0
+    logic [SYMBOLS-1:0] ones, zeros, expected, known;
     logic [BITS-1:0]    data;
-    logic [BITS-1:0]    halves;
-    logic [7:0]         sync;
     logic [$clog2(LENGTH+1)-1:0] hold;
 
     for (genvar i = 0; i < SYMBOLS; i++) begin : g_symbol
-        assign symbols[i] = history[(SYMBOLS-1-i)*SYMBOL + SYMBOL/2];
+        assign ones[i] = history_high[(SYMBOLS-1-i)*SYMBOL + SYMBOL/2];
+        assign zeros[i] = history_low[(SYMBOLS-1-i)*SYMBOL + SYMBOL/2];
     end
 
+    // Every symbol must read as a clear level, the sync as sent and each data bit as itself
+    // followed by its complement
     for (genvar i = 0; i < 8; i++) begin : g_sync
-        assign sync[7-i] = symbols[i];
+        assign expected[i] = SYNC[7-i];
     end
 
     for (genvar i = 0; i < BITS; i++) begin : g_data
-        assign data[i] = symbols[8+2*i];
-        assign halves[i] = symbols[8+2*i] ^ symbols[9+2*i];
+        assign data[i] = ones[8+2*i];
+        assign expected[8+2*i] = ones[8+2*i];
+        assign expected[9+2*i] = ~ones[8+2*i];
     end
 
-    wire sync_ok = sync == SYNC;
-    wire code_ok = &halves;
+    assign known = (ones & expected) | (zeros & ~expected);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            history <= '0;
+            history_high <= '0;
+            history_low <= '0;
             hold <= '0;
             valid <= 1'b0;
             kind <= '0;
             count <= '0;
             map <= '0;
         end else begin
-            history <= {history[LENGTH-2:0], majority};
+            history_high <= {history_high[LENGTH-2:0], all_high};
+            history_low <= {history_low[LENGTH-2:0], all_low};
             valid <= 1'b0;
             if (hold != '0) begin
                 hold <= hold - 1'b1;
-            end else if (sync_ok && code_ok) begin
+            end else if (&known) begin
                 valid <= 1'b1;
                 hold <= ($clog2(LENGTH+1))'(LENGTH / 2);
                 {map, count, kind} <= data;
