@@ -42,8 +42,7 @@ class PairRun:
         self.unknown_cycles = 0
         self.done_cycle = [None, None]
         self.release_cycle = [None, None]
-        self.trace = {"cycle": [], "state": [], "zq_up": [], "zq_dn": [], "codes": []}
-        self.state_a = 0
+        self.trace = {"cycle": [], "state": [], "state_b": [], "zq_up": [], "zq_dn": [], "codes": []}
         self.states = [0, 0]
         self.busy = False
         self.python_s = 0.0  # CPU spent in the loop's Python
@@ -75,7 +74,8 @@ class PairRun:
                 compare[die].value = link.zq_cmp(die, status[die])
             if cycle % 32 == 0:
                 self.trace["cycle"].append(cycle)
-                self.trace["state"].append(self.state_a)
+                self.trace["state"].append(self.states[0])
+                self.trace["state_b"].append(self.states[1])
                 self.trace["zq_up"].append(status[0]["zq_up"])
                 self.trace["zq_dn"].append(status[0]["zq_dn"])
                 self.trace["codes"].append([dict(codes) for codes in link.codes[0][:4]])
@@ -90,7 +90,6 @@ class PairRun:
                 if reset.value == 1:
                     value = await self.locked(self.apb[die].read("STATUS"))
                     self.states[die] = fields("STATUS", value, self.case.lanes)["state"]
-            self.state_a = self.states[0]
 
     async def cycles(self, count):
         target = self.link.cycle + count
@@ -182,7 +181,9 @@ async def case(dut):
     try:
         run = PairRun(dut, spec)
         registers = await run.run()
+        mark = time.process_time()
         result["checks"], result["figures"] = run.case.evaluate(run, registers)
+        result["figures"]["check_cpu_s"] = round(time.process_time() - mark, 1)
         result["trace"] = run.trace
         result["figures"]["loop_cpu_s"] = round(run.python_s, 1)
         result["figures"]["sim_cpu_s"] = round(time.process_time(), 1)

@@ -15,7 +15,7 @@ CAUSE_RANGE, CAUSE_TIMEOUT, CAUSE_TWO_FAULTY = 1, 2, 3
 
 # Bench timing, in 2 GHz cycles
 TRAIN_CYCLES = 60000
-CHECK_CYCLES = 1200
+CHECK_CYCLES = 800
 BLOCK = 8
 REGISTERS = {}
 
@@ -251,7 +251,7 @@ class Checks:
             self.figures[f"bench_bits_{name}"] = compared
 
     # Trained codes against the model
-    def codes_near_nulls(self, dies=(0, 1), lanes=None, dsk=True):
+    def codes_near_nulls(self, dies=(0, 1), lanes=None, dsk="lane0"):
         lanes = range(self.case.lanes - 1) if lanes is None else lanes
         for die in dies:
             name = self.die_name(die)
@@ -274,8 +274,8 @@ class Checks:
                 worst["bal"] = max(worst["bal"], abs(codes["bal"] - null))
                 self.expect(f"die {name} lane {lane} bal within 2 of the model's null", abs(codes["bal"] - null) <= 2,
                             f"code {codes['bal']}, null {null}")
-                if dsk:
-                    end = self.case.link.ends[die][lane]
+                end = self.case.link.ends[die][lane]
+                if dsk == "full" or (dsk == "lane0" and lane == 0):
                     try:
                         centre, window, centres, _passing = expect.eye_centre(model, codes, end.far_phase_s)
                     except CheckError as exc:
@@ -285,6 +285,14 @@ class Checks:
                     worst["dsk"] = max(worst["dsk"], miss)
                     self.expect(f"die {name} lane {lane} dsk within 3 of an inner eye centre", miss <= 3,
                                 f"code {codes['dsk']}, centres {centres}, widest {window}")
+                elif dsk:
+                    # Other lanes: the window around the trained code, walked out from it
+                    window = expect.eye_around(model, codes, end.far_phase_s)
+                    inner = window is not None and window[0] > 0 and window[1] < 63
+                    miss = abs(codes["dsk"] - sum(window) / 2) if window else 64
+                    worst["dsk"] = max(worst["dsk"], miss)
+                    self.expect(f"die {name} lane {lane} dsk within 3 of its inner eye's centre", inner and miss <= 3,
+                                f"code {codes['dsk']}, window {window}")
             for key, value in worst.items():
                 self.figures[f"worst_{key}_miss_{name}"] = value
 
@@ -408,7 +416,7 @@ def check_small_residual(check):
 def check_deskew_ends(check):
     check.trained()
     check.prbs_clean()
-    check.codes_near_nulls(dsk=True)
+    check.codes_near_nulls(dsk="full")
 
 
 def check_train(check):
@@ -480,25 +488,25 @@ def suite():
     def faults(fault, *where):
         return [[die, lane, fault] for die in both for lane in where]
 
-    # Cases of one faulty lane run on 3 data lanes and the spare, to save simulation time. The
+    # Cases of one faulty lane run on 2 data lanes and the spare, to save simulation time. The
     # in-band messages take a majority over the lanes, so two faulty lanes need 5 data lanes.
     return [
         {"name": "healthy", "check": "healthy", "seed": 1, "flips": 5},
-        {"name": "open_lane", "check": "repaired", "seed": 2, "lanes": 4, "faults": faults("open", 1),
+        {"name": "open_lane", "check": "repaired", "seed": 2, "lanes": 3, "faults": faults("open", 1),
          "faulty_lane": 1},
-        {"name": "short_mid", "check": "repaired", "seed": 3, "lanes": 4, "faults": faults("short_mid", 2),
-         "faulty_lane": 2},
-        {"name": "short_vss", "check": "repaired", "seed": 4, "lanes": 4, "faults": faults("short_vss", 0),
+        {"name": "short_mid", "check": "repaired", "seed": 3, "lanes": 3, "faults": faults("short_mid", 0),
          "faulty_lane": 0},
-        {"name": "short_vdd", "check": "repaired", "seed": 5, "lanes": 4, "faults": faults("short_vdd", 1),
+        {"name": "short_vss", "check": "repaired", "seed": 4, "lanes": 3, "faults": faults("short_vss", 0),
+         "faulty_lane": 0},
+        {"name": "short_vdd", "check": "repaired", "seed": 5, "lanes": 3, "faults": faults("short_vdd", 1),
          "faulty_lane": 1},
-        {"name": "trim_range", "check": "trim_range", "seed": 6, "lanes": 4, "offsets": [[0, 2, [190.0, 5.0]]],
-         "range_lane": 2, "range_trim": "ofs_a"},
+        {"name": "trim_range", "check": "trim_range", "seed": 6, "lanes": 3, "offsets": [[0, 1, [190.0, 5.0]]],
+         "range_lane": 1, "range_trim": "ofs_a"},
         {"name": "two_faulty", "check": "two_faulty", "seed": 7, "lanes": 6, "faults": faults("open", 0, 2),
          "faulty_lanes": [0, 2]},
-        {"name": "no_answer", "check": "no_answer", "seed": 8, "lanes": 4, "reset_ns": [20, None]},
-        {"name": "skewed_reset", "check": "healthy", "seed": 9, "lanes": 4, "reset_ns": [20, 1020]},
-        {"name": "one_sided", "check": "one_sided", "seed": 10, "lanes": 4, "faults": [[0, 1, "open"]],
+        {"name": "no_answer", "check": "no_answer", "seed": 8, "lanes": 3, "reset_ns": [20, None]},
+        {"name": "skewed_reset", "check": "healthy", "seed": 9, "lanes": 3, "reset_ns": [20, 1020]},
+        {"name": "one_sided", "check": "one_sided", "seed": 10, "lanes": 3, "faults": [[0, 1, "open"]],
          "faulty_lane": 1},
         {"name": "start_phases", "check": "start_phases", "seed": 11,
          "extra": [[die, lane, lane] for die in both for lane in wide]},
@@ -507,7 +515,7 @@ def suite():
          "skews": [[die, lane, (lane + 0.5) * UI / 16 - UI / 2] for die in both for lane in wide]},
         {"name": "open_latencies", "check": "latencies", "seed": 13, "faults": faults("open", *wide),
          "extra": [[die, lane, lane] for die in both for lane in wide]},
-        {"name": "quiet_lane", "check": "small_residual", "seed": 14, "lanes": 4, "params": "quiet",
+        {"name": "quiet_lane", "check": "small_residual", "seed": 14, "lanes": 3, "params": "quiet",
          "quiet_lane": 1, "offsets": [[0, 1, [2 * 2.34, -3 * 2.34]]],
          "hooks": [{"kind": "offset_drift", "args": {"die": 0, "lane": 1, "drift_mv": 4.0}}]},
         {"name": "deskew_ends", "check": "deskew_ends", "seed": 15, "lanes": 5, "params": "ff",

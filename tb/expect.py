@@ -41,11 +41,27 @@ def echo_on_runs(model, bal, dsk, bits=508):
 
 
 def bal_null(model, dsk):
-    """Balance code with the smallest echo on run bits (a sign change, found by scanning)."""
+    """Balance code with the smallest echo on run bits. The echo falls as the code rises, so the
+    sign change is found by bisection; returns the code and the echo at each code tried."""
     low, high = CODE_RANGES["bal"]
-    codes = np.arange(low, high + 1)
-    echo = np.array([echo_on_runs(model, int(code), dsk) for code in codes])
-    return int(codes[np.argmin(np.abs(echo))]), echo
+    tried = {}
+
+    def echo(code):
+        if code not in tried:
+            tried[code] = echo_on_runs(model, int(code), dsk)
+        return tried[code]
+
+    if echo(low) <= 0:
+        return low, tried
+    if echo(high) >= 0:
+        return high, tried
+    while high - low > 1:
+        middle = (low + high) // 2
+        if echo(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low if abs(echo(low)) <= abs(echo(high)) else high), tried
 
 
 def eye_scan(model, codes, far_phase_s, bits=254):
@@ -68,3 +84,26 @@ def eye_centre(model, codes, far_phase_s):
     passing = eye_scan(model, codes, far_phase_s)
     centre, window = inner_centre(passing)
     return centre, window, near_widest(passing), passing
+
+
+def eye_around(model, codes, far_phase_s, bits=254):
+    """The passing window that holds the trained deskew code, found by walking out from it;
+    None when the code itself fails."""
+    ours = prbs7(bits, 0, "a")
+    far = prbs7(bits, 0, "b")
+    index = np.arange(32, bits - 16)
+
+    def passes(dsk):
+        decided = model.slicer_bits(ours, far, dict(codes, dsk=dsk), far_phase_s)
+        return np.array_equal(decided[index], far[index + model.far_offset(dsk, far_phase_s)])
+
+    start = codes["dsk"]
+    if not passes(start):
+        return None
+    first = start
+    while first > 0 and passes(first - 1):
+        first -= 1
+    last = start
+    while last < 63 and passes(last + 1):
+        last += 1
+    return first, last

@@ -28,10 +28,18 @@ def test_ofs_null_cancels_the_offset_with_its_sign(params, offset_mv, code):
 
 def test_bal_null_of_the_nominal_lane(params):
     model = LaneModel(params, seed=4)
-    null, echo = expect.bal_null(model, 32)
+    null, tried = expect.bal_null(model, 32)
     assert null == 2
     # The replica is too weak below the null: our echo passes with positive sign
-    assert echo[0] > 0.05 and echo[-1] < -0.05
+    assert tried[-32] > 0.05 and tried[31] < -0.05
+    assert tried[2] < 0 < tried[1] or tried[3] < 0 < tried[2]
+
+
+def test_bal_null_matches_a_full_scan(params):
+    model = LaneModel(quiet_echo(params, 1.5e-3), seed=5, noise_v=0.0, jitter_s=0.0)
+    null, _tried = expect.bal_null(model, 20)
+    scan = {code: abs(expect.echo_on_runs(model, code, 20)) for code in range(-32, 32)}
+    assert null == min(scan, key=scan.get)
 
 
 def test_bal_null_ignores_replica_lag_on_run_bits(params):
@@ -83,3 +91,19 @@ def test_eye_scan_of_a_dead_lane_has_no_window(params):
     model = LaneModel(params, fault="short_vss")
     with pytest.raises(CheckError):
         expect.eye_centre(model, {"bal": 2, "ofs_a": 0, "ofs_b": 0, "dsk": 0}, 20e-12)
+
+
+def test_eye_around_finds_the_window_of_the_code(params):
+    phase = 20e-12
+    skew = eye_skews(params, [phase], [32])[0]
+    model = LaneModel(params, skew_s=skew, seed=2)
+    codes = {"bal": 2, "ofs_a": 0, "ofs_b": 0, "dsk": 32}
+    _centre, _window, _centres, passing = expect.eye_centre(model, codes, phase)
+    first, last = expect.eye_around(model, codes, phase)
+    assert passing[first:last + 1].all()
+    assert first == 0 or not passing[first - 1]
+    assert last == 63 or not passing[last + 1]
+    assert first < 32 < last
+    # A code in a closed part of the eye has no window
+    closed = int(np.flatnonzero(~passing)[0])
+    assert expect.eye_around(model, dict(codes, dsk=closed), phase) is None
