@@ -6,7 +6,7 @@ module beacon_rx #(
     input  logic                clk,
     input  logic                rst_n,
     input  logic [LANES*16-1:0] raw,
-    output logic                valid,          // one pulse a frame
+    output logic                valid,          // one pulse a frame, held off for a symbol
     output logic [1:0]          kind,
     output logic [2:0]          count,
     output logic [LANES-1:0]    map,
@@ -83,11 +83,14 @@ module beacon_rx #(
             history_high <= {history_high[LENGTH-2:0], all_high};
             history_low <= {history_low[LENGTH-2:0], all_low};
             valid <= 1'b0;
+            // A frame matches at up to SYMBOL - 1 shifts in a row. The hold is kept that short
+            // because a die can hear its own message through the residual echo while the far
+            // end is quiet, and a longer hold could hide the far end's reply.
             if (hold != '0) begin
                 hold <= hold - 1'b1;
             end else if (&known) begin
                 valid <= 1'b1;
-                hold <= ($clog2(LENGTH+1))'(LENGTH / 2);
+                hold <= ($clog2(LENGTH+1))'(SYMBOL);
                 {map, count, kind} <= data;
             end
         end

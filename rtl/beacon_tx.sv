@@ -37,12 +37,18 @@ module beacon_tx #(
     wire last_word = word_index == ($bits(word_index))'(SYMBOL - 1);
     wire last_symbol = symbol_index == ($bits(symbol_index))'(SYMBOLS - 1);
 
+    // The first frame is taken from the inputs on the first cycle of send, whose first word
+    // repeats the sync's leading symbol
+    logic active;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            active <= 1'b0;
             word_index <= '0;
             symbol_index <= '0;
             frame <= '0;
-        end else if (!send) begin
+        end else if (!send || !active) begin
+            active <= send;
             word_index <= '0;
             symbol_index <= '0;
             frame <= encoded;
@@ -60,6 +66,6 @@ module beacon_tx #(
     end
 
     assign level = frame[symbol_index];
-    assign frame_end = send && last_word && last_symbol;
+    assign frame_end = send && active && last_word && last_symbol;
 
 endmodule

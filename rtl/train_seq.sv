@@ -3,7 +3,7 @@ module train_seq #(
     parameter int LANES = 17,
     parameter int SYMBOL = 4,
     parameter int GO_FRAMES = 2,             // countdown frames before step 5
-    parameter int ACK_FRAMES = 2
+    parameter int ACK_FRAMES = 1
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
@@ -558,7 +558,7 @@ module train_seq #(
                 tx_mode = TX_BEACON;
             end
             S_TURN_SEND: begin
-                beacon_send = timer != '0;
+                beacon_send = 1'b1;
                 beacon_kind = MSG_TURN;
                 beacon_map = skip_sig ? '0 : lane_fault;
                 tx_mode = TX_BEACON;
@@ -569,7 +569,7 @@ module train_seq #(
                 tx_mode = TX_BEACON;
             end
             S_GO_SEND: begin
-                beacon_send = timer != '0;
+                beacon_send = 1'b1;
                 beacon_kind = MSG_GO;
                 beacon_count = frames;
                 beacon_map = fault_union;
