@@ -78,8 +78,9 @@ module lane_train (
     // SIGNATURE STATE
     logic signed [15:0] best_corr, low_corr;
     logic        [13:0] best_runs, low_runs;
-    logic         [5:0] echo_lag;
+    logic         [5:0] echo_lag, plateau_first, plateau_last;
     logic signed [15:0] echo_corr;
+    logic               plateau_seen, plateau_open;
     logic         [6:0] saved_a, saved_b;
     logic               up_zero, up_one, down_zero, down_one;
     wire          [15:0] best_size = best_corr < 0 ? 16'(-best_corr) : 16'(best_corr);
@@ -119,6 +120,10 @@ module lane_train (
             low_runs <= '0;
             echo_lag <= '0;
             echo_corr <= '0;
+            plateau_first <= '0;
+            plateau_last <= '0;
+            plateau_seen <= 1'b0;
+            plateau_open <= 1'b0;
             sig_lag <= '0;
             sig_dsk <= '0;
             saved_a <= '0;
@@ -189,20 +194,34 @@ module lane_train (
                 end
 
                 // STEP 3, BALANCE
+                // Run bits agree with our bit at the echo's lag and at one lag either side,
+                // so the probe keeps the middle of the first run of decisive lags. A lag one
+                // off would let a transition bit into the balance count.
                 OP_PROBE_START: begin
                     bal_next <= 6'b100000;
                     bal_write <= 1'b1;
                     echo_corr <= 16'sh8000;
+                    plateau_seen <= 1'b0;
+                    plateau_open <= 1'b0;
                 end
                 OP_PROBE_LAG: begin
                     if (corr > echo_corr) begin
                         echo_corr <= corr;
                         echo_lag <= op_code;
                     end
+                    if (!corr[15] && decisive(corr_size, runs)) begin
+                        if (!plateau_seen) plateau_first <= op_code;
+                        if (!plateau_seen || plateau_open) plateau_last <= op_code;
+                        plateau_seen <= 1'b1;
+                        plateau_open <= !plateau_seen || plateau_open;
+                    end else begin
+                        plateau_open <= 1'b0;
+                    end
                 end
                 OP_BAL_ZERO: begin
                     bal_next <= '0;
                     bal_write <= 1'b1;
+                    if (plateau_seen) echo_lag <= 6'(({1'b0, plateau_first} + {1'b0, plateau_last}) >> 1);
                 end
                 OP_BAL_DECIDE: begin
                     if (op_step != '0) begin
