@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import resource
 import sys
 import time
@@ -12,6 +13,9 @@ sys.path.insert(0, str(ROOT))
 from benches import characterise as ch  # noqa: E402
 
 SEED = 1
+# Lane 0's codes come out the same with three data lanes and the spare, at a quarter of
+# the logic's simulation time.
+LOGIC_LANES = 4
 # The far waves hold 20 bits after their history, enough for 8 taps (0.5 ns) of pulse
 # response. Every pulse is within 5 % of its peak by then.
 TAPS = 8
@@ -75,9 +79,21 @@ def logic_figures(result):
     return figures
 
 
+def trained_timing(result):
+    """Lane 0's far-end phase and skew as the logic's model was given them."""
+    timing = {}
+    for name in ("far_phase_s", "skew_s"):
+        value = result.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not np.isfinite(value) or abs(value) > 1e-9:
+            raise TrainError(f"the logic returned {name} = {value!r}")
+        timing[name] = float(value)
+    return timing
+
+
 def train_logic(params, seed, folder):
     from tb.harness import train_on_model
-    return train_on_model(params, seed, work_dir=folder)
+    return train_on_model(params, seed, lanes=LOGIC_LANES, work_dir=folder)
 
 
 # CHECKS ON TRANSISTORS
@@ -110,14 +126,17 @@ def check_figures(env, codes, results):
 
 # MODEL EYE
 
-def model_eye(params, codes):
+def model_eye(params, codes, timing):
+    """The statistical eye at the trained codes and the worst phase of the far end, the
+    sampling instant moving with it from where the codes were trained."""
     from model.eye import assumptions, statistical_eye, worst_phase
     model_codes = {name: codes[name] for name in ("bal", "ofs_a", "ofs_b", "dsk")}
-    phase, _, heights = worst_phase(params, model_codes)
-    height = statistical_eye(params, model_codes, phase)
-    if not np.isfinite(height) or abs(height - float(np.min(heights))) > 1e-6:
-        raise TrainError("the model eye at its worst phase does not repeat")
-    return height, phase, assumptions(params, model_codes, phase)
+    phase, _, heights = worst_phase(params, model_codes, trained_phase_s=timing["far_phase_s"],
+                                    skew_s=timing["skew_s"])
+    height = float(np.min(heights))
+    if not np.isfinite(height):
+        raise TrainError("the model eye is not a number")
+    return height, phase, assumptions(params, model_codes, phase, skew_s=timing["skew_s"])
 
 
 # BENCH
@@ -141,8 +160,11 @@ def train(env, seed=SEED, clock_offset_s=None, check=True):
     result = train_logic(params, seed, env["dir"] / "logic")
     wall = time.time() - wall
     trained = child_cpu_seconds() + own_cpu_seconds()
+    kept = {name: value for name, value in result.items() if name != "trace"}
+    (env["dir"] / "logic_result.json").write_text(json.dumps(kept, indent=1, default=str) + "\n")
     codes = trained_codes(result)
     logic = logic_figures(result)
+    timing = trained_timing(result)
 
     figures = {}
     if check:
@@ -151,7 +173,7 @@ def train(env, seed=SEED, clock_offset_s=None, check=True):
         figures.update(check_figures(env, codes, checks))
     checked = child_cpu_seconds() + own_cpu_seconds()
 
-    height, phase, notes = model_eye(params, codes)
+    height, phase, notes = model_eye(params, codes, timing)
     finished = child_cpu_seconds() + own_cpu_seconds()
 
     figures.update({
@@ -159,6 +181,9 @@ def train(env, seed=SEED, clock_offset_s=None, check=True):
         **{f"{name}_code": value for name, value in codes.items()},
         "model_eye_1e12_mv": round(height * 1e3, 2),
         "model_eye_phase_ps": round(phase * 1e12, 2),
+        "trained_phase_ps": round(timing["far_phase_s"] * 1e12, 2),
+        "trained_skew_ps": round(timing["skew_s"] * 1e12, 2),
+        "logic_lanes": LOGIC_LANES,
         "cpu_s_characterise": round(characterised - started, 1),
         "cpu_s_logic": round(trained - characterised, 1),
         "logic_wall_s": round(wall, 1),

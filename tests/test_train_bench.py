@@ -162,3 +162,16 @@ def test_deskew_deck_sets_the_code_and_runs_past_the_slowest_path():
     assert deck.stop_time == pytest.approx(0.63e-9)
     for code, stop in ch.DESKEW_STOPS.items():
         assert stop > ch.CLOCK_START + ch.PERIOD_8G + 0.24e-9 + code * 4e-12
+
+
+def test_trained_timing():
+    timing = train.trained_timing({"far_phase_s": 23e-12, "skew_s": -4e-12})
+    assert timing == {"far_phase_s": 23e-12, "skew_s": -4e-12}
+
+
+@pytest.mark.parametrize("result", [{"skew_s": 0.0}, {"far_phase_s": None, "skew_s": 0.0},
+                                    {"far_phase_s": 23.0, "skew_s": 0.0},
+                                    {"far_phase_s": float("nan"), "skew_s": 0.0}])
+def test_trained_timing_missing_or_garbled_fails(result):
+    with pytest.raises(train.TrainError):
+        train.trained_timing(result)
