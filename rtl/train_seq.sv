@@ -535,11 +535,10 @@ module train_seq #(
         acc_clear = phase == PH_SETTLE;
         acc_enable = phase == PH_DWELL;
         case (state)
-            S_BAL:             lag_select = LAG_ECHO;
+            S_BAL:                lag_select = LAG_ECHO;
             S_SIG_DSK, S_SIG_LOW: lag_select = LAG_SIGNATURE;
-            default:           lag_select = LAG_SWEEP;
+            default:              lag_select = LAG_SWEEP;
         endcase
-        if (state == S_PROBE || state == S_SIG_LAG) lag_select = LAG_SWEEP;
     end
 
     assign sweep_lag = 6'(index);
