@@ -122,6 +122,9 @@ class PairRun:
         if self.case.stop == "step5":
             # Both dies past the echo-null turns (steps 2 to 4)
             return all(self.states[die] >= STATES.index("DSK_WAIT") for die in dies)
+        if self.case.stop == "turn":
+            # Side A through steps 2 to 4 and handing the turn over
+            return self.states[0] >= STATES.index("TURN_SEND")
         return False
 
     async def snapshot(self):
@@ -174,23 +177,34 @@ class PairRun:
         return registers
 
 
-@cocotb.test()
-async def case(dut):
-    spec = json.loads(Path(os.environ["DUPLEX_CASE"]).read_text())
+async def run_case(dut, spec):
     result = {"name": spec["name"], "checks": [], "figures": {}}
     try:
+        start = time.process_time()
         run = PairRun(dut, spec)
         registers = await run.run()
         mark = time.process_time()
         result["checks"], result["figures"] = run.case.evaluate(run, registers)
-        result["figures"]["check_cpu_s"] = round(time.process_time() - mark, 1)
         result["trace"] = run.trace
+        result["figures"]["check_cpu_s"] = round(time.process_time() - mark, 1)
         result["figures"]["loop_cpu_s"] = round(run.python_s, 1)
-        result["figures"]["sim_cpu_s"] = round(time.process_time(), 1)
+        result["figures"]["case_cpu_s"] = round(time.process_time() - start, 1)
         result["states"] = STATES
     except Exception as exc:
         result["error"] = "".join(traceback.format_exception(exc))[-4000:]
-    Path(os.environ["DUPLEX_RESULT"]).write_text(json.dumps(result))
+    return result
+
+
+@cocotb.test()
+async def cases_in_turn(dut):
+    """Every case of the list in one simulation, each from its own reset; a result file is
+    written after each case, so a crash keeps the results before it."""
+    specs = json.loads(Path(os.environ["DUPLEX_CASE"]).read_text())
+    results = []
+    for spec in specs:
+        results.append(await run_case(dut, spec))
+        Path(os.environ["DUPLEX_RESULT"]).write_text(json.dumps(results))
+        await Timer(100, "ns")
 
 
 @cocotb.test()

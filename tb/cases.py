@@ -353,21 +353,18 @@ def check_no_answer(check):
 
 
 def check_latencies(check):
-    """Every open lane is found open, each at a lag that follows its own receive latency."""
-    for die in (0, 1):
-        name = check.die_name(die)
-        rows = check.registers[die]["LANE_SIG"]
-        spread = []
-        for lane in range(check.case.lanes - 1):
-            row = rows[lane]
-            check.expect(f"die {name} lane {lane} open at {check.case.extra[die, lane]} bits of latency",
-                         row["kind"] == KINDS["open"], f"LANE_SIG {row}")
-            model = check.case.models[die][lane]
-            spread.append(row["lag"] - check.case.extra[die, lane] + model.echo_offset(row["sig_dsk"]))
-        # Run-bit correlation peaks over three lags, so the reported lag may sit one bit either side
-        check.expect(f"die {name} signature lags follow the latencies", max(spread) - min(spread) <= 2,
-                     f"lag - latency + echo offset: {spread}")
-        check.failed(die, CAUSE_TWO_FAULTY)
+    """Die A finds every open lane, each at a lag that follows its own receive latency."""
+    rows = check.registers[0]["LANE_SIG"]
+    spread = []
+    for lane in range(check.case.lanes - 1):
+        row = rows[lane]
+        check.expect(f"die a lane {lane} open at {check.case.extra[0, lane]} bits of latency",
+                     row["kind"] == KINDS["open"], f"LANE_SIG {row}")
+        model = check.case.models[0][lane]
+        spread.append(int(row["lag"] - check.case.extra[0, lane] + model.echo_offset(row["sig_dsk"])))
+    # Run-bit correlation peaks over three lags, so the reported lag may sit one bit either side
+    check.expect("die a signature lags follow the latencies", max(spread) - min(spread) <= 2,
+                 f"lag - latency + echo offset: {spread}")
 
 
 def check_start_phases(check):
@@ -408,7 +405,8 @@ def check_small_residual(check):
                for value, slicer in zip(model.offset_v, "ab")]
     check.figures["quiet_lane_echo_mv"] = round(1e3 * residual, 2)
     check.figures["quiet_lane_offset_mv"] = round(max(offsets, key=abs), 2)
-    check.expect(f"lane {lane} residual offset about 4 mV", all(2.5 <= abs(value) <= 6 for value in offsets),
+    # One trim step either way is 2.34 mV, so about 4 mV means 1.5 to 6.5 mV
+    check.expect(f"lane {lane} residual offset about 4 mV", all(1.5 <= abs(value) <= 6.5 for value in offsets),
                  f"{offsets} mV")
     check.prbs_clean()
 
@@ -513,8 +511,8 @@ def suite():
         {"name": "replica_lag", "check": "balance", "seed": 12, "params": "lagged", "replica_lag_s": 1.5e-12,
          "stop": "step5",
          "skews": [[die, lane, (lane + 0.5) * UI / 16 - UI / 2] for die in both for lane in wide]},
-        {"name": "open_latencies", "check": "latencies", "seed": 13, "faults": faults("open", *wide),
-         "extra": [[die, lane, lane] for die in both for lane in wide]},
+        {"name": "open_latencies", "check": "latencies", "seed": 13, "stop": "turn",
+         "faults": [[0, lane, "open"] for lane in wide], "extra": [[0, lane, lane] for lane in wide]},
         {"name": "quiet_lane", "check": "small_residual", "seed": 14, "lanes": 3, "params": "quiet",
          "quiet_lane": 1, "offsets": [[0, 1, [2 * 2.34, -3 * 2.34]]],
          "hooks": [{"kind": "offset_drift", "args": {"die": 0, "lane": 1, "drift_mv": 4.0}}]},

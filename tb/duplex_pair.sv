@@ -6,7 +6,8 @@ module duplex_pair #(
     parameter logic [7:0]  SETTLE = 8'd12,
     parameter logic [3:0]  LAG_BASE = 4'd4,
     parameter logic [23:0] TIMEOUT = 24'd16384,
-    parameter logic [7:0]  DWELL_SIG = 8'd4
+    parameter logic [7:0]  DWELL_SIG = 8'd4,
+    parameter logic [7:0]  DWELL_ZQ = 8'd8
 ) ();
 
     localparam int PROBE = 35;  // per lane: tx_idle, dsk, ofs_b, ofs_a, bal, tx_d
@@ -77,7 +78,8 @@ module duplex_pair #(
     logic train_done_b, train_fail_b, link_up_b;
 
     duplex_phy #(
-        .LANES(LANES), .SETTLE(SETTLE), .LAG_BASE(LAG_BASE), .TIMEOUT(TIMEOUT), .DWELL_SIG(DWELL_SIG)
+        .LANES(LANES), .SETTLE(SETTLE), .LAG_BASE(LAG_BASE), .TIMEOUT(TIMEOUT), .DWELL_SIG(DWELL_SIG),
+        .DWELL_ZQ(DWELL_ZQ)
     ) die_a (
         .clk_word(clk_word_a), .clk_ser(clk_ser_a), .rst_n(rst_n_a), .side_b(1'b0),
         .psel(psel_a), .penable(penable_a), .pwrite(pwrite_a), .paddr(paddr_a), .pwdata(pwdata_a),
@@ -89,7 +91,8 @@ module duplex_pair #(
     );
 
     duplex_phy #(
-        .LANES(LANES), .SETTLE(SETTLE), .LAG_BASE(LAG_BASE), .TIMEOUT(TIMEOUT), .DWELL_SIG(DWELL_SIG)
+        .LANES(LANES), .SETTLE(SETTLE), .LAG_BASE(LAG_BASE), .TIMEOUT(TIMEOUT), .DWELL_SIG(DWELL_SIG),
+        .DWELL_ZQ(DWELL_ZQ)
     ) die_b (
         .clk_word(clk_word_b), .clk_ser(clk_ser_b), .rst_n(rst_n_b), .side_b(1'b1),
         .psel(psel_b), .penable(penable_b), .pwrite(pwrite_b), .paddr(paddr_b), .pwdata(pwdata_b),

@@ -37,7 +37,10 @@ def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None):
         pickle.dump(params, handle)
     spec = {"name": "train", "check": "train", "seed": int(seed), "lanes": lanes, "params": str(path),
             "faults": [[die, 0, fault0] for die in (0, 1)] if fault0 != "healthy" else []}
-    result = sim.run(runner, build_dir, "case", spec, work_dir / "run")
+    results = sim.run(runner, build_dir, "cases_in_turn", [spec], work_dir / "run")
+    if len(results) != 1:
+        raise sim.SimulationError("train_on_model: the simulation gave no result for its case")
+    result = results[0]
     if "error" in result:
         raise sim.SimulationError(f"train_on_model: {result['error']}")
     figures = result["figures"]

@@ -1,5 +1,6 @@
 import argparse
 import json
+import pickle
 import resource
 import sys
 from pathlib import Path
@@ -40,14 +41,15 @@ def main():
     args = parser.parse_args()
 
     from tb import sim
-    from tb.cases import suite
+    from tb.cases import load_params, suite
 
     work = Path(args.work)
     specs = suite()
     wanted = set(args.only) if args.only else None
     builds = {}
     try:
-        for lanes in sorted({spec.get("lanes", 17) for spec in specs} | {17}):
+        for lanes in sorted({spec.get("lanes", 17) for spec in specs if wanted is None or spec["name"] in wanted}
+                            | {17}):
             builds[lanes] = (sim.build(lanes, work / f"sim_build_{lanes}"), work / f"sim_build_{lanes}")
     except sim.SimulationError as exc:
         print(f"logic: {exc}", file=sys.stderr)
@@ -66,18 +68,31 @@ def main():
             broken.append("reset")
         figures.update(result.get("figures", {}))
 
-    for spec in specs:
-        if wanted is not None and spec["name"] not in wanted:
-            continue
+    # One simulation a build, running its cases in turn; lane figures are made here and passed
+    # pickled, so the simulator's Python needn't build them
+    chosen = [spec for spec in specs if wanted is None or spec["name"] in wanted]
+    for lanes in sorted({spec.get("lanes", 17) for spec in chosen}):
+        group = [dict(spec) for spec in chosen if spec.get("lanes", 17) == lanes]
+        for spec in group:
+            folder = work / spec["name"]
+            folder.mkdir(parents=True, exist_ok=True)
+            path = folder / "params.pkl"
+            with open(path, "wb") as handle:
+                pickle.dump(load_params(spec), handle)
+            spec["params"] = str(path)
         try:
-            result = sim.run(*builds[spec.get("lanes", 17)], "case", spec, work / spec["name"])
+            results = sim.run(*builds[lanes], "cases_in_turn", group, work / f"lanes_{lanes}")
         except Exception as exc:
-            result = {"name": spec["name"], "checks": [], "error": str(exc)}
-        cases += 1
-        failures += report(result)
-        if "error" in result:
-            broken.append(spec["name"])
-        (work / spec["name"] / "summary.json").write_text(json.dumps(result))
+            results = [{"name": group[0]["name"], "checks": [], "error": str(exc)}]
+        done = {result["name"] for result in results}
+        results += [{"name": spec["name"], "checks": [], "error": "the simulation ended before this case"}
+                    for spec in group if spec["name"] not in done]
+        for result in results:
+            cases += 1
+            failures += report(result)
+            if "error" in result:
+                broken.append(result["name"])
+            (work / result["name"] / "summary.json").write_text(json.dumps(result))
 
     print(f"failures = {failures}")
     print(f"cases = {cases}")

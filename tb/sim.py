@@ -12,8 +12,9 @@ TOP = "duplex_pair"
 # The bench's receive latency is 72 to 87 bits (the model is asked every 8 cycles), so the lag
 # window starts 8 words back and a code change needs 18 words to reach the counts. A state
 # times out after 6000 words, which covers side B's wait through a 1 us reset skew and side A's
-# steps 1 to 4. The signature dwells 8 words a lag, for about 30 run bits.
-PARAMETERS = {"SETTLE": 18, "LAG_BASE": 8, "TIMEOUT": 6000, "DWELL_SIG": 8}
+# steps 1 to 4. The signature dwells 8 words a lag, for about 30 run bits, and the model's
+# impedance comparison is noise-free, so 4 words a decision will do.
+PARAMETERS = {"SETTLE": 18, "LAG_BASE": 8, "TIMEOUT": 6000, "DWELL_SIG": 8, "DWELL_ZQ": 4}
 
 
 class SimulationError(Exception):
@@ -62,8 +63,10 @@ def build(lanes, build_dir):
 
 
 def run(runner, build_dir, test, spec, work_dir, plusargs=()):
-    """Runs one cocotb test of tb.bench on a built pair and returns its result dictionary."""
-    work_dir = Path(work_dir)
+    """Runs one cocotb test of tb.bench on a built pair and returns what it wrote: a result
+    dictionary, or for cases_in_turn a list of them (spec is then a list)."""
+    work_dir = Path(work_dir).resolve()
+    build_dir = Path(build_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
     spec_path = work_dir / "case.json"
     result_path = work_dir / "result.json"
@@ -75,6 +78,8 @@ def run(runner, build_dir, test, spec, work_dir, plusargs=()):
         "DUPLEX_CASE": str(spec_path),
         "DUPLEX_RESULT": str(result_path),
         "COCOTB_RANDOM_SEED": "1",
+        "OPENBLAS_NUM_THREADS": "1",
+        "OMP_NUM_THREADS": "1",
     }
     log = work_dir / "sim.log"
     try:
@@ -82,11 +87,11 @@ def run(runner, build_dir, test, spec, work_dir, plusargs=()):
                     test_dir=work_dir, extra_env=env, plusargs=list(plusargs),
                     results_xml=str(work_dir / "results.xml"), log_file=log)
     except Exception as exc:
-        raise SimulationError(f"{spec.get('name', test)}: the simulation did not run: {exc}") from None
+        raise SimulationError(f"{test}: the simulation did not run: {exc}") from None
     if not result_path.exists():
         tail = log.read_text()[-3000:] if log.exists() else "no log"
-        raise SimulationError(f"{spec.get('name', test)}: the simulation wrote no result\n{tail}")
+        raise SimulationError(f"{test}: the simulation wrote no result\n{tail}")
     try:
         return json.loads(result_path.read_text())
     except json.JSONDecodeError as exc:
-        raise CheckError(f"{spec.get('name', test)}: unreadable result: {exc}") from None
+        raise CheckError(f"{test}: unreadable result: {exc}") from None
