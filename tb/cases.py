@@ -368,16 +368,26 @@ def check_latencies(check):
 
 
 def check_start_phases(check):
+    """Each lane starts its words at its own phase, and every lane's slip follows its latency:
+    received bit q carries the far end's bit q - latency + offset, so slip - latency + offset
+    is one number for all lanes of a die."""
     check.trained()
     check.unrepaired()
     check.prbs_clean()
     for die in (0, 1):
-        slips = [check.registers[die]["LANE_ALIGN"][lane]["slip"] for lane in range(check.case.lanes - 1)]
-        phases = sorted({int(check.case.extra[die, lane]) % 16 for lane in range(check.case.lanes - 1)})
-        check.expect(f"die {check.die_name(die)} meets all 16 word start phases", phases == list(range(16)),
-                     f"phases {phases}")
-        check.expect(f"die {check.die_name(die)} slips lanes 16 different ways", len(set(slips)) == 16,
-                     f"slips {slips}")
+        name = check.die_name(die)
+        phases, spread = set(), []
+        for lane in range(check.case.lanes - 1):
+            codes = check.case.link.codes[die][lane]
+            end = check.case.link.ends[die][lane]
+            offset = check.case.models[die][lane].far_offset(codes["dsk"], end.far_phase_s)
+            slip = check.registers[die]["LANE_ALIGN"][lane]["slip"]
+            phases.add(int(check.case.extra[die, lane] - offset) % 16)
+            spread.append(int(slip - check.case.extra[die, lane] + offset) % 16)
+        check.expect(f"die {name} lanes start their words at all 16 phases", len(phases) == 16,
+                     f"phases {sorted(phases)}")
+        check.expect(f"die {name} slips follow the latencies", len(set(spread)) == 1,
+                     f"slip - latency + offset mod 16: {spread}")
 
 
 def check_balance(check):
@@ -507,7 +517,8 @@ def suite():
         {"name": "one_sided", "check": "one_sided", "seed": 10, "lanes": 3, "faults": [[0, 1, "open"]],
          "faulty_lane": 1},
         {"name": "start_phases", "check": "start_phases", "seed": 11,
-         "extra": [[die, lane, lane] for die in both for lane in wide]},
+         "extra": [[die, lane, lane] for die in both for lane in wide],
+         "phases": [[lane, 31e-12] for lane in range(17)], "skews": [[die, lane, 0.0] for die in both for lane in range(17)]},
         {"name": "replica_lag", "check": "balance", "seed": 12, "params": "lagged", "replica_lag_s": 1.5e-12,
          "stop": "step5",
          "skews": [[die, lane, (lane + 0.5) * UI / 16 - UI / 2] for die in both for lane in wide]},

@@ -26,9 +26,13 @@ def main():
         print(f"plot: no trace in {args.summary}", file=sys.stderr)
         return 1
 
+    # Up to half a microsecond after the last step change of die A
+    states = result.get("states", [])
+    changes = [index for index in range(1, len(trace["state"])) if trace["state"][index] != trace["state"][index - 1]]
+    stop = min(len(trace["cycle"]), (changes[-1] if changes else len(trace["cycle"])) + 32)
+    trace = {key: value[:stop] for key, value in trace.items()}
     time = np.array(trace["cycle"]) * 0.5e-3
     lanes = len(trace["codes"][0])
-    states = result.get("states", [])
     figure, axes = plt.subplots(4, 1, figsize=(6.4, 6.4), sharex=True)
     axes[0].step(time, trace["zq_up"], where="post", label="zq_up")
     axes[0].step(time, trace["zq_dn"], where="post", label="zq_dn")
