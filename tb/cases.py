@@ -492,6 +492,7 @@ def suite():
     skew_a = eye_skews(ff, phases, ends)
     skew_b = eye_skews(ff, [UI - phase for phase in phases], ends)
     wide = range(16)
+    centred = eye_skews(ff, [31e-12, UI - 31e-12], [32, 32])
 
     def faults(fault, *where):
         return [[die, lane, fault] for die in both for lane in where]
@@ -516,9 +517,12 @@ def suite():
         {"name": "skewed_reset", "check": "healthy", "seed": 9, "lanes": 3, "reset_ns": [20, 1020]},
         {"name": "one_sided", "check": "one_sided", "seed": 10, "lanes": 3, "faults": [[0, 1, "open"]],
          "faulty_lane": 1},
-        {"name": "start_phases", "check": "start_phases", "seed": 11,
+        # The fast corner's deskew line holds one inner eye, so every lane samples the far end's
+        # bits at the same offset and its word start phase is set by its latency alone
+        {"name": "start_phases", "check": "start_phases", "seed": 11, "params": "ff",
          "extra": [[die, lane, lane] for die in both for lane in wide],
-         "phases": [[lane, 31e-12] for lane in range(17)], "skews": [[die, lane, 0.0] for die in both for lane in range(17)]},
+         "phases": [[lane, 31e-12] for lane in range(17)],
+         "skews": [[0, lane, centred[0]] for lane in range(17)] + [[1, lane, centred[1]] for lane in range(17)]},
         {"name": "replica_lag", "check": "balance", "seed": 12, "params": "lagged", "replica_lag_s": 1.5e-12,
          "stop": "step5",
          "skews": [[die, lane, (lane + 0.5) * UI / 16 - UI / 2] for die in both for lane in wide]},
