@@ -2,6 +2,7 @@ import argparse
 import json
 import pickle
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -57,6 +58,8 @@ def main():
     failures = cases = 0
     broken = []
     figures = {}
+    version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()
+    print(f"simulator for the reset test and every case: {version[0] if version else 'iverilog'}")
 
     if wanted is None or "reset" in wanted:
         try:
