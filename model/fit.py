@@ -1,0 +1,366 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.lane import REFLECTIONS, STEP, UI, ModelError, _code
+
+MAX_RESIDUAL = 0.1  # of the wave's own standard deviation
+MAX_TAIL = 0.05  # of the pulse peak, over the last UI of the taps
+
+
+@dataclass(frozen=True)
+class PulseFit:
+    time_s: np.ndarray  # from the launch of the bit
+    pulse_v: np.ndarray  # 0-to-1 bit response
+    level_v: float  # wave with every bit at 0
+    residual_v: float  # rms misfit over the samples used
+    spread_v: float  # rms of the samples about their mean
+    samples: int
+
+    def mid_level(self, ui):
+        """Wave with the transmitter at mid-rail: the all-zero level plus half the DC sum."""
+        per_ui = int(round(ui / (self.time_s[1] - self.time_s[0])))
+        return self.level_v + 0.5 * self.pulse_v.sum() / per_ui
+
+
+def _vector(name, data):
+    if data is None:
+        raise ModelError(f"{name} is missing")
+    try:
+        array = np.asarray(data, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ModelError(f"{name} is not numeric: {exc}") from None
+    if array.ndim != 1 or array.size < 2:
+        raise ModelError(f"{name} must be 1-D with two or more points, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=MAX_RESIDUAL, max_tail_v=None):
+    """Least-squares pulse response of a linear channel driven by known bits.
+
+    Bit k leaves at launch + k T. For every phase f on a grid of `step` inside the UI,
+        wave(launch + m T + f) = c + sum_{j < taps} b_{m-j} p(j T + f)
+    over every m whose bits are all known, and one solve gives c and p for all phases at once.
+    The pulse must have settled in its last tap, to MAX_TAIL of its peak or to max_tail_v.
+    """
+    time = _vector("time", time)
+    wave = _vector("wave", wave)
+    if wave.size != time.size:
+        raise ModelError(f"wave has {wave.size} points against {time.size} times")
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("time does not rise strictly")
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ModelError("bits must be a 1-D array of 0 and 1")
+    for name, value in (("ui", ui), ("launch", launch), ("step", step)):
+        if isinstance(value, bool) or not np.isfinite(float(value)):
+            raise ModelError(f"{name} must be a finite number")
+    ui, launch, step = float(ui), float(launch), float(step)
+    if ui <= 0 or step <= 0:
+        raise ModelError("ui and step must be positive")
+    per_ui = int(round(ui / step))
+    if abs(per_ui * step - ui) > 1e-6 * ui or per_ui < 8:
+        raise ModelError(f"step {step:.3e} s must divide the UI into 8 or more equal parts")
+    if isinstance(taps, bool) or not isinstance(taps, (int, np.integer)) or taps < 1:
+        raise ModelError(f"taps must be a positive integer, got {taps!r}")
+
+    # Rows whose samples lie inside the wave and whose bits are all given
+    phases = np.arange(per_ui) * step
+    first = max(taps - 1, int(np.ceil((time[0] - launch) / ui)))
+    last = min(bits.size - 1, int(np.floor((time[-1] - launch - phases[-1]) / ui)))
+    rows = np.arange(first, last + 1)
+    if rows.size < 2 * (taps + 1):
+        raise ModelError(f"{rows.size} usable bits for {taps} taps; the wave or the bit list is too short")
+
+    # PRBS7 repeats every 127 bits, so more taps than that can't be told apart.
+    history = rows[:, None] - np.arange(taps)[None, :]
+    design = np.hstack([np.ones((rows.size, 1)), bits[history].astype(float)])
+    samples = np.interp(launch + rows[:, None] * ui + phases[None, :], time, wave)
+    solution, _, rank, _ = np.linalg.lstsq(design, samples, rcond=None)
+    if rank < design.shape[1]:
+        raise ModelError(f"bit pattern can't separate {taps} taps (rank {rank}); use fewer taps")
+
+    misfit = samples - design @ solution
+    residual = float(np.sqrt(np.mean(misfit**2)))
+    spread = float(np.std(samples))
+    if spread == 0 or residual > max_residual * spread:
+        raise ModelError(f"bits explain the wave poorly: residual {residual * 1e3:.3g} mV rms against "
+                         f"{spread * 1e3:.3g} mV of signal; wrong bits, lag or launch time")
+
+    pulse = solution[1:].reshape(-1)  # row j holds phases of tap j, so this runs in time order
+    peak = np.max(np.abs(pulse))
+    tail = np.max(np.abs(pulse[-per_ui:]))
+    limit = MAX_TAIL * peak if max_tail_v is None else float(max_tail_v)
+    if tail > limit:
+        raise ModelError(f"pulse still at {tail * 1e3:.3g} mV ({tail / peak:.0%} of its peak) in the last of "
+                         f"{taps} taps, above {limit * 1e3:.3g} mV; more taps or an earlier launch time")
+    return PulseFit(np.arange(pulse.size) * step, pulse, float(np.mean(solution[0])), residual, spread,
+                    int(rows.size))
+
+
+# PARAMS FROM CHARACTERISATION
+
+SECTIONS = {
+    "zq": ("codes", "up_ohm", "dn_ohm"),
+    "echo": ("time", "waves", "bits", "launch"),
+    "far": ("time", "waves", "bits", "launch"),
+    "deskew": ("codes", "delay_s"),
+    "slicer": ("codes", "threshold_v"),
+    "reflection": ("time", "waves", "bits", "launch"),
+}
+REQUIRED = ("corner", "swing_v", "zq", "echo", "far", "deskew", "slicer")
+
+
+def _table(name, codes, values):
+    codes = _vector(f"{name} codes", codes)
+    values = _vector(f"{name} values", values)
+    if codes.size != values.size:
+        raise ModelError(f"{name} has {codes.size} codes and {values.size} values")
+    order = np.argsort(codes)
+    return codes[order], values[order]
+
+
+def _fit(section, name, state, taps, step, ui, max_residual, misfits, max_tail_v=None):
+    try:
+        fit = pulse_from_prbs(section["time"], section["waves"][state], section["bits"], ui,
+                              section["launch"], taps, step, max_residual, max_tail_v)
+    except ModelError as exc:
+        raise ModelError(f"{name} wave {state}: {exc}") from None
+    misfits.append(f"{name} {state} {100 * fit.residual_v / fit.spread_v:.1f}%")
+    return fit
+
+
+def _finite(name, value):
+    if isinstance(value, bool):
+        raise ModelError(f"{name} must be a finite number")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} must be a finite number") from None
+    if not np.isfinite(value):
+        raise ModelError(f"{name} must be a finite number")
+    return value
+
+
+def _late(name, pulse, step, limit):
+    peak = np.argmax(np.abs(pulse)) * step
+    if peak > limit:
+        raise ModelError(f"{name} peaks {peak * 1e12:.1f} ps after launch, later than {limit * 1e12:.1f} ps; "
+                         "the bits or launch are late")
+
+
+def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=None, max_residual=0.3):
+    """Params from the block runs at one corner (SI units throughout).
+
+    echo: e(t; bal) = e0(t) + bal de(t), a least-squares line through the pulses fitted at each
+    characterised bal code, and likewise the mid-rail level. far: one pulse for each of our own
+    held bit states. reflection (optional): the open and mid-rail-shorted returns of our own
+    bits less the echo at the bal they were taken at (key "bal", 0 if absent). Impedance,
+    deskew delay and slicer threshold are interpolated. The deskew delay runs from the far end's
+    forwarded clock edge, which leaves deskew["clock_offset_s"] (0 if absent) after its bit, and
+    slicer B's edge comes deskew["b_lag_s"] (0 if absent) after its nominal instant.
+
+    A bit list one or more UI late still fits, with the pulse moved later by as much, so the
+    peaks of the far pulse and of the balance step de must come within peak_limit_s of the
+    launch (the bit's start at the driver input), and the reflections within that plus the
+    round trip. Sections missing from char are taken from fallback when it is given.
+
+    Every wave must be explained by its bits to max_residual of its own spread. A wave against
+    bits one UI early leaves about half of it, and the preamp's gain against data state (5% by
+    its budget) far less; the misfits are listed in the notes.
+    """
+    if not isinstance(char, dict):
+        raise ModelError(f"characterisation must be a dict, got {type(char).__name__}")
+    if fallback is None:
+        missing = [key for key in REQUIRED if key not in char]
+        if missing:
+            raise ModelError(f"characterisation lacks {', '.join(missing)}")
+    elif not isinstance(fallback, cls):
+        raise ModelError("fallback must be LaneParams")
+    for key, fields in SECTIONS.items():
+        if key not in char:
+            continue
+        if not isinstance(char[key], dict):
+            raise ModelError(f"characterisation {key} must be a dict")
+        absent = [name for name in fields if name not in char[key]]
+        if absent:
+            raise ModelError(f"characterisation {key} lacks {', '.join(absent)}")
+    unknown = set(char) - set(SECTIONS) - set(REQUIRED) - {"pad_delay_s", "trace_delay_s"}
+    if unknown:
+        raise ModelError(f"characterisation has unknown keys {sorted(unknown)}")
+
+    ui = UI if fallback is None else fallback.ui_s
+    per_ui = int(round(ui / step))
+    fields = {} if fallback is None else {
+        name: getattr(fallback, name) for name in fallback.__dataclass_fields__ if not name.startswith("_")}
+    fields.update(ui_s=ui, step_s=step, source="characterised", notes=[])
+    taken = []
+    misfits = []
+
+    if "corner" in char:
+        fields["corner"] = str(char["corner"])
+    if "swing_v" in char:
+        fields["swing_v"] = char["swing_v"]
+    for key in ("pad_delay_s", "trace_delay_s"):
+        if key in char:
+            fields[key] = char[key]
+        elif fallback is None:
+            fields[key] = cls.__dataclass_fields__[key].default
+            fields["notes"].append(f"{key} typed in")
+
+    # Far end at each of our own bit states
+    if "far" in char:
+        far = char["far"]
+        if not isinstance(far["waves"], dict) or sorted(far["waves"]) != [0, 1]:
+            raise ModelError("far needs waves for our own bit held at 0 and at 1")
+        far_pulse = np.vstack([_fit(far, "far", state, taps, step, ui, max_residual, misfits).pulse_v
+                               for state in (0, 1)])
+        for state in (0, 1):
+            if far_pulse[state][np.argmax(np.abs(far_pulse[state]))] <= 0:
+                raise ModelError(f"far pulse with our bit at {state} has a negative main cursor; "
+                                 "the preamp inputs are swapped")
+            _late("far pulse", far_pulse[state], step, peak_limit_s)
+        fields["far_pulse"] = far_pulse
+    else:
+        taken.append("far")
+
+    # The echo and reflections can be small beside their own tails, so their tails are judged
+    # against the far pulse.
+    tail_v = MAX_TAIL * np.max(np.abs(fields["far_pulse"]))
+
+    # Echo against bal
+    if "echo" in char:
+        echo = char["echo"]
+        if not isinstance(echo["waves"], dict) or len(echo["waves"]) < 2:
+            raise ModelError("echo needs waves at two or more bal codes")
+        bals = sorted(echo["waves"])
+        for bal in bals:
+            _code("bal", bal)
+        fits = [_fit(echo, "echo", bal, taps, step, ui, max_residual, misfits, tail_v) for bal in bals]
+        slope, base = np.polyfit(np.array(bals, dtype=float), np.vstack([item.pulse_v for item in fits]), 1)
+        level_slope, level_base = np.polyfit(np.array(bals, dtype=float), [item.mid_level(ui) for item in fits], 1)
+        if slope.sum() / per_ui >= 0:
+            raise ModelError("residual echo rises with bal; more replica strength must reduce it, "
+                             "so the replica or preamp polarity is swapped")
+        _late("echo balance step", slope, step, peak_limit_s)
+        fields.update(echo_base=base, echo_slope=slope, echo_level=(level_base, level_slope))
+        fields["notes"].append(f"echo fitted at bal {bals}, {taps} taps")
+    else:
+        taken.append("echo")
+
+    # Tables against code
+    if "zq" in char:
+        fields["zq_codes"], fields["zq_up_ohm"] = _table("zq up", char["zq"]["codes"], char["zq"]["up_ohm"])
+        _, fields["zq_dn_ohm"] = _table("zq dn", char["zq"]["codes"], char["zq"]["dn_ohm"])
+    else:
+        taken.append("zq")
+    if "deskew" in char:
+        deskew = char["deskew"]
+        fields["dsk_codes"], fields["dsk_delay_s"] = _table("deskew", deskew["codes"], deskew["delay_s"])
+        fields["clock_reference"] = "far"
+        fields["clock_offset_s"] = _finite("deskew clock_offset_s", deskew.get("clock_offset_s", 0.0))
+        fields["b_lag_s"] = _finite("deskew b_lag_s", deskew.get("b_lag_s", 0.0))
+
+        # Each slicer's own edge, when both were timed
+        if "a_s" in deskew or "b_s" in deskew:
+            if "b_lag_s" in deskew:
+                raise ModelError("deskew gives b_lag_s and a_s, b_s; give one or the other")
+            _, edge_a = _table("deskew a", deskew["codes"], deskew.get("a_s"))
+            _, edge_b = _table("deskew b", deskew["codes"], deskew.get("b_s"))
+            lag = edge_b - edge_a
+            fields["dsk_delay_s"] = edge_a
+            fields["b_lag_s"] = float(np.mean(lag))
+            fields["notes"].append(f"slicer B {np.mean(lag) * 1e12:.2f} ps after its nominal instant "
+                                   f"({np.ptp(lag) * 1e12:.2f} ps spread over codes)")
+    else:
+        taken.append("deskew")
+    if "slicer" in char:
+        slicer = char["slicer"]
+        codes, threshold = _table("slicer", slicer["codes"], slicer["threshold_v"])
+        threshold_b = None
+        if "a_v" in slicer or "b_v" in slicer:
+            _, threshold = _table("slicer a", slicer["codes"], slicer.get("a_v"))
+            _, threshold_b = _table("slicer b", slicer["codes"], slicer.get("b_v"))
+        for table in (threshold, threshold_b):
+            if table is not None and (codes.size < 2 or np.polyfit(codes, table, 1)[0] <= 0):
+                raise ModelError("slicer threshold falls with ofs code; its sign bit is swapped")
+        fields["ofs_codes"], fields["ofs_threshold_v"] = codes, threshold
+        fields["ofs_threshold_b_v"] = threshold_b
+    else:
+        taken.append("slicer")
+
+    # Reflections, less the echo at the bal they were taken at
+    if "reflection" in char:
+        reflection = char["reflection"]
+        if not isinstance(reflection["waves"], dict) or sorted(reflection["waves"]) != sorted(REFLECTIONS):
+            raise ModelError("reflection needs waves for open and short_mid")
+        bal = _code("bal", reflection.get("bal", 0))
+        echo = fields["echo_base"] + bal * fields["echo_slope"]
+        echo_mid = fields["echo_level"][0] + bal * fields["echo_level"][1]
+        rows, levels = [], []
+        for fault, sign in zip(REFLECTIONS, (1, -1)):
+            fit = _fit(reflection, "reflection", fault, taps, step, ui, max_residual, misfits, tail_v)
+            size = max(fit.pulse_v.size, echo.size)
+            pulse = np.pad(fit.pulse_v, (0, size - fit.pulse_v.size)) - np.pad(echo, (0, size - echo.size))
+            if sign * pulse[np.argmax(np.abs(pulse))] <= 0:
+                raise ModelError(f"{fault} reflection has the wrong sign; an open line must return our "
+                                 "bits as they were sent and a short their complement")
+            _late(f"{fault} reflection", pulse, step, peak_limit_s + 2 * fields["trace_delay_s"])
+            rows.append(pulse)
+            levels.append(fit.mid_level(ui) - echo_mid)
+        size = max(row.size for row in rows)
+        fields["reflection_pulse"] = np.vstack([np.pad(row, (0, size - row.size)) for row in rows])
+        fields["reflection_level"] = tuple(levels)
+    elif fallback is None:
+        fields["reflection_pulse"] = None
+        fields["reflection_level"] = (0.0, 0.0)
+    else:
+        taken.append("reflection")
+
+    if misfits:
+        fields["notes"].append(f"fit residual in % of each wave's spread: {', '.join(misfits)}")
+    if taken:
+        fields["notes"].append(f"{', '.join(taken)} from {fallback.source} {fallback.corner} figures")
+    return cls(**fields)
+
+
+# CHARACTERISATION FROM A MODEL
+
+def characterisation_from_params(params, bals=(-8, 2, 12), count=300, far_launch=0.4e-9, seed=1):
+    """The train bench's characterisation dict, made from a model's own equations on an uneven
+    time grid like a simulator's. It gives known answers for from_characterisation. The deskew
+    delays are the model's own, so with the far end at phase 0 both sample at the same instants."""
+    from benches.prbs import prbs7
+    from model.lane import hybrid_output
+
+    ui = params.ui_s
+    random = np.random.default_rng(seed)
+    time = np.cumsum(random.uniform(0.2e-12, 1.0e-12, int(count * ui / 0.5e-12) + 4000))
+    time = time[time < count * ui + far_launch]
+    ours = prbs7(count, side="a")
+    theirs = prbs7(count, side="b")
+    held = {state: np.full(count + 40, state, dtype=np.uint8) for state in (0, 1)}
+
+    echo = {bal: hybrid_output(params, time, ours, None, bal, far_launch) for bal in bals}
+    reflection = {fault: hybrid_output(params, time, ours, None, 0, far_launch, fault) for fault in REFLECTIONS}
+    # Our bit held from well before the record, so the pad state never changes
+    far = {state: hybrid_output(params, time + 20 * ui, held[state], theirs, 2, far_launch + 20 * ui)
+           for state in (0, 1)}
+    zq = np.arange(0, 64, 4)
+    dsk = np.arange(0, 64, 7)
+    ofs = np.arange(-63, 64, 9)
+    return {
+        "corner": params.corner,
+        "zq": {"codes": zq.tolist(), "up_ohm": [params.impedance("up", code) for code in zq],
+               "dn_ohm": [params.impedance("dn", code) for code in zq]},
+        "echo": {"time": time, "waves": echo, "bits": ours, "launch": 0.0},
+        "far": {"time": time, "waves": far, "bits": theirs, "launch": far_launch},
+        "reflection": {"time": time, "waves": reflection, "bits": ours, "launch": 0.0, "bal": 0},
+        "deskew": {"codes": dsk.tolist(), "delay_s": [params.delay(code) for code in dsk], "clock_offset_s": 0.0},
+        "slicer": {"codes": ofs.tolist(), "threshold_v": [params.threshold(code) for code in ofs]},
+        "swing_v": params.swing_v,
+        "pad_delay_s": params.pad_delay_s,
+        "trace_delay_s": params.trace_delay_s,
+    }

@@ -1,0 +1,408 @@
+import numpy as np
+import pytest
+
+from benches import characterise as ch
+from benches import prbs
+
+UI = ch.UI
+VDD = 0.7
+
+
+# IMPEDANCE FROM AN OPERATING POINT
+
+def test_impedance_known_answers():
+    assert ch.impedance("up", VDD, 0.35, 7e-3) == pytest.approx(50.0)
+    assert ch.impedance("dn", VDD, 0.35, -7e-3) == pytest.approx(50.0)
+    assert ch.impedance("up", VDD, 0.30, 8e-3) == pytest.approx(50.0)
+    assert ch.impedance("dn", VDD, 0.30, -6e-3) == pytest.approx(50.0)
+
+
+def test_impedance_catches_a_factor_of_two():
+    assert ch.impedance("up", VDD, 0.35, 3.5e-3) == pytest.approx(100.0)
+    assert ch.impedance("dn", VDD, 0.35, -14e-3) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("half, current", [("up", -7e-3), ("dn", 7e-3), ("up", 0.0)])
+def test_impedance_current_the_wrong_way_fails(half, current):
+    with pytest.raises(ch.CharacteriseError, match="wrong way"):
+        ch.impedance(half, VDD, 0.35, current)
+
+
+@pytest.mark.parametrize("pad, current", [(None, 7e-3), (float("nan"), 7e-3), (0.35, None),
+                                          (0.8, 7e-3), (-0.1, 7e-3)])
+def test_impedance_missing_or_garbled_input_fails(pad, current):
+    with pytest.raises(ch.CharacteriseError):
+        ch.impedance("up", VDD, pad, current)
+
+
+def test_impedance_unknown_half_fails():
+    with pytest.raises(ch.CharacteriseError, match="half"):
+        ch.impedance("left", VDD, 0.35, 7e-3)
+
+
+class FakeResult:
+    def __init__(self, waves=None, log=""):
+        self.waves = waves or {}
+        self.log = log
+
+
+def test_impedances_read_each_code_from_its_own_source():
+    waves = {"v(pad0)": np.array([0.35]), "i(vpad0)": np.array([2.5e-3]),
+             "v(pad31)": np.array([0.35]), "i(vpad31)": np.array([7e-3])}
+    table = ch.impedances({"vdd": VDD}, FakeResult(waves), "up", [0, 31])
+    assert table[0] == pytest.approx(140.0)
+    assert table[31] == pytest.approx(50.0)
+
+
+def test_impedances_missing_code_fails():
+    waves = {"v(pad0)": np.array([0.35]), "i(vpad0)": np.array([2.5e-3])}
+    with pytest.raises(ch.CharacteriseError, match="lacks"):
+        ch.impedances({"vdd": VDD}, FakeResult(waves), "up", [0, 31])
+
+
+def test_fifty_ohm_code_interpolates_conductance():
+    table = {0: 1 / 0.005, 32: 1 / 0.021, 63: 1 / 0.030}
+    assert ch.fifty_ohm_code(table) == pytest.approx(30.0)
+    assert ch.fifty_ohm_code({63: 1 / 0.030, 0: 1 / 0.005, 32: 1 / 0.021}) == pytest.approx(30.0)
+
+
+def test_fifty_ohm_code_needs_a_rising_conductance():
+    with pytest.raises(ch.CharacteriseError, match="does not rise"):
+        ch.fifty_ohm_code({0: 40.0, 63: 140.0})
+
+
+# RESIDUAL ECHO
+
+def _echo_case(residual_peak_v=0.02, negative=False):
+    time = np.arange(0, 4e-9, 0.5e-12)
+    bits = prbs.prbs7(64)
+    index = np.minimum((time / UI).astype(int), bits.size - 1)
+    line = 0.175 + 0.35 * bits[index]
+    replica = line.copy()
+    spike = residual_peak_v * np.exp(-(((time - 2.5e-9) / 5e-12) ** 2))
+    line = line + (-spike if negative else spike)
+    return time, line, replica
+
+
+def test_residual_known_answer():
+    time, line, replica = _echo_case(0.02)
+    pct, peak, swing = ch.residual_echo_pct(time, line, replica, 0.5e-9)
+    assert peak == pytest.approx(0.02, rel=1e-3)
+    assert swing == pytest.approx(0.37, rel=1e-3)
+    assert pct == pytest.approx(100 * 0.02 / 0.37, rel=1e-3)
+
+
+def test_residual_negative_peak_counts():
+    time, line, replica = _echo_case(0.03, negative=True)
+    _, peak, _ = ch.residual_echo_pct(time, line, replica, 0.5e-9)
+    assert peak == pytest.approx(0.03, rel=1e-3)
+
+
+def test_residual_takes_the_worst_of_unequal_peaks_in_both_orders():
+    time, line, replica = _echo_case(0.0)
+    early = 0.01 * np.exp(-(((time - 1.5e-9) / 5e-12) ** 2))
+    late = -0.03 * np.exp(-(((time - 3.0e-9) / 5e-12) ** 2))
+    first, _ = ch.residual_peak(time, line + early + late, replica, 0.5e-9)
+    second, _ = ch.residual_peak(time, line - early * 3 - late / 3, replica, 0.5e-9)
+    assert first == pytest.approx(0.03, rel=1e-3)
+    assert second == pytest.approx(0.03, rel=1e-3)
+
+
+def test_residual_ignores_start_up():
+    time, line, replica = _echo_case(0.0)
+    line = line + 0.1 * np.exp(-(((time - 0.2e-9) / 5e-12) ** 2))
+    peak, _ = ch.residual_peak(time, line, replica, 0.5e-9)
+    assert peak < 1e-6
+
+
+def test_residual_of_the_line_alone_does_not_pass():
+    # The line instead of line minus replica must read far above the specification's 15 %
+    time, line, replica = _echo_case(0.02)
+    pct, _, _ = ch.residual_echo_pct(time, line, np.zeros_like(line), 0.5e-9)
+    assert pct > 100
+
+
+def test_residual_swing_comes_from_the_line_not_the_residual():
+    time, line, replica = _echo_case(0.02)
+    pct_half, _, _ = ch.residual_echo_pct(time, 0.5 * line, 0.5 * replica, 0.5e-9)
+    pct, _, _ = ch.residual_echo_pct(time, line, replica, 0.5e-9)
+    assert pct_half == pytest.approx(pct, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "none", "flat", "window"])
+def test_residual_garbled_input_fails(change):
+    time, line, replica = _echo_case(0.02)
+    start = 0.5e-9
+    if change == "nan":
+        line[100] = np.nan
+    elif change == "short":
+        replica = replica[:-5]
+    elif change == "none":
+        replica = None
+    elif change == "flat":
+        line = np.full_like(line, 0.35)
+        replica = line.copy()
+    elif change == "window":
+        start = 5e-9
+    with pytest.raises(ch.CharacteriseError):
+        ch.residual_peak(time, line, replica, start)
+
+
+# DELAY FROM EDGES
+
+def _clock(time, period, delay, rest_low=True, duty=0.5, edge=10e-12):
+    """A clock of 0/VDD starting low, first rise at delay, with linear edges."""
+    phase = (time - delay) % period
+    high = np.clip(phase / edge, 0, 1) * np.clip((duty * period + edge - phase) / edge, 0, 1)
+    wave = VDD * high
+    if rest_low:
+        wave[time < delay] = 0.0
+    return wave
+
+
+def test_ordered_pairs_beyond_a_period():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    period = 125e-12
+    source = _clock(time, period, 100e-12)
+    target = _clock(time, period, 100e-12 + 287e-12)
+    for rising in (True, False):
+        starts, delays = ch.ordered_pairs(time, source, target, VDD / 2, rising)
+        assert delays == pytest.approx(np.full(delays.size, 287e-12), abs=0.1e-12)
+        assert starts[0] == pytest.approx(105e-12 if rising else 167.5e-12, abs=0.1e-12)
+
+
+def test_ordered_pairs_tell_apart_factor_two():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    source = _clock(time, 125e-12, 100e-12)
+    _, short = ch.ordered_pairs(time, source, _clock(time, 125e-12, 240e-12), VDD / 2, True)
+    _, long = ch.ordered_pairs(time, source, _clock(time, 125e-12, 380e-12), VDD / 2, True)
+    assert short[-1] == pytest.approx(140e-12, abs=0.1e-12)
+    assert long[-1] == pytest.approx(280e-12, abs=0.1e-12)
+
+
+def test_ordered_pairs_inverted_target_fails():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    source = _clock(time, 125e-12, 100e-12)
+    inverted = VDD - _clock(time, 125e-12, 150e-12, rest_low=False)
+    with pytest.raises(ch.CharacteriseError):
+        ch.ordered_pairs(time, source, inverted, VDD / 2, True)
+
+
+def test_ordered_pairs_without_target_edges_fail():
+    time = np.arange(0, 0.5e-9, 0.25e-12)
+    source = _clock(time, 125e-12, 100e-12)
+    with pytest.raises(ch.ShortRun, match="no rising edge"):
+        ch.ordered_pairs(time, source, np.zeros_like(time), VDD / 2, True)
+
+
+def test_delay_in_window_takes_the_last_pair_inside():
+    starts = np.array([100, 225, 350, 475, 600]) * 1e-12
+    delays = np.array([200, 201, 202, 260, 261]) * 1e-12
+    assert ch.delay_in_window(starts, delays, 200e-12, 560e-12) == pytest.approx(202e-12)
+    assert ch.delay_in_window(starts, delays, 400e-12, 900e-12) == pytest.approx(261e-12)
+    with pytest.raises(ch.CharacteriseError, match="no edge pair"):
+        ch.delay_in_window(starts, delays, 500e-12, 700e-12)
+
+
+def test_delay_near_resolves_whole_periods_and_the_edge_sense():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    period = 125e-12
+    source = _clock(time, period, 100e-12)
+    # clkb rises on the source's falls, 290 ps later
+    clkb = VDD - _clock(time, period, 100e-12 + 290e-12, rest_low=False)
+    delay = ch.delay_near(time, source, clkb, VDD / 2, False, True, 200e-12, 1.9e-9, 287e-12,
+                          period)
+    assert delay == pytest.approx(290e-12, abs=0.1e-12)
+    # the source's rising edges are a half period away from any clkb rise and fail
+    with pytest.raises(ch.CharacteriseError, match="quarter period"):
+        ch.delay_near(time, source, clkb, VDD / 2, True, True, 200e-12, 1.9e-9, 287e-12, period)
+
+
+def _path_waves(time, path, clkb_offset=0.0, line=None):
+    """Waves of one clock path: ck 40 ps after the source, ckd `line` after ck, clk `path`
+    after the source, clkb rising on the source's falls."""
+    period = ch.PERIOD_8G
+    line = path - 55e-12 if line is None else line
+    return {"time": time, "v(clock_src)": _clock(time, period, ch.CLOCK_START),
+            "v(ck)": _clock(time, period, ch.CLOCK_START + 40e-12),
+            "v(ckd)": _clock(time, period, ch.CLOCK_START + 40e-12 + line),
+            "v(clk)": _clock(time, period, ch.CLOCK_START + path),
+            "v(clkb)": VDD - _clock(time, period, ch.CLOCK_START + path + clkb_offset,
+                                    rest_low=False)}
+
+
+def test_path_delays_known_answer_beyond_a_period():
+    time = np.arange(0, 0.8e-9, 0.25e-12)
+    figures = ch.path_delays({"vdd": VDD}, FakeResult(_path_waves(time, 350e-12, 2e-12)))
+    assert figures["a_s"] == pytest.approx(350e-12, abs=0.1e-12)
+    assert figures["b_s"] == pytest.approx(352e-12, abs=0.1e-12)
+    assert figures["delay_s"] == pytest.approx(351e-12, abs=0.1e-12)
+    assert figures["line_s"] == pytest.approx(295e-12, abs=0.1e-12)
+
+
+def test_path_delays_tell_apart_factor_two():
+    time = np.arange(0, 0.8e-9, 0.25e-12)
+    short = ch.path_delays({"vdd": VDD}, FakeResult(_path_waves(time, 170e-12)))
+    long = ch.path_delays({"vdd": VDD}, FakeResult(_path_waves(time, 340e-12)))
+    assert long["delay_s"] == pytest.approx(2 * short["delay_s"], abs=0.2e-12)
+
+
+def test_path_delays_fail_when_the_run_ends_before_the_edge():
+    time = np.arange(0, 0.4e-9, 0.25e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.path_delays({"vdd": VDD}, FakeResult(_path_waves(time, 350e-12)))
+
+
+def test_path_delays_fail_on_clkb_of_the_wrong_sense():
+    time = np.arange(0, 0.8e-9, 0.25e-12)
+    waves = _path_waves(time, 300e-12)
+    waves["v(clkb)"] = waves["v(clk)"].copy()
+    with pytest.raises(ch.CharacteriseError, match="quarter period"):
+        ch.path_delays({"vdd": VDD}, FakeResult(waves))
+
+
+def test_deskew_table_in_code_order_and_rising():
+    time = np.arange(0, 0.8e-9, 0.25e-12)
+    runs = {63: FakeResult(_path_waves(time, 350e-12)), 0: FakeResult(_path_waves(time, 166e-12)),
+            32: FakeResult(_path_waves(time, 248e-12))}
+    table = ch.deskew_table({"vdd": VDD}, runs)
+    assert table["codes"] == [0, 32, 63]
+    assert table["delay_s"] == pytest.approx([166e-12, 248e-12, 350e-12], abs=0.1e-12)
+
+
+def test_deskew_table_falling_with_code_fails():
+    time = np.arange(0, 0.8e-9, 0.25e-12)
+    runs = {0: FakeResult(_path_waves(time, 350e-12)), 63: FakeResult(_path_waves(time, 166e-12))}
+    with pytest.raises(ch.CharacteriseError, match="does not rise"):
+        ch.deskew_table({"vdd": VDD}, runs)
+
+
+# SLICER THRESHOLDS FROM THE LOG
+
+SLICERS = [("a", 0), ("b", 0), ("a", 63), ("b", -63)]
+
+
+def _slicer_log(values, common="0.54"):
+    lines = ["Circuit: slicer threshold against offset code", f"common_mode = {common}"]
+    lines += [f"threshold{index} = {value}" for index, value in enumerate(values)]
+    lines.append("slicer search finished")
+    return "\n".join(lines)
+
+
+def test_slicer_thresholds_known_answer_with_mirror():
+    result = FakeResult(log=_slicer_log([0.0005, -0.0001, 0.2665, -0.2378]))
+    table = ch.slicer_thresholds(result, SLICERS)
+    assert table["codes"] == [-63, 0, 63]
+    assert table["a_v"] == pytest.approx([-0.2655, 0.0005, 0.2665])
+    assert table["b_v"] == pytest.approx([-0.2378, -0.0001, 0.2376])
+    assert table["threshold_v"] == pytest.approx([-0.25165, 0.0002, 0.25205])
+
+
+def test_slicer_threshold_at_the_end_of_its_search_fails():
+    low, high = ch.threshold_bracket(63)
+    result = FakeResult(log=_slicer_log([0.0005, -0.0001, high - 1e-5, -0.2378]))
+    with pytest.raises(ch.CharacteriseError, match="end of"):
+        ch.slicer_thresholds(result, SLICERS)
+
+
+@pytest.mark.parametrize("log", [
+    _slicer_log([0.0005, -0.0001, 0.2665]),
+    _slicer_log([0.0005, -0.0001, "banana", -0.2378]),
+    _slicer_log([0.0005, -0.0001, "nan", -0.2378]),
+    _slicer_log([0.0005, -0.0001, 0.2665, -0.2378]) + "\nthreshold1 = 0.001",
+    "",
+])
+def test_slicer_thresholds_missing_or_garbled_log_fails(log):
+    with pytest.raises(ch.CharacteriseError):
+        ch.slicer_thresholds(FakeResult(log=log), SLICERS)
+
+
+def test_slicer_thresholds_need_code_zero_on_both_slicers():
+    slicers = [("a", 0), ("b", 16), ("a", 63), ("b", -63)]
+    result = FakeResult(log=_slicer_log([0.0005, 0.06, 0.2665, -0.2378]))
+    with pytest.raises(ch.CharacteriseError, match="ofs 0"):
+        ch.slicer_thresholds(result, slicers)
+
+
+# CODE PINS
+
+def test_code_pins():
+    assert ch.unsigned_pins(35) == ["vdd", "0", "0", "0", "vdd", "vdd"]
+    assert ch.bal_pins(-1) == ["vdd"] * 6
+    assert ch.bal_pins(-32) == ["vdd"] + ["0"] * 5
+    assert ch.bal_pins(2) == ["0", "0", "0", "0", "vdd", "0"]
+    assert ch.ofs_pins(5) == ["vdd", "0", "0", "0", "vdd", "0", "vdd"]
+    assert ch.ofs_pins(-5) == ["0", "0", "0", "0", "vdd", "0", "vdd"]
+
+
+@pytest.mark.parametrize("call, value", [(ch.unsigned_pins, 64), (ch.unsigned_pins, -1),
+                                         (ch.bal_pins, 32), (ch.ofs_pins, -64),
+                                         (ch.unsigned_pins, 3.0), (ch.bal_pins, True)])
+def test_code_pins_out_of_range_fail(call, value):
+    with pytest.raises(ch.CharacteriseError):
+        call(value)
+
+
+# NULL AT DC
+
+def _dc_result(pad, rep_at_0, rep_at_16):
+    return FakeResult({"v(pad0)": np.array([pad]), "v(rep0)": np.array([rep_at_0]),
+                       "v(pad16)": np.array([pad]), "v(rep16)": np.array([rep_at_16])})
+
+
+def test_dc_null_known_answer():
+    # the replica's share rises 2.1 mV a code and meets the pad at bal 5
+    code, exact = ch.dc_null(_dc_result(0.534, 0.534 - 5 * 0.0021, 0.534 + 11 * 0.0021))
+    assert exact == pytest.approx(5.0)
+    assert code == 5
+
+
+def test_dc_null_is_kept_inside_the_range():
+    code, exact = ch.dc_null(_dc_result(0.534, 0.534 - 25 * 0.0021, 0.534 - 9 * 0.0021))
+    assert exact == pytest.approx(25.0)
+    assert code == 31 - ch.BAL_SPREAD
+
+
+def test_dc_null_with_the_replica_sign_swapped_fails():
+    with pytest.raises(ch.CharacteriseError, match="swapped"):
+        ch.dc_null(_dc_result(0.534, 0.534 + 5 * 0.0021, 0.534 - 11 * 0.0021))
+
+
+def test_dc_null_missing_copy_fails():
+    result = _dc_result(0.534, 0.52, 0.55)
+    del result.waves["v(rep16)"]
+    with pytest.raises(ch.CharacteriseError, match="lacks"):
+        ch.dc_null(result)
+
+
+def test_deskew_section_runs_a_short_path_again_longer():
+    short = np.arange(0, 0.5e-9, 0.25e-12)
+    long = np.arange(0, 1.0e-9, 0.25e-12)
+    paths = {0: 166e-12, 32: 248e-12, 63: 600e-12}
+    results = {f"deskew{code}": FakeResult(_path_waves(short, path)) for code, path in paths.items()}
+    results["deskew0"] = FakeResult(_path_waves(long, paths[0]))
+    results["deskew32"] = FakeResult(_path_waves(long, paths[32]))
+    asked = []
+
+    def run(decks):
+        asked.extend(deck.name for deck in decks)
+        return {deck.name: FakeResult(_path_waves(long, paths[63])) for deck in decks}
+
+    table = ch.deskew_section({"vdd": VDD, "header": "h", "netlist": "n"}, results, -2e-12, run)
+    assert asked == ["deskew63_longer"]
+    assert table["delay_s"] == pytest.approx([166e-12, 248e-12, 600e-12], abs=0.1e-12)
+    assert table["clock_offset_s"] == -2e-12
+
+
+def test_deskew_section_fails_when_the_longer_run_is_short_too():
+    short = np.arange(0, 0.5e-9, 0.25e-12)
+    long = np.arange(0, 1.0e-9, 0.25e-12)
+    results = {"deskew0": FakeResult(_path_waves(long, 166e-12)),
+               "deskew32": FakeResult(_path_waves(long, 248e-12)),
+               "deskew63": FakeResult(_path_waves(short, 900e-12))}
+
+    def run(decks):
+        return {deck.name: FakeResult(_path_waves(long, 900e-12)) for deck in decks}
+
+    with pytest.raises(ch.CharacteriseError):
+        ch.deskew_section({"vdd": VDD, "header": "h", "netlist": "n"}, results, 0.0, run)
