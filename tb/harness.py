@@ -2,13 +2,14 @@ import pickle
 import tempfile
 from pathlib import Path
 
-from model.lane import FAULTS, LaneParams
+from model.lane import FAULTS, UI, LaneParams
 from tb import sim
 
 _BUILT = {}
 
 
-def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None):
+def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None, skew0_s=None,
+                   far_phase0_s=None):
     """Trains both dies of the logic on one set of lane figures (Icarus, closed around the model).
 
     Returns lane 0's codes of die A (zq_up, zq_dn, bal, ofs_a, ofs_b, dsk as signed codes),
@@ -21,6 +22,10 @@ def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None):
         raise TypeError("params must be LaneParams")
     if fault0 not in FAULTS:
         raise ValueError(f"fault0 must be one of {', '.join(FAULTS)}, got {fault0!r}")
+    if far_phase0_s is not None and not 0 < far_phase0_s < UI:
+        raise ValueError(f"far_phase0_s must lie inside one UI, got {far_phase0_s!r}")
+    if skew0_s is not None and not abs(skew0_s) < UI:
+        raise ValueError(f"skew0_s must be under one UI, got {skew0_s!r}")
     if work_dir is None:
         work_dir = tempfile.mkdtemp(prefix="train_on_model_")
     work_dir = Path(work_dir)
@@ -37,6 +42,12 @@ def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None):
         pickle.dump(params, handle)
     spec = {"name": "train", "check": "train", "seed": int(seed), "lanes": lanes, "params": str(path),
             "faults": [[die, 0, fault0] for die in (0, 1)] if fault0 != "healthy" else []}
+    # Lane 0 of die A can take the transistor lane's own skew and transmitter phase, so its
+    # trained deskew code is the one that lane needs
+    if skew0_s is not None:
+        spec["skews"] = [[0, 0, float(skew0_s)]]
+    if far_phase0_s is not None:
+        spec["phases"] = [[0, float(far_phase0_s)]]
     results = sim.run(runner, build_dir, "cases_in_turn", [spec], work_dir / "run")
     if len(results) != 1:
         raise sim.SimulationError("train_on_model: the simulation gave no result for its case")
