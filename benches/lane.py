@@ -4,7 +4,7 @@ import os
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -20,8 +20,7 @@ PERIOD_4G = 4 * UI
 PERIOD_8G = 2 * UI
 BENCH_EDGE = 18e-12
 TIME_STEP = 1e-12
-# A 2 ps ceiling on the step read the tt eye 4% higher than a 1 ps ceiling (198
-# against 191 mV, with the same width, errors and power) for 37% less CPU time.
+# Step ceiling of every lane transient
 MAX_STEP = 2e-12
 STOP_TIME = 10.6e-9
 
@@ -31,20 +30,30 @@ TX_START = 100e-12
 DATA_AFTER_CLOCK = 30e-12
 RESET_RELEASE = 350e-12
 
-# The far end launches bit k at FAR_START + k * UI and its forwarded clock
-# rises FAR_CLOCK_SKEW after the start of every second bit. With it the deskew
-# code that centres the slicer clocks on the far end's eye at the preamp output
-# lies near mid-range (35 at tt). The reflection of our own data is centred about
-# 20 ps earlier, and the signature bench moves the clock there.
+# The far end launches bit k at FAR_START + far_phase_s + k * UI, and its
+# forwarded clock rises FAR_CLOCK_SKEW after the start of every second bit. Every
+# bench uses this one skew; the sampling phase is set by the deskew code only.
 FAR_START = 100e-12
 FAR_CLOCK_SKEW = -2e-12
-SIGNATURE_CLOCK_SKEW = -22e-12
 
 OUR_PRBS_START = 0
 FAR_PRBS_START = 64
+OUR_SIDE = "a"
+FAR_SIDE = "b"
 
 # Bits are compared only after the pipelines have filled.
 SETTLE_TIME = 1.5e-9
+
+# LATENCY
+# Delays that place each compared bit in time, from the lane at tt. A comparison
+# accepts a lag only within LAG_WINDOW bits of the one they give. The window covers
+# the spread of these delays over the corners and refuses every other lag of the
+# PRBS7 period.
+TX_DELAY = 590e-12     # bench 2 GHz edge to bit 0 of its word leaving data_pad
+TRACE_DELAY = 20e-12   # one way along trace3mm
+RX_DELAY = 18e-12      # data_pad to the eye centre at the preamp output
+WORD_DELAY = 664e-12   # sampling of a word's first bit to the rx_clk2g edge that loads it
+LAG_WINDOW = 2
 
 
 @dataclass
@@ -125,11 +134,11 @@ def environment():
 # STIMULUS
 
 def our_serial_bits(count):
-    return prbs.prbs7(count, start=OUR_PRBS_START)
+    return prbs.prbs7(count, start=OUR_PRBS_START, side=OUR_SIDE)
 
 
 def far_serial_bits(count):
-    return prbs.prbs7(count, start=FAR_PRBS_START)
+    return prbs.prbs7(count, start=FAR_PRBS_START, side=FAR_SIDE)
 
 
 def tx_word_streams(words):
@@ -180,12 +189,23 @@ def build_stimulus(vdd, stop_time):
     return stimulus
 
 
-def far_end_points(vdd, stop_time, clock_skew):
-    count = int(np.ceil((stop_time - FAR_START) / UI)) + 2
-    data = pwl.bits_pwl(far_serial_bits(count), UI, 0.0, vdd, BENCH_EDGE, t0=FAR_START)
+def check_far_phase(far_phase_s):
+    try:
+        far_phase_s = float(far_phase_s)
+    except (TypeError, ValueError):
+        raise BenchError(f"far_phase_s must be a number, got {far_phase_s!r}") from None
+    if not abs(far_phase_s) <= UI:
+        raise BenchError(f"far_phase_s = {far_phase_s:.4g} s lies outside one UI either way")
+    return far_phase_s
+
+
+def far_end_points(vdd, stop_time, far_phase_s=0.0):
+    far_phase_s = check_far_phase(far_phase_s)
+    start = FAR_START + far_phase_s
+    count = int(np.ceil((stop_time - start) / UI)) + 2
+    data = pwl.bits_pwl(far_serial_bits(count), UI, 0.0, vdd, BENCH_EDGE, t0=start)
     cycles = int(np.ceil(stop_time / PERIOD_8G)) + 2
-    clock = pwl.clock_pwl(PERIOD_8G, cycles, 0.0, vdd, BENCH_EDGE,
-                          t0=FAR_START + clock_skew)
+    clock = pwl.clock_pwl(PERIOD_8G, cycles, 0.0, vdd, BENCH_EDGE, t0=start + FAR_CLOCK_SKEW)
     return data, clock
 
 
@@ -213,10 +233,11 @@ SAVED = [
 ] + [f"v(qn_{name})" for name in RX_ORDER] + [f"v({name})" for name in RX_ORDER]
 
 
-def lane_deck(env, mode, codes, clock_skew=FAR_CLOCK_SKEW, stop_time=STOP_TIME):
+def lane_deck(env, mode, codes, far_phase_s=0.0, stop_time=STOP_TIME, max_step=None):
     vdd = env["vdd"]
+    max_step = MAX_STEP if max_step is None else max_step
     stimulus = build_stimulus(vdd, stop_time)
-    data_points, clock_points = far_end_points(vdd, stop_time, clock_skew)
+    data_points, clock_points = far_end_points(vdd, stop_time, far_phase_s)
     levels = codes.bits()
 
     ports = []
@@ -227,7 +248,7 @@ def lane_deck(env, mode, codes, clock_skew=FAR_CLOCK_SKEW, stop_time=STOP_TIME):
             ports.append(port)
 
     lines = [
-        f"* ardent-duplex lane, far end {mode}",
+        f"* ardent-duplex lane, far end {mode}, far phase {far_phase_s * 1e12:.2f} ps",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'analog' / 'lane.sp'}",
@@ -265,7 +286,7 @@ def lane_deck(env, mode, codes, clock_skew=FAR_CLOCK_SKEW, stop_time=STOP_TIME):
         ".options klu rshunt=1e10",
         # The operating point of the latches and kit flops does not converge, so
         # the run starts from zero with every reset asserted.
-        f".tran {TIME_STEP:.3g} {stop_time:.4g} 0 {MAX_STEP:.3g} uic",
+        f".tran {TIME_STEP:.3g} {stop_time:.4g} 0 {max_step:.3g} uic",
         ".save " + " ".join(SAVED),
         ".end",
     ]
@@ -334,7 +355,7 @@ def wave(waves, name):
 
 
 def received_words(waves, vdd, start_time):
-    """Serial bits from the load flops, one rx_clk2g word after another."""
+    """Serial bits from the load flops and the rx_clk2g edge that loaded the first word."""
     time = waves["time"]
     edges = crossings(time, wave(waves, "v(rx_clk2g)"), vdd / 2, rising=True)
     edges = edges[edges > start_time]
@@ -348,15 +369,40 @@ def received_words(waves, vdd, start_time):
             level = measure.sample(time, wave(waves, f"v(qn_{name})"),
                                    instants[instant_index:instant_index + 1])[0]
             bits.append(0 if level > vdd / 2 else 1)
-    return np.array(bits, dtype=np.uint8)
+    return np.array(bits, dtype=np.uint8), float(edges[0])
 
 
-def compare_with_prbs(received, start, complement=False):
-    """Errors of a received stream against a PRBS7 sent from offset start, at the best lag."""
-    reference = prbs.prbs7(len(received) + 127, start=start)
-    lag, errors, compared = measure.align(reference, received, max_lag=126,
-                                          complement=complement)
-    return lag, errors, compared
+# LAGS
+# Each function gives the index, in its sender's stream, of the bit whose eye is
+# centred at the given time at the named point.
+
+def far_bit_at_slicer(instant, far_phase_s=0.0):
+    start = FAR_START + far_phase_s + TRACE_DELAY + RX_DELAY
+    return int(round((instant - start) / UI - 0.5))
+
+
+def our_bit_at_far_end(instant):
+    start = TX_START + TX_DELAY + TRACE_DELAY
+    return int(round((instant - start) / UI - 0.5))
+
+
+def our_bit_reflected_at_slicer(instant):
+    start = TX_START + TX_DELAY + 2 * TRACE_DELAY + RX_DELAY
+    return int(round((instant - start) / UI - 0.5))
+
+
+def compare_with_prbs(received, start, expected, side, complement=False, window=LAG_WINDOW):
+    """Errors of a received stream against a PRBS7 sent from offset start.
+
+    expected is the index of the sent bit that the first received bit should be.
+    The best lag over the whole period must lie within window bits of it, or
+    measure.LagError is raised."""
+    if isinstance(expected, bool) or not isinstance(expected, (int, np.integer)):
+        raise BenchError(f"expected lag must be an integer, got {expected!r}")
+    reference = prbs.prbs7(len(received) + prbs.PERIOD, start=start, side=side)
+    return measure.align(reference, received, max_lag=prbs.PERIOD - 1, complement=complement,
+                         expected=int(expected) % prbs.PERIOD, window=window,
+                         period=prbs.PERIOD)
 
 
 def far_end_received(waves):
@@ -366,7 +412,7 @@ def far_end_received(waves):
     count = int((time[-1] - first) / UI) - 1
     offset = measure.best_phase(time, signal, UI, first, count)
     instants = first + offset + UI * np.arange(count)
-    return measure.decide(time, signal, instants)
+    return measure.decide(time, signal, instants), float(instants[0])
 
 
 def slicer_instants(waves, vdd, start_time):
@@ -377,15 +423,18 @@ def slicer_instants(waves, vdd, start_time):
     return instants[(instants > start_time) & (instants < time[-1] - UI)]
 
 
-def slicer_eye(waves, vdd, start_time):
+def slicer_eye(waves, vdd, start_time, far_phase_s=0.0):
+    """Eye height and width at the slicer input, and the lag of its truth bits."""
     time = waves["time"]
     differential = wave(waves, "v(xlane.rx_p)") - wave(waves, "v(xlane.rx_n)")
     instants = slicer_instants(waves, vdd, start_time)
     decided = measure.decide(time, differential, instants)
-    reference = prbs.prbs7(len(decided) + 127, start=FAR_PRBS_START)
-    lag, _, _ = measure.align(reference, decided, max_lag=126)
+    expected = far_bit_at_slicer(instants[0], far_phase_s)
+    lag, _, _ = compare_with_prbs(decided, FAR_PRBS_START, expected, FAR_SIDE)
+    reference = prbs.prbs7(len(decided) + prbs.PERIOD, start=FAR_PRBS_START, side=FAR_SIDE)
     truth = reference[lag:lag + len(decided)]
-    return measure.eye(time, differential, instants, truth, UI)
+    height, width = measure.eye(time, differential, instants, truth, UI)
+    return height, width, lag
 
 
 def supply_power(waves, vdd, start_time):
@@ -401,46 +450,72 @@ def supply_power(waves, vdd, start_time):
 
 # BENCHES
 
-def lane_figures(waves, vdd):
-    near = received_words(waves, vdd, SETTLE_TIME)
-    _, errors_near, bits_near = compare_with_prbs(near, FAR_PRBS_START)
-    far = far_end_received(waves)
-    _, errors_far, bits_far = compare_with_prbs(far, OUR_PRBS_START)
-    height, width = slicer_eye(waves, vdd, SETTLE_TIME)
+def lane_figures(waves, vdd, far_phase_s=0.0):
+    near, first_edge = received_words(waves, vdd, SETTLE_TIME)
+    expected_near = far_bit_at_slicer(first_edge - WORD_DELAY, far_phase_s)
+    lag_near, errors_near, bits_near = compare_with_prbs(near, FAR_PRBS_START, expected_near,
+                                                         FAR_SIDE)
+    far, first_instant = far_end_received(waves)
+    expected_far = our_bit_at_far_end(first_instant)
+    lag_far, errors_far, bits_far = compare_with_prbs(far, OUR_PRBS_START, expected_far,
+                                                      OUR_SIDE)
+    height, width, lag_eye = slicer_eye(waves, vdd, SETTLE_TIME, far_phase_s)
     return {
         "errors_near": errors_near,
         "errors_far": errors_far,
         "bits_near": bits_near,
         "bits_far": bits_far,
+        "lag_near_bits": lag_near,
+        "lag_far_bits": lag_far,
+        "lag_eye_bits": lag_eye,
         "eye_height_mv": round(height * 1e3, 2),
         "eye_width_ui": round(width, 3),
         "power_mw": round(supply_power(waves, vdd, SETTLE_TIME) * 1e3, 3),
     }
 
 
-def bench_lane(env):
-    deck = lane_deck(env, "send", LANE_CODES)
-    waves, cpu = run_ngspice(env, "lane", deck, STOP_TIME)
-    simulated = int(round(STOP_TIME / UI))
-    figures = lane_figures(waves, env["vdd"])
-    figures.update(cpu_s=round(cpu, 1), bits_simulated=simulated,
-                   cpu_s_per_bit=round(cpu / simulated, 3))
+def signature_figures(waves, vdd):
+    figures = {}
+    compared = []
+    for mode, complement in (("open", False), ("short", True)):
+        received, first_edge = received_words(waves[mode], vdd, SETTLE_TIME)
+        expected = our_bit_reflected_at_slicer(first_edge - WORD_DELAY)
+        lag, errors, bits = compare_with_prbs(received, OUR_PRBS_START, expected, OUR_SIDE,
+                                              complement=complement)
+        figures[f"{mode}_errors"] = errors
+        figures[f"{mode}_lag_bits"] = lag
+        compared.append(bits)
+    figures["bits"] = min(compared)
+    return figures
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value}")
 
 
-def bench_signature(env):
-    vdd = env["vdd"]
-    modes = (("open", False), ("short", True))
+def bench_lane(env, codes=LANE_CODES, far_phase_s=0.0):
+    far_phase_s = check_far_phase(far_phase_s)
+    deck = lane_deck(env, "send", codes, far_phase_s)
+    waves, cpu = run_ngspice(env, "lane", deck, STOP_TIME)
+    simulated = int(round(STOP_TIME / UI))
+    figures = lane_figures(waves, env["vdd"], far_phase_s)
+    figures.update(far_phase_ps=round(far_phase_s * 1e12, 2), cpu_s=round(cpu, 1),
+                   bits_simulated=simulated, cpu_s_per_bit=round(cpu / simulated, 3))
+    print_figures(figures)
+    return figures
+
+
+def bench_signature(env, codes=RESET_CODES):
+    modes = ("open", "short")
 
     # the two far-end states run side by side, one thread each
     before = cpu_seconds()
     runs = {}
     try:
-        for mode, _ in modes:
-            deck = lane_deck(env, mode, RESET_CODES, clock_skew=SIGNATURE_CLOCK_SKEW)
-            runs[mode] = start_ngspice(env, f"signature_{mode}", deck)
-        waves = {mode: finish_ngspice(runs[mode], STOP_TIME) for mode, _ in modes}
+        for mode in modes:
+            runs[mode] = start_ngspice(env, f"signature_{mode}", lane_deck(env, mode, codes))
+        waves = {mode: finish_ngspice(runs[mode], STOP_TIME) for mode in modes}
     finally:
         for run in runs.values():
             if run.process.poll() is None:
@@ -448,31 +523,27 @@ def bench_signature(env):
                 run.process.wait()
     cpu = cpu_seconds() - before
 
-    results = {}
-    for mode, complement in modes:
-        received = received_words(waves[mode], vdd, SETTLE_TIME)
-        results[mode] = compare_with_prbs(received, OUR_PRBS_START, complement=complement)
-    simulated = 2 * int(round(STOP_TIME / UI))
-
-    print(f"open_errors = {results['open'][1]}")
-    print(f"short_errors = {results['short'][1]}")
-    print(f"bits = {min(results['open'][2], results['short'][2])}")
-    print(f"open_lag_bits = {results['open'][0]}")
-    print(f"short_lag_bits = {results['short'][0]}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"bits_simulated = {simulated}")
-
-
-BENCHES = {"lane": bench_lane, "signature": bench_signature}
+    figures = signature_figures(waves, env["vdd"])
+    figures.update(dsk=codes.dsk, cpu_s=round(cpu, 1),
+                   bits_simulated=len(modes) * int(round(STOP_TIME / UI)))
+    print_figures(figures)
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ardent-duplex lane benches")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=("lane", "signature"))
+    parser.add_argument("--dsk", type=int, default=RESET_CODES.dsk,
+                        help="deskew code of the signature bench (default: the reset code)")
+    parser.add_argument("--far-phase-ps", type=float, default=0.0,
+                        help="far end's data and clock against our transmitter (lane bench)")
     args = parser.parse_args(argv)
     try:
         env = environment()
-        BENCHES[args.bench](env)
+        if args.bench == "lane":
+            bench_lane(env, LANE_CODES, args.far_phase_ps * 1e-12)
+        else:
+            bench_signature(env, replace(RESET_CODES, dsk=args.dsk))
     except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"lane.py {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -22,6 +22,10 @@ class RawFileError(MeasureError):
     pass
 
 
+class LagError(MeasureError):
+    pass
+
+
 # Matched case-sensitively anywhere in a line
 LOG_FAULTS = ("Timestep too small", "aborted", "Error:", "error:")
 
@@ -152,13 +156,29 @@ def decide(time, value, instants, threshold=0.0):
 
 # BIT ALIGNMENT
 
-def align(received, sent, max_lag, complement=False):
+def lag_distance(lag, expected, period=None):
+    difference = lag - expected
+    if period:
+        difference = (difference + period // 2) % period - period // 2
+    return abs(difference)
+
+
+def align(received, sent, max_lag, complement=False, expected=None, window=0, period=None):
     received = _bits("received", received)
     sent = _bits("sent", sent)
     max_lag = _count("max_lag", max_lag, 0)
     if complement:
         sent = 1 - sent
+    if expected is not None:
+        expected = _count("expected", expected, 0)
+        window = _count("window", window, 0)
+        if period is not None:
+            period = _count("period", period, 2)
 
+    def inside(lag):
+        return expected is None or lag_distance(lag, expected, period) <= window
+
+    # A lag inside the window wins a tie, so a stuck stream fails on its errors rather than its lag
     best = None
     for lag in range(max_lag + 1):
         stop = min(received.size, sent.size + lag)
@@ -166,7 +186,8 @@ def align(received, sent, max_lag, complement=False):
         if compared <= 0:
             continue
         errors = int(np.count_nonzero(received[lag:stop] != sent[:compared]))
-        if best is None or errors < best[1]:
+        if (best is None or errors < best[1]
+                or (errors == best[1] and inside(lag) and not inside(best[0]))):
             best = (lag, errors, compared)
 
     if best is None:
@@ -174,6 +195,10 @@ def align(received, sent, max_lag, complement=False):
     if best[2] < MIN_COMPARED:
         raise InputError(
             f"only {best[2]} bits compared at lag {best[0]}, at least {MIN_COMPARED} needed")
+    if not inside(best[0]):
+        raise LagError(
+            f"best lag {best[0]} ({best[1]} errors of {best[2]}) lies outside "
+            f"{expected} +/- {window}")
     return best
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import lane, prbs
+from benches import lane, measure, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
@@ -94,9 +94,16 @@ def test_codes_out_of_range_fail(codes):
 
 def test_tx_streams_follow_serial_order():
     streams = lane.tx_word_streams(4)
-    serial = prbs.prbs7(32, start=lane.OUR_PRBS_START)
+    serial = prbs.prbs7(32, start=lane.OUR_PRBS_START, side=lane.OUR_SIDE)
     rebuilt = np.array([streams[pin][word] for word in range(4) for pin in lane.TX_ORDER])
     assert np.array_equal(rebuilt, serial)
+
+
+def test_the_two_ends_send_different_polynomials():
+    ours = lane.our_serial_bits(254)
+    theirs = lane.far_serial_bits(254)
+    assert np.array_equal(ours, prbs.prbs7(254, start=lane.OUR_PRBS_START, side="a"))
+    assert np.array_equal(theirs, prbs.prbs7(254, start=lane.FAR_PRBS_START, side="b"))
 
 
 def word_waves(bits, vdd=0.7):
@@ -116,28 +123,38 @@ def word_waves(bits, vdd=0.7):
     return waves
 
 
+def far_stream(count, lag):
+    return prbs.prbs7(count, start=(lane.FAR_PRBS_START + lag) % prbs.PERIOD, side=lane.FAR_SIDE)
+
+
+def our_stream(count, lag):
+    return prbs.prbs7(count, start=(lane.OUR_PRBS_START + lag) % prbs.PERIOD, side=lane.OUR_SIDE)
+
+
 def test_received_words_rebuild_the_stream():
-    bits = prbs.prbs7(160, start=lane.FAR_PRBS_START + 5)
-    waves = word_waves(bits)
-    received = lane.received_words(waves, 0.7, lane.SETTLE_TIME - 100e-12)
-    lag, errors, compared = lane.compare_with_prbs(received, lane.FAR_PRBS_START)
-    assert errors == 0
+    bits = far_stream(160, 5)
+    received, first_edge = lane.received_words(word_waves(bits), 0.7, lane.SETTLE_TIME - 100e-12)
+    assert first_edge == pytest.approx(lane.SETTLE_TIME, abs=1e-12)
+    lag, errors, compared = lane.compare_with_prbs(received, lane.FAR_PRBS_START, 5,
+                                                   lane.FAR_SIDE)
+    assert (lag, errors) == (5, 0)
     assert compared == len(received) >= 127
 
 
 def test_received_words_count_a_flipped_bit():
-    bits = prbs.prbs7(160, start=lane.FAR_PRBS_START)
+    bits = far_stream(160, 0)
     bits[77] ^= 1
-    received = lane.received_words(word_waves(bits), 0.7, lane.SETTLE_TIME - 100e-12)
-    _, errors, _ = lane.compare_with_prbs(received, lane.FAR_PRBS_START)
+    received, _ = lane.received_words(word_waves(bits), 0.7, lane.SETTLE_TIME - 100e-12)
+    _, errors, _ = lane.compare_with_prbs(received, lane.FAR_PRBS_START, 0, lane.FAR_SIDE)
     assert errors == 1
 
 
 def test_received_words_complement():
-    bits = 1 - prbs.prbs7(160, start=3)
-    received = lane.received_words(word_waves(bits), 0.7, lane.SETTLE_TIME - 100e-12)
-    assert lane.compare_with_prbs(received, 0, complement=True)[1] == 0
-    assert lane.compare_with_prbs(received, 0, complement=False)[1] > 60
+    bits = 1 - our_stream(160, 3)
+    received, _ = lane.received_words(word_waves(bits), 0.7, lane.SETTLE_TIME - 100e-12)
+    assert lane.compare_with_prbs(received, 0, 3, "a", complement=True)[1] == 0
+    with pytest.raises(measure.LagError):
+        lane.compare_with_prbs(received, 0, 3, "a", complement=False)
 
 
 def test_received_words_need_the_clock():
@@ -145,6 +162,160 @@ def test_received_words_need_the_clock():
     del waves["v(rx_clk2g)"]
     with pytest.raises(lane.BenchError):
         lane.received_words(waves, 0.7, 0.0)
+
+
+# OUR ECHO AGAINST THE FAR END'S REFERENCE
+
+@pytest.mark.parametrize("complement", [False, True])
+def test_our_stream_never_passes_as_far_data(complement):
+    # Every latency of our own echo, with the window placed on it or far from it
+    for latency in range(prbs.PERIOD):
+        received = our_stream(144, latency)
+        if complement:
+            received = 1 - received
+        for expected in (latency, latency + 40):
+            try:
+                _, errors, _ = lane.compare_with_prbs(received, lane.FAR_PRBS_START, expected,
+                                                      lane.FAR_SIDE)
+            except measure.LagError:
+                continue
+            assert errors >= 40
+
+
+def test_far_stream_never_passes_as_our_echo():
+    for latency in range(prbs.PERIOD):
+        received = far_stream(144, latency)
+        for complement in (False, True):
+            try:
+                _, errors, _ = lane.compare_with_prbs(received, lane.OUR_PRBS_START, latency,
+                                                      lane.OUR_SIDE, complement=complement)
+            except measure.LagError:
+                continue
+            assert errors >= 40
+
+
+# LAG WINDOW
+
+@pytest.mark.parametrize("latency", [0, 17, 63, 126])
+def test_right_stream_at_right_lag_passes(latency):
+    lag, errors, compared = lane.compare_with_prbs(our_stream(144, latency), lane.OUR_PRBS_START,
+                                                   latency, lane.OUR_SIDE)
+    assert (lag, errors, compared) == (latency, 0, 144)
+
+
+@pytest.mark.parametrize("shift", [-lane.LAG_WINDOW, lane.LAG_WINDOW])
+def test_window_edge_passes(shift):
+    lag, errors, _ = lane.compare_with_prbs(our_stream(144, 30 + shift), lane.OUR_PRBS_START, 30,
+                                            lane.OUR_SIDE)
+    assert (lag, errors) == (30 + shift, 0)
+
+
+@pytest.mark.parametrize("shift", [-lane.LAG_WINDOW - 1, lane.LAG_WINDOW + 1, 5, -40, 63])
+def test_open_line_stream_at_wrong_lag_fails(shift):
+    with pytest.raises(measure.LagError, match=f"best lag {(30 + shift) % prbs.PERIOD} "):
+        lane.compare_with_prbs(our_stream(144, 30 + shift), lane.OUR_PRBS_START, 30,
+                               lane.OUR_SIDE)
+
+
+def test_shorted_line_stream_at_wrong_lag_fails():
+    received = 1 - our_stream(144, 33)
+    assert lane.compare_with_prbs(received, 0, 32, "a", complement=True)[:2] == (33, 0)
+    with pytest.raises(measure.LagError):
+        lane.compare_with_prbs(received, 0, 30, "a", complement=True)
+
+
+@pytest.mark.parametrize("latency, expected", [(126, 1), (1, 126), (0, 127 + 2)])
+def test_window_wraps_with_the_period(latency, expected):
+    lag, errors, _ = lane.compare_with_prbs(our_stream(144, latency), lane.OUR_PRBS_START,
+                                            expected, lane.OUR_SIDE)
+    assert (lag, errors) == (latency, 0)
+
+
+def test_expected_lag_must_be_an_integer():
+    with pytest.raises(lane.BenchError):
+        lane.compare_with_prbs(our_stream(144, 0), 0, 1.5, "a")
+
+
+# LATENCY FROM THE BENCH TIMING
+
+def test_far_bit_at_slicer():
+    centre = lane.FAR_START + lane.TRACE_DELAY + lane.RX_DELAY + 20.5 * lane.UI
+    assert lane.far_bit_at_slicer(centre) == 20
+    assert lane.far_bit_at_slicer(centre + 0.45 * lane.UI) == 20
+    assert lane.far_bit_at_slicer(centre - 0.45 * lane.UI) == 20
+    assert lane.far_bit_at_slicer(centre + lane.UI) == 21
+    assert lane.far_bit_at_slicer(centre, far_phase_s=lane.UI) == 19
+    assert lane.far_bit_at_slicer(centre, far_phase_s=-lane.UI) == 21
+
+
+def test_our_bit_at_far_end_and_reflected():
+    launch = lane.TX_START + lane.TX_DELAY
+    at_far = launch + lane.TRACE_DELAY + 30.5 * lane.UI
+    assert lane.our_bit_at_far_end(at_far) == 30
+    # the reflection has one more trace and the preamp to cross
+    back = at_far + lane.TRACE_DELAY + lane.RX_DELAY
+    assert lane.our_bit_reflected_at_slicer(back) == 30
+    assert lane.our_bit_reflected_at_slicer(at_far) == 30 - round(
+        (lane.TRACE_DELAY + lane.RX_DELAY) / lane.UI)
+
+
+# DECK
+
+def fake_env(tmp_path):
+    return {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+            "dir": tmp_path, "vdd": 0.7, "osdi": tmp_path / "bsimcmg.osdi"}
+
+
+def source_times(deck, name):
+    lines = deck.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"{name} "))
+    fields = []
+    for line in lines[start + 1:]:
+        if line.strip() == "+ )":
+            break
+        fields += line[1:].split()
+    return np.array([float(text) for text in fields[0::2]])
+
+
+def test_far_phase_moves_data_and_clock_together(tmp_path):
+    env = fake_env(tmp_path)
+    phase = 10e-12
+    base = lane.lane_deck(env, "send", lane.LANE_CODES)
+    moved = lane.lane_deck(env, "send", lane.LANE_CODES, far_phase_s=phase)
+    for source in ("vfar_data", "vfar_clock"):
+        before, after = source_times(base, source), source_times(moved, source)
+        assert after[5] - before[5] == pytest.approx(phase, abs=1e-16)
+    # our own transmitter stays put
+    assert np.array_equal(source_times(base, "vin_tx_clk2g"), source_times(moved, "vin_tx_clk2g"))
+
+
+@pytest.mark.parametrize("phase", [2 * lane.UI, -1.5 * lane.UI, float("nan"), "late"])
+def test_far_phase_outside_one_ui_fails(tmp_path, phase):
+    with pytest.raises(lane.BenchError):
+        lane.lane_deck(fake_env(tmp_path), "send", lane.LANE_CODES, far_phase_s=phase)
+
+
+def test_signature_uses_the_lane_bench_clock(tmp_path):
+    env = fake_env(tmp_path)
+    lane_text = lane.lane_deck(env, "send", lane.LANE_CODES)
+    for mode in ("open", "short"):
+        signature = lane.lane_deck(env, mode, lane.RESET_CODES)
+        assert np.array_equal(source_times(lane_text, "vfar_clock"),
+                              source_times(signature, "vfar_clock"))
+
+
+def test_deck_carries_the_codes_and_step_ceiling(tmp_path):
+    deck = lane.lane_deck(fake_env(tmp_path), "open", lane.Codes(dsk=25))
+    line = next(line for line in deck.splitlines() if line.startswith("xlane "))
+    ports = line.split()[1:-1]
+    pins = dict(zip(lane.LANE_PORTS, ports))
+    assert [pins[f"dsk{bit}"] for bit in range(6)] == ["vdd", "0", "0", "vdd", "vdd", "0"]
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    assert float(tran.split()[4]) == pytest.approx(lane.MAX_STEP)
+    tran = next(line for line in lane.lane_deck(fake_env(tmp_path), "open", lane.Codes(),
+                                                max_step=1e-12).splitlines()
+                if line.startswith(".tran"))
+    assert float(tran.split()[4]) == pytest.approx(1e-12)
 
 
 # POWER

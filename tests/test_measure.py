@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from benches.far_end import far_end
-from benches.measure import (InputError, MeasureError, SimulationError, align, best_phase,
-                             check_complete, check_log, decide, eye, sample)
+from benches.measure import (InputError, LagError, MeasureError, SimulationError, align,
+                             best_phase, check_complete, check_log, decide, eye, lag_distance,
+                             sample)
 from benches.prbs import prbs7
 from benches.pwl import bits_pwl, clock_pwl, spice_pwl
 from benches.rawfile import read_raw
@@ -246,6 +247,61 @@ def test_align_rejects():
         align(np.full(200, 2), sent, 4)
     with pytest.raises(InputError):
         align(sent, sent, -1)
+
+
+@pytest.mark.parametrize("expected, passes", [(3, True), (1, True), (5, True), (0, False),
+                                               (6, False), (60, False)])
+def test_align_window_edges(expected, passes):
+    sent = prbs7(200)
+    received = prbs7(340, start=127 - 3)
+    if passes:
+        assert align(received, sent, 126, expected=expected, window=2) == (3, 0, 200)
+    else:
+        with pytest.raises(LagError, match="best lag 3 "):
+            align(received, sent, 126, expected=expected, window=2)
+
+
+def test_align_window_wraps_with_period():
+    sent = prbs7(200)
+    received = prbs7(340, start=127 - 126)
+    assert align(received, sent, 126, expected=1, window=2, period=127)[:2] == (126, 0)
+    with pytest.raises(LagError):
+        align(received, sent, 126, expected=1, window=2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_align_tie_prefers_the_window(order):
+    # A stuck stream matches every lag equally; the lag inside the window is reported
+    sent = np.zeros(150, dtype=np.uint8)
+    received = np.zeros(300, dtype=np.uint8)
+    expected = 40 if order == 1 else 0
+    lag, errors, _ = align(received, sent, 126, expected=expected, window=1)
+    assert errors == 0 and abs(lag - expected) <= 1
+
+
+def test_align_other_polynomial_never_matches():
+    theirs = prbs7(144, side="b")
+    for start in range(127):
+        ours = prbs7(144 + 127, start=start)
+        _, errors, _ = align(ours, theirs, 126)
+        assert errors >= 40
+
+
+def test_lag_distance():
+    assert lag_distance(3, 5) == 2
+    assert lag_distance(126, 1, 127) == 2
+    assert lag_distance(1, 126, 127) == 2
+    assert lag_distance(126, 1) == 125
+
+
+def test_align_window_rejects():
+    sent = prbs7(200)
+    with pytest.raises(InputError):
+        align(sent, sent, 4, expected=-1)
+    with pytest.raises(InputError):
+        align(sent, sent, 4, expected=2, window=-1)
+    with pytest.raises(InputError):
+        align(sent, sent, 4, expected=2.5)
 
 
 # EYE
