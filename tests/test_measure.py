@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,6 +11,7 @@ from benches.prbs import prbs7
 from benches.pwl import bits_pwl, clock_pwl, spice_pwl
 from benches.rawfile import read_raw
 
+ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 EDGE = 12e-12
 RAMP = EDGE / 0.6
@@ -461,3 +464,65 @@ def test_far_end_copy_cancels_own_data(ngspice, tmp_path):
                                (1.35e-9, 2.0e-9, -0.175)]:
         window = (time > start) & (time < stop)
         assert np.abs(received[window] - level).max() < 1e-3
+
+
+# DESKEW SWEEP CONTROL BLOCK
+
+DESKEW = ROOT / "benches" / "deskew.sp"
+
+
+def deskew_standin(ckd):
+    """The deskew deck's code sources and control block around ideal delay lines.
+
+    Line x is fixed at 183 ps; line y is 176 ps plus 3 ps with bit 1 and 12 ps with bit 4."""
+    text = DESKEW.read_text()
+    head, control = text.split(".control", 1)
+    sources = [line for line in head.splitlines()
+               if line.startswith(".param") or (line.startswith("vd") and "pulse" in line)]
+    lines = ["deskew control check", ".param vdd=0.7 cap_scale=1", *sources,
+             "vdd vdd 0 {vdd}", "vsrc ck 0 pulse(0 {vdd} 20p 18p 18p 44.5p {period})"]
+    for name, delay in (("x0", 183), ("y0", 176), ("y1", 179), ("y2", 188), ("y3", 191)):
+        lines += [f"t{name} ck 0 {name} 0 z0=50 td={delay}p", f"r{name} {name} 0 50"]
+    one, four = "v(dsk1)/0.7", "v(dsk4)/0.7"
+    lines.append(f"by y 0 v=v(y0)*(1-{one})*(1-{four}) + v(y1)*{one}*(1-{four})"
+                 f" + v(y2)*(1-{one})*{four} + v(y3)*{one}*{four}")
+    lines.append(f"bckd ckd 0 v={ckd}")
+    return "\n".join(lines) + "\n.control" + control
+
+
+def deskew_figures(log):
+    figures = {}
+    for line in check_log(log).splitlines():
+        if line.count("=") == 1 and line.split("=")[0].strip().endswith("_ps"):
+            name, value = line.split("=")
+            figures[name.strip()] = float(value)
+    return figures
+
+
+@pytest.mark.parametrize("ckd, late_edge", [("min(v(x0), v(y))", "rise"),
+                                            ("max(v(x0), v(y))", "fall")])
+def test_deskew_sweep_takes_the_worse_edge(ngspice, ckd, late_edge):
+    # min() rises on the later line and falls on the earlier, max() the other way round
+    figures = deskew_figures(ngspice(deskew_standin(ckd)))
+    early_edge = "fall" if late_edge == "rise" else "rise"
+    assert figures[f"max_step_{late_edge}_ps"] == pytest.approx(5, abs=0.05)
+    assert figures[f"max_step_{early_edge}_ps"] == pytest.approx(4, abs=0.05)
+    assert figures[f"min_step_{late_edge}_ps"] == pytest.approx(-8, abs=0.05)
+    assert figures[f"range_{late_edge}_ps"] == pytest.approx(8, abs=0.05)
+    assert figures[f"range_{early_edge}_ps"] == pytest.approx(7, abs=0.05)
+    assert figures["max_step_ps"] == pytest.approx(5, abs=0.05)
+    assert figures["min_step_ps"] == pytest.approx(-8, abs=0.05)
+    assert figures["range_ps"] == pytest.approx(7, abs=0.05)
+    assert figures["settle_ps"] < 0.05
+
+
+def test_deskew_sweep_delay_beyond_a_period(ngspice):
+    figures = deskew_figures(ngspice(deskew_standin("v(x0)")))
+    assert figures["delay_code0_ps"] == pytest.approx(183, abs=0.05)
+    assert figures["delay_rest_code0_ps"] == pytest.approx(183, abs=0.05)
+    assert figures["max_step_ps"] == pytest.approx(0, abs=0.05)
+
+
+def test_deskew_sweep_fails_without_edges(ngspice):
+    with pytest.raises(SimulationError):
+        check_log(ngspice(deskew_standin("0.1*v(x0)")))
