@@ -20,8 +20,9 @@ PERIOD_4G = 4 * UI
 PERIOD_8G = 2 * UI
 BENCH_EDGE = 18e-12
 TIME_STEP = 1e-12
-# Step ceiling of every lane transient
-MAX_STEP = 2e-12
+# A 2 ps ceiling on the step read the ss_hot eye 8% low (61.5 against 67.0 mV at
+# 1 ps, same errors and power), so the lane is signed off at 1 ps for 47% more CPU time.
+MAX_STEP = 1e-12
 STOP_TIME = 10.6e-9
 
 # Bench timing. Our 2 GHz edges and ck0 rise at TX_START + n * 500 ps at the
