@@ -477,8 +477,13 @@ def deskew_standin(ckd):
     Line x is fixed at 183 ps; line y is 176 ps plus 3 ps with bit 1 and 12 ps with bit 4."""
     text = DESKEW.read_text()
     head, control = text.split(".control", 1)
-    sources = [line for line in head.splitlines()
-               if line.startswith(".param") or (line.startswith("vd") and "pulse" in line)]
+    sources = []
+    for line in head.splitlines():
+        code_source = line.startswith("vd") and line[2].isdigit()
+        if code_source or line.startswith(".param") or (
+                line.startswith("+") and sources and sources[-1] != "+ )"):
+            sources.append(line)
+    assert sum(line.startswith("vd") for line in sources) == 6
     lines = ["deskew control check", ".param vdd=0.7 cap_scale=1", *sources,
              "vdd vdd 0 {vdd}", "vsrc ck 0 pulse(0 {vdd} 20p 18p 18p 44.5p {period})"]
     for name, delay in (("x0", 183), ("y0", 176), ("y1", 179), ("y2", 188), ("y3", 191)):
