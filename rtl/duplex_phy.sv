@@ -204,6 +204,8 @@ module duplex_phy #(
     );
 
     // LANES
+    // A named wire, because Icarus reads an enum compare in a generate port as 0
+    wire                 probing = state == S_PROBE;
     logic [LANES-1:0]    lane_fault, lane_range, lane_range_high;
     logic [LANES*3-1:0]  lane_range_trim, lane_age;
     logic [LANES-1:0]    ofs_a_write, ofs_b_write, bal_write, dsk_write;
@@ -230,8 +232,8 @@ module duplex_phy #(
 
         lane_corr u_corr (
             .clk(clk_word), .rst_n(rst_word_n), .side_b(side_b), .raw(raw[p*16 +: 16]),
-            .sent(sent_window), .lag(lag), .active(measure), .clear(acc_clear),
-            .enable(acc_enable),
+            .sent(sent_window), .lag(lag), .active(measure), .every_bit(probing),
+            .clear(acc_clear), .enable(acc_enable),
             .agree(agree), .runs(runs), .ones_a(ones_a), .ones_b(ones_b), .ones(ones),
             .words(words), .breaks(breaks)
         );

@@ -7,9 +7,10 @@ module lane_corr (
     input  logic [duplex_pkg::WINDOW-1:0] sent,      // our bits around the held word, oldest first
     input  logic [duplex_pkg::LAG_BITS-1:0] lag,
     input  logic                         active,     // a search is running
+    input  logic                         every_bit,  // count every bit, not only run bits
     input  logic                         clear,
     input  logic                         enable,
-    output logic [13:0]                  agree,      // run bits equal to the sent bit
+    output logic [13:0]                  agree,      // counted bits equal to the sent bit
     output logic [13:0]                  runs,
     output logic [12:0]                  ones_a,     // odd bits, slicer A
     output logic [12:0]                  ones_b,     // even bits, slicer B
@@ -39,6 +40,10 @@ module lane_corr (
     logic [4:0]  agree_word, runs_word, ones_word, breaks_word;
     logic [3:0]  ones_a_word, ones_b_word;
 
+    // Run bits of PRBS7 also agree exactly at 55 bits from the echo, so the echo probe counts
+    // every bit, whose agreement peaks at the echo's lag alone
+    wire  [15:0] counted = every_bit ? 16'hffff : run_bit;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             last <= '0;
@@ -50,8 +55,8 @@ module lane_corr (
             breaks_word <= '0;
         end else if (active) begin
             last <= word[15:9];
-            agree_word <= ones16(run_bit & ~(word ^ reference));
-            runs_word <= ones16(run_bit);
+            agree_word <= ones16(counted & ~(word ^ reference));
+            runs_word <= ones16(counted);
             ones_word <= ones16(word);
             ones_a_word <= 4'(ones16(word & 16'haaaa));
             ones_b_word <= 4'(ones16(word & 16'h5555));

@@ -73,14 +73,17 @@ module lane_train (
     wire signed [7:0] ofs_a_value = ofs_value(ofs_a);
     wire signed [7:0] ofs_b_value = ofs_value(ofs_b);
     wire signed [7:0] step = $signed({2'b00, op_step});
-    wire signed [6:0] bal_value = $signed({bal[5], bal});
+    wire signed [7:0] bal_value = $signed({{2{bal[5]}}, bal});
+
+    function automatic logic [5:0] bal_code(input logic signed [7:0] value);
+        return value > 31 ? 6'd31 : (value < -32 ? 6'b100000 : 6'(value));
+    endfunction
 
     // SIGNATURE STATE
     logic signed [15:0] best_corr, low_corr;
     logic        [13:0] best_runs, low_runs;
-    logic         [5:0] echo_lag, plateau_first, plateau_last;
+    logic         [5:0] echo_lag;
     logic signed [15:0] echo_corr;
-    logic               plateau_seen, plateau_open;
     logic         [6:0] saved_a, saved_b;
     logic               up_zero, up_one, down_zero, down_one;
     wire          [15:0] best_size = best_corr < 0 ? 16'(-best_corr) : 16'(best_corr);
@@ -120,10 +123,6 @@ module lane_train (
             low_runs <= '0;
             echo_lag <= '0;
             echo_corr <= '0;
-            plateau_first <= '0;
-            plateau_last <= '0;
-            plateau_seen <= 1'b0;
-            plateau_open <= 1'b0;
             sig_lag <= '0;
             sig_dsk <= '0;
             saved_a <= '0;
@@ -194,41 +193,27 @@ module lane_train (
                 end
 
                 // STEP 3, BALANCE
-                // Run bits agree with our bit at the echo's lag and at one lag either side,
-                // so the probe keeps the middle of the first run of decisive lags. A lag one
-                // off would let a transition bit into the balance count.
+                // The probe counts every bit, so the largest agreement marks the bit the slicer
+                // follows, and the balance then counts run bits around exactly that bit
                 OP_PROBE_START: begin
                     bal_next <= 6'b100000;
                     bal_write <= 1'b1;
                     echo_corr <= 16'sh8000;
-                    plateau_seen <= 1'b0;
-                    plateau_open <= 1'b0;
                 end
-                OP_PROBE_LAG: begin
-                    if (corr > echo_corr) begin
-                        echo_corr <= corr;
-                        echo_lag <= op_code;
-                    end
-                    if (!corr[15] && decisive(corr_size, runs)) begin
-                        if (!plateau_seen) plateau_first <= op_code;
-                        if (!plateau_seen || plateau_open) plateau_last <= op_code;
-                        plateau_seen <= 1'b1;
-                        plateau_open <= !plateau_seen || plateau_open;
-                    end else begin
-                        plateau_open <= 1'b0;
-                    end
+                OP_PROBE_LAG: if (corr > echo_corr) begin
+                    echo_corr <= corr;
+                    echo_lag <= op_code;
                 end
                 OP_BAL_ZERO: begin
                     bal_next <= '0;
                     bal_write <= 1'b1;
-                    if (plateau_seen) echo_lag <= 6'(({1'b0, plateau_first} + {1'b0, plateau_last}) >> 1);
                 end
                 OP_BAL_DECIDE: begin
                     if (op_step != '0) begin
-                        bal_next <= 6'(bal_up ? bal_value + 7'(step) : bal_value - 7'(step));
+                        bal_next <= bal_code(bal_up ? bal_value + step : bal_value - step);
                         bal_write <= 1'b1;
                     end else begin
-                        range_bal <= bal_up ? bal_value == 31 : bal_value == -31;
+                        range_bal <= bal_up ? bal_value == 31 : bal_value == -32;
                         high_bal <= bal_up;
                     end
                 end

@@ -135,9 +135,11 @@ module train_seq #(
 
     // SEARCH STEPS
     // Binary searches halve the step down to 1, then take one more decision at the final code
-    // to see whether the flip lies beyond the end of the range.
+    // to see whether the flip lies beyond the end of the range. The balance search repeats its
+    // last step, because steps of 16 down to 1 from code 0 only reach odd codes.
     wire [5:0] ofs_step = index < 7'd6 ? 6'd32 >> index : 6'd0;
     wire [5:0] half_step = index < 7'd5 ? 6'd16 >> index : 6'd0;
+    wire [5:0] bal_step = index < 7'd5 ? half_step : 6'(index == 7'd5);
 
     // MAP CHECKS
     function automatic logic [4:0] first_lane(input logic [LANES-1:0] value);
@@ -367,8 +369,8 @@ module train_seq #(
                     end
                     S_BAL: if (phase == PH_DECIDE) begin
                         op <= OP_BAL_DECIDE;
-                        op_step <= half_step;
-                        if (half_step != '0) begin
+                        op_step <= bal_step;
+                        if (bal_step != '0) begin
                             index <= index + 1'b1;
                             phase <= PH_SETTLE;
                             count <= settle_words;
