@@ -23,6 +23,9 @@ TIME_STEP = 1e-12
 # A 2 ps ceiling on the step read the ss_hot eye 8% low (61.5 against 67.0 mV at
 # 1 ps, same errors and power), so the lane is signed off at 1 ps for 47% more CPU time.
 MAX_STEP = 1e-12
+# The signature rows judge bits, not the eye, and met every corner at a 2 ps ceiling,
+# which costs about a third less than 1 ps
+SIGNATURE_MAX_STEP = 2e-12
 STOP_TIME = 10.6e-9
 
 # Bench timing. Our 2 GHz edges and ck0 rise at TX_START + n * 500 ps at the
@@ -41,6 +44,12 @@ OUR_PRBS_START = 0
 FAR_PRBS_START = 64
 OUR_SIDE = "a"
 FAR_SIDE = "b"
+
+# Logic run for the signature's sampling codes: three data lanes and the spare, lane 0
+# faulty at both dies
+SIGNATURE_LANES = 4
+SIGNATURE_SEED = 1
+SIGNATURE_TAPS = 8
 
 # Bits are compared only after the pipelines have filled.
 SETTLE_TIME = 1.5e-9
@@ -91,9 +100,6 @@ class Codes:
         return levels
 
 
-# Codes found on transistors at tt by the sweeps recorded in doc/datasheet.rst,
-# standing in until the logic trains the lane.
-LANE_CODES = Codes(zq_up=31, zq_dn=31, bal=2, dsk=35)
 # Register reset values: mid-range impedance and deskew, balance and trims at 0.
 RESET_CODES = Codes(zq_up=32, zq_dn=32, bal=0, dsk=32)
 
@@ -449,6 +455,75 @@ def supply_power(waves, vdd, start_time):
     return vdd * float(np.mean(np.interp(grid, time, current)))
 
 
+# MODEL FRAME
+# The model counts the far end's phase from our bit's edge at the driver input
+# (xlane.tx_data). At far phase 0 that edge follows the far end's launch by
+# OUR_EDGE_AFTER_FAR, modulo a UI (tt lane, 0.1 ps spread over its edges).
+OUR_EDGE_AFTER_FAR = 38.3e-12
+
+
+def model_far_phase(far_phase_s):
+    """The model's far phase, inside one UI, for a lane far phase."""
+    return float((check_far_phase(far_phase_s) - OUR_EDGE_AFTER_FAR) % UI)
+
+
+def lane_far_phase(model_phase_s):
+    """The lane far phase, within half a UI of zero, that gives a model far phase."""
+    phase = (float(model_phase_s) + OUR_EDGE_AFTER_FAR) % UI
+    return phase - UI if phase >= UI / 2 else phase
+
+
+def our_launch(time, value, vdd, bits, guess, search=8, first=SETTLE_TIME):
+    """Instant at which our bit 0 starts at the driver input.
+
+    The phase comes from the mean crossing of value, and the whole UI from the offset, within
+    search UI of guess, whose mid-bit levels after first match bits."""
+    edges = np.concatenate([crossings(time, value, vdd / 2, rising=True),
+                            crossings(time, value, vdd / 2, rising=False)])
+    edges = edges[edges > first]
+    if edges.size < 8:
+        raise BenchError("the driver input has fewer than eight edges")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - guess) / UI)))
+    base = guess + angle / (2 * np.pi) * UI
+
+    scores = []
+    for offset in range(-search, search + 1):
+        start = base + offset * UI
+        middles = start + (np.arange(len(bits)) + 0.5) * UI
+        kept = (middles > first) & (middles < time[-1])
+        if np.count_nonzero(kept) < 32:
+            raise BenchError("too few of our bits lie inside the run")
+        levels = np.interp(middles[kept], time, value) > vdd / 2
+        scores.append((np.mean(levels == (np.asarray(bits)[kept] == 1)), start))
+    ranked = sorted(scores, reverse=True)
+    if ranked[0][0] < 0.98 or ranked[1][0] > 0.8:
+        raise BenchError(f"our bits do not match the driver input at one offset "
+                         f"(best {ranked[0][0]:.2f}, next {ranked[1][0]:.2f})")
+    return float(ranked[0][1])
+
+
+def model_error(params, codes, waves, vdd, far_phase_s, height):
+    """Model eye height at the transistor lane's own bits and slicer instants, and its error
+    against the transistor eye height in percent."""
+    from model.eye import eye_at
+
+    time = waves["time"]
+    instants = slicer_instants(waves, vdd, SETTLE_TIME)
+    count = int(np.ceil((time[-1] - TX_START) / UI)) + 16
+    ours = our_serial_bits(count)
+    launch = our_launch(time, wave(waves, "v(xlane.tx_data)"), vdd, ours, TX_START + TX_DELAY)
+
+    # far bit q of the far stream leaves FAR_START + far_phase_s + q UI
+    whole, phase = divmod(FAR_START + far_phase_s - launch, UI)
+    whole = int(whole)
+    theirs = prbs.prbs7(count, start=(FAR_PRBS_START - whole) % prbs.PERIOD, side=FAR_SIDE)
+    model_codes = {"bal": codes.bal, "ofs_a": codes.ofs_a, "ofs_b": codes.ofs_b, "dsk": codes.dsk}
+    modelled = eye_at(params, model_codes, ours, theirs, phase, instants_s=instants - launch,
+                      index=np.arange(instants.size))
+    error = 100.0 * abs(modelled - height) / height
+    return modelled, error, phase
+
+
 # BENCHES
 
 def lane_figures(waves, vdd, far_phase_s=0.0):
@@ -495,27 +570,83 @@ def print_figures(figures):
         print(f"{name} = {value}")
 
 
-def bench_lane(env, codes=LANE_CODES, far_phase_s=0.0):
-    far_phase_s = check_far_phase(far_phase_s)
+def trained_codes(codes):
+    return Codes(zq_up=codes["zq_up"], zq_dn=codes["zq_dn"], bal=codes["bal"],
+                 ofs_a=codes["ofs_a"], ofs_b=codes["ofs_b"], dsk=codes["dsk"])
+
+
+def bench_lane(env):
+    from benches import train
+
+    # Training on this corner's model, then the lane at the model's worst far phase
+    before = cpu_seconds()
+    outcome = train.train(env, clock_offset_s=FAR_CLOCK_SKEW, check=False)
+    codes = trained_codes(outcome["codes"])
+    worst = outcome["figures"]["model_eye_phase_ps"] * 1e-12
+    far_phase_s = lane_far_phase(worst)
+    trained_cpu = cpu_seconds() - before
+
     deck = lane_deck(env, "send", codes, far_phase_s)
     waves, cpu = run_ngspice(env, "lane", deck, STOP_TIME)
     simulated = int(round(STOP_TIME / UI))
     figures = lane_figures(waves, env["vdd"], far_phase_s)
-    figures.update(far_phase_ps=round(far_phase_s * 1e12, 2), cpu_s=round(cpu, 1),
-                   bits_simulated=simulated, cpu_s_per_bit=round(cpu / simulated, 3))
+    height = figures["eye_height_mv"] * 1e-3
+    if height <= 0:
+        raise BenchError(f"the transistor eye is shut ({height * 1e3:.1f} mV)")
+    modelled, error, phase = model_error(outcome["params"], codes, waves, env["vdd"],
+                                         far_phase_s, height)
+    figures.update(
+        model_eye_mv=round(modelled * 1e3, 2), model_error_pct=round(error, 2),
+        model_far_phase_ps=round(phase * 1e12, 2), far_phase_ps=round(far_phase_s * 1e12, 2),
+        **{f"{name}_code": value for name, value in outcome["codes"].items()},
+        cal_failures=outcome["figures"]["cal_failures"],
+        model_train_us=outcome["figures"].get("model_train_us", -1),
+        cpu_s_train=round(trained_cpu, 1), cpu_s=round(cpu, 1), bits_simulated=simulated,
+        cpu_s_per_bit=round(cpu / simulated, 3))
     print_figures(figures)
     return figures
 
 
-def bench_signature(env, codes=RESET_CODES):
+def signature_codes(env):
+    """Deskew codes of the open and the shorted line, found by the logic's signature step on a
+    model of this corner's reflection and clock path, at the reset codes."""
+    from benches import characterise
+    from model.lane import LaneParams, nominal_params
+    from tb.harness import train_on_model
+
+    char = {"reflection": characterise.characterise_reflection(env),
+            "deskew": characterise.characterise_deskew(env, FAR_CLOCK_SKEW)}
+    params = LaneParams.from_characterisation(char, taps=SIGNATURE_TAPS, fallback=nominal_params())
+    found = {}
+    for mode, fault in (("open", "open"), ("short", "short_mid")):
+        result = train_on_model(params, SIGNATURE_SEED, lanes=SIGNATURE_LANES, fault0=fault,
+                                work_dir=env["dir"] / f"logic_{mode}", skew0_s=0.0,
+                                far_phase0_s=model_far_phase(0.0))
+        code = result.get("sig_dsk")
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+            raise BenchError(f"the logic gave no signature deskew code for the {mode} line")
+        found[mode] = (int(code), result.get("sig_kind"))
+    return found
+
+
+def bench_signature(env, dsk=None):
     modes = ("open", "short")
+    before = cpu_seconds()
+    if dsk is None:
+        found = signature_codes(env)
+    else:
+        found = {mode: (dsk, None) for mode in modes}
+    model_cpu = cpu_seconds() - before
+    codes = {mode: replace(RESET_CODES, dsk=found[mode][0]) for mode in modes}
 
     # the two far-end states run side by side, one thread each
     before = cpu_seconds()
     runs = {}
     try:
         for mode in modes:
-            runs[mode] = start_ngspice(env, f"signature_{mode}", lane_deck(env, mode, codes))
+            runs[mode] = start_ngspice(env, f"signature_{mode}",
+                                       lane_deck(env, mode, codes[mode],
+                                                 max_step=SIGNATURE_MAX_STEP))
         waves = {mode: finish_ngspice(runs[mode], STOP_TIME) for mode in modes}
     finally:
         for run in runs.values():
@@ -525,7 +656,11 @@ def bench_signature(env, codes=RESET_CODES):
     cpu = cpu_seconds() - before
 
     figures = signature_figures(waves, env["vdd"])
-    figures.update(dsk=codes.dsk, cpu_s=round(cpu, 1),
+    for mode in modes:
+        figures[f"{mode}_dsk"] = found[mode][0]
+        if found[mode][1] is not None:
+            figures[f"{mode}_kind"] = found[mode][1]
+    figures.update(cpu_s_model=round(model_cpu, 1), cpu_s=round(cpu, 1),
                    bits_simulated=len(modes) * int(round(STOP_TIME / UI)))
     print_figures(figures)
     return figures
@@ -534,19 +669,17 @@ def bench_signature(env, codes=RESET_CODES):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ardent-duplex lane benches")
     parser.add_argument("bench", choices=("lane", "signature"))
-    parser.add_argument("--dsk", type=int, default=RESET_CODES.dsk,
-                        help="deskew code of the signature bench (default: the reset code)")
-    parser.add_argument("--far-phase-ps", type=float, default=0.0,
-                        help="far end's data and clock against our transmitter (lane bench)")
+    parser.add_argument("--dsk", type=int, default=None,
+                        help="deskew code of the signature bench in place of the logic's")
     args = parser.parse_args(argv)
     try:
         env = environment()
         if args.bench == "lane":
-            bench_lane(env, LANE_CODES, args.far_phase_ps * 1e-12)
+            bench_lane(env)
         else:
-            bench_signature(env, replace(RESET_CODES, dsk=args.dsk))
-    except (BenchError, measure.MeasureError, ValueError) as error:
-        print(f"lane.py {args.bench}: {error}", file=sys.stderr)
+            bench_signature(env, args.dsk)
+    except Exception as error:  # every failure is the bench's failure
+        print(f"lane.py {args.bench}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0
 

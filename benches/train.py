@@ -91,9 +91,18 @@ def trained_timing(result):
     return timing
 
 
-def train_logic(params, seed, folder):
+def lane_far_phase():
+    """Lane 0's far phase in the model's frame: the transistor lane's far end at its nominal phase."""
+    from benches import lane
+    return lane.model_far_phase(0.0)
+
+
+def train_logic(params, seed, folder, far_phase0_s):
     from tb.harness import train_on_model
-    return train_on_model(params, seed, lanes=LOGIC_LANES, work_dir=folder)
+
+    # The transistor lane adds no skew of its own, so lane 0 trains with none
+    return train_on_model(params, seed, lanes=LOGIC_LANES, work_dir=folder, skew0_s=0.0,
+                          far_phase0_s=far_phase0_s)
 
 
 # CHECKS ON TRANSISTORS
@@ -141,7 +150,7 @@ def model_eye(params, codes, timing):
 
 # BENCH
 
-def train(env, seed=SEED, clock_offset_s=None, check=True):
+def train(env, seed=SEED, clock_offset_s=None, check=True, far_phase0_s=None):
     """Characterise at this corner, build the model, train the logic on it and, with check,
     measure the trained codes on transistors. Returns codes, params, figures, char, the
     logic's result, the eye's assumptions and the CPU seconds of each deck."""
@@ -149,6 +158,8 @@ def train(env, seed=SEED, clock_offset_s=None, check=True):
 
     if clock_offset_s is None:
         clock_offset_s = lane_clock_offset()
+    if far_phase0_s is None:
+        far_phase0_s = lane_far_phase()
     cpu = {}
     started = child_cpu_seconds() + own_cpu_seconds()
 
@@ -157,7 +168,7 @@ def train(env, seed=SEED, clock_offset_s=None, check=True):
     params = LaneParams.from_characterisation(char, taps=TAPS)
 
     wall = time.time()
-    result = train_logic(params, seed, env["dir"] / "logic")
+    result = train_logic(params, seed, env["dir"] / "logic", far_phase0_s)
     wall = time.time() - wall
     trained = child_cpu_seconds() + own_cpu_seconds()
     kept = {name: value for name, value in result.items() if name != "trace"}

@@ -18,6 +18,9 @@ TRAIN_CYCLES = 60000
 CHECK_CYCLES = 800
 BLOCK = 8
 REGISTERS = {}
+# The balance is trained at the reset deskew code, before step 5 moves it, so its null is
+# judged there
+BALANCE_DSK = 32
 
 
 # PARAMETERS
@@ -270,7 +273,7 @@ class Checks:
                     worst["ofs"] = max(worst["ofs"], abs(miss))
                     self.expect(f"die {name} lane {lane} ofs_{slicer} within 2 of the model's null",
                                 abs(miss) <= 2, f"code {codes[f'ofs_{slicer}']}, null {null}")
-                null, _echo = expect.bal_null(model, codes["dsk"])
+                null, _echo = expect.bal_null(model, BALANCE_DSK)
                 worst["bal"] = max(worst["bal"], abs(codes["bal"] - null))
                 self.expect(f"die {name} lane {lane} bal within 2 of the model's null", abs(codes["bal"] - null) <= 2,
                             f"code {codes['bal']}, null {null}")
@@ -396,7 +399,7 @@ def check_balance(check):
         for lane in range(check.case.lanes - 1):
             model = check.case.models[die][lane]
             codes = check.case.link.codes[die][lane]
-            null, _echo = expect.bal_null(model, codes["dsk"])
+            null, _echo = expect.bal_null(model, BALANCE_DSK)
             skew = model.skew_s * 1e12
             check.expect(f"die {name} lane {lane} (skew {skew:.1f} ps) bal within 2 of {null}",
                          abs(codes["bal"] - null) <= 2, f"bal {codes['bal']}")

@@ -23,12 +23,27 @@ def ofs_null(model, slicer):
     return int(codes[np.argmin(np.abs(thresholds))])
 
 
-def echo_on_runs(model, bal, dsk, bits=508):
+def echo_lag(model, dsk, bits=508):
+    """Bits from our bit to the sample that carries its echo: the shift, within one of the
+    model's own rounding, at which all bits agree best with the slicer input at the lowest
+    balance code, where the echo is largest."""
+    ours = prbs7(bits, 0, "a")
+    volts = model.slicer_input(ours, None, CODE_RANGES["bal"][0], dsk, 1e-12)
+    index = np.arange(40, bits - 8)
+    signs = 2.0 * ours - 1.0
+    nominal = model.echo_offset(dsk)
+    scores = {shift: abs(np.mean(volts[index] * signs[index + shift]))
+              for shift in (nominal - 1, nominal, nominal + 1)}
+    return max(scores, key=scores.get)
+
+
+def echo_on_runs(model, bal, dsk, bits=508, offset=None):
     """Mean slicer input on run bits with our PRBS7 and the far end quiet: the half difference
     between our ones and our zeros, so the sign says which way the replica is off."""
     ours = prbs7(bits, 0, "a")
     volts = model.slicer_input(ours, None, bal, dsk, 1e-12)
-    offset = model.echo_offset(dsk)
+    if offset is None:
+        offset = echo_lag(model, dsk, bits)
     first, stop = 40, bits - 8
     index = np.arange(first, stop)
     source = index + offset
@@ -45,10 +60,11 @@ def bal_null(model, dsk):
     sign change is found by bisection; returns the code and the echo at each code tried."""
     low, high = CODE_RANGES["bal"]
     tried = {}
+    offset = echo_lag(model, dsk)
 
     def echo(code):
         if code not in tried:
-            tried[code] = echo_on_runs(model, int(code), dsk)
+            tried[code] = echo_on_runs(model, int(code), dsk, offset=offset)
         return tried[code]
 
     if echo(low) <= 0:

@@ -10,6 +10,7 @@ from benches import lane, measure, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
+SOME_CODES = lane.Codes(zq_up=31, zq_dn=31, bal=2, dsk=35)
 
 
 def bench_environment(tmp_path, fake_mode=None, drop=()):
@@ -32,8 +33,8 @@ def bench_environment(tmp_path, fake_mode=None, drop=()):
     return env
 
 
-def run_lane(env, bench="lane"):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), bench],
+def run_lane(env, bench="lane", *extra):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), bench, *extra],
                           env=env, capture_output=True, text=True, timeout=120)
 
 
@@ -60,9 +61,18 @@ def test_missing_netlist_file_fails(tmp_path):
     ("exit_code", "exited with 3"),
 ])
 def test_simulator_failures_fail(tmp_path, mode, words):
-    result = run_lane(bench_environment(tmp_path, fake_mode=mode))
+    # the signature bench at a given deskew code goes straight to the lane transients
+    result = run_lane(bench_environment(tmp_path, fake_mode=mode), "signature", "--dsk", "32")
     assert result.returncode != 0
     assert words.lower() in result.stderr.lower()
+    assert "open_errors" not in result.stdout
+
+
+@pytest.mark.parametrize("mode", ["no_raw", "garbled_raw", "aborted", "exit_code"])
+def test_lane_bench_fails_when_its_simulations_fail(tmp_path, mode):
+    result = run_lane(bench_environment(tmp_path, fake_mode=mode))
+    assert result.returncode != 0
+    assert "lane.py lane:" in result.stderr
     assert "errors_near" not in result.stdout
 
 
@@ -280,8 +290,8 @@ def source_times(deck, name):
 def test_far_phase_moves_data_and_clock_together(tmp_path):
     env = fake_env(tmp_path)
     phase = 10e-12
-    base = lane.lane_deck(env, "send", lane.LANE_CODES)
-    moved = lane.lane_deck(env, "send", lane.LANE_CODES, far_phase_s=phase)
+    base = lane.lane_deck(env, "send", SOME_CODES)
+    moved = lane.lane_deck(env, "send", SOME_CODES, far_phase_s=phase)
     for source in ("vfar_data", "vfar_clock"):
         before, after = source_times(base, source), source_times(moved, source)
         assert after[5] - before[5] == pytest.approx(phase, abs=1e-16)
@@ -292,12 +302,12 @@ def test_far_phase_moves_data_and_clock_together(tmp_path):
 @pytest.mark.parametrize("phase", [2 * lane.UI, -1.5 * lane.UI, float("nan"), "late"])
 def test_far_phase_outside_one_ui_fails(tmp_path, phase):
     with pytest.raises(lane.BenchError):
-        lane.lane_deck(fake_env(tmp_path), "send", lane.LANE_CODES, far_phase_s=phase)
+        lane.lane_deck(fake_env(tmp_path), "send", SOME_CODES, far_phase_s=phase)
 
 
 def test_signature_uses_the_lane_bench_clock(tmp_path):
     env = fake_env(tmp_path)
-    lane_text = lane.lane_deck(env, "send", lane.LANE_CODES)
+    lane_text = lane.lane_deck(env, "send", SOME_CODES)
     for mode in ("open", "short"):
         signature = lane.lane_deck(env, mode, lane.RESET_CODES)
         assert np.array_equal(source_times(lane_text, "vfar_clock"),

@@ -107,3 +107,14 @@ def test_eye_around_finds_the_window_of_the_code(params):
     # A code in a closed part of the eye has no window
     closed = int(np.flatnonzero(~passing)[0])
     assert expect.eye_around(model, dict(codes, dsk=closed), phase) is None
+
+
+@pytest.mark.parametrize("skew", [-29.3e-12, -5.9e-12, 2.0e-12, 21.5e-12])
+def test_echo_lag_is_where_our_bits_agree_best(params, skew):
+    model = LaneModel(params, seed=6, skew_s=skew, noise_v=0.0, jitter_s=0.0)
+    lag = expect.echo_lag(model, 32)
+    strong = abs(expect.echo_on_runs(model, -32, 32, offset=lag))
+    for wrong in (lag - 2, lag + 2):
+        assert abs(expect.echo_on_runs(model, -32, 32, offset=wrong)) < 0.7 * strong
+    # with the right lag the null sits where the nominal lane's does
+    assert expect.bal_null(model, 32)[0] == 2
