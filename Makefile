@@ -2,8 +2,9 @@ CONFIG := signoff/duplex.toml
 CORNER ?= tt
 UNIT_BENCHES := ser_2to1 ser_4to1 tx_driver hybrid rx_preamp rx_slicer rx_demux clk_div clk_rx deskew clk_buf
 RTL := $(shell cat rtl/files.f 2>/dev/null)
+PYTHON ?= python3
 
-.PHONY: all lane signature train logic unit channel eye-plot lint test signoff $(UNIT_BENCHES)
+.PHONY: all lane signature train logic unit channel eye-plot training-plot model-eye lint test signoff $(UNIT_BENCHES)
 
 all: lane
 
@@ -29,12 +30,20 @@ channel:
 
 # after make lane
 eye-plot:
-	python3 benches/eye_plot.py build/signoff/duplex.sim.lane/spec/lane/$(CORNER)/lane.raw doc/plots/eye_$(CORNER).png
+	$(PYTHON) benches/eye_plot.py build/signoff/duplex.sim.lane/spec/lane/$(CORNER)/lane.raw doc/plots/eye_$(CORNER).png
+
+# after make logic
+training-plot:
+	$(PYTHON) tb/plot_training.py build/logic/healthy/summary.json doc/plots/training_tt.png
+
+model-eye:
+	$(PYTHON) -m model.eye
 
 lint:
 	test -n "$(RTL)"
+	$(PYTHON) rtl/regmap.py --check
 	verilator --lint-only -Wall --top-module duplex_phy $(RTL)
-	yosys -q -p "read_slang $(RTL); hierarchy -check -top duplex_phy; synth -top duplex_phy -run begin:fine; check -assert"
+	yosys -q -p "read_slang $(RTL); hierarchy -check -top duplex_phy; proc; check -assert"
 
 test:
 	python3 -m pytest -q tests

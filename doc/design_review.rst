@@ -2,7 +2,8 @@ Design review
 =============
 
 The lane plan was read against the specification twice before design work, by readers who had
-no part in writing it. Both readings worked by hand calculation and simulated nothing. The table
+no part in writing it. Both readings worked by hand calculation and simulated nothing. A third
+reading took the first transistor lane, its benches and its measurement code. The table
 keeps every finding that held, what we changed, and the bench or case that covers it. Where the
 covering part is not built yet, the finding also stands in ``signoff/pending`` under the key given.
 
@@ -33,37 +34,42 @@ First reading
      - high
      - The replica load is built from half-width driver slices on the same ``zq`` code, half up
        and half down, and ``bal`` is 6 bits signed with +/-35% range in steps of 1.5% or less.
-     - ``hybrid`` bench at tt: replica 0.12 ps early against the driver, null at ``bal`` +2 with
-       34 codes to the low end and 29 to the high end. The train bench's balance sweep at every
-       corner is not built yet (``duplex:spec:calibration``).
+     - ``hybrid`` bench at tt: replica 0.18 ps early against the driver, null at ``bal`` +2 with
+       34 codes to the low end and 29 to the high end. The ``train`` bench characterises the
+       balance and trains it through the logic at every corner (``train.cal_failures``,
+       ``train.residual_echo_pct``).
    * - R3
      - Before deskew the slicer can sample on our own edge, where the replica delay error has a
        fixed sign, so a sign-sign balance loop runs to the end of its range on a good lane.
      - high
      - Balance updates are counted only on bits equal to both neighbours.
-     - Not built yet (``review-r3``): logic case with replica lag and phase sweep, train bench with
-       the far-end clock phase stepped.
+     - Logic case ``replica_lag``: the replica 1.5 ps late and the lane skews spread over one UI,
+       17 lanes; every lane lands within 2 codes of the null on run bits. The planted bug
+       ``tests/faults/logic_balance_every_bit.patch`` (every bit counted) fails it. The train
+       bench with the far-end clock phase stepped is not built (``review-r3``).
    * - R4
      - With the far end shorted to a rail the hybrid output is pinned beyond any trim, so the
        slicers read constant bits and the lane is marked normal.
      - high
      - The shorted-line signature uses a short to a stiff mid-rail node (a quiet far end rests at
        mid-rail), and a slicer stuck at one value or an offset trim at its end marks a rail short.
-     - ``signature`` bench at tt: with the far end open the slicers read our data, and with it
-       shorted to mid-rail its complement, with no bit wrong in 144 each. Logic cases shorted to VSS
-       and VDD are not built yet (``review-r4-logic``).
+     - ``signature`` bench: with the far end open the slicers read our data, and with it shorted
+       to mid-rail its complement. Logic cases ``short_vss`` and ``short_vdd``: the lane is marked
+       faulty and repaired onto the spare.
    * - R5
      - The signature runs before deskew and word alignment, so one fixed lag and phase gives a
        correlation near zero on an open lane.
      - medium
      - Correlate on run bits at every lag from 0 to 31 and keep the largest magnitude.
-     - Not built yet (``review-r5``).
+     - Logic case ``open_latencies``: 16 lanes open at receive latencies 0 to 15 bits, each found
+       at its own lag.
    * - R6
      - Both dies reach the balance step together and swamp each other's residual.
      - medium
      - Each step states the far end's state, and the echo-null steps are taken in turns chosen by
        a strap register.
-     - Not built yet (``review-r6``).
+     - Every logic case runs both dies from the same RTL with the side strap; the echo-null steps
+       take turns through the in-band turn handshake (see S4).
    * - R7
      - The preamp pair's offset is multiplied by its gain near 3, so a +/-60 mV trim covers only
        two sigma of the path.
@@ -78,8 +84,8 @@ First reading
      - Gain held within 5% over the four input states, and far-end pulse responses taken at each
        of our own bit states.
      - ``rx_preamp`` bench, four input states: 6.7% spread at tt, 3.7% at ss_cold and 24% at
-       ff_hot, so the 5% budget is missed (``doc/failures.rst``). ``lane.model_error_pct`` is not
-       built yet.
+       ff_hot, so the 5% budget is missed (``doc/failures.rst``). The model takes the far pulse at
+       each of our own bit states, and ``lane.model_error_pct`` judges it at every corner.
    * - R9
      - The CPU budget left out the signature transients and the fault reruns.
      - low
@@ -90,7 +96,7 @@ First reading
      - A deskew window cut by the end of the range is centred wrongly.
      - low
      - Superseded by S5, which makes a whole window fit inside the range.
-     - Not built yet (``review-r10``).
+     - Logic case ``deskew_ends``: the eye centre at both ends of the fast corner's deskew range.
 
 Second reading
 --------------
@@ -110,34 +116,38 @@ Second reading
      - high
      - Step 4 is repeated with ``ofs`` moved about 40 mV each way, and a fault is reported only
        when both settings agree.
-     - Not built yet (``review-s1``).
+     - Logic case ``quiet_lane``: a healthy lane with 4 mV of offset and 1 mV of residual echo
+       is not marked faulty.
    * - S2
      - A shifted PRBS7 is still PRBS7, so the checker can't find the word boundary and words
        arrive split across two sent words.
      - high
      - After deskew both ends send a 16-bit marker and a start word; each lane slips until the
        marker matches and all lanes align to the start word. All 16 start phases are tested.
-     - Not built yet (``review-s2``).
+     - Logic case ``start_phases``: all 16 word start phases link with no error.
    * - S3
      - Two dies can repair different lanes when a fault is seen by one side only.
      - high
      - The fault maps are exchanged before step 6 and both ends apply their union; more than one
        faulty lane fails calibration. A case with a one-sided fault is tested.
-     - Not built yet (``review-s3``).
+     - Logic case ``one_sided``: a fault seen by one die only is repaired at both ends; case
+       ``two_faulty`` fails calibration.
    * - S4
      - Nothing hands the calibration turn from one die to the other, so skewed resets let one die
        send PRBS7 while the other still calibrates.
      - high
      - A turn handshake between the dies gates steps 2 to 4 and the entry to step 5, tested with
        the two resets skewed.
-     - Not built yet (``review-s4``).
+     - Logic case ``skewed_reset``: the resets 1 us apart, both dies train; case ``no_answer``: a
+       far end held in reset ends in a time-out.
    * - S5
      - Joining a window cut by the range ends needs the UI in codes, which nothing measures.
      - medium
      - The deskew range is made two UI (125 ps) or more at the fastest corner with the step still
        5 ps or less at the slowest, and training uses only windows with both edges inside.
      - ``deskew`` bench at every corner: 138 ps at ff_cold and 164 ps at ff_hot, largest step
-       4.81 ps at ss_hot. The training rule is not built yet (``review-s5-logic``).
+       4.81 ps at ss_hot (from rest; see L4 for the running clock). The logic takes only windows with
+       both edges inside the range (case ``deskew_ends``).
    * - S6
      - Streams 2 and 3 retimed on ck1 get 12.5 ps of setup after a 50 ps settle at ss.
      - high
@@ -146,3 +156,60 @@ Second reading
      - ``ser_4to1`` bench at tt: 112 ps of setup and 72 ps of hold at the worst flop. The same
        figures at ss_cold and ff_hot come from five-phase scratch decks only
        (``review-s6-corners``).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Both ends sent PRBS7 from one polynomial and every comparison kept the best of all 127
+       lags, so our own echo scored no error against the far end's reference and the signature
+       rows never judged the round trip.
+     - high
+     - The far end sends x^7+x+1 and our lane x^7+x^6+1 (the side strap picks it in the logic).
+       Every comparison accepts the best lag only within 2 bits of the latency from the bench
+       timing, prints the lag and fails the bench outside it.
+     - ``tests/test_lane_script.py``: our stream at all 127 latencies, plain and complemented,
+       never scores under 40 errors against the far end's reference; open and shorted streams at
+       a wrong lag fail; the window edges pass at 2 bits and fail at 3.
+   * - L2
+     - The signature bench moved the bench clock 20 ps to reach the reflected eye.
+     - medium
+     - One bench clock skew for every bench. The signature bench characterises the reflection and
+       the clock path at its corner, and the logic's signature step finds each line's deskew code
+       on that model.
+     - ``signature`` bench at every corner, which prints ``open_dsk`` and ``short_dsk``.
+   * - L3
+     - The balance was characterised without the preamp's unequal load on pad and replica.
+     - medium
+     - The train bench takes the hybrid waves at the preamp output with the real preamp and both
+       slicers as its load.
+     - ``train`` bench at every corner (``residual_echo_pct`` at the trained codes).
+   * - L4
+     - Deskew steps were judged on rising edges from rest.
+     - medium
+     - The sweep runs a continuous 8 GHz clock, holds each code until the line has settled (6
+       periods, and 8, 14 or 30 where bit 3, 4 or 5 turns on), times both edges of ``ckd`` and
+       judges the worse.
+     - ``deskew`` bench at every corner.
+   * - L5
+     - The eye and PRBS rows were taken at one relative phase of the two transmitters.
+     - medium
+     - The model sweeps the far end's phase over one UI at the trained codes, and the lane runs at
+       the phase with the smallest eye.
+     - ``lane`` bench, which prints ``far_phase_ps`` and ``model_far_phase_ps``.
+   * - L6
+     - A 2 ps step ceiling might read the eye high.
+     - low
+     - Compared at ss_hot: 2 ps read 61.5 mV against 67.0 mV at 1 ps (8.2% low, same errors and
+       power), so the lane runs at 1 ps. The signature, which judges bits only, stays at 2 ps.
+     - ``lane`` at ss_hot at both ceilings, two runs with ``signoff sim`` (schematics).
+

@@ -130,6 +130,11 @@ Clock path
   brought the ratio to 1.87.
 - The deskew bench took 75 s for 0.2 ns of one code with the Sparse solver, because the code lines
   are shared by every stage. ``.option klu`` brought it to 6 s.
+- Holding each code for six periods of a running clock was too short after code 31 to 32. The
+  code buffers slew the switch and keeper gates of all 32 stages, and the falling edge was still
+  20 ps from settled, which read as a 6.7 ps step and a -0.3 ps step at tt. Codes at which bit 3,
+  4 or 5 turns on are now held 8, 14 and 30 periods, and the bench prints ``settle_ps``. The
+  training logic waits 8 word clocks (8 ns) after every code change.
 - The clock receiver's operating point failed, because the self-biased receiver and the clock chain
   sit at their trip points. Its bench starts from zero and takes figures after 3 ns.
 
@@ -142,16 +147,52 @@ Lane
   and the Sparse solver). The time goes into evaluating the BSIM-CMG devices (about 7 us per device
   per Newton iteration), so it follows the FinFET count. KLU, a 2 ps step ceiling, the replica and
   driver merges and a shorter run brought it to 2.83 CPU s a bit at tt. The aim of 2 is still
-  missed (``lane-cpu`` in ``signoff/pending``). The replica (628 FinFETs) and the deskew line
-  (668) are the next to shrink.
+  missed (``lane-cpu`` in ``signoff/pending``).
+- Sharing one always-on enable among the replica's fixed legs took it from 628 to 618 FinFETs with
+  the ``hybrid`` figures unchanged (7.5% residual echo, 0.18 ps early against the driver), but a
+  2.5 ns copy of the lane deck ran in 215 CPU s before and 220 s after, inside the machine's load
+  noise. Holding each deskew load net by a 5 MOhm resistor a unit instead of a keeper FET took the
+  line from 668 to 476 FinFETs (259 ps range and 4.79 ps largest step at ss_hot), but its
+  operating point failed at ff_cold at codes 46, 49, 50, 52 and 57, so the keepers were put back.
+  Merging the deskew line's loads into fewer, wider stages killed the clock at code 63.
 - The first lane run with every block as transistors had 5 errors at our receiver and a closed eye
   at the clock edge. The slicer clocks sat 25 ps after the centre of the eye at the preamp output.
   The bench's forwarded-clock skew and the deskew code were moved so that the clocks sit at the
   centre (0 errors, 198 mV at tt).
 - The first signature run at tt had 9 (open) and 16 (short) bits wrong, because the slicer clocks
   sampled the reflected eye near its crossing. The reflection of our own data is centred about
-  20 ps before the far end's eye, and the signature bench now moves the forwarded clock there. It
-  is error-free at tt, ss_hot and ff_hot, and still misses at ss_cold and ff_cold with one clock
-  phase for every corner.
+  20 ps before the far end's eye, and the signature bench moved the forwarded clock there. A far
+  end does not move its clock for our test, so the bench now keeps the lane's clock skew and takes
+  each line's deskew code from the logic's signature step on a model of the reflection. At the
+  reset code 32 the shorted line had 5 bits wrong at tt.
+- Both ends first sent PRBS7 on one polynomial and the comparison took the best of all 127 lags,
+  so our own echo passed as the far end's data. The far end now sends the reciprocal polynomial
+  and every comparison accepts only lags within two bits of the latency from the bench timing.
+- At ss_hot a 2 ps step ceiling read the eye 8.2% low (61.5 against 67.0 mV at 1 ps, 0.623
+  against 0.639 UI, the same errors and power). The lane runs at 1 ps, which costs 47% more CPU
+  time (1458 against 990 CPU s at ss_hot, ``signoff sim`` with the machine shared).
 - The hand-written raw-file test cases were left out of the first commit by the ``*.raw`` rule of
   ``.gitignore``, so the tests failed on a clean clone. They are kept as ``.txt`` files.
+
+Training logic
+--------------
+
+- The logic bench ran the pair in Icarus at 9.5 ms of CPU a 2 GHz cycle at 17 lanes, because loops
+  inside functions (population counts, PRBS steps over 16 bits) are interpreted at every
+  evaluation. Vector expressions and ``$countones`` brought it to about 2 ms.
+- Side B's balance landed 3 to 13 codes from the null on several lanes and ran to +31 on one lane
+  sampling on our own edge. On run bits PRBS7 matches itself exactly at a shift of 55 bits, and side
+  B's echo lag lies where that false match falls inside the 64-lag window, so the echo probe
+  locked on it. The probe now correlates every bit, which has no false match, and the balance
+  search still counts only run bits. The search also repeats its last step, so it can land on every
+  code rather than only odd ones.
+- Message symbols first counted a word as a level by a simple majority of its bits, and a deskew
+  PRBS word could pass for an all-ones frame. A word now counts only with 13 or more agreeing bits,
+  which 16 bits of PRBS7 never reach.
+- Icarus 13 evaluates an enum comparison written straight into a port connection inside a generate
+  loop as 0. The comparison is a named wire.
+- The logic bench first judged the balance null at the deskew code the case stopped at, while the
+  balance is trained at the reset code 32, and took the echo's bit from the model's rounded delay,
+  one bit early at some skews. Both lanes it flagged trained to the true null. The null is now
+  judged at code 32 and at the lag where our bits agree best with the echo.
+

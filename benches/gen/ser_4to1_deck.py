@@ -31,8 +31,20 @@ compose = "compose expected values " + " ".join(str(b) for b in chunks[0])
 for chunk in chunks[1:]:
     compose += "\n+ " + " ".join(str(b) for b in chunk)
 
-deck = (HERE / "ser_4to1.sp.in").read_text()
-deck = deck.replace("@SOURCES@", sources).replace("@BUFFERS@", buffers).replace("@WIRES@", wires)
-deck = deck.replace("@COMPOSE@", compose).replace("@SAMPLES@", str(SAMPLES)).replace("@WORDS@", str(WORDS))
-deck = deck.replace("@START@", str(START)).replace("@LAST@", str(SAMPLES - 1))
-(HERE.parent / "ser_4to1.sp").write_text(deck)
+template = (HERE / "ser_4to1.sp.in").read_text()
+
+# The unit bench sweeps the 2 GHz clock over its whole period; the short copy takes two
+# phases half a period apart, for the sign-off row and the serialiser fault
+DECKS = {
+    "ser_4to1.sp": ("ser_4to1 retiming and 2 GHz phase sweep", 20, "12.5e-12"),
+    "ser_4to1_short.sp": ("ser_4to1 retiming at two phases of the 2 GHz clock", 2, "125e-12"),
+}
+
+for name, (title, phases, step) in DECKS.items():
+    deck = template.replace("@TITLE@", title).replace("@PHASES@", str(phases))
+    deck = deck.replace("@PHASE_STEP@", step).replace("@SOURCES@", sources)
+    deck = deck.replace("@BUFFERS@", buffers).replace("@WIRES@", wires)
+    deck = deck.replace("@COMPOSE@", compose).replace("@SAMPLES@", str(SAMPLES))
+    deck = deck.replace("@WORDS@", str(WORDS))
+    deck = deck.replace("@START@", str(START)).replace("@LAST@", str(SAMPLES - 1))
+    (HERE.parent / name).write_text(deck)
