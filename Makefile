@@ -32,8 +32,8 @@ channel:
 eye-plot:
 	$(PYTHON) benches/eye_plot.py build/signoff/duplex.sim.lane/spec/lane/$(CORNER)/lane.raw doc/plots/eye_$(CORNER).png
 
-# after make logic
 training-plot:
+	$(PYTHON) tb/run.py --only healthy --work build/logic
 	$(PYTHON) tb/plot_training.py build/logic/healthy/summary.json doc/plots/training_tt.png
 
 model-eye:

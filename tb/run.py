@@ -1,4 +1,5 @@
 import argparse
+import os
 import json
 import pickle
 import resource
@@ -38,7 +39,9 @@ def report(result):
 def main():
     parser = argparse.ArgumentParser(description="logic bench of the duplex PHY pair around the lane model")
     parser.add_argument("--only", nargs="*", help="run these cases only (and no reset test unless named)")
-    parser.add_argument("--work", default=str(ROOT / "build" / "logic"))
+    # signoff gives each run its own folder
+    default = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
+    parser.add_argument("--work", default=str(default))
     args = parser.parse_args()
 
     from tb import sim
