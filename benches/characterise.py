@@ -144,10 +144,22 @@ class Result:
     cpu_s: float = 0.0
 
 
+def write_spiceinit(folder, osdi):
+    """The folder's .spiceinit, replaced in one step and only when it changes, because a run
+    starting beside another would otherwise read it half written."""
+    path = folder / ".spiceinit"
+    text = f"set num_threads=1\nosdi {osdi}\n"
+    if path.is_file() and path.read_text() == text:
+        return
+    spare = folder / ".spiceinit.new"
+    spare.write_text(text)
+    os.replace(spare, path)
+
+
 def _start(env, deck):
     folder = env["dir"]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
+    write_spiceinit(folder, env["osdi"])
     path = folder / f"{deck.name}.sp"
     path.write_text(deck.text)
     for suffix in (".raw", ".log"):

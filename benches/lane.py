@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import far_end, measure, prbs, pwl, rawfile  # noqa: E402
+from benches.characterise import write_spiceinit  # noqa: E402
 
 UI = 62.5e-12
 PERIOD_2G = 8 * UI
@@ -316,7 +317,7 @@ def cpu_seconds():
 def start_ngspice(env, name, deck):
     folder = env["dir"]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
+    write_spiceinit(folder, env["osdi"])
     run = Run(None, folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log")
     run.deck.write_text(deck)
     run.raw.unlink(missing_ok=True)
