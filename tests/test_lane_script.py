@@ -341,3 +341,47 @@ def test_supply_power_sign():
     time = np.linspace(0.0, 6e-9, 6001)
     power = lane.supply_power({"time": time, "i(vip)": np.full_like(time, -1e-3)}, 0.7, 1e-9)
     assert power > 0
+
+
+# MODEL FRAME
+
+def driver_input(bits, launch, vdd=0.7, step=0.5e-12, edge=12e-12):
+    time = np.arange(0.0, launch + (len(bits) + 2) * lane.UI, step)
+    level = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        start = launch + index * lane.UI
+        level[(time >= start) & (time < start + lane.UI)] = vdd * bit
+    # finite edges, centred on each bit boundary
+    kernel = np.ones(int(edge / step)) / int(edge / step)
+    smooth = np.convolve(level, kernel, mode="same")
+    return time, smooth
+
+
+@pytest.mark.parametrize("launch", [700.3e-12, 652.0e-12, 731.9e-12])
+def test_our_launch_finds_bit_zero(launch):
+    bits = lane.our_serial_bits(160)
+    time, value = driver_input(bits, launch)
+    found = lane.our_launch(time, value, 0.7, bits, guess=690e-12)
+    assert abs(found - launch) < 1e-12
+
+
+def test_our_launch_refuses_the_far_end_stream():
+    ours = lane.our_serial_bits(160)
+    time, value = driver_input(lane.far_serial_bits(160), 700e-12)
+    with pytest.raises(lane.BenchError):
+        lane.our_launch(time, value, 0.7, ours, guess=690e-12)
+
+
+def test_our_launch_refuses_a_flat_input():
+    time = np.arange(0.0, 12e-9, 1e-12)
+    with pytest.raises(lane.BenchError):
+        lane.our_launch(time, np.full_like(time, 0.7), 0.7, lane.our_serial_bits(160), 690e-12)
+
+
+@pytest.mark.parametrize("phase", [0.0, 10e-12, -25e-12, 30e-12])
+def test_far_phase_frames_round_trip(phase):
+    model = lane.model_far_phase(phase)
+    assert 0 <= model < lane.UI
+    assert abs(lane.lane_far_phase(model) - phase) < 1e-15
+    # a later far end is a larger model phase, modulo a UI
+    assert abs((lane.model_far_phase(phase + 5e-12) - model) % lane.UI - 5e-12) < 1e-15
