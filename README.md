@@ -6,9 +6,19 @@ and an 8 GHz half-rate clock is forwarded on a second wire. The line holds the s
 transmitters, so a half-strength replica driver reproduces our own pad voltage and a subtracting
 preamp removes it before two half-rate StrongARM slicers. The design is pre-layout, on the
 predictive ASAP7 FinFET models at 0.7 V (0.665 to 0.735 V, -20 to 105 C). Circuits are SPICE for
-ngspice and the model and benches are Python.
+ngspice, the logic is SystemVerilog, and the model and benches are Python.
+
+The logic runs 16 lanes and a spare on a 1 GHz, 16-bit word clock. It trains each lane from reset:
+driver impedance, slicer offsets with the driver idle, the replica balance with it sending, the
+open and shorted-line signature, deskew and word alignment, and lane repair onto the spare. The
+two dies take the echo-null steps in turns, chosen by a side strap, and signal each other in band.
+The lane benches train the logic (Icarus) on a statistical model built from each corner's own
+block runs, then run the transistor lane on the codes it found.
 
 ```
+ duplex_phy (rtl/): APB registers, sequencer, PRBS7 generator and checker, 16:8 and 8:16 per lane
+   | tx_d[7:0] 2 Gb/s   zq, bal, ofs, dsk, tx_idle codes          ^ rx_a, rx_b, rx_clk2g
+   v
  tx_d[7:0] 2 Gb/s   tx_clk2g        tx_ck[3:0] 4 GHz
    --> ser_2to1 x4 ------> ser_4to1 --> tx_driver --+-- pad --- 3 mm trace --- far end
                                     |               |
@@ -77,18 +87,24 @@ make            # the transistor lane at tt, PRBS7 both ways, with its figures
 make test       # the tests of the model and the measurement code
 ```
 
-Other targets: `make signature`, `make unit` (every block's unit bench at tt, or
-`make unit CORNER=ss_cold`), `make channel` (regenerates `benches/channel.sp` and its plot) and
-`make signoff`. CI (`.ci/run`) installs the Python packages, runs the tests, runs `signoff run` on
-each configuration in `signoff/` and prints `signoff/pending`.
+Other targets: `make train` (characterisation, model and training at one corner, with the trained
+codes checked on transistors), `make signature`, `make logic` (the logic bench around the model,
+with the reset test), `make lint` (the register map, Verilator and yosys on `rtl/`), `make unit`
+(every block's unit bench at tt, or `make unit CORNER=ss_cold`), `make channel` (regenerates
+`benches/channel.sp` and its plot), `make model-eye`, `make training-plot` and `make signoff`.
+Icarus 13, Verilator 5 and yosys with read_slang must be on the path. CI (`.ci/run`) installs the
+Python packages, lints the logic, runs the tests, runs `signoff run` on each configuration in
+`signoff/` and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one block a file, ASAP7 subcircuits; `lane.sp` wires them and is included by the benches |
-| `benches/` | unit decks of the blocks, the lane and signature command script, the channel ladder, the bench far end and the measurement code |
-| `model/` | the interposer channel (RLGC, scikit-rf) |
+| `benches/` | unit decks of the blocks, the lane, signature and train command scripts, block characterisation, the channel ladder, the bench far end and the measurement code |
+| `model/` | the interposer channel (RLGC, scikit-rf) and the lane's statistical model: pulse responses fitted from the block runs, slicer decisions for training, peak distortion and a statistical eye |
+| `rtl/` | the training logic, one module a file; `regmap.py` is the single source of the register map |
+| `tb/` | the logic bench (cocotb and Icarus, both dies around the lane model) and its training plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review table, design failures, plots |
+| `doc/` | datasheet, register map (generated), design review table, design failures, plots |
 | `tests/` | pytest tests, hand-written cases (`tests/cases/`) and deliberate test bugs (`tests/faults/`) |
