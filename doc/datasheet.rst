@@ -213,26 +213,31 @@ shorted to mid-rail, with no bit wrong at tt, ss_hot and ff_hot. At ss_cold 2 (o
 bits are wrong, and at ff_cold 30 (short), because the reflected eye moves with the corner while
 the bench holds one clock phase and the reset codes.
 
-Codes used by the lane
-----------------------
+Trained codes
+-------------
 
-Until the logic trains the lane on the model, the lane bench uses codes from sweeps on transistors
-at tt. ``zq_up`` and ``zq_dn`` are 31, the codes nearest 50 Ohm in the ``tx_driver`` bench. ``bal``
-is +4, the null of the ``hybrid`` bench. Both slicer trims are 0, because the lane has no mismatch
-yet. ``dsk`` is 35, the code that centres the slicer clocks on the eye at the preamp output in a
-lane run at tt with the bench clock skew below.
+The lane runs on codes that the logic found, never on codes picked by hand. At each corner the
+``train`` and ``lane`` benches characterise the blocks on transistors (driver impedance against
+``zq``, the hybrid at the preamp output against ``bal`` with the real preamp and both slicers as
+load, the far end's pulse at each of our own bit states, the clock path against ``dsk`` on a
+running clock, the slicer threshold against ``ofs``), fit the statistical model to those runs,
+and train two dies of the RTL on it in Icarus (three data lanes and the spare). Lane 0 of die A
+takes the transistor lane's own timing (no added skew, its nominal transmitter phase), and its
+codes drive the transistor lane. The ``train`` bench then measures both driver halves at their
+trained codes and the residual echo at the trained ``zq`` and ``bal`` codes.
 
-The bench's forwarded clock rises 2 ps before the start of every second bit of the far end's
-data. The signature bench uses the reset codes (``zq`` 32, ``bal`` 0, trims 0, ``dsk`` 32) and
-moves the forwarded clock 20 ps earlier, to the centre of the reflected eye of our own data,
-found the same way.
+The model sweeps the far end's phase over one UI at the trained codes, and the lane runs at the
+phase with the smallest eye. The bench's forwarded clock rises 2 ps before the start of every
+second bit of the far end's data in every bench. The signature bench characterises the reflection
+of the open and the shorted line at the reset codes (``zq`` 32, ``bal`` 0, trims 0) and the clock
+path, and each line runs at the deskew code that the logic's signature step found on that model.
 
 Known limits of this lane
 -------------------------
 
-- Only tt is brought up. The other corners run in sign-off and their rows stand in
-  ``signoff/pending``.
-- Our transmitter and the far end share one timing reference in the bench, with our transitions
-  placed at the far end's. A phase sweep between the two is not run yet.
+- Every corner runs in sign-off. Rows still missed stand in ``signoff/pending`` with their
+  figures.
+- The transistor lane runs at one far-end phase, the model's worst. The other phases are judged
+  on the model only.
 - The preamp gain, the slicer trim step, the demux hold margin and the replica power miss their
   block budgets (see ``doc/failures.rst``).
