@@ -81,9 +81,9 @@ Blocks
        the pad, 1.32 mW with PRBS7 (``tx_driver``, ``hybrid``)
      - met at tt; corner reach not rerun on the final sizing
    * - ``tx_replica``
-     - 628
-     - null at ``bal`` +2 (34 codes from the low end, 29 from the high), peak residual echo 7.4%
-       of the pad swing with the far end quiet, delay 0.12 ps early against the driver, 2.14 mW
+     - 618
+     - null at ``bal`` +2 (34 codes from the low end, 29 from the high), peak residual echo 7.5%
+       of the pad swing with the far end quiet, delay 0.18 ps early against the driver, 2.14 mW
        with its load (``hybrid``)
      - delay met; power 2.14 mW against 1.8 mW
    * - ``rx_preamp``
