@@ -157,8 +157,11 @@ Delay of ``ckd`` against ``ck`` over all 64 codes, ``deskew`` bench (schematic).
      - 3.11
      - 1.54
 
-The bench drives two clock periods from rest for each code. Against a continuous clock at ss_hot
-the delay at code 63 is about 7 ps longer, so the true largest step there may be near 4.9 ps. The
+The ``deskew`` bench drives two clock periods from rest for each code and times rising edges. The
+``deskew_running`` bench runs an 8 GHz clock without a break while the code counts from 0 to 63
+and times both edges of ``ckd``, each figure the worse edge: 185.6 ps range with steps of 3.53 and
+1.69 ps at tt, and 262.7 ps with 4.93 and 2.46 ps at ss_hot (schematic, one run each). It has not
+been run at the other corners. The
 line draws about 29 uW more for every code, so the clock path exceeds its 2.8 mW block budget
 above code 60.
 

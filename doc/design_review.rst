@@ -199,7 +199,10 @@ Review of the first lane
      - The sweep runs a continuous 8 GHz clock, holds each code until the line has settled (6
        periods, and 8, 14 or 30 where bit 3, 4 or 5 turns on), times both edges of ``ckd`` and
        judges the worse.
-     - ``deskew`` bench at every corner.
+     - ``deskew_running`` bench (``make deskew_running``) at tt: 185.6 ps range, steps 3.53 and
+       1.69 ps; at ss_hot: 262.7 ps, 4.93 and 2.46 ps, settled within 0.19 ps. It costs about
+       1700 CPU s a corner, so the sign-off rows still judge the sweep from rest
+       (``review-l4`` in ``signoff/pending``).
    * - L5
      - The eye and PRBS rows were taken at one relative phase of the two transmitters.
      - medium

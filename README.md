@@ -37,38 +37,29 @@ block runs, then run the transistor lane on the codes it found.
 
 ## Results
 
-All figures come from the transistor lane and its blocks as schematics (ngspice, estimated wire
-loads, no layout), in one whole `signoff run signoff/duplex.toml` made by `.ci/run` on a clean
-clone on 2026-12-19. Each lane run simulates 10.6 ns, 170 UI each way, of which the bits after the first 1.5 ns
-are compared. Such a short run shows no low error rate, and ngspice's devices are silent in
-transient.
+The figures below come from `signoff sim` runs of the lane, signature, train and logic benches at
+every corner, made on 2026-12-20 from one commit on a clean clone (schematics, estimated wire
+loads, no layout); the deskew figures at tt and ss_hot come from the running-clock sweep of the
+same day, and those at the other corners from the sweep from rest of 2026-12-19. The lane, train
+and model figures rest on codes that the logic found on each corner's own model. Each lane run
+simulates 10.6 ns, 170 UI each way, of which the bits after the first 1.5 ns are compared. Such a
+short run shows no low error rate, and ngspice's devices are silent in transient. Rates and eyes
+at 1e-12 come from the model and are estimates that assume 1.5 ps rms jitter and 1 mV rms noise.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Row |
-|---|---|---|---|---|---|---|
-| PRBS7 errors at our receiver (bits compared) | 0 (144) | 0 (136) | 0 (136) | 0 (144) | 0 (144) | met |
-| PRBS7 errors at the far end (bits compared) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | met |
-| Eye height at the slicer input (mV) | 198.3 | 59.4 | 89.3 | 113.6 | 72.2 | met at ss (45) |
-| Eye width at the slicer input (UI) | 0.875 | 0.620 | 0.625 | 0.645 | 0.612 | met at ss (0.40) |
-| Same, wire loads doubled: errors, height, width | | 0, 68.8 mV, 0.643 | 0, 74.3 mV, 0.600 | | | met |
-| Power of the lane, both directions with the clock path (mW) | 6.60 | 5.37 | 5.21 | 8.32 | 8.64 | met at tt (18) |
-| Open far end: bits not equal to ours (of 136 or 144) | 0 | 0 | 2 | 0 | 0 | met at tt, open at ss_cold |
-| Far end shorted to mid-rail: bits not equal to our complement | 0 | 0 | 5 | 30 | 0 | met at tt, open at ss_cold and ff_cold |
-| Deskew range (ps) | 183.3 | 254.5 | 216.2 | 138.0 | 164.0 | met (70) |
-| Deskew largest and smallest step (ps) | 3.46, 1.40 | 4.81, 2.03 | 4.12, 1.29 | 2.60, 1.30 | 3.11, 1.54 | met (5, 0) |
-| Lane bench CPU seconds (per simulated bit) | 482 (2.83) | 460 (2.71) | 477 (2.81) | 519 (3.05) | 491 (2.89) | aim 2 a bit, missed |
+@TABLE@
 
-The lane and signature benches use codes from sweeps on transistors at tt, not codes found by the
-logic, which is not built yet (`doc/datasheet.rst`). Every row of the specification that is not met
-or not built yet is listed in `signoff/pending` with its reason; the calibration, offset, model,
-logic, training-code and flow rows are among them.
+A whole `.ci/run` of this commit was not completed in this session. The first attempt on a clean
+clone was stopped after 20 minutes, when the lane bench's 30-minute time-out was found too short
+for training plus a 1 ps transient on a loaded machine; the time-outs were raised and the benches
+were then run as above, several commands side by side on 8 cores. The sum of the CPU seconds that
+the benches printed (@CPU@) puts a whole run near @WALL@ on 8 cores, which is over the 30 minutes
+aimed for (`ci-time` in `signoff/pending`).
 
-The same run took 1635 s of wall time on 8 cores for the rows and 844 s for the fault (the
-ser_4to1 phase swap, caught by `spec:open_tt`). In it the signature bench cost 900 to 990 CPU s at
-each corner for its two transients, and the lane bench 460 to 520; the CPU seconds grow when the
-machine is loaded. The deskew sweep and the fault do not count their own CPU seconds yet.
+The training trace below is die A of the logic bench's healthy case (17 lanes, both dies, the
+model's typed-in tt figures), drawn by `tb/plot_training.py` (`make training-plot`). The eye is
+the lane bench at tt of the first lane and is not redrawn yet.
 
-The eye below is the lane bench at tt of that run, drawn by `benches/eye_plot.py`
-(`make lane eye-plot`).
+![training at tt](doc/plots/training_tt.png)
 
 ![eye at tt](doc/plots/eye_tt.png)
 
