@@ -28,9 +28,10 @@ $(UNIT_BENCHES):
 channel:
 	python3 -m model.channel
 
-# after make lane
+# after make lane, with FAR_PHASE_PS as the lane bench printed it
+FAR_PHASE_PS ?= 0
 eye-plot:
-	$(PYTHON) benches/eye_plot.py build/signoff/duplex.sim.lane/spec/lane/$(CORNER)/lane.raw doc/plots/eye_$(CORNER).png
+	$(PYTHON) benches/eye_plot.py build/signoff/duplex.sim.lane/spec/lane/$(CORNER)/lane.raw doc/plots/eye_$(CORNER).png --far-phase-ps $(FAR_PHASE_PS)
 
 training-plot:
 	$(PYTHON) tb/run.py --only healthy --work build/logic

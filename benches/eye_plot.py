@@ -21,13 +21,15 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--title", default="Slicer input, lane bench at tt (transistors)")
+    parser.add_argument("--far-phase-ps", type=float, default=0.0,
+                        help="the far phase that the lane bench printed (far_phase_ps)")
     args = parser.parse_args(argv)
 
     waves = rawfile.read_raw(args.raw)
     time = waves["time"]
     differential = lane.wave(waves, "v(xlane.rx_p)") - lane.wave(waves, "v(xlane.rx_n)")
     instants = lane.slicer_instants(waves, args.vdd, lane.SETTLE_TIME)
-    height, width = lane.slicer_eye(waves, args.vdd, lane.SETTLE_TIME)
+    height, width, _lag = lane.slicer_eye(waves, args.vdd, lane.SETTLE_TIME, args.far_phase_ps * 1e-12)
 
     # one trace per sampling instant, one UI either side
     offsets = np.linspace(-lane.UI, lane.UI, 201)
