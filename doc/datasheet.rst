@@ -168,9 +168,12 @@ above code 60.
 Lane results
 ------------
 
-The lane bench runs the whole transistor lane with both PRBS7 streams at once for 10.6 ns and
-compares the bits after the first 1.5 ns (136 or 144 each way). The table comes from one whole
-``signoff run`` made by ``.ci/run`` (schematics).
+The lane bench trains the logic on this corner's model, then runs the whole transistor lane on
+lane 0's trained codes with both PRBS7 streams at once for 10.6 ns, at the far-end phase that the
+model found worst, and compares the bits after the first 1.5 ns (136 or 144 each way). The table
+comes from ``signoff sim`` runs of the lane bench at every corner on 2026-12-20 (schematics, 1 ps
+step ceiling). The model column is the model's eye at the same bits and slicer instants, and its
+error against the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -180,41 +183,50 @@ compares the bits after the first 1.5 ns (136 or 144 each way). The table comes 
      - Eye height (mV)
      - Eye width (UI)
      - Power (mW)
+     - Model eye (mV)
    * - tt
      - 0, 0
-     - 198.3
-     - 0.875
-     - 6.60
+     - 146.0
+     - 0.886
+     - 6.52
+     - 199.7 (36.8%)
    * - ss_hot
      - 0, 0
-     - 59.4
-     - 0.620
-     - 5.37
+     - 102.4
+     - 0.792
+     - 5.27
+     - 131.9 (28.8%)
    * - ss_cold
      - 0, 0
-     - 89.3
-     - 0.625
-     - 5.21
+     - 117.7
+     - 0.857
+     - 5.26
+     - 176.6 (50.0%)
    * - ff_cold
      - 0, 0
-     - 113.6
-     - 0.645
-     - 8.32
+     - 173.7
+     - 0.790
+     - 7.14
+     - 251.8 (44.9%)
    * - ff_hot
      - 0, 0
-     - 72.2
-     - 0.612
-     - 8.64
+     - 145.8
+     - 0.838
+     - 7.28
+     - 199.2 (36.6%)
 
 The eye is measured on ``outp - outn`` of the preamp at the crossings of the slicer clocks, which
-stand for the sampling instants. The slicers' kickback is visible as a dip at each clock edge
-(``doc/plots/eye_tt.png``). With the wire loads on the preamp and slicer inputs doubled, the lane
-stays error-free at ss_hot and ss_cold with 68.8 and 74.3 mV of eye height.
+stand for the sampling instants (``doc/plots/eye_tt.png``). With the wire loads on the preamp and
+slicer inputs doubled, the lane stays error-free at ss_hot and ss_cold with 103.4 and 146.6 mV of
+eye height and 0.756 and 0.836 UI of width.
+
+The model reads the eye 20 to 50% higher than the transistors, against the specification's 20%,
+so its agreement row is open. The cause is not found yet.
 
 The signature bench reads our own data with the far end open and its complement with the far end
-shorted to mid-rail, with no bit wrong at tt, ss_hot and ff_hot. At ss_cold 2 (open) and 5 (short)
-bits are wrong, and at ff_cold 30 (short), because the reflected eye moves with the corner while
-the bench holds one clock phase and the reset codes.
+shorted to mid-rail, each at the deskew code that the logic's signature step found on the model.
+No bit is wrong at tt and ff_cold. At ss_cold 14 bits are wrong with the line open, and at ss_hot
+14 and at ff_hot 1 with it shorted.
 
 Trained codes
 -------------

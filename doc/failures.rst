@@ -196,3 +196,15 @@ Training logic
   one bit early at some skews. Both lanes it flagged trained to the true null. The null is now
   judged at code 32 and at the lag where our bits agree best with the echo.
 
+Model
+-----
+
+- The model's eye at the transistor lane's own bits and slicer instants reads 20 to 50% above the
+  transistors' (36.8% at tt, 28.8% at ss_hot, 50.0% at ss_cold, lane bench runs of 2026-12-20),
+  against the specification's 20%. The pulses are fitted over 8 UI from 20 to 28 bits of PRBS7
+  per wave, and the preamp's gain against data state enters only as two far pulses. The cause is
+  not found yet (one attempt).
+- The logic's signature step, on a model of the reflection at reset codes, chose deskew codes at
+  which the transistor lane misreads 14 bits of the open line at ss_cold and of the shorted line at
+  ss_hot. The same kind of timing error between model and transistors is the likely cause.
+
