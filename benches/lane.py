@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import far_end, measure, prbs, pwl, rawfile  # noqa: E402
+from benches import characterise  # noqa: E402
 from benches.characterise import write_spiceinit  # noqa: E402
 
 UI = 62.5e-12
@@ -118,25 +119,10 @@ class BenchError(RuntimeError):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("environment lacks " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names a missing file: {os.environ[name]}")
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("environment lacks PDK_ROOT")
-    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
-    if not osdi.is_file():
-        raise BenchError(f"missing BSIM-CMG model: {osdi}")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "osdi": osdi,
-    }
+    try:
+        return characterise.environment()
+    except characterise.CharacteriseError as error:
+        raise BenchError(str(error)) from None
 
 
 # STIMULUS
@@ -611,7 +597,6 @@ def bench_lane(env):
 def signature_codes(env):
     """Deskew codes of the open and the shorted line, found by the logic's signature step on a
     model of this corner's reflection and clock path, at the reset codes."""
-    from benches import characterise
     from model.lane import LaneParams, nominal_params
     from tb.harness import train_on_model
 
