@@ -568,6 +568,8 @@ def bench_lane(env):
     # Training on this corner's model, then the lane at the model's worst far phase
     before = cpu_seconds()
     outcome = train.train(env, clock_offset_s=FAR_CLOCK_SKEW, check=False)
+    if not outcome["figures"]["link_up"] or "model_train_us" not in outcome["figures"]:
+        raise BenchError("the logic never brought the link up on the model")
     codes = trained_codes(outcome["codes"])
     worst = outcome["figures"]["model_eye_phase_ps"] * 1e-12
     far_phase_s = lane_far_phase(worst)
@@ -587,7 +589,7 @@ def bench_lane(env):
         model_far_phase_ps=round(phase * 1e12, 2), far_phase_ps=round(far_phase_s * 1e12, 2),
         **{f"{name}_code": value for name, value in outcome["codes"].items()},
         cal_failures=outcome["figures"]["cal_failures"],
-        model_train_us=outcome["figures"].get("model_train_us", -1),
+        model_train_us=outcome["figures"]["model_train_us"],
         cpu_s_train=round(trained_cpu, 1), cpu_s=round(cpu, 1), bits_simulated=simulated,
         cpu_s_per_bit=round(cpu / simulated, 3))
     print_figures(figures)
