@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.lane import REFLECTIONS, STEP, UI, ModelError, _code
+from model.lane import REFLECTIONS, STEP, UI, ModelError, _code, _number
 
 MAX_RESIDUAL = 0.1  # of the wave's own standard deviation
 MAX_TAIL = 0.05  # of the pulse peak, over the last UI of the taps
@@ -132,18 +132,6 @@ def _fit(section, name, state, taps, step, ui, max_residual, misfits, max_tail_v
     return fit
 
 
-def _finite(name, value):
-    if isinstance(value, bool):
-        raise ModelError(f"{name} must be a finite number")
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ModelError(f"{name} must be a finite number") from None
-    if not np.isfinite(value):
-        raise ModelError(f"{name} must be a finite number")
-    return value
-
-
 def _late(name, pulse, step, limit):
     peak = np.argmax(np.abs(pulse)) * step
     if peak > limit:
@@ -260,8 +248,8 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
         deskew = char["deskew"]
         fields["dsk_codes"], fields["dsk_delay_s"] = _table("deskew", deskew["codes"], deskew["delay_s"])
         fields["clock_reference"] = "far"
-        fields["clock_offset_s"] = _finite("deskew clock_offset_s", deskew.get("clock_offset_s", 0.0))
-        fields["b_lag_s"] = _finite("deskew b_lag_s", deskew.get("b_lag_s", 0.0))
+        fields["clock_offset_s"] = _number("deskew clock_offset_s", deskew.get("clock_offset_s", 0.0))
+        fields["b_lag_s"] = _number("deskew b_lag_s", deskew.get("b_lag_s", 0.0))
 
         # Each slicer's own edge, when both were timed
         if "a_s" in deskew or "b_s" in deskew:
