@@ -195,12 +195,24 @@ async def run_case(dut, spec):
     return result
 
 
+async def follow(dut, previous):
+    """Ends as the previous case would have, on the word clock of the die it reads last, and
+    leaves the same gap after it."""
+    await RisingEdge((dut.clk_word_a, dut.clk_word_b)[cases.last_die(previous)])
+    await Timer(100, "ns")
+
+
 @cocotb.test()
 async def cases_in_turn(dut):
     """Every case of the list in one simulation, each from its own reset; a result file is
     written after each case, so a crash keeps the results before it."""
     specs = json.loads(Path(os.environ["DUPLEX_CASE"]).read_text())
     results = []
+
+    # A case's outcome depends on the clock phase at its start, which the case before it sets,
+    # so a list split from a longer one is started where that case would have left it
+    if specs and "follows" in specs[0]:
+        await follow(dut, specs[0]["follows"])
     for spec in specs:
         results.append(await run_case(dut, spec))
         Path(os.environ["DUPLEX_RESULT"]).write_text(json.dumps(results))

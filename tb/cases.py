@@ -468,6 +468,11 @@ def make(spec):
     return Case(spec)
 
 
+def last_die(spec):
+    """The die whose registers a case reads last, so it ends on that die's word clock."""
+    return 1 if spec.get("reset_ns", [20, 20])[1] is not None else 0
+
+
 # SUITE
 
 def eye_skews(params, phases, codes):

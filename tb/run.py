@@ -3,8 +3,10 @@ import os
 import json
 import pickle
 import resource
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,13 +38,106 @@ def report(result):
     return count
 
 
+# JOBS
+
+def linked(previous):
+    """True when the case after previous must run in the same simulation. A case that never
+    releases die B ends on die A's word clock, so the next case's first sample falls in the
+    time step of its reset and reads the outputs the previous case left."""
+    from tb.cases import last_die
+    return last_die(previous) == 0
+
+
+def split(specs, count):
+    """Consecutive runs of specs, at most count of them and of near equal length, never parted
+    between a case and one linked to it. The first spec of every run after the first is given
+    the spec before it as "follows"."""
+    units = []
+    for spec in specs:
+        if units and linked(units[-1][-1]):
+            units[-1].append(dict(spec))
+        else:
+            units.append([dict(spec)])
+    chunks = []
+    placed = 0
+    for unit in units:
+        # A new run once the cases placed fill the runs so far
+        if not chunks or placed * count >= len(chunks) * len(specs):
+            if chunks:
+                unit[0]["follows"] = dict(specs[placed - 1])
+            chunks.append([])
+        chunks[-1].extend(unit)
+        placed += len(unit)
+    return chunks
+
+
+def run_job(path):
+    """Child process: one simulation from a job file, its outcome written beside it."""
+    from tb import sim
+
+    with open(path, "rb") as handle:
+        runner, build_dir, test, spec, work_dir = pickle.load(handle)
+    try:
+        outcome = {"result": sim.run(runner, build_dir, test, spec, work_dir)}
+    except Exception as exc:
+        outcome = {"error": str(exc)}
+    (Path(path).parent / "outcome.json").write_text(json.dumps(outcome))
+    return 0
+
+
+def run_jobs(jobs, count):
+    """Runs (build, test, spec, folder) jobs, count at a time, each in its own process, and
+    returns their outcomes in the order given. Every child is waited for, so its CPU time and
+    its simulator's reach RUSAGE_CHILDREN."""
+    outcomes = [None] * len(jobs)
+    waiting = list(range(len(jobs)))
+    running = {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < count:
+                index = waiting.pop(0)
+                (runner, build_dir), test, spec, folder = jobs[index]
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / "outcome.json").unlink(missing_ok=True)
+                with open(folder / "job.pkl", "wb") as handle:
+                    pickle.dump((runner, build_dir, test, spec, folder), handle)
+                with open(folder / "job.log", "w") as log:
+                    running[index] = subprocess.Popen(
+                        [sys.executable, str(Path(__file__).resolve()), "--job", str(folder / "job.pkl")],
+                        stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, start_new_session=True)
+            time.sleep(0.2)
+            for index, process in list(running.items()):
+                if process.poll() is None:
+                    continue
+                del running[index]
+                folder = jobs[index][3]
+                path = folder / "outcome.json"
+                if path.exists():
+                    outcomes[index] = json.loads(path.read_text())
+                else:
+                    log = (folder / "job.log").read_text()[-3000:]
+                    outcomes[index] = {"error": f"the job ended with code {process.returncode} and no outcome\n{log}"}
+    finally:
+        # A job left running on the way out takes its simulator with it
+        for process in running.values():
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+    return outcomes
+
+
 def main():
     parser = argparse.ArgumentParser(description="logic bench of the duplex PHY pair around the lane model")
     parser.add_argument("--only", nargs="*", help="run these cases only (and no reset test unless named)")
     # signoff gives each run its own folder
     default = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
     parser.add_argument("--work", default=str(default))
+    parser.add_argument("--jobs", type=int, default=4, help="simulations run at once")
+    parser.add_argument("--job", help=argparse.SUPPRESS)
     args = parser.parse_args()
+    if args.job:
+        return run_job(args.job)
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
 
     from tb import sim
     from tb.cases import load_params, suite
@@ -64,41 +159,52 @@ def main():
     version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()
     print(f"simulator for the reset test and every case: {version[0] if version else 'iverilog'}")
 
+    # Lane figures are made here and passed pickled, so the simulator's Python needn't build them
+    chosen = [dict(spec) for spec in specs if wanted is None or spec["name"] in wanted]
+    for spec in chosen:
+        folder = work / spec["name"]
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "params.pkl"
+        with open(path, "wb") as handle:
+            pickle.dump(load_params(spec), handle)
+        spec["params"] = str(path)
+
+    # Each lane count's cases in turn, split over several simulations. The runs read the build
+    # folder only, so they share it. Larger lane counts go first, because they cost the most.
+    jobs = []
+    for lanes in sorted({spec.get("lanes", 17) for spec in chosen}, reverse=True):
+        group = [spec for spec in chosen if spec.get("lanes", 17) == lanes]
+        for index, chunk in enumerate(split(group, args.jobs)):
+            jobs.append((builds[lanes], "cases_in_turn", chunk, work / f"lanes_{lanes}_{index + 1}"))
     if wanted is None or "reset" in wanted:
-        try:
-            result = sim.run(*builds[17], "reset", {"name": "reset"}, work / "reset")
-        except Exception as exc:
-            result = {"name": "reset", "checks": [], "error": str(exc)}
+        jobs.append((builds[17], "reset", {"name": "reset"}, work / "reset"))
+    outcomes = run_jobs(jobs, args.jobs)
+
+    # Results in the order of the suite
+    found = {}
+    for (_build, test, spec, _folder), outcome in zip(jobs, outcomes):
+        if test == "reset":
+            found["reset"] = outcome.get("result", {"name": "reset", "checks": [], "error": outcome.get("error")})
+            continue
+        results = outcome.get("result", [{"name": spec[0]["name"], "checks": [], "error": outcome.get("error")}])
+        done = {result["name"] for result in results}
+        results += [{"name": case["name"], "checks": [], "error": "the simulation ended before this case"}
+                    for case in spec if case["name"] not in done]
+        found.update({result["name"]: result for result in results})
+
+    if "reset" in found:
+        result = found["reset"]
         failures += report(result)
         if "error" in result:
             broken.append("reset")
         figures.update(result.get("figures", {}))
-
-    # One simulation a build, running its cases in turn; lane figures are made here and passed
-    # pickled, so the simulator's Python needn't build them
-    chosen = [spec for spec in specs if wanted is None or spec["name"] in wanted]
-    for lanes in sorted({spec.get("lanes", 17) for spec in chosen}):
-        group = [dict(spec) for spec in chosen if spec.get("lanes", 17) == lanes]
-        for spec in group:
-            folder = work / spec["name"]
-            folder.mkdir(parents=True, exist_ok=True)
-            path = folder / "params.pkl"
-            with open(path, "wb") as handle:
-                pickle.dump(load_params(spec), handle)
-            spec["params"] = str(path)
-        try:
-            results = sim.run(*builds[lanes], "cases_in_turn", group, work / f"lanes_{lanes}")
-        except Exception as exc:
-            results = [{"name": group[0]["name"], "checks": [], "error": str(exc)}]
-        done = {result["name"] for result in results}
-        results += [{"name": spec["name"], "checks": [], "error": "the simulation ended before this case"}
-                    for spec in group if spec["name"] not in done]
-        for result in results:
-            cases += 1
-            failures += report(result)
-            if "error" in result:
-                broken.append(result["name"])
-            (work / result["name"] / "summary.json").write_text(json.dumps(result))
+    for spec in chosen:
+        result = found[spec["name"]]
+        cases += 1
+        failures += report(result)
+        if "error" in result:
+            broken.append(result["name"])
+        (work / result["name"] / "summary.json").write_text(json.dumps(result))
 
     print(f"failures = {failures}")
     print(f"cases = {cases}")
