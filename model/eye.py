@@ -20,7 +20,7 @@ MIN_NOISE = 0.02e-3
 class Cursors:
     """Pulse values at one sampling instant, for bit symbols b - 1/2.
 
-    v = mid + sum_j (a_j - 1/2) echo_j + sum_j (f_j - 1/2) far[s]_j, s = a_state
+    v = mid + sum_j (a_j - 1/2) echo_j + far_level[s] + sum_j (f_j - 1/2) far[s]_j, s = a_state
     where a_j is our bit n + j and f_j the far end's bit n + j for sample n.
     """
 
@@ -29,6 +29,7 @@ class Cursors:
     echo: np.ndarray
     far_index: np.ndarray
     far: np.ndarray  # (2, taps), for our pad state 0 and 1
+    far_level: tuple  # for our pad state 0 and 1
     main: int  # far bit index decided at this instant
     state: int  # our bit index on the pad
 
@@ -56,7 +57,7 @@ def cursors(params, bal, instant, far_phase_s):
     far = np.vstack([lookup(row, step, tau) for row in params.far_pulse])
     main = int(np.round((instant - far_phase_s - params.far_peak_s()) / ui))
     state = int(np.floor((instant - params.pad_delay_s) / ui))
-    return Cursors(params.echo_mid(bal), echo_index, echo, far_index, far, main, state)
+    return Cursors(params.echo_mid(bal), echo_index, echo, far_index, far, params.far_level, main, state)
 
 
 # PEAK DISTORTION
@@ -99,7 +100,7 @@ def _peak_distortion_at(params, bal, instant, far_phase_s):
             ours[cursor.state] = state
             theirs = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.far_index, far)}
             theirs[cursor.main] = target
-            level = cursor.mid
+            level = cursor.mid + cursor.far_level[state]
             level += sum((ours[int(j)] - 0.5) * value for j, value in zip(cursor.echo_index, echo))
             level += sum((theirs[int(j)] - 0.5) * value for j, value in zip(cursor.far_index, far))
             if best is None or sign * level < sign * best[0]:
@@ -146,8 +147,8 @@ def level_densities(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, 
 
     # Grid wide enough that no level's noise wraps round
     sets = [cursors(params, codes["bal"], instant + shift, far_phase_s) for shift in shifts]
-    reach = max(abs(item.mid) + 0.5 * np.abs(item.echo).sum() + 0.5 * np.abs(item.far).sum(axis=1).max()
-                for item in sets)
+    reach = max(abs(item.mid) + max(np.abs(item.far_level)) + 0.5 * np.abs(item.echo).sum()
+                + 0.5 * np.abs(item.far).sum(axis=1).max() for item in sets)
     step = min(VOLT_STEP, noise_v / 4)
     bins = int(np.ceil((reach + 2 * JITTER_SPAN * noise_v) / step))
     volts = (np.arange(2 * bins) - bins) * step
@@ -158,7 +159,7 @@ def level_densities(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, 
     for weight, item in zip(weights, sets):
         for state in (0, 1):
             fixed = item.echo_index == item.state
-            bias = item.mid + (state - 0.5) * item.echo[fixed].sum()
+            bias = item.mid + (state - 0.5) * item.echo[fixed].sum() + item.far_level[state]
             far = item.far[state]
             centre = far[item.far_index == main].sum()
             others = np.concatenate([item.echo[~fixed], far[item.far_index != main]])
@@ -215,6 +216,8 @@ def assumptions(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, ber=
         f"model eye ({params.source} figures, corner {params.corner}): estimate, not a measurement",
         f"  pulses at the slicer input, {taps} UI long on a {params.step_s * 1e12:g} ps grid, superposed linearly",
         "  far-end pulse chosen by our own bit on the pad at the instant (gain against data state)",
+        f"  far end sending shifts the level {params.far_level[0] * 1e3:.1f} mV with our pad at 0 and "
+        f"{params.far_level[1] * 1e3:.1f} mV at 1, beyond the echo's",
         f"  residual echo pulse linear in bal, evaluated at bal {codes['bal']}",
         f"  sampling {instant * 1e12:.2f} ps after our launch (dsk {codes['dsk']}), far end "
         f"{far_phase_s * 1e12:.2f} ps after ours",

@@ -143,12 +143,16 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
     """Params from the block runs at one corner (SI units throughout).
 
     echo: e(t; bal) = e0(t) + bal de(t), a least-squares line through the pulses fitted at each
-    characterised bal code, and likewise the mid-rail level. far: one pulse for each of our own
-    held bit states. reflection (optional): the open and mid-rail-shorted returns of our own
-    bits less the echo at the bal they were taken at (key "bal", 0 if absent). Impedance,
-    deskew delay and slicer threshold are interpolated. The deskew delay runs from the far end's
-    forwarded clock edge, which leaves deskew["clock_offset_s"] (0 if absent) after its bit, and
-    slicer B's edge comes deskew["b_lag_s"] (0 if absent) after its nominal instant.
+    characterised bal code, and likewise the mid-rail level. far: one pulse p_s for each of our
+    own held bit states s, and the far level
+        L_s = far wave's mid level - (mid(bal) + (s - 1/2) sum e(bal) / per_ui)
+    which is the far wave's level beyond the echo's with our bit held at s, at the bal the far
+    runs were taken at (key "bal", 0 if absent). reflection (optional): the open and
+    mid-rail-shorted returns of our own bits less the echo at the bal they were taken at (key
+    "bal", 0 if absent). Impedance, deskew delay and slicer threshold are interpolated. The
+    deskew delay runs from the far end's forwarded clock edge, which leaves
+    deskew["clock_offset_s"] (0 if absent) after its bit, and slicer B's edge comes
+    deskew["b_lag_s"] (0 if absent) after its nominal instant.
 
     A bit list one or more UI late still fits, with the pulse moved later by as much, so the
     peaks of the far pulse and of the balance step de must come within peak_limit_s of the
@@ -203,8 +207,8 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
         far = char["far"]
         if not isinstance(far["waves"], dict) or sorted(far["waves"]) != [0, 1]:
             raise ModelError("far needs waves for our own bit held at 0 and at 1")
-        far_pulse = np.vstack([_fit(far, "far", state, taps, step, ui, max_residual, misfits).pulse_v
-                               for state in (0, 1)])
+        far_fits = [_fit(far, "far", state, taps, step, ui, max_residual, misfits) for state in (0, 1)]
+        far_pulse = np.vstack([item.pulse_v for item in far_fits])
         for state in (0, 1):
             if far_pulse[state][np.argmax(np.abs(far_pulse[state]))] <= 0:
                 raise ModelError(f"far pulse with our bit at {state} has a negative main cursor; "
@@ -237,6 +241,16 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
         fields["notes"].append(f"echo fitted at bal {bals}, {taps} taps")
     else:
         taken.append("echo")
+
+    # Far end's level beyond the echo's, at the bal the far runs were taken at
+    if "far" in char:
+        bal = _code("bal", char["far"].get("bal", 0))
+        echo_sum = (fields["echo_base"] + bal * fields["echo_slope"]).sum() / per_ui
+        echo_mid = fields["echo_level"][0] + bal * fields["echo_level"][1]
+        fields["far_level"] = tuple(far_fits[state].mid_level(ui) - echo_mid - (state - 0.5) * echo_sum
+                                    for state in (0, 1))
+        fields["notes"].append(f"far end sending shifts the level {fields['far_level'][0] * 1e3:.1f} mV "
+                               f"with our pad at 0 and {fields['far_level'][1] * 1e3:.1f} mV at 1")
 
     # Tables against code
     if "zq" in char:
@@ -334,7 +348,8 @@ def characterisation_from_params(params, bals=(-8, 2, 12), count=300, far_launch
     echo = {bal: hybrid_output(params, time, ours, None, bal, far_launch) for bal in bals}
     reflection = {fault: hybrid_output(params, time, ours, None, 0, far_launch, fault) for fault in REFLECTIONS}
     # Our bit held from well before the record, so the pad state never changes
-    far = {state: hybrid_output(params, time + 20 * ui, held[state], theirs, 2, far_launch + 20 * ui)
+    far_bal = 2
+    far = {state: hybrid_output(params, time + 20 * ui, held[state], theirs, far_bal, far_launch + 20 * ui)
            for state in (0, 1)}
     zq = np.arange(0, 64, 4)
     dsk = np.arange(0, 64, 7)
@@ -344,7 +359,7 @@ def characterisation_from_params(params, bals=(-8, 2, 12), count=300, far_launch
         "zq": {"codes": zq.tolist(), "up_ohm": [params.impedance("up", code) for code in zq],
                "dn_ohm": [params.impedance("dn", code) for code in zq]},
         "echo": {"time": time, "waves": echo, "bits": ours, "launch": 0.0},
-        "far": {"time": time, "waves": far, "bits": theirs, "launch": far_launch},
+        "far": {"time": time, "waves": far, "bits": theirs, "launch": far_launch, "bal": far_bal},
         "reflection": {"time": time, "waves": reflection, "bits": ours, "launch": 0.0, "bal": 0},
         "deskew": {"codes": dsk.tolist(), "delay_s": [params.delay(code) for code in dsk], "clock_offset_s": 0.0},
         "slicer": {"codes": ofs.tolist(), "threshold_v": [params.threshold(code) for code in ofs]},

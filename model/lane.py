@@ -152,6 +152,7 @@ class LaneParams:
     ofs_threshold_b_v: np.ndarray = None  # slicer B's own threshold against ofs code
     reflection_pulse: np.ndarray = None  # (2, samples): open, short_mid, beyond our own echo
     reflection_level: tuple = (0.0, 0.0)  # open, short_mid, beyond the echo's mid-rail level
+    far_level: tuple = (0.0, 0.0)  # shift while the far end sends, our pad at 0, then at 1, beyond the echo's level
     ui_s: float = UI
     step_s: float = STEP
     source: str = "typed-in"
@@ -174,11 +175,11 @@ class LaneParams:
             self.reflection_pulse = _array("reflection_pulse", self.reflection_pulse, ndim=2)
             if self.reflection_pulse.shape[0] != 2:
                 raise ModelError("reflection_pulse needs one row for open and one for short_mid")
-        for name in ("echo_level", "reflection_level"):
-            value = tuple(_number(name, item) for item in getattr(self, name))
-            if len(value) != 2:
+        for name in ("echo_level", "reflection_level", "far_level"):
+            value = getattr(self, name)
+            if np.ndim(value) != 1 or len(value) != 2:
                 raise ModelError(f"{name} holds two numbers")
-            setattr(self, name, value)
+            setattr(self, name, tuple(_number(name, item) for item in value))
         for name in ("pad_delay_s", "trace_delay_s", "clock_offset_s", "b_lag_s", "ui_s", "step_s"):
             setattr(self, name, _number(name, getattr(self, name)))
         if self.ui_s <= 0 or self.step_s <= 0 or self.step_s > self.ui_s / 8:
@@ -230,6 +231,10 @@ class LaneParams:
 
     def far_mean(self):
         return self.far_pulse.mean(axis=0)
+
+    def far_shift(self, state):
+        """Level shift while the far end sends, for our pad state s (0.5 at mid-rail)."""
+        return (1 - state) * self.far_level[0] + state * self.far_level[1]
 
     def reflection(self, fault):
         """Our own bit's return from an open or shorted far end, from our launch, beyond the echo.
@@ -446,10 +451,12 @@ def _rail(params, fault, state, bal):
 def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="healthy"):
     """Slicer input at `times` (s after our bit 0 leaves), without noise or jitter.
 
-    v(t) = mid(bal) + sum_k (a_k - 1/2) e(t - kT; bal) + sum_k (f_k - 1/2) p_s(t - phase - kT)
-    with e = e0 + bal de, p_s the far pulse for our pad state s, and bits outside the arrays at
-    mid-rail. With the far end open or shorted to mid-rail the far term gives way to our own
-    bits' reflection r(t - kT); a rail short holds the hybrid near the rail.
+    v(t) = mid(bal) + sum_k (a_k - 1/2) e(t - kT; bal) + L_s + sum_k (f_k - 1/2) p_s(t - phase - kT)
+    with e = e0 + bal de, and p_s the far pulse and L_s the far level for our pad state s. L_s is
+    the level's shift while the far end sends (the preamp compressing) and enters with the far
+    term alone. Bits outside the arrays are at mid-rail. With the far end open or shorted to
+    mid-rail the far term gives way to our own bits' reflection r(t - kT); a rail short holds the
+    hybrid near the rail.
     """
     if fault not in FAULTS:
         raise ModelError(f"fault must be one of {', '.join(FAULTS)}, got {fault!r}")
@@ -465,7 +472,7 @@ def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="he
     if fault == "healthy" and far_bits is not None:
         low = _superpose(params, times, far_bits, far_phase_s, tables.far[0])
         high = _superpose(params, times, far_bits, far_phase_s, tables.far[1])
-        volts += (1 - state) * low + state * high
+        volts += params.far_shift(state) + (1 - state) * low + state * high
     if fault in REFLECTIONS:
         volts += params.reflection_level[REFLECTIONS.index(fault)]
         if our_bits is not None:
@@ -534,7 +541,7 @@ class _Plan:
             terms = np.einsum("nj,knj->kn", symbols[index], values)
             low = np.sum(powers * terms[:3], axis=0)
             high = np.sum(powers * terms[3:], axis=0)
-            volts += (1 - state) * low + state * high
+            volts += self.params.far_shift(state) + (1 - state) * low + state * high
         return volts
 
 
@@ -744,6 +751,7 @@ class LaneBank:
                 "echo": np.stack([plan.echo[1] for plan in plans], axis=1),
                 "far_index": np.stack([plan.far[0] for plan in plans]) + lanes,
                 "far": np.stack([plan.far[1] for plan in plans], axis=1),
+                "healthy": np.array([plan.fault == "healthy" for plan in plans]),
                 "rail": rail[:, None],
                 "railed": rail.any(),
                 "pad": pad[:, None],
@@ -799,7 +807,8 @@ class LaneBank:
             terms = np.einsum("lnj,klnj->kln", gathered, stack["far"])
             low = np.sum(powers * terms[:3], axis=0)
             high = np.sum(powers * terms[3:], axis=0)
-            volts += (1 - state) * low + state * high
+            sending = (stack["healthy"] & ~quiet)[:, None]
+            volts += np.where(sending, self.params.far_shift(state), 0.0) + (1 - state) * low + state * high
 
         # Rail shorts
         if stack["railed"]:

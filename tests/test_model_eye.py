@@ -17,7 +17,7 @@ def params():
     return nominal_params()
 
 
-def flat_params(main=0.2, post=0.04, echo=0.0, gains=(1.0, 1.0), spike=None):
+def flat_params(main=0.2, post=0.04, echo=0.0, gains=(1.0, 1.0), spike=None, far_level=(0.0, 0.0)):
     """Pulses flat over each UI, so a sample 25 ps into the UI reads exact cursors at any jitter
     up to 12 ps. dsk 0 samples 25 ps after our launch."""
     far = np.zeros(4 * PER_UI)
@@ -35,7 +35,8 @@ def flat_params(main=0.2, post=0.04, echo=0.0, gains=(1.0, 1.0), spike=None):
         corner="tt", swing_v=0.35, zq_codes=codes, zq_up_ohm=50 * 45.5 / (codes + 14.5),
         zq_dn_ohm=50 * 45.5 / (codes + 14.5), echo_base=echo_base, echo_slope=np.zeros(4 * PER_UI),
         echo_level=(0.0, 0.0), far_pulse=np.vstack([far * gains[0], far * gains[1]]),
-        dsk_codes=codes, dsk_delay_s=25e-12 + codes * 1e-12, ofs_codes=ofs, ofs_threshold_v=2.34e-3 * ofs)
+        dsk_codes=codes, dsk_delay_s=25e-12 + codes * 1e-12, ofs_codes=ofs, ofs_threshold_v=2.34e-3 * ofs,
+        far_level=far_level)
 
 
 def two_level_height(low, high, sigma, ber):
@@ -134,6 +135,39 @@ def test_assumptions_state_the_figures(params):
     text = eye.assumptions(params, CODES, 0.0)
     for item in ("1.5 ps rms", "1 mV rms", "1e-12", "estimate", "tt", "bal 2"):
         assert item in text
+
+
+# FAR LEVEL
+
+@pytest.mark.parametrize("levels", [(0.01, -0.02), (-0.02, 0.01)])
+def test_worst_case_takes_the_far_level_of_each_state(levels):
+    shifted = flat_params(far_level=levels)
+    height, worst_one, worst_zero = eye.peak_distortion(shifted, FLAT, 0.0)
+    assert height == pytest.approx(0.16 - 0.03, abs=1e-9)
+    state = eye.cursors(shifted, 0, eye.instant_of(shifted, FLAT, 0.0), 0.0).state
+    low = int(np.argmin(levels))
+    assert worst_one["our"][state] == low
+    assert worst_zero["our"][state] == 1 - low
+    ours, far = prbs7(300, side="a"), prbs7(300, side="b")
+    assert eye.eye_at(shifted, FLAT, ours, far, 0.0) == pytest.approx(0.16 - 0.03, abs=1e-9)
+    text = eye.assumptions(shifted, FLAT, 0.0)
+    assert f"{levels[0] * 1e3:.1f} mV with our pad at 0 and {levels[1] * 1e3:.1f} mV at 1" in text
+
+
+@pytest.mark.parametrize("levels", [(0.03, 0.0), (0.0, 0.03)])
+def test_level_densities_sit_on_the_far_level_of_each_state(levels):
+    sigma = 1e-3
+    gains = (1.0, 0.5)
+    volts, densities = eye.level_densities(flat_params(gains=gains, far_level=levels), FLAT, 0.0, jitter_s=0.0,
+                                           noise_v=sigma)
+    step = volts[1] - volts[0]
+    for target in (0, 1):
+        expected = np.zeros(volts.size)
+        for state in (0, 1):
+            for post in (-0.5, 0.5):
+                centre = levels[state] + gains[state] * ((target - 0.5) * 0.2 + post * 0.04)
+                expected += 0.25 * step * norm.pdf(volts, centre, sigma)
+        assert np.max(np.abs(densities[target] - expected)) < 1e-6
 
 
 # EYE AT GIVEN BITS

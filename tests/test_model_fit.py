@@ -346,3 +346,50 @@ def test_small_echo_with_a_slow_tail_is_judged_against_the_far_pulse(params):
     echo = char["echo"]
     with pytest.raises(ModelError, match="last of 8 taps"):
         pulse_from_prbs(echo["time"], echo["waves"][2], echo["bits"], UI, echo["launch"], 8, max_residual=0.3)
+
+
+# FAR LEVEL
+
+def test_far_level_of_a_model_without_one_is_zero(char):
+    fitted = LaneParams.from_characterisation(char)
+    assert fitted.far_level == pytest.approx((0.0, 0.0), abs=0.2e-3)
+    assert any(note.startswith("far end sending shifts the level") for note in fitted.notes)
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_far_level_finds_a_shift_at_one_state(char, state):
+    shifted = swapped(char, "far", "waves", lambda waves: {**waves, state: waves[state] - 11e-3})
+    fitted = LaneParams.from_characterisation(shifted)
+    assert fitted.far_level[state] == pytest.approx(-11e-3, abs=0.2e-3)
+    assert fitted.far_level[1 - state] == pytest.approx(0.0, abs=0.2e-3)
+    assert any("-11.0 mV" in note for note in fitted.notes)
+
+
+@pytest.mark.parametrize("levels", [(-2.7e-3, -14.7e-3), (-14.7e-3, -2.7e-3)])
+def test_far_level_round_trip(params, levels):
+    fields = {name: getattr(params, name) for name in params.__dataclass_fields__ if not name.startswith("_")}
+    shifted = LaneParams(**{**fields, "far_level": levels})
+    fitted = LaneParams.from_characterisation(characterisation_from_params(shifted))
+    assert fitted.far_level == pytest.approx(levels, abs=0.2e-3)
+
+
+def test_far_level_is_taken_at_the_bal_of_the_far_runs(char):
+    fitted = LaneParams.from_characterisation(char)
+    unknown = swapped(char, "far", "bal", lambda bal: 0)
+    at_zero = LaneParams.from_characterisation(unknown)
+    per_ui = UI / STEP
+    for state in (0, 1):
+        # The echo's level and DC sum at bal 2 against bal 0
+        moved = 2 * fitted.echo_level[1] + (state - 0.5) * 2 * fitted.echo_slope.sum() / per_ui
+        assert at_zero.far_level[state] == pytest.approx(fitted.far_level[state] + moved, abs=1e-9)
+        assert abs(moved) > 1e-3
+
+
+def test_far_level_with_the_echo_or_far_end_from_a_fallback(params, char):
+    without_echo = {key: value for key, value in char.items() if key != "echo"}
+    fitted = LaneParams.from_characterisation(without_echo, fallback=params)
+    assert fitted.far_level == pytest.approx((0.0, 0.0), abs=0.3e-3)
+    fields = {name: getattr(params, name) for name in params.__dataclass_fields__ if not name.startswith("_")}
+    shifted = LaneParams(**{**fields, "far_level": (-2.7e-3, -14.7e-3)})
+    without_far = {key: value for key, value in char.items() if key != "far"}
+    assert LaneParams.from_characterisation(without_far, fallback=shifted).far_level == (-2.7e-3, -14.7e-3)

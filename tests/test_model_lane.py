@@ -429,3 +429,89 @@ def test_slicer_b_lag_in_the_lane(params, streams):
     decided = bank.slicer_bits(np.vstack([ours[:64]] * 2), np.vstack([far[:64]] * 2), [CODES] * 2, 0.0,
                                first_index=1, samples=(20, 40))
     assert np.array_equal(decided[0], (exact[20:40] > 0).astype(np.uint8))
+
+
+# FAR LEVEL
+
+def with_far_level(params, levels):
+    return lane.LaneParams(**{**vars_of(params), "far_level": levels})
+
+
+@pytest.mark.parametrize("levels", [(4e-3, -11e-3), (-11e-3, 4e-3)])
+def test_far_level_moves_the_slicer_input_by_our_pad_state(params, streams, levels):
+    ours, far = streams
+    shifted = with_far_level(params, levels)
+    times = lane.sample_times(params, COUNT, 35)
+    state = lane.pad_state(params, times, ours)
+    held = state != 0.5
+    assert np.any(state == 0) and np.any(state == 1)
+    expected = np.where(state == 1, levels[1], levels[0])
+
+    # The equation and the lane model's fast path
+    exact = [lane.hybrid_output(item, times, ours, far, 2, 7e-12) for item in (shifted, params)]
+    assert np.allclose((exact[0] - exact[1])[held], expected[held], rtol=0.0, atol=1e-12)
+    fast = [LaneModel(item, noise_v=0.0, jitter_s=0.0).slicer_input(ours, far, 2, 35, 7e-12)
+            for item in (shifted, params)]
+    assert np.allclose((fast[0] - fast[1])[held], expected[held], rtol=0.0, atol=1e-12)
+
+    # Far end quiet
+    assert np.array_equal(lane.hybrid_output(shifted, times, ours, None, 2, 7e-12),
+                          lane.hybrid_output(params, times, ours, None, 2, 7e-12))
+    quiet = [LaneModel(item, noise_v=0.0, jitter_s=0.0).slicer_input(ours, None, 2, 35, 7e-12)
+             for item in (shifted, params)]
+    assert np.array_equal(quiet[0], quiet[1])
+
+
+@pytest.mark.parametrize("levels", [(0.4, -0.4), (-0.4, 0.4)])
+def test_far_level_moves_the_decisions_by_our_pad_state(params, levels):
+    count = 64
+    window = (0, count - 4)  # the last samples find our pad past the array, at mid-rail
+    ours, far = prbs7(count, side="a"), prbs7(count, side="b")
+    held = [np.full(count, state, dtype=np.uint8) for state in (0, 1)]
+    shifted = with_far_level(params, levels)
+
+    # One lane, our pad held at each state
+    for state in (0, 1):
+        moved = LaneModel(shifted, noise_v=0.0, jitter_s=0.0).slicer_bits(held[state], far, CODES, 0.0,
+                                                                         samples=window)
+        assert np.all(moved == int(levels[state] > 0))
+        trim = levels[state] * 1e3
+        trimmed = LaneModel(shifted, offset_a_mv=trim, offset_b_mv=trim, noise_v=0.0, jitter_s=0.0)
+        plain = LaneModel(params, noise_v=0.0, jitter_s=0.0)
+        assert np.array_equal(trimmed.slicer_bits(held[state], far, CODES, 0.0, samples=window),
+                              plain.slicer_bits(held[state], far, CODES, 0.0, samples=window))
+
+    # The bank, with a quiet far end and the faults left alone
+    faults = ["healthy", "healthy", "healthy", "open", "short_mid", "short_vss", "short_vdd"]
+    lanes = len(faults)
+    quiet = np.array([False, False, True, False, False, False, False])
+    trims = [levels[0] * 1e3, levels[1] * 1e3] + [0.0] * (lanes - 2)
+    bits = np.vstack(held + [ours] * (lanes - 2))
+    far_bits = np.vstack([far] * lanes)
+    arguments = (bits, far_bits, [CODES] * lanes, 0.0)
+    bank = lane.LaneBank(shifted, lanes, faults=faults, noise_v=0.0, jitter_s=0.0)
+    moved = bank.slicer_bits(*arguments, far_quiet=quiet, samples=window)
+    assert np.all(moved[0] == int(levels[0] > 0)) and np.all(moved[1] == int(levels[1] > 0))
+    trimmed = lane.LaneBank(shifted, lanes, offsets_a_mv=trims, offsets_b_mv=trims, faults=faults, noise_v=0.0,
+                            jitter_s=0.0)
+    plain = lane.LaneBank(params, lanes, faults=faults, noise_v=0.0, jitter_s=0.0)
+    assert np.array_equal(trimmed.slicer_bits(*arguments, far_quiet=quiet, samples=window),
+                          plain.slicer_bits(*arguments, far_quiet=quiet, samples=window))
+
+
+@pytest.mark.parametrize("fault", ["open", "short_mid", "short_vss", "short_vdd"])
+def test_far_level_leaves_the_faults_alone(params, streams, fault):
+    ours, far = streams
+    shifted = with_far_level(params, (0.4, -0.4))
+    times = lane.sample_times(params, COUNT, 35)
+    assert np.array_equal(lane.hybrid_output(shifted, times, ours, far, 2, 0.0, fault),
+                          lane.hybrid_output(params, times, ours, far, 2, 0.0, fault))
+    volts = [LaneModel(item, fault=fault, noise_v=0.0, jitter_s=0.0).slicer_input(ours, far, 2, 35, 0.0)
+             for item in (shifted, params)]
+    assert np.array_equal(volts[0], volts[1])
+
+
+@pytest.mark.parametrize("levels", [(np.nan, 0.0), (0.0, np.inf), (0.0, 0.0, 0.0), (0.01,), 0.01, "ab", None])
+def test_far_level_holds_two_finite_numbers(params, levels):
+    with pytest.raises(ModelError):
+        with_far_level(params, levels)
