@@ -92,10 +92,11 @@ Blocks
        common mode 0.54 V, 0.71 mW worst state (``rx_preamp``)
      - gain and spread missed
    * - ``rx_slicer``
-     - 85
-     - clock to q 20.8/16.9 ps for 5 mV (27.9 ps at ss_hot), trim +/-147.5 mV in 2.34 mV mean
-       steps (``rx_slicer``)
-     - resolution and range met, step 2.34 mV against 2 mV
+     - 85 and 2 capacitors
+     - clock to q 21.8/17.9 ps for 5 mV (29.2 ps at ss_hot), trim +/-116 mV in 1.85 mV mean
+       steps at tt, +/-103 mV at ff_cold to +/-141 mV at ss_hot, largest step 3.4 mV at the
+       carry into bit 5 (``rx_slicer`` at tt, ff_cold, ss_hot and ss_cold, transistors)
+     - resolution met, range 10% short of +/-126 mV at ff_cold, carry step over 2 mV
    * - ``rx_demux``
      - 114
      - no bit error over a 25 to 55 ps sweep of the slicer's clock to q; stage-1 hand-off hold
