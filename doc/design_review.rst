@@ -84,8 +84,9 @@ First reading
      - Gain held within 5% over the four input states, and far-end pulse responses taken at each
        of our own bit states.
      - ``rx_preamp`` bench, four input states: 6.7% spread at tt, 3.7% at ss_cold and 24% at
-       ff_hot, so the 5% budget is missed (``doc/failures.rst``). The model takes the far pulse at
-       each of our own bit states, and ``lane.model_error_pct`` judges it at every corner.
+       ff_hot, so the 5% budget is missed (``doc/failures.rst``). The model takes the far pulse and
+       the far end's level shift at each of our own bit states, and ``lane.model_error_pct`` judges
+       it at every corner (5.8% at tt).
    * - R9
      - The CPU budget left out the signature transients and the fault reruns.
      - low

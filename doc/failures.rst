@@ -199,11 +199,20 @@ Training logic
 Model
 -----
 
-- The model's eye at the transistor lane's own bits and slicer instants reads 20 to 50% above the
+- The model's eye at the transistor lane's own bits and slicer instants read 20 to 50% above the
   transistors' (36.8% at tt, 28.8% at ss_hot, 50.0% at ss_cold, lane bench runs of 2026-12-20),
-  against the specification's 20%. The pulses are fitted over 8 UI from 20 to 28 bits of PRBS7
-  per wave, and the preamp's gain against data state enters only as two far pulses. The cause is
-  not found yet (one attempt).
+  against the specification's 20%. Comparing the model's slicer input with the transistors' over
+  the whole tt run showed two causes. The StrongARM pair's drains fall by most of vdd when the tail
+  turns on, and their gate-drain coupling pulled the two slicer inputs toward each other by 22 to
+  27 mV in the 3 ps after each sampling edge, exactly where the eye is read. The characterisation
+  runs the slicers unclocked, so the model never saw it. Second, with the far end sending and our
+  pad at 1 the preamp sat 11 mV below the model at both far bits, a level shift from compression
+  that the far fit's own mid level holds (-14.7 mV at 1, -2.7 mV at 0). Each slicer input now
+  couples to the opposite drain through 0.6 fF, which took the kick at the edge to 1 to 5 mV
+  (1.2 fF over-corrected to +14 mV), and the model adds the far fit's level at each of our pad
+  states. The error at tt fell to 5.8% (6.5% with doubled wire loads) in the lane bench run of
+  2026-12-20 on a clean clone. The neutralising capacitors also shrank the slicer's trim range
+  from +/-147.5 to +/-95 mV, so the trim capacitors grew by 1.32.
 - The logic's signature step, on a model of the reflection at reset codes, chose deskew codes at
   which the transistor lane misreads 14 bits of the open line at ss_cold and of the shorted line at
   ss_hot. The same kind of timing error between model and transistors is the likely cause.
