@@ -195,6 +195,12 @@ Training logic
   balance is trained at the reset code 32, and took the echo's bit from the model's rounded delay,
   one bit early at some skews. Both lanes it flagged trained to the true null. The null is now
   judged at code 32 and at the lag where our bits agree best with the echo.
+- The ``short_vss`` case failed alone, with both dies timing out in ``TURN_SEND``, and passed in
+  the suite. Side A never heard side B's single ACK frame, whose last symbol arrived as a quiet line
+  on the healthy lanes too. The bench decides the far end's bits 8 cycles (one message symbol) at a
+  time and took the driver's idle flag at the block's last cycle for all of it, so when side B went
+  idle in that cycle, during the frame's last byte, the whole symbol was lost. The bench now takes
+  the driver state of each bit in a block where it changes (``tests/test_tb_link.py``).
 
 Model
 -----

@@ -156,19 +156,39 @@ class Link:
         width = self.window
         fresh = 8 * self.block
         codes = self.codes
+
+        # Driver states over the cycles that the fresh samples read (k - block to k). A driver
+        # that starts or stops inside them is taken bit by bit, because one state for the whole
+        # block can erase up to a block of a message's last bits.
+        span = self.idle[:, :, max(k - self.block, 0):k + 1]
+        steady = span.min(axis=2) == span.max(axis=2)
         for die in (0, 1):
             far = 1 - die
             for lane, end in enumerate(self.ends[die]):
                 stop = known - 1 - end.shift
                 first = stop - width
-                our = None if self.idle[die, lane, k] else self._window(die, lane, first, stop)
-                if self.idle[far, lane, k]:
-                    theirs = None
-                else:
-                    theirs = self._window(far, lane, first + die, stop + die)
-                decided = end.model.slicer_bits(our, theirs, codes[die][lane], end.far_phase_s, count=width)
                 new = self.pad + stop - FUTURE - fresh
-                self.decided[die, lane, new:new + fresh] = decided[width - FUTURE - fresh:width - FUTURE]
+                if steady[die, lane] and steady[far, lane]:
+                    states = [(not self.idle[die, lane, k], not self.idle[far, lane, k], slice(None))]
+                else:
+                    # A sample reads bits within two of its own number, so it takes that bit's states
+                    samples = np.arange(stop - FUTURE - fresh, stop - FUTURE)
+                    ours = self._driving(die, lane, samples)
+                    theirs = self._driving(far, lane, samples + die)
+                    states = [(our_on, far_on, (ours == our_on) & (theirs == far_on))
+                              for our_on, far_on in sorted(set(zip(ours.tolist(), theirs.tolist())))]
+                for our_on, far_on, chosen in states:
+                    our = self._window(die, lane, first, stop) if our_on else None
+                    far_bits = self._window(far, lane, first + die, stop + die) if far_on else None
+                    decided = end.model.slicer_bits(our, far_bits, codes[die][lane], end.far_phase_s, count=width)
+                    self.decided[die, lane, new:new + fresh][chosen] = \
+                        decided[width - FUTURE - fresh:width - FUTURE][chosen]
+
+    def _driving(self, die, lane, bits):
+        """True for each bit that left while the die's driver on the lane was not idle."""
+        cycles = np.floor_divide(bits, 8)
+        inside = (cycles >= 0) & (cycles < self.capacity)
+        return inside & ~self.idle[die, lane, np.clip(cycles, 0, self.capacity - 1)]
 
     def _window(self, die, lane, first, stop):
         return self.tx[die, lane, self.pad + first:self.pad + stop]

@@ -108,6 +108,21 @@ def test_block_calls_the_model_less_often():
     assert models[0].calls == 8
 
 
+def test_driver_starts_and_stops_inside_a_block():
+    # Die B drives cycles 21 to 44 only, neither edge on a block boundary
+    link = pair([Echo(source="far")], [Echo(source="far")], [[min_latency(8)], [min_latency(8)]], block=8)
+    data = streams(1, 64)
+    driving = [21 <= k < 45 for k in range(64)]
+    out = np.zeros(8 * 64, dtype=np.uint8)
+    for k in range(64):
+        bytes_ = [int(np.dot(data[die][0][8 * k:8 * k + 8], 1 << np.arange(8))) for die in (0, 1)]
+        words = link.step(probe(1, [bytes_[0]], [0]), probe(1, [bytes_[1]], [int(not driving[k])]))
+        out[8 * k:8 * k + 8] = (words[0] >> np.arange(8)) & 1
+    latency = min_latency(8)
+    expected = np.where(np.repeat(driving, 8), data[1][0], 0)
+    assert np.array_equal(out[latency:8 * 56], expected[:8 * 56 - latency])
+
+
 def test_latency_below_the_minimum_fails():
     with pytest.raises(CheckError):
         pair([Echo()], [Echo()], [[min_latency(4) - 1], [40]], block=4)
