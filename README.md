@@ -78,7 +78,7 @@ and VDD, a trim out of range, two faulty lanes, a far end that never answers, re
 one-sided fault, all 16 word start phases, the replica late with the sampling phase swept, an open
 lane at receive latencies 0 to 15, a quiet lane with 4 mV of offset and 1 mV of echo, and the eye
 centre at both ends of the fast corner's deskew range. The reset test read 2580 output bits with
-none unknown. It cost 467 CPU s. The serialiser's two-phase bench had no bit error at tt.
+none unknown. It runs its simulations four at a time (`tb/run.py --jobs`), each split-off run starting at the clock phase that the case before it would have left, and cost 517 CPU s in 2.4 minutes on a loaded machine. The serialiser's two-phase bench had no bit error at tt.
 
 With doubled wire loads at ss_hot the eye is 103.4 mV against 102.4 mV with single loads, on the
 same trained deskew code (13) but at the model's worst far phase for each run (6 and 28 ps), and
