@@ -95,7 +95,8 @@ aimed for (`ci-time` in `signoff/pending`).
 
 The training trace below is die A of the logic bench's healthy case (17 lanes, both dies, the
 model's typed-in tt figures), drawn by `tb/plot_training.py` (`make training-plot`). The eye is
-the lane bench at tt of the first lane and is not redrawn yet.
+the transistor lane bench at tt on trained codes (deskew 10, far phase -26.5 ps), from the run
+of 2026-12-20 with the neutralised slicers, drawn by `benches/eye_plot.py`.
 
 ![training at tt](doc/plots/training_tt.png)
 
