@@ -54,6 +54,9 @@ DESKEW_LONGER = 1.6
 # Slicer pairs on one clock buffer: (slicer A's code, slicer B's code)
 OFS_PAIRS = ((0, 0), (63, -63))
 THRESHOLD_STEPS = 9
+# A search that ends at the small end of its range is run again with that end this much
+# closer to zero, because slicer B's trim at ss_hot falls short of 0.5 mV a code.
+THRESHOLD_REACH = 8
 
 
 class CharacteriseError(RuntimeError):
@@ -704,15 +707,20 @@ SLICER_EDGE = 20e-12
 SLICER_READ = 215e-12
 
 
-def threshold_bracket(code):
-    """Search range of the slicer threshold at an offset code, wide enough for any corner."""
+class SearchEnd(CharacteriseError):
+    pass
+
+
+def threshold_bracket(code, reach=1):
+    """Search range of the slicer threshold at an offset code. A reach above 1 moves the
+    end nearer zero toward it."""
     if code == 0:
         return -0.05, 0.05
-    low, high = 0.5e-3 * abs(code), 7e-3 * abs(code)
+    low, high = 0.5e-3 * abs(code) / reach, 7e-3 * abs(code)
     return (low, high) if code > 0 else (-high, -low)
 
 
-def slicer_deck(env, name, pairs):
+def slicer_deck(env, name, pairs, reach=1):
     """Slicers in pairs on one clock buffer, as in the lane: A on clk and B on clkb.
 
     Each short run starts with ckd low, so A precharges while B evaluates at the
@@ -765,7 +773,7 @@ def slicer_deck(env, name, pairs):
                 f"cq{index} q{index} 0 {{1f*cap_scale}}",
             ]
     count = len(slicers)
-    brackets = [threshold_bracket(code) for _, code in slicers]
+    brackets = [threshold_bracket(code, reach) for _, code in slicers]
     lines += [
         "",
         ".options rshunt=1e10 gminsteps=0",
@@ -823,21 +831,21 @@ def slicer_deck(env, name, pairs):
     return deck, slicers
 
 
-def slicer_thresholds(result, slicers):
+def slicer_thresholds(result, slicers, reach=1):
     """Thresholds of each slicer by code, from the search's log.
 
     The trim's two halves are mirror copies on outn and outp, so a code of the other
     sign is taken as the mirror image about the slicer's threshold at code 0. The shared
-    curve is the mean of the two slicers. A search that ended at its range fails."""
+    curve is the mean of the two slicers. A search that ended at its range raises SearchEnd."""
     names = [f"threshold{index}" for index in range(len(slicers))] + ["common_mode"]
     figures = log_figures(result.log, names)
     sides = {"a": {}, "b": {}}
     for index, (side, code) in enumerate(slicers):
         value = figures[f"threshold{index}"]
-        low, high = threshold_bracket(code)
+        low, high = threshold_bracket(code, reach)
         resolution = (high - low) * 2.0 ** -THRESHOLD_STEPS
         if value - low < 2 * resolution or high - value < 2 * resolution:
-            raise CharacteriseError(f"slicer {side.upper()} at ofs {code} ran to the end of "
+            raise SearchEnd(f"slicer {side.upper()} at ofs {code} ran to the end of "
                                     f"its search ({value * 1e3:.2f} mV)")
         if code in sides[side]:
             raise CharacteriseError(f"slicer {side.upper()} has ofs {code} twice")
@@ -1001,11 +1009,20 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
         "far": {"time": far_time, "waves": far_waves, "bits": with_history(far_bits),
                 "launch": PATTERN_START - HISTORY_BITS * UI, "bal": null, "zq": (zq_up, zq_dn)},
         "deskew": deskew,
-        "slicer": slicer_thresholds(third["slicer"], slicers),
+        "slicer": slicer_section(env, third["slicer"], slicers, run),
         "swing_v": swing,
         "pad_delay_s": pad_delay,
         "trace_delay_s": trace_delay,
     }
+
+
+def slicer_section(env, result, slicers, run):
+    """char["slicer"] from the search, run again nearer zero if it ended at its range."""
+    try:
+        return slicer_thresholds(result, slicers)
+    except SearchEnd:
+        deck, slicers = slicer_deck(env, "slicer_nearer", OFS_PAIRS, THRESHOLD_REACH)
+        return slicer_thresholds(run([deck])["slicer_nearer"], slicers, THRESHOLD_REACH)
 
 
 def deskew_decks(env):

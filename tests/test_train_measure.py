@@ -305,6 +305,41 @@ def test_slicer_threshold_at_the_end_of_its_search_fails():
         ch.slicer_thresholds(result, SLICERS)
 
 
+def test_slicer_threshold_near_zero_fails_then_reads_with_more_reach():
+    low, _ = ch.threshold_bracket(-63)
+    weak = FakeResult(log=_slicer_log([0.0005, -0.0001, 0.2665, -0.0319]))
+    with pytest.raises(ch.SearchEnd):
+        ch.slicer_thresholds(weak, SLICERS)
+    table = ch.slicer_thresholds(weak, SLICERS, reach=ch.THRESHOLD_REACH)
+    assert table["b_v"][0] == pytest.approx(-0.0319)
+    assert ch.threshold_bracket(-63, ch.THRESHOLD_REACH)[0] == pytest.approx(low)
+    assert ch.threshold_bracket(-63, ch.THRESHOLD_REACH)[1] == pytest.approx(-0.0315 / ch.THRESHOLD_REACH)
+    assert ch.threshold_bracket(0, ch.THRESHOLD_REACH) == (-0.05, 0.05)
+
+
+def test_slicer_section_runs_the_nearer_search_only_when_the_first_ends():
+    good = FakeResult(log=_slicer_log([0.0005, -0.0001, 0.2665, -0.2378]))
+    weak = FakeResult(log=_slicer_log([0.0005, -0.0001, 0.2665, -0.0319]))
+    asked = []
+
+    def run(decks):
+        asked.extend(deck.name for deck in decks)
+        return {deck.name: weak for deck in decks}
+
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 0.7}
+    assert ch.slicer_section(env, good, SLICERS, run)["b_v"][0] == pytest.approx(-0.2378)
+    assert asked == []
+    assert ch.slicer_section(env, weak, SLICERS, run)["b_v"][0] == pytest.approx(-0.0319)
+    assert asked == ["slicer_nearer"]
+
+    def still_weak(decks):
+        return {deck.name: FakeResult(log=_slicer_log([0.0005, -0.0001, 0.2665, -0.0005]))
+                for deck in decks}
+
+    with pytest.raises(ch.SearchEnd):
+        ch.slicer_section(env, weak, SLICERS, still_weak)
+
+
 @pytest.mark.parametrize("log", [
     _slicer_log([0.0005, -0.0001, 0.2665]),
     _slicer_log([0.0005, -0.0001, "banana", -0.2378]),
