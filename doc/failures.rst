@@ -88,6 +88,15 @@ Slicer
   2.73 mV at ss against the 2 mV budget, kept so that the range still reaches 126 mV at ff
   (127.8 mV at ff_cold).
 
+- In the train bench's slicer search at ss_hot, with the lane's clock buffer, slicer B's
+  threshold at ofs -63 was -103 mV before the neutralising capacitors, -54 mV with them and
+  -32 mV once the trim capacitors were 1.32 times larger, while slicer A reached +176 to +265 mV
+  at ofs +63 and the unit bench +/-140 mV (decks rerun from the whole run of 2026-12-20). The
+  search's range ended at 31.5 mV, so the train and lane benches stopped at ss_hot in that run.
+  The search now runs again with its near end eight times closer to zero. Larger capacitors make
+  it worse, which points at the trim capacitors not precharging within slicer B's 62.5 ps phase
+  at ss_hot. That is not proven yet, and the trim stays open in ``signoff/pending``.
+
 Divider and demultiplexers
 --------------------------
 
