@@ -71,18 +71,18 @@ Nbn2 qb q vss vss nmos_slvt l=20n nfin=4 $ matches Nqn2
 * the threshold less per fF and the step from 31 to 32 fell to zero at ff_cold.
 Nsinv signb ofs6 vdd vdd pmos_slvt l=20n nfin=1 $ static code logic, minimum size
 Nsinn signb ofs6 vss vss nmos_slvt l=20n nfin=1 $ static code logic, minimum size
-xtp5 ofs6 ofs5 outn vdd vss rx_slicer_switch fins=8 ctrim=4.11f
-xtp4 ofs6 ofs4 outn vdd vss rx_slicer_switch fins=4 ctrim=1.9f
-xtp3 ofs6 ofs3 outn vdd vss rx_slicer_switch fins=2 ctrim=0.865f
-xtp2 ofs6 ofs2 outn vdd vss rx_slicer_switch fins=1 ctrim=0.323f
-xtp1 ofs6 ofs1 outn vdd vss rx_slicer_series ctrim=0.414f
-xtp0 ofs6 ofs0 outn vdd vss rx_slicer_series ctrim=0.253f
-xtn5 signb ofs5 outp vdd vss rx_slicer_switch fins=8 ctrim=4.11f
-xtn4 signb ofs4 outp vdd vss rx_slicer_switch fins=4 ctrim=1.9f
-xtn3 signb ofs3 outp vdd vss rx_slicer_switch fins=2 ctrim=0.865f
-xtn2 signb ofs2 outp vdd vss rx_slicer_switch fins=1 ctrim=0.323f
-xtn1 signb ofs1 outp vdd vss rx_slicer_series ctrim=0.414f
-xtn0 signb ofs0 outp vdd vss rx_slicer_series ctrim=0.253f
+xtp5 ofs6 ofs5 outn vdd vss rx_slicer_switch fins=8 ctrim=3.11f
+xtp4 ofs6 ofs4 outn vdd vss rx_slicer_switch fins=4 ctrim=1.44f
+xtp3 ofs6 ofs3 outn vdd vss rx_slicer_switch fins=2 ctrim=0.655f
+xtp2 ofs6 ofs2 outn vdd vss rx_slicer_switch fins=1 ctrim=0.245f
+xtp1 ofs6 ofs1 outn vdd vss rx_slicer_series ctrim=0.314f
+xtp0 ofs6 ofs0 outn vdd vss rx_slicer_series ctrim=0.192f
+xtn5 signb ofs5 outp vdd vss rx_slicer_switch fins=8 ctrim=3.11f
+xtn4 signb ofs4 outp vdd vss rx_slicer_switch fins=4 ctrim=1.44f
+xtn3 signb ofs3 outp vdd vss rx_slicer_switch fins=2 ctrim=0.655f
+xtn2 signb ofs2 outp vdd vss rx_slicer_switch fins=1 ctrim=0.245f
+xtn1 signb ofs1 outp vdd vss rx_slicer_series ctrim=0.314f
+xtn0 signb ofs0 outp vdd vss rx_slicer_series ctrim=0.192f
 
 * WIRE LOADS
 cxp xp vss {0.15f*cap_scale*rx_wire_scale} $ input-side wire
