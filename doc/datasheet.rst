@@ -93,10 +93,10 @@ Blocks
      - gain and spread missed
    * - ``rx_slicer``
      - 85 and 2 capacitors
-     - clock to q 21.8/17.9 ps for 5 mV (29.2 ps at ss_hot), trim +/-116 mV in 1.85 mV mean
-       steps at tt, +/-103 mV at ff_cold to +/-141 mV at ss_hot, largest step 3.4 mV at the
-       carry into bit 5 (``rx_slicer`` at tt, ff_cold, ss_hot and ss_cold, transistors)
-     - resolution met, range 10% short of +/-126 mV at ff_cold, carry step over 2 mV
+     - clock to q 21.7/17.9 ps for 5 mV, trim +/-95.3 mV in 1.51 mV mean steps, 1.95 mV at the
+       carry into bit 5 (``rx_slicer`` at tt, transistors, with the neutralising capacitors; the
+       other corners were not rerun with them)
+     - resolution and step met at tt, range short of +/-126 mV
    * - ``rx_demux``
      - 114
      - no bit error over a 25 to 55 ps sweep of the slicer's clock to q; stage-1 hand-off hold

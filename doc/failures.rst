@@ -93,9 +93,11 @@ Slicer
   -32 mV once the trim capacitors were 1.32 times larger, while slicer A reached +176 to +265 mV
   at ofs +63 and the unit bench +/-140 mV (decks rerun from the whole run of 2026-12-20). The
   search's range ended at 31.5 mV, so the train and lane benches stopped at ss_hot in that run.
-  The search now runs again with its near end eight times closer to zero. Larger capacitors make
-  it worse, which points at the trim capacitors not precharging within slicer B's 62.5 ps phase
-  at ss_hot. That is not proven yet, and the trim stays open in ``signoff/pending``.
+  The search now runs again with its near end eight times closer to zero. With -32 mV the logic
+  ran slicer B's trim out of range on a model lane at ss_hot, so the larger capacitors were
+  taken out again. Larger capacitors making it worse points at the trim capacitors not
+  precharging within slicer B's 62.5 ps phase at ss_hot. That is not proven yet, and the trim
+  stays open in ``signoff/pending``.
 
 Divider and demultiplexers
 --------------------------
@@ -227,7 +229,7 @@ Model
   (1.2 fF over-corrected to +14 mV), and the model adds the far fit's level at each of our pad
   states. The error at tt fell to 5.8% (6.5% with doubled wire loads) in the lane bench run of
   2026-12-20 on a clean clone. The neutralising capacitors also shrank the slicer's trim range
-  from +/-147.5 to +/-95 mV, so the trim capacitors grew by 1.32.
+  at tt from +/-147.5 to +/-95 mV (unit bench).
 - The logic's signature step, on a model of the reflection at reset codes, chose deskew codes at
   which the transistor lane misreads 14 bits of the open line at ss_cold and of the shorted line at
   ss_hot. The same kind of timing error between model and transistors is the likely cause.
