@@ -172,9 +172,11 @@ Lane results
 The lane bench trains the logic on this corner's model, then runs the whole transistor lane on
 lane 0's trained codes with both PRBS7 streams at once for 10.6 ns, at the far-end phase that the
 model found worst, and compares the bits after the first 1.5 ns (136 or 144 each way). The table
-comes from ``signoff sim`` runs of the lane bench at every corner on 2026-12-20 (schematics, 1 ps
-step ceiling). The model column is the model's eye at the same bits and slicer instants, and its
-error against the transistors.
+comes from transistor runs of the lane bench on 2026-12-20 (schematics, 1 ps step ceiling): tt,
+ss_hot and ff_cold from ``signoff sim`` runs of a09396e, ss_cold and ff_hot from the whole run of
+4672ad4, whose larger slicer trim capacitors gave the same lane figures at tt and ff_cold. The
+model column is the model's eye at the same bits and slicer instants, and its error against the
+transistors.
 
 .. list-table::
    :header-rows: 1
@@ -187,47 +189,47 @@ error against the transistors.
      - Model eye (mV)
    * - tt
      - 0, 0
-     - 146.0
-     - 0.886
-     - 6.52
-     - 199.7 (36.8%)
+     - 148.6
+     - 0.805
+     - 5.86
+     - 157.3 (5.8%)
    * - ss_hot
      - 0, 0
-     - 102.4
-     - 0.792
-     - 5.27
-     - 131.9 (28.8%)
+     - 117.8
+     - 0.754
+     - 5.33
+     - 112.4 (4.6%)
    * - ss_cold
      - 0, 0
-     - 117.7
-     - 0.857
-     - 5.26
-     - 176.6 (50.0%)
+     - 146.5
+     - 0.839
+     - 5.23
+     - 164.4 (12.2%)
    * - ff_cold
      - 0, 0
-     - 173.7
-     - 0.790
-     - 7.14
-     - 251.8 (44.9%)
+     - 198.1
+     - 0.825
+     - 7.18
+     - 239.1 (20.7%)
    * - ff_hot
      - 0, 0
-     - 145.8
-     - 0.838
-     - 7.28
-     - 199.2 (36.6%)
+     - 162.2
+     - 0.821
+     - 7.29
+     - 179.2 (10.5%)
 
 The eye is measured on ``outp - outn`` of the preamp at the crossings of the slicer clocks, which
 stand for the sampling instants (``doc/plots/eye_tt.png``). With the wire loads on the preamp and
-slicer inputs doubled, the lane stays error-free at ss_hot and ss_cold with 103.4 and 146.6 mV of
-eye height and 0.756 and 0.836 UI of width.
+slicer inputs doubled, the lane stays error-free at ss_hot and ss_cold with 119.9 and 130.6 mV of
+eye height and 0.796 and 0.808 UI of width.
 
-The model reads the eye 20 to 50% higher than the transistors, against the specification's 20%,
-so its agreement row is open. The cause is not found yet.
+The model agrees with the transistors within 20% at every corner but ff_cold, where it reads
+20.7% high, so its agreement row stays open (``doc/failures.rst``, Model).
 
 The signature bench reads our own data with the far end open and its complement with the far end
-shorted to mid-rail, each at the deskew code that the logic's signature step found on the model.
-No bit is wrong at tt and ff_cold. At ss_cold 14 bits are wrong with the line open, and at ss_hot
-14 and at ff_hot 1 with it shorted.
+shorted to mid-rail, each at the deskew code that the logic's signature step found on the model
+(whole run of 4672ad4). No bit is wrong at tt, ff_cold and ff_hot. At ss_cold 12 bits are wrong
+with the line open, and at ss_hot 16 with it shorted.
 
 Trained codes
 -------------

@@ -37,61 +37,87 @@ block runs, then run the transistor lane on the codes it found.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the lane, signature, train and logic benches at
-every corner, made on 2026-12-20 from one commit on a clean clone (schematics, estimated wire
-loads, no layout). The deskew rows are judged on the sweep from rest, whose figures come from the
-whole run of 2026-12-19 (the deck is unchanged since); the running-clock sweep was run at tt and
-ss_hot only. The lane, train
-and model figures rest on codes that the logic found on each corner's own model. Each lane run
-simulates 10.6 ns, 170 UI each way, of which the bits after the first 1.5 ns are compared. Such a
-short run shows no low error rate, and ngspice's devices are silent in transient. Rates and eyes
-at 1e-12 come from the model and are estimates that assume 1.5 ps rms jitter and 1 mV rms noise.
+The figures below come from transistor runs on 2026-12-20 (schematics, estimated wire loads, no
+layout). Two commits are mixed, and each figure's run is named. The whole `.ci/run` of 4672ad4
+gave every figure of the signature, deskew, logic and serialiser benches, the train bench at tt,
+ss_cold, ff_cold and ff_hot, and the lane at ss_cold and ff_hot. In that commit the slicer's trim
+capacitors were 1.32 times larger, which left slicer B's trim at ss_hot too short to search, so
+its train and lane runs stopped there (`doc/failures.rst`). The capacitors went back to their
+first sizes in a09396e, and `signoff sim` runs of that commit gave the lane at tt, ss_hot and
+ff_cold and the train bench at ss_hot. The trim capacitors only move the slicer's offset per
+code, and at tt and ff_cold, where both commits ran the lane, the trained codes and every lane
+figure came out the same.
+
+The lane, train and model figures rest on codes that the logic found on each corner's own model.
+Each lane run simulates 10.6 ns, 170 UI each way, of which the bits after the first 1.5 ns are
+compared. Such a short run shows no low error rate, and ngspice's devices are silent in
+transient. Rates and eyes at 1e-12 come from the model and are estimates that assume 1.5 ps rms
+jitter and 1 mV rms noise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Row |
 |---|---|---|---|---|---|---|
-| Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk | 31/31, 10, -1/-3, 33 | 43/41, 10, -1/-5, 13 | 39/39, 10, -1/-3, 22 | 23/23, 10, -1/-3, 25 | 25/25, 10, -1/-3, 17 | |
+| Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk (lane bench) | 31/31, 10, -1/-5, 10 | 43/41, 10, -1/-11, 13 | 39/39, 10, -1/-3, 22 | 23/23, 10, -1/-5, 26 | 25/25, 10, -1/-5, 17 | |
 | Trims out of range while training (train) | 0 | 0 | 0 | 0 | 0 | met (0) |
 | Driver impedance at the trained codes, up/down (Ohm, train) | 50.37/50.20 | 49.52/49.86 | 50.16/49.75 | 49.62/50.09 | 49.00/49.27 | met (45 to 55) |
-| Peak residual echo at the trained codes, % of the pad swing (train) | 8.70 | 7.49 | 7.90 | 8.76 | 7.41 | met (15) |
+| Peak residual echo at the trained codes, % of the pad swing (train) | 8.70 | 7.49 | 7.91 | 8.76 | 7.41 | met (15) |
 | Same, wire loads doubled | 8.70 | 7.50 | 7.90 | 8.76 | 7.41 | met (15) |
-| Far phase of the lane run, model's worst (ps) | -24.5 | 28.0 | 4.0 | 30.0 | 30.0 | |
-| PRBS7 errors at our receiver (bits compared) | 0 (144) | 0 (136) | 0 (144) | 0 (144) | 0 (144) | met |
+| Far phase of the lane run, model's worst (ps) | -26.5 | 8.0 | 16.0 | 28.0 | 30.0 | |
+| PRBS7 errors at our receiver (bits compared) | 0 (136) | 0 (144) | 0 (136) | 0 (144) | 0 (144) | met |
 | PRBS7 errors at the far end (bits compared) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | met |
-| Eye height at the slicer input (mV) | 146.0 | 102.4 | 117.7 | 173.7 | 145.8 | met at ss (45) |
-| Eye width at the slicer input (UI) | 0.886 | 0.792 | 0.857 | 0.790 | 0.838 | met at ss (0.40) |
-| Same, wire loads doubled: errors, height, width | | 0, 103.4 mV, 0.756 | 0, 146.6 mV, 0.836 | | | met |
-| Model eye at the same bits and instants (mV) and its error | 199.7, 36.8% | 131.9, 28.8% | 176.6, 50.0% | 251.8, 44.9% | 199.2, 36.6% | missed (20%) |
-| Power of the lane, both directions with the clock path (mW) | 6.52 | 5.27 | 5.26 | 7.14 | 7.28 | met at tt (18) |
-| Open far end: bits not equal to ours, deskew code from the logic | 0 (28) | 0 (28) | 14 (28) | 0 (36) | 0 (28) | met at tt, open at ss_cold |
-| Shorted to mid-rail: bits not equal to our complement, code | 0 (20) | 14 (20) | 0 (44) | 0 (44) | 1 (36) | met at tt, open at ss_hot and ff_hot |
-| Deskew range, largest and smallest step (ps), sweep from rest | 183.3, 3.46, 1.40 | 254.5, 4.81, 2.03 | 216.2, 4.12, 1.29 | 138.0, 2.60, 1.30 | 164.0, 3.11, 1.54 | met (70, 5, 0) |
-| Same, running clock, worse edge (`deskew_running`) | 185.6, 3.53, 1.69 | 262.7, 4.93, 2.46 | not run | not run | not run | |
-| Model eye at 1e-12, worst far phase (mV, estimate) | 146.1 | 115.1 | 147.0 | 177.1 | 163.2 | stretch, met (30) |
+| Eye height at the slicer input (mV) | 148.6 | 117.8 | 146.5 | 198.1 | 162.2 | met at ss (45) |
+| Eye width at the slicer input (UI) | 0.805 | 0.754 | 0.839 | 0.825 | 0.821 | met at ss (0.40) |
+| Same, wire loads doubled: errors, height, width | | 0, 119.9 mV, 0.796 | 0, 130.6 mV, 0.808 | | | met |
+| Model eye at the same bits and instants (mV) and its error | 157.3, 5.8% | 112.4, 4.6% | 164.4, 12.2% | 239.1, 20.7% | 179.2, 10.5% | met but at ff_cold (20%) |
+| Power of the lane, both directions with the clock path (mW) | 5.86 | 5.33 | 5.23 | 7.18 | 7.29 | met at tt (18) |
+| Open far end: bits not equal to ours, deskew code from the logic | 0 (28) | 0 (28) | 12 (28) | 0 (36) | 0 (28) | met at tt, open at ss_cold |
+| Shorted to mid-rail: bits not equal to our complement, code | 0 (20) | 16 (20) | 0 (44) | 0 (44) | 0 (36) | met at tt, open at ss_hot |
+| Deskew range, largest and smallest step (ps), sweep from rest | 183.3, 3.46, 1.40 | 254.4, 4.81, 2.03 | 216.2, 4.12, 1.29 | 138.0, 2.60, 1.30 | 164.0, 3.11, 1.54 | met (70, 5, 0) |
+| Same, running clock, worse edge (`deskew_running`, an earlier run of the same line) | 185.6, 3.53, 1.69 | 262.7, 4.93, 2.46 | not run | not run | not run | |
+| Model eye at 1e-12, worst far phase (mV, estimate, train) | 140.8 | 95.6 | 133.8 | 169.9 | 146.7 | stretch, met (30) |
 | Training time on the model (us) | 6.85 | 6.85 | 6.85 | 6.85 | 6.85 | stretch, missed (4) |
-| Lane bench CPU s: training, transient (a simulated bit) | 323, 1404 (8.26) | 277, 1302 (7.66) | 284, 1385 (8.15) | 379, 1454 (8.55) | 308, 1390 (8.18) | aim 2 a bit, missed |
-| Signature bench CPU s (of it, model and logic) | 1767 (264) | 1674 (219) | 1742 (196) | 1897 (265) | 1790 (225) | |
-| Train bench CPU s | 390 | 311 | 319 | 438 | 357 | |
 
 The logic bench (`tb/run.py`, Icarus 13 with cocotb, both dies around the model's typed-in tt
-figures) ran 15 cases with no failed check: a healthy link, an open lane, shorts to mid-rail, VSS
-and VDD, a trim out of range, two faulty lanes, a far end that never answers, resets 1 us apart, a
-one-sided fault, all 16 word start phases, the replica late with the sampling phase swept, an open
-lane at receive latencies 0 to 15, a quiet lane with 4 mV of offset and 1 mV of echo, and the eye
-centre at both ends of the fast corner's deskew range. The reset test read 2580 output bits with
-none unknown. It runs its simulations four at a time (`tb/run.py --jobs`), each split-off run starting at the clock phase that the case before it would have left, and cost 517 CPU s in 2.4 minutes on a loaded machine. The serialiser's two-phase bench had no bit error at tt.
+figures) ran 15 cases with no failed check in the whole run: a healthy link, an open lane, shorts
+to mid-rail, VSS and VDD, a trim out of range, two faulty lanes, a far end that never answers,
+resets 1 us apart, a one-sided fault, all 16 word start phases, the replica late with the sampling
+phase swept, an open lane at receive latencies 0 to 15, a quiet lane with 4 mV of offset and 1 mV
+of echo, and the eye centre at both ends of the fast corner's deskew range. Each case also passes
+when run alone. The reset test read 2580 output bits with none unknown. The bench runs its
+simulations four at a time (`tb/run.py --jobs`), each split-off run starting at the clock phase
+that the case before it would have left, and cost 524 CPU s in 2.6 minutes. The serialiser's
+two-phase bench had no bit error at tt.
 
-With doubled wire loads at ss_hot the eye is 103.4 mV against 102.4 mV with single loads, on the
-same trained deskew code (13) but at the model's worst far phase for each run (6 and 28 ps), and
-its width falls from 0.792 to 0.756 UI. The first lane's 68.8 against 59.4 mV came from both runs
-sampling at the tt deskew code, which the doubled loads' extra delay at the slicer input likely
-moved closer to the eye centre; on trained codes the heights agree within 1 mV.
+The model's eye now agrees with the transistors' at tt within 5.8%, and within 4.6 to 12.2% at ss_hot, ss_cold and ff_hot, but not at ff_cold (20.7% against 20%). Two causes of the earlier
+20 to 50% were found and mended (`doc/failures.rst`, Model): the slicers' kickback at the
+sampling edge, cancelled with 0.6 fF neutralising capacitors, and the preamp's level shift with
+the far end sending at each of our pad states, which the model now takes from the far-end runs.
 
-A whole `.ci/run` of this commit was not completed in this session. The first attempt on a clean
-clone was stopped after 20 minutes, when the lane bench's 30-minute time-out was found too short
-for training plus a 1 ps transient on a loaded machine; the time-outs were raised and the benches
-were then run as above, several commands side by side on 8 cores. The sum of the CPU seconds that
-the benches printed (about 27,000 CPU s with the two faults, on a machine loaded with some 20 runs at once) puts a whole run near 80 minutes on 8 cores, which is over the 30 minutes
-aimed for (`ci-time` in `signoff/pending`).
+With doubled wire loads the eye moves by a few percent either way (146.5 against 130.6 mV at
+ss_cold, 117.8 against 119.9 mV at ss_hot), each run at its own trained deskew code and the
+model's worst far phase. The first lane's 68.8 against 59.4 mV at ss_hot came from both runs
+sampling at the tt deskew code.
+
+### Time of the whole run
+
+The whole `.ci/run` of 4672ad4 on a clean clone took 97 minutes on 8 cores (472 CPU minutes),
+with a helper's deskew runs and four `signoff sim` runs sharing the machine for part of it. The
+times below are each run's wall time, from its log files, and the CPU seconds that it printed.
+
+| Part | Runs | Wall minutes each | CPU s each |
+|---|---|---|---|
+| Python packages, lint and 520 tests | 1 | 2 | |
+| Lane (training, then the 10.6 ns transient) | 5 + 2 doubled-wire | 41 to 50 (ss_hot stopped at 7) | 1263 to 1362 transient, 243 to 373 training |
+| Signature (model and logic, then two transients) | 5 | 26 to 32 | 1500 to 1694 |
+| Train | 10 | 6 to 8 (ss_hot stopped at 4) | 276 to 456 |
+| Deskew sweep from rest | 5 | 33 to 35 | not printed |
+| Logic bench | 1 | 2.6 | 524 |
+| Serialiser two-phase bench | 1 | 8.4 | not printed |
+| Fault `ser_phase_swap` (serialiser bench on a patched copy) | 1 | 4.3 | not printed |
+| Fault `logic_balance_every_bit` (logic bench on a patched copy) | 1 | 2.5 | 499 |
+
+The rows took 91 minutes of it. The doubled-wire lane rows come late in the locked list, so
+signoff starts them when the first lanes end, and the last of them ended at 91 minutes. The two
+faults ran side by side after the rows.
 
 The training trace below is die A of the logic bench's healthy case (17 lanes, both dies, the
 model's typed-in tt figures), drawn by `tb/plot_training.py` (`make training-plot`). The eye is
