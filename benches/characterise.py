@@ -712,8 +712,8 @@ class SearchEnd(CharacteriseError):
 
 
 def threshold_bracket(code, reach=1):
-    """Search range of the slicer threshold at an offset code. A reach above 1 moves the
-    end nearer zero toward it."""
+    """Search range of the slicer threshold at an offset code. A reach above 1 brings the
+    end nearer zero that many times closer to it."""
     if code == 0:
         return -0.05, 0.05
     low, high = 0.5e-3 * abs(code) / reach, 7e-3 * abs(code)
@@ -846,7 +846,7 @@ def slicer_thresholds(result, slicers, reach=1):
         resolution = (high - low) * 2.0 ** -THRESHOLD_STEPS
         if value - low < 2 * resolution or high - value < 2 * resolution:
             raise SearchEnd(f"slicer {side.upper()} at ofs {code} ran to the end of "
-                                    f"its search ({value * 1e3:.2f} mV)")
+                            f"its search ({value * 1e3:.2f} mV)")
         if code in sides[side]:
             raise CharacteriseError(f"slicer {side.upper()} has ofs {code} twice")
         sides[side][code] = value
