@@ -44,9 +44,11 @@ ss_cold, ff_cold and ff_hot, and the lane at ss_cold and ff_hot. In that commit 
 capacitors were 1.32 times larger, which left slicer B's trim at ss_hot too short to search, so
 its train and lane runs stopped there (`doc/failures.rst`). The capacitors went back to their
 first sizes in a09396e, and `signoff sim` runs of that commit gave the lane at tt, ss_hot and
-ff_cold and the train bench at ss_hot. The trim capacitors only move the slicer's offset per
-code, and at tt and ff_cold, where both commits ran the lane, the trained codes and every lane
-figure came out the same.
+ff_cold and the train bench at ss_hot, ss_cold and ff_hot. The trim capacitors only move the
+slicer's offset per code. At tt, ff_cold and ff_hot both commits trained the same codes and gave
+the same figures. At ss_cold the train bench of a09396e trained ofs_b -5 and dsk 21 (against -3
+and 22) with the same impedance and residual echo and a model eye of 118.0 mV, so the ss_cold
+lane figures below, from 4672ad4, stand for codes one step away.
 
 The lane, train and model figures rest on codes that the logic found on each corner's own model.
 Each lane run simulates 10.6 ns, 170 UI each way, of which the bits after the first 1.5 ns are
@@ -73,7 +75,7 @@ jitter and 1 mV rms noise.
 | Shorted to mid-rail: bits not equal to our complement, code | 0 (20) | 16 (20) | 0 (44) | 0 (44) | 0 (36) | met at tt, open at ss_hot |
 | Deskew range, largest and smallest step (ps), sweep from rest | 183.3, 3.46, 1.40 | 254.4, 4.81, 2.03 | 216.2, 4.12, 1.29 | 138.0, 2.60, 1.30 | 164.0, 3.11, 1.54 | met (70, 5, 0) |
 | Same, running clock, worse edge (`deskew_running`, an earlier run of the same line) | 185.6, 3.53, 1.69 | 262.7, 4.93, 2.46 | not run | not run | not run | |
-| Model eye at 1e-12, worst far phase (mV, estimate, train) | 140.8 | 95.6 | 133.8 | 169.9 | 146.7 | stretch, met (30) |
+| Model eye at 1e-12, worst far phase (mV, estimate, train) | 140.8 | 95.6 | 118.0 | 169.9 | 146.7 | stretch, met (30) |
 | Training time on the model (us) | 6.85 | 6.85 | 6.85 | 6.85 | 6.85 | stretch, missed (4) |
 
 The logic bench (`tb/run.py`, Icarus 13 with cocotb, both dies around the model's typed-in tt
