@@ -173,8 +173,8 @@ The lane bench trains the logic on this corner's model, then runs the whole tran
 lane 0's trained codes with both PRBS7 streams at once for 10.6 ns, at the far-end phase that the
 model found worst, and compares the bits after the first 1.5 ns (136 or 144 each way). The table
 comes from transistor runs of the lane bench on 2026-12-20 (schematics, 1 ps step ceiling): tt,
-ss_hot and ff_cold from ``signoff sim`` runs of a09396e, ss_cold and ff_hot from the whole run of
-4672ad4, whose larger slicer trim capacitors gave the same lane figures at tt and ff_cold. The
+ss_hot and ff_cold from ``signoff sim`` runs of a09396e, ss_cold and ff_hot from runs of 4f89bb5
+(the same circuits). The
 model column is the model's eye at the same bits and slicer instants, and its error against the
 transistors.
 
@@ -201,10 +201,10 @@ transistors.
      - 112.4 (4.6%)
    * - ss_cold
      - 0, 0
-     - 146.5
-     - 0.839
-     - 5.23
-     - 164.4 (12.2%)
+     - 136.5
+     - 0.780
+     - 5.20
+     - 151.5 (11.0%)
    * - ff_cold
      - 0, 0
      - 198.1

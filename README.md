@@ -39,16 +39,15 @@ block runs, then run the transistor lane on the codes it found.
 
 The figures below come from transistor runs on 2026-12-20 (schematics, estimated wire loads, no
 layout). Two commits are mixed, and each figure's run is named. The whole `.ci/run` of 4672ad4
-gave every figure of the signature, deskew, logic and serialiser benches, the train bench at tt,
-ss_cold, ff_cold and ff_hot, and the lane at ss_cold and ff_hot. In that commit the slicer's trim
+gave every figure of the signature, deskew, logic and serialiser benches and the train bench at
+tt and ff_cold. In that commit the slicer's trim
 capacitors were 1.32 times larger, which left slicer B's trim at ss_hot too short to search, so
 its train and lane runs stopped there (`doc/failures.rst`). The capacitors went back to their
 first sizes in a09396e, and `signoff sim` runs of that commit gave the lane at tt, ss_hot and
-ff_cold and the train bench at ss_hot, ss_cold and ff_hot. The trim capacitors only move the
-slicer's offset per code. At tt, ff_cold and ff_hot both commits trained the same codes and gave
-the same figures. At ss_cold the train bench of a09396e trained ofs_b -5 and dsk 21 (against -3
-and 22) with the same impedance and residual echo and a model eye of 118.0 mV, so the ss_cold
-lane figures below, from 4672ad4, stand for codes one step away.
+ff_cold and the train bench at ss_hot, and runs of 4f89bb5 (the same circuits) gave the lane
+and train benches at ss_cold and ff_hot. The trim capacitors only move the slicer's offset per
+code. At tt, ff_cold and ff_hot both commits trained the same codes and gave the same figures, and
+at ss_cold the later commit trained ofs_b -5 and dsk 21 against -3 and 22.
 
 The lane, train and model figures rest on codes that the logic found on each corner's own model.
 Each lane run simulates 10.6 ns, 170 UI each way, of which the bits after the first 1.5 ns are
@@ -58,19 +57,19 @@ jitter and 1 mV rms noise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Row |
 |---|---|---|---|---|---|---|
-| Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk (lane bench) | 31/31, 10, -1/-5, 10 | 43/41, 10, -1/-11, 13 | 39/39, 10, -1/-3, 22 | 23/23, 10, -1/-5, 26 | 25/25, 10, -1/-5, 17 | |
+| Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk (lane bench) | 31/31, 10, -1/-5, 10 | 43/41, 10, -1/-11, 13 | 39/39, 10, -1/-5, 21 | 23/23, 10, -1/-5, 26 | 25/25, 10, -1/-5, 17 | |
 | Trims out of range while training (train) | 0 | 0 | 0 | 0 | 0 | met (0) |
 | Driver impedance at the trained codes, up/down (Ohm, train) | 50.37/50.20 | 49.52/49.86 | 50.16/49.75 | 49.62/50.09 | 49.00/49.27 | met (45 to 55) |
 | Peak residual echo at the trained codes, % of the pad swing (train) | 8.70 | 7.49 | 7.91 | 8.76 | 7.41 | met (15) |
 | Same, wire loads doubled | 8.70 | 7.50 | 7.90 | 8.76 | 7.41 | met (15) |
-| Far phase of the lane run, model's worst (ps) | -26.5 | 8.0 | 16.0 | 28.0 | 30.0 | |
+| Far phase of the lane run, model's worst (ps) | -26.5 | 8.0 | 20.0 | 28.0 | 30.0 | |
 | PRBS7 errors at our receiver (bits compared) | 0 (136) | 0 (144) | 0 (136) | 0 (144) | 0 (144) | met |
 | PRBS7 errors at the far end (bits compared) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | met |
-| Eye height at the slicer input (mV) | 148.6 | 117.8 | 146.5 | 198.1 | 162.2 | met at ss (45) |
-| Eye width at the slicer input (UI) | 0.805 | 0.754 | 0.839 | 0.825 | 0.821 | met at ss (0.40) |
+| Eye height at the slicer input (mV) | 148.6 | 117.8 | 136.5 | 198.1 | 162.2 | met at ss (45) |
+| Eye width at the slicer input (UI) | 0.805 | 0.754 | 0.780 | 0.825 | 0.821 | met at ss (0.40) |
 | Same, wire loads doubled: errors, height, width | | 0, 119.9 mV, 0.796 | 0, 130.6 mV, 0.808 | | | met |
-| Model eye at the same bits and instants (mV) and its error | 157.3, 5.8% | 112.4, 4.6% | 164.4, 12.2% | 239.1, 20.7% | 179.2, 10.5% | met but at ff_cold (20%) |
-| Power of the lane, both directions with the clock path (mW) | 5.86 | 5.33 | 5.23 | 7.18 | 7.29 | met at tt (18) |
+| Model eye at the same bits and instants (mV) and its error | 157.3, 5.8% | 112.4, 4.6% | 151.5, 11.0% | 239.1, 20.7% | 179.2, 10.5% | met but at ff_cold (20%) |
+| Power of the lane, both directions with the clock path (mW) | 5.86 | 5.33 | 5.20 | 7.18 | 7.29 | met at tt (18) |
 | Open far end: bits not equal to ours, deskew code from the logic | 0 (28) | 0 (28) | 12 (28) | 0 (36) | 0 (28) | met at tt, open at ss_cold |
 | Shorted to mid-rail: bits not equal to our complement, code | 0 (20) | 16 (20) | 0 (44) | 0 (44) | 0 (36) | met at tt, open at ss_hot |
 | Deskew range, largest and smallest step (ps), sweep from rest | 183.3, 3.46, 1.40 | 254.4, 4.81, 2.03 | 216.2, 4.12, 1.29 | 138.0, 2.60, 1.30 | 164.0, 3.11, 1.54 | met (70, 5, 0) |
@@ -89,12 +88,12 @@ simulations four at a time (`tb/run.py --jobs`), each split-off run starting at 
 that the case before it would have left, and cost 524 CPU s in 2.6 minutes. The serialiser's
 two-phase bench had no bit error at tt.
 
-The model's eye now agrees with the transistors' at tt within 5.8%, and within 4.6 to 12.2% at ss_hot, ss_cold and ff_hot, but not at ff_cold (20.7% against 20%). Two causes of the earlier
+The model's eye now agrees with the transistors' at tt within 5.8%, and within 4.6 to 11.0% at ss_hot, ss_cold and ff_hot, but not at ff_cold (20.7% against 20%). Two causes of the earlier
 20 to 50% were found and mended (`doc/failures.rst`, Model): the slicers' kickback at the
 sampling edge, cancelled with 0.6 fF neutralising capacitors, and the preamp's level shift with
 the far end sending at each of our pad states, which the model now takes from the far-end runs.
 
-With doubled wire loads the eye moves by a few percent either way (146.5 against 130.6 mV at
+With doubled wire loads the eye moves by a few percent either way (136.5 against 130.6 mV at
 ss_cold, 117.8 against 119.9 mV at ss_hot), each run at its own trained deskew code and the
 model's worst far phase. The first lane's 68.8 against 59.4 mV at ss_hot came from both runs
 sampling at the tt deskew code.
