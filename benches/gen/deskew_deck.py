@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -6,9 +7,13 @@ PERIOD = 125e-12
 FIRST = 500e-12
 EDGE = 20e-12
 HOLD = 6
-# extra periods for the code at which each bit turns on
-EXTRA = {3: 2, 4: 8, 5: 24}
 CODES = 64
+
+# Line delay at ss_hot, the slowest corner: 133 ps plus 4 ps a code
+DELAY = (133e-12, 4e-12)
+# Time for the line to settle within 0.1 ps at ss_hot, by the highest bit that turns on
+SETTLE = {0: 60e-12, 1: 60e-12, 2: 130e-12, 3: 200e-12, 4: 330e-12, 5: 400e-12}
+MARGIN = 30e-12
 
 
 def picoseconds(seconds):
@@ -16,8 +21,11 @@ def picoseconds(seconds):
 
 
 def hold_periods(code):
-    turned_on = [bit for bit in EXTRA if code >> bit & 1 and not (code - 1) >> bit & 1]
-    return HOLD + max((EXTRA[bit] for bit in turned_on), default=0)
+    """Both timed edges must leave after the line has settled and arrive before their window
+    closes, 20 ps ahead of the next code, and the later one may arrive a period early."""
+    highest = max(bit for bit in range(6) if code >> bit & 1 and not (code - 1) >> bit & 1)
+    flight = DELAY[0] + DELAY[1] * code
+    return math.ceil((SETTLE[highest] + flight + 2 * PERIOD + 20e-12 + MARGIN) / PERIOD)
 
 
 # Code k starts at starts[k] and is held until ends[k]
