@@ -6,7 +6,7 @@ clk_deskew delay against code on a running clock
 * CODE STEPS
 * The clock runs without a break while the code counts up from 0 to 63. Each code is held
 * until the line has settled after the change (400 ps at ss_hot where bit 5 turns on) and two
-* edges have crossed the whole line, 4 to 8 periods, so every code is timed on a line whose
+* edges have crossed the whole line, 5 to 9 periods, so every code is timed on a line whose
 * switched loads have settled.
 .param period=125p
 
@@ -16,61 +16,61 @@ vbench vdd_bench 0 {vdd}
 
 * CODE
 vd5 dsk5 0 pwl(
-+ 0 0  21240.0p 0  21260.0p {vdd}
++ 0 0  23865.0p 0  23885.0p {vdd}
 + )
 vd4 dsk4 0 pwl(
-+ 0 0  10615.0p 0  10635.0p {vdd}  21240.0p {vdd}  21260.0p 0  33490.0p 0
-+ 33510.0p {vdd}
++ 0 0  11490.0p 0  11510.0p {vdd}  23865.0p {vdd}  23885.0p 0  37240.0p 0
++ 37260.0p {vdd}
 + )
 vd3 dsk3 0 pwl(
-+ 0 0  5490.0p 0  5510.0p {vdd}  10615.0p {vdd}  10635.0p 0  15990.0p 0
-+ 16010.0p {vdd}  21240.0p {vdd}  21260.0p 0  27365.0p 0  27385.0p {vdd}  33490.0p {vdd}
-+ 33510.0p 0  39865.0p 0  39885.0p {vdd}
++ 0 0  5740.0p 0  5760.0p {vdd}  11490.0p {vdd}  11510.0p 0  17740.0p 0
++ 17760.0p {vdd}  23865.0p {vdd}  23885.0p 0  30365.0p 0  30385.0p {vdd}  37240.0p {vdd}
++ 37260.0p 0  44490.0p 0  44510.0p {vdd}
 + )
 vd2 dsk2 0 pwl(
-+ 0 0  2990.0p 0  3010.0p {vdd}  5490.0p {vdd}  5510.0p 0  8115.0p 0
-+ 8135.0p {vdd}  10615.0p {vdd}  10635.0p 0  13365.0p 0  13385.0p {vdd}  15990.0p {vdd}
-+ 16010.0p 0  18615.0p 0  18635.0p {vdd}  21240.0p {vdd}  21260.0p 0  24365.0p 0
-+ 24385.0p {vdd}  27365.0p {vdd}  27385.0p 0  30490.0p 0  30510.0p {vdd}  33490.0p {vdd}
-+ 33510.0p 0  36740.0p 0  36760.0p {vdd}  39865.0p {vdd}  39885.0p 0  42990.0p 0
-+ 43010.0p {vdd}
++ 0 0  3115.0p 0  3135.0p {vdd}  5740.0p {vdd}  5760.0p 0  8490.0p 0
++ 8510.0p {vdd}  11490.0p {vdd}  11510.0p 0  14740.0p 0  14760.0p {vdd}  17740.0p {vdd}
++ 17760.0p 0  20865.0p 0  20885.0p {vdd}  23865.0p {vdd}  23885.0p 0  27240.0p 0
++ 27260.0p {vdd}  30365.0p {vdd}  30385.0p 0  33740.0p 0  33760.0p {vdd}  37240.0p {vdd}
++ 37260.0p 0  40990.0p 0  41010.0p {vdd}  44490.0p {vdd}  44510.0p 0  48115.0p 0
++ 48135.0p {vdd}
 + )
 vd1 dsk1 0 pwl(
-+ 0 0  1740.0p 0  1760.0p {vdd}  2990.0p {vdd}  3010.0p 0  4240.0p 0
-+ 4260.0p {vdd}  5490.0p {vdd}  5510.0p 0  6865.0p 0  6885.0p {vdd}  8115.0p {vdd}
-+ 8135.0p 0  9365.0p 0  9385.0p {vdd}  10615.0p {vdd}  10635.0p 0  12115.0p 0
-+ 12135.0p {vdd}  13365.0p {vdd}  13385.0p 0  14740.0p 0  14760.0p {vdd}  15990.0p {vdd}
-+ 16010.0p 0  17365.0p 0  17385.0p {vdd}  18615.0p {vdd}  18635.0p 0  19990.0p 0
-+ 20010.0p {vdd}  21240.0p {vdd}  21260.0p 0  22865.0p 0  22885.0p {vdd}  24365.0p {vdd}
-+ 24385.0p 0  25865.0p 0  25885.0p {vdd}  27365.0p {vdd}  27385.0p 0  28990.0p 0
-+ 29010.0p {vdd}  30490.0p {vdd}  30510.0p 0  31990.0p 0  32010.0p {vdd}  33490.0p {vdd}
-+ 33510.0p 0  35240.0p 0  35260.0p {vdd}  36740.0p {vdd}  36760.0p 0  38365.0p 0
-+ 38385.0p {vdd}  39865.0p {vdd}  39885.0p 0  41490.0p 0  41510.0p {vdd}  42990.0p {vdd}
-+ 43010.0p 0  44615.0p 0  44635.0p {vdd}
++ 0 0  1865.0p 0  1885.0p {vdd}  3115.0p {vdd}  3135.0p 0  4490.0p 0
++ 4510.0p {vdd}  5740.0p {vdd}  5760.0p 0  7115.0p 0  7135.0p {vdd}  8490.0p {vdd}
++ 8510.0p 0  9990.0p 0  10010.0p {vdd}  11490.0p {vdd}  11510.0p 0  13240.0p 0
++ 13260.0p {vdd}  14740.0p {vdd}  14760.0p 0  16240.0p 0  16260.0p {vdd}  17740.0p {vdd}
++ 17760.0p 0  19365.0p 0  19385.0p {vdd}  20865.0p {vdd}  20885.0p 0  22365.0p 0
++ 22385.0p {vdd}  23865.0p {vdd}  23885.0p 0  25740.0p 0  25760.0p {vdd}  27240.0p {vdd}
++ 27260.0p 0  28865.0p 0  28885.0p {vdd}  30365.0p {vdd}  30385.0p 0  31990.0p 0
++ 32010.0p {vdd}  33740.0p {vdd}  33760.0p 0  35490.0p 0  35510.0p {vdd}  37240.0p {vdd}
++ 37260.0p 0  39240.0p 0  39260.0p {vdd}  40990.0p {vdd}  41010.0p 0  42740.0p 0
++ 42760.0p {vdd}  44490.0p {vdd}  44510.0p 0  46365.0p 0  46385.0p {vdd}  48115.0p {vdd}
++ 48135.0p 0  49865.0p 0  49885.0p {vdd}
 + )
 vd0 dsk0 0 pwl(
-+ 0 0  1240.0p 0  1260.0p {vdd}  1740.0p {vdd}  1760.0p 0  2365.0p 0
-+ 2385.0p {vdd}  2990.0p {vdd}  3010.0p 0  3615.0p 0  3635.0p {vdd}  4240.0p {vdd}
-+ 4260.0p 0  4865.0p 0  4885.0p {vdd}  5490.0p {vdd}  5510.0p 0  6240.0p 0
-+ 6260.0p {vdd}  6865.0p {vdd}  6885.0p 0  7490.0p 0  7510.0p {vdd}  8115.0p {vdd}
-+ 8135.0p 0  8740.0p 0  8760.0p {vdd}  9365.0p {vdd}  9385.0p 0  9990.0p 0
-+ 10010.0p {vdd}  10615.0p {vdd}  10635.0p 0  11490.0p 0  11510.0p {vdd}  12115.0p {vdd}
-+ 12135.0p 0  12740.0p 0  12760.0p {vdd}  13365.0p {vdd}  13385.0p 0  14115.0p 0
-+ 14135.0p {vdd}  14740.0p {vdd}  14760.0p 0  15365.0p 0  15385.0p {vdd}  15990.0p {vdd}
-+ 16010.0p 0  16740.0p 0  16760.0p {vdd}  17365.0p {vdd}  17385.0p 0  17990.0p 0
-+ 18010.0p {vdd}  18615.0p {vdd}  18635.0p 0  19365.0p 0  19385.0p {vdd}  19990.0p {vdd}
-+ 20010.0p 0  20615.0p 0  20635.0p {vdd}  21240.0p {vdd}  21260.0p 0  22240.0p 0
-+ 22260.0p {vdd}  22865.0p {vdd}  22885.0p 0  23615.0p 0  23635.0p {vdd}  24365.0p {vdd}
-+ 24385.0p 0  25115.0p 0  25135.0p {vdd}  25865.0p {vdd}  25885.0p 0  26615.0p 0
-+ 26635.0p {vdd}  27365.0p {vdd}  27385.0p 0  28240.0p 0  28260.0p {vdd}  28990.0p {vdd}
-+ 29010.0p 0  29740.0p 0  29760.0p {vdd}  30490.0p {vdd}  30510.0p 0  31240.0p 0
-+ 31260.0p {vdd}  31990.0p {vdd}  32010.0p 0  32740.0p 0  32760.0p {vdd}  33490.0p {vdd}
-+ 33510.0p 0  34490.0p 0  34510.0p {vdd}  35240.0p {vdd}  35260.0p 0  35990.0p 0
-+ 36010.0p {vdd}  36740.0p {vdd}  36760.0p 0  37615.0p 0  37635.0p {vdd}  38365.0p {vdd}
-+ 38385.0p 0  39115.0p 0  39135.0p {vdd}  39865.0p {vdd}  39885.0p 0  40740.0p 0
-+ 40760.0p {vdd}  41490.0p {vdd}  41510.0p 0  42240.0p 0  42260.0p {vdd}  42990.0p {vdd}
-+ 43010.0p 0  43865.0p 0  43885.0p {vdd}  44615.0p {vdd}  44635.0p 0  45365.0p 0
-+ 45385.0p {vdd}
++ 0 0  1240.0p 0  1260.0p {vdd}  1865.0p {vdd}  1885.0p 0  2490.0p 0
++ 2510.0p {vdd}  3115.0p {vdd}  3135.0p 0  3865.0p 0  3885.0p {vdd}  4490.0p {vdd}
++ 4510.0p 0  5115.0p 0  5135.0p {vdd}  5740.0p {vdd}  5760.0p 0  6490.0p 0
++ 6510.0p {vdd}  7115.0p {vdd}  7135.0p 0  7740.0p 0  7760.0p {vdd}  8490.0p {vdd}
++ 8510.0p 0  9240.0p 0  9260.0p {vdd}  9990.0p {vdd}  10010.0p 0  10740.0p 0
++ 10760.0p {vdd}  11490.0p {vdd}  11510.0p 0  12490.0p 0  12510.0p {vdd}  13240.0p {vdd}
++ 13260.0p 0  13990.0p 0  14010.0p {vdd}  14740.0p {vdd}  14760.0p 0  15490.0p 0
++ 15510.0p {vdd}  16240.0p {vdd}  16260.0p 0  16990.0p 0  17010.0p {vdd}  17740.0p {vdd}
++ 17760.0p 0  18615.0p 0  18635.0p {vdd}  19365.0p {vdd}  19385.0p 0  20115.0p 0
++ 20135.0p {vdd}  20865.0p {vdd}  20885.0p 0  21615.0p 0  21635.0p {vdd}  22365.0p {vdd}
++ 22385.0p 0  23115.0p 0  23135.0p {vdd}  23865.0p {vdd}  23885.0p 0  24990.0p 0
++ 25010.0p {vdd}  25740.0p {vdd}  25760.0p 0  26490.0p 0  26510.0p {vdd}  27240.0p {vdd}
++ 27260.0p 0  28115.0p 0  28135.0p {vdd}  28865.0p {vdd}  28885.0p 0  29615.0p 0
++ 29635.0p {vdd}  30365.0p {vdd}  30385.0p 0  31240.0p 0  31260.0p {vdd}  31990.0p {vdd}
++ 32010.0p 0  32865.0p 0  32885.0p {vdd}  33740.0p {vdd}  33760.0p 0  34615.0p 0
++ 34635.0p {vdd}  35490.0p {vdd}  35510.0p 0  36365.0p 0  36385.0p {vdd}  37240.0p {vdd}
++ 37260.0p 0  38365.0p 0  38385.0p {vdd}  39240.0p {vdd}  39260.0p 0  40115.0p 0
++ 40135.0p {vdd}  40990.0p {vdd}  41010.0p 0  41865.0p 0  41885.0p {vdd}  42740.0p {vdd}
++ 42760.0p 0  43615.0p 0  43635.0p {vdd}  44490.0p {vdd}  44510.0p 0  45490.0p 0
++ 45510.0p {vdd}  46365.0p {vdd}  46385.0p 0  47240.0p 0  47260.0p {vdd}  48115.0p {vdd}
++ 48135.0p 0  48990.0p 0  49010.0p {vdd}  49865.0p {vdd}  49885.0p 0  50740.0p 0
++ 50760.0p {vdd}
 + )
 
 * 8 GHZ CLOCK
@@ -91,18 +91,18 @@ cclkb clkb 0 {7f*cap_scale}
 .control
 set num_threads=1
 save v(vdd) v(ck) v(ckd)
-tran 1p 46125.0p
+tran 1p 51625.0p
 let half = v(vdd)[0]/2
 let period = 125e-12
 * Code k is held until ends[k]
-compose ends values 1.2500e-09 1.7500e-09 2.3750e-09 3.0000e-09 3.6250e-09 4.2500e-09 4.8750e-09 5.5000e-09
-+ 6.2500e-09 6.8750e-09 7.5000e-09 8.1250e-09 8.7500e-09 9.3750e-09 1.0000e-08 1.0625e-08
-+ 1.1500e-08 1.2125e-08 1.2750e-08 1.3375e-08 1.4125e-08 1.4750e-08 1.5375e-08 1.6000e-08
-+ 1.6750e-08 1.7375e-08 1.8000e-08 1.8625e-08 1.9375e-08 2.0000e-08 2.0625e-08 2.1250e-08
-+ 2.2250e-08 2.2875e-08 2.3625e-08 2.4375e-08 2.5125e-08 2.5875e-08 2.6625e-08 2.7375e-08
-+ 2.8250e-08 2.9000e-08 2.9750e-08 3.0500e-08 3.1250e-08 3.2000e-08 3.2750e-08 3.3500e-08
-+ 3.4500e-08 3.5250e-08 3.6000e-08 3.6750e-08 3.7625e-08 3.8375e-08 3.9125e-08 3.9875e-08
-+ 4.0750e-08 4.1500e-08 4.2250e-08 4.3000e-08 4.3875e-08 4.4625e-08 4.5375e-08 4.6125e-08
+compose ends values 1.2500e-09 1.8750e-09 2.5000e-09 3.1250e-09 3.8750e-09 4.5000e-09 5.1250e-09 5.7500e-09
++ 6.5000e-09 7.1250e-09 7.7500e-09 8.5000e-09 9.2500e-09 1.0000e-08 1.0750e-08 1.1500e-08
++ 1.2500e-08 1.3250e-08 1.4000e-08 1.4750e-08 1.5500e-08 1.6250e-08 1.7000e-08 1.7750e-08
++ 1.8625e-08 1.9375e-08 2.0125e-08 2.0875e-08 2.1625e-08 2.2375e-08 2.3125e-08 2.3875e-08
++ 2.5000e-08 2.5750e-08 2.6500e-08 2.7250e-08 2.8125e-08 2.8875e-08 2.9625e-08 3.0375e-08
++ 3.1250e-08 3.2000e-08 3.2875e-08 3.3750e-08 3.4625e-08 3.5500e-08 3.6375e-08 3.7250e-08
++ 3.8375e-08 3.9250e-08 4.0125e-08 4.1000e-08 4.1875e-08 4.2750e-08 4.3625e-08 4.4500e-08
++ 4.5500e-08 4.6375e-08 4.7250e-08 4.8125e-08 4.9000e-08 4.9875e-08 5.0750e-08 5.1625e-08
 
 * FIRST EDGES FROM REST
 * The first ckd edge follows the first ck edge, which fixes the whole number of periods in

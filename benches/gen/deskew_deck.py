@@ -11,8 +11,9 @@ CODES = 64
 
 # Line delay at ss_hot, the slowest corner: 133 ps plus 4 ps a code
 DELAY = (133e-12, 4e-12)
-# Time for the line to settle within 0.1 ps at ss_hot, by the highest bit that turns on
-SETTLE = {0: 60e-12, 1: 60e-12, 2: 130e-12, 3: 200e-12, 4: 330e-12, 5: 400e-12}
+# Time for the line to settle within 0.1 ps at ss_hot, by the highest bit that turns on, with
+# 50 ps to spare
+SETTLE = {0: 150e-12, 1: 150e-12, 2: 180e-12, 3: 250e-12, 4: 380e-12, 5: 450e-12}
 MARGIN = 30e-12
 
 
