@@ -1,6 +1,6 @@
 CONFIG := signoff/duplex.toml
 CORNER ?= tt
-UNIT_BENCHES := ser_2to1 ser_4to1 tx_driver hybrid rx_preamp rx_slicer rx_demux clk_div clk_rx deskew deskew_running clk_buf
+UNIT_BENCHES := ser_2to1 ser_4to1 tx_driver hybrid rx_preamp rx_slicer rx_demux clk_div clk_rx deskew deskew_rest clk_buf
 RTL := $(shell cat rtl/files.f 2>/dev/null)
 PYTHON ?= python3
 

@@ -148,6 +148,39 @@ Clock path
   training logic waits 8 word clocks (8 ns) after every code change.
 - The clock receiver's operating point failed, because the self-biased receiver and the clock chain
   sit at their trip points. Its bench starts from zero and takes figures after 3 ns.
+- The 668-FinFET deskew line cost 1700 CPU s a corner on a running clock. In the line of 300
+  FinFETs, bit k loads 2^k stages instead of every stage. With bit 0 on a single stage its step
+  was 3.5 ps on the rising edge and 0.5 ps on the falling edge at tt (scratch sweep), because the
+  NMOS switch shows its load to a rising output but hides most of it from a falling one. Bit 0
+  now loads stages of both parities.
+- Loads in pairs of neighbouring stages, odd stage first, made the rising edge 5.7 ps later than
+  the falling one at code 16 at tt. A loaded stage's slow edge adds more delay to a loaded
+  successor whose output rises than to one whose output falls. The line is now two identical
+  segments 17 stages apart, so each edge meets in one segment what the other meets in the other.
+- With bit 1 and bit 0 on one stage of each segment the two edges' steps differed by 2.7 ps at
+  ss_hot (6.3 ps largest step). Each segment alone changed the duty cycle, so the second segment
+  ran on a different clock from the first. Inside each segment every bit now loads as many odd as
+  even stages, bit 1 as two half loads and bit 0 as two quarter loads.
+- The old 4-fin code buffers took 400 ps to raise bit 5's switch gates. With buffers of 4 to 32
+  fins the switching stages still kicked the switch gates through their channels and moved the
+  delay by up to 1.4 ps against ideal gate drive at tt. MOM capacitors of 12 fF for every 32
+  switch fins cut the error to 0.2 ps but stretched the settling after code 32 to 750 ps at
+  ss_hot, so the buffers were doubled to 1 fin for every 8 switch fins (400 ps).
+- The running-clock sweep's old hold schedule left code 60 unsettled by 3.2 ps at ss_hot on the
+  new line, because both timed edges must cross a line of up to 380 ps after it has settled.
+  ``benches/gen/deskew_deck.py`` now holds each code by the settling time of its highest new bit
+  and the line's delay at ss_hot, 5 to 9 periods.
+- From rest at ss_hot the first clock pulse dies inside the line at the top codes, with the
+  668-FinFET line too. The load nets of stages that rest high start near vdd instead of a
+  threshold below it, so the first falling edges are slow and the 60 ps pulse loses about 4 ps
+  every two stages (code 62). The sweep from rest then times its falling edges on the first pulse
+  through, up to 8.3 ps late, while its rising edges, which the rows judge, stay within 0.6 ps of
+  the running clock. The characterisation's clock path decks pair edges by order, so at ss_hot
+  they read code 63 one period late (507 ps for the line, 516 ps with the old line). Not fixed
+  yet (``deskew-first-pulse`` in ``signoff/pending``).
+- With one trial sizing of the code buffers the operating point at code 63 failed at ff_cold
+  (gmin and source stepping), and ``.options rshunt`` did not help. The old line and the final
+  one pass it only through source stepping.
 
 Lane
 ----

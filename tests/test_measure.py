@@ -468,7 +468,7 @@ def test_far_end_copy_cancels_own_data(ngspice, tmp_path):
 
 # DESKEW SWEEP CONTROL BLOCK
 
-DESKEW = ROOT / "benches" / "deskew_running.sp"
+DESKEW = ROOT / "benches" / "deskew.sp"
 
 
 def deskew_standin(ckd):

@@ -61,4 +61,4 @@ for index in range(8, CODES, 8):
 deck = (HERE / "deskew.sp.in").read_text()
 deck = deck.replace("@SOURCES@", sources).replace("@ENDS@", compose)
 deck = deck.replace("@STOP@", picoseconds(ends[-1]))
-(HERE.parent / "deskew_running.sp").write_text(deck)
+(HERE.parent / "deskew.sp").write_text(deck)
