@@ -533,33 +533,31 @@ def edge_after(time, value, level, after, rising):
     return float(found[0]) if found.size else None
 
 
-def ordered_pairs(time, source, target, level, rising):
-    """Source edges of one sense and the delay to the target edge of the same order.
+def anchored_delay(time, source, target, level, after, before, period):
+    """Rising-edge delay of the last target edge that arrives by `before` from a source edge
+    at or after `after`.
 
-    Both waves must start at rest, where no target edge of this sense comes before the
-    first source edge, so that edges pair by order even when the delay is longer than
-    a period. Source edges whose target edge falls after the run are left out."""
-    sources = edges(time, source, level, rising)
-    targets = edges(time, target, level, rising)
-    sense = "rising" if rising else "falling"
+    The whole number of periods is the one nearest the first edge pair, so a pulse lost
+    after the first does not shift the pairing. A first pulse lost inside the deskew line
+    shifts it by a period, which deskew_table corrects."""
+    sources = edges(time, source, level, True)
+    targets = edges(time, target, level, True)
     if sources.size == 0:
-        raise CharacteriseError(f"no {sense} edge in the source")
+        raise CharacteriseError("no rising edge in the source")
     if targets.size == 0:
-        raise ShortRun(f"no {sense} edge in the target")
+        raise ShortRun("no rising edge in the target")
     if targets[0] <= sources[0]:
-        raise CharacteriseError(f"the target's first {sense} edge comes before the source's")
-    if targets.size > sources.size:
-        raise CharacteriseError(f"the target has more {sense} edges than the source")
-    return sources[:targets.size], targets - sources[:targets.size]
-
-
-def delay_in_window(starts, delays, after, before):
-    """Delay of the last pair launched at or after `after` whose target edge comes by
-    `before`."""
-    inside = (starts >= after) & (starts + delays <= before)
-    if not np.any(inside):
-        raise ShortRun(f"no edge pair between {after:.4e} and {before:.4e} s")
-    return float(delays[inside][-1])
+        raise CharacteriseError("the target's first rising edge comes before the source's")
+    first = targets[0] - sources[0]
+    launched = sources[sources >= after]
+    if launched.size:
+        for arrival in targets[targets <= before][::-1]:
+            delays = arrival - launched
+            nearest = delays[np.argmin(np.abs(delays - first))]
+            if abs(nearest - first) <= period / 2:
+                return float(nearest)
+    raise ShortRun(f"no target edge by {before:.4e} s from a source edge at or after "
+                   f"{after:.4e} s")
 
 
 def delay_near(time, source, target, level, source_rising, target_rising, after, before,
@@ -668,23 +666,40 @@ def path_delays(env, result):
     """Delay from the far clock source to slicer A's clock (rising edges) and to slicer B's
     (falling source edges, rising clkb) on a running clock: the last edge of each sense that
     leaves after the clock's first rise and arrives within the run. The first rise follows
-    the start from mid-rail and is left out."""
+    the start from mid-rail and only fixes the whole number of periods."""
     waves = result.waves
     time = vector(waves, "time")
     level = env["vdd"] / 2
     source = vector(waves, "v(clock_src)")
     ck, ckd = vector(waves, "v(ck)"), vector(waves, "v(ckd)")
     after = CLOCK_START + PERIOD_8G / 4
-    starts, delays = ordered_pairs(time, source, vector(waves, "v(clk)"), level, True)
-    to_a = delay_in_window(starts, delays, after, time[-1])
+    to_a = anchored_delay(time, source, vector(waves, "v(clk)"), level, after, time[-1],
+                          PERIOD_8G)
     to_b = delay_near(time, source, vector(waves, "v(clkb)"), level, False, True, after,
                       time[-1], to_a, PERIOD_8G)
-    starts, delays = ordered_pairs(time, ck, ckd, level, True)
-    line_rise = delay_in_window(starts, delays, after, time[-1])
+    line_rise = anchored_delay(time, ck, ckd, level, after, time[-1], PERIOD_8G)
     line_fall = delay_near(time, ck, ckd, level, False, False, after, time[-1], line_rise,
                            PERIOD_8G)
     return {"delay_s": (to_a + to_b) / 2, "a_s": to_a, "b_s": to_b,
             "line_s": (line_rise + line_fall) / 2}
+
+
+def whole_periods(codes, delays, period):
+    """Periods to take off each delay so that every step continues the one before it
+    within half a period.
+
+    From rest, the first clock pulse dies inside the deskew line at its top codes at the
+    slow corners (the load nets of stages resting high start near vdd and slow their first
+    falling edges), and the first edge pair then reads one period late. The first two codes
+    are short enough to keep their first pulse."""
+    shifts = [0] * len(codes)
+    kept = list(delays)
+    for index in range(2, len(codes)):
+        slope = (kept[index - 1] - kept[index - 2]) / (codes[index - 1] - codes[index - 2])
+        predicted = kept[index - 1] + slope * (codes[index] - codes[index - 1])
+        shifts[index] = int(round((kept[index] - predicted) / period))
+        kept[index] -= shifts[index] * period
+    return shifts
 
 
 def deskew_table(env, results):
@@ -694,6 +709,10 @@ def deskew_table(env, results):
         table["codes"].append(code)
         for key, value in path_delays(env, results[code]).items():
             table[key].append(value)
+    for source, keys in (("a_s", ("a_s", "b_s", "delay_s")), ("line_s", ("line_s",))):
+        shifts = whole_periods(table["codes"], table[source], PERIOD_8G)
+        for key in keys:
+            table[key] = [value - shift * PERIOD_8G for value, shift in zip(table[key], shifts)]
     if len(table["codes"]) < 2 or np.any(np.diff(table["delay_s"]) <= 0):
         raise CharacteriseError("the clock path delay does not rise with deskew code")
     return table

@@ -160,48 +160,92 @@ def _clock(time, period, delay, rest_low=True, duty=0.5, edge=10e-12):
     return wave
 
 
-def test_ordered_pairs_beyond_a_period():
+def test_anchored_delay_beyond_a_period():
     time = np.arange(0, 2e-9, 0.25e-12)
     period = 125e-12
     source = _clock(time, period, 100e-12)
     target = _clock(time, period, 100e-12 + 287e-12)
-    for rising in (True, False):
-        starts, delays = ch.ordered_pairs(time, source, target, VDD / 2, rising)
-        assert delays == pytest.approx(np.full(delays.size, 287e-12), abs=0.1e-12)
-        assert starts[0] == pytest.approx(105e-12 if rising else 167.5e-12, abs=0.1e-12)
+    delay = ch.anchored_delay(time, source, target, VDD / 2, 200e-12, time[-1], period)
+    assert delay == pytest.approx(287e-12, abs=0.1e-12)
 
 
-def test_ordered_pairs_tell_apart_factor_two():
+def test_anchored_delay_tells_apart_factor_two():
     time = np.arange(0, 2e-9, 0.25e-12)
     source = _clock(time, 125e-12, 100e-12)
-    _, short = ch.ordered_pairs(time, source, _clock(time, 125e-12, 240e-12), VDD / 2, True)
-    _, long = ch.ordered_pairs(time, source, _clock(time, 125e-12, 380e-12), VDD / 2, True)
-    assert short[-1] == pytest.approx(140e-12, abs=0.1e-12)
-    assert long[-1] == pytest.approx(280e-12, abs=0.1e-12)
+    short = ch.anchored_delay(time, source, _clock(time, 125e-12, 240e-12), VDD / 2,
+                              200e-12, time[-1], 125e-12)
+    long = ch.anchored_delay(time, source, _clock(time, 125e-12, 380e-12), VDD / 2,
+                             200e-12, time[-1], 125e-12)
+    assert short == pytest.approx(140e-12, abs=0.1e-12)
+    assert long == pytest.approx(280e-12, abs=0.1e-12)
 
 
-def test_ordered_pairs_inverted_target_fails():
+def test_anchored_delay_survives_a_lost_second_pulse():
+    # the path loses the pulse launched at 225 ps, and the first edge arrives 30 ps slower
+    # than the running edges, as the deskew line does from rest at its top codes
+    time = np.arange(0, 2e-9, 0.25e-12)
+    period = 125e-12
+    source = _clock(time, period, 100e-12)
+    target = _clock(time, period, 100e-12 + 380e-12)
+    target[time < 510e-12] = 0.0
+    target[(time >= 510e-12) & (time < 590e-12)] = VDD
+    target[(time >= 590e-12) & (time < 720e-12)] = 0.0
+    delay = ch.anchored_delay(time, source, target, VDD / 2, 130e-12, time[-1], period)
+    assert delay == pytest.approx(380e-12, abs=0.1e-12)
+
+
+def test_anchored_delay_inverted_target_fails():
     time = np.arange(0, 2e-9, 0.25e-12)
     source = _clock(time, 125e-12, 100e-12)
     inverted = VDD - _clock(time, 125e-12, 150e-12, rest_low=False)
     with pytest.raises(ch.CharacteriseError):
-        ch.ordered_pairs(time, source, inverted, VDD / 2, True)
+        ch.anchored_delay(time, source, inverted, VDD / 2, 130e-12, time[-1], 125e-12)
 
 
-def test_ordered_pairs_without_target_edges_fail():
+def test_anchored_delay_without_target_edges_fails():
     time = np.arange(0, 0.5e-9, 0.25e-12)
     source = _clock(time, 125e-12, 100e-12)
     with pytest.raises(ch.ShortRun, match="no rising edge"):
-        ch.ordered_pairs(time, source, np.zeros_like(time), VDD / 2, True)
+        ch.anchored_delay(time, source, np.zeros_like(time), VDD / 2, 130e-12, time[-1],
+                          125e-12)
 
 
-def test_delay_in_window_takes_the_last_pair_inside():
-    starts = np.array([100, 225, 350, 475, 600]) * 1e-12
-    delays = np.array([200, 201, 202, 260, 261]) * 1e-12
-    assert ch.delay_in_window(starts, delays, 200e-12, 560e-12) == pytest.approx(202e-12)
-    assert ch.delay_in_window(starts, delays, 400e-12, 900e-12) == pytest.approx(261e-12)
-    with pytest.raises(ch.CharacteriseError, match="no edge pair"):
-        ch.delay_in_window(starts, delays, 500e-12, 700e-12)
+def test_anchored_delay_needs_an_edge_launched_after_the_first():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    source = _clock(time, 125e-12, 100e-12)
+    target = _clock(time, 125e-12, 100e-12 + 380e-12)
+    # only the first pulse has arrived by 500 ps
+    with pytest.raises(ch.ShortRun):
+        ch.anchored_delay(time, source, target, VDD / 2, 130e-12, 500e-12, 125e-12)
+    assert ch.anchored_delay(time, source, target, VDD / 2, 130e-12, 620e-12, 125e-12) == \
+        pytest.approx(380e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("delays, shifts", [
+    ((215.7, 327.1, 586.1), [0, 0, 1]),   # ss_hot, the first pulse lost at code 63
+    ((191.0, 288.6, 534.0), [0, 0, 1]),   # ss_cold, the same
+    ((166.2, 248.2, 350.5), [0, 0, 0]),   # tt
+    ((215.7, 327.1, 711.1), [0, 0, 2]),
+])
+def test_whole_periods_continue_the_steps(delays, shifts):
+    codes = [0, 32, 63]
+    assert ch.whole_periods(codes, [value * 1e-12 for value in delays], 125e-12) == shifts
+
+
+def test_whole_periods_leave_two_codes_alone():
+    assert ch.whole_periods([0, 63], [200e-12, 700e-12], 125e-12) == [0, 0]
+
+
+def test_deskew_table_takes_a_lost_first_pulse_off_every_delay_of_its_code():
+    time = np.arange(0, 1.2e-9, 0.25e-12)
+    runs = {0: FakeResult(_path_waves(time, 215e-12)), 32: FakeResult(_path_waves(time, 327e-12)),
+            63: FakeResult(_path_waves(time, 461e-12 + ch.PERIOD_8G))}
+    table = ch.deskew_table({"vdd": VDD}, runs)
+    assert table["a_s"][2] == pytest.approx(461e-12, abs=0.2e-12)
+    assert table["b_s"][2] == pytest.approx(461e-12, abs=0.2e-12)
+    assert table["delay_s"][2] == pytest.approx(461e-12, abs=0.2e-12)
+    assert table["line_s"][2] == pytest.approx(406e-12, abs=0.2e-12)
+    assert table["a_s"][:2] == pytest.approx([215e-12, 327e-12], abs=0.2e-12)
 
 
 def test_delay_near_resolves_whole_periods_and_the_edge_sense():
@@ -413,7 +457,7 @@ def test_dc_null_missing_copy_fails():
 def test_deskew_section_runs_a_short_path_again_longer():
     short = np.arange(0, 0.5e-9, 0.25e-12)
     long = np.arange(0, 1.0e-9, 0.25e-12)
-    paths = {0: 166e-12, 32: 248e-12, 63: 600e-12}
+    paths = {0: 166e-12, 32: 248e-12, 63: 350e-12}
     results = {f"deskew{code}": FakeResult(_path_waves(short, path)) for code, path in paths.items()}
     results["deskew0"] = FakeResult(_path_waves(long, paths[0]))
     results["deskew32"] = FakeResult(_path_waves(long, paths[32]))
@@ -425,7 +469,7 @@ def test_deskew_section_runs_a_short_path_again_longer():
 
     table = ch.deskew_section({"vdd": VDD, "header": "h", "netlist": "n"}, results, -2e-12, run)
     assert asked == ["deskew63_longer"]
-    assert table["delay_s"] == pytest.approx([166e-12, 248e-12, 600e-12], abs=0.1e-12)
+    assert table["delay_s"] == pytest.approx([166e-12, 248e-12, 350e-12], abs=0.1e-12)
     assert table["clock_offset_s"] == -2e-12
 
 
