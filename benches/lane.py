@@ -22,12 +22,9 @@ PERIOD_4G = 4 * UI
 PERIOD_8G = 2 * UI
 BENCH_EDGE = 18e-12
 TIME_STEP = 1e-12
-# A 2 ps ceiling on the step read the ss_hot eye 8% low (61.5 against 67.0 mV at
-# 1 ps, same errors and power), so the lane is signed off at 1 ps for 47% more CPU time.
-MAX_STEP = 1e-12
-# The signature rows judge bits, not the eye, and met every corner at a 2 ps ceiling,
-# which costs about a third less than 1 ps
-SIGNATURE_MAX_STEP = 2e-12
+# At ss_hot a 2 ps ceiling read the eye 1.65% above 1 ps (134.15 against 131.97 mV, same
+# errors and power) for 40% less CPU time, inside the 2% that the lane is signed off on.
+MAX_STEP = 2e-12
 STOP_TIME = 10.6e-9
 
 # Bench timing. Our 2 GHz edges and ck0 rise at TX_START + n * 500 ps at the
@@ -55,6 +52,15 @@ SIGNATURE_TAPS = 8
 
 # Bits are compared only after the pipelines have filled.
 SETTLE_TIME = 1.5e-9
+
+# LOGIC INPUTS
+# The logic's capture flops are a load and a timing window in this bench (kit DFFHQNx1,
+# Liberty pin capacitances and its largest setup and hold at ss for edges up to 40 ps).
+# The rx_demux bench captures with the kit's own flops.
+FLOP_DATA_CAP = 0.56e-15
+FLOP_CLOCK_CAP = 0.47e-15
+FLOP_SETUP = 30e-12
+FLOP_HOLD = 30e-12
 
 # LATENCY
 # Delays that place each compared bit in time, from the lane at tt. A comparison
@@ -224,7 +230,7 @@ SAVED = [
     "v(data_pad)", "v(clk_pad)", "v(far_data)", "v(far_copy)", "v(rx_clk2g)",
     "v(xlane.rep)", "v(xlane.rx_p)", "v(xlane.rx_n)", "v(xlane.clk)", "v(xlane.clkb)",
     "v(xlane.tx_data)", "i(vip)",
-] + [f"v(qn_{name})" for name in RX_ORDER] + [f"v({name})" for name in RX_ORDER]
+] + [f"v({name})" for name in RX_ORDER]
 
 
 def lane_deck(env, mode, codes, far_phase_s=0.0, stop_time=STOP_TIME, max_step=None):
@@ -266,10 +272,11 @@ def lane_deck(env, mode, codes, far_phase_s=0.0, stop_time=STOP_TIME, max_step=N
         *far_end.far_end(mode, data_points, clock_points, trace_out="far_data",
                          clock_out="far_clk"),
         "",
-        "* LOAD FLOPS",
+        "* LOGIC INPUTS",
+        f"cload_clk2g rx_clk2g 0 {len(RX_ORDER) * FLOP_CLOCK_CAP:.3g}",
     ]
     for name in RX_ORDER:
-        lines.append(f"xload_{name} 0 vdd_bench rx_clk2g {name} qn_{name} DFFHQNx1_ASAP7_75t_R")
+        lines.append(f"cload_{name} {name} 0 {FLOP_DATA_CAP:.3g}")
     # far_copy exists in send mode only, and every mode saves it
     if mode != "send":
         lines.append("rcopy_stub far_copy 0 1k")
@@ -348,22 +355,50 @@ def wave(waves, name):
     return waves[key]
 
 
-def received_words(waves, vdd, start_time):
-    """Serial bits from the load flops and the rx_clk2g edge that loaded the first word."""
-    time = waves["time"]
-    edges = crossings(time, wave(waves, "v(rx_clk2g)"), vdd / 2, rising=True)
+def capture_edges(waves, vdd, start_time):
+    """Rising rx_clk2g edges that capture the compared words. The last edge of the run is
+    left out, as a flop read half a period later would leave it."""
+    edges = crossings(waves["time"], wave(waves, "v(rx_clk2g)"), vdd / 2, rising=True)
     edges = edges[edges > start_time]
     if len(edges) < 3:
         raise BenchError("rx_clk2g has fewer than three rising edges after the pipeline fills")
-    # read each word half a period after the edge that captured it
-    instants = edges[:-1] + PERIOD_2G / 2
-    bits = []
-    for instant_index in range(len(instants)):
+    return edges[:-1]
+
+
+def capture_margins(waves, vdd, start_time):
+    """Least time from a demux output's last crossing to the capture edge (setup) and from
+    the edge to its next crossing (hold), over every output and compared edge."""
+    time = waves["time"]
+    edges = capture_edges(waves, vdd, start_time)
+    setup, hold = np.inf, np.inf
+    for name in RX_ORDER:
+        value = wave(waves, f"v({name})")
+        moves = np.sort(np.concatenate([crossings(time, value, vdd / 2, rising=True),
+                                        crossings(time, value, vdd / 2, rising=False)]))
+        for edge in edges:
+            earlier = moves[moves <= edge]
+            later = moves[moves > edge]
+            if earlier.size:
+                setup = min(setup, edge - earlier[-1])
+            if later.size:
+                hold = min(hold, later[0] - edge)
+    return setup, hold
+
+
+def received_words(waves, vdd, start_time):
+    """Serial bits at the logic's inputs, read at each capture edge, the edge that captured
+    the first word, and a mask of the bits whose level crosses mid-rail inside the flop's
+    setup and hold window."""
+    time = waves["time"]
+    edges = capture_edges(waves, vdd, start_time)
+    bits, unsettled = [], []
+    for edge in edges:
+        window = np.array([edge - FLOP_SETUP, edge, edge + FLOP_HOLD])
         for name in RX_ORDER:
-            level = measure.sample(time, wave(waves, f"v(qn_{name})"),
-                                   instants[instant_index:instant_index + 1])[0]
-            bits.append(0 if level > vdd / 2 else 1)
-    return np.array(bits, dtype=np.uint8), float(edges[0])
+            levels = measure.sample(time, wave(waves, f"v({name})"), window) > vdd / 2
+            bits.append(int(levels[1]))
+            unsettled.append(bool(levels.min() != levels.max()))
+    return np.array(bits, dtype=np.uint8), float(edges[0]), np.array(unsettled)
 
 
 # LAGS
@@ -397,6 +432,17 @@ def compare_with_prbs(received, start, expected, side, complement=False, window=
     return measure.align(reference, received, max_lag=prbs.PERIOD - 1, complement=complement,
                          expected=int(expected) % prbs.PERIOD, window=window,
                          period=prbs.PERIOD)
+
+
+def word_errors(received, unsettled, start, expected, side, complement=False):
+    """compare_with_prbs on captured words, with every unsettled bit counted as an error."""
+    lag, errors, compared = compare_with_prbs(received, start, expected, side, complement)
+    reference = prbs.prbs7(len(received) + prbs.PERIOD, start=start, side=side)
+    truth = reference[lag:lag + compared]
+    if complement:
+        truth = 1 - truth
+    errors += int(np.count_nonzero(unsettled[:compared] & (received[:compared] == truth)))
+    return lag, errors, compared
 
 
 def far_end_received(waves):
@@ -514,10 +560,11 @@ def model_error(params, codes, waves, vdd, far_phase_s, height):
 # BENCHES
 
 def lane_figures(waves, vdd, far_phase_s=0.0):
-    near, first_edge = received_words(waves, vdd, SETTLE_TIME)
+    near, first_edge, unsettled = received_words(waves, vdd, SETTLE_TIME)
     expected_near = far_bit_at_slicer(first_edge - WORD_DELAY, far_phase_s)
-    lag_near, errors_near, bits_near = compare_with_prbs(near, FAR_PRBS_START, expected_near,
-                                                         FAR_SIDE)
+    lag_near, errors_near, bits_near = word_errors(near, unsettled, FAR_PRBS_START,
+                                                   expected_near, FAR_SIDE)
+    setup, hold = capture_margins(waves, vdd, SETTLE_TIME)
     far, first_instant = far_end_received(waves)
     expected_far = our_bit_at_far_end(first_instant)
     lag_far, errors_far, bits_far = compare_with_prbs(far, OUR_PRBS_START, expected_far,
@@ -534,6 +581,9 @@ def lane_figures(waves, vdd, far_phase_s=0.0):
         "eye_height_mv": round(height * 1e3, 2),
         "eye_width_ui": round(width, 3),
         "power_mw": round(supply_power(waves, vdd, SETTLE_TIME) * 1e3, 3),
+        # an output that never moves has no margin to print
+        **({"capture_setup_ps": round(setup * 1e12, 1)} if np.isfinite(setup) else {}),
+        **({"capture_hold_ps": round(hold * 1e12, 1)} if np.isfinite(hold) else {}),
     }
 
 
@@ -541,10 +591,10 @@ def signature_figures(waves, vdd):
     figures = {}
     compared = []
     for mode, complement in (("open", False), ("short", True)):
-        received, first_edge = received_words(waves[mode], vdd, SETTLE_TIME)
+        received, first_edge, unsettled = received_words(waves[mode], vdd, SETTLE_TIME)
         expected = our_bit_reflected_at_slicer(first_edge - WORD_DELAY)
-        lag, errors, bits = compare_with_prbs(received, OUR_PRBS_START, expected, OUR_SIDE,
-                                              complement=complement)
+        lag, errors, bits = word_errors(received, unsettled, OUR_PRBS_START, expected,
+                                        OUR_SIDE, complement=complement)
         figures[f"{mode}_errors"] = errors
         figures[f"{mode}_lag_bits"] = lag
         compared.append(bits)
@@ -633,8 +683,7 @@ def bench_signature(env, dsk=None):
     try:
         for mode in modes:
             runs[mode] = start_ngspice(env, f"signature_{mode}",
-                                       lane_deck(env, mode, codes[mode],
-                                                 max_step=SIGNATURE_MAX_STEP))
+                                       lane_deck(env, mode, codes[mode]))
         waves = {mode: finish_ngspice(runs[mode], STOP_TIME) for mode in modes}
     finally:
         for run in runs.values():

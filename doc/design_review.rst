@@ -197,13 +197,12 @@ Review of the first lane
    * - L4
      - Deskew steps were judged on rising edges from rest.
      - medium
-     - The sweep runs a continuous 8 GHz clock, holds each code until the line has settled (6
-       periods, and 8, 14 or 30 where bit 3, 4 or 5 turns on), times both edges of ``ckd`` and
-       judges the worse.
-     - ``deskew_running`` bench (``make deskew_running``) at tt: 185.6 ps range, steps 3.53 and
-       1.69 ps; at ss_hot: 262.7 ps, 4.93 and 2.46 ps, settled within 0.19 ps. It costs about
-       1700 CPU s a corner, so the sign-off rows still judge the sweep from rest
-       (``review-l4`` in ``signoff/pending``).
+     - The ``deskew`` bench runs a continuous 8 GHz clock while the code counts from 0 to 63,
+       holds each code until the line has settled (5 to 9 periods, by the highest bit that turns
+       on), times both edges of ``ckd`` and judges the worse. The sweep from rest is kept as the
+       ``deskew_rest`` unit bench.
+     - ``deskew`` rows at every corner. ``signoff sim`` runs of the 300-FinFET line: largest step
+       4.90 ps at ss_hot (falling edge), range 128.6 ps at ff_cold.
    * - L5
      - The eye and PRBS rows were taken at one relative phase of the two transmitters.
      - medium
@@ -213,7 +212,10 @@ Review of the first lane
    * - L6
      - A 2 ps step ceiling might read the eye high.
      - low
-     - Compared at ss_hot: 2 ps read 61.5 mV against 67.0 mV at 1 ps (8.2% low, same errors and
-       power), so the lane runs at 1 ps. The signature, which judges bits only, stays at 2 ps.
-     - ``lane`` at ss_hot at both ceilings, two runs with ``signoff sim`` (schematics).
+     - Compared at ss_hot on the same trained codes and far phase: 131.97 mV at 1 ps, 133.41 mV at
+       1.5 ps (1.1% high) and 134.15 mV at 2 ps (1.65% high), with the same errors and power. The
+       lane and the signature run at 2 ps, which costs 40% less than 1 ps. An earlier lane, before
+       the slicers' kickback was neutralised, read 8.2% low at 2 ps and ran at 1 ps.
+     - ``lane`` at ss_hot at the three ceilings, three ``signoff sim`` runs of 2026-12-20
+       (schematics, transistors).
 

@@ -116,8 +116,11 @@ def test_the_two_ends_send_different_polynomials():
     assert np.array_equal(theirs, prbs.prbs7(254, start=lane.FAR_PRBS_START, side="b"))
 
 
-def word_waves(bits, vdd=0.7):
-    """rx_clk2g and the load flops' QN for a known serial stream, in RX_ORDER."""
+def word_waves(bits, vdd=0.7, lead=None):
+    """rx_clk2g and the logic's inputs for a known serial stream, in RX_ORDER. rx_clk2g
+    rises at SETTLE_TIME + k PERIOD_2G, and word k holds the inputs from lead before edge k
+    until lead before edge k + 1."""
+    lead = lane.PERIOD_2G / 2 if lead is None else lead
     step = 1e-12
     words = len(bits) // 8
     time = np.arange(0.0, (words + 1) * lane.PERIOD_2G + lane.SETTLE_TIME, step)
@@ -126,10 +129,10 @@ def word_waves(bits, vdd=0.7):
     for position, name in enumerate(lane.RX_ORDER):
         level = np.zeros_like(time)
         for word in range(words):
-            start = lane.SETTLE_TIME + word * lane.PERIOD_2G + 20e-12
+            start = lane.SETTLE_TIME + word * lane.PERIOD_2G - lead
             inside = (time >= start) & (time < start + lane.PERIOD_2G)
-            level[inside] = vdd * (1 - bits[8 * word + position])
-        waves[f"v(qn_{name})"] = level
+            level[inside] = vdd * bits[8 * word + position]
+        waves[f"v({name})"] = level
     return waves
 
 
@@ -143,10 +146,12 @@ def our_stream(count, lag):
 
 def test_received_words_rebuild_the_stream():
     bits = far_stream(160, 5)
-    received, first_edge = lane.received_words(word_waves(bits), 0.7, lane.SETTLE_TIME - 100e-12)
+    received, first_edge, unsettled = lane.received_words(word_waves(bits), 0.7,
+                                                          lane.SETTLE_TIME - 100e-12)
     assert first_edge == pytest.approx(lane.SETTLE_TIME, abs=1e-12)
-    lag, errors, compared = lane.compare_with_prbs(received, lane.FAR_PRBS_START, 5,
-                                                   lane.FAR_SIDE)
+    assert not unsettled.any()
+    lag, errors, compared = lane.word_errors(received, unsettled, lane.FAR_PRBS_START, 5,
+                                             lane.FAR_SIDE)
     assert (lag, errors) == (5, 0)
     assert compared == len(received) >= 127
 
@@ -154,17 +159,17 @@ def test_received_words_rebuild_the_stream():
 def test_received_words_count_a_flipped_bit():
     bits = far_stream(160, 0)
     bits[77] ^= 1
-    received, _ = lane.received_words(word_waves(bits), 0.7, lane.SETTLE_TIME - 100e-12)
-    _, errors, _ = lane.compare_with_prbs(received, lane.FAR_PRBS_START, 0, lane.FAR_SIDE)
+    received, _, unsettled = lane.received_words(word_waves(bits), 0.7, lane.SETTLE_TIME - 100e-12)
+    _, errors, _ = lane.word_errors(received, unsettled, lane.FAR_PRBS_START, 0, lane.FAR_SIDE)
     assert errors == 1
 
 
 def test_received_words_complement():
     bits = 1 - our_stream(160, 3)
-    received, _ = lane.received_words(word_waves(bits), 0.7, lane.SETTLE_TIME - 100e-12)
-    assert lane.compare_with_prbs(received, 0, 3, "a", complement=True)[1] == 0
+    received, _, unsettled = lane.received_words(word_waves(bits), 0.7, lane.SETTLE_TIME - 100e-12)
+    assert lane.word_errors(received, unsettled, 0, 3, "a", complement=True)[1] == 0
     with pytest.raises(measure.LagError):
-        lane.compare_with_prbs(received, 0, 3, "a", complement=False)
+        lane.word_errors(received, unsettled, 0, 3, "a", complement=False)
 
 
 def test_received_words_need_the_clock():
@@ -172,6 +177,63 @@ def test_received_words_need_the_clock():
     del waves["v(rx_clk2g)"]
     with pytest.raises(lane.BenchError):
         lane.received_words(waves, 0.7, 0.0)
+
+
+def test_received_words_need_every_input():
+    waves = word_waves(prbs.prbs7(160))
+    del waves["v(rx_b2)"]
+    with pytest.raises(lane.BenchError):
+        lane.received_words(waves, 0.7, 0.0)
+
+
+def test_a_bit_moving_inside_the_hold_window_is_an_error():
+    bits = far_stream(160, 0)
+    waves = word_waves(bits)
+    # bit 77 is word 9 on rx_order position 5: right at its edge, then flipped 10 ps later
+    edge = lane.SETTLE_TIME + 9 * lane.PERIOD_2G
+    name = lane.RX_ORDER[77 % 8]
+    late = waves["time"] >= edge + 10e-12
+    moved = late & (waves["time"] < edge + lane.PERIOD_2G / 2)
+    waves[f"v({name})"][moved] = 0.7 * (1 - bits[77])
+    received, _, unsettled = lane.received_words(waves, 0.7, lane.SETTLE_TIME - 100e-12)
+    assert received[77] == bits[77]
+    assert np.count_nonzero(unsettled) == 1 and unsettled[77]
+    _, errors, _ = lane.word_errors(received, unsettled, lane.FAR_PRBS_START, 0, lane.FAR_SIDE)
+    assert errors == 1
+
+
+def test_a_bit_moving_outside_the_window_is_no_error():
+    bits = far_stream(160, 0)
+    waves = word_waves(bits)
+    edge = lane.SETTLE_TIME + 9 * lane.PERIOD_2G
+    name = lane.RX_ORDER[77 % 8]
+    late = (waves["time"] >= edge + 2 * lane.FLOP_HOLD) & (waves["time"] < edge + lane.PERIOD_2G / 2)
+    waves[f"v({name})"][late] = 0.7 * (1 - bits[77])
+    received, _, unsettled = lane.received_words(waves, 0.7, lane.SETTLE_TIME - 100e-12)
+    _, errors, _ = lane.word_errors(received, unsettled, lane.FAR_PRBS_START, 0, lane.FAR_SIDE)
+    assert errors == 0
+
+
+@pytest.mark.parametrize("lead", [100e-12, 400e-12])
+def test_capture_margins_split_the_period(lead):
+    waves = word_waves(far_stream(160, 0), lead=lead)
+    setup, hold = lane.capture_margins(waves, 0.7, lane.SETTLE_TIME - 100e-12)
+    assert setup == pytest.approx(lead, abs=2e-12)
+    assert hold == pytest.approx(lane.PERIOD_2G - lead, abs=2e-12)
+
+
+def test_capture_on_the_falling_clock_edge_fails():
+    bits = far_stream(160, 0)
+    waves = word_waves(bits)
+    waves["v(rx_clk2g)"] = 0.7 - waves["v(rx_clk2g)"]
+    received, _, unsettled = lane.received_words(waves, 0.7, lane.SETTLE_TIME - 100e-12)
+    assert unsettled.mean() > 0.3
+    try:
+        _, errors, _ = lane.word_errors(received, unsettled, lane.FAR_PRBS_START, 0,
+                                        lane.FAR_SIDE)
+    except measure.LagError:
+        return
+    assert errors > 20
 
 
 # OUR ECHO AGAINST THE FAR END'S REFERENCE
