@@ -112,9 +112,10 @@ Blocks
        22.6 ps from pad to ``ck`` (``clk_rx``)
      - met
    * - ``clk_deskew``
-     - 668
-     - 32 identical stages; bit k switches 2^k identical unit loads on every stage, so the delay
-       depends only on the count. Range 183 ps, steps 1.40 to 3.46 ps (``deskew``)
+     - 300
+     - two identical segments of 17 stages; bit k switches one load on each of 2^k stages, so
+       every code step adds one load. Range 172.6 ps, steps 1.78 to 3.42 ps on a running clock
+       (``deskew``)
      - met at every corner (table below)
    * - ``clk_buf``
      - 16
@@ -128,7 +129,9 @@ Blocks
 Deskew line
 -----------
 
-Delay of ``ckd`` against ``ck`` over all 64 codes, ``deskew`` bench (schematic).
+Delay of ``ckd`` against ``ck`` over all 64 codes of the 300-FinFET line on a running 8 GHz
+clock, the worse of the two edges (``deskew`` bench, transistors, schematic), from ``signoff sim``
+runs at every corner on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -138,33 +141,36 @@ Delay of ``ckd`` against ``ck`` over all 64 codes, ``deskew`` bench (schematic).
      - Largest step (ps)
      - Smallest step (ps)
    * - tt
-     - 183.3
-     - 3.46
-     - 1.40
+     - 172.55
+     - 3.42
+     - 1.78
    * - ss_hot
-     - 254.5
-     - 4.81
-     - 2.03
+     - 246.24
+     - 4.90
+     - 2.59
    * - ss_cold
-     - 216.2
+     - 205.83
      - 4.12
-     - 1.29
+     - 2.18
    * - ff_cold
-     - 138.0
-     - 2.60
-     - 1.30
+     - 128.57
+     - 2.43
+     - 1.32
    * - ff_hot
-     - 164.0
-     - 3.11
-     - 1.54
+     - 152.77
+     - 2.91
+     - 1.62
 
-The ``deskew`` bench drives two clock periods from rest for each code and times rising edges. The
-``deskew_running`` bench runs an 8 GHz clock without a break while the code counts from 0 to 63
-and times both edges of ``ckd``, each figure the worse edge: 185.6 ps range with steps of 3.53 and
-1.69 ps at tt, and 262.7 ps with 4.93 and 2.46 ps at ss_hot (schematic, one run each). It has not
-been run at the other corners. The
-line draws about 29 uW more for every code, so the clock path exceeds its 2.8 mW block budget
-above code 60.
+The running sweep holds each code until the line has settled after the change and two edges
+have crossed it, 5 to 9 periods, and costs about 10 minutes of one core a corner. The falling
+edge sets the largest step at every corner. From rest at the slow corners the first clock pulse
+dies inside the line at the top codes (``doc/failures.rst``, Clock path). The sweep from rest
+(``deskew_rest``, two clock periods a code, rising edges only) read 152.72 ps, 2.85 and 1.64 ps
+at ff_hot in a ``signoff sim`` run of the same line that day.
+
+At tt the line draws 0.86 mW at code 0 and 2.57 mW at code 63, 27 uW more for every code
+(``clk_rx`` bench, ``signoff sim`` at tt on 2026-12-20). With the receiver and the clock buffer the clock path takes 2.71 mW at code
+63, inside its 2.8 mW block budget at every code.
 
 Lane results
 ------------

@@ -174,10 +174,20 @@ Clock path
   668-FinFET line too. The load nets of stages that rest high start near vdd instead of a
   threshold below it, so the first falling edges are slow and the 60 ps pulse loses about 4 ps
   every two stages (code 62). The sweep from rest then times its falling edges on the first pulse
-  through, up to 8.3 ps late, while its rising edges, which the rows judge, stay within 0.6 ps of
-  the running clock. The characterisation's clock path decks pair edges by order, so at ss_hot
-  they read code 63 one period late (507 ps for the line, 516 ps with the old line). Not fixed
-  yet (``deskew-first-pulse`` in ``signoff/pending``).
+  through, up to 8.3 ps late, while its rising edges stay within 0.6 ps of the running clock.
+  The rows now judge the running clock (L4).
+- The characterisation's clock path decks paired edges by order, so at both slow corners they
+  read code 63 one period late (586 ps from the far clock to slicer A at ss_hot, 534 ps at
+  ss_cold, against about 461 and 401 ps), with the old line and the new one. The model's delay
+  above code 32 was then too steep at ss_hot and ss_cold. A first pulse one and a half periods
+  wide crossed the line, but the pulse behind it died in its place at ss_hot, and the wide pulse
+  moved slicer B's edge against A's by 5 to 9 ps through the clock receiver's AC coupling (10 to
+  18 ps the other way with a first cycle three periods long). The clock now starts as before.
+  Each delay takes its whole number of periods from the first edge pair, so a later lost pulse
+  can't shift it, and a code whose step from the code below departs from the step before it by
+  more than half a period loses whole periods (``whole_periods`` in
+  ``benches/characterise.py``). At ss_hot the path now reads 215.7, 327.1 and 460.9 ps at codes
+  0, 32 and 63, and the line 381.9 ps at code 63 against 383 ps on the running clock.
 - With one trial sizing of the code buffers the operating point at code 63 failed at ff_cold
   (gmin and source stepping), and ``.options rshunt`` did not help. The old line and the final
   one pass it only through source stepping.
@@ -192,6 +202,15 @@ Lane
   per Newton iteration), so it follows the FinFET count. KLU, a 2 ps step ceiling, the replica and
   driver merges and a shorter run brought it to 2.83 CPU s a bit at tt. The aim of 2 is still
   missed (``lane-cpu`` in ``signoff/pending``).
+- The lane transient then grew to 7.5 to 8 CPU s a simulated bit at the 1 ps ceiling that L6 had
+  asked for, and the whole ``.ci/run`` took 97 minutes. The deskew line went from 668 to 300
+  FinFETs, the bench's eight kit flops on the demux outputs (192 FinFETs) became their Liberty pin
+  loads with a 30 ps setup and hold window read in Python (the demux unit bench keeps the kit's
+  flops), and L6 was compared again at ss_hot, where 2 ps now reads within 1.65% of 1 ps. The
+  transient costs 520 to 545 CPU s at tt and ss_hot (3.1 CPU s a simulated bit).
+- A shorter start-up was tried on the saved waves of five corners: comparing from 1.0 ns instead
+  of 1.5 ns gave one error at ss_hot and cut the eye at tt from 148.6 to 136.8 mV, so the lane
+  still compares from 1.5 ns.
 - Sharing one always-on enable among the replica's fixed legs took it from 628 to 618 FinFETs with
   the ``hybrid`` figures unchanged (7.5% residual echo, 0.18 ps early against the driver), but a
   2.5 ns copy of the lane deck ran in 215 CPU s before and 220 s after, inside the machine's load
