@@ -208,6 +208,23 @@ Lane
   loads with a 30 ps setup and hold window read in Python (the demux unit bench keeps the kit's
   flops), and L6 was compared again at ss_hot, where 2 ps now reads within 1.65% of 1 ps. The
   transient costs 520 to 545 CPU s at tt and ss_hot (3.1 CPU s a simulated bit).
+- The replica (618 of the lane's 1871 FinFETs) was cut for simulation time in scratch copies,
+  judged by the ``hybrid`` bench at five corners and the train bench at tt and ss_hot, and none
+  was kept. The balance stripes of bits 5 and 4 built like the fine trim stripes (618 to 474
+  FinFETs) gave 14.1% residual echo at tt against 7.5%, the null at bal -6 instead of +2 and the
+  replica 1.24 ps late, because the fine trim's stacked data devices switch twice the leg's fins
+  at any zq code (69 fC against 32 fC a pair of edges at s = 0.2) and its steering loads ``db``
+  more. A coarse cell with the slice's own data fins held the echo and the delay but drew more
+  (2.412 against 2.382 mW at ff_cold), since its shared data devices switch the fins of every
+  leg. Smaller data devices saved the power but moved the ss_hot null from +3 to +9 (8.18% echo),
+  because the stack then takes a third of the leg against a fifth in the driver. Converting only
+  the bal4 stripe (546 FinFETs) held echo, null and delay, but the smaller shared enables made
+  the replica's rising edges 0.17 ps late (8.83% trained echo at ss_hot against 7.49%), and with
+  the old enables the replica drew 1 to 7 uW more at four corners.
+- A 3 ps step ceiling for the signature's two transients saved only 14 to 17% of their CPU time
+  (1028 against 1244 CPU s at tt, 999 against 1160 s at ss_hot) and turned the 3 errors of the
+  shorted line at ss_hot into none, so the coarser step reads a marginal case differently. The
+  signature stays at 2 ps with the lane.
 - A shorter start-up was tried on the saved waves of five corners: comparing from 1.0 ns instead
   of 1.5 ns gave one error at ss_hot and cut the eye at tt from 148.6 to 136.8 mV, so the lane
   still compares from 1.5 ns.
