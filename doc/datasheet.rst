@@ -178,9 +178,7 @@ Lane results
 The lane bench trains the logic on this corner's model, then runs the whole transistor lane on
 lane 0's trained codes with both PRBS7 streams at once for 10.6 ns, at the far-end phase that the
 model found worst, and compares the bits after the first 1.5 ns (136 or 144 each way). The table
-comes from transistor runs of the lane bench on 2026-12-20 (schematics, 1 ps step ceiling): tt,
-ss_hot and ff_cold from ``signoff sim`` runs of a09396e, ss_cold and ff_hot from runs of 4f89bb5
-(the same circuits). The
+comes from the whole ``.ci/run`` of 629fb2a (transistors, schematics, 2 ps step ceiling). The
 model column is the model's eye at the same bits and slicer instants, and its error against the
 transistors.
 
@@ -195,47 +193,56 @@ transistors.
      - Model eye (mV)
    * - tt
      - 0, 0
-     - 148.6
-     - 0.805
-     - 5.86
-     - 157.3 (5.8%)
+     - 178.9
+     - 0.913
+     - 6.55
+     - 191.3 (6.9%)
    * - ss_hot
      - 0, 0
-     - 117.8
-     - 0.754
+     - 134.2
+     - 0.858
      - 5.33
-     - 112.4 (4.6%)
+     - 127.8 (4.8%)
    * - ss_cold
      - 0, 0
-     - 136.5
-     - 0.780
-     - 5.20
-     - 151.5 (11.0%)
+     - 135.4
+     - 0.861
+     - 5.25
+     - 163.8 (20.9%)
    * - ff_cold
      - 0, 0
-     - 198.1
-     - 0.825
-     - 7.18
-     - 239.1 (20.7%)
+     - 200.3
+     - 0.834
+     - 7.15
+     - 243.9 (21.8%)
    * - ff_hot
      - 0, 0
-     - 162.2
-     - 0.821
-     - 7.29
-     - 179.2 (10.5%)
+     - 188.6
+     - 0.914
+     - 7.32
+     - 202.0 (7.1%)
 
 The eye is measured on ``outp - outn`` of the preamp at the crossings of the slicer clocks, which
 stand for the sampling instants (``doc/plots/eye_tt.png``). With the wire loads on the preamp and
-slicer inputs doubled, the lane stays error-free at ss_hot and ss_cold with 119.9 and 130.6 mV of
-eye height and 0.796 and 0.808 UI of width.
+slicer inputs doubled, the lane stays error-free at ss_hot and ss_cold with 132.3 and 129.5 mV of
+eye height and 0.886 and 0.837 UI of width. The demux words reach the logic's flops at least
+108 ps before the capture edge of ``rx_clk2g`` and change at least 273 ps after it at every
+corner, against the kit flop's setup and hold of up to about 27 and 29 ps at ss.
 
-The model agrees with the transistors within 20% at every corner but ff_cold, where it reads
-20.7% high, so its agreement row stays open (``doc/failures.rst``, Model).
+The step ceiling was compared at ss_hot on one set of trained codes and far phase, with the kit's
+flops still on the demux outputs (``signoff sim`` runs of 2026-12-20): 131.97 mV and 0.837 UI at
+1 ps (1103 CPU s), 133.41 mV at 1.5 ps (887 s) and 134.15 mV and 0.858 UI at 2 ps (657 s), with
+no error and the same power in each. The 2 ps eye is 1.65% above the 1 ps eye, inside the 2%
+that the lane is signed off on, so the lane and the signature run at 2 ps.
+
+The model agrees with the transistors within 7.1% at tt, ss_hot and ff_hot. At ss_cold and
+ff_cold it reads 20.9% and 21.8% high, so its agreement row stays open (``doc/failures.rst``,
+Model).
 
 The signature bench reads our own data with the far end open and its complement with the far end
-shorted to mid-rail, each at the deskew code that the logic's signature step found on the model
-(whole run of 4672ad4). No bit is wrong at tt, ff_cold and ff_hot. At ss_cold 12 bits are wrong
-with the line open, and at ss_hot 16 with it shorted.
+shorted to mid-rail, each at the deskew code that the logic's signature step found on the model.
+No bit is wrong at tt and ff_hot. With the line open 25 bits are wrong at ss_cold, and with it
+shorted 3 at ss_hot and 28 at ff_cold.
 
 Trained codes
 -------------

@@ -86,13 +86,15 @@ First reading
      - ``rx_preamp`` bench, four input states: 6.7% spread at tt, 3.7% at ss_cold and 24% at
        ff_hot, so the 5% budget is missed (``doc/failures.rst``). The model takes the far pulse and
        the far end's level shift at each of our own bit states, and ``lane.model_error_pct`` judges
-       it at every corner (5.8% at tt).
+       it at every corner: 6.9% at tt, 4.8% at ss_hot and 7.1% at ff_hot, but 20.9% at ss_cold
+       and 21.8% at ff_cold, which stay open.
    * - R9
      - The CPU budget left out the signature transients and the fault reruns.
      - low
      - Count every bench and fault, aim faults at short benches.
-     - ``lane`` and ``signature`` print their CPU seconds and bits simulated, recorded in the
-       README. The whole-run record per fault is not made yet (``review-r9``).
+     - ``lane``, ``signature``, ``train`` and ``logic`` print their CPU seconds. The README records
+       the whole ``.ci/run`` by bench and by fault, with wall minutes from signoff's logs for the
+       deck benches and the faults, which print no CPU seconds.
    * - R10
      - A deskew window cut by the end of the range is centred wrongly.
      - low
@@ -146,9 +148,9 @@ Second reading
      - medium
      - The deskew range is made two UI (125 ps) or more at the fastest corner with the step still
        5 ps or less at the slowest, and training uses only windows with both edges inside.
-     - ``deskew`` bench at every corner: 138 ps at ff_cold and 164 ps at ff_hot, largest step
-       4.81 ps at ss_hot (from rest; see L4 for the running clock). The logic takes only windows with
-       both edges inside the range (case ``deskew_ends``).
+     - ``deskew`` bench on a running clock at every corner: 128.6 ps at ff_cold and 152.8 ps at
+       ff_hot, largest step 4.90 ps at ss_hot. The logic takes only windows with both edges inside
+       the range (case ``deskew_ends``).
    * - S6
      - Streams 2 and 3 retimed on ck1 get 12.5 ps of setup after a 50 ps settle at ss.
      - high

@@ -202,12 +202,14 @@ Lane
   per Newton iteration), so it follows the FinFET count. KLU, a 2 ps step ceiling, the replica and
   driver merges and a shorter run brought it to 2.83 CPU s a bit at tt. The aim of 2 is still
   missed (``lane-cpu`` in ``signoff/pending``).
-- The lane transient then grew to 7.5 to 8 CPU s a simulated bit at the 1 ps ceiling that L6 had
-  asked for, and the whole ``.ci/run`` took 97 minutes. The deskew line went from 668 to 300
+- The lane transient then grew to 7.5 to 8 CPU s a simulated bit at the 1 ps ceiling chosen
+  under L6, and the whole ``.ci/run`` took 97 minutes. The deskew line went from 668 to 300
   FinFETs, the bench's eight kit flops on the demux outputs (192 FinFETs) became their Liberty pin
   loads with a 30 ps setup and hold window read in Python (the demux unit bench keeps the kit's
   flops), and L6 was compared again at ss_hot, where 2 ps now reads within 1.65% of 1 ps. The
-  transient costs 520 to 545 CPU s at tt and ss_hot (3.1 CPU s a simulated bit).
+  transient cost 519 and 543 CPU s at ss_hot and tt in ``signoff sim`` runs (3.1 and 3.2 CPU s a
+  simulated bit), and 528 to 666 CPU s in the whole run of 629fb2a, where eight runs share the
+  cores.
 - The replica (618 of the lane's 1871 FinFETs) was cut for simulation time in scratch copies,
   judged by the ``hybrid`` bench at five corners and the train bench at tt and ss_hot, and none
   was kept. The balance stripes of bits 5 and 4 built like the fine trim stripes (618 to 474

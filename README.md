@@ -37,93 +37,100 @@ block runs, then run the transistor lane on the codes it found.
 
 ## Results
 
-The figures below come from transistor runs on 2026-12-20 (schematics, estimated wire loads, no
-layout). Two commits are mixed, and each figure's run is named. The whole `.ci/run` of 4672ad4
-gave every figure of the signature, deskew, logic and serialiser benches and the train bench at
-tt and ff_cold. In that commit the slicer's trim
-capacitors were 1.32 times larger, which left slicer B's trim at ss_hot too short to search, so
-its train and lane runs stopped there (`doc/failures.rst`). The capacitors went back to their
-first sizes in a09396e, and `signoff sim` runs of that commit gave the lane at tt, ss_hot and
-ff_cold and the train bench at ss_hot, and runs of 4f89bb5 (the same circuits) gave the lane
-and train benches at ss_cold and ff_hot. The trim capacitors only move the slicer's offset per
-code. At tt, ff_cold and ff_hot both commits trained the same codes and gave the same figures, and
-at ss_cold the later commit trained ofs_b -5 and dsk 21 against -3 and 22.
-
-The lane, train and model figures rest on codes that the logic found on each corner's own model.
-Each lane run simulates 10.6 ns, 170 UI each way, of which the bits after the first 1.5 ns are
-compared. Such a short run shows no low error rate, and ngspice's devices are silent in
-transient. Rates and eyes at 1e-12 come from the model and are estimates that assume 1.5 ps rms
-jitter and 1 mV rms noise.
+The figures below come from the whole `.ci/run` of 629fb2a on a clean clone, on transistors
+(schematics, estimated wire loads, no layout), unless a line names another run. The lane, train
+and model figures rest on codes that the logic found on each corner's own model. Each lane run
+simulates 10.6 ns, 170 UI each way, at a 2 ps step ceiling, and compares the bits after the first
+1.5 ns. Such a short run shows no low error rate, and ngspice's devices are silent in transient.
+Rates and eyes at 1e-12 come from the model and are estimates that assume 1.5 ps rms jitter and
+1 mV rms noise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Row |
 |---|---|---|---|---|---|---|
-| Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk (lane bench) | 31/31, 10, -1/-5, 10 | 43/41, 10, -1/-11, 13 | 39/39, 10, -1/-5, 21 | 23/23, 10, -1/-5, 26 | 25/25, 10, -1/-5, 17 | |
+| Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk (lane bench) | 31/31, 10, -1/-5, 34 | 43/41, 10, -1/-11, 12 | 39/39, 10, -1/-5, 21 | 23/23, 10, -1/-5, 25 | 25/25, 10, -1/-5, 17 | |
 | Trims out of range while training (train) | 0 | 0 | 0 | 0 | 0 | met (0) |
 | Driver impedance at the trained codes, up/down (Ohm, train) | 50.37/50.20 | 49.52/49.86 | 50.16/49.75 | 49.62/50.09 | 49.00/49.27 | met (45 to 55) |
 | Peak residual echo at the trained codes, % of the pad swing (train) | 8.70 | 7.49 | 7.91 | 8.76 | 7.41 | met (15) |
 | Same, wire loads doubled | 8.70 | 7.50 | 7.90 | 8.76 | 7.41 | met (15) |
-| Far phase of the lane run, model's worst (ps) | -26.5 | 8.0 | 20.0 | 28.0 | 30.0 | |
-| PRBS7 errors at our receiver (bits compared) | 0 (136) | 0 (144) | 0 (136) | 0 (144) | 0 (144) | met |
+| Far phase of the lane run, model's worst (ps) | -26.5 | 6.0 | 2.0 | 30.0 | 28.0 | |
+| PRBS7 errors at our receiver (bits compared) | 0 (144) | 0 (136) | 0 (144) | 0 (144) | 0 (144) | met |
 | PRBS7 errors at the far end (bits compared) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | met |
-| Eye height at the slicer input (mV) | 148.6 | 117.8 | 136.5 | 198.1 | 162.2 | met at ss (45) |
-| Eye width at the slicer input (UI) | 0.805 | 0.754 | 0.780 | 0.825 | 0.821 | met at ss (0.40) |
-| Same, wire loads doubled: errors, height, width | | 0, 119.9 mV, 0.796 | 0, 130.6 mV, 0.808 | | | met |
-| Model eye at the same bits and instants (mV) and its error | 157.3, 5.8% | 112.4, 4.6% | 151.5, 11.0% | 239.1, 20.7% | 179.2, 10.5% | met but at ff_cold (20%) |
-| Power of the lane, both directions with the clock path (mW) | 5.86 | 5.33 | 5.20 | 7.18 | 7.29 | met at tt (18) |
-| Open far end: bits not equal to ours, deskew code from the logic | 0 (28) | 0 (28) | 12 (28) | 0 (36) | 0 (28) | met at tt, open at ss_cold |
-| Shorted to mid-rail: bits not equal to our complement, code | 0 (20) | 16 (20) | 0 (44) | 0 (44) | 0 (36) | met at tt, open at ss_hot |
-| Deskew range, largest and smallest step (ps), sweep from rest | 183.3, 3.46, 1.40 | 254.4, 4.81, 2.03 | 216.2, 4.12, 1.29 | 138.0, 2.60, 1.30 | 164.0, 3.11, 1.54 | met (70, 5, 0) |
-| Same, running clock, worse edge (`deskew_running`, an earlier run of the same line) | 185.6, 3.53, 1.69 | 262.7, 4.93, 2.46 | not run | not run | not run | |
-| Model eye at 1e-12, worst far phase (mV, estimate, train) | 140.8 | 95.6 | 118.0 | 169.9 | 146.7 | stretch, met (30) |
+| Eye height at the slicer input (mV) | 178.9 | 134.2 | 135.4 | 200.3 | 188.6 | met at ss (45) |
+| Eye width at the slicer input (UI) | 0.913 | 0.858 | 0.861 | 0.834 | 0.914 | met at ss (0.40) |
+| Same, wire loads doubled: errors, height, width | | 0, 132.3 mV, 0.886 | 0, 129.5 mV, 0.837 | | | met |
+| Model eye at the same bits and instants (mV) and its error | 191.3, 6.9% | 127.8, 4.8% | 163.8, 20.9% | 243.9, 21.8% | 202.0, 7.1% | missed at ss_cold and ff_cold (20%) |
+| Power of the lane, both directions with the clock path (mW) | 6.55 | 5.33 | 5.25 | 7.15 | 7.32 | met at tt (18) |
+| Demux words at the logic's flops: setup and hold (ps) | 113, 283 | 108, 299 | 109, 294 | 116, 273 | 115, 276 | |
+| Open far end: bits not equal to ours, deskew code from the logic | 0 (28) | 0 (28) | 25 (28) | 0 (36) | 0 (28) | met at tt, open at ss_cold |
+| Shorted to mid-rail: bits not equal to our complement, code | 0 (20) | 3 (20) | 0 (28) | 28 (52) | 0 (36) | met at tt, open at ss_hot and ff_cold |
+| Bits compared in each signature run | 144 | 136 | 136 | 136 | 144 | met (127) |
+| Deskew range, largest and smallest step on a running clock, worse edge (ps) | 172.6, 3.42, 1.78 | 246.2, 4.90, 2.59 | 205.8, 4.12, 2.18 | 128.6, 2.43, 1.32 | 152.8, 2.91, 1.62 | met (70, 5, 0) |
+| Model eye at 1e-12, worst far phase (mV, estimate, train) | 140.7 | 95.8 | 132.0 | 161.8 | 153.2 | stretch, met (30) |
 | Training time on the model (us) | 6.85 | 6.85 | 6.85 | 6.85 | 6.85 | stretch, missed (4) |
 
 The logic bench (`tb/run.py`, Icarus 13 with cocotb, both dies around the model's typed-in tt
-figures) ran 15 cases with no failed check in the whole run: a healthy link, an open lane, shorts
-to mid-rail, VSS and VDD, a trim out of range, two faulty lanes, a far end that never answers,
-resets 1 us apart, a one-sided fault, all 16 word start phases, the replica late with the sampling
-phase swept, an open lane at receive latencies 0 to 15, a quiet lane with 4 mV of offset and 1 mV
-of echo, and the eye centre at both ends of the fast corner's deskew range. Each case also passes
-when run alone. The reset test read 2580 output bits with none unknown. The bench runs its
-simulations four at a time (`tb/run.py --jobs`), each split-off run starting at the clock phase
-that the case before it would have left, and cost 524 CPU s in 2.6 minutes. The serialiser's
-two-phase bench had no bit error at tt.
+figures) ran 15 cases with no failed check: a healthy link, an open lane, shorts to mid-rail, VSS
+and VDD, a trim out of range, two faulty lanes, a far end that never answers, resets 1 us apart, a
+one-sided fault, all 16 word start phases, the replica late with the sampling phase swept, an open
+lane at receive latencies 0 to 15, a quiet lane with 4 mV of offset and 1 mV of echo, and the eye
+centre at both ends of the fast corner's deskew range. The reset test read 2580 output bits with
+none unknown. The serialiser's two-phase bench had no bit error at tt.
 
-The model's eye now agrees with the transistors' at tt within 5.8%, and within 4.6 to 11.0% at ss_hot, ss_cold and ff_hot, but not at ff_cold (20.7% against 20%). Two causes of the earlier
-20 to 50% were found and mended (`doc/failures.rst`, Model): the slicers' kickback at the
-sampling edge, cancelled with 0.6 fF neutralising capacitors, and the preamp's level shift with
-the far end sending at each of our pad states, which the model now takes from the far-end runs.
+The lane bench loads the demux outputs with the Liberty pin capacitances of the kit's DFFHQNx1 and
+reads each bit at the rising edge of `rx_clk2g`. A bit whose level crosses mid-rail within 30 ps
+either side of that edge counts as an error. The table's setup and hold are the least margins of
+every output over the compared words. The `rx_demux` unit bench keeps the kit's own flops.
 
-With doubled wire loads the eye moves by a few percent either way (136.5 against 130.6 mV at
-ss_cold, 117.8 against 119.9 mV at ss_hot), each run at its own trained deskew code and the
-model's worst far phase. The first lane's 68.8 against 59.4 mV at ss_hot came from both runs
-sampling at the tt deskew code.
+The model's eye agrees with the transistors' within 7.1% at tt, ss_hot and ff_hot, but misses at
+ss_cold (20.9%) and ff_cold (21.8%), where the model reads high. At ff_cold the transistor slicer
+input swings 0.93 times the model's at the sampling instants, with 21.5 mV rms between them.
+That comparison took the waves of a `signoff sim` lane run at ff_cold of 1447530 (the same
+circuits and figures) against the model rebuilt from that run's characterisation. The cause is
+not found yet. Two earlier causes were mended (`doc/failures.rst`, Model): the slicers' kickback and
+the preamp's level with the far end sending.
+
+The signature's deskew codes come from the logic's signature step on each corner's model of the
+reflection. On the transistor lane the reflected eye at ss_cold is centred about 20 ps before the
+sampling instant of code 28, so the open line reads 25 bits wrong there. The model's clock path
+had read code 63 one period late at both slow corners, which is mended (`doc/failures.rst`,
+Clock path), and the signature misses stayed.
+
+With doubled wire loads the eye falls by 1.4 to 4.3% (134.2 against 132.3 mV at ss_hot, on deskew
+codes 12 and 13, and 135.4 against 129.5 mV at ss_cold, both on code 21), each at its own trained
+codes and the model's worst far phase. The first lane's 68.8 against 59.4 mV at ss_hot came from
+both runs sampling at the tt deskew code.
 
 ### Time of the whole run
 
-The whole `.ci/run` of 4672ad4 on a clean clone took 97 minutes on 8 cores (472 CPU minutes),
-with a helper's deskew runs and four `signoff sim` runs sharing the machine for part of it. The
-times below are each run's wall time, from its log files, and the CPU seconds that it printed.
+The whole `.ci/run` of 629fb2a on a clean clone took 52.8 minutes on 8 cores (356 CPU minutes),
+with nothing else running on the machine. signoff started after 1.7 minutes of packages, lint and
+535 tests, the rows took 47.8 minutes and the two faults ran side by side in the last 3.2. The
+times below are each run's wall time from its log files and the CPU seconds that it printed. The
+deck benches and the serialiser fault print no CPU seconds.
 
 | Part | Runs | Wall minutes each | CPU s each |
 |---|---|---|---|
-| Python packages, lint and 520 tests | 1 | 2 | |
-| Lane (training, then the 10.6 ns transient) | 5 + 2 doubled-wire | 41 to 50 (ss_hot stopped at 7) | 1263 to 1362 transient, 243 to 373 training |
-| Signature (model and logic, then two transients) | 5 | 26 to 32 | 1500 to 1694 |
-| Train | 10 | 6 to 8 (ss_hot stopped at 4) | 276 to 456 |
-| Deskew sweep from rest | 5 | 33 to 35 | not printed |
-| Logic bench | 1 | 2.6 | 524 |
-| Serialiser two-phase bench | 1 | 8.4 | not printed |
-| Fault `ser_phase_swap` (serialiser bench on a patched copy) | 1 | 4.3 | not printed |
-| Fault `logic_balance_every_bit` (logic bench on a patched copy) | 1 | 2.5 | 499 |
+| Lane (training, then the 10.6 ns transient) | 5 + 2 doubled-wire | 14.1 to 20.0 | 216 to 270 training, 528 to 666 transient |
+| Signature (model and logic, then two transients side by side) | 5 | 16.0 to 17.7 | 153 to 205 model, 1084 to 1302 transients |
+| Train | 10 | 4.6 to 5.8 | 294 to 414 |
+| Deskew sweep on a running clock | 5 | 13.2 to 16.0 | not printed |
+| Logic bench | 1 | 2.6 | 510 |
+| Serialiser two-phase bench | 1 | 4.2 | not printed |
+| Fault `ser_phase_swap` (serialiser bench on a patched copy) | 1 | 3.2 | not printed |
+| Fault `logic_balance_every_bit` (logic bench on a patched copy) | 1 | 2.6 | 531 |
 
-The rows took 91 minutes of it. The doubled-wire lane rows come late in the locked list, so
-signoff starts them when the first lanes end, and the last of them ended at 91 minutes. The two
-faults ran side by side after the rows.
+signoff starts the runs in the order of the locked rows, so the doubled-wire lanes wait for the
+signature, train and deskew runs and start 23.8 and 33.7 minutes into signoff. The last of them
+ended the rows. Eight runs and the signature's second transients share the 8 cores, so a lane run
+took about 1.3 times its CPU time. The lane transient costs 3.1 to 3.9 CPU s a simulated bit against the
+2 aimed for (`lane-cpu` in `signoff/pending`). An earlier whole run of d7aeb53, with the same
+circuits and benches and a scratch job taking three more cores, took 66.2 minutes and gave the
+same figures.
 
 The training trace below is die A of the logic bench's healthy case (17 lanes, both dies, the
 model's typed-in tt figures), drawn by `tb/plot_training.py` (`make training-plot`). The eye is
-the transistor lane bench at tt on trained codes (deskew 10, far phase -26.5 ps), from the run
-of 2026-12-20 with the neutralised slicers, drawn by `benches/eye_plot.py`.
+the transistor lane bench at tt on trained codes (deskew 34, far phase -26.5 ps) in the whole run
+of 629fb2a, drawn by `benches/eye_plot.py` from that run's waves.
 
 ![training at tt](doc/plots/training_tt.png)
 
