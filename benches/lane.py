@@ -233,9 +233,8 @@ SAVED = [
 ] + [f"v({name})" for name in RX_ORDER]
 
 
-def lane_deck(env, mode, codes, far_phase_s=0.0, stop_time=STOP_TIME, max_step=None):
+def lane_deck(env, mode, codes, far_phase_s=0.0, stop_time=STOP_TIME):
     vdd = env["vdd"]
-    max_step = MAX_STEP if max_step is None else max_step
     stimulus = build_stimulus(vdd, stop_time)
     data_points, clock_points = far_end_points(vdd, stop_time, far_phase_s)
     levels = codes.bits()
@@ -287,7 +286,7 @@ def lane_deck(env, mode, codes, far_phase_s=0.0, stop_time=STOP_TIME, max_step=N
         ".options klu rshunt=1e10",
         # The operating point of the latches and kit flops does not converge, so
         # the run starts from zero with every reset asserted.
-        f".tran {TIME_STEP:.3g} {stop_time:.4g} 0 {max_step:.3g} uic",
+        f".tran {TIME_STEP:.3g} {stop_time:.4g} 0 {MAX_STEP:.3g} uic",
         ".save " + " ".join(SAVED),
         ".end",
     ]
@@ -365,16 +364,21 @@ def capture_edges(waves, vdd, start_time):
     return edges[:-1]
 
 
+def output_moves(waves, vdd, name):
+    """Every mid-rail crossing of one demux output, in time order."""
+    time = waves["time"]
+    value = wave(waves, f"v({name})")
+    return np.sort(np.concatenate([crossings(time, value, vdd / 2, rising=True),
+                                   crossings(time, value, vdd / 2, rising=False)]))
+
+
 def capture_margins(waves, vdd, start_time):
     """Least time from a demux output's last crossing to the capture edge (setup) and from
     the edge to its next crossing (hold), over every output and compared edge."""
-    time = waves["time"]
     edges = capture_edges(waves, vdd, start_time)
     setup, hold = np.inf, np.inf
     for name in RX_ORDER:
-        value = wave(waves, f"v({name})")
-        moves = np.sort(np.concatenate([crossings(time, value, vdd / 2, rising=True),
-                                        crossings(time, value, vdd / 2, rising=False)]))
+        moves = output_moves(waves, vdd, name)
         for edge in edges:
             earlier = moves[moves <= edge]
             later = moves[moves > edge]
@@ -391,13 +395,15 @@ def received_words(waves, vdd, start_time):
     setup and hold window."""
     time = waves["time"]
     edges = capture_edges(waves, vdd, start_time)
+    levels = {name: measure.sample(time, wave(waves, f"v({name})"), edges) > vdd / 2
+              for name in RX_ORDER}
+    moves = {name: output_moves(waves, vdd, name) for name in RX_ORDER}
     bits, unsettled = [], []
-    for edge in edges:
-        window = np.array([edge - FLOP_SETUP, edge, edge + FLOP_HOLD])
+    for index, edge in enumerate(edges):
         for name in RX_ORDER:
-            levels = measure.sample(time, wave(waves, f"v({name})"), window) > vdd / 2
-            bits.append(int(levels[1]))
-            unsettled.append(bool(levels.min() != levels.max()))
+            bits.append(int(levels[name][index]))
+            inside = (moves[name] > edge - FLOP_SETUP) & (moves[name] < edge + FLOP_HOLD)
+            unsettled.append(bool(np.any(inside)))
     return np.array(bits, dtype=np.uint8), float(edges[0]), np.array(unsettled)
 
 

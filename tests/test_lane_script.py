@@ -202,6 +202,21 @@ def test_a_bit_moving_inside_the_hold_window_is_an_error():
     assert errors == 1
 
 
+def test_a_glitch_inside_the_setup_window_is_an_error():
+    bits = far_stream(160, 0)
+    waves = word_waves(bits)
+    # bit 77 flips 20 ps before its edge and back 10 ps before it: right level at the edge
+    edge = lane.SETTLE_TIME + 9 * lane.PERIOD_2G
+    name = lane.RX_ORDER[77 % 8]
+    glitch = (waves["time"] >= edge - 20e-12) & (waves["time"] < edge - 10e-12)
+    waves[f"v({name})"][glitch] = 0.7 * (1 - bits[77])
+    received, _, unsettled = lane.received_words(waves, 0.7, lane.SETTLE_TIME - 100e-12)
+    assert received[77] == bits[77]
+    assert np.flatnonzero(unsettled).tolist() == [77]
+    _, errors, _ = lane.word_errors(received, unsettled, lane.FAR_PRBS_START, 0, lane.FAR_SIDE)
+    assert errors == 1
+
+
 def test_a_bit_moving_outside_the_window_is_no_error():
     bits = far_stream(160, 0)
     waves = word_waves(bits)
@@ -383,11 +398,7 @@ def test_deck_carries_the_codes_and_step_ceiling(tmp_path):
     pins = dict(zip(lane.LANE_PORTS, ports))
     assert [pins[f"dsk{bit}"] for bit in range(6)] == ["vdd", "0", "0", "vdd", "vdd", "0"]
     tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
-    assert float(tran.split()[4]) == pytest.approx(lane.MAX_STEP)
-    tran = next(line for line in lane.lane_deck(fake_env(tmp_path), "open", lane.Codes(),
-                                                max_step=1e-12).splitlines()
-                if line.startswith(".tran"))
-    assert float(tran.split()[4]) == pytest.approx(1e-12)
+    assert float(tran.split()[4]) == pytest.approx(2e-12)
 
 
 # POWER
