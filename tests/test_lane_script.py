@@ -186,47 +186,24 @@ def test_received_words_need_every_input():
         lane.received_words(waves, 0.7, 0.0)
 
 
-def test_a_bit_moving_inside_the_hold_window_is_an_error():
+# Bit 77 is word 9 at RX_ORDER position 5. Each case flips it over a span around its capture
+# edge, so the level at the edge is still right.
+@pytest.mark.parametrize("start, stop, unsettled_bits", [
+    (10e-12, 250e-12, [77]),                   # moves inside the hold window
+    (-20e-12, -10e-12, [77]),                  # glitch inside the setup window
+    (2 * lane.FLOP_HOLD, 250e-12, []),         # moves after the window
+])
+def test_a_bit_moving_near_its_capture_edge(start, stop, unsettled_bits):
     bits = far_stream(160, 0)
     waves = word_waves(bits)
-    # bit 77 is word 9 on rx_order position 5: right at its edge, then flipped 10 ps later
     edge = lane.SETTLE_TIME + 9 * lane.PERIOD_2G
-    name = lane.RX_ORDER[77 % 8]
-    late = waves["time"] >= edge + 10e-12
-    moved = late & (waves["time"] < edge + lane.PERIOD_2G / 2)
-    waves[f"v({name})"][moved] = 0.7 * (1 - bits[77])
+    span = (waves["time"] >= edge + start) & (waves["time"] < edge + stop)
+    waves[f"v({lane.RX_ORDER[77 % 8]})"][span] = 0.7 * (1 - bits[77])
     received, _, unsettled = lane.received_words(waves, 0.7, lane.SETTLE_TIME - 100e-12)
     assert received[77] == bits[77]
-    assert np.count_nonzero(unsettled) == 1 and unsettled[77]
+    assert np.flatnonzero(unsettled).tolist() == unsettled_bits
     _, errors, _ = lane.word_errors(received, unsettled, lane.FAR_PRBS_START, 0, lane.FAR_SIDE)
-    assert errors == 1
-
-
-def test_a_glitch_inside_the_setup_window_is_an_error():
-    bits = far_stream(160, 0)
-    waves = word_waves(bits)
-    # bit 77 flips 20 ps before its edge and back 10 ps before it: right level at the edge
-    edge = lane.SETTLE_TIME + 9 * lane.PERIOD_2G
-    name = lane.RX_ORDER[77 % 8]
-    glitch = (waves["time"] >= edge - 20e-12) & (waves["time"] < edge - 10e-12)
-    waves[f"v({name})"][glitch] = 0.7 * (1 - bits[77])
-    received, _, unsettled = lane.received_words(waves, 0.7, lane.SETTLE_TIME - 100e-12)
-    assert received[77] == bits[77]
-    assert np.flatnonzero(unsettled).tolist() == [77]
-    _, errors, _ = lane.word_errors(received, unsettled, lane.FAR_PRBS_START, 0, lane.FAR_SIDE)
-    assert errors == 1
-
-
-def test_a_bit_moving_outside_the_window_is_no_error():
-    bits = far_stream(160, 0)
-    waves = word_waves(bits)
-    edge = lane.SETTLE_TIME + 9 * lane.PERIOD_2G
-    name = lane.RX_ORDER[77 % 8]
-    late = (waves["time"] >= edge + 2 * lane.FLOP_HOLD) & (waves["time"] < edge + lane.PERIOD_2G / 2)
-    waves[f"v({name})"][late] = 0.7 * (1 - bits[77])
-    received, _, unsettled = lane.received_words(waves, 0.7, lane.SETTLE_TIME - 100e-12)
-    _, errors, _ = lane.word_errors(received, unsettled, lane.FAR_PRBS_START, 0, lane.FAR_SIDE)
-    assert errors == 0
+    assert errors == len(unsettled_bits)
 
 
 @pytest.mark.parametrize("lead", [100e-12, 400e-12])
