@@ -270,5 +270,10 @@ Known limits of this lane
   figures.
 - The transistor lane runs at one far-end phase, the model's worst. The other phases are judged
   on the model only.
+- The far end is a bench transceiver. Its transmitter is a real 50 Ohm source with real edges,
+  but its receiver is ideal: it decides on ``v(far_data)`` minus a linear copy (50 Ohm and the
+  far pad's capacitance) of its own launch, at the best phase taken from the received wave. So
+  ``lane.errors_far`` judges our transmitter and the channel through an ideal bench receiver, not
+  through transistors.
 - The preamp gain, the slicer trim step, the demux hold margin and the replica power miss their
   block budgets (see ``doc/failures.rst``).

@@ -76,6 +76,11 @@ lane at receive latencies 0 to 15, a quiet lane with 4 mV of offset and 1 mV of 
 centre at both ends of the fast corner's deskew range. The reset test read 2580 output bits with
 none unknown. The serialiser's two-phase bench had no bit error at tt.
 
+The far end is a bench transceiver. Its transmitter is a real 50 Ohm source with real edges, but
+its receiver is ideal: it subtracts a linear 50 Ohm and 150 fF copy of its own launch from the
+received wave and decides at the best phase it finds there. The errors at the far end therefore
+judge our transmitter and the channel through an ideal receiver, not through transistors.
+
 The lane bench loads the demux outputs with the Liberty pin capacitances of the kit's DFFHQNx1 and
 reads each bit at the rising edge of `rx_clk2g`. A bit whose level crosses mid-rail within 30 ps
 either side of that edge counts as an error. The table's setup and hold are the least margins of
