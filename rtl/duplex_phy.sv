@@ -66,8 +66,14 @@ module duplex_phy #(
     state_t             state, last_state;
     logic [5:0]         op_step, op_code, sweep_lag;
     logic               acc_clear, acc_enable, measure;
-    logic               start, clear_errors;
+    logic               start, clear_errors, resume, halted, far_quiet;
     logic [4:0]         skip;
+    logic [2:0]         halt_after;
+    logic [1:0]         count_view;
+    logic [1:0]         tx_pattern, last_pattern;
+    logic [15:0]        tx_word;
+    logic               repair_force;
+    logic [4:0]         repair_lane;
     logic [7:0]         settle_words, dwell_zq, dwell_ofs, dwell_bal, dwell_sig, dwell_dsk;
     logic [7:0]         marker_words;
     logic [3:0]         lag_base;
@@ -75,7 +81,7 @@ module duplex_phy #(
     logic [23:0]        timeout;
     logic               zq_up_write, zq_dn_write;
     logic [5:0]         zq_next;
-    logic [1:0]         tx_mode, data_phase;
+    logic [1:0]         tx_mode, data_phase, send_mode, last_mode;
     logic [LANES-1:0]   idle_next;
     logic               busy;
     logic [LANES-1:0]   fault_local, fault_remote, fault_union;
@@ -83,6 +89,30 @@ module duplex_phy #(
     logic               spare_active;
     logic [31:0]        fail_word;
     logic               align_enable, align_settle, check_load, check_run;
+
+    // TRANSMIT OVERRIDE
+    localparam logic [1:0] PATTERN_QUIET = 2'd1;
+    localparam logic [1:0] PATTERN_PRBS = 2'd2;
+    localparam logic [1:0] PATTERN_WORD = 2'd3;
+
+    always_comb begin
+        case (tx_pattern)
+            PATTERN_QUIET: send_mode = TX_QUIET;
+            PATTERN_PRBS:  send_mode = TX_TRAIN;
+            PATTERN_WORD:  send_mode = TX_BEACON;
+            default:       send_mode = tx_mode;
+        endcase
+    end
+
+    logic [LANES-1:0] override_idle;
+
+    always_comb begin
+        case (tx_pattern)
+            PATTERN_QUIET:              override_idle = '1;
+            PATTERN_PRBS, PATTERN_WORD: override_idle = '0;
+            default:                    override_idle = idle_next;
+        endcase
+    end
 
     // TRAINING PRBS, THE SAME ON EVERY LANE
     logic [6:0]           train_state, train_after;
@@ -99,7 +129,7 @@ module duplex_phy #(
             train_sent <= '0;
         end else begin
             // Held outside the steps that send it, which keeps simulation quiet
-            if (tx_mode == TX_TRAIN) begin
+            if (send_mode == TX_TRAIN) begin
                 train_state <= train_after;
                 train_sent <= {train_sent[(HISTORY-1)*16-1:0], train_word};
             end
@@ -156,8 +186,8 @@ module duplex_phy #(
         logic [15:0] word;
 
         always_comb begin
-            case (tx_mode)
-                TX_BEACON: word = {16{beacon_level}};
+            case (send_mode)
+                TX_BEACON: word = tx_pattern == PATTERN_WORD ? tx_word : {16{beacon_level}};
                 TX_TRAIN:  word = train_word;
                 TX_DATA: case (data_phase)
                     DATA_MARKER: word = MARKER;
@@ -211,7 +241,7 @@ module duplex_phy #(
     logic [LANES-1:0]    ofs_a_write, ofs_b_write, bal_write, dsk_write;
     logic [LANES*7-1:0]  ofs_a_next, ofs_b_next;
     logic [LANES*6-1:0]  bal_next, dsk_next;
-    logic [LANES*32-1:0] lane_sig, lane_errors, lane_align_info, logical_errors;
+    logic [LANES*32-1:0] lane_sig, lane_errors, lane_align_info, logical_errors, lane_count;
     logic [LANES-1:0]    lane_started, lane_start_now;
 
     for (genvar p = 0; p < LANES; p++) begin : g_lane
@@ -272,6 +302,15 @@ module duplex_phy #(
         assign logical_errors[p*32 +: 32] =
             spare_active && p == 32'(spare_lane) ? lane_errors[SPARE*32 +: 32] : lane_errors[p*32 +: 32];
 
+        // A dwell is 255 words or less, so the counts fit their fields
+        always_comb begin
+            case (count_view)
+                2'd0:    lane_count[p*32 +: 32] = {words[7:0], ones_b[11:0], ones_a[11:0]};
+                2'd1:    lane_count[p*32 +: 32] = {words[7:0], runs[11:0], agree[11:0]};
+                default: lane_count[p*32 +: 32] = {words[7:0], ones[11:0], breaks[11:0]};
+            endcase
+        end
+
         assign lane_sig[p*32 +: 32] = {sig_runs, sig_corr, sig_dsk, sig_lag, kind};
         assign lane_align_info[p*32 +: 32] = {6'b0, stuck, 1'b0, window, 6'b0, lane_started[p],
                                               locked, 2'b0, delay, slip};
@@ -297,6 +336,8 @@ module duplex_phy #(
     // SEQUENCER
     train_seq #(.LANES(LANES), .SYMBOL(BEACON_SYMBOL)) u_seq (
         .clk(clk_word), .rst_n(rst_word_n), .side_b(side_b), .start(start), .skip(skip),
+        .halt_after(halt_after), .resume(resume), .repair_force(repair_force),
+        .repair_lane(repair_lane),
         .settle_words(settle_words), .dwell_zq(dwell_zq), .dwell_ofs(dwell_ofs),
         .dwell_bal(dwell_bal), .dwell_sig(dwell_sig), .dwell_dsk(dwell_dsk),
         .marker_words(marker_words), .lag_count(lag_count), .timeout(timeout),
@@ -315,7 +356,8 @@ module duplex_phy #(
         .align_enable(align_enable), .align_settle(align_settle), .lane_started(lane_started),
         .lane_start_now(lane_start_now), .lane_age(lane_age), .check_load(check_load),
         .check_run(check_run),
-        .state(state), .busy(busy), .train_done(train_done), .train_fail(train_fail),
+        .state(state), .busy(busy), .halted(halted), .far_quiet(far_quiet),
+        .train_done(train_done), .train_fail(train_fail),
         .link_up(link_up), .fault_local(fault_local), .fault_remote(fault_remote),
         .fault_union(fault_union), .spare_lane(spare_lane), .spare_active(spare_active),
         .fail_word(fail_word)
@@ -328,8 +370,12 @@ module duplex_phy #(
         if (!rst_word_n) begin
             check_bits <= '0;
             last_state <= S_IDLE;
+            last_mode <= TX_QUIET;
+            last_pattern <= '0;
         end else begin
             last_state <= state;
+            last_mode <= tx_mode;
+            last_pattern <= tx_pattern;
             if (clear_errors || check_load)          check_bits <= '0;
             else if (check_run && check_bits < 32'hffff_fff0) check_bits <= check_bits + 32'd16;
         end
@@ -345,7 +391,10 @@ module duplex_phy #(
         .clk(clk_word), .rst_n(rst_word_n),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
-        .start(start), .skip(skip), .clear_errors(clear_errors), .settle_words(settle_words),
+        .start(start), .skip(skip), .clear_errors(clear_errors), .resume(resume),
+        .halt_after(halt_after), .count_view(count_view), .tx_pattern(tx_pattern),
+        .tx_word(tx_word), .repair_force(repair_force), .repair_lane(repair_lane),
+        .settle_words(settle_words),
         .dwell_zq(dwell_zq), .dwell_ofs(dwell_ofs), .dwell_bal(dwell_bal), .dwell_sig(dwell_sig),
         .dwell_dsk(dwell_dsk), .marker_words(marker_words), .lag_base(lag_base),
         .lag_count(lag_count), .timeout(timeout),
@@ -355,13 +404,15 @@ module duplex_phy #(
         .ofs_a_write(ofs_a_write), .ofs_b_write(ofs_b_write), .bal_write(bal_write),
         .dsk_write(dsk_write), .ofs_a_next(ofs_a_next), .ofs_b_next(ofs_b_next),
         .bal_next(bal_next), .dsk_next(dsk_next),
-        .idle_write(busy || state != last_state), .idle_next(idle_next),
-        .side_b(side_b), .state(6'(state)), .busy(busy), .train_done(train_done),
+        .idle_write(busy || state != last_state || tx_mode != last_mode || tx_pattern != last_pattern),
+        .idle_next(override_idle),
+        .side_b(side_b), .state(6'(state)), .busy(busy), .halted(halted), .far_quiet(far_quiet),
+        .train_done(train_done),
         .train_fail(train_fail), .link_up(link_up), .fail_word(fail_word),
         .fault_local(fault_local), .fault_remote(fault_remote), .fault_union(fault_union),
         .spare_lane(spare_lane), .spare_active(spare_active), .lane_range(lane_range),
         .check_bits(check_bits), .lane_sig(lane_sig), .lane_errors(logical_errors),
-        .lane_align(lane_align_info)
+        .lane_align(lane_align_info), .lane_count(lane_count)
     );
 
     logic unused;

@@ -30,6 +30,13 @@ module duplex_regs #(
     output logic                 start,
     output logic [4:0]           skip,
     output logic                 clear_errors,
+    output logic                 resume,
+    output logic [2:0]           halt_after,
+    output logic [1:0]           count_view,
+    output logic [1:0]           tx_pattern,
+    output logic [15:0]          tx_word,
+    output logic                 repair_force,
+    output logic [4:0]           repair_lane,
     output logic [7:0]           settle_words,
     output logic [7:0]           dwell_zq,
     output logic [7:0]           dwell_ofs,
@@ -67,6 +74,8 @@ module duplex_regs #(
     input  logic                 side_b,
     input  logic [5:0]           state,
     input  logic                 busy,
+    input  logic                 halted,
+    input  logic                 far_quiet,
     input  logic                 train_done,
     input  logic                 train_fail,
     input  logic                 link_up,
@@ -80,7 +89,8 @@ module duplex_regs #(
     input  logic [31:0]          check_bits,
     input  logic [LANES*32-1:0]  lane_sig,
     input  logic [LANES*32-1:0]  lane_errors,
-    input  logic [LANES*32-1:0]  lane_align
+    input  logic [LANES*32-1:0]  lane_align,
+    input  logic [LANES*32-1:0]  lane_count
 );
 
     import duplex_regs_pkg::*;
@@ -103,6 +113,11 @@ module duplex_regs #(
             auto_pending <= 1'b1;
             start <= 1'b0;
             clear_errors <= 1'b0;
+            resume <= 1'b0;
+            tx_pattern <= '0;
+            tx_word <= '0;
+            repair_force <= 1'b0;
+            repair_lane <= '0;
             settle_words <= SETTLE;
             dwell_zq <= DWELL_ZQ;
             dwell_ofs <= DWELL_OFS;
@@ -117,12 +132,22 @@ module duplex_regs #(
             auto_pending <= 1'b0;
             start <= auto_pending && ctrl[CTRL_AUTO_START];
             clear_errors <= 1'b0;
+            resume <= 1'b0;
             if (write) begin
                 case (paddr)
                     ADDR_CTRL: begin
-                        ctrl <= pwdata & 32'h0000_1f02;
+                        ctrl <= pwdata & 32'h0030_1f72;
                         start <= pwdata[CTRL_START];
                         clear_errors <= pwdata[CTRL_CLEAR_ERRORS];
+                        resume <= pwdata[CTRL_RESUME];
+                    end
+                    ADDR_REPAIR: begin
+                        repair_lane <= pwdata[REPAIR_FORCE_LANE +: 5];
+                        repair_force <= pwdata[REPAIR_FORCE];
+                    end
+                    ADDR_TX_OVERRIDE: begin
+                        tx_pattern <= pwdata[TX_OVERRIDE_PATTERN +: 2];
+                        tx_word <= pwdata[TX_OVERRIDE_WORD +: 16];
                     end
                     ADDR_SETTLE: settle_words <= pwdata[7:0];
                     ADDR_DWELL: {dwell_sig, dwell_bal, dwell_ofs, dwell_zq} <= pwdata;
@@ -140,6 +165,8 @@ module duplex_regs #(
     end
 
     assign skip = ctrl[CTRL_SKIP_DSK:CTRL_SKIP_ZQ];
+    assign halt_after = ctrl[CTRL_HALT_AFTER +: 3];
+    assign count_view = ctrl[CTRL_COUNT_VIEW +: 2];
 
     // CODES
     always_ff @(posedge clk or negedge rst_n) begin
@@ -191,21 +218,24 @@ module duplex_regs #(
         value = '0;
         found = 1'b1;
         case (paddr)
-            ADDR_ID:           value = {16'h4450, 8'd1, 8'(LANES)};
+            ADDR_ID:           value = {16'h4450, 8'd2, 8'(LANES)};
             ADDR_CTRL:         value = ctrl;
-            ADDR_STATUS:       value = {18'b0, state, 3'b0, side_b, busy, link_up, train_fail, train_done};
+            ADDR_STATUS:       value = {18'b0, state, 1'b0, far_quiet, halted, side_b, busy, link_up, train_fail,
+                                        train_done};
             ADDR_FAIL:         value = fail_word;
             ADDR_ZQ:           value = {18'b0, zq_dn, 2'b0, zq_up};
             ADDR_FAULT_LOCAL:  value = 32'(fault_local);
             ADDR_FAULT_REMOTE: value = 32'(fault_remote);
             ADDR_FAULT_UNION:  value = 32'(fault_union);
-            ADDR_REPAIR:       value = {23'b0, spare_active, 3'b0, spare_lane};
+            ADDR_REPAIR:       value = {7'b0, repair_force, 3'b0, repair_lane, 7'b0, spare_active, 3'b0,
+                                        spare_lane};
             ADDR_RANGE:        value = 32'(lane_range);
             ADDR_CHECK_BITS:   value = check_bits;
             ADDR_SETTLE:       value = {24'b0, settle_words};
             ADDR_DWELL:        value = {dwell_sig, dwell_bal, dwell_ofs, dwell_zq};
             ADDR_DWELL2:       value = {1'b0, lag_count, 4'b0, lag_base, marker_words, dwell_dsk};
             ADDR_TIMEOUT:      value = {8'b0, timeout};
+            ADDR_TX_OVERRIDE:  value = {tx_word, 14'b0, tx_pattern};
             default: begin
                 found = 1'b0;
                 if (lane_ok) begin
@@ -217,6 +247,7 @@ module duplex_regs #(
                         ADDR_LANE_SIG:   value = lane_sig[lane*32 +: 32];
                         ADDR_LANE_ERR:   value = lane_errors[lane*32 +: 32];
                         ADDR_LANE_ALIGN: value = lane_align[lane*32 +: 32];
+                        ADDR_LANE_COUNT: value = lane_count[lane*32 +: 32];
                         default:         found = 1'b0;
                     endcase
                 end

@@ -15,6 +15,10 @@ package duplex_regs_pkg;
     localparam int CTRL_START_W = 1;
     localparam int CTRL_AUTO_START = 1;
     localparam int CTRL_AUTO_START_W = 1;
+    localparam int CTRL_RESUME = 2;
+    localparam int CTRL_RESUME_W = 1;
+    localparam int CTRL_HALT_AFTER = 4;
+    localparam int CTRL_HALT_AFTER_W = 3;
     localparam int CTRL_SKIP_ZQ = 8;
     localparam int CTRL_SKIP_ZQ_W = 1;
     localparam int CTRL_SKIP_OFS = 9;
@@ -27,6 +31,8 @@ package duplex_regs_pkg;
     localparam int CTRL_SKIP_DSK_W = 1;
     localparam int CTRL_CLEAR_ERRORS = 16;
     localparam int CTRL_CLEAR_ERRORS_W = 1;
+    localparam int CTRL_COUNT_VIEW = 20;
+    localparam int CTRL_COUNT_VIEW_W = 2;
     localparam logic [11:0] ADDR_STATUS = 12'h008;
     localparam int STATUS_TRAIN_DONE = 0;
     localparam int STATUS_TRAIN_DONE_W = 1;
@@ -38,6 +44,10 @@ package duplex_regs_pkg;
     localparam int STATUS_BUSY_W = 1;
     localparam int STATUS_SIDE_B = 4;
     localparam int STATUS_SIDE_B_W = 1;
+    localparam int STATUS_HALTED = 5;
+    localparam int STATUS_HALTED_W = 1;
+    localparam int STATUS_FAR_QUIET = 6;
+    localparam int STATUS_FAR_QUIET_W = 1;
     localparam int STATUS_STATE = 8;
     localparam int STATUS_STATE_W = 6;
     localparam logic [11:0] ADDR_FAIL = 12'h00c;
@@ -69,6 +79,10 @@ package duplex_regs_pkg;
     localparam int REPAIR_LANE_W = 5;
     localparam int REPAIR_ACTIVE = 8;
     localparam int REPAIR_ACTIVE_W = 1;
+    localparam int REPAIR_FORCE_LANE = 16;
+    localparam int REPAIR_FORCE_LANE_W = 5;
+    localparam int REPAIR_FORCE = 24;
+    localparam int REPAIR_FORCE_W = 1;
     localparam logic [11:0] ADDR_RANGE = 12'h024;
     localparam int RANGE_LANES = 0;
     localparam logic [11:0] ADDR_CHECK_BITS = 12'h028;
@@ -98,6 +112,11 @@ package duplex_regs_pkg;
     localparam logic [11:0] ADDR_TIMEOUT = 12'h03c;
     localparam int TIMEOUT_WORDS = 0;
     localparam int TIMEOUT_WORDS_W = 24;
+    localparam logic [11:0] ADDR_TX_OVERRIDE = 12'h040;
+    localparam int TX_OVERRIDE_PATTERN = 0;
+    localparam int TX_OVERRIDE_PATTERN_W = 2;
+    localparam int TX_OVERRIDE_WORD = 16;
+    localparam int TX_OVERRIDE_WORD_W = 16;
     localparam logic [11:0] ADDR_LANE_CODE = 12'h100;
     localparam int STRIDE_LANE_CODE = 4;
     localparam int LANE_CODE_OFS_A = 0;
@@ -140,29 +159,39 @@ package duplex_regs_pkg;
     localparam int LANE_ALIGN_WIDTH_W = 7;
     localparam int LANE_ALIGN_STUCK = 24;
     localparam int LANE_ALIGN_STUCK_W = 2;
+    localparam logic [11:0] ADDR_LANE_COUNT = 12'h300;
+    localparam int STRIDE_LANE_COUNT = 4;
+    localparam int LANE_COUNT_FIRST = 0;
+    localparam int LANE_COUNT_FIRST_W = 12;
+    localparam int LANE_COUNT_SECOND = 12;
+    localparam int LANE_COUNT_SECOND_W = 12;
+    localparam int LANE_COUNT_WORDS = 24;
+    localparam int LANE_COUNT_WORDS_W = 8;
 
     typedef enum logic [5:0] {
         S_IDLE = 6'd0,
         S_ZQ_UP = 6'd1,
         S_ZQ_DN = 6'd2,
-        S_TURN_WAIT = 6'd3,
-        S_TURN_ACK = 6'd4,
-        S_TURN_QUIET = 6'd5,
-        S_OFS = 6'd6,
-        S_PROBE = 6'd7,
-        S_BAL = 6'd8,
-        S_SIG_LAG = 6'd9,
-        S_SIG_DSK = 6'd10,
-        S_SIG_LOW = 6'd11,
-        S_TURN_SEND = 6'd12,
-        S_TURN_LISTEN = 6'd13,
-        S_GO_SEND = 6'd14,
-        S_GO_WAIT = 6'd15,
-        S_DSK_WAIT = 6'd16,
-        S_DSK = 6'd17,
-        S_ALIGN = 6'd18,
-        S_LINK = 6'd19,
-        S_FAIL = 6'd20
+        S_QUIET_WAIT = 6'd3,
+        S_TURN_WAIT = 6'd4,
+        S_TURN_ACK = 6'd5,
+        S_TURN_QUIET = 6'd6,
+        S_OFS = 6'd7,
+        S_PROBE = 6'd8,
+        S_BAL = 6'd9,
+        S_SIG_LAG = 6'd10,
+        S_SIG_DSK = 6'd11,
+        S_SIG_LOW = 6'd12,
+        S_TURN_SEND = 6'd13,
+        S_TURN_LISTEN = 6'd14,
+        S_GO_SEND = 6'd15,
+        S_GO_WAIT = 6'd16,
+        S_DSK_WAIT = 6'd17,
+        S_DSK = 6'd18,
+        S_ALIGN = 6'd19,
+        S_LINK = 6'd20,
+        S_FAIL = 6'd21,
+        S_HALT = 6'd22
     } state_t;
     /* verilator lint_on UNUSEDPARAM */
 

@@ -10,18 +10,21 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 REGISTERS = [
     ("ID", 0x000, "RO", 0, "Identification", [
         ("lanes", 0, 8, "LANES", "lanes built, spare included"),
-        ("version", 8, 8, 1, "register map version"),
+        ("version", 8, 8, 2, "register map version"),
         ("magic", 16, 16, 0x4450, "reads 0x4450"),
     ]),
     ("CTRL", 0x004, "RW", 0, "Training control", [
         ("start", 0, 1, 0, "write 1 to start training from step 1 (reads 0)"),
         ("auto_start", 1, 1, "AUTO_START", "start training when reset is released"),
+        ("resume", 2, 1, 0, "write 1 to go on from a halt (reads 0)"),
+        ("halt_after", 4, 3, 0, "halt after this step, 1 to 4; 0 never halts"),
         ("skip_zq", 8, 1, 0, "keep ZQ as written, skip step 1"),
         ("skip_ofs", 9, 1, 0, "keep every ofs_a and ofs_b as written, skip step 2"),
         ("skip_bal", 10, 1, 0, "keep every bal as written, skip step 3"),
         ("skip_sig", 11, 1, 0, "skip step 4, no lane is found faulty here"),
         ("skip_dsk", 12, 1, 0, "keep every dsk as written, skip the deskew sweep of step 5"),
         ("clear_errors", 16, 1, 0, "write 1 to clear every LANE_ERR and CHECK_BITS (reads 0)"),
+        ("count_view", 20, 2, 0, "counts shown in LANE_COUNT: 0 slicer ones, 1 run bits, 2 PRBS7 breaks"),
     ]),
     ("STATUS", 0x008, "RO", 0, "Training status", [
         ("train_done", 0, 1, 0, "training finished, link up"),
@@ -29,6 +32,8 @@ REGISTERS = [
         ("link_up", 2, 1, 0, "every checker running on an aligned lane"),
         ("busy", 3, 1, 0, "sequencer running"),
         ("side_b", 4, 1, 0, "side strap"),
+        ("halted", 5, 1, 0, "halted after the step in CTRL.halt_after, waiting for CTRL.resume"),
+        ("far_quiet", 6, 1, 0, "no message edges from the far end for eight symbols"),
         ("state", 8, 6, 0, "sequencer state (table below)"),
     ]),
     ("FAIL", 0x00C, "RO", 0, "First calibration failure", [
@@ -53,9 +58,13 @@ REGISTERS = [
     ("FAULT_UNION", 0x01C, "RO", 0, "Fault map applied at both ends", [
         ("lanes", 0, "LANES", 0, "one bit a lane"),
     ]),
-    ("REPAIR", 0x020, "RO", 0, "Lane repair", [
-        ("lane", 0, 5, 0, "lane whose words travel on the spare"),
-        ("active", 8, 1, 0, "the spare carries that lane"),
+    ("REPAIR", 0x020, "RW", 0, "Lane repair", [
+        ("lane", 0, 5, 0, "lane whose words travel on the spare (read only)"),
+        ("active", 8, 1, 0, "the spare carries that lane (read only)"),
+        ("force_lane", 16, 5, 0, "lane this die reports faulty when force is set, none "
+         "beyond the spare"),
+        ("force", 24, 1, 0, "report force_lane alone as faulty in the map exchange, "
+         "whatever step 4 found"),
     ]),
     ("RANGE", 0x024, "RO", 0, "Lanes with a trim out of range", [
         ("lanes", 0, "LANES", 0, "one bit a lane"),
@@ -80,6 +89,11 @@ REGISTERS = [
     ]),
     ("TIMEOUT", 0x03C, "RW", 0, "Time-out of every sequencer state", [
         ("words", 0, 24, "TIMEOUT", "word clocks"),
+    ]),
+    ("TX_OVERRIDE", 0x040, "RW", 0, "Transmit pattern override", [
+        ("pattern", 0, 2, 0, "0 as training sends, 1 every driver idle, 2 training PRBS7, "
+         "3 word on every lane"),
+        ("word", 16, 16, 0, "word sent by pattern 3, bit 0 first"),
     ]),
     ("LANE_CODE", 0x100, "RW", 4, "Trim codes of lane i", [
         ("ofs_a", 0, 7, 0, "slicer A offset, sign and magnitude"),
@@ -106,6 +120,11 @@ REGISTERS = [
         ("width", 16, 7, 0, "widest error-free deskew window in codes"),
         ("stuck", 24, 2, 0, "slicer stuck in the signature: bit 0 at 0, bit 1 at 1"),
     ]),
+    ("LANE_COUNT", 0x300, "RO", 4, "Counts of lane i over the last dwell", [
+        ("first", 0, 12, 0, "view 0 ones of slicer A, 1 run bits that agree, 2 PRBS7 breaks"),
+        ("second", 12, 12, 0, "view 0 ones of slicer B, 1 run bits, 2 ones of both slicers"),
+        ("words", 24, 8, 0, "words counted"),
+    ]),
 ]
 
 # Sequencer states, shared by the RTL and the documentation
@@ -113,6 +132,7 @@ STATES = [
     ("IDLE", "waiting for a start"),
     ("ZQ_UP", "step 1, pull-up code"),
     ("ZQ_DN", "step 1, pull-down code"),
+    ("QUIET_WAIT", "side A: waiting for the far end to fall quiet"),
     ("TURN_WAIT", "side B: quiet, waiting for side A's turn message"),
     ("TURN_ACK", "side B: acknowledging the turn"),
     ("TURN_QUIET", "side B: waiting for side A to go quiet"),
@@ -131,6 +151,7 @@ STATES = [
     ("ALIGN", "step 5, marker and start word"),
     ("LINK", "link up, checkers running"),
     ("FAIL", "training failed"),
+    ("HALT", "halted after a step, waiting for CTRL.resume"),
 ]
 
 
@@ -200,7 +221,9 @@ def document():
         "LANES-bit fault map, lowest "
         "bit first, each bit sent as itself and then its complement.",
         "",
-        "- Side A calibrates, then sends TURN with its fault map until side B answers with ACK.",
+        "- Side A, after its impedance step, waits until the far end has sent no message edge "
+        "for eight symbols (STATUS.far_quiet), then calibrates.",
+        "- Side A sends TURN with its fault map until side B answers with ACK.",
         "- Side B, quiet until then, acknowledges, waits for side A to fall quiet and "
         "calibrates.",
         "- Side B sends TURN with its fault map. Side A answers with GO frames carrying the "
@@ -210,9 +233,33 @@ def document():
         "die's own sequence, from the all-ones state.",
         "",
         "Every state has the time-out in TIMEOUT, so a die whose far end never answers sets "
-        "train_fail. A die that fails after the turn handshake sends ABORT until it is "
-        "restarted, and the other die then fails too. FAIL keeps the first failure. A trim out of range fails training unless "
+        "train_fail. A die that fails after the turn handshake sends four ABORT frames and then "
+        "falls quiet, and the other die fails too, from any state up to and including link up. "
+        "FAIL keeps the first failure. A trim out of range fails training unless "
         "step 4 found that lane faulty and it is the only faulty lane of the union.",
+        "",
+        "Firmware retries a failed training by writing CTRL.start on both dies, in either order. "
+        "Side A's wait for a quiet far end keeps its echo null clear of the other die's ABORT "
+        "frames, and it is bounded by TIMEOUT like every state.",
+        "",
+        "Training code",
+        "-------------",
+        "",
+        "Training code can step the sequence and check each step before it goes on.",
+        "",
+        "- CTRL.halt_after stops the sequencer in HALT after steps 1 to 4, with STATUS.halted "
+        "set and the driver quiet. CTRL.resume goes on with the next step. HALT has no time-out, "
+        "but the other die's states keep theirs. Step 5 is taken by both dies together and "
+        "never halts, and a skipped step does not halt either.",
+        "- The correlators keep the counts of the last dwell outside the searches, so a halt "
+        "leaves those of the step's final code in LANE_COUNT. CTRL.count_view chooses which "
+        "counts it shows. A dwell is 255 words or less, so no field saturates.",
+        "- TX_OVERRIDE replaces what the sequencer sends on every lane and sets tx_idle to "
+        "match. The data PRBS7 runs on underneath, so a link keeps its checkers in step when "
+        "the override is removed.",
+        "- REPAIR.force replaces this die's fault map from step 4 with force_lane alone when "
+        "the turn message is sent. The map exchange then applies it at both ends. Forcing the "
+        "spare keeps every data lane in place and the spare idle.",
         "",
         "Map",
         "---",

@@ -10,6 +10,10 @@ module train_seq #(
     input  logic                   side_b,
     input  logic                   start,
     input  logic [4:0]             skip,        // zq, ofs, bal, sig, dsk
+    input  logic [2:0]             halt_after,
+    input  logic                   resume,
+    input  logic                   repair_force,
+    input  logic [4:0]             repair_lane,
 
     // timing registers, word clocks
     input  logic [7:0]             settle_words,
@@ -74,6 +78,8 @@ module train_seq #(
     // results
     output duplex_regs_pkg::state_t state,
     output logic                   busy,
+    output logic                   halted,
+    output logic                   far_quiet,
     output logic                   train_done,
     output logic                   train_fail,
     output logic                   link_up,
@@ -90,6 +96,7 @@ module train_seq #(
 
     localparam int FRAME_WORDS = (8 + 2 * (5 + LANES)) * SYMBOL;
     localparam int QUIET_WORDS = 8 * SYMBOL;
+    localparam int ABORT_FRAMES = 4;
     localparam logic [1:0] MSG_TURN = 2'd0;
     localparam logic [1:0] MSG_ACK = 2'd1;
     localparam logic [1:0] MSG_GO = 2'd2;
@@ -111,6 +118,8 @@ module train_seq #(
     logic        skip_zq, skip_ofs, skip_bal, skip_sig, skip_dsk;
     logic        settled;
     logic        both_trimmed;                  // a failure from here on is told to the far end
+    state_t      resume_state;
+    logic [$clog2(QUIET_WORDS+1)-1:0] quiet_count;
 
     assign {skip_dsk, skip_sig, skip_bal, skip_ofs, skip_zq} = skip;
 
@@ -123,11 +132,14 @@ module train_seq #(
         return S_TURN_SEND;
     endfunction
 
-    state_t after_zq;
+    wire state_t first_step = first_calibration(skip_ofs, skip_bal, skip_sig);
+    state_t      after_zq;
 
+    // Side A's echo null needs a quiet far end, which a restarted die can't assume
     always_comb begin
-        if (side_b) after_zq = S_TURN_WAIT;
-        else        after_zq = first_calibration(skip_ofs, skip_bal, skip_sig);
+        if (side_b)                         after_zq = S_TURN_WAIT;
+        else if (first_step == S_TURN_SEND) after_zq = S_TURN_SEND;
+        else                                after_zq = S_QUIET_WAIT;
     end
 
     wire state_t after_ofs = first_calibration(1'b1, skip_bal, skip_sig);
@@ -154,7 +166,15 @@ module train_seq #(
     logic [4:0]       bad_lane;
     logic             all_started, skewed;
 
-    logic [LANES-1:0] old_start;
+    logic [LANES-1:0] old_start, local_map;
+
+    always_comb begin
+        local_map = skip_sig ? '0 : lane_fault;
+        if (repair_force) begin
+            local_map = '0;
+            local_map[repair_lane] = 1'b1;
+        end
+    end
 
     for (genvar i = 0; i < LANES; i++) begin : g_lane
         assign old_start[i] = lane_age[i*3 +: 3] == 3'd4;
@@ -202,7 +222,20 @@ module train_seq #(
         if (!fail_word[31]) fail_word <= {1'b1, 1'b0, 6'(state), 4'b0, cause, 3'b0, lane,
                                           1'b0, trim, 3'b0, high};
         state <= S_FAIL;
+        frames <= '0;
         op <= OP_NONE;
+    endtask
+
+    // End of a step, halting first when CTRL.halt_after names it
+    task automatic finish_step(input logic [2:0] step, input state_t next);
+        if (halt_after == step) begin
+            state <= S_HALT;
+            resume_state <= next;
+            timer <= '0;
+            phase <= PH_FINISH;
+        end else begin
+            enter(next, settle_words);
+        end
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -230,8 +263,12 @@ module train_seq #(
             fail_word <= '0;
             settled <= 1'b0;
             both_trimmed <= 1'b0;
+            resume_state <= S_IDLE;
+            quiet_count <= '0;
         end else begin
             if (state == S_GO_SEND || state == S_GO_WAIT) both_trimmed <= 1'b1;
+            if (heard_edges)     quiet_count <= '0;
+            else if (!far_quiet) quiet_count <= quiet_count + 1'b1;
             op <= OP_NONE;
             zq_up_write <= 1'b0;
             zq_dn_write <= 1'b0;
@@ -271,9 +308,10 @@ module train_seq #(
                 state <= S_IDLE;
                 phase <= PH_FINISH;
                 count <= 8'd2;
-            end else if (timer >= timeout && state != S_IDLE && state != S_LINK && state != S_FAIL) begin
+            end else if (timer >= timeout && busy && state != S_HALT) begin
                 failure(CAUSE_TIMEOUT, 5'd0, 3'd0, 1'b0);
-            end else if (both_trimmed && busy && heard && heard_kind == MSG_ABORT) begin
+            // A linked die fails too, so it never reports a link whose far end has failed
+            end else if (both_trimmed && (busy || link_up) && heard && heard_kind == MSG_ABORT) begin
                 failure(CAUSE_FAR_END, 5'd0, 3'd0, 1'b0);
             end else begin
                 case (state)
@@ -313,9 +351,13 @@ module train_seq #(
                             zq_next <= 6'd32;
                             zq_dn_write <= 1'b1;
                         end else begin
-                            enter(after_zq, settle_words);
+                            finish_step(3'd1, after_zq);
                         end
                     end
+
+                    S_QUIET_WAIT: if (far_quiet) enter(first_step, settle_words);
+
+                    S_HALT: if (resume) enter(resume_state, settle_words);
 
                     // TURN HANDSHAKE, SIDE B BEFORE ITS CALIBRATION
                     S_TURN_WAIT: if (heard && heard_kind == MSG_TURN) begin
@@ -348,7 +390,7 @@ module train_seq #(
                         end
                     end else if (phase == PH_FINISH) begin
                         if (count != '0) count <= count - 1'b1;
-                        else             enter(after_ofs, settle_words);
+                        else             finish_step(3'd2, after_ofs);
                     end
 
                     // STEP 3
@@ -380,7 +422,7 @@ module train_seq #(
                         end
                     end else if (phase == PH_FINISH) begin
                         if (count != '0) count <= count - 1'b1;
-                        else             enter(after_bal, settle_words);
+                        else             finish_step(3'd3, after_bal);
                     end
 
                     // STEP 4
@@ -424,12 +466,12 @@ module train_seq #(
                     end else if (phase == PH_FINISH) begin
                         if (count == 8'd3) op <= OP_SIG_DONE;
                         if (count != '0) count <= count - 1'b1;
-                        else             enter(S_TURN_SEND, '0);
+                        else             finish_step(3'd4, S_TURN_SEND);
                     end
 
                     // TURN HANDSHAKE AFTER CALIBRATION
                     S_TURN_SEND: begin
-                        if (timer == '0) fault_local <= skip_sig ? '0 : lane_fault;
+                        if (timer == '0) fault_local <= local_map;
                         if (!side_b && heard && heard_kind == MSG_ACK) begin
                             enter(S_TURN_LISTEN, '0);
                         end else if (side_b && heard && heard_kind == MSG_GO) begin
@@ -522,6 +564,10 @@ module train_seq #(
                         if (wait_words != 16'hffff) wait_words <= wait_words + 1'b1;
                     end
 
+                    // A bounded number of ABORT frames, then quiet, so a restarted far end
+                    // can calibrate
+                    S_FAIL: if (beacon_send && beacon_frame_end) frames <= frames + 1'b1;
+
                     default: ;
                 endcase
             end
@@ -534,8 +580,9 @@ module train_seq #(
             S_OFS, S_PROBE, S_BAL, S_SIG_LAG, S_SIG_DSK, S_SIG_LOW, S_DSK: measure = 1'b1;
             default: measure = 1'b0;
         endcase
-        acc_clear = phase == PH_SETTLE;
-        acc_enable = phase == PH_DWELL;
+        // Counts are held outside the searches for LANE_COUNT
+        acc_clear = phase == PH_SETTLE && measure;
+        acc_enable = phase == PH_DWELL && measure;
         case (state)
             S_BAL:                lag_select = LAG_ECHO;
             S_SIG_DSK, S_SIG_LOW: lag_select = LAG_SIGNATURE;
@@ -561,10 +608,10 @@ module train_seq #(
             S_TURN_SEND: begin
                 beacon_send = 1'b1;
                 beacon_kind = MSG_TURN;
-                beacon_map = skip_sig ? '0 : lane_fault;
+                beacon_map = local_map;
                 tx_mode = TX_BEACON;
             end
-            S_FAIL: if (both_trimmed) begin
+            S_FAIL: if (both_trimmed && frames != 3'(ABORT_FRAMES)) begin
                 beacon_send = 1'b1;
                 beacon_kind = MSG_ABORT;
                 tx_mode = TX_BEACON;
@@ -596,6 +643,8 @@ module train_seq #(
     assign check_load = align_settle;
     assign check_run = (state == S_ALIGN && settled) || state == S_LINK;
     assign busy = state != S_IDLE && state != S_LINK && state != S_FAIL;
+    assign halted = state == S_HALT;
+    assign far_quiet = quiet_count == ($bits(quiet_count))'(QUIET_WORDS);
     assign train_done = state == S_LINK;
     assign train_fail = state == S_FAIL;
     assign link_up = state == S_LINK;
