@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
 from tb import cases
-from tb.apb import Apb, STATES, fields, pack
+from tb.apb import Apb, REGISTERS, STATES, fields, pack
 from tb.link import parse_status
 
 LANE_REGISTERS = ("LANE_CODE", "LANE_SIG", "LANE_ERR", "LANE_ALIGN")
@@ -44,7 +44,12 @@ class PairRun:
         self.release_cycle = [None, None]
         self.trace = {"cycle": [], "state": [], "state_b": [], "zq_up": [], "zq_dn": [], "codes": []}
         self.states = [0, 0]
+        self.case.states = self.states
         self.busy = False
+        self.recorded = {}
+        self.script_done = not spec.get("script")
+        self.script_stopped = False
+        self.script_error = ""
         self.python_s = 0.0  # CPU spent in the loop's Python
 
     async def loop(self):
@@ -115,7 +120,63 @@ class PairRun:
         finally:
             self.busy = False
 
+    # SCRIPT
+    # Steps that training code would take through the registers, run beside the training
+    async def read_status(self, die):
+        return fields("STATUS", await self.locked(self.apb[die].read("STATUS")), self.case.lanes)
+
+    async def set_fields(self, die, name, values):
+        """Read, modify and write back the named fields of a register."""
+        lanes = self.case.lanes
+        value = await self.locked(self.apb[die].read(name)) if REGISTERS[name][2] == "RW" else 0
+        for field, lsb, width, _reset, _text in REGISTERS[name][5]:
+            if field in values:
+                width = lanes if width == "LANES" else width
+                value &= ~(((1 << width) - 1) << lsb)
+        await self.locked(self.apb[die].write(name, value | pack(name, lanes, **values)))
+
+    async def script(self):
+        try:
+            for step in self.spec["script"]:
+                await self.script_step(step)
+            self.script_done = True
+        except Exception as exc:
+            # The case then ends as if the script had finished, and its check fails
+            self.script_error = "".join(traceback.format_exception(exc))[-2000:]
+            self.script_stopped = True
+
+    async def script_step(self, step):
+        action, die = step["do"], step.get("die", 0)
+        if action == "wait":
+            while True:
+                status = await self.read_status(die)
+                if all(status[name] == value for name, value in step["until"].items()):
+                    break
+                await self.cycles(32)
+        elif action == "cycles":
+            await self.cycles(step["count"])
+        elif action == "set":
+            await self.set_fields(die, step["register"], step["fields"])
+            await self.cycles(16)
+        elif action == "read":
+            name = step["register"]
+            if REGISTERS[name][3]:
+                value = [fields(name, await self.locked(self.apb[die].read(name, lane)), self.case.lanes)
+                         for lane in range(self.case.lanes)]
+            else:
+                value = fields(name, await self.locked(self.apb[die].read(name)), self.case.lanes)
+            self.recorded[step["as"]] = value
+        elif action == "mark":
+            self.recorded[step["as"]] = self.link.cycle
+        elif action == "offset":
+            model = self.case.models[die][step["lane"]]
+            model.offset_v = tuple(value * 1e-3 for value in step["mv"])
+        else:
+            raise ValueError(f"unknown script step {action!r}")
+
     def settled(self):
+        if not (self.script_done or self.script_stopped):
+            return False
         dies = [die for die in (0, 1) if self.case.reset_ns[die] is not None]
         if all(self.status[die]["train_done"] or self.status[die]["train_fail"] for die in dies):
             return True
@@ -156,6 +217,8 @@ class PairRun:
         cocotb.start_soon(self.poll_state())
         for die in (0, 1):
             cocotb.start_soon(self.release(die, case.reset_ns[die]))
+        if not self.script_done:
+            cocotb.start_soon(self.script())
 
         # Training, limited by cycle count
         while not self.settled() and self.link.cycle < case.train_cycles:

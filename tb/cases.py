@@ -1,17 +1,26 @@
 import dataclasses
+import math
 import pickle
+import re
+from pathlib import Path
 
 import numpy as np
 
 from model.lane import UI, LaneModel, nominal_params
 from tb import expect
-from tb.checks import CheckError, stream_errors
+from tb import sim
+from tb.apb import STATES, pack
+from tb.checks import CheckError, prbs_phase, stream_errors
 from tb.link import LaneEnd, Link, min_latency
+
+ROOT = Path(__file__).resolve().parent.parent
 
 BAL_STEP = 0.0125  # replica strength a balance step
 TRIMS = ("zq_up", "zq_dn", "ofs_a", "ofs_b", "bal", "dsk")
 KINDS = {"open": 1, "short_mid": 2, "short_vss": 3, "short_vdd": 3}
-CAUSE_RANGE, CAUSE_TIMEOUT, CAUSE_TWO_FAULTY = 1, 2, 3
+CAUSE_RANGE, CAUSE_TIMEOUT, CAUSE_TWO_FAULTY, CAUSE_MAPS, CAUSE_SKEW, CAUSE_FAR_END = 1, 2, 3, 4, 5, 6
+SYMBOL_CYCLES = 8  # a message symbol is 4 words
+SYNC = (1, 1, 1, 0, 0, 0, 1, 0)
 
 # Bench timing, in 2 GHz cycles
 TRAIN_CYCLES = 60000
@@ -97,6 +106,7 @@ class Case:
         self.link = Link(ends[0], ends[1], self.train_cycles + self.check_cycles + 4000,
                          self.models[0][0], self.models[1][0], block=block)
         self.flips = []
+        self.states = [0, 0]  # sequencer states as the bench last polled them
         for hook in spec.get("hooks", []):
             self.link.hooks.append(HOOKS[hook["kind"]](self, **hook.get("args", {})))
 
@@ -111,6 +121,11 @@ class Case:
     def evaluate(self, run, registers):
         check = Checks(self, run, registers)
         CHECKS[self.spec["check"]](check)
+        check.expect("no unknown bit on either die's outputs", run.unknown_cycles == 0,
+                     f"{run.unknown_cycles} cycles with unknown bits")
+        if self.spec.get("script"):
+            check.expect("training code script ran to its end", run.script_done,
+                         run.script_error or f"recorded {sorted(run.recorded)}")
         return check.results, check.figures
 
 
@@ -128,7 +143,44 @@ def offset_drift(case, die, lane, drift_mv):
     return hook
 
 
-HOOKS = {"offset_drift": offset_drift}
+def forge_map_bit(case, die, lane):
+    """Inverts both symbols of the fault-map bit of `lane` in the first message that `die`
+    sends, on every lane, so the far end decodes a valid frame with that bit changed."""
+    state = {"levels": [], "flip": None, "done": False}
+    pattern = [level for level in SYNC for _ in range(SYMBOL_CYCLES)][-48:]
+
+    def hook(link, cycle):
+        if state["done"]:
+            return
+        bits = link.tx[die, 0, link.pad + 8 * cycle:link.pad + 8 * cycle + 8]
+        flip = state["flip"]
+        if flip is None:
+            # Eight equal bits never occur in PRBS7, so they are a message level
+            level = int(bits[0]) if not link.idle[die, 0, cycle] and bits.min() == bits.max() else None
+            state["levels"] = (state["levels"] + [level])[-48:]
+            if state["levels"] == pattern:
+                # The map follows the 2-bit kind and the 3-bit count
+                first = cycle + 1 + 2 * SYMBOL_CYCLES * (5 + lane)
+                state["flip"] = (first, first + 2 * SYMBOL_CYCLES)
+        elif flip[0] <= cycle < flip[1]:
+            link.tx[die, :, link.pad + 8 * cycle:link.pad + 8 * cycle + 8] ^= 1
+            state["done"] = cycle == flip[1] - 1
+    return hook
+
+
+def latency_step(case, die, lane, bits, state="DSK"):
+    """Delays the lane's received bits by `bits` more once die A's sequencer reaches `state`."""
+    done = {"done": False}
+
+    def hook(link, cycle):
+        if not done["done"] and STATES[case.states[0]] == state:
+            link.ends[die][lane].latency += bits
+            link._latency[die, lane] += bits
+            done["done"] = True
+    return hook
+
+
+HOOKS = {"offset_drift": offset_drift, "forge_map_bit": forge_map_bit, "latency_step": latency_step}
 
 
 # CHECKS
@@ -172,8 +224,8 @@ class Checks:
             if time is not None:
                 self.figures[f"train_us_{self.die_name(die)}"] = round(time, 3)
 
-    def failed(self, die, cause, lane=None, trim=None):
-        registers = self.registers[die]
+    def failed(self, die, cause, lane=None, trim=None, state=None, registers=None):
+        registers = registers or self.registers[die]
         status, fail = registers["STATUS"], registers["FAIL"]
         name = self.die_name(die)
         self.expect(f"die {name} fails calibration", status["train_fail"] and not status["link_up"],
@@ -184,6 +236,9 @@ class Checks:
         if trim is not None:
             self.expect(f"die {name} failure names trim {trim}", TRIMS[fail["trim"]] == trim
                         if fail["trim"] < len(TRIMS) else False, f"FAIL {fail}")
+        if state is not None:
+            found = STATES[fail["state"]] if fail["state"] < len(STATES) else fail["state"]
+            self.expect(f"die {name} failure in state {state}", found == state, f"FAIL {fail}")
 
     def repaired(self, lane):
         union = self.mask([lane])
@@ -254,7 +309,7 @@ class Checks:
             self.figures[f"bench_bits_{name}"] = compared
 
     # Trained codes against the model
-    def codes_near_nulls(self, dies=(0, 1), lanes=None, dsk="lane0"):
+    def codes_near_nulls(self, dies=(0, 1), lanes=None, dsk="lane0", within=2):
         lanes = range(self.case.lanes - 1) if lanes is None else lanes
         for die in dies:
             name = self.die_name(die)
@@ -271,12 +326,12 @@ class Checks:
                     null = expect.ofs_null(model, slicer)
                     miss = codes[f"ofs_{slicer}"] - null
                     worst["ofs"] = max(worst["ofs"], abs(miss))
-                    self.expect(f"die {name} lane {lane} ofs_{slicer} within 2 of the model's null",
-                                abs(miss) <= 2, f"code {codes[f'ofs_{slicer}']}, null {null}")
+                    self.expect(f"die {name} lane {lane} ofs_{slicer} within {within} of the model's null",
+                                abs(miss) <= within, f"code {codes[f'ofs_{slicer}']}, null {null}")
                 null, _echo = expect.bal_null(model, BALANCE_DSK)
                 worst["bal"] = max(worst["bal"], abs(codes["bal"] - null))
-                self.expect(f"die {name} lane {lane} bal within 2 of the model's null", abs(codes["bal"] - null) <= 2,
-                            f"code {codes['bal']}, null {null}")
+                self.expect(f"die {name} lane {lane} bal within {within} of the model's null",
+                            abs(codes["bal"] - null) <= within, f"code {codes['bal']}, null {null}")
                 end = self.case.link.ends[die][lane]
                 if dsk == "full" or (dsk == "lane0" and lane == 0):
                     try:
@@ -339,6 +394,7 @@ def check_trim_range(check):
                  f"RANGE {check.registers[0]['RANGE']['lanes']:#x}")
     check.expect(f"die a does not take lane {lane} for faulty", check.registers[0]["FAULT_LOCAL"]["lanes"] == 0,
                  f"FAULT_LOCAL {check.registers[0]['FAULT_LOCAL']['lanes']:#x}")
+    check.failed(1, CAUSE_FAR_END)
 
 
 def check_two_faulty(check):
@@ -351,7 +407,7 @@ def check_two_faulty(check):
 
 
 def check_no_answer(check):
-    check.failed(0, CAUSE_TIMEOUT)
+    check.failed(0, CAUSE_TIMEOUT, state="TURN_SEND")
     check.expect("die a never links up", not check.run.status[0]["link_up"])
 
 
@@ -455,12 +511,148 @@ def check_train(check):
     figures["skew_s"] = check.case.models[0][0].skew_s
 
 
+def check_restart(check):
+    """The first training fails on a trim out of range; both dies are restarted, in the order
+    the case gives, once the offset is back in range."""
+    recorded = check.run.recorded
+    lane, first = check.case.spec["range_lane"], check.case.spec["first"]
+    for name in "ab":
+        if f"first_{name}_fail" not in recorded:
+            check.expect(f"die {name} first failure read", False, f"recorded {sorted(recorded)}")
+            return
+    first_a = {"STATUS": recorded["first_a_status"], "FAIL": recorded["first_a_fail"]}
+    first_b = {"STATUS": recorded["first_b_status"], "FAIL": recorded["first_b_fail"]}
+    check.failed(0, CAUSE_RANGE, lane=lane, trim="ofs_a", registers=first_a)
+    check.failed(1, CAUSE_FAR_END, registers=first_b)
+    quiet = recorded.get("restart_a", {}).get("far_quiet")
+    wanted = check.case.spec["far_quiet_at_restart"]
+    check.expect(f"die a reads far_quiet {wanted} as it restarts ({first} first)", quiet == wanted,
+                 f"STATUS {recorded.get('restart_a')}")
+    check.trained()
+    check.unrepaired()
+    check.prbs_clean()
+    check.codes_near_nulls(within=1)
+
+
+def check_halt(check):
+    recorded = check.run.recorded
+    for name, step in (("a", 2), ("b", 4)):
+        status = recorded.get(f"halt_{name}", {})
+        check.expect(f"die {name} halts after step {step}",
+                     status.get("halted") == 1 and status.get("busy") == 1 and STATES[status.get("state", 0)] == "HALT",
+                     f"STATUS {status}")
+    later = recorded.get("halt_a_later", {})
+    check.expect("die a stays halted past 400 cycles", later.get("halted") == 1 and not later.get("train_fail"),
+                 f"STATUS {later}")
+    check.expect("die a codes held in the halt", recorded.get("codes_a") == recorded.get("codes_a_later"),
+                 f"{recorded.get('codes_a')} then {recorded.get('codes_a_later')}")
+    waiting = recorded.get("a_while_b_halts", {}).get("state", 0)
+    check.expect("die a waits for the turn while die b halts", STATES[waiting] == "TURN_LISTEN",
+                 f"state {STATES[waiting]}")
+    check.trained()
+    check.unrepaired()
+    check.prbs_clean()
+    check.codes_near_nulls()
+
+
+def signed_codes(row):
+    """LANE_CODE fields as the model takes them: ofs in sign and magnitude, bal in two's complement."""
+    return {"bal": row["bal"] - 64 if row["bal"] >= 32 else row["bal"], "dsk": row["dsk"],
+            **{name: row[name] & 63 if row[name] & 64 else -(row[name] & 63) for name in ("ofs_a", "ofs_b")}}
+
+
+def check_counts(check):
+    """Die A halts after its offsets; LANE_COUNT must hold the final dwell's counts, whose
+    ones follow the model's slicer thresholds at the trained codes."""
+    recorded = check.run.recorded
+    views = [recorded.get(f"view{view}") for view in range(3)]
+    codes, dwell = recorded.get("codes"), recorded.get("dwell", {}).get("ofs")
+    if None in views or codes is None or dwell is None:
+        check.expect("counts read in the halt", False, f"recorded {sorted(recorded)}")
+        return
+    for lane in range(check.case.lanes):
+        ones, pairs, errors = (view[lane] for view in views)
+        check.expect(f"lane {lane} counted {dwell} words in every view",
+                     ones["words"] == pairs["words"] == errors["words"] == dwell,
+                     f"{ones['words']}, {pairs['words']}, {errors['words']}")
+        check.expect(f"lane {lane} ones of both slicers add up", errors["second"] == ones["first"] + ones["second"],
+                     f"{errors['second']} against {ones['first']} + {ones['second']}")
+        check.expect(f"lane {lane} agreeing run bits no more than run bits", pairs["first"] <= pairs["second"],
+                     f"{pairs}")
+        model = check.case.models[0][lane]
+        trims = signed_codes(codes[lane])
+        mid = model.plan(1, trims["bal"], trims["dsk"], check.case.link.ends[0][lane].far_phase_s).mid
+        bits = 8 * dwell
+        for slicer, field, threshold in zip("ab", ("first", "second"), model.thresholds(trims)):
+            chance = 0.5 * math.erfc((threshold - mid) / (math.sqrt(2) * model.noise_v))
+            expected = bits * chance
+            spread = 4 * math.sqrt(bits * chance * (1 - chance)) + 1
+            check.expect(f"lane {lane} slicer {slicer} ones near the model's {expected:.1f}",
+                         abs(ones[field] - expected) <= spread, f"{ones[field]} of {bits}")
+    check.trained()
+    check.prbs_clean()
+
+
+def check_override(check):
+    """Die A's link is taken over by each transmit pattern in turn, then given back."""
+    link, recorded = check.case.link, check.run.recorded
+    word = check.case.spec["word"]
+    pattern = np.array([(word >> bit) & 1 for bit in range(16)], dtype=np.uint8)
+    windows = {name: (recorded.get(f"{name}_from"), recorded.get(f"{name}_to")) for name in ("word", "quiet", "prbs")}
+    if any(None in window for window in windows.values()):
+        check.expect("override windows marked", False, f"recorded {sorted(recorded)}")
+        return
+    for lane in range(check.case.lanes):
+        first, stop = windows["word"]
+        stream = link.tx[0, lane, link.pad + 8 * first:link.pad + 8 * stop]
+        rotations = [np.array_equal(stream, np.resize(np.roll(pattern, -shift), stream.size)) for shift in range(16)]
+        check.expect(f"die a lane {lane} sends word {word:#06x} bit 0 first", any(rotations) and
+                     not link.idle[0, lane, first:stop].any(), f"{stream[:32]}")
+        first, stop = windows["quiet"]
+        check.expect(f"die a lane {lane} idle under the quiet pattern", link.idle[0, lane, first:stop].all())
+        first, stop = windows["prbs"]
+        found = prbs_phase(link.tx[0, lane, link.pad + 8 * first:link.pad + 8 * stop], "a")
+        check.expect(f"die a lane {lane} sends the training PRBS7", found["errors"] == 0 and
+                     not link.idle[0, lane, first:stop].any(), f"{found}")
+    check.trained()
+    check.prbs_clean()
+
+
+def check_forced_repair(check):
+    lane = check.case.spec["forced_lane"]
+    check.trained()
+    check.repaired(lane)
+    local = [check.registers[die]["FAULT_LOCAL"]["lanes"] for die in (0, 1)]
+    check.expect("die a reports the forced lane alone", local == [check.mask([lane]), 0], f"FAULT_LOCAL {local}")
+    sig = check.registers[0]["LANE_SIG"][lane]
+    check.expect(f"die a's signature finds lane {lane} healthy", sig["kind"] == 0, f"LANE_SIG {sig}")
+    repair = check.registers[0]["REPAIR"]
+    check.expect("die a REPAIR reads back the force", repair["force"] == 1 and repair["force_lane"] == lane,
+                 f"REPAIR {repair}")
+    check.prbs_clean(faulty=[lane])
+
+
+def check_map_mismatch(check):
+    lane = check.case.spec["forged_lane"]
+    check.failed(1, CAUSE_MAPS, lane=lane, state="GO_WAIT")
+    remote = check.registers[1]["FAULT_REMOTE"]["lanes"]
+    check.expect(f"die b heard lane {lane} in die a's map", remote == check.mask([lane]), f"FAULT_REMOTE {remote:#x}")
+    check.failed(0, CAUSE_FAR_END)
+
+
+def check_skew(check):
+    check.failed(0, CAUSE_SKEW, lane=check.case.spec["skew_lane"], state="ALIGN")
+    check.failed(1, CAUSE_FAR_END)
+
+
 CHECKS = {
     "train": check_train,
     "healthy": check_healthy, "repaired": check_repaired, "one_sided": check_one_sided,
     "trim_range": check_trim_range, "two_faulty": check_two_faulty, "no_answer": check_no_answer,
     "latencies": check_latencies, "start_phases": check_start_phases, "balance": check_balance,
     "small_residual": check_small_residual, "deskew_ends": check_deskew_ends,
+    "restart": check_restart, "halt": check_halt, "counts": check_counts, "override": check_override,
+    "forced_repair": check_forced_repair, "map_mismatch": check_map_mismatch, "skew": check_skew,
 }
 
 
@@ -484,6 +676,31 @@ def eye_skews(params, phases, codes):
     return skews
 
 
+def rtl_defaults():
+    """Reset values of the timing registers, read from duplex_phy's parameters."""
+    text = (ROOT / "rtl" / "duplex_phy.sv").read_text()
+    return {name: int(value) for name, value in re.findall(r"parameter\s+logic\s+\[[^\]]+\]\s+(\w+)\s*=\s*\d+'d(\d+)", text)}
+
+
+def restart(first, lane):
+    """Training code's retry: both dies failed, the offset is back in range, and the dies are
+    restarted 1 us apart."""
+    order = (0, 1) if first == "a" else (1, 0)
+    steps = [{"do": "wait", "die": 0, "until": {"train_fail": 1}}, {"do": "wait", "die": 1, "until": {"train_fail": 1}},
+             {"do": "read", "die": 0, "register": "STATUS", "as": "first_a_status"},
+             {"do": "read", "die": 0, "register": "FAIL", "as": "first_a_fail"},
+             {"do": "read", "die": 1, "register": "STATUS", "as": "first_b_status"},
+             {"do": "read", "die": 1, "register": "FAIL", "as": "first_b_fail"},
+             {"do": "offset", "die": 0, "lane": lane, "mv": [9.0, 5.0]}]
+    for index, die in enumerate(order):
+        steps.append({"do": "set", "die": die, "register": "CTRL", "fields": {"start": 1}})
+        if die == 0:
+            steps.append({"do": "read", "die": 0, "register": "STATUS", "as": "restart_a"})
+        if index == 0:
+            steps.append({"do": "cycles", "count": 2000})
+    return steps
+
+
 def quiet_echo(params, residual_v, dsk=32):
     """Moves the balance null by the fraction of a step that leaves residual_v on run bits."""
     model = LaneModel(params, noise_v=0.0, jitter_s=0.0)
@@ -501,6 +718,8 @@ def suite():
     skew_b = eye_skews(ff, [UI - phase for phase in phases], ends)
     wide = range(16)
     centred = eye_skews(ff, [31e-12, UI - 31e-12], [32, 32])
+
+    defaults = rtl_defaults()
 
     def faults(fault, *where):
         return [[die, lane, fault] for die in both for lane in where]
@@ -542,4 +761,68 @@ def suite():
         {"name": "deskew_ends", "check": "deskew_ends", "seed": 15, "lanes": 5, "params": "ff",
          "phases": [[lane, phases[lane]] for lane in range(5)],
          "skews": [[0, lane, skew_a[lane]] for lane in range(5)] + [[1, lane, skew_b[lane]] for lane in range(5)]},
+        # Retries after a failure, with the far end still sending ABORT when die A restarts first
+        {"name": "restart_a_first", "check": "restart", "seed": 6, "lanes": 3, "offsets": [[0, 1, [190.0, 5.0]]],
+         "range_lane": 1, "first": "a", "far_quiet_at_restart": 0, "train_cycles": 45000,
+         "script": restart("a", 1)},
+        {"name": "restart_b_first", "check": "restart", "seed": 6, "lanes": 3, "offsets": [[0, 1, [190.0, 5.0]]],
+         "range_lane": 1, "first": "b", "far_quiet_at_restart": 1, "train_cycles": 45000,
+         "script": restart("b", 1)},
+        # Training code through the registers
+        {"name": "halt_resume", "check": "halt", "seed": 16, "lanes": 3, "script": [
+            {"do": "wait", "die": 0, "until": {"busy": 1}},
+            {"do": "set", "die": 0, "register": "CTRL", "fields": {"halt_after": 2}},
+            {"do": "wait", "die": 1, "until": {"busy": 1}},
+            {"do": "set", "die": 1, "register": "CTRL", "fields": {"halt_after": 4}},
+            {"do": "wait", "die": 0, "until": {"halted": 1}},
+            {"do": "read", "die": 0, "register": "STATUS", "as": "halt_a"},
+            {"do": "read", "die": 0, "register": "LANE_CODE", "as": "codes_a"},
+            {"do": "cycles", "count": 400},
+            {"do": "read", "die": 0, "register": "STATUS", "as": "halt_a_later"},
+            {"do": "read", "die": 0, "register": "LANE_CODE", "as": "codes_a_later"},
+            {"do": "set", "die": 0, "register": "CTRL", "fields": {"resume": 1}},
+            {"do": "wait", "die": 1, "until": {"halted": 1}},
+            {"do": "read", "die": 1, "register": "STATUS", "as": "halt_b"},
+            {"do": "read", "die": 0, "register": "STATUS", "as": "a_while_b_halts"},
+            {"do": "set", "die": 1, "register": "CTRL", "fields": {"resume": 1}}]},
+        {"name": "lane_counts", "check": "counts", "seed": 17, "lanes": 3, "script": [
+            {"do": "wait", "die": 0, "until": {"busy": 1}},
+            {"do": "set", "die": 0, "register": "CTRL", "fields": {"halt_after": 2}},
+            {"do": "wait", "die": 0, "until": {"halted": 1}},
+            {"do": "read", "die": 0, "register": "DWELL", "as": "dwell"},
+            {"do": "read", "die": 0, "register": "LANE_CODE", "as": "codes"},
+            {"do": "read", "die": 0, "register": "LANE_COUNT", "as": "view0"},
+            {"do": "set", "die": 0, "register": "CTRL", "fields": {"count_view": 1}},
+            {"do": "read", "die": 0, "register": "LANE_COUNT", "as": "view1"},
+            {"do": "set", "die": 0, "register": "CTRL", "fields": {"count_view": 2}},
+            {"do": "read", "die": 0, "register": "LANE_COUNT", "as": "view2"},
+            {"do": "set", "die": 0, "register": "CTRL", "fields": {"resume": 1}}]},
+        {"name": "tx_override", "check": "override", "seed": 18, "lanes": 3, "word": 0x0F35, "script": [
+            {"do": "wait", "die": 0, "until": {"link_up": 1}},
+            {"do": "wait", "die": 1, "until": {"link_up": 1}},
+            {"do": "set", "die": 0, "register": "TX_OVERRIDE", "fields": {"pattern": 3, "word": 0x0F35}},
+            {"do": "mark", "as": "word_from"}, {"do": "cycles", "count": 64}, {"do": "mark", "as": "word_to"},
+            {"do": "set", "die": 0, "register": "TX_OVERRIDE", "fields": {"pattern": 1}},
+            {"do": "mark", "as": "quiet_from"}, {"do": "cycles", "count": 64}, {"do": "mark", "as": "quiet_to"},
+            {"do": "set", "die": 0, "register": "TX_OVERRIDE", "fields": {"pattern": 2}},
+            {"do": "mark", "as": "prbs_from"}, {"do": "cycles", "count": 300}, {"do": "mark", "as": "prbs_to"},
+            {"do": "set", "die": 0, "register": "TX_OVERRIDE", "fields": {"pattern": 0, "word": 0}},
+            {"do": "cycles", "count": 64}]},
+        {"name": "forced_repair", "check": "forced_repair", "seed": 19, "lanes": 3, "forced_lane": 0, "script": [
+            {"do": "wait", "die": 0, "until": {"busy": 1}},
+            {"do": "set", "die": 0, "register": "REPAIR", "fields": {"force": 1, "force_lane": 0}}]},
+        # Endings of the sequencer's remaining failure causes and reset orders
+        {"name": "map_mismatch", "check": "map_mismatch", "seed": 20, "lanes": 3, "forged_lane": 1,
+         "hooks": [{"kind": "forge_map_bit", "args": {"die": 0, "lane": 1}}]},
+        # Die B may link up before die A fails, so the case waits for die A's ABORT frames
+        {"name": "lane_skew", "check": "skew", "seed": 21, "lanes": 3, "skew_lane": 0,
+         "hooks": [{"kind": "latency_step", "args": {"die": 0, "lane": 1, "bits": 80}}],
+         "script": [{"do": "wait", "die": 0, "until": {"train_fail": 1}}, {"do": "cycles", "count": 1000}]},
+        {"name": "skewed_reset_b_first", "check": "healthy", "seed": 22, "lanes": 3, "reset_ns": [1020, 20]},
+        {"name": "reset_dwells", "check": "healthy", "seed": 23, "lanes": 3, "registers": {
+            "DWELL": pack("DWELL", 3, zq=defaults["DWELL_ZQ"], ofs=defaults["DWELL_OFS"], bal=defaults["DWELL_BAL"],
+                          sig=defaults["DWELL_SIG"]),
+            "DWELL2": pack("DWELL2", 3, dsk=defaults["DWELL_DSK"], marker=defaults["MARKER_WORDS"],
+                           lag_base=sim.PARAMETERS["LAG_BASE"], lag_count=defaults["LAG_COUNT"]),
+            "TIMEOUT": defaults["TIMEOUT"]}},
     ]
