@@ -305,3 +305,17 @@ Model
   which the transistor lane misreads 14 bits of the open line at ss_cold and of the shorted line at
   ss_hot. The same kind of timing error between model and transistors is the likely cause.
 
+
+Training retries
+----------------
+
+- A die restarted after a failure trained against the other die's ABORT frames, which never
+  stopped. In a logic bench run with the old sequencer, the first training failed on lane 1's
+  offset, both dies were restarted 1 us apart with die A first, and die A's codes came out far from
+  the model's nulls (ofs_a -61 against -7 and bal 22 against 2 on lane 0). Both dies then timed out
+  in ``TURN_SEND``. A failed die now sends four ABORT frames and falls quiet, and side A waits in
+  ``QUIET_WAIT`` for eight quiet symbols before its first echo-null step. Both restart orders now
+  train within one code of the nulls (``restart_a_first``, ``restart_b_first``).
+- A die that had reached ``LINK`` ignored ABORT, because only a busy sequencer listened for it. In
+  the ``lane_skew`` case die A failed on the skew while die B stayed linked to a failed far end.
+  A linked die now fails on ABORT too.
