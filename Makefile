@@ -4,7 +4,7 @@ UNIT_BENCHES := ser_2to1 ser_4to1 tx_driver hybrid rx_preamp rx_slicer rx_demux 
 RTL := $(shell cat rtl/files.f 2>/dev/null)
 PYTHON ?= python3
 
-.PHONY: all lane signature train logic unit channel eye-plot training-plot model-eye lint test signoff $(UNIT_BENCHES)
+.PHONY: all lane signature train logic unit channel eye-plot training-plot model-eye lint map test signoff $(UNIT_BENCHES)
 
 all: lane
 
@@ -45,6 +45,10 @@ lint:
 	$(PYTHON) rtl/regmap.py --check
 	verilator --lint-only -Wall --top-module duplex_phy $(RTL)
 	yosys -q -p "read_slang $(RTL); hierarchy -check -top duplex_phy; proc; check -assert"
+
+# the logic mapped onto the ASAP7 slow library: cells, flops and flops with reset
+map:
+	$(PYTHON) flow/map.py
 
 test:
 	python3 -m pytest -q tests
