@@ -29,12 +29,15 @@ module async_fifo #(
         if (!write_rst_n) begin
             write_ptr <= '0;
             write_gray <= '0;
-            for (int i = 0; i < DEPTH; i++) memory[i] <= '0;
         end else if (write_en) begin
-            memory[write_ptr[ABITS-1:0]] <= write_data;
             write_ptr <= write_ptr + 1'b1;
             write_gray <= to_gray(write_ptr + 1'b1);
         end
+    end
+
+    // Entries are read only after their pointer has crossed, so they need no reset
+    always_ff @(posedge write_clk) begin
+        if (write_en) memory[write_ptr[ABITS-1:0]] <= write_data;
     end
 
     // READ SIDE
@@ -56,7 +59,6 @@ module async_fifo #(
             gray_sync <= '0;
             read_ptr <= '0;
             primed <= 1'b0;
-            read_data <= '0;
             read_valid <= 1'b0;
         end else begin
             gray_meta <= write_gray;
@@ -65,9 +67,12 @@ module async_fifo #(
             if (take) begin
                 primed <= 1'b1;
                 read_ptr <= read_ptr + 1'b1;
-                read_data <= memory[read_ptr[ABITS-1:0]];
             end
         end
+    end
+
+    always_ff @(posedge read_clk) begin
+        if (take) read_data <= memory[read_ptr[ABITS-1:0]];
     end
 
 endmodule

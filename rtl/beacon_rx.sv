@@ -5,7 +5,7 @@ module beacon_rx #(
 ) (
     input  logic                clk,
     input  logic                rst_n,
-    input  logic [LANES*16-1:0] raw,
+    input  logic [LANES*5-1:0]  levels,         // ones in each lane's received word
     output logic                valid,          // one pulse a frame, held off for a symbol
     output logic [1:0]          kind,
     output logic [2:0]          count,
@@ -26,9 +26,8 @@ module beacon_rx #(
     logic             all_high, all_low;
 
     for (genvar lane = 0; lane < LANES; lane++) begin : g_level
-        wire [4:0] ones = duplex_pkg::ones16(raw[lane*16 +: 16]);
-        assign high[lane] = ones >= 5'd13;
-        assign low[lane] = ones <= 5'd2;
+        assign high[lane] = levels[lane*5 +: 5] >= 5'd13;
+        assign low[lane] = levels[lane*5 +: 5] <= 5'd2;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -70,18 +69,20 @@ module beacon_rx #(
 
     assign known = (ones & expected) | (zeros & ~expected);
 
+    // No reset on the history: its power-up contents would have to spell a whole frame
+    always_ff @(posedge clk) begin
+        history_high <= {history_high[LENGTH-2:0], all_high};
+        history_low <= {history_low[LENGTH-2:0], all_low};
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            history_high <= '0;
-            history_low <= '0;
             hold <= '0;
             valid <= 1'b0;
             kind <= '0;
             count <= '0;
             map <= '0;
         end else begin
-            history_high <= {history_high[LENGTH-2:0], all_high};
-            history_low <= {history_low[LENGTH-2:0], all_low};
             valid <= 1'b0;
             // A frame matches at up to SYMBOL - 1 shifts in a row. The hold is kept that short
             // because a die can hear its own message through the residual echo while the far

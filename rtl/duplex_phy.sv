@@ -93,53 +93,51 @@ module duplex_phy #(
         .state(train_state), .side_b(side_b), .word(train_word), .next(train_after)
     );
 
+    // Held outside the steps that send it, which keeps simulation quiet
     always_ff @(posedge clk_word or negedge rst_word_n) begin
-        if (!rst_word_n) begin
-            train_state <= 7'h7f;
-            train_sent <= '0;
-        end else begin
-            // Held outside the steps that send it, which keeps simulation quiet
-            if (tx_mode == TX_TRAIN) begin
-                train_state <= train_after;
-                train_sent <= {train_sent[(HISTORY-1)*16-1:0], train_word};
-            end
-        end
+        if (!rst_word_n)               train_state <= 7'h7f;
+        else if (tx_mode == TX_TRAIN) train_state <= train_after;
     end
+
+    // The history shifts on every word, so it fills with known bits within HISTORY words of
+    // the clock starting and a search's settling time covers the words before it
+    always_ff @(posedge clk_word) train_sent <= {train_sent[(HISTORY-1)*16-1:0], train_word};
 
     // Sent bits around the received word, oldest first. A lag_base of 0 is taken as 1.
     wire [4:0]        base = lag_base == '0 ? 5'd1 : {1'b0, lag_base};
     // Held with the received words inside the correlators, so both move only during searches
     logic [WINDOW-1:0] sent_window;
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
-        if (!rst_word_n) sent_window <= '0;
-        else if (measure) sent_window <= {train_sent[(base - 5'd1)*16], train_sent[base*16 +: 16],
+    always_ff @(posedge clk_word) begin
+        if (measure) sent_window <= {train_sent[(base - 5'd1)*16], train_sent[base*16 +: 16],
                                           train_sent[(base + 5'd1)*16 +: 16],
                                           train_sent[(base + 5'd2)*16 +: 16],
                                           train_sent[(base + 5'd3)*16 +: 16],
                                           train_sent[(base + 5'd4)*16 +: 16]};
     end
 
-    // DATA PRBS, ONE STREAM A LOGICAL LANE, RESTARTED AFTER THE START WORD
-    logic [6:0]  data_state [LANES];
-    logic [15:0] data_word [LANES];
-    logic [6:0]  seed_ours [LANES];
-    logic [6:0]  seed_far [LANES];
+    // DATA PRBS, ONE PERIOD FOR EVERY LANE
+    // Lane k's stream starts 8 k bits into the period, so every lane taps one register that
+    // holds a whole period and turns by a word each clock. Ours is loaded with the start word
+    // and the far end's when the checkers load.
+    localparam logic [126:0] PERIOD_A = prbs7_period(1'b0);
+    localparam logic [126:0] PERIOD_B = prbs7_period(1'b1);
+
+    logic [126:0] period_ours, period_far;
+    logic [15:0]  data_word [LANES];
+    logic [15:0]  far_word [LANES];
+
+    always_ff @(posedge clk_word) begin
+        if (tx_mode == TX_DATA && data_phase == DATA_START) period_ours <= side_b ? PERIOD_B : PERIOD_A;
+        else period_ours <= {period_ours[15:0], period_ours[126:16]};
+        if (check_load) period_far <= side_b ? PERIOD_A : PERIOD_B;
+        else            period_far <= {period_far[15:0], period_far[126:16]};
+    end
 
     for (genvar k = 0; k < LANES; k++) begin : g_data
-        localparam logic [6:0] SEED_A = prbs7_seed(8 * k, 1'b0);
-        localparam logic [6:0] SEED_B = prbs7_seed(8 * k, 1'b1);
-        logic [6:0] after;
-
-        prbs7_word u_prbs (.state(data_state[k]), .side_b(side_b), .word(data_word[k]), .next(after));
-
-        assign seed_ours[k] = side_b ? SEED_B : SEED_A;
-        assign seed_far[k] = side_b ? SEED_A : SEED_B;
-
-        always_ff @(posedge clk_word or negedge rst_word_n) begin
-            if (!rst_word_n)                                       data_state[k] <= 7'h7f;
-            else if (tx_mode == TX_DATA && data_phase == DATA_START) data_state[k] <= seed_ours[k];
-            else if (tx_mode == TX_DATA)                            data_state[k] <= after;
+        for (genvar j = 0; j < 16; j++) begin : g_bit
+            assign data_word[k][j] = period_ours[(8 * k + j) % 127];
+            assign far_word[k][j] = period_far[(8 * k + j) % 127];
         end
     end
 
@@ -168,10 +166,7 @@ module duplex_phy #(
             endcase
         end
 
-        always_ff @(posedge clk_word or negedge rst_word_n) begin
-            if (!rst_word_n) tx_words[p*16 +: 16] <= '0;
-            else             tx_words[p*16 +: 16] <= word;
-        end
+        always_ff @(posedge clk_word) tx_words[p*16 +: 16] <= word;
     end
 
     always_ff @(posedge clk_word or negedge rst_word_n) begin
@@ -179,9 +174,12 @@ module duplex_phy #(
         else             word_toggle <= ~word_toggle;
     end
 
+    // The idle flags leave with the bytes they belong to
+    logic [LANES-1:0] idle_code;
+
     tx_serialiser #(.LANES(LANES)) u_tx (
         .clk_ser(clk_ser), .rst_n(rst_ser_n), .word_toggle(word_toggle), .words(tx_words),
-        .tx_d(tx_d)
+        .idle(idle_code), .tx_d(tx_d), .tx_idle(tx_idle)
     );
 
     // RECEIVE INTO THE WORD CLOCK
@@ -198,7 +196,9 @@ module duplex_phy #(
     reset_sync #(.STAGES(6)) u_reset_late (.clk(rx_clk2g), .rst_n(rst_rx_n), .rst_sync_n(rst_late_n));
     reset_sync u_reset_half (.clk(rx_half), .rst_n(rst_late_n), .rst_sync_n(rst_half_n));
 
-    async_fifo #(.WIDTH(LANES*16), .DEPTH(8), .PRIME(2)) u_fifo (
+    // The two clocks share one frequency. Primed at one entry, the FIFO is read at most two
+    // entries behind the pointer it has seen, so four entries leave a word of margin either side.
+    async_fifo #(.WIDTH(LANES*16), .DEPTH(4), .PRIME(1)) u_fifo (
         .write_clk(rx_half), .write_rst_n(rst_half_n), .write_en(1'b1), .write_data(rx_words),
         .read_clk(clk_word), .read_rst_n(rst_word_n), .read_data(raw), .read_valid(raw_valid)
     );
@@ -213,12 +213,21 @@ module duplex_phy #(
     logic [LANES*6-1:0]  bal_next, dsk_next;
     logic [LANES*32-1:0] lane_sig, lane_errors, lane_align_info, logical_errors;
     logic [LANES-1:0]    lane_started, lane_start_now;
+    logic [LANES*5-1:0]  levels;
+    logic                counted;
+
+    // A dwell's word count is the same on every lane, and only whether it is zero is used
+    always_ff @(posedge clk_word) begin
+        if (acc_clear)       counted <= 1'b0;
+        else if (acc_enable) counted <= 1'b1;
+    end
 
     for (genvar p = 0; p < LANES; p++) begin : g_lane
         logic [LAG_BITS-1:0] lag;
-        logic [13:0]         agree, runs, ones, breaks;
-        logic [12:0]         ones_a, ones_b;
-        logic [9:0]          words;
+        logic signed [13:0]  corr;
+        logic [12:0]         runs;
+        logic signed [11:0]  lean_a, lean_b;
+        logic                saw_one, saw_zero, broken;
         logic [1:0]          kind, stuck;
         logic [5:0]          sig_lag, sig_dsk;
         logic signed [9:0]   sig_corr;
@@ -231,19 +240,19 @@ module duplex_phy #(
         wire  [4:0]          logical = (spare_active && p == SPARE) ? spare_lane : 5'(p);
 
         lane_corr u_corr (
-            .clk(clk_word), .rst_n(rst_word_n), .side_b(side_b), .raw(raw[p*16 +: 16]),
-            .sent(sent_window), .lag(lag), .active(measure), .every_bit(probing),
-            .clear(acc_clear), .enable(acc_enable),
-            .agree(agree), .runs(runs), .ones_a(ones_a), .ones_b(ones_b), .ones(ones),
-            .words(words), .breaks(breaks)
+            .clk(clk_word), .side_b(side_b), .raw(raw[p*16 +: 16]),
+            .sent(sent_window), .lag(lag), .every_bit(probing),
+            .clear(acc_clear), .enable(acc_enable), .level(levels[p*5 +: 5]),
+            .corr(corr), .runs(runs), .lean_a(lean_a), .lean_b(lean_b), .saw_one(saw_one),
+            .saw_zero(saw_zero), .broken(broken)
         );
 
         lane_train u_train (
             .clk(clk_word), .rst_n(rst_word_n),
             .op(op), .op_step(op_step), .op_code(op_code), .lag_select(lag_select),
             .sweep_lag(sweep_lag), .deskew_on(!fault_union[p]), .lag(lag),
-            .agree(agree), .runs(runs), .ones_a(ones_a), .ones_b(ones_b), .ones(ones),
-            .words(words), .breaks(breaks),
+            .corr(corr), .runs(runs), .lean_a(lean_a), .lean_b(lean_b), .saw_one(saw_one),
+            .saw_zero(saw_zero), .broken(broken), .counted(counted),
             .ofs_a(ofs_a[p*7 +: 7]), .ofs_b(ofs_b[p*7 +: 7]), .bal(bal[p*6 +: 6]),
             .ofs_a_write(ofs_a_write[p]), .ofs_b_write(ofs_b_write[p]), .bal_write(bal_write[p]),
             .dsk_write(dsk_write[p]),
@@ -263,8 +272,8 @@ module duplex_phy #(
         );
 
         prbs7_check u_check (
-            .clk(clk_word), .rst_n(rst_word_n), .far_b(!side_b), .load(check_load),
-            .seed(seed_far[logical]), .run(check_run && !fault_union[p]), .word(aligned),
+            .clk(clk_word), .rst_n(rst_word_n), .load(check_load),
+            .expected(far_word[logical]), .run(check_run && !fault_union[p]), .word(aligned),
             .clear(clear_errors), .errors(lane_errors[p*32 +: 32])
         );
 
@@ -290,7 +299,7 @@ module duplex_phy #(
     );
 
     beacon_rx #(.LANES(LANES), .SYMBOL(BEACON_SYMBOL)) u_beacon_rx (
-        .clk(clk_word), .rst_n(rst_word_n), .raw(raw), .valid(heard), .kind(heard_kind),
+        .clk(clk_word), .rst_n(rst_word_n), .levels(levels), .valid(heard), .kind(heard_kind),
         .count(heard_count), .map(heard_map), .edges(heard_edges)
     );
 
@@ -351,7 +360,7 @@ module duplex_phy #(
         .lag_count(lag_count), .timeout(timeout),
         .zq_up(zq_up), .zq_dn(zq_dn), .zq_up_write(zq_up_write), .zq_dn_write(zq_dn_write),
         .zq_next(zq_next),
-        .ofs_a(ofs_a), .ofs_b(ofs_b), .bal(bal), .dsk(dsk), .tx_idle(tx_idle),
+        .ofs_a(ofs_a), .ofs_b(ofs_b), .bal(bal), .dsk(dsk), .tx_idle(idle_code),
         .ofs_a_write(ofs_a_write), .ofs_b_write(ofs_b_write), .bal_write(bal_write),
         .dsk_write(dsk_write), .ofs_a_next(ofs_a_next), .ofs_b_next(ofs_b_next),
         .bal_next(bal_next), .dsk_next(dsk_next),

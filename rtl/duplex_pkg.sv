@@ -79,6 +79,18 @@ package duplex_pkg;
         return s;
     endfunction
 
+    // One period from the all-ones state, earliest bit in bit 0
+    function automatic logic [126:0] prbs7_period(input logic side_b);
+        logic [6:0]   s;
+        logic [126:0] bits;
+        s = 7'h7f;
+        for (int i = 0; i < 127; i++) begin
+            s = {s[5:0], side_b ? (s[6] ^ s[0]) : (s[6] ^ s[5])};
+            bits[i] = s[0];
+        end
+        return bits;
+    endfunction
+
     // Bits of a received word that break the far end's recurrence, given the seven bits before it
     function automatic logic [15:0] prbs7_breaks(input logic [15:0] word, input logic [6:0] tail,
                                                  input logic far_b);

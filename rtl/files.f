@@ -1,6 +1,8 @@
 rtl/duplex_pkg.sv
 rtl/duplex_regs_pkg.sv
 rtl/reset_sync.sv
+rtl/cells/BUFx4f_ASAP7_75t_R.sv
+rtl/clock_buffer.sv
 rtl/tx_serialiser.sv
 rtl/rx_deserialiser.sv
 rtl/async_fifo.sv

@@ -19,20 +19,18 @@ module lane_align (
     logic [15:0] last, slipped, delayed [3];
     logic        hits, wait_slip;
 
-    wire [31:0] pair = {raw, last};
+    // Slip into the pair of words, largest step first
+    wire [22:0] by_8 = slip[3] ? {raw[14:0], last[15:8]} : {raw[6:0], last};
+    wire [18:0] by_4 = slip[2] ? by_8[22:4] : by_8[18:0];
+    wire [16:0] by_2 = slip[1] ? by_4[18:2] : by_4[16:0];
+    wire [15:0] by_1 = slip[0] ? by_2[16:1] : by_2[15:0];
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            last <= '0;
-            slipped <= '0;
-            for (int i = 0; i < 3; i++) delayed[i] <= '0;
-        end else begin
-            last <= raw;
-            slipped <= pair[{1'b0, slip} +: 16];
-            delayed[0] <= slipped;
-            delayed[1] <= delayed[0];
-            delayed[2] <= delayed[1];
-        end
+    always_ff @(posedge clk) begin
+        last <= raw;
+        slipped <= by_1;
+        delayed[0] <= slipped;
+        delayed[1] <= delayed[0];
+        delayed[2] <= delayed[1];
     end
 
     assign start_now = enable && locked && !started && slipped == START;

@@ -13,13 +13,14 @@ module lane_train (
     output logic [duplex_pkg::LAG_BITS-1:0] lag,
 
     // counts over the last dwell
-    input  logic [13:0]                   agree,
-    input  logic [13:0]                   runs,
-    input  logic [12:0]                   ones_a,
-    input  logic [12:0]                   ones_b,
-    input  logic [13:0]                   ones,
-    input  logic [9:0]                    words,
-    input  logic [13:0]                   breaks,
+    input  logic signed [13:0]            corr,
+    input  logic [12:0]                   runs,
+    input  logic signed [11:0]            lean_a,
+    input  logic signed [11:0]            lean_b,
+    input  logic                          saw_one,
+    input  logic                          saw_zero,
+    input  logic                          broken,
+    input  logic                          counted,     // the dwell took a word
 
     // codes in the register block, and writes to them
     input  logic [6:0]                    ofs_a,
@@ -57,21 +58,15 @@ module lane_train (
     localparam logic signed [7:0] SIG_MOVE = 8'sd17;   // about 40 mV of offset
 
     // DECISIONS FROM THE COUNTS
-    wire signed [15:0] corr = $signed({1'b0, agree, 1'b0}) - $signed({2'b00, runs});
-    wire        [15:0] corr_size = corr < 0 ? 16'(-corr) : 16'(corr);
-    wire               ofs_a_up = {ones_a, 1'b0} > {1'b0, words, 3'b0};
-    wire               ofs_b_up = {ones_b, 1'b0} > {1'b0, words, 3'b0};
-    wire               bal_up = {agree, 1'b0} > {1'b0, runs};
-    wire               all_zero = ones == '0;
-    wire               all_one = ones == {words, 4'b0};
-    wire               clean = breaks == '0 && words != '0;
+    wire        [13:0] corr_size = corr < 0 ? 14'(-corr) : 14'(corr);
+    wire               ofs_a_up = lean_a > 0;
+    wire               ofs_b_up = lean_b > 0;
+    wire               bal_up = corr > 0;
+    wire               all_zero = !saw_one;
+    wire               all_one = !saw_zero;
+    wire               clean = !broken && counted;
+    wire               decisive = {2'b00, corr_size, 2'b00} >= 18'(runs) * 3 && runs >= 13'd8;
 
-    function automatic logic decisive(input logic [15:0] size, input logic [13:0] count);
-        return {size, 2'b00} >= 18'(count) * 3 && count >= 14'd8;
-    endfunction
-
-    wire signed [7:0] ofs_a_value = ofs_value(ofs_a);
-    wire signed [7:0] ofs_b_value = ofs_value(ofs_b);
     wire signed [7:0] step = $signed({2'b00, op_step});
     wire signed [7:0] bal_value = $signed({{2{bal[5]}}, bal});
 
@@ -80,14 +75,15 @@ module lane_train (
     endfunction
 
     // SIGNATURE STATE
-    logic signed [15:0] best_corr, low_corr;
-    logic        [13:0] best_runs, low_runs;
+    // The signature's decisive test is taken when a count is stored, so only its outcome is kept
+    logic signed [13:0] best_corr;
+    logic         [7:0] best_runs;                // saturates
+    logic               best_decisive, low_decisive;
     logic         [5:0] echo_lag;
-    logic signed [15:0] echo_corr;
+    logic signed [13:0] echo_corr;
     logic         [6:0] saved_a, saved_b;
     logic               up_zero, up_one, down_zero, down_one;
-    wire          [15:0] best_size = best_corr < 0 ? 16'(-best_corr) : 16'(best_corr);
-    wire          [15:0] low_size = low_corr < 0 ? 16'(-low_corr) : 16'(low_corr);
+    wire          [13:0] best_size = best_corr < 0 ? 14'(-best_corr) : 14'(best_corr);
 
     // DESKEW WINDOW
     logic       in_run, run_cut;
@@ -107,35 +103,50 @@ module lane_train (
         endcase
     end
 
+    // ONE ADDER A TRIM
+    // The signature's step down starts from the saved codes
+    wire [6:0]         ofs_a_from = op == OP_SIG_DOWN ? saved_a : ofs_a;
+    wire [6:0]         ofs_b_from = op == OP_SIG_DOWN ? saved_b : ofs_b;
+    logic signed [7:0] ofs_a_move, ofs_b_move;
+
+    always_comb begin
+        case (op)
+            OP_SIG_UP: begin
+                ofs_a_move = SIG_MOVE;
+                ofs_b_move = SIG_MOVE;
+            end
+            OP_SIG_DOWN: begin
+                ofs_a_move = -SIG_MOVE;
+                ofs_b_move = -SIG_MOVE;
+            end
+            default: begin
+                ofs_a_move = ofs_a_up ? step : -step;
+                ofs_b_move = ofs_b_up ? step : -step;
+            end
+        endcase
+    end
+
+    wire [6:0] ofs_a_moved = ofs_code(ofs_value(ofs_a_from) + ofs_a_move);
+    wire [6:0] ofs_b_moved = ofs_code(ofs_value(ofs_b_from) + ofs_b_move);
+    wire [5:0] bal_moved = bal_code(bal_value + (bal_up ? step : -step));
+
+    // WRITES AND RESULTS
+    // Only what the registers show or the sequencer reads is reset
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ofs_a_write <= 1'b0;
             ofs_b_write <= 1'b0;
             bal_write <= 1'b0;
             dsk_write <= 1'b0;
-            ofs_a_next <= '0;
-            ofs_b_next <= '0;
-            bal_next <= '0;
-            dsk_next <= '0;
             best_corr <= '0;
             best_runs <= '0;
-            low_corr <= '0;
-            low_runs <= '0;
-            echo_lag <= '0;
-            echo_corr <= '0;
             sig_lag <= '0;
             sig_dsk <= '0;
-            saved_a <= '0;
-            saved_b <= '0;
             up_zero <= 1'b0;
             up_one <= 1'b0;
             down_zero <= 1'b0;
             down_one <= 1'b0;
             kind <= KIND_NONE;
-            in_run <= 1'b0;
-            run_cut <= 1'b0;
-            run_start <= '0;
-            best_start <= '0;
             best_length <= '0;
             range_ofs_a <= 1'b0;
             range_ofs_b <= 1'b0;
@@ -155,11 +166,8 @@ module lane_train (
                     kind <= KIND_NONE;
                     best_corr <= '0;
                     best_runs <= '0;
-                    low_corr <= '0;
-                    low_runs <= '0;
                     sig_lag <= '0;
                     sig_dsk <= '0;
-                    echo_lag <= '0;
                     up_zero <= 1'b0;
                     up_one <= 1'b0;
                     down_zero <= 1'b0;
@@ -173,44 +181,25 @@ module lane_train (
 
                 // STEP 2, OFFSETS
                 OP_OFS_ZERO: begin
-                    ofs_a_next <= '0;
-                    ofs_b_next <= '0;
                     ofs_a_write <= 1'b1;
                     ofs_b_write <= 1'b1;
                 end
                 OP_OFS_DECIDE: begin
                     if (op_step != '0) begin
-                        ofs_a_next <= ofs_code(ofs_a_up ? ofs_a_value + step : ofs_a_value - step);
-                        ofs_b_next <= ofs_code(ofs_b_up ? ofs_b_value + step : ofs_b_value - step);
                         ofs_a_write <= 1'b1;
                         ofs_b_write <= 1'b1;
                     end else begin
-                        range_ofs_a <= ofs_a_up ? ofs_a_value == 63 : ofs_a_value == -63;
-                        range_ofs_b <= ofs_b_up ? ofs_b_value == 63 : ofs_b_value == -63;
+                        range_ofs_a <= ofs_a == (ofs_a_up ? 7'h7f : 7'h3f);    // +63 or -63
+                        range_ofs_b <= ofs_b == (ofs_b_up ? 7'h7f : 7'h3f);
                         high_ofs_a <= ofs_a_up;
                         high_ofs_b <= ofs_b_up;
                     end
                 end
 
                 // STEP 3, BALANCE
-                // The probe counts every bit, so the largest agreement marks the bit the slicer
-                // follows, and the balance then counts run bits around exactly that bit
-                OP_PROBE_START: begin
-                    bal_next <= 6'b100000;
-                    bal_write <= 1'b1;
-                    echo_corr <= 16'sh8000;
-                end
-                OP_PROBE_LAG: if (corr > echo_corr) begin
-                    echo_corr <= corr;
-                    echo_lag <= op_code;
-                end
-                OP_BAL_ZERO: begin
-                    bal_next <= '0;
-                    bal_write <= 1'b1;
-                end
+                OP_PROBE_START, OP_BAL_ZERO: bal_write <= 1'b1;
                 OP_BAL_DECIDE: begin
                     if (op_step != '0) begin
-                        bal_next <= bal_code(bal_up ? bal_value + step : bal_value - step);
                         bal_write <= 1'b1;
                     end else begin
                         range_bal <= bal_up ? bal_value == 31 : bal_value == -32;
@@ -220,13 +209,8 @@ module lane_train (
 
                 // STEP 4, SIGNATURE
                 OP_SIG_UP: begin
-                    saved_a <= ofs_a;
-                    saved_b <= ofs_b;
-                    ofs_a_next <= ofs_code(ofs_a_value + SIG_MOVE);
-                    ofs_b_next <= ofs_code(ofs_b_value + SIG_MOVE);
                     ofs_a_write <= 1'b1;
                     ofs_b_write <= 1'b1;
-                    dsk_next <= 6'd32;
                     dsk_write <= 1'b1;
                     sig_dsk <= 6'd32;
                     best_corr <= '0;
@@ -238,37 +222,25 @@ module lane_train (
                 OP_SIG_LAG, OP_SIG_DSK_EVAL: begin
                     if (corr_size > best_size) begin
                         best_corr <= corr;
-                        best_runs <= runs;
+                        best_runs <= runs > 13'd255 ? 8'd255 : 8'(runs);
                         if (op == OP_SIG_LAG) sig_lag <= op_code;
                         else                  sig_dsk <= op_code;
                     end
                     up_zero <= up_zero & all_zero;
                     up_one <= up_one & all_one;
                 end
-                OP_SIG_DSK_SET: begin
-                    dsk_next <= op_code;
-                    dsk_write <= 1'b1;
-                end
-                OP_SIG_DOWN: begin
-                    ofs_a_next <= ofs_code(ofs_value(saved_a) - SIG_MOVE);
-                    ofs_b_next <= ofs_code(ofs_value(saved_b) - SIG_MOVE);
-                    ofs_a_write <= 1'b1;
-                    ofs_b_write <= 1'b1;
-                    dsk_next <= sig_dsk;
+                OP_SIG_DSK_SET, OP_SIG_DOWN: begin
+                    ofs_a_write <= op == OP_SIG_DOWN;
+                    ofs_b_write <= op == OP_SIG_DOWN;
                     dsk_write <= 1'b1;
                 end
                 OP_SIG_LOW_EVAL: begin
-                    low_corr <= corr;
-                    low_runs <= runs;
                     down_zero <= all_zero;
                     down_one <= all_one;
                 end
                 OP_SIG_DONE: begin
-                    ofs_a_next <= saved_a;
-                    ofs_b_next <= saved_b;
                     ofs_a_write <= 1'b1;
                     ofs_b_write <= 1'b1;
-                    dsk_next <= 6'd32;
                     dsk_write <= 1'b1;
                     // A rail holds both slicers, so one slicer out of trim is a range failure
                     if ((up_zero && down_zero) || (up_one && down_one)
@@ -276,40 +248,22 @@ module lane_train (
                         kind <= KIND_RAIL;
                     // Our own data in both settings is a fault whatever its sign, because the
                     // slicer can read the reflection or an over-strong replica by phase
-                    else if (decisive(best_size, best_runs) && decisive(low_size, low_runs))
-                        kind <= best_corr[15] ? KIND_SHORT : KIND_OPEN;
+                    else if (best_decisive && low_decisive)
+                        kind <= best_corr[13] ? KIND_SHORT : KIND_OPEN;
                     else
                         kind <= KIND_NONE;
                 end
 
                 // STEP 5, DESKEW
                 OP_DSK_START: begin
-                    in_run <= 1'b0;
-                    run_cut <= 1'b0;
                     best_length <= '0;
-                    best_start <= '0;
-                    dsk_next <= '0;
                     dsk_write <= deskew_on;
                 end
                 OP_DSK_EVAL: begin
-                    if (clean && !in_run) begin
-                        in_run <= op_code != 6'd63;
-                        run_cut <= op_code == 6'd0;
-                        run_start <= op_code;
-                    end else if (clean && op_code == 6'd63) begin
-                        in_run <= 1'b0;
-                    end else if (!clean && in_run) begin
-                        in_run <= 1'b0;
-                        if (!run_cut && length > best_length) begin
-                            best_length <= length;
-                            best_start <= run_start;
-                        end
-                    end
-                    dsk_next <= op_code + 1'b1;
+                    if (!clean && in_run && !run_cut && length > best_length) best_length <= length;
                     dsk_write <= deskew_on && op_code != 6'd63;
                 end
                 OP_DSK_DONE: begin
-                    dsk_next <= best_start + 6'(best_length >> 1);
                     dsk_write <= deskew_on;
                     range_dsk <= deskew_on && best_length == '0;
                 end
@@ -319,10 +273,88 @@ module lane_train (
         end
     end
 
+    // WORKING VALUES
+    always_ff @(posedge clk) begin
+        case (op)
+            OP_CLEAR: begin
+                best_decisive <= 1'b0;
+                low_decisive <= 1'b0;
+                echo_lag <= '0;
+            end
+
+            OP_OFS_ZERO: begin
+                ofs_a_next <= '0;
+                ofs_b_next <= '0;
+            end
+            OP_OFS_DECIDE: begin
+                ofs_a_next <= ofs_a_moved;
+                ofs_b_next <= ofs_b_moved;
+            end
+
+            // The probe counts every bit, so the largest agreement marks the bit the slicer
+            // follows, and the balance then counts run bits around exactly that bit
+            OP_PROBE_START: begin
+                bal_next <= 6'b100000;
+                echo_corr <= 14'sh2000;
+            end
+            OP_PROBE_LAG: if (corr > echo_corr) begin
+                echo_corr <= corr;
+                echo_lag <= op_code;
+            end
+            OP_BAL_ZERO: bal_next <= '0;
+            OP_BAL_DECIDE: bal_next <= bal_moved;
+
+            OP_SIG_UP: begin
+                saved_a <= ofs_a;
+                saved_b <= ofs_b;
+                ofs_a_next <= ofs_a_moved;
+                ofs_b_next <= ofs_b_moved;
+                dsk_next <= 6'd32;
+                best_decisive <= 1'b0;
+            end
+            OP_SIG_LAG, OP_SIG_DSK_EVAL: if (corr_size > best_size) best_decisive <= decisive;
+            OP_SIG_DSK_SET: dsk_next <= op_code;
+            OP_SIG_DOWN: begin
+                ofs_a_next <= ofs_a_moved;
+                ofs_b_next <= ofs_b_moved;
+                dsk_next <= sig_dsk;
+            end
+            OP_SIG_LOW_EVAL: low_decisive <= decisive;
+            OP_SIG_DONE: begin
+                ofs_a_next <= saved_a;
+                ofs_b_next <= saved_b;
+                dsk_next <= 6'd32;
+            end
+
+            OP_DSK_START: begin
+                in_run <= 1'b0;
+                run_cut <= 1'b0;
+                best_start <= '0;
+                dsk_next <= '0;
+            end
+            OP_DSK_EVAL: begin
+                if (clean && !in_run) begin
+                    in_run <= op_code != 6'd63;
+                    run_cut <= op_code == 6'd0;
+                    run_start <= op_code;
+                end else if (clean && op_code == 6'd63) begin
+                    in_run <= 1'b0;
+                end else if (!clean && in_run) begin
+                    in_run <= 1'b0;
+                    if (!run_cut && length > best_length) best_start <= run_start;
+                end
+                dsk_next <= op_code + 1'b1;
+            end
+            OP_DSK_DONE: dsk_next <= best_start + 6'(best_length >> 1);
+
+            default: ;
+        endcase
+    end
+
     // OUTPUTS
     assign fault = kind != KIND_NONE;
     assign sig_corr = best_corr > 511 ? 10'sd511 : (best_corr < -512 ? -10'sd512 : 10'(best_corr));
-    assign sig_runs = best_runs > 255 ? 8'd255 : 8'(best_runs);
+    assign sig_runs = best_runs;
     assign stuck = {up_one & down_one, up_zero & down_zero};
     assign window = best_length;
     assign out_of_range = range_ofs_a | range_ofs_b | range_bal | range_dsk;

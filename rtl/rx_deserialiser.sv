@@ -11,6 +11,7 @@ module rx_deserialiser #(
 
     logic [LANES*8-1:0] first;
     logic [LANES*16-1:0] pair;
+    logic               half;
 
     // Any pairing will do: the word boundary is found later by bit slip
     for (genvar lane = 0; lane < LANES; lane++) begin : g_lane
@@ -20,15 +21,16 @@ module rx_deserialiser #(
     // The halved clock rises one 2 GHz cycle after the words change, so the words are
     // captured half a word period after they settle.
     always_ff @(posedge rx_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            rx_half <= 1'b0;
-            first <= '0;
-            words <= '0;
-        end else begin
-            rx_half <= ~rx_half;
-            if (!rx_half) first <= rx_d;
-            else          words <= pair;
-        end
+        if (!rst_n) half <= 1'b0;
+        else        half <= ~half;
     end
+
+    always_ff @(posedge rx_clk) begin
+        if (!half) first <= rx_d;
+        else       words <= pair;
+    end
+
+    // The flow declares the halved clock on this cell's output
+    clock_buffer u_half_buffer (.clk_in(half), .clk_out(rx_half));
 
 endmodule

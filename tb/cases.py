@@ -91,7 +91,9 @@ class Case:
                                   offset_a_mv=offsets[die, lane, 0], offset_b_mv=offsets[die, lane, 1],
                                   skew_s=skews[die, lane], fault=faults[die][lane])
                         for lane in range(lanes)] for die in (0, 1)]
+        # Lowest latency at the bit phase (8 of 16) and lag window that the cases were set for
         base = min_latency(block)
+        base += (8 - base) % 16
         ends = [[LaneEnd(self.models[die][lane], phases[lane], base + int(extra[die, lane]))
                  for lane in range(lanes)] for die in (0, 1)]
         self.link = Link(ends[0], ends[1], self.train_cycles + self.check_cycles + 4000,
@@ -253,6 +255,36 @@ class Checks:
             self.figures[f"bench_errors_{name}"] = total
             self.figures[f"bench_bits_{name}"] = compared
 
+    def frames_whole(self):
+        """Every in-band frame that a die's logic sent whole on a lane reached the pad with its
+        last symbol whole. A frame that the sequencer left early, once the far end had answered,
+        is not a whole frame and is passed over."""
+        link = self.case.link
+        symbols = 8 + 2 * (5 + self.case.lanes)
+        length = symbols * SYMBOL_BITS
+        for die in (0, 1):
+            name = self.die_name(die)
+            frames = cut = 0
+            detail = ""
+            for lane in range(self.case.lanes):
+                sent = link.sent(die, lane)
+                for start in frame_starts(sent):
+                    if start + length > sent.size:
+                        continue
+                    rows = sent[start:start + length].reshape(symbols, SYMBOL_BITS)
+                    levels = rows[:, 0]
+                    if not (np.all(rows == levels[:, None]) and np.all(levels[8::2] != levels[9::2])):
+                        continue
+                    frames += 1
+                    driven = link.driving(die, lane, np.arange(start + length - SYMBOL_BITS, start + length))
+                    if not driven.all():
+                        cut += 1
+                        detail = detail or (f"lane {lane}, frame from bit {start}: {int((~driven).sum())} of "
+                                            f"{SYMBOL_BITS} bits idle")
+            self.expect(f"die {name} sends every frame's last symbol whole", frames > 0 and cut == 0,
+                        f"{cut} of {frames} frames cut" + (f", first {detail}" if detail else ""))
+            self.figures[f"frames_{name}"] = frames
+
     # Trained codes against the model
     def codes_near_nulls(self, dies=(0, 1), lanes=None, dsk="lane0"):
         lanes = range(self.case.lanes - 1) if lanes is None else lanes
@@ -298,6 +330,31 @@ class Checks:
                                 f"code {codes['dsk']}, window {window}")
             for key, value in worst.items():
                 self.figures[f"worst_{key}_miss_{name}"] = value
+
+
+# IN-BAND FRAMES
+SYMBOL_BITS = 64  # BEACON_SYMBOL words of 16 bits
+SYNC = (1, 1, 1, 0, 0, 0, 1, 0)
+
+
+def frame_starts(sent):
+    """First bits of the in-band frames in a sent stream, found by their sync. The sync's
+    leading ones can merge with the symbol before it and its last zero with the one after, so
+    the match asks for the exact runs in between: three zero symbols and one one symbol."""
+    bits = np.asarray(sent, dtype=np.int8)
+    if bits.size < 2:
+        return []
+    edges = np.flatnonzero(np.diff(bits)) + 1
+    starts = np.concatenate(([0], edges))
+    lengths = np.diff(np.concatenate((starts, [bits.size])))
+    values = bits[starts]
+    found = []
+    for index in range(1, len(starts) - 2):
+        if (values[index] == 0 and lengths[index] == 3 * SYMBOL_BITS
+                and lengths[index - 1] >= 3 * SYMBOL_BITS and lengths[index + 1] == SYMBOL_BITS
+                and lengths[index + 2] >= SYMBOL_BITS):
+            found.append(int(starts[index] - 3 * SYMBOL_BITS))
+    return found
 
 
 # CASE CHECKS
@@ -391,6 +448,7 @@ def check_start_phases(check):
                      f"phases {sorted(phases)}")
         check.expect(f"die {name} slips follow the latencies", len(set(spread)) == 1,
                      f"slip - latency + offset mod 16: {spread}")
+    check.frames_whole()
 
 
 def check_balance(check):

@@ -6,12 +6,19 @@ from tb.checks import CheckError
 PROBE = 35  # bits a lane in the pair's probe vector
 FUTURE = 6  # later bits that can still reach a sample: deskew delay and skew under 6 UI
 HISTORY = 24  # earlier bits given to the model with each sample
+# A bit reaches the pad through the analog serialiser (590 ps from its 2 GHz edge to the first
+# bit at tt in the lane bench, so the bit's centre is about 10 bits on), while tx_idle acts on
+# the driver at once. A bit is therefore driven or idle by the die's idle 10 bits after it.
+PAD_DELAY = 10
+# Bits held back from the newest before a sample is decided: its idle and the far end's next
+# bit, rounded up to even, because slicer A takes the even samples of the model's window
+AHEAD = max(FUTURE, PAD_DELAY + 2)
 
 
 def min_latency(block):
     """Fewest bits from sample to receive word when the model is asked, and the receive words
     are made, once every `block` cycles."""
-    return 8 * block + FUTURE + 2
+    return 8 * block + AHEAD + 2
 
 
 def parse_status(value):
@@ -44,7 +51,7 @@ class Link:
         if len(ends_a) != len(ends_b):
             raise CheckError("both dies need the same lane count")
         self.block = int(block)
-        self.window = HISTORY + 8 * self.block + FUTURE
+        self.window = HISTORY + 8 * self.block + AHEAD
         for end in list(ends_a) + list(ends_b):
             if end.latency < min_latency(self.block):
                 raise CheckError(f"latency {end.latency} is below the bench's minimum of "
@@ -167,14 +174,14 @@ class Link:
             for lane, end in enumerate(self.ends[die]):
                 stop = known - 1 - end.shift
                 first = stop - width
-                new = self.pad + stop - FUTURE - fresh
+                new = self.pad + stop - AHEAD - fresh
                 if steady[die, lane] and steady[far, lane]:
                     states = [(not self.idle[die, lane, k], not self.idle[far, lane, k], slice(None))]
                 else:
                     # A sample reads bits within two of its own number, so it takes that bit's states
-                    samples = np.arange(stop - FUTURE - fresh, stop - FUTURE)
-                    ours = self._driving(die, lane, samples)
-                    theirs = self._driving(far, lane, samples + die)
+                    samples = np.arange(stop - AHEAD - fresh, stop - AHEAD)
+                    ours = self.driving(die, lane, samples)
+                    theirs = self.driving(far, lane, samples + die)
                     states = [(our_on, far_on, (ours == our_on) & (theirs == far_on))
                               for our_on, far_on in sorted(set(zip(ours.tolist(), theirs.tolist())))]
                 for our_on, far_on, chosen in states:
@@ -182,11 +189,11 @@ class Link:
                     far_bits = self._window(far, lane, first + die, stop + die) if far_on else None
                     decided = end.model.slicer_bits(our, far_bits, codes[die][lane], end.far_phase_s, count=width)
                     self.decided[die, lane, new:new + fresh][chosen] = \
-                        decided[width - FUTURE - fresh:width - FUTURE][chosen]
+                        decided[width - AHEAD - fresh:width - AHEAD][chosen]
 
-    def _driving(self, die, lane, bits):
-        """True for each bit that left while the die's driver on the lane was not idle."""
-        cycles = np.floor_divide(bits, 8)
+    def driving(self, die, lane, bits):
+        """True for each bit that reached the pad while the die's driver on the lane was not idle."""
+        cycles = np.floor_divide(np.asarray(bits) + PAD_DELAY, 8)
         inside = (cycles >= 0) & (cycles < self.capacity)
         return inside & ~self.idle[die, lane, np.clip(cycles, 0, self.capacity - 1)]
 
@@ -199,5 +206,5 @@ class Link:
 
     def received(self, die, lane, first_cycle=0):
         """Slicer decisions of the die on the lane, by sample, before the receive latency."""
-        stop = max(8 * (self.cycle - self.block) - FUTURE - 1, 8 * first_cycle)
+        stop = max(8 * (self.cycle - self.block) - AHEAD - 1, 8 * first_cycle)
         return self.decided[die, lane, self.pad + 8 * first_cycle:self.pad + stop]

@@ -9,8 +9,9 @@ from tb.checks import CheckError
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "duplex_pair"
 
-# The bench's receive latency is 72 to 87 bits (the model is asked every 8 cycles), so the lag
-# window starts 8 words back and a code change needs 18 words to reach the counts. A state
+# The bench's receive latency is 88 to 103 bits (the model is asked every 8 cycles and reads
+# each bit's idle 10 bits on) and the receive FIFO adds one word, so the lag window starts 8
+# words back and a code change needs 18 words to reach the counts. A state
 # times out after 6000 words, which covers side B's wait through a 1 us reset skew and side A's
 # steps 1 to 4. The signature dwells 8 words a lag, for about 30 run bits, and the model's
 # impedance comparison is noise-free, so 4 words a decision will do.

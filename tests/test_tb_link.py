@@ -3,7 +3,7 @@ import pytest
 
 from model.lane import UI
 from tb.checks import CheckError
-from tb.link import PROBE, LaneEnd, Link, min_latency
+from tb.link import PAD_DELAY, PROBE, LaneEnd, Link, min_latency
 
 
 class Echo:
@@ -82,15 +82,15 @@ def test_echo_arrives_after_the_latency(block, latency):
 
 
 def test_far_bits_reach_the_other_die():
-    link = pair([Echo(source="far")], [Echo(source="far")], [[20], [21]])
+    link = pair([Echo(source="far")], [Echo(source="far")], [[26], [27]])
     data = streams(1, 60)
     out = run(link, data, 60)
     # Die B's far bit n is die A's bit n + 1; the last cycle's far bit is not known yet
-    assert np.array_equal(out[0, 0, 20:], data[1][0][:-20])
-    assert np.array_equal(out[1, 0, 21:-1], data[0][0][1:-21])
+    assert np.array_equal(out[0, 0, 26:], data[1][0][:-26])
+    assert np.array_equal(out[1, 0, 27:-1], data[0][0][1:-27])
 
 
-@pytest.mark.parametrize("latency", [16, 17, 20, 21])
+@pytest.mark.parametrize("latency", [22, 23, 26, 27])
 def test_slicer_a_lands_on_odd_bits(latency):
     # Slicer B inverts: every received error must sit on an even bit
     link = pair([Echo(invert_b=True)], [Echo()], [[latency], [latency]])
@@ -119,8 +119,22 @@ def test_driver_starts_and_stops_inside_a_block():
         words = link.step(probe(1, [bytes_[0]], [0]), probe(1, [bytes_[1]], [int(not driving[k])]))
         out[8 * k:8 * k + 8] = (words[0] >> np.arange(8)) & 1
     latency = min_latency(8)
-    expected = np.where(np.repeat(driving, 8), data[1][0], 0)
+    # A bit is driven by the idle of the cycle in which it reaches the pad
+    at_pad = np.repeat(driving + [False, False], 8)[PAD_DELAY:PAD_DELAY + 8 * 64]
+    expected = np.where(at_pad, data[1][0], 0)
     assert np.array_equal(out[latency:8 * 56], expected[:8 * 56 - latency])
+    # The last bits launched before idle are cut, and bits launched before the driver starts get out
+    assert not at_pad[8 * 45 - PAD_DELAY] and at_pad[8 * 45 - PAD_DELAY - 1]
+    assert at_pad[8 * 21 - PAD_DELAY] and not at_pad[8 * 21 - PAD_DELAY - 1]
+
+
+def test_driving_reads_the_idle_at_the_pad():
+    link = pair([Echo()], [Echo()], [[min_latency(1)], [min_latency(1)]])
+    link.idle[0, 0, :] = True
+    link.idle[0, 0, 3] = False
+    bits = np.arange(48)
+    driven = np.flatnonzero(link.driving(0, 0, bits))
+    assert driven.tolist() == list(range(24 - PAD_DELAY, 32 - PAD_DELAY))
 
 
 def test_latency_below_the_minimum_fails():
@@ -136,16 +150,16 @@ def test_far_phase_outside_a_ui_fails():
 
 
 def test_flip_reaches_one_bit():
-    link = pair([Echo()], [Echo()], [[20], [20]])
+    link = pair([Echo()], [Echo()], [[26], [26]])
     link.flips[(0, 0)] = {203}
     data = streams(1, 60)
     out = run(link, data, 60)
-    wrong = np.flatnonzero(out[0, 0, 20:] != data[0][0][:-20]) + 20
+    wrong = np.flatnonzero(out[0, 0, 26:] != data[0][0][:-26]) + 26
     assert list(wrong) == [203]
 
 
 def test_probe_fields():
-    link = pair([Echo(), Echo()], [Echo(), Echo()], [[20, 20], [20, 20]])
+    link = pair([Echo(), Echo()], [Echo(), Echo()], [[26, 26], [26, 26]])
     value = (0xA5 | (0x3E << 8) | (0x45 << 14) | (0x05 << 21) | (17 << 28) | (1 << 34)) << PROBE
     link.step(value, 0)
     assert link.codes[0][1] == {"bal": -2, "ofs_a": 5, "ofs_b": -5, "dsk": 17}
@@ -155,7 +169,7 @@ def test_probe_fields():
 
 
 def test_run_outgrowing_capacity_fails():
-    link = pair([Echo()], [Echo()], [[20], [20]])
+    link = pair([Echo()], [Echo()], [[26], [26]])
     link.capacity = 2
     link.step(0, 0)
     link.step(0, 0)
