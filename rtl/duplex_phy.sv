@@ -51,7 +51,7 @@ module duplex_phy #(
     import duplex_regs_pkg::*;
 
     localparam int SPARE = LANES - 1;
-    localparam int HISTORY = 20;
+    localparam int HISTORY = 16;
 
     // RESETS
     logic rst_word_n, rst_ser_n, rst_rx_n, rst_late_n, rst_half_n;
@@ -104,16 +104,19 @@ module duplex_phy #(
     always_ff @(posedge clk_word) train_sent <= {train_sent[(HISTORY-1)*16-1:0], train_word};
 
     // Sent bits around the received word, oldest first. A lag_base of 0 is taken as 1.
-    wire [4:0]        base = lag_base == '0 ? 5'd1 : {1'b0, lag_base};
+    wire [3:0]        base = lag_base == '0 ? 4'd1 : lag_base;
+    wire [15:0]       base_word = train_sent[base*16 +: 16];
+    // Words base + 1 to base + 4 are the base word of the clocks before, so a new lag_base
+    // reaches the whole window four words after it is written.
+    logic [63:0]      base_before;
+
+    always_ff @(posedge clk_word) base_before <= {base_word, base_before[63:16]};
+
     // Held with the received words inside the correlators, so both move only during searches
     logic [WINDOW-1:0] sent_window;
 
     always_ff @(posedge clk_word) begin
-        if (measure) sent_window <= {train_sent[(base - 5'd1)*16], train_sent[base*16 +: 16],
-                                          train_sent[(base + 5'd1)*16 +: 16],
-                                          train_sent[(base + 5'd2)*16 +: 16],
-                                          train_sent[(base + 5'd3)*16 +: 16],
-                                          train_sent[(base + 5'd4)*16 +: 16]};
+        if (measure) sent_window <= {train_sent[(base - 4'd1)*16], base_word, base_before};
     end
 
     // DATA PRBS, ONE PERIOD FOR EVERY LANE
@@ -149,24 +152,23 @@ module duplex_phy #(
     logic [LANES*16-1:0] tx_words;
     logic                word_toggle;
 
+    // Every lane sends the same word outside the PRBS of the data phase
+    logic [15:0] common_word;
+    wire         own_words = tx_mode == TX_DATA && data_phase != DATA_MARKER && data_phase != DATA_START;
+
+    always_comb begin
+        case (tx_mode)
+            TX_BEACON: common_word = {16{beacon_level}};
+            TX_TRAIN:  common_word = train_word;
+            TX_DATA:   common_word = data_phase == DATA_START ? START : MARKER;
+            default:   common_word = '0;
+        endcase
+    end
+
     for (genvar p = 0; p < LANES; p++) begin : g_tx
         wire [4:0] logical = (spare_active && p == SPARE) ? spare_lane : 5'(p);
-        logic [15:0] word;
 
-        always_comb begin
-            case (tx_mode)
-                TX_BEACON: word = {16{beacon_level}};
-                TX_TRAIN:  word = train_word;
-                TX_DATA: case (data_phase)
-                    DATA_MARKER: word = MARKER;
-                    DATA_START:  word = START;
-                    default:     word = data_word[logical];
-                endcase
-                default: word = '0;
-            endcase
-        end
-
-        always_ff @(posedge clk_word) tx_words[p*16 +: 16] <= word;
+        always_ff @(posedge clk_word) tx_words[p*16 +: 16] <= own_words ? data_word[logical] : common_word;
     end
 
     always_ff @(posedge clk_word or negedge rst_word_n) begin
@@ -228,6 +230,7 @@ module duplex_phy #(
         logic [12:0]         runs;
         logic signed [11:0]  lean_a, lean_b;
         logic                saw_one, saw_zero, broken;
+        logic [15:0]         last;
         logic [1:0]          kind, stuck;
         logic [5:0]          sig_lag, sig_dsk;
         logic signed [9:0]   sig_corr;
@@ -240,7 +243,7 @@ module duplex_phy #(
         wire  [4:0]          logical = (spare_active && p == SPARE) ? spare_lane : 5'(p);
 
         lane_corr u_corr (
-            .clk(clk_word), .side_b(side_b), .raw(raw[p*16 +: 16]),
+            .clk(clk_word), .side_b(side_b), .word(last),
             .sent(sent_window), .lag(lag), .every_bit(probing),
             .clear(acc_clear), .enable(acc_enable), .level(levels[p*5 +: 5]),
             .corr(corr), .runs(runs), .lean_a(lean_a), .lean_b(lean_b), .saw_one(saw_one),
@@ -268,7 +271,7 @@ module duplex_phy #(
             .clk(clk_word), .rst_n(rst_word_n), .enable(align_enable), .raw(raw[p*16 +: 16]),
             .settle(align_settle), .locked(locked), .started(lane_started[p]),
             .start_now(lane_start_now[p]), .age(lane_age[p*3 +: 3]), .slip(slip), .delay(delay),
-            .word(aligned)
+            .last(last), .word(aligned)
         );
 
         prbs7_check u_check (

@@ -70,15 +70,6 @@ package duplex_pkg;
         return v > 0 ? {1'b1, v[5:0]} : {1'b0, 6'(-v)};
     endfunction
 
-    // State after count bits from all ones, so a lane's stream starts at that index. The
-    // state holds the last seven bits, newest in bit 0.
-    function automatic logic [6:0] prbs7_seed(input int count, input logic side_b);
-        logic [6:0] s;
-        s = 7'h7f;
-        for (int i = 0; i < count; i++) s = {s[5:0], side_b ? (s[6] ^ s[0]) : (s[6] ^ s[5])};
-        return s;
-    endfunction
-
     // One period from the all-ones state, earliest bit in bit 0
     function automatic logic [126:0] prbs7_period(input logic side_b);
         logic [6:0]   s;

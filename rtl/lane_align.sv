@@ -11,12 +11,13 @@ module lane_align (
     output logic [2:0]  age,             // words since the start word, 4 and over saturate
     output logic [3:0]  slip,
     output logic [1:0]  delay,
+    output logic [15:0] last,            // raw word of the clock before
     output logic [15:0] word             // slipped and delayed
 );
 
     import duplex_pkg::*;
 
-    logic [15:0] last, slipped, delayed [3];
+    logic [15:0] slipped, delayed [3];
     logic        hits, wait_slip;
 
     // Slip into the pair of words, largest step first

@@ -2,7 +2,7 @@
 module lane_corr (
     input  logic                         clk,
     input  logic                         side_b,
-    input  logic [15:0]                  raw,        // received word, any bit phase
+    input  logic [15:0]                  word,       // received word, any bit phase, a clock late
     input  logic [duplex_pkg::WINDOW-1:0] sent,      // our bits around the held word, oldest first
     input  logic [duplex_pkg::LAG_BITS-1:0] lag,
     input  logic                         every_bit,  // count every bit, not only run bits
@@ -21,11 +21,6 @@ module lane_corr (
     import duplex_pkg::*;
 
     // A dwell is at most 255 words, which the accumulator widths cover.
-
-    // INPUT
-    logic [15:0] word;
-
-    always_ff @(posedge clk) word <= raw;
 
     // SENT BITS AT THIS LAG
     // Received bit j meets sent bit 64 + j - lag of the window, with a neighbour on each side.
