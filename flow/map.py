@@ -19,7 +19,7 @@ COMBINATIONAL = ("asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF
 DONT_USE = ("*x1p*_ASAP7*", "*xp*_ASAP7*", "SDF*", "ICG*")
 RESET_FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 
-# Behavioural models of kit cells are for simulation only; synthesis takes the Liberty cell
+# The kit cells' behavioural models are for simulation only, and synthesis takes the Liberty cells
 MODELS = "rtl/cells/"
 
 
@@ -53,15 +53,14 @@ def libraries():
 
 
 def script(rtl, libs, stat_path):
-    sequential, everything = libs[0], libs
     dont_use = " ".join(f"-dont_use {name}" for name in DONT_USE)
-    liberty = " ".join(f"-liberty {path}" for path in everything)
+    liberty = " ".join(f"-liberty {path}" for path in libs)
     return "\n".join([
-        *(f"read_liberty -lib {path}" for path in everything),
+        *(f"read_liberty -lib {path}" for path in libs),
         "read_slang " + " ".join(str(path) for path in rtl),
         f"hierarchy -check -top {TOP}",
         f"synth -top {TOP} -flatten",
-        f"dfflibmap {dont_use} -liberty {sequential}",
+        f"dfflibmap {dont_use} -liberty {libs[0]}",
         f"abc {dont_use} {liberty}",
         "opt_clean -purge",
         f"tee -q -o {stat_path} stat -json {liberty}",
@@ -72,6 +71,14 @@ def script(rtl, libs, stat_path):
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def read_stat(text):
+    """The statistics JSON, after the Liberty messages that the stat pass writes ahead of it."""
+    start = 0 if text.startswith("{") else text.find("\n{") + 1
+    if start == 0 and not text.startswith("{"):
+        raise MapError("the yosys statistics hold no JSON")
+    return json.loads(text[start:])
 
 
 def summary(stat):
@@ -109,9 +116,7 @@ def main():
             raise MapError(f"yosys ended with code {done.returncode}\n{tail}")
         if not stat_path.exists():
             raise MapError("yosys wrote no statistics")
-        # Liberty messages of the stat pass come ahead of the JSON in the same file
-        text = stat_path.read_text()
-        figures = summary(json.loads(text[text.find("\n{") + 1:] if not text.startswith("{") else text))
+        figures = summary(read_stat(stat_path.read_text()))
     except (MapError, OSError, json.JSONDecodeError) as exc:
         print(f"map: {exc}", file=sys.stderr)
         return 1
