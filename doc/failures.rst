@@ -305,3 +305,29 @@ Model
   which the transistor lane misreads 14 bits of the open line at ss_cold and of the shorted line at
   ss_hot. The same kind of timing error between model and transistors is the likely cause.
 
+
+Logic for the flow
+------------------
+
+- A yosys mapping of the logic onto the ASAP7 slow library gave 90,096 cells and 12,660 flops,
+  every one the kit's only asynchronous-reset flop (``make map`` on the logic before this work).
+  The receive FIFO alone took about 11,600 cells at eight entries, because the library has no
+  flop with an enable and every memory bit costs a flop, a write multiplexer and its share of the
+  read multiplexer. Datapath and memory flops now have no reset, counts that only feed a
+  comparison are kept as one flag or as a signed balance, the data PRBS of every lane and every
+  checker's expected word are taps of one register a direction, and the FIFO holds four entries
+  primed at one.
+- The first bench version that reads each bit's idle at the pad held back 11 bits before
+  deciding a sample. That made the model's window odd, slicer A took the odd samples, and the
+  offset searches ran to the rails on several lanes (``healthy``). The hold-back is rounded up to
+  12 bits.
+
+Idle timing
+-----------
+
+- The logic asserted tx_idle one serial cycle before the last byte of a frame left the 16:8
+  stage, and a byte reaches the pad about 10 bits after it leaves. With the bench reading each
+  bit's driver state at the pad, 17 of die B's 51 whole frames in ``start_phases`` lost the last
+  18 bits of their last symbol. The 16:8 stage now carries the idle flags with the bytes and keeps
+  the driver on from the cycle that launches a byte until two cycles after it, and the case
+  checks the last symbol of every whole frame at every lane's start phase.
