@@ -13,6 +13,7 @@ PAD_DELAY = 10
 # Bits held back from the newest before a sample is decided: its idle and the far end's next
 # bit, rounded up to even, because slicer A takes the even samples of the model's window
 AHEAD = max(FUTURE, PAD_DELAY + 2)
+AHEAD += AHEAD % 2
 
 
 def min_latency(block):

@@ -128,6 +128,11 @@ def test_driver_starts_and_stops_inside_a_block():
     assert at_pad[8 * 21 - PAD_DELAY] and not at_pad[8 * 21 - PAD_DELAY - 1]
 
 
+def test_model_window_keeps_slicer_a_on_even_samples():
+    for block in (1, 4, 8):
+        assert pair([Echo()], [Echo()], [[min_latency(block)], [min_latency(block)]], block=block).window % 2 == 0
+
+
 def test_driving_reads_the_idle_at_the_pad():
     link = pair([Echo()], [Echo()], [[min_latency(1)], [min_latency(1)]])
     link.idle[0, 0, :] = True
