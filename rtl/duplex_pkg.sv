@@ -70,13 +70,16 @@ package duplex_pkg;
         return v > 0 ? {1'b1, v[5:0]} : {1'b0, 6'(-v)};
     endfunction
 
-    // State after count bits from all ones, so a lane's stream starts at that index. The
-    // state holds the last seven bits, newest in bit 0.
-    function automatic logic [6:0] prbs7_seed(input int count, input logic side_b);
-        logic [6:0] s;
+    // One period from the all-ones state, earliest bit in bit 0
+    function automatic logic [126:0] prbs7_period(input logic side_b);
+        logic [6:0]   s;
+        logic [126:0] bits;
         s = 7'h7f;
-        for (int i = 0; i < count; i++) s = {s[5:0], side_b ? (s[6] ^ s[0]) : (s[6] ^ s[5])};
-        return s;
+        for (int i = 0; i < 127; i++) begin
+            s = {s[5:0], side_b ? (s[6] ^ s[0]) : (s[6] ^ s[5])};
+            bits[i] = s[0];
+        end
+        return bits;
     endfunction
 
     // Bits of a received word that break the far end's recurrence, given the seven bits before it
