@@ -246,12 +246,13 @@ module duplex_phy #(
     logic [LANES*32-1:0] lane_sig, lane_errors, lane_align_info, logical_errors, lane_count;
     logic [LANES-1:0]    lane_started, lane_start_now;
     logic [LANES*5-1:0]  levels;
-    logic                counted;
+    logic [7:0]          dwell_words;
+    wire                 counted = dwell_words != '0;
 
-    // A dwell's word count is the same on every lane, and only whether it is zero is used
+    // A dwell's word count is the same on every lane, so one counter serves them all
     always_ff @(posedge clk_word) begin
-        if (acc_clear)       counted <= 1'b0;
-        else if (acc_enable) counted <= 1'b1;
+        if (acc_clear)                          dwell_words <= '0;
+        else if (acc_enable && dwell_words != '1) dwell_words <= dwell_words + 8'd1;
     end
 
     for (genvar p = 0; p < LANES; p++) begin : g_lane
@@ -314,12 +315,18 @@ module duplex_phy #(
         assign logical_errors[p*32 +: 32] =
             spare_active && p == 32'(spare_lane) ? lane_errors[SPARE*32 +: 32] : lane_errors[p*32 +: 32];
 
-        // A dwell is 255 words or less, so the counts fit their fields
+        // A dwell is 255 words or less, so the counts fit their fields. The correlator keeps
+        // each slicer's ones less half its bits and the agreeing less the differing run bits,
+        // so the counts are taken back here, for the register read alone.
+        wire [11:0] ones_a = 12'(lean_a) + {2'b00, dwell_words, 2'b00};
+        wire [11:0] ones_b = 12'(lean_b) + {2'b00, dwell_words, 2'b00};
+        wire [11:0] agree = 12'((14'(runs) + 14'(corr)) >> 1);
+
         always_comb begin
             case (count_view)
-                2'd0:    lane_count[p*32 +: 32] = {words[7:0], ones_b[11:0], ones_a[11:0]};
-                2'd1:    lane_count[p*32 +: 32] = {words[7:0], runs[11:0], agree[11:0]};
-                default: lane_count[p*32 +: 32] = {words[7:0], ones[11:0], breaks[11:0]};
+                2'd0:    lane_count[p*32 +: 32] = {dwell_words, ones_b, ones_a};
+                2'd1:    lane_count[p*32 +: 32] = {dwell_words, runs[11:0], agree};
+                default: lane_count[p*32 +: 32] = {dwell_words, ones_a + ones_b, 11'd0, broken};
             endcase
         end
 

@@ -24,7 +24,7 @@ REGISTERS = [
         ("skip_sig", 11, 1, 0, "skip step 4, no lane is found faulty here"),
         ("skip_dsk", 12, 1, 0, "keep every dsk as written, skip the deskew sweep of step 5"),
         ("clear_errors", 16, 1, 0, "write 1 to clear every LANE_ERR and CHECK_BITS (reads 0)"),
-        ("count_view", 20, 2, 0, "counts shown in LANE_COUNT: 0 slicer ones, 1 run bits, 2 PRBS7 breaks"),
+        ("count_view", 20, 2, 0, "counts shown in LANE_COUNT: 0 slicer ones, 1 run bits, 2 PRBS7 break"),
     ]),
     ("STATUS", 0x008, "RO", 0, "Training status", [
         ("train_done", 0, 1, 0, "training finished, link up"),
@@ -121,7 +121,7 @@ REGISTERS = [
         ("stuck", 24, 2, 0, "slicer stuck in the signature: bit 0 at 0, bit 1 at 1"),
     ]),
     ("LANE_COUNT", 0x300, "RO", 4, "Counts of lane i over the last dwell", [
-        ("first", 0, 12, 0, "view 0 ones of slicer A, 1 run bits that agree, 2 PRBS7 breaks"),
+        ("first", 0, 12, 0, "view 0 ones of slicer A, 1 run bits that agree, 2 bit 0 set on a PRBS7 break"),
         ("second", 12, 12, 0, "view 0 ones of slicer B, 1 run bits, 2 ones of both slicers"),
         ("words", 24, 8, 0, "words counted"),
     ]),
