@@ -41,8 +41,8 @@ cw_ser1 ser1 vss {1f*cap_scale} $ block to block
 cw_ser2 ser2 vss {1f*cap_scale} $ block to block
 cw_ser3 ser3 vss {1f*cap_scale} $ block to block
 cw_tx_data tx_data vss {1f*cap_scale} $ block to block
-cw_data_pad data_pad vss {1f*cap_scale} $ block to block
-cw_rep rep vss {1f*cap_scale} $ block to block
+cw_data_pad data_pad vss {1f*cap_scale*rx_wire_scale} $ preamp input wire
+cw_rep rep vss {1f*cap_scale*rx_wire_scale} $ preamp input wire
 cw_rx_p rx_p vss {1f*cap_scale*rx_wire_scale} $ slicer input wire
 cw_rx_n rx_n vss {1f*cap_scale*rx_wire_scale} $ slicer input wire
 cw_slice_a slice_a vss {1f*cap_scale} $ block to block

@@ -279,6 +279,16 @@ def pattern_points(bits, vdd, t0):
     return pwl.bits_pwl(bits, UI, 0.0, vdd, BENCH_EDGE, t0=t0)
 
 
+def quiet_then_pattern(bits, vdd, t0):
+    """Mid-rail up to the first edge, centred on t0, then the bits from t0."""
+    ramp = BENCH_EDGE / 0.6
+    if t0 < ramp:
+        raise CharacteriseError(f"a pattern from mid-rail can't start at {t0:.4e} s")
+    points = pattern_points(bits, vdd, t0)
+    return [(0.0, vdd / 2), (t0 - ramp / 2, vdd / 2), (t0 + ramp / 2, points[0][1])] + \
+        [point for point in points if point[0] > t0 + ramp / 2]
+
+
 def our_pattern(count, start=0):
     return prbs.prbs7(count, start=start, side="a")
 
@@ -379,7 +389,7 @@ def window_codes(centre):
 
 # HYBRID AND PREAMP
 
-FAR_MODES = ("quiet", "send", "open", "short")
+FAR_MODES = ("quiet", "send", "open", "short", "quiet_then_send")
 
 
 @dataclass
@@ -392,6 +402,7 @@ class Hybrid:
     our_level: int = 0
     far: str = "quiet"              # mid-rail behind 50 Ohm, a PRBS, open or shorted to mid-rail
     far_bits: np.ndarray = None
+    far_from: int = 0               # quiet_then_send: the bit at which far_bits begin
 
 
 def hybrid_stop(bit_count):
@@ -402,11 +413,18 @@ def hybrid_deck(env, spec):
     vdd = env["vdd"]
     if spec.far not in FAR_MODES:
         raise CharacteriseError(f"far end mode must be one of {', '.join(FAR_MODES)}")
-    counts = [len(bits) for bits in (spec.our_bits, spec.far_bits) if bits is not None]
+    sending = spec.far in ("send", "quiet_then_send")
+    if sending != (spec.far_bits is not None):
+        raise CharacteriseError(f"{spec.name}: far bits go with the far end modes that send")
+    if isinstance(spec.far_from, bool) or not isinstance(spec.far_from, (int, np.integer)) \
+            or spec.far_from < 0 or (spec.far_from and spec.far != "quiet_then_send"):
+        raise CharacteriseError(f"{spec.name}: far_from = {spec.far_from!r} needs mode "
+                                "'quiet_then_send' and a bit count")
+    counts = [len(spec.our_bits)] if spec.our_bits is not None else []
+    if spec.far_bits is not None:
+        counts.append(spec.far_from + len(spec.far_bits))
     if not counts:
         raise CharacteriseError(f"{spec.name}: neither end sends a pattern")
-    if (spec.far == "send") != (spec.far_bits is not None):
-        raise CharacteriseError(f"{spec.name}: far bits go with far end mode 'send' alone")
     stop = hybrid_stop(max(counts))
     zq = " ".join(zq_pins(spec.zq_up, spec.zq_dn))
     bal = " ".join(bal_pins(spec.bal))
@@ -428,8 +446,8 @@ def hybrid_deck(env, spec):
         f"xdriver d {zq} 0 pad vdd 0 tx_driver",
         f"xreplica d {zq} 0 {bal} rep vdd 0 tx_replica",
         "xpad pad vdd 0 pad",
-        "cw_pad pad 0 {1f*cap_scale}",
-        "cw_rep rep 0 {1f*cap_scale}",
+        "cw_pad pad 0 {1f*cap_scale*rx_wire_scale}",
+        "cw_rep rep 0 {1f*cap_scale*rx_wire_scale}",
         "",
         "* PREAMP INTO BOTH SLICERS",
         "xpreamp pad rep rx_p rx_n vdd 0 rx_preamp",
@@ -452,6 +470,9 @@ def hybrid_deck(env, spec):
         lines += ["vfar_mid far_src 0 {vdd/2}", "rfar far_src far 50"]
     elif spec.far == "send":
         points = pattern_points(spec.far_bits, vdd, PATTERN_START)
+        lines += [pwl.spice_pwl("vfar_data", "far_src", "0", points), "rfar far_src far 50"]
+    elif spec.far == "quiet_then_send":
+        points = quiet_then_pattern(spec.far_bits, vdd, PATTERN_START + spec.far_from * UI)
         lines += [pwl.spice_pwl("vfar_data", "far_src", "0", points), "rfar far_src far 50"]
     elif spec.far == "short":
         lines += ["vfar_short far 0 {vdd/2}"]
@@ -577,31 +598,172 @@ def delay_near(time, source, target, level, source_rising, target_rising, after,
 
 # RESIDUAL ECHO
 
-def residual_peak(time, line, replica, start, stop=None):
-    """Peak of |line - replica| from start to stop, with the local swing of the line."""
+# The residual check sends our pattern with the far end quiet and holds our last bit
+# RESIDUAL_TAIL_BITS more. Then, with our driver held at each level in turn, the far end
+# steps between its rails, and the settled ends of those holds give the preamp's far-end
+# gain at this corner and wire load.
+RESIDUAL_TAIL_BITS = 2
+GAIN_HOLD_BITS = 5
+# The gain read over the last UI of each hold and over the UI before must agree this closely.
+GAIN_SETTLED = 0.02
+# A far step that moves the pad less than this has not happened.
+MIN_FAR_STEP = 0.05
+
+
+@dataclass
+class ResidualCheck:
+    hybrid: Hybrid
+    bits: np.ndarray        # our pattern, from PATTERN_START
+    start: float            # residual window, far end quiet
+    stop: float
+    holds: list             # (end of hold, our level, far level) for each far step
+
+
+def residual_check(name, zq_up, zq_dn, bal, bits):
+    bits = np.asarray(bits, dtype=np.uint8)
+    if bits.size <= SETTLE_BITS + 2:
+        raise CharacteriseError(f"{bits.size} bits leave no residual window")
+    last = int(bits[-1])
+    states = ((last, 0), (last, 1), (1 - last, 1), (1 - last, 0))
+    tail = bits.size + RESIDUAL_TAIL_BITS
+
+    # The far source leaves mid-rail half an edge before its first bit, so that bit comes
+    # one bit after the window.
+    first = tail + 1
+    ours = np.concatenate([bits, np.full(first - bits.size, last, dtype=np.uint8)] +
+                          [np.full(GAIN_HOLD_BITS, our, dtype=np.uint8) for our, _ in states])
+    far = np.concatenate([np.full(GAIN_HOLD_BITS, level, dtype=np.uint8) for _, level in states])
+    holds = [(PATTERN_START + (first + (index + 1) * GAIN_HOLD_BITS) * UI, our, level)
+             for index, (our, level) in enumerate(states)]
+    hybrid = Hybrid(name, zq_up, zq_dn, bal, our_bits=ours, far="quiet_then_send",
+                    far_bits=far, far_from=first)
+    return ResidualCheck(hybrid, bits, PATTERN_START + SETTLE_BITS * UI,
+                         PATTERN_START + tail * UI, holds)
+
+
+def _waves(time, *waves):
     time = np.asarray(time, dtype=float)
-    line = np.asarray(line, dtype=float)
-    replica = np.asarray(replica, dtype=float)
-    if time.ndim != 1 or line.shape != time.shape or replica.shape != time.shape:
-        raise CharacteriseError("time, line and replica must be vectors of one length")
-    if not (np.all(np.isfinite(line)) and np.all(np.isfinite(replica))):
-        raise CharacteriseError("line or replica holds NaN or infinite values")
-    stop = time[-1] if stop is None else stop
+    if time.ndim != 1 or time.size < 10:
+        raise CharacteriseError("a wave needs a time vector of ten points or more")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise CharacteriseError("time holds NaN or runs backwards")
+    arrays = []
+    for wave in waves:
+        if wave is None:
+            raise CharacteriseError("a wave is missing")
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise CharacteriseError("a wave and its time vector differ in length")
+        if not np.all(np.isfinite(wave)):
+            raise CharacteriseError("a wave holds NaN or infinite values")
+        arrays.append(wave)
+    return time, arrays
+
+
+def _mean_over(time, wave, start, stop):
+    if start < time[0] or stop > time[-1]:
+        raise CharacteriseError(f"{start:.4e} to {stop:.4e} s is outside the run")
+    return float(np.mean(np.interp(np.linspace(start, stop, 65), time, wave)))
+
+
+def far_gain(time, pad, output, holds):
+    """Gain from the pad to the preamp output (rx_p - rx_n) for the far end's step between
+    its rails, as the mean over our two held levels. holds: (end of hold, our level, far
+    level) for the four states."""
+    time, (pad, output) = _waves(time, pad, output)
+    ends = {(our, far): stop for stop, our, far in holds}
+    if sorted(ends) != [(0, 0), (0, 1), (1, 0), (1, 1)] or len(holds) != 4:
+        raise CharacteriseError("the far steps need exactly one hold at each of the four states")
+    gains = {}
+    for our in (0, 1):
+        readings = []
+        for earlier in (0, 1):
+            steps = []
+            for wave in (pad, output):
+                level = {far: _mean_over(time, wave, ends[our, far] - (earlier + 1) * UI,
+                                         ends[our, far] - earlier * UI) for far in (0, 1)}
+                steps.append(level[1] - level[0])
+            if steps[0] < MIN_FAR_STEP:
+                raise CharacteriseError(f"the far end's step moves the pad by "
+                                        f"{steps[0] * 1e3:.1f} mV with our bit at {our}")
+            readings.append(steps[1] / steps[0])
+        if readings[0] <= 0:
+            raise CharacteriseError(f"the preamp output falls as the far end rises (gain "
+                                    f"{readings[0]:.3f} with our bit at {our}); rx_p and rx_n "
+                                    "are swapped")
+        if abs(readings[0] - readings[1]) > GAIN_SETTLED * readings[0]:
+            raise CharacteriseError(f"the far step has not settled by the end of its hold "
+                                    f"(gain {readings[1]:.3f}, then {readings[0]:.3f})")
+        gains[our] = readings[0]
+    return (gains[0] + gains[1]) / 2, gains
+
+
+def settled_instants(time, pad, bits, t0, start, stop):
+    """Centres, at the pad, of the bits whose neighbours equal them, between start and stop.
+    Bit k is scheduled from t0 + k * UI, and the pad's own delay is the mean over the bit
+    boundaries of its first crossing of mid-swing in the right sense within 1.5 UI. The next
+    crossing in that sense can't come sooner than 2 UI."""
+    time, (pad,) = _waves(time, pad)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 3 or not np.all((bits == 0) | (bits == 1)):
+        raise CharacteriseError("the bits must be three or more of 0 and 1")
+    if not time[0] <= start < stop <= time[-1]:
+        raise CharacteriseError(f"window {start:.4e} to {stop:.4e} s is outside the run")
+    keep = (time >= start) & (time <= stop)
+    level = (pad[keep].max() + pad[keep].min()) / 2
+    delays = []
+    for index in range(1, bits.size):
+        scheduled = t0 + index * UI
+        if bits[index] == bits[index - 1] or not start <= scheduled <= stop - 1.5 * UI:
+            continue
+        found = edge_after(time, pad, level, scheduled, bool(bits[index]))
+        if found is None or found > scheduled + 1.5 * UI:
+            raise CharacteriseError(f"the pad has no {'rising' if bits[index] else 'falling'} "
+                                    f"edge within 1.5 UI of {scheduled:.4e} s")
+        delays.append(found - scheduled)
+    if len(delays) < 2:
+        raise CharacteriseError("fewer than two bit boundaries in the window")
+    if max(delays) - min(delays) > UI / 4:
+        spread = (max(delays) - min(delays)) * 1e12
+        raise CharacteriseError(f"the pad's delays spread over {spread:.1f} ps, so its edges "
+                                "are not our bits'")
+    delay = float(np.mean(delays))
+    instants = {0: [], 1: []}
+    for index in range(1, bits.size - 1):
+        instant = t0 + delay + (index + 0.5) * UI
+        if bits[index - 1] == bits[index] == bits[index + 1] and start <= instant <= stop:
+            instants[int(bits[index])].append(instant)
+    for value, found in instants.items():
+        if not found:
+            raise CharacteriseError(f"no {value} in the window has neighbours equal to it")
+    return np.sort(np.array(instants[0] + instants[1]))
+
+
+def residual_echo(time, pad, output, gain, bits, t0, start, stop):
+    """Residual echo at the preamp output between start and stop, far end quiet: the peak of
+    |output| and its largest value at the settled instants, each referred to the pad by the
+    far-end gain and as a share of the pad's swing in the window."""
+    time, (pad, output) = _waves(time, pad, output)
+    try:
+        gain = float(gain)
+    except (TypeError, ValueError):
+        raise CharacteriseError(f"gain {gain!r} is not a number") from None
+    if not math.isfinite(gain) or gain <= 0:
+        raise CharacteriseError(f"gain {gain} is not positive")
     if not time[0] <= start < stop <= time[-1]:
         raise CharacteriseError(f"window {start:.4e} to {stop:.4e} s is outside the run")
     keep = (time >= start) & (time <= stop)
     if np.count_nonzero(keep) < 10:
         raise CharacteriseError("too few points in the residual window")
-    residual = line[keep] - replica[keep]
-    swing = float(line[keep].max() - line[keep].min())
+    swing = float(pad[keep].max() - pad[keep].min())
     if swing <= 0:
-        raise CharacteriseError("the line does not move in the window, so there is no swing")
-    return float(np.abs(residual).max()), swing
-
-
-def residual_echo_pct(time, line, replica, start, stop=None):
-    peak, swing = residual_peak(time, line, replica, start, stop)
-    return 100.0 * peak / swing, peak, swing
+        raise CharacteriseError("the pad does not move in the window, so there is no swing")
+    peak = float(np.abs(output[keep]).max())
+    instants = settled_instants(time, pad, bits, t0, start, stop)
+    settled = float(np.abs(np.interp(instants, time, output)).max())
+    return {"peak_v": peak / gain, "settled_v": settled / gain, "swing_v": swing,
+            "pct": 100 * peak / gain / swing, "settled_pct": 100 * settled / gain / swing,
+            "settled_count": int(instants.size)}
 
 
 # FORWARDED CLOCK PATH

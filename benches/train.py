@@ -107,11 +107,13 @@ def train_logic(params, seed, folder, far_phase0_s):
 
 # CHECKS ON TRANSISTORS
 
-def check_decks(env, codes):
+def residual_check(codes):
     bits = ch.our_pattern(ch.CHECK_BITS, start=ch.CHECK_START)
-    residual = ch.Hybrid("check_residual", codes["zq_up"], codes["zq_dn"], codes["bal"],
-                         our_bits=bits)
-    return [ch.hybrid_deck(env, residual),
+    return ch.residual_check("check_residual", codes["zq_up"], codes["zq_dn"], codes["bal"], bits)
+
+
+def check_decks(env, codes):
+    return [ch.hybrid_deck(env, residual_check(codes).hybrid),
             ch.impedance_deck(env, "check_zq_up", "up", [codes["zq_up"]]),
             ch.impedance_deck(env, "check_zq_dn", "dn", [codes["zq_dn"]])]
 
@@ -119,16 +121,24 @@ def check_decks(env, codes):
 def check_figures(env, codes, results):
     up = ch.impedances(env, results["check_zq_up"], "up", [codes["zq_up"]])[codes["zq_up"]]
     dn = ch.impedances(env, results["check_zq_dn"], "dn", [codes["zq_dn"]])[codes["zq_dn"]]
+
+    # Residual at the preamp output, referred to the pad by the far-end gain of the same run
+    check = residual_check(codes)
     waves = results["check_residual"].waves
-    start = ch.PATTERN_START + ch.SETTLE_BITS * ch.UI
-    pct, peak, swing = ch.residual_echo_pct(ch.vector(waves, "time"), ch.vector(waves, "v(pad)"),
-                                            ch.vector(waves, "v(rep)"), start)
+    time, pad = ch.vector(waves, "time"), ch.vector(waves, "v(pad)")
+    output = ch.vector(waves, "v(rx_p)") - ch.vector(waves, "v(rx_n)")
+    gain, _ = ch.far_gain(time, pad, output, check.holds)
+    residual = ch.residual_echo(time, pad, output, gain, check.bits, ch.PATTERN_START,
+                                check.start, check.stop)
     return {
         "zq_up_ohm": round(up, 3),
         "zq_down_ohm": round(dn, 3),
-        "residual_echo_pct": round(pct, 3),
-        "residual_echo_mv": round(peak * 1e3, 3),
-        "pad_swing_mv": round(swing * 1e3, 2),
+        "residual_echo_pct": round(residual["pct"], 3),
+        "residual_echo_mv": round(residual["peak_v"] * 1e3, 3),
+        "residual_echo_settled_pct": round(residual["settled_pct"], 3),
+        "residual_echo_settled_mv": round(residual["settled_v"] * 1e3, 3),
+        "preamp_far_gain": round(gain, 4),
+        "pad_swing_mv": round(residual["swing_v"] * 1e3, 2),
         "residual_bits": ch.CHECK_BITS - ch.SETTLE_BITS,
     }
 

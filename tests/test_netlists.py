@@ -216,3 +216,30 @@ def test_wrong_ports_rejected(tmp_path):
                      "Nmn1 clk ckd vss vss nmos_lvt l=20n nfin=2 $ pull-down\n.ends\n")
     faults = netlist_faults(block)
     assert len(faults) == 1 and "ports" in faults[0]
+
+
+# RECEIVER WIRE LOADS
+
+def receiver_wire_faults(text):
+    """Wire capacitors on the preamp's or the slicers' inputs in a lane netlist that the
+    doubled-wire rows can't reach through rx_wire_scale."""
+    lines = [line.split("$")[0].split() for line in text.splitlines()]
+    inputs = set()
+    for tokens in lines:
+        if tokens and tokens[0].lower() in ("xpreamp", "xslicer_a", "xslicer_b"):
+            inputs.update(tokens[1:3])
+    if len(inputs) != 4:
+        return [f"found receiver inputs {sorted(inputs)}, not line, rep, rx_p and rx_n"]
+    return [tokens[0] for tokens in lines
+            if tokens and tokens[0][0].lower() == "c" and inputs & set(tokens[1:3])
+            and "rx_wire_scale" not in " ".join(tokens[3:])]
+
+
+def test_lane_receiver_wires_follow_rx_wire_scale():
+    assert receiver_wire_faults((ANALOG / "lane.sp").read_text()) == []
+
+
+def test_receiver_wire_without_rx_wire_scale_rejected():
+    text = (ANALOG / "lane.sp").read_text().replace(
+        "cw_rep rep vss {1f*cap_scale*rx_wire_scale}", "cw_rep rep vss {1f*cap_scale}")
+    assert receiver_wire_faults(text) == ["cw_rep"]

@@ -53,17 +53,22 @@ def test_logic_figures_garbled_fail(result):
 
 # CHECKS ON TRANSISTORS
 
-def _check_runs(residual_v, line_only=False):
-    time = np.arange(0, ch.hybrid_stop(ch.CHECK_BITS), 0.5e-12)
-    bits = prbs.prbs7(ch.CHECK_BITS, start=ch.CHECK_START)
-    index = np.clip(((time - ch.PATTERN_START) / ch.UI).astype(int), 0, bits.size - 1)
-    pad = 0.175 + 0.35 * bits[index]
-    rep = pad.copy()
-    pad = pad + residual_v * np.sin(2 * np.pi * time / 0.31e-9)
-    if line_only:
-        rep = np.full_like(pad, 0.35)
+def _check_runs(residual_v, gain=0.9, line_only=False):
+    """The trained codes' check runs. The preamp output is gain times pad minus replica plus
+    residual_v, with the residual's sign following our bit; line_only drops the replica."""
+    spec = train.residual_check(CODES).hybrid
+    time = np.arange(0, ch.hybrid_stop(len(spec.our_bits)), 0.5e-12)
+    slot = np.floor((time - ch.PATTERN_START - 30e-12) / ch.UI).astype(int)
+    ours = spec.our_bits[np.clip(slot, 0, len(spec.our_bits) - 1)].astype(float)
+    far = np.where(slot < spec.far_from, 0.5,
+                   spec.far_bits[np.clip(slot - spec.far_from, 0, len(spec.far_bits) - 1)])
+    pad = 0.35 * (ours + far)
+    rep = 0.175 + 0.35 * ours
+    output = gain * (pad - (np.full_like(pad, 0.35) if line_only else rep))
+    output = output + residual_v * (2 * ours - 1)
     return {
-        "check_residual": FakeResult({"time": time, "v(pad)": pad, "v(rep)": rep}),
+        "check_residual": FakeResult({"time": time, "v(pad)": pad, "v(rep)": rep,
+                                      "v(rx_p)": 0.55 + output / 2, "v(rx_n)": 0.55 - output / 2}),
         "check_zq_up": FakeResult({"v(pad31)": np.array([0.35]), "i(vpad31)": np.array([7e-3])}),
         "check_zq_dn": FakeResult({"v(pad30)": np.array([0.35]),
                                    "i(vpad30)": np.array([-0.35 / 52.5])}),
@@ -74,14 +79,24 @@ def test_check_figures_known_answers():
     figures = train.check_figures(ENV, CODES, _check_runs(0.014))
     assert figures["zq_up_ohm"] == pytest.approx(50.0)
     assert figures["zq_down_ohm"] == pytest.approx(52.5)
-    assert figures["residual_echo_mv"] == pytest.approx(14.0, abs=0.05)
-    assert figures["residual_echo_pct"] == pytest.approx(100 * 0.014 / 0.378, rel=0.01)
+    assert figures["preamp_far_gain"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["residual_echo_mv"] == pytest.approx(14.0 / 0.9, abs=0.05)
+    assert figures["residual_echo_pct"] == pytest.approx(100 * 0.014 / 0.9 / 0.35, rel=0.01)
+    assert figures["residual_echo_settled_mv"] == pytest.approx(14.0 / 0.9, abs=0.05)
+    assert figures["pad_swing_mv"] == pytest.approx(350.0)
     assert figures["residual_bits"] == ch.CHECK_BITS - ch.SETTLE_BITS
 
 
 def test_check_figures_on_the_line_alone_fail_the_row():
     figures = train.check_figures(ENV, CODES, _check_runs(0.014, line_only=True))
     assert figures["residual_echo_pct"] > 15
+
+
+def test_check_figures_without_the_preamp_output_fail():
+    runs = _check_runs(0.01)
+    del runs["check_residual"].waves["v(rx_n)"]
+    with pytest.raises(ch.CharacteriseError, match="rx_n"):
+        train.check_figures(ENV, CODES, runs)
 
 
 def test_check_figures_with_a_missing_run_fail():
@@ -98,7 +113,9 @@ def test_check_decks_use_the_trained_codes():
     up, dn = " ".join(ch.zq_pins(31, 30)).split()[:6], " ".join(ch.zq_pins(31, 30)).split()[6:]
     assert f"xdriver d {' '.join(up + dn)} 0 pad vdd 0 tx_driver" in residual
     assert " ".join(ch.bal_pins(-3)) in residual
-    assert "vfar_mid far_src 0 {vdd/2}" in residual
+    assert "vfar_data far_src 0 pwl(" in residual and "rfar far_src far 50" in residual
+    assert "cw_pad pad 0 {1f*cap_scale*rx_wire_scale}" in residual
+    assert "cw_rep rep 0 {1f*cap_scale*rx_wire_scale}" in residual
     assert "xpreamp pad rep rx_p rx_n vdd 0 rx_preamp" in residual
     assert "xdriver31 d" in decks["check_zq_up"].text
     assert "xdriver30 d" in decks["check_zq_dn"].text
@@ -126,6 +143,10 @@ def test_hybrid_deck_far_end_modes():
     ch.Hybrid("x", 32, 32, 0, our_bits=prbs.prbs7(8), far="sideways"),
     ch.Hybrid("x", 32, 32, 40, our_bits=prbs.prbs7(8)),
     ch.Hybrid("x", 32, 32, 0, our_level=2, far="send", far_bits=prbs.prbs7(8)),
+    ch.Hybrid("x", 32, 32, 0, our_bits=prbs.prbs7(8), far_from=4),
+    ch.Hybrid("x", 32, 32, 0, our_bits=prbs.prbs7(8), far="quiet_then_send"),
+    ch.Hybrid("x", 32, 32, 0, our_bits=prbs.prbs7(8), far="quiet_then_send",
+              far_bits=prbs.prbs7(8), far_from=-1),
 ])
 def test_hybrid_deck_inconsistent_spec_fails(spec):
     with pytest.raises(ch.CharacteriseError):

@@ -73,79 +73,169 @@ def test_fifty_ohm_code_needs_a_rising_conductance():
 
 # RESIDUAL ECHO
 
-def _echo_case(residual_peak_v=0.02, negative=False):
-    time = np.arange(0, 4e-9, 0.5e-12)
-    bits = prbs.prbs7(64)
-    index = np.minimum((time / UI).astype(int), bits.size - 1)
-    line = 0.175 + 0.35 * bits[index]
-    replica = line.copy()
-    spike = residual_peak_v * np.exp(-(((time - 2.5e-9) / 5e-12) ** 2))
-    line = line + (-spike if negative else spike)
-    return time, line, replica
+PAD_DELAY = 37.5e-12
+CHECK = ch.residual_check("residual", 31, 31, 10, prbs.prbs7(ch.CHECK_BITS, start=ch.CHECK_START))
 
 
-def test_residual_known_answer():
-    time, line, replica = _echo_case(0.02)
-    pct, peak, swing = ch.residual_echo_pct(time, line, replica, 0.5e-9)
-    assert peak == pytest.approx(0.02, rel=1e-3)
-    assert swing == pytest.approx(0.37, rel=1e-3)
-    assert pct == pytest.approx(100 * 0.02 / 0.37, rel=1e-3)
+def residual_case(gain=0.9, spike=0.03, settled=(0.003, -0.003), step=1e-12):
+    """Pad, replica and preamp output of the residual check, with the far end's level
+    adding to the pad alone. The output is gain times pad minus replica, plus a residual
+    that sits at settled[level] and has a spike on the rising edge of bit 33, where our level
+    is 1."""
+    spec = CHECK.hybrid
+    time = np.arange(0, ch.hybrid_stop(len(spec.our_bits)), step)
+    slot = np.floor((time - ch.PATTERN_START - PAD_DELAY) / UI).astype(int)
+    ours = spec.our_bits[np.clip(slot, 0, len(spec.our_bits) - 1)].astype(float)
+    far_slot = slot - spec.far_from
+    far = np.where(far_slot < 0, 0.5,
+                   spec.far_bits[np.clip(far_slot, 0, len(spec.far_bits) - 1)])
+    pad = VDD / 2 * (ours + far)
+    replica = VDD / 4 + VDD / 2 * ours
+    residual = np.where(ours > 0.5, settled[1], settled[0])
+    edge = ch.PATTERN_START + PAD_DELAY + 33 * UI + 12e-12
+    residual = residual + spike * np.exp(-(((time - edge) / 4e-12) ** 2))
+    return time, pad, replica, gain * (pad - replica) + residual
 
 
-def test_residual_negative_peak_counts():
-    time, line, replica = _echo_case(0.03, negative=True)
-    _, peak, _ = ch.residual_echo_pct(time, line, replica, 0.5e-9)
-    assert peak == pytest.approx(0.03, rel=1e-3)
+def test_residual_check_schedule():
+    spec = CHECK.hybrid
+    assert len(spec.our_bits) == spec.far_from + 4 * ch.GAIN_HOLD_BITS
+    assert spec.far == "quiet_then_send"
+    assert CHECK.stop == pytest.approx(ch.PATTERN_START + (ch.CHECK_BITS + ch.RESIDUAL_TAIL_BITS)
+                                       * UI)
+    assert sorted((our, far) for _, our, far in CHECK.holds) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert np.array_equal(spec.our_bits[:ch.CHECK_BITS], CHECK.bits)
 
 
-def test_residual_takes_the_worst_of_unequal_peaks_in_both_orders():
-    time, line, replica = _echo_case(0.0)
-    early = 0.01 * np.exp(-(((time - 1.5e-9) / 5e-12) ** 2))
-    late = -0.03 * np.exp(-(((time - 3.0e-9) / 5e-12) ** 2))
-    first, _ = ch.residual_peak(time, line + early + late, replica, 0.5e-9)
-    second, _ = ch.residual_peak(time, line - early * 3 - late / 3, replica, 0.5e-9)
-    assert first == pytest.approx(0.03, rel=1e-3)
-    assert second == pytest.approx(0.03, rel=1e-3)
+def test_residual_far_end_is_quiet_until_the_window_ends():
+    spec = CHECK.hybrid
+    points = ch.quiet_then_pattern(spec.far_bits, VDD, ch.PATTERN_START + spec.far_from * UI)
+    moving = min(time for time, level in points if level != pytest.approx(VDD / 2))
+    resting = max(time for time, level in points if time < moving)
+    assert resting >= CHECK.stop
+    assert ch.hybrid_deck({"vdd": VDD, "header": "h", "netlist": "n"}, spec).stop_time > \
+        max(stop for stop, _, _ in CHECK.holds)
 
 
-def test_residual_ignores_start_up():
-    time, line, replica = _echo_case(0.0)
-    line = line + 0.1 * np.exp(-(((time - 0.2e-9) / 5e-12) ** 2))
-    peak, _ = ch.residual_peak(time, line, replica, 0.5e-9)
-    assert peak < 1e-6
+@pytest.mark.parametrize("gain", [0.45, 0.9, 1.8])
+def test_residual_known_answers(gain):
+    time, pad, _, output = residual_case(gain=gain)
+    found, each = ch.far_gain(time, pad, output, CHECK.holds)
+    assert found == pytest.approx(gain, rel=1e-3)
+    assert each[0] == pytest.approx(gain, rel=1e-3) and each[1] == pytest.approx(gain, rel=1e-3)
+    result = ch.residual_echo(time, pad, output, found, CHECK.bits, ch.PATTERN_START,
+                              CHECK.start, CHECK.stop)
+    assert result["swing_v"] == pytest.approx(VDD / 2, rel=1e-6)
+    assert result["peak_v"] == pytest.approx(0.027 / gain, rel=1e-3)
+    assert result["pct"] == pytest.approx(100 * 0.027 / gain / (VDD / 2), rel=1e-3)
+    assert result["settled_v"] == pytest.approx(0.003 / gain, rel=1e-3)
+    assert result["settled_pct"] == pytest.approx(100 * 0.003 / gain / (VDD / 2), rel=1e-3)
 
 
-def test_residual_of_the_line_alone_does_not_pass():
-    # The line instead of line minus replica must read far above the specification's 15 %
-    time, line, replica = _echo_case(0.02)
-    pct, _, _ = ch.residual_echo_pct(time, line, np.zeros_like(line), 0.5e-9)
-    assert pct > 100
+def test_residual_gain_is_the_mean_over_our_levels():
+    time, pad, replica, output = residual_case(gain=1.0)
+    ours = (replica - VDD / 4) / (VDD / 2)
+    output = output + 0.2 * (pad - replica) * ours
+    found, each = ch.far_gain(time, pad, output, CHECK.holds)
+    assert each[0] == pytest.approx(1.0, rel=1e-3)
+    assert each[1] == pytest.approx(1.2, rel=1e-3)
+    assert found == pytest.approx(1.1, rel=1e-3)
 
 
-def test_residual_swing_comes_from_the_line_not_the_residual():
-    time, line, replica = _echo_case(0.02)
-    pct_half, _, _ = ch.residual_echo_pct(time, 0.5 * line, 0.5 * replica, 0.5e-9)
-    pct, _, _ = ch.residual_echo_pct(time, line, replica, 0.5e-9)
-    assert pct_half == pytest.approx(pct, rel=1e-6)
+def test_residual_settled_part_takes_the_worse_level_in_both_orders():
+    for settled in ((0.002, -0.005), (0.005, -0.002)):
+        time, pad, _, output = residual_case(spike=0.0, settled=settled)
+        result = ch.residual_echo(time, pad, output, 0.9, CHECK.bits, ch.PATTERN_START,
+                                  CHECK.start, CHECK.stop)
+        assert result["settled_v"] == pytest.approx(0.005 / 0.9, rel=1e-3)
 
 
-@pytest.mark.parametrize("change", ["nan", "short", "none", "flat", "window"])
-def test_residual_garbled_input_fails(change):
-    time, line, replica = _echo_case(0.02)
-    start = 0.5e-9
-    if change == "nan":
-        line[100] = np.nan
-    elif change == "short":
-        replica = replica[:-5]
-    elif change == "none":
-        replica = None
-    elif change == "flat":
-        line = np.full_like(line, 0.35)
-        replica = line.copy()
-    elif change == "window":
-        start = 5e-9
+def test_residual_settled_part_misses_the_edge_spike():
+    time, pad, _, output = residual_case(spike=0.05, settled=(0.0, 0.0))
+    result = ch.residual_echo(time, pad, output, 1.0, CHECK.bits, ch.PATTERN_START,
+                              CHECK.start, CHECK.stop)
+    assert result["peak_v"] == pytest.approx(0.05, rel=1e-3)
+    assert result["settled_v"] < 1e-6
+
+
+def test_residual_ignores_start_up_and_the_far_steps():
+    time, pad, _, output = residual_case(spike=0.0)
+    output = output + 0.1 * np.exp(-(((time - 0.2e-9) / 5e-12) ** 2))
+    result = ch.residual_echo(time, pad, output, 0.9, CHECK.bits, ch.PATTERN_START,
+                              CHECK.start, CHECK.stop)
+    assert result["peak_v"] == pytest.approx(0.003 / 0.9, rel=1e-3)
+
+
+def test_settled_instants_sit_in_the_middle_of_runs():
+    time, pad, _, _ = residual_case()
+    instants = ch.settled_instants(time, pad, CHECK.bits, ch.PATTERN_START, CHECK.start,
+                                   CHECK.stop)
+    bits = CHECK.bits
+    expected = [ch.PATTERN_START + PAD_DELAY + (k + 0.5) * UI for k in range(1, bits.size - 1)
+                if bits[k - 1] == bits[k] == bits[k + 1]]
+    expected = [instant for instant in expected if CHECK.start <= instant <= CHECK.stop]
+    assert instants == pytest.approx(expected, abs=1e-12)
+
+
+def test_residual_of_our_own_pad_wave_does_not_pass():
+    time, pad, _, _ = residual_case()
+    gain, _ = ch.far_gain(time, pad, pad, CHECK.holds)
+    result = ch.residual_echo(time, pad, pad, gain, CHECK.bits, ch.PATTERN_START, CHECK.start,
+                              CHECK.stop)
+    assert result["pct"] > 100
+
+
+def test_residual_with_rx_p_and_rx_n_swapped_fails():
+    time, pad, _, output = residual_case()
+    with pytest.raises(ch.CharacteriseError, match="swapped"):
+        ch.far_gain(time, pad, -output, CHECK.holds)
+
+
+def test_residual_unsettled_far_step_fails():
+    time, pad, replica, _ = residual_case()
+    slow = np.empty_like(pad)
+    slow[0] = pad[0]
+    alpha = (time[1] - time[0]) / 150e-12
+    for index in range(1, pad.size):
+        slow[index] = slow[index - 1] + alpha * (pad[index] - slow[index - 1])
+    with pytest.raises(ch.CharacteriseError, match="not settled"):
+        ch.far_gain(time, pad, slow - replica, CHECK.holds)
+
+
+def test_residual_far_end_that_never_moves_fails():
+    time, pad, replica, output = residual_case()
+    with pytest.raises(ch.CharacteriseError, match="far end's step"):
+        ch.far_gain(time, replica, output, CHECK.holds)
+
+
+def test_settled_instants_of_another_pattern_fail():
+    time, pad, _, _ = residual_case()
+    other = prbs.prbs7(ch.CHECK_BITS, start=ch.CHECK_START + 5)
     with pytest.raises(ch.CharacteriseError):
-        ch.residual_peak(time, line, replica, start)
+        ch.settled_instants(time, pad, other, ch.PATTERN_START, CHECK.start, CHECK.stop)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "none", "flat", "window", "gain", "holds"])
+def test_residual_garbled_input_fails(change):
+    time, pad, _, output = residual_case()
+    start, stop, gain, holds = CHECK.start, CHECK.stop, 0.9, list(CHECK.holds)
+    if change == "nan":
+        output[1000] = np.nan
+    elif change == "short":
+        output = output[:-5]
+    elif change == "none":
+        output = None
+    elif change == "flat":
+        pad = np.full_like(pad, 0.35)
+    elif change == "window":
+        start = time[-1] + 1e-9
+    elif change == "gain":
+        gain = float("nan")
+    elif change == "holds":
+        holds = holds[:3]
+    with pytest.raises(ch.CharacteriseError):
+        ch.far_gain(time, pad, output, holds)
+        ch.residual_echo(time, pad, output, gain, CHECK.bits, ch.PATTERN_START, start, stop)
 
 
 # DELAY FROM EDGES
