@@ -22,9 +22,10 @@ PERIOD_4G = 4 * UI
 PERIOD_8G = 2 * UI
 BENCH_EDGE = 18e-12
 TIME_STEP = 1e-12
-# At ss_hot a 2 ps ceiling read the eye 1.65% above 1 ps (134.15 against 131.97 mV, same
-# errors and power) for 40% less CPU time, inside the 2% that the lane is signed off on.
-MAX_STEP = 2e-12
+# Against a 1 ps ceiling on the same codes and far phase, 1.5 ps reads the eye 0.69% high at tt
+# (176.00 against 174.79 mV) and 1.09% at ss_hot (133.41 against 131.97 mV), inside the 2% that
+# the lane is signed off on. 2 ps read 2.36% high at tt.
+MAX_STEP = 1.5e-12
 STOP_TIME = 10.6e-9
 
 # Bench timing. Our 2 GHz edges and ck0 rise at TX_START + n * 500 ps at the
