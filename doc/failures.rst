@@ -305,3 +305,23 @@ Model
   which the transistor lane misreads 14 bits of the open line at ss_cold and of the shorted line at
   ss_hot. The same kind of timing error between model and transistors is the likely cause.
 
+
+Residual echo and the lane's step ceiling
+-----------------------------------------
+
+- The train bench read the residual echo as pad minus replica, ahead of the preamp, and the
+  doubled receiver wire loads never reached the pad or the replica output, so the doubled-wire
+  row repeated the single one to the digit (8.70% and 8.70% at tt). The bench now reads
+  rx_p - rx_n with the far end quiet and refers it to the pad by the preamp's far-end gain, which
+  the same run takes from far-end steps with our driver held at each level. The pad and
+  replica wires to the preamp follow ``rx_wire_scale``. At tt the trained codes give 7.45%
+  (30.0 mV at the pad, gain 0.944) and 6.85% with the wires doubled.
+- The peak sits at our own edges, where the replica's edge leads or lags the pad's, and a balance
+  search can't reach it. At the bits whose neighbours equal them the residual at tt stays within
+  5.8 mV, and it drifts through a long run (+3.8 to -2.9 mV at the preamp output over the run of
+  seven ones) because the pad's slow tail is not in the replica.
+- At tt a 2 ps step ceiling read the eye 2.36% high (178.91 against 174.79 mV at 1 ps, the same
+  codes, far phase and errors), outside the 2% that the ss_hot comparison had kept. At 1.5 ps the
+  eye reads 0.69% high at tt and 1.09% at ss_hot, so the lane runs at 1.5 ps. Its transient took
+  954 CPU s at tt against 775 s at 2 ps and 1161 s at 1 ps, each ``signoff sim`` run sharing the
+  machine with another.
