@@ -322,6 +322,6 @@ Residual echo and the lane's step ceiling
   seven ones) because the pad's slow tail is not in the replica.
 - At tt a 2 ps step ceiling read the eye 2.36% high (178.91 against 174.79 mV at 1 ps, the same
   codes, far phase and errors), outside the 2% that the ss_hot comparison had kept. At 1.5 ps the
-  eye reads 0.69% high at tt and 1.09% at ss_hot, so the lane runs at 1.5 ps. Its transient took
-  954 CPU s at tt against 775 s at 2 ps and 1161 s at 1 ps, each ``signoff sim`` run sharing the
-  machine with another.
+  eye reads 0.69% high at tt and 1.09% at ss_hot, so the lane and the signature run at 1.5 ps.
+  The lane transient took 954 CPU s at tt against 775 s at 2 ps and 1161 s at 1 ps, each
+  ``signoff sim`` run sharing the machine with another.
