@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.lane import LaneParams, ModelError, _bits, _number, check_codes, hybrid_output, lookup, sampling_instant
+from model.lane import (LaneParams, ModelError, _bits, _number, check_codes, far_state_index, hybrid_output, lookup,
+                        sampling_instant)
 
 JITTER = 1.5e-12
 NOISE = 1e-3
@@ -21,7 +22,9 @@ class Cursors:
     """Pulse values at one sampling instant, for bit symbols b - 1/2.
 
     v = mid + sum_j (a_j - 1/2) echo_j + far_level[s] + sum_j (f_j - 1/2) far[s]_j, s = a_state
-    where a_j is our bit n + j and f_j the far end's bit n + j for sample n.
+    where a_j is our bit n + j and f_j the far end's bit n + j for sample n. With held echo
+    cursors the far bit F = f_far_state picks echo + held[F], and far_level[s] gives way to
+    held_level[F] - (F - 1/2) far_sum[s].
     """
 
     mid: float
@@ -32,6 +35,17 @@ class Cursors:
     far_level: tuple  # for our pad state 0 and 1
     main: int  # far bit index decided at this instant
     state: int  # our bit index on the pad
+    held: np.ndarray = None  # (2, echo taps): echo change with the far bit on our pad at 0 and at 1
+    held_level: tuple = (0.0, 0.0)
+    far_sum: tuple = (0.0, 0.0)  # far pulse DC sums for our pad state 0 and 1
+    far_state: int = 0  # far bit index on our pad
+
+    def terms(self, state, far_bit):
+        """Echo cursors and level for our pad state and the far bit on our pad."""
+        if self.held is None:
+            return self.echo, self.far_level[state]
+        level = self.held_level[far_bit] - (far_bit - 0.5) * self.far_sum[state]
+        return self.echo + self.held[far_bit], level
 
 
 def instant_of(params, codes, far_phase_s, skew_s=0.0, sample_delay_s=None):
@@ -51,13 +65,17 @@ def cursors(params, bal, instant, far_phase_s):
         index = newest - np.arange(int(length * step / ui) + 2)
         return index, instant - start - index * ui
 
-    echo_index, tau = taps(0.0, echo_pulse.size)
-    echo = lookup(echo_pulse, step, tau)
+    echo_index, echo_tau = taps(0.0, echo_pulse.size)
+    echo = lookup(echo_pulse, step, echo_tau)
     far_index, tau = taps(far_phase_s, params.far_pulse.shape[1])
     far = np.vstack([lookup(row, step, tau) for row in params.far_pulse])
     main = int(np.round((instant - far_phase_s - params.far_peak_s()) / ui))
     state = int(np.floor((instant - params.pad_delay_s) / ui))
-    return Cursors(params.echo_mid(bal), echo_index, echo, far_index, far, params.far_level, main, state)
+    held = None
+    if params.far_echo is not None:
+        held = np.vstack([lookup(row, step, echo_tau) for row in params.far_echo])
+    return Cursors(params.echo_mid(bal), echo_index, echo, far_index, far, params.far_level, main, state, held,
+                   params.far_echo_level, tuple(params.far_sums()), int(far_state_index(params, instant, far_phase_s)))
 
 
 # PEAK DISTORTION
@@ -87,6 +105,13 @@ def _slicer_instants(params, instant):
     return (instant, instant + params.b_lag_s) if params.b_lag_s else (instant,)
 
 
+def _far_bits_on_pad(cursor, target):
+    """Values of the far bit on our pad to try: the decided bit's own, or both."""
+    if cursor.held is None:
+        return (None,)
+    return (target,) if cursor.far_state == cursor.main else (0, 1)
+
+
 def _peak_distortion_at(params, bal, instant, far_phase_s):
     cursor = cursors(params, bal, instant, far_phase_s)
     worst = {}
@@ -94,17 +119,20 @@ def _peak_distortion_at(params, bal, instant, far_phase_s):
         sign = 1 if target == 1 else -1  # ones are pushed down, zeros up
         best = None
         for state in (0, 1):
-            far = cursor.far[state]
-            echo = cursor.echo
-            ours = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.echo_index, echo)}
-            ours[cursor.state] = state
-            theirs = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.far_index, far)}
-            theirs[cursor.main] = target
-            level = cursor.mid + cursor.far_level[state]
-            level += sum((ours[int(j)] - 0.5) * value for j, value in zip(cursor.echo_index, echo))
-            level += sum((theirs[int(j)] - 0.5) * value for j, value in zip(cursor.far_index, far))
-            if best is None or sign * level < sign * best[0]:
-                best = (level, {"our": ours, "far": theirs})
+            for far_bit in _far_bits_on_pad(cursor, target):
+                far = cursor.far[state]
+                echo, shift = cursor.terms(state, 0 if far_bit is None else far_bit)
+                ours = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.echo_index, echo)}
+                ours[cursor.state] = state
+                theirs = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.far_index, far)}
+                if far_bit is not None:
+                    theirs[cursor.far_state] = far_bit
+                theirs[cursor.main] = target
+                level = cursor.mid + shift
+                level += sum((ours[int(j)] - 0.5) * value for j, value in zip(cursor.echo_index, echo))
+                level += sum((theirs.get(int(j), 0.5) - 0.5) * value for j, value in zip(cursor.far_index, far))
+                if best is None or sign * level < sign * best[0]:
+                    best = (level, {"our": ours, "far": theirs})
         worst[target] = best
     return worst[1][0] - worst[0][0], worst[1][1], worst[0][1]
 
@@ -147,7 +175,8 @@ def level_densities(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, 
 
     # Grid wide enough that no level's noise wraps round
     sets = [cursors(params, codes["bal"], instant + shift, far_phase_s) for shift in shifts]
-    reach = max(abs(item.mid) + max(np.abs(item.far_level)) + 0.5 * np.abs(item.echo).sum()
+    reach = max(abs(item.mid) + max(abs(item.terms(state, bit)[1]) for state in (0, 1) for bit in (0, 1))
+                + 0.5 * max(np.abs(item.terms(0, bit)[0]).sum() for bit in (0, 1))
                 + 0.5 * np.abs(item.far).sum(axis=1).max() for item in sets)
     step = min(VOLT_STEP, noise_v / 4)
     bins = int(np.ceil((reach + 2 * JITTER_SPAN * noise_v) / step))
@@ -155,19 +184,33 @@ def level_densities(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, 
     frequency = np.fft.rfftfreq(volts.size, step)
     noise = np.exp(-2 * (np.pi * noise_v * frequency) ** 2)
 
+    # With held echo cursors the far bit on our pad is either the decided bit or one more fixed bit
     spectra = np.zeros((2, frequency.size), dtype=complex)
     for weight, item in zip(weights, sets):
+        fixed = item.echo_index == item.state
         for state in (0, 1):
-            fixed = item.echo_index == item.state
-            bias = item.mid + (state - 0.5) * item.echo[fixed].sum() + item.far_level[state]
             far = item.far[state]
             centre = far[item.far_index == main].sum()
-            others = np.concatenate([item.echo[~fixed], far[item.far_index != main]])
-            others = others[np.abs(others) > SMALLEST_CURSOR]
-            isi = np.prod(np.cos(np.pi * frequency[None, :] * others[:, None]), axis=0) * noise
-            for target in (0, 1):
-                level = bias + (target - 0.5) * centre - volts[0]
-                spectra[target] += 0.5 * weight * isi * np.exp(-2j * np.pi * frequency * level)
+            if item.held is None:
+                cases = [(None, (0, 1), 0.5)]
+            elif item.far_state == main:
+                cases = [(0, (0,), 0.5), (1, (1,), 0.5)]
+            else:
+                cases = [(0, (0, 1), 0.25), (1, (0, 1), 0.25)]
+            for far_bit, targets, share in cases:
+                echo, shift = item.terms(state, 0 if far_bit is None else far_bit)
+                random = item.far_index != main
+                bias = item.mid + (state - 0.5) * echo[fixed].sum() + shift
+                if far_bit is not None and item.far_state != main:
+                    on_pad = item.far_index == item.far_state
+                    bias += (far_bit - 0.5) * far[on_pad].sum()
+                    random &= ~on_pad
+                others = np.concatenate([echo[~fixed], far[random]])
+                others = others[np.abs(others) > SMALLEST_CURSOR]
+                isi = np.prod(np.cos(np.pi * frequency[None, :] * others[:, None]), axis=0) * noise
+                for target in targets:
+                    level = bias + (target - 0.5) * centre - volts[0]
+                    spectra[target] += share * weight * isi * np.exp(-2j * np.pi * frequency * level)
     densities = np.fft.irfft(spectra, volts.size, axis=1)
     return volts, np.clip(densities, 0.0, None)
 
@@ -216,8 +259,11 @@ def assumptions(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, ber=
         f"model eye ({params.source} figures, corner {params.corner}): estimate, not a measurement",
         f"  pulses at the slicer input, {taps} UI long on a {params.step_s * 1e12:g} ps grid, superposed linearly",
         "  far-end pulse chosen by our own bit on the pad at the instant (gain against data state)",
-        f"  far end sending shifts the level {params.far_level[0] * 1e3:.1f} mV with our pad at 0 and "
-        f"{params.far_level[1] * 1e3:.1f} mV at 1, beyond the echo's",
+        *([f"  far end sending shifts the level {params.far_level[0] * 1e3:.1f} mV with our pad at 0 and "
+           f"{params.far_level[1] * 1e3:.1f} mV at 1, beyond the echo's"] if params.far_echo is None else
+          [f"  echo chosen by the far bit on our pad, {params.far_delay_s * 1e12:.1f} ps after its launch; "
+           f"far end held at 0 moves the mid level {params.far_echo_level[0] * 1e3:.1f} mV and at 1 "
+           f"{params.far_echo_level[1] * 1e3:.1f} mV"]),
         f"  residual echo pulse linear in bal, evaluated at bal {codes['bal']}",
         f"  sampling {instant * 1e12:.2f} ps after our launch (dsk {codes['dsk']}), far end "
         f"{far_phase_s * 1e12:.2f} ps after ours",

@@ -2,10 +2,16 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.lane import REFLECTIONS, STEP, UI, ModelError, _code, _number
+from model.lane import REFLECTIONS, STEP, UI, ModelError, _code, _number, lookup
 
 MAX_RESIDUAL = 0.1  # of the wave's own standard deviation
 MAX_TAIL = 0.05  # of the pulse peak, over the last UI of the taps
+# The held echo is fitted as its change from the quiet echo, which lasts about three UI. Its rising
+# and falling edges differ where the preamp compresses near a rail, which no pulse can hold, so
+# it is allowed more misfit against its own smaller spread; the misfits are listed in the notes.
+HELD_TAPS = 4
+HELD_RESIDUAL = 0.4
+HELD_FLOOR_V = 2e-3  # a change this small is judged against this misfit instead, the quiet echo's own
 
 
 @dataclass(frozen=True)
@@ -100,11 +106,21 @@ def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=
                     int(rows.size))
 
 
+def _superposed(time, bits, launch, pulse, step, ui):
+    """sum_k (b_k - 1/2) pulse(t - launch - k T) on a time grid, bits outside the list at mid-rail."""
+    bits = np.asarray(bits, dtype=float)
+    volts = np.zeros(time.size)
+    for index, bit in enumerate(bits):
+        volts += (bit - 0.5) * lookup(pulse, step, time - launch - index * ui)
+    return volts
+
+
 # PARAMS FROM CHARACTERISATION
 
 SECTIONS = {
     "zq": ("codes", "up_ohm", "dn_ohm"),
     "echo": ("time", "waves", "bits", "launch"),
+    "echo_held": ("time", "waves", "bits", "launch"),
     "far": ("time", "waves", "bits", "launch"),
     "deskew": ("codes", "delay_s"),
     "slicer": ("codes", "threshold_v"),
@@ -141,6 +157,11 @@ def _late(name, pulse, step, limit):
 
 def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=None, max_residual=0.3):
     """Params from the block runs at one corner (SI units throughout).
+
+    echo_held (optional): our bits with the far end held at 0 and at 1, at the bal the runs were
+    taken at (key "bal", 0 if absent). Each fitted pulse and mid level less the quiet echo's at that
+    bal gives far_echo and far_echo_level, and char["far_delay_s"], the far launch to our pad, times
+    the far bit that picks them.
 
     echo: e(t; bal) = e0(t) + bal de(t), a least-squares line through the pulses fitted at each
     characterised bal code, and likewise the mid-rail level. far: one pulse p_s for each of our
@@ -179,7 +200,7 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
         absent = [name for name in fields if name not in char[key]]
         if absent:
             raise ModelError(f"characterisation {key} lacks {', '.join(absent)}")
-    unknown = set(char) - set(SECTIONS) - set(REQUIRED) - {"pad_delay_s", "trace_delay_s"}
+    unknown = set(char) - set(SECTIONS) - set(REQUIRED) - {"pad_delay_s", "trace_delay_s", "far_delay_s", "launch"}
     if unknown:
         raise ModelError(f"characterisation has unknown keys {sorted(unknown)}")
 
@@ -251,6 +272,41 @@ def params_from_characterisation(cls, char, taps, step, peak_limit_s, fallback=N
                                     for state in (0, 1))
         fields["notes"].append(f"far end sending shifts the level {fields['far_level'][0] * 1e3:.1f} mV "
                                f"with our pad at 0 and {fields['far_level'][1] * 1e3:.1f} mV at 1")
+
+    # Echo with the far end held at each level, fitted as its change from the quiet echo
+    if "echo_held" in char:
+        if "far_delay_s" not in char:
+            raise ModelError("echo_held needs far_delay_s, the far launch to our pad")
+        held = char["echo_held"]
+        if not isinstance(held["waves"], dict) or sorted(held["waves"]) != [0, 1]:
+            raise ModelError("echo_held needs waves for the far end held at 0 and at 1")
+        bal = _code("bal", held.get("bal", 0))
+        echo = fields["echo_base"] + bal * fields["echo_slope"]
+        echo_mid = fields["echo_level"][0] + bal * fields["echo_level"][1]
+        quiet = echo_mid + _superposed(_vector("echo_held time", held["time"]), held["bits"], held["launch"], echo,
+                                       step, ui)
+        changes = {state: _vector(f"echo_held wave {state}", held["waves"][state]) - quiet for state in (0, 1)}
+        section = {**held, "waves": changes}
+        held_fits = [_fit(section, "echo held", state, HELD_TAPS, step, ui,
+                          max(HELD_RESIDUAL, HELD_FLOOR_V / max(np.std(changes[state]), 1e-12)), misfits, tail_v)
+                     for state in (0, 1)]
+        levels = [item.mid_level(ui) for item in held_fits]
+        far_sum = np.mean(fields["far_pulse"].sum(axis=1)) / per_ui
+        step_up = levels[1] - levels[0]
+        if not 0.5 * far_sum < step_up < 2 * far_sum:
+            raise ModelError(f"the far end held at 1 lifts the echo's level {step_up * 1e3:.1f} mV above its level "
+                             f"held at 0, against {far_sum * 1e3:.1f} mV of far pulse; the held levels are swapped "
+                             "or scaled")
+        fields["far_echo"] = np.vstack([np.pad(item.pulse_v, (0, max(0, echo.size - item.pulse_v.size)))[:echo.size]
+                                        for item in held_fits])
+        fields["far_echo_level"] = tuple(levels)
+        fields["far_delay_s"] = _number("far_delay_s", char["far_delay_s"])
+        fields["notes"].append(f"echo held by the far bit: mid level {levels[0] * 1e3:.1f} and {levels[1] * 1e3:.1f} mV "
+                               f"beyond the quiet echo's, pulse change up to "
+                               f"{np.abs(fields['far_echo']).max() * 1e3:.1f} mV over {HELD_TAPS} taps")
+    elif fallback is None:
+        fields["far_echo"] = None
+        fields["far_echo_level"] = (0.0, 0.0)
 
     # Tables against code
     if "zq" in char:
@@ -351,6 +407,9 @@ def characterisation_from_params(params, bals=(-8, 2, 12), count=300, far_launch
     far_bal = 2
     far = {state: hybrid_output(params, time + 20 * ui, held[state], theirs, far_bal, far_launch + 20 * ui)
            for state in (0, 1)}
+    # and the far end held from well before the record to well after it
+    echo_held = {state: hybrid_output(params, time, ours, held[state], far_bal, far_launch - 20 * ui)
+                 for state in (0, 1)}
     zq = np.arange(0, 64, 4)
     dsk = np.arange(0, 64, 7)
     ofs = np.arange(-63, 64, 9)
@@ -360,6 +419,8 @@ def characterisation_from_params(params, bals=(-8, 2, 12), count=300, far_launch
                "dn_ohm": [params.impedance("dn", code) for code in zq]},
         "echo": {"time": time, "waves": echo, "bits": ours, "launch": 0.0},
         "far": {"time": time, "waves": far, "bits": theirs, "launch": far_launch, "bal": far_bal},
+        "echo_held": {"time": time, "waves": echo_held, "bits": ours, "launch": 0.0, "bal": far_bal},
+        "far_delay_s": params.far_delay_s,
         "reflection": {"time": time, "waves": reflection, "bits": ours, "launch": 0.0, "bal": 0},
         "deskew": {"codes": dsk.tolist(), "delay_s": [params.delay(code) for code in dsk], "clock_offset_s": 0.0},
         "slicer": {"codes": ofs.tolist(), "threshold_v": [params.threshold(code) for code in ofs]},

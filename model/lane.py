@@ -153,6 +153,9 @@ class LaneParams:
     reflection_pulse: np.ndarray = None  # (2, samples): open, short_mid, beyond our own echo
     reflection_level: tuple = (0.0, 0.0)  # open, short_mid, beyond the echo's mid-rail level
     far_level: tuple = (0.0, 0.0)  # shift while the far end sends, our pad at 0, then at 1, beyond the echo's level
+    far_echo: np.ndarray = None  # (2, samples): echo pulse with the far end held at 0, then at 1, less the quiet one
+    far_echo_level: tuple = (0.0, 0.0)  # mid level with the far end held at 0, then at 1, less the quiet one
+    far_delay_s: float = 25e-12  # far launch to the far bit's mid-swing at our pad
     ui_s: float = UI
     step_s: float = STEP
     source: str = "typed-in"
@@ -175,12 +178,16 @@ class LaneParams:
             self.reflection_pulse = _array("reflection_pulse", self.reflection_pulse, ndim=2)
             if self.reflection_pulse.shape[0] != 2:
                 raise ModelError("reflection_pulse needs one row for open and one for short_mid")
-        for name in ("echo_level", "reflection_level", "far_level"):
+        if self.far_echo is not None:
+            self.far_echo = _array("far_echo", self.far_echo, ndim=2)
+            if self.far_echo.shape != (2, self.echo_base.size):
+                raise ModelError("far_echo needs one row of the echo's length for each far bit")
+        for name in ("echo_level", "reflection_level", "far_level", "far_echo_level"):
             value = getattr(self, name)
             if np.ndim(value) != 1 or len(value) != 2:
                 raise ModelError(f"{name} holds two numbers")
             setattr(self, name, tuple(_number(name, item) for item in value))
-        for name in ("pad_delay_s", "trace_delay_s", "clock_offset_s", "b_lag_s", "ui_s", "step_s"):
+        for name in ("pad_delay_s", "trace_delay_s", "clock_offset_s", "b_lag_s", "far_delay_s", "ui_s", "step_s"):
             setattr(self, name, _number(name, getattr(self, name)))
         if self.ui_s <= 0 or self.step_s <= 0 or self.step_s > self.ui_s / 8:
             raise ModelError("ui_s and step_s must be positive, with 8 or more steps a UI")
@@ -236,6 +243,18 @@ class LaneParams:
         """Level shift while the far end sends, for our pad state s (0.5 at mid-rail)."""
         return (1 - state) * self.far_level[0] + state * self.far_level[1]
 
+    def far_sums(self):
+        """DC sum of the far pulse a UI, for our pad at 0 and at 1."""
+        per_ui = int(round(self.ui_s / self.step_s))
+        return self.far_pulse.sum(axis=1) / per_ui
+
+    def held_shift(self, state, far_state):
+        """Level while the far end sends, with the echo held by the far bit on our pad (F) and the
+        far pulses counted from that bit's own level: mid_F - (F - 1/2) P_s."""
+        low, high = self.far_sums()
+        held = (1 - far_state) * self.far_echo_level[0] + far_state * self.far_echo_level[1]
+        return held - (far_state - 0.5) * ((1 - state) * low + state * high)
+
     def reflection(self, fault):
         """Our own bit's return from an open or shorted far end, from our launch, beyond the echo.
         Unless characterised, it is the far pulse one trace delay later, inverted for the short."""
@@ -288,6 +307,7 @@ class _Tables:
         self.params = params
         self.far = np.hstack([params.far_pulse, np.zeros((2, 2))])
         self.reflection = {fault: _padded(params.reflection(fault)) for fault in REFLECTIONS}
+        self.far_echo = None if params.far_echo is None else [_padded(row) for row in params.far_echo]
         self.gain = params.hybrid_gain()
         self.delay = {code: params.delay(code) for code in range(64)}
         self.threshold = {code: params.threshold(code) for code in range(-63, 64)}
@@ -418,6 +438,20 @@ def pad_state(params, times, our_bits):
     return np.where(valid, our_bits.take(index, mode="clip").astype(float), 0.5)
 
 
+def far_state_index(params, times, far_phase_s):
+    """Index of the far bit on our pad at each instant."""
+    return np.floor((np.asarray(times) - far_phase_s - params.far_delay_s) / params.ui_s).astype(np.int64)
+
+
+def far_pad_state(params, times, far_bits, far_phase_s):
+    """The far end's bit on our pad at each instant, 0.5 outside its bits."""
+    if far_bits is None:
+        return np.full(np.size(times), 0.5)
+    index = far_state_index(params, times, far_phase_s)
+    valid = (index >= 0) & (index < far_bits.size)
+    return np.where(valid, far_bits.take(index, mode="clip").astype(float), 0.5)
+
+
 def _matrix(params, times, count, start, tables):
     """Bit indices and pulse values of every bit that reaches each instant, one value array for
     each padded table. Indices outside 0..count-1 point at slot count, which holds mid-rail."""
@@ -457,6 +491,12 @@ def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="he
     term alone. Bits outside the arrays are at mid-rail. With the far end open or shorted to
     mid-rail the far term gives way to our own bits' reflection r(t - kT); a rail short holds the
     hybrid near the rail.
+
+    When the echo was also taken with the far end held (far_echo), the far bit F on our pad picks
+    the echo while the far end sends, and the far pulses count from F's own level:
+        v(t) = mid(bal) + m_F + sum_k (a_k - 1/2) (e + d_F)(t - kT) + sum_k (f_k - F) p_s(t - phase - kT)
+    so our edge under a held far bit follows the held echo d_F, and a far edge under a held bit
+    of ours follows p_s. The sum over f_k - F is taken as the sum over f_k - 1/2 less (F - 1/2) P_s.
     """
     if fault not in FAULTS:
         raise ModelError(f"fault must be one of {', '.join(FAULTS)}, got {fault!r}")
@@ -472,7 +512,15 @@ def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="he
     if fault == "healthy" and far_bits is not None:
         low = _superpose(params, times, far_bits, far_phase_s, tables.far[0])
         high = _superpose(params, times, far_bits, far_phase_s, tables.far[1])
-        volts += params.far_shift(state) + (1 - state) * low + state * high
+        volts += (1 - state) * low + state * high
+        if tables.far_echo is None:
+            volts += params.far_shift(state)
+        else:
+            held = far_pad_state(params, times, far_bits, far_phase_s)
+            volts += params.held_shift(state, held)
+            if our_bits is not None:
+                for row, weight in zip(tables.far_echo, (1 - held, held)):
+                    volts += weight * _superpose(params, times, our_bits, 0.0, row)
     if fault in REFLECTIONS:
         volts += params.reflection_level[REFLECTIONS.index(fault)]
         if our_bits is not None:
@@ -506,6 +554,8 @@ class _Plan:
         self.mid = params.echo_mid(bal)
         state = np.floor((times - params.pad_delay_s) / params.ui_s).astype(np.int64)
         self.state_index = np.where((state >= 0) & (state < count), state, count)
+        held = far_state_index(params, times, far_phase_s)
+        self.far_state_index = np.where((held >= 0) & (held < count), held, count)
 
         # Our own bits: the echo, plus the reflection when the far end is open or shorted
         echo = tables.echo(bal)
@@ -514,7 +564,13 @@ class _Plan:
             reflection = tables.reflection[fault]
             size = max(echo.size, reflection.size)
             echo = np.pad(echo, (0, size - echo.size)) + np.pad(reflection, (0, size - reflection.size))
-        self.echo = _matrix(params, times, count, 0.0, _taylor(echo, step))
+        # Held echo tables ride behind the echo's, on every plan of these params, so that plans stack
+        echo_tables = _taylor(echo, step)
+        self.held = tables.far_echo is not None
+        if self.held:
+            for row in tables.far_echo:
+                echo_tables += _taylor(np.pad(row, (0, echo.size - row.size)), step)
+        self.echo = _matrix(params, times, count, 0.0, echo_tables)
         far = tables.far if fault == "healthy" else np.zeros_like(tables.far)
         self.far = _matrix(params, times, count, far_phase_s, _taylor(far[0], step) + _taylor(far[1], step))
 
@@ -531,17 +587,26 @@ class _Plan:
 
         volts = np.full(count, self.mid)
         powers = np.stack([np.ones(count), jitter, jitter**2 / 2])
+        held = np.zeros((2, count))
         if our_bits is not None:
             symbols = np.append(our_bits - 0.5, 0.0)
             index, values = self.echo
-            volts += np.sum(powers * np.einsum("nj,knj->kn", symbols[index], values), axis=0)
+            terms = np.einsum("nj,knj->kn", symbols[index], values)
+            volts += np.sum(powers * terms[:3], axis=0)
+            if self.held:
+                held = np.stack([np.sum(powers * terms[3:6], axis=0), np.sum(powers * terms[6:9], axis=0)])
         if far_bits is not None and self.fault == "healthy":
             symbols = np.append(far_bits - 0.5, 0.0)
             index, values = self.far
             terms = np.einsum("nj,knj->kn", symbols[index], values)
             low = np.sum(powers * terms[:3], axis=0)
             high = np.sum(powers * terms[3:], axis=0)
-            volts += self.params.far_shift(state) + (1 - state) * low + state * high
+            volts += (1 - state) * low + state * high
+            if self.held:
+                far_state = np.append(far_bits, 0.5)[self.far_state_index]
+                volts += self.params.held_shift(state, far_state) + (1 - far_state) * held[0] + far_state * held[1]
+            else:
+                volts += self.params.far_shift(state)
         return volts
 
 
@@ -747,6 +812,8 @@ class LaneBank:
                 "plans": plans,  # keeps the ids above alive
                 "mid": np.array([plan.mid for plan in plans])[:, None],
                 "state": np.stack([plan.state_index for plan in plans]) + lanes[:, :, 0],
+                "far_state": np.stack([plan.far_state_index for plan in plans]) + lanes[:, :, 0],
+                "held": plans[0].held,
                 "echo_index": np.stack([plan.echo[0] for plan in plans]) + lanes,
                 "echo": np.stack([plan.echo[1] for plan in plans], axis=1),
                 "far_index": np.stack([plan.far[0] for plan in plans]) + lanes,
@@ -797,18 +864,27 @@ class LaneBank:
             state[:, :count] = np.where(idle[:, None], 0.5, our)
         state = state.ravel()[stack["state"]]
         gathered = symbols.ravel()[stack["echo_index"]]
-        volts = stack["mid"] + np.sum(powers * np.einsum("lnj,klnj->kln", gathered, stack["echo"]), axis=0)
+        terms = np.einsum("lnj,klnj->kln", gathered, stack["echo"])
+        volts = stack["mid"] + np.sum(powers * terms[:3], axis=0)
 
         # Far-end bits
         if far is not None and not np.all(quiet):
             symbols = np.zeros((lanes, count + 1))
             symbols[:, :count] = np.where(quiet[:, None], 0.0, far - 0.5)
             gathered = symbols.ravel()[stack["far_index"]]
-            terms = np.einsum("lnj,klnj->kln", gathered, stack["far"])
-            low = np.sum(powers * terms[:3], axis=0)
-            high = np.sum(powers * terms[3:], axis=0)
+            far_terms = np.einsum("lnj,klnj->kln", gathered, stack["far"])
+            low = np.sum(powers * far_terms[:3], axis=0)
+            high = np.sum(powers * far_terms[3:], axis=0)
             sending = (stack["healthy"] & ~quiet)[:, None]
-            volts += np.where(sending, self.params.far_shift(state), 0.0) + (1 - state) * low + state * high
+            if stack["held"]:
+                far_state = np.full((lanes, count + 1), 0.5)
+                far_state[:, :count] = np.where(quiet[:, None], 0.5, far)
+                far_state = far_state.ravel()[stack["far_state"]]
+                held = [np.sum(powers * terms[3:6], axis=0), np.sum(powers * terms[6:9], axis=0)]
+                shift = self.params.held_shift(state, far_state) + (1 - far_state) * held[0] + far_state * held[1]
+            else:
+                shift = self.params.far_shift(state)
+            volts += np.where(sending, shift, 0.0) + (1 - state) * low + state * high
 
         # Rail shorts
         if stack["railed"]:

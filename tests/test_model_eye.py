@@ -343,3 +343,53 @@ def test_slicer_b_lag_moves_odd_samples_only(params):
     times[1::2] += 5e-12
     assert eye.eye_at(late, CODES, ours, far, 0.0) == \
         pytest.approx(eye.eye_at(params, CODES, ours, far, 0.0, instants_s=times), abs=1e-12)
+
+
+# ECHO HELD BY THE FAR BIT
+
+def held_flat(rows, far_delay_s, levels=(0.0, 0.0)):
+    """flat_params with a held echo flat over our bit's UI: rows (far bit 0, far bit 1) in V, and
+    mid levels beyond the far sum's own half, so a far bit held at F sits at levels[F]."""
+    base = flat_params()
+    shape = np.zeros(base.echo_base.size)
+    shape[:PER_UI] = 1.0
+    sums = base.far_sums()
+    fields = {name: getattr(base, name) for name in base.__dataclass_fields__ if not name.startswith("_")}
+    return LaneParams(**{**fields, "far_echo": np.vstack([rows[0] * shape, rows[1] * shape]),
+                         "far_echo_level": (-sums[0] / 2 + levels[0], sums[0] / 2 + levels[1]),
+                         "far_delay_s": far_delay_s})
+
+
+# 10 ps puts the decided far bit on our pad at the sample, 30 ps the bit before it
+@pytest.mark.parametrize("far_delay_s", [10e-12, 30e-12])
+@pytest.mark.parametrize("rows", [(0.01, 0.06), (0.06, 0.01), (0.02, -0.05)])
+@pytest.mark.parametrize("levels", [(0.0, 0.0), (0.008, -0.004), (-0.004, 0.008)])
+def test_held_echo_worst_case_matches_every_pattern(far_delay_s, rows, levels):
+    held = held_flat(rows, far_delay_s, levels)
+    height, _, _ = eye.peak_distortion(held, FLAT, 0.0)
+    ours, far = prbs7(400, side="a"), prbs7(400, side="b")
+    assert eye.eye_at(held, FLAT, ours, far, 0.0) == pytest.approx(height, abs=1e-9)
+    assert height < eye.peak_distortion(flat_params(), FLAT, 0.0)[0] - 0.004
+
+
+def test_held_echo_known_answer():
+    # The decided bit on our pad: a one sees echo row 1, a zero row 0, each at its worst sign
+    held = held_flat((0.01, 0.03), 10e-12)
+    assert eye.peak_distortion(held, FLAT, 0.0)[0] == pytest.approx(0.16 - 0.005 - 0.015, abs=1e-9)
+    # and twice the rows close it twice as far
+    twice = held_flat((0.02, 0.06), 10e-12)
+    assert eye.peak_distortion(twice, FLAT, 0.0)[0] == pytest.approx(0.16 - 0.04, abs=1e-9)
+
+
+@pytest.mark.parametrize("far_delay_s", [10e-12, 30e-12])
+@pytest.mark.parametrize("rows", [(0.01, 0.06), (0.06, 0.01)])
+def test_held_echo_statistical_eye_agrees_with_the_worst_case(far_delay_s, rows):
+    held = held_flat(rows, far_delay_s, (0.008, -0.004))
+    height, _, _ = eye.peak_distortion(held, FLAT, 0.0)
+    # 1 mV of noise takes about 7 sigma off each side at 1e-12, as it does without the held echo
+    statistical = eye.statistical_eye(held, FLAT, 0.0, jitter_s=0.0, noise_v=1e-3)
+    plain = flat_params()
+    loss = eye.peak_distortion(plain, FLAT, 0.0)[0] - eye.statistical_eye(plain, FLAT, 0.0, jitter_s=0.0, noise_v=1e-3)
+    assert statistical == pytest.approx(height - loss, abs=0.5e-3)
+    text = eye.assumptions(held, FLAT, 0.0)
+    assert "echo chosen by the far bit" in text

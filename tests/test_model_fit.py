@@ -393,3 +393,87 @@ def test_far_level_with_the_echo_or_far_end_from_a_fallback(params, char):
     shifted = LaneParams(**{**fields, "far_level": (-2.7e-3, -14.7e-3)})
     without_far = {key: value for key, value in char.items() if key != "far"}
     assert LaneParams.from_characterisation(without_far, fallback=shifted).far_level == (-2.7e-3, -14.7e-3)
+
+
+# ECHO HELD BY THE FAR BIT
+
+def held_params(params, low=0.02, high=-0.008):
+    time = np.arange(params.echo_base.size) * params.step_s
+    bump = np.where(time < 120e-12, np.sin(np.pi * time / 120e-12) ** 2, 0.0)
+    sum_far = float(np.mean(params.far_sums()))
+    fields = {name: getattr(params, name) for name in params.__dataclass_fields__ if not name.startswith("_")}
+    return LaneParams(**{**fields, "far_echo": np.vstack([low * bump, high * bump]),
+                         "far_echo_level": (-sum_far / 2 + 3e-3, sum_far / 2 - 5e-3), "far_delay_s": 27e-12})
+
+
+@pytest.fixture(scope="module")
+def held(params):
+    return held_params(params)
+
+
+@pytest.fixture(scope="module")
+def held_char(held):
+    return characterisation_from_params(held)
+
+
+def test_held_echo_round_trip(held, held_char):
+    fitted = LaneParams.from_characterisation(held_char)
+    size = fitted.far_echo.shape[1]
+    for state in (0, 1):
+        assert np.max(np.abs(fitted.far_echo[state] - held.far_echo[state][:size])) < 1.5e-3
+        assert fitted.far_echo_level[state] == pytest.approx(held.far_echo_level[state], abs=1e-3)
+    assert fitted.far_delay_s == held.far_delay_s
+
+
+def test_held_echo_of_a_model_without_one_is_the_far_gain_step(params, char):
+    # The far pulse's 3% gain step with our pad state is all the cross term such a model has
+    fitted = LaneParams.from_characterisation(char)
+    step = abs(np.diff(params.far_sums())[0]) / 2
+    assert np.max(np.abs(fitted.far_echo)) < 1.5 * step
+    assert np.max(np.abs(fitted.far_echo)) < 0.3 * np.max(np.abs(held_params(params).far_echo))
+
+
+def test_held_echo_swapped_levels_fail(held_char):
+    swapped = {**held_char, "echo_held": {**held_char["echo_held"],
+                                         "waves": {0: held_char["echo_held"]["waves"][1],
+                                                   1: held_char["echo_held"]["waves"][0]}}}
+    with pytest.raises(ModelError, match="swapped"):
+        LaneParams.from_characterisation(swapped)
+
+
+def test_held_echo_at_twice_the_far_level_fails(held_char):
+    waves = held_char["echo_held"]["waves"]
+    middle = (waves[0] + waves[1]) / 2
+    doubled = {0: middle + 2.5 * (waves[0] - middle), 1: middle + 2.5 * (waves[1] - middle)}
+    with pytest.raises(ModelError, match="scaled"):
+        LaneParams.from_characterisation({**held_char, "echo_held": {**held_char["echo_held"], "waves": doubled}})
+
+
+@pytest.mark.parametrize("shift", [1, 3])
+def test_held_echo_of_our_own_bits_late_fails(held_char, shift):
+    late = {**held_char["echo_held"], "launch": held_char["echo_held"]["launch"] + shift * UI}
+    with pytest.raises(ModelError, match="echo held"):
+        LaneParams.from_characterisation({**held_char, "echo_held": late})
+
+
+def test_held_echo_of_the_far_bits_fails(held_char):
+    wrong = {**held_char["echo_held"], "bits": held_char["far"]["bits"]}
+    with pytest.raises(ModelError, match="echo held"):
+        LaneParams.from_characterisation({**held_char, "echo_held": wrong})
+
+
+@pytest.mark.parametrize("change", ["no far delay", "one wave", "no waves", "garbled wave"])
+def test_held_echo_missing_or_garbled_input_fails(held_char, change):
+    char = dict(held_char)
+    section = dict(held_char["echo_held"])
+    if change == "no far delay":
+        del char["far_delay_s"]
+    elif change == "one wave":
+        section["waves"] = {0: section["waves"][0]}
+    elif change == "no waves":
+        del section["waves"]
+    else:
+        section["waves"] = {0: section["waves"][0], 1: np.full_like(section["waves"][1], np.nan)}
+    char["echo_held"] = section
+    with pytest.raises(ModelError):
+        LaneParams.from_characterisation(char)

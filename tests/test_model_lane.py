@@ -515,3 +515,106 @@ def test_far_level_leaves_the_faults_alone(params, streams, fault):
 def test_far_level_holds_two_finite_numbers(params, levels):
     with pytest.raises(ModelError):
         with_far_level(params, levels)
+
+
+# ECHO HELD BY THE FAR BIT
+
+def held_bump(params, size):
+    """Our pad's own edge shape, a UI wide and 10 mV high, over the first 120 ps."""
+    time = np.arange(params.echo_base.size) * params.step_s
+    return size * np.where(time < 120e-12, np.sin(np.pi * time / 120e-12) ** 2, 0.0)
+
+
+def with_held_echo(params, low=20e-3, high=-8e-3, levels=None):
+    sum_far = float(np.mean(params.far_sums()))
+    if levels is None:
+        levels = (-sum_far / 2 + 3e-3, sum_far / 2 - 5e-3)
+    rows = np.vstack([held_bump(params, low), held_bump(params, high)])
+    return lane.LaneParams(**{**vars_of(params), "far_echo": rows, "far_echo_level": levels, "far_delay_s": 27e-12})
+
+
+@pytest.mark.parametrize("far_bit", [0, 1])
+def test_held_echo_follows_our_edges_under_each_far_bit(params, streams, far_bit):
+    ours, _ = streams
+    held = with_held_echo(params)
+    times = np.arange(60, 360) * UI_S + 21e-12
+    far = np.full(COUNT, far_bit, dtype=np.uint8)
+    quiet = lane.hybrid_output(held, times, ours, None, 2, 7e-12)
+    sending = lane.hybrid_output(held, times, ours, far, 2, 7e-12)
+
+    # Known answer: the held echo's own change and mid level, the far term settled at F's level
+    expected = held.far_echo_level[far_bit] + lane._superpose(held, times, ours, 0.0, held.far_echo[far_bit])
+    assert np.max(np.abs(sending - quiet - expected)) < 1e-3
+    other = held.far_echo_level[1 - far_bit] + lane._superpose(held, times, ours, 0.0, held.far_echo[1 - far_bit])
+    assert np.max(np.abs(sending - quiet - other)) > 10e-3
+
+
+def test_held_echo_twice_as_large_is_seen(params, streams):
+    ours, _ = streams
+    once, twice = with_held_echo(params), with_held_echo(params, 40e-3, -16e-3)
+    times = np.arange(60, 360) * UI_S + 21e-12
+    far = np.zeros(COUNT, dtype=np.uint8)
+    change = lane.hybrid_output(twice, times, ours, far, 2, 7e-12) - lane.hybrid_output(once, times, ours, far, 2, 7e-12)
+    assert np.max(np.abs(change)) > 9e-3
+
+
+def test_held_echo_leaves_a_quiet_far_end_and_the_faults_alone(params, streams):
+    ours, far = streams
+    held = with_held_echo(params)
+    times = lane.sample_times(params, COUNT, 35)
+    assert np.array_equal(lane.hybrid_output(held, times, ours, None, 2, 7e-12),
+                          lane.hybrid_output(params, times, ours, None, 2, 7e-12))
+    for fault in ("open", "short_mid", "short_vss", "short_vdd"):
+        assert np.array_equal(lane.hybrid_output(held, times, ours, far, 2, 0.0, fault),
+                              lane.hybrid_output(params, times, ours, far, 2, 0.0, fault))
+
+
+def test_held_echo_far_edge_keeps_the_far_pulse(params):
+    """A far edge under our held bit moves the slicer input as the far pulse alone does: the held
+    echo's mid levels step with F exactly where (F - 1/2) P_s steps back."""
+    held = with_held_echo(params, 0.0, 0.0, levels=tuple(np.array((-0.5, 0.5)) * params.far_sums()[0]))
+    ours = np.zeros(COUNT, dtype=np.uint8)
+    far = np.zeros(COUNT, dtype=np.uint8)
+    far[200:] = 1
+    times = np.arange(150, 260) * UI_S + np.linspace(0, UI_S, 110, endpoint=False)
+    assert np.max(np.abs(lane.hybrid_output(held, times, ours, far, 2, 7e-12)
+                         - lane.hybrid_output(params, times, ours, far, 2, 7e-12) + params.far_level[0])) < 1.5e-3
+
+
+def test_held_echo_fast_path_matches_the_equation(params, streams):
+    ours, far = streams
+    held = with_held_echo(params)
+    for fault in FAULTS:
+        plan = lane._Plan(held, COUNT, 2, 35, 7e-12, 0.0, fault)
+        times = lane.sample_times(held, COUNT, 35)
+        assert np.allclose(plan.volts(ours, far, np.zeros(COUNT)),
+                           lane.hybrid_output(held, times, ours, far, 2, 7e-12, fault), atol=1e-12), fault
+        jitter = np.random.default_rng(4).normal(0.0, 1.5e-12, COUNT)
+        exact = lane.hybrid_output(held, times + jitter, ours, far, 2, 7e-12, fault)
+        assert np.max(np.abs(plan.volts(ours, far, jitter) - exact)) < 1e-3, fault
+
+
+@pytest.mark.parametrize("samples", [None, (24, 32)])
+def test_held_echo_bank_matches_single_lanes(params, samples):
+    held = with_held_echo(params, 0.2, -0.2)
+    bank, setup, codes, phases, ours, far, idle, quiet = bank_case(held)
+    decided = bank.slicer_bits(ours, far, codes, phases, our_idle=idle, far_quiet=quiet, first_index=1,
+                               samples=samples)
+    plain, *_ = bank_case(params)
+    assert not np.array_equal(decided, plain.slicer_bits(ours, far, codes, phases, our_idle=idle, far_quiet=quiet,
+                                                         first_index=1, samples=samples))
+    for index in range(bank.lanes):
+        model = LaneModel(held, offset_a_mv=setup["offsets_a_mv"][index],
+                          offset_b_mv=setup["offsets_b_mv"][index], skew_s=setup["skews_s"][index],
+                          fault=setup["faults"][index], noise_v=0.0, jitter_s=0.0)
+        single = model.slicer_bits(None if idle[index] else ours[index], None if quiet[index] else far[index],
+                                   codes[index], phases[index], count=40, first_index=1, samples=samples)
+        assert np.array_equal(decided[index], single), index
+
+
+@pytest.mark.parametrize("rows", [np.zeros((1, 10)), np.zeros((2, 10)), np.full((2, 3), np.nan)])
+def test_held_echo_of_the_wrong_shape_fails(params, rows):
+    if rows.shape[1] == 3:
+        rows = np.full((2, params.echo_base.size), np.nan)
+    with pytest.raises(ModelError):
+        lane.LaneParams(**{**vars_of(params), "far_echo": rows})
