@@ -18,6 +18,8 @@ TIME_STEP = 1e-12
 MAX_STEP = 2e-12
 WAVE_STEP = 0.25e-12
 WORKERS = 2
+# Decks that the lane bench times itself by, with their CPU seconds printed
+LANE_TIMING_DECKS = ("echo_far0", "echo_far1", "launch")
 
 # Every pattern starts at PATTERN_START from the operating point of its first bit,
 # which is the state after that bit has been sent forever. The bit lists handed to
@@ -26,6 +28,9 @@ PATTERN_START = 100e-12
 HISTORY_BITS = 16
 ECHO_BITS = 28
 FAR_BITS = 20
+# Our bits with the far end held at each level, at the far runs' bal. The model fits only
+# their change from the quiet echo, which dies within four UI, so 12 bits are enough.
+HELD_BITS = 12
 OUR_WAVE_START = 100
 FAR_WAVE_START = 0
 
@@ -482,6 +487,30 @@ def launch_time(time, d, vdd, bits):
                                     f"near {scheduled:.4e} s")
         delays.append(found - scheduled)
     return PATTERN_START + float(np.mean(delays))
+
+
+def arrival_delay(time, target, bits, start):
+    """Mean delay from the far source's bit boundaries (its edges are centred on them) to the
+    next crossing of target in the same sense, at the middle of target's swing after start."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 10:
+        raise CharacteriseError("too little of the wave after start")
+    level = (target[keep].max() + target[keep].min()) / 2
+    delays = []
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        scheduled = PATTERN_START + index * UI
+        if scheduled < start:
+            continue
+        found = edge_after(time, target, level, scheduled, bits[index] == 1)
+        if found is None or found > scheduled + UI:
+            raise CharacteriseError(f"no {'rising' if bits[index] else 'falling'} crossing within a UI "
+                                    f"of the far edge at {scheduled:.4e} s")
+        delays.append(found - scheduled)
+    if len(delays) < 2:
+        raise CharacteriseError("fewer than two far edges to time")
+    return float(np.mean(delays))
 
 
 def crossing_delay(time, source, target, start):
@@ -945,7 +974,9 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     the bit list. echo "launch" is bit 0's start at the driver input (where the serialiser
     drives it in the lane), far "launch" the far source's bit 0 at mid-swing. deskew
     delays run from the far clock source's edge to the slicer clocks, and clock_offset_s
-    is the far clock edge's time after the far bit it is aligned to."""
+    is the far clock edge's time after the far bit it is aligned to. echo_held is in the echo's
+    frame with the far end held at 0 and at 1, far_delay_s runs from the far launch to its
+    mid-swing at our pad, and launch holds our bit 0's start at tx_data in the lane bench's time."""
     cpu = {} if cpu is None else cpu
     vdd = env["vdd"]
 
@@ -976,8 +1007,12 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     null, _ = dc_null(second["balance_dc"])
     bal_codes = (null - BAL_SPREAD, null + BAL_SPREAD)
 
-    # Echo either side of the null, far end at each of our held bits, clock path, slicer
+    # Echo either side of the null, far end at each of our held bits, our bits at each held far
+    # bit, the transmit path, clock path, slicer
+    from benches import lane
+
     our_bits = our_pattern(ECHO_BITS, start=OUR_WAVE_START)
+    held_bits = our_pattern(HELD_BITS, start=OUR_WAVE_START)
     far_bits = far_pattern(FAR_BITS)
     slicer, slicers = slicer_deck(env, "slicer", OFS_PAIRS)
     echo_names = {code: f"echo_bal{'m' if code < 0 else ''}{abs(code)}" for code in bal_codes}
@@ -986,6 +1021,10 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
           for code in bal_codes],
         *[hybrid_deck(env, Hybrid(f"far_hold{level}", zq_up, zq_dn, null, our_level=level,
                                   far="send", far_bits=far_bits)) for level in (0, 1)],
+        *[hybrid_deck(env, Hybrid(f"echo_far{level}", zq_up, zq_dn, null, our_bits=held_bits,
+                                  far="send", far_bits=np.full(HELD_BITS, level, dtype=np.uint8)))
+          for level in (0, 1)],
+        lane.launch_deck(env, zq_up, zq_dn, null),
         *deskew_decks(env),
         slicer,
     ])
@@ -1016,6 +1055,21 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     held = third["far_hold0"].waves
     trace_delay = crossing_delay(vector(held, "time"), vector(held, "v(far)"),
                                  vector(held, "v(pad)"), settled)
+    far_delay = arrival_delay(vector(held, "time"), vector(held, "v(pad)"), far_bits, settled)
+
+    held_waves = {}
+    for level in (0, 1):
+        waves = third[f"echo_far{level}"].waves
+        held_time, (wave,) = on_grid(vector(waves, "time"),
+                                     [vector(waves, "v(rx_p)") - vector(waves, "v(rx_n)")],
+                                     hybrid_stop(HELD_BITS))
+        held_waves[level] = wave
+    first_held = third["echo_far0"].waves
+    held_launch = launch_time(vector(first_held, "time"), vector(first_held, "v(d)"), vdd, held_bits)
+    try:
+        transmit = lane.launch_figures(third["launch"].waves, vdd)
+    except lane.BenchError as error:
+        raise CharacteriseError(f"launch: {error}") from None
     deskew = deskew_section(env, third, clock_offset_s, run)
 
     codes = sorted(up)
@@ -1027,6 +1081,10 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
                  "launch": launch - HISTORY_BITS * UI, "zq": (zq_up, zq_dn), "dc_null_bal": null},
         "far": {"time": far_time, "waves": far_waves, "bits": with_history(far_bits),
                 "launch": PATTERN_START - HISTORY_BITS * UI, "bal": null, "zq": (zq_up, zq_dn)},
+        "echo_held": {"time": held_time, "waves": held_waves, "bits": with_history(held_bits),
+                      "launch": held_launch - HISTORY_BITS * UI, "bal": null, "zq": (zq_up, zq_dn)},
+        "launch": transmit,
+        "far_delay_s": far_delay,
         "deskew": deskew,
         "slicer": slicer_section(env, third["slicer"], slicers, run),
         "swing_v": swing,

@@ -66,12 +66,24 @@ FLOP_HOLD = 30e-12
 # Delays that place each compared bit in time, from the lane at tt. A comparison
 # accepts a lag only within LAG_WINDOW bits of the one they give. The window covers
 # the spread of these delays over the corners and refuses every other lag of the
-# PRBS7 period.
+# PRBS7 period. The lane bench takes its own corner's delays from the characterisation
+# (Delays); the typed-in ones serve the benches that do not characterise the launch.
 TX_DELAY = 590e-12     # bench 2 GHz edge to bit 0 of its word leaving data_pad
 TRACE_DELAY = 20e-12   # one way along trace3mm
 RX_DELAY = 18e-12      # data_pad to the eye centre at the preamp output
 WORD_DELAY = 664e-12   # sampling of a word's first bit to the rx_clk2g edge that loads it
 LAG_WINDOW = 2
+
+# LAUNCH DECK
+# The 4:1 stage alone gives the phase of our edges at tx_data, read after LAUNCH_FIRST. Bit 0
+# of the first word reaches tx_data SERIALISER_BITS whole UIs after TX_START, through the 2:1
+# and 4:1 pipelines, at every corner. At ff_cold the whole serialiser put it 30.4 ps into its
+# UI and the 4:1 stage alone 30.3 ps.
+LAUNCH_FIRST = 0.3e-9
+LAUNCH_STOP = 0.6e-9
+LAUNCH_EDGES = 4
+LAUNCH_SPREAD = 4e-12
+SERIALISER_BITS = 8
 
 
 @dataclass
@@ -110,6 +122,51 @@ class Codes:
 
 # Register reset values: mid-range impedance and deskew, balance and trims at 0.
 RESET_CODES = Codes(zq_up=32, zq_dn=32, bal=0, dsk=32)
+
+
+@dataclass(frozen=True)
+class Delays:
+    """The lane's delays at one corner, in the lane bench's frame."""
+    launch_s: float  # our bit 0 starts at tx_data, in the lane bench's time
+    tx_s: float      # TX_START to bit 0 leaving data_pad
+    trace_s: float   # one way along trace3mm
+    far_s: float     # far launch to its bit at data_pad
+    rx_s: float      # data_pad to the far bit's eye centre at the preamp output
+
+    @property
+    def our_edge_after_far_s(self):
+        """Our edge at tx_data after the far launch at far phase 0, modulo a UI."""
+        return float((self.launch_s - FAR_START) % UI)
+
+
+TYPED_DELAYS = Delays(launch_s=FAR_START + SERIALISER_BITS * UI + 38.3e-12, tx_s=TX_DELAY, trace_s=TRACE_DELAY,
+                      far_s=TRACE_DELAY, rx_s=RX_DELAY)
+
+
+def corner_delays(char, params):
+    """Delays from this corner's characterisation: the launch deck, our pad delay and the far
+    runs' trace and arrival times, and the far pulse's peak for the eye centre."""
+    try:
+        values = [char["launch"]["tx_data_s"], char["pad_delay_s"], char["trace_delay_s"], char["far_delay_s"]]
+    except (KeyError, TypeError):
+        raise BenchError("the characterisation lacks the launch deck or the far arrival times") from None
+    values = [float(value) for value in values]
+    if not all(np.isfinite(value) for value in values):
+        raise BenchError("a characterised delay is not finite")
+    tx_data, pad, trace, far = values
+    inside = TX_START < tx_data < TX_START + (SERIALISER_BITS + 1) * UI
+    if not (inside and 0 < pad < UI and 0 < trace < UI and 0 < far < UI):
+        raise BenchError(f"characterised delays out of range: tx_data {tx_data * 1e12:.1f} ps, pad "
+                         f"{pad * 1e12:.1f} ps, trace {trace * 1e12:.1f} ps, far {far * 1e12:.1f} ps")
+    rx = params.far_peak_s() - UI / 2 - far
+    return Delays(launch_s=tx_data, tx_s=tx_data + pad - TX_START, trace_s=trace, far_s=far, rx_s=rx)
+
+
+def delay_figures(delays):
+    return {"tx_delay_ps": round(delays.tx_s * 1e12, 2), "trace_delay_ps": round(delays.trace_s * 1e12, 2),
+            "far_delay_ps": round(delays.far_s * 1e12, 2), "rx_delay_ps": round(delays.rx_s * 1e12, 2),
+            "our_edge_after_far_ps": round(delays.our_edge_after_far_s * 1e12, 2)}
+
 
 # SERIAL ORDER
 # Serial position of each tx_d pin within one 2 GHz word, as the serialiser
@@ -411,18 +468,18 @@ def received_words(waves, vdd, start_time):
 # Each function gives the index, in its sender's stream, of the bit whose eye is
 # centred at the given time at the named point.
 
-def far_bit_at_slicer(instant, far_phase_s=0.0):
-    start = FAR_START + far_phase_s + TRACE_DELAY + RX_DELAY
+def far_bit_at_slicer(instant, far_phase_s=0.0, delays=TYPED_DELAYS):
+    start = FAR_START + far_phase_s + delays.far_s + delays.rx_s
     return int(round((instant - start) / UI - 0.5))
 
 
-def our_bit_at_far_end(instant):
-    start = TX_START + TX_DELAY + TRACE_DELAY
+def our_bit_at_far_end(instant, delays=TYPED_DELAYS):
+    start = TX_START + delays.tx_s + delays.trace_s
     return int(round((instant - start) / UI - 0.5))
 
 
-def our_bit_reflected_at_slicer(instant):
-    start = TX_START + TX_DELAY + 2 * TRACE_DELAY + RX_DELAY
+def our_bit_reflected_at_slicer(instant, delays=TYPED_DELAYS):
+    start = TX_START + delays.tx_s + 2 * delays.trace_s + delays.rx_s
     return int(round((instant - start) / UI - 0.5))
 
 
@@ -469,13 +526,13 @@ def slicer_instants(waves, vdd, start_time):
     return instants[(instants > start_time) & (instants < time[-1] - UI)]
 
 
-def slicer_eye(waves, vdd, start_time, far_phase_s=0.0):
+def slicer_eye(waves, vdd, start_time, far_phase_s=0.0, delays=TYPED_DELAYS):
     """Eye height and width at the slicer input, and the lag of its truth bits."""
     time = waves["time"]
     differential = wave(waves, "v(xlane.rx_p)") - wave(waves, "v(xlane.rx_n)")
     instants = slicer_instants(waves, vdd, start_time)
     decided = measure.decide(time, differential, instants)
-    expected = far_bit_at_slicer(instants[0], far_phase_s)
+    expected = far_bit_at_slicer(instants[0], far_phase_s, delays)
     lag, _, _ = compare_with_prbs(decided, FAR_PRBS_START, expected, FAR_SIDE)
     reference = prbs.prbs7(len(decided) + prbs.PERIOD, start=FAR_PRBS_START, side=FAR_SIDE)
     truth = reference[lag:lag + len(decided)]
@@ -497,19 +554,90 @@ def supply_power(waves, vdd, start_time):
 # MODEL FRAME
 # The model counts the far end's phase from our bit's edge at the driver input
 # (xlane.tx_data). At far phase 0 that edge follows the far end's launch by
-# OUR_EDGE_AFTER_FAR, modulo a UI (tt lane, 0.1 ps spread over its edges).
+# OUR_EDGE_AFTER_FAR, modulo a UI (tt lane, 0.1 ps spread over its edges). The lane
+# bench uses its own corner's figure from the launch deck instead.
 OUR_EDGE_AFTER_FAR = 38.3e-12
 
 
-def model_far_phase(far_phase_s):
+def model_far_phase(far_phase_s, our_edge_after_far_s=OUR_EDGE_AFTER_FAR):
     """The model's far phase, inside one UI, for a lane far phase."""
-    return float((check_far_phase(far_phase_s) - OUR_EDGE_AFTER_FAR) % UI)
+    return float((check_far_phase(far_phase_s) - our_edge_after_far_s) % UI)
 
 
-def lane_far_phase(model_phase_s):
+def lane_far_phase(model_phase_s, our_edge_after_far_s=OUR_EDGE_AFTER_FAR):
     """The lane far phase, within half a UI of zero, that gives a model far phase."""
-    phase = (float(model_phase_s) + OUR_EDGE_AFTER_FAR) % UI
+    phase = (float(model_phase_s) + our_edge_after_far_s) % UI
     return phase - UI if phase >= UI / 2 else phase
+
+
+def launch_deck(env, zq_up, zq_dn, bal):
+    """The 4:1 stage on the lane's bench phases, with the driver and replica as its load. The
+    streams are held at 1, 0, 1, 0, so tx_data changes on every select window; the 2:1 stages
+    and the words only fill the pipeline, which sets the whole UIs and not the phase."""
+    vdd = env["vdd"]
+    zq = " ".join(characterise.zq_pins(zq_up, zq_dn))
+    bal_pins = " ".join(characterise.bal_pins(bal))
+    stimulus = Stimulus()
+    cycles = int(np.ceil(LAUNCH_STOP / PERIOD_4G)) + 1
+    for phase in range(4):
+        points = pwl.clock_pwl(PERIOD_4G, cycles, 0.0, vdd, BENCH_EDGE, t0=TX_START + phase * UI)
+        bench_driver(stimulus, f"tx_ck{phase}", points, vdd, "INVx4_ASAP7_75t_R")
+    for stream in range(4):
+        bench_driver(stimulus, f"ser{stream}", [(0.0, vdd * (1 - stream % 2))], vdd, "INVx2_ASAP7_75t_R")
+    lines = [
+        "* ardent-duplex 4:1 serialiser and driver, for our launch phase",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        "",
+        "* SUPPLIES",
+        "vip vdd 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "",
+        "* BENCH PHASES AND STREAMS",
+        *stimulus.lines,
+        "",
+        "* SERIALISER, DRIVER AND REPLICA",
+        "xser4 ser3 ser2 ser1 ser0 tx_ck3 tx_ck2 tx_ck1 tx_ck0 tx_data vdd 0 ser_4to1",
+        f"xdriver tx_data {zq} 0 data_pad vdd 0 tx_driver",
+        f"xreplica tx_data {zq} 0 {bal_pins} rep vdd 0 tx_replica",
+        "xdata_pad data_pad vdd 0 pad",
+        "vline line_mid 0 {vdd/2}",
+        "rline line_mid data_pad 50",
+        "",
+        "* WIRES",
+    ]
+    for node in ("ser0", "ser1", "ser2", "ser3", "tx_data", "data_pad", "rep"):
+        lines.append(f"cw_{node} {node} 0 {{1f*cap_scale}}")
+    for node in ("tx_ck0", "tx_ck1", "tx_ck2", "tx_ck3"):
+        lines.append(f"cw_{node} {node} 0 {{3f*cap_scale}}")
+    lines += [
+        "",
+        ".options klu rshunt=1e10",
+        f".tran {TIME_STEP:.3g} {LAUNCH_STOP:.6g} 0 {MAX_STEP:.3g} uic",
+        ".save v(tx_data)",
+        ".end",
+    ]
+    return characterise.Deck("launch", "\n".join(lines) + "\n", "tran", stop_time=LAUNCH_STOP)
+
+
+def launch_figures(waves, vdd):
+    """Our bit 0's start at tx_data in the lane bench's time: SERIALISER_BITS whole UIs after
+    TX_START, plus the phase of the launch deck's tx_data edges after TX_START."""
+    time = np.asarray(wave(waves, "time"), dtype=float)
+    data = np.asarray(wave(waves, "v(tx_data)"), dtype=float)
+    if time.size < 2 or time[-1] < LAUNCH_STOP * (1 - 1e-6):
+        raise BenchError("the launch deck's run is too short")
+    edges = np.concatenate([crossings(time, data, vdd / 2, rising=True),
+                            crossings(time, data, vdd / 2, rising=False)])
+    edges = edges[edges > LAUNCH_FIRST]
+    if edges.size < LAUNCH_EDGES:
+        raise BenchError(f"tx_data has {edges.size} edges in the launch deck, fewer than {LAUNCH_EDGES}")
+    turns = np.exp(2j * np.pi * (edges - TX_START) / UI)
+    phase = float(np.angle(np.mean(turns)) / (2 * np.pi) * UI) % UI
+    spread = np.abs((edges - TX_START - phase + UI / 2) % UI - UI / 2)
+    if spread.max() > LAUNCH_SPREAD:
+        raise BenchError(f"tx_data edges lie up to {spread.max() * 1e12:.1f} ps from their mean phase")
+    return {"tx_data_s": TX_START + SERIALISER_BITS * UI + phase, "edges": int(edges.size)}
 
 
 def our_launch(time, value, vdd, bits, guess, search=8, first=SETTLE_TIME):
@@ -541,7 +669,7 @@ def our_launch(time, value, vdd, bits, guess, search=8, first=SETTLE_TIME):
     return float(ranked[0][1])
 
 
-def model_error(params, codes, waves, vdd, far_phase_s, height):
+def model_error(params, codes, waves, vdd, far_phase_s, height, delays=TYPED_DELAYS):
     """Model eye height at the transistor lane's own bits and slicer instants, and its error
     against the transistor eye height in percent."""
     from model.eye import eye_at
@@ -550,7 +678,7 @@ def model_error(params, codes, waves, vdd, far_phase_s, height):
     instants = slicer_instants(waves, vdd, SETTLE_TIME)
     count = int(np.ceil((time[-1] - TX_START) / UI)) + 16
     ours = our_serial_bits(count)
-    launch = our_launch(time, wave(waves, "v(xlane.tx_data)"), vdd, ours, TX_START + TX_DELAY)
+    launch = our_launch(time, wave(waves, "v(xlane.tx_data)"), vdd, ours, delays.launch_s)
 
     # far bit q of the far stream leaves FAR_START + far_phase_s + q UI
     whole, phase = divmod(FAR_START + far_phase_s - launch, UI)
@@ -565,17 +693,17 @@ def model_error(params, codes, waves, vdd, far_phase_s, height):
 
 # BENCHES
 
-def lane_figures(waves, vdd, far_phase_s=0.0):
+def lane_figures(waves, vdd, far_phase_s=0.0, delays=TYPED_DELAYS):
     near, first_edge, unsettled = received_words(waves, vdd, SETTLE_TIME)
-    expected_near = far_bit_at_slicer(first_edge - WORD_DELAY, far_phase_s)
+    expected_near = far_bit_at_slicer(first_edge - WORD_DELAY, far_phase_s, delays)
     lag_near, errors_near, bits_near = word_errors(near, unsettled, FAR_PRBS_START,
                                                    expected_near, FAR_SIDE)
     setup, hold = capture_margins(waves, vdd, SETTLE_TIME)
     far, first_instant = far_end_received(waves)
-    expected_far = our_bit_at_far_end(first_instant)
+    expected_far = our_bit_at_far_end(first_instant, delays)
     lag_far, errors_far, bits_far = compare_with_prbs(far, OUR_PRBS_START, expected_far,
                                                       OUR_SIDE)
-    height, width, lag_eye = slicer_eye(waves, vdd, SETTLE_TIME, far_phase_s)
+    height, width, lag_eye = slicer_eye(waves, vdd, SETTLE_TIME, far_phase_s, delays)
     return {
         "errors_near": errors_near,
         "errors_far": errors_far,
@@ -627,19 +755,24 @@ def bench_lane(env):
     if not outcome["figures"]["link_up"] or "model_train_us" not in outcome["figures"]:
         raise BenchError("the logic never brought the link up on the model")
     codes = trained_codes(outcome["codes"])
+    if outcome["params"].far_echo is None:
+        raise BenchError("the model lacks the echo with the far end held")
+    delays = corner_delays(outcome["char"], outcome["params"])
     worst = outcome["figures"]["model_eye_phase_ps"] * 1e-12
-    far_phase_s = lane_far_phase(worst)
+    far_phase_s = lane_far_phase(worst, delays.our_edge_after_far_s)
     trained_cpu = cpu_seconds() - before
 
     deck = lane_deck(env, "send", codes, far_phase_s)
     waves, cpu = run_ngspice(env, "lane", deck, STOP_TIME)
     simulated = int(round(STOP_TIME / UI))
-    figures = lane_figures(waves, env["vdd"], far_phase_s)
+    figures = lane_figures(waves, env["vdd"], far_phase_s, delays)
     height = figures["eye_height_mv"] * 1e-3
     if height <= 0:
         raise BenchError(f"the transistor eye is shut ({height * 1e3:.1f} mV)")
     modelled, error, phase = model_error(outcome["params"], codes, waves, env["vdd"],
-                                         far_phase_s, height)
+                                         far_phase_s, height, delays)
+    figures.update(**delay_figures(delays))
+    figures.update({f"cpu_s_{name}": round(outcome["cpu"][name], 1) for name in characterise.LANE_TIMING_DECKS})
     figures.update(
         model_eye_mv=round(modelled * 1e3, 2), model_error_pct=round(error, 2),
         model_far_phase_ps=round(phase * 1e12, 2), far_phase_ps=round(far_phase_s * 1e12, 2),

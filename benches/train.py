@@ -91,18 +91,25 @@ def trained_timing(result):
     return timing
 
 
-def lane_far_phase():
-    """Lane 0's far phase in the model's frame: the transistor lane's far end at its nominal phase."""
+def lane_far_phase(char, params):
+    """Lane 0's far phase in the model's frame: the transistor lane's far end at its nominal phase,
+    with our launch as this corner's transmit path gives it."""
     from benches import lane
-    return lane.model_far_phase(0.0)
+    try:
+        delays = lane.corner_delays(char, params)
+    except lane.BenchError as error:
+        raise TrainError(str(error)) from None
+    return lane.model_far_phase(0.0, delays.our_edge_after_far_s)
 
 
 def train_logic(params, seed, folder, far_phase0_s):
     from tb.harness import train_on_model
 
-    # The transistor lane adds no skew of its own, so lane 0 trains with none
+    # The transistor lane adds no skew of its own, so lane 0 trains with none. Its slicers have
+    # no mismatch and the model's thresholds are this corner's own slicer figures, so it trains
+    # with no offset beyond them either.
     return train_on_model(params, seed, lanes=LOGIC_LANES, work_dir=folder, skew0_s=0.0,
-                          far_phase0_s=far_phase0_s)
+                          far_phase0_s=far_phase0_s, offsets0_mv=(0.0, 0.0))
 
 
 # CHECKS ON TRANSISTORS
@@ -158,14 +165,14 @@ def train(env, seed=SEED, clock_offset_s=None, check=True, far_phase0_s=None):
 
     if clock_offset_s is None:
         clock_offset_s = lane_clock_offset()
-    if far_phase0_s is None:
-        far_phase0_s = lane_far_phase()
     cpu = {}
     started = child_cpu_seconds() + own_cpu_seconds()
 
     char = ch.characterise(env, clock_offset_s, cpu)
     characterised = child_cpu_seconds() + own_cpu_seconds()
     params = LaneParams.from_characterisation(char, taps=TAPS)
+    if far_phase0_s is None:
+        far_phase0_s = lane_far_phase(char, params)
 
     wall = time.time()
     result = train_logic(params, seed, env["dir"] / "logic", far_phase0_s)

@@ -9,7 +9,7 @@ _BUILT = {}
 
 
 def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None, skew0_s=None,
-                   far_phase0_s=None):
+                   far_phase0_s=None, offsets0_mv=None):
     """Trains both dies of the logic on one set of lane figures (Icarus, closed around the model).
 
     Returns lane 0's codes of die A (zq_up, zq_dn, bal, ofs_a, ofs_b, dsk as signed codes),
@@ -26,6 +26,8 @@ def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None, skew
         raise ValueError(f"far_phase0_s must lie inside one UI, got {far_phase0_s!r}")
     if skew0_s is not None and not abs(skew0_s) < UI:
         raise ValueError(f"skew0_s must be under one UI, got {skew0_s!r}")
+    if offsets0_mv is not None and (len(offsets0_mv) != 2 or not all(abs(value) <= 60 for value in offsets0_mv)):
+        raise ValueError(f"offsets0_mv must be two offsets within 60 mV, got {offsets0_mv!r}")
     if work_dir is None:
         work_dir = tempfile.mkdtemp(prefix="train_on_model_")
     work_dir = Path(work_dir)
@@ -42,12 +44,14 @@ def train_on_model(params, seed, lanes=17, fault0="healthy", work_dir=None, skew
         pickle.dump(params, handle)
     spec = {"name": "train", "check": "train", "seed": int(seed), "lanes": lanes, "params": str(path),
             "faults": [[die, 0, fault0] for die in (0, 1)] if fault0 != "healthy" else []}
-    # Lane 0 of die A can take the transistor lane's own skew and transmitter phase, so its
-    # trained deskew code is the one that lane needs
+    # Lane 0 of die A can take the transistor lane's own skew, transmitter phase and slicer
+    # offsets, so its trained codes are the ones that lane needs
     if skew0_s is not None:
         spec["skews"] = [[0, 0, float(skew0_s)]]
     if far_phase0_s is not None:
         spec["phases"] = [[0, float(far_phase0_s)]]
+    if offsets0_mv is not None:
+        spec["offsets"] = [[0, 0, [float(value) for value in offsets0_mv]]]
     results = sim.run(runner, build_dir, "cases_in_turn", [spec], work_dir / "run")
     if len(results) != 1:
         raise sim.SimulationError("train_on_model: the simulation gave no result for its case")

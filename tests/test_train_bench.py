@@ -4,6 +4,7 @@ import pytest
 from benches import characterise as ch
 from benches import prbs
 from benches import train
+from model.lane import nominal_params
 
 CODES = {"zq_up": 31, "zq_dn": 30, "bal": -3, "ofs_a": -1, "ofs_b": 5, "dsk": 35}
 ENV = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
@@ -175,3 +176,50 @@ def test_trained_timing():
 def test_trained_timing_missing_or_garbled_fails(result):
     with pytest.raises(train.TrainError):
         train.trained_timing(result)
+
+
+# LANE 0 AS THE TRANSISTOR LANE HAS IT
+
+def test_lane_zero_trains_with_the_corner_slicer_figures(tmp_path, monkeypatch):
+    from tb import harness
+
+    seen = {}
+    monkeypatch.setattr(harness, "train_on_model", lambda *args, **kwargs: seen.update(kwargs) or {})
+    train.train_logic(nominal_params(), 1, tmp_path, 30e-12)
+    assert seen["offsets0_mv"] == (0.0, 0.0)
+    assert seen["skew0_s"] == 0.0 and seen["far_phase0_s"] == 30e-12
+
+
+def test_lane_zero_offsets_reach_the_logic_case(tmp_path, monkeypatch):
+    from tb import harness
+
+    specs = []
+    monkeypatch.setattr(harness, "_BUILT", {4: ("runner", tmp_path)})
+    monkeypatch.setattr(harness.sim, "run", lambda runner, build, name, given, folder:
+                        specs.extend(given) or [{"figures": {}, "checks": []}])
+    harness.train_on_model(nominal_params(), 1, lanes=4, work_dir=tmp_path, offsets0_mv=(1.5, -2.5))
+    assert specs[0]["offsets"] == [[0, 0, [1.5, -2.5]]]
+    harness.train_on_model(nominal_params(), 1, lanes=4, work_dir=tmp_path)
+    assert "offsets" not in specs[1]
+
+
+@pytest.mark.parametrize("offsets", [(1.0,), (0.0, 0.0, 0.0), (90.0, 0.0)])
+def test_lane_zero_offsets_garbled_fail(tmp_path, offsets):
+    from tb import harness
+
+    with pytest.raises(ValueError):
+        harness.train_on_model(nominal_params(), 1, lanes=4, work_dir=tmp_path, offsets0_mv=offsets)
+
+
+def test_lane_zero_far_phase_follows_the_corner_launch():
+    from benches import lane
+
+    params = nominal_params()
+    char = {"launch": {"tx_data_s": lane.TX_START + 8 * lane.UI + 47.1e-12}, "pad_delay_s": 12e-12,
+            "trace_delay_s": 20e-12, "far_delay_s": 25e-12}
+    slow = train.lane_far_phase(char, params)
+    fast = train.lane_far_phase({**char, "launch": {"tx_data_s": char["launch"]["tx_data_s"] - 16.7e-12}}, params)
+    assert slow == pytest.approx((-47.1e-12) % lane.UI, abs=1e-16)
+    assert (fast - slow) % lane.UI == pytest.approx(16.7e-12, abs=1e-16)
+    with pytest.raises(train.TrainError):
+        train.lane_far_phase({key: value for key, value in char.items() if key != "launch"}, params)

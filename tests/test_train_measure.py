@@ -485,3 +485,50 @@ def test_deskew_section_fails_when_the_longer_run_is_short_too():
 
     with pytest.raises(ch.CharacteriseError):
         ch.deskew_section({"vdd": VDD, "header": "h", "netlist": "n"}, results, 0.0, run)
+
+
+# FAR ARRIVAL AT OUR PAD
+
+def _far_at_pad(bits, delay, swing=0.35, edge=15e-12, step=0.5e-12, invert=False):
+    """Pad wave of far bits whose edges are centred on PATTERN_START + k UI, moved by delay."""
+    time = np.arange(0.0, ch.PATTERN_START + (len(bits) + 2) * ch.UI, step)
+    index = np.clip(np.floor((time - ch.PATTERN_START - delay) / ch.UI).astype(int), 0, len(bits) - 1)
+    level = swing * np.asarray(bits)[index].astype(float)
+    kernel = np.ones(int(edge / step)) / int(edge / step)
+    value = np.convolve(np.pad(level, (len(kernel), len(kernel)), mode="edge"), kernel, mode="same")
+    value = value[len(kernel):-len(kernel)]
+    return time, (swing - value if invert else value)
+
+
+FAR_BITS = ch.far_pattern(ch.FAR_BITS)
+SETTLED = ch.PATTERN_START + 4 * ch.UI
+
+
+@pytest.mark.parametrize("delay", [12e-12, 24e-12, 41e-12])
+def test_arrival_delay_known_answer(delay):
+    time, pad = _far_at_pad(FAR_BITS, delay)
+    assert ch.arrival_delay(time, pad, FAR_BITS, SETTLED) == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_arrival_delay_tells_apart_factor_two():
+    time, pad = _far_at_pad(FAR_BITS, 24e-12)
+    assert abs(ch.arrival_delay(time, pad, FAR_BITS, SETTLED) - 12e-12) > 10e-12
+
+
+def test_arrival_delay_of_an_inverted_pad_fails():
+    time, pad = _far_at_pad(FAR_BITS, 24e-12, invert=True)
+    with pytest.raises(ch.CharacteriseError):
+        ch.arrival_delay(time, pad, FAR_BITS, SETTLED)
+
+
+def test_arrival_delay_of_our_own_stream_fails():
+    ours = ch.our_pattern(ch.FAR_BITS, start=ch.OUR_WAVE_START)
+    time, pad = _far_at_pad(ours, 24e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.arrival_delay(time, pad, FAR_BITS, SETTLED)
+
+
+def test_arrival_delay_of_a_flat_pad_fails():
+    time, pad = _far_at_pad(FAR_BITS, 24e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.arrival_delay(time, np.full_like(pad, 0.2), FAR_BITS, SETTLED)
