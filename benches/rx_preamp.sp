@@ -58,6 +58,8 @@ let slopes = vector(4) * 0
 let large = vector(4) * 0
 let outcm = vector(4) * 0
 let powers = vector(4) * 0
+let outd = vector(4) * 0
+let ind = vector(4) * 0
 
 * FOUR INPUT STATES
 * Line at 0, vdd/2, vdd/2 and vdd against the replica at vdd/4, vdd/4, 3vdd/4
@@ -79,8 +81,12 @@ while k < 4
     let ratio = (v(outp) - v(outn)) / (v(line) - v(rep))
     let common = (v(outp) + v(outn)) / 2
     let power = -i(vdd) * supply * 1e3
+    let output = v(outp) - v(outn)
+    let input = v(line) - v(rep)
     setplot const
     let large[k] = {$state_op}.ratio
+    let outd[k] = {$state_op}.output
+    let ind[k] = {$state_op}.input
     let outcm[k] = {$state_op}.common
     let powers[k] = {$state_op}.power
     ac lin 1 100meg 100meg
@@ -111,6 +117,29 @@ let outcm_s2 = outcm[1]
 let outcm_s3 = outcm[2]
 let outcm_s4 = outcm[3]
 print outcm_s1 outcm_s2 outcm_s3 outcm_s4
+
+* LEVEL TO LEVEL
+* The far bit steps the hybrid input by vdd/2 between states 1 and 2 (our bit at 0) and
+* between 3 and 4 (our bit at 1), and both bits change together between 1 and 4 and
+* between 3 and 2. Each gain is the output step over the input step between the two
+* operating points. Our bit alone (1 to 3 with the far bit at 0, 2 to 4 at 1) leaves the
+* input where it was, so its output step is the echo that the preamp itself adds.
+let gain_level_s12 = (outd[1] - outd[0]) / (ind[1] - ind[0])
+let gain_level_s34 = (outd[3] - outd[2]) / (ind[3] - ind[2])
+let gain_level_s14 = (outd[3] - outd[0]) / (ind[3] - ind[0])
+let gain_level_s32 = (outd[1] - outd[2]) / (ind[1] - ind[2])
+print gain_level_s12 gain_level_s34 gain_level_s14 gain_level_s32
+let levels = vector(4)
+let levels[0] = gain_level_s12
+let levels[1] = gain_level_s34
+let levels[2] = gain_level_s14
+let levels[3] = gain_level_s32
+let gain_level = mean(levels)
+let gain_level_spread_pct = (vecmax(levels) - vecmin(levels)) / gain_level * 100
+print gain_level gain_level_spread_pct
+let echo_step_far0_mv = (outd[2] - outd[0]) * 1e3
+let echo_step_far1_mv = (outd[3] - outd[1]) * 1e3
+print echo_step_far0_mv echo_step_far1_mv
 
 * SPREAD AND POWER
 * power_mw is the worst of the four states.
