@@ -305,3 +305,36 @@ Model
   which the transistor lane misreads 14 bits of the open line at ss_cold and of the shorted line at
   ss_hot. The same kind of timing error between model and transistors is the likely cause.
 
+
+Echo under a held far bit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The model's eye read 20.9% high at ss_cold and 21.8% at ff_cold in the whole run of 629fb2a.
+  The echo was characterised with the far end quiet and the far pulses with our bit held, so the
+  model never saw our own edge while the far end held a level. Within 30 ps of our pad edge the
+  preamp's output common mode steps, and in the first UI after it the transistors read 52 mV above
+  the model with the far bit at 0 and 24 mV below it at 1 (ff_cold). The characterisation now runs
+  our bits with the far end held at 0 and at 1 (12 bits each, at the far runs' bal), and the model
+  fits each as a change from the quiet echo over four taps. The far bit on our pad picks that
+  change while the far end sends, and the far pulses count from that bit's level. At ff_cold the
+  change peaks at 66 mV with the far bit at 0 and 43 mV at 1.
+- The lane runs at the model's worst far phase, now placed with our launch from the 4:1 launch deck
+  (47.2 ps after the far launch at ss_cold, 30.3 ps at ff_cold, against the 38.3 ps typed in from
+  tt), and lane 0 trains without the seeded slicer offsets. The error is 18.2% at ss_cold (model
+  144.3 mV, transistors 176.5 mV) and 11.3% at ff_cold (208.5 against 187.4 mV), lane bench runs of
+  0a6f97a. The rms difference at the sampling instants fell from 22.9 to 9.9 mV at ss_cold and from
+  20.1 to 17.8 mV at ff_cold against the same runs with the held change left out, but the eye
+  error of that older model on these runs is 8.9% and 11.1%. The better agreement owes as much to
+  the phase and codes as to the held echo, and the eye figure rests on a few samples.
+- What is left: our falling edges differ from our rising ones. At ss_cold the sampling instant
+  lies 4 ps after our pad edge, and with the far bit at 0 the transistors sit 9.8 mV below the
+  model after a falling edge and 1.4 mV after a rising one (17.3 and 2.3 mV above it with the far
+  bit at 1). The samples nearest the threshold in both eyes all follow our own edges. A pulse
+  can't tell the two edges apart. At ff_cold
+  the samples with the far bit at 1 read 15 to 26 mV below the model with or without our edge.
+  The held runs' fits put three of the four static levels 9 to 12 mV above those of the far
+  runs' fits, since each is a straight line through a preamp that compresses. Taking the static
+  levels from the far runs and only the held change's shape from the held runs (tried on the
+  saved waves) gave 5.9% at ff_cold and 21.1% at ss_cold, so it was not kept. An echo chosen by
+  our own bit on the pad as well as by the far bit would hold both edges, at the cost of held runs
+  of 20 bits or more.
