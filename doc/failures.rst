@@ -322,16 +322,19 @@ Echo under a held far bit
   (47.2 ps after the far launch at ss_cold, 30.3 ps at ff_cold, against the 38.3 ps typed in from
   tt), and lane 0 trains without the seeded slicer offsets. The error is 18.2% at ss_cold (model
   144.3 mV, transistors 176.5 mV) and 11.3% at ff_cold (208.5 against 187.4 mV), lane bench runs of
-  0a6f97a. The rms difference at the sampling instants fell from 22.9 to 9.9 mV at ss_cold and from
-  20.1 to 17.8 mV at ff_cold against the same runs with the held change left out, but the eye
-  error of that older model on these runs is 8.9% and 11.1%. The better agreement owes as much to
-  the phase and codes as to the held echo, and the eye figure rests on a few samples.
+  0a6f97a. At tt it is 3.4% (163.4 against 169.3 mV) and at ss_hot 18.7% (118.1 against
+  145.2 mV, 4.8% in the whole run). Against the same runs with the held change left out, the rms
+  difference at the sampling instants fell at every corner run (22.9 to 9.9 mV at ss_cold, 20.1
+  to 17.8 at ff_cold, 17.6 to 11.2 at tt, 18.8 to 8.9 at ss_hot), but the eye error of that older
+  model on these runs is 8.9%, 11.1%, 5.2% and 3.4%. The eye figure rests on a few samples, and
+  both slow corners now read low within 2 points of the specification's 20%.
 - What is left: our falling edges differ from our rising ones. At ss_cold the sampling instant
   lies 4 ps after our pad edge, and with the far bit at 0 the transistors sit 9.8 mV below the
   model after a falling edge and 1.4 mV after a rising one (17.3 and 2.3 mV above it with the far
-  bit at 1). The samples nearest the threshold in both eyes all follow our own edges. A pulse
-  can't tell the two edges apart. At ff_cold
-  the samples with the far bit at 1 read 15 to 26 mV below the model with or without our edge.
+  bit at 1), and ss_hot shows the same at 6.7 ps (9.0 and 17.3 mV after falling edges, 3.6 and
+  3.2 mV after rising ones). At ss_cold the samples nearest the threshold in both eyes follow our
+  own edges. A pulse can't tell the two edges apart. At ff_cold the samples with the far bit at 1
+  read 15 to 26 mV below the model with or without our edge.
   The held runs' fits put three of the four static levels 9 to 12 mV above those of the far
   runs' fits, since each is a straight line through a preamp that compresses. Taking the static
   levels from the far runs and only the held change's shape from the held runs (tried on the
