@@ -322,8 +322,8 @@ Echo under a held far bit
   (47.2 ps after the far launch at ss_cold, 30.3 ps at ff_cold, against the 38.3 ps typed in from
   tt), and lane 0 trains without the seeded slicer offsets. The error is 18.2% at ss_cold (model
   144.3 mV, transistors 176.5 mV) and 11.3% at ff_cold (208.5 against 187.4 mV), lane bench runs of
-  0a6f97a. At tt it is 3.4% (163.4 against 169.3 mV) and at ss_hot 18.7% (118.1 against
-  145.2 mV, 4.8% in the whole run). Against the same runs with the held change left out, the rms
+  0a6f97a. At tt it is 3.4% (163.4 against 169.3 mV), at ss_hot 18.7% (118.1 against
+  145.2 mV, 4.8% in the whole run) and at ff_hot 9.8% (185.4 against 168.9 mV, 7.1% before). Against the same runs with the held change left out, the rms
   difference at the sampling instants fell at every corner run (22.9 to 9.9 mV at ss_cold, 20.1
   to 17.8 at ff_cold, 17.6 to 11.2 at tt, 18.8 to 8.9 at ss_hot), but the eye error of that older
   model on these runs is 8.9%, 11.1%, 5.2% and 3.4%. The eye figure rests on a few samples, and
