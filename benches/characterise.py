@@ -1079,12 +1079,13 @@ def characterise_deskew(env, clock_offset_s=0.0, cpu=None):
     return deskew_section(env, run(deskew_decks(env)), clock_offset_s, run)
 
 
-def characterise_reflection(env, cpu=None):
-    """Slicer input with the far end open and shorted to a stiff mid-rail node, at the
-    register reset codes (zq 32, bal 0) and our PRBS7, in the frame of characterise()."""
+def characterise_reflection(env, cpu=None, zq=(RESET_ZQ, RESET_ZQ), bal=0):
+    """Slicer input with the far end open and shorted to a stiff mid-rail node, at the given
+    impedance codes (up, down) and balance code with our PRBS7, in the frame of characterise()."""
     cpu = {} if cpu is None else cpu
+    zq_up, zq_dn = (int(code) for code in zq)
     our_bits = our_pattern(ECHO_BITS, start=OUR_WAVE_START)
-    decks = [hybrid_deck(env, Hybrid(f"reflection_{mode}", RESET_ZQ, RESET_ZQ, 0,
+    decks = [hybrid_deck(env, Hybrid(f"reflection_{mode}", zq_up, zq_dn, int(bal),
                                      our_bits=our_bits, far=mode))
              for mode in ("open", "short")]
     results = run_decks(env, decks)
@@ -1099,4 +1100,4 @@ def characterise_reflection(env, cpu=None):
     first = results["reflection_open"].waves
     launch = launch_time(vector(first, "time"), vector(first, "v(d)"), env["vdd"], our_bits)
     return {"time": grid, "waves": waves, "bits": with_history(our_bits),
-            "launch": launch - HISTORY_BITS * UI, "bal": 0, "zq": (RESET_ZQ, RESET_ZQ)}
+            "launch": launch - HISTORY_BITS * UI, "bal": int(bal), "zq": (zq_up, zq_dn)}

@@ -652,36 +652,83 @@ def bench_lane(env):
     return figures
 
 
-def signature_codes(env):
-    """Deskew codes of the open and the shorted line, found by the logic's signature step on a
-    model of this corner's reflection and clock path, at the reset codes."""
-    from model.lane import LaneParams, nominal_params
+# Figures of the corner that the signature model is built from. The reflection, the delays and
+# every table must be simulated here, because a typed-in figure would move the sampling phase
+# that the logic chooses.
+SIGNATURE_FIGURES = ("corner", "swing_v", "zq", "echo", "far", "deskew", "slicer", "reflection",
+                     "pad_delay_s", "trace_delay_s")
+SIGNATURE_MODES = {"open": "open", "short": "short_mid"}
+
+
+def signature_characterisation(env, cpu=None):
+    """This corner's characterisation with the open and shorted reflections, taken at the
+    impedance codes of the echo runs and the balance reset code."""
+    try:
+        char = characterise.characterise(env, FAR_CLOCK_SKEW, cpu)
+        char["reflection"] = characterise.characterise_reflection(env, cpu, zq=char["echo"]["zq"])
+    except characterise.CharacteriseError as error:
+        raise BenchError(str(error)) from None
+    return char
+
+
+def signature_params(char):
+    """The signature model from this corner's own figures, with no fallback."""
+    from model.lane import LaneParams, ModelError
+
+    if not isinstance(char, dict):
+        raise BenchError(f"the characterisation is {type(char).__name__}, not a dict")
+    missing = [name for name in SIGNATURE_FIGURES if char.get(name) is None]
+    if missing:
+        raise BenchError(f"the signature model lacks this corner's {', '.join(missing)}")
+    try:
+        return LaneParams.from_characterisation(char, taps=SIGNATURE_TAPS)
+    except ModelError as error:
+        raise BenchError(f"the signature model can't be built: {error}") from None
+
+
+def held_codes(result, mode):
+    """The codes that lane 0 held at the logic's signature step: zq, bal and ofs as the logic
+    left them, which nothing after the signature writes on a faulty lane, and sig_dsk."""
+    from benches import train
+
+    try:
+        codes = train.trained_codes(result)
+    except train.TrainError as error:
+        raise BenchError(f"{mode} line: {error}") from None
+    code = result.get("sig_dsk")
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+        raise BenchError(f"the logic gave no signature deskew code for the {mode} line")
+    return Codes(zq_up=codes["zq_up"], zq_dn=codes["zq_dn"], bal=codes["bal"],
+                 ofs_a=codes["ofs_a"], ofs_b=codes["ofs_b"], dsk=int(code))
+
+
+def signature_codes(env, params):
+    """Codes of the open and the shorted line, held by the logic at its signature step on this
+    corner's model, and the signature kind that it found."""
     from tb.harness import train_on_model
 
-    char = {"reflection": characterise.characterise_reflection(env),
-            "deskew": characterise.characterise_deskew(env, FAR_CLOCK_SKEW)}
-    params = LaneParams.from_characterisation(char, taps=SIGNATURE_TAPS, fallback=nominal_params())
     found = {}
-    for mode, fault in (("open", "open"), ("short", "short_mid")):
+    for mode, fault in SIGNATURE_MODES.items():
         result = train_on_model(params, SIGNATURE_SEED, lanes=SIGNATURE_LANES, fault0=fault,
                                 work_dir=env["dir"] / f"logic_{mode}", skew0_s=0.0,
                                 far_phase0_s=model_far_phase(0.0))
-        code = result.get("sig_dsk")
-        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
-            raise BenchError(f"the logic gave no signature deskew code for the {mode} line")
-        found[mode] = (int(code), result.get("sig_kind"))
+        found[mode] = (held_codes(result, mode), result.get("sig_kind"))
     return found
 
 
 def bench_signature(env, dsk=None):
-    modes = ("open", "short")
+    modes = tuple(SIGNATURE_MODES)
     before = cpu_seconds()
     if dsk is None:
-        found = signature_codes(env)
+        params = signature_params(signature_characterisation(env))
+        characterised = cpu_seconds()
+        found = signature_codes(env, params)
     else:
-        found = {mode: (dsk, None) for mode in modes}
-    model_cpu = cpu_seconds() - before
-    codes = {mode: replace(RESET_CODES, dsk=found[mode][0]) for mode in modes}
+        characterised = cpu_seconds()
+        found = {mode: (replace(RESET_CODES, dsk=dsk), None) for mode in modes}
+    model_cpu = cpu_seconds() - characterised
+    characterise_cpu = characterised - before
+    codes = {mode: found[mode][0] for mode in modes}
 
     # the two far-end states run side by side, one thread each
     before = cpu_seconds()
@@ -700,11 +747,14 @@ def bench_signature(env, dsk=None):
 
     figures = signature_figures(waves, env["vdd"])
     for mode in modes:
-        figures[f"{mode}_dsk"] = found[mode][0]
+        held = codes[mode]
+        figures.update({f"{mode}_zq_up": held.zq_up, f"{mode}_zq_dn": held.zq_dn,
+                        f"{mode}_bal": held.bal, f"{mode}_ofs_a": held.ofs_a,
+                        f"{mode}_ofs_b": held.ofs_b, f"{mode}_dsk": held.dsk})
         if found[mode][1] is not None:
             figures[f"{mode}_kind"] = found[mode][1]
-    figures.update(cpu_s_model=round(model_cpu, 1), cpu_s=round(cpu, 1),
-                   bits_simulated=len(modes) * int(round(STOP_TIME / UI)))
+    figures.update(cpu_s_characterise=round(characterise_cpu, 1), cpu_s_model=round(model_cpu, 1),
+                   cpu_s=round(cpu, 1), bits_simulated=len(modes) * int(round(STOP_TIME / UI)))
     print_figures(figures)
     return figures
 
@@ -713,7 +763,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="ardent-duplex lane benches")
     parser.add_argument("bench", choices=("lane", "signature"))
     parser.add_argument("--dsk", type=int, default=None,
-                        help="deskew code of the signature bench in place of the logic's")
+                        help="signature bench at the reset codes and this deskew code, with no "
+                             "model or logic run")
     args = parser.parse_args(argv)
     try:
         env = environment()

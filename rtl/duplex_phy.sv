@@ -205,7 +205,7 @@ module duplex_phy #(
 
     // LANES
     // A named wire, because Icarus reads an enum compare in a generate port as 0
-    wire                 probing = state == S_PROBE;
+    wire                 every_bit = state == S_PROBE || state == S_SIG_FINE;
     logic [LANES-1:0]    lane_fault, lane_range, lane_range_high;
     logic [LANES*3-1:0]  lane_range_trim, lane_age;
     logic [LANES-1:0]    ofs_a_write, ofs_b_write, bal_write, dsk_write;
@@ -232,7 +232,7 @@ module duplex_phy #(
 
         lane_corr u_corr (
             .clk(clk_word), .rst_n(rst_word_n), .side_b(side_b), .raw(raw[p*16 +: 16]),
-            .sent(sent_window), .lag(lag), .active(measure), .every_bit(probing),
+            .sent(sent_window), .lag(lag), .active(measure), .every_bit(every_bit),
             .clear(acc_clear), .enable(acc_enable),
             .agree(agree), .runs(runs), .ones_a(ones_a), .ones_b(ones_b), .ones(ones),
             .words(words), .breaks(breaks)
@@ -245,6 +245,7 @@ module duplex_phy #(
             .agree(agree), .runs(runs), .ones_a(ones_a), .ones_b(ones_b), .ones(ones),
             .words(words), .breaks(breaks),
             .ofs_a(ofs_a[p*7 +: 7]), .ofs_b(ofs_b[p*7 +: 7]), .bal(bal[p*6 +: 6]),
+            .dsk(dsk[p*6 +: 6]),
             .ofs_a_write(ofs_a_write[p]), .ofs_b_write(ofs_b_write[p]), .bal_write(bal_write[p]),
             .dsk_write(dsk_write[p]),
             .ofs_a_next(ofs_a_next[p*7 +: 7]), .ofs_b_next(ofs_b_next[p*7 +: 7]),

@@ -154,15 +154,16 @@ package duplex_regs_pkg;
         S_SIG_LAG = 6'd9,
         S_SIG_DSK = 6'd10,
         S_SIG_LOW = 6'd11,
-        S_TURN_SEND = 6'd12,
-        S_TURN_LISTEN = 6'd13,
-        S_GO_SEND = 6'd14,
-        S_GO_WAIT = 6'd15,
-        S_DSK_WAIT = 6'd16,
-        S_DSK = 6'd17,
-        S_ALIGN = 6'd18,
-        S_LINK = 6'd19,
-        S_FAIL = 6'd20
+        S_SIG_FINE = 6'd12,
+        S_TURN_SEND = 6'd13,
+        S_TURN_LISTEN = 6'd14,
+        S_GO_SEND = 6'd15,
+        S_GO_WAIT = 6'd16,
+        S_DSK_WAIT = 6'd17,
+        S_DSK = 6'd18,
+        S_ALIGN = 6'd19,
+        S_LINK = 6'd20,
+        S_FAIL = 6'd21
     } state_t;
     /* verilator lint_on UNUSEDPARAM */
 

@@ -25,6 +25,7 @@ module lane_train (
     input  logic [6:0]                    ofs_a,
     input  logic [6:0]                    ofs_b,
     input  logic [5:0]                    bal,
+    input  logic [5:0]                    dsk,
     output logic                          ofs_a_write,
     output logic                          ofs_b_write,
     output logic                          bal_write,
@@ -79,12 +80,17 @@ module lane_train (
         return value > 31 ? 6'd31 : (value < -32 ? 6'b100000 : 6'(value));
     endfunction
 
+    // Every counted bit equal to the sent bit (open) or to its complement (short)
+    wire pass_open = words != '0 && runs >= 14'd8 && agree == runs;
+    wire pass_short = words != '0 && runs >= 14'd8 && agree == '0;
+
     // SIGNATURE STATE
     logic signed [15:0] best_corr, low_corr;
     logic        [13:0] best_runs, low_runs;
     logic         [5:0] echo_lag;
     logic signed [15:0] echo_corr;
     logic         [6:0] saved_a, saved_b;
+    logic         [5:0] saved_bal, saved_dsk;
     logic               up_zero, up_one, down_zero, down_one;
     wire          [15:0] best_size = best_corr < 0 ? 16'(-best_corr) : 16'(best_corr);
     wire          [15:0] low_size = low_corr < 0 ? 16'(-low_corr) : 16'(low_corr);
@@ -94,6 +100,18 @@ module lane_train (
     logic [5:0] run_start, best_start;
     logic [6:0] best_length;
     wire  [6:0] length = {1'b0, op_code} - {1'b0, run_start};
+
+    // SIGNATURE PASSING RUNS
+    // Lags step by 1, coarse codes by 8 and fine codes by 1 around the coarse centre. A run is
+    // one polarity, so an open reading never joins a short reading.
+    logic       run_short;
+    logic [6:0] run_length;
+    wire        run_pass = run_short ? pass_short : pass_open;
+    wire        coarse_pass = pass_open | pass_short;
+    wire  [7:0] fine_code = {2'b00, sig_dsk} + {2'b00, op_code} - 8'd7;
+    wire        fine_inside = !fine_code[7] && fine_code[6] == 1'b0;
+    wire  [5:0] middle = best_start + 6'((best_length - 7'd1) >> 1);
+    wire  [5:0] coarse_centre = best_start + 6'((best_length - 7'd1) << 2);
 
     // RANGE FLAGS
     logic range_ofs_a, range_ofs_b, range_bal, range_dsk;
@@ -127,6 +145,10 @@ module lane_train (
             sig_dsk <= '0;
             saved_a <= '0;
             saved_b <= '0;
+            saved_bal <= '0;
+            saved_dsk <= '0;
+            run_short <= 1'b0;
+            run_length <= '0;
             up_zero <= 1'b0;
             up_one <= 1'b0;
             down_zero <= 1'b0;
@@ -173,6 +195,8 @@ module lane_train (
 
                 // STEP 2, OFFSETS
                 OP_OFS_ZERO: begin
+                    saved_a <= ofs_a;
+                    saved_b <= ofs_b;
                     ofs_a_next <= '0;
                     ofs_b_next <= '0;
                     ofs_a_write <= 1'b1;
@@ -189,6 +213,13 @@ module lane_train (
                         range_ofs_b <= ofs_b_up ? ofs_b_value == 63 : ofs_b_value == -63;
                         high_ofs_a <= ofs_a_up;
                         high_ofs_b <= ofs_b_up;
+
+                        // A trim at its end is put back, so the signature reads the lane
+                        // at the codes it held before the search
+                        ofs_a_next <= saved_a;
+                        ofs_b_next <= saved_b;
+                        ofs_a_write <= ofs_a_up ? ofs_a_value == 63 : ofs_a_value == -63;
+                        ofs_b_write <= ofs_b_up ? ofs_b_value == 63 : ofs_b_value == -63;
                     end
                 end
 
@@ -196,6 +227,7 @@ module lane_train (
                 // The probe counts every bit, so the largest agreement marks the bit the slicer
                 // follows, and the balance then counts run bits around exactly that bit
                 OP_PROBE_START: begin
+                    saved_bal <= bal;
                     bal_next <= 6'b100000;
                     bal_write <= 1'b1;
                     echo_corr <= 16'sh8000;
@@ -215,6 +247,11 @@ module lane_train (
                     end else begin
                         range_bal <= bal_up ? bal_value == 31 : bal_value == -32;
                         high_bal <= bal_up;
+
+                        // An open or shorted line rails the balance, which would move the
+                        // signature's sampling phase, so the code held before the search returns
+                        bal_next <= saved_bal;
+                        bal_write <= bal_up ? bal_value == 31 : bal_value == -32;
                     end
                 end
 
@@ -226,6 +263,7 @@ module lane_train (
                     ofs_b_next <= ofs_code(ofs_b_value + SIG_MOVE);
                     ofs_a_write <= 1'b1;
                     ofs_b_write <= 1'b1;
+                    saved_dsk <= dsk;
                     dsk_next <= 6'd32;
                     dsk_write <= 1'b1;
                     sig_dsk <= 6'd32;
@@ -234,6 +272,9 @@ module lane_train (
                     sig_lag <= '0;
                     up_zero <= 1'b1;
                     up_one <= 1'b1;
+                    in_run <= 1'b0;
+                    run_length <= '0;
+                    best_length <= '0;
                 end
                 OP_SIG_LAG, OP_SIG_DSK_EVAL: begin
                     if (corr_size > best_size) begin
@@ -244,18 +285,50 @@ module lane_train (
                     end
                     up_zero <= up_zero & all_zero;
                     up_one <= up_one & all_one;
+
+                    // Longest run of passing lags, then of passing coarse codes
+                    if (coarse_pass && in_run && run_pass) begin
+                        run_length <= run_length + 1'b1;
+                        if (run_length + 1'b1 > best_length) begin
+                            best_start <= run_start;
+                            best_length <= run_length + 1'b1;
+                        end
+                    end else if (coarse_pass) begin
+                        in_run <= 1'b1;
+                        run_short <= pass_short;
+                        run_start <= op_code;
+                        run_length <= 7'd1;
+                        if (best_length == '0) begin
+                            best_start <= op_code;
+                            best_length <= 7'd1;
+                        end
+                    end else begin
+                        in_run <= 1'b0;
+                    end
                 end
+
+                // Run bits agree at three neighbouring lags, and the eyes of the outer two lie a
+                // UI either side of code 32, where an end of the deskew range can cut them. The
+                // middle passing lag is taken as the coarse sweep starts at code 4.
                 OP_SIG_DSK_SET: begin
                     dsk_next <= op_code;
                     dsk_write <= 1'b1;
+                    if (op_code == 6'd4) begin
+                        if (best_length != '0) sig_lag <= middle;
+                        in_run <= 1'b0;
+                        best_length <= '0;
+                    end
                 end
+                // The centre of the passing coarse codes, or the largest correlation when none
+                // passed
                 OP_SIG_DOWN: begin
                     ofs_a_next <= ofs_code(ofs_value(saved_a) - SIG_MOVE);
                     ofs_b_next <= ofs_code(ofs_value(saved_b) - SIG_MOVE);
                     ofs_a_write <= 1'b1;
                     ofs_b_write <= 1'b1;
-                    dsk_next <= sig_dsk;
+                    dsk_next <= best_length != '0 ? coarse_centre : sig_dsk;
                     dsk_write <= 1'b1;
+                    sig_dsk <= best_length != '0 ? coarse_centre : sig_dsk;
                 end
                 OP_SIG_LOW_EVAL: begin
                     low_corr <= corr;
@@ -268,8 +341,8 @@ module lane_train (
                     ofs_b_next <= saved_b;
                     ofs_a_write <= 1'b1;
                     ofs_b_write <= 1'b1;
-                    dsk_next <= 6'd32;
-                    dsk_write <= 1'b1;
+                    in_run <= 1'b0;
+                    best_length <= '0;
                     // A rail holds both slicers, so one slicer out of trim is a range failure
                     if ((up_zero && down_zero) || (up_one && down_one)
                         || (range_ofs_a && range_ofs_b && high_ofs_a == high_ofs_b))
@@ -280,6 +353,31 @@ module lane_train (
                         kind <= best_corr[15] ? KIND_SHORT : KIND_OPEN;
                     else
                         kind <= KIND_NONE;
+                end
+
+                // Fine codes around the coarse centre at the trimmed ofs, every bit counted
+                OP_SIG_FINE_SET: begin
+                    dsk_next <= fine_code[5:0];
+                    dsk_write <= fine_inside;
+                end
+                OP_SIG_FINE_EVAL: begin
+                    if (fine_inside && (kind == KIND_SHORT ? pass_short : pass_open)) begin
+                        if (!in_run) run_start <= fine_code[5:0];
+                        in_run <= 1'b1;
+                        run_length <= in_run ? run_length + 1'b1 : 7'd1;
+                        if ((in_run ? run_length + 1'b1 : 7'd1) > best_length) begin
+                            best_start <= in_run ? run_start : fine_code[5:0];
+                            best_length <= in_run ? run_length + 1'b1 : 7'd1;
+                        end
+                    end else begin
+                        in_run <= 1'b0;
+                    end
+                end
+                OP_SIG_FINE_DONE: begin
+                    if (best_length != '0) sig_dsk <= middle;
+                    best_length <= '0;
+                    dsk_next <= saved_dsk;
+                    dsk_write <= 1'b1;
                 end
 
                 // STEP 5, DESKEW

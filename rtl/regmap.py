@@ -73,7 +73,7 @@ REGISTERS = [
         ("sig", 24, 8, "DWELL_SIG", "word clocks a lag of the echo probe or the signature"),
     ]),
     ("DWELL2", 0x038, "RW", 0, "Deskew, alignment and lag window", [
-        ("dsk", 0, 8, "DWELL_DSK", "word clocks a deskew code"),
+        ("dsk", 0, 8, "DWELL_DSK", "word clocks a deskew code of step 5 or of the signature's fine sweep"),
         ("marker", 8, 8, "MARKER_WORDS", "marker words sent before the start word"),
         ("lag_base", 16, 4, "LAG_BASE", "words between a sent word and lag 0"),
         ("lag_count", 24, 7, "LAG_COUNT", "lags searched, 1 to 64"),
@@ -90,8 +90,8 @@ REGISTERS = [
     ]),
     ("LANE_SIG", 0x180, "RO", 4, "Signature of lane i (step 4)", [
         ("kind", 0, 2, 0, "0 none, 1 open, 2 shorted to mid-rail, 3 shorted to a rail"),
-        ("lag", 2, 6, 0, "lag of the largest correlation"),
-        ("sig_dsk", 8, 6, 0, "deskew code of the largest correlation"),
+        ("lag", 2, 6, 0, "lag of the signature, the middle of the lags where every run bit agrees"),
+        ("sig_dsk", 8, 6, 0, "deskew code of the signature, the centre of the reflected eye"),
         ("corr", 14, 10, 0, "largest correlation, two's complement, over run bits"),
         ("runs", 24, 8, 0, "run bits behind corr, saturating"),
     ]),
@@ -122,6 +122,7 @@ STATES = [
     ("SIG_LAG", "step 4, lag search with ofs moved up"),
     ("SIG_DSK", "step 4, sampling phase search with ofs moved up"),
     ("SIG_LOW", "step 4, repeat with ofs moved down"),
+    ("SIG_FINE", "step 4, sampling phase refined at the trimmed ofs on every bit"),
     ("TURN_SEND", "turn message sent until the other die answers"),
     ("TURN_LISTEN", "side A: quiet, waiting for side B's turn message"),
     ("GO_SEND", "side A: countdown to step 5"),

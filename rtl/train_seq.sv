@@ -192,6 +192,7 @@ module train_seq #(
                 op_code <= 6'd4;
             end
             S_SIG_LOW: op <= OP_SIG_DOWN;
+            S_SIG_FINE: op <= OP_SIG_FINE_SET;
             S_DSK:     op <= OP_DSK_START;
             default:   op <= OP_NONE;
         endcase
@@ -245,7 +246,7 @@ module train_seq #(
                         S_ZQ_UP, S_ZQ_DN: count <= dwell_zq;
                         S_OFS:            count <= dwell_ofs;
                         S_BAL, S_SIG_DSK, S_SIG_LOW: count <= dwell_bal;
-                        S_DSK:            count <= dwell_dsk;
+                        S_DSK, S_SIG_FINE: count <= dwell_dsk;
                         default:          count <= dwell_sig;
                     endcase
                 end else begin
@@ -424,7 +425,26 @@ module train_seq #(
                     end else if (phase == PH_FINISH) begin
                         if (count == 8'd3) op <= OP_SIG_DONE;
                         if (count != '0) count <= count - 1'b1;
-                        else             enter(S_TURN_SEND, '0);
+                        else             enter(S_SIG_FINE, settle_words);
+                    end
+                    S_SIG_FINE: if (phase == PH_DECIDE) begin
+                        op <= OP_SIG_FINE_EVAL;
+                        op_code <= 6'(index);
+                        phase <= PH_FINISH;
+                        count <= 8'd1;
+                    end else if (phase == PH_FINISH) begin
+                        if (count != '0) begin
+                            count <= count - 1'b1;
+                        end else if (index < 7'd14) begin
+                            index <= index + 1'b1;
+                            op <= OP_SIG_FINE_SET;
+                            op_code <= 6'(index + 1'b1);
+                            phase <= PH_SETTLE;
+                            count <= settle_words;
+                        end else begin
+                            enter(S_TURN_SEND, '0);
+                            op <= OP_SIG_FINE_DONE;
+                        end
                     end
 
                     // TURN HANDSHAKE AFTER CALIBRATION
@@ -531,14 +551,14 @@ module train_seq #(
     // OUTPUTS
     always_comb begin
         case (state)
-            S_OFS, S_PROBE, S_BAL, S_SIG_LAG, S_SIG_DSK, S_SIG_LOW, S_DSK: measure = 1'b1;
+            S_OFS, S_PROBE, S_BAL, S_SIG_LAG, S_SIG_DSK, S_SIG_LOW, S_SIG_FINE, S_DSK: measure = 1'b1;
             default: measure = 1'b0;
         endcase
         acc_clear = phase == PH_SETTLE;
         acc_enable = phase == PH_DWELL;
         case (state)
             S_BAL:                lag_select = LAG_ECHO;
-            S_SIG_DSK, S_SIG_LOW: lag_select = LAG_SIGNATURE;
+            S_SIG_DSK, S_SIG_LOW, S_SIG_FINE: lag_select = LAG_SIGNATURE;
             default:              lag_select = LAG_SWEEP;
         endcase
     end
@@ -576,7 +596,8 @@ module train_seq #(
                 beacon_map = fault_union;
                 tx_mode = TX_BEACON;
             end
-            S_PROBE, S_BAL, S_SIG_LAG, S_SIG_DSK, S_SIG_LOW, S_DSK_WAIT, S_DSK: tx_mode = TX_TRAIN;
+            S_PROBE, S_BAL, S_SIG_LAG, S_SIG_DSK, S_SIG_LOW, S_SIG_FINE, S_DSK_WAIT, S_DSK:
+                tx_mode = TX_TRAIN;
             S_ALIGN: begin
                 tx_mode = TX_DATA;
                 if (wait_words < 16'(marker_words))       data_phase = DATA_MARKER;

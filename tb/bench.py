@@ -103,7 +103,12 @@ class PairRun:
         await Timer(ns, "ns")
         handle.value = 1
         await self.cycles(8)
+        for name, lane, values in self.case.lane_registers:
+            value = pack(name, self.case.lanes, **values)
+            await self.locked(self.apb[die].write(name, value, lane))
         for name, value in self.case.registers.items():
+            if isinstance(value, dict):
+                value = pack(name, self.case.lanes, **value)
             await self.locked(self.apb[die].write(name, value))
 
     async def locked(self, transfer):

@@ -65,6 +65,7 @@ class Case:
         self.train_cycles = spec.get("train_cycles", TRAIN_CYCLES)
         self.check_cycles = spec.get("check_cycles", CHECK_CYCLES)
         self.registers = spec.get("registers", REGISTERS)
+        self.lane_registers = spec.get("lane_registers", [])
         self.stop = spec.get("stop", "settled")
         block = spec.get("block", BLOCK)
         self.params = load_params(spec)
@@ -455,12 +456,60 @@ def check_train(check):
     figures["skew_s"] = check.case.models[0][0].skew_s
 
 
+def check_held_signature(check):
+    """The faulty lane's balance rails, is put back before the signature, and the signature's
+    deskew code lies well inside the reflected eye at the codes the lane then held."""
+    lane = check.case.spec["faulty_lane"]
+    check.trained()
+    check.repaired(lane)
+    for die in (0, 1):
+        name = check.die_name(die)
+        registers = check.registers[die]
+        model = check.case.models[die][lane]
+        codes = check.case.link.codes[die][lane]
+        check.expect(f"die {name} RANGE names lane {lane}", registers["RANGE"]["lanes"] == check.mask([lane]),
+                     f"RANGE {registers['RANGE']['lanes']:#x}")
+        check.expect(f"die {name} lane {lane} bal back at its reset value", codes["bal"] == 0, f"bal {codes['bal']}")
+        for slicer in ("a", "b"):
+            null = expect.ofs_null(model, slicer)
+            check.expect(f"die {name} lane {lane} ofs_{slicer} within 2 of the model's null",
+                         abs(codes[f"ofs_{slicer}"] - null) <= 2, f"code {codes[f'ofs_{slicer}']}, null {null}")
+        check.expect(f"die {name} lane {lane} dsk back at its reset value", codes["dsk"] == BALANCE_DSK,
+                     f"dsk {codes['dsk']}")
+
+        # The reflected eye around the signature's code, at the lag that passes it best
+        code = registers["LANE_SIG"][lane]["sig_dsk"]
+        window = expect.reflection_window(model, dict(codes, dsk=code), check.case.link.ends[die][lane].far_phase_s)
+        inner = window is not None and window[0] > 0 and window[1] < 63
+        margin = min(code - window[0], window[1] - code) if window else -1
+        check.figures[f"sig_dsk_{name}"] = code
+        check.figures[f"sig_margin_{name}"] = margin
+        check.expect(f"die {name} lane {lane} signature code {code} inside an inner reflected eye, centred or "
+                     "6 codes from its edges", inner and (abs(code - sum(window) / 2) <= 2 or margin >= 6),
+                     f"window {window}")
+    check.prbs_clean(faulty=[lane])
+
+
+def check_written_deskew(check):
+    """With skip_dsk set every lane keeps the deskew code written before training."""
+    written = check.case.spec["written_dsk"]
+    check.trained()
+    check.unrepaired()
+    check.prbs_clean()
+    for die in (0, 1):
+        name = check.die_name(die)
+        for lane, code in enumerate(written):
+            kept = check.registers[die]["LANE_CODE"][lane]["dsk"]
+            check.expect(f"die {name} lane {lane} keeps dsk {code}", kept == code, f"dsk {kept}")
+
+
 CHECKS = {
     "train": check_train,
     "healthy": check_healthy, "repaired": check_repaired, "one_sided": check_one_sided,
     "trim_range": check_trim_range, "two_faulty": check_two_faulty, "no_answer": check_no_answer,
     "latencies": check_latencies, "start_phases": check_start_phases, "balance": check_balance,
     "small_residual": check_small_residual, "deskew_ends": check_deskew_ends,
+    "held_signature": check_held_signature, "written_deskew": check_written_deskew,
 }
 
 
@@ -501,6 +550,11 @@ def suite():
     skew_b = eye_skews(ff, [UI - phase for phase in phases], ends)
     wide = range(16)
     centred = eye_skews(ff, [31e-12, UI - 31e-12], [32, 32])
+    nominal = nominal_params()
+    written = [14, 50, 23]
+    written_phases = [20e-12, 37e-12, 45e-12]
+    written_a = eye_skews(nominal, written_phases, written)
+    written_b = eye_skews(nominal, [UI - phase for phase in written_phases], written)
 
     def faults(fault, *where):
         return [[die, lane, fault] for die in both for lane in where]
@@ -542,4 +596,12 @@ def suite():
         {"name": "deskew_ends", "check": "deskew_ends", "seed": 15, "lanes": 5, "params": "ff",
          "phases": [[lane, phases[lane]] for lane in range(5)],
          "skews": [[0, lane, skew_a[lane]] for lane in range(5)] + [[1, lane, skew_b[lane]] for lane in range(5)]},
+        {"name": "open_railed", "check": "held_signature", "seed": 16, "lanes": 3, "faults": faults("open", 1),
+         "faulty_lane": 1},
+        # Training restarts with the codes written and the deskew sweep skipped
+        {"name": "written_deskew", "check": "written_deskew", "seed": 17, "lanes": 3, "written_dsk": written,
+         "phases": [[lane, written_phases[lane]] for lane in range(3)],
+         "skews": [[0, lane, written_a[lane]] for lane in range(3)] + [[1, lane, written_b[lane]] for lane in range(3)],
+         "lane_registers": [["LANE_CODE", lane, {"dsk": code, "tx_idle": 1}] for lane, code in enumerate(written)],
+         "registers": {"CTRL": {"start": 1, "auto_start": 1, "skip_dsk": 1}}},
     ]

@@ -123,3 +123,35 @@ def eye_around(model, codes, far_phase_s, bits=254):
     while last < 63 and passes(last + 1):
         last += 1
     return first, last
+
+
+
+def reflection_window(model, codes, far_phase_s, bits=254):
+    """The deskew codes around codes["dsk"] at which every decision, with the far end open or
+    shorted to mid-rail and quiet, equals our own bit (its complement for the short) at one
+    fixed lag, found by walking out from that code at each lag near the reflection's. None when
+    the code itself fails at every lag."""
+    ours = prbs7(bits, 0, "a")
+    index = np.arange(32, bits - 16)
+    start = codes["dsk"]
+    nominal = model.echo_offset(start, far_phase_s)
+
+    def passes(dsk, offset):
+        decided = model.slicer_bits(ours, None, dict(codes, dsk=dsk), far_phase_s)
+        wanted = ours[index + offset]
+        if model.fault == "short_mid":
+            wanted = 1 - wanted
+        return np.array_equal(decided[index], wanted)
+
+    best = None
+    for offset in range(nominal - 2, nominal + 3):
+        if not passes(start, offset):
+            continue
+        first = last = start
+        while first > 0 and passes(first - 1, offset):
+            first -= 1
+        while last < 63 and passes(last + 1, offset):
+            last += 1
+        if best is None or min(start - first, last - start) > min(start - best[0], best[1] - start):
+            best = (first, last)
+    return best

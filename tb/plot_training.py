@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 
 STEPS = {  # sequencer states grouped into the training steps, for shading
     "ZQ_UP": "1", "ZQ_DN": "1", "OFS": "2", "PROBE": "3", "BAL": "3", "SIG_LAG": "4", "SIG_DSK": "4",
-    "SIG_LOW": "4", "DSK_WAIT": "5", "DSK": "5", "ALIGN": "5", "LINK": "link",
+    "SIG_LOW": "4", "SIG_FINE": "4", "DSK_WAIT": "5", "DSK": "5", "ALIGN": "5", "LINK": "link",
 }
 
 

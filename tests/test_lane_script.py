@@ -435,3 +435,90 @@ def test_far_phase_frames_round_trip(phase):
     assert abs(lane.lane_far_phase(model) - phase) < 1e-15
     # a later far end is a larger model phase, modulo a UI
     assert abs((lane.model_far_phase(phase + 5e-12) - model) % lane.UI - 5e-12) < 1e-15
+
+
+# SIGNATURE MODEL AND CODES
+
+@pytest.fixture(scope="module")
+def corner_figures():
+    from model.fit import characterisation_from_params
+    from model.lane import nominal_params
+    return characterisation_from_params(nominal_params())
+
+
+def test_signature_model_from_the_corner_figures(corner_figures):
+    params = lane.signature_params(corner_figures)
+    assert params.source == "characterised"
+    assert params.reflection_pulse is not None
+    assert not any("typed-in" in note or " from " in note for note in params.notes)
+
+
+@pytest.mark.parametrize("figure", lane.SIGNATURE_FIGURES)
+def test_signature_model_without_a_corner_figure_fails(corner_figures, figure):
+    partial = {name: value for name, value in corner_figures.items() if name != figure}
+    with pytest.raises(lane.BenchError, match=figure):
+        lane.signature_params(partial)
+
+
+def test_signature_model_with_a_garbled_figure_fails(corner_figures):
+    garbled = dict(corner_figures, slicer={"codes": [0, 1], "threshold_v": [0.01, -0.01]})
+    with pytest.raises(lane.BenchError):
+        lane.signature_params(garbled)
+
+
+LOGIC_RESULTS = {
+    "open": {"zq_up": 39, "zq_dn": 38, "bal": 0, "ofs_a": -3, "ofs_b": 5, "dsk": 32, "sig_dsk": 36,
+             "sig_kind": 1},
+    "short_mid": {"zq_up": 41, "zq_dn": 37, "bal": -4, "ofs_a": 2, "ofs_b": -6, "dsk": 32, "sig_dsk": 21,
+                  "sig_kind": 2},
+}
+
+
+class StopBench(Exception):
+    pass
+
+
+def deck_codes(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("xlane "))
+    pins = dict(zip(lane.LANE_PORTS, line.split()[1:-1]))
+    return {name: 1 if pins[name] == "vdd" else 0 for name in lane.Codes().bits()}
+
+
+def test_signature_decks_carry_the_codes_the_logic_held(tmp_path, monkeypatch):
+    import tb.harness
+
+    decks = {}
+
+    class Finished:
+        def poll(self):
+            return 0
+
+    def fake_start(env, name, deck):
+        decks[name] = deck
+        return lane.Run(Finished(), None, None, None)
+
+    def fake_finish(run, stop_time):
+        raise StopBench
+
+    monkeypatch.setattr(lane, "signature_characterisation", lambda env, cpu=None: {})
+    monkeypatch.setattr(lane, "signature_params", lambda char: "params")
+    monkeypatch.setattr(tb.harness, "train_on_model", lambda params, seed, fault0, **_: LOGIC_RESULTS[fault0])
+    monkeypatch.setattr(lane, "start_ngspice", fake_start)
+    monkeypatch.setattr(lane, "finish_ngspice", fake_finish)
+    with pytest.raises(StopBench):
+        lane.bench_signature(fake_env(tmp_path))
+
+    for mode, fault in lane.SIGNATURE_MODES.items():
+        result = LOGIC_RESULTS[fault]
+        held = lane.Codes(zq_up=result["zq_up"], zq_dn=result["zq_dn"], bal=result["bal"],
+                          ofs_a=result["ofs_a"], ofs_b=result["ofs_b"], dsk=result["sig_dsk"])
+        assert deck_codes(decks[f"signature_{mode}"]) == held.bits()
+        assert deck_codes(decks[f"signature_{mode}"]) != lane.RESET_CODES.bits()
+
+
+@pytest.mark.parametrize("change", [{"sig_dsk": None}, {"sig_dsk": 64}, {"bal": 40}, {"ofs_a": None},
+                                    {"zq_up": True}])
+def test_held_codes_refuse_a_missing_or_garbled_code(change):
+    result = dict(LOGIC_RESULTS["open"], **change)
+    with pytest.raises(lane.BenchError):
+        lane.held_codes(result, "open")
