@@ -424,8 +424,16 @@ module train_seq #(
                         count <= 8'd3;
                     end else if (phase == PH_FINISH) begin
                         if (count == 8'd3) op <= OP_SIG_DONE;
-                        if (count != '0) count <= count - 1'b1;
-                        else             enter(S_SIG_FINE, settle_words);
+                        if (count != '0) begin
+                            count <= count - 1'b1;
+                        end else if (lane_fault == '0) begin
+                            // Only a faulty lane's code is refined, so a die with none skips
+                            // the fine sweep and just takes its deskew codes back
+                            enter(S_TURN_SEND, '0);
+                            op <= OP_SIG_FINE_DONE;
+                        end else begin
+                            enter(S_SIG_FINE, settle_words);
+                        end
                     end
                     S_SIG_FINE: if (phase == PH_DECIDE) begin
                         op <= OP_SIG_FINE_EVAL;
