@@ -473,10 +473,11 @@ def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="he
         low = _superpose(params, times, far_bits, far_phase_s, tables.far[0])
         high = _superpose(params, times, far_bits, far_phase_s, tables.far[1])
         volts += params.far_shift(state) + (1 - state) * low + state * high
-    if fault in REFLECTIONS:
+    # An idle driver on an open or shorted line rests at mid-rail as on a quiet one, so the
+    # reflection's level shift comes only with our bits
+    if fault in REFLECTIONS and our_bits is not None:
         volts += params.reflection_level[REFLECTIONS.index(fault)]
-        if our_bits is not None:
-            volts += _superpose(params, times, our_bits, 0.0, tables.reflection[fault])
+        volts += _superpose(params, times, our_bits, 0.0, tables.reflection[fault])
     return volts
 
 
@@ -504,13 +505,14 @@ class _Plan:
         self.bal = bal
         self.fault = fault
         self.mid = params.echo_mid(bal)
+        self.level = 0.0  # reflection's level shift, while our driver sends
         state = np.floor((times - params.pad_delay_s) / params.ui_s).astype(np.int64)
         self.state_index = np.where((state >= 0) & (state < count), state, count)
 
         # Our own bits: the echo, plus the reflection when the far end is open or shorted
         echo = tables.echo(bal)
         if fault in REFLECTIONS:
-            self.mid += params.reflection_level[REFLECTIONS.index(fault)]
+            self.level = params.reflection_level[REFLECTIONS.index(fault)]
             reflection = tables.reflection[fault]
             size = max(echo.size, reflection.size)
             echo = np.pad(echo, (0, size - echo.size)) + np.pad(reflection, (0, size - reflection.size))
@@ -529,7 +531,7 @@ class _Plan:
         if self.fault in ("short_vss", "short_vdd"):
             return _rail(self.params, self.fault, state, self.bal)
 
-        volts = np.full(count, self.mid)
+        volts = np.full(count, self.mid if our_bits is None else self.mid + self.level)
         powers = np.stack([np.ones(count), jitter, jitter**2 / 2])
         if our_bits is not None:
             symbols = np.append(our_bits - 0.5, 0.0)
@@ -746,6 +748,7 @@ class LaneBank:
             stack = {
                 "plans": plans,  # keeps the ids above alive
                 "mid": np.array([plan.mid for plan in plans])[:, None],
+                "level": np.array([plan.level for plan in plans])[:, None],
                 "state": np.stack([plan.state_index for plan in plans]) + lanes[:, :, 0],
                 "echo_index": np.stack([plan.echo[0] for plan in plans]) + lanes,
                 "echo": np.stack([plan.echo[1] for plan in plans], axis=1),
@@ -797,7 +800,8 @@ class LaneBank:
             state[:, :count] = np.where(idle[:, None], 0.5, our)
         state = state.ravel()[stack["state"]]
         gathered = symbols.ravel()[stack["echo_index"]]
-        volts = stack["mid"] + np.sum(powers * np.einsum("lnj,klnj->kln", gathered, stack["echo"]), axis=0)
+        volts = stack["mid"] + np.where(idle[:, None], 0.0, stack["level"])
+        volts = volts + np.sum(powers * np.einsum("lnj,klnj->kln", gathered, stack["echo"]), axis=0)
 
         # Far-end bits
         if far is not None and not np.all(quiet):

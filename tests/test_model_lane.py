@@ -235,6 +235,28 @@ def test_reflection_returns_our_data_with_its_sign(params, streams, fault, sign)
     assert abs(wrong) < 0.5
 
 
+@pytest.mark.parametrize("fault", ["open", "short_mid"])
+def test_reflection_level_comes_only_with_our_bits(params, streams, fault):
+    import dataclasses
+
+    ours, _ = streams
+    shifted = dataclasses.replace(params, reflection_level=(-0.014, 0.017))
+    level = shifted.reflection_level[lane.REFLECTIONS.index(fault)]
+    plain = LaneModel(params, fault=fault, noise_v=0.0, jitter_s=0.0)
+    moved = LaneModel(shifted, fault=fault, noise_v=0.0, jitter_s=0.0)
+    idle = [model.slicer_input(None, None, 0, 35, 0.0, count=64) for model in (plain, moved)]
+    assert np.allclose(idle[0], idle[1])
+    sending = [model.slicer_input(ours, None, 0, 35, 0.0) for model in (plain, moved)]
+    assert np.allclose(sending[1] - sending[0], level)
+
+    # The logic bench's bank, idle, with the thresholds halfway to the shifted level
+    bank = lane.LaneBank(shifted, 2, faults=fault, noise_v=0.0, jitter_s=0.0)
+    code = int(round(level / 2 / 2.34e-3))
+    codes = [dict(CODES, bal=0, ofs_a=code, ofs_b=code)] * 2
+    decided = bank.slicer_bits(np.vstack([ours, ours]), None, codes, 0.0, our_idle=[True, True])
+    assert np.all(decided == (1 if level < 0 else 0))
+
+
 def test_reflection_arrives_a_trace_later_than_the_far_data(params):
     assert lane.echo_offset(params, 50) == lane.far_offset(params, 50, params.trace_delay_s)
 
