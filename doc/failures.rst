@@ -305,3 +305,30 @@ Model
   which the transistor lane misreads 14 bits of the open line at ss_cold and of the shorted line at
   ss_hot. The same kind of timing error between model and transistors is the likely cause.
 
+
+Signature codes
+---------------
+
+- The signature bench ran the transistors at the reset codes (zq 32/32, bal 0, ofs 0/0) with the
+  deskew code that the logic's signature step found. The logic had found it with the balance
+  railed on the faulty line (+31 open, -26 and -16 shorted at ss_cold and ss_hot), with the
+  offsets moved by the signature's own steps, on a model whose impedance, echo and slicer figures
+  were the typed-in tt ones. The coarse grid (codes 4 + 8k) kept the first of equal correlations.
+  In the whole run of 629fb2a the open line read 25 bits wrong at ss_cold (code 28) and the
+  shorted line 3 at ss_hot (code 20) and 28 at ff_cold (code 52).
+- The logic now puts a balance or offset that ran to its end back to the code it held before the
+  search, takes the middle of the lags at which every run bit agrees, and the centre of the
+  passing coarse codes. A die with a faulty lane then sweeps 15 codes around that centre at the
+  trimmed offsets, counting every bit, and keeps the centre of the passing run. The deskew codes
+  are saved and restored around the step. The bench builds the model from the corner's own
+  characterisation (the reflections are taken at the echo runs' impedance codes and bal 0) and
+  runs the transistors at the codes the logic held. In ``signoff sim`` runs of 6f26e8d both lines
+  read every bit right at ss_cold (codes 50 and 32) and ff_cold (33 and 33).
+- At ss_hot the open line still read 12 bits wrong at code 25 (the short none at code 41). The
+  model put the reflected eye's centre at code 26 to 27 (115 mV), while the transistors' eye at
+  code 25's sampling instants was 41.5 mV with its centre about 19 ps later. About 12 ps of that
+  is our launch at ss_hot against the tt launch that the model's frame assumes. The offsets held
+  (ofs -7/-27) put the thresholds at -16 and -23 mV against a transistor level of -9 mV, because
+  the model added the open line's level shift (-13.8 mV, taken while our bits are sent) to the
+  idle driver of the offset search. The same deck with ofs -1/-11 read every bit right. The model
+  now adds that shift only while our driver sends.
