@@ -332,3 +332,10 @@ Signature codes
   the model added the open line's level shift (-13.8 mV, taken while our bits are sent) to the
   idle driver of the offset search. The same deck with ofs -1/-11 read every bit right. The model
   now adds that shift only while our driver sends.
+- With that model (665db2d) ss_hot read every open bit right (code 42, ofs -1/-11) and 8 shorted
+  bits wrong (code 39, bal 0, ofs -1/-11), all on slicer B. The model again centred the reflected
+  eye on the code (80 mV), while the transistors' eye at its sampling instants was 45.8 mV with its
+  centre about 14 ps later, and sat at 0 mV where the model put the shorted line's level at
+  +20 mV. Slicer B's threshold (-9.5 mV) also carries the 12.3 mV offset that the model draws for
+  lane 0 and the transistor slicer lacks. Our launch delay at the corner and the lane's own slicer
+  figures in the model are the next repairs, and the signature rows at ss_hot stay open until then.
