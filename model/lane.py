@@ -521,10 +521,11 @@ def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="he
             if our_bits is not None:
                 for row, weight in zip(tables.far_echo, (1 - held, held)):
                     volts += weight * _superpose(params, times, our_bits, 0.0, row)
-    if fault in REFLECTIONS:
+    # An idle driver on an open or shorted line rests at mid-rail as on a quiet one, so the
+    # reflection's level shift comes only with our bits
+    if fault in REFLECTIONS and our_bits is not None:
         volts += params.reflection_level[REFLECTIONS.index(fault)]
-        if our_bits is not None:
-            volts += _superpose(params, times, our_bits, 0.0, tables.reflection[fault])
+        volts += _superpose(params, times, our_bits, 0.0, tables.reflection[fault])
     return volts
 
 
@@ -552,6 +553,7 @@ class _Plan:
         self.bal = bal
         self.fault = fault
         self.mid = params.echo_mid(bal)
+        self.level = 0.0  # reflection's level shift, while our driver sends
         state = np.floor((times - params.pad_delay_s) / params.ui_s).astype(np.int64)
         self.state_index = np.where((state >= 0) & (state < count), state, count)
         held = far_state_index(params, times, far_phase_s)
@@ -560,7 +562,7 @@ class _Plan:
         # Our own bits: the echo, plus the reflection when the far end is open or shorted
         echo = tables.echo(bal)
         if fault in REFLECTIONS:
-            self.mid += params.reflection_level[REFLECTIONS.index(fault)]
+            self.level = params.reflection_level[REFLECTIONS.index(fault)]
             reflection = tables.reflection[fault]
             size = max(echo.size, reflection.size)
             echo = np.pad(echo, (0, size - echo.size)) + np.pad(reflection, (0, size - reflection.size))
@@ -585,7 +587,7 @@ class _Plan:
         if self.fault in ("short_vss", "short_vdd"):
             return _rail(self.params, self.fault, state, self.bal)
 
-        volts = np.full(count, self.mid)
+        volts = np.full(count, self.mid if our_bits is None else self.mid + self.level)
         powers = np.stack([np.ones(count), jitter, jitter**2 / 2])
         held = np.zeros((2, count))
         if our_bits is not None:
@@ -811,6 +813,7 @@ class LaneBank:
             stack = {
                 "plans": plans,  # keeps the ids above alive
                 "mid": np.array([plan.mid for plan in plans])[:, None],
+                "level": np.array([plan.level for plan in plans])[:, None],
                 "state": np.stack([plan.state_index for plan in plans]) + lanes[:, :, 0],
                 "far_state": np.stack([plan.far_state_index for plan in plans]) + lanes[:, :, 0],
                 "held": plans[0].held,
@@ -865,7 +868,7 @@ class LaneBank:
         state = state.ravel()[stack["state"]]
         gathered = symbols.ravel()[stack["echo_index"]]
         terms = np.einsum("lnj,klnj->kln", gathered, stack["echo"])
-        volts = stack["mid"] + np.sum(powers * terms[:3], axis=0)
+        volts = stack["mid"] + np.where(idle[:, None], 0.0, stack["level"]) + np.sum(powers * terms[:3], axis=0)
 
         # Far-end bits
         if far is not None and not np.all(quiet):

@@ -237,7 +237,7 @@ module duplex_phy #(
 
     // LANES
     // A named wire, because Icarus reads an enum compare in a generate port as 0
-    wire                 probing = state == S_PROBE;
+    wire                 every_bit = state == S_PROBE || state == S_SIG_FINE;
     logic [LANES-1:0]    lane_fault, lane_range, lane_range_high;
     logic [LANES*3-1:0]  lane_range_trim, lane_age;
     logic [LANES-1:0]    ofs_a_write, ofs_b_write, bal_write, dsk_write;
@@ -275,7 +275,7 @@ module duplex_phy #(
 
         lane_corr u_corr (
             .clk(clk_word), .side_b(side_b), .word(last),
-            .sent(sent_window), .lag(lag), .every_bit(probing),
+            .sent(sent_window), .lag(lag), .every_bit(every_bit),
             .clear(acc_clear), .enable(acc_enable), .level(levels[p*5 +: 5]),
             .corr(corr), .runs(runs), .lean_a(lean_a), .lean_b(lean_b), .saw_one(saw_one),
             .saw_zero(saw_zero), .broken(broken)
@@ -288,6 +288,7 @@ module duplex_phy #(
             .corr(corr), .runs(runs), .lean_a(lean_a), .lean_b(lean_b), .saw_one(saw_one),
             .saw_zero(saw_zero), .broken(broken), .counted(counted),
             .ofs_a(ofs_a[p*7 +: 7]), .ofs_b(ofs_b[p*7 +: 7]), .bal(bal[p*6 +: 6]),
+            .dsk(dsk[p*6 +: 6]),
             .ofs_a_write(ofs_a_write[p]), .ofs_b_write(ofs_b_write[p]), .bal_write(bal_write[p]),
             .dsk_write(dsk_write[p]),
             .ofs_a_next(ofs_a_next[p*7 +: 7]), .ofs_b_next(ofs_b_next[p*7 +: 7]),

@@ -182,16 +182,17 @@ package duplex_regs_pkg;
         S_SIG_LAG = 6'd10,
         S_SIG_DSK = 6'd11,
         S_SIG_LOW = 6'd12,
-        S_TURN_SEND = 6'd13,
-        S_TURN_LISTEN = 6'd14,
-        S_GO_SEND = 6'd15,
-        S_GO_WAIT = 6'd16,
-        S_DSK_WAIT = 6'd17,
-        S_DSK = 6'd18,
-        S_ALIGN = 6'd19,
-        S_LINK = 6'd20,
-        S_FAIL = 6'd21,
-        S_HALT = 6'd22
+        S_SIG_FINE = 6'd13,
+        S_TURN_SEND = 6'd14,
+        S_TURN_LISTEN = 6'd15,
+        S_GO_SEND = 6'd16,
+        S_GO_WAIT = 6'd17,
+        S_DSK_WAIT = 6'd18,
+        S_DSK = 6'd19,
+        S_ALIGN = 6'd20,
+        S_LINK = 6'd21,
+        S_FAIL = 6'd22,
+        S_HALT = 6'd23
     } state_t;
     /* verilator lint_on UNUSEDPARAM */
 

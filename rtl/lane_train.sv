@@ -26,6 +26,7 @@ module lane_train (
     input  logic [6:0]                    ofs_a,
     input  logic [6:0]                    ofs_b,
     input  logic [5:0]                    bal,
+    input  logic [5:0]                    dsk,
     output logic                          ofs_a_write,
     output logic                          ofs_b_write,
     output logic                          bal_write,
@@ -74,6 +75,11 @@ module lane_train (
         return value > 31 ? 6'd31 : (value < -32 ? 6'b100000 : 6'(value));
     endfunction
 
+    // Every counted bit equal to the sent bit (open) or to its complement (short)
+    wire signed [13:0] all_runs = $signed({1'b0, runs});
+    wire               pass_open = counted && runs >= 13'd8 && corr == all_runs;
+    wire               pass_short = counted && runs >= 13'd8 && corr == -all_runs;
+
     // SIGNATURE STATE
     // The signature's decisive test is taken when a count is stored, so only its outcome is kept
     logic signed [13:0] best_corr;
@@ -82,6 +88,7 @@ module lane_train (
     logic         [5:0] echo_lag;
     logic signed [13:0] echo_corr;
     logic         [6:0] saved_a, saved_b;
+    logic         [5:0] saved_bal, saved_dsk;
     logic               up_zero, up_one, down_zero, down_one;
     wire          [13:0] best_size = best_corr < 0 ? 14'(-best_corr) : 14'(best_corr);
 
@@ -90,6 +97,24 @@ module lane_train (
     logic [5:0] run_start, best_start;
     logic [6:0] best_length;
     wire  [6:0] length = {1'b0, op_code} - {1'b0, run_start};
+
+    // SIGNATURE PASSING RUNS
+    // Lags step by 1, coarse codes by 8 and fine codes by 1 around the coarse centre. A coarse
+    // run is one polarity, so an open reading never joins a short reading.
+    logic       run_short;
+    logic [6:0] run_length;
+    wire        fine = op == OP_SIG_FINE_EVAL;
+    wire  [7:0] fine_code = {2'b00, sig_dsk} + {2'b00, op_code} - 8'd7;
+    wire        fine_inside = !fine_code[7] && !fine_code[6];
+    wire        sig_pass = fine ? fine_inside && (kind == KIND_SHORT ? pass_short : pass_open)
+                                : pass_open | pass_short;
+    wire        sig_extend = in_run && (fine || (run_short ? pass_short : pass_open));
+    wire  [6:0] sig_run = sig_extend ? run_length + 7'd1 : 7'd1;
+    wire  [5:0] sig_start = sig_extend ? run_start : (fine ? fine_code[5:0] : op_code);
+    wire        sig_best = sig_pass && sig_run > best_length;
+    wire  [5:0] middle = best_start + 6'((best_length - 7'd1) >> 1);
+    wire  [5:0] coarse_centre = best_start + 6'((best_length - 7'd1) << 2);
+    wire  [5:0] sig_centre = best_length != '0 ? coarse_centre : sig_dsk;
 
     // RANGE FLAGS
     logic range_ofs_a, range_ofs_b, range_bal, range_dsk;
@@ -193,6 +218,11 @@ module lane_train (
                         range_ofs_b <= ofs_b == (ofs_b_up ? 7'h7f : 7'h3f);
                         high_ofs_a <= ofs_a_up;
                         high_ofs_b <= ofs_b_up;
+
+                        // A trim at its end is put back, so the signature reads the lane at
+                        // the codes it held before the search
+                        ofs_a_write <= ofs_a == (ofs_a_up ? 7'h7f : 7'h3f);
+                        ofs_b_write <= ofs_b == (ofs_b_up ? 7'h7f : 7'h3f);
                     end
                 end
 
@@ -204,6 +234,10 @@ module lane_train (
                     end else begin
                         range_bal <= bal_up ? bal_value == 31 : bal_value == -32;
                         high_bal <= bal_up;
+
+                        // An open or shorted line rails the balance, which would move the
+                        // signature's sampling phase, so the code held before the search returns
+                        bal_write <= bal_up ? bal_value == 31 : bal_value == -32;
                     end
                 end
 
@@ -218,6 +252,7 @@ module lane_train (
                     sig_lag <= '0;
                     up_zero <= 1'b1;
                     up_one <= 1'b1;
+                    best_length <= '0;
                 end
                 OP_SIG_LAG, OP_SIG_DSK_EVAL: begin
                     if (corr_size > best_size) begin
@@ -228,11 +263,26 @@ module lane_train (
                     end
                     up_zero <= up_zero & all_zero;
                     up_one <= up_one & all_one;
+                    if (sig_best) best_length <= sig_run;
                 end
-                OP_SIG_DSK_SET, OP_SIG_DOWN: begin
-                    ofs_a_write <= op == OP_SIG_DOWN;
-                    ofs_b_write <= op == OP_SIG_DOWN;
+
+                // Run bits agree at three neighbouring lags, and the eyes of the outer two lie a
+                // UI either side of code 32, where an end of the deskew range can cut them. The
+                // middle passing lag is taken as the coarse sweep starts at code 4.
+                OP_SIG_DSK_SET: begin
                     dsk_write <= 1'b1;
+                    if (op_code == 6'd4) begin
+                        if (best_length != '0) sig_lag <= middle;
+                        best_length <= '0;
+                    end
+                end
+                // The centre of the passing coarse codes, or the largest correlation when none
+                // passed
+                OP_SIG_DOWN: begin
+                    ofs_a_write <= 1'b1;
+                    ofs_b_write <= 1'b1;
+                    dsk_write <= 1'b1;
+                    sig_dsk <= sig_centre;
                 end
                 OP_SIG_LOW_EVAL: begin
                     down_zero <= all_zero;
@@ -241,7 +291,7 @@ module lane_train (
                 OP_SIG_DONE: begin
                     ofs_a_write <= 1'b1;
                     ofs_b_write <= 1'b1;
-                    dsk_write <= 1'b1;
+                    best_length <= '0;
                     // A rail holds both slicers, so one slicer out of trim is a range failure
                     if ((up_zero && down_zero) || (up_one && down_one)
                         || (range_ofs_a && range_ofs_b && high_ofs_a == high_ofs_b))
@@ -252,6 +302,15 @@ module lane_train (
                         kind <= best_corr[13] ? KIND_SHORT : KIND_OPEN;
                     else
                         kind <= KIND_NONE;
+                end
+
+                // Fine codes around the coarse centre at the trimmed ofs, every bit counted
+                OP_SIG_FINE_SET: dsk_write <= fine_inside;
+                OP_SIG_FINE_EVAL: if (sig_best) best_length <= sig_run;
+                OP_SIG_FINE_DONE: begin
+                    if (best_length != '0) sig_dsk <= middle;
+                    best_length <= '0;
+                    dsk_write <= 1'b1;
                 end
 
                 // STEP 5, DESKEW
@@ -283,17 +342,20 @@ module lane_train (
             end
 
             OP_OFS_ZERO: begin
+                saved_a <= ofs_a;
+                saved_b <= ofs_b;
                 ofs_a_next <= '0;
                 ofs_b_next <= '0;
             end
             OP_OFS_DECIDE: begin
-                ofs_a_next <= ofs_a_moved;
-                ofs_b_next <= ofs_b_moved;
+                ofs_a_next <= op_step != '0 ? ofs_a_moved : saved_a;
+                ofs_b_next <= op_step != '0 ? ofs_b_moved : saved_b;
             end
 
             // The probe counts every bit, so the largest agreement marks the bit the slicer
             // follows, and the balance then counts run bits around exactly that bit
             OP_PROBE_START: begin
+                saved_bal <= bal;
                 bal_next <= 6'b100000;
                 echo_corr <= 14'sh2000;
             end
@@ -302,29 +364,46 @@ module lane_train (
                 echo_lag <= op_code;
             end
             OP_BAL_ZERO: bal_next <= '0;
-            OP_BAL_DECIDE: bal_next <= bal_moved;
+            OP_BAL_DECIDE: bal_next <= op_step != '0 ? bal_moved : saved_bal;
 
             OP_SIG_UP: begin
                 saved_a <= ofs_a;
                 saved_b <= ofs_b;
                 ofs_a_next <= ofs_a_moved;
                 ofs_b_next <= ofs_b_moved;
+                saved_dsk <= dsk;
                 dsk_next <= 6'd32;
                 best_decisive <= 1'b0;
+                in_run <= 1'b0;
+                run_length <= '0;
             end
-            OP_SIG_LAG, OP_SIG_DSK_EVAL: if (corr_size > best_size) best_decisive <= decisive;
-            OP_SIG_DSK_SET: dsk_next <= op_code;
+            OP_SIG_LAG, OP_SIG_DSK_EVAL, OP_SIG_FINE_EVAL: begin
+                if (op != OP_SIG_FINE_EVAL && corr_size > best_size) best_decisive <= decisive;
+                in_run <= sig_pass;
+                if (sig_pass) begin
+                    run_length <= sig_run;
+                    run_start <= sig_start;
+                    if (!sig_extend) run_short <= pass_short;
+                end
+                if (sig_best) best_start <= sig_start;
+            end
+            OP_SIG_DSK_SET: begin
+                dsk_next <= op_code;
+                if (op_code == 6'd4) in_run <= 1'b0;
+            end
             OP_SIG_DOWN: begin
                 ofs_a_next <= ofs_a_moved;
                 ofs_b_next <= ofs_b_moved;
-                dsk_next <= sig_dsk;
+                dsk_next <= sig_centre;
             end
             OP_SIG_LOW_EVAL: low_decisive <= decisive;
             OP_SIG_DONE: begin
                 ofs_a_next <= saved_a;
                 ofs_b_next <= saved_b;
-                dsk_next <= 6'd32;
+                in_run <= 1'b0;
             end
+            OP_SIG_FINE_SET: dsk_next <= fine_code[5:0];
+            OP_SIG_FINE_DONE: dsk_next <= saved_dsk;
 
             OP_DSK_START: begin
                 in_run <= 1'b0;
