@@ -722,12 +722,12 @@ def lane_figures(waves, vdd, far_phase_s=0.0, delays=TYPED_DELAYS):
     }
 
 
-def signature_figures(waves, vdd):
+def signature_figures(waves, vdd, delays=TYPED_DELAYS):
     figures = {}
     compared = []
     for mode, complement in (("open", False), ("short", True)):
         received, first_edge, unsettled = received_words(waves[mode], vdd, SETTLE_TIME)
-        expected = our_bit_reflected_at_slicer(first_edge - WORD_DELAY)
+        expected = our_bit_reflected_at_slicer(first_edge - WORD_DELAY, delays)
         lag, errors, bits = word_errors(received, unsettled, OUR_PRBS_START, expected,
                                         OUR_SIDE, complement=complement)
         figures[f"{mode}_errors"] = errors
@@ -836,16 +836,18 @@ def held_codes(result, mode):
                  ofs_a=codes["ofs_a"], ofs_b=codes["ofs_b"], dsk=int(code))
 
 
-def signature_codes(env, params):
+def signature_codes(env, params, delays):
     """Codes of the open and the shorted line, held by the logic at its signature step on this
-    corner's model, and the signature kind that it found."""
+    corner's model, and the signature kind that it found. Lane 0 takes our launch at this
+    corner, as in the lane bench."""
     from tb.harness import train_on_model
 
     found = {}
     for mode, fault in SIGNATURE_MODES.items():
         result = train_on_model(params, SIGNATURE_SEED, lanes=SIGNATURE_LANES, fault0=fault,
                                 work_dir=env["dir"] / f"logic_{mode}", skew0_s=0.0,
-                                far_phase0_s=model_far_phase(0.0))
+                                far_phase0_s=model_far_phase(0.0, delays.our_edge_after_far_s),
+                                offsets0_mv=(0.0, 0.0))
         found[mode] = (held_codes(result, mode), result.get("sig_kind"))
     return found
 
@@ -854,11 +856,15 @@ def bench_signature(env, dsk=None):
     modes = tuple(SIGNATURE_MODES)
     before = cpu_seconds()
     if dsk is None:
-        params = signature_params(signature_characterisation(env))
+        char = signature_characterisation(env)
+        params = signature_params(char)
+        delays = corner_delays(char, params)
         characterised = cpu_seconds()
-        found = signature_codes(env, params)
+        found = signature_codes(env, params, delays)
     else:
+        # A manual run at the reset codes: no characterisation, so the tt delays place the lags
         characterised = cpu_seconds()
+        delays = TYPED_DELAYS
         found = {mode: (replace(RESET_CODES, dsk=dsk), None) for mode in modes}
     model_cpu = cpu_seconds() - characterised
     characterise_cpu = characterised - before
@@ -879,7 +885,8 @@ def bench_signature(env, dsk=None):
                 run.process.wait()
     cpu = cpu_seconds() - before
 
-    figures = signature_figures(waves, env["vdd"])
+    figures = signature_figures(waves, env["vdd"], delays)
+    figures.update(**delay_figures(delays))
     for mode in modes:
         held = codes[mode]
         figures.update({f"{mode}_zq_up": held.zq_up, f"{mode}_zq_dn": held.zq_dn,

@@ -596,6 +596,11 @@ LOGIC_RESULTS = {
 }
 
 
+# An ss_cold launch: our edge 47.2 ps after the far end's, against the tt 38.3 ps
+CORNER_DELAYS = lane.Delays(launch_s=lane.FAR_START + lane.SERIALISER_BITS * lane.UI + 47.2e-12,
+                            tx_s=586e-12, trace_s=23.5e-12, far_s=29.4e-12, rx_s=9.9e-12)
+
+
 class StopBench(Exception):
     pass
 
@@ -622,14 +627,24 @@ def test_signature_decks_carry_the_codes_the_logic_held(tmp_path, monkeypatch):
     def fake_finish(run, stop_time):
         raise StopBench
 
+    launches = []
+
+    def train_at_corner(params, seed, fault0, far_phase0_s=None, offsets0_mv=None, **_):
+        assert offsets0_mv == (0.0, 0.0)
+        launches.append(far_phase0_s)
+        return LOGIC_RESULTS[fault0]
+
     monkeypatch.setattr(lane, "signature_characterisation", lambda env, cpu=None: {})
     monkeypatch.setattr(lane, "signature_params", lambda char: "params")
-    monkeypatch.setattr(tb.harness, "train_on_model", lambda params, seed, fault0, **_: LOGIC_RESULTS[fault0])
+    monkeypatch.setattr(lane, "corner_delays", lambda char, params: CORNER_DELAYS)
+    monkeypatch.setattr(tb.harness, "train_on_model", train_at_corner)
     monkeypatch.setattr(lane, "start_ngspice", fake_start)
     monkeypatch.setattr(lane, "finish_ngspice", fake_finish)
     with pytest.raises(StopBench):
         lane.bench_signature(fake_env(tmp_path))
 
+    assert launches == [lane.model_far_phase(0.0, CORNER_DELAYS.our_edge_after_far_s)] * 2
+    assert launches[0] != lane.model_far_phase(0.0)
     for mode, fault in lane.SIGNATURE_MODES.items():
         result = LOGIC_RESULTS[fault]
         held = lane.Codes(zq_up=result["zq_up"], zq_dn=result["zq_dn"], bal=result["bal"],
