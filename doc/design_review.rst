@@ -215,9 +215,140 @@ Review of the first lane
      - A 2 ps step ceiling might read the eye high.
      - low
      - Compared at ss_hot on the same trained codes and far phase: 131.97 mV at 1 ps, 133.41 mV at
-       1.5 ps (1.1% high) and 134.15 mV at 2 ps (1.65% high), with the same errors and power. The
-       lane and the signature run at 2 ps, which costs 40% less than 1 ps. An earlier lane, before
-       the slicers' kickback was neutralised, read 8.2% low at 2 ps and ran at 1 ps.
+       1.5 ps (1.1% high) and 134.15 mV at 2 ps (1.65% high), with the same errors and power. At tt
+       2 ps read 2.36% high, so the lane and the signature now run at 1.5 ps (W2). An earlier
+       lane, before the slicers' kickback was neutralised, read 8.2% low at 2 ps and ran at 1 ps.
      - ``lane`` at ss_hot at the three ceilings, three ``signoff sim`` runs of 2026-12-20
        (schematics, transistors).
 
+
+Review of the trained lane
+--------------------------
+
+A fourth reading took the trained lane: its netlists, benches, model and logic, and the waves of a
+whole run. Each finding below was mended at its cause. Figures are from ``signoff sim`` runs of
+2026-12-21 on transistors unless the row names the model or the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The signature bench ran the transistors at the reset codes with a deskew code that the
+       logic had found with its balance railed, on a model whose figures fell back to tt. The open
+       line read 25 bits wrong at ss_cold (code 28), the shorted line 3 at ss_hot and 28 at
+       ff_cold (code 52).
+     - high
+     - A balance or offset search that ends at its rail writes back the code held before it. The
+       signature takes the middle passing lag and the centre of the passing coarse codes, then a
+       fine sweep of 17 codes around it on a die with a faulty lane. The bench runs the
+       transistors at the zq, bal, ofs and dsk codes that the logic held there, with lane 0 at
+       this corner's launch delay and without seeded offsets.
+     - Logic case ``open_railed``, which fails on the old logic (bal 31, code 52).
+       ``tests/test_lane_script.py``: the decks carry the held codes and lane 0's launch.
+       ``signature`` at every corner in the whole run.
+   * - V2
+     - Residual echo was read as pad minus replica, before the preamp, and the doubled wire loads
+       never reached those nets, so the doubled-wire row equalled the single one to the digit.
+     - high
+     - The peak of ``rx_p - rx_n`` with the far end quiet, over the preamp's far-end gain taken in
+       the same deck, over the local pad swing. ``rx_wire_scale`` reaches the pad and replica
+       wires to the preamp.
+     - ``tests/test_train_measure.py`` (known gains, our own pad wave reads above 100%, swapped
+       inputs fail), ``tests/test_netlists.py``. ``train`` at tt: 7.45% (6.85% doubled), where the
+       old measure read 8.70%.
+   * - V3
+     - Nothing characterised our own edge while the far end holds a level, so the cold corners'
+       model eyes read 20.9% (ss_cold) and 21.8% (ff_cold) high.
+     - high
+     - Our echo is also taken with the far end held at 0 and at 1, fitted as its change from the
+       quiet echo and chosen by the far bit on our pad. The preamp bench prints its
+       level-to-level gain and the spread over the four input states.
+     - ``held`` tests in ``tests/test_model_lane.py``, ``test_model_fit.py`` and
+       ``test_model_eye.py``. ``lane`` runs: 18.2% at ss_cold and 11.3% at ff_cold. The whole
+       run's figures are in the README.
+   * - V4
+     - Our launch was the typed-in tt figure at every corner, while the lane's edge comes 47.1 ps
+       after the far launch at ss_cold and 50.5 ps at ss_hot against 38.3 ps.
+     - medium
+     - A launch deck runs the 4:1 stage with the driver and replica as its load at the corner, and
+       every delay that the lane, signature and train benches use comes from the corner's
+       characterisation.
+     - ``tests/test_lane_script.py`` (corner delays at two corners differ as their inputs do).
+       ``lane`` printed 47.17 ps at ss_cold, 50.52 at ss_hot and 38.26 at tt, within 0.04 ps of
+       the lanes' own ``tx_data`` edges.
+   * - V5
+     - Lane 0 of the train bench carried seeded slicer offsets that the transistors don't have,
+       so every lane run sat 2 to 10 mV off its own null.
+     - low
+     - Lane 0 takes the corner's own slicer figures with no added offset, in the train, lane and
+       signature benches.
+     - ``tests/test_train_bench.py`` (lane zero tests). Trained ofs 1/1 at four corners, 1/5 at
+       ss_hot.
+   * - V6
+     - A die that failed sent ABORT frames without end, and a die restarted first trained against
+       them (ofs 20 to 25 codes and bal 26 and 31 codes from the nulls).
+     - high
+     - Four ABORT frames, then quiet. Side A waits for 32 quiet words before its offsets, bounded
+       by the time-out, and ``STATUS.far_quiet`` reports it. A linked die fails on ABORT.
+     - Logic cases ``restart_a_first`` and ``restart_b_first`` (within one code of the nulls) and
+       ``lane_skew``.
+   * - V7
+     - The signature step wrote dsk 32 twice, so ``skip_dsk`` lost the written codes.
+     - medium
+     - dsk is saved at the start of the signature and written back at its end.
+     - Logic case ``written_deskew``: codes 14, 50 and 23 written, every lane links at its code.
+   * - V8
+     - The register map gave training code nothing to step or decide on.
+     - medium
+     - ``CTRL.halt_after`` and ``resume``, ``LANE_COUNT`` with ``CTRL.count_view``,
+       ``TX_OVERRIDE`` and ``REPAIR.force`` with ``force_lane`` (map version 2).
+     - Logic cases ``halt_resume``, ``lane_counts``, ``tx_override`` and ``forced_repair``.
+   * - V9
+     - The logic mapped to 90,096 cells with 12,660 flops, all with an asynchronous reset, and
+       ``rx_half`` was a clock from a flop's output.
+     - medium
+     - No reset on datapath and memory flops, ``rx_half`` through a kit clock buffer, one PRBS
+       register and one dwell counter shared by every lane, a four-entry receive FIFO.
+     - ``make map`` (yosys on the ASAP7 slow library): 61,142 cells, 9,985 flops, 2,705 with
+       reset. The 30,000-cell aim is missed (``logic-size`` in ``signoff/pending``). The flow's
+       clock constraints are not written yet.
+   * - V10
+     - ``unknown_cycles`` was never checked, die B's ending in ``trim_range`` and the state that
+       timed out in ``no_answer`` were not asserted, and no case reached the map-mismatch or
+       lane-skew causes.
+     - low
+     - Every case asserts no unknown output bit, the endings above are asserted, and cases were
+       added.
+     - Logic cases ``map_mismatch``, ``lane_skew``, ``skewed_reset_b_first`` and
+       ``reset_dwells`` (the RTL's reset dwells and time-out).
+   * - V11
+     - The far end's receiver is an ideal bench receiver.
+     - low
+     - None for a bench. The README and the datasheet say so.
+     - README, datasheet (Known limits).
+   * - V12
+     - The peak residual echo sits at our own edges, where the replica's edge leads or lags the
+       pad's, and the balance can't reach it.
+     - low
+     - The train bench prints the settled part beside the peak.
+     - ``train`` at tt: peak 7.45%, settled 1.44% (5.8 mV at the preamp input).
+   * - W2
+     - The step ceiling was compared at ss_hot only, and at tt 2 ps reads 2.36% above 1 ps
+       (178.91 against 174.79 mV).
+     - high
+     - The lane and the signature run at 1.5 ps, within 2% of 1 ps at both corners.
+     - ``lane`` at tt at 1, 1.5 and 2 ps: +0.69% at 1.5 ps. ss_hot at 1.5 ps: +1.09%.
+   * - Idle
+     - The logic dropped ``tx_idle`` one word before a frame's last byte left the 16:8 stage, so
+       17 of 51 frames lost 18 of their last 64 bits.
+     - medium
+     - Each lane's idle flag travels through the 16:8 stage with its bytes, and the driver stays on
+       until two serial cycles after a byte leaves. The bench takes idle at the pad, 10 bits
+       after the stage.
+     - Logic case ``start_phases`` checks every frame's last symbol at all 16 start phases.

@@ -306,6 +306,42 @@ Model
   ss_hot. The same kind of timing error between model and transistors is the likely cause.
 
 
+Echo under a held far bit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The model's eye read 20.9% high at ss_cold and 21.8% at ff_cold in the whole run of 629fb2a.
+  The echo was characterised with the far end quiet and the far pulses with our bit held, so the
+  model never saw our own edge while the far end held a level. Within 30 ps of our pad edge the
+  preamp's output common mode steps, and in the first UI after it the transistors read 52 mV above
+  the model with the far bit at 0 and 24 mV below it at 1 (ff_cold). The characterisation now runs
+  our bits with the far end held at 0 and at 1 (12 bits each, at the far runs' bal), and the model
+  fits each as a change from the quiet echo over four taps. The far bit on our pad picks that
+  change while the far end sends, and the far pulses count from that bit's level. At ff_cold the
+  change peaks at 66 mV with the far bit at 0 and 43 mV at 1.
+- The lane runs at the model's worst far phase, now placed with our launch from the 4:1 launch deck
+  (47.2 ps after the far launch at ss_cold, 30.3 ps at ff_cold, against the 38.3 ps typed in from
+  tt), and lane 0 trains without the seeded slicer offsets. The error is 18.2% at ss_cold (model
+  144.3 mV, transistors 176.5 mV) and 11.3% at ff_cold (208.5 against 187.4 mV), lane bench runs of
+  0a6f97a. At tt it is 3.4% (163.4 against 169.3 mV), at ss_hot 18.7% (118.1 against
+  145.2 mV, 4.8% in the whole run) and at ff_hot 9.8% (185.4 against 168.9 mV, 7.1% before). Against the same runs with the held change left out, the rms
+  difference at the sampling instants fell at every corner run (22.9 to 9.9 mV at ss_cold, 20.1
+  to 17.8 at ff_cold, 17.6 to 11.2 at tt, 18.8 to 8.9 at ss_hot), but the eye error of that older
+  model on these runs is 8.9%, 11.1%, 5.2% and 3.4%. The eye figure rests on a few samples, and
+  both slow corners now read low within 2 points of the specification's 20%.
+- What is left: our falling edges differ from our rising ones. At ss_cold the sampling instant
+  lies 4 ps after our pad edge, and with the far bit at 0 the transistors sit 9.8 mV below the
+  model after a falling edge and 1.4 mV after a rising one (17.3 and 2.3 mV above it with the far
+  bit at 1), and ss_hot shows the same at 6.7 ps (9.0 and 17.3 mV after falling edges, 3.6 and
+  3.2 mV after rising ones). At ss_cold the samples nearest the threshold in both eyes follow our
+  own edges. A pulse can't tell the two edges apart. At ff_cold the samples with the far bit at 1
+  read 15 to 26 mV below the model with or without our edge.
+  The held runs' fits put three of the four static levels 9 to 12 mV above those of the far
+  runs' fits, since each is a straight line through a preamp that compresses. Taking the static
+  levels from the far runs and only the held change's shape from the held runs (tried on the
+  saved waves) gave 5.9% at ff_cold and 21.1% at ss_cold, so it was not kept. An echo chosen by
+  our own bit on the pad as well as by the far bit would hold both edges, at the cost of held runs
+  of 20 bits or more.
+
 Training retries
 ----------------
 
@@ -366,42 +402,6 @@ Residual echo and the lane's step ceiling
   The lane transient took 954 CPU s at tt against 775 s at 2 ps and 1161 s at 1 ps, each
   ``signoff sim`` run sharing the machine with another.
 
-Echo under a held far bit
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-- The model's eye read 20.9% high at ss_cold and 21.8% at ff_cold in the whole run of 629fb2a.
-  The echo was characterised with the far end quiet and the far pulses with our bit held, so the
-  model never saw our own edge while the far end held a level. Within 30 ps of our pad edge the
-  preamp's output common mode steps, and in the first UI after it the transistors read 52 mV above
-  the model with the far bit at 0 and 24 mV below it at 1 (ff_cold). The characterisation now runs
-  our bits with the far end held at 0 and at 1 (12 bits each, at the far runs' bal), and the model
-  fits each as a change from the quiet echo over four taps. The far bit on our pad picks that
-  change while the far end sends, and the far pulses count from that bit's level. At ff_cold the
-  change peaks at 66 mV with the far bit at 0 and 43 mV at 1.
-- The lane runs at the model's worst far phase, now placed with our launch from the 4:1 launch deck
-  (47.2 ps after the far launch at ss_cold, 30.3 ps at ff_cold, against the 38.3 ps typed in from
-  tt), and lane 0 trains without the seeded slicer offsets. The error is 18.2% at ss_cold (model
-  144.3 mV, transistors 176.5 mV) and 11.3% at ff_cold (208.5 against 187.4 mV), lane bench runs of
-  0a6f97a. At tt it is 3.4% (163.4 against 169.3 mV), at ss_hot 18.7% (118.1 against
-  145.2 mV, 4.8% in the whole run) and at ff_hot 9.8% (185.4 against 168.9 mV, 7.1% before). Against the same runs with the held change left out, the rms
-  difference at the sampling instants fell at every corner run (22.9 to 9.9 mV at ss_cold, 20.1
-  to 17.8 at ff_cold, 17.6 to 11.2 at tt, 18.8 to 8.9 at ss_hot), but the eye error of that older
-  model on these runs is 8.9%, 11.1%, 5.2% and 3.4%. The eye figure rests on a few samples, and
-  both slow corners now read low within 2 points of the specification's 20%.
-- What is left: our falling edges differ from our rising ones. At ss_cold the sampling instant
-  lies 4 ps after our pad edge, and with the far bit at 0 the transistors sit 9.8 mV below the
-  model after a falling edge and 1.4 mV after a rising one (17.3 and 2.3 mV above it with the far
-  bit at 1), and ss_hot shows the same at 6.7 ps (9.0 and 17.3 mV after falling edges, 3.6 and
-  3.2 mV after rising ones). At ss_cold the samples nearest the threshold in both eyes follow our
-  own edges. A pulse can't tell the two edges apart. At ff_cold the samples with the far bit at 1
-  read 15 to 26 mV below the model with or without our edge.
-  The held runs' fits put three of the four static levels 9 to 12 mV above those of the far
-  runs' fits, since each is a straight line through a preamp that compresses. Taking the static
-  levels from the far runs and only the held change's shape from the held runs (tried on the
-  saved waves) gave 5.9% at ff_cold and 21.1% at ss_cold, so it was not kept. An echo chosen by
-  our own bit on the pad as well as by the far bit would hold both edges, at the cost of held runs
-  of 20 bits or more.
-
 Signature codes
 ---------------
 
@@ -435,3 +435,10 @@ Signature codes
   +20 mV. Slicer B's threshold (-9.5 mV) also carries the 12.3 mV offset that the model draws for
   lane 0 and the transistor slicer lacks. Our launch delay at the corner and the lane's own slicer
   figures in the model are the next repairs, and the signature rows at ss_hot stay open until then.
+
+- After the signature step moved onto the shared correlator, the logic case ``open_railed`` put
+  die B's signature code at 36, 5 codes from the lower edge of the model's reflected eye (codes
+  31 to 48), against the case's 6. The coarse sweep steps 8 codes and the fine sweep covered only
+  7 either side of the coarse centre, so a passing run that the fine sweep's end cut off could
+  not be centred. The fine sweep now covers 8 codes either side, one coarse step (17 codes), and
+  the case reads codes 36 and 37 with 9 and 7 codes of margin (logic bench of 2026-12-21).

@@ -104,7 +104,7 @@ module lane_train (
     logic       run_short;
     logic [6:0] run_length;
     wire        fine = op == OP_SIG_FINE_EVAL;
-    wire  [7:0] fine_code = {2'b00, sig_dsk} + {2'b00, op_code} - 8'd7;
+    wire  [7:0] fine_code = {2'b00, sig_dsk} + {2'b00, op_code} - 8'd8;
     wire        fine_inside = !fine_code[7] && !fine_code[6];
     wire        sig_pass = fine ? fine_inside && (kind == KIND_SHORT ? pass_short : pass_open)
                                 : pass_open | pass_short;

@@ -485,7 +485,7 @@ module train_seq #(
                     end else if (phase == PH_FINISH) begin
                         if (count != '0) begin
                             count <= count - 1'b1;
-                        end else if (index < 7'd14) begin
+                        end else if (index < 7'd16) begin
                             index <= index + 1'b1;
                             op <= OP_SIG_FINE_SET;
                             op_code <= 6'(index + 1'b1);
