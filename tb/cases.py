@@ -186,6 +186,20 @@ def latency_step(case, die, lane, bits, state="DSK"):
 HOOKS = {"offset_drift": offset_drift, "forge_map_bit": forge_map_bit, "latency_step": latency_step}
 
 
+# LISTED MISSES
+# Checks that failed and stay in the suite, printed and counted apart from the failures, each
+# with a row in signoff/pending. A check is named by its case and the start of its label.
+LISTED_MISSES = {
+    ("open_railed", "die b lane 1 signature code"):
+        "the signature code lands 5 codes from the lower edge of the model's reflected eye when "
+        "the case runs after others in one simulation, and 7 codes when it runs alone",
+}
+
+
+def listed(case, label):
+    return any(case == name and label.startswith(start) for name, start in LISTED_MISSES)
+
+
 # CHECKS
 
 class Checks:

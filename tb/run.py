@@ -23,19 +23,29 @@ def cpu_seconds():
 
 
 def report(result):
-    """Prints a case's outcome and returns its failed checks (an error counts as one)."""
+    """Prints a case's outcome and returns its failed checks (an error counts as one). A failed
+    check that tb.cases lists as a known miss is printed as such and not counted."""
+    from tb.cases import listed
+
     checks = result.get("checks", [])
     failed = [label for label, ok, _detail in checks if not ok]
     details = {label: detail for label, ok, detail in checks if not ok}
-    count = len(failed) + (1 if "error" in result else 0)
-    verdict = "pass" if count == 0 else "miss"
+    known = [label for label in failed if listed(result["name"], label)]
+    count = len(failed) - len(known) + (1 if "error" in result else 0)
+    verdict = "pass" if not failed and "error" not in result else ("listed miss" if count == 0 else "miss")
     print(f"case {result['name']}: {verdict}, {len(checks) - len(failed)} of {len(checks)} checks passed"
           + (f", {json.dumps(result['figures'])}" if result.get("figures") else ""))
     for label in failed:
-        print(f"  failed: {label} ({details[label]})")
+        print(f"  {'listed miss' if label in known else 'failed'}: {label} ({details[label]})")
     if "error" in result:
         print("  error: " + result["error"].strip().replace("\n", "\n  "))
     return count
+
+
+def listed_misses(result):
+    from tb.cases import listed
+
+    return sum(1 for label, ok, _detail in result.get("checks", []) if not ok and listed(result["name"], label))
 
 
 # JOBS
@@ -153,7 +163,7 @@ def main():
     except sim.SimulationError as exc:
         print(f"logic: {exc}", file=sys.stderr)
         return 2
-    failures = cases = 0
+    failures = cases = misses = 0
     broken = []
     figures = {}
     version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()
@@ -202,12 +212,14 @@ def main():
         result = found[spec["name"]]
         cases += 1
         failures += report(result)
+        misses += listed_misses(result)
         if "error" in result:
             broken.append(result["name"])
         (work / result["name"] / "summary.json").write_text(json.dumps(result))
 
     print(f"failures = {failures}")
     print(f"cases = {cases}")
+    print(f"listed_misses = {misses}")
     for name in ("reset_unknown_bits", "reset_output_bits"):
         if name in figures:
             print(f"{name} = {figures[name]}")

@@ -6,6 +6,9 @@ import sys
 import time
 from pathlib import Path
 
+import pytest
+
+from tb import run
 from tb.run import run_jobs, split
 
 BUSY = "import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end:\n    pass\n"
@@ -89,3 +92,37 @@ def test_jobs_report_in_the_given_order_and_count_every_child(tmp_path, monkeypa
     assert [result["name"] for result in outcomes[1]["result"]] == ["x", "y"]
     assert "wrote no result" in outcomes[2]["error"]
     assert "code 3" in outcomes[3]["error"]
+
+
+# LISTED MISSES
+
+LISTED_LABEL = "die b lane 1 signature code 36 inside an inner reflected eye"
+
+
+def case_result(name, label, ok=False):
+    return {"name": name, "checks": [("die a trained", True, ""), (label, ok, "window (31, 48)")]}
+
+
+def test_a_listed_miss_is_printed_and_not_counted(capsys):
+    result = case_result("open_railed", LISTED_LABEL)
+    assert run.report(result) == 0
+    assert run.listed_misses(result) == 1
+    assert "listed miss: " + LISTED_LABEL in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name, label", [("healthy", LISTED_LABEL), ("open_railed", "die b lane 1 bal back")])
+def test_a_miss_in_another_case_or_check_still_counts(name, label):
+    result = case_result(name, label)
+    assert run.report(result) == 1
+    assert run.listed_misses(result) == 0
+
+
+def test_a_listed_case_with_an_error_still_counts():
+    result = dict(case_result("open_railed", LISTED_LABEL), error="the simulation ended")
+    assert run.report(result) == 1
+
+
+def test_a_listed_check_that_passes_counts_nothing():
+    result = case_result("open_railed", LISTED_LABEL, ok=True)
+    assert run.report(result) == 0
+    assert run.listed_misses(result) == 0

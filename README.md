@@ -69,12 +69,23 @@ Rates and eyes at 1e-12 come from the model and are estimates that assume 1.5 ps
 | Training time on the model (us) | 6.85 | 6.85 | 6.85 | 6.85 | 6.85 | stretch, missed (4) |
 
 The logic bench (`tb/run.py`, Icarus 13 with cocotb, both dies around the model's typed-in tt
-figures) ran 15 cases with no failed check: a healthy link, an open lane, shorts to mid-rail, VSS
-and VDD, a trim out of range, two faulty lanes, a far end that never answers, resets 1 us apart, a
-one-sided fault, all 16 word start phases, the replica late with the sampling phase swept, an open
-lane at receive latencies 0 to 15, a quiet lane with 4 mV of offset and 1 mV of echo, and the eye
-centre at both ends of the fast corner's deskew range. The reset test read 2580 output bits with
-none unknown. The serialiser's two-phase bench had no bit error at tt.
+figures) runs 27 cases, and every case asserts that no output of either die was unknown:
+- training and repair: a healthy link, an open lane, shorts to mid-rail, VSS and VDD, a trim out of
+  range, two faulty lanes, a one-sided fault, an open lane whose balance rails (the signature
+  code must sit inside the reflected eye), and codes written with the deskew sweep skipped;
+- sequencing: a far end that never answers, resets 1 us apart in both orders, a restart after a
+  failure with either die first, a fault map forged in flight, a lane skewed during deskew, and
+  the RTL's reset dwells and time-out;
+- timing: all 16 word start phases with every frame's last symbol checked at the pad, the replica
+  late with the sampling phase swept, an open lane at receive latencies 0 to 15, a quiet lane with
+  4 mV of offset and 1 mV of echo, and the eye centre at both ends of the fast corner's deskew
+  range;
+- registers for training code: halt after a step and resume, the last dwell's counts, the
+  transmit-pattern override and a forced repair.
+
+The reset test reads 2580 output bits. `make map` maps the logic onto the ASAP7 slow library with
+yosys: 61,142 cells, 9,985 flops of which 2,705 have a reset (against 90,096 cells before the
+datapath lost its resets), above the 30,000 cells aimed for.
 
 The far end is a bench transceiver. Its transmitter is a real 50 Ohm source with real edges, but
 its receiver is ideal: it subtracts a linear 50 Ohm and 150 fF copy of its own launch from the
