@@ -229,11 +229,14 @@ eye height and 0.886 and 0.837 UI of width. The demux words reach the logic's fl
 108 ps before the capture edge of ``rx_clk2g`` and change at least 273 ps after it at every
 corner, against the kit flop's setup and hold of up to about 27 and 29 ps at ss.
 
-The step ceiling was compared at ss_hot on one set of trained codes and far phase, with the kit's
-flops still on the demux outputs (``signoff sim`` runs of 2026-12-20): 131.97 mV and 0.837 UI at
-1 ps (1103 CPU s), 133.41 mV at 1.5 ps (887 s) and 134.15 mV and 0.858 UI at 2 ps (657 s), with
-no error and the same power in each. The 2 ps eye is 1.65% above the 1 ps eye, inside the 2%
-that the lane is signed off on, so the lane and the signature run at 2 ps.
+The step ceiling was compared on one set of trained codes and far phase a corner. At ss_hot
+(``signoff sim`` runs of 2026-12-20, with the kit's flops still on the demux outputs) the eye
+read 131.97 mV and 0.837 UI at 1 ps (1103 CPU s), 133.41 mV at 1.5 ps (887 s) and 134.15 mV and
+0.858 UI at 2 ps (657 s). At tt (``signoff sim`` runs of 2026-12-21 on a shared machine) it read
+174.79 mV at 1 ps (1161 CPU s), 176.00 mV at 1.5 ps (954 s) and 178.91 mV at 2 ps (775 s), with
+no error and the same power in each. 2 ps reads 2.36% high at tt, outside the 2% that the lane is
+signed off on, and 1.5 ps reads 0.69% high at tt and 1.09% at ss_hot, so the lane and the
+signature run at 1.5 ps.
 
 The model agrees with the transistors within 7.1% at tt, ss_hot and ff_hot. At ss_cold and
 ff_cold it reads 20.9% and 21.8% high, so its agreement row stays open (``doc/failures.rst``,
@@ -250,18 +253,30 @@ Trained codes
 The lane runs on codes that the logic found, never on codes picked by hand. At each corner the
 ``train`` and ``lane`` benches characterise the blocks on transistors (driver impedance against
 ``zq``, the hybrid at the preamp output against ``bal`` with the real preamp and both slicers as
-load, the far end's pulse at each of our own bit states, the clock path against ``dsk`` on a
-running clock, the slicer threshold against ``ofs``), fit the statistical model to those runs,
-and train two dies of the RTL on it in Icarus (three data lanes and the spare). Lane 0 of die A
-takes the transistor lane's own timing (no added skew, its nominal transmitter phase), and its
-codes drive the transistor lane. The ``train`` bench then measures both driver halves at their
-trained codes and the residual echo at the trained ``zq`` and ``bal`` codes.
+load, our echo with the far end quiet and held at 0 and at 1, the far end's pulse at each of our
+own bit states, our launch through the 4:1 stage and the driver, the clock path against ``dsk``
+on a running clock, the slicer threshold against ``ofs``), fit the statistical model to those
+runs, and train two dies of the RTL on it in Icarus (three data lanes and the spare). Lane 0 of
+die A takes the transistor lane's own timing: no added skew, our launch as simulated at the
+corner, and the corner's own slicer thresholds with no added offset. Its codes drive the
+transistor lane.
+
+The ``train`` bench then measures both driver halves at their trained codes and the residual
+echo at the trained ``zq`` and ``bal`` codes. The residual echo is the peak of ``rx_p - rx_n``
+with the far end quiet, divided by the preamp's far-end gain taken in the same deck (the far end
+steps between its rails while our driver holds each level) and by our pad swing. The bench also
+prints the settled part, read in the middle of every bit whose neighbours equal it.
 
 The model sweeps the far end's phase over one UI at the trained codes, and the lane runs at the
-phase with the smallest eye. The bench's forwarded clock rises 2 ps before the start of every
-second bit of the far end's data in every bench. The signature bench characterises the reflection
-of the open and the shorted line at the reset codes (``zq`` 32, ``bal`` 0, trims 0) and the clock
-path, and each line runs at the deskew code that the logic's signature step found on that model.
+phase with the smallest eye, placed with our launch delay at that corner. The bench's forwarded
+clock rises 2 ps before the start of every second bit of the far end's data in every bench.
+
+The signature bench characterises the corner as the ``train`` bench does, adds the reflections of
+the open and the shorted line, and builds its model from those figures alone; a missing figure
+stops the bench. The logic's signature step runs on that model, and each line's transistor run
+takes every code that the logic held there (``zq``, ``bal``, ``ofs`` and the signature's
+``dsk``). A balance or offset search that ran to its end on the faulty line is put back to the
+code held before it, so the signature samples at the lane's own codes.
 
 Known limits of this lane
 -------------------------

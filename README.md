@@ -169,7 +169,8 @@ make test       # the tests of the model and the measurement code
 
 Other targets: `make train` (characterisation, model and training at one corner, with the trained
 codes checked on transistors), `make signature`, `make logic` (the logic bench around the model,
-with the reset test), `make lint` (the register map, Verilator and yosys on `rtl/`), `make unit`
+with the reset test), `make lint` (the register map, Verilator and yosys on `rtl/`), `make map`
+(the logic mapped by yosys onto the ASAP7 slow library, with its cell and flop counts), `make unit`
 (every block's unit bench at tt, or `make unit CORNER=ss_cold`), `make channel` (regenerates
 `benches/channel.sp` and its plot), `make model-eye`, `make training-plot` and `make signoff`.
 Icarus 13, Verilator 5 and yosys with read_slang must be on the path. CI (`.ci/run`) installs the
@@ -183,7 +184,8 @@ Python packages, lints the logic, runs the tests, runs `signoff run` on each con
 | `analog/` | one block a file, ASAP7 subcircuits; `lane.sp` wires them and is included by the benches |
 | `benches/` | unit decks of the blocks, the lane, signature and train command scripts, block characterisation, the channel ladder, the bench far end and the measurement code |
 | `model/` | the interposer channel (RLGC, scikit-rf) and the lane's statistical model: pulse responses fitted from the block runs, slicer decisions for training, peak distortion and a statistical eye |
-| `rtl/` | the training logic, one module a file; `regmap.py` is the single source of the register map |
+| `rtl/` | the training logic, one module a file; `regmap.py` is the single source of the register map; `cells/` holds the simulation model of the kit's clock buffer, which synthesis replaces with the Liberty cell |
+| `flow/` | `map.py`, the yosys mapping of the logic onto the ASAP7 slow library (`make map`) |
 | `tb/` | the logic bench (cocotb and Icarus, both dies around the lane model) and its training plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, register map (generated), design review table, design failures, plots |
