@@ -338,6 +338,12 @@ def impedance_deck(env, name, half, codes):
     return Deck(name, "\n".join(lines) + "\n", "op")
 
 
+def preamp_output(waves, bits):
+    """rx_p - rx_n on the characterisation grid, up to the end of a run of this many bits."""
+    return on_grid(vector(waves, "time"), [vector(waves, "v(rx_p)") - vector(waves, "v(rx_n)")],
+                   hybrid_stop(bits))
+
+
 def impedance(half, vdd, pad_v, current):
     """Driver half impedance from an operating point with its pad held by a source.
 
@@ -1201,18 +1207,12 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     pad_delay = crossing_delay(time, vector(reference, "v(d)"), pad, settled)
     echo_waves = {}
     for code, result in echo_runs.items():
-        waves = result.waves
-        echo_time, (wave,) = on_grid(vector(waves, "time"),
-                                     [vector(waves, "v(rx_p)") - vector(waves, "v(rx_n)")],
-                                     hybrid_stop(ECHO_BITS))
+        echo_time, (wave,) = preamp_output(result.waves, ECHO_BITS)
         echo_waves[code] = wave
 
     far_waves = {}
     for level in (0, 1):
-        waves = third[f"far_hold{level}"].waves
-        far_time, (wave,) = on_grid(vector(waves, "time"),
-                                    [vector(waves, "v(rx_p)") - vector(waves, "v(rx_n)")],
-                                    hybrid_stop(FAR_BITS))
+        far_time, (wave,) = preamp_output(third[f"far_hold{level}"].waves, FAR_BITS)
         far_waves[level] = wave
     held = third["far_hold0"].waves
     trace_delay = crossing_delay(vector(held, "time"), vector(held, "v(far)"),
@@ -1221,10 +1221,7 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
 
     held_waves = {}
     for level in (0, 1):
-        waves = third[f"echo_far{level}"].waves
-        held_time, (wave,) = on_grid(vector(waves, "time"),
-                                     [vector(waves, "v(rx_p)") - vector(waves, "v(rx_n)")],
-                                     hybrid_stop(HELD_BITS))
+        held_time, (wave,) = preamp_output(third[f"echo_far{level}"].waves, HELD_BITS)
         held_waves[level] = wave
     first_held = third["echo_far0"].waves
     held_launch = launch_time(vector(first_held, "time"), vector(first_held, "v(d)"), vdd, held_bits)
