@@ -178,7 +178,7 @@ Lane results
 The lane bench trains the logic on this corner's model, then runs the whole transistor lane on
 lane 0's trained codes with both PRBS7 streams at once for 10.6 ns, at the far-end phase that the
 model found worst, and compares the bits after the first 1.5 ns (136 or 144 each way). The table
-comes from the whole ``.ci/run`` of 629fb2a (transistors, schematics, 2 ps step ceiling). The
+comes from the whole ``.ci/run`` of 0222116 (transistors, schematics, 1.5 ps step ceiling). The
 model column is the model's eye at the same bits and slicer instants, and its error against the
 transistors.
 
@@ -193,39 +193,39 @@ transistors.
      - Model eye (mV)
    * - tt
      - 0, 0
-     - 178.9
-     - 0.913
-     - 6.55
-     - 191.3 (6.9%)
+     - 153.2
+     - 0.819
+     - 6.49
+     - 149.6 (2.4%)
    * - ss_hot
      - 0, 0
-     - 134.2
-     - 0.858
-     - 5.33
-     - 127.8 (4.8%)
+     - 135.9
+     - 0.866
+     - 5.79
+     - 104.7 (23.0%)
    * - ss_cold
      - 0, 0
-     - 135.4
-     - 0.861
-     - 5.25
-     - 163.8 (20.9%)
+     - 177.4
+     - 0.883
+     - 5.24
+     - 147.3 (16.9%)
    * - ff_cold
      - 0, 0
-     - 200.3
-     - 0.834
-     - 7.15
-     - 243.9 (21.8%)
+     - 189.8
+     - 0.891
+     - 7.17
+     - 208.1 (9.6%)
    * - ff_hot
      - 0, 0
-     - 188.6
-     - 0.914
-     - 7.32
-     - 202.0 (7.1%)
+     - 159.8
+     - 0.869
+     - 7.29
+     - 176.5 (10.4%)
 
 The eye is measured on ``outp - outn`` of the preamp at the crossings of the slicer clocks, which
 stand for the sampling instants (``doc/plots/eye_tt.png``). With the wire loads on the preamp and
-slicer inputs doubled, the lane stays error-free at ss_hot and ss_cold with 132.3 and 129.5 mV of
-eye height and 0.886 and 0.837 UI of width. The demux words reach the logic's flops at least
+slicer inputs doubled, the lane stays error-free at ss_hot and ss_cold with 135.8 and 159.5 mV of
+eye height and 0.853 and 0.885 UI of width. The demux words reach the logic's flops at least
 108 ps before the capture edge of ``rx_clk2g`` and change at least 273 ps after it at every
 corner, against the kit flop's setup and hold of up to about 27 and 29 ps at ss.
 
@@ -238,14 +238,13 @@ no error and the same power in each. 2 ps reads 2.36% high at tt, outside the 2%
 signed off on, and 1.5 ps reads 0.69% high at tt and 1.09% at ss_hot, so the lane and the
 signature run at 1.5 ps.
 
-The model agrees with the transistors within 7.1% at tt, ss_hot and ff_hot. At ss_cold and
-ff_cold it reads 20.9% and 21.8% high, so its agreement row stays open (``doc/failures.rst``,
-Model).
+The model agrees with the transistors within 2.4% at tt, 9.6% at ff_cold, 10.4% at ff_hot and
+16.9% at ss_cold. At ss_hot it reads 23.0% low, so its agreement row stays open
+(``doc/failures.rst``, Model).
 
 The signature bench reads our own data with the far end open and its complement with the far end
-shorted to mid-rail, each at the deskew code that the logic's signature step found on the model.
-No bit is wrong at tt and ff_hot. With the line open 25 bits are wrong at ss_cold, and with it
-shorted 3 at ss_hot and 28 at ff_cold.
+shorted to mid-rail, each at the codes that the logic held at its signature step on the corner's
+model. No bit is wrong at any corner (136 or 144 bits a run, deskew codes 25 to 37).
 
 Trained codes
 -------------

@@ -227,7 +227,8 @@ Review of the trained lane
 
 A fourth reading took the trained lane: its netlists, benches, model and logic, and the waves of a
 whole run. Each finding below was mended at its cause. Figures are from ``signoff sim`` runs of
-2026-12-21 on transistors unless the row names the model or the logic bench.
+2026-12-21 and the whole run of 0222116 on transistors, unless the row names the model or the
+logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +252,7 @@ whole run. Each finding below was mended at its cause. Figures are from ``signof
        this corner's launch delay and without seeded offsets.
      - Logic case ``open_railed``, which fails on the old logic (bal 31, code 52).
        ``tests/test_lane_script.py``: the decks carry the held codes and lane 0's launch.
-       ``signature`` at every corner in the whole run.
+       ``signature`` in the whole run of 0222116: no bit wrong at any corner, open or shorted.
    * - V2
      - Residual echo was read as pad minus replica, before the preamp, and the doubled wire loads
        never reached those nets, so the doubled-wire row equalled the single one to the digit.
@@ -270,8 +271,9 @@ whole run. Each finding below was mended at its cause. Figures are from ``signof
        quiet echo and chosen by the far bit on our pad. The preamp bench prints its
        level-to-level gain and the spread over the four input states.
      - ``held`` tests in ``tests/test_model_lane.py``, ``test_model_fit.py`` and
-       ``test_model_eye.py``. ``lane`` runs: 18.2% at ss_cold and 11.3% at ff_cold. The whole
-       run's figures are in the README.
+       ``test_model_eye.py``. Whole run of 0222116: 16.9% at ss_cold, 9.6% at ff_cold, 2.4% at
+       tt and 10.4% at ff_hot, but 23.0% at ss_hot, where the model reads low
+       (``duplex:spec:model_agreement`` in ``signoff/pending``).
    * - V4
      - Our launch was the typed-in tt figure at every corner, while the lane's edge comes 47.1 ps
        after the far launch at ss_cold and 50.5 ps at ss_hot against 38.3 ps.
@@ -288,8 +290,8 @@ whole run. Each finding below was mended at its cause. Figures are from ``signof
      - low
      - Lane 0 takes the corner's own slicer figures with no added offset, in the train, lane and
        signature benches.
-     - ``tests/test_train_bench.py`` (lane zero tests). Trained ofs 1/1 at four corners, 1/5 at
-       ss_hot.
+     - ``tests/test_train_bench.py`` (lane zero tests). Trained ofs 1/1 at four corners and 1/3 at
+       ss_hot in the whole run of 0222116.
    * - V6
      - A die that failed sent ABORT frames without end, and a die restarted first trained against
        them (ofs 20 to 25 codes and bal 26 and 31 codes from the nulls).

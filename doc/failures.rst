@@ -341,6 +341,14 @@ Echo under a held far bit
   saved waves) gave 5.9% at ff_cold and 21.1% at ss_cold, so it was not kept. An echo chosen by
   our own bit on the pad as well as by the far bit would hold both edges, at the cost of held runs
   of 20 bits or more.
+- Third attempt, judged in the whole run of 0222116 (1.5 ps step ceiling, lane 0 at the corner's
+  launch and without seeded offsets): 2.4% at tt, 16.9% at ss_cold, 9.6% at ff_cold and 10.4% at
+  ff_hot, but 23.0% at ss_hot, where the model reads low (104.7 mV against 135.9 mV at dsk 30 and
+  far phase -18.5 ps). ss_hot had read 4.8% in the whole run of 629fb2a, when the lane ran about
+  12 ps from the phase that the model judged (V4) and lane 0 carried seeded offsets (V5). With
+  the lane placed at its own launch, ss_hot shows the same falling-edge error as ss_cold, a larger
+  one at its sampling instant. After three recorded attempts the row stays open at ss_hot with this
+  figure. The next step is the echo chosen by our own edge as well as the far bit.
 
 Training retries
 ----------------

@@ -37,36 +37,40 @@ block runs, then run the transistor lane on the codes it found.
 
 ## Results
 
-The figures below come from the whole `.ci/run` of 629fb2a on a clean clone, on transistors
-(schematics, estimated wire loads, no layout), unless a line names another run. The lane, train
-and model figures rest on codes that the logic found on each corner's own model. Each lane run
-simulates 10.6 ns, 170 UI each way, at a 2 ps step ceiling, and compares the bits after the first
-1.5 ns. Such a short run shows no low error rate, and ngspice's devices are silent in transient.
+The figures below come from the whole `.ci/run` of 0222116 on a clean clone, on transistors
+(schematics, estimated wire loads, no layout), unless a line names another run or the model. The
+lane, signature, train and model figures rest on codes that the logic found on each corner's own
+model. Each lane run simulates 10.6 ns, 170 UI each way, at a 1.5 ps step ceiling, and compares
+the bits after the first 1.5 ns. Such a short run shows no low error rate, and ngspice's devices are silent in transient.
 Rates and eyes at 1e-12 come from the model and are estimates that assume 1.5 ps rms jitter and
 1 mV rms noise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Row |
 |---|---|---|---|---|---|---|
-| Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk (lane bench) | 31/31, 10, -1/-5, 34 | 43/41, 10, -1/-11, 12 | 39/39, 10, -1/-5, 21 | 23/23, 10, -1/-5, 25 | 25/25, 10, -1/-5, 17 | |
+| Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk (lane bench) | 31/31, 10, 1/1, 32 | 43/41, 10, 1/3, 30 | 39/39, 8, 1/1, 22 | 23/23, 12, 1/1, 26 | 25/25, 10, 1/1, 16 |  |
 | Trims out of range while training (train) | 0 | 0 | 0 | 0 | 0 | met (0) |
-| Driver impedance at the trained codes, up/down (Ohm, train) | 50.37/50.20 | 49.52/49.86 | 50.16/49.75 | 49.62/50.09 | 49.00/49.27 | met (45 to 55) |
-| Peak residual echo at the trained codes, % of the pad swing (train) | 8.70 | 7.49 | 7.91 | 8.76 | 7.41 | met (15) |
-| Same, wire loads doubled | 8.70 | 7.50 | 7.90 | 8.76 | 7.41 | met (15) |
-| Far phase of the lane run, model's worst (ps) | -26.5 | 6.0 | 2.0 | 30.0 | 28.0 | |
-| PRBS7 errors at our receiver (bits compared) | 0 (144) | 0 (136) | 0 (144) | 0 (144) | 0 (144) | met |
+| Driver impedance at the trained codes, up/down (Ohm, train) | 50.37/50.20 | 49.52/49.86 | 50.16/49.75 | 49.62/50.09 | 48.99/49.27 | met (45 to 55) |
+| Peak residual echo through the preamp at the trained codes, % of the pad swing (train) | 7.45 | 6.24 | 6.21 | 8.97 | 6.23 | met (15) |
+| Same, wire loads doubled | 6.85 | 5.99 | 5.85 | 8.55 | 5.86 | met (15) |
+| Settled residual echo, % of the pad swing (train) | 1.44 | 1.35 | 2.22 | 1.94 | 2.27 |  |
+| Preamp far-end gain in the same deck (train) | 0.945 | 0.774 | 0.953 | 1.095 | 0.929 |  |
+| Our edge after the far launch, from the launch deck (ps) | 38.23 | 50.46 | 47.12 | 30.17 | 32.14 |  |
+| Far phase of the lane run, model's worst (ps) | -28.5 | -18.5 | 22.0 | 16.0 | 20.0 |  |
+| PRBS7 errors at our receiver (bits compared) | 0 (144) | 0 (136) | 0 (136) | 0 (144) | 0 (144) | met |
 | PRBS7 errors at the far end (bits compared) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | met |
-| Eye height at the slicer input (mV) | 178.9 | 134.2 | 135.4 | 200.3 | 188.6 | met at ss (45) |
-| Eye width at the slicer input (UI) | 0.913 | 0.858 | 0.861 | 0.834 | 0.914 | met at ss (0.40) |
-| Same, wire loads doubled: errors, height, width | | 0, 132.3 mV, 0.886 | 0, 129.5 mV, 0.837 | | | met |
-| Model eye at the same bits and instants (mV) and its error | 191.3, 6.9% | 127.8, 4.8% | 163.8, 20.9% | 243.9, 21.8% | 202.0, 7.1% | missed at ss_cold and ff_cold (20%) |
-| Power of the lane, both directions with the clock path (mW) | 6.55 | 5.33 | 5.25 | 7.15 | 7.32 | met at tt (18) |
-| Demux words at the logic's flops: setup and hold (ps) | 113, 283 | 108, 299 | 109, 294 | 116, 273 | 115, 276 | |
-| Open far end: bits not equal to ours, deskew code from the logic | 0 (28) | 0 (28) | 25 (28) | 0 (36) | 0 (28) | met at tt, open at ss_cold |
-| Shorted to mid-rail: bits not equal to our complement, code | 0 (20) | 3 (20) | 0 (28) | 28 (52) | 0 (36) | met at tt, open at ss_hot and ff_cold |
-| Bits compared in each signature run | 144 | 136 | 136 | 136 | 144 | met (127) |
+| Eye height at the slicer input (mV) | 153.2 | 135.9 | 177.4 | 189.8 | 159.8 | met at ss (45) |
+| Eye width at the slicer input (UI) | 0.819 | 0.866 | 0.883 | 0.891 | 0.869 | met at ss (0.40) |
+| Same, wire loads doubled: errors near/far, height, width |  | 0/0, 135.8 mV, 0.853 | 0/0, 159.5 mV, 0.885 |  |  | met |
+| Model eye at the same bits and instants (mV) and its error | 149.6, 2.4% | 104.7, 23.0% | 147.3, 16.9% | 208.1, 9.6% | 176.5, 10.4% | missed at ss_hot (20) |
+| Power of the lane, both directions with the clock path (mW) | 6.49 | 5.79 | 5.24 | 7.17 | 7.29 | met at tt (18) |
+| Demux words at the logic's flops: setup and hold (ps) | 113, 283 | 108, 298 | 109, 294 | 116, 273 | 116, 276 |  |
+| Open far end: bits not equal to ours, deskew code held | 0 (26) | 0 (28) | 0 (37) | 0 (32) | 0 (31) | met (0) |
+| Shorted to mid-rail: bits not equal to our complement, code | 0 (25) | 0 (27) | 0 (34) | 0 (32) | 0 (27) | met (0) |
+| Codes held at the signature, open: zq, bal, ofs_a/ofs_b | 31/31, 0, 1/1 | 43/41, 0, 1/3 | 39/39, 0, 1/1 | 23/23, 0, 1/1 | 25/25, 0, 1/1 |  |
+| Bits compared in each signature run | 144 | 136 | 136 | 144 | 144 | met (127) |
 | Deskew range, largest and smallest step on a running clock, worse edge (ps) | 172.6, 3.42, 1.78 | 246.2, 4.90, 2.59 | 205.8, 4.12, 2.18 | 128.6, 2.43, 1.32 | 152.8, 2.91, 1.62 | met (70, 5, 0) |
-| Model eye at 1e-12, worst far phase (mV, estimate, train) | 140.7 | 95.8 | 132.0 | 161.8 | 153.2 | stretch, met (30) |
-| Training time on the model (us) | 6.85 | 6.85 | 6.85 | 6.85 | 6.85 | stretch, missed (4) |
+| Model eye at 1e-12, worst far phase (mV, estimate, train) | 73.3 | 67.0 | 77.1 | 133.2 | 139.4 | stretch, met (30) |
+| Training time on the model (us) | 6.86 | 6.86 | 6.86 | 6.86 | 6.86 | stretch, missed (4) |
 
 The logic bench (`tb/run.py`, Icarus 13 with cocotb, both dies around the model's typed-in tt
 figures) runs 27 cases, and every case asserts that no output of either die was unknown:
@@ -97,56 +101,55 @@ reads each bit at the rising edge of `rx_clk2g`. A bit whose level crosses mid-r
 either side of that edge counts as an error. The table's setup and hold are the least margins of
 every output over the compared words. The `rx_demux` unit bench keeps the kit's own flops.
 
-The model's eye agrees with the transistors' within 7.1% at tt, ss_hot and ff_hot, but misses at
-ss_cold (20.9%) and ff_cold (21.8%), where the model reads high. At ff_cold the transistor slicer
-input swings 0.93 times the model's at the sampling instants, with 21.5 mV rms between them.
-That comparison took the waves of a `signoff sim` lane run at ff_cold of 1447530 (the same
-circuits and figures) against the model rebuilt from that run's characterisation. The cause is
-not found yet. Two earlier causes were mended (`doc/failures.rst`, Model): the slicers' kickback and
-the preamp's level with the far end sending.
+The model's eye agrees with the transistors' within 2.4% at tt, 9.6% at ff_cold, 10.4% at ff_hot
+and 16.9% at ss_cold, and misses at ss_hot, where it reads 23.0% low (104.7 against 135.9 mV).
+The model now takes our echo with the far end held at 0 and at 1 and picks it by the far bit on
+our pad, the lane runs at the model's worst phase placed with our launch as simulated at the
+corner (47.1 ps after the far launch at ss_cold and 50.5 ps at ss_hot, against the 38.3 ps of
+tt), and lane 0 trains without seeded offsets. That brought the cold corners inside the row
+(20.9% and 21.8% before) and moved ss_hot from 4.8%, which was judged about 12 ps from the phase
+that the lane ran at. What is left is the difference between our falling and rising edges,
+which a pulse response can't represent (`doc/failures.rst`, Model).
 
-The signature's deskew codes come from the logic's signature step on each corner's model of the
-reflection. On the transistor lane the reflected eye at ss_cold is centred about 20 ps before the
-sampling instant of code 28, so the open line reads 25 bits wrong there. The model's clock path
-had read code 63 one period late at both slow corners, which is mended (`doc/failures.rst`,
-Clock path), and the signature misses stayed.
+The signature bench characterises its corner as the train bench does, adds the open and shorted
+reflections, and runs the logic's signature step on a model built from those figures alone. Each
+transistor run takes every code that the logic held there. Both lines read every bit right at
+every corner, on deskew codes 25 to 37.
 
-With doubled wire loads the eye falls by 1.4 to 4.3% (134.2 against 132.3 mV at ss_hot, on deskew
-codes 12 and 13, and 135.4 against 129.5 mV at ss_cold, both on code 21), each at its own trained
-codes and the model's worst far phase. The first lane's 68.8 against 59.4 mV at ss_hot came from
-both runs sampling at the tt deskew code.
+With the wire loads on the preamp's and slicers' inputs doubled (the preamp's input wires now
+among them), each lane trains again at its corner. At ss_hot it trains dsk 14 against 30 and reads
+135.8 against 135.9 mV, and at ss_cold it trains the same codes and reads 159.5 against 177.4 mV
+(10% less), with no bit error in either. The peak residual echo falls by 0.3 to 0.6 points,
+because the added capacitance slows our own edges at the preamp. The model's eye error in the
+doubled-wire lanes (13.4% at ss_hot, 32.1% at ss_cold) is printed but judged by no row.
 
 ### Time of the whole run
 
-The whole `.ci/run` of 629fb2a on a clean clone took 52.8 minutes on 8 cores (356 CPU minutes),
-with nothing else running on the machine. signoff started after 1.7 minutes of packages, lint and
-535 tests, the rows took 47.8 minutes and the two faults ran side by side in the last 3.2. The
-times below are each run's wall time from its log files and the CPU seconds that it printed. The
-deck benches and the serialiser fault print no CPU seconds.
+The whole `.ci/run` of 0222116 on a clean clone took 71.8 minutes on 8 cores and 491 CPU minutes
+(`/usr/bin/time`), with nothing else running on the machine. That is more than the 356 CPU
+minutes of the run before it (`ci-cpu` in `signoff/pending`). The table gives the CPU seconds that
+each run printed. The deck benches and the serialiser fault print none, and their share is what
+remains of the total.
 
-| Part | Runs | Wall minutes each | CPU s each |
+| Part | Runs | CPU s each | CPU minutes in all |
 |---|---|---|---|
-| Lane (training, then the 10.6 ns transient) | 5 + 2 doubled-wire | 14.1 to 20.0 | 216 to 270 training, 528 to 666 transient |
-| Signature (model and logic, then two transients side by side) | 5 | 16.0 to 17.7 | 153 to 205 model, 1084 to 1302 transients |
-| Train | 10 | 4.6 to 5.8 | 294 to 414 |
-| Deskew sweep on a running clock | 5 | 13.2 to 16.0 | not printed |
-| Logic bench | 1 | 2.6 | 510 |
-| Serialiser two-phase bench | 1 | 4.2 | not printed |
-| Fault `ser_phase_swap` (serialiser bench on a patched copy) | 1 | 3.2 | not printed |
-| Fault `logic_balance_every_bit` (logic bench on a patched copy) | 1 | 2.6 | 531 |
+| Lane (training with characterisation, then the 10.6 ns transient at 1.5 ps) | 5 + 2 doubled-wire | 314 to 443 training, 785 to 908 transient | 140 |
+| Signature (characterisation, model and logic, then two transients side by side) | 5 | 411 to 478 characterisation, 55 to 62 logic, 1528 to 1640 transients | 175 |
+| Train | 10 | 386 to 529 | 76 |
+| Logic bench | 1 | 728 | 12 |
+| Deskew sweep, serialiser two-phase bench, both faults, packages and tests | | not printed | 88 |
 
-signoff starts the runs in the order of the locked rows, so the doubled-wire lanes wait for the
-signature, train and deskew runs and start 23.8 and 33.7 minutes into signoff. The last of them
-ended the rows. Eight runs and the signature's second transients share the 8 cores, so a lane run
-took about 1.3 times its CPU time. The lane transient costs 3.1 to 3.9 CPU s a simulated bit against the
-2 aimed for (`lane-cpu` in `signoff/pending`). An earlier whole run of d7aeb53, with the same
-circuits and benches and a scratch job taking three more cores, took 66.2 minutes and gave the
-same figures.
+Against the run of 629fb2a, the lane and signature transients moved from a 2 ps to a 1.5 ps step
+ceiling (about 1.25 times the CPU), the signature bench characterises its corner as the train
+bench does (about 250 CPU s more a corner), every characterisation gained the held-echo and
+launch decks (55 to 98 CPU s) and the residual check grew by 23 UI. The whole run on a 2-core
+machine would take about four hours, beyond CI's 120 minutes. The lane transient costs 4.6 to
+5.3 CPU s a simulated bit with the machine loaded, against the 2 aimed for (`lane-cpu`).
 
 The training trace below is die A of the logic bench's healthy case (17 lanes, both dies, the
-model's typed-in tt figures), drawn by `tb/plot_training.py` (`make training-plot`). The eye is
-the transistor lane bench at tt on trained codes (deskew 34, far phase -26.5 ps) in the whole run
-of 629fb2a, drawn by `benches/eye_plot.py` from that run's waves.
+model's typed-in tt figures) in the whole run of 0222116, drawn by `tb/plot_training.py`. The eye
+is the transistor lane bench at tt on trained codes (deskew 32, far phase -28.5 ps) in the same
+run, drawn by `benches/eye_plot.py` from that run's waves.
 
 ![training at tt](doc/plots/training_tt.png)
 
