@@ -86,8 +86,9 @@ First reading
      - ``rx_preamp`` bench, four input states: 6.7% spread at tt, 3.7% at ss_cold and 24% at
        ff_hot, so the 5% budget is missed (``doc/failures.rst``). The model takes the far pulse and
        the far end's level shift at each of our own bit states, and ``lane.model_error_pct`` judges
-       it at every corner: 6.9% at tt, 4.8% at ss_hot and 7.1% at ff_hot, but 20.9% at ss_cold
-       and 21.8% at ff_cold, which stay open.
+       it at every corner. In the whole run of 0222116, with our echo held by the far bit (V3):
+       2.4% at tt, 16.9% at ss_cold, 9.6% at ff_cold and 10.4% at ff_hot, but 23.0% at ss_hot,
+       which stays open.
    * - R9
      - The CPU budget left out the signature transients and the fault reruns.
      - low
