@@ -371,18 +371,23 @@ def bank_case(params, noise_v=0.0, jitter_s=0.0):
 
 
 
-@pytest.mark.parametrize("samples", [None, (24, 32)])
-def test_bank_matches_single_lanes(params, samples):
-    bank, setup, codes, phases, ours, far, idle, quiet = bank_case(params)
-    decided = bank.slicer_bits(ours, far, codes, phases, our_idle=idle, far_quiet=quiet, first_index=1,
-                               samples=samples)
-    for index in range(bank.lanes):
+def assert_single_lanes(params, decided, setup, codes, phases, ours, far, idle, quiet, samples):
+    """Each lane of a bank's decisions equals a single lane model's with the same setup."""
+    for index in range(len(decided)):
         model = LaneModel(params, offset_a_mv=setup["offsets_a_mv"][index],
                           offset_b_mv=setup["offsets_b_mv"][index], skew_s=setup["skews_s"][index],
                           fault=setup["faults"][index], noise_v=0.0, jitter_s=0.0)
         single = model.slicer_bits(None if idle[index] else ours[index], None if quiet[index] else far[index],
                                    codes[index], phases[index], count=40, first_index=1, samples=samples)
         assert np.array_equal(decided[index], single), index
+
+
+@pytest.mark.parametrize("samples", [None, (24, 32)])
+def test_bank_matches_single_lanes(params, samples):
+    bank, setup, codes, phases, ours, far, idle, quiet = bank_case(params)
+    decided = bank.slicer_bits(ours, far, codes, phases, our_idle=idle, far_quiet=quiet, first_index=1,
+                               samples=samples)
+    assert_single_lanes(params, decided, setup, codes, phases, ours, far, idle, quiet, samples)
 
 
 def test_bank_noise_is_seeded(params):
@@ -625,13 +630,7 @@ def test_held_echo_bank_matches_single_lanes(params, samples):
     plain, *_ = bank_case(params)
     assert not np.array_equal(decided, plain.slicer_bits(ours, far, codes, phases, our_idle=idle, far_quiet=quiet,
                                                          first_index=1, samples=samples))
-    for index in range(bank.lanes):
-        model = LaneModel(held, offset_a_mv=setup["offsets_a_mv"][index],
-                          offset_b_mv=setup["offsets_b_mv"][index], skew_s=setup["skews_s"][index],
-                          fault=setup["faults"][index], noise_v=0.0, jitter_s=0.0)
-        single = model.slicer_bits(None if idle[index] else ours[index], None if quiet[index] else far[index],
-                                   codes[index], phases[index], count=40, first_index=1, samples=samples)
-        assert np.array_equal(decided[index], single), index
+    assert_single_lanes(held, decided, setup, codes, phases, ours, far, idle, quiet, samples)
 
 
 @pytest.mark.parametrize("rows", [np.zeros((1, 10)), np.zeros((2, 10)), np.full((2, 3), np.nan)])
