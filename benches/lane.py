@@ -23,7 +23,9 @@ PERIOD_4G = 4 * UI
 PERIOD_8G = 2 * UI
 BENCH_EDGE = 18e-12
 TIME_STEP = 1e-12
-STOP_TIME = 10.6e-9
+# Sixteen whole words after SETTLE_TIME at the slow corners, whose latency is a word longer, so
+# 128 bits against the 127 of the bit rows, and 136 elsewhere
+STOP_TIME = 10.1e-9
 
 # LANE TRANSIENT STEP
 # Against a 1 ps ceiling on the whole run's trained codes and far phase, 1.25 ps with the PWL

@@ -611,6 +611,18 @@ exact.
   W2, the lane and signature decks moved to the one setting measured inside 2% at both corners,
   1.25 ps with ``minbreak`` 2.5 ps, and every bench source now ends at the stop time. It also
   takes 10% fewer Newton iterations than 1.5 ps.
+- A tighter truncation-error test with a coarser ceiling was tried next, on the same whole tt
+  deck at 1.25 ps with minbreak (one thread each, six runs side by side). ``trtol=1`` lets the
+  truncation error set the step, and it took 25 to 31% fewer iterations, but the eye read high
+  and the slicer clocks moved by 1.8 to 3.3 ps against the 1 ps run: +5.82% at a 2 ps ceiling,
+  +7.35% at 2.5 ps, +6.18% at 2.5 ps without minbreak, and +10.92% with ``trtol=3`` at 2.5 ps.
+  At a 5 ps ceiling ngspice stopped at 1.6 ns with a zero time step in the deskew line. The step
+  must stay held by the ceiling.
+- A 0.5 ps run of the same deck (1502 CPU s, 23844 points) read 146.18 mV. Against it the 1 ps
+  run reads 1.96% high and the signed-off 1.25 ps with minbreak 4.00% high. The error follows
+  the square of the ceiling, as the trapezoidal rule's does, so the settled figure lies near
+  145 mV. The design review's W2 judges the ceiling against 1 ps, and the rows on the eye carry
+  far more margin than this error.
 
 Whole-run CPU time
 ------------------
@@ -625,9 +637,12 @@ Whole-run CPU time
   the bench's PWL corners off the breakpoint list, the deskew sweep holds low-bit codes 20 periods
   less, and the logic fault reruns the short set. The whole run of 8ca0fbc cost 387 CPU minutes,
   still 31 above 356.
-- A 1.5 or 2 ps ceiling for the deskew sweep (tried under Deskew sweep step ceiling) and a run
-  0.5 ns shorter for the lane and signature (the saved waves of 0222116 cut at 10.1 ns read the
-  same errors and eyes, with 128 bits at both slow corners against the 127 of the rows) would
-  take about 25 CPU minutes more. Neither was taken, because the first moves every code's delay
-  by up to 1.2 ps and the second leaves the bit rows one word of margin. What is left is the
-  transient cost a simulated bit (``lane-cpu``).
+- A 1.5 or 2 ps ceiling for the deskew sweep (tried under Deskew sweep step ceiling) would take
+  about 13 CPU minutes more. It was not taken, because it moves every code's delay by up to
+  1.2 ps.
+- The lane and signature transients now stop at 10.1 ns instead of 10.6. The saved waves of
+  8ca0fbc cut at 10.1 ns read the same errors, eyes and widths at every lane and signature
+  condition, with 128 bits at both slow corners and 136 elsewhere against the 127 of the rows.
+  The bit rows then rest on one word fewer, and a word lost to a longer latency would fail them
+  rather than pass unseen. It takes 4.7% off every lane transient. What is left is the transient
+  cost a simulated bit (``lane-cpu``).
