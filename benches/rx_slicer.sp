@@ -29,8 +29,8 @@ vn inn_src 0 pwl(0 {vcm-2.5m}
 + 830p {vcm-2.5m} 840p {vcm+2.5m} 955p {vcm+2.5m} 965p {vcm-2.5m} 1205p {vcm-2.5m} 1215p {vcm-52.5m})
 rp inp_src inp_drv {2.5k*res_scale}
 rn inn_src inn_drv {2.5k*res_scale}
-cwp inp_drv 0 {1f*cap_scale}
-cwn inn_drv 0 {1f*cap_scale}
+cwp inp_drv 0 {1f*cap_scale*rx_wire_scale}
+cwn inn_drv 0 {1f*cap_scale*rx_wire_scale}
 vip inp_drv inp 0
 vin inn_drv inn 0
 
@@ -45,8 +45,8 @@ vps inps_src 0 dc {vcm}
 vns inns_src 0 dc {vcm}
 rps inps_src inps {2.5k*res_scale}
 rns inns_src inns {2.5k*res_scale}
-cwps inps 0 {1f*cap_scale}
-cwns inns 0 {1f*cap_scale}
+cwps inps 0 {1f*cap_scale*rx_wire_scale}
+cwns inns 0 {1f*cap_scale*rx_wire_scale}
 v6 ofs6 0 dc 0
 v5 ofs5 0 dc 0
 v4 ofs4 0 dc 0
