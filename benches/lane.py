@@ -429,8 +429,9 @@ def slicer_instants(waves, vdd, start_time):
     return instants[(instants > start_time) & (instants < time[-1] - UI)]
 
 
-def slicer_eye(waves, vdd, start_time, far_phase_s=0.0, delays=TYPED_DELAYS):
-    """Eye height and width at the slicer input, and the lag of its truth bits."""
+def slicer_truth(waves, vdd, start_time, far_phase_s=0.0, delays=TYPED_DELAYS):
+    """The slicer input, the slicers' own sampling instants, the far bits that those instants
+    should read and the lag of those bits."""
     time = waves["time"]
     differential = wave(waves, "v(xlane.rx_p)") - wave(waves, "v(xlane.rx_n)")
     instants = slicer_instants(waves, vdd, start_time)
@@ -438,8 +439,13 @@ def slicer_eye(waves, vdd, start_time, far_phase_s=0.0, delays=TYPED_DELAYS):
     expected = far_bit_at_slicer(instants[0], far_phase_s, delays)
     lag, _, _ = compare_with_prbs(decided, FAR_PRBS_START, expected, FAR_SIDE)
     reference = prbs.prbs7(len(decided) + prbs.PERIOD, start=FAR_PRBS_START, side=FAR_SIDE)
-    truth = reference[lag:lag + len(decided)]
-    height, width = measure.eye(time, differential, instants, truth, UI)
+    return differential, instants, reference[lag:lag + len(decided)], lag
+
+
+def slicer_eye(waves, vdd, start_time, far_phase_s=0.0, delays=TYPED_DELAYS):
+    """Eye height and width at the slicer input, and the lag of its truth bits."""
+    differential, instants, truth, lag = slicer_truth(waves, vdd, start_time, far_phase_s, delays)
+    height, width = measure.eye(waves["time"], differential, instants, truth, UI)
     return height, width, lag
 
 
