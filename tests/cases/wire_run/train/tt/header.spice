@@ -1,0 +1,5 @@
+* train/tt
+.temp 105
+.param vdd=0.7
+.param cap_scale=1.15
+.param rx_wire_scale=1
