@@ -4,7 +4,7 @@ UNIT_BENCHES := ser_2to1 ser_4to1 tx_driver hybrid rx_preamp rx_slicer rx_demux 
 RTL := $(shell cat rtl/files.f 2>/dev/null)
 PYTHON ?= python3
 
-.PHONY: all lane signature train logic unit channel eye-plot training-plot model-eye lint map test signoff $(UNIT_BENCHES)
+.PHONY: all lane signature train logic unit channel eye-plot training-plot model-eye wire-slicer wire-table margin-plot lint map test signoff $(UNIT_BENCHES)
 
 all: lane
 
@@ -39,6 +39,20 @@ training-plot:
 
 model-eye:
 	$(PYTHON) -m model.eye
+
+# From a finished signoff run: RUN is its spec folder and RUN_NAME ends the sentence "The figures
+# come from ...", e.g. RUN_NAME="the whole run of commit 8ca0fbc on 2026-12-21, on transistors".
+RUN ?= build/signoff/duplex/spec
+SLICER_RUN ?= build/signoff/duplex.sim.rx_slicer/spec
+wire-slicer:
+	signoff sim $(CONFIG) rx_slicer --corner ss_hot --at rx_wire_scale=1,2 -j 1
+
+wire-table:
+	$(PYTHON) benches/wire_table.py $(RUN) doc/wire_loads.rst --slicer-run $(SLICER_RUN) \
+		--run-name "$(RUN_NAME)" --slicer-run-name "$(SLICER_RUN_NAME)"
+
+margin-plot:
+	$(PYTHON) benches/margin_scan.py $(RUN) doc/plots/margin_scan.png --run-name "$(RUN_NAME)"
 
 lint:
 	test -n "$(RTL)"
