@@ -54,5 +54,11 @@ echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
 echo "rise_b_ps = $&rise_b_ps"
 echo "power_uw = $&power_uw"
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end

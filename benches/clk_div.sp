@@ -114,5 +114,11 @@ let ckd_cin_ff = q_ckd/supply*1e15
 let rst_cin_ff = -q_rst/supply*1e15
 echo "ckd_cin_ff = $&ckd_cin_ff"
 echo "rst_cin_ff = $&rst_cin_ff"
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -100,5 +100,11 @@ foreach c 0 63
   end
   destroy all
 end
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end

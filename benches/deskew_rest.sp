@@ -78,5 +78,11 @@ echo "range_fall_ps = $&range_fall_ps"
 echo "max_step_ps = $&max_step_ps"
 echo "min_step_ps = $&min_step_ps"
 echo "width_shift_ps = $&width_shift_ps"
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end

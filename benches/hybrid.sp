@@ -244,5 +244,11 @@ let driver_power_mw = -1e3*supply[0]*drv_current
 let replica_power_mw = -1e3*supply[0]*rep_current
 echo "driver_power_mw = $&driver_power_mw"
 echo "replica_power_mw = $&replica_power_mw"
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end

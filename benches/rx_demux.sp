@@ -271,5 +271,11 @@ let demux_power_uw = -i_demux*supply*1e6
 let div_power_uw = -i_div*supply*1e6
 echo "demux_power_uw = $&demux_power_uw"
 echo "div_power_uw = $&div_power_uw"
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end

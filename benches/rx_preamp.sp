@@ -182,5 +182,11 @@ let gain_ac = response[0]
 print gain_ac bandwidth_ghz
 let failed_analyses = failed_analyses + (bandwidth_ghz eq 0)
 print failed_analyses
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end

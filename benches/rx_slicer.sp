@@ -199,5 +199,11 @@ let trim_carry_mv = (carry_p + carry_n)/2 - abs(carry_p - carry_n)/2
 echo "trim_range_mv = $&trim_range_mv"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_carry_mv = $&trim_carry_mv"
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -89,5 +89,11 @@ let cin_d1_ff = -1e15*charge_d1_fall/supply
 echo cin_clk_ff = $&cin_clk_ff
 echo cin_d0_ff = $&cin_d0_ff
 echo cin_d1_ff = $&cin_d1_ff
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -303,5 +303,11 @@ end
 echo errors = $&errors
 echo phases_passing = $&phases_passing
 echo bits_per_phase = 72
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -208,5 +208,11 @@ echo "fall_80_20_ps = $&fall_ps"
 echo "pad_swing_mv = $&swing_mv"
 echo "idle_mv = $&idle_mv"
 echo "idle_d_high_mv = $&idle_hi_mv"
+
+* CPU TIME
+* ngspice keeps no vector of its own CPU time, so it is read from ps.
+set cpu = `ps h -o times -p $$`
+let cpu_s = $cpu
+echo "cpu_s = $&cpu_s"
 .endc
 .end
