@@ -4,7 +4,7 @@ UNIT_BENCHES := ser_2to1 ser_4to1 tx_driver hybrid rx_preamp rx_slicer rx_demux 
 RTL := $(shell cat rtl/files.f 2>/dev/null)
 PYTHON ?= python3
 
-.PHONY: all lane signature train logic unit channel eye-plot training-plot model-eye lint map test signoff $(UNIT_BENCHES)
+.PHONY: all lane signature train logic unit channel eye-plot training-plot model-eye lint map test signoff crossed $(UNIT_BENCHES)
 
 all: lane
 
@@ -52,6 +52,24 @@ map:
 
 test:
 	python3 -m pytest -q tests
+
+# CROSSED CORNERS
+# signoff sim runs the corners that it is given side by side and empties its folder first, so
+# the crossings go two at a time and each pair's runs are copied out before the next.
+CROSSED_BENCHES := ser_2to1 ser_4to1_short clk_div rx_demux rx_slicer rx_preamp tx_driver deskew_rest hybrid clk_rx clk_buf
+CROSSED_PAIRS := xs_cold_fastrc,xf_hot_lowv_slowrc xs_highv_fastrc_cold,xs_highv_fastrc_hot
+
+crossed:
+	for bench in $(CROSSED_BENCHES); do \
+	  rm -rf build/crossed/$$bench; \
+	  mkdir -p build/crossed/$$bench; \
+	  for pair in $(CROSSED_PAIRS); do \
+	    rm -rf build/signoff/crossed.sim.$$bench; \
+	    signoff sim benches/crossed.toml $$bench --corner $$pair > build/crossed/$$bench/$$pair.out 2>&1; \
+	    cp -r build/signoff/crossed.sim.$$bench/spec/$$bench/. build/crossed/$$bench/; \
+	  done; \
+	done
+	$(PYTHON) benches/crossed.py build/crossed --rst build/crossed/crossed_corners.rst
 
 signoff:
 	signoff run $(CONFIG)
