@@ -631,3 +631,35 @@ Whole-run CPU time
   take about 25 CPU minutes more. Neither was taken, because the first moves every code's delay
   by up to 1.2 ps and the second leaves the bit rows one word of margin. What is left is the
   transient cost a simulated bit (``lane-cpu``).
+
+Crossed corners
+---------------
+
+- At ``xf_hot_lowv_slowrc`` (ff, 105 C, 0.665 V, passives 1.15) the preamp's gain spread over
+  its four input states is 21.1% against 5%. State 4 (line at vdd, replica at 3/4 vdd) reads
+  0.694 against 0.856 to 0.866 in the other three, and the preamp's own echo step with the far
+  bit at 1 is -12.7 mV (-2.6 mV at tt). In state 4 the level shift puts the line-side gate at
+  0.529 V, the tail sits at 0.263 V and ``outn`` at 0.408 V, so the line-side device works with
+  0.146 V across it on 0.266 V of gate drive, against 0.204 V on 0.301 V at tt, and leaves
+  saturation. Of the 58 mV lost, 51 mV are the drain's. The output common mode is 0.485 V, 34 mV
+  under the common-mode loop's reference of 0.78 vdd, where tt holds 0.538 V against 0.546 V.
+  Scratch copies of the ``rx_preamp`` deck from the same run folder split the causes. Ff at 105 C
+  and 0.665 V reads 17.1% with nominal passives and 13.7% with fast ones, ff at 25 C and 0.665 V
+  with slow passives reads 8.1%, ff_hot reads 23.8%, and ff at 105 C and 0.735 V with slow
+  passives reads 39.7% with a -30.1 mV echo step. Hot fast devices set it and slow passives and
+  a high supply add to it. The locked ff_hot lane still met every row, so what is missed is the
+  block budget that the model's linear preamp rests on. We propose that the preamp's redesign for
+  gain keeps the line-side device in saturation in state 4 at ff_hot with margin, by a lower
+  level-shift target or a common-mode loop that holds its reference at the hot fast corner, and
+  that its unit bench runs at ff_hot as well as tt.
+- The ``deskew_rest`` run at ``xf_hot_lowv_slowrc`` failed at code 51. Gmin stepping failed at
+  every code and source stepping carried the operating point at every code but 51, where it
+  stopped at 0.05 V of supply. A scratch copy that starts codes 50 to 52 from zero (uic) and
+  delays the clock burst by 1 ns read code 51 at 247.6 ps and codes 50 and 52 within 0.01 ps of
+  the bench, so the sweep there is 184.2 ps with rising steps of 1.90 to 3.46 ps and the line
+  is sound.
+  We propose that the bench retries a code whose operating point fails from zero with the burst
+  delayed, since a start from zero at every code would cost about twice the CPU time.
+- The preamp gain (0.61 to 0.71), the slicer trim range (91.2 to 107.2 mV) and the demux's
+  stage-1 hold (0.56 to 0.84 ps) miss at every crossing as they do at tt, and their notes above
+  stand. ``doc/crossed_corners.rst`` has every figure.
