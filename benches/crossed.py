@@ -42,8 +42,8 @@ class Figure:
 
 
 # FIGURES READ AT EACH CORNER
-# Budgets are the block budgets of the architecture; rows name the limit row that the figure
-# feeds, judged there on another bench.
+# A budget is the block's own in the architecture. A row is the limit row that the figure feeds,
+# which judges it on another bench.
 BENCHES = {
     "ser_2to1": (
         Figure("settle_ps", high=50, source="budget"),
