@@ -277,6 +277,33 @@ takes every code that the logic held there (``zq``, ``bal``, ``ofs`` and the sig
 ``dsk``). A balance or offset search that ran to its end on the faulty line is put back to the
 code held before it, so the signature samples at the lane's own codes.
 
+Receiver wire loads doubled
+---------------------------
+
+Nothing analog is drawn on ASAP7, so the doubled receiver wire loads stand in for layout. The
+tables below come from ``make wire-table`` and the plot from ``make margin-plot``, both read from
+the whole run that they name. With doubled loads the eye at the slicer input keeps its height at
+ss_hot and loses about 18 mV at ss_cold, the peak residual echo falls by a few tenths of a point
+at every corner, and the slicer's trim step grows by 3 to 10% except slicer B at ss_hot. The
+margin scan sweeps the sampling instant around the slicers' own clock edges at ss_hot.
+
+.. image:: plots/margin_scan.png
+
+.. include:: wire_loads.rst
+   :start-line: 5
+
+Crossed corners
+---------------
+
+The locked corners move the passives with the devices. Outside sign-off, ``make crossed`` runs
+the shortest bench of every analog block at four corners where they cross (``benches/crossed.toml``).
+No block stops working there. The preamp's gain spread reaches 21.1% at ff, 105 C, 0.665 V with
+slow passives against its 5% budget, as at ff_hot, and the ``deskew_rest`` sweep lost one code's
+operating point at that corner. Both are listed in ``signoff/pending``. The full table follows.
+
+.. include:: crossed_corners.rst
+   :start-line: 3
+
 Known limits of this lane
 -------------------------
 
