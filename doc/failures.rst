@@ -124,6 +124,10 @@ Measurement code
   ports at ``params:``.
 - An ngspice batch deck with a ``write`` after ``run`` failed with "no data saved". ASCII raw files
   for the tests are written with ``.options filetype=ascii`` and ``-r``.
+- The ``rx_slicer`` unit deck wrote its own input wires as ``{1f*cap_scale}``, so a run with
+  ``rx_wire_scale`` = 2 doubled only the slicer's internal input-side wires, not the wires the
+  lane doubles. They now carry ``rx_wire_scale`` as the lane's do, which leaves every single-load
+  figure as it was (``tests/test_slicer_deck.py``).
 
 Clock path
 ----------
