@@ -4,7 +4,7 @@ UNIT_BENCHES := ser_2to1 ser_4to1 tx_driver hybrid rx_preamp rx_slicer rx_demux 
 RTL := $(shell cat rtl/files.f 2>/dev/null)
 PYTHON ?= python3
 
-.PHONY: all lane signature train logic unit channel eye-plot training-plot model-eye lint map test signoff $(UNIT_BENCHES)
+.PHONY: all lane signature train train-phases logic unit channel eye-plot training-plot model-eye lint map test signoff $(UNIT_BENCHES)
 
 all: lane
 
@@ -16,6 +16,10 @@ signature:
 
 train:
 	signoff sim $(CONFIG) train --corner $(CORNER)
+
+# outside signoff run: the train bench's logic at 8 far clock phases over one UI
+train-phases:
+	signoff sim $(CONFIG) train_phases --corner $(CORNER)
 
 logic:
 	signoff sim $(CONFIG) logic

@@ -592,6 +592,21 @@ def check_train(check):
     figures["skew_s"] = check.case.models[0][0].skew_s
 
 
+def check_phase_step(check):
+    """The train case, with every lane's trained balance on both dies and its model's null on
+    run bits at the lane's own far phase."""
+    check_train(check)
+    lanes = []
+    for die in (0, 1):
+        for lane in range(check.case.lanes):
+            model = check.case.models[die][lane]
+            phase = check.case.link.ends[die][lane].far_phase_s
+            null, _echo = expect.bal_null(model, BALANCE_DSK, phase)
+            lanes.append({"die": check.die_name(die), "lane": lane, "phase_s": phase,
+                          "bal": int(check.case.link.codes[die][lane]["bal"]), "null": int(null)})
+    check.figures["balance_lanes"] = lanes
+
+
 def check_restart(check):
     """The first training fails on a trim out of range; both dies are restarted, in the order
     the case gives, once the offset is back in range."""
@@ -773,7 +788,7 @@ def check_written_deskew(check):
 
 
 CHECKS = {
-    "train": check_train,
+    "train": check_train, "phase_step": check_phase_step,
     "healthy": check_healthy, "repaired": check_repaired, "one_sided": check_one_sided,
     "trim_range": check_trim_range, "two_faulty": check_two_faulty, "no_answer": check_no_answer,
     "latencies": check_latencies, "start_phases": check_start_phases, "balance": check_balance,

@@ -23,27 +23,28 @@ def ofs_null(model, slicer):
     return int(codes[np.argmin(np.abs(thresholds))])
 
 
-def echo_lag(model, dsk, bits=508):
+def echo_lag(model, dsk, bits=508, far_phase_s=1e-12):
     """Bits from our bit to the sample that carries its echo: the shift, within one of the
     model's own rounding, at which all bits agree best with the slicer input at the lowest
     balance code, where the echo is largest."""
     ours = prbs7(bits, 0, "a")
-    volts = model.slicer_input(ours, None, CODE_RANGES["bal"][0], dsk, 1e-12)
+    volts = model.slicer_input(ours, None, CODE_RANGES["bal"][0], dsk, far_phase_s)
     index = np.arange(40, bits - 8)
     signs = 2.0 * ours - 1.0
-    nominal = model.echo_offset(dsk)
+    nominal = model.echo_offset(dsk, far_phase_s)
     scores = {shift: abs(np.mean(volts[index] * signs[index + shift]))
               for shift in (nominal - 1, nominal, nominal + 1)}
     return max(scores, key=scores.get)
 
 
-def echo_on_runs(model, bal, dsk, bits=508, offset=None):
+def echo_on_runs(model, bal, dsk, bits=508, offset=None, far_phase_s=1e-12):
     """Mean slicer input on run bits with our PRBS7 and the far end quiet: the half difference
-    between our ones and our zeros, so the sign says which way the replica is off."""
+    between our ones and our zeros, so the sign says which way the replica is off. The far
+    phase moves the sampling instant where the deskew line runs from the far clock."""
     ours = prbs7(bits, 0, "a")
-    volts = model.slicer_input(ours, None, bal, dsk, 1e-12)
+    volts = model.slicer_input(ours, None, bal, dsk, far_phase_s)
     if offset is None:
-        offset = echo_lag(model, dsk, bits)
+        offset = echo_lag(model, dsk, bits, far_phase_s)
     first, stop = 40, bits - 8
     index = np.arange(first, stop)
     source = index + offset
@@ -55,16 +56,16 @@ def echo_on_runs(model, bal, dsk, bits=508, offset=None):
     return (ones.mean() - zeros.mean()) / 2
 
 
-def bal_null(model, dsk):
+def bal_null(model, dsk, far_phase_s=1e-12):
     """Balance code with the smallest echo on run bits. The echo falls as the code rises, so the
     sign change is found by bisection; returns the code and the echo at each code tried."""
     low, high = CODE_RANGES["bal"]
     tried = {}
-    offset = echo_lag(model, dsk)
+    offset = echo_lag(model, dsk, far_phase_s=far_phase_s)
 
     def echo(code):
         if code not in tried:
-            tried[code] = echo_on_runs(model, int(code), dsk, offset=offset)
+            tried[code] = echo_on_runs(model, int(code), dsk, offset=offset, far_phase_s=far_phase_s)
         return tried[code]
 
     if echo(low) <= 0:
