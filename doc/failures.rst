@@ -631,3 +631,28 @@ Whole-run CPU time
   take about 25 CPU minutes more. Neither was taken, because the first moves every code's delay
   by up to 1.2 ps and the second leaves the bit rows one word of margin. What is left is the
   transient cost a simulated bit (``lane-cpu``).
+
+Design review corner runs
+-------------------------
+
+- The ``ser_4to1`` sweep at ss_cold gave 16 of 72 bits wrong at phase 13 (the 2 GHz clock
+  162.5 ps after ``ck0``) and none at the other 19 phases. It is not a runt in the select windows.
+  The ``ck3`` flops retime all four streams, and their inputs change once a period at a time set
+  by the 2 GHz clock. At phase 0 that change comes 167 ps before the ``ck3`` edge, with 75 ps of
+  hold. A scratch copy of the deck, with setup and hold taken at every phase, gave no error at
+  150 ps (16 ps of setup), 7 errors at 158 ps (7 ps), 16 at 162.5 ps (2 ps), 6 at 166 ps (the
+  change on the edge) and none at 170 ps, where every stream is caught one period later and the
+  best frame moves by a word (356 CPU s). Inside that window some streams are caught a period
+  later than the others and the word order breaks. Every retiming flop has such a window once in
+  each period of its input, so a sweep over the whole period finds errors wherever a step lands in
+  it. At tt and ff_hot no step did. The lane runs the 2 GHz clock in phase with ``ck0``, 70 ps or
+  more from the window at both corners. The serialiser is not changed here, and the sweep
+  stays as it is, with 19 of 20 phases at ss_cold.
+- The far clock sweep of the train bench's logic missed at one phase of eight at tt and at
+  ss_hot. With die A's far end at 58.59 ps, die A timed out in word alignment while die B linked
+  up. In the first 400 word clocks of alignment die A's lane 2 decided 3 of 3,200 bits wrong at tt
+  (lanes 0, 2 and 3 at ss_hot, 3 to 5 each), so it never saw two clean markers in a row at the
+  right slip within the 64 marker words and missed the far end's start word. At tt its codes were
+  within 2 of the model's nulls and the model's statistical eye at them is 121.6 mV at 1e-12, yet
+  the bench's channel gave errors near 1e-3. At 58.0 and 59.2 ps the same lane decided no bit
+  wrong and the link came up. The cause is not found, and the miss stays in the sweep.

@@ -1,0 +1,137 @@
+Design review runs at the corners
+=================================
+
+These runs cover the design review's R1 and S6 (the serialiser hand-off and its retiming) at the
+two extreme corners, and R3 (the balance loop on run bits) on the lane model with the far-end clock
+stepped over one UI. They were made on 2026-12-21 at commit a5bd032. The serialiser and its unit
+bench are the same as at d9812c4.
+
+Serialiser phase sweep
+----------------------
+
+The ``ser_4to1`` unit bench (``signoff sim signoff/duplex.toml ser_4to1 --corner CORNER``) drives
+four ``ser_2to1`` cells and the 4:1 stage on transistors (ASAP7 BSIM-CMG, schematic netlists with
+estimated wire loads). It steps the 2 GHz clock and the words that follow it over 20 phases of
+12.5 ps, one 250 ps period, against fixed 4 GHz phases, and compares 72 bits a phase. In the lane
+the 2 GHz edges are aligned to ``ck0``, which is phase 0 of the sweep. Setup and hold of the
+retiming flops are taken at phase 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - Phases without error
+     - 19 of 20
+     - 20 of 20
+   * - Bit errors
+     - 16, all at phase 13 (162.5 ps)
+     - 0
+   * - Setup and hold on ``ck3`` (all four streams), ps
+     - 167 / 75
+     - 174 / 70
+   * - Setup and hold on ``ck1`` (streams 2 and 3), ps
+     - 109 / 140
+     - 115 / 135
+   * - Worst flop setup and hold, ps
+     - 109 / 75
+     - 115 / 70
+   * - UI width error, ps
+     - -0.75 / +0.74
+     - -0.52 / +0.52
+   * - Latency, ps
+     - 538.7
+     - 522.9
+   * - CPU s (ngspice)
+     - about 1,300
+     - 1,614
+
+At tt the same bench gave no error at any phase and 112 ps of setup and 72 ps of hold at the
+worst flop (design review, S6). ngspice prints no CPU figure in this deck's log, so the ss_cold
+figure was read from the process table just before the run ended, and the ff_hot figure is the
+CPU time of the ``signoff sim`` command and its children.
+
+The ss_cold miss is not a runt in the select windows. The ``ck3`` flops retime every stream, and
+moving the 2 GHz clock 162.5 ps later leaves them about 2 ps of setup, so some streams are caught
+one period later than the others. A scratch copy of the deck put the error window at ss_cold
+between 150 and 170 ps (Design failures, Design review corner runs). Any retiming flop
+has such a window once a period, so a sweep over the whole period finds errors wherever a step
+lands in it, and at tt and ff_hot no step did. The lane's own phase lies 70 ps or more from the
+window at both corners.
+
+Balance with the far clock stepped
+----------------------------------
+
+``make train-phases CORNER=tt`` runs ``benches/train_phases.py`` through ``signoff sim`` (here at
+tt and ss_hot). It characterises the corner's blocks once, as the train bench does, builds the
+model, and then trains the logic (Icarus, both dies, three data lanes and the spare) on that model
+at 8 far-end phases, 3.9 to 58.6 ps in steps of 7.8 ps. Every lane of both dies takes the same far
+phase, which die B sees as one UI less that phase. Lane 0 of die A has no skew or offset, as in the
+train bench, and the other lanes take the case's seeded skews and offsets. For each phase the
+script prints every lane's trained ``bal`` beside the model's null on run bits at that lane's own
+far phase, with ``link_up`` and ``cal_failures``. A phase misses when any lane lies more than 2
+codes from its null, a trim runs out of range or the link does not come up, and the script then
+exits non-zero. It is not a row of the specification and ``signoff run`` leaves it out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die A far phase, ps
+     - Worst bal miss at tt, codes
+     - Worst bal miss at ss_hot, codes
+     - Link up at tt and ss_hot
+   * - 3.91
+     - 1
+     - 0
+     - yes
+   * - 11.72
+     - 1
+     - 1
+     - yes
+   * - 19.53
+     - 1
+     - 1
+     - yes
+   * - 27.34
+     - 1
+     - 1
+     - yes
+   * - 35.16
+     - 1
+     - 1
+     - yes
+   * - 42.97
+     - 1
+     - 1
+     - yes
+   * - 50.78
+     - 1
+     - 1
+     - yes
+   * - 58.59
+     - 1
+     - 0
+     - no
+
+No trim ran out of range at either corner (``cal_failures`` 0 at every phase). Every lane's balance
+landed within 1 code of its null at every phase (nulls +9 to +11 at tt and +7 to +10 at ss_hot),
+so the R3 rule holds over the whole UI on both models. The runs cost 244.8 CPU s of
+characterisation and 167.7 CPU s of logic simulation at tt, and 233.6 and 175.4 CPU s at ss_hot,
+about 21 CPU s a phase. The characterisation runs two decks at once.
+
+At 58.59 ps, at both corners, die A timed out in word alignment (FAIL cause 2 in state ALIGN)
+while die B linked up. In the first 400 word clocks of alignment, die A's lane 2 decided 3 of
+3,200 bits wrong at tt, and lanes 0, 2 and 3 decided 3 to 5 wrong at ss_hot (lane 1 was not
+counted there). A lane with such errors can miss the marker lock before the far end's start word
+passes. At tt the lane's codes were within 2 of the model's nulls and the model's eye at them is
+121.6 mV at 1e-12. At tt the link came up at 56, 58.0, 59.2, 61 and 62 ps, and at 58.59 ps with
+seed 2. The cause is not found (Design failures, Design review corner runs).
+
+Not run
+-------
+
+- ``train_phases`` at ss_cold, ff_cold and ff_hot.
+- The ``ser_4to1`` sweep at ss_hot and ff_cold, and at tt again.
+- The train bench's transistor checks (``zq``, residual echo) at the stepped phases. The script
+  trains on the model only.
