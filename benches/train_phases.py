@@ -61,10 +61,14 @@ def balances(result, lanes):
     return [(die, lane, *found[die, lane]) for die, lane in wanted]
 
 
-def judge(result, lanes):
+def judge(result, lanes, phase_s):
     """The lanes, link_up, cal_failures and what missed: a balance more than WITHIN codes from
-    its null, a trim out of range, or no link."""
+    its null, a trim out of range, or no link. Die A's lanes must sit at phase_s."""
     rows = balances(result, lanes)
+    moved = [lane for die, lane, phase, _bal, _null in rows
+             if die == "a" and abs(phase - phase_s) > 1e-15]
+    if moved:
+        raise PhaseError(f"die a lanes {moved} were not trained at {phase_s * 1e12:.2f} ps")
     figures = train.logic_figures(result)
     misses = [f"die {die} lane {lane} bal {bal}, null {null}"
               for die, lane, _phase_s, bal, null in rows if abs(bal - null) > WITHIN]
@@ -106,7 +110,7 @@ def run(env, count=PHASES, seed=train.SEED):
     for index, phase in enumerate(far_phases(count)):
         result = train_on_model(params, seed, lanes=train.LOGIC_LANES, work_dir=env["dir"] / f"phase_{index}",
                                 skew0_s=0.0, offsets0_mv=(0.0, 0.0), far_phase_s=phase, balances=True)
-        judged = judge(result, train.LOGIC_LANES)
+        judged = judge(result, train.LOGIC_LANES, phase)
         print(phase_line(phase, judged), flush=True)
         missed += bool(judged["misses"])
     finished = train.child_cpu_seconds() + train.own_cpu_seconds()

@@ -16,10 +16,10 @@ def lane_entries(bals, nulls, phase_a=20e-12):
     return entries
 
 
-def result(bals=None, nulls=None, link_up=1, cal_failures=0):
+def result(bals=None, nulls=None, link_up=1, cal_failures=0, phase_a=20e-12):
     bals = bals or {"a": [2, 3, 1, 2], "b": [4, 2, 2, 0]}
     nulls = nulls or {"a": [2, 2, 2, 2], "b": [4, 2, 2, 2]}
-    return {"balance_lanes": lane_entries(bals, nulls), "link_up": link_up,
+    return {"balance_lanes": lane_entries(bals, nulls, phase_a), "link_up": link_up,
             "cal_failures": cal_failures, "train_us": 6.9}
 
 
@@ -42,7 +42,7 @@ def test_a_garbled_phase_count_fails(count):
 # JUDGING
 
 def test_lanes_within_two_codes_pass():
-    judged = tp.judge(result(), 4)
+    judged = tp.judge(result(), 4, 20e-12)
     assert judged["misses"] == []
     assert judged["lanes"][0] == ("a", 0, 20e-12, 2, 2)
     assert judged["lanes"][4] == ("b", 0, UI - 20e-12, 4, 4)
@@ -53,7 +53,7 @@ def test_lanes_within_two_codes_pass():
 def test_a_lane_three_codes_off_either_way_misses(bal):
     bals = {"a": [2, 2, 2, 2], "b": [2, 2, bal, 2]}
     nulls = {"a": [2, 2, 2, 2], "b": [2, 2, 2, 2]}
-    misses = tp.judge(result(bals, nulls), 4)["misses"]
+    misses = tp.judge(result(bals, nulls), 4, 20e-12)["misses"]
     assert misses == [f"die b lane 2 bal {bal}, null 2"]
 
 
@@ -61,15 +61,27 @@ def test_a_lane_at_the_other_lanes_null_misses():
     # Lane 1's own null, not lane 0's, is what it must reach
     bals = {"a": [-6, -6, -6, -6], "b": [2, 2, 2, 2]}
     nulls = {"a": [-6, 0, -6, -6], "b": [2, 2, 2, 2]}
-    assert tp.judge(result(bals, nulls), 4)["misses"] == ["die a lane 1 bal -6, null 0"]
+    assert tp.judge(result(bals, nulls), 4, 20e-12)["misses"] == ["die a lane 1 bal -6, null 0"]
 
 
 def test_no_link_misses():
-    assert tp.judge(result(link_up=0), 4)["misses"] == ["no link"]
+    assert tp.judge(result(link_up=0), 4, 20e-12)["misses"] == ["no link"]
 
 
 def test_a_calibration_failure_misses():
-    assert tp.judge(result(cal_failures=1), 4)["misses"] == ["1 calibration failures"]
+    assert tp.judge(result(cal_failures=1), 4, 20e-12)["misses"] == ["1 calibration failures"]
+
+
+def test_lanes_at_another_phase_fail():
+    with pytest.raises(tp.PhaseError, match="die a lanes"):
+        tp.judge(result(), 4, 27e-12)
+
+
+def test_one_lane_left_at_its_own_phase_fails():
+    value = result()
+    value["balance_lanes"][2]["phase_s"] = 45e-12
+    with pytest.raises(tp.PhaseError, match=r"die a lanes \[2\]"):
+        tp.judge(value, 4, 20e-12)
 
 
 def _drop_lane(value):
@@ -102,24 +114,24 @@ def test_garbled_lanes_fail(garble):
     value = result()
     garble(value)
     with pytest.raises(tp.PhaseError):
-        tp.judge(value, 4)
+        tp.judge(value, 4, 20e-12)
 
 
 @pytest.mark.parametrize("name, value", [("cal_failures", None), ("link_up", 2)])
 def test_garbled_logic_figures_fail(name, value):
     from benches.train import TrainError
     with pytest.raises(TrainError):
-        tp.judge(dict(result(), **{name: value}), 4)
+        tp.judge(dict(result(), **{name: value}), 4, 20e-12)
 
 
 def test_phase_line_holds_every_lane_and_no_figure():
-    line = tp.phase_line(20e-12, tp.judge(result(), 4))
+    line = tp.phase_line(20e-12, tp.judge(result(), 4, 20e-12))
     assert "=" not in line
     assert line.startswith("phase 20.00 ps")
     assert "die a at 20.00 ps bal/null +2/+2 +3/+2 +1/+2 +2/+2" in line
     assert "die b at 42.50 ps bal/null +4/+4 +2/+2 +2/+2 +0/+2" in line
     assert line.endswith("link_up 1, cal_failures 0, pass")
-    missed = tp.phase_line(20e-12, tp.judge(result(link_up=0), 4))
+    missed = tp.phase_line(20e-12, tp.judge(result(link_up=0), 4, 20e-12))
     assert missed.endswith("MISS: no link")
 
 
@@ -136,7 +148,7 @@ def fake_bench(monkeypatch, tmp_path):
         calls.append(options)
         return calls_result[0](options["far_phase_s"])
 
-    calls_result = [lambda phase: result()]
+    calls_result = [lambda phase: result(phase_a=phase)]
     monkeypatch.setattr(harness, "train_on_model", train)
     return {"dir": tmp_path}, calls, calls_result
 
@@ -152,9 +164,16 @@ def test_every_phase_is_trained_once_on_one_characterisation(fake_bench, capsys)
 
 def test_one_missed_phase_is_counted(fake_bench, capsys):
     env, _, calls_result = fake_bench
-    calls_result[0] = lambda phase: result(link_up=0) if phase > UI / 2 else result()
+    calls_result[0] = lambda phase: result(link_up=int(phase < UI / 2), phase_a=phase)
     assert tp.run(env, count=4) == 2
     assert "phases_missed = 2" in capsys.readouterr().out
+
+
+def test_a_logic_run_that_ignores_the_phase_fails(fake_bench):
+    env, _, calls_result = fake_bench
+    calls_result[0] = lambda phase: result()
+    with pytest.raises(tp.PhaseError, match="not trained at"):
+        tp.run(env, count=4)
 
 
 def test_main_fails_without_its_environment(monkeypatch, capsys):
