@@ -24,9 +24,11 @@ First reading
        the whole 250 ps, so some stream changes inside its window and runt UIs reach the far end.
      - high
      - Every stream is retimed inside ``ser_4to1`` before selection (see S6 for the final scheme).
-     - ``ser_4to1`` bench at tt: no bit error at any of 20 phases over 250 ps in 12.5 ps steps.
-       The full sweep at ss_cold and ff_hot is not run yet (``review-r1-corners``); five-phase
-       scratch copies of the deck at those corners showed no error.
+     - ``ser_4to1`` bench (20 phases of the 2 GHz clock over 250 ps in 12.5 ps steps): no bit
+       error at tt and ff_hot. At ss_cold 19 of 20 phases are clean and phase 13 (162.5 ps) has 16
+       of 72 bits wrong, where the ``ck3`` retiming flops have about 2 ps of setup. The lane runs
+       the 2 GHz clock in phase with ``ck0``, 70 ps or more from that window at both corners
+       (``review-r1-corners``; ``doc/failures.rst``, Design review corner runs).
    * - R2
      - At ff the replica's plain 200 Ohm split load falls with the resistor spread while the line
        stays 50 Ohm, and the trace's DC resistance raises our own pad swing, so the null lies
@@ -45,8 +47,11 @@ First reading
      - Balance updates are counted only on bits equal to both neighbours.
      - Logic case ``replica_lag``: the replica 1.5 ps late and the lane skews spread over one UI,
        17 lanes; every lane lands within 2 codes of the null on run bits. The planted bug
-       ``tests/faults/logic_balance_every_bit.patch`` (every bit counted) fails it. The train
-       bench with the far-end clock phase stepped is not built (``review-r3``).
+       ``tests/faults/logic_balance_every_bit.patch`` (every bit counted) fails it.
+       ``make train-phases`` trains the logic on the corner's model at 8 far-end phases over one
+       UI: at tt and ss_hot every lane lands within 1 code of its null with no trim at its end,
+       but at 58.59 ps die A times out in word alignment at both corners, cause not found
+       (``review-r3``).
    * - R4
      - With the far end shorted to a rail the hybrid output is pinned beyond any trim, so the
        slicers read constant bits and the lane is marked normal.
@@ -157,9 +162,8 @@ Second reading
      - high
      - All four streams are retimed on ck3, then streams 2 and 3 again on ck1, so every flop has
        about 60 ps or more; the four streams leave together.
-     - ``ser_4to1`` bench at tt: 112 ps of setup and 72 ps of hold at the worst flop. The same
-       figures at ss_cold and ff_hot come from five-phase scratch decks only
-       (``review-s6-corners``).
+     - ``ser_4to1`` bench: 112 ps of setup and 72 ps of hold at the worst flop at tt, 109 and
+       75 ps at ss_cold, 115 and 70 ps at ff_hot.
 
 Review of the first lane
 ------------------------
