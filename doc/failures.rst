@@ -631,3 +631,142 @@ Whole-run CPU time
   take about 25 CPU minutes more. Neither was taken, because the first moves every code's delay
   by up to 1.2 ps and the second leaves the bit rows one word of margin. What is left is the
   transient cost a simulated bit (``lane-cpu``).
+
+Replica instance count
+----------------------
+
+We looked for a replica of 400 FinFETs or fewer (today 618 of the lane's 1871) with the same
+function: half the driver's strength on the same ``zq`` code, the 6-bit signed balance trim
+following the code, the idle state with half of each stripe up and half down, and the delay
+matched to the driver. None held the residual echo at both tt and ss_hot, so the replica is
+unchanged.
+
+- The ``hybrid`` bench on today's replica, one ``signoff sim`` run a corner on one core (9.7 CPU
+  minutes at tt, 34.3 for the other four together):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - ``zq`` up/down
+       - Null bal (margins)
+       - Echo at the null (%)
+       - Replica minus driver (ps)
+       - Replica power (mW)
+     * - tt
+       - 31/31
+       - +2 (34, 29)
+       - 7.51
+       - -0.18
+       - 2.141
+     * - ss_hot
+       - 42/40
+       - +3 (35, 28)
+       - 6.10
+       - -0.05
+       - 1.944
+     * - ss_cold
+       - 39/38
+       - +2 (34, 29)
+       - 6.84
+       - -0.16
+       - 1.894
+     * - ff_cold
+       - 23/23
+       - +3 (35, 28)
+       - 7.59
+       - -0.23
+       - 2.382
+     * - ff_hot
+       - 24/24
+       - +5 (37, 26)
+       - 7.19
+       - -0.09
+       - 2.410
+
+- The candidates were judged in a scratch deck that gives each replica its own copy of the
+  ``hybrid`` bench's data inverter, driver, pad, trace and far end, at the bench's calibrated
+  codes and null bal and on its pattern. Today's replica reads the bench's figures there (7.52%
+  and -0.18 ps at tt, 6.10% and -0.05 ps at ss_hot). The ``hybrid`` bench itself, the train bench
+  and the lane were not run on a candidate, since none passed this first screen.
+- Two designs of 376 FinFETs were tried. Both keep the four fine trims and the split load as
+  they are, and drop the slice-style stripes, their shared enables and the ``zq_dn`` inverters.
+- Coarse cells: the main stripe and the bal5 and bal4 stripes built like the fine trims, with the
+  stacked 16w and 12w enables but shared data devices of the slice's own fins (8w and 6w for
+  every leg). The strength error of the shared devices grows with the code (the swing at
+  ``rep`` is 0.8% low at tt and 1.8% low at ss_hot).
+- Shared rails: one enable pair a ``zq`` bit at the supply, shared by the three stripes as a
+  switched rail, and in each half one inverter driving the slice's own 8w and 6w devices of every
+  leg, so a leg has two devices and no pre-driver. The replica draws about 90 uW less at tt and
+  120 uW less at ss_hot, since the per-leg pre-drivers no longer switch.
+- Each edge's delay (data input to mid-swing at ``rep``) moved by 1 to 10 ps for a change of a
+  quarter to a half in one steering or inverter device, far from linear. Slowing the rails'
+  inverters to match the delay softened the leg gates' edges and cost echo even with the delay
+  matched. Keeping them at 125s fins a side and taking the delay from a smaller input inverter
+  (11 and 8 fins against 16 and 13) kept the edges sharp. Figures at the best sizes of each
+  design:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Replica
+       - Replica minus driver at tt (ps)
+       - Echo at tt (%)
+       - Power at tt (mW)
+       - Replica minus driver at ss_hot (ps)
+       - Echo at ss_hot (%)
+       - Power at ss_hot (mW)
+     * - Today's, 618 FinFETs
+       - -0.18
+       - 7.52
+       - 2.141
+       - -0.05
+       - 6.10
+       - 1.944
+     * - Coarse cells
+       - -0.23
+       - 9.86
+       - 2.132
+       - -0.39
+       - 15.57
+       - 1.866
+     * - Shared rails, slow inverters
+       - -0.07
+       - 10.09
+       - 2.027
+       - +0.27
+       - 15.00
+       - 1.812
+     * - Shared rails, small input inverter
+       - -0.20
+       - 8.35
+       - 2.051
+       - not run
+       - not run
+       - not run
+     * - Shared rails, input inverter of 10 and 8 fins
+       - +0.18
+       - 8.33
+       - 2.051
+       - +0.29
+       - 11.52
+       - 1.827
+
+- With both edges within 0.12 ps of today's, the coarse cells still read 2.3 points more echo at
+  tt. The peak moved to the foot of a rising edge after a short low (3232 ps), where ``rep`` sits
+  40 mV above the pad against 9 mV for today's replica at the same slope. We did not find the
+  cause.
+- The shared rails with sharp gate edges come closest (8.35% at tt, 0.83 points over today's
+  against the 0.5 allowed), but the delay set at tt does not hold at ss_hot, where the echo
+  nearly doubles. A single inverter into the leg gates tracks the corners differently from the
+  slice's stacked pre-driver. The next step would be a pre-driver stage that copies the slice's
+  stack in each half, sized at both tt and ss_hot, before the ``hybrid`` bench at five corners.
+- Fewer coded legs in the fine trims were not built. Dropping the legs below one fin's worth
+  (``zq`` bits 0 to 3 in bal0, down to bit 0 in bal3) and adding their mean to the fixed leg
+  makes every fine trim weak at code 31, where all the dropped bits are set, and the bal 15 to 16
+  step then reads 1.5 LSB (1.87%) against the 1.5% of the design review's R2.
+- Converting only the bal5 and bal4 stripes to either design (474 FinFETs, above the aim) was
+  not run.
+- The smaller input inverter also loads the shared data input less, which moves the driver's own
+  delay by 0.5 ps at tt. The lane characterises that delay at each corner, but the ``hybrid`` and
+  lane figures would have to be rerun for it.
