@@ -741,9 +741,9 @@ unchanged.
        - -0.20
        - 8.35
        - 2.051
-       - not run
-       - not run
-       - not run
+       - -0.22
+       - 7.41
+       - 1.827
      * - Shared rails, input inverter of 10 and 8 fins
        - +0.18
        - 8.33
@@ -756,11 +756,13 @@ unchanged.
   tt. The peak moved to the foot of a rising edge after a short low (3232 ps), where ``rep`` sits
   40 mV above the pad against 9 mV for today's replica at the same slope. We did not find the
   cause.
-- The shared rails with sharp gate edges come closest (8.35% at tt, 0.83 points over today's
-  against the 0.5 allowed), but the delay set at tt does not hold at ss_hot, where the echo
-  nearly doubles. A single inverter into the leg gates tracks the corners differently from the
-  slice's stacked pre-driver. The next step would be a pre-driver stage that copies the slice's
-  stack in each half, sized at both tt and ss_hot, before the ``hybrid`` bench at five corners.
+- The shared rails with sharp gate edges come closest, 0.83 points over today's echo at tt and
+  1.31 at ss_hot against the 0.5 allowed. At ff_cold (codes 23/23, bal +3) the same sizes read
+  14.93% against the bench's 7.59%, with the replica 0.36 ps late against -0.23 ps and 63 uW less
+  power. One input inverter fin moves the delay by 0.4 to 0.5 ps, and a single inverter into the
+  leg gates tracks the corners differently from the slice's stacked pre-driver. The next step
+  would be a pre-driver stage in each half that copies the slice's stack, sized at tt, ss_hot
+  and ff_cold, before the ``hybrid`` bench at five corners.
 - Fewer coded legs in the fine trims were not built. Dropping the legs below one fin's worth
   (``zq`` bits 0 to 3 in bal0, down to bit 0 in bal3) and adding their mean to the fixed leg
   makes every fine trim weak at code 31, where all the dropped bits are set, and the bal 15 to 16
