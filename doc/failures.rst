@@ -646,3 +646,27 @@ Whole-run CPU time
   The bit rows then rest on one word fewer, and a word lost to a longer latency would fail them
   rather than pass unseen. It takes 4.7% off every lane transient. What is left is the transient
   cost a simulated bit (``lane-cpu``).
+
+Offset bench
+------------
+
+- With 20 copies on one bench clock inverter the inverter's output never rose past 0.41 V, so no
+  slicer evaluated and every search ran to its end. Each copy now has its own kit inverter from
+  one source.
+- The first runs applied a new trim code 10 ps after the bench clock's rise, about 40 ps before
+  the slicer evaluated at tt. The trim's 1-fin code gates drive switches of up to 8 fins, and
+  bit 5 had not turned on by then. Slicers 32 codes out read as if at code 0, and four of the 40
+  searches ended at ofs 33 or -33 with more than 16 mV left. Every new code now has a whole
+  clock period to settle before its decision.
+- Driven by the preamp, as in the lane, the trim reaches about twice what the characterisation's
+  slicer deck reads with 2.5 kOhm sources. At tt slicer A reads +310 mV at ofs +63 and slicer B
+  -282 mV at ofs -63, against +142 and -126 mV there. In the same evaluation the differential kickback at the
+  slicer input was about 45 mV behind the preamp and about 30 mV behind the resistors.
+- At the trim's ends the slicers remember their last decision. At ss_hot slicer A at ofs +63
+  read zero at 200 mV, then one at 400 mV, and then one at 200 mV for as long as it was held
+  there (three periods, in two tries). A bisection in a running clock therefore ended next to one
+  of its first probes in every case. The reach
+  search now holds each slicer for one period at the far end of its range, against its trim,
+  before every decision, so that the reach is the one left after the slicer last decided
+  against its trim. That memory is not understood yet. It fits the trim capacitors not
+  precharging within the 62.5 ps phase (Slicer, above).
