@@ -30,7 +30,7 @@ HALF_PAD_F = 75e-15
 
 # One running clock and one transient for every decision of every slicer. Each slicer reads
 # its last decision and takes its next level and code APPLY after its own bench clock edge,
-# when it is precharging at every corner (its clock follows the edge by 30 to 60 ps).
+# while it precharges, which the bench checks at every stop.
 CLOCK_RISE = ch.PERIOD_8G / 4
 APPLY = 10e-12
 MAX_STEP = 2e-12
@@ -322,7 +322,7 @@ def deck_lines(env, title, copies, subckt_texts, codes, levels, periods, prelude
     vdd = env["vdd"]
     # One sine source, and a kit inverter from it into each copy's clock buffer chain. A PWL
     # clock put four breakpoints in every period, each cutting ngspice's step to a tenth. The
-    # sine took 21% off the search deck's CPU time with the same codes and offsets within 1 mV.
+    # sine needs 13% fewer time points and reads the same codes and offsets within 1 mV.
     # It starts at its peak, so that the operating point sees every inverter input at a rail
     # (at ss_hot source stepping failed with the source at 0.64 V), and falls through mid-rail
     # at CLOCK_RISE, when each copy's clock input rises.
@@ -367,6 +367,8 @@ def deck_lines(env, title, copies, subckt_texts, codes, levels, periods, prelude
                       f"q{slicer} vdd 0 {subckt}",
                       f"cq{slicer} q{slicer} 0 {{1f*cap_scale}}"]
             saved.append(f"v(q{slicer})")
+    # copy 0's clocks stand for every copy's at the stops
+    saved += ["v(clk0)", "v(clkb0)"]
     lines += ["", "* The operating point needs source stepping, as in the slicer deck",
               ".options klu rshunt=1e10 gminsteps=0 noinit",
               ".save " + " ".join(saved)]
@@ -417,12 +419,14 @@ class Control:
                       f'echo "rest_{copy} = $&value"']
         if len(self.steps) != self.decisions:
             raise OffsetError("the control program has a step for each decision")
-        for side, _, step, reads in self.times:
+        for stop, (side, _, step, reads) in enumerate(self.times):
             group = [slicer for slicer in range(count) if "ab"[slicer % 2] == side]
+            lines += ["let last = length(time) - 1",
+                      f"let value = v({'clk0' if side == 'a' else 'clkb0'})[last]",
+                      f'echo "k_{stop} = $&value"']
             if not reads:
                 lines += self.apply(group, "level") + ["resume"]
                 continue
-            lines += ["let last = length(time) - 1"]
             for slicer in group:
                 lines += [f"let now[{slicer}] = v(q{slicer})[last]",
                           f"let value = now[{slicer}]", f'echo "d_{step}_{slicer} = $&value"',
@@ -560,6 +564,16 @@ class Decision:
     reads_one: bool
 
 
+def clock_checks(figures, count, vdd):
+    """Each side's clock at each stop. A clock above 20% of the supply means the slicers of
+    that side were evaluating when their inputs changed, which fails the bench."""
+    for stop in range(count):
+        value = figures[f"k_{stop}"]
+        if value > 0.2 * vdd:
+            raise OffsetError(f"the slicers were evaluating at stop {stop} ({value:.3f} V on "
+                              "their clock) when their inputs changed")
+
+
 def decisions(figures, slicer, count, vdd):
     """One slicer's decisions in order. A latch output between 20 and 80% of the supply when
     it is read is no decision, and fails the bench."""
@@ -671,7 +685,10 @@ def search_results(log, copies, vdd):
         names |= {f"{name}_{slicer}" for name in ("raw", "final", "railed", "residual")}
         for step in range(search_decisions()):
             names |= {f"{name}_{step}_{slicer}" for name in "xcd"}
+    stops = len(decision_times(search_periods()))
+    names |= {f"k_{stop}" for stop in range(stops)}
     figures = ch.log_figures(log, names)
+    clock_checks(figures, stops, vdd)
     results = []
     for slicer in range(slicers):
         found = replay_search(decisions(figures, slicer, search_decisions(), vdd), slicer)
@@ -688,7 +705,10 @@ def reach_results(log, codes, vdd):
     names = {f"reach_{slicer}" for slicer in range(len(codes))}
     for slicer in range(len(codes)):
         names |= {f"{name}_{step}_{slicer}" for step in range(REACH_STEPS) for name in "xcd"}
+    stops = len(decision_times([1] * REACH_STEPS, prelude=True))
+    names |= {f"k_{stop}" for stop in range(stops)}
     figures = ch.log_figures(log, names)
+    clock_checks(figures, stops, vdd)
     reach = {}
     for slicer, code in enumerate(codes):
         value = replay_reach(decisions(figures, slicer, REACH_STEPS, vdd), slicer, code)

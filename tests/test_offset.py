@@ -226,6 +226,8 @@ def test_a_reach_of_the_wrong_sign_fails():
 def run_log(runs, vdd=0.7):
     """A search deck's log for one copy: slicer A and B decide as model slicers."""
     lines = ["rest_0 = 0.001"]
+    lines += [f"k_{stop} = 0.001" for stop in range(len(offset.decision_times(
+        offset.search_periods())))]
     for slicer, run in enumerate(runs):
         found = offset.replay_search(run, slicer)
         for step, decision in enumerate(run):
@@ -366,3 +368,17 @@ def test_the_deck_gives_every_copy_its_own_cells(cases, tmp_path):
     assert "xslicer3 inp3 inn3 clkb1 o3_6 o3_5 o3_4 o3_3 o3_2 o3_1 o3_0 q3 vdd 0 pair_s2b" in text
     assert "vxp3 inp3 outp1 dc 0" in text
     assert text.count("clk_buf") == 2
+
+
+def test_inputs_changed_while_a_slicer_evaluates_fail():
+    log = run_log([model_run(-0.0301, 0.002), model_run(0.011, 0.002)])
+    with pytest.raises(offset.OffsetError, match="evaluating"):
+        offset.search_results(log.replace("k_5 = 0.001", "k_5 = 0.6"), 1, 0.7)
+
+
+def test_every_stop_reads_its_sides_clock():
+    lines = offset.reach_control([63, -63], 0.7)
+    stops = offset.decision_times([1] * offset.REACH_STEPS, prelude=True)
+    for index, (side, _, _, _) in enumerate(stops):
+        assert f'echo "k_{index} = $&value"' in lines
+    assert lines.count("let value = v(clk0)[last]") == lines.count("let value = v(clkb0)[last]")
