@@ -651,7 +651,6 @@ Whole-run CPU time
   rather than pass unseen. It takes 4.7% off every lane transient. What is left is the transient
   cost a simulated bit (``lane-cpu``).
 
-<<<<<<< HEAD
 Crossed corners
 ---------------
 
@@ -849,7 +848,7 @@ unchanged.
 - The smaller input inverter also loads the shared data input less, which moves the driver's own
   delay by 0.5 ps at tt. The lane characterises that delay at each corner, but the ``hybrid`` and
   lane figures would have to be rerun for it.
-=======
+
 Offset bench
 ------------
 
@@ -873,4 +872,3 @@ Offset bench
   before every decision, so that the reach is the one left after the slicer last decided
   against its trim. That memory is not understood yet. It fits the trim capacitors not
   precharging within the 62.5 ps phase (Slicer, above).
->>>>>>> offset
