@@ -80,8 +80,10 @@ First reading
        two sigma of the path.
      - medium
      - Budget the whole path, trim +/-126 mV in 2 mV steps (7 bits).
-     - Not built yet (``duplex:spec:slicer_offset``): offset bench printing preamp, slicer and path
-       sigma.
+     - ``offset`` bench at every corner: 20 seeds, the logic's trim search on the transistors, and
+       the preamp, slicer and path sigma. In ``signoff sim`` runs at tt and ss_hot the path's
+       sigma is 22.2 and 18.6 mV, 21.4 and 16.8 mV of it the preamp's, and the worst residual
+       after trim 3.5 and 4.5 mV against 8.
    * - R8
      - The preamp's gain moves with the common mode set by our own bit and the far end's, which a
        linear model can't follow.
@@ -100,7 +102,8 @@ First reading
      - Count every bench and fault, aim faults at short benches.
      - ``lane``, ``signature``, ``train`` and ``logic`` print their CPU seconds. The README records
        the whole ``.ci/run`` by bench and by fault, with wall minutes from signoff's logs for the
-       deck benches and the faults, which print no CPU seconds.
+       deck benches and the faults, which print no CPU seconds. The model's fault
+       (``tests/faults/clk_rx_duty.patch``) reruns one train bench at tt.
    * - R10
      - A deskew window cut by the end of the range is centred wrongly.
      - low
@@ -357,6 +360,33 @@ logic bench.
        (transistors, 10.6 ns each, 2026-12-21): +2.81% and +0.61% at 1.5 ps, +2.00% and +0.26%
        at 1.25 ps (``doc/failures.rst``, Lane transient cost). Unit test
        ``test_every_lane_source_ends_at_the_stop``.
+   * - W1
+     - The repairs could keep the whole run near 360 CPU minutes, which a 2-core machine can't
+       hold in CI's 120.
+     - low
+     - Judged covered: CI runs on the submitting machine, and the whole run is brought under 200
+       CPU minutes for a machine with fewer than 8 cores.
+     - Not met yet (``ci-cpu``). The README records each whole run's CPU minutes by bench.
+   * - W3
+     - The signature model could fall back to typed-in tt figures, so the logic chose the cold
+       corner's deskew code on a tt reflection.
+     - high
+     - The signature model is built from the corner's own figures, and a missing figure stops the
+       bench.
+     - ``test_signature_model_without_a_corner_figure_fails``, for each of the corner's figures.
+   * - W4
+     - A 20-seed offset run can pass with a trim that reaches two sigma of the path.
+     - medium
+     - The offset bench prints each slicer's trim reach at its corner, and the project row
+       ``offset_reach`` holds the smaller reach at five times the path's raw sigma.
+     - ``offset`` bench at every corner in sign-off. In ``signoff sim`` runs at tt and ss_hot,
+       slicer B reaches -282 and -110 mV behind the preamp, 12.7 and 5.9 times the path's sigma.
+   * - W5
+     - The 200 CPU minutes had no room for the logic's flow, its layout fault and the training
+       code's cases.
+     - medium
+     - 160 CPU minutes for the rows and benches, and 40 for the flow, its fault and the firmware.
+     - Not met yet (``ci-cpu``).
    * - Idle
      - The logic dropped ``tx_idle`` one word before a frame's last byte left the 16:8 stage, so
        17 of 51 frames lost 18 of their last 64 bits.
