@@ -358,7 +358,8 @@ logic bench.
        of 1 ps at both corners and with fewer time points than 1.5 ps.
      - The whole run's tt and ss_hot lane decks at 1, 1.5 and 1.25 ps with ``minbreak``
        (transistors, 10.6 ns each, 2026-12-21): +2.81% and +0.61% at 1.5 ps, +2.00% and +0.26%
-       at 1.25 ps (``doc/failures.rst``, Lane transient cost). Unit test
+       at 1.25 ps (``doc/failures.rst``, Lane transient cost). A 0.5 ps run of the tt deck reads
+       146.18 mV, so 1 ps itself reads 1.96% high and 1.25 ps 4.00%. Unit test
        ``test_every_lane_source_ends_at_the_stop``.
    * - W1
      - The repairs could keep the whole run near 360 CPU minutes, which a 2-core machine can't
