@@ -37,6 +37,14 @@ cclk clk 0 {7f*cap_scale}
 cclkb clkb 0 {7f*cap_scale}
 
 .control
+* OPERATING POINT FROM ZERO
+* Where gmin and source stepping both fail (code 51 at ff, 105 C, 0.665 V), ngspice finds the
+* operating point by a transient from zero. Its default 100 ns step fails in this kit, so the
+* step is 1 ps and the supplies ramp over 100 ps. The line settles slowest at code 63, where
+* 3 ns from zero reads the rising delay 0.04 ps above the stepped operating point at tt (0.06 ps
+* after 1 ns) and 2 ns reads it 0.02 ps above at ss_cold.
+optran 1 1 1 1p 3n 100p
+
 let rises = vector(64)
 let falls = vector(64)
 let index = 0
