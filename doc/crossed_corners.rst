@@ -715,6 +715,10 @@ also misses at tt, except where noted.
   burst 1 ns later, read code 51 at 247.6 ps and codes 50 and 52 within 0.01 ps of the bench. With
   that code the sweep reads a range of 184.2 ps and rising steps of 1.90 to 3.46 ps, so the line
   itself meets its rows there.
+  The deck now sets ngspice's own fallback, a transient from zero after source stepping fails,
+  to 1 ps steps, and a ``signoff sim`` rerun of the mended deck at that corner passed: code 51
+  at 247.63 ps, a range of 184.17 ps and rising steps of 1.90 to 3.46 ps (758 CPU s). The table
+  above is from the run before the mend.
 
 The replica draws 2.27 and 2.32 mW at the two high-supply crossings. Its budget of 1.8 mW is set
 at tt, where it draws 2.14 mW.

@@ -298,8 +298,9 @@ Crossed corners
 The locked corners move the passives with the devices. Outside sign-off, ``make crossed`` runs
 the shortest bench of every analog block at four corners where they cross (``benches/crossed.toml``).
 No block stops working there. The preamp's gain spread reaches 21.1% at ff, 105 C, 0.665 V with
-slow passives against its 5% budget, as at ff_hot, and the ``deskew_rest`` sweep lost one code's
-operating point at that corner. Both are listed in ``signoff/pending``. The full table follows.
+slow passives against its 5% budget, as at ff_hot, which ``signoff/pending`` lists. The
+``deskew_rest`` sweep lost one code's operating point at that corner, and passes there since its
+deck sets ngspice's transient from zero to 1 ps steps. The full table follows.
 
 .. include:: crossed_corners.rst
    :start-line: 3
