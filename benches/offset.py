@@ -399,7 +399,9 @@ class Control:
 
     def program(self, codes, levels, marker):
         count = self.slicers
-        lines = [".control", "set noaskquit"]
+        # Where source stepping fails (the reach deck at ss_cold), ngspice falls back to a
+        # transient from zero, whose default 100 ns step fails in this kit
+        lines = [".control", "set noaskquit", "optran 1 1 1 1p 3n 100p"]
         lines += [f"stop when time = {time:.6g}" for _, time, _, _ in self.times]
         lines += [f"tran {ch.TIME_STEP:.3g} {self.times[-1][1] + 1e-12:.6g} 0 {MAX_STEP:.3g}"]
         # The state lives in the transient's own plot, from the first stop on

@@ -875,3 +875,13 @@ Offset bench
   before every decision, so that the reach is the one left after the slicer last decided
   against its trim. That memory is not understood yet. It fits the trim capacitors not
   precharging within the 62.5 ps phase (Slicer, above).
+- In the first whole run with the offset bench (af3afd1) the reach deck's operating point failed
+  at ss_cold, where source stepping failed and ngspice's transient from zero ran at its default
+  100 ns step. Both decks now set that fallback to 1 ps steps, a 100 ps supply ramp and 3 ns of
+  settling, as the deskew sweep from rest does, and a ``signoff sim`` at ss_cold then read a
+  residual of 3.5 mV and a reach of 9.3 sigma (306 CPU s).
+- The same run read a worst residual of 8.5 mV at ff_cold (seed 13, slicer A) against the 8 mV of
+  the row. The logic's offset search steps 32 down to 1 from code 0 and so ends on odd codes only,
+  and behind the preamp one code moves the threshold about 5 mV at ff_cold, so a residual of one
+  and a half codes is possible. Repeating the last step, as the balance search does, would reach
+  every code. It is not changed yet.
