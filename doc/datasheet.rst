@@ -176,9 +176,9 @@ Lane results
 ------------
 
 The lane bench trains the logic on this corner's model, then runs the whole transistor lane on
-lane 0's trained codes with both PRBS7 streams at once for 10.6 ns, at the far-end phase that the
-model found worst, and compares the bits after the first 1.5 ns (136 or 144 each way). The table
-comes from the whole ``.ci/run`` of 8ca0fbc (transistors, schematics, 1.25 ps step ceiling). The
+lane 0's trained codes with both PRBS7 streams at once for 10.1 ns, at the far-end phase that the
+model found worst, and compares the bits after the first 1.5 ns (128 or 136 each way). The table
+comes from the whole ``.ci/run`` of af3afd1 (transistors, schematics, 1.25 ps step ceiling). The
 model column is the model's eye at the same bits and slicer instants, and its error against the
 transistors.
 
@@ -195,31 +195,31 @@ transistors.
      - 0, 0
      - 152.0
      - 0.816
-     - 6.48
+     - 6.46
      - 148.2 (2.5%)
    * - ss_hot
      - 0, 0
      - 135.4
      - 0.866
-     - 5.78
+     - 5.79
      - 104.1 (23.1%)
    * - ss_cold
      - 0, 0
      - 177.0
      - 0.882
-     - 5.24
+     - 5.22
      - 147.8 (16.5%)
    * - ff_cold
      - 0, 0
      - 189.0
      - 0.887
-     - 7.17
+     - 7.13
      - 206.4 (9.2%)
    * - ff_hot
      - 0, 0
      - 158.3
      - 0.864
-     - 7.29
+     - 7.26
      - 175.5 (10.9%)
 
 The eye is measured on ``outp - outn`` of the preamp at the crossings of the slicer clocks, which
@@ -236,7 +236,8 @@ off on at tt. At 1.25 ps, with the bench sources' PWL corners off the breakpoint
 (``minbreak`` 2.5 ps) and every source ending at the stop time, it read 2.00% and 0.26% high, on
 10% fewer Newton iterations than 1.5 ps, so the lane and the signature run there. An earlier lane
 read 0.69% and 1.09% high at 1.5 ps, so the error moves with the codes and phase as well as the
-ceiling.
+ceiling. A 0.5 ps run of the tt deck read 146.18 mV, so the signed-off ceiling reads the eye at tt
+about 4% high, far inside the rows' margins.
 
 The model agrees with the transistors within 2.5% at tt, 9.2% at ff_cold, 10.9% at ff_hot and
 16.5% at ss_cold. At ss_hot it reads 23.1% low, so its agreement row stays open
@@ -244,7 +245,7 @@ The model agrees with the transistors within 2.5% at tt, 9.2% at ff_cold, 10.9% 
 
 The signature bench reads our own data with the far end open and its complement with the far end
 shorted to mid-rail, each at the codes that the logic held at its signature step on the corner's
-model. No bit is wrong at any corner (136 or 144 bits a run, deskew codes 25 to 37).
+model. No bit is wrong at any corner (128 or 136 bits a run, deskew codes 25 to 37).
 
 Trained codes
 -------------
@@ -276,6 +277,62 @@ stops the bench. The logic's signature step runs on that model, and each line's 
 takes every code that the logic held there (``zq``, ``bal``, ``ofs`` and the signature's
 ``dsk``). A balance or offset search that ran to its end on the faulty line is put back to the
 code held before it, so the signature samples at the lane's own codes.
+
+Slicer offset
+-------------
+
+ASAP7 has no mismatch models, so the offset bench gives every device of the preamp and both
+slicers a threshold offset drawn from 20 mV over the root of its fins, for 20 fixed seeds. The 20
+copies run side by side on the lane's clock buffer in one transient, with the preamp's inputs at
+rest as the idle driver and replica leave them. Each slicer's trim is searched as the logic
+searches it, and the threshold left at the final code is then found by bisection at the slicer
+input. The reach is each slicer's threshold at ofs +63 and -63 without mismatch. The figures come
+from the whole run of af3afd1, except ss_cold, which is a ``signoff sim`` run of 2bdc9f3
+(transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst residual (mV)
+     - Path sigma (mV)
+     - Preamp, slicer sigma (mV)
+     - Smaller reach (mV)
+     - Reach in path sigmas
+   * - tt
+     - 3.5
+     - 22.2
+     - 21.4, 6.8
+     - 282
+     - 12.7
+   * - ss_hot
+     - 4.5
+     - 18.6
+     - 16.8, 6.1
+     - 110
+     - 5.9
+   * - ss_cold
+     - 3.5
+     - 24.2
+     - 21.9, 5.9
+     - 226
+     - 9.3
+   * - ff_cold
+     - 8.5
+     - 27.1
+     - 25.8, 6.4
+     - 306
+     - 11.3
+   * - ff_hot
+     - 4.5
+     - 22.3
+     - 20.8, 7.0
+     - 238
+     - 10.7
+
+The preamp's pair sets most of the path's offset. The residual misses the 8 mV row at ff_cold,
+because the logic's search ends on odd codes only and one code moves the threshold about 5 mV
+there (``signoff/pending``).
 
 Receiver wire loads doubled
 ---------------------------

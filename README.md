@@ -37,10 +37,10 @@ block runs, then run the transistor lane on the codes it found.
 
 ## Results
 
-The figures below come from the whole `.ci/run` of 8ca0fbc on a clean clone, on transistors
+The figures below come from the whole `.ci/run` of af3afd1 on a clean clone, on transistors
 (schematics, estimated wire loads, no layout), unless a line names another run or the model. The
 lane, signature, train and model figures rest on codes that the logic found on each corner's own
-model. Each lane run simulates 10.6 ns, 170 UI each way, at a 1.25 ps step ceiling with the
+model. Each lane run simulates 10.1 ns, 162 UI each way, at a 1.25 ps step ceiling with the
 bench sources' corners off the breakpoint list, and compares the bits after the first 1.5 ns. Such a short run shows no low error rate, and ngspice's devices are silent in transient.
 Rates and eyes at 1e-12 come from the model and are estimates that assume 1.5 ps rms jitter and
 1 mV rms noise.
@@ -56,21 +56,35 @@ Rates and eyes at 1e-12 come from the model and are estimates that assume 1.5 ps
 | Preamp far-end gain in the same deck (train) | 0.945 | 0.774 | 0.953 | 1.095 | 0.929 |  |
 | Our edge after the far launch, from the launch deck (ps) | 38.23 | 50.46 | 47.12 | 30.17 | 32.14 |  |
 | Far phase of the lane run, model's worst (ps) | -28.5 | -18.5 | 22.0 | 16.0 | 20.0 |  |
-| PRBS7 errors at our receiver (bits compared) | 0 (144) | 0 (136) | 0 (136) | 0 (144) | 0 (144) | met |
-| PRBS7 errors at the far end (bits compared) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | 0 (144) | met |
+| PRBS7 errors at our receiver (bits compared) | 0 (136) | 0 (128) | 0 (128) | 0 (136) | 0 (136) | met |
+| PRBS7 errors at the far end (bits compared) | 0 (136) | 0 (136) | 0 (136) | 0 (136) | 0 (136) | met |
 | Eye height at the slicer input (mV) | 152.0 | 135.4 | 177.0 | 189.0 | 158.3 | met at ss (45) |
 | Eye width at the slicer input (UI) | 0.816 | 0.866 | 0.882 | 0.887 | 0.864 | met at ss (0.40) |
 | Same, wire loads doubled: errors near/far, height, width |  | 0/0, 135.5 mV, 0.853 | 0/0, 159.1 mV, 0.885 |  |  | met |
 | Model eye at the same bits and instants (mV) and its error | 148.2, 2.5% | 104.1, 23.1% | 147.8, 16.5% | 206.4, 9.2% | 175.5, 10.9% | missed at ss_hot (20) |
-| Power of the lane, both directions with the clock path (mW) | 6.48 | 5.78 | 5.24 | 7.17 | 7.29 | met at tt (18) |
+| Power of the lane, both directions with the clock path (mW) | 6.46 | 5.79 | 5.22 | 7.13 | 7.26 | met at tt (18) |
 | Demux words at the logic's flops: setup and hold (ps) | 113, 283 | 108, 298 | 109, 294 | 116, 273 | 116, 276 |  |
 | Open far end: bits not equal to ours, deskew code held | 0 (26) | 0 (28) | 0 (37) | 0 (32) | 0 (31) | met (0) |
 | Shorted to mid-rail: bits not equal to our complement, code | 0 (25) | 0 (27) | 0 (34) | 0 (32) | 0 (27) | met (0) |
 | Codes held at the signature, open: zq, bal, ofs_a/ofs_b | 31/31, 0, 1/1 | 43/41, 0, 1/3 | 39/39, 0, 1/1 | 23/23, 0, 1/1 | 25/25, 0, 1/1 |  |
-| Bits compared in each signature run | 144 | 136 | 136 | 144 | 144 | met (127) |
+| Bits compared in each signature run | 136 | 128 | 128 | 136 | 136 | met (127) |
 | Deskew range, largest and smallest step on a running clock, worse edge (ps) | 172.6, 3.42, 1.78 | 246.2, 4.90, 2.59 | 205.8, 4.12, 2.18 | 128.6, 2.43, 1.32 | 152.8, 2.91, 1.62 | met (70, 5, 0) |
-| Model eye at 1e-12, worst far phase (mV, estimate, train) | 73.3 | 67.0 | 77.1 | 133.2 | 139.4 | stretch, met (30) |
+| Slicer offset after trim, worst of 20 seeds and both slicers (mV, offset) | 3.5 | 4.5 | 3.5 * | 8.5 | 4.5 | missed at ff_cold (8) |
+| Path offset before trim, one sigma, and the preamp's share (mV, offset) | 22.2, 21.4 | 18.6, 16.8 | 24.2, 21.9 * | 27.1, 25.8 | 22.3, 20.8 | stretch, printed |
+| Smaller trim reach at the slicer input (mV) and in path sigmas (offset) | 282, 12.7 | 110, 5.9 | 226, 9.3 * | 306, 11.3 | 238, 10.7 | met (5 sigma, project row) |
+| Model eye at 1e-12, worst far phase (mV, estimate, train) | 73.3 | 67.0 | 77.1 | 133.2 | 139.4 | stretch, met (30); met at tt (45, project row) |
 | Training time on the model (us) | 6.86 | 6.86 | 6.86 | 6.86 | 6.86 | stretch, missed (4) |
+
+The offset bench (`benches/offset.py`) gives every device of the preamp and both slicers a
+threshold offset drawn from 20 mV over the root of its fins (ASAP7 has no mismatch models, so the
+bench draws them itself, seeds 1 to 20), runs the 20 copies side by side in one transient on the
+lane's clock buffer, searches each slicer's trim as the logic does, and then finds the threshold
+left at the final code. The rows marked * come from a `signoff sim` run of 2bdc9f3 at ss_cold,
+because in the whole run of af3afd1 the reach deck's operating point failed there (mended in
+2bdc9f3). The residual misses at ff_cold by 0.5 mV: the logic's offset search ends on odd codes
+only, and behind the preamp one code is about 5 mV at ff_cold (`duplex:spec:slicer_offset` in
+`signoff/pending`). Behind the preamp the trim reaches about twice what the characterisation's
+slicer deck reads, which is listed as `characterised-trim-strength`.
 
 The logic bench (`tb/run.py`, Icarus 13 with cocotb, both dies around the model's typed-in tt
 figures) runs 27 cases, and every case asserts that no output of either die was unknown:
@@ -87,8 +101,13 @@ figures) runs 27 cases, and every case asserts that no output of either die was 
 - registers for training code: halt after a step and resume, the last dwell's counts, the
   transmit-pattern override and a forced repair.
 
-The planted logic fault is judged on the bench's short set (`tb/run.py --set short`, the case
-`replica_lag` alone), which fails it with 14 checks.
+Three faults are planted in copies of the project, and every whole run checks that each fails
+its row. The serialiser's ck1 and ck2 pins swapped fail `ser_4to1_errors` on a two-phase copy of
+its unit deck. The clock receiver's first restoring inverter written with 40 pull-down fins
+instead of 4 (`tests/faults/clk_rx_duty.patch`) moves slicer B about 17 ps early on the model and
+drops the model's eye at 1e-12 at tt from 73.3 to 19.3 mV, below the project row `model_eye_tt`
+(45 mV), on one train bench. The planted logic fault is judged on the bench's short set
+(`tb/run.py --set short`, the case `replica_lag` alone), which fails it with 14 checks.
 
 The reset test reads 2580 output bits. `make map` maps the logic onto the ASAP7 slow library with
 yosys: 61,142 cells, 9,985 flops of which 2,705 have a reset (against 90,096 cells before the
@@ -120,41 +139,57 @@ transistor run takes every code that the logic held there. Both lines read every
 every corner, on deskew codes 25 to 37.
 
 With the wire loads on the preamp's and slicers' inputs doubled (the preamp's input wires now
-among them), each lane trains again at its corner. At ss_hot it trains dsk 14 against 30 and reads
-135.5 against 135.4 mV, and at ss_cold it trains the same codes and reads 159.1 against 177.0 mV
-(10% less), with no bit error in either. The peak residual echo falls by 0.3 to 0.6 points,
-because the added capacitance slows our own edges at the preamp. The model's eye error in the
-doubled-wire lanes (13.0% at ss_hot, 32.3% at ss_cold) is printed but judged by no row.
+among them), each lane trains again at its corner. At ss_hot it trains dsk 14 and ofs_b 5 against
+30 and 3 and reads 135.5 against 135.4 mV, and at ss_cold it trains the same codes and reads 159.1
+against 177.0 mV (10% less), with no bit error in either. The peak residual echo falls by 0.25 to
+0.60 points, because the added capacitance slows our own edges at the preamp. The model's eye
+error in the doubled-wire lanes (13.1% at ss_hot, 32.3% at ss_cold) is printed but judged by no
+row. `doc/datasheet.rst` has the table of every margin at both loads and a scan of the eye against
+the sampling instant (`doc/plots/margin_scan.png`), both generated from the whole run.
+
+Outside sign-off, `make crossed` runs every analog block's unit bench at four corners where the
+passives cross the devices (`benches/crossed.toml`, table in `doc/datasheet.rst`). No block stops
+working there. The preamp's gain spread over its input states reaches 21.1% at ff, 105 C, 0.665 V
+with slow passives against its 5% budget, as it does at ff_hot (`crossed-preamp-spread`).
+`make train-phases` trains the logic on a corner's model with the far end's clock stepped over one
+UI (design review R3), and misses at one phase of eight (`review-r3`).
 
 ### Time of the whole run
 
-The whole `.ci/run` of 8ca0fbc on a clean clone took 63.4 minutes on 8 cores and 387 CPU minutes
-(`/usr/bin/time`), with nothing else running on the machine. That is 104 CPU minutes less than the
-run of 0222116 (491), but still more than the 356 of the run before that (`ci-cpu` in
-`signoff/pending`). The whole run of d01ca51, which moved code between modules and changed no
-deck, read all 716 figures the same and took 68.4 minutes and 416 CPU minutes, so the CPU time of
-one whole run moves by about 8% with the order in which signoff starts the benches. `.ci/run` prints each step's wall and CPU time. The table gives the CPU
-seconds that each bench printed (`cpu_s_bench` for the Python benches, `cpu_s` for the deck and
-logic benches). What remains of the total (about 8 CPU minutes) is both faults, the serialiser's
-two-phase deck, the Python packages and signoff itself.
+The whole `.ci/run` of af3afd1 on a clean clone took 64.7 minutes on 8 cores and 412 CPU minutes
+(`/usr/bin/time`), with nothing else running on the machine. It added the offset bench at every
+corner and the model's fault, and cut the lane and signature transients from 10.6 to 10.1 ns. The
+run of 8ca0fbc took 63.4 minutes and 387 CPU minutes, and that of d01ca51, with the same decks and
+figures as 8ca0fbc, 68.4 minutes and 416 CPU minutes. All three stay above the 356 of the run of
+629fb2a and far above the 200 that a 2-core machine holds in CI's 120 minutes (`ci-cpu` in
+`signoff/pending`). The CPU time of one bench moves by up to 20% from run to run with the load
+that the other benches put on the machine: the deskew sweeps, unchanged, cost 633 to 717 CPU s a
+corner here against 800 to 899 in the run of 8ca0fbc, and the 10.1 ns lane transients cost more
+than the 10.6 ns ones did there (one of them alone cost 528 CPU s). `.ci/run` prints each step's
+wall and CPU time. The table gives the CPU seconds that each bench printed (`cpu_s_bench` for the
+Python benches, `cpu_s` for the deck and logic benches). What remains of the total (about 12 CPU
+minutes) is the three faults (273 s of wall time together), the serialiser's two-phase deck (183
+s), the Python packages and signoff itself.
 
 | Part | Runs | CPU s each | CPU minutes in all |
 |---|---|---|---|
-| Lane (training, then the 10.6 ns transient at 1.25 ps) | 5 + 2 doubled-wire | 608 to 851 transient, 14 to 350 training | 112 |
-| Signature (reflections, model and logic, then two transients side by side) | 5 | 1280 to 1789 transients, 61 to 250 before them | 140 |
-| Train | 5 + 5 doubled-wire | 106 to 135, and 464 to 557 where it characterised | 41 |
-| Deskew sweep on a running clock | 5 | 800 to 899 | 71 |
-| Logic bench and its short set | 1 + 1 | 704 and 58 | 13 |
-| Channel, lint and unit tests | | 109 | 2 |
+| Lane (training, then the 10.1 ns transient at 1.25 ps) | 5 + 2 doubled-wire | 686 to 790 transient, 25 to 436 training | 125 |
+| Signature (reflections, model and logic, then two transients side by side) | 5 | 1393 to 1581 transients, 152 to 454 before them | 142 |
+| Train | 5 + 5 doubled-wire | 98 to 111, and 398 to 476 where it characterised | 34 |
+| Deskew sweep on a running clock | 5 | 633 to 717 | 56 |
+| Offset, 20 seeds a corner | 5 | 271 to 289 (ss_cold stopped in its second deck) | 19 |
+| Logic bench and its short set | 1 + 1 | 644 and 54 | 12 |
+| Channel, lint and unit tests | | 112 | 2 |
 
-The lane, signature and train benches of one corner and wire load now share one
-characterisation, which the first of them to ask runs (ten in the whole run, against 22 before).
-The transients take 10% fewer Newton iterations at the 1.25 ps ceiling with the bench's PWL
-corners off the breakpoint list than at 1.5 ps, the deskew sweep holds the codes that change only
-bits 0 and 1 for 20 fewer periods, and the logic fault reruns one case of the logic bench rather
-than all 27. The lane transient costs 3.6 to 5.0 CPU s a simulated bit with the machine loaded,
-against the 2 aimed for (`lane-cpu`). The whole run on a 2-core machine would take more than three
-hours, beyond CI's 120 minutes.
+The lane, signature and train benches of one corner and wire load share one characterisation,
+which the first of them to ask runs (ten in the whole run). The transients run at the 1.25 ps
+ceiling with the bench's PWL corners off the breakpoint list and stop at 10.1 ns, the deskew sweep
+holds the codes that change only bits 0 and 1 for 20 fewer periods, and the logic fault reruns one
+case of the logic bench rather than all 27. The lane transient costs 4.2 to 4.9 CPU s a simulated
+bit with the machine loaded, against the 2 aimed for (`lane-cpu`). Two replicas of 376 FinFETs
+against today's 618 were tried for it and lost residual echo (`doc/failures.rst`, Replica instance
+count). The whole run on a 2-core machine would take more than three hours, beyond CI's 120
+minutes.
 
 The training trace below is die A of the logic bench's healthy case (17 lanes, both dies, the
 model's typed-in tt figures) in the whole run of 0222116, drawn by `tb/plot_training.py`. The eye
