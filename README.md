@@ -221,6 +221,11 @@ with the reset test), `make lint` (the register map, Verilator and yosys on `rtl
 (the logic mapped by yosys onto the ASAP7 slow library, with its cell and flop counts), `make unit`
 (every block's unit bench at tt, or `make unit CORNER=ss_cold`), `make channel` (regenerates
 `benches/channel.sp` and its plot), `make model-eye`, `make training-plot` and `make signoff`.
+Outside sign-off: `make crossed` (every unit bench at the crossed corners of
+`benches/crossed.toml`, about 140 CPU minutes), `make train-phases` (the logic trained on a
+corner's model with the far clock stepped over one UI), `make wire-slicer`, `make wire-table` and
+`make margin-plot` (the doubled-wire table and margin scan from a finished run, `RUN=` its spec
+folder).
 Icarus 13, Verilator 5 and yosys with read_slang must be on the path. CI (`.ci/run`) installs the
 Python packages, lints the logic, runs the tests, runs `signoff run` on each configuration in
 `signoff/` and prints `signoff/pending`.
@@ -233,7 +238,7 @@ Imports run down the rooms: `benches/` may import `tb/` and `model/`, `tb/` may 
 | Folder | Contents |
 |---|---|
 | `analog/` | one block a file, ASAP7 subcircuits; `lane.sp` wires them and is included by the benches |
-| `benches/` | unit decks of the blocks, the lane, signature and train command scripts, the bench frame they share (`frame.py`), block characterisation, the channel ladder, the bench far end and the measurement code |
+| `benches/` | unit decks of the blocks, the lane, signature, train and offset command scripts, the bench frame they share (`frame.py`), block characterisation, the channel ladder, the bench far end and the measurement code |
 | `model/` | the PRBS7 definition, the interposer channel (RLGC, scikit-rf) and the lane's statistical model: pulse responses fitted from the block runs (`fit.py`), slicer decisions for training, peak distortion and a statistical eye |
 | `rtl/` | the training logic, one module a file; `regmap.py` is the single source of the register map; `cells/` holds the simulation model of the kit's clock buffer, which synthesis replaces with the Liberty cell |
 | `flow/` | `map.py`, the yosys mapping of the logic onto the ASAP7 slow library (`make map`) |
