@@ -287,7 +287,7 @@ copies run side by side on the lane's clock buffer in one transient, with the pr
 rest as the idle driver and replica leave them. Each slicer's trim is searched as the logic
 searches it, and the threshold left at the final code is then found by bisection at the slicer
 input. The reach is each slicer's threshold at ofs +63 and -63 without mismatch. The figures come
-from the whole run of af3afd1, except ss_cold, which is a ``signoff sim`` run of 2bdc9f3
+from the whole run of af3afd1, except ss_cold, which comes from the whole run of 2bdc9f3
 (transistors).
 
 .. list-table::

@@ -79,9 +79,8 @@ The offset bench (`benches/offset.py`) gives every device of the preamp and both
 threshold offset drawn from 20 mV over the root of its fins (ASAP7 has no mismatch models, so the
 bench draws them itself, seeds 1 to 20), runs the 20 copies side by side in one transient on the
 lane's clock buffer, searches each slicer's trim as the logic does, and then finds the threshold
-left at the final code. The rows marked * come from a `signoff sim` run of 2bdc9f3 at ss_cold,
-because in the whole run of af3afd1 the reach deck's operating point failed there (mended in
-2bdc9f3). The residual misses at ff_cold by 0.5 mV: the logic's offset search ends on odd codes
+left at the final code. The figures marked * come from the whole run of 2bdc9f3, because in the
+run of af3afd1 the reach deck's operating point failed at ss_cold, and 2bdc9f3 mended it. The residual misses at ff_cold by 0.5 mV: the logic's offset search ends on odd codes
 only, and behind the preamp one code is about 5 mV at ff_cold (`duplex:spec:slicer_offset` in
 `signoff/pending`). Behind the preamp the trim reaches about twice what the characterisation's
 slicer deck reads, which is listed as `characterised-trim-strength`.
@@ -156,36 +155,38 @@ UI (design review R3), and misses at one phase of eight (`review-r3`).
 
 ### Time of the whole run
 
-The whole `.ci/run` of af3afd1 on a clean clone took 64.7 minutes on 8 cores and 412 CPU minutes
-(`/usr/bin/time`), with nothing else running on the machine. It added the offset bench at every
-corner and the model's fault, and cut the lane and signature transients from 10.6 to 10.1 ns. The
-run of 8ca0fbc took 63.4 minutes and 387 CPU minutes, and that of d01ca51, with the same decks and
-figures as 8ca0fbc, 68.4 minutes and 416 CPU minutes. All three stay above the 356 of the run of
-629fb2a and far above the 200 that a 2-core machine holds in CI's 120 minutes (`ci-cpu` in
+The whole `.ci/run` of 2bdc9f3 on a clean clone ended SIGNOFF OPEN with all three faults caught,
+in 58.1 minutes on 8 cores and 391 CPU minutes (`/usr/bin/time`), with nothing else running on
+the machine. Its figures are those of the run of af3afd1 (64.7 minutes, 412 CPU minutes), which
+failed only on the offset bench's operating point at ss_cold. These runs added the offset bench at
+every corner and the model's fault, and cut the lane and signature transients from 10.6 to
+10.1 ns. The run of 8ca0fbc took 63.4 minutes and 387 CPU minutes, and that of d01ca51, with the
+same decks and figures, 68.4 minutes and 416. All of them stay above the 356 of the run of 629fb2a
+and far above the 200 that a 2-core machine holds in CI's 120 minutes (`ci-cpu` in
 `signoff/pending`). The CPU time of one bench moves by up to 20% from run to run with the load
-that the other benches put on the machine: the deskew sweeps, unchanged, cost 633 to 717 CPU s a
+that the other benches put on the machine: the deskew sweeps, unchanged, cost 607 to 666 CPU s a
 corner here against 800 to 899 in the run of 8ca0fbc, and the 10.1 ns lane transients cost more
 than the 10.6 ns ones did there (one of them alone cost 528 CPU s). `.ci/run` prints each step's
-wall and CPU time. The table gives the CPU seconds that each bench printed (`cpu_s_bench` for the
-Python benches, `cpu_s` for the deck and logic benches). What remains of the total (about 12 CPU
-minutes) is the three faults (273 s of wall time together), the serialiser's two-phase deck (183
-s), the Python packages and signoff itself.
+wall and CPU time. The table gives the CPU seconds that each bench printed in the run of 2bdc9f3
+(`cpu_s_bench` for the Python benches, `cpu_s` for the deck and logic benches). What remains of
+the total (about 14 CPU minutes) is the three faults (238 s of wall time together), the
+serialiser's two-phase deck (154 s), the Python packages and signoff itself.
 
 | Part | Runs | CPU s each | CPU minutes in all |
 |---|---|---|---|
-| Lane (training, then the 10.1 ns transient at 1.25 ps) | 5 + 2 doubled-wire | 686 to 790 transient, 25 to 436 training | 125 |
-| Signature (reflections, model and logic, then two transients side by side) | 5 | 1393 to 1581 transients, 152 to 454 before them | 142 |
-| Train | 5 + 5 doubled-wire | 98 to 111, and 398 to 476 where it characterised | 34 |
-| Deskew sweep on a running clock | 5 | 633 to 717 | 56 |
-| Offset, 20 seeds a corner | 5 | 271 to 289 (ss_cold stopped in its second deck) | 19 |
-| Logic bench and its short set | 1 + 1 | 644 and 54 | 12 |
+| Lane (training, then the 10.1 ns transient at 1.25 ps) | 5 + 2 doubled-wire | 544 to 767 transient, 20 to 419 training | 116 |
+| Signature (reflections, model and logic, then two transients side by side) | 5 | 1373 to 1516 transients, 146 to 467 before them | 139 |
+| Train | 5 + 5 doubled-wire | 92 to 136, and 365 to 440 where it characterised | 33 |
+| Deskew sweep on a running clock | 5 | 607 to 666 | 53 |
+| Offset, 20 seeds a corner | 5 | 248 to 357 | 24 |
+| Logic bench and its short set | 1 + 1 | 537 and 47 | 10 |
 | Channel, lint and unit tests | | 112 | 2 |
 
 The lane, signature and train benches of one corner and wire load share one characterisation,
 which the first of them to ask runs (ten in the whole run). The transients run at the 1.25 ps
 ceiling with the bench's PWL corners off the breakpoint list and stop at 10.1 ns, the deskew sweep
 holds the codes that change only bits 0 and 1 for 20 fewer periods, and the logic fault reruns one
-case of the logic bench rather than all 27. The lane transient costs 4.2 to 4.9 CPU s a simulated
+case of the logic bench rather than all 27. The lane transient costs 3.4 to 4.7 CPU s a simulated
 bit with the machine loaded, against the 2 aimed for (`lane-cpu`). Two replicas of 376 FinFETs
 against today's 618 were tried for it and lost residual echo (`doc/failures.rst`, Replica instance
 count). The whole run on a 2-core machine would take more than three hours, beyond CI's 120
