@@ -702,6 +702,8 @@ Design review corner runs
   it. At tt and ff_hot no step did. The lane runs the 2 GHz clock in phase with ``ck0``, 70 ps or
   more from the window at both corners. The serialiser is not changed here, and the sweep
   stays as it is, with 19 of 20 phases at ss_cold.
+- The same sweep at ss_hot and ff_cold (``signoff sim`` of commit 8e77ddf) found the window there
+  too: 7 bits wrong at 162.5 ps at ss_hot and 5 at 175 ps at ff_cold, every other phase clean.
 - The far clock sweep of the train bench's logic missed at one phase of eight at tt and at
   ss_hot. With die A's far end at 58.59 ps, die A timed out in word alignment while die B linked
   up. In the first 400 word clocks of alignment die A's lane 2 decided 3 of 3,200 bits wrong at tt

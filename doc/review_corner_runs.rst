@@ -22,43 +22,66 @@ retiming flops are taken at phase 0.
    * - Figure
      - ss_cold
      - ff_hot
+     - ss_hot
+     - ff_cold
    * - Phases without error
      - 19 of 20
      - 20 of 20
+     - 19 of 20
+     - 19 of 20
    * - Bit errors
      - 16, all at phase 13 (162.5 ps)
      - 0
+     - 7, all at phase 13 (162.5 ps)
+     - 5, all at phase 14 (175 ps)
    * - Setup and hold on ``ck3`` (all four streams), ps
      - 167 / 75
      - 174 / 70
+     - 165 / 75
+     - 175 / 70
    * - Setup and hold on ``ck1`` (streams 2 and 3), ps
      - 109 / 140
      - 115 / 135
+     - 107 / 142
+     - 115 / 134
    * - Worst flop setup and hold, ps
      - 109 / 75
+     - 115 / 70
+     - 107 / 75
      - 115 / 70
    * - UI width error, ps
      - -0.75 / +0.74
      - -0.52 / +0.52
+     - -0.70 / +0.69
+     - -0.48 / +0.49
    * - Latency, ps
      - 538.7
      - 522.9
+     - 542.9
+     - 520.6
    * - CPU s (ngspice)
      - about 1,300
      - 1,614
+     - 377
+     - 437
 
 At tt the same bench gave no error at any phase and 112 ps of setup and 72 ps of hold at the
 worst flop (design review, S6). ngspice prints no CPU figure in this deck's log, so the ss_cold
 figure was read from the process table just before the run ended, and the ff_hot figure is the
-CPU time of the ``signoff sim`` command and its children.
+CPU time of the ``signoff sim`` command and its children. The ss_hot and ff_cold columns come from
+``signoff sim`` runs of commit 8e77ddf on 2026-12-21 (schematics, the faster ngspice build of a
+design machine, 8-core host shared with other runs), whose CPU figure is ``/usr/bin/time``'s user
+time for the whole command.
 
 The ss_cold miss is not a runt in the select windows. The ``ck3`` flops retime every stream, and
 moving the 2 GHz clock 162.5 ps later leaves them about 2 ps of setup, so some streams are caught
 one period later than the others. A scratch copy of the deck put the error window at ss_cold
 between 150 and 170 ps (Design failures, Design review corner runs). Any retiming flop
 has such a window once a period, so a sweep over the whole period finds errors wherever a step
-lands in it, and at tt and ff_hot no step did. The lane's own phase lies 70 ps or more from the
-window at both corners.
+lands in it, and at tt and ff_hot no step did. At ss_hot the step at 162.5 ps and at ff_cold the
+step at 175 ps landed in it, with 7 and 5 bits wrong, and the ``ck3`` setup at phase 0 (165 and
+175 ps) puts the window's centre where it lies at ss_cold and ff_hot. The lane's own phase lies
+70 ps or more from the window at every corner run.
 
 Balance with the far clock stepped
 ----------------------------------
@@ -132,6 +155,6 @@ Not run
 -------
 
 - ``train_phases`` at ss_cold, ff_cold and ff_hot.
-- The ``ser_4to1`` sweep at ss_hot and ff_cold, and at tt again.
+- The ``ser_4to1`` sweep at tt again.
 - The train bench's transistor checks (``zq``, residual echo) at the stepped phases. The script
   trains on the model only.
