@@ -287,6 +287,26 @@ Training logic
   time and took the driver's idle flag at the block's last cycle for all of it, so when side B went
   idle in that cycle, during the frame's last byte, the whole symbol was lost. The bench now takes
   the driver state of each bit in a block where it changes (``tests/test_tb_link.py``).
+- The offset search stepped 32 down to 1 from code 0 and so ended on odd codes only, and the
+  balance search, which repeated its last step of 1, on even codes only (the note above that the
+  repeat reaches every code was wrong). In the ``take_back`` case on the logic before the change,
+  a lane whose offset null lies at +21.7 codes ended on 21 and one whose balance null lies at 8.6
+  ended on 8. Both searches now end with a decision at the final code that takes the last step
+  back when the lean there points against it, and the case ends on 22 and 9. The step before
+  the last always leaves a code of 2 mod 4, so codes of 0 mod 4 can't be reached (0 and ±4 to
+  ±60 for the offsets, 0, ±4 to ±28 and -32 for the balance). With every decision right the
+  final code still lies within one code of the null, as before, so the worst residual is not
+  smaller, only on the other side for half the nulls.
+- Word alignment needed two markers in a row at the right slip and then the exact start word. A
+  wrong bit in the last marker unlocked the lane, so the start word counted as a miss and moved
+  the slip, and a wrong bit in the start word left the lane waiting. In the ``word_errors``
+  case on the logic before the change (one wrong bit in the last marker and one in the start
+  word that die B sends on lane 1) die A timed out in ALIGN. A lane now keeps its slip while
+  markers outnumber other words there, judges a new slip on the next word by comparing ahead of
+  the slipped register, and the dies send three start words, any of which gives the cycle of the
+  last. The case links with no PRBS7 error on any lane.
+- Icarus 13 rejects a packed array parameter ("sorry: packed array parameters are not supported
+  yet"), so the three start words are one 48-bit parameter.
 
 Model
 -----

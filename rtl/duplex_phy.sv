@@ -81,7 +81,7 @@ module duplex_phy #(
     logic [23:0]        timeout;
     logic               zq_up_write, zq_dn_write;
     logic [5:0]         zq_next;
-    logic [1:0]         tx_mode, data_phase, send_mode, last_mode;
+    logic [1:0]         tx_mode, data_phase, send_mode, last_mode, start_index;
     logic [LANES-1:0]   idle_next;
     logic               busy;
     logic [LANES-1:0]   fault_local, fault_remote, fault_union;
@@ -151,8 +151,8 @@ module duplex_phy #(
 
     // DATA PRBS, ONE PERIOD FOR EVERY LANE
     // Lane k's stream starts 8 k bits into the period, so every lane taps one register that
-    // holds a whole period and turns by a word each clock. Ours is loaded with the start word
-    // and the far end's when the checkers load.
+    // holds a whole period and turns by a word each clock. Ours is loaded with the last start
+    // word and the far end's when the checkers load.
     localparam logic [126:0] PERIOD_A = prbs7_period(1'b0);
     localparam logic [126:0] PERIOD_B = prbs7_period(1'b1);
 
@@ -161,7 +161,8 @@ module duplex_phy #(
     logic [15:0]  far_word [LANES];
 
     always_ff @(posedge clk_word) begin
-        if (tx_mode == TX_DATA && data_phase == DATA_START) period_ours <= side_b ? PERIOD_B : PERIOD_A;
+        if (tx_mode == TX_DATA && data_phase == DATA_START && start_index == 2'(START_COUNT - 1))
+            period_ours <= side_b ? PERIOD_B : PERIOD_A;
         else period_ours <= {period_ours[15:0], period_ours[126:16]};
         if (check_load) period_far <= side_b ? PERIOD_A : PERIOD_B;
         else            period_far <= {period_far[15:0], period_far[126:16]};
@@ -190,7 +191,8 @@ module duplex_phy #(
         case (send_mode)
             TX_BEACON: common_word = tx_pattern == PATTERN_WORD ? tx_word : {16{beacon_level}};
             TX_TRAIN:  common_word = train_word;
-            TX_DATA:   common_word = data_phase == DATA_START ? START : MARKER;
+            TX_DATA:   common_word = data_phase == DATA_START
+                                       ? START_WORDS[16*start_index +: 16] : MARKER;
             default:   common_word = '0;
         endcase
     end
@@ -372,7 +374,7 @@ module duplex_phy #(
         .beacon_map(beacon_map), .beacon_frame_end(beacon_frame_end),
         .heard(heard), .heard_kind(heard_kind), .heard_count(heard_count), .heard_map(heard_map),
         .heard_edges(heard_edges),
-        .tx_mode(tx_mode), .data_phase(data_phase), .idle(idle_next),
+        .tx_mode(tx_mode), .data_phase(data_phase), .start_index(start_index), .idle(idle_next),
         .align_enable(align_enable), .align_settle(align_settle), .lane_started(lane_started),
         .lane_start_now(lane_start_now), .lane_age(lane_age), .check_load(check_load),
         .check_run(check_run),

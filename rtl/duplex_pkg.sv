@@ -2,7 +2,11 @@
 package duplex_pkg;
 
     localparam logic [15:0] MARKER = 16'h06b7;   // its 16 rotations differ in 8 bits or more
-    localparam logic [15:0] START = 16'hfa84;    // 6 bits or more from every marker rotation
+
+    // Start words in the order sent, the first in the low 16 bits. Each lies 6 bits or more
+    // from every marker rotation and 10 or more from the other two.
+    localparam int START_COUNT = 3;
+    localparam logic [16*START_COUNT-1:0] START_WORDS = 48'hfa84_1376_08cb;
 
     localparam int LAG_BITS = 6;
     localparam int WINDOW = 81;                  // sent bits behind 64 lags, 16 bits and neighbours

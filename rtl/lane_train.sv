@@ -68,8 +68,20 @@ module lane_train (
     wire               clean = !broken && counted;
     wire               decisive = {2'b00, corr_size, 2'b00} >= 18'(runs) * 3 && runs >= 13'd8;
 
-    wire signed [7:0] step = $signed({2'b00, op_step});
     wire signed [7:0] bal_value = $signed({{2{bal[5]}}, bal});
+
+    // END DECISION
+    // The searches end with a step of 1 from a value of 2 mod 4, so bit 1 of the final value
+    // in two's complement gives that step's direction (for the sign and magnitude offsets, the
+    // magnitude's bit 1 against the sign). A lean against it moves the code back by 1, the
+    // step of the end decision, and a lean beyond an end of the search's reach flags the range.
+    wire signed [7:0] step = $signed({2'b00, op_step == '0 ? 6'd1 : op_step});
+    wire               ofs_a_back = ofs_a_up != (ofs_a[6] ~^ ofs_a[1]);
+    wire               ofs_b_back = ofs_b_up != (ofs_b[6] ~^ ofs_b[1]);
+    wire               bal_back = bal_up != bal[1];
+    wire               ofs_a_end = ofs_a == (ofs_a_up ? 7'h7f : 7'h3f);    // +63 or -63
+    wire               ofs_b_end = ofs_b == (ofs_b_up ? 7'h7f : 7'h3f);
+    wire               bal_end = bal_up ? bal_value == 31 : bal_value == -31;
 
     function automatic logic [5:0] bal_code(input logic signed [7:0] value);
         return value > 31 ? 6'd31 : (value < -32 ? 6'b100000 : 6'(value));
@@ -214,15 +226,15 @@ module lane_train (
                         ofs_a_write <= 1'b1;
                         ofs_b_write <= 1'b1;
                     end else begin
-                        range_ofs_a <= ofs_a == (ofs_a_up ? 7'h7f : 7'h3f);    // +63 or -63
-                        range_ofs_b <= ofs_b == (ofs_b_up ? 7'h7f : 7'h3f);
+                        range_ofs_a <= ofs_a_end;
+                        range_ofs_b <= ofs_b_end;
                         high_ofs_a <= ofs_a_up;
                         high_ofs_b <= ofs_b_up;
 
                         // A trim at its end is put back, so the signature reads the lane at
                         // the codes it held before the search
-                        ofs_a_write <= ofs_a == (ofs_a_up ? 7'h7f : 7'h3f);
-                        ofs_b_write <= ofs_b == (ofs_b_up ? 7'h7f : 7'h3f);
+                        ofs_a_write <= ofs_a_end || ofs_a_back;
+                        ofs_b_write <= ofs_b_end || ofs_b_back;
                     end
                 end
 
@@ -232,12 +244,12 @@ module lane_train (
                     if (op_step != '0) begin
                         bal_write <= 1'b1;
                     end else begin
-                        range_bal <= bal_up ? bal_value == 31 : bal_value == -32;
+                        range_bal <= bal_end;
                         high_bal <= bal_up;
 
                         // An open or shorted line rails the balance, which would move the
                         // signature's sampling phase, so the code held before the search returns
-                        bal_write <= bal_up ? bal_value == 31 : bal_value == -32;
+                        bal_write <= bal_end || bal_back;
                     end
                 end
 
@@ -348,8 +360,8 @@ module lane_train (
                 ofs_b_next <= '0;
             end
             OP_OFS_DECIDE: begin
-                ofs_a_next <= op_step != '0 ? ofs_a_moved : saved_a;
-                ofs_b_next <= op_step != '0 ? ofs_b_moved : saved_b;
+                ofs_a_next <= op_step == '0 && ofs_a_end ? saved_a : ofs_a_moved;
+                ofs_b_next <= op_step == '0 && ofs_b_end ? saved_b : ofs_b_moved;
             end
 
             // The probe counts every bit, so the largest agreement marks the bit the slicer
@@ -364,7 +376,7 @@ module lane_train (
                 echo_lag <= op_code;
             end
             OP_BAL_ZERO: bal_next <= '0;
-            OP_BAL_DECIDE: bal_next <= op_step != '0 ? bal_moved : saved_bal;
+            OP_BAL_DECIDE: bal_next <= op_step == '0 && bal_end ? saved_bal : bal_moved;
 
             OP_SIG_UP: begin
                 saved_a <= ofs_a;

@@ -115,8 +115,8 @@ REGISTERS = [
     ("LANE_ALIGN", 0x280, "RO", 4, "Deskew and word alignment of lane i", [
         ("slip", 0, 4, 0, "bit slip"),
         ("delay", 4, 2, 0, "word delay that aligns the lane to the latest start word"),
-        ("locked", 8, 1, 0, "marker found"),
-        ("started", 9, 1, 0, "start word seen, checker running"),
+        ("locked", 8, 1, 0, "markers outnumber other words at the slip"),
+        ("started", 9, 1, 0, "start words seen, checker running"),
         ("width", 16, 7, 0, "widest error-free deskew window in codes"),
         ("stuck", 24, 2, 0, "slicer stuck in the signature: bit 0 at 0, bit 1 at 1"),
     ]),
@@ -229,9 +229,12 @@ def document():
         "calibrates.",
         "- Side B sends TURN with its fault map. Side A answers with GO frames carrying the "
         "union and a countdown, and both dies enter deskew when it runs out.",
-        "- Both dies send PRBS7 for deskew, then MARKER words (0x06B7), one START word (0xFA84) "
-        "and PRBS7 again. Lane i's stream after the start word begins at index 8 i of the "
-        "die's own sequence, from the all-ones state.",
+        "- Both dies send PRBS7 for deskew, then MARKER words (0x06B7), three start words "
+        "(0x08CB, 0x1376 and 0xFA84) and PRBS7 again. Lane i's stream after the last start word "
+        "begins at index 8 i of the die's own sequence, from the all-ones state.",
+        "- Each lane slips until markers outnumber other words at one slip, and any start word "
+        "gives the cycle of the last one, so a few wrong bits in the markers or start words "
+        "neither cost the lock nor stop training.",
         "",
         "Every state has the time-out in TIMEOUT, so a die whose far end never answers sets "
         "train_fail. A die that fails after the turn handshake sends four ABORT frames and then "
@@ -253,8 +256,11 @@ def document():
         "but the other die's states keep theirs. Step 5 is taken by both dies together and "
         "never halts, and a skipped step does not halt either.",
         "- The correlators keep the counts of the last dwell outside the searches, so a halt "
-        "leaves those of the step's final code in LANE_COUNT. CTRL.count_view chooses which "
-        "counts it shows. A dwell is 255 words or less, so no field saturates.",
+        "leaves those of the step's last decision in LANE_COUNT. The offset and balance "
+        "searches end with a decision that takes their last step of 1 back where the lean has "
+        "turned, so those counts may come from a code one away from the code kept. "
+        "CTRL.count_view chooses which counts it shows. A dwell is 255 words or less, so no "
+        "field saturates.",
         "- TX_OVERRIDE replaces what the sequencer sends on every lane and sets tx_idle to "
         "match. The data PRBS7 runs on underneath, so a link keeps its checkers in step when "
         "the override is removed.",

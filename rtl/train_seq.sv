@@ -64,6 +64,7 @@ module train_seq #(
     // transmit
     output logic [1:0]             tx_mode,
     output logic [1:0]             data_phase,
+    output logic [1:0]             start_index,  // start word sent, first 0
     output logic [LANES-1:0]       idle,
 
     // alignment
@@ -146,12 +147,11 @@ module train_seq #(
     wire state_t after_bal = first_calibration(1'b1, 1'b1, skip_sig);
 
     // SEARCH STEPS
-    // Binary searches halve the step down to 1, then take one more decision at the final code
-    // to see whether the flip lies beyond the end of the range. The balance search repeats its
-    // last step, because steps of 16 down to 1 from code 0 only reach odd codes.
+    // Binary searches halve the step down to 1, then take one more decision at the final code.
+    // The offset and balance searches take their last step back there when the lean has
+    // turned, and every search reports a flip that lies beyond the end of the range.
     wire [5:0] ofs_step = index < 7'd6 ? 6'd32 >> index : 6'd0;
     wire [5:0] half_step = index < 7'd5 ? 6'd16 >> index : 6'd0;
-    wire [5:0] bal_step = index < 7'd5 ? half_step : 6'(index == 7'd5);
 
     // MAP CHECKS
     function automatic logic [4:0] first_lane(input logic [LANES-1:0] value);
@@ -412,8 +412,8 @@ module train_seq #(
                     end
                     S_BAL: if (phase == PH_DECIDE) begin
                         op <= OP_BAL_DECIDE;
-                        op_step <= bal_step;
-                        if (bal_step != '0) begin
+                        op_step <= half_step;
+                        if (half_step != '0) begin
                             index <= index + 1'b1;
                             phase <= PH_SETTLE;
                             count <= settle_words;
@@ -586,7 +586,8 @@ module train_seq #(
                             settled <= 1'b1;
                             if (skewed) failure(CAUSE_SKEW, first_lane(lanes_expected
                                                 & ~lane_start_now), 3'd0, 1'b0);
-                        end else if (settled && wait_words > 16'(marker_words)) begin
+                        end else if (settled
+                                     && wait_words >= 16'(marker_words) + 16'(START_COUNT)) begin
                             enter(S_LINK, '0);
                         end
                         if (wait_words != 16'hffff) wait_words <= wait_words + 1'b1;
@@ -619,6 +620,7 @@ module train_seq #(
     end
 
     assign sweep_lag = 6'(index);
+    assign start_index = 2'(wait_words - 16'(marker_words));
 
     always_comb begin
         beacon_send = 1'b0;
@@ -655,8 +657,10 @@ module train_seq #(
                 tx_mode = TX_TRAIN;
             S_ALIGN: begin
                 tx_mode = TX_DATA;
-                if (wait_words < 16'(marker_words))       data_phase = DATA_MARKER;
-                else if (wait_words == 16'(marker_words)) data_phase = DATA_START;
+                if (wait_words < 16'(marker_words))
+                    data_phase = DATA_MARKER;
+                else if (wait_words < 16'(marker_words) + 16'(START_COUNT))
+                    data_phase = DATA_START;
             end
             S_LINK: tx_mode = TX_DATA;
             default: ;

@@ -20,6 +20,8 @@ TRIMS = ("zq_up", "zq_dn", "ofs_a", "ofs_b", "bal", "dsk")
 KINDS = {"open": 1, "short_mid": 2, "short_vss": 3, "short_vdd": 3}
 CAUSE_RANGE, CAUSE_TIMEOUT, CAUSE_TWO_FAULTY, CAUSE_MAPS, CAUSE_SKEW, CAUSE_FAR_END = 1, 2, 3, 4, 5, 6
 SYMBOL_CYCLES = 8  # a message symbol is 4 words
+MARKER_WORD = 0x06B7
+START_WORD = 0xFA84  # the last start word
 SYNC = (1, 1, 1, 0, 0, 0, 1, 0)
 
 # Bench timing, in 2 GHz cycles
@@ -48,10 +50,26 @@ def fast_corner(params):
     return dataclasses.replace(params, corner="ff_cold", dsk_delay_s=40e-12 + 138e-12 * codes / codes[-1])
 
 
+def moved_balance(params, spec):
+    """The lane figures with the balance null on run bits of one lane, spec["bal_null"] as die,
+    lane and code, moved to that code at the skew and far phase that the spec gives the lane."""
+    die, lane, code = spec["bal_null"]
+    skew = [value for where_die, where_lane, value in spec["skews"] if (where_die, where_lane) == (die, lane)]
+    phase = [value for where_lane, value in spec["phases"] if where_lane == lane]
+    if len(skew) != 1 or len(phase) != 1:
+        raise CheckError(f"the case must give die {die} lane {lane} one skew and one phase")
+    far_phase = UI - phase[0] if die else phase[0]
+    model = LaneModel(params, noise_v=0.0, jitter_s=0.0, skew_s=skew[0])
+    found = expect.bal_crossing(model, BALANCE_DSK, far_phase)
+    return dataclasses.replace(params, echo_base=params.echo_base - (code - found) * params.echo_slope)
+
+
 def load_params(spec):
     source = spec.get("params", "nominal")
     if source == "nominal":
         return nominal_params()
+    if source == "moved_balance":
+        return moved_balance(nominal_params(), spec)
     if source == "ff":
         return fast_corner(nominal_params())
     if source == "lagged":
@@ -183,7 +201,39 @@ def latency_step(case, die, lane, bits, state="DSK"):
     return hook
 
 
-HOOKS = {"offset_drift": offset_drift, "forge_map_bit": forge_map_bit, "latency_step": latency_step}
+def word_errors(case, die, lane, markers):
+    """Puts one wrong bit into the last of `markers` marker words and one into the start word
+    that `die` sends on `lane`, so the far end receives both with an error. The cycles changed
+    are kept in case.word_flips."""
+    state = {"low": None, "markers": 0}
+    flipped = []
+    if case is not None:
+        case.word_flips = flipped
+
+    def hook(link, cycle):
+        if len(flipped) == 2:
+            return
+        first = link.pad + 8 * cycle
+        byte = int(np.packbits(link.tx[die, lane, first:first + 8], bitorder="little")[0])
+        word = None if state["low"] is None else state["low"] | byte << 8
+        state["low"] = byte
+        if link.idle[die, lane, cycle]:
+            return
+        # A word leaves low byte first, so the byte of this cycle is the high byte of a word
+        # that ends here, and its bit 3 (the word's bit 11) is changed
+        if word == MARKER_WORD:
+            state["markers"] += 1
+            if state["markers"] == markers:
+                link.tx[die, lane, first + 3] ^= 1
+                flipped.append(cycle)
+        elif word == START_WORD and state["markers"] >= markers:
+            link.tx[die, lane, first + 3] ^= 1
+            flipped.append(cycle)
+    return hook
+
+
+HOOKS = {"offset_drift": offset_drift, "forge_map_bit": forge_map_bit, "latency_step": latency_step,
+         "word_errors": word_errors}
 
 
 # LISTED MISSES
@@ -657,9 +707,18 @@ def signed_codes(row):
             **{name: row[name] & 63 if row[name] & 64 else -(row[name] & 63) for name in ("ofs_a", "ofs_b")}}
 
 
+def dwell_code(code, ones, bits):
+    """Offset code of a search's last dwell from the code kept. The search's last step of 1 ends
+    on an odd code, and a code of 2 mod 4 is kept only when the end decision took that step back,
+    so the dwell then ran one code away, below the kept code when its ones lean up."""
+    if code % 4 != 2:
+        return code
+    return code - 1 if 2 * ones > bits else code + 1
+
+
 def check_counts(check):
     """Die A halts after its offsets; LANE_COUNT must hold the final dwell's counts, whose
-    ones follow the model's slicer thresholds at the trained codes."""
+    ones follow the model's slicer thresholds at the codes of that dwell."""
     recorded = check.run.recorded
     views = [recorded.get(f"view{view}") for view in range(3)]
     codes, dwell = recorded.get("codes"), recorded.get("dwell", {}).get("ofs")
@@ -679,7 +738,9 @@ def check_counts(check):
         trims = signed_codes(codes[lane])
         mid = model.plan(1, trims["bal"], trims["dsk"], check.case.link.ends[0][lane].far_phase_s).mid
         bits = 8 * dwell
-        for slicer, field, threshold in zip("ab", ("first", "second"), model.thresholds(trims)):
+        dwelt = dict(trims, **{f"ofs_{slicer}": dwell_code(trims[f"ofs_{slicer}"], ones[field], bits)
+                               for slicer, field in zip("ab", ("first", "second"))})
+        for slicer, field, threshold in zip("ab", ("first", "second"), model.thresholds(dwelt)):
             chance = 0.5 * math.erfc((threshold - mid) / (math.sqrt(2) * model.noise_v))
             expected = bits * chance
             spread = 4 * math.sqrt(bits * chance * (1 - chance)) + 1
@@ -787,6 +848,49 @@ def check_written_deskew(check):
             check.expect(f"die {name} lane {lane} keeps dsk {code}", kept == code, f"dsk {kept}")
 
 
+def check_take_back(check):
+    """Die A's lane ends its offset and balance searches on the codes next to nulls that lie
+    between two codes, with the last step taken back where the lean turned there."""
+    spec = check.case.spec
+    die, lane, bal_null = spec["bal_null"]
+    model = check.case.models[die][lane]
+    quiet = LaneModel(check.case.params, noise_v=0.0, jitter_s=0.0, offset_a_mv=1e3 * model.offset_v[0],
+                      offset_b_mv=1e3 * model.offset_v[1], skew_s=model.skew_s)
+    phase = check.case.link.ends[die][lane].far_phase_s
+    name = check.die_name(die)
+    codes = check.case.link.codes[die][lane]
+    wanted = spec["ends"]
+    crossings = {"ofs_a": expect.ofs_crossing(quiet, "a"), "bal": expect.bal_crossing(quiet, BALANCE_DSK, phase)}
+    nulls = {"ofs_a": spec["ofs_a_null"], "bal": bal_null}
+    for field in ("ofs_a", "bal"):
+        check.expect(f"die {name} lane {lane} {field} null at {nulls[field]:.2f}",
+                     abs(crossings[field] - nulls[field]) <= 0.02, f"null at {crossings[field]:.3f}")
+        check.expect(f"die {name} lane {lane} {field} ends on {wanted[field]}", codes[field] == wanted[field],
+                     f"code {codes[field]}")
+        check.figures[f"{field}_null"] = round(crossings[field], 3)
+        check.figures[field] = codes[field]
+    fail = check.registers[die]["FAIL"]
+    check.expect(f"die {name} calibrated without a failure", not fail["valid"]
+                 and check.case.states[die] >= STATES.index("TURN_SEND"),
+                 f"state {STATES[check.case.states[die]]}, FAIL {fail}")
+
+
+def check_word_errors(check):
+    """Every lane aligns to the right word although die B sends its last marker and its start
+    word on one lane with a wrong bit each."""
+    lane = check.case.spec["error_lane"]
+    flipped = check.case.word_flips
+    check.expect(f"die b's last marker and start word on lane {lane} sent with a wrong bit each",
+                 len(flipped) == 2, f"cycles changed {flipped}")
+    check.trained()
+    check.unrepaired()
+    for die in (0, 1):
+        rows = check.registers[die]["LANE_ALIGN"]
+        waiting = [index for index, row in enumerate(rows[:check.case.lanes - 1]) if not row["started"]]
+        check.expect(f"die {check.die_name(die)} every data lane started", not waiting, f"lanes {waiting}")
+    check.prbs_clean()
+
+
 CHECKS = {
     "train": check_train, "phase_step": check_phase_step,
     "healthy": check_healthy, "repaired": check_repaired, "one_sided": check_one_sided,
@@ -796,6 +900,7 @@ CHECKS = {
     "restart": check_restart, "halt": check_halt, "counts": check_counts, "override": check_override,
     "forced_repair": check_forced_repair, "map_mismatch": check_map_mismatch, "skew": check_skew,
     "held_signature": check_held_signature, "written_deskew": check_written_deskew,
+    "take_back": check_take_back, "word_errors": check_word_errors,
 }
 
 
@@ -982,4 +1087,12 @@ def suite():
          "skews": [[0, lane, written_a[lane]] for lane in range(3)] + [[1, lane, written_b[lane]] for lane in range(3)],
          "lane_registers": [["LANE_CODE", lane, {"dsk": code, "tx_idle": 1}] for lane, code in enumerate(written)],
          "registers": {"CTRL": {"start": 1, "auto_start": 1, "skip_dsk": 1}}},
+        # Nulls between two codes: the offset search takes its last step back, the balance
+        # search keeps it. Die A's calibration is all the case needs.
+        {"name": "take_back", "check": "take_back", "seed": 24, "lanes": 3, "stop": "turn",
+         "params": "moved_balance", "bal_null": [0, 1, 8.6], "ofs_a_null": 21.7, "ends": {"ofs_a": 22, "bal": 9},
+         "offsets": [[0, 1, [-1e3 * nominal.threshold(21.7), 1e3 * nominal.threshold(3.2)]]],
+         "skews": [[0, 1, 0.0]], "phases": [[1, 31e-12]]},
+        {"name": "word_errors", "check": "word_errors", "seed": 25, "lanes": 3, "error_lane": 1,
+         "hooks": [{"kind": "word_errors", "args": {"die": 1, "lane": 1, "markers": defaults["MARKER_WORDS"]}}]},
     ]

@@ -23,6 +23,43 @@ def ofs_null(model, slicer):
     return int(codes[np.argmin(np.abs(thresholds))])
 
 
+def ofs_crossing(model, slicer):
+    """Trim code, between two whole codes, at which the slicer's threshold with its own offset
+    crosses 0 V, by linear interpolation of the trim table."""
+    low, high = CODE_RANGES["ofs_a"]
+    index = 0 if slicer == "a" else 1
+    codes = np.arange(low, high + 1)
+    thresholds = np.array([model.thresholds({"bal": 0, "ofs_a": code, "ofs_b": code, "dsk": 0})[index]
+                           for code in codes])
+    return _crossing(codes, thresholds, "the threshold")
+
+
+def bal_crossing(model, dsk, far_phase_s=1e-12):
+    """Balance code, between two whole codes, at which the echo on run bits crosses zero, by
+    linear interpolation between the whole codes either side of bal_null's code."""
+    code, _tried = bal_null(model, dsk, far_phase_s)
+    offset = echo_lag(model, dsk, far_phase_s=far_phase_s)
+    low, high = CODE_RANGES["bal"]
+    codes = np.arange(max(low, code - 1), min(high, code + 1) + 1)
+    echoes = np.array([echo_on_runs(model, int(value), dsk, offset=offset, far_phase_s=far_phase_s)
+                       for value in codes])
+    return _crossing(codes, echoes, "the echo on run bits")
+
+
+def _crossing(codes, values, what):
+    """Where values, taken at codes, first change sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise CheckError(f"{what} needs two or more finite values")
+    for index in range(values.size - 1):
+        first, second = values[index], values[index + 1]
+        if first == 0:
+            return float(codes[index])
+        if (first < 0) != (second < 0):
+            return float(codes[index] + first / (first - second))
+    raise CheckError(f"{what} does not cross zero between codes {codes[0]} and {codes[-1]}")
+
+
 def echo_lag(model, dsk, bits=508, far_phase_s=1e-12):
     """Bits from our bit to the sample that carries its echo: the shift, within one of the
     model's own rounding, at which all bits agree best with the slicer input at the lowest

@@ -2,10 +2,15 @@ import re
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from model.prbs import prbs7
 from tb.apb import REGISTERS, STATES
-from tb.cases import SYMBOL_CYCLES, SYNC, forge_map_bit, latency_step, rtl_defaults
+from tb.cases import (MARKER_WORD, START_WORD, SYMBOL_CYCLES, SYNC, dwell_code, forge_map_bit, latency_step,
+                      load_params, rtl_defaults, suite, word_errors)
+from tb import expect
+from tb.checks import CheckError
+from model.lane import LaneModel
 
 ROOT = Path(__file__).resolve().parent.parent
 LANES = 3
@@ -106,3 +111,62 @@ def test_ctrl_write_mask_keeps_exactly_the_stored_fields():
         if field not in pulses:
             stored |= ((1 << width) - 1) << lsb
     assert mask == stored
+
+
+def words_bits(words):
+    return np.array([(word >> bit) & 1 for word in words for bit in range(16)], dtype=np.uint8)
+
+
+def test_word_errors_change_the_last_marker_and_the_start_word_once():
+    case = type("Case", (), {})()
+    words = [0x1234, 0xABCD] + [MARKER_WORD] * 4 + [0x08CB, 0x1376, START_WORD, START_WORD, 0x5555]
+    wire = Wire(2 * len(words) + 4)
+    sent = words_bits(words)
+    wire.tx[1, 2, wire.pad + 16:wire.pad + 16 + sent.size] = sent
+    wire.idle[1, 2] = False
+    run_hook(word_errors(case, 1, 2, 4), wire, wire.idle.shape[2])
+    changed = np.flatnonzero(wire.tx[1, 2, wire.pad + 16:wire.pad + 16 + sent.size] != sent)
+    # bit 11 of the fourth marker (word 5) and of the first start word 0xFA84 (word 8)
+    assert changed.tolist() == [5 * 16 + 11, 8 * 16 + 11]
+    assert case.word_flips == [1 + 2 * 6, 1 + 2 * 9]
+    assert not wire.tx[0].any() and not wire.tx[1, :2].any()
+
+
+def test_word_errors_leave_a_stream_with_too_few_markers_alone():
+    case = type("Case", (), {})()
+    sent = words_bits([MARKER_WORD] * 3 + [START_WORD])
+    wire = Wire(sent.size // 8 + 2)
+    wire.tx[1, 1, wire.pad:wire.pad + sent.size] = sent
+    wire.idle[1] = False
+    run_hook(word_errors(case, 1, 1, 4), wire, wire.idle.shape[2])
+    assert np.array_equal(wire.tx[1, 1, wire.pad:wire.pad + sent.size], sent) and case.word_flips == []
+
+
+def test_marker_and_last_start_word_are_those_of_the_logic():
+    text = (ROOT / "rtl" / "duplex_pkg.sv").read_text()
+    assert f"MARKER = 16'h{MARKER_WORD:04x};" in text
+    assert re.search(rf"START_WORDS = 48'h{START_WORD:04x}_", text)
+
+
+def test_moved_balance_puts_the_lane_null_where_asked():
+    spec = next(spec for spec in suite() if spec["name"] == "take_back")
+    die, lane, code = spec["bal_null"]
+    model = LaneModel(load_params(spec), noise_v=0.0, jitter_s=0.0, skew_s=spec["skews"][0][2])
+    phase = spec["phases"][0][1]
+    assert die == 0 and expect.bal_crossing(model, 32, phase) == pytest.approx(code, abs=0.01)
+    # Down as well as up from the nominal null near 2
+    spec = dict(spec, bal_null=[0, 1, -5.25])
+    model = LaneModel(load_params(spec), noise_v=0.0, jitter_s=0.0, skew_s=spec["skews"][0][2])
+    assert expect.bal_crossing(model, 32, phase) == pytest.approx(-5.25, abs=0.01)
+
+
+def test_moved_balance_needs_the_lane_skew_and_phase():
+    spec = dict(next(spec for spec in suite() if spec["name"] == "take_back"), skews=[])
+    with pytest.raises(CheckError):
+        load_params(spec)
+
+
+@pytest.mark.parametrize("code, ones, wanted", [(21, 60, 21), (-21, 3, -21), (22, 60, 21), (22, 4, 23),
+                                                (-22, 60, -23), (-22, 4, -21), (2, 33, 1), (-63, 0, -63)])
+def test_dwell_code_follows_the_take_back(code, ones, wanted):
+    assert dwell_code(code, ones, 64) == wanted

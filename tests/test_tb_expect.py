@@ -118,3 +118,37 @@ def test_echo_lag_is_where_our_bits_agree_best(params, skew):
         assert abs(expect.echo_on_runs(model, -32, 32, offset=wrong)) < 0.7 * strong
     # with the right lag the null sits where the nominal lane's does
     assert expect.bal_null(model, 32)[0] == 2
+
+
+@pytest.mark.parametrize("null", [21.7, -21.7, 3.2, 0.4])
+def test_ofs_crossing_finds_the_null_between_codes(params, null):
+    # The trim is 2.34 mV a code; the offset is the threshold at the null, with its sign turned
+    model = LaneModel(params, offset_a_mv=-1e3 * params.threshold(null), offset_b_mv=1e3 * params.threshold(null))
+    assert expect.ofs_crossing(model, "a") == pytest.approx(null, abs=1e-9)
+    assert expect.ofs_crossing(model, "b") == pytest.approx(-null, abs=1e-9)
+
+
+def test_ofs_crossing_beyond_the_trim_fails(params):
+    model = LaneModel(params, offset_a_mv=200.0)
+    with pytest.raises(CheckError):
+        expect.ofs_crossing(model, "a")
+
+
+def test_bal_crossing_lies_between_the_codes_around_the_null(params):
+    model = LaneModel(params, noise_v=0.0, jitter_s=0.0)
+    crossing = expect.bal_crossing(model, 32)
+    # Echo on run bits: +1.85 mV at 1 and -0.07 mV at 2
+    assert crossing == pytest.approx(1.961, abs=0.01)
+
+
+def test_crossing_takes_the_first_change_of_sign_either_way():
+    codes = np.array([4, 5, 6, 7])
+    assert expect._crossing(codes, [3.0, 1.0, -1.0, -3.0], "x") == pytest.approx(5.5)
+    assert expect._crossing(codes, [-1.0, -0.5, 1.5, 3.0], "x") == pytest.approx(5.25)
+    assert expect._crossing(codes, [0.0, 1.0, 2.0, 3.0], "x") == 4.0
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0], [1.0, np.nan, -1.0], [1.0]])
+def test_crossing_without_a_sign_change_or_with_a_gap_fails(values):
+    with pytest.raises(CheckError):
+        expect._crossing(np.arange(len(values)), values, "x")
