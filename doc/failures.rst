@@ -293,10 +293,13 @@ Training logic
   a lane whose offset null lies at +21.7 codes ended on 21 and one whose balance null lies at 8.6
   ended on 8. Both searches now end with a decision at the final code that takes the last step
   back when the lean there points against it, and the case ends on 22 and 9. The step before
-  the last always leaves a code of 2 mod 4, so codes of 0 mod 4 can't be reached (0 and ±4 to
-  ±60 for the offsets, 0, ±4 to ±28 and -32 for the balance). With every decision right the
-  final code still lies within one code of the null, as before, so the worst residual is not
-  smaller, only on the other side for half the nulls.
+  the last always leaves a code of 2 mod 4, so codes of 0 mod 4 can't be reached (0 and 4 to 60
+  either way for the offsets, 0, 4 to 28 either way and -32 for the balance). With every
+  decision right the final code still lies within one code of the null, as before, so the worst
+  residual is not smaller, and half the nulls now end on the other side of it. A balance at -31
+  that still leans down is now out of range. The ``lane_counts`` case then failed on lane 0's
+  slicer B (62 ones of 64 where the model gave 22.1 at the kept code), because the last dwell
+  ran one code below the code the end decision kept. Its check now takes the dwell's own code.
 - Word alignment needed two markers in a row at the right slip and then the exact start word. A
   wrong bit in the last marker unlocked the lane, so the start word counted as a miss and moved
   the slip, and a wrong bit in the start word left the lane waiting. In the ``word_errors``
@@ -304,7 +307,13 @@ Training logic
   word that die B sends on lane 1) die A timed out in ALIGN. A lane now keeps its slip while
   markers outnumber other words there, judges a new slip on the next word by comparing ahead of
   the slipped register, and the dies send three start words, any of which gives the cycle of the
-  last. The case links with no PRBS7 error on any lane.
+  last. The case links with no PRBS7 error on any lane. The ``lane_align`` bench with random
+  bit errors (``tests/cases/lane_align_errors.sv``, the lane against a clean copy of itself, run
+  with 2000 trials) started 2000 of 2000 on the exact word at a bit error rate of 1.6e-3 and
+  1998 of 2000 at 5e-3, none on a wrong word. A scratch copy of that bench with the single start
+  word started 1786 of 2000 at 1.6e-3 on the logic before the change, and the other 214 never.
+  With both changes ``make map`` gives 73,148 cells, 10,480 flops (2,802 with reset) and
+  10,446.9 um2, against 71,898 cells, 10,429 flops (2,802) and 10,332.3 um2 before.
 - Icarus 13 rejects a packed array parameter ("sorry: packed array parameters are not supported
   yet"), so the three start words are one 48-bit parameter.
 
