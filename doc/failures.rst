@@ -290,11 +290,11 @@ Training logic
 - The offset search stepped 32 down to 1 from code 0 and so ended on odd codes only, and the
   balance search, which repeated its last step of 1, on even codes only (the note above that the
   repeat reaches every code was wrong). In the ``take_back`` case on the logic before the change,
-  a lane whose offset null lies at +21.7 codes ended on 21 and one whose balance null lies at 8.6
-  ended on 8. Both searches now end with a decision at the final code that takes the last step
-  back when the lean there points against it, and the case ends on 22 and 9. The step before
-  the last always leaves a code of 2 mod 4, so codes of 0 mod 4 can't be reached (0 and 4 to 60
-  either way for the offsets, 0, 4 to 28 either way and -32 for the balance). With every
+  a lane whose slicer nulls lie at +21.7 and -21.7 codes and whose balance null lies at 8.6 ended
+  on 21, -21 and 8. Both searches now end with a decision at the final code that takes the last
+  step back when the lean there points against it, and the case ends on 22, -22 and 9. The step
+  before the last always leaves a code of 2 mod 4, so codes of 0 mod 4 can't be reached (0 and
+  4 to 60 either way for the offsets, 0, 4 to 28 either way and -32 for the balance). With every
   decision right the final code still lies within one code of the null, as before, so the worst
   residual is not smaller, and half the nulls now end on the other side of it. A balance at -31
   that still leans down is now out of range. The ``lane_counts`` case then failed on lane 0's

@@ -860,9 +860,10 @@ def check_take_back(check):
     name = check.die_name(die)
     codes = check.case.link.codes[die][lane]
     wanted = spec["ends"]
-    crossings = {"ofs_a": expect.ofs_crossing(quiet, "a"), "bal": expect.bal_crossing(quiet, BALANCE_DSK, phase)}
-    nulls = {"ofs_a": spec["ofs_a_null"], "bal": bal_null}
-    for field in ("ofs_a", "bal"):
+    crossings = {"ofs_a": expect.ofs_crossing(quiet, "a"), "ofs_b": expect.ofs_crossing(quiet, "b"),
+                 "bal": expect.bal_crossing(quiet, BALANCE_DSK, phase)}
+    nulls = {"ofs_a": spec["ofs_nulls"][0], "ofs_b": spec["ofs_nulls"][1], "bal": bal_null}
+    for field in ("ofs_a", "ofs_b", "bal"):
         check.expect(f"die {name} lane {lane} {field} null at {nulls[field]:.2f}",
                      abs(crossings[field] - nulls[field]) <= 0.02, f"null at {crossings[field]:.3f}")
         check.expect(f"die {name} lane {lane} {field} ends on {wanted[field]}", codes[field] == wanted[field],
@@ -1087,11 +1088,12 @@ def suite():
          "skews": [[0, lane, written_a[lane]] for lane in range(3)] + [[1, lane, written_b[lane]] for lane in range(3)],
          "lane_registers": [["LANE_CODE", lane, {"dsk": code, "tx_idle": 1}] for lane, code in enumerate(written)],
          "registers": {"CTRL": {"start": 1, "auto_start": 1, "skip_dsk": 1}}},
-        # Nulls between two codes: the offset search takes its last step back, the balance
-        # search keeps it. Die A's calibration is all the case needs.
+        # Nulls between two codes: the offset searches take their last step back, from either
+        # side, and the balance search keeps it. Die A's calibration is all the case needs.
         {"name": "take_back", "check": "take_back", "seed": 24, "lanes": 3, "stop": "turn",
-         "params": "moved_balance", "bal_null": [0, 1, 8.6], "ofs_a_null": 21.7, "ends": {"ofs_a": 22, "bal": 9},
-         "offsets": [[0, 1, [-1e3 * nominal.threshold(21.7), 1e3 * nominal.threshold(3.2)]]],
+         "params": "moved_balance", "bal_null": [0, 1, 8.6], "ofs_nulls": [21.7, -21.7],
+         "ends": {"ofs_a": 22, "ofs_b": -22, "bal": 9},
+         "offsets": [[0, 1, [-1e3 * nominal.threshold(21.7), -1e3 * nominal.threshold(-21.7)]]],
          "skews": [[0, 1, 0.0]], "phases": [[1, 31e-12]]},
         {"name": "word_errors", "check": "word_errors", "seed": 25, "lanes": 3, "error_lane": 1,
          "hooks": [{"kind": "word_errors", "args": {"die": 1, "lane": 1, "markers": defaults["MARKER_WORDS"]}}]},
