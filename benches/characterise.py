@@ -1339,6 +1339,19 @@ def slicer_section(env, result, slicers, run):
         return slicer_thresholds(run([deck])["slicer_nearer"], slicers, THRESHOLD_REACH)
 
 
+def characterise_slicer(env, cpu=None):
+    """char["slicer"] alone, for a bench that checks the model's trim against its own."""
+    cpu = {} if cpu is None else cpu
+
+    def run(decks):
+        results = run_decks(env, decks)
+        cpu.update({name: result.cpu_s for name, result in results.items()})
+        return results
+
+    deck, slicers = slicer_deck(env, "slicer", OFS_PAIRS)
+    return slicer_section(env, run([deck])["slicer"], slicers, run)
+
+
 def deskew_decks(env):
     return [deskew_deck(env, f"deskew{code}", code, stop) for code, stop in DESKEW_STOPS.items()]
 

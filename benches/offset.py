@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import characterise as ch  # noqa: E402
 from benches.train import child_cpu_seconds, own_cpu_seconds  # noqa: E402
+from model import fit, lane  # noqa: E402
 
 # ASAP7 has no mismatch models, so every BSIM-CMG device of the preamp and both slicers
 # gets a threshold shift of its own (delvtrand) drawn from this rule, one seed a copy.
@@ -719,6 +720,99 @@ def reach_results(log, codes, vdd):
     return reach
 
 
+# MODEL TRIM AGAINST THE BENCH
+# The characterisation's slicer deck and the model's fit, run here at the bench's corner, give
+# the model's thresholds by code, and one more deck without mismatch gives the transistors'.
+# Each level is held for a period before its decision, so that a threshold is the one that
+# the slicer shows with its input steady, as in the logic's search and the lane, and not the
+# one after a hold against the trim, which the reach reads.
+
+TRIM_PAIRS = ((32, -32), (-32, 32), (63, -63), (-63, 63))
+
+
+def trim_control(codes, vdd):
+    brackets = reach_brackets(codes)
+    levels = [(low + high) / 2 for low, high in brackets]
+    control = Control(vdd, codes, levels, [1] * REACH_STEPS, prelude="level")
+    for step in range(REACH_STEPS):
+        control.on_decision(*BISECT, masked("level", "(low + high)/2"))
+    start = []
+    for slicer, (low, high) in enumerate(brackets):
+        start += [f"let low[{slicer}] = {low:.6g}", f"let high[{slicer}] = {high:.6g}"]
+    control.finishing += ["let reach = (low + high)/2"]
+    control.echo("reach", "reach")
+    lines = control.program(codes, levels, "trim search finished")
+    first = lines.index("let last = length(time) - 1")
+    return lines[:first] + start + lines[first:]
+
+
+def trim_deck(env):
+    copies = [Copy("rx_preamp", "rx_slicer", "rx_slicer") for _ in TRIM_PAIRS]
+    codes = [code for pair in TRIM_PAIRS for code in pair]
+    levels = [(low + high) / 2 for low, high in reach_brackets(codes)]
+    lines = deck_lines(env, "trim by code without mismatch", copies, [], codes, levels,
+                       [1] * REACH_STEPS, prelude=True)
+    lines += [line for line in trim_control(codes, env["vdd"]) if line]
+    deck = ch.Deck("offset_trim", "\n".join(lines) + "\n", "control",
+                   markers=("trim search finished",))
+    return deck, codes
+
+
+def at_slicer_input(levels, log, codes):
+    """Thresholds at the slicer input: each searched level plus its copy's preamp output
+    offset at rest, as the characterisation gives them."""
+    copies = len(codes) // 2
+    rest = ch.log_figures(log, [f"rest_{copy}" for copy in range(copies)])
+    return {(side, code): levels[(side, code)] + rest[f"rest_{slicer // 2}"]
+            for slicer, (side, code) in enumerate(zip("ab" * copies, codes))}
+
+
+def model_trim(section, keys):
+    """The model's threshold at each (slicer, code), from char["slicer"] through its fit."""
+    codes, table_a, table_b = fit.slicer_tables(section)
+    return {(side, code): lane.trim_threshold(code, codes, table_b if side == "b"
+                                              and table_b is not None else table_a)
+            for side, code in keys}
+
+
+def trim_figures(bench, model):
+    """Largest difference of the model's thresholds from the bench's, in percent of the
+    bench's, over every (slicer, code) of the bench."""
+    if not bench:
+        raise OffsetError("the bench has no trim thresholds")
+    figures = {}
+    worst = None
+    for (side, code), value in sorted(bench.items(), key=lambda item: (item[0][0], -item[0][1])):
+        if code == 0 or (value > 0) != (code > 0):
+            raise OffsetError(f"slicer {side.upper()} at ofs {code} reads "
+                              f"{value * 1e3:.1f} mV on the bench")
+        if (side, code) not in model:
+            raise OffsetError(f"the model has no threshold for slicer {side.upper()} "
+                              f"at ofs {code}")
+        error = abs(model[(side, code)] - value) / abs(value) * 100
+        tag = f"{side}_{'p' if code > 0 else 'm'}{abs(code)}"
+        figures[f"trim_bench_{tag}_mv"] = value * 1e3
+        figures[f"trim_model_{tag}_mv"] = model[(side, code)] * 1e3
+        if worst is None or error > worst[0]:
+            worst = (error, side, code)
+    figures["trim_error_pct"] = worst[0]
+    figures["trim_worst_b"] = int(worst[1] == "b")
+    figures["trim_worst_code"] = worst[2]
+    return figures
+
+
+def trim_check(env):
+    deck, codes = trim_deck(env)
+    result = ch.run_decks(env, [deck])[deck.name]
+    bench = at_slicer_input(reach_results(result.log, codes, env["vdd"]), result.log, codes)
+    cpu = {}
+    section = ch.characterise_slicer(env, cpu)
+    figures = trim_figures(bench, model_trim(section, bench))
+    figures["cpu_s_trim_bench"] = result.cpu_s
+    figures["cpu_s_trim_characterise"] = sum(cpu.values())
+    return figures
+
+
 # BENCH
 
 def search_deck(env, subckts, seeds):
@@ -763,6 +857,7 @@ def offset_bench(env, seeds=None):
     result = ch.run_decks(env, [deck])[deck.name]
     reach = reach_results(result.log, codes, env["vdd"])
     reach_cpu = result.cpu_s
+    trim = trim_check(env)
 
     figures = offset_figures([item["raw"] for item in results[0::2]],
                              [item["raw"] for item in results[1::2]],
@@ -770,6 +865,7 @@ def offset_bench(env, seeds=None):
                              [item["residual"] for item in results[0::2]],
                              [item["residual"] for item in results[1::2]])
     figures.update(reach_figures(reach))
+    figures.update(trim)
     figures["reach_sigmas"] = figures["reach_min_mv"] / figures["raw_sigma_mv"]
     figures["railed"] = sum(item["railed"] for item in results)
     worst = figures.pop("residual_worst_index")

@@ -156,6 +156,20 @@ def _late(name, pulse, step, limit):
                          "the bits or launch are late")
 
 
+def slicer_tables(slicer):
+    """ofs codes with slicer A's and B's thresholds (V at the slicer input) from char["slicer"].
+    B's table is None where the section has only the shared curve."""
+    codes, threshold = _table("slicer", slicer["codes"], slicer["threshold_v"])
+    threshold_b = None
+    if "a_v" in slicer or "b_v" in slicer:
+        _, threshold = _table("slicer a", slicer["codes"], slicer.get("a_v"))
+        _, threshold_b = _table("slicer b", slicer["codes"], slicer.get("b_v"))
+    for table in (threshold, threshold_b):
+        if table is not None and (codes.size < 2 or np.polyfit(codes, table, 1)[0] <= 0):
+            raise ModelError("slicer threshold falls with ofs code; its sign bit is swapped")
+    return codes, threshold, threshold_b
+
+
 def params_from_characterisation(char, taps=16, step=STEP, peak_limit_s=2 * UI, fallback=None, max_residual=0.3):
     """Params from the block runs at one corner (SI units throughout).
 
@@ -336,17 +350,8 @@ def params_from_characterisation(char, taps=16, step=STEP, peak_limit_s=2 * UI, 
     else:
         taken.append("deskew")
     if "slicer" in char:
-        slicer = char["slicer"]
-        codes, threshold = _table("slicer", slicer["codes"], slicer["threshold_v"])
-        threshold_b = None
-        if "a_v" in slicer or "b_v" in slicer:
-            _, threshold = _table("slicer a", slicer["codes"], slicer.get("a_v"))
-            _, threshold_b = _table("slicer b", slicer["codes"], slicer.get("b_v"))
-        for table in (threshold, threshold_b):
-            if table is not None and (codes.size < 2 or np.polyfit(codes, table, 1)[0] <= 0):
-                raise ModelError("slicer threshold falls with ofs code; its sign bit is swapped")
-        fields["ofs_codes"], fields["ofs_threshold_v"] = codes, threshold
-        fields["ofs_threshold_b_v"] = threshold_b
+        fields["ofs_codes"], fields["ofs_threshold_v"], fields["ofs_threshold_b_v"] = \
+            slicer_tables(char["slicer"])
     else:
         taken.append("slicer")
 

@@ -123,6 +123,12 @@ def _interp_extended(x, xp, fp):
     return value
 
 
+def trim_threshold(ofs, codes, thresholds):
+    """Slicer threshold (V) at an ofs code, straight between the characterised codes."""
+    check_code("ofs_a", ofs)
+    return float(_interp_extended(ofs, np.asarray(codes, dtype=float), np.asarray(thresholds, dtype=float)))
+
+
 # PARAMETERS
 
 @dataclass
@@ -269,7 +275,7 @@ class LaneParams:
         table = self.ofs_threshold_v
         if slicer == "b" and self.ofs_threshold_b_v is not None:
             table = self.ofs_threshold_b_v
-        return float(_interp_extended(ofs, self.ofs_codes, table))
+        return trim_threshold(ofs, self.ofs_codes, table)
 
     def impedance(self, half, code):
         if half not in HALVES:

@@ -1,0 +1,172 @@
+import pytest
+
+from benches import characterise as ch
+from benches import offset
+from model.lane import ModelError
+
+VDD = 0.7
+CODES = [code for pair in offset.TRIM_PAIRS for code in pair]
+# slicer thresholds at the slicer input (V), close to the bench's own at tt
+TRUE = {("a", 32): 0.1206, ("b", -32): -0.1114, ("a", -32): -0.1194, ("b", 32): 0.1126,
+        ("a", 63): 0.3046, ("b", -63): -0.2874, ("a", -63): -0.3074, ("b", 63): 0.2846}
+REST = 0.0006
+
+
+def bisection_log(thresholds, codes, rest, brackets, steps, final="reach", prelude=True):
+    """The log of a control deck whose slicers flip at the given levels (V of the series
+    sources), each searched by bisection inside its bracket."""
+    lines = [f"rest_{copy} = {rest[copy]}" for copy in range(len(codes) // 2)]
+    stops = offset.decision_times([1] * steps, prelude=prelude)
+    lines += [f"k_{stop} = 0.001" for stop in range(len(stops))]
+    for slicer, (code, (low, high)) in enumerate(zip(codes, brackets)):
+        for step in range(steps):
+            level = (low + high) / 2
+            reads_one = level > thresholds[slicer]
+            lines += [f"d_{step}_{slicer} = {VDD if reads_one else 0.0}",
+                      f"x_{step}_{slicer} = {level}", f"c_{step}_{slicer} = {code}"]
+            low, high = (low, level) if reads_one else (level, high)
+        lines.append(f"{final}_{slicer} = {(low + high) / 2}")
+    return "\n".join(lines) + "\n"
+
+
+def bench_log(true=TRUE, rest=REST):
+    levels = [true[("ab"[slicer % 2], code)] - rest for slicer, code in enumerate(CODES)]
+    return bisection_log(levels, CODES, [rest] * (len(CODES) // 2),
+                         offset.reach_brackets(CODES), offset.REACH_STEPS)
+
+
+def section(table_a, table_b):
+    codes = sorted(table_a)
+    return {"codes": codes, "threshold_v": [(table_a[code] + table_b[code]) / 2 for code in codes],
+            "a_v": [table_a[code] for code in codes], "b_v": [table_b[code] for code in codes]}
+
+
+def true_section(scale=1.0):
+    table_a = {0: 0.0001, **{code: scale * TRUE[("a", code)] for code in (32, -32, 63, -63)}}
+    table_b = {0: -0.0001, **{code: scale * TRUE[("b", code)] for code in (32, -32, 63, -63)}}
+    return section(table_a, table_b)
+
+
+# BENCH THRESHOLDS FROM THE LOG
+
+def test_bench_thresholds_known_answer():
+    log = bench_log()
+    bench = offset.at_slicer_input(offset.reach_results(log, CODES, VDD), log, CODES)
+    resolution = offset.REACH_RANGE * 2.0 ** -offset.REACH_STEPS
+    assert sorted(bench) == sorted(TRUE)
+    for key, value in TRUE.items():
+        assert bench[key] == pytest.approx(value, abs=0.51 * resolution)
+
+
+def test_bench_thresholds_add_each_copys_own_rest():
+    log = bench_log().replace("rest_1 = 0.0006", "rest_1 = 0.0206")
+    bench = offset.at_slicer_input(offset.reach_results(log, CODES, VDD), log, CODES)
+    assert bench[("a", -32)] - bench[("a", 32)] == pytest.approx(
+        TRUE[("a", -32)] - TRUE[("a", 32)] + 0.02, abs=offset.REACH_RANGE / 2 ** offset.REACH_STEPS)
+
+
+@pytest.mark.parametrize("name", ["rest_2", "reach_5", "d_3_6"])
+def test_a_bench_log_without_a_figure_fails(name):
+    kept = [row for row in bench_log().splitlines() if not row.startswith(name + " =")]
+    log = "\n".join(kept) + "\n"
+    with pytest.raises(ch.CharacteriseError):
+        offset.at_slicer_input(offset.reach_results(log, CODES, VDD), log, CODES)
+
+
+def test_a_garbled_bench_figure_fails():
+    log = bench_log().replace("rest_0 = 0.0006", "rest_0 = banana")
+    with pytest.raises(ch.CharacteriseError):
+        offset.at_slicer_input({}, log, CODES)
+
+
+# MODEL AGAINST BENCH
+
+def test_a_model_equal_to_the_bench_reads_zero():
+    figures = offset.trim_figures(TRUE, offset.model_trim(true_section(), TRUE))
+    assert figures["trim_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["trim_model_b_m63_mv"] == pytest.approx(-287.4)
+    assert figures["trim_bench_a_p32_mv"] == pytest.approx(120.6)
+
+
+def test_known_error_in_percent():
+    model = dict(TRUE)
+    model[("b", 32)] = TRUE[("b", 32)] * 1.07
+    figures = offset.trim_figures(TRUE, model)
+    assert figures["trim_error_pct"] == pytest.approx(7.0)
+    assert (figures["trim_worst_b"], figures["trim_worst_code"]) == (1, 32)
+
+
+def test_a_model_trim_half_as_strong_is_caught():
+    figures = offset.trim_figures(TRUE, offset.model_trim(true_section(0.5), TRUE))
+    assert figures["trim_error_pct"] == pytest.approx(50.0, abs=1.0)
+
+
+def test_a_model_trim_twice_as_strong_is_caught():
+    figures = offset.trim_figures(TRUE, offset.model_trim(true_section(2.0), TRUE))
+    assert figures["trim_error_pct"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_a_swapped_sign_in_the_model_is_caught():
+    model = dict(TRUE)
+    model[("a", -63)] = -TRUE[("a", -63)]
+    assert offset.trim_figures(TRUE, model)["trim_error_pct"] == pytest.approx(200.0)
+
+
+def test_a_swapped_sign_bit_in_the_characterisation_fails():
+    table_a = {0: 0.0, 32: -0.12, -32: 0.12, 63: -0.30, -63: 0.30}
+    with pytest.raises(ModelError, match="sign bit"):
+        offset.model_trim(section(table_a, table_a), TRUE)
+
+
+def test_a_bench_threshold_of_the_wrong_sign_fails():
+    bench = dict(TRUE)
+    bench[("b", 32)] = -0.004
+    with pytest.raises(offset.OffsetError, match="ofs 32"):
+        offset.trim_figures(bench, TRUE)
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_the_worst_is_found_in_either_order(first):
+    keys = [("a", 32), ("b", -63)]
+    errors = [1.03, 1.09]
+    bench = {keys[index]: TRUE[keys[index]] for index in (first, 1 - first)}
+    model = {key: TRUE[key] * error for key, error in zip(keys, errors)}
+    figures = offset.trim_figures(bench, model)
+    assert figures["trim_error_pct"] == pytest.approx(9.0)
+    assert (figures["trim_worst_b"], figures["trim_worst_code"]) == (1, -63)
+
+
+def test_a_code_missing_from_the_model_fails():
+    model = dict(TRUE)
+    del model[("b", -32)]
+    with pytest.raises(offset.OffsetError, match="no threshold"):
+        offset.trim_figures(TRUE, model)
+
+
+def test_an_empty_bench_fails():
+    with pytest.raises(offset.OffsetError):
+        offset.trim_figures({}, TRUE)
+
+
+def test_the_model_interpolates_between_its_codes():
+    table = {0: 0.0, 32: 0.114, 63: 0.299, -32: -0.114, -63: -0.299}
+    model = offset.model_trim(section(table, table), [("a", 48), ("b", 16)])
+    assert model[("a", 48)] == pytest.approx(0.114 + 16 / 31 * 0.185)
+    assert model[("b", 16)] == pytest.approx(0.057)
+
+
+# BENCH DECK
+
+def test_the_trim_deck_settles_each_level_for_a_period(tmp_path):
+    env = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    deck, codes = offset.trim_deck(env)
+    assert codes == CODES
+    text = deck.text
+    assert "delvtrand" not in text and "hold" not in text
+    stops = [line for line in text.splitlines() if line.startswith("stop when time")]
+    assert len(stops) == len(offset.decision_times([1] * offset.REACH_STEPS, prelude=True))
+    assert text.count("xpreamp") == len(offset.TRIM_PAIRS)
+    assert f"let high[0] = {offset.REACH_RANGE:.6g}" in text
+    assert f"let low[1] = {-offset.REACH_RANGE:.6g}" in text
+    assert deck.markers == ("trim search finished",)
+    assert text.rstrip().endswith(".end")
