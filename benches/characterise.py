@@ -62,12 +62,11 @@ DESKEW_STOPS = {0: 0.5e-9, 32: 0.63e-9, 63: 0.78e-9}
 # A code whose path outlasts its run is run once more, this much longer. The slow corners
 # need it at the top codes (600 ps at code 63 at ss_hot), and the typical corner saves the time.
 DESKEW_LONGER = 1.6
-# Slicer pairs on one clock buffer: (slicer A's code, slicer B's code)
-OFS_PAIRS = ((0, 0), (63, -63))
-THRESHOLD_STEPS = 9
-# A search that ends at the small end of its range is run again with that end this much
-# closer to zero, because slicer B's trim at ss_hot falls short of 0.5 mV a code.
-THRESHOLD_REACH = 8
+# Slicer pairs behind one preamp and one clock buffer: (slicer A's code, slicer B's code).
+# The trim is binary and bends at bit 5, so the model is straight between 0, bit 5 alone and
+# the whole trim. The other sign is the mirror image, which the offset bench checks.
+OFS_PAIRS = ((0, 0), (32, -32), (63, -63))
+THRESHOLD_STEPS = 7
 
 
 class CharacteriseError(RuntimeError):
@@ -996,156 +995,112 @@ def deskew_table(env, results):
 
 
 # SLICER THRESHOLD
+# The slicers sit behind a preamp at rest, as in the lane and the offset bench, because the
+# kickback into the preamp's outputs adds to the trim: driven by 2.5 kOhm resistors the trim
+# read half of what it reaches behind the preamp. The offset bench's deck parts are used
+# without mismatch. Every decision follows one clock period with the slicer's input at rest,
+# as the logic's offset search decides, because the slicers remember their last decision
+# near the threshold and a bisection would otherwise read its own path.
 
-SLICER_EDGE = 20e-12
-# B's clock rises near 140 ps at ss_hot. Reading both latches a whole half period after
-# that gives B the time it has in the lane, and no more.
-SLICER_READ = 215e-12
+SLICER_RANGE_PER_CODE = 9e-3
+SLICER_ZERO_RANGE = 0.05
+# A code's range starts this far on the other side of zero, so that a weak trim still lies inside
+SLICER_BELOW_ZERO = 0.02
 
 
 class SearchEnd(CharacteriseError):
     pass
 
 
-def threshold_bracket(code, reach=1):
-    """Search range of the slicer threshold at an offset code. A reach above 1 brings the
-    end nearer zero that many times closer to it."""
+def threshold_bracket(code):
+    """Search range (V at the slicer input) of the slicer threshold at an offset code."""
     if code == 0:
-        return -0.05, 0.05
-    low, high = 0.5e-3 * abs(code) / reach, 7e-3 * abs(code)
-    return (low, high) if code > 0 else (-high, -low)
+        return -SLICER_ZERO_RANGE, SLICER_ZERO_RANGE
+    high = SLICER_RANGE_PER_CODE * abs(code)
+    return (-SLICER_BELOW_ZERO, high) if code > 0 else (-high, SLICER_BELOW_ZERO)
 
 
-def slicer_deck(env, name, pairs, reach=1):
-    """Slicers in pairs on one clock buffer, as in the lane: A on clk and B on clkb.
+def slicer_deck(env, name, pairs):
+    """One copy a pair (slicer A's code, slicer B's code): a preamp at rest through the
+    hybrid's idle impedances, A on clk and B on clkb of its own clock buffer, each slicer's
+    level set by a series source pair at its inputs. One transient with a stop before
+    every period, THRESHOLD_STEPS bisections of every slicer at once, each probe after a
+    period at rest."""
+    from benches import offset
 
-    Each short run starts with ckd low, so A precharges while B evaluates at the
-    operating point. The bench clock rises at SLICER_EDGE (A evaluates about 50 ps
-    later) and falls half a period after it (B evaluates after a whole precharge).
-    Both latches hold their decisions until SLICER_READ."""
-    vdd = env["vdd"]
-    ramp = BENCH_EDGE / 0.6
-    fall = SLICER_EDGE + PERIOD_8G / 2
-    clock = [(0.0, 0.0), (SLICER_EDGE - ramp / 2, 0.0), (SLICER_EDGE + ramp / 2, vdd),
-             (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
-    lines = _deck_head(env, "slicer threshold against offset code", channel=False)
-    lines += [
-        "",
-        "* PREAMP AT REST, FOR THE COMMON MODE",
-        "vline line 0 {vdd/2}",
-        "xpreamp line line cm_p cm_n vdd 0 rx_preamp",
-        "",
-        "* BENCH CLOCK",
-        *_bench_input("clock", "clock_in", clock, vdd),
-    ]
-    slicers = []
-    for pair, codes in enumerate(pairs):
-        lines += [
-            "",
-            f"* CLOCK BUFFER {pair}",
-            f"xckd{pair} 0 vdd_bench clock_in ckd_b{pair} INVx2_ASAP7_75t_R",
-            f"xckdb{pair} 0 vdd_bench ckd_b{pair} ckd{pair} INVx4_ASAP7_75t_R",
-            f"cw_ckd{pair} ckd{pair} 0 {{3f*cap_scale}}",
-            f"xbuf{pair} ckd{pair} clk{pair} clkb{pair} vdd 0 clk_buf",
-            f"cw_clk{pair} clk{pair} 0 {{3f*cap_scale}}",
-            f"cw_clkb{pair} clkb{pair} 0 {{3f*cap_scale}}",
-        ]
-        for side, code, clock_node in (("a", codes[0], f"clk{pair}"),
-                                       ("b", codes[1], f"clkb{pair}")):
-            index = len(slicers)
-            slicers.append((side, code))
-            pins = " ".join(ofs_pins(code))
-            lines += [
-                f"* SLICER {side.upper()}, OFS {code}",
-                f"vp{index} p_src{index} 0 dc 0.5",
-                f"vn{index} n_src{index} 0 dc 0.5",
-                # The preamp's load resistors are the source impedance
-                f"rp{index} p_src{index} inp{index} {{2.5k*res_scale}}",
-                f"rn{index} n_src{index} inn{index} {{2.5k*res_scale}}",
-                f"cwp{index} inp{index} 0 {{1f*cap_scale*rx_wire_scale}}",
-                f"cwn{index} inn{index} 0 {{1f*cap_scale*rx_wire_scale}}",
-                f"xslicer{index} inp{index} inn{index} {clock_node} {pins} q{index} vdd 0 "
-                "rx_slicer",
-                f"cq{index} q{index} 0 {{1f*cap_scale}}",
-            ]
-    count = len(slicers)
-    brackets = [threshold_bracket(code, reach) for _, code in slicers]
-    lines += [
-        "",
-        ".options rshunt=1e10 gminsteps=0",
-        "",
-        ".control",
-        "set noaskquit",
-        "op",
-        "let common_mode = (v(cm_p) + v(cm_n))/2",
-        "let half = v(vdd)/2",
-        'set common = "$&common_mode"',
-        'set halfway = "$&half"',
-        'echo "common_mode = $&common_mode"',
-        # Loop variables live in the const plot, because every run makes a new plot.
-        # Comparisons use lt and gt, because the control language takes > in a let
-        # as redirection.
-        "setplot const",
-        f"let low = vector({count})",
-        f"let high = vector({count})",
-    ]
-    for index, (low, high) in enumerate(brackets):
-        lines += [f"let low[{index}] = {low:.6g}", f"let high[{index}] = {high:.6g}"]
-    lines += [
-        "let middle = (low + high)/2",
-        "let step = 0",
-        f"while step lt {THRESHOLD_STEPS}",
-    ]
-    for index in range(count):
-        lines += [
-            f"  let level = $common + middle[{index}]/2",
-            f"  alter vp{index} dc = $&level",
-            f"  let level = $common - middle[{index}]/2",
-            f"  alter vn{index} dc = $&level",
-        ]
-    lines += [f"  tran 1p {SLICER_READ + 5e-12:.4g} 0 2p"]
-    for index in range(count):
-        # A failed measure would keep the last value, so each decision starts unset
-        lines += [f"  set decision{index} = none",
-                  f"  meas tran at{index} find v(q{index}) at={SLICER_READ:.4g}",
-                  f'  set decision{index} = "$&at{index}"']
-    lines += ["  setplot const", "  destroy all"]
-    for index in range(count):
-        lines += [
-            f"  if $decision{index} gt $halfway",
-            f"    let high[{index}] = middle[{index}]",
-            "  else",
-            f"    let low[{index}] = middle[{index}]",
-            "  end",
-        ]
-    lines += ["  let middle = (low + high)/2", "  let step = step + 1", "end"]
-    for index in range(count):
-        lines += [f"let threshold{index} = middle[{index}]",
-                  f'echo "threshold{index} = $&threshold{index}"']
-    lines += ['echo "slicer search finished"', ".endc", ".end"]
+    codes = [code for pair in pairs for code in pair]
+    copies = [offset.Copy("rx_preamp", "rx_slicer", "rx_slicer") for _ in pairs]
+    brackets = [threshold_bracket(code) for code in codes]
+    levels = [(low + high) / 2 for low, high in brackets]
+    periods = [1] * THRESHOLD_STEPS
+    lines = offset.deck_lines(env, "slicer threshold against offset code", copies, [], codes,
+                              [0.0] * len(codes), periods, prelude=True)
+    control = offset.Control(env["vdd"], codes, levels, periods, prelude="at_rest")
+    for _ in periods:
+        control.on_decision(*offset.BISECT, offset.masked("level", "(low + high)/2"))
+    control.finishing += ["let threshold = (low + high)/2",
+                          "let value = (v(outp0)[0] + v(outn0)[0])/2",
+                          'echo "common_mode = $&value"']
+    control.echo("threshold", "threshold")
+    program = control.program(codes, levels, "slicer search finished")
+    start = [f"let at_rest = 0*vector({len(codes)})"]
+    for slicer, (low, high) in enumerate(brackets):
+        start += [f"let low[{slicer}] = {low:.6g}", f"let high[{slicer}] = {high:.6g}"]
+    first = program.index("let last = length(time) - 1")
+    lines += [line for line in program[:first] + start + program[first:] if line]
     deck = Deck(name, "\n".join(lines) + "\n", "control", markers=("slicer search finished",))
-    return deck, slicers
+    return deck, [(side, code) for side, code in zip("ab" * len(pairs), codes)]
 
 
-def slicer_thresholds(result, slicers, reach=1):
+def slicer_thresholds(result, slicers, vdd):
     """Thresholds of each slicer by code, from the search's log.
 
-    The trim's two halves are mirror copies on outn and outp, so a code of the other
-    sign is taken as the mirror image about the slicer's threshold at code 0. The shared
-    curve is the mean of the two slicers. A search that ended at its range raises SearchEnd."""
-    names = [f"threshold{index}" for index in range(len(slicers))] + ["common_mode"]
+    Each search is replayed from the decisions in the log and must end where the deck says.
+    A threshold is the searched level plus its preamp's output offset at rest, so that it is
+    the slicer input (rx_p - rx_n) where the slicer flips. A code measured on one sign only
+    is taken as the mirror image about the slicer's threshold at code 0. The shared curve
+    is the mean of the two slicers. A search that ended at its range raises SearchEnd."""
+    from benches import offset
+
+    if len(slicers) % 2 or [side for side, _ in slicers] != list("ab" * (len(slicers) // 2)):
+        raise CharacteriseError("the slicers come in pairs, A then B, one preamp a pair")
+    count = len(slicers)
+    stops = len(offset.decision_times([1] * THRESHOLD_STEPS, prelude=True))
+    names = {"common_mode"} | {f"k_{stop}" for stop in range(stops)}
+    names |= {f"rest_{copy}" for copy in range(count // 2)}
+    for slicer in range(count):
+        names |= {f"threshold_{slicer}"}
+        names |= {f"{name}_{step}_{slicer}" for step in range(THRESHOLD_STEPS) for name in "xcd"}
     figures = log_figures(result.log, names)
     sides = {"a": {}, "b": {}}
-    for index, (side, code) in enumerate(slicers):
-        value = figures[f"threshold{index}"]
-        low, high = threshold_bracket(code, reach)
-        resolution = (high - low) * 2.0 ** -THRESHOLD_STEPS
-        if value - low < 2 * resolution or high - value < 2 * resolution:
-            raise SearchEnd(f"slicer {side.upper()} at ofs {code} ran to the end of "
-                            f"its search ({value * 1e3:.2f} mV)")
-        if code in sides[side]:
-            raise CharacteriseError(f"slicer {side.upper()} has ofs {code} twice")
-        sides[side][code] = value
+    try:
+        offset.clock_checks(figures, stops, vdd)
+        for slicer, (side, code) in enumerate(slicers):
+            low, high = threshold_bracket(code)
+            resolution = (high - low) * 2.0 ** -THRESHOLD_STEPS
+            taken = iter(offset.decisions(figures, slicer, THRESHOLD_STEPS, vdd))
+
+            # the log prints six digits, so levels agree to a thousandth of a step
+            def replay(level):
+                decision = next(taken)
+                if abs(decision.level - level) > 1e-3 * resolution or decision.code != code:
+                    raise CharacteriseError(
+                        f"slicer {slicer} decided at {decision.level * 1e3:.4f} mV and code "
+                        f"{decision.code}, the search asks for {level * 1e3:.4f} mV and {code}")
+                return decision.reads_one
+
+            value = offset.bisect_threshold(replay, low, high, THRESHOLD_STEPS)
+            if abs(figures[f"threshold_{slicer}"] - value) > 1e-3 * resolution:
+                raise CharacteriseError(f"slicer {slicer}: the deck's threshold differs from "
+                                        "the replayed search")
+            if value - low < resolution or high - value < resolution:
+                raise SearchEnd(f"slicer {side.upper()} at ofs {code} ran to the end of "
+                                f"its search ({value * 1e3:.2f} mV)")
+            if code in sides[side]:
+                raise CharacteriseError(f"slicer {side.upper()} has ofs {code} twice")
+            sides[side][code] = value + figures[f"rest_{slicer // 2}"]
+    except offset.OffsetError as error:
+        raise CharacteriseError(str(error)) from None
     for side, table in sides.items():
         if 0 not in table:
             raise CharacteriseError(f"slicer {side.upper()} lacks ofs 0")
@@ -1331,12 +1286,8 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
 
 
 def slicer_section(env, result, slicers, run):
-    """char["slicer"] from the search, run again nearer zero if it ended at its range."""
-    try:
-        return slicer_thresholds(result, slicers)
-    except SearchEnd:
-        deck, slicers = slicer_deck(env, "slicer_nearer", OFS_PAIRS, THRESHOLD_REACH)
-        return slicer_thresholds(run([deck])["slicer_nearer"], slicers, THRESHOLD_REACH)
+    """char["slicer"] from the search. run is kept for the other sections' form."""
+    return slicer_thresholds(result, slicers, env["vdd"])
 
 
 def characterise_slicer(env, cpu=None):

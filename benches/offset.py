@@ -723,9 +723,9 @@ def reach_results(log, codes, vdd):
 # MODEL TRIM AGAINST THE BENCH
 # The characterisation's slicer deck and the model's fit, run here at the bench's corner, give
 # the model's thresholds by code, and one more deck without mismatch gives the transistors'.
-# Each level is held for a period before its decision, so that a threshold is the one that
-# the slicer shows with its input steady, as in the logic's search and the lane, and not the
-# one after a hold against the trim, which the reach reads.
+# Every decision follows a period with the slicer's input at rest, as in the logic's search.
+# The slicers remember their last decision near the threshold, so a bisection without it
+# reads its own path, and the reach's hold against the trim reads the smaller reach.
 
 TRIM_PAIRS = ((32, -32), (-32, 32), (63, -63), (-63, 63))
 
@@ -733,10 +733,10 @@ TRIM_PAIRS = ((32, -32), (-32, 32), (63, -63), (-63, 63))
 def trim_control(codes, vdd):
     brackets = reach_brackets(codes)
     levels = [(low + high) / 2 for low, high in brackets]
-    control = Control(vdd, codes, levels, [1] * REACH_STEPS, prelude="level")
+    control = Control(vdd, codes, levels, [1] * REACH_STEPS, prelude="at_rest")
     for step in range(REACH_STEPS):
         control.on_decision(*BISECT, masked("level", "(low + high)/2"))
-    start = []
+    start = [f"let at_rest = 0*vector({len(codes)})"]
     for slicer, (low, high) in enumerate(brackets):
         start += [f"let low[{slicer}] = {low:.6g}", f"let high[{slicer}] = {high:.6g}"]
     control.finishing += ["let reach = (low + high)/2"]
@@ -749,9 +749,8 @@ def trim_control(codes, vdd):
 def trim_deck(env):
     copies = [Copy("rx_preamp", "rx_slicer", "rx_slicer") for _ in TRIM_PAIRS]
     codes = [code for pair in TRIM_PAIRS for code in pair]
-    levels = [(low + high) / 2 for low, high in reach_brackets(codes)]
-    lines = deck_lines(env, "trim by code without mismatch", copies, [], codes, levels,
-                       [1] * REACH_STEPS, prelude=True)
+    lines = deck_lines(env, "trim by code without mismatch", copies, [], codes,
+                       [0.0] * len(codes), [1] * REACH_STEPS, prelude=True)
     lines += [line for line in trim_control(codes, env["vdd"]) if line]
     deck = ch.Deck("offset_trim", "\n".join(lines) + "\n", "control",
                    markers=("trim search finished",))

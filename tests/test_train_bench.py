@@ -156,27 +156,6 @@ def test_hybrid_deck_inconsistent_spec_fails(spec):
 
 # SLICER AND CLOCK PATH DECKS
 
-def test_slicer_deck_puts_a_on_clk_and_b_on_clkb():
-    deck, slicers = ch.slicer_deck(ENV, "slicer", ((0, 0), (63, -63)))
-    assert slicers == [("a", 0), ("b", 0), ("a", 63), ("b", -63)]
-    text = deck.text
-    assert f"xslicer2 inp2 inn2 clk1 {' '.join(ch.ofs_pins(63))} q2 vdd 0 rx_slicer" in text
-    assert f"xslicer3 inp3 inn3 clkb1 {' '.join(ch.ofs_pins(-63))} q3 vdd 0 rx_slicer" in text
-    assert "xbuf1 ckd1 clk1 clkb1 vdd 0 clk_buf" in text
-    assert f"while step lt {ch.THRESHOLD_STEPS}" in text
-    low, high = ch.threshold_bracket(-63)
-    assert f"let low[3] = {low:.6g}" in text and f"let high[3] = {high:.6g}" in text
-    assert text.rstrip().endswith(".end")
-    assert deck.markers == ("slicer search finished",)
-
-
-def test_threshold_brackets_hold_the_sign_of_the_code():
-    assert ch.threshold_bracket(0) == (-0.05, 0.05)
-    low, high = ch.threshold_bracket(63)
-    assert 0 < low < 0.15 and high > 0.4
-    assert ch.threshold_bracket(-63) == (-high, -low)
-
-
 def test_deskew_deck_sets_the_code_and_runs_past_the_slowest_path():
     deck = ch.deskew_deck(ENV, "deskew32", 32, 0.63e-9)
     assert f"xdeskew ck {' '.join(ch.unsigned_pins(32))} ckd vdd 0 clk_deskew" in deck.text

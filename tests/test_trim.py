@@ -163,10 +163,169 @@ def test_the_trim_deck_settles_each_level_for_a_period(tmp_path):
     assert codes == CODES
     text = deck.text
     assert "delvtrand" not in text and "hold" not in text
+    assert "let value = at_rest[0]/2" in text and "let value = level[0]/2" in text
     stops = [line for line in text.splitlines() if line.startswith("stop when time")]
     assert len(stops) == len(offset.decision_times([1] * offset.REACH_STEPS, prelude=True))
     assert text.count("xpreamp") == len(offset.TRIM_PAIRS)
     assert f"let high[0] = {offset.REACH_RANGE:.6g}" in text
     assert f"let low[1] = {-offset.REACH_RANGE:.6g}" in text
     assert deck.markers == ("trim search finished",)
+    assert text.rstrip().endswith(".end")
+
+
+# CHARACTERISATION'S SLICER DECK
+
+SLICERS = [("a", 0), ("b", 0), ("a", 32), ("b", -32), ("a", 63), ("b", -63)]
+# thresholds at the slicer input (V) and each copy's preamp offset at rest
+CHARACTERISED = [0.0004, -0.0002, 0.1176, -0.1119, 0.2893, -0.2737]
+RESTS = [0.0006, 0.0006, -0.0004]
+
+
+class Run:
+    def __init__(self, log):
+        self.log = log
+
+
+def slicer_log(values=CHARACTERISED, rests=RESTS, slicers=SLICERS, common="0.54"):
+    codes = [code for _, code in slicers]
+    levels = [value - rests[slicer // 2] for slicer, value in enumerate(values)]
+    log = bisection_log(levels, codes, rests, [ch.threshold_bracket(code) for code in codes],
+                        ch.THRESHOLD_STEPS, final="threshold")
+    return log + f"common_mode = {common}\nslicer search finished\n"
+
+
+def step(code):
+    low, high = ch.threshold_bracket(code)
+    return (high - low) * 2.0 ** -ch.THRESHOLD_STEPS
+
+
+def test_slicer_thresholds_known_answer_with_mirror():
+    table = ch.slicer_thresholds(Run(slicer_log()), SLICERS, VDD)
+    assert table["codes"] == [-63, -32, 0, 32, 63]
+    expected_a = [2 * 0.0004 - 0.2893, 2 * 0.0004 - 0.1176, 0.0004, 0.1176, 0.2893]
+    expected_b = [-0.2737, -0.1119, -0.0002, 2 * -0.0002 + 0.1119, 2 * -0.0002 + 0.2737]
+    for got, want, code in zip(table["a_v"], expected_a, table["codes"]):
+        assert got == pytest.approx(want, abs=0.51 * step(code) * 2)
+    for got, want, code in zip(table["b_v"], expected_b, table["codes"]):
+        assert got == pytest.approx(want, abs=0.51 * step(code) * 2)
+    assert table["threshold_v"][4] == pytest.approx((table["a_v"][4] + table["b_v"][4]) / 2)
+    assert table["common_mode_v"] == pytest.approx(0.54)
+
+
+def test_slicer_thresholds_add_each_copys_rest():
+    moved = ch.slicer_thresholds(Run(slicer_log(rests=[0.0006, 0.0006, 0.0196])), SLICERS, VDD)
+    table = ch.slicer_thresholds(Run(slicer_log()), SLICERS, VDD)
+    # the same slicer input thresholds, so only the searched levels moved
+    assert moved["a_v"][4] == pytest.approx(table["a_v"][4], abs=step(63))
+
+
+def test_a_slicer_trim_half_as_strong_reads_half():
+    half = [value / 2 for value in CHARACTERISED]
+    table = ch.slicer_thresholds(Run(slicer_log(half)), SLICERS, VDD)
+    assert table["a_v"][4] == pytest.approx(0.2893 / 2, abs=step(63))
+    assert table["b_v"][0] == pytest.approx(-0.2737 / 2, abs=step(63))
+
+
+def test_both_signs_run_on_a_slicer_are_kept_and_not_mirrored():
+    slicers = SLICERS + [("a", -32), ("b", 32)]
+    values = CHARACTERISED + [-0.0970, 0.0712]
+    table = ch.slicer_thresholds(Run(slicer_log(values, RESTS + [0.0], slicers)), slicers, VDD)
+    assert table["a_v"][1] == pytest.approx(-0.0970, abs=step(32))
+    assert table["b_v"][3] == pytest.approx(0.0712, abs=step(32))
+
+
+@pytest.mark.parametrize("slicer, value", [(4, ch.SLICER_RANGE_PER_CODE * 63 + 0.01),
+                                           (3, ch.SLICER_BELOW_ZERO + 0.001)])
+def test_slicer_threshold_beyond_its_search_fails(slicer, value):
+    values = list(CHARACTERISED)
+    values[slicer] = value
+    with pytest.raises(ch.SearchEnd):
+        ch.slicer_thresholds(Run(slicer_log(values)), SLICERS, VDD)
+
+
+def test_a_swapped_sign_bit_fails_the_search():
+    values = list(CHARACTERISED)
+    values[2], values[3] = -values[2], -values[3]
+    with pytest.raises(ch.SearchEnd):
+        ch.slicer_thresholds(Run(slicer_log(values)), SLICERS, VDD)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda log: log.replace("threshold_4 = ", "threshold_x = "),
+    lambda log: log.replace("rest_2 = -0.0004", "rest_2 = banana"),
+    lambda log: log.replace("common_mode = 0.54", "common_mode = nan"),
+    lambda log: "\n".join(row for row in log.splitlines() if not row.startswith("d_5_1 =")),
+    lambda log: log + "threshold_1 = 0.001\n",
+    lambda log: "",
+])
+def test_slicer_thresholds_missing_or_garbled_log_fails(edit):
+    with pytest.raises(ch.CharacteriseError):
+        ch.slicer_thresholds(Run(edit(slicer_log())), SLICERS, VDD)
+
+
+def test_another_slicers_threshold_does_not_pass():
+    log = slicer_log()
+    swapped = log.replace("threshold_2 =", "threshold_x =").replace(
+        "threshold_3 =", "threshold_2 =").replace("threshold_x =", "threshold_3 =")
+    with pytest.raises(ch.CharacteriseError, match="replayed"):
+        ch.slicer_thresholds(Run(swapped), SLICERS, VDD)
+
+
+def test_a_decision_at_another_level_fails():
+    log = slicer_log()
+    row = next(row for row in log.splitlines() if row.startswith("x_3_4 ="))
+    wrong = log.replace(row, f"x_3_4 = {float(row.split('=')[1]) + 0.004}")
+    with pytest.raises(ch.CharacteriseError, match="search asks"):
+        ch.slicer_thresholds(Run(wrong), SLICERS, VDD)
+
+
+def test_an_undecided_latch_or_a_running_clock_fails():
+    log = slicer_log()
+    row = next(row for row in log.splitlines() if row.startswith("d_2_0 ="))
+    with pytest.raises(ch.CharacteriseError, match="undecided"):
+        ch.slicer_thresholds(Run(log.replace(row, "d_2_0 = 0.35")), SLICERS, VDD)
+    with pytest.raises(ch.CharacteriseError, match="evaluating"):
+        ch.slicer_thresholds(Run(log.replace("k_3 = 0.001", "k_3 = 0.6")), SLICERS, VDD)
+
+
+def test_slicer_thresholds_need_code_zero_on_both_slicers():
+    slicers = [("a", 0), ("b", 16), ("a", 63), ("b", -63)]
+    values = [0.0004, 0.060, 0.2893, -0.2737]
+    with pytest.raises(ch.CharacteriseError, match="ofs 0"):
+        ch.slicer_thresholds(Run(slicer_log(values, RESTS[:2], slicers)), slicers, VDD)
+
+
+def test_slicers_out_of_their_pairs_fail():
+    slicers = [("b", 0), ("a", 0)]
+    with pytest.raises(ch.CharacteriseError, match="pairs"):
+        ch.slicer_thresholds(Run(slicer_log(CHARACTERISED[:2], RESTS[:1], slicers)), slicers, VDD)
+
+
+def test_threshold_brackets_hold_the_sign_of_the_code():
+    assert ch.threshold_bracket(0) == (-ch.SLICER_ZERO_RANGE, ch.SLICER_ZERO_RANGE)
+    low, high = ch.threshold_bracket(63)
+    assert low < 0 < 0.35 < high
+    assert ch.threshold_bracket(-63) == (-high, -low)
+
+
+def test_slicer_deck_runs_every_pair_behind_its_own_preamp(tmp_path):
+    env = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    deck, slicers = ch.slicer_deck(env, "slicer", ch.OFS_PAIRS)
+    assert slicers == [(side, code) for pair in ch.OFS_PAIRS for side, code in zip("ab", pair)]
+    text = deck.text
+    assert text.count(" rx_preamp") == len(ch.OFS_PAIRS)
+    assert f"xslicer2 inp2 inn2 clk1 {' '.join(f'o2_{bit}' for bit in range(6, -1, -1))} " \
+           "q2 vdd 0 rx_slicer" in text
+    assert "xslicer3 inp3 inn3 clkb1 " in text and "vxp3 inp3 outp1 dc 0" in text
+    assert "xbuf1 ckd1 clk1 clkb1 vdd 0 clk_buf" in text
+    # preamp and slicer input wires follow rx_wire_scale
+    assert "cwp1 outp1 0 {1f*cap_scale*rx_wire_scale}" in text
+    assert "cwline1 line1 0 {1f*cap_scale*rx_wire_scale}" in text
+    # each probe follows a period at rest
+    assert "let value = at_rest[3]/2" in text and "let value = level[3]/2" in text
+    low, high = ch.threshold_bracket(-63)
+    index = slicers.index(("b", -63))
+    assert f"let low[{index}] = {low:.6g}" in text and f"let high[{index}] = {high:.6g}" in text
+    assert "delvtrand" not in text and "2.5k" not in text
+    assert deck.markers == ("slicer search finished",)
     assert text.rstrip().endswith(".end")
