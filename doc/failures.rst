@@ -308,6 +308,24 @@ Model
 - The logic's signature step, on a model of the reflection at reset codes, chose deskew codes at
   which the transistor lane misreads 14 bits of the open line at ss_cold and of the shorted line at
   ss_hot. The same kind of timing error between model and transistors is the likely cause.
+- The model's slicer thresholds by code came from a slicer deck that drove each slicer through
+  2.5 kOhm resistors, where slicer A read +142 mV at ofs +63 at tt. Behind the preamp, as in the
+  lane, it reads about +300 mV, because the kickback into the preamp's outputs adds to the trim,
+  so the logic trained its offsets on a model whose trim was half as strong as the transistors'.
+  The offset bench now runs the characterisation's slicer deck and the model's fit at its own
+  corner and compares the model's thresholds at ofs +32, -32, +63 and -63 on both slicers with
+  its own (row trim_model, 10%). With the resistor deck it read 56.1% at tt and 71.7% at ss_hot
+  (signoff sim of 11862a2). The characterisation now runs each pair of slicers behind a preamp
+  at rest through the hybrid's idle impedances, on its own clock buffer, with the offset bench's
+  deck parts, and the row reads 3.6% at tt and 2.9% at ss_hot (signoff sim of 5b851fc).
+- The trim is not straight in code. A first version of the new deck, which started every
+  decision from the operating point, read slicer A at 13.1, 26.6, 53.4, 112.3, 114.4, 203.9 and
+  299.3 mV at ofs 4, 8, 16, 31, 32, 48 and 63 at tt: about 3.3 mV a code below bit 5, 2 mV from
+  31 to 32 and about 6 mV a code above it. A straight line through ofs 0 and 63 reads 31% high
+  at 32, so the deck now runs ofs 0, 32 and 63, and the model is straight between them (7% high
+  at 16 and 3% at 48 against that first deck). The same first deck read slicer B 12% below the
+  offset bench at ofs +63 and -63, because B's first precharge there follows an operating point
+  with its clock high, so the deck now runs on a clock that keeps running.
 
 
 Echo under a held far bit
@@ -885,3 +903,17 @@ Offset bench
   and behind the preamp one code moves the threshold about 5 mV at ff_cold, so a residual of one
   and a half codes is possible. Repeating the last step, as the balance search does, would reach
   every code. It is not changed yet.
+- The slicers remember their last decision near the threshold, not only at the trim's ends.
+  At ss_hot, with the bench's decks and no mismatch, slicer B at ofs -32 read -70.9 mV in a
+  bisection whose probes came from below its threshold, held against the trim or not, and
+  -98.9 mV when every probe followed a period with the input at rest. At ofs +63 and -63 slicer B
+  read 114 and -110 mV after the reach's hold, 125 and -127 mV with each level held for one
+  period, and 265 and -267 mV after a period at rest (slicer A 174, 257 and 245 mV at +63),
+  in the offset bench's signoff sim at ss_hot of 11862a2 (level held) and of 5b851fc (the reach's
+  hold, and input at rest).
+  The reach row's 110 mV at ss_hot is therefore the slicer's memory and not its trim. The trim
+  check of the model and the characterisation's slicer deck take every decision after a period
+  at rest, as the logic's search decides, and then agree within 3% at ss_hot although their
+  searches take different paths (0 to 512 mV in 7 steps on the bench, -20 to 567 mV in 7 steps
+  in the characterisation at ofs 63). The memory itself stays open under the slicer's reset
+  (Slicer, above).
