@@ -997,15 +997,26 @@ def deskew_table(env, results):
 # SLICER THRESHOLD
 # The slicers sit behind a preamp at rest, as in the lane and the offset bench, because the
 # kickback into the preamp's outputs adds to the trim: driven by 2.5 kOhm resistors the trim
-# read half of what it reaches behind the preamp. The offset bench's deck parts are used
-# without mismatch. Every decision follows one clock period with the slicer's input at rest,
-# as the logic's offset search decides, because the slicers remember their last decision
-# near the threshold and a bisection would otherwise read its own path.
+# read half of what it reaches behind the preamp. Every decision follows one clock period with
+# the slicer's input at rest, as the logic's offset search decides, because the slicers
+# remember their last decision near the threshold and a bisection would otherwise read its
+# own path.
 
 SLICER_RANGE_PER_CODE = 9e-3
 SLICER_ZERO_RANGE = 0.05
 # A code's range starts this far on the other side of zero, so that a weak trim still lies inside
 SLICER_BELOW_ZERO = 0.02
+# The hybrid's idle impedances to mid-rail, as the offset bench has them: the driver's
+# calibrated 50 Ohm beside the quiet far end's 50 Ohm at the pad, the replica's 100 Ohm slices
+# beside its own 100 Ohm load. Both are calibrated against the reference, so no res_scale.
+SLICER_LINE_OHM = 25
+SLICER_REP_OHM = 50
+SLICER_PAD_F = 150e-15
+SLICER_HALF_PAD_F = 75e-15
+# A slicer reads its decision and takes its next level this long after its own bench clock
+# edge, while it precharges
+SLICER_CLOCK_RISE = PERIOD_8G / 4
+SLICER_APPLY = 10e-12
 
 
 class SearchEnd(CharacteriseError):
@@ -1020,36 +1031,113 @@ def threshold_bracket(code):
     return (-SLICER_BELOW_ZERO, high) if code > 0 else (-high, SLICER_BELOW_ZERO)
 
 
+def slicer_stops():
+    """(side, time, step, reads) of every stop: for each bisection step, a stop that sets
+    the probe level a period before the stop that reads the decision. At the read the input
+    returns to rest. A's stops follow a rise of the bench clock, B's the fall after it."""
+    stops = []
+    for step in range(THRESHOLD_STEPS):
+        for elapsed, reads in ((2 * step + 1, False), (2 * step + 2, True)):
+            rise = SLICER_CLOCK_RISE + elapsed * PERIOD_8G
+            stops += [("a", rise + SLICER_APPLY, step, reads),
+                      ("b", rise + PERIOD_8G / 2 + SLICER_APPLY, step, reads)]
+    return stops
+
+
+def _set_level(slicer, value=None):
+    """Control lines that put a slicer's input at a level vector's entry, or at rest."""
+    if value is None:
+        return [f"alter vxp{slicer} dc = 0", f"alter vxn{slicer} dc = 0"]
+    return [f"let value = {value}/2", f"alter vxp{slicer} dc = $&value",
+            f"let value = 0 - {value}/2", f"alter vxn{slicer} dc = $&value"]
+
+
 def slicer_deck(env, name, pairs):
     """One copy a pair (slicer A's code, slicer B's code): a preamp at rest through the
     hybrid's idle impedances, A on clk and B on clkb of its own clock buffer, each slicer's
-    level set by a series source pair at its inputs. One transient with a stop before
-    every period, THRESHOLD_STEPS bisections of every slicer at once, each probe after a
-    period at rest."""
-    from benches import offset
-
+    level set by a series source pair between the preamp's outputs and its inputs. One
+    transient on a running clock, stopped at every step of every slicer's bisection."""
+    vdd = env["vdd"]
     codes = [code for pair in pairs for code in pair]
-    copies = [offset.Copy("rx_preamp", "rx_slicer", "rx_slicer") for _ in pairs]
-    brackets = [threshold_bracket(code) for code in codes]
-    levels = [(low + high) / 2 for low, high in brackets]
-    periods = [1] * THRESHOLD_STEPS
-    lines = offset.deck_lines(env, "slicer threshold against offset code", copies, [], codes,
-                              [0.0] * len(codes), periods, prelude=True)
-    control = offset.Control(env["vdd"], codes, levels, periods, prelude="at_rest")
-    for _ in periods:
-        control.on_decision(*offset.BISECT, offset.masked("level", "(low + high)/2"))
-    control.finishing += ["let threshold = (low + high)/2",
-                          "let value = (v(outp0)[0] + v(outn0)[0])/2",
-                          'echo "common_mode = $&value"']
-    control.echo("threshold", "threshold")
-    program = control.program(codes, levels, "slicer search finished")
-    start = [f"let at_rest = 0*vector({len(codes)})"]
-    for slicer, (low, high) in enumerate(brackets):
-        start += [f"let low[{slicer}] = {low:.6g}", f"let high[{slicer}] = {high:.6g}"]
-    first = program.index("let last = length(time) - 1")
-    lines += [line for line in program[:first] + start + program[first:] if line]
+    slicers = list(zip("ab" * len(pairs), codes))
+    # A sine starting at its peak puts every clock inverter's input at a rail for the
+    # operating point and needs fewer time points than a PWL clock.
+    lines = _deck_head(env, "slicer threshold against offset code")
+    lines += ["", "* PREAMP INPUTS AT REST", "vmid mid 0 {vdd/2}", "", "* BENCH CLOCK",
+              f"vclock clock_src 0 sin({vdd / 2:.6g} {vdd / 2:.6g} {1 / PERIOD_8G:.6g} 0 0 90)"]
+    saved = []
+    for copy in range(len(pairs)):
+        lines += [
+            "",
+            f"* COPY {copy}",
+            f"rline{copy} mid line{copy} {SLICER_LINE_OHM}",
+            f"cline{copy} line{copy} 0 {{{SLICER_PAD_F:.4g}*cap_scale}}",
+            f"rrep{copy} mid rep{copy} {SLICER_REP_OHM}",
+            f"crep{copy} rep{copy} 0 {{{SLICER_HALF_PAD_F:.4g}*cap_scale}}",
+            f"cwline{copy} line{copy} 0 {{1f*cap_scale*rx_wire_scale}}",
+            f"cwrep{copy} rep{copy} 0 {{1f*cap_scale*rx_wire_scale}}",
+            f"xpreamp{copy} line{copy} rep{copy} outp{copy} outn{copy} vdd 0 rx_preamp",
+            f"cwp{copy} outp{copy} 0 {{1f*cap_scale*rx_wire_scale}}",
+            f"cwn{copy} outn{copy} 0 {{1f*cap_scale*rx_wire_scale}}",
+            f"xclock{copy} 0 vdd_bench clock_src clock_in{copy} INVx2_ASAP7_75t_R",
+            f"xckd{copy} 0 vdd_bench clock_in{copy} ckd_b{copy} INVx2_ASAP7_75t_R",
+            f"xckdb{copy} 0 vdd_bench ckd_b{copy} ckd{copy} INVx4_ASAP7_75t_R",
+            f"cw_ckd{copy} ckd{copy} 0 {{3f*cap_scale}}",
+            f"xbuf{copy} ckd{copy} clk{copy} clkb{copy} vdd 0 clk_buf",
+            f"cw_clk{copy} clk{copy} 0 {{3f*cap_scale}}",
+            f"cw_clkb{copy} clkb{copy} 0 {{3f*cap_scale}}",
+        ]
+        saved += [f"v(outp{copy})", f"v(outn{copy})"]
+        for slicer in (2 * copy, 2 * copy + 1):
+            side, code = slicers[slicer]
+            clock = f"{'clk' if side == 'a' else 'clkb'}{copy}"
+            lines += [f"vxp{slicer} inp{slicer} outp{copy} dc 0",
+                      f"vxn{slicer} inn{slicer} outn{copy} dc 0",
+                      f"xslicer{slicer} inp{slicer} inn{slicer} {clock} "
+                      f"{' '.join(ofs_pins(code))} q{slicer} vdd 0 rx_slicer",
+                      f"cq{slicer} q{slicer} 0 {{1f*cap_scale}}"]
+            saved.append(f"v(q{slicer})")
+    saved += ["v(clk0)", "v(clkb0)"]
+
+    # The operating point needs source stepping. Where that fails, ngspice falls back to a
+    # transient from zero, whose default 100 ns step fails in this kit.
+    stops = slicer_stops()
+    lines += ["", ".options klu rshunt=1e10 gminsteps=0 noinit", ".save " + " ".join(saved),
+              "", ".control", "set noaskquit", "optran 1 1 1 1p 3n 100p"]
+    lines += [f"stop when time = {time:.6g}" for _, time, _, _ in stops]
+    lines += [f"tran {TIME_STEP:.3g} {stops[-1][1] + 1e-12:.6g} 0 {MAX_STEP:.3g}",
+              f"let low = vector({len(slicers)})", f"let high = vector({len(slicers)})"]
+    for slicer, code in enumerate(codes):
+        low, high = threshold_bracket(code)
+        lines += [f"let low[{slicer}] = {low:.6g}", f"let high[{slicer}] = {high:.6g}"]
+    lines += ["let level = (low + high)/2"]
+    for copy in range(len(pairs)):
+        lines += [f"let value = v(outp{copy})[0] - v(outn{copy})[0]",
+                  f'echo "rest_{copy} = $&value"']
+    lines += [f"let value = (v(outp0)[0] + v(outn0)[0])/2", 'echo "common_mode = $&value"']
+    for index, (side, _, step, reads) in enumerate(stops):
+        group = [slicer for slicer, (own, _) in enumerate(slicers) if own == side]
+        lines += ["let last = length(time) - 1",
+                  f"let value = v({'clk0' if side == 'a' else 'clkb0'})[last]",
+                  f'echo "k_{index} = $&value"']
+        for slicer in group:
+            if not reads:
+                lines += _set_level(slicer, f"level[{slicer}]")
+                continue
+            lines += [f"let value = v(q{slicer})[last]", f'echo "d_{step}_{slicer} = $&value"',
+                      f"let dec = value gt {vdd / 2:.6g}",
+                      f"let value = level[{slicer}]", f'echo "x_{step}_{slicer} = $&value"',
+                      f"let high[{slicer}] = dec*level[{slicer}] + (1 - dec)*high[{slicer}]",
+                      f"let low[{slicer}] = (1 - dec)*level[{slicer}] + dec*low[{slicer}]",
+                      f"let level[{slicer}] = (low[{slicer}] + high[{slicer}])/2",
+                      *_set_level(slicer)]
+        lines.append("resume")
+    for slicer in range(len(slicers)):
+        lines += [f"let value = (low[{slicer}] + high[{slicer}])/2",
+                  f'echo "threshold_{slicer} = $&value"']
+    lines += ['echo "slicer search finished"', ".endc", ".end"]
     deck = Deck(name, "\n".join(lines) + "\n", "control", markers=("slicer search finished",))
-    return deck, [(side, code) for side, code in zip("ab" * len(pairs), codes)]
+    return deck, slicers
 
 
 def slicer_thresholds(result, slicers, vdd):
@@ -1060,47 +1148,50 @@ def slicer_thresholds(result, slicers, vdd):
     the slicer input (rx_p - rx_n) where the slicer flips. A code measured on one sign only
     is taken as the mirror image about the slicer's threshold at code 0. The shared curve
     is the mean of the two slicers. A search that ended at its range raises SearchEnd."""
-    from benches import offset
-
     if len(slicers) % 2 or [side for side, _ in slicers] != list("ab" * (len(slicers) // 2)):
         raise CharacteriseError("the slicers come in pairs, A then B, one preamp a pair")
     count = len(slicers)
-    stops = len(offset.decision_times([1] * THRESHOLD_STEPS, prelude=True))
-    names = {"common_mode"} | {f"k_{stop}" for stop in range(stops)}
+    stops = slicer_stops()
+    names = {"common_mode"} | {f"k_{stop}" for stop in range(len(stops))}
     names |= {f"rest_{copy}" for copy in range(count // 2)}
     for slicer in range(count):
         names |= {f"threshold_{slicer}"}
-        names |= {f"{name}_{step}_{slicer}" for step in range(THRESHOLD_STEPS) for name in "xcd"}
+        names |= {f"{name}_{step}_{slicer}" for step in range(THRESHOLD_STEPS) for name in "xd"}
     figures = log_figures(result.log, names)
+
+    # inputs may change only while their slicers precharge
+    for index, (side, _, _, _) in enumerate(stops):
+        if figures[f"k_{index}"] > 0.2 * vdd:
+            raise CharacteriseError(f"slicer {side.upper()}'s clock was {figures[f'k_{index}']:.3f} V "
+                                    f"at stop {index}: its slicers were evaluating")
+
     sides = {"a": {}, "b": {}}
-    try:
-        offset.clock_checks(figures, stops, vdd)
-        for slicer, (side, code) in enumerate(slicers):
-            low, high = threshold_bracket(code)
-            resolution = (high - low) * 2.0 ** -THRESHOLD_STEPS
-            taken = iter(offset.decisions(figures, slicer, THRESHOLD_STEPS, vdd))
-
+    for slicer, (side, code) in enumerate(slicers):
+        low, high = threshold_bracket(code)
+        resolution = (high - low) * 2.0 ** -THRESHOLD_STEPS
+        for step in range(THRESHOLD_STEPS):
+            level, decision = (low + high) / 2, figures[f"d_{step}_{slicer}"]
             # the log prints six digits, so levels agree to a thousandth of a step
-            def replay(level):
-                decision = next(taken)
-                if abs(decision.level - level) > 1e-3 * resolution or decision.code != code:
-                    raise CharacteriseError(
-                        f"slicer {slicer} decided at {decision.level * 1e3:.4f} mV and code "
-                        f"{decision.code}, the search asks for {level * 1e3:.4f} mV and {code}")
-                return decision.reads_one
-
-            value = offset.bisect_threshold(replay, low, high, THRESHOLD_STEPS)
-            if abs(figures[f"threshold_{slicer}"] - value) > 1e-3 * resolution:
-                raise CharacteriseError(f"slicer {slicer}: the deck's threshold differs from "
-                                        "the replayed search")
-            if value - low < resolution or high - value < resolution:
-                raise SearchEnd(f"slicer {side.upper()} at ofs {code} ran to the end of "
-                                f"its search ({value * 1e3:.2f} mV)")
-            if code in sides[side]:
-                raise CharacteriseError(f"slicer {side.upper()} has ofs {code} twice")
-            sides[side][code] = value + figures[f"rest_{slicer // 2}"]
-    except offset.OffsetError as error:
-        raise CharacteriseError(str(error)) from None
+            if abs(figures[f"x_{step}_{slicer}"] - level) > 1e-3 * resolution:
+                raise CharacteriseError(
+                    f"slicer {slicer} decided step {step} at "
+                    f"{figures[f'x_{step}_{slicer}'] * 1e3:.4f} mV, the search asks for "
+                    f"{level * 1e3:.4f} mV")
+            if 0.2 * vdd < decision < 0.8 * vdd:
+                raise CharacteriseError(f"slicer {slicer} is undecided at step {step} "
+                                        f"({decision:.3f} V)")
+            low, high = (low, level) if decision > vdd / 2 else (level, high)
+        value = (low + high) / 2
+        if abs(figures[f"threshold_{slicer}"] - value) > 1e-3 * resolution:
+            raise CharacteriseError(f"slicer {slicer}: the deck's threshold differs from the "
+                                    "replayed search")
+        bracket = threshold_bracket(code)
+        if value - bracket[0] < resolution or bracket[1] - value < resolution:
+            raise SearchEnd(f"slicer {side.upper()} at ofs {code} ran to the end of "
+                            f"its search ({value * 1e3:.2f} mV)")
+        if code in sides[side]:
+            raise CharacteriseError(f"slicer {side.upper()} has ofs {code} twice")
+        sides[side][code] = value + figures[f"rest_{slicer // 2}"]
     for side, table in sides.items():
         if 0 not in table:
             raise CharacteriseError(f"slicer {side.upper()} lacks ofs 0")

@@ -314,18 +314,36 @@ def test_slicer_deck_runs_every_pair_behind_its_own_preamp(tmp_path):
     assert slicers == [(side, code) for pair in ch.OFS_PAIRS for side, code in zip("ab", pair)]
     text = deck.text
     assert text.count(" rx_preamp") == len(ch.OFS_PAIRS)
-    assert f"xslicer2 inp2 inn2 clk1 {' '.join(f'o2_{bit}' for bit in range(6, -1, -1))} " \
-           "q2 vdd 0 rx_slicer" in text
+    assert f"xslicer2 inp2 inn2 clk1 {' '.join(ch.ofs_pins(32))} q2 vdd 0 rx_slicer" in text
+    assert f"xslicer5 inp5 inn5 clkb2 {' '.join(ch.ofs_pins(-63))} q5 vdd 0 rx_slicer" in text
     assert "xslicer3 inp3 inn3 clkb1 " in text and "vxp3 inp3 outp1 dc 0" in text
     assert "xbuf1 ckd1 clk1 clkb1 vdd 0 clk_buf" in text
     # preamp and slicer input wires follow rx_wire_scale
     assert "cwp1 outp1 0 {1f*cap_scale*rx_wire_scale}" in text
     assert "cwline1 line1 0 {1f*cap_scale*rx_wire_scale}" in text
     # each probe follows a period at rest
-    assert "let value = at_rest[3]/2" in text and "let value = level[3]/2" in text
+    lines = text.splitlines()
+    probes = [index for index, line in enumerate(lines) if line == "let value = level[3]/2"]
+    rests = [index for index, line in enumerate(lines) if line == "alter vxp3 dc = 0"]
+    assert len(probes) == len(rests) == ch.THRESHOLD_STEPS
+    assert all(rest < probe for rest, probe in zip(rests, probes[1:]))
+    stops = [line for line in lines if line.startswith("stop when time")]
+    assert len(stops) == len(ch.slicer_stops()) == lines.count("resume")
     low, high = ch.threshold_bracket(-63)
     index = slicers.index(("b", -63))
     assert f"let low[{index}] = {low:.6g}" in text and f"let high[{index}] = {high:.6g}" in text
     assert "delvtrand" not in text and "2.5k" not in text
     assert deck.markers == ("slicer search finished",)
     assert text.rstrip().endswith(".end")
+
+
+def test_the_characterisation_drives_the_slicers_as_the_offset_bench_does():
+    assert (ch.SLICER_LINE_OHM, ch.SLICER_REP_OHM) == (offset.LINE_OHM, offset.REP_OHM)
+    assert (ch.SLICER_PAD_F, ch.SLICER_HALF_PAD_F) == (offset.PAD_F, offset.HALF_PAD_F)
+    ours = [(side, time, reads) for side, time, _, reads in ch.slicer_stops()]
+    bench = [(side, time, reads) for side, time, _, reads in
+             offset.decision_times([1] * ch.THRESHOLD_STEPS, prelude=True)]
+    assert len(ours) == len(bench)
+    for (side, time, reads), (bench_side, bench_time, bench_reads) in zip(ours, bench):
+        assert (side, reads) == (bench_side, bench_reads)
+        assert time == pytest.approx(bench_time)
