@@ -316,12 +316,14 @@ Model
   corner and compares the model's thresholds at ofs +32, -32, +63 and -63 on both slicers with
   its own (row trim_model, 10%). With the resistor deck it read 56.1% at tt and 71.7% at ss_hot
   (signoff sim of 11862a2). The characterisation now runs each pair of slicers behind a preamp
-  at rest through the hybrid's idle impedances, on its own clock buffer, with the offset bench's
-  deck parts, and the row reads 3.6% at tt and 2.9% at ss_hot (signoff sim of 5b851fc).
+  at rest through the hybrid's idle impedances, on its own clock buffer, as the offset bench
+  drives them, and the row reads 3.6% at tt and 2.9% at ss_hot (signoff sim of df2d060). On
+  that model the train bench trains ofs_a/ofs_b 1/1 at tt and at ss_hot, where the whole run of
+  af3afd1 trained 1/3 at ss_hot on the resistor deck's weak slicer B.
 - The trim is not straight in code. A first version of the new deck, which started every
   decision from the operating point, read slicer A at 13.1, 26.6, 53.4, 112.3, 114.4, 203.9 and
   299.3 mV at ofs 4, 8, 16, 31, 32, 48 and 63 at tt: about 3.3 mV a code below bit 5, 2 mV from
-  31 to 32 and about 6 mV a code above it. A straight line through ofs 0 and 63 reads 31% high
+  31 to 32 and about 6 mV a code above it. A straight line through ofs 0 and 63 reads 33% high
   at 32, so the deck now runs ofs 0, 32 and 63, and the model is straight between them (7% high
   at 16 and 3% at 48 against that first deck). The same first deck read slicer B 12% below the
   offset bench at ofs +63 and -63, because B's first precharge there follows an operating point
