@@ -300,6 +300,16 @@ Training logic
   that still leans down is now out of range. The ``lane_counts`` case then failed on lane 0's
   slicer B (62 ones of 64 where the model gave 22.1 at the kept code), because the last dwell
   ran one code below the code the end decision kept. Its check now takes the dwell's own code.
+- The take-back still left a quarter of the codes unreachable. After the step of 1 the search
+  sits on an odd code c, and the null lies between c and one of its neighbours, so any end rule
+  that picks by the last two leans alone reaches at most two of the three codes c - 1, c and
+  c + 1 for a given c. The end decision now moves up by 1 wherever the lean at c is still up, so
+  the search keeps the lowest code that leans down: a down step past the null is taken back as
+  before, and an up step that stopped short of it is carried on. Every code from -62 to +63
+  can then be kept (an offset of -63 that still leans down reports the trim out of range, as
+  before). The worst residual stays one code, now always on the same side of the null. The
+  ``take_back`` case ends on 22, -21 and 9 (``tb/run.py --only take_back lane_counts``, both
+  cases passing), and ``lane_counts`` takes the dwell's code from the kept code's parity.
 - Word alignment needed two markers in a row at the right slip and then the exact start word. A
   wrong bit in the last marker unlocked the lane, so the start word counted as a miss and moved
   the slip, and a wrong bit in the start word left the lane waiting. In the ``word_errors``

@@ -124,8 +124,12 @@ def _interp_extended(x, xp, fp):
 
 
 def trim_threshold(ofs, codes, thresholds):
-    """Slicer threshold (V) at an ofs code, straight between the characterised codes."""
-    check_code("ofs_a", ofs)
+    """Slicer threshold (V) at an ofs code, straight between the characterised codes. A code
+    between two integers places a null between them."""
+    ofs = check_number("ofs", ofs)
+    low, high = CODE_RANGES["ofs_a"]
+    if not low <= ofs <= high:
+        raise ModelError(f"ofs = {ofs} is outside {low}..{high}")
     return float(_interp_extended(ofs, np.asarray(codes, dtype=float), np.asarray(thresholds, dtype=float)))
 
 

@@ -71,14 +71,11 @@ module lane_train (
     wire signed [7:0] bal_value = $signed({{2{bal[5]}}, bal});
 
     // END DECISION
-    // The searches end with a step of 1 from a value of 2 mod 4, so bit 1 of the final value
-    // in two's complement gives that step's direction (for the sign and magnitude offsets, the
-    // magnitude's bit 1 against the sign). A lean against it moves the code back by 1, the
-    // step of the end decision, and a lean beyond an end of the search's reach flags the range.
+    // The searches end on an odd code after their step of 1. A code that still leans up there
+    // moves up by 1, so the search keeps the lowest code that leans down and every code can
+    // be kept; a down step whose lean has turned is taken back by the same move. A lean
+    // beyond an end of the search's reach flags the range.
     wire signed [7:0] step = $signed({2'b00, op_step == '0 ? 6'd1 : op_step});
-    wire               ofs_a_back = ofs_a_up != (ofs_a[6] ~^ ofs_a[1]);
-    wire               ofs_b_back = ofs_b_up != (ofs_b[6] ~^ ofs_b[1]);
-    wire               bal_back = bal_up != bal[1];
     wire               ofs_a_end = ofs_a == (ofs_a_up ? 7'h7f : 7'h3f);    // +63 or -63
     wire               ofs_b_end = ofs_b == (ofs_b_up ? 7'h7f : 7'h3f);
     wire               bal_end = bal_up ? bal_value == 31 : bal_value == -31;
@@ -233,8 +230,8 @@ module lane_train (
 
                         // A trim at its end is put back, so the signature reads the lane at
                         // the codes it held before the search
-                        ofs_a_write <= ofs_a_end || ofs_a_back;
-                        ofs_b_write <= ofs_b_end || ofs_b_back;
+                        ofs_a_write <= ofs_a_end || ofs_a_up;
+                        ofs_b_write <= ofs_b_end || ofs_b_up;
                     end
                 end
 
@@ -249,7 +246,7 @@ module lane_train (
 
                         // An open or shorted line rails the balance, which would move the
                         // signature's sampling phase, so the code held before the search returns
-                        bal_write <= bal_end || bal_back;
+                        bal_write <= bal_end || bal_up;
                     end
                 end
 

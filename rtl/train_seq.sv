@@ -148,8 +148,8 @@ module train_seq #(
 
     // SEARCH STEPS
     // Binary searches halve the step down to 1, then take one more decision at the final code.
-    // The offset and balance searches take their last step back there when the lean has
-    // turned, and every search reports a flip that lies beyond the end of the range.
+    // The offset and balance searches move up by 1 there where the lean is still up, and every
+    // search reports a flip that lies beyond the end of the range.
     wire [5:0] ofs_step = index < 7'd6 ? 6'd32 >> index : 6'd0;
     wire [5:0] half_step = index < 7'd5 ? 6'd16 >> index : 6'd0;
 

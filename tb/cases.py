@@ -707,13 +707,11 @@ def signed_codes(row):
             **{name: row[name] & 63 if row[name] & 64 else -(row[name] & 63) for name in ("ofs_a", "ofs_b")}}
 
 
-def dwell_code(code, ones, bits):
+def dwell_code(code):
     """Offset code of a search's last dwell from the code kept. The search's last step of 1 ends
-    on an odd code, and a code of 2 mod 4 is kept only when the end decision took that step back,
-    so the dwell then ran one code away, below the kept code when its ones lean up."""
-    if code % 4 != 2:
-        return code
-    return code - 1 if 2 * ones > bits else code + 1
+    on an odd code, and an even code is kept only when the end decision moved up from there,
+    so the dwell then ran one code below."""
+    return code if code % 2 else code - 1
 
 
 def check_counts(check):
@@ -738,7 +736,7 @@ def check_counts(check):
         trims = signed_codes(codes[lane])
         mid = model.plan(1, trims["bal"], trims["dsk"], check.case.link.ends[0][lane].far_phase_s).mid
         bits = 8 * dwell
-        dwelt = dict(trims, **{f"ofs_{slicer}": dwell_code(trims[f"ofs_{slicer}"], ones[field], bits)
+        dwelt = dict(trims, **{f"ofs_{slicer}": dwell_code(trims[f"ofs_{slicer}"])
                                for slicer, field in zip("ab", ("first", "second"))})
         for slicer, field, threshold in zip("ab", ("first", "second"), model.thresholds(dwelt)):
             chance = 0.5 * math.erfc((threshold - mid) / (math.sqrt(2) * model.noise_v))
@@ -849,8 +847,8 @@ def check_written_deskew(check):
 
 
 def check_take_back(check):
-    """Die A's lane ends its offset and balance searches on the codes next to nulls that lie
-    between two codes, with the last step taken back where the lean turned there."""
+    """Die A's lane ends its offset and balance searches on the lowest code above nulls that lie
+    between two codes, with the last step taken back where it went down past the null."""
     spec = check.case.spec
     die, lane, bal_null = spec["bal_null"]
     model = check.case.models[die][lane]
@@ -1092,7 +1090,7 @@ def suite():
         # side, and the balance search keeps it. Die A's calibration is all the case needs.
         {"name": "take_back", "check": "take_back", "seed": 24, "lanes": 3, "stop": "turn",
          "params": "moved_balance", "bal_null": [0, 1, 8.6], "ofs_nulls": [21.7, -21.7],
-         "ends": {"ofs_a": 22, "ofs_b": -22, "bal": 9},
+         "ends": {"ofs_a": 22, "ofs_b": -21, "bal": 9},
          "offsets": [[0, 1, [-1e3 * nominal.threshold(21.7), -1e3 * nominal.threshold(-21.7)]]],
          "skews": [[0, 1, 0.0]], "phases": [[1, 31e-12]]},
         {"name": "word_errors", "check": "word_errors", "seed": 25, "lanes": 3, "error_lane": 1,

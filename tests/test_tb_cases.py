@@ -166,7 +166,7 @@ def test_moved_balance_needs_the_lane_skew_and_phase():
         load_params(spec)
 
 
-@pytest.mark.parametrize("code, ones, wanted", [(21, 60, 21), (-21, 3, -21), (22, 60, 21), (22, 4, 23),
-                                                (-22, 60, -23), (-22, 4, -21), (2, 33, 1), (-63, 0, -63)])
-def test_dwell_code_follows_the_take_back(code, ones, wanted):
-    assert dwell_code(code, ones, 64) == wanted
+@pytest.mark.parametrize("code, wanted", [(21, 21), (-21, -21), (22, 21), (-22, -23), (0, -1), (2, 1),
+                                          (-63, -63), (63, 63)])
+def test_dwell_code_follows_the_end_decision(code, wanted):
+    assert dwell_code(code) == wanted
