@@ -1,9 +1,5 @@
-import copy
-import fcntl
-import hashlib
 import math
 import os
-import pickle
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -103,8 +99,6 @@ def environment():
         "header": Path(os.environ["SIGNOFF_HEADER"]),
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
         "dir": Path(os.environ["SIGNOFF_DIR"]),
-        # beside every bench's run folders of this signoff run, which signoff empties first
-        "shared_dir": Path(os.environ["SIGNOFF_DIR"]).parent.parent / "characterisation",
         "vdd": vdd,
         "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
         "osdi": osdi,
@@ -1214,8 +1208,10 @@ def _zq_table(env, results, names, codes):
     return up, dn
 
 
-def characterise(env, clock_offset_s=0.0, cpu=None):
-    """The characterisation dict at this corner, in the model's frame.
+def characterise(env, clock_offset_s=0.0, cpu=None, held=True, launch=True):
+    """The characterisation dict at this corner, in the model's frame, run in env["dir"]. A bench
+    whose model or delays don't read them leaves out the echo with the far end held (held) or
+    the launch deck (launch), and the dict then lacks echo_held or launch.
 
     echo and far waves are the slicer input (rx_p - rx_n) on a uniform grid from the
     operating point of their first bit, with HISTORY_BITS copies of that bit in front of
@@ -1269,8 +1265,8 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
                                   far="send", far_bits=far_bits)) for level in (0, 1)],
         *[hybrid_deck(env, Hybrid(f"echo_far{level}", zq_up, zq_dn, null, our_bits=held_bits,
                                   far="send", far_bits=np.full(HELD_BITS, level, dtype=np.uint8)))
-          for level in (0, 1)],
-        launch_deck(env, zq_up, zq_dn, null),
+          for level in (0, 1) if held],
+        *([launch_deck(env, zq_up, zq_dn, null)] if launch else []),
         *deskew_decks(env),
         slicer,
     ])
@@ -1279,7 +1275,7 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     echo_runs = {code: third[echo_names[code]] for code in bal_codes}
     reference = echo_runs[bal_codes[0]].waves
     time = vector(reference, "time")
-    launch = launch_time(time, vector(reference, "v(d)"), vdd, our_bits)
+    echo_launch = launch_time(time, vector(reference, "v(d)"), vdd, our_bits)
     pad = vector(reference, "v(pad)")
     swing = float(np.ptp(pad[time >= settled]))
     pad_delay = crossing_delay(time, vector(reference, "v(d)"), pad, settled)
@@ -1292,35 +1288,21 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     for level in (0, 1):
         far_time, (wave,) = preamp_output(third[f"far_hold{level}"].waves, FAR_BITS)
         far_waves[level] = wave
-    held = third["far_hold0"].waves
-    trace_delay = crossing_delay(vector(held, "time"), vector(held, "v(far)"),
-                                 vector(held, "v(pad)"), settled)
-    far_delay = arrival_delay(vector(held, "time"), vector(held, "v(pad)"), far_bits, settled)
+    far_run = third["far_hold0"].waves
+    trace_delay = crossing_delay(vector(far_run, "time"), vector(far_run, "v(far)"),
+                                 vector(far_run, "v(pad)"), settled)
+    far_delay = arrival_delay(vector(far_run, "time"), vector(far_run, "v(pad)"), far_bits, settled)
 
-    held_waves = {}
-    for level in (0, 1):
-        held_time, (wave,) = preamp_output(third[f"echo_far{level}"].waves, HELD_BITS)
-        held_waves[level] = wave
-    first_held = third["echo_far0"].waves
-    held_launch = launch_time(vector(first_held, "time"), vector(first_held, "v(d)"), vdd, held_bits)
-    try:
-        transmit = launch_figures(third["launch"].waves, vdd)
-    except frame.BenchError as error:
-        raise CharacteriseError(f"launch: {error}") from None
     deskew = deskew_section(env, third, clock_offset_s, run)
-
     codes = sorted(up)
-    return {
+    char = {
         "corner": env.get("corner") or os.environ.get("SIGNOFF_CORNER", "unnamed"),
         "zq": {"codes": codes, "up_ohm": [up[code] for code in codes],
                "dn_ohm": [dn[code] for code in codes]},
         "echo": {"time": echo_time, "waves": echo_waves, "bits": with_history(our_bits),
-                 "launch": launch - HISTORY_BITS * UI, "zq": (zq_up, zq_dn), "dc_null_bal": null},
+                 "launch": echo_launch - HISTORY_BITS * UI, "zq": (zq_up, zq_dn), "dc_null_bal": null},
         "far": {"time": far_time, "waves": far_waves, "bits": with_history(far_bits),
                 "launch": PATTERN_START - HISTORY_BITS * UI, "bal": null, "zq": (zq_up, zq_dn)},
-        "echo_held": {"time": held_time, "waves": held_waves, "bits": with_history(held_bits),
-                      "launch": held_launch - HISTORY_BITS * UI, "bal": null, "zq": (zq_up, zq_dn)},
-        "launch": transmit,
         "far_delay_s": far_delay,
         "deskew": deskew,
         "slicer": slicer_section(env, third["slicer"], slicers, run),
@@ -1328,6 +1310,22 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
         "pad_delay_s": pad_delay,
         "trace_delay_s": trace_delay,
     }
+
+    if held:
+        held_waves = {}
+        for level in (0, 1):
+            held_time, (wave,) = preamp_output(third[f"echo_far{level}"].waves, HELD_BITS)
+            held_waves[level] = wave
+        first_held = third["echo_far0"].waves
+        held_launch = launch_time(vector(first_held, "time"), vector(first_held, "v(d)"), vdd, held_bits)
+        char["echo_held"] = {"time": held_time, "waves": held_waves, "bits": with_history(held_bits),
+                             "launch": held_launch - HISTORY_BITS * UI, "bal": null, "zq": (zq_up, zq_dn)}
+    if launch:
+        try:
+            char["launch"] = launch_figures(third["launch"].waves, vdd)
+        except frame.BenchError as error:
+            raise CharacteriseError(f"launch: {error}") from None
+    return char
 
 
 def slicer_section(env, result, slicers, run):
@@ -1396,98 +1394,3 @@ def characterise_reflection(env, cpu=None, zq=(RESET_ZQ, RESET_ZQ), bal=0):
     launch = launch_time(vector(first, "time"), vector(first, "v(d)"), env["vdd"], our_bits)
     return {"time": grid, "waves": waves, "bits": with_history(our_bits),
             "launch": launch - HISTORY_BITS * UI, "bal": int(bal), "zq": (zq_up, zq_dn)}
-
-
-# SHARED CHARACTERISATION
-# The lane, signature and train benches at one corner characterise the same circuit. The first
-# bench to ask runs it and the others wait for it and read its result. The key holds the corner's
-# header with every file it includes, the cells, the BSIM-CMG model, every bench and circuit
-# source and the PRBS definition, so that any change to what the decks are built from runs it again.
-
-SHARED_SOURCES = ("benches/*.py", "benches/*.sp", "analog/*.sp", "model/prbs.py")
-
-
-def _netlist_lines(path):
-    """The lines of a SPICE file that ngspice reads, without comment lines."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"can't read {path}: {error}") from None
-    return [line.rstrip() for line in text.splitlines()
-            if line.strip() and not line.lstrip().startswith("*")]
-
-
-def characterisation_key(env, root=ROOT):
-    digest = hashlib.sha256()
-
-    def add(label, data):
-        data = data if isinstance(data, bytes) else data.encode()
-        digest.update(f"{label} {len(data)}\n".encode())
-        digest.update(data)
-
-    def contents(path):
-        try:
-            return Path(path).read_bytes()
-        except OSError as error:
-            raise CharacteriseError(f"can't read {path}: {error}") from None
-
-    header = _netlist_lines(env["header"])
-    add("header", "\n".join(header))
-    for line in header:
-        words = line.split()
-        if words[0].lower() in (".include", ".inc", ".lib"):
-            add("include", contents(words[1].strip("'\"")))
-    add("cells", "\n".join(_netlist_lines(env["netlist"])))
-    add("osdi", contents(env["osdi"]))
-    add("vdd", repr(float(env["vdd"])))
-    sources = sorted(path for pattern in SHARED_SOURCES for path in Path(root).glob(pattern))
-    if not sources:
-        raise CharacteriseError(f"no bench or circuit sources under {root}")
-    for path in sources:
-        add(str(path.relative_to(root)), path.read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def _read_shared(path):
-    try:
-        with open(path, "rb") as stored:
-            kept = pickle.load(stored)
-        return kept["char"], Path(kept["made_in"])
-    except Exception as error:  # any unreadable record is the bench's failure, never a rerun
-        raise CharacteriseError(f"the shared characterisation {path} can't be read: "
-                                f"{type(error).__name__}: {error}") from None
-
-
-def shared_characterise(env, clock_offset_s=0.0, cpu=None, run=None):
-    """characterise() for this corner's circuit, run once for all the benches that ask.
-    Returns the characterisation and the folder whose decks made it; cpu gets the CPU seconds of
-    each deck only where they were run by this call."""
-    run = characterise if run is None else run
-    if not env.get("shared_dir"):
-        raise CharacteriseError("the environment names no folder for the shared characterisation")
-    folder = Path(env["shared_dir"])
-    folder.mkdir(parents=True, exist_ok=True)
-    key = characterisation_key(env)
-    path = folder / f"{key}.pickle"
-    with open(folder / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
-            char, made_in = _read_shared(path)
-        else:
-            char = run(env, 0.0, cpu)
-            made_in = Path(env["dir"])
-            partial = path.with_suffix(".partial")
-            with open(partial, "wb") as stored:
-                pickle.dump({"char": char, "made_in": str(made_in), "key": key}, stored)
-            os.replace(partial, path)
-    char = copy.deepcopy(char)
-    char["deskew"]["clock_offset_s"] = float(clock_offset_s)
-    return char, made_in
-
-
-def shared_folder(folder):
-    """The run folder whose decks made the characterisation, from the project's root."""
-    try:
-        return str(Path(folder).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(folder)

@@ -594,7 +594,6 @@ def bench_lane(env):
     figures.update(**delay_figures(delays))
     figures.update({f"cpu_s_{name}": round(outcome["cpu"][name], 1)
                     for name in characterise.LANE_TIMING_DECKS if name in outcome["cpu"]})
-    figures["characterised_in"] = outcome["figures"]["characterised_in"]
     figures.update(
         model_eye_mv=round(modelled * 1e3, 2), model_error_pct=round(error, 2),
         model_far_phase_ps=round(phase * 1e12, 2), far_phase_ps=round(far_phase_s * 1e12, 2),
@@ -617,14 +616,15 @@ SIGNATURE_MODES = {"open": "open", "short": "short_mid"}
 
 def signature_characterisation(env, cpu=None):
     """This corner's characterisation with the open and shorted reflections, taken at the
-    impedance codes of the echo runs and the balance reset code, and the run folder whose decks
-    made the rest of it."""
+    impedance codes of the echo runs and the balance reset code. The echo with the far end held
+    is left out, because the model reads it only where the far end sends, and the signature's
+    lane 0 sees an open or shorted line."""
     try:
-        char, made_in = characterise.shared_characterise(env, FAR_CLOCK_SKEW, cpu)
+        char = characterise.characterise(env, FAR_CLOCK_SKEW, cpu, held=False)
         char["reflection"] = characterise.characterise_reflection(env, cpu, zq=char["echo"]["zq"])
     except characterise.CharacteriseError as error:
         raise BenchError(str(error)) from None
-    return char, made_in
+    return char
 
 
 def signature_params(char):
@@ -677,14 +677,13 @@ def bench_signature(env, dsk=None):
     modes = tuple(SIGNATURE_MODES)
     before = cpu_seconds()
     if dsk is None:
-        char, made_in = signature_characterisation(env)
+        char = signature_characterisation(env)
         params = signature_params(char)
         delays = corner_delays(char, params)
         characterised = cpu_seconds()
         found = signature_codes(env, params, delays)
     else:
         # A manual run at the reset codes: no characterisation, so the tt delays place the lags
-        made_in = None
         characterised = cpu_seconds()
         delays = TYPED_DELAYS
         found = {mode: (replace(RESET_CODES, dsk=dsk), None) for mode in modes}
@@ -716,8 +715,6 @@ def bench_signature(env, dsk=None):
                         f"{mode}_ofs_b": held.ofs_b, f"{mode}_dsk": held.dsk})
         if found[mode][1] is not None:
             figures[f"{mode}_kind"] = found[mode][1]
-    if made_in is not None:
-        figures["characterised_in"] = characterise.shared_folder(made_in)
     figures.update(cpu_s_characterise=round(characterise_cpu, 1), cpu_s_model=round(model_cpu, 1),
                    cpu_s=round(cpu, 1), bits_simulated=len(modes) * int(round(STOP_TIME / UI)))
     print_figures(figures)

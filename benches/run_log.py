@@ -2,9 +2,6 @@ import math
 import re
 from pathlib import Path
 
-# Figures whose value is text, not a number
-TEXT_FIGURES = ("characterised_in",)
-
 FIGURE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
 PARAM = re.compile(r"\.param\s+([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
 
@@ -49,9 +46,6 @@ def read_figures(path):
         name, text = match.groups()
         if name in figures:
             raise RunError(f"{path}:{number}: {name} is printed twice")
-        if name in TEXT_FIGURES:
-            figures[name] = text
-            continue
         try:
             value = float(text)
         except ValueError:

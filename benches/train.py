@@ -146,6 +146,27 @@ def check_figures(env, codes, results):
     }
 
 
+# TRIM STEP
+
+def trim_steps(slicer):
+    """Mean threshold step a code of slicer A and of slicer B from ofs -63 to 63, in mV at the
+    slicer input, from this corner's slicer thresholds."""
+    steps = {}
+    for side in ("a", "b"):
+        try:
+            table = dict(zip(slicer["codes"], slicer[f"{side}_v"], strict=True))
+        except (KeyError, TypeError, ValueError) as error:
+            raise TrainError(f"the slicer thresholds can't be read: {error}") from None
+        top = max(table, default=0)
+        if top <= 0 or -top not in table:
+            raise TrainError(f"slicer {side.upper()} lacks a code and its negative")
+        step = (table[top] - table[-top]) / (2 * top) * 1e3
+        if not np.isfinite(step):
+            raise TrainError(f"slicer {side.upper()} thresholds are not finite")
+        steps[f"trim_step_{side}_mv"] = round(float(step), 4)
+    return steps
+
+
 # MODEL EYE
 
 def model_eye(params, codes, timing):
@@ -174,7 +195,7 @@ def train(env, seed=SEED, clock_offset_s=None, check=True, far_phase0_s=None):
     cpu = {}
     started = child_cpu_seconds() + own_cpu_seconds()
 
-    char, made_in = ch.shared_characterise(env, clock_offset_s, cpu)
+    char = ch.characterise(env, clock_offset_s, cpu)
     characterised = child_cpu_seconds() + own_cpu_seconds()
     params = params_from_characterisation(char, taps=TAPS)
     if far_phase0_s is None:
@@ -207,8 +228,8 @@ def train(env, seed=SEED, clock_offset_s=None, check=True, far_phase0_s=None):
         "model_eye_phase_ps": round(phase * 1e12, 2),
         "trained_phase_ps": round(timing["far_phase_s"] * 1e12, 2),
         "trained_skew_ps": round(timing["skew_s"] * 1e12, 2),
+        **trim_steps(char["slicer"]),
         "logic_lanes": LOGIC_LANES,
-        "characterised_in": ch.shared_folder(made_in),
         "cpu_s_characterise": round(characterised - started, 1),
         "cpu_s_logic": round(trained - characterised, 1),
         "logic_wall_s": round(wall, 1),

@@ -102,7 +102,8 @@ def run(env, count=PHASES, seed=train.SEED):
 
     cpu = {}
     started = train.child_cpu_seconds() + train.own_cpu_seconds()
-    char, _made_in = ch.shared_characterise(env, train.lane_clock_offset(), cpu)
+    # Every phase is given, so the launch deck that places the lane's own phase is left out
+    char = ch.characterise(env, train.lane_clock_offset(), cpu, launch=False)
     params = params_from_characterisation(char, taps=train.TAPS)
     characterised = train.child_cpu_seconds() + train.own_cpu_seconds()
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import sys
 import textwrap
 import tomllib
@@ -63,55 +62,6 @@ def code_text(value):
     return str(int(value))
 
 
-# CHARACTERISATION RECORDS
-
-def records(spec):
-    """Every shared characterisation record of a run, by the run folder that made it
-    (bench folder / corner folder)."""
-    folder = Path(spec) / "characterisation"
-    paths = sorted(folder.glob("*.pickle"))
-    if not paths:
-        raise RunError(f"{folder} holds no characterisation record")
-    found = {}
-    for path in paths:
-        try:
-            char, made_in = characterise._read_shared(path)
-        except characterise.CharacteriseError as error:
-            raise RunError(str(error)) from None
-        key = "/".join(made_in.parts[-2:])
-        if key in found:
-            raise RunError(f"two characterisation records were made in {key}")
-        found[key] = char
-    return found
-
-
-def record_for(all_records, figures, where, corner):
-    made_in = figure(figures, "characterised_in", where)
-    key = "/".join(Path(made_in).parts[-2:])
-    if key not in all_records:
-        raise RunError(f"{where} names {made_in}, and no characterisation record was made there")
-    char = all_records[key]
-    if char.get("corner") != corner:
-        raise RunError(f"the record made in {made_in} is of corner {char.get('corner')!r}, "
-                       f"not {corner}")
-    return char
-
-
-def trim_step_mv(char, side):
-    """Mean threshold step a code of one slicer over its whole trim range, at the slicer input."""
-    try:
-        table = dict(zip(char["slicer"]["codes"], char["slicer"][f"{side}_v"], strict=True))
-    except (KeyError, TypeError, ValueError) as error:
-        raise RunError(f"the record's slicer thresholds can't be read: {error}") from None
-    top = max(table, default=0)
-    if top <= 0 or -top not in table:
-        raise RunError(f"the record's slicer {side.upper()} lacks a code and its negative")
-    step = (table[top] - table[-top]) / (2 * top) * 1e3
-    if not math.isfinite(step):
-        raise RunError(f"the record's slicer {side.upper()} thresholds are not finite")
-    return step
-
-
 # SLICER UNIT DECK
 
 def slicer_timing(folder):
@@ -161,15 +111,8 @@ def train_rows(spec, order):
     rows = [figure_row("Peak residual echo, % of the pad swing", runs, "residual_echo_pct", fixed(2)),
             figure_row("Settled residual echo, % of the pad swing", runs,
                        "residual_echo_settled_pct", fixed(2))]
-
-    all_records = records(spec)
-    for side in ("a", "b"):
-        cells = {}
-        for corner, pair in runs.items():
-            steps = [trim_step_mv(record_for(all_records, figures, folder / "command.log", corner), side)
-                     for folder, figures in pair]
-            cells[corner] = tuple(f"{step:.3f}" for step in steps)
-        rows.append(Row(f"Offset trim step of slicer {side.upper()} (mV a code)", cells))
+    rows += [figure_row(f"Offset trim step of slicer {side.upper()} (mV a code)", runs,
+                        f"trim_step_{side}_mv", fixed(3)) for side in ("a", "b")]
     return corners, rows + code_rows(runs, "train")
 
 

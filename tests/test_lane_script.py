@@ -546,7 +546,7 @@ def test_signature_decks_carry_the_codes_the_logic_held(tmp_path, monkeypatch):
         launches.append(far_phase0_s)
         return LOGIC_RESULTS[fault0]
 
-    monkeypatch.setattr(lane, "signature_characterisation", lambda env, cpu=None: ({}, tmp_path))
+    monkeypatch.setattr(lane, "signature_characterisation", lambda env, cpu=None: {})
     monkeypatch.setattr(lane, "signature_params", lambda char: "params")
     monkeypatch.setattr(lane, "corner_delays", lambda char, params: CORNER_DELAYS)
     monkeypatch.setattr(tb.harness, "train_on_model", train_at_corner)

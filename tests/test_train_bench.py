@@ -13,6 +13,7 @@ ENV = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
 class FakeResult:
     def __init__(self, waves):
         self.waves = waves
+        self.cpu_s = 0.0
 
 
 # CODES AND FIGURES FROM THE LOGIC
@@ -120,6 +121,36 @@ def test_check_decks_use_the_trained_codes():
     assert "xpreamp pad rep rx_p rx_n vdd 0 rx_preamp" in residual
     assert "xdriver31 d" in decks["check_zq_up"].text
     assert "xdriver30 d" in decks["check_zq_dn"].text
+
+
+# TRIM STEP
+
+SLICER = {"codes": [-63, 0, 63], "a_v": [-0.126, 0.001, 0.1], "b_v": [-0.0315, 0.0, 0.063]}
+
+
+def test_trim_steps_known_answer():
+    steps = train.trim_steps(SLICER)
+    assert steps == {"trim_step_a_mv": pytest.approx(1.7937, abs=1e-4),
+                     "trim_step_b_mv": pytest.approx(0.75, abs=1e-4)}
+
+
+def test_trim_steps_keep_the_sides_and_the_sign():
+    swapped = dict(SLICER, a_v=SLICER["b_v"], b_v=SLICER["a_v"])
+    assert train.trim_steps(swapped)["trim_step_a_mv"] == pytest.approx(0.75, abs=1e-4)
+    falling = dict(SLICER, a_v=SLICER["a_v"][::-1])
+    assert train.trim_steps(falling)["trim_step_a_mv"] < 0
+
+
+@pytest.mark.parametrize("slicer", [
+    dict(SLICER, codes=[0, 63], a_v=[0.0, 0.1], b_v=[0.0, 0.06]),
+    dict(SLICER, a_v=[-0.126, float("nan"), 0.1], b_v=[float("nan"), 0.0, 0.063]),
+    dict(SLICER, b_v=[0.0, 0.063]),
+    {"codes": [-63, 0, 63], "a_v": [-0.1, 0.0, 0.1]},
+    None,
+])
+def test_trim_steps_missing_or_garbled_fail(slicer):
+    with pytest.raises(train.TrainError):
+        train.trim_steps(slicer)
 
 
 # HYBRID DECK
@@ -242,3 +273,58 @@ def test_lane_zero_far_phase_follows_the_corner_launch():
     assert (fast - slow) % frame.UI == pytest.approx(16.7e-12, abs=1e-16)
     with pytest.raises(train.TrainError):
         train.lane_far_phase({key: value for key, value in char.items() if key != "launch"}, params)
+
+
+# DECK SELECTION
+
+class ThirdBatch(Exception):
+    pass
+
+
+def third_batch(monkeypatch, **selection):
+    """Names of the decks that characterise() runs after the impedance and DC balance runs."""
+    def run_decks(env, decks):
+        names = [deck.name for deck in decks]
+        if "zq_up_spread" in names:
+            codes = ch.ZQ_FIRST_CODES
+            return {"zq_up_spread": FakeResult({**{f"v(pad{code})": np.array([0.35]) for code in codes},
+                                                **{f"i(vpad{code})": np.array([1e-4 * (code + 1)]) for code in codes}}),
+                    "zq_dn_spread": FakeResult({**{f"v(pad{code})": np.array([0.35]) for code in codes},
+                                                **{f"i(vpad{code})": np.array([-1e-4 * (code + 1)]) for code in codes}})}
+        if "balance_dc" in names:
+            waves = {}
+            for code in ch.DC_BAL_CODES:
+                waves[f"v(pad{code})"] = np.array([0.40])
+                waves[f"v(rep{code})"] = np.array([0.39 + 0.001 * code])
+            window = [name for name in names if name.startswith("zq_")]
+            found = {"balance_dc": FakeResult(waves)}
+            for name in window:
+                sign = 1 if "up" in name else -1
+                found[name] = FakeResult({key: np.array([value]) for code in range(64)
+                                          for key, value in ((f"v(pad{code})", 0.35),
+                                                             (f"i(vpad{code})", sign * 1e-4 * (code + 1)))})
+            return found
+        raise ThirdBatch(names)
+
+    monkeypatch.setattr(ch, "run_decks", run_decks)
+    env = dict(ENV, dir="unused", osdi="unused")
+    with pytest.raises(ThirdBatch) as caught:
+        ch.characterise(env, **selection)
+    return caught.value.args[0]
+
+
+def test_every_deck_runs_by_default(monkeypatch):
+    names = third_batch(monkeypatch)
+    assert {"echo_far0", "echo_far1", "launch", "far_hold0", "far_hold1", "slicer"} <= set(names)
+    assert sum(name.startswith("echo_bal") for name in names) == 2
+    assert sum(name.startswith("deskew") for name in names) == len(ch.DESKEW_STOPS)
+
+
+@pytest.mark.parametrize("selection, left_out", [
+    ({"held": False}, {"echo_far0", "echo_far1"}),
+    ({"launch": False}, {"launch"}),
+    ({"held": False, "launch": False}, {"echo_far0", "echo_far1", "launch"}),
+])
+def test_a_bench_leaves_out_only_what_its_model_does_not_read(monkeypatch, selection, left_out):
+    every = set(third_batch(monkeypatch))
+    assert set(third_batch(monkeypatch, **selection)) == every - left_out

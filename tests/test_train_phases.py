@@ -140,7 +140,7 @@ def test_phase_line_holds_every_lane_and_no_figure():
 @pytest.fixture
 def fake_bench(monkeypatch, tmp_path):
     calls = []
-    monkeypatch.setattr(tp.ch, "shared_characterise", lambda env, offset, cpu: ({}, tmp_path))
+    monkeypatch.setattr(tp.ch, "characterise", lambda env, offset, cpu, launch: {})
     import model.fit
     monkeypatch.setattr(model.fit, "params_from_characterisation", lambda char, taps: nominal_params())
 

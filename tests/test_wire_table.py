@@ -1,5 +1,3 @@
-import json
-import pickle
 import shutil
 
 import pytest
@@ -12,18 +10,10 @@ SLICER_RUN_NAME = "the unit deck of the case"
 
 @pytest.fixture
 def run(tmp_path, cases):
-    """The hand-written run with its characterisation records written as the benches write them."""
+    """The hand-written run."""
     spec = tmp_path / "spec"
-    shutil.copytree(cases / "wire_run", spec, ignore=shutil.ignore_patterns("records.json", "slicer"))
+    shutil.copytree(cases / "wire_run", spec, ignore=shutil.ignore_patterns("slicer"))
     shutil.copytree(cases / "wire_run" / "slicer", tmp_path / "slicer")
-    folder = spec / "characterisation"
-    folder.mkdir()
-    for index, record in enumerate(json.loads((cases / "wire_run" / "records.json").read_text())):
-        char = {"corner": record["corner"],
-                "slicer": {"codes": [-63, 0, 63], "a_v": record["a_v"], "b_v": record["b_v"]}}
-        made_in = f"/elsewhere/build/signoff/duplex/spec/{record['made_in']}"
-        with open(folder / f"key{index}.pickle", "wb") as stream:
-            pickle.dump({"char": char, "made_in": made_in, "key": f"key{index}"}, stream)
     return spec
 
 
@@ -150,29 +140,14 @@ def test_run_at_the_wrong_load_fails(run, capsys):
     fails(run, capsys, "was run at rx_wire_scale 1, not 2")
 
 
-def test_missing_record_fails(run, capsys):
-    (run / "characterisation" / "key1.pickle").unlink()
-    fails(run, capsys, "no characterisation record was made there")
+def test_missing_trim_step_fails(run, capsys):
+    edit(run / "train" / "tt_rx_wire_scale_2" / "command.log", "trim_step_b_mv = 1.2000\n", "")
+    fails(run, capsys, "lacks the figure trim_step_b_mv")
 
 
-def test_unreadable_record_fails(run, capsys):
-    (run / "characterisation" / "key1.pickle").write_bytes(b"not a pickle")
-    fails(run, capsys, "can't be read")
-
-
-def test_record_of_another_corner_fails(run, capsys):
-    edit(run / "train" / "tt" / "command.log", "characterised_in = build/signoff/duplex/spec/lane/tt",
-         "characterised_in = build/signoff/duplex/spec/signature/ss_hot")
-    fails(run, capsys, "is of corner 'ss_hot', not tt")
-
-
-def test_record_with_a_missing_threshold_fails(run, capsys):
-    with open(run / "characterisation" / "key2.pickle", "rb") as stream:
-        kept = pickle.load(stream)
-    kept["char"]["slicer"]["b_v"] = [float("nan"), 0.0, 0.05]
-    with open(run / "characterisation" / "key2.pickle", "wb") as stream:
-        pickle.dump(kept, stream)
-    fails(run, capsys, "slicer B thresholds are not finite")
+def test_garbled_trim_step_fails(run, capsys):
+    edit(run / "train" / "ss_hot" / "command.log", "trim_step_a_mv = 2.3000", "trim_step_a_mv = nan")
+    fails(run, capsys, "trim_step_a_mv is not finite")
 
 
 def test_unresolved_slicer_fails(run, capsys):
@@ -211,7 +186,6 @@ def test_banner_and_note_lines_are_accepted(cases):
     figures = run_log.read_figures(cases / "wire_run" / "train" / "tt" / "command.log")
     assert figures["residual_echo_pct"] == 7.454
     assert figures["cpu_s_bench"] == 134.8
-    assert figures["characterised_in"] == "build/signoff/duplex/spec/lane/tt"
 
 
 def test_empty_log_fails(tmp_path):
