@@ -600,6 +600,7 @@ def bench_lane(env):
         **{f"{name}_code": value for name, value in outcome["codes"].items()},
         cal_failures=outcome["figures"]["cal_failures"],
         model_train_us=outcome["figures"]["model_train_us"],
+        cpu_s_characterise=outcome["figures"]["cpu_s_characterise"],
         cpu_s_train=round(trained_cpu, 1), cpu_s=round(cpu, 1), bits_simulated=simulated,
         cpu_s_per_bit=round(cpu / simulated, 3))
     print_figures(figures)
