@@ -635,7 +635,7 @@ Whole-run CPU time
   lane, signature and train benches each characterised their own corner (22 characterisations of
   300 to 480 CPU s for ten distinct circuits), the lane and signature transients had moved to a
   finer step, and the logic fault reran all 27 cases of the logic bench.
-- The benches of one corner and wire load now share one characterisation. The first to ask runs it
+- The benches of one corner and wire load then shared one characterisation. The first to ask ran it
   under a file lock and the others read it, keyed by the corner's header and its includes, the
   cells, the BSIM-CMG model and every bench and circuit source. The transients run at 1.25 ps with
   the bench's PWL corners off the breakpoint list, the deskew sweep holds low-bit codes 20 periods
@@ -650,6 +650,41 @@ Whole-run CPU time
   The bit rows then rest on one word fewer, and a word lost to a longer latency would fail them
   rather than pass unseen. It takes 4.7% off every lane transient. What is left is the transient
   cost a simulated bit (``lane-cpu``).
+- The shared characterisation broke the sign-off's rule that benches share no results, write no
+  cache and work in their own run folder. The first of a corner's lane, signature and train benches
+  to ask ran the characterisation under a file lock and pickled it in a ``characterisation`` folder
+  beside the run folders, keyed by a hash of the netlists and sources, and the other two read the
+  pickle. The signature's rows and most train rows therefore rested on decks that another bench had
+  run. The cache, its key, its lock and their tests were removed. Each of the three benches now
+  characterises the blocks in its own run folder, so the whole run makes 22 characterisations
+  against 10. The train bench prints each slicer's trim step from its own characterisation for the
+  wire-load table, which read the pickles before. A test runs the lane, signature and train command
+  scripts on a failing stand-in for ngspice and checks that nothing outside the bench's own folder
+  changes. The same test fails on the shared cache.
+- One characterisation at tt cost 102 to 128 CPU s on the faster ngspice (``signoff sim`` of the
+  train and lane benches at tt of 8e77ddf and 20b01c1, single and doubled wire loads, on an 8-core
+  host shared with other runs) and 220 to 236 on the stock one (the train bench of 20b01c1). The 12
+  added characterisations then cost about 20 to 26 CPU minutes on the faster ngspice and 44 to 47 on
+  the stock one at the tt figures. The slow corners cost more, and at the 300 to 480 CPU s that one
+  characterisation took in the loaded whole run of 0222116 they would add 60 to 96 CPU minutes.
+- The signature bench now leaves out our echo with the far end held (``echo_far0`` and
+  ``echo_far1``, 14 to 16 CPU s at tt). The model reads it only where the far end sends, and the
+  signature's lane 0 sees an open or a shorted line. The signature bench at tt gave the same figures
+  with and without it (deskew 26 on the open line and 25 on the shorted one, no bit error), and its
+  characterisation fell from 131.2 to 102.3 CPU s. The far-phase sweep leaves out the launch deck,
+  because it sets every phase itself. The lane and train benches need every deck, since lane 0
+  trains at the far phase given by our launch at the corner. Over the five signature runs this wins
+  back about 1.2 CPU minutes on the faster ngspice and 2.6 on the stock one (30.8 CPU s for the two
+  decks at tt).
+- Shorter decks were tried at tt on one characterisation, each against the same runs at their
+  present length, and none was taken. With 20 of our bits in the echo runs instead of 28, the model
+  eye at the trained codes read 68.95 against 73.31 mV and its worst phase moved by 4 ps, and the
+  open reflection at 20 bits failed its fit (9% of the peak left in the last of 8 taps). With 24
+  bits the trained codes, the worst phase and the model eye held (73.36 mV), the echo pulse moved by
+  0.27% of the far pulse's peak and the reflections by 1.45%. But the pad swing read 0.94% low
+  (399.05 against 402.85 mV), because the run of seven ones that sets it ends at bit 26. It would
+  have saved 13% of the two echo and two reflection decks, and was not taken for that loss. With 16
+  far bits instead of 20, the far runs leave 17 usable bits, fewer than the fit needs for 8 taps.
 
 Crossed corners
 ---------------
