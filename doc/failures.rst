@@ -661,21 +661,23 @@ Whole-run CPU time
   wire-load table, which read the pickles before. A test runs the lane, signature and train command
   scripts on a failing stand-in for ngspice and checks that nothing outside the bench's own folder
   changes. The same test fails on the shared cache.
-- One characterisation at tt cost 102 to 128 CPU s on the faster ngspice (``signoff sim`` of the
-  train and lane benches at tt of 8e77ddf and 20b01c1, single and doubled wire loads, on an 8-core
-  host shared with other runs) and 220 to 236 on the stock one (the train bench of 20b01c1). The 12
-  added characterisations then cost about 20 to 26 CPU minutes on the faster ngspice and 44 to 47 on
-  the stock one at the tt figures. The slow corners cost more, and at the 300 to 480 CPU s that one
-  characterisation took in the loaded whole run of 0222116 they would add 60 to 96 CPU minutes.
+- One characterisation at tt cost 87 to 128 CPU s on the faster ngspice (``signoff sim`` of the
+  train and lane benches at tt of 8e77ddf and 20b01c1, single and doubled wire loads, the same decks
+  in both, on an 8-core host shared with other runs, whose load sets the spread) and 220 to 236 on
+  the stock one (the train bench of 20b01c1). The 12 added characterisations then cost about 17 to
+  26 CPU minutes on the faster ngspice and 44 to 47 on the stock one at the tt figures. The slow
+  corners cost more, and at the 300 to 480 CPU s that one characterisation took in the loaded whole
+  run of 0222116 they would add 60 to 96 CPU minutes.
 - The signature bench now leaves out our echo with the far end held (``echo_far0`` and
-  ``echo_far1``, 14 to 16 CPU s at tt). The model reads it only where the far end sends, and the
-  signature's lane 0 sees an open or a shorted line. The signature bench at tt gave the same figures
-  with and without it (deskew 26 on the open line and 25 on the shorted one, no bit error), and its
-  characterisation fell from 131.2 to 102.3 CPU s. The far-phase sweep leaves out the launch deck,
-  because it sets every phase itself. The lane and train benches need every deck, since lane 0
-  trains at the far phase given by our launch at the corner. Over the five signature runs this wins
-  back about 1.2 CPU minutes on the faster ngspice and 2.6 on the stock one (30.8 CPU s for the two
-  decks at tt).
+  ``echo_far1``, 14 to 17 CPU s at tt on the faster ngspice and 30.8 on the stock one). The model
+  reads it only where the far end sends, and the signature's lane 0 sees an open or a shorted line.
+  The signature bench at tt gave the same figures with and without it (deskew 26 on the open line
+  and 25 on the shorted one, no bit error), and its characterisation with the reflections fell from
+  131.2 to 102.3 CPU s (8e77ddf and 20b01c1, faster ngspice), about 15 of them the two decks and the
+  rest the machine's load. The far-phase sweep leaves out the launch deck, because it sets every
+  phase itself. The lane and train benches need every deck, since lane 0 trains at the far phase
+  given by our launch at the corner. Over the five signature runs this wins back about 1.2 CPU
+  minutes on the faster ngspice and 2.6 on the stock one.
 - Shorter decks were tried at tt on one characterisation, each against the same runs at their
   present length, and none was taken. With 20 of our bits in the echo runs instead of 28, the model
   eye at the trained codes read 68.95 against 73.31 mV and its worst phase moved by 4 ps, and the
