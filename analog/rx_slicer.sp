@@ -14,14 +14,18 @@ cmid mid vss {0.15f*cap_scale} $ local wire
 cwire plate vss {0.15f*cap_scale} $ local wire, sets the off weight
 .ends
 
-.subckt rx_slicer_switch sign bit node vdd vss fins=1 ctrim=0.1f
+.subckt rx_slicer_switch sign bit node clk vdd vss fins=1 ctrim=0.1f reset=1
 * A PMOS passes the precharge level in full, so the capacitor joins the node from
 * the start of evaluation. Off, the plate leaks up to vdd and stays there.
+* Recharged only through the switch and the node's own reset, the whole trim left
+* outn about 70 mV low at the next evaluation at ss_hot, and the slicer at ofs +63
+* or -63 repeated its last decision. Each plate therefore has its own reset.
 Npa en sign vdd vdd pmos_slvt l=20n nfin=1 $ static code logic
 Npb en bit vdd vdd pmos_slvt l=20n nfin=1 $ static code logic
 Nna en sign mid vss nmos_slvt l=20n nfin=1 $ static code logic
 Nnb mid bit vss vss nmos_slvt l=20n nfin=1 $ static code logic
 Nsw node en plate vdd pmos_slvt l=20n nfin={fins} $ fins follow the capacitor, so every bit has the same time constant
+Nrst plate clk vdd vdd pmos_slvt l=20n nfin={reset} $ half the switch's fins (one at least), so the plates recharge alike
 cplate plate vss {ctrim*cap_scale} $ binary weight once the plate wire is added
 cen en vss {0.15f*cap_scale} $ local wire
 cmid mid vss {0.15f*cap_scale} $ local wire
@@ -71,16 +75,16 @@ Nbn2 qb q vss vss nmos_slvt l=20n nfin=4 $ matches Nqn2
 * the threshold less per fF and the step from 31 to 32 fell to zero at ff_cold.
 Nsinv signb ofs6 vdd vdd pmos_slvt l=20n nfin=1 $ static code logic, minimum size
 Nsinn signb ofs6 vss vss nmos_slvt l=20n nfin=1 $ static code logic, minimum size
-xtp5 ofs6 ofs5 outn vdd vss rx_slicer_switch fins=8 ctrim=3.11f
-xtp4 ofs6 ofs4 outn vdd vss rx_slicer_switch fins=4 ctrim=1.44f
-xtp3 ofs6 ofs3 outn vdd vss rx_slicer_switch fins=2 ctrim=0.655f
-xtp2 ofs6 ofs2 outn vdd vss rx_slicer_switch fins=1 ctrim=0.245f
+xtp5 ofs6 ofs5 outn clk vdd vss rx_slicer_switch fins=8 ctrim=3.11f reset=4
+xtp4 ofs6 ofs4 outn clk vdd vss rx_slicer_switch fins=4 ctrim=1.44f reset=2
+xtp3 ofs6 ofs3 outn clk vdd vss rx_slicer_switch fins=2 ctrim=0.655f reset=1
+xtp2 ofs6 ofs2 outn clk vdd vss rx_slicer_switch fins=1 ctrim=0.245f reset=1
 xtp1 ofs6 ofs1 outn vdd vss rx_slicer_series ctrim=0.314f
 xtp0 ofs6 ofs0 outn vdd vss rx_slicer_series ctrim=0.192f
-xtn5 signb ofs5 outp vdd vss rx_slicer_switch fins=8 ctrim=3.11f
-xtn4 signb ofs4 outp vdd vss rx_slicer_switch fins=4 ctrim=1.44f
-xtn3 signb ofs3 outp vdd vss rx_slicer_switch fins=2 ctrim=0.655f
-xtn2 signb ofs2 outp vdd vss rx_slicer_switch fins=1 ctrim=0.245f
+xtn5 signb ofs5 outp clk vdd vss rx_slicer_switch fins=8 ctrim=3.11f reset=4
+xtn4 signb ofs4 outp clk vdd vss rx_slicer_switch fins=4 ctrim=1.44f reset=2
+xtn3 signb ofs3 outp clk vdd vss rx_slicer_switch fins=2 ctrim=0.655f reset=1
+xtn2 signb ofs2 outp clk vdd vss rx_slicer_switch fins=1 ctrim=0.245f reset=1
 xtn1 signb ofs1 outp vdd vss rx_slicer_series ctrim=0.314f
 xtn0 signb ofs0 outp vdd vss rx_slicer_series ctrim=0.192f
 
