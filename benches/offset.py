@@ -40,7 +40,7 @@ RAW_RANGE = 0.128
 RAW_STEPS = 5
 RESIDUAL_RANGE = 0.016
 RAILED_RANGE = 0.256
-RESIDUAL_STEPS = 4
+RESIDUAL_STEPS = 5
 REACH_RANGE = 0.512
 REACH_STEPS = 7
 OFS_STEPS = (32, 16, 8, 4, 2, 1)
@@ -206,16 +206,22 @@ def seed_copies(subckts, seed):
 
 def search_codes(decide):
     """The offset search of the training logic: from code 0 a step of 32 down to 1 in the
-    direction the slicer leans, then one decision at the final code. decide(code) is True
-    where the slicer reads ones with its input at rest. Returns the final code, every code
-    decided at, and whether the trim ran out at +63 or -63."""
+    direction the slicer leans, then one decision at the final code, which takes the last
+    step back where the slicer leans against it. decide(code) is True where the slicer reads
+    ones with its input at rest. Returns the final code, every code decided at, and whether
+    the trim ran out at +63 or -63."""
     code = 0
     codes = []
+    moved = 0
     for step in OFS_STEPS:
         codes.append(code)
+        last = code
         code = max(-63, min(63, code + (step if decide(code) else -step)))
+        moved = code - last
     codes.append(code)
     leaning_up = decide(code)
+    if leaning_up != (moved > 0):
+        code -= moved
     railed = code == (63 if leaning_up else -63)
     return code, codes, railed
 
@@ -292,19 +298,16 @@ class Copy:
     slicer_b: str
 
 
-def decision_times(periods, prelude=False):
-    """Stops as (side, time, decision, reads): slicer A's after a rise of the bench clock,
-    B's after the fall that follows. A decision reads at the end of its clock periods. With
-    a prelude each decision has one more period first, at the prelude's level, and a stop
-    that only takes the decision's own level."""
+def decision_times(periods):
+    """Stops as (side, time, decision): slicer A's after a rise of the bench clock, B's after
+    the fall that follows. A decision reads at the end of its clock periods."""
     times = []
     elapsed = 0
     for decision, count in enumerate(periods):
-        for reads in ([False, True] if prelude else [True]):
-            elapsed += 1 if (prelude and not reads) else count
-            rise = CLOCK_RISE + elapsed * ch.PERIOD_8G
-            times.append(("a", rise + APPLY, decision, reads))
-            times.append(("b", rise + ch.PERIOD_8G / 2 + APPLY, decision, reads))
+        elapsed += count
+        rise = CLOCK_RISE + elapsed * ch.PERIOD_8G
+        times.append(("a", rise + APPLY, decision))
+        times.append(("b", rise + ch.PERIOD_8G / 2 + APPLY, decision))
     return times
 
 
@@ -313,7 +316,7 @@ def code_levels(code, vdd):
     return [vdd if pin == "vdd" else 0.0 for pin in ch.ofs_pins(code)]
 
 
-def deck_lines(env, title, copies, subckt_texts, codes, levels, periods, prelude=False):
+def deck_lines(env, title, copies, subckt_texts, codes, levels, periods):
     """Each copy is a preamp resting at mid-rail through the idle source impedances, with
     slicer A on clk and B on clkb of its own clock buffer, as in the lane. Each slicer's
     inputs take the preamp's outputs through a series source pair (vxp, vxn), so that the
@@ -380,15 +383,13 @@ class Control:
     slicer. At each stop the slicers of one side read their decision, echo it with the
     level and code it was taken at (so that the bench can replay the searches) and take
     their next level and code. State vectors hold every slicer, and a side's mask keeps
-    the other side's entries as they were. A prelude names a vector of levels that each
-    decision's first period takes."""
+    the other side's entries as they were."""
 
-    def __init__(self, vdd, codes, levels, periods, prelude=None):
+    def __init__(self, vdd, codes, levels, periods):
         self.slicers = len(codes)
         self.vdd = vdd
         self.decisions = len(periods)
-        self.prelude = prelude
-        self.times = decision_times(periods, prelude is not None)
+        self.times = decision_times(periods)
         self.steps = []
         self.finishing = []
 
@@ -402,7 +403,7 @@ class Control:
         # Where source stepping fails (the reach deck at ss_cold), ngspice falls back to a
         # transient from zero, whose default 100 ns step fails in this kit
         lines = [".control", "set noaskquit", "optran 1 1 1 1p 3n 100p"]
-        lines += [f"stop when time = {time:.6g}" for _, time, _, _ in self.times]
+        lines += [f"stop when time = {time:.6g}" for _, time, _ in self.times]
         lines += [f"tran {ch.TIME_STEP:.3g} {self.times[-1][1] + 1e-12:.6g} 0 {MAX_STEP:.3g}"]
         # The state lives in the transient's own plot, from the first stop on
         lines += [f"let odd = vector({count}) - 2*floor(vector({count})/2)",
@@ -411,7 +412,8 @@ class Control:
                   f"let low = 0*vector({count})", f"let high = 0*vector({count})",
                   f"let dec = 0*vector({count})", f"let now = 0*vector({count})",
                   f"let lean = 0*vector({count})", f"let raw = 0*vector({count})",
-                  f"let railed = 0*vector({count})", f"let span = 0*vector({count})"]
+                  f"let railed = 0*vector({count})", f"let span = 0*vector({count})",
+                  f"let moved = 0*vector({count})", f"let back = 0*vector({count})"]
         for slicer in range(count):
             lines += [f"let code[{slicer}] = {codes[slicer]}",
                       f"let level[{slicer}] = {levels[slicer]:.6g}"]
@@ -421,14 +423,11 @@ class Control:
                       f'echo "rest_{copy} = $&value"']
         if len(self.steps) != self.decisions:
             raise OffsetError("the control program has a step for each decision")
-        for stop, (side, _, step, reads) in enumerate(self.times):
+        for stop, (side, _, step) in enumerate(self.times):
             group = [slicer for slicer in range(count) if "ab"[slicer % 2] == side]
             lines += ["let last = length(time) - 1",
                       f"let value = v({'clk0' if side == 'a' else 'clkb0'})[last]",
                       f'echo "k_{stop} = $&value"']
-            if not reads:
-                lines += self.apply(group, "level") + ["resume"]
-                continue
             for slicer in group:
                 lines += [f"let now[{slicer}] = v(q{slicer})[last]",
                           f"let value = now[{slicer}]", f'echo "d_{step}_{slicer} = $&value"',
@@ -438,7 +437,7 @@ class Control:
                       f"let dec = mask*(now gt {self.vdd / 2:.6g}) + (1 - mask)*dec"]
             lines += list(self.steps[step])
             if step < self.decisions - 1:
-                lines += self.apply(group, self.prelude or "level")
+                lines += self.apply(group, "level")
             lines += ["resume"]
         lines += ["let points = length(time)", 'echo "points = $&points"']
         lines += self.finishing + [f'echo "{marker}"', ".endc", ".end"]
@@ -506,15 +505,21 @@ def search_control(slicers, vdd):
 
     # trim search from code 0, inputs at rest
     for step in OFS_STEPS[1:]:
-        control.on_decision(masked("code", f"code + {step}*(2*dec - 1)"))
+        control.on_decision(masked("moved", f"{step}*(2*dec - 1)"),
+                            masked("code", "code + moved"))
 
-    # one more decision at the final code, then the residual on the side it shows
-    control.on_decision(masked("railed", "(code eq 63)*dec + (code eq -63)*(1 - dec)"),
+    # One more decision at the final code takes the last step back where the slicer leans
+    # against it. The last step is 1, so back is 1 where the lean and the step differ.
+    control.on_decision(masked("back", "1 - abs(2*dec - 1 + moved)/2"),
+                        masked("code", "code - back*moved"),
+                        masked("railed", "(code eq 63)*dec + (code eq -63)*(1 - dec)"),
                         masked("span", f"{RESIDUAL_RANGE} + railed*"
                                        f"{RAILED_RANGE - RESIDUAL_RANGE}"),
-                        masked("low", "0 - span*dec"),
-                        masked("high", "span*(1 - dec)"),
-                        masked("level", "(low + high)/2"))
+                        masked("low", "0 - span"),
+                        masked("high", "span"),
+                        masked("level", "0*level"))
+
+    # residual by bisection about zero at the final code
     for step in range(RESIDUAL_STEPS):
         control.on_decision(*BISECT, masked("level", "(low + high)/2"))
     control.finishing += ["let residual = (low + high)/2"]
@@ -529,30 +534,22 @@ def reach_brackets(codes):
     return [(0.0, REACH_RANGE) if code > 0 else (-REACH_RANGE, 0.0) for code in codes]
 
 
-def reach_holds(codes):
-    """Prelude levels of the reach search: the far end of each bracket, which every slicer
-    reads against its trim."""
-    return [REACH_RANGE if code > 0 else -REACH_RANGE for code in codes]
+def reach_levels(codes):
+    return [(low + high) / 2 for low, high in reach_brackets(codes)]
 
 
 def reach_control(codes, vdd):
-    """Thresholds of slicers held at the trim's ends. At the trim's ends the slicers
-    remember their last decision for many periods (a slicer at ofs +63 that read one at
-    400 mV went on reading one at 200 mV, where it read zero before, at ss_hot). Every
-    decision therefore follows a period read against the trim, so that the figure is the
-    smaller reach, the one left after the slicer last decided against its trim."""
+    """Thresholds of slicers at the trim's ends, by bisection in a running clock."""
     brackets = reach_brackets(codes)
-    levels = [(low + high) / 2 for low, high in brackets]
-    control = Control(vdd, codes, levels, [1] * REACH_STEPS, prelude="hold")
+    control = Control(vdd, codes, reach_levels(codes), [1] * REACH_STEPS)
     for step in range(REACH_STEPS):
         control.on_decision(*BISECT, masked("level", "(low + high)/2"))
-    start = [f"let hold = 0*vector({len(codes)})"]
-    for slicer, ((low, high), hold) in enumerate(zip(brackets, reach_holds(codes))):
-        start += [f"let low[{slicer}] = {low:.6g}", f"let high[{slicer}] = {high:.6g}",
-                  f"let hold[{slicer}] = {hold:.6g}"]
+    start = []
+    for slicer, (low, high) in enumerate(brackets):
+        start += [f"let low[{slicer}] = {low:.6g}", f"let high[{slicer}] = {high:.6g}"]
     control.finishing += ["let reach = (low + high)/2"]
     control.echo("reach", "reach")
-    lines = control.program(codes, levels, "reach search finished")
+    lines = control.program(codes, reach_levels(codes), "reach search finished")
     first = lines.index("let last = length(time) - 1")
     return lines[:first] + start + lines[first:]
 
@@ -626,10 +623,9 @@ def side_of(reads_one, span):
 
 
 def inside(value, low, high, steps, what):
-    """value, unless the search ran to the far end of its bracket (the end away from 0)."""
+    """value, unless the search ran to an outer end of its bracket (an end other than 0)."""
     resolution = (high - low) * 2.0 ** -steps
-    far = low if abs(low) > abs(high) else high
-    if abs(value - far) < resolution:
+    if any(abs(value - end) < resolution for end in (low, high) if end != 0.0):
         raise OffsetError(f"{what} ran to the end of its search ({value * 1e3:.2f} mV)")
     return value
 
@@ -652,9 +648,8 @@ def slicer_searches(decide, slicer):
     final, _, railed = search_codes(lambda code: first if len(answers) == 1 + RAW_STEPS
                                     and code == 0 else taken(0.0, code))
     span = RAILED_RANGE if railed else RESIDUAL_RANGE
-    low, high = side_of(answers[-1], span)
-    residual = bisect_threshold(lambda level: taken(level, final), low, high, RESIDUAL_STEPS)
-    residual = inside(residual, low, high, RESIDUAL_STEPS, f"slicer {slicer}'s residual")
+    residual = bisect_threshold(lambda level: taken(level, final), -span, span, RESIDUAL_STEPS)
+    residual = inside(residual, -span, span, RESIDUAL_STEPS, f"slicer {slicer}'s residual")
     return {"raw": raw, "final": final, "railed": railed, "residual": residual}
 
 
@@ -707,7 +702,7 @@ def reach_results(log, codes, vdd):
     names = {f"reach_{slicer}" for slicer in range(len(codes))}
     for slicer in range(len(codes)):
         names |= {f"{name}_{step}_{slicer}" for step in range(REACH_STEPS) for name in "xcd"}
-    stops = len(decision_times([1] * REACH_STEPS, prelude=True))
+    stops = len(decision_times([1] * REACH_STEPS))
     names |= {f"k_{stop}" for stop in range(stops)}
     figures = ch.log_figures(log, names)
     clock_checks(figures, stops, vdd)
@@ -741,7 +736,7 @@ def reach_deck(env):
     copies = [Copy("rx_preamp", "rx_slicer", "rx_slicer") for _ in REACH_PAIRS]
     codes = [code for pair in REACH_PAIRS for code in pair]
     lines = deck_lines(env, "trim reach without mismatch", copies, [], codes,
-                       reach_holds(codes), [1] * REACH_STEPS, prelude=True)
+                       reach_levels(codes), [1] * REACH_STEPS)
     lines += reach_control(codes, env["vdd"])
     deck = ch.Deck("offset_reach", "\n".join(lines) + "\n", "control",
                    markers=("reach search finished",))

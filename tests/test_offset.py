@@ -96,13 +96,45 @@ def leaning(target):
 def test_search_order_on_a_known_threshold():
     final, codes, railed = offset.search_codes(leaning(10.3))
     assert codes == [0, 32, 16, 8, 12, 10, 11]
-    assert final == 11 and not railed
+    assert final == 10 and not railed
 
 
 def test_search_order_downward():
     final, codes, railed = offset.search_codes(leaning(-20.6))
     assert codes == [0, -32, -16, -24, -20, -22, -21]
     assert final == -21 and not railed
+
+
+@pytest.mark.parametrize("target, end", [(21.7, 22), (-21.7, -22), (20.3, 21), (-20.3, -21),
+                                         (22.4, 22), (-22.4, -22)])
+def test_the_last_step_is_taken_back_where_the_lean_turns(target, end):
+    final, codes, railed = offset.search_codes(leaning(target))
+    assert final == end and not railed
+    # the six steps alone end on odd codes
+    assert codes[-1] % 2 == 1
+
+
+def test_a_null_at_plus_21_7_ends_on_22_after_21():
+    final, codes, _ = offset.search_codes(leaning(21.7))
+    assert codes == [0, 32, 16, 24, 20, 22, 21]
+    assert final == 22
+
+
+def test_the_take_back_follows_the_last_step_both_ways():
+    """22 is reached from 21 below (null at 21.7) and from 23 above (null at 22.4)."""
+    final, codes, _ = offset.search_codes(leaning(22.4))
+    assert codes == [0, 32, 16, 24, 20, 22, 23]
+    assert final == 22
+    final, codes, _ = offset.search_codes(leaning(-22.4))
+    assert codes == [0, -32, -16, -24, -20, -22, -23]
+    assert final == -22
+
+
+def test_the_take_back_reaches_even_codes_but_not_multiples_of_four():
+    """The final code is odd, or the code before the last step, which is 2 modulo 4."""
+    ends = {offset.search_codes(leaning(target + 0.5))[0] for target in range(-63, 63)}
+    assert 22 in ends and -22 in ends and 21 in ends
+    assert not any(end % 4 == 0 for end in ends if abs(end) < 63)
 
 
 @pytest.mark.parametrize("reads_one, end", [(True, 63), (False, -63)])
@@ -149,7 +181,18 @@ def test_replay_of_a_railed_trim():
     found = offset.replay_search(taken, 0)
     assert found["final"] == -63 and found["railed"]
     assert found["residual"] == pytest.approx(0.12 - 0.063,
-                                              abs=offset.RAILED_RANGE / 2 ** (offset.RESIDUAL_STEPS + 1))
+                                              abs=offset.RAILED_RANGE / 2 ** offset.RESIDUAL_STEPS)
+
+
+def test_replay_of_a_take_back():
+    """raw -43.4 mV at 2 mV a code: the null is at 21.7 codes, so the search ends on 22 and
+    the residual is +0.6 mV."""
+    taken = model_run(-0.0434, 0.002)
+    found = offset.replay_search(taken, 0)
+    assert found["final"] == 22 and not found["railed"]
+    assert found["residual"] == pytest.approx(0.0006, abs=0.0005)
+    codes = [decision.code for decision in taken]
+    assert codes[-offset.RESIDUAL_STEPS - 1:] == [21] + [22] * offset.RESIDUAL_STEPS
 
 
 def test_replay_fails_on_a_decision_at_the_wrong_level():
@@ -244,7 +287,7 @@ def test_a_clean_log_reads():
     log = run_log([model_run(-0.0301, 0.002), model_run(0.011, 0.002)])
     results, rest = offset.search_results(log, 1, 0.7)
     assert rest == [0.001]
-    assert [item["final"] for item in results] == [15, -5]
+    assert [item["final"] for item in results] == [15, -6]
 
 
 @pytest.mark.parametrize("line, error", [
@@ -282,20 +325,12 @@ def test_another_slicers_figures_do_not_pass():
 def test_decision_times_follow_the_periods():
     times = offset.decision_times([1, 2, 1])
     period = ch.PERIOD_8G
-    reads_a = [time for side, time, _, _ in times if side == "a"]
-    reads_b = [time for side, time, _, _ in times if side == "b"]
+    reads_a = [time for side, time, _ in times if side == "a"]
+    reads_b = [time for side, time, _ in times if side == "b"]
     start = offset.CLOCK_RISE + offset.APPLY
     assert reads_a == pytest.approx([start + period, start + 3 * period, start + 4 * period])
     assert reads_b == pytest.approx([time + period / 2 for time in reads_a])
-    assert [decision for _, _, decision, _ in times] == [0, 0, 1, 1, 2, 2]
-
-
-def test_a_prelude_adds_a_period_and_a_stop_that_only_sets_the_level():
-    times = offset.decision_times([1, 1], prelude=True)
-    assert [(side, decision, reads) for side, _, decision, reads in times] == [
-        ("a", 0, False), ("b", 0, False), ("a", 0, True), ("b", 0, True),
-        ("a", 1, False), ("b", 1, False), ("a", 1, True), ("b", 1, True)]
-    assert times[-1][1] == pytest.approx(offset.CLOCK_RISE + offset.APPLY + 4.5 * ch.PERIOD_8G)
+    assert [decision for _, _, decision in times] == [0, 0, 1, 1, 2, 2]
 
 
 def test_a_new_code_gets_a_settling_period():
@@ -316,7 +351,9 @@ def test_a_step_moves_only_its_own_bit_and_the_next():
             if code != 0:
                 assert (abs(code) ^ abs(moved)) & ~(step | 2 * step) == 0
                 assert (moved > 0) == (code > 0)
-            code = moved
+            code, last = moved, code
+        # taking the last step back moves bits 0 and 1 only
+        assert (abs(code) ^ abs(last)) & ~3 == 0 and (code > 0) == (last > 0)
 
 
 def test_code_levels_are_sign_and_magnitude():
@@ -339,14 +376,21 @@ def test_the_search_program_reads_each_side_at_its_own_stops():
     assert lines[-1] == ".end" and 'echo "offset search finished"' in lines
 
 
-def test_the_reach_program_probes_after_a_hold():
+def test_the_reach_program_bisects_without_a_hold():
     lines = offset.reach_control([63, -63], 0.7)
     text = "\n".join(lines)
-    # a probe stop takes the bisection's level, a read stop the hold at the bracket's far end
-    assert "let value = level[0]/2" in text and "let value = hold[0]/2" in text
-    assert f"let hold[0] = {offset.REACH_RANGE:.6g}" in text
-    assert f"let hold[1] = {-offset.REACH_RANGE:.6g}" in text
-    assert lines.index("let hold = 0*vector(2)") < lines.index("let last = length(time) - 1")
+    assert "hold" not in text
+    assert f"let level[0] = {offset.REACH_RANGE / 2:.6g}" in text
+    assert f"let level[1] = {-offset.REACH_RANGE / 2:.6g}" in text
+    assert f"let high[0] = {offset.REACH_RANGE:.6g}" in text
+    assert f"let low[1] = {-offset.REACH_RANGE:.6g}" in text
+    assert lines.index(f"let low[1] = {-offset.REACH_RANGE:.6g}") < \
+        lines.index("let last = length(time) - 1")
+    # one stop a decision and side, each reading its slicers
+    stops = [line for line in lines if line.startswith("stop when time")]
+    assert len(stops) == 2 * offset.REACH_STEPS
+    for step in range(offset.REACH_STEPS):
+        assert f'echo "d_{step}_0 = $&value"' in lines
 
 
 def test_the_deck_gives_every_copy_its_own_cells(cases, tmp_path):
@@ -378,7 +422,16 @@ def test_inputs_changed_while_a_slicer_evaluates_fail():
 
 def test_every_stop_reads_its_sides_clock():
     lines = offset.reach_control([63, -63], 0.7)
-    stops = offset.decision_times([1] * offset.REACH_STEPS, prelude=True)
-    for index, (side, _, _, _) in enumerate(stops):
+    stops = offset.decision_times([1] * offset.REACH_STEPS)
+    for index, (side, _, _) in enumerate(stops):
         assert f'echo "k_{index} = $&value"' in lines
     assert lines.count("let value = v(clk0)[last]") == lines.count("let value = v(clkb0)[last]")
+
+
+def test_the_search_program_takes_the_last_step_back():
+    lines = offset.search_control(2, 0.7)
+    back = lines.index("let back = mask*(1 - abs(2*dec - 1 + moved)/2) + (1 - mask)*back")
+    assert lines[back + 1] == "let code = mask*(code - back*moved) + (1 - mask)*code"
+    assert lines.index("let moved = mask*(1*(2*dec - 1)) + (1 - mask)*moved") < back
+    # the railed flag reads the code after the take-back
+    assert lines[back + 2].startswith("let railed = mask*((code eq 63)*dec")
