@@ -98,6 +98,22 @@ Slicer
   taken out again. Larger capacitors making it worse points at the trim capacitors not
   precharging within slicer B's 62.5 ps phase at ss_hot. That is not proven yet, and the trim
   stays open in ``signoff/pending``.
+- At ofs +63 and -63 the slicer kept its last decision at the slow corners. In a scratch deck at
+  ss_hot with the whole trim on outn (ofs +63), outn began the evaluation after a one at 0.60 V
+  against 0.67 V on outp, and bit 5's plate at 0.56 V. About 6 fF of plates recharged only
+  through their switches from outn, behind outn's 6-fin reset, in the 62.5 ps low phase. The
+  slicer memory deck (each slicer behind clk_buf, its input stepped 20 mV above and below the
+  threshold that the deck finds first, 12 periods each) read 11 wrong decisions of 24 at ss_hot
+  and 12 at ss_cold, and none at tt, ff_cold and ff_hot (``signoff sim`` of 54a9862, stock
+  ngspice). Resets of 9, 10 and 12 fins on outn and outp left 9, 3 and 0 wrong, and with
+  12 fins a 6 mV step still gave 12 wrong. Each switched plate now has its own clocked PMOS of
+  half its switch's fins (4, 2, 1 and 1), and the deck reads no wrong decision at any corner
+  (``signoff sim`` of 1773a80), nor at ss_hot with 6 mV steps (a scratch run).
+- The plate resets add 16 fins on clk. The unit deck at tt reads 5.82 fF of clock input
+  against 5.07, 69.7 uW against 66.4, 2.18 fF of input capacitance against 2.17 and the same
+  clock-to-q. Their drains add to the plates, so the unit deck's trim range rose from 95.3 to
+  107.4 mV at tt (113.3 to 132.2 mV at ss_hot) and its mean step from 1.51 to 1.71 mV
+  (``signoff sim`` of 8e77ddf and 1773a80, transistors).
 
 Divider and demultiplexers
 --------------------------
@@ -873,8 +889,9 @@ Offset bench
   of its first probes in every case. The reach
   search now holds each slicer for one period at the far end of its range, against its trim,
   before every decision, so that the reach is the one left after the slicer last decided
-  against its trim. That memory is not understood yet. It fits the trim capacitors not
-  precharging within the 62.5 ps phase (Slicer, above).
+  against its trim. The memory was the trim plates' precharge (Slicer, above). With the plate
+  resets the hold is gone, and the reach at ss_hot is 270 mV (11.8 sigma) against the 110 mV
+  (5.9 sigma) read with the hold in the whole run of af3afd1.
 - In the first whole run with the offset bench (af3afd1) the reach deck's operating point failed
   at ss_cold, where source stepping failed and ngspice's transient from zero ran at its default
   100 ns step. Both decks now set that fallback to 1 ps steps, a 100 ps supply ramp and 3 ns of
@@ -885,3 +902,26 @@ Offset bench
   and behind the preamp one code moves the threshold about 5 mV at ff_cold, so a residual of one
   and a half codes is possible. Repeating the last step, as the balance search does, would reach
   every code. It is not changed yet.
+- At ff_cold (``signoff sim`` of 8e77ddf, which repeated the 8.5 mV) seed 13's slicer A ended
+  on code 23. Its thresholds behind the preamp, bisected in a running clock with that seed's
+  mismatch as the bench drives it, were -14.25, -11.75, -9.25, -4.25 and +0.25 mV at codes 21
+  to 25. No step there exceeds 5 mV, so the trim's segmentation was left as it is. The search
+  read zero at code 24, where the threshold is -4.25 mV, so the residual comes from a wrong
+  decision. The other slicer on the same preamp outputs moves this threshold: at code 24 it is
+  -4.38 mV with slicer B held at +100 mV, where B reads one, and -0.12 mV at -100 mV. Replaying
+  the search's own codes and levels on that copy repeats the wrong decision, while the same code
+  held from the operating point reads one in all of 12 periods.
+- The offset search now ends as the training logic does: after the step of 1, one more decision
+  at the final code takes that step back where the slicer leans against it. The search can end
+  on odd codes and on codes of 2 modulo 4, never on a multiple of 4, so a null at 20.0 codes is
+  still one code away. The residual that follows is a bisection about zero at the final code.
+  With the slicer of 8e77ddf the bench read 8.5 mV at ff_cold again (seed 13, slicer A, the same
+  wrong decision at 24; a run of benches/offset.py on that netlist).
+- With the plate resets the bench reads 11.5 mV at ff_cold (seed 14, slicer B) and 2.5 mV at
+  ss_hot (seed 2, slicer A) (``signoff sim`` of 3e11c7e). The slicer has 16 more devices, so
+  every seed draws other mismatch than before (198 devices a seed against 182). Seed 14's
+  slicer B read one at code 12, where its threshold is +7.1 mV, and seed 8's slicer B zero at
+  -8, where it is -6.4 mV, each at the first decision after a step of 4 or 8. In a replay of
+  seed 8's history the first decision at -8 read zero and the next, at the same code and level,
+  one. Giving the decision at -8 four or 40 periods instead of two did not change it. The cause
+  of these wrong decisions is not found, and the row stays missed at ff_cold.
