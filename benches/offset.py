@@ -33,7 +33,11 @@ HALF_PAD_F = 75e-15
 # while it precharges, which the bench checks at every stop.
 CLOCK_RISE = ch.PERIOD_8G / 4
 APPLY = 10e-12
-MAX_STEP = 2e-12
+
+# At a 2 ps step ceiling seed 8's slicer B at ofs -8 decided a fixed input 1 and 0 in turn and
+# bisected to -6.4 mV at ff_cold, and at 1 ps neither slicer of that copy flipped at all. At
+# 0.5 and 0.25 ps the same threshold is +1.9 mV in both, and slicer A's agree within 1 mV.
+MAX_STEP = 0.5e-12
 
 # Search ranges (V at the slicer input)
 RAW_RANGE = 0.128

@@ -81,6 +81,8 @@ set high_read = "$&high_read"
 destroy all
 
 * THRESHOLDS
+* Both transients step at 0.5 ps at most, because the offset bench's slicers decided a fixed
+* input differently from one period to the next at a 2 ps ceiling.
 * Short runs from the operating point, which the slicer at ofs +63 starts in precharge and
 * the one at ofs -63 in evaluation, so each reads its first decision after a whole
 * precharge phase. Both bisect in the same runs. Only DC values are altered, so the netlist
@@ -103,7 +105,7 @@ while count lt 9
   alter vpn dc = level
   let level = $common - middlen/2
   alter vnn dc = level
-  tran 1p 245p 0 2p
+  tran 0.5p 245p 0 0.5p
   set decidedp = 0
   set decidedn = 0
   meas tran qpend find v(qp) at=180p
@@ -143,7 +145,7 @@ let level = $common + threshold_n63_mv/2e3
 alter vpn dc = level
 let level = $common - threshold_n63_mv/2e3
 alter vnn dc = level
-tran 1p 1750p 0 2p
+tran 0.5p 1750p 0 0.5p
 let expected = vector(13)
 let expected[1] = 1
 let expected[2] = 0
