@@ -108,7 +108,9 @@ Slicer
   ngspice). Resets of 9, 10 and 12 fins on outn and outp left 9, 3 and 0 wrong, and with
   12 fins a 6 mV step still gave 12 wrong. Each switched plate now has its own clocked PMOS of
   half its switch's fins (4, 2, 1 and 1), and the deck reads no wrong decision at any corner
-  (``signoff sim`` of 1773a80), nor at ss_hot with 6 mV steps (a scratch run).
+  (``signoff sim`` of 1773a80), nor at ss_hot with 6 mV steps (a scratch run). At the deck's
+  0.5 ps step ceiling (fc83a62) the slicer of 8e77ddf still reads 11 wrong at ss_hot and the
+  new one none at any corner, in 40 to 45 CPU s a corner on the stock ngspice (8-core host).
 - The plate resets add 16 fins on clk. The unit deck at tt reads 5.82 fF of clock input
   against 5.07, 69.7 uW against 66.4, 2.18 fF of input capacitance against 2.17 and the same
   clock-to-q. Their drains add to the plates, so the unit deck's trim range rose from 95.3 to
@@ -890,7 +892,7 @@ Offset bench
   search now holds each slicer for one period at the far end of its range, against its trim,
   before every decision, so that the reach is the one left after the slicer last decided
   against its trim. The memory was the trim plates' precharge (Slicer, above). With the plate
-  resets the hold is gone, and the reach at ss_hot is 270 mV (11.8 sigma) against the 110 mV
+  resets the hold is gone, and the reach at ss_hot is 270 mV (11.9 sigma) against the 110 mV
   (5.9 sigma) read with the hold in the whole run of af3afd1.
 - In the first whole run with the offset bench (af3afd1) the reach deck's operating point failed
   at ss_cold, where source stepping failed and ngspice's transient from zero ran at its default
@@ -904,24 +906,26 @@ Offset bench
   every code. It is not changed yet.
 - At ff_cold (``signoff sim`` of 8e77ddf, which repeated the 8.5 mV) seed 13's slicer A ended
   on code 23. Its thresholds behind the preamp, bisected in a running clock with that seed's
-  mismatch as the bench drives it, were -14.25, -11.75, -9.25, -4.25 and +0.25 mV at codes 21
-  to 25. No step there exceeds 5 mV, so the trim's segmentation was left as it is. The search
-  read zero at code 24, where the threshold is -4.25 mV, so the residual comes from a wrong
-  decision. The other slicer on the same preamp outputs moves this threshold: at code 24 it is
-  -4.38 mV with slicer B held at +100 mV, where B reads one, and -0.12 mV at -100 mV. Replaying
-  the search's own codes and levels on that copy repeats the wrong decision, while the same code
-  held from the operating point reads one in all of 12 periods.
+  mismatch as the bench drives it, were -18.88, -15.88, -12.88, -7.88 and -7.12 mV at codes 21
+  to 25 at a 0.5 ps step ceiling (-14.25, -11.75, -9.25, -4.25 and +0.25 mV at the bench's
+  2 ps). No step there exceeds 5 mV, so the trim's segmentation was left as it is, and the
+  residual came from a wrong decision at code 24.
+- The wrong decisions came from the bench's 2 ps step ceiling. With the plate resets (Slicer,
+  above) the bench read 11.5 mV at ff_cold (seed 14, slicer B), and seed 8's slicer B read zero
+  at ofs -8, where it bisected to -6.4 mV. Held at -8 with its input at rest, that slicer
+  decided one and zero in turn when the stops came every second period and one when they came
+  every period, and at a 1 ps ceiling neither slicer of the copy flipped anywhere within
+  64 mV. At 0.5 and 0.25 ps it bisects to +1.9 mV in both, so the zero was right and the
+  2 ps threshold 8 mV wrong. Both the offset bench and the slicer memory deck now step at
+  0.5 ps at most, which doubles the offset bench's CPU (260 against 127 CPU s at ff_cold on
+  the faster ngspice).
 - The offset search now ends as the training logic does: after the step of 1, one more decision
   at the final code takes that step back where the slicer leans against it. The search can end
   on odd codes and on codes of 2 modulo 4, never on a multiple of 4, so a null at 20.0 codes is
   still one code away. The residual that follows is a bisection about zero at the final code.
-  With the slicer of 8e77ddf the bench read 8.5 mV at ff_cold again (seed 13, slicer A, the same
-  wrong decision at 24; a run of benches/offset.py on that netlist).
-- With the plate resets the bench reads 11.5 mV at ff_cold (seed 14, slicer B) and 2.5 mV at
-  ss_hot (seed 2, slicer A) (``signoff sim`` of 3e11c7e). The slicer has 16 more devices, so
-  every seed draws other mismatch than before (198 devices a seed against 182). Seed 14's
-  slicer B read one at code 12, where its threshold is +7.1 mV, and seed 8's slicer B zero at
-  -8, where it is -6.4 mV, each at the first decision after a step of 4 or 8. In a replay of
-  seed 8's history the first decision at -8 read zero and the next, at the same code and level,
-  one. Giving the decision at -8 four or 40 periods instead of two did not change it. The cause
-  of these wrong decisions is not found, and the row stays missed at ff_cold.
+  With the slicer of 8e77ddf at 2 ps the bench still read 8.5 mV at ff_cold (seed 13, slicer A,
+  the same decision at 24; a run of benches/offset.py on that netlist).
+- With the plate resets, the take-back and the 0.5 ps ceiling the bench reads 4.5 mV at ff_cold
+  (seed 1, slicer A) and 3.5 mV at ss_hot (seed 14, slicer A), with reaches of 318 mV
+  (10.3 sigma) and 270 mV (11.9 sigma) (``signoff sim`` of fc83a62). The slicer has 16 more
+  devices, so every seed draws other mismatch than before (198 devices a seed against 182).
