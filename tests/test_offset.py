@@ -435,3 +435,12 @@ def test_the_search_program_takes_the_last_step_back():
     assert lines.index("let moved = mask*(1*(2*dec - 1)) + (1 - mask)*moved") < back
     # the railed flag reads the code after the take-back
     assert lines[back + 2].startswith("let railed = mask*((code eq 63)*dec")
+
+
+def test_the_transient_steps_at_half_a_picosecond_at_most():
+    """At 2 ps a slicer near its threshold decided a fixed input differently from one period to
+    the next, and at 1 ps it did not flip at all."""
+    for lines in (offset.search_control(2, 0.7), offset.reach_control([63, -63], 0.7)):
+        tran = [line for line in lines if line.startswith("tran ")]
+        assert len(tran) == 1
+        assert float(tran[0].split()[-1]) <= 0.5e-12

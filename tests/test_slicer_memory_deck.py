@@ -99,3 +99,9 @@ def test_thresholds_come_from_the_deck_and_failures_count_as_wrong():
     assert f"let wrong_p63 = {count} - right_p63*searched" in text
     assert f"let wrong_n63 = {count} - right_n63*searched" in text
     assert "let qpnow = $halfway" in text and "let qnnow = $halfway" in text
+
+
+def test_both_transients_step_at_half_a_picosecond_at_most():
+    runs = [line.split() for line in DECK.read_text().splitlines() if line.strip().startswith("tran ")]
+    assert len(runs) == 2
+    assert all(run[-1] == "0.5p" for run in runs)
