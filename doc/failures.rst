@@ -917,8 +917,10 @@ Offset bench
   every period, and at a 1 ps ceiling neither slicer of the copy flipped anywhere within
   64 mV. At 0.5 and 0.25 ps it bisects to +1.9 mV in both, so the zero was right and the
   2 ps threshold 8 mV wrong. Both the offset bench and the slicer memory deck now step at
-  0.5 ps at most, which doubles the offset bench's CPU (260 against 127 CPU s at ff_cold on
-  the faster ngspice).
+  0.5 ps at most. At ff_cold a whole bench at 0.25 ps ended every search on the same code as at
+  0.5 ps, with the same worst residual and single residuals within 3 mV, while at 0.75 ps two
+  searches ended two codes away. The 0.5 ps ceiling costs the offset bench 747 CPU s at
+  ff_cold on the stock ngspice (8-core host), and 260 against 127 CPU s on the faster one.
 - The offset search now ends as the training logic does: after the step of 1, one more decision
   at the final code takes that step back where the slicer leans against it. The search can end
   on odd codes and on codes of 2 modulo 4, never on a multiple of 4, so a null at 20.0 codes is
