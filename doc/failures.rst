@@ -98,6 +98,24 @@ Slicer
   taken out again. Larger capacitors making it worse points at the trim capacitors not
   precharging within slicer B's 62.5 ps phase at ss_hot. That is not proven yet, and the trim
   stays open in ``signoff/pending``.
+- At ofs +63 and -63 the slicer kept its last decision at the slow corners. In a scratch deck at
+  ss_hot with the whole trim on outn (ofs +63), outn began the evaluation after a one at 0.60 V
+  against 0.67 V on outp, and bit 5's plate at 0.56 V. About 6 fF of plates recharged only
+  through their switches from outn, behind outn's 6-fin reset, in the 62.5 ps low phase. The
+  slicer memory deck (each slicer behind clk_buf, its input stepped 20 mV above and below the
+  threshold that the deck finds first, 12 periods each) read 11 wrong decisions of 24 at ss_hot
+  and 12 at ss_cold, and none at tt, ff_cold and ff_hot (``signoff sim`` of 54a9862, stock
+  ngspice). Resets of 9, 10 and 12 fins on outn and outp left 9, 3 and 0 wrong, and with
+  12 fins a 6 mV step still gave 12 wrong. Each switched plate now has its own clocked PMOS of
+  half its switch's fins (4, 2, 1 and 1), and the deck reads no wrong decision at any corner
+  (``signoff sim`` of 1773a80), nor at ss_hot with 6 mV steps (a scratch run). At the deck's
+  0.5 ps step ceiling (fc83a62) the slicer of 8e77ddf still reads 11 wrong at ss_hot and the
+  new one none at any corner, in 40 to 45 CPU s a corner on the stock ngspice (8-core host).
+- The plate resets add 16 fins on clk. The unit deck at tt reads 5.82 fF of clock input
+  against 5.07, 69.7 uW against 66.4, 2.18 fF of input capacitance against 2.17 and the same
+  clock-to-q. Their drains add to the plates, so the unit deck's trim range rose from 95.3 to
+  107.4 mV at tt (113.3 to 132.2 mV at ss_hot) and its mean step from 1.51 to 1.71 mV
+  (``signoff sim`` of 8e77ddf and 1773a80, transistors).
 
 Divider and demultiplexers
 --------------------------
@@ -971,8 +989,9 @@ Offset bench
   of its first probes in every case. The reach
   search now holds each slicer for one period at the far end of its range, against its trim,
   before every decision, so that the reach is the one left after the slicer last decided
-  against its trim. That memory is not understood yet. It fits the trim capacitors not
-  precharging within the 62.5 ps phase (Slicer, above).
+  against its trim. The memory was the trim plates' precharge (Slicer, above). With the plate
+  resets the hold is gone, and the reach at ss_hot is 270 mV (11.9 sigma) against the 110 mV
+  (5.9 sigma) read with the hold in the whole run of af3afd1.
 - In the first whole run with the offset bench (af3afd1) the reach deck's operating point failed
   at ss_cold, where source stepping failed and ngspice's transient from zero ran at its default
   100 ns step. Both decks now set that fallback to 1 ps steps, a 100 ps supply ramp and 3 ns of
@@ -995,5 +1014,34 @@ Offset bench
   check of the model and the characterisation's slicer deck take every decision after a period
   at rest, as the logic's search decides, and then agree within 3% at ss_hot although their
   searches take different paths (0 to 512 mV in 7 steps on the bench, -20 to 567 mV in 7 steps
-  in the characterisation at ofs 63). The memory itself stays open under the slicer's reset
-  (Slicer, above).
+  in the characterisation at ofs 63). These figures are of the slicer before its trim plates
+  had their own precharge (Slicer, above).
+- At ff_cold (``signoff sim`` of 8e77ddf, which repeated the 8.5 mV) seed 13's slicer A ended
+  on code 23. Its thresholds behind the preamp, bisected in a running clock with that seed's
+  mismatch as the bench drives it, were -18.88, -15.88, -12.88, -7.88 and -7.12 mV at codes 21
+  to 25 at a 0.5 ps step ceiling (-14.25, -11.75, -9.25, -4.25 and +0.25 mV at the bench's
+  2 ps). No step there exceeds 5 mV, so the trim's segmentation was left as it is, and the
+  residual came from a wrong decision at code 24.
+- The wrong decisions came from the bench's 2 ps step ceiling. With the plate resets (Slicer,
+  above) the bench read 11.5 mV at ff_cold (seed 14, slicer B), and seed 8's slicer B read zero
+  at ofs -8, where it bisected to -6.4 mV. Held at -8 with its input at rest, that slicer
+  decided one and zero in turn when the stops came every second period and one when they came
+  every period, and at a 1 ps ceiling neither slicer of the copy flipped anywhere within
+  64 mV. At 0.5 and 0.25 ps it bisects to +1.9 mV in both, so the zero was right and the
+  2 ps threshold 8 mV wrong. Both the offset bench and the slicer memory deck now step at
+  0.5 ps at most. At ff_cold a whole bench at 0.25 ps ended every search on the same code as at
+  0.5 ps, with the same worst residual and single residuals within 3 mV, while at 0.75 ps two
+  searches ended two codes away. The 0.5 ps ceiling costs the offset bench 747 CPU s at
+  ff_cold on the stock ngspice (8-core host), and 260 against 127 CPU s on the faster one.
+- The offset search first ended as the training logic then did: after the step of 1, one more
+  decision at the final code took that step back where the slicer leaned against it. That search
+  can end on odd codes and on codes of 2 modulo 4, never on a multiple of 4, so a null at 20.0
+  codes was still one code away. With the slicer of 8e77ddf at 2 ps the bench still read 8.5 mV
+  at ff_cold (seed 13, slicer A, the same decision at 24; a run of benches/offset.py on that
+  netlist). The search now follows the logic's end decision, which moves up by 1 where the lean
+  is still up (Training logic, above). The residual that follows is a bisection about zero at
+  the final code.
+- With the plate resets, the take-back and the 0.5 ps ceiling the bench reads 4.5 mV at ff_cold
+  (seed 1, slicer A) and 3.5 mV at ss_hot (seed 14, slicer A), with reaches of 318 mV
+  (10.3 sigma) and 270 mV (11.9 sigma) (``signoff sim`` of fc83a62). The slicer has 16 more
+  devices, so every seed draws other mismatch than before (198 devices a seed against 182).
