@@ -211,23 +211,20 @@ def seed_copies(subckts, seed):
 
 def search_codes(decide):
     """The offset search of the training logic: from code 0 a step of 32 down to 1 in the
-    direction the slicer leans, then one decision at the final code, which takes the last
-    step back where the slicer leans against it. decide(code) is True where the slicer reads
-    ones with its input at rest. Returns the final code, every code decided at, and whether
-    the trim ran out at +63 or -63."""
+    direction the slicer leans, then one decision at the final code, which moves it up by 1
+    where the slicer still leans up, so the search keeps the lowest code that leans down.
+    decide(code) is True where the slicer reads ones with its input at rest. Returns the
+    final code, every code decided at, and whether the trim ran out at +63 or -63."""
     code = 0
     codes = []
-    moved = 0
     for step in OFS_STEPS:
         codes.append(code)
-        last = code
         code = max(-63, min(63, code + (step if decide(code) else -step)))
-        moved = code - last
     codes.append(code)
     leaning_up = decide(code)
-    if leaning_up != (moved > 0):
-        code -= moved
     railed = code == (63 if leaning_up else -63)
+    if leaning_up and not railed:
+        code += 1
     return code, codes, railed
 
 
@@ -303,16 +300,19 @@ class Copy:
     slicer_b: str
 
 
-def decision_times(periods):
-    """Stops as (side, time, decision): slicer A's after a rise of the bench clock, B's after
-    the fall that follows. A decision reads at the end of its clock periods."""
+def decision_times(periods, prelude=False):
+    """Stops as (side, time, decision, reads): slicer A's after a rise of the bench clock,
+    B's after the fall that follows. A decision reads at the end of its clock periods. With
+    a prelude each decision has one more period first, at the prelude's level, and a stop
+    that only takes the decision's own level."""
     times = []
     elapsed = 0
     for decision, count in enumerate(periods):
-        elapsed += count
-        rise = CLOCK_RISE + elapsed * ch.PERIOD_8G
-        times.append(("a", rise + APPLY, decision))
-        times.append(("b", rise + ch.PERIOD_8G / 2 + APPLY, decision))
+        for reads in ([False, True] if prelude else [True]):
+            elapsed += 1 if (prelude and not reads) else count
+            rise = CLOCK_RISE + elapsed * ch.PERIOD_8G
+            times.append(("a", rise + APPLY, decision, reads))
+            times.append(("b", rise + ch.PERIOD_8G / 2 + APPLY, decision, reads))
     return times
 
 
@@ -388,13 +388,15 @@ class Control:
     slicer. At each stop the slicers of one side read their decision, echo it with the
     level and code it was taken at (so that the bench can replay the searches) and take
     their next level and code. State vectors hold every slicer, and a side's mask keeps
-    the other side's entries as they were."""
+    the other side's entries as they were. A prelude names a vector of levels that each
+    decision's first period takes."""
 
-    def __init__(self, vdd, codes, levels, periods):
+    def __init__(self, vdd, codes, levels, periods, prelude=None):
         self.slicers = len(codes)
         self.vdd = vdd
         self.decisions = len(periods)
-        self.times = decision_times(periods)
+        self.prelude = prelude
+        self.times = decision_times(periods, prelude is not None)
         self.steps = []
         self.finishing = []
 
@@ -408,7 +410,7 @@ class Control:
         # Where source stepping fails (the reach deck at ss_cold), ngspice falls back to a
         # transient from zero, whose default 100 ns step fails in this kit
         lines = [".control", "set noaskquit", "optran 1 1 1 1p 3n 100p"]
-        lines += [f"stop when time = {time:.6g}" for _, time, _ in self.times]
+        lines += [f"stop when time = {time:.6g}" for _, time, _, _ in self.times]
         lines += [f"tran {ch.TIME_STEP:.3g} {self.times[-1][1] + 1e-12:.6g} 0 {MAX_STEP:.3g}"]
         # The state lives in the transient's own plot, from the first stop on
         lines += [f"let odd = vector({count}) - 2*floor(vector({count})/2)",
@@ -418,7 +420,7 @@ class Control:
                   f"let dec = 0*vector({count})", f"let now = 0*vector({count})",
                   f"let lean = 0*vector({count})", f"let raw = 0*vector({count})",
                   f"let railed = 0*vector({count})", f"let span = 0*vector({count})",
-                  f"let moved = 0*vector({count})", f"let back = 0*vector({count})"]
+                  f"let moved = 0*vector({count})"]
         for slicer in range(count):
             lines += [f"let code[{slicer}] = {codes[slicer]}",
                       f"let level[{slicer}] = {levels[slicer]:.6g}"]
@@ -428,11 +430,14 @@ class Control:
                       f'echo "rest_{copy} = $&value"']
         if len(self.steps) != self.decisions:
             raise OffsetError("the control program has a step for each decision")
-        for stop, (side, _, step) in enumerate(self.times):
+        for stop, (side, _, step, reads) in enumerate(self.times):
             group = [slicer for slicer in range(count) if "ab"[slicer % 2] == side]
             lines += ["let last = length(time) - 1",
                       f"let value = v({'clk0' if side == 'a' else 'clkb0'})[last]",
                       f'echo "k_{stop} = $&value"']
+            if not reads:
+                lines += self.apply(group, "level") + ["resume"]
+                continue
             for slicer in group:
                 lines += [f"let now[{slicer}] = v(q{slicer})[last]",
                           f"let value = now[{slicer}]", f'echo "d_{step}_{slicer} = $&value"',
@@ -442,7 +447,7 @@ class Control:
                       f"let dec = mask*(now gt {self.vdd / 2:.6g}) + (1 - mask)*dec"]
             lines += list(self.steps[step])
             if step < self.decisions - 1:
-                lines += self.apply(group, "level")
+                lines += self.apply(group, self.prelude or "level")
             lines += ["resume"]
         lines += ["let points = length(time)", 'echo "points = $&points"']
         lines += self.finishing + [f'echo "{marker}"', ".endc", ".end"]
@@ -482,9 +487,10 @@ def search_periods():
     to settle before its decision, because the trim's 1-fin code gates drive switches of 2 to
     8 fins and bit 5's had not turned on in the 40 ps between the change and the next
     evaluation at tt. A step of s from the codes the search reaches moves bits s and 2s only,
-    so steps of 2 and 1 leave bit 3 and above alone."""
+    so steps of 2 and 1 leave bit 3 and above alone. The end decision's move up by 1 can carry
+    into every bit (31 to 32), so the residual's first decision settles a whole period."""
     settled = [2 if step >= 4 else 1 for step in OFS_STEPS]
-    return [1] * (1 + RAW_STEPS) + settled + [1] * RESIDUAL_STEPS
+    return [1] * (1 + RAW_STEPS) + settled + [2] + [1] * (RESIDUAL_STEPS - 1)
 
 
 def search_decisions():
@@ -513,11 +519,9 @@ def search_control(slicers, vdd):
         control.on_decision(masked("moved", f"{step}*(2*dec - 1)"),
                             masked("code", "code + moved"))
 
-    # One more decision at the final code takes the last step back where the slicer leans
-    # against it. The last step is 1, so back is 1 where the lean and the step differ.
-    control.on_decision(masked("back", "1 - abs(2*dec - 1 + moved)/2"),
-                        masked("code", "code - back*moved"),
-                        masked("railed", "(code eq 63)*dec + (code eq -63)*(1 - dec)"),
+    # end decision: up by 1 where the slicer still leans up, unless the trim has run out
+    control.on_decision(masked("railed", "(code eq 63)*dec + (code eq -63)*(1 - dec)"),
+                        masked("code", "code + dec*(1 - railed)"),
                         masked("span", f"{RESIDUAL_RANGE} + railed*"
                                        f"{RAILED_RANGE - RESIDUAL_RANGE}"),
                         masked("low", "0 - span"),
@@ -703,11 +707,11 @@ def search_results(log, copies, vdd):
     return results, rest
 
 
-def reach_results(log, codes, vdd):
+def reach_results(log, codes, vdd, prelude=False):
     names = {f"reach_{slicer}" for slicer in range(len(codes))}
     for slicer in range(len(codes)):
         names |= {f"{name}_{step}_{slicer}" for step in range(REACH_STEPS) for name in "xcd"}
-    stops = len(decision_times([1] * REACH_STEPS))
+    stops = len(decision_times([1] * REACH_STEPS, prelude))
     names |= {f"k_{stop}" for stop in range(stops)}
     figures = ch.log_figures(log, names)
     clock_checks(figures, stops, vdd)
@@ -749,7 +753,7 @@ def trim_deck(env):
     copies = [Copy("rx_preamp", "rx_slicer", "rx_slicer") for _ in TRIM_PAIRS]
     codes = [code for pair in TRIM_PAIRS for code in pair]
     lines = deck_lines(env, "trim by code without mismatch", copies, [], codes,
-                       [0.0] * len(codes), [1] * REACH_STEPS, prelude=True)
+                       [0.0] * len(codes), [1] * REACH_STEPS)
     lines += [line for line in trim_control(codes, env["vdd"]) if line]
     deck = ch.Deck("offset_trim", "\n".join(lines) + "\n", "control",
                    markers=("trim search finished",))
@@ -802,7 +806,7 @@ def trim_figures(bench, model):
 def trim_check(env):
     deck, codes = trim_deck(env)
     result = ch.run_decks(env, [deck])[deck.name]
-    bench = at_slicer_input(reach_results(result.log, codes, env["vdd"]), result.log, codes)
+    bench = at_slicer_input(reach_results(result.log, codes, env["vdd"], prelude=True), result.log, codes)
     cpu = {}
     section = ch.characterise_slicer(env, cpu)
     figures = trim_figures(bench, model_trim(section, bench))

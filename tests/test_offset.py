@@ -96,18 +96,18 @@ def leaning(target):
 def test_search_order_on_a_known_threshold():
     final, codes, railed = offset.search_codes(leaning(10.3))
     assert codes == [0, 32, 16, 8, 12, 10, 11]
-    assert final == 10 and not railed
+    assert final == 11 and not railed
 
 
 def test_search_order_downward():
     final, codes, railed = offset.search_codes(leaning(-20.6))
     assert codes == [0, -32, -16, -24, -20, -22, -21]
-    assert final == -21 and not railed
+    assert final == -20 and not railed
 
 
-@pytest.mark.parametrize("target, end", [(21.7, 22), (-21.7, -22), (20.3, 21), (-20.3, -21),
-                                         (22.4, 22), (-22.4, -22)])
-def test_the_last_step_is_taken_back_where_the_lean_turns(target, end):
+@pytest.mark.parametrize("target, end", [(21.7, 22), (-21.7, -21), (20.3, 21), (-20.3, -20),
+                                         (22.4, 23), (-22.4, -22), (0.3, 1), (-0.3, 0)])
+def test_the_search_keeps_the_lowest_code_that_leans_down(target, end):
     final, codes, railed = offset.search_codes(leaning(target))
     assert final == end and not railed
     # the six steps alone end on odd codes
@@ -120,21 +120,22 @@ def test_a_null_at_plus_21_7_ends_on_22_after_21():
     assert final == 22
 
 
-def test_the_take_back_follows_the_last_step_both_ways():
-    """22 is reached from 21 below (null at 21.7) and from 23 above (null at 22.4)."""
-    final, codes, _ = offset.search_codes(leaning(22.4))
-    assert codes == [0, 32, 16, 24, 20, 22, 23]
-    assert final == 22
+def test_the_end_decision_takes_back_a_down_step_and_carries_on_an_up_step():
+    """-22 is reached from -23 after a step down past the null at -22.4, and 24 from 23
+    after a step up short of the null at 23.6."""
     final, codes, _ = offset.search_codes(leaning(-22.4))
     assert codes == [0, -32, -16, -24, -20, -22, -23]
     assert final == -22
+    final, codes, _ = offset.search_codes(leaning(23.6))
+    assert codes == [0, 32, 16, 24, 20, 22, 23]
+    assert final == 24
 
 
-def test_the_take_back_reaches_even_codes_but_not_multiples_of_four():
-    """The final code is odd, or the code before the last step, which is 2 modulo 4."""
-    ends = {offset.search_codes(leaning(target + 0.5))[0] for target in range(-63, 63)}
-    assert 22 in ends and -22 in ends and 21 in ends
-    assert not any(end % 4 == 0 for end in ends if abs(end) < 63)
+def test_every_code_can_be_kept():
+    """A null just below each code from -62 to +63 ends on that code, multiples of 4 and 0
+    among them."""
+    ends = [offset.search_codes(leaning(code - 0.3))[0] for code in range(-62, 64)]
+    assert ends == list(range(-62, 64))
 
 
 @pytest.mark.parametrize("reads_one, end", [(True, 63), (False, -63)])
@@ -172,8 +173,8 @@ def test_replay_gives_raw_code_and_residual():
     assert len(taken) == offset.search_decisions()
     found = offset.replay_search(taken, 0)
     assert found["raw"] == pytest.approx(-0.0301, abs=offset.RAW_RANGE / 2 ** offset.RAW_STEPS)
-    assert found["final"] == 15 and not found["railed"]
-    assert found["residual"] == pytest.approx(-0.0301 + 0.030, abs=0.0005)
+    assert found["final"] == 16 and not found["railed"]
+    assert found["residual"] == pytest.approx(-0.0301 + 0.032, abs=0.0005)
 
 
 def test_replay_of_a_railed_trim():
@@ -184,7 +185,7 @@ def test_replay_of_a_railed_trim():
                                               abs=offset.RAILED_RANGE / 2 ** offset.RESIDUAL_STEPS)
 
 
-def test_replay_of_a_take_back():
+def test_replay_of_an_end_move_up():
     """raw -43.4 mV at 2 mV a code: the null is at 21.7 codes, so the search ends on 22 and
     the residual is +0.6 mV."""
     taken = model_run(-0.0434, 0.002)
@@ -287,7 +288,7 @@ def test_a_clean_log_reads():
     log = run_log([model_run(-0.0301, 0.002), model_run(0.011, 0.002)])
     results, rest = offset.search_results(log, 1, 0.7)
     assert rest == [0.001]
-    assert [item["final"] for item in results] == [15, -6]
+    assert [item["final"] for item in results] == [16, -5]
 
 
 @pytest.mark.parametrize("line, error", [
@@ -325,12 +326,13 @@ def test_another_slicers_figures_do_not_pass():
 def test_decision_times_follow_the_periods():
     times = offset.decision_times([1, 2, 1])
     period = ch.PERIOD_8G
-    reads_a = [time for side, time, _ in times if side == "a"]
-    reads_b = [time for side, time, _ in times if side == "b"]
+    reads_a = [time for side, time, _, _ in times if side == "a"]
+    reads_b = [time for side, time, _, _ in times if side == "b"]
     start = offset.CLOCK_RISE + offset.APPLY
     assert reads_a == pytest.approx([start + period, start + 3 * period, start + 4 * period])
     assert reads_b == pytest.approx([time + period / 2 for time in reads_a])
-    assert [decision for _, _, decision in times] == [0, 0, 1, 1, 2, 2]
+    assert [decision for _, _, decision, _ in times] == [0, 0, 1, 1, 2, 2]
+    assert all(reads for _, _, _, reads in times)
 
 
 def test_a_new_code_gets_a_settling_period():
@@ -338,7 +340,9 @@ def test_a_new_code_gets_a_settling_period():
     assert len(periods) == offset.search_decisions()
     search = slice(1 + offset.RAW_STEPS, 1 + offset.RAW_STEPS + len(offset.OFS_STEPS))
     assert periods[search] == [2, 2, 2, 2, 1, 1]
-    assert sum(periods) == len(periods) + 4
+    # the end decision's move can carry into bit 5, so the residual's first decision settles
+    assert periods[search.stop] == 2
+    assert sum(periods) == len(periods) + 5
 
 
 def test_a_step_moves_only_its_own_bit_and_the_next():
@@ -352,8 +356,8 @@ def test_a_step_moves_only_its_own_bit_and_the_next():
                 assert (abs(code) ^ abs(moved)) & ~(step | 2 * step) == 0
                 assert (moved > 0) == (code > 0)
             code, last = moved, code
-        # taking the last step back moves bits 0 and 1 only
-        assert (abs(code) ^ abs(last)) & ~3 == 0 and (code > 0) == (last > 0)
+        # the steps end on odd codes, and the end decision's move up then may carry anywhere
+        assert code % 2 == 1 and (code > 0) == (last > 0)
 
 
 def test_code_levels_are_sign_and_magnitude():
@@ -423,18 +427,16 @@ def test_inputs_changed_while_a_slicer_evaluates_fail():
 def test_every_stop_reads_its_sides_clock():
     lines = offset.reach_control([63, -63], 0.7)
     stops = offset.decision_times([1] * offset.REACH_STEPS)
-    for index, (side, _, _) in enumerate(stops):
+    for index, (side, _, _, _) in enumerate(stops):
         assert f'echo "k_{index} = $&value"' in lines
     assert lines.count("let value = v(clk0)[last]") == lines.count("let value = v(clkb0)[last]")
 
 
-def test_the_search_program_takes_the_last_step_back():
+def test_the_search_program_ends_with_a_move_up_where_the_lean_is_up():
     lines = offset.search_control(2, 0.7)
-    back = lines.index("let back = mask*(1 - abs(2*dec - 1 + moved)/2) + (1 - mask)*back")
-    assert lines[back + 1] == "let code = mask*(code - back*moved) + (1 - mask)*code"
-    assert lines.index("let moved = mask*(1*(2*dec - 1)) + (1 - mask)*moved") < back
-    # the railed flag reads the code after the take-back
-    assert lines[back + 2].startswith("let railed = mask*((code eq 63)*dec")
+    railed = lines.index("let railed = mask*((code eq 63)*dec + (code eq -63)*(1 - dec)) + (1 - mask)*railed")
+    assert lines[railed + 1] == "let code = mask*(code + dec*(1 - railed)) + (1 - mask)*code"
+    assert lines.index("let moved = mask*(1*(2*dec - 1)) + (1 - mask)*moved") < railed
 
 
 def test_the_transient_steps_at_half_a_picosecond_at_most():
