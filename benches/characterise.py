@@ -572,6 +572,33 @@ def crossing_delay(time, source, target, start):
 
 # DELAY FROM EDGES
 
+def edge_span(time, wave, start):
+    """Mean 20 to 80% time of the wave's edges after start, over 0.6: the span of a straight
+    edge with the same slope through mid-swing. Levels are the wave's extremes after start, and
+    an edge counts when it passes both levels within one UI."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    keep = time >= start
+    if np.count_nonzero(keep) < 10:
+        raise CharacteriseError("too little of the wave after start")
+    low, high = wave[keep].min(), wave[keep].max()
+    if not high > low:
+        raise CharacteriseError("the wave does not move after start")
+    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    spans = []
+    for rising in (True, False):
+        first, second = (lower, upper) if rising else (upper, lower)
+        starts = edges(time, wave, first, rising)
+        ends = edges(time, wave, second, rising)
+        for instant in starts[(starts >= start) & (starts < time[-1] - UI)]:
+            following = ends[(ends > instant) & (ends <= instant + UI)]
+            if following.size:
+                spans.append(following[0] - instant)
+    if len(spans) < 4:
+        raise CharacteriseError(f"{len(spans)} full edges to time, fewer than 4")
+    return float(np.mean(spans) / 0.6)
+
+
 def edges(time, value, level, rising):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -1224,7 +1251,8 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     delays run from the far clock source's edge to the slicer clocks, and clock_offset_s
     is the far clock edge's time after the far bit it is aligned to. echo_held is in the echo's
     frame with the far end held at 0 and at 1, far_delay_s runs from the far launch to its
-    mid-swing at our pad, and launch holds our bit 0's start at tx_data in the lane bench's time."""
+    mid-swing at our pad, pad_edge_s and far_edge_s are the edge spans of our pad and of the far
+    bit at our pad, and launch holds our bit 0's start at tx_data in the lane bench's time."""
     cpu = {} if cpu is None else cpu
     vdd = env["vdd"]
 
@@ -1296,6 +1324,8 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
     trace_delay = crossing_delay(vector(held, "time"), vector(held, "v(far)"),
                                  vector(held, "v(pad)"), settled)
     far_delay = arrival_delay(vector(held, "time"), vector(held, "v(pad)"), far_bits, settled)
+    pad_edge = edge_span(time, pad, settled)
+    far_edge = edge_span(vector(held, "time"), vector(held, "v(pad)"), settled)
 
     held_waves = {}
     for level in (0, 1):
@@ -1326,6 +1356,8 @@ def characterise(env, clock_offset_s=0.0, cpu=None):
         "slicer": slicer_section(env, third["slicer"], slicers, run),
         "swing_v": swing,
         "pad_delay_s": pad_delay,
+        "pad_edge_s": pad_edge,
+        "far_edge_s": far_edge,
         "trace_delay_s": trace_delay,
     }
 

@@ -1,9 +1,10 @@
+import itertools
 from dataclasses import dataclass
 
 import numpy as np
 
-from model.lane import (LaneParams, ModelError, check_bits, check_codes, check_number, far_state_index, hybrid_output,
-                        lookup, sampling_instant)
+from model.lane import (LaneParams, ModelError, check_bits, check_codes, check_number, far_weights, hybrid_output,
+                        lookup, pad_weights, sampling_instant)
 from model.prbs import prbs7
 
 JITTER = 1.5e-12
@@ -20,12 +21,14 @@ MIN_NOISE = 0.02e-3
 
 @dataclass(frozen=True)
 class Cursors:
-    """Pulse values at one sampling instant, for bit symbols b - 1/2.
+    """Pulse values at one sampling instant, for bit symbols b - 1/2 and edges |b_j - b_(j-1)|.
 
-    v = mid + sum_j (a_j - 1/2) echo_j + far_level[s] + sum_j (f_j - 1/2) far[s]_j, s = a_state
-    where a_j is our bit n + j and f_j the far end's bit n + j for sample n. With held echo
-    cursors the far bit F = f_far_state picks echo + held[F], and far_level[s] gives way to
-    held_level[F] - (F - 1/2) far_sum[s].
+    v = mid + shift(s, F) + sum_j (a_j - 1/2) (echo_j + held[F]_j) + sum_j |a_j - a_(j-1)| edge[F]_j
+        + sum_j (f_j - 1/2) far[s]_j
+    where a_j is our bit j and f_j the far end's, relative to sample n. Our pad state s moves from
+    bit pad - 1 to bit pad by pad_ratio, the far bit on our pad F from far bit far_pad - 1 to
+    far_pad by far_ratio, and far[s], held[F] and edge[F] are blended with them. shift is
+    far_level[s] without held echo cursors, else held_level[F] - (F - 1/2) far_sum[s].
     """
 
     mid: float
@@ -35,18 +38,86 @@ class Cursors:
     far: np.ndarray  # (2, taps), for our pad state 0 and 1
     far_level: tuple  # for our pad state 0 and 1
     main: int  # far bit index decided at this instant
-    state: int  # our bit index on the pad
+    pad: int  # our bit whose edge at the pad lies nearest
+    pad_ratio: float = 1.0
     held: np.ndarray = None  # (2, echo taps): echo change with the far bit on our pad at 0 and at 1
     held_level: tuple = (0.0, 0.0)
     far_sum: tuple = (0.0, 0.0)  # far pulse DC sums for our pad state 0 and 1
-    far_state: int = 0  # far bit index on our pad
+    far_pad: int = 0  # far bit whose edge at our pad lies nearest
+    far_ratio: float = 1.0
+    edge: np.ndarray = None  # (2, echo taps): edge response with the far bit on our pad at 0 and at 1
 
-    def terms(self, state, far_bit):
-        """Echo cursors and level for our pad state and the far bit on our pad."""
+    @property
+    def state(self):
+        """Our bit that holds the larger share of the pad at the instant."""
+        return self.pad if self.pad_ratio >= 0.5 else self.pad - 1
+
+    @property
+    def far_state(self):
+        return self.far_pad if self.far_ratio >= 0.5 else self.far_pad - 1
+
+    def fixed(self, main=None):
+        """Our bits and the far end's on which the level depends beyond independent cursors: those
+        that set the two states, and both bits of every edge that reaches the instant. The decided
+        far bit (main, else the one nearest its pulse peak) is left out, as it is set apart."""
+        main = self.main if main is None else int(main)
+        ours = _edge_bits(self.pad, self.pad_ratio)
+        if self.edge is not None:
+            for index, values in zip(self.echo_index, self.edge.T):
+                if np.any(np.abs(values) > SMALLEST_CURSOR):
+                    ours |= {int(index), int(index) - 1}
+        far = _edge_bits(self.far_pad, self.far_ratio) if self.held is not None else set()
+        return sorted(ours), sorted(far - {main})
+
+    def level(self, ours, theirs):
+        """Level from the fixed bits (dicts of index and bit, the decided far bit among theirs),
+        with the cursors of our bits and of the far bits left random."""
+        state = _blend(ours, self.pad, self.pad_ratio)
+        far = (1 - state) * self.far[0] + state * self.far[1]
+        echo = self.echo
         if self.held is None:
-            return self.echo, self.far_level[state]
-        level = self.held_level[far_bit] - (far_bit - 0.5) * self.far_sum[state]
-        return self.echo + self.held[far_bit], level
+            level = self.mid + (1 - state) * self.far_level[0] + state * self.far_level[1]
+        else:
+            held = _blend(theirs, self.far_pad, self.far_ratio)
+            echo = echo + (1 - held) * self.held[0] + held * self.held[1]
+            level = (self.mid + (1 - held) * self.held_level[0] + held * self.held_level[1]
+                     - (held - 0.5) * ((1 - state) * self.far_sum[0] + state * self.far_sum[1]))
+            if self.edge is not None:
+                edge = (1 - held) * self.edge[0] + held * self.edge[1]
+                for index, value in zip(self.echo_index, edge):
+                    if int(index) in ours and int(index) - 1 in ours:
+                        level += abs(ours[int(index)] - ours[int(index) - 1]) * value
+        fixed = np.array([int(index) in ours for index in self.echo_index])
+        level += sum((ours[int(index)] - 0.5) * value for index, value in zip(self.echo_index[fixed], echo[fixed]))
+        known = np.array([int(index) in theirs for index in self.far_index])
+        level += sum((theirs[int(index)] - 0.5) * value for index, value in zip(self.far_index[known], far[known]))
+        return level, echo[~fixed], far[~known], self.echo_index[~fixed], self.far_index[~known]
+
+    def patterns(self, target, main=None):
+        """Every setting of the fixed bits with the decided far bit at target, as (ours, theirs)."""
+        main = self.main if main is None else int(main)
+        ours, far = self.fixed(main)
+        for our_bits in itertools.product((0, 1), repeat=len(ours)):
+            for far_bits in itertools.product((0, 1), repeat=len(far)):
+                yield dict(zip(ours, our_bits)), {**dict(zip(far, far_bits)), main: target}
+
+
+def _edge_bits(index, ratio):
+    """The bits that a state moving from bit index - 1 to bit index by ratio depends on."""
+    bits = set()
+    if ratio > 0:
+        bits.add(int(index))
+    if ratio < 1:
+        bits.add(int(index) - 1)
+    return bits
+
+
+def _blend(bits, index, ratio):
+    if ratio >= 1:
+        return bits[int(index)]
+    if ratio <= 0:
+        return bits[int(index) - 1]
+    return bits[int(index) - 1] + (bits[int(index)] - bits[int(index) - 1]) * ratio
 
 
 def instant_of(params, codes, far_phase_s, skew_s=0.0, sample_delay_s=None):
@@ -72,12 +143,16 @@ def cursors(params, bal, instant, far_phase_s):
     far_index, tau = taps(far_phase_s, params.far_pulse.shape[1])
     far = np.vstack([lookup(row, step, tau) for row in params.far_pulse])
     main = int(np.round((instant - far_phase_s - params.far_peak_s()) / ui))
-    state = int(np.floor((instant - params.pad_delay_s) / ui))
-    held = None
+    pad, pad_ratio = pad_weights(params, np.array([instant]))
+    far_pad, far_ratio = far_weights(params, np.array([instant]), far_phase_s)
+    held = edge = None
     if params.far_echo is not None:
         held = np.vstack([lookup(row, step, echo_tau) for row in params.far_echo])
-    return Cursors(params.echo_mid(bal), echo_index, echo, far_index, far, params.far_level, main, state, held,
-                   params.far_echo_level, tuple(params.far_sums()), int(far_state_index(params, instant, far_phase_s)))
+    if params.far_echo_edge is not None:
+        edge = np.vstack([lookup(row, step, echo_tau) for row in params.far_echo_edge])
+    return Cursors(params.echo_mid(bal), echo_index, echo, far_index, far, params.far_level, main, int(pad[0]),
+                   float(pad_ratio[0]), held, params.far_echo_level, tuple(params.far_sums()), int(far_pad[0]),
+                   float(far_ratio[0]), edge)
 
 
 # PEAK DISTORTION
@@ -107,34 +182,19 @@ def _slicer_instants(params, instant):
     return (instant, instant + params.b_lag_s) if params.b_lag_s else (instant,)
 
 
-def _far_bits_on_pad(cursor, target):
-    """Values of the far bit on our pad to try: the decided bit's own, or both."""
-    if cursor.held is None:
-        return (None,)
-    return (target,) if cursor.far_state == cursor.main else (0, 1)
-
-
 def _peak_distortion_at(params, bal, instant, far_phase_s):
     cursor = cursors(params, bal, instant, far_phase_s)
     worst = {}
     for target in (1, 0):
         sign = 1 if target == 1 else -1  # ones are pushed down, zeros up
         best = None
-        for state in (0, 1):
-            for far_bit in _far_bits_on_pad(cursor, target):
-                far = cursor.far[state]
-                echo, shift = cursor.terms(state, 0 if far_bit is None else far_bit)
-                ours = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.echo_index, echo)}
-                ours[cursor.state] = state
-                theirs = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(cursor.far_index, far)}
-                if far_bit is not None:
-                    theirs[cursor.far_state] = far_bit
-                theirs[cursor.main] = target
-                level = cursor.mid + shift
-                level += sum((ours[int(j)] - 0.5) * value for j, value in zip(cursor.echo_index, echo))
-                level += sum((theirs.get(int(j), 0.5) - 0.5) * value for j, value in zip(cursor.far_index, far))
-                if best is None or sign * level < sign * best[0]:
-                    best = (level, {"our": ours, "far": theirs})
+        for fixed_ours, fixed_theirs in cursor.patterns(target):
+            level, echo, far, echo_index, far_index = cursor.level(fixed_ours, fixed_theirs)
+            ours = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(echo_index, echo)}
+            theirs = {int(j): (0 if sign * value > 0 else 1) for j, value in zip(far_index, far)}
+            level -= sign * 0.5 * (np.abs(echo).sum() + np.abs(far).sum())
+            if best is None or sign * level < sign * best[0]:
+                best = (level, {"our": {**ours, **fixed_ours}, "far": {**theirs, **fixed_theirs}})
         worst[target] = best
     return worst[1][0] - worst[0][0], worst[1][1], worst[0][1]
 
@@ -149,7 +209,9 @@ def level_densities(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, 
     Every other bit is an independent, equiprobable symbol, so the ISI has the characteristic
     function prod_j cos(pi f c_j) for cursors c_j. With Gaussian noise of sigma it becomes
         P(f) = exp(-2 pi^2 sigma^2 f^2 - 2 pi i f L) prod_j cos(pi f c_j)
-    around the level L of the decided bit, and one inverse FFT gives the density. Jitter is
+    around the level L of the decided bit, and one inverse FFT gives the density. The bits on
+    which our pad state, the far bit on our pad and our own edges hang are not independent of
+    their neighbours, so each setting of them is taken in turn with its share. Jitter is
     Gaussian, integrated on JITTER_POINTS instants over +/-8 sigma. main fixes the decided far
     bit (relative to the sample), else the one nearest its pulse peak is taken.
     """
@@ -175,44 +237,45 @@ def level_densities(params, codes, far_phase_s, jitter_s=JITTER, noise_v=NOISE, 
     else:
         shifts, weights = np.zeros(1), np.ones(1)
 
+    # Every setting of the bits that the states and our edges hang on, each with the cursors of
+    # the bits left random
+    entries = []
+    for weight, shift in zip(weights, shifts):
+        item = cursors(params, codes["bal"], instant + shift, far_phase_s)
+        for target in (0, 1):
+            patterns = list(item.patterns(target, main))
+            for ours, theirs in patterns:
+                level, echo, far, _, _ = item.level(ours, theirs)
+                entries.append((target, weight / len(patterns), level, echo[np.abs(echo) > SMALLEST_CURSOR],
+                                far[np.abs(far) > SMALLEST_CURSOR]))
+
     # Grid wide enough that no level's noise wraps round
-    sets = [cursors(params, codes["bal"], instant + shift, far_phase_s) for shift in shifts]
-    reach = max(abs(item.mid) + max(abs(item.terms(state, bit)[1]) for state in (0, 1) for bit in (0, 1))
-                + 0.5 * max(np.abs(item.terms(0, bit)[0]).sum() for bit in (0, 1))
-                + 0.5 * np.abs(item.far).sum(axis=1).max() for item in sets)
+    reach = max(abs(level) + 0.5 * (np.abs(echo).sum() + np.abs(far).sum()) for _, _, level, echo, far in entries)
     step = min(VOLT_STEP, noise_v / 4)
     bins = int(np.ceil((reach + 2 * JITTER_SPAN * noise_v) / step))
     volts = (np.arange(2 * bins) - bins) * step
     frequency = np.fft.rfftfreq(volts.size, step)
     noise = np.exp(-2 * (np.pi * noise_v * frequency) ** 2)
 
-    # With held echo cursors the far bit on our pad is either the decided bit or one more fixed bit
+    # Levels that share their random cursors take one product of them between them
+    groups = {}
+    for target, share, level, echo, far in entries:
+        key = (target, echo.tobytes(), far.tobytes())
+        groups.setdefault(key, (echo, far, [], []))
+        groups[key][2].append(share)
+        groups[key][3].append(level - volts[0])
     spectra = np.zeros((2, frequency.size), dtype=complex)
-    for weight, item in zip(weights, sets):
-        fixed = item.echo_index == item.state
-        for state in (0, 1):
-            far = item.far[state]
-            centre = far[item.far_index == main].sum()
-            if item.held is None:
-                cases = [(None, (0, 1), 0.5)]
-            elif item.far_state == main:
-                cases = [(0, (0,), 0.5), (1, (1,), 0.5)]
-            else:
-                cases = [(0, (0, 1), 0.25), (1, (0, 1), 0.25)]
-            for far_bit, targets, share in cases:
-                echo, shift = item.terms(state, 0 if far_bit is None else far_bit)
-                random = item.far_index != main
-                bias = item.mid + (state - 0.5) * echo[fixed].sum() + shift
-                if far_bit is not None and item.far_state != main:
-                    on_pad = item.far_index == item.far_state
-                    bias += (far_bit - 0.5) * far[on_pad].sum()
-                    random &= ~on_pad
-                others = np.concatenate([echo[~fixed], far[random]])
-                others = others[np.abs(others) > SMALLEST_CURSOR]
-                isi = np.prod(np.cos(np.pi * frequency[None, :] * others[:, None]), axis=0) * noise
-                for target in targets:
-                    level = bias + (target - 0.5) * centre - volts[0]
-                    spectra[target] += share * weight * isi * np.exp(-2j * np.pi * frequency * level)
+    products = {}
+
+    def product(cursors):
+        key = cursors.tobytes()
+        if key not in products:
+            products[key] = np.prod(np.cos(np.pi * frequency[None, :] * cursors[:, None]), axis=0)
+        return products[key]
+
+    for (target, _, _), (echo, far, shares, levels) in groups.items():
+        placed = sum(share * np.exp(-2j * np.pi * frequency * level) for share, level in zip(shares, levels))
+        spectra[target] += product(echo) * product(far) * noise * placed
     densities = np.fft.irfft(spectra, volts.size, axis=1)
     return volts, np.clip(densities, 0.0, None)
 

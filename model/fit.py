@@ -9,8 +9,11 @@ MAX_RESIDUAL = 0.1  # of the wave's own standard deviation
 MAX_TAIL = 0.05  # of the pulse peak, over the last UI of the taps
 # The held echo is fitted as its change from the quiet echo, which lasts about three UI. Its rising
 # and falling edges differ where the preamp compresses near a rail, which no pulse can hold, so
-# it is allowed more misfit against its own smaller spread; the misfits are listed in the notes.
+# the fit adds an edge response common to both edges over HELD_EDGE_TAPS, the most that the held
+# runs' 12 bits can separate beside four pulse taps. It is still allowed more misfit against its
+# own smaller spread; the misfits are listed in the notes.
 HELD_TAPS = 4
+HELD_EDGE_TAPS = 2
 HELD_RESIDUAL = 0.4
 HELD_FLOOR_V = 2e-3  # a change this small is judged against this misfit instead, the quiet echo's own
 
@@ -23,6 +26,7 @@ class PulseFit:
     residual_v: float  # rms misfit over the samples used
     spread_v: float  # rms of the samples about their mean
     samples: int
+    edge_v: np.ndarray = None  # response to an edge of either sense, beyond the pulse's
 
     def mid_level(self, ui):
         """Wave with the transmitter at mid-rail: the all-zero level plus half the DC sum."""
@@ -44,13 +48,17 @@ def _vector(name, data):
     return array
 
 
-def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=MAX_RESIDUAL, max_tail_v=None):
+def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=MAX_RESIDUAL, max_tail_v=None,
+                    edge_taps=0):
     """Least-squares pulse response of a linear channel driven by known bits.
 
     Bit k leaves at launch + k T. For every phase f on a grid of `step` inside the UI,
         wave(launch + m T + f) = c + sum_{j < taps} b_{m-j} p(j T + f)
-    over every m whose bits are all known, and one solve gives c and p for all phases at once.
-    The pulse must have settled in its last tap, to MAX_TAIL of its peak or to max_tail_v.
+                                   + sum_{j < edge_taps} |b_{m-j} - b_{m-j-1}| g(j T + f)
+    over every m whose bits are all known, and one solve gives c, p and g for all phases at once.
+    g is what a rising and a falling edge share beyond the pulse: with s the step response that
+    the pulse p makes, a rising edge gives s + g and a falling one -s + g. The pulse must have
+    settled in its last tap, to MAX_TAIL of its peak or to max_tail_v.
     """
     time = _vector("time", time)
     wave = _vector("wave", wave)
@@ -72,10 +80,12 @@ def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=
         raise ModelError(f"step {step:.3e} s must divide the UI into 8 or more equal parts")
     if isinstance(taps, bool) or not isinstance(taps, (int, np.integer)) or taps < 1:
         raise ModelError(f"taps must be a positive integer, got {taps!r}")
+    if isinstance(edge_taps, bool) or not isinstance(edge_taps, (int, np.integer)) or edge_taps < 0:
+        raise ModelError(f"edge_taps must be a whole number, got {edge_taps!r}")
 
     # Rows whose samples lie inside the wave and whose bits are all given
     phases = np.arange(per_ui) * step
-    first = max(taps - 1, int(np.ceil((time[0] - launch) / ui)))
+    first = max(taps - 1, edge_taps, int(np.ceil((time[0] - launch) / ui)))
     last = min(bits.size - 1, int(np.floor((time[-1] - launch - phases[-1]) / ui)))
     rows = np.arange(first, last + 1)
     if rows.size < 2 * (taps + 1):
@@ -83,11 +93,16 @@ def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=
 
     # PRBS7 repeats every 127 bits, so more taps than that can't be told apart.
     history = rows[:, None] - np.arange(taps)[None, :]
-    design = np.hstack([np.ones((rows.size, 1)), bits[history].astype(float)])
+    columns = [np.ones((rows.size, 1)), bits[history].astype(float)]
+    if edge_taps:
+        recent = rows[:, None] - np.arange(edge_taps)[None, :]
+        columns.append(np.abs(bits[recent].astype(float) - bits[recent - 1].astype(float)))
+    design = np.hstack(columns)
     samples = np.interp(launch + rows[:, None] * ui + phases[None, :], time, wave)
     solution, _, rank, _ = np.linalg.lstsq(design, samples, rcond=None)
     if rank < design.shape[1]:
-        raise ModelError(f"bit pattern can't separate {taps} taps (rank {rank}); use fewer taps")
+        raise ModelError(f"bit pattern can't separate {taps} taps and {edge_taps} edge taps (rank {rank}); "
+                         "use fewer taps")
 
     misfit = samples - design @ solution
     residual = float(np.sqrt(np.mean(misfit**2)))
@@ -96,7 +111,8 @@ def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=
         raise ModelError(f"bits explain the wave poorly: residual {residual * 1e3:.3g} mV rms against "
                          f"{spread * 1e3:.3g} mV of signal; wrong bits, lag or launch time")
 
-    pulse = solution[1:].reshape(-1)  # row j holds phases of tap j, so this runs in time order
+    pulse = solution[1:taps + 1].reshape(-1)  # row j holds phases of tap j, so this runs in time order
+    edge = solution[taps + 1:].reshape(-1) if edge_taps else None
     peak = np.max(np.abs(pulse))
     tail = np.max(np.abs(pulse[-per_ui:]))
     limit = MAX_TAIL * peak if max_tail_v is None else float(max_tail_v)
@@ -104,7 +120,7 @@ def pulse_from_prbs(time, wave, bits, ui, launch, taps, step=STEP, max_residual=
         raise ModelError(f"pulse still at {tail * 1e3:.3g} mV ({tail / peak:.0%} of its peak) in the last of "
                          f"{taps} taps, above {limit * 1e3:.3g} mV; more taps or an earlier launch time")
     return PulseFit(np.arange(pulse.size) * step, pulse, float(np.mean(solution[0])), residual, spread,
-                    int(rows.size))
+                    int(rows.size), edge)
 
 
 def _superposed(time, bits, launch, pulse, step, ui):
@@ -139,10 +155,10 @@ def _table(name, codes, values):
     return codes[order], values[order]
 
 
-def _fit(section, name, state, taps, step, ui, max_residual, misfits, max_tail_v=None):
+def _fit(section, name, state, taps, step, ui, max_residual, misfits, max_tail_v=None, edge_taps=0):
     try:
         fit = pulse_from_prbs(section["time"], section["waves"][state], section["bits"], ui,
-                              section["launch"], taps, step, max_residual, max_tail_v)
+                              section["launch"], taps, step, max_residual, max_tail_v, edge_taps)
     except ModelError as exc:
         raise ModelError(f"{name} wave {state}: {exc}") from None
     misfits.append(f"{name} {state} {100 * fit.residual_v / fit.spread_v:.1f}%")
@@ -161,8 +177,10 @@ def params_from_characterisation(char, taps=16, step=STEP, peak_limit_s=2 * UI, 
 
     echo_held (optional): our bits with the far end held at 0 and at 1, at the bal the runs were
     taken at (key "bal", 0 if absent). Each fitted pulse and mid level less the quiet echo's at that
-    bal gives far_echo and far_echo_level, and char["far_delay_s"], the far launch to our pad, times
-    the far bit that picks them.
+    bal gives far_echo and far_echo_level, with far_echo_edge, what our rising and falling edges
+    share beyond the pulse; char["far_delay_s"], the far launch to our pad, times the far bit that
+    picks them. pad_edge_s and far_edge_s (optional) are the spans over which our pad and the far
+    bit at our pad change state.
 
     echo: e(t; bal) = e0(t) + bal de(t), a least-squares line through the pulses fitted at each
     characterised bal code, and likewise the mid-rail level. far: one pulse p_s for each of our
@@ -201,7 +219,8 @@ def params_from_characterisation(char, taps=16, step=STEP, peak_limit_s=2 * UI, 
         absent = [name for name in fields if name not in char[key]]
         if absent:
             raise ModelError(f"characterisation {key} lacks {', '.join(absent)}")
-    unknown = set(char) - set(SECTIONS) - set(REQUIRED) - {"pad_delay_s", "trace_delay_s", "far_delay_s", "launch"}
+    unknown = set(char) - set(SECTIONS) - set(REQUIRED) - {"pad_delay_s", "trace_delay_s", "far_delay_s", "launch",
+                                                           "pad_edge_s", "far_edge_s"}
     if unknown:
         raise ModelError(f"characterisation has unknown keys {sorted(unknown)}")
 
@@ -217,7 +236,7 @@ def params_from_characterisation(char, taps=16, step=STEP, peak_limit_s=2 * UI, 
         fields["corner"] = str(char["corner"])
     if "swing_v" in char:
         fields["swing_v"] = char["swing_v"]
-    for key in ("pad_delay_s", "trace_delay_s"):
+    for key in ("pad_delay_s", "trace_delay_s", "pad_edge_s", "far_edge_s"):
         if key in char:
             fields[key] = char[key]
         elif fallback is None:
@@ -289,7 +308,8 @@ def params_from_characterisation(char, taps=16, step=STEP, peak_limit_s=2 * UI, 
         changes = {state: _vector(f"echo_held wave {state}", held["waves"][state]) - quiet for state in (0, 1)}
         section = {**held, "waves": changes}
         held_fits = [_fit(section, "echo held", state, HELD_TAPS, step, ui,
-                          max(HELD_RESIDUAL, HELD_FLOOR_V / max(np.std(changes[state]), 1e-12)), misfits, tail_v)
+                          max(HELD_RESIDUAL, HELD_FLOOR_V / max(np.std(changes[state]), 1e-12)), misfits, tail_v,
+                          HELD_EDGE_TAPS)
                      for state in (0, 1)]
         levels = [item.mid_level(ui) for item in held_fits]
         far_sum = np.mean(fields["far_pulse"].sum(axis=1)) / per_ui
@@ -300,13 +320,18 @@ def params_from_characterisation(char, taps=16, step=STEP, peak_limit_s=2 * UI, 
                              "or scaled")
         fields["far_echo"] = np.vstack([np.pad(item.pulse_v, (0, max(0, echo.size - item.pulse_v.size)))[:echo.size]
                                         for item in held_fits])
+        fields["far_echo_edge"] = np.vstack([np.pad(item.edge_v, (0, max(0, echo.size - item.edge_v.size)))[:echo.size]
+                                             for item in held_fits])
         fields["far_echo_level"] = tuple(levels)
         fields["far_delay_s"] = check_number("far_delay_s", char["far_delay_s"])
         fields["notes"].append(f"echo held by the far bit: mid level {levels[0] * 1e3:.1f} and {levels[1] * 1e3:.1f} mV "
                                f"beyond the quiet echo's, pulse change up to "
-                               f"{np.abs(fields['far_echo']).max() * 1e3:.1f} mV over {HELD_TAPS} taps")
+                               f"{np.abs(fields['far_echo']).max() * 1e3:.1f} mV over {HELD_TAPS} taps, "
+                               f"edge response up to {np.abs(fields['far_echo_edge']).max() * 1e3:.1f} mV over "
+                               f"{HELD_EDGE_TAPS} taps")
     elif fallback is None:
         fields["far_echo"] = None
+        fields["far_echo_edge"] = None
         fields["far_echo_level"] = (0.0, 0.0)
 
     # Tables against code

@@ -5,6 +5,10 @@ import numpy as np
 
 UI = 62.5e-12
 STEP = 0.25e-12  # pulse table grid
+# Jitter enters the lane through differences over this reach (two sigma of the benches' 1.5 ps).
+# The grid's own curvature of a fitted table reached 14 mV/ps2 at tt, which moved a sample by up to
+# 200 mV at 3 sigma of jitter and decided 1e-3 of bits wrong on a 121.6 mV eye.
+JITTER_REACH = 3e-12
 Z_REFERENCE = 50.0
 
 FAULTS = ("healthy", "open", "short_mid", "short_vss", "short_vdd")
@@ -154,7 +158,10 @@ class LaneParams:
     far_level: tuple = (0.0, 0.0)  # shift while the far end sends, our pad at 0, then at 1, beyond the echo's level
     far_echo: np.ndarray = None  # (2, samples): echo pulse with the far end held at 0, then at 1, less the quiet one
     far_echo_level: tuple = (0.0, 0.0)  # mid level with the far end held at 0, then at 1, less the quiet one
+    far_echo_edge: np.ndarray = None  # (2, samples): what our rising and falling edges share beyond far_echo
     far_delay_s: float = 25e-12  # far launch to the far bit's mid-swing at our pad
+    pad_edge_s: float = 0.0  # span over which our pad changes state, centred on its mid-swing; 0 steps
+    far_edge_s: float = 0.0  # same for the far bit at our pad
     ui_s: float = UI
     step_s: float = STEP
     source: str = "typed-in"
@@ -181,15 +188,25 @@ class LaneParams:
             self.far_echo = _array("far_echo", self.far_echo, ndim=2)
             if self.far_echo.shape != (2, self.echo_base.size):
                 raise ModelError("far_echo needs one row of the echo's length for each far bit")
+        if self.far_echo_edge is not None:
+            self.far_echo_edge = _array("far_echo_edge", self.far_echo_edge, ndim=2)
+            if self.far_echo is None:
+                raise ModelError("far_echo_edge needs far_echo")
+            if self.far_echo_edge.shape != self.far_echo.shape:
+                raise ModelError("far_echo_edge needs one row of the echo's length for each far bit")
         for name in ("echo_level", "reflection_level", "far_level", "far_echo_level"):
             value = getattr(self, name)
             if np.ndim(value) != 1 or len(value) != 2:
                 raise ModelError(f"{name} holds two numbers")
             setattr(self, name, tuple(check_number(name, item) for item in value))
-        for name in ("pad_delay_s", "trace_delay_s", "clock_offset_s", "b_lag_s", "far_delay_s", "ui_s", "step_s"):
+        for name in ("pad_delay_s", "trace_delay_s", "clock_offset_s", "b_lag_s", "far_delay_s", "pad_edge_s",
+                     "far_edge_s", "ui_s", "step_s"):
             setattr(self, name, check_number(name, getattr(self, name)))
         if self.ui_s <= 0 or self.step_s <= 0 or self.step_s > self.ui_s / 8:
             raise ModelError("ui_s and step_s must be positive, with 8 or more steps a UI")
+        for name in ("pad_edge_s", "far_edge_s"):
+            if not 0 <= getattr(self, name) <= self.ui_s:
+                raise ModelError(f"{name} must lie between 0 and one UI")
         if self.clock_reference not in CLOCK_REFERENCES:
             raise ModelError(f"clock_reference must be 'ours' or 'far', got {self.clock_reference!r}")
 
@@ -300,6 +317,7 @@ class _Tables:
         self.far = np.hstack([params.far_pulse, np.zeros((2, 2))])
         self.reflection = {fault: _padded(params.reflection(fault)) for fault in REFLECTIONS}
         self.far_echo = None if params.far_echo is None else [_padded(row) for row in params.far_echo]
+        self.far_echo_edge = None if params.far_echo_edge is None else [_padded(row) for row in params.far_echo_edge]
         self.gain = params.hybrid_gain()
         self.delay = {code: params.delay(code) for code in range(64)}
         self.threshold = {code: params.threshold(code) for code in range(-63, 64)}
@@ -425,27 +443,58 @@ def echo_offset(params, dsk, far_phase_s=0.0, skew_s=0.0, fault="open"):
     return int(np.round(instant / params.ui_s))
 
 
+# STATES ON THE PAD
+# Every term that the model picks by a bit's state on our pad (the far pulse by our bit, the held
+# echo and its edges by the far bit) follows that state through the bit's edge. The state moves
+# from the bit before to the bit after on a straight line over the edge's span, centred on its
+# mid-swing, so that no sample near an edge jumps by the whole change of the term it picks.
+
+def edge_weights(times, delay_s, span_s, ui):
+    """Bit whose edge at the pad lies nearest each instant, and how far the state has moved
+    from the bit before it (0) to that bit (1). Bit k's edge is centred on delay_s + k ui."""
+    position = (np.asarray(times, dtype=float) - delay_s) / ui
+    index = np.floor(position + 0.5).astype(np.int64)
+    offset = (position - index) * ui
+    if span_s > 0:
+        ratio = np.clip(0.5 + offset / span_s, 0.0, 1.0)
+    else:
+        ratio = (offset >= 0).astype(float)
+    return index, ratio
+
+
+def _state(bits, index, ratio):
+    """Bit states blended through their edges, 0.5 outside the bits."""
+    if bits is None:
+        return np.full(np.size(index), 0.5)
+    padded = np.append(np.asarray(bits, dtype=float), 0.5)
+    count = padded.size - 1
+    now = padded[np.where((index >= 0) & (index < count), index, count)]
+    before = padded[np.where((index >= 1) & (index <= count), index - 1, count)]
+    return before + (now - before) * ratio
+
+
+def pad_weights(params, times):
+    return edge_weights(times, params.pad_delay_s, params.pad_edge_s, params.ui_s)
+
+
+def far_weights(params, times, far_phase_s):
+    return edge_weights(np.asarray(times) - far_phase_s, params.far_delay_s, params.far_edge_s, params.ui_s)
+
+
 def pad_state(params, times, our_bits):
-    """Our own bit on the pad at each instant, 0.5 where the driver is at mid-rail."""
-    if our_bits is None:
-        return np.full(times.size, 0.5)
-    index = np.floor((times - params.pad_delay_s) / params.ui_s).astype(np.int64)
-    valid = (index >= 0) & (index < our_bits.size)
-    return np.where(valid, our_bits.take(index, mode="clip").astype(float), 0.5)
-
-
-def far_state_index(params, times, far_phase_s):
-    """Index of the far bit on our pad at each instant."""
-    return np.floor((np.asarray(times) - far_phase_s - params.far_delay_s) / params.ui_s).astype(np.int64)
+    """Our own bit on the pad at each instant, through its edges; 0.5 where the driver is at mid-rail."""
+    return _state(our_bits, *pad_weights(params, times))
 
 
 def far_pad_state(params, times, far_bits, far_phase_s):
-    """The far end's bit on our pad at each instant, 0.5 outside its bits."""
-    if far_bits is None:
-        return np.full(np.size(times), 0.5)
-    index = far_state_index(params, times, far_phase_s)
-    valid = (index >= 0) & (index < far_bits.size)
-    return np.where(valid, far_bits.take(index, mode="clip").astype(float), 0.5)
+    """The far end's bit on our pad at each instant, through its edges; 0.5 outside its bits."""
+    return _state(far_bits, *far_weights(params, times, far_phase_s))
+
+
+def edge_symbols(bits):
+    """|b_k - b_(k-1)| for each bit, the one before the first at mid-rail."""
+    bits = np.asarray(bits, dtype=float)
+    return np.abs(bits - np.concatenate([[0.5], bits[:-1]]))
 
 
 def _matrix(params, times, count, start, tables):
@@ -464,10 +513,11 @@ def _matrix(params, times, count, start, tables):
     return index, values
 
 
-def _superpose(params, times, bits, start, table):
-    """sum_k (b_k - 1/2) table(t - start - k T), bits outside the array at mid-rail."""
+def _superpose(params, times, bits, start, table, edges=False):
+    """sum_k (b_k - 1/2) table(t - start - k T), bits outside the array at mid-rail; with edges,
+    sum_k |b_k - b_(k-1)| table(t - start - k T)."""
     index, (values,) = _matrix(params, times, bits.size, start, (table,))
-    symbols = np.append(bits - 0.5, 0.0)
+    symbols = np.append(edge_symbols(bits) if edges else bits - 0.5, 0.0)
     return np.sum(symbols[index] * values, axis=1)
 
 
@@ -490,9 +540,13 @@ def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="he
 
     When the echo was also taken with the far end held (far_echo), the far bit F on our pad picks
     the echo while the far end sends, and the far pulses count from F's own level:
-        v(t) = mid(bal) + m_F + sum_k (a_k - 1/2) (e + d_F)(t - kT) + sum_k (f_k - F) p_s(t - phase - kT)
-    so our edge under a held far bit follows the held echo d_F, and a far edge under a held bit
-    of ours follows p_s. The sum over f_k - F is taken as the sum over f_k - 1/2 less (F - 1/2) P_s.
+        v(t) = mid(bal) + m_F + sum_k (a_k - 1/2) (e + d_F)(t - kT) + sum_k |a_k - a_(k-1)| g_F(t - kT)
+               + sum_k (f_k - F) p_s(t - phase - kT)
+    so our edge under a held far bit follows the held echo d_F, a rising edge adding g_F to it and
+    a falling one taking g_F from the fall's mirror, and a far edge under a held bit of ours
+    follows p_s. The sum over f_k - F is taken as the sum over f_k - 1/2 less (F - 1/2) P_s. The
+    states s and F move through each edge (pad_state, far_pad_state), and every term they pick is
+    blended with them.
     """
     if fault not in FAULTS:
         raise ModelError(f"fault must be one of {', '.join(FAULTS)}, got {fault!r}")
@@ -517,6 +571,8 @@ def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="he
             if our_bits is not None:
                 for row, weight in zip(tables.far_echo, (1 - held, held)):
                     volts += weight * _superpose(params, times, our_bits, 0.0, row)
+                for row, weight in zip(tables.far_echo_edge or (), (1 - held, held)):
+                    volts += weight * _superpose(params, times, our_bits, 0.0, row, edges=True)
     # An idle driver on an open or shorted line rests at mid-rail as on a quiet one, so the
     # reflection's level shift comes only with our bits
     if fault in REFLECTIONS and our_bits is not None:
@@ -528,10 +584,15 @@ def hybrid_output(params, times, our_bits, far_bits, bal, far_phase_s, fault="he
 # LANE
 
 def _taylor(padded, step):
-    """A padded pulse table with its first and second derivatives."""
-    slope = np.gradient(padded, step)
+    """A padded pulse table with its first and second derivatives, as differences over
+    JITTER_REACH either side. The fitted tables scatter from one grid phase to the next, so
+    derivatives on the grid would put that scatter, amplified, into every jittered sample."""
+    reach = max(1, int(round(JITTER_REACH / step)))
+    ahead = np.concatenate([padded[reach:], np.zeros(reach)])
+    behind = np.concatenate([np.zeros(reach), padded[:-reach]])
+    slope = (ahead - behind) / (2 * reach * step)
+    curvature = (ahead - 2 * padded + behind) / (reach * step) ** 2
     slope[-2:] = 0.0
-    curvature = np.gradient(slope, step)
     curvature[-2:] = 0.0
     return padded, slope, curvature
 
@@ -550,10 +611,9 @@ class _Plan:
         self.fault = fault
         self.mid = params.echo_mid(bal)
         self.level = 0.0  # reflection's level shift, while our driver sends
-        state = np.floor((times - params.pad_delay_s) / params.ui_s).astype(np.int64)
-        self.state_index = np.where((state >= 0) & (state < count), state, count)
-        held = far_state_index(params, times, far_phase_s)
-        self.far_state_index = np.where((held >= 0) & (held < count), held, count)
+        self.state_index, self.state_before, self.state_ratio = _slots(*pad_weights(params, times), count)
+        self.far_state_index, self.far_state_before, self.far_state_ratio = \
+            _slots(*far_weights(params, times, far_phase_s), count)
 
         # Our own bits: the echo, plus the reflection when the far end is open or shorted
         echo = tables.echo(bal)
@@ -562,11 +622,13 @@ class _Plan:
             reflection = tables.reflection[fault]
             size = max(echo.size, reflection.size)
             echo = np.pad(echo, (0, size - echo.size)) + np.pad(reflection, (0, size - reflection.size))
-        # Held echo tables ride behind the echo's, on every plan of these params, so that plans stack
+        # Held echo tables ride behind the echo's, then the edge tables, on every plan of these
+        # params, so that plans stack
         echo_tables = _taylor(echo, step)
         self.held = tables.far_echo is not None
+        self.edged = tables.far_echo_edge is not None
         if self.held:
-            for row in tables.far_echo:
+            for row in tables.far_echo + (tables.far_echo_edge or []):
                 echo_tables += _taylor(np.pad(row, (0, echo.size - row.size)), step)
         self.echo = _matrix(params, times, count, 0.0, echo_tables)
         far = tables.far if fault == "healthy" else np.zeros_like(tables.far)
@@ -575,7 +637,14 @@ class _Plan:
     def state(self, our_bits):
         if our_bits is None:
             return np.full(self.state_index.size, 0.5)
-        return np.append(our_bits, 0.5)[self.state_index]
+        padded = np.append(our_bits, 0.5)
+        before = padded[self.state_before]
+        return before + (padded[self.state_index] - before) * self.state_ratio
+
+    def far_state(self, far_bits):
+        padded = np.append(far_bits, 0.5)
+        before = padded[self.far_state_before]
+        return before + (padded[self.far_state_index] - before) * self.far_state_ratio
 
     def volts(self, our_bits, far_bits, jitter):
         count = jitter.size
@@ -589,10 +658,14 @@ class _Plan:
         if our_bits is not None:
             symbols = np.append(our_bits - 0.5, 0.0)
             index, values = self.echo
-            terms = np.einsum("nj,knj->kn", symbols[index], values)
+            terms = np.einsum("nj,knj->kn", symbols[index], values[:9])
             volts += np.sum(powers * terms[:3], axis=0)
             if self.held:
                 held = np.stack([np.sum(powers * terms[3:6], axis=0), np.sum(powers * terms[6:9], axis=0)])
+            if self.edged:
+                edges = np.append(edge_symbols(our_bits), 0.0)
+                terms = np.einsum("nj,knj->kn", edges[index], values[9:])
+                held += np.stack([np.sum(powers * terms[:3], axis=0), np.sum(powers * terms[3:], axis=0)])
         if far_bits is not None and self.fault == "healthy":
             symbols = np.append(far_bits - 0.5, 0.0)
             index, values = self.far
@@ -601,11 +674,18 @@ class _Plan:
             high = np.sum(powers * terms[3:], axis=0)
             volts += (1 - state) * low + state * high
             if self.held:
-                far_state = np.append(far_bits, 0.5)[self.far_state_index]
+                far_state = self.far_state(far_bits)
                 volts += self.params.held_shift(state, far_state) + (1 - far_state) * held[0] + far_state * held[1]
             else:
                 volts += self.params.far_shift(state)
         return volts
+
+
+def _slots(index, ratio, count):
+    """Slots of the bit at each edge and of the bit before it, count where outside the window."""
+    def slot(bit):
+        return np.where((bit >= 0) & (bit < count), bit, count)
+    return slot(index), slot(index - 1), ratio
 
 
 def _samples(samples, count):
@@ -812,8 +892,13 @@ class LaneBank:
                 "mid": np.array([plan.mid for plan in plans])[:, None],
                 "level": np.array([plan.level for plan in plans])[:, None],
                 "state": np.stack([plan.state_index for plan in plans]) + lanes[:, :, 0],
+                "state_before": np.stack([plan.state_before for plan in plans]) + lanes[:, :, 0],
+                "state_ratio": np.stack([plan.state_ratio for plan in plans]),
                 "far_state": np.stack([plan.far_state_index for plan in plans]) + lanes[:, :, 0],
+                "far_state_before": np.stack([plan.far_state_before for plan in plans]) + lanes[:, :, 0],
+                "far_state_ratio": np.stack([plan.far_state_ratio for plan in plans]),
                 "held": plans[0].held,
+                "edged": plans[0].edged,
                 "echo_index": np.stack([plan.echo[0] for plan in plans]) + lanes,
                 "echo": np.stack([plan.echo[1] for plan in plans], axis=1),
                 "far_index": np.stack([plan.far[0] for plan in plans]) + lanes,
@@ -858,13 +943,22 @@ class LaneBank:
 
         # Our own bits: echo and reflection, and the pad state for the far gain
         symbols = np.zeros((lanes, count + 1))
+        edges = np.zeros((lanes, count + 1))
         state = np.full((lanes, count + 1), 0.5)
         if our is not None:
             symbols[:, :count] = np.where(idle[:, None], 0.0, our - 0.5)
             state[:, :count] = np.where(idle[:, None], 0.5, our)
-        state = state.ravel()[stack["state"]]
+            if stack["edged"]:
+                before = np.hstack([np.full((lanes, 1), 0.5), state[:, :count - 1]])
+                edges[:, :count] = np.abs(state[:, :count] - before)
+        state = state.ravel()
+        before = state[stack["state_before"]]
+        state = before + (state[stack["state"]] - before) * stack["state_ratio"]
         gathered = symbols.ravel()[stack["echo_index"]]
-        terms = np.einsum("lnj,klnj->kln", gathered, stack["echo"])
+        terms = np.einsum("lnj,klnj->kln", gathered, stack["echo"][:9])
+        if stack["edged"]:
+            gathered = edges.ravel()[stack["echo_index"]]
+            terms[3:9] += np.einsum("lnj,klnj->kln", gathered, stack["echo"][9:])
         volts = stack["mid"] + np.where(idle[:, None], 0.0, stack["level"]) + np.sum(powers * terms[:3], axis=0)
 
         # Far-end bits
@@ -879,7 +973,9 @@ class LaneBank:
             if stack["held"]:
                 far_state = np.full((lanes, count + 1), 0.5)
                 far_state[:, :count] = np.where(quiet[:, None], 0.5, far)
-                far_state = far_state.ravel()[stack["far_state"]]
+                far_state = far_state.ravel()
+                before = far_state[stack["far_state_before"]]
+                far_state = before + (far_state[stack["far_state"]] - before) * stack["far_state_ratio"]
                 held = [np.sum(powers * terms[3:6], axis=0), np.sum(powers * terms[6:9], axis=0)]
                 shift = self.params.held_shift(state, far_state) + (1 - far_state) * held[0] + far_state * held[1]
             else:
