@@ -709,7 +709,22 @@ Design review corner runs
   right slip within the 64 marker words and missed the far end's start word. At tt its codes were
   within 2 of the model's nulls and the model's statistical eye at them is 121.6 mV at 1e-12, yet
   the bench's channel gave errors near 1e-3. At 58.0 and 59.2 ps the same lane decided no bit
-  wrong and the link came up. The cause is not found, and the miss stays in the sweep.
+  wrong and the link came up.
+- The cause was the jitter terms of the lane model. The logic bench moves each sample by its
+  jitter through a second-order Taylor term, and the slope and curvature were taken on the fit's
+  0.25 ps grid. A held echo is fitted phase by phase, so its table scatters by about a millivolt
+  from one grid point to the next, and the grid curvature of the echo and the held echo reached
+  13 to 17 mV/ps2. A draw of 3.5 ps (2.3 sigma) then lifted a zero by about 100 mV. Against a
+  lookup at the jittered instant the Taylor terms were off by up to 200 mV at 4.5 ps. The
+  statistical eye looks the jittered instants up, so it never saw this. On the characterisation
+  of the tt lane bench run of 8e77ddf, lane 2 of die A (skew -4.74 ps, dsk 36, bal 10, eye
+  121.6 mV) decided 9 of 10,048 random bits wrong in windows as the link asks for them, and
+  every wrong sample was a zero whose noise-free level lay between -105 and -129 mV. The pad
+  states were not the cause here, as the instants lay 0.46 UI from our pad edge and 0.6 UI from
+  the far bit's. The slope and curvature are now differences over 3 ps either side, which keeps
+  the error within 8 mV at 4.5 ps. On the same figures die A links at 58.59 ps with no wrong
+  bit after alignment, and the logic bench case ``far_phase_tt`` holds those figures
+  (tests/cases, fitted by the present fit) and fails on the model before the change.
 
 Replica instance count
 ----------------------

@@ -30,6 +30,7 @@ REGISTERS = {}
 # The balance is trained at the reset deskew code, before step 5 moves it, so its null is
 # judged there
 BALANCE_DSK = 32
+CHARACTERISED_TT = ROOT / "tests" / "cases" / "lane_params_tt.json"
 
 
 # PARAMETERS
@@ -58,6 +59,9 @@ def load_params(spec):
         return lagged(nominal_params(), spec.get("replica_lag_s", 1.5e-12))
     if source == "quiet":
         return quiet_echo(nominal_params(), 1e-3)
+    if source == "characterised_tt":
+        from model import params_file
+        return params_file.read(CHARACTERISED_TT)
     with open(source, "rb") as handle:
         params = pickle.load(handle)
     return params
@@ -982,4 +986,10 @@ def suite():
          "skews": [[0, lane, written_a[lane]] for lane in range(3)] + [[1, lane, written_b[lane]] for lane in range(3)],
          "lane_registers": [["LANE_CODE", lane, {"dsk": code, "tx_idle": 1}] for lane, code in enumerate(written)],
          "registers": {"CTRL": {"start": 1, "auto_start": 1, "skip_dsk": 1}}},
+        # The far clock sweep's last phase on characterised tt figures, lane 0 as in the train bench.
+        # Before the lane model took jitter through differences over 3 ps, lane 2 of die A decided
+        # about 1e-3 of bits wrong on a 121.6 mV eye here and die A timed out in word alignment.
+        {"name": "far_phase_tt", "check": "healthy", "seed": 1, "lanes": 4, "params": "characterised_tt",
+         "phases": [[lane, 7.5 * UI / 8] for lane in range(4)], "skews": [[0, 0, 0.0]],
+         "offsets": [[0, 0, [0.0, 0.0]]]},
     ]
