@@ -4,7 +4,7 @@ UNIT_BENCHES := ser_2to1 ser_4to1 tx_driver hybrid rx_preamp rx_slicer rx_demux 
 RTL := $(shell cat rtl/files.f 2>/dev/null)
 PYTHON ?= python3
 
-.PHONY: all lane signature train train-phases logic unit channel eye-plot training-plot model-eye wire-slicer wire-table margin-plot lint map test signoff crossed $(UNIT_BENCHES)
+.PHONY: all lane signature train train-phases lane-phases logic unit channel eye-plot training-plot model-eye wire-slicer wire-table margin-plot lint map test signoff crossed $(UNIT_BENCHES)
 
 all: lane
 
@@ -20,6 +20,10 @@ train:
 # outside signoff run: the train bench's logic at 8 far clock phases over one UI
 train-phases:
 	signoff sim $(CONFIG) train_phases --corner $(CORNER)
+
+# outside signoff run: the transistor lane on its trained codes at 8 far clock phases over one UI
+lane-phases:
+	signoff sim $(CONFIG) lane_phases --corner $(CORNER) -j 2
 
 logic:
 	signoff sim $(CONFIG) logic
