@@ -353,6 +353,69 @@ Echo under a held far bit
   the lane placed at its own launch, ss_hot shows the same falling-edge error as ss_cold, a larger
   one at its sampling instant. After three recorded attempts the row stays open at ss_hot with this
   figure. The next step is the echo chosen by our own edge as well as the far bit.
+- Fourth attempt (design review K4). The held runs' fits now carry, beside the held pulse, an
+  edge response that our rising and falling edges share (two taps). With s the step that the
+  pulse makes and g that response, a rising edge under a held far bit reads s + g and a falling
+  one -s + g, which is the double-edge method of statistical eye tools written as a pulse and a
+  common part. The held runs' 12 bits hold three rising and two falling edges and separate two
+  edge taps beside four pulse taps (three are rank deficient), so no deck bit was added and the
+  characterisation runs the same decks (``echo_far0`` and ``echo_far1`` 6 to 10 CPU s each
+  before and after). The held fits' misfit fell from 15.9 and 18.3% of their spread to 4.3 and
+  9.1% at tt, and from 15.3 and 29.5% to 3.7 and 8.4% at ss_hot. Our pad state and the far bit on
+  our pad now follow their edges on a straight line over each edge's span (the 20 to 80% time
+  over 0.6, 17.1 and 43.2 ps at tt, taken from the echo and far runs), and every term they pick
+  is blended with them, so no sample jumps at a bit boundary. The statistical eye sets the few
+  bits that those states and our edges hang on in turn.
+- Lane bench runs of ae78852, one ``signoff sim lane`` a corner on the faster ngspice; model eye
+  and transistor eye in mV, before from the whole run of af3afd1 (tt and ss_hot rerun on 8e77ddf
+  with the same figures):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Before
+       - After
+       - After, wire loads doubled
+     * - tt
+       - 148.2 against 152.0, 2.5%
+       - 162.8 against 165.1, 1.4%
+       - 1.0%
+     * - ss_hot
+       - 104.1 against 135.4, 23.1%
+       - 117.9 against 143.2, 17.7%
+       - 11.5%
+     * - ss_cold
+       - 147.8 against 177.0, 16.5%
+       - 125.0 against 159.5, 21.6%
+       - 27.5%
+     * - ff_cold
+       - 206.4 against 189.0, 9.2%
+       - 205.0 against 187.7, 9.2%
+       - 7.2%
+     * - ff_hot
+       - 175.5 against 158.3, 10.9%
+       - 172.3 against 160.1, 7.7%
+       - 7.8%
+
+- Every lane now runs at another far phase, because the model's worst phase moved (ss_hot from
+  56.1 to 1.6 ps, ss_cold from 22.0 to 57.4 ps). Read on the same waves at the same codes, the
+  model before this attempt gives 34.7% at ss_cold, 21.8% at ss_hot and 5.2% at tt, so the edges
+  help at every corner, and the re-read of the ss_hot run of 8e77ddf gives 14.2% against 23.1%.
+  ss_cold now misses at its new worst phase, reading low (the row's best figure there is the
+  16.5% of af3afd1).
+- What is left is our edge and the far edge arriving together. Split by whether our bit and the
+  far bit changed at their last edges on our pad, the transistors minus the model at the
+  sampling instants of the ss_cold run is 4.0 mV rms with neither edge, 7.5 with ours alone, 6.3
+  with the far one alone and 18.9 with both (tt 7.8, 6.8, 6.4 and 14.5; ss_hot 5.7, 5.4, 4.1 and
+  9.5). With both edges the error follows our edge's sense and the far bit (+25.3 mV after our
+  rise with the far bit at 0, -24.6 at 1, -8.9 and +13.1 after our fall), and the two samples that
+  set the ss_cold model eye are of that kind, 21.0 and 13.5 mV nearer the threshold than the
+  transistors. No characterisation run has both ends changing at once (the held runs hold the
+  far bit, the far runs hold ours), so more held bits or taps can't reach this term. A fifth
+  attempt would need runs with both ends sending at the lane's own relative phase and a term in
+  the product of the two edges that depends on that phase, which the statistical eye would also
+  have to carry over the phase sweep. The row stays open at ss_cold with this analysis.
 
 Training retries
 ----------------
@@ -724,7 +787,11 @@ Design review corner runs
   the far bit's. The slope and curvature are now differences over 3 ps either side, which keeps
   the error within 8 mV at 4.5 ps. On the same figures die A links at 58.59 ps with no wrong
   bit after alignment, and the logic bench case ``far_phase_tt`` holds those figures
-  (tests/cases, fitted by the present fit) and fails on the model before the change.
+  (tests/cases, fitted by the present fit) and fails on the model before the change. With the
+  change and the model's fourth attempt (Model), the train bench's logic at the 8 far phases
+  links at every phase on the tt and ss_hot characterisations of the lane bench runs of ae78852,
+  with every balance within 1 code of its null. Those ran the far clock sweep's own calls from a
+  script on the stored characterisations (148 and 162 CPU s), not through ``make train-phases``.
 
 Replica instance count
 ----------------------
