@@ -17,7 +17,7 @@ signature:
 train:
 	signoff sim $(CONFIG) train --corner $(CORNER)
 
-# outside signoff run: the train bench's logic at 8 far clock phases over one UI
+# outside signoff run: the train bench's logic at 16 far clock phases over one UI
 train-phases:
 	signoff sim $(CONFIG) train_phases --corner $(CORNER)
 

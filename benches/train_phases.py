@@ -9,7 +9,7 @@ from benches import characterise as ch  # noqa: E402
 from benches import train  # noqa: E402
 from model.lane import UI  # noqa: E402
 
-PHASES = 8
+PHASES = 16
 WITHIN = 2
 DIES = ("a", "b")
 

@@ -25,6 +25,13 @@ def result(bals=None, nulls=None, link_up=1, cal_failures=0, phase_a=20e-12):
 
 # PHASES
 
+def test_the_sweep_takes_sixteen_phases():
+    assert tp.PHASES == 16
+    phases = tp.far_phases()
+    assert phases[1] - phases[0] == pytest.approx(UI / 16)
+    assert phases[-1] == pytest.approx(UI - UI / 32)
+
+
 def test_eight_phases_step_one_ui():
     phases = tp.far_phases(8)
     assert len(phases) == 8
