@@ -396,3 +396,111 @@ logic bench.
        until two serial cycles after a byte leaves. The bench takes idle at the pad, 10 bits
        after the stage.
      - Logic case ``start_phases`` checks every frame's last symbol at all 16 start phases.
+
+
+Review of the closed corners
+----------------------------
+
+A fifth reading took the lane after its corners were closed (netlists, logic, model, benches and a
+clean-clone whole run), and a last reading took the plan for the remaining steps (P1 to P5).
+Figures are from ``signoff sim`` runs of 2026-12-21 on transistors, unless the row names the model
+or the logic bench. K6, K7 and P4 belong to the logic's flow, which is not built yet, and stand in
+``signoff/pending`` under ``flow`` and ``fault-layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The offset search ended on odd codes and the balance search on even codes, and the worst
+       offset residual (8.5 mV at ff_cold, seed 13, slicer A) was above the specification's
+       8 mV.
+     - high
+     - Seed 13's thresholds at codes 21 to 25 step by 0.8 to 5 mV, so the trim's segmentation
+       stays. The 8.5 mV was a wrong decision at the offset bench's 2 ps step ceiling, which now
+       is 0.5 ps. Both searches end with a decision that moves the code up by 1 where the lean
+       is still up, so every code can be kept. The take-back first tried left multiples of 4
+       unreachable.
+     - Logic case ``take_back``: nulls at +21.7, -21.7 and 8.6 codes end on 22, -21 and 9 (21,
+       -21 and 8 on the logic before). ``test_every_code_can_be_kept``. Offset bench, worst
+       residual 3.5, 2.5, 3.5, 4.5 and 4.5 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot.
+   * - K2
+     - At ofs +63 and -63 the slicers kept their last decision at ss_hot, because about 6 fF of
+       trim plate recharged only through its switch behind the regeneration node's reset.
+     - high
+     - Each switched trim plate has its own clocked precharge device of half its switch's fins.
+       The offset bench reads the reach without holding the slicer against the trim.
+     - Project row ``slicer_memory`` (``benches/rx_slicer_memory.sp``, 20 mV either side of the
+       deck's own threshold, both orders): 11 and 12 wrong at ss_hot and ss_cold before, 0 at
+       every corner after. Reach at ss_hot 274 mV (11.9 sigma) against 110 mV with the hold.
+   * - K3
+     - At a far phase of 58.59 ps die A timed out in word alignment, its lanes deciding about
+       1e-3 of bits wrong on a model eye of 121.6 mV at 1e-12.
+     - high
+     - The model's jitter terms took slope and curvature from the fit's 0.25 ps grid, whose
+       scatter lifted a zero by about 100 mV at 3.5 ps of jitter. They now come from differences
+       over 3 ps, and the pad states move through their edges. The word alignment keeps its slip
+       while markers outnumber other words, and the dies send three start words.
+     - ``tests/test_model_edges.py`` (no wrong decision over 10,000 bits where the eye exceeds
+       50 mV, 5 wrong on the model before). Logic cases ``far_phase_tt`` and ``word_errors``.
+       ``make train-phases`` at 16 phases links at every phase at all five corners
+       (``doc/review_corner_runs.rst``).
+   * - K4
+     - The model's eye read 23.1% low at ss_hot.
+     - medium
+     - Fourth attempt: our echo under each held far bit carries an edge response shared by rising
+       and falling edges with opposite signs, fitted from the existing held runs.
+     - Lane bench at five corners (``doc/failures.rst``, Model). Where a corner still misses,
+       ``duplex:spec:model_agreement`` stays in ``signoff/pending`` with its best figure.
+   * - K5
+     - The model's slicer trim came from a deck driven by 2.5 kOhm resistors and was half as
+       strong as the transistors' behind the preamp.
+     - medium
+     - The characterisation runs each slicer pair behind a preamp at rest on the lane's clock
+       buffer at ofs 0, 32 and 63, every probe after a period at rest.
+     - Project row ``trim_model`` on the offset bench (at most 10% at tt and ss_hot): 56.1% and
+       71.7% on the resistor deck, 5.9% and 3.6% now. ``tests/test_trim.py``.
+   * - K8
+     - The slow-corner eye was read at the model's worst far phase, not the transistors'.
+     - medium
+     - ``make lane-phases`` runs the transistor lane on its trained codes at 8 far phases over
+       one UI and prints each eye beside the model's.
+     - Run at ss_hot and ss_cold, outside CI (``doc/review_corner_runs.rst``).
+   * - K9
+     - The lane, signature and train benches shared one characterisation cache.
+     - high
+     - Each bench characterises in its own run folder. The signature bench leaves out the
+       echo with the far end held, and the far clock sweep the launch deck. No deck was
+       shortened, because each shorter deck tried moved a fitted figure.
+     - ``tests/test_bench_folder.py`` (a bench's run writes nothing outside its folder; fails on
+       the shared cache). Lane, signature and train at tt read as before.
+   * - P1
+     - A 2-core machine can't finish the whole run in 120 minutes.
+     - high
+     - None that keeps the locked rows and corners.
+     - ``ci-cpu`` in ``signoff/pending``, with the whole run's CPU minutes and host.
+   * - P2
+     - The offset repair as first planned (repeat the last step) reached even codes only, and its
+       test passed on the logic before.
+     - high
+     - The end decision is tested on exact end codes on both sides of the null.
+     - Logic case ``take_back`` fails on the logic before (21 and 8 against 22 and 9).
+   * - P3
+     - Two changes would edit the model's echo selection, and the phase sweep could be judged on
+       a model that then changed.
+     - medium
+     - One rule (states blended through their edges) serves the continuity and the two edges, and
+       the 16-phase sweep and the lane phase sweep ran on the merged model.
+     - ``make train-phases`` and ``make lane-phases`` runs of the merged model.
+   * - P5
+     - The firmware case at the failing far phase could not fail on the typed-in model.
+     - low
+     - Characterised tt figures are kept in ``tests/cases/lane_params_tt.json``, written by
+       ``benches/lane_params.py``.
+     - Logic case ``far_phase_tt``: 34 of 36 checks on the model before, 41 of 41 now. The C
+       training code's case waits for the training code.
