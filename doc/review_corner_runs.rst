@@ -86,75 +86,68 @@ step at 175 ps landed in it, with 7 and 5 bits wrong, and the ``ck3`` setup at p
 Balance with the far clock stepped
 ----------------------------------
 
-``make train-phases CORNER=tt`` runs ``benches/train_phases.py`` through ``signoff sim`` (here at
-tt and ss_hot). It characterises the corner's blocks once, as the train bench does, builds the
+``make train-phases CORNER=tt`` runs ``benches/train_phases.py`` through ``signoff sim``. It
+characterises the corner's blocks, as the train bench does but without the launch deck, builds the
 model, and then trains the logic (Icarus, both dies, three data lanes and the spare) on that model
-at 8 far-end phases, 3.9 to 58.6 ps in steps of 7.8 ps. Every lane of both dies takes the same far
-phase, which die B sees as one UI less that phase. Lane 0 of die A has no skew or offset, as in the
-train bench, and the other lanes take the case's seeded skews and offsets. For each phase the
+at 16 far-end phases, 1.95 to 60.55 ps in steps of 3.9 ps. Every lane of both dies takes the same
+far phase, which die B sees as one UI less that phase. Lane 0 of die A has no skew or offset, as in
+the train bench, and the other lanes take the case's seeded skews and offsets. For each phase the
 script prints every lane's trained ``bal`` beside the model's null on run bits at that lane's own
 far phase, with ``link_up`` and ``cal_failures``. A phase misses when any lane lies more than 2
 codes from its null, a trim runs out of range or the link does not come up, and the script then
 exits non-zero. It is not a row of the specification and ``signoff run`` leaves it out.
 
+The sweep below ran at every corner on commit 7e09b7e (2026-12-21, the faster ngspice build, five
+corners side by side on an 8-core host).
+
 .. list-table::
    :header-rows: 1
 
-   * - Die A far phase, ps
-     - Worst bal miss at tt, codes
-     - Worst bal miss at ss_hot, codes
-     - Link up at tt and ss_hot
-   * - 3.91
+   * - Corner
+     - Phases linked
+     - Worst bal miss, codes
+     - Trims out of range
+     - CPU s, characterisation and logic
+   * - tt
+     - 16 of 16
      - 1
      - 0
-     - yes
-   * - 11.72
-     - 1
-     - 1
-     - yes
-   * - 19.53
-     - 1
-     - 1
-     - yes
-   * - 27.34
-     - 1
-     - 1
-     - yes
-   * - 35.16
-     - 1
-     - 1
-     - yes
-   * - 42.97
-     - 1
-     - 1
-     - yes
-   * - 50.78
-     - 1
-     - 1
-     - yes
-   * - 58.59
+     - 112.9, 321.9
+   * - ss_hot
+     - 16 of 16
      - 1
      - 0
-     - no
+     - 115.7, 316.7
+   * - ss_cold
+     - 16 of 16
+     - 1
+     - 0
+     - 138.8, 320.4
+   * - ff_cold
+     - 16 of 16
+     - 1
+     - 0
+     - 139.8, 325.6
+   * - ff_hot
+     - 16 of 16
+     - 1
+     - 0
+     - 133.6, 325.1
 
-No trim ran out of range at either corner (``cal_failures`` 0 at every phase). Every lane's balance
-landed within 1 code of its null at every phase (nulls +9 to +11 at tt and +7 to +10 at ss_hot),
-so the R3 rule holds over the whole UI on both models. The runs cost 244.8 CPU s of
-characterisation and 167.7 CPU s of logic simulation at tt, and 233.6 and 175.4 CPU s at ss_hot,
-about 21 CPU s a phase. The characterisation runs two decks at once.
+The balance search now keeps the lowest code that leans down, so a trained ``bal`` lies at or one
+code above its null.
 
-At 58.59 ps, at both corners, die A timed out in word alignment (FAIL cause 2 in state ALIGN)
-while die B linked up. In the first 400 word clocks of alignment, die A's lane 2 decided 3 of
-3,200 bits wrong at tt, and lanes 0, 2 and 3 decided 3 to 5 wrong at ss_hot (lane 1 was not
-counted there). A lane with such errors can miss the marker lock before the far end's start word
-passes. At tt the lane's codes were within 2 of the model's nulls and the model's eye at them is
-121.6 mV at 1e-12. At tt the link came up at 56, 58.0, 59.2, 61 and 62 ps, and at 58.59 ps with
-seed 2. The cause is not found (Design failures, Design review corner runs).
+Before the repairs, the 8-phase sweep at tt and ss_hot (commit a5bd032) missed at 58.59 ps, where
+die A timed out in word alignment while die B linked up. Its lanes decided 3 to 5 of 3,200 bits
+wrong in the first 400 word clocks of alignment on a model eye of 121.6 mV at 1e-12. The model's
+jitter terms took their slope and curvature from the fit's 0.25 ps grid, whose scatter lifted a
+zero by about 100 mV at 3.5 ps of jitter, and the alignment needed two clean markers in a row and
+an exact start word (Design failures, Design review corner runs and Training logic). The logic
+case ``far_phase_tt`` keeps that phase on characterised tt figures.
 
 Not run
 -------
 
-- ``train_phases`` at ss_cold, ff_cold and ff_hot.
 - The ``ser_4to1`` sweep at tt again.
 - The train bench's transistor checks (``zq``, residual echo) at the stepped phases. The script
   trains on the model only.

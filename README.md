@@ -78,15 +78,21 @@ Rates and eyes at 1e-12 come from the model and are estimates that assume 1.5 ps
 The offset bench (`benches/offset.py`) gives every device of the preamp and both slicers a
 threshold offset drawn from 20 mV over the root of its fins (ASAP7 has no mismatch models, so the
 bench draws them itself, seeds 1 to 20), runs the 20 copies side by side in one transient on the
-lane's clock buffer, searches each slicer's trim as the logic does, and then finds the threshold
-left at the final code. The figures marked * come from the whole run of 2bdc9f3, because in the
-run of af3afd1 the reach deck's operating point failed at ss_cold, and 2bdc9f3 mended it. The residual misses at ff_cold by 0.5 mV: the logic's offset search ends on odd codes
-only, and behind the preamp one code is about 5 mV at ff_cold (`duplex:spec:slicer_offset` in
-`signoff/pending`). Behind the preamp the trim reaches about twice what the characterisation's
-slicer deck reads, which is listed as `characterised-trim-strength`.
+lane's clock buffer at a 0.5 ps step ceiling, searches each slicer's trim as the logic does, and
+then finds the threshold left at the final code. The search keeps the lowest code at which the
+slicer leans down, so every code can be kept and the residual stays within one code (about 5 mV
+behind the preamp). At a 2 ps ceiling the slicers misread a fixed input by up to 8 mV, which gave
+the 8.5 mV once read at ff_cold. The same bench also runs the characterisation's slicer deck and
+the model's fit at its corner and compares the model's thresholds at ofs +32, -32, +63 and -63
+with its own without mismatch (project row `trim_model`, 10% at tt and ss_hot). Each switched
+trim plate of the slicer has its own precharge device, so the slicers no longer keep their last
+decision at the trim's ends, which the project row `slicer_memory` holds at every corner
+(`benches/rx_slicer_memory.sp`, the input stepped 20 mV either side of the deck's own threshold
+at ofs +63 and -63).
 
 The logic bench (`tb/run.py`, Icarus 13 with cocotb, both dies around the model's typed-in tt
-figures) runs 27 cases, and every case asserts that no output of either die was unknown:
+figures, one case on characterised tt figures) runs 30 cases, and every case asserts that no
+output of either die was unknown:
 - training and repair: a healthy link, an open lane, shorts to mid-rail, VSS and VDD, a trim out of
   range, two faulty lanes, a one-sided fault, an open lane whose balance rails (the signature
   code must sit inside the reflected eye), and codes written with the deskew sweep skipped;
@@ -95,8 +101,11 @@ figures) runs 27 cases, and every case asserts that no output of either die was 
   the RTL's reset dwells and time-out;
 - timing: all 16 word start phases with every frame's last symbol checked at the pad, the replica
   late with the sampling phase swept, an open lane at receive latencies 0 to 15, a quiet lane with
-  4 mV of offset and 1 mV of echo, and the eye centre at both ends of the fast corner's deskew
-  range;
+  4 mV of offset and 1 mV of echo, the eye centre at both ends of the fast corner's deskew range,
+  and the far clock at 58.59 ps on characterised tt figures (`tests/cases/lane_params_tt.json`);
+- searches and alignment: slicer and balance nulls between two codes, which must end on the code
+  above (22, -21 and 9 for nulls at +21.7, -21.7 and 8.6), and a wrong bit in a marker and in a
+  start word, which must still link;
 - registers for training code: halt after a step and resume, the last dwell's counts, the
   transmit-pattern override and a forced repair.
 
@@ -132,8 +141,9 @@ tt), and lane 0 trains without seeded offsets. That brought the cold corners ins
 that the lane ran at. What is left is the difference between our falling and rising edges,
 which a pulse response can't represent (`doc/failures.rst`, Model).
 
-The signature bench takes its corner's characterisation as the lane and train benches do, adds
-the open and shorted reflections, and runs the logic's signature step on a model built from those figures alone. Each
+The signature bench characterises its corner itself, without our echo under a held far bit, adds
+the open and shorted reflections, and runs the logic's signature step on a model built from those
+figures alone. Each
 transistor run takes every code that the logic held there. Both lines read every bit right at
 every corner, on deskew codes 25 to 37.
 
@@ -182,11 +192,14 @@ serialiser's two-phase deck (154 s), the Python packages and signoff itself.
 | Logic bench and its short set | 1 + 1 | 537 and 47 | 10 |
 | Channel, lint and unit tests | | 112 | 2 |
 
-The lane, signature and train benches of one corner and wire load share one characterisation,
-which the first of them to ask runs (ten in the whole run). The transients run at the 1.25 ps
+Each lane, signature and train bench characterises the blocks itself, in its own run folder,
+because a row's figure must come from simulations that its own bench ran, so the whole run makes
+22 characterisations where a shared cache made 10. The signature bench leaves out our echo under a
+held far bit, which its model does not read. No characterisation deck was shortened, because each
+shorter deck tried moved a fitted figure (`doc/failures.rst`, Whole-run CPU time). The transients run at the 1.25 ps
 ceiling with the bench's PWL corners off the breakpoint list and stop at 10.1 ns, the deskew sweep
 holds the codes that change only bits 0 and 1 for 20 fewer periods, and the logic fault reruns one
-case of the logic bench rather than all 27. The lane transient costs 3.4 to 4.7 CPU s a simulated
+case of the logic bench rather than all 30. The lane transient costs 3.4 to 4.7 CPU s a simulated
 bit with the machine loaded, against the 2 aimed for (`lane-cpu`). Two replicas of 376 FinFETs
 against today's 618 were tried for it and lost residual echo (`doc/failures.rst`, Replica instance
 count). The whole run on a 2-core machine would take more than three hours, beyond CI's 120
