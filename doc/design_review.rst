@@ -470,7 +470,9 @@ or the logic bench. K6, K7 and P4 belong to the logic's flow, which is not built
      - medium
      - ``make lane-phases`` runs the transistor lane on its trained codes at 8 far phases over
        one UI and prints each eye beside the model's.
-     - Run at ss_hot and ss_cold, outside CI (``doc/review_corner_runs.rst``).
+     - Run at ss_hot and ss_cold, outside CI (``doc/review_corner_runs.rst``). Worst transistor
+       eye 130.1 and 138.5 mV, no bit wrong, but the model's worst phase lies 3 steps from the
+       transistors' at both corners (``review-k8`` in ``signoff/pending``).
    * - K9
      - The lane, signature and train benches shared one characterisation cache.
      - high

@@ -145,6 +145,128 @@ zero by about 100 mV at 3.5 ps of jitter, and the alignment needed two clean mar
 an exact start word (Design failures, Design review corner runs and Training logic). The logic
 case ``far_phase_tt`` keeps that phase on characterised tt figures.
 
+Transistor lane with the far clock stepped
+------------------------------------------
+
+``make lane-phases CORNER=ss_hot`` runs ``benches/lane_phases.py`` through ``signoff sim``. It
+trains the logic on the corner's model as the lane bench does, and then runs the transistor lane
+on the trained codes at 8 far-end phases one step of 7.8 ps apart over one UI, starting at the
+model's worst phase, two transients at a time. For each phase it prints the transistor eye at the
+slicer input, the model's eye at the same bits and instants and the model's statistical eye at
+1e-12. It exits non-zero when the model's worst phase (least statistical eye) lies more than one
+step from the transistors' worst. The runs below are of commit 7e09b7e (2026-12-21, the faster
+ngspice build, 1553 CPU s at ss_hot and 1610 at ss_cold on an 8-core host). Every run read no
+bit wrong at our receiver.
+
+At ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane far phase, ps
+     - Model phase, ps
+     - Transistor eye, mV
+     - Model eye at the same bits, mV
+     - Statistical eye at 1e-12, mV
+   * - -8.50
+     - 3.58
+     - 139.9
+     - 113.8
+     - 87.3
+   * - -0.69
+     - 11.40
+     - 143.0
+     - 125.6
+     - 94.9
+   * - 7.13
+     - 19.21
+     - 134.8
+     - 126.1
+     - 97.9
+   * - 14.94
+     - 27.02
+     - 130.1
+     - 123.6
+     - 96.9
+   * - 22.75
+     - 34.83
+     - 137.2
+     - 132.4
+     - 102.0
+   * - 30.56
+     - 42.65
+     - 149.5
+     - 144.0
+     - 103.6
+   * - -24.12
+     - 50.46
+     - 137.2
+     - 120.0
+     - 98.9
+   * - -16.31
+     - 58.27
+     - 134.1
+     - 113.1
+     - 89.9
+
+At ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane far phase, ps
+     - Model phase, ps
+     - Transistor eye, mV
+     - Model eye at the same bits, mV
+     - Statistical eye at 1e-12, mV
+   * - -14.68
+     - 0.73
+     - 173.8
+     - 129.7
+     - 92.6
+   * - -6.87
+     - 8.55
+     - 161.9
+     - 162.0
+     - 112.6
+   * - 0.94
+     - 16.36
+     - 138.5
+     - 152.5
+     - 120.2
+   * - 8.75
+     - 24.17
+     - 140.1
+     - 155.9
+     - 126.8
+   * - 16.57
+     - 31.98
+     - 165.0
+     - 173.8
+     - 128.6
+   * - 24.38
+     - 39.80
+     - 172.4
+     - 156.5
+     - 118.0
+   * - -30.31
+     - 47.61
+     - 160.9
+     - 125.5
+     - 102.9
+   * - -22.50
+     - 55.42
+     - 160.1
+     - 126.1
+     - 88.0
+
+The transistors' worst eye is 130.1 mV at ss_hot (lane phase 14.94 ps) and 138.5 mV at ss_cold
+(0.94 ps), both far above the specification's 45 mV. The model's worst phase lies 3 steps
+(23.4 ps) from the transistors' worst at both corners, where design review K8 asks for one. The
+model reads low where our edge and the far edge reach the slicer together, by up to 25.4% at
+ss_cold, and that error moves its worst phase (Design failures, Model). The miss stands in
+``signoff/pending`` as ``review-k8``.
+
 Not run
 -------
 
