@@ -493,6 +493,14 @@ Echo under a held far bit
   attempt would need runs with both ends sending at the lane's own relative phase and a term in
   the product of the two edges that depends on that phase, which the statistical eye would also
   have to carry over the phase sweep. The row stays open at ss_cold with this analysis.
+- The same term moves the model's worst far phase away from the transistors' (design review K8).
+  With the transistor lane run on its trained codes at 8 far phases over one UI (``make
+  lane-phases`` of 7e09b7e, after the slicer's plate precharge and the trim behind the preamp),
+  the transistors' worst eye is 130.1 mV at ss_hot and 138.5 mV at ss_cold, 3 steps of 7.8 ps
+  from the phase where the model's statistical eye is least at both corners. Read at the same
+  bits, the model is within 5% of the transistors at the phases where the two edges are apart
+  and 12 to 25% low where they meet (``doc/review_corner_runs.rst``). The slow-corner eye row is
+  met with a wide margin at every phase, and the miss stands as ``review-k8``.
 
 Training retries
 ----------------
