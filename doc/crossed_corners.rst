@@ -723,6 +723,53 @@ also misses at tt, except where noted.
 The replica draws 2.27 and 2.32 mW at the two high-supply crossings. Its budget of 1.8 mW is set
 at tt, where it draws 2.14 mW.
 
+The slicer after its trim plates' precharge
+------------------------------------------
+
+The slicer's switched trim plates each have their own precharge device since the table above was
+run. Its unit bench and the memory deck (``rx_slicer_memory``) were run again at the four
+crossings (``signoff sim benches/crossed.toml`` of commit 7e09b7e, 2026-12-21, schematics, the
+faster ngspice build). The slicer resolves 5 mV in 40 ps at every crossing, and the memory deck
+decides every step right at ofs +63 and -63 (0 wrong decisions, 18 to 24 CPU s a crossing).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``xs_cold_fastrc``
+     - ``xf_hot_lowv_slowrc``
+     - ``xs_highv_fastrc_cold``
+     - ``xs_highv_fastrc_hot``
+   * - Clock to q, rise and fall (ps)
+     - 23.9, 19.6
+     - 22.0, 18.1
+     - 21.9, 18.1
+     - 25.3, 20.8
+   * - Trim range in the unit deck (mV)
+     - 107.3
+     - 128.9
+     - 99.5
+     - 120.2
+   * - Power (uW)
+     - 47.5
+     - 86.8
+     - 63.0
+     - 81.8
+   * - Clock input (fF)
+     - 4.50
+     - 6.56
+     - 5.17
+     - 4.52
+   * - Memory deck, wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+
+The unit deck drives the slicer from 2.5 kOhm sources, so its trim range stays below the trim
+budget as at tt. Behind the preamp, as the lane drives it, the trim reaches about three times as
+far (offset bench).
+
 Cost
 ----
 
