@@ -167,6 +167,25 @@ def trim_steps(slicer):
     return steps
 
 
+# CLOCK DUTY
+
+def duty_error(deskew):
+    """Worst distance of slicer B's clock edge from half a period after slicer A's over the
+    deskew codes, in ps, from this corner's clock path runs (the model's b_lag_s is its mean).
+    B is timed from the far clock's falling edge, so a clock with an even duty cycle reads 0."""
+    try:
+        edge_a = np.asarray(deskew["a_s"], dtype=float)
+        edge_b = np.asarray(deskew["b_s"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise TrainError(f"the clock path delays can't be read: {error}") from None
+    if edge_a.ndim != 1 or edge_a.size == 0 or edge_a.shape != edge_b.shape:
+        raise TrainError("the clock path delays of slicers A and B must be equal, non-empty lists")
+    error = np.max(np.abs(edge_b - edge_a)) * 1e12
+    if not np.isfinite(error):
+        raise TrainError("the clock path delays are not finite")
+    return round(float(error), 2)
+
+
 # MODEL EYE
 
 def model_eye(params, codes, timing):
@@ -229,6 +248,7 @@ def train(env, seed=SEED, clock_offset_s=None, check=True, far_phase0_s=None):
         "trained_phase_ps": round(timing["far_phase_s"] * 1e12, 2),
         "trained_skew_ps": round(timing["skew_s"] * 1e12, 2),
         **trim_steps(char["slicer"]),
+        "clock_duty_error_ps": duty_error(char["deskew"]),
         "logic_lanes": LOGIC_LANES,
         "cpu_s_characterise": round(characterised - started, 1),
         "cpu_s_logic": round(trained - characterised, 1),

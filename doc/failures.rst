@@ -501,6 +501,16 @@ Echo under a held far bit
   bits, the model is within 5% of the transistors at the phases where the two edges are apart
   and 12 to 25% low where they meet (``doc/review_corner_runs.rst``). The slow-corner eye row is
   met with a wide margin at every phase, and the miss stands as ``review-k8``.
+- With the jitter terms taken from differences over 3 ps, the planted clock receiver fault (40
+  pull-down fins for 4 in the first restoring inverter, slicer B 17 ps early) no longer failed
+  ``model_eye_tt``: the model's eye at 1e-12 at tt fell from 88.0 to 69.8 mV, not below 45 mV
+  (whole ``signoff run`` of 9de8b75 on the faster ngspice build). The logic trains the deskew
+  code that centres both slicers, so the pair's eye loses little, and the old model's grid
+  scatter had made the eye fall to 19.3 mV. Two other slips of the clock path, slicer B's output
+  pull-up at 1 fin for 12 and the second restoring inverter's pull-down at 80 fins for 8, gave
+  65.7 mV each. The train bench now prints the model's slicer B instant from half a period
+  after slicer A (``clock_duty_error_ps``, worst over the deskew codes, -1.5 to 1.8 ps mean
+  over the corners), and the fault fails the project row ``clock_duty_tt`` (5 ps) at 17.2 ps.
 
 Training retries
 ----------------

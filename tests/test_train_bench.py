@@ -307,3 +307,30 @@ def test_every_deck_runs_by_default(monkeypatch):
 def test_a_bench_leaves_out_only_what_its_model_does_not_read(monkeypatch, selection, left_out):
     every = set(third_batch(monkeypatch))
     assert set(third_batch(monkeypatch, **selection)) == every - left_out
+
+
+# CLOCK DUTY
+
+def test_duty_error_known_answer():
+    deskew = {"a_s": [100e-12, 110e-12, 120e-12], "b_s": [101e-12, 113e-12, 119.5e-12]}
+    assert train.duty_error(deskew) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("lag", [17e-12, -17e-12])
+def test_duty_error_takes_either_sign(lag):
+    deskew = {"a_s": [100e-12, 110e-12], "b_s": [100e-12 + lag, 110e-12 + lag / 2]}
+    assert train.duty_error(deskew) == pytest.approx(17.0)
+
+
+def test_duty_error_of_an_even_clock_is_zero_and_catches_a_factor_of_two():
+    assert train.duty_error({"a_s": [50e-12, 60e-12], "b_s": [50e-12, 60e-12]}) == 0.0
+    assert train.duty_error({"a_s": [50e-12], "b_s": [54e-12]}) == pytest.approx(
+        2 * train.duty_error({"a_s": [50e-12], "b_s": [52e-12]}))
+
+
+@pytest.mark.parametrize("deskew", [{}, {"a_s": [1e-12]}, {"a_s": [1e-12, 2e-12], "b_s": [1e-12]},
+                                    {"a_s": [], "b_s": []}, {"a_s": ["x"], "b_s": [1e-12]},
+                                    {"a_s": [float("nan")], "b_s": [1e-12]}])
+def test_duty_error_of_missing_or_garbled_delays_fails(deskew):
+    with pytest.raises(train.TrainError):
+        train.duty_error(deskew)

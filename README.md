@@ -47,33 +47,34 @@ Rates and eyes at 1e-12 come from the model and are estimates that assume 1.5 ps
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Row |
 |---|---|---|---|---|---|---|
-| Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk (lane bench) | 31/31, 10, 1/1, 32 | 43/41, 10, 1/3, 30 | 39/39, 8, 1/1, 22 | 23/23, 12, 1/1, 26 | 25/25, 10, 1/1, 16 |  |
+| Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk (lane bench) | 31/31, 11, 1/1, 32 | 43/41, 10, 1/1, 12 | 39/39, 9, 2/1, 21 | 23/23, 12, 1/1, 26 | 25/25, 11, 1/1, 16 |  |
 | Trims out of range while training (train) | 0 | 0 | 0 | 0 | 0 | met (0) |
-| Driver impedance at the trained codes, up/down (Ohm, train) | 50.37/50.20 | 49.52/49.86 | 50.16/49.75 | 49.62/50.09 | 48.99/49.27 | met (45 to 55) |
-| Peak residual echo through the preamp at the trained codes, % of the pad swing (train) | 7.45 | 6.24 | 6.21 | 8.97 | 6.23 | met (15) |
-| Same, wire loads doubled | 6.85 | 5.99 | 5.85 | 8.55 | 5.86 | met (15) |
-| Settled residual echo, % of the pad swing (train) | 1.44 | 1.35 | 2.22 | 1.94 | 2.27 |  |
-| Preamp far-end gain in the same deck (train) | 0.945 | 0.774 | 0.953 | 1.095 | 0.929 |  |
+| Driver impedance at the trained codes, up/down (Ohm, train) | 50.37/50.20 | 49.52/49.86 | 50.16/49.75 | 49.62/50.09 | 49.00/49.27 | met (45 to 55) |
+| Peak residual echo through the preamp at the trained codes, % of the pad swing (train) | 7.66 | 6.24 | 6.63 | 8.97 | 6.32 | met (15) |
+| Same, wire loads doubled | 7.46 | 5.99 | 6.41 | 8.55 | 6.02 | met (15) |
+| Settled residual echo, % of the pad swing (train) | 2.06 | 1.35 | 1.61 | 1.94 | 1.65 |  |
+| Preamp far-end gain in the same deck (train) | 0.944 | 0.774 | 0.952 | 1.095 | 0.929 |  |
 | Our edge after the far launch, from the launch deck (ps) | 38.23 | 50.46 | 47.12 | 30.17 | 32.14 |  |
-| Far phase of the lane run, model's worst (ps) | -28.5 | -18.5 | 22.0 | 16.0 | 20.0 |  |
-| PRBS7 errors at our receiver (bits compared) | 0 (136) | 0 (128) | 0 (128) | 0 (136) | 0 (136) | met |
+| Far phase of the lane run, model's worst (ps) | -30.5 | -8.5 | -22.5 | 10.0 | 20.0 |  |
+| PRBS7 errors at our receiver (bits compared) | 0 (136) | 0 (136) | 0 (136) | 0 (136) | 0 (136) | met |
 | PRBS7 errors at the far end (bits compared) | 0 (136) | 0 (136) | 0 (136) | 0 (136) | 0 (136) | met |
-| Eye height at the slicer input (mV) | 152.0 | 135.4 | 177.0 | 189.0 | 158.3 | met at ss (45) |
-| Eye width at the slicer input (UI) | 0.816 | 0.866 | 0.882 | 0.887 | 0.864 | met at ss (0.40) |
-| Same, wire loads doubled: errors near/far, height, width |  | 0/0, 135.5 mV, 0.853 | 0/0, 159.1 mV, 0.885 |  |  | met |
-| Model eye at the same bits and instants (mV) and its error | 148.2, 2.5% | 104.1, 23.1% | 147.8, 16.5% | 206.4, 9.2% | 175.5, 10.9% | missed at ss_hot (20) |
-| Power of the lane, both directions with the clock path (mW) | 6.46 | 5.79 | 5.22 | 7.13 | 7.26 | met at tt (18) |
-| Demux words at the logic's flops: setup and hold (ps) | 113, 283 | 108, 298 | 109, 294 | 116, 273 | 116, 276 |  |
-| Open far end: bits not equal to ours, deskew code held | 0 (26) | 0 (28) | 0 (37) | 0 (32) | 0 (31) | met (0) |
-| Shorted to mid-rail: bits not equal to our complement, code | 0 (25) | 0 (27) | 0 (34) | 0 (32) | 0 (27) | met (0) |
-| Codes held at the signature, open: zq, bal, ofs_a/ofs_b | 31/31, 0, 1/1 | 43/41, 0, 1/3 | 39/39, 0, 1/1 | 23/23, 0, 1/1 | 25/25, 0, 1/1 |  |
-| Bits compared in each signature run | 136 | 128 | 128 | 136 | 136 | met (127) |
+| Eye height at the slicer input (mV) | 155.8 | 139.9 | 160.1 | 185.8 | 161.5 | met at ss (45) |
+| Eye width at the slicer input (UI) | 0.827 | 0.868 | 0.878 | 0.892 | 0.878 | met at ss (0.40) |
+| Same, wire loads doubled: errors near/far, height, width |  | 0/0, 128.1 mV, 0.861 | 0/0, 169.3 mV, 0.882 |  |  | met |
+| Worst transistor eye over 8 far phases on the trained codes (mV, `make lane-phases`) |  | 130.1 | 138.5 |  |  |  |
+| Model eye at the same bits and instants (mV) and its error | 156.3, 0.3% | 113.8, 18.6% | 126.1, 21.2% | 200.3, 7.8% | 169.5, 5.0% | missed at ss_cold (20) |
+| Power of the lane, both directions with the clock path (mW) | 6.47 | 5.35 | 5.28 | 7.16 | 7.27 | met at tt (18) |
+| Demux words at the logic's flops: setup and hold (ps) | 113, 283 | 108, 299 | 109, 294 | 117, 274 | 116, 276 |  |
+| Open far end: bits not equal to ours, deskew code held | 0 (43) | 0 (29) | 0 (37) | 0 (32) | 0 (28) | met (0) |
+| Shorted to mid-rail: bits not equal to our complement, code | 0 (42) | 0 (40) | 0 (34) | 0 (32) | 0 (27) | met (0) |
+| Bits compared in each signature run | 128 | 128 | 128 | 136 | 136 | met (127) |
 | Deskew range, largest and smallest step on a running clock, worse edge (ps) | 172.6, 3.42, 1.78 | 246.2, 4.90, 2.59 | 205.8, 4.12, 2.18 | 128.6, 2.43, 1.32 | 152.8, 2.91, 1.62 | met (70, 5, 0) |
-| Slicer offset after trim, worst of 20 seeds and both slicers (mV, offset) | 3.5 | 4.5 | 3.5 * | 8.5 | 4.5 | missed at ff_cold (8) |
-| Path offset before trim, one sigma, and the preamp's share (mV, offset) | 22.2, 21.4 | 18.6, 16.8 | 24.2, 21.9 * | 27.1, 25.8 | 22.3, 20.8 | stretch, printed |
-| Smaller trim reach at the slicer input (mV) and in path sigmas (offset) | 282, 12.7 | 110, 5.9 | 226, 9.3 * | 306, 11.3 | 238, 10.7 | met (5 sigma, project row) |
-| Model eye at 1e-12, worst far phase (mV, estimate, train) | 73.3 | 67.0 | 77.1 | 133.2 | 139.4 | stretch, met (30); met at tt (45, project row) |
-| Training time on the model (us) | 6.86 | 6.86 | 6.86 | 6.86 | 6.86 | stretch, missed (4) |
+| Slicer offset after trim, worst of 20 seeds and both slicers (mV, offset) | 3.5 | 2.5 | 3.5 | 4.5 | 4.5 | met (8) |
+| Path offset before trim, one sigma, and the preamp's share (mV, offset) | 26.8, 21.4 | 22.6, 16.8 | 28.2, 21.9 | 31.0, 25.8 | 26.5, 20.8 | stretch, printed |
+| Smaller trim reach at the slicer input (mV) and in path sigmas (offset) | 334, 12.5 | 270, 11.9 | 318, 11.3 | 318, 10.3 | 254, 9.6 | met (5 sigma, project row) |
+| Model's trim against the transistors' at ofs 32 and 63, largest error (%, offset) | 5.9 | 3.6 | 4.8 | 10.3 | 4.2 | met at tt and ss_hot (10, project row) |
+| Model eye at 1e-12, worst far phase (mV, estimate, train) | 88.0 | 87.3 | 88.1 | 134.6 | 133.9 | stretch, met (30); met at tt (45, project row) |
+| Training time on the model (us) | 6.79 | 6.79 | 6.79 | 6.79 | 6.79 | stretch, missed (4) |
 
 The offset bench (`benches/offset.py`) gives every device of the preamp and both slicers a
 threshold offset drawn from 20 mV over the root of its fins (ASAP7 has no mismatch models, so the
@@ -112,10 +113,12 @@ output of either die was unknown:
 Three faults are planted in copies of the project, and every whole run checks that each fails
 its row. The serialiser's ck1 and ck2 pins swapped fail `ser_4to1_errors` on a two-phase copy of
 its unit deck. The clock receiver's first restoring inverter written with 40 pull-down fins
-instead of 4 (`tests/faults/clk_rx_duty.patch`) moves slicer B about 17 ps early on the model and
-drops the model's eye at 1e-12 at tt from 73.3 to 19.3 mV, below the project row `model_eye_tt`
-(45 mV), on one train bench. The planted logic fault is judged on the bench's short set
-(`tb/run.py --set short`, the case `replica_lag` alone), which fails it with 14 checks.
+instead of 4 (`tests/faults/clk_rx_duty.patch`) puts the model's slicer B about 17 ps early
+against slicer A, which fails the project row `clock_duty_tt` (5 ps, one train bench at tt). The
+logic then trains the deskew code to centre both slicers, so the model's eye at 1e-12 only falls
+from 88.0 to 69.8 mV and stays above `model_eye_tt` (45 mV). The planted logic fault is judged on
+the bench's short set (`tb/run.py --set short`, the case `replica_lag` alone), which fails it
+with 17 checks.
 
 The reset test reads 2580 output bits. `make map` maps the logic onto the ASAP7 slow library with
 yosys: 61,142 cells, 9,985 flops of which 2,705 have a reset (against 90,096 cells before the
