@@ -134,15 +134,18 @@ reads each bit at the rising edge of `rx_clk2g`. A bit whose level crosses mid-r
 either side of that edge counts as an error. The table's setup and hold are the least margins of
 every output over the compared words. The `rx_demux` unit bench keeps the kit's own flops.
 
-The model's eye agrees with the transistors' within 2.5% at tt, 9.2% at ff_cold, 10.9% at ff_hot
-and 16.5% at ss_cold, and misses at ss_hot, where it reads 23.1% low (104.1 against 135.4 mV).
-The model now takes our echo with the far end held at 0 and at 1 and picks it by the far bit on
-our pad, the lane runs at the model's worst phase placed with our launch as simulated at the
-corner (47.1 ps after the far launch at ss_cold and 50.5 ps at ss_hot, against the 38.3 ps of
-tt), and lane 0 trains without seeded offsets. That brought the cold corners inside the row
-(20.9% and 21.8% before) and moved ss_hot from 4.8%, which was judged about 12 ps from the phase
-that the lane ran at. What is left is the difference between our falling and rising edges,
-which a pulse response can't represent (`doc/failures.rst`, Model).
+The model's eye agrees with the transistors' within 0.3% at tt, 5.0% at ff_hot, 7.8% at ff_cold
+and 18.6% at ss_hot, and misses at ss_cold, where it reads 21.2% low (126.1 against 160.1 mV).
+The model takes our echo under each held far bit from a pulse and an edge response that our rising
+and falling edges share with opposite signs, its pad states move through their edges, and its
+jitter terms come from differences over 3 ps (the 0.25 ps grid's scatter once made it decide
+about 1e-3 of bits wrong on an open eye, which stopped training at one far clock phase). This
+fourth attempt took ss_hot from 23.1% inside the row, but the model's worst far phase moved at
+every corner, and ss_cold went from 16.5% to 21.2%. What is left is our edge and the far edge
+reaching the slicer together, which no characterisation run holds (`doc/failures.rst`, Model).
+The same error puts the model's worst far phase 3 steps of 7.8 ps from the transistors' at both
+slow corners (`make lane-phases`, `review-k8`), where the transistor lane's worst eye over one UI
+of far phases is 130.1 mV at ss_hot and 138.5 mV at ss_cold, with no bit wrong.
 
 The signature bench characterises its corner itself, without our echo under a held far bit, adds
 the open and shorted reflections, and runs the logic's signature step on a model built from those
@@ -162,9 +165,13 @@ the sampling instant (`doc/plots/margin_scan.png`), both generated from the whol
 Outside sign-off, `make crossed` runs every analog block's unit bench at four corners where the
 passives cross the devices (`benches/crossed.toml`, table in `doc/datasheet.rst`). No block stops
 working there. The preamp's gain spread over its input states reaches 21.1% at ff, 105 C, 0.665 V
-with slow passives against its 5% budget, as it does at ff_hot (`crossed-preamp-spread`).
+with slow passives against its 5% budget, as it does at ff_hot (`crossed-preamp-spread`). The
+slicer and its memory deck were run again at the four crossings after the trim plates' precharge
+was added, and decide every step right there.
 `make train-phases` trains the logic on a corner's model with the far end's clock stepped over one
-UI (design review R3), and misses at one phase of eight (`review-r3`).
+UI in 16 phases (design review R3 and K3), and links at every phase at all five corners
+(`doc/review_corner_runs.rst`). `make lane-phases` runs the transistor lane on its trained codes at
+8 far phases (design review K8, about 25 CPU minutes a corner on the faster ngspice).
 
 ### Time of the whole run
 
@@ -240,7 +247,8 @@ with the reset test), `make lint` (the register map, Verilator and yosys on `rtl
 `benches/channel.sp` and its plot), `make model-eye`, `make training-plot` and `make signoff`.
 Outside sign-off: `make crossed` (every unit bench at the crossed corners of
 `benches/crossed.toml`, about 140 CPU minutes), `make train-phases` (the logic trained on a
-corner's model with the far clock stepped over one UI), `make wire-slicer`, `make wire-table` and
+corner's model with the far clock stepped over one UI), `make lane-phases` (the transistor lane on
+its trained codes at 8 far phases), `make wire-slicer`, `make wire-table` and
 `make margin-plot` (the doubled-wire table and margin scan from a finished run, `RUN=` its spec
 folder).
 Icarus 13, Verilator 5 and yosys with read_slang must be on the path. CI (`.ci/run`) installs the
