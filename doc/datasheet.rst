@@ -177,10 +177,11 @@ Lane results
 
 The lane bench trains the logic on this corner's model, then runs the whole transistor lane on
 lane 0's trained codes with both PRBS7 streams at once for 10.1 ns, at the far-end phase that the
-model found worst, and compares the bits after the first 1.5 ns (128 or 136 each way). The table
-comes from the whole ``.ci/run`` of af3afd1 (transistors, schematics, 1.25 ps step ceiling). The
-model column is the model's eye at the same bits and slicer instants, and its error against the
-transistors.
+model found worst, and compares the bits after the first 1.5 ns (136 each way). The table
+comes from the whole ``signoff run`` of 9de8b75 (transistors, schematics, 1.25 ps step ceiling,
+the faster ngspice build). The model column is the model's eye at the same bits and slicer
+instants, and its error against the transistors. The last column is the worst transistor eye of
+the same lane run on the same codes at 8 far phases over one UI (``make lane-phases`` of 7e09b7e).
 
 .. list-table::
    :header-rows: 1
@@ -191,41 +192,47 @@ transistors.
      - Eye width (UI)
      - Power (mW)
      - Model eye (mV)
+     - Worst over far phases (mV)
    * - tt
      - 0, 0
-     - 152.0
-     - 0.816
-     - 6.46
-     - 148.2 (2.5%)
+     - 155.8
+     - 0.827
+     - 6.47
+     - 156.3 (0.3%)
+     - not run
    * - ss_hot
      - 0, 0
-     - 135.4
-     - 0.866
-     - 5.79
-     - 104.1 (23.1%)
+     - 139.9
+     - 0.868
+     - 5.35
+     - 113.8 (18.6%)
+     - 130.1
    * - ss_cold
      - 0, 0
-     - 177.0
-     - 0.882
-     - 5.22
-     - 147.8 (16.5%)
+     - 160.1
+     - 0.878
+     - 5.28
+     - 126.1 (21.2%)
+     - 138.5
    * - ff_cold
      - 0, 0
-     - 189.0
-     - 0.887
-     - 7.13
-     - 206.4 (9.2%)
+     - 185.8
+     - 0.892
+     - 7.16
+     - 200.3 (7.8%)
+     - not run
    * - ff_hot
      - 0, 0
-     - 158.3
-     - 0.864
-     - 7.26
-     - 175.5 (10.9%)
+     - 161.5
+     - 0.878
+     - 7.27
+     - 169.5 (5.0%)
+     - not run
 
 The eye is measured on ``outp - outn`` of the preamp at the crossings of the slicer clocks, which
 stand for the sampling instants (``doc/plots/eye_tt.png``). With the wire loads on the preamp and
-slicer inputs doubled, the lane stays error-free at ss_hot and ss_cold with 135.5 and 159.1 mV of
-eye height and 0.853 and 0.885 UI of width. The demux words reach the logic's flops at least
+slicer inputs doubled, the lane stays error-free at ss_hot and ss_cold with 128.1 and 169.3 mV of
+eye height and 0.861 and 0.882 UI of width. The demux words reach the logic's flops at least
 108 ps before the capture edge of ``rx_clk2g`` and change at least 273 ps after it at every
 corner, against the kit flop's setup and hold of up to about 27 and 29 ps at ss.
 
@@ -239,13 +246,14 @@ read 0.69% and 1.09% high at 1.5 ps, so the error moves with the codes and phase
 ceiling. A 0.5 ps run of the tt deck read 146.18 mV, so the signed-off ceiling reads the eye at tt
 about 4% high, far inside the rows' margins.
 
-The model agrees with the transistors within 2.5% at tt, 9.2% at ff_cold, 10.9% at ff_hot and
-16.5% at ss_cold. At ss_hot it reads 23.1% low, so its agreement row stays open
+The model agrees with the transistors within 0.3% at tt, 5.0% at ff_hot, 7.8% at ff_cold and
+18.6% at ss_hot. At ss_cold it reads 21.2% low, so its agreement row stays open, and its worst
+far phase lies 3 steps of 7.8 ps from the transistors' at both slow corners
 (``doc/failures.rst``, Model).
 
 The signature bench reads our own data with the far end open and its complement with the far end
 shorted to mid-rail, each at the codes that the logic held at its signature step on the corner's
-model. No bit is wrong at any corner (128 or 136 bits a run, deskew codes 25 to 37).
+model. No bit is wrong at any corner (128 or 136 bits a run, deskew codes 27 to 43).
 
 Trained codes
 -------------
@@ -286,9 +294,10 @@ slicers a threshold offset drawn from 20 mV over the root of its fins, for 20 fi
 copies run side by side on the lane's clock buffer in one transient, with the preamp's inputs at
 rest as the idle driver and replica leave them. Each slicer's trim is searched as the logic
 searches it, and the threshold left at the final code is then found by bisection at the slicer
-input. The reach is each slicer's threshold at ofs +63 and -63 without mismatch. The figures come
-from the whole run of af3afd1, except ss_cold, which comes from the whole run of 2bdc9f3
-(transistors).
+input, all at a 0.5 ps step ceiling. The reach is each slicer's threshold at ofs +63 and -63
+without mismatch. The last column compares the model's thresholds at ofs +32, -32, +63 and -63,
+taken from the characterisation's slicer deck behind a preamp at rest, with the bench's own. The
+figures come from the whole ``signoff run`` of 9de8b75 (transistors).
 
 .. list-table::
    :header-rows: 1
@@ -296,43 +305,53 @@ from the whole run of af3afd1, except ss_cold, which comes from the whole run of
    * - Corner
      - Worst residual (mV)
      - Path sigma (mV)
-     - Preamp, slicer sigma (mV)
+     - Preamp sigma (mV)
      - Smaller reach (mV)
      - Reach in path sigmas
+     - Model trim error (%)
    * - tt
      - 3.5
-     - 22.2
-     - 21.4, 6.8
-     - 282
-     - 12.7
-   * - ss_hot
-     - 4.5
-     - 18.6
-     - 16.8, 6.1
-     - 110
+     - 26.8
+     - 21.4
+     - 334
+     - 12.5
      - 5.9
+   * - ss_hot
+     - 2.5
+     - 22.6
+     - 16.8
+     - 270
+     - 11.9
+     - 3.6
    * - ss_cold
      - 3.5
-     - 24.2
-     - 21.9, 5.9
-     - 226
-     - 9.3
-   * - ff_cold
-     - 8.5
-     - 27.1
-     - 25.8, 6.4
-     - 306
+     - 28.2
+     - 21.9
+     - 318
      - 11.3
+     - 4.8
+   * - ff_cold
+     - 4.5
+     - 31.0
+     - 25.8
+     - 318
+     - 10.3
+     - 10.3
    * - ff_hot
      - 4.5
-     - 22.3
-     - 20.8, 7.0
-     - 238
-     - 10.7
+     - 26.5
+     - 20.8
+     - 254
+     - 9.6
+     - 4.2
 
-The preamp's pair sets most of the path's offset. The residual misses the 8 mV row at ff_cold,
-because the logic's search ends on odd codes only and one code moves the threshold about 5 mV
-there (``signoff/pending``).
+The preamp's pair sets most of the path's offset. The search keeps the lowest code at which the
+slicer leans down, so the residual stays within one code (about 5 mV at ff_cold) and meets the
+8 mV row at every corner. Every switched trim plate has its own precharge device, so the slicer
+keeps no memory of its last decision at the trim's ends (project row ``slicer_memory``). The
+path sigma is larger than in earlier runs because the slicer's 16 precharge devices draw their
+own mismatch, and every seed draws other values. The model's trim error is judged at tt and
+ss_hot (project row ``trim_model``, 10%).
 
 Receiver wire loads doubled
 ---------------------------
@@ -367,8 +386,9 @@ Known limits of this lane
 
 - Every corner runs in sign-off. Rows still missed stand in ``signoff/pending`` with their
   figures.
-- The transistor lane runs at one far-end phase, the model's worst. The other phases are judged
-  on the model only.
+- The transistor lane runs at one far-end phase, the model's worst, in sign-off. ``make
+  lane-phases`` runs it at 8 phases over one UI outside sign-off, where the worst eye at ss_hot
+  and ss_cold lies 3 steps from the model's worst phase.
 - The far end is a bench transceiver. Its transmitter is a real 50 Ohm source with real edges,
   but its receiver is ideal: it decides on ``v(far_data)`` minus a linear copy (50 Ohm and the
   far pad's capacitance) of its own launch, at the best phase taken from the received wave. So
