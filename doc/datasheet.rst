@@ -349,8 +349,9 @@ The preamp's pair sets most of the path's offset. The search keeps the lowest co
 slicer leans down, so the residual stays within one code (about 5 mV at ff_cold) and meets the
 8 mV row at every corner. Every switched trim plate has its own precharge device, so the slicer
 keeps no memory of its last decision at the trim's ends (project row ``slicer_memory``). The
-path sigma is larger than in earlier runs because the slicer's 16 precharge devices draw their
-own mismatch, and every seed draws other values. The model's trim error is judged at tt and
+path sigma reads higher than in the run of af3afd1 (22.2 mV at tt). The slicer now has 16 more
+devices with mismatch of their own, so every seed draws other values, and the cause of the rise
+has not been traced. The model's trim error is judged at tt and
 ss_hot (project row ``trim_model``, 10%).
 
 Receiver wire loads doubled
