@@ -1145,3 +1145,7 @@ Offset bench
   (seed 1, slicer A) and 3.5 mV at ss_hot (seed 14, slicer A), with reaches of 318 mV
   (10.3 sigma) and 270 mV (11.9 sigma) (``signoff sim`` of fc83a62). The slicer has 16 more
   devices, so every seed draws other mismatch than before (198 devices a seed against 182).
+- The first whole ``.ci/run`` with the 0.5 ps ceiling (5b6e108, stock ngspice) stopped the offset
+  bench at all five corners at its 15-minute time-out, with the search deck still running beside
+  the rest of the run, so no offset row had a figure and the run failed. Alone the bench had
+  cost 747 CPU s at ff_cold. Its time-out is now 45 minutes.
