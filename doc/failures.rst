@@ -1148,4 +1148,5 @@ Offset bench
 - The first whole ``.ci/run`` with the 0.5 ps ceiling (5b6e108, stock ngspice) stopped the offset
   bench at all five corners at its 15-minute time-out, with the search deck still running beside
   the rest of the run, so no offset row had a figure and the run failed. Alone the bench had
-  cost 747 CPU s at ff_cold. Its time-out is now 45 minutes.
+  cost 747 CPU s at ff_cold. Its time-out is now 90 minutes, as the lane bench's, since a bench's
+  CPU time grows by half under the whole run's load.
