@@ -178,8 +178,9 @@ Lane results
 The lane bench trains the logic on this corner's model, then runs the whole transistor lane on
 lane 0's trained codes with both PRBS7 streams at once for 10.1 ns, at the far-end phase that the
 model found worst, and compares the bits after the first 1.5 ns (136 each way). The table
-comes from the whole ``signoff run`` of 9de8b75 (transistors, schematics, 1.25 ps step ceiling,
-the faster ngspice build). The model column is the model's eye at the same bits and slicer
+comes from the whole ``.ci/run`` of 5b6e108 (transistors, schematics, 1.25 ps step ceiling,
+the stock ngspice), whose figures equal those of the ``signoff run`` of 9de8b75 on the faster
+build. The model column is the model's eye at the same bits and slicer
 instants, and its error against the transistors. The last column is the worst transistor eye of
 the same lane run on the same codes at 8 far phases over one UI (``make lane-phases`` of 7e09b7e).
 
@@ -297,7 +298,7 @@ searches it, and the threshold left at the final code is then found by bisection
 input, all at a 0.5 ps step ceiling. The reach is each slicer's threshold at ofs +63 and -63
 without mismatch. The last column compares the model's thresholds at ofs +32, -32, +63 and -63,
 taken from the characterisation's slicer deck behind a preamp at rest, with the bench's own. The
-figures come from the whole ``signoff run`` of 9de8b75 (transistors).
+figures come from the whole ``signoff run`` of 9de8b75 on the faster ngspice build (transistors).
 
 .. list-table::
    :header-rows: 1

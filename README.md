@@ -37,7 +37,7 @@ block runs, then run the transistor lane on the codes it found.
 
 ## Results
 
-The figures below come from the whole `.ci/run` of af3afd1 on a clean clone, on transistors
+The figures below come from the whole `.ci/run` of 5b6e108 on a clean clone (stock ngspice), on transistors
 (schematics, estimated wire loads, no layout), unless a line names another run or the model. The
 lane, signature, train and model figures rest on codes that the logic found on each corner's own
 model. Each lane run simulates 10.1 ns, 162 UI each way, at a 1.25 ps step ceiling with the
