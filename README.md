@@ -89,7 +89,9 @@ with its own without mismatch (project row `trim_model`, 10% at tt and ss_hot). 
 trim plate of the slicer has its own precharge device, so the slicers no longer keep their last
 decision at the trim's ends, which the project row `slicer_memory` holds at every corner
 (`benches/rx_slicer_memory.sp`, the input stepped 20 mV either side of the deck's own threshold
-at ofs +63 and -63).
+at ofs +63 and -63). The table's offset figures come from the whole `signoff run` of 9de8b75 on
+the faster ngspice build, because in the run of 5b6e108 the offset bench stopped at its
+15-minute time-out at every corner (now 90 minutes).
 
 The logic bench (`tb/run.py`, Icarus 13 with cocotb, both dies around the model's typed-in tt
 figures, one case on characterised tt figures) runs 30 cases, and every case asserts that no
