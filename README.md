@@ -177,32 +177,30 @@ UI in 16 phases (design review R3 and K3), and links at every phase at all five 
 
 ### Time of the whole run
 
-The whole `.ci/run` of 2bdc9f3 on a clean clone ended SIGNOFF OPEN with all three faults caught,
-in 58.1 minutes on 8 cores and 391 CPU minutes (`/usr/bin/time`), with nothing else running on
-the machine. Its figures are those of the run of af3afd1 (64.7 minutes, 412 CPU minutes), which
-failed only on the offset bench's operating point at ss_cold. These runs added the offset bench at
-every corner and the model's fault, and cut the lane and signature transients from 10.6 to
-10.1 ns. The run of 8ca0fbc took 63.4 minutes and 387 CPU minutes, and that of d01ca51, with the
-same decks and figures, 68.4 minutes and 416. All of them stay above the 356 of the run of 629fb2a
-and far above the 200 that a 2-core machine holds in CI's 120 minutes (`ci-cpu` in
-`signoff/pending`). The CPU time of one bench moves by up to 20% from run to run with the load
-that the other benches put on the machine: the deskew sweeps, unchanged, cost 607 to 666 CPU s a
-corner here against 800 to 899 in the run of 8ca0fbc, and the 10.1 ns lane transients cost more
-than the 10.6 ns ones did there (one of them alone cost 528 CPU s). `.ci/run` prints each step's
-wall and CPU time. The table gives the CPU seconds that each bench printed in the run of 2bdc9f3
-(`cpu_s_bench` for the Python benches, `cpu_s` for the deck and logic benches). What remains of
-the total (about 14 CPU minutes) is the three faults (238 s of wall time together), the
-serialiser's two-phase deck (154 s), the Python packages and signoff itself.
+The whole `.ci/run` of 5b6e108 on a clean clone, with CI's stock ngspice (`FARM_NGSPICE=0`) and an
+empty HOME, took 62.7 minutes of wall time and 390 CPU minutes (`/usr/bin/time`) on an 8-core AMD
+EPYC host with nothing else running, and ended SIGNOFF FAIL with all three faults caught. The
+offset bench stopped at its 15-minute time-out at every corner, so its rows had no figure and its
+CPU time is cut short there; the time-out is now 90 minutes. Every other row read as in the
+`signoff run` of 9de8b75 on the faster build. The run of 2bdc9f3 took 58.1 minutes and 391 CPU
+minutes on a host of the same kind. Since then every lane, signature and train bench
+characterises its own corner, the offset bench steps at 0.5 ps and checks the model's trim, and
+the slicer memory deck runs at every corner, so a whole run with the offset bench finishing will
+cost more (about 20 CPU minutes more for the offset bench alone, from its 747 CPU s at ff_cold).
+The run stays far above the 200 CPU minutes that a 2-core machine holds in CI's 120 minutes
+(`ci-cpu` in `signoff/pending`). The CPU time of one bench moves by up to 50% from run to run
+with the load that the other benches put on the machine. `.ci/run` prints each step's wall and
+CPU time. The table gives the CPU seconds that each bench printed in the run of 5b6e108
+(`cpu_s_bench` for the Python benches, `cpu_s` for the deck and logic benches).
 
 | Part | Runs | CPU s each | CPU minutes in all |
 |---|---|---|---|
-| Lane (training, then the 10.1 ns transient at 1.25 ps) | 5 + 2 doubled-wire | 544 to 767 transient, 20 to 419 training | 116 |
-| Signature (reflections, model and logic, then two transients side by side) | 5 | 1373 to 1516 transients, 146 to 467 before them | 139 |
-| Train | 5 + 5 doubled-wire | 92 to 136, and 365 to 440 where it characterised | 33 |
-| Deskew sweep on a running clock | 5 | 607 to 666 | 53 |
-| Offset, 20 seeds a corner | 5 | 248 to 357 | 24 |
-| Logic bench and its short set | 1 + 1 | 537 and 47 | 10 |
-| Channel, lint and unit tests | | 112 | 2 |
+| Lane (characterisation, training, then the 10.1 ns transient at 1.25 ps) | 5 + 2 doubled-wire | 782 to 926 (single wire loads) | 72 for the five single-load runs |
+| Signature (characterisation, reflections, model and logic, then two transients side by side) | 5 | 1369 to 1730 | 127 |
+| Train (characterisation, training and the transistor checks) | 5 + 5 doubled-wire | 353 to 552 | about 70 |
+| Deskew sweep on a running clock | 5 | 594 to 671 | 52 |
+| Offset, 20 seeds a corner | 5 | stopped at 15 minutes of wall time | |
+| Channel, lint and unit tests | | 90 | 1.5 |
 
 Each lane, signature and train bench characterises the blocks itself, in its own run folder,
 because a row's figure must come from simulations that its own bench ran, so the whole run makes
