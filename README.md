@@ -197,7 +197,7 @@ CPU time. The table gives the CPU seconds that each bench printed in the run of 
 |---|---|---|---|
 | Lane (characterisation, training, then the 10.1 ns transient at 1.25 ps) | 5 + 2 doubled-wire | 782 to 926 (single wire loads) | 72 for the five single-load runs |
 | Signature (characterisation, reflections, model and logic, then two transients side by side) | 5 | 1369 to 1730 | 127 |
-| Train (characterisation, training and the transistor checks) | 5 + 5 doubled-wire | 353 to 552 | about 70 |
+| Train (characterisation, training and the transistor checks) | 5 + 5 doubled-wire | 353 to 552 (8 of the 10 runs read) | |
 | Deskew sweep on a running clock | 5 | 594 to 671 | 52 |
 | Offset, 20 seeds a corner | 5 | stopped at 15 minutes of wall time | |
 | Channel, lint and unit tests | | 90 | 1.5 |
