@@ -181,7 +181,8 @@ The whole `.ci/run` of 5b6e108 on a clean clone, with CI's stock ngspice (`FARM_
 empty HOME, took 62.7 minutes of wall time and 390 CPU minutes (`/usr/bin/time`) on an 8-core AMD
 EPYC host with nothing else running, and ended SIGNOFF FAIL with all three faults caught. The
 offset bench stopped at its 15-minute time-out at every corner, so its rows had no figure and its
-CPU time is cut short there; the time-out is now 90 minutes. Every other row read as in the
+CPU time is cut short there; the time-out is now 90 minutes. Every other row passed or stood in
+`signoff/pending`, and the lane, train and signature figures compared equal those of the
 `signoff run` of 9de8b75 on the faster build. The run of 2bdc9f3 took 58.1 minutes and 391 CPU
 minutes on a host of the same kind. Since then every lane, signature and train bench
 characterises its own corner, the offset bench steps at 0.5 ps and checks the model's trim, and
