@@ -804,6 +804,7 @@ def trim_figures(bench, model):
 
 
 def trim_check(env):
+    started = child_cpu_seconds() + own_cpu_seconds()
     deck, codes = trim_deck(env)
     result = ch.run_decks(env, [deck])[deck.name]
     bench = at_slicer_input(reach_results(result.log, codes, env["vdd"], prelude=True), result.log, codes)
@@ -812,6 +813,7 @@ def trim_check(env):
     figures = trim_figures(bench, model_trim(section, bench))
     figures["cpu_s_trim_bench"] = result.cpu_s
     figures["cpu_s_trim_characterise"] = sum(cpu.values())
+    figures["cpu_s"] = child_cpu_seconds() + own_cpu_seconds() - started
     return figures
 
 
@@ -859,7 +861,6 @@ def offset_bench(env, seeds=None):
     result = ch.run_decks(env, [deck])[deck.name]
     reach = reach_results(result.log, codes, env["vdd"])
     reach_cpu = result.cpu_s
-    trim = trim_check(env)
 
     figures = offset_figures([item["raw"] for item in results[0::2]],
                              [item["raw"] for item in results[1::2]],
@@ -867,7 +868,6 @@ def offset_bench(env, seeds=None):
                              [item["residual"] for item in results[0::2]],
                              [item["residual"] for item in results[1::2]])
     figures.update(reach_figures(reach))
-    figures.update(trim)
     figures["reach_sigmas"] = figures["reach_min_mv"] / figures["raw_sigma_mv"]
     figures["railed"] = sum(item["railed"] for item in results)
     worst = figures.pop("residual_worst_index")
@@ -894,21 +894,34 @@ def offset_bench(env, seeds=None):
 
 
 def report(figures):
+    if "seeds" not in figures:
+        print("trim: the slicers without mismatch behind a preamp at ofs +32, -32, +63 and -63, "
+              "against the model's thresholds from the characterisation's slicer deck at this "
+              "corner")
+    else:
+        report_seeds(figures)
+    for name, value in figures.items():
+        text = f"{value:.3f}" if isinstance(value, float) else str(value)
+        print(f"{name} = {text}")
+
+
+def report_seeds(figures):
     print("mismatch: ASAP7 has no mismatch models, so each BSIM-CMG device of the preamp and "
           "both slicers takes delvtrand from a normal of 20 mV over the root of its fins, "
           f"seeds {figures['first_seed']} to {figures['first_seed'] + figures['seeds'] - 1} "
           "of numpy's default_rng")
     print("shares: the preamp's is its output offset at the operating point, and the slicer's "
           "is the path's threshold at code 0 plus that offset, each one sigma over the seeds")
-    for name, value in figures.items():
-        text = f"{value:.3f}" if isinstance(value, float) else str(value)
-        print(f"{name} = {text}")
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["trim"]):
+        print("usage: offset.py [trim]", file=sys.stderr)
+        return 2
     try:
         env = ch.environment()
-        figures = offset_bench(env)
+        figures = trim_check(env) if argv else offset_bench(env)
     except Exception as error:  # every failure is the bench's failure
         print(f"offset.py: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import characterise as ch  # noqa: E402
 from benches import frame  # noqa: E402
+from model import fit  # noqa: E402
+from model.lane import ModelError  # noqa: E402
 
 SEED = 1
 # Lane 0's codes come out the same with three data lanes and the spare, at a quarter of
@@ -171,19 +173,13 @@ def trim_steps(slicer):
 
 def duty_error(deskew):
     """Worst distance of slicer B's clock edge from half a period after slicer A's over the
-    deskew codes, in ps, from this corner's clock path runs (the model's b_lag_s is its mean).
-    B is timed from the far clock's falling edge, so a clock with an even duty cycle reads 0."""
+    deskew codes, in ps, from this corner's clock path runs: the lags whose mean the model takes
+    as b_lag_s (model.fit.clock_lag)."""
     try:
-        edge_a = np.asarray(deskew["a_s"], dtype=float)
-        edge_b = np.asarray(deskew["b_s"], dtype=float)
-    except (KeyError, TypeError, ValueError) as error:
+        _, lag = fit.clock_lag(deskew)
+    except ModelError as error:
         raise TrainError(f"the clock path delays can't be read: {error}") from None
-    if edge_a.ndim != 1 or edge_a.size == 0 or edge_a.shape != edge_b.shape:
-        raise TrainError("the clock path delays of slicers A and B must be equal, non-empty lists")
-    error = np.max(np.abs(edge_b - edge_a)) * 1e12
-    if not np.isfinite(error):
-        raise TrainError("the clock path delays are not finite")
-    return round(float(error), 2)
+    return round(float(np.max(np.abs(lag)) * 1e12), 2)
 
 
 # MODEL EYE

@@ -155,6 +155,26 @@ def _table(name, codes, values):
     return codes[order], values[order]
 
 
+def clock_lag(deskew):
+    """Slicer A's clock edge and slicer B's edge after it at each deskew code, from
+    deskew["a_s"] and deskew["b_s"] (s). B is timed from the far clock's falling edge, so a
+    clock with an even duty cycle gives a lag of 0; the model takes its mean as b_lag_s."""
+    edges = []
+    for name in ("a_s", "b_s"):
+        try:
+            edge = np.asarray(deskew[name], dtype=float)
+        except (KeyError, TypeError, ValueError) as exc:
+            raise ModelError(f"deskew {name} can't be read: {exc}") from None
+        if edge.ndim != 1 or edge.size == 0:
+            raise ModelError(f"deskew {name} must be a non-empty list")
+        if not np.all(np.isfinite(edge)):
+            raise ModelError(f"deskew {name} holds NaN or infinite values")
+        edges.append(edge)
+    if edges[0].shape != edges[1].shape:
+        raise ModelError("deskew a_s and b_s differ in length")
+    return edges[0], edges[1] - edges[0]
+
+
 def _fit(section, name, state, taps, step, ui, max_residual, misfits, max_tail_v=None, edge_taps=0):
     try:
         fit = pulse_from_prbs(section["time"], section["waves"][state], section["bits"], ui,
@@ -365,9 +385,11 @@ def params_from_characterisation(char, taps=16, step=STEP, peak_limit_s=2 * UI, 
         if "a_s" in deskew or "b_s" in deskew:
             if "b_lag_s" in deskew:
                 raise ModelError("deskew gives b_lag_s and a_s, b_s; give one or the other")
-            _, edge_a = _table("deskew a", deskew["codes"], deskew.get("a_s"))
-            _, edge_b = _table("deskew b", deskew["codes"], deskew.get("b_s"))
-            lag = edge_b - edge_a
+            order = np.argsort(_vector("deskew codes", deskew["codes"]))
+            edge_a, lag = clock_lag(deskew)
+            if edge_a.size != order.size:
+                raise ModelError(f"deskew has {order.size} codes and {edge_a.size} slicer edges")
+            edge_a, lag = edge_a[order], lag[order]
             fields["dsk_delay_s"] = edge_a
             fields["b_lag_s"] = float(np.mean(lag))
             fields["notes"].append(f"slicer B {np.mean(lag) * 1e12:.2f} ps after its nominal instant "
