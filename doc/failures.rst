@@ -845,6 +845,16 @@ Whole-run CPU time
   (399.05 against 402.85 mV), because the run of seven ones that sets it ends at bit 26. It would
   have saved 13% of the two echo and two reflection decks, and was not taken for that loss. With 16
   far bits instead of 20, the far runs leave 17 usable bits, fewer than the fit needs for 8 taps.
+- Three cuts of the offset bench's cost were tried at ff_cold with ``signoff sim`` of 2e441d4 (the
+  faster ngspice, four runs side by side on an 8-core AMD EPYC host), each on a scratch copy of
+  the bench. A 2 ps step ceiling with the local truncation tolerance tightened (``trtol=1``) cost
+  370 CPU s in the search deck, and a 2 ps ceiling with ``reltol=1e-4`` cost 892; both read a
+  worst residual of 11.5 mV, the misreading of the 2 ps ceiling, against the 4.5 mV that the
+  0.5 ps ceiling gives there. A 1 ps ceiling with ``trtol=1`` stopped with the slicers still
+  evaluating at a stop, which the bench refuses. The 0.5 ps run beside them was stopped unfinished
+  after 17 minutes, so no CPU figure of it is given here. No cut was taken. The trim check
+  was moved into its own bench, ``offset_trim``, which ``signoff run`` runs at tt and ss_hot only,
+  the two corners that its row reads, instead of at all five.
 
 Crossed corners
 ---------------

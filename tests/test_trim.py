@@ -347,3 +347,19 @@ def test_the_characterisation_drives_the_slicers_as_the_offset_bench_does():
     for (side, time, reads), (bench_side, bench_time, bench_reads) in zip(ours, bench):
         assert (side, reads) == (bench_side, bench_reads)
         assert time == pytest.approx(bench_time)
+
+
+# COMMAND LINE
+
+def test_the_bench_takes_trim_or_nothing(capsys):
+    assert offset.main(["reach"]) == 2
+    assert offset.main(["trim", "trim"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [[], ["trim"]])
+def test_the_bench_without_its_environment_fails(monkeypatch, capsys, argv):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert offset.main(argv) == 1
+    assert "environment lacks" in capsys.readouterr().err
