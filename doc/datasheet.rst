@@ -178,9 +178,9 @@ Lane results
 The lane bench trains the logic on this corner's model, then runs the whole transistor lane on
 lane 0's trained codes with both PRBS7 streams at once for 10.1 ns, at the far-end phase that the
 model found worst, and compares the bits after the first 1.5 ns (136 each way). The table
-comes from the whole ``.ci/run`` of 5b6e108 (transistors, schematics, 1.25 ps step ceiling,
-the stock ngspice), whose figures equal those of the ``signoff run`` of 9de8b75 on the faster
-build. The model column is the model's eye at the same bits and slicer
+comes from the whole ``.ci/run`` of 48536d4 (transistors, schematics, 1.25 ps step ceiling,
+the stock ngspice), whose figures equal those of the run of 5b6e108 and of the ``signoff run`` of
+9de8b75 on the faster build. The model column is the model's eye at the same bits and slicer
 instants, and its error against the transistors. The last column is the worst transistor eye of
 the same lane run on the same codes at 8 far phases over one UI (``make lane-phases`` of 7e09b7e).
 
@@ -298,7 +298,9 @@ searches it, and the threshold left at the final code is then found by bisection
 input, all at a 0.5 ps step ceiling. The reach is each slicer's threshold at ofs +63 and -63
 without mismatch. The last column compares the model's thresholds at ofs +32, -32, +63 and -63,
 taken from the characterisation's slicer deck behind a preamp at rest, with the bench's own. The
-figures come from the whole ``signoff run`` of 9de8b75 on the faster ngspice build (transistors).
+figures come from the whole ``signoff run`` of 9de8b75 on the faster ngspice build (transistors);
+the whole ``.ci/run`` of 48536d4 on the stock ngspice read the same figures, the last column at tt
+and ss_hot only.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +355,9 @@ keeps no memory of its last decision at the trim's ends (project row ``slicer_me
 path sigma reads higher than in the run of af3afd1 (22.2 mV at tt). The slicer now has 16 more
 devices with mismatch of their own, so every seed draws other values, and the cause of the rise
 has not been traced. The model's trim error is judged at tt and
-ss_hot (project row ``trim_model``, 10%).
+ss_hot (project row ``trim_model``, 10%) on the trim bench ``offset_trim``, which runs at those two
+corners only; the other corners' figures above are from the run of 9de8b75, when the offset bench
+made the same check at every corner.
 
 Receiver wire loads doubled
 ---------------------------

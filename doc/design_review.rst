@@ -463,7 +463,7 @@ or the logic bench. K6, K7 and P4 belong to the logic's flow, which is not built
      - medium
      - The characterisation runs each slicer pair behind a preamp at rest on the lane's clock
        buffer at ofs 0, 32 and 63, every probe after a period at rest.
-     - Project row ``trim_model`` on the offset bench (at most 10% at tt and ss_hot): 56.1% and
+     - Project row ``trim_model`` on the trim bench ``offset_trim`` (at most 10% at tt and ss_hot): 56.1% and
        71.7% on the resistor deck, 5.9% and 3.6% now. ``tests/test_trim.py``.
    * - K8
      - The slow-corner eye was read at the model's worst far phase, not the transistors'.

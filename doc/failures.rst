@@ -855,6 +855,17 @@ Whole-run CPU time
   after 17 minutes, so no CPU figure of it is given here. No cut was taken. The trim check
   was moved into its own bench, ``offset_trim``, which ``signoff run`` runs at tt and ss_hot only,
   the two corners that its row reads, instead of at all five.
+- The whole ``.ci/run`` of 48536d4 (every part of the corner review's repairs in) and of 2bdc9f3
+  (the last commit before them) were run one after the other on a clean clone of each, on the same
+  8-core Intel Xeon host at 2.0 GHz with the stock ngspice: 577.4 CPU minutes and 82.3 minutes of
+  wall time against 401.3 and 62.2. Each bench's own characterisation adds about 75 to 78 CPU
+  minutes (22 characterisations of 300 to 446 CPU s against ten that took about 64 minutes in
+  2bdc9f3). Of the other 100 or so, the offset bench at its 0.5 ps ceiling takes 86.6 against
+  26.4 at 2 ps, the trim bench 5.3, the slicer memory deck 4.7 and the three new logic cases about
+  2.5, and the unchanged decks cost 9 to 12% more beside the offset benches (the deskew sweep
+  63.6 against 56.9). So the repairs do not hold the last whole run's CPU. The three cuts tried
+  are the trim bench at its two corners (taken, about 8 CPU minutes), the step settings of the
+  offset deck above (none taken) and the shorter characterisation decks above (none taken).
 
 Crossed corners
 ---------------

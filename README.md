@@ -37,7 +37,7 @@ block runs, then run the transistor lane on the codes it found.
 
 ## Results
 
-The figures below come from the whole `.ci/run` of 5b6e108 on a clean clone (stock ngspice), on transistors
+The figures below come from the whole `.ci/run` of 48536d4 on a clean clone (stock ngspice), on transistors
 (schematics, estimated wire loads, no layout), unless a line names another run or the model. The
 lane, signature, train and model figures rest on codes that the logic found on each corner's own
 model. Each lane run simulates 10.1 ns, 162 UI each way, at a 1.25 ps step ceiling with the
@@ -83,15 +83,18 @@ lane's clock buffer at a 0.5 ps step ceiling, searches each slicer's trim as the
 then finds the threshold left at the final code. The search keeps the lowest code at which the
 slicer leans down, so every code can be kept and the residual stays within one code (about 5 mV
 behind the preamp). At a 2 ps ceiling the slicers misread a fixed input by up to 8 mV, which gave
-the 8.5 mV once read at ff_cold. The same bench also runs the characterisation's slicer deck and
-the model's fit at its corner and compares the model's thresholds at ofs +32, -32, +63 and -63
-with its own without mismatch (project row `trim_model`, 10% at tt and ss_hot). Each switched
+the 8.5 mV once read at ff_cold. The trim bench (`benches/offset.py trim`, bench `offset_trim`)
+runs the characterisation's slicer deck and the model's fit at its corner and compares the
+model's thresholds at ofs +32, -32, +63 and -63 with its own search of slicers without mismatch
+(project row `trim_model`, 10% at tt and ss_hot, the only corners at which `signoff run` runs
+it; the ss_cold, ff_cold and ff_hot figures of the table are from the run of 9de8b75, when the
+offset bench made the check at every corner). Each switched
 trim plate of the slicer has its own precharge device, so the slicers no longer keep their last
 decision at the trim's ends, which the project row `slicer_memory` holds at every corner
 (`benches/rx_slicer_memory.sp`, the input stepped 20 mV either side of the deck's own threshold
-at ofs +63 and -63). The table's offset figures come from the whole `signoff run` of 9de8b75 on
-the faster ngspice build, because in the run of 5b6e108 the offset bench stopped at its
-15-minute time-out at every corner (now 90 minutes).
+at ofs +63 and -63). The offset figures of the whole run of 48536d4 equal those of the
+`signoff run` of 9de8b75 on the faster ngspice build; in the run of 5b6e108 the offset bench had
+stopped at its 15-minute time-out at every corner (now 90 minutes).
 
 The logic bench (`tb/run.py`, Icarus 13 with cocotb, both dies around the model's typed-in tt
 figures, one case on characterised tt figures) runs 30 cases, and every case asserts that no
@@ -177,31 +180,46 @@ UI in 16 phases (design review R3 and K3), and links at every phase at all five 
 
 ### Time of the whole run
 
-The whole `.ci/run` of 5b6e108 on a clean clone, with CI's stock ngspice (`FARM_NGSPICE=0`) and an
-empty HOME, took 62.7 minutes of wall time and 390 CPU minutes (`/usr/bin/time`) on an 8-core AMD
-EPYC host with nothing else running, and ended SIGNOFF FAIL with all three faults caught. The
-offset bench stopped at its 15-minute time-out at every corner, so its rows had no figure and its
-CPU time is cut short there; the time-out is now 90 minutes. Every other row passed or stood in
-`signoff/pending`, and the lane, train and signature figures compared equal those of the
-`signoff run` of 9de8b75 on the faster build. The run of 2bdc9f3 took 58.1 minutes and 391 CPU
-minutes on a host of the same kind. Since then every lane, signature and train bench
-characterises its own corner, the offset bench steps at 0.5 ps and checks the model's trim, and
-the slicer memory deck runs at every corner, so a whole run with the offset bench finishing will
-cost more (about 20 CPU minutes more for the offset bench alone, from its 747 CPU s at ff_cold).
-The run stays far above the 200 CPU minutes that a 2-core machine holds in CI's 120 minutes
-(`ci-cpu` in `signoff/pending`). The CPU time of one bench moves by up to 50% from run to run
-with the load that the other benches put on the machine. `.ci/run` prints each step's wall and
-CPU time. The table gives the CPU seconds that each bench printed in the run of 5b6e108
-(`cpu_s_bench` for the Python benches, `cpu_s` for the deck and logic benches).
+The whole `.ci/run` of 48536d4 on a clean clone, with CI's stock ngspice (`FARM_NGSPICE=0`) and an
+empty HOME, took 82.3 minutes of wall time and 577.4 CPU minutes (`/usr/bin/time`, user and
+system) on an 8-core Intel Xeon host at 2.0 GHz (one thread a core) with nothing else running. It
+ended SIGNOFF OPEN with all three faults caught, and every row read the same figure as in the
+`signoff run` of 9de8b75 on the faster build. Right after it, on the same host, the whole run of
+2bdc9f3 (the last commit before the corner review's repairs) took 62.2 minutes and 401.3 CPU
+minutes; on an 8-core AMD EPYC host the same commit had taken 58.1 minutes and 391 CPU minutes.
+`.ci/run` prints each step's wall and CPU time. The table gives the CPU seconds that each bench
+printed in both runs on the Intel host (`cpu_s_bench` for the Python benches, `cpu_s` for the
+deck and logic benches); the rest of each run's CPU time is the channel, lint and tests (2.5 and
+1.8 minutes), the faults' reruns and the sign-off's own work.
 
-| Part | Runs | CPU s each | CPU minutes in all |
-|---|---|---|---|
-| Lane (characterisation, training, then the 10.1 ns transient at 1.25 ps) | 5 + 2 doubled-wire | 782 to 926 (single wire loads) | 72 for the five single-load runs |
-| Signature (characterisation, reflections, model and logic, then two transients side by side) | 5 | 1369 to 1730 | 127 |
-| Train (characterisation, training and the transistor checks) | 5 + 5 doubled-wire | 353 to 552 (8 of the 10 runs read) | |
-| Deskew sweep on a running clock | 5 | 594 to 671 | 52 |
-| Offset, 20 seeds a corner | 5 | stopped at 15 minutes of wall time | |
-| Channel, lint and unit tests | | 90 | 1.5 |
+| Part | Runs | CPU s each, 48536d4 | CPU minutes in all, 48536d4 | Same, 2bdc9f3 |
+|---|---|---|---|---|
+| Lane (characterisation, training, then the 10.1 ns transient at 1.25 ps) | 5 + 2 doubled-wire | 1127 to 1269 (1053 and 1130 doubled) | 136.4 | 108.9 |
+| Signature (characterisation, reflections, model and logic, then two transients side by side) | 5 | 1869 to 2079 | 165.1 | 144.1 |
+| Train (characterisation, training and the transistor checks) | 5 + 5 doubled-wire | 404 to 566 | 83.1 | 34.9 |
+| Deskew sweep on a running clock | 5 | 727 to 798 | 63.6 | 56.9 |
+| Offset, 20 seeds a corner, at a 0.5 ps step ceiling (2 ps in 2bdc9f3) | 5 | 971 to 1089 | 86.6 | 26.4 |
+| Trim bench (`offset_trim`), tt and ss_hot | 2 | 148 and 172 | 5.3 | not built |
+| Slicer memory deck | 5 | 50 to 62 | 4.7 | not built |
+| Logic bench (30 cases, 27 in 2bdc9f3) and its short set | 1 + 1 | 748 and 55 | 13.4 | 10.9 |
+| Serialiser short deck | 1 | 200 | 3.3 | 3.2 |
+
+The lane, signature and train benches' characterisations took 139.2 CPU minutes in 22 runs of 300
+to 446 CPU s. The ten that the shared cache of 2bdc9f3 made (one a corner and wire load) took
+about 64 of its CPU minutes, and the train bench's ten, one for each corner and wire load, 61.1 of
+this run's, so characterising in each bench's own folder adds about 75 to 78 CPU minutes here.
+Without it the run costs about 500 CPU minutes against the 401.3 of 2bdc9f3 on the same host, so
+the run does not hold the CPU of the last whole run. The offset bench's 0.5 ps ceiling adds 60 of
+those minutes (at 2 ps the slicers misread a fixed input by up to 8 mV), the trim bench 5.3, the
+slicer memory deck 4.7 and the logic bench's three new cases about 2.5. The rest is the load: the
+unchanged deskew decks cost 12% more, and the lane and signature transients 9 and 10% more, beside
+the offset benches. The trim check was moved into its own bench at the two corners its row reads
+(about 8 CPU minutes less than at five), and three step settings of the offset deck were tried
+and read its residual wrong (`doc/failures.rst`, Whole-run CPU time); no other cut that keeps the
+locked rows, corners, bit counts and step ceilings was found (`ci-cpu` in `signoff/pending`). The
+CPU time of one bench moves by up to 50% from run to run with the load that the other benches put
+on the machine. The run stays far above the 200 CPU minutes that a 2-core machine holds in CI's 120
+minutes.
 
 Each lane, signature and train bench characterises the blocks itself, in its own run folder,
 because a row's figure must come from simulations that its own bench ran, so the whole run makes
@@ -210,8 +228,8 @@ held far bit, which its model does not read. No characterisation deck was shorte
 shorter deck tried moved a fitted figure (`doc/failures.rst`, Whole-run CPU time). The transients run at the 1.25 ps
 ceiling with the bench's PWL corners off the breakpoint list and stop at 10.1 ns, the deskew sweep
 holds the codes that change only bits 0 and 1 for 20 fewer periods, and the logic fault reruns one
-case of the logic bench rather than all 30. The lane transient costs 3.4 to 4.7 CPU s a simulated
-bit with the machine loaded, against the 2 aimed for (`lane-cpu`). Two replicas of 376 FinFETs
+case of the logic bench rather than all 30. The lane transient costs 4.3 to 4.8 CPU s a simulated
+bit with the machine loaded (run of 48536d4), against the 2 aimed for (`lane-cpu`). Two replicas of 376 FinFETs
 against today's 618 were tried for it and lost residual echo (`doc/failures.rst`, Replica instance
 count). The whole run on a 2-core machine would take more than three hours, beyond CI's 120
 minutes.
