@@ -326,8 +326,9 @@ logic bench.
      - No reset on datapath and memory flops, ``rx_half`` through a kit clock buffer, one PRBS
        register and one dwell counter shared by every lane, a four-entry receive FIFO.
      - ``make map`` (yosys on the ASAP7 slow library): 61,142 cells, 9,985 flops, 2,705 with
-       reset. The 30,000-cell aim is missed (``logic-size`` in ``signoff/pending``). The flow's
-       clock constraints are not written yet.
+       reset after the repair, and 73,061 cells, 10,480 flops, 2,802 with reset after the corner
+       review's repairs (``make map`` of 3e9888b). The 30,000-cell aim is missed (``logic-size``
+       in ``signoff/pending``). The flow's clock constraints are not written yet.
    * - V10
      - ``unknown_cycles`` was never checked, die B's ending in ``trim_range`` and the state that
        timed out in ``no_answer`` were not asserted, and no case reached the map-mismatch or

@@ -126,8 +126,10 @@ the bench's short set (`tb/run.py --set short`, the case `replica_lag` alone), w
 with 17 checks.
 
 The reset test reads 2580 output bits. `make map` maps the logic onto the ASAP7 slow library with
-yosys: 61,142 cells, 9,985 flops of which 2,705 have a reset (against 90,096 cells before the
-datapath lost its resets), above the 30,000 cells aimed for.
+yosys: 73,061 cells, 10,480 flops of which 2,802 have a reset, area 10,446 um2 (`make map` of
+3e9888b, 166 CPU s of yosys), above the 30,000 cells aimed for. The datapath's flops lost their
+resets at 61,142 cells (90,096 before); the trim searches' end decision and the alignment's
+marker score and three start words of the corner review's repairs added the rest.
 
 The far end is a bench transceiver. Its transmitter is a real 50 Ohm source with real edges, but
 its receiver is ideal: it subtracts a linear 50 Ohm and 150 fF copy of its own launch from the
