@@ -481,7 +481,10 @@ or the logic bench. K6, K7 and P4 belong to the logic's flow, which is not built
        echo with the far end held, and the far clock sweep the launch deck. No deck was
        shortened, because each shorter deck tried moved a fitted figure.
      - ``tests/test_bench_folder.py`` (a bench's run writes nothing outside its folder; fails on
-       the shared cache). Lane, signature and train at tt read as before.
+       the shared cache). The whole ``.ci/run`` of 48536d4 read every figure as before, at 577.4
+       CPU minutes against 401.3 for 2bdc9f3 on the same host; the own characterisations add about
+       75 to 78, and the rest of the rise (the offset bench's 0.5 ps ceiling above all) is not won
+       back (``ci-cpu``, README).
    * - P1
      - A 2-core machine can't finish the whole run in 120 minutes.
      - high
