@@ -893,25 +893,25 @@ def offset_bench(env, seeds=None):
     return figures
 
 
-def report(figures):
-    if "seeds" not in figures:
-        print("trim: the slicers without mismatch behind a preamp at ofs +32, -32, +63 and -63, "
-              "against the model's thresholds from the characterisation's slicer deck at this "
-              "corner")
-    else:
-        report_seeds(figures)
+TRIM_NOTE = ("trim: the slicers without mismatch behind a preamp at ofs +32, -32, +63 and -63, "
+             "against the model's thresholds from the characterisation's slicer deck at this corner")
+
+
+def seed_notes(figures):
+    return ["mismatch: ASAP7 has no mismatch models, so each BSIM-CMG device of the preamp and "
+            "both slicers takes delvtrand from a normal of 20 mV over the root of its fins, "
+            f"seeds {figures['first_seed']} to {figures['first_seed'] + figures['seeds'] - 1} "
+            "of numpy's default_rng",
+            "shares: the preamp's is its output offset at the operating point, and the slicer's "
+            "is the path's threshold at code 0 plus that offset, each one sigma over the seeds"]
+
+
+def report(notes, figures):
+    for note in notes:
+        print(note)
     for name, value in figures.items():
         text = f"{value:.3f}" if isinstance(value, float) else str(value)
         print(f"{name} = {text}")
-
-
-def report_seeds(figures):
-    print("mismatch: ASAP7 has no mismatch models, so each BSIM-CMG device of the preamp and "
-          "both slicers takes delvtrand from a normal of 20 mV over the root of its fins, "
-          f"seeds {figures['first_seed']} to {figures['first_seed'] + figures['seeds'] - 1} "
-          "of numpy's default_rng")
-    print("shares: the preamp's is its output offset at the operating point, and the slicer's "
-          "is the path's threshold at code 0 plus that offset, each one sigma over the seeds")
 
 
 def main(argv=None):
@@ -921,11 +921,16 @@ def main(argv=None):
         return 2
     try:
         env = ch.environment()
-        figures = trim_check(env) if argv else offset_bench(env)
+        if argv:
+            figures = trim_check(env)
+            notes = [TRIM_NOTE]
+        else:
+            figures = offset_bench(env)
+            notes = seed_notes(figures)
     except Exception as error:  # every failure is the bench's failure
         print(f"offset.py: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    report(figures)
+    report(notes, figures)
     return 0
 
 

@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 from benches import characterise as ch  # noqa: E402
 from benches import frame  # noqa: E402
 from model import fit  # noqa: E402
-from model.lane import ModelError  # noqa: E402
 
 SEED = 1
 # Lane 0's codes come out the same with three data lanes and the spare, at a quarter of
@@ -176,8 +175,8 @@ def duty_error(deskew):
     deskew codes, in ps, from this corner's clock path runs: the lags whose mean the model takes
     as b_lag_s (model.fit.clock_lag)."""
     try:
-        _, lag = fit.clock_lag(deskew)
-    except ModelError as error:
+        lag = fit.clock_lag(deskew)
+    except fit.ModelError as error:
         raise TrainError(f"the clock path delays can't be read: {error}") from None
     return round(float(np.max(np.abs(lag)) * 1e12), 2)
 

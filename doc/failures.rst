@@ -846,7 +846,7 @@ Whole-run CPU time
   have saved 13% of the two echo and two reflection decks, and was not taken for that loss. With 16
   far bits instead of 20, the far runs leave 17 usable bits, fewer than the fit needs for 8 taps.
 - Three cuts of the offset bench's cost were tried at ff_cold with ``signoff sim`` of 2e441d4 (the
-  faster ngspice, four runs side by side on an 8-core AMD EPYC host), each on a scratch copy of
+  faster ngspice, four runs side by side on an 8-core Intel Xeon host at 2.0 GHz), each on a scratch copy of
   the bench. A 2 ps step ceiling with the local truncation tolerance tightened (``trtol=1``) cost
   370 CPU s in the search deck, and a 2 ps ceiling with ``reltol=1e-4`` cost 892; both read a
   worst residual of 11.5 mV, the misreading of the 2 ps ceiling, against the 4.5 mV that the
@@ -862,8 +862,8 @@ Whole-run CPU time
   minutes (22 characterisations of 300 to 446 CPU s against ten that took about 64 minutes in
   2bdc9f3). Of the other 100 or so, the offset bench at its 0.5 ps ceiling takes 86.6 against
   26.4 at 2 ps, the trim bench 5.3, the slicer memory deck 4.7 and the three new logic cases about
-  2.5, and the unchanged decks cost 9 to 12% more beside the offset benches (the deskew sweep
-  63.6 against 56.9). So the repairs do not hold the last whole run's CPU. The three cuts tried
+  2.5. The unchanged decks cost 9 to 12% more in this run (the deskew sweep 63.6 against 56.9);
+  the offset benches running beside them are the likely cause, which was not traced. So the repairs do not hold the last whole run's CPU. The three cuts tried
   are the trim bench at its two corners (taken, about 8 CPU minutes), the step settings of the
   offset deck above (none taken) and the shorter characterisation decks above (none taken).
 

@@ -34,15 +34,15 @@ class PulseFit:
         return self.level_v + 0.5 * self.pulse_v.sum() / per_ui
 
 
-def _vector(name, data):
+def _vector(name, data, least=2):
     if data is None:
         raise ModelError(f"{name} is missing")
     try:
         array = np.asarray(data, dtype=float)
     except (TypeError, ValueError) as exc:
         raise ModelError(f"{name} is not numeric: {exc}") from None
-    if array.ndim != 1 or array.size < 2:
-        raise ModelError(f"{name} must be 1-D with two or more points, got shape {array.shape}")
+    if array.ndim != 1 or array.size < least:
+        raise ModelError(f"{name} must be 1-D with {least} or more points, got shape {array.shape}")
     if not np.all(np.isfinite(array)):
         raise ModelError(f"{name} holds NaN or infinite values")
     return array
@@ -156,23 +156,14 @@ def _table(name, codes, values):
 
 
 def clock_lag(deskew):
-    """Slicer A's clock edge and slicer B's edge after it at each deskew code, from
-    deskew["a_s"] and deskew["b_s"] (s). B is timed from the far clock's falling edge, so a
-    clock with an even duty cycle gives a lag of 0; the model takes its mean as b_lag_s."""
-    edges = []
-    for name in ("a_s", "b_s"):
-        try:
-            edge = np.asarray(deskew[name], dtype=float)
-        except (KeyError, TypeError, ValueError) as exc:
-            raise ModelError(f"deskew {name} can't be read: {exc}") from None
-        if edge.ndim != 1 or edge.size == 0:
-            raise ModelError(f"deskew {name} must be a non-empty list")
-        if not np.all(np.isfinite(edge)):
-            raise ModelError(f"deskew {name} holds NaN or infinite values")
-        edges.append(edge)
-    if edges[0].shape != edges[1].shape:
-        raise ModelError("deskew a_s and b_s differ in length")
-    return edges[0], edges[1] - edges[0]
+    """Slicer B's clock edge after slicer A's at each deskew code (s), from deskew["a_s"] and
+    deskew["b_s"]. B is timed from the far clock's falling edge, so a clock with an even duty
+    cycle gives 0; the model takes the mean as b_lag_s."""
+    edge_a = _vector("deskew a_s", deskew.get("a_s"), least=1)
+    edge_b = _vector("deskew b_s", deskew.get("b_s"), least=1)
+    if edge_a.size != edge_b.size:
+        raise ModelError(f"deskew has {edge_a.size} a_s and {edge_b.size} b_s")
+    return edge_b - edge_a
 
 
 def _fit(section, name, state, taps, step, ui, max_residual, misfits, max_tail_v=None, edge_taps=0):
@@ -385,11 +376,8 @@ def params_from_characterisation(char, taps=16, step=STEP, peak_limit_s=2 * UI, 
         if "a_s" in deskew or "b_s" in deskew:
             if "b_lag_s" in deskew:
                 raise ModelError("deskew gives b_lag_s and a_s, b_s; give one or the other")
-            order = np.argsort(_vector("deskew codes", deskew["codes"]))
-            edge_a, lag = clock_lag(deskew)
-            if edge_a.size != order.size:
-                raise ModelError(f"deskew has {order.size} codes and {edge_a.size} slicer edges")
-            edge_a, lag = edge_a[order], lag[order]
+            _, edge_a = _table("deskew a", deskew["codes"], deskew.get("a_s"))
+            _, lag = _table("deskew b lag", deskew["codes"], clock_lag(deskew))
             fields["dsk_delay_s"] = edge_a
             fields["b_lag_s"] = float(np.mean(lag))
             fields["notes"].append(f"slicer B {np.mean(lag) * 1e12:.2f} ps after its nominal instant "

@@ -213,15 +213,15 @@ this run's, so characterising in each bench's own folder adds about 75 to 78 CPU
 Without it the run costs about 500 CPU minutes against the 401.3 of 2bdc9f3 on the same host, so
 the run does not hold the CPU of the last whole run. The offset bench's 0.5 ps ceiling adds 60 of
 those minutes (at 2 ps the slicers misread a fixed input by up to 8 mV), the trim bench 5.3, the
-slicer memory deck 4.7 and the logic bench's three new cases about 2.5. The rest is the load: the
-unchanged deskew decks cost 12% more, and the lane and signature transients 9 and 10% more, beside
-the offset benches. The trim check was moved into its own bench at the two corners its row reads
-(about 8 CPU minutes less than at five), and three step settings of the offset deck were tried
-and read its residual wrong (`doc/failures.rst`, Whole-run CPU time); no other cut that keeps the
+slicer memory deck 4.7 and the logic bench's three new cases about 2.5. The rest is in unchanged
+decks, which cost more in this run (the deskew sweep 12%, the lane and signature transients 9 and
+10%); the offset benches running beside them are the likely cause, which was not traced. The trim
+check was moved into its own bench at the two corners its row reads (about 8 CPU minutes less
+than at five). Of three step settings of the offset deck tried, two read its residual wrong and
+one stopped the bench (`doc/failures.rst`, Whole-run CPU time); no other cut that keeps the
 locked rows, corners, bit counts and step ceilings was found (`ci-cpu` in `signoff/pending`). The
 CPU time of one bench moves by up to 50% from run to run with the load that the other benches put
-on the machine. The run stays far above the 200 CPU minutes that a 2-core machine holds in CI's 120
-minutes.
+on the machine.
 
 Each lane, signature and train bench characterises the blocks itself, in its own run folder,
 because a row's figure must come from simulations that its own bench ran, so the whole run makes
