@@ -37,7 +37,7 @@ block runs, then run the transistor lane on the codes it found.
 
 ## Results
 
-The figures below come from the whole `.ci/run` of 48536d4 on a clean clone (stock ngspice), on transistors
+The figures below come from the whole `.ci/run` of f93b763 on a clean clone (stock ngspice), on transistors
 (schematics, estimated wire loads, no layout), unless a line names another run or the model. The
 lane, signature, train and model figures rest on codes that the logic found on each corner's own
 model. Each lane run simulates 10.1 ns, 162 UI each way, at a 1.25 ps step ceiling with the
@@ -182,15 +182,18 @@ UI in 16 phases (design review R3 and K3), and links at every phase at all five 
 
 ### Time of the whole run
 
-The whole `.ci/run` of 48536d4 on a clean clone, with CI's stock ngspice (`FARM_NGSPICE=0`) and an
-empty HOME, took 82.3 minutes of wall time and 577.4 CPU minutes (`/usr/bin/time`, user and
-system) on an 8-core Intel Xeon host at 2.0 GHz (one thread a core) with nothing else running. It
-ended SIGNOFF OPEN with all three faults caught, and every row read the same figure as in the
-`signoff run` of 9de8b75 on the faster build. Right after it, on the same host, the whole run of
+The whole `.ci/run` of f93b763, the final code, on a clean clone with CI's stock ngspice
+(`FARM_NGSPICE=0`) and an empty HOME, took 66.3 minutes of wall time and 470.9 CPU minutes
+(`/usr/bin/time`, user and system) on an 8-core Intel Xeon host at 2.0 GHz (one thread a core)
+with nothing else running. It ended SIGNOFF OPEN with all three faults caught, and every row read
+the same figure as in the run of 48536d4 and the `signoff run` of 9de8b75 on the faster build.
+The same code's benches, in the run of 48536d4 on the same host, took 82.3 minutes and 577.4 CPU
+minutes: the same benches cost 23% more CPU there (the deskew sweep 63.6 CPU minutes against
+41.5), which shows how much the host's state moves these figures. Right after it, on the same host, the whole run of
 2bdc9f3 (the last commit before the corner review's repairs) took 62.2 minutes and 401.3 CPU
 minutes; on an 8-core AMD EPYC host the same commit had taken 58.1 minutes and 391 CPU minutes.
 `.ci/run` prints each step's wall and CPU time. The table gives the CPU seconds that each bench
-printed in both runs on the Intel host (`cpu_s_bench` for the Python benches, `cpu_s` for the
+printed in the runs of 48536d4 and 2bdc9f3 on the Intel host, one after the other (`cpu_s_bench` for the Python benches, `cpu_s` for the
 deck and logic benches); the rest of each run's CPU time is the channel, lint and tests (2.5 and
 1.8 minutes), the faults' reruns and the sign-off's own work.
 
