@@ -272,9 +272,12 @@ transistor lane.
 
 The ``train`` bench then measures both driver halves at their trained codes and the residual
 echo at the trained ``zq`` and ``bal`` codes. The residual echo is the peak of ``rx_p - rx_n``
-with the far end quiet, divided by the preamp's far-end gain taken in the same deck (the far end
-steps between its rails while our driver holds each level) and by our pad swing. The bench also
-prints the settled part, read in the middle of every bit whose neighbours equal it.
+with the far end quiet, over 32 bits of our PRBS7 (after 8 bits to settle, and with the 2 bits
+after them in which our driver holds its last level) and with both slicer clocks held low, so it
+is not the peak over a whole PRBS7 period and carries no slicer kickback. It is divided by the
+preamp's far-end gain taken in the same deck (the far end steps between its rails while our
+driver holds each level) and by our pad swing. The bench also prints the settled part, read in
+the middle of every bit of the same window whose neighbours equal it.
 
 The model sweeps the far end's phase over one UI at the trained codes, and the lane runs at the
 phase with the smallest eye, placed with our launch delay at that corner. The bench's forwarded

@@ -50,7 +50,7 @@ Rates and eyes at 1e-12 come from the model and are estimates that assume 1.5 ps
 | Trained codes zq_up/zq_dn, bal, ofs_a/ofs_b, dsk (lane bench) | 31/31, 11, 1/1, 32 | 43/41, 10, 1/1, 12 | 39/39, 9, 2/1, 21 | 23/23, 12, 1/1, 26 | 25/25, 11, 1/1, 16 |  |
 | Trims out of range while training (train) | 0 | 0 | 0 | 0 | 0 | met (0) |
 | Driver impedance at the trained codes, up/down (Ohm, train) | 50.37/50.20 | 49.52/49.86 | 50.16/49.75 | 49.62/50.09 | 49.00/49.27 | met (45 to 55) |
-| Peak residual echo through the preamp at the trained codes, % of the pad swing (train) | 7.66 | 6.24 | 6.63 | 8.97 | 6.32 | met (15) |
+| Peak residual echo through the preamp at the trained codes over 32 bits of PRBS7, slicer clocks held low, % of the pad swing (train) | 7.66 | 6.24 | 6.63 | 8.97 | 6.32 | met (15) |
 | Same, wire loads doubled | 7.46 | 5.99 | 6.41 | 8.55 | 6.02 | met (15) |
 | Settled residual echo, % of the pad swing (train) | 2.06 | 1.35 | 1.61 | 1.94 | 1.65 |  |
 | Preamp far-end gain in the same deck (train) | 0.944 | 0.774 | 0.952 | 1.095 | 0.929 |  |
