@@ -239,15 +239,14 @@ def document():
         "Step 1 sets the die-wide zq_up and zq_dn codes while the sequencer holds every lane "
         "idle. Its comparator and the comparator's 50 Ohm reference are not in the lane or in "
         "duplex_phy and must be supplied by the integrator; the benches that train the logic "
-        "model them as an ideal comparison on an impedance table characterised on transistors "
-        "with the pad held at mid-rail. zq_sel selects the half under test (0 the pull-up on zq_up, 1 the "
-        "pull-down on zq_dn). zq_cmp must read 1 while that half is weaker than the 50 Ohm "
-        "reference, with the pad at mid-rail, so the code goes up. duplex_phy samples zq_cmp on "
-        "every word clock of a dwell with no synchroniser of its own, so it must come from a "
-        "flop on the word clock. Each half is a binary search from code 32 in steps of 16 down "
-        "to 1, each step taken by the majority of zq_cmp over DWELL.zq words after SETTLE.words. "
-        "A comparison of the opposite sense runs the code to 1 or 63, and training fails with a "
-        "trim out of range.",
+        "model them as an ideal comparison on an impedance table characterised on transistors. "
+        "zq_sel selects the half under test (0 the pull-up on zq_up, 1 the pull-down on zq_dn). "
+        "zq_cmp must read 1 while that half is weaker than the 50 Ohm reference, with the pad "
+        "at mid-rail, so the code goes up. duplex_phy samples zq_cmp on every word clock of a "
+        "dwell with no synchroniser of its own, so it must come from a flop on the word clock. "
+        "Each half is a binary search from code 32 in steps of 16 down to 1, each step taken by "
+        "the majority of zq_cmp over DWELL.zq words after SETTLE.words. A comparison of the "
+        "opposite sense runs the code to 1 or 63, and training fails with a trim out of range.",
         "",
         "Every state has the time-out in TIMEOUT, so a die whose far end never answers sets "
         "train_fail. A die that fails after the turn handshake sends four ABORT frames and then "
